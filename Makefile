@@ -1,0 +1,41 @@
+PYTHON ?= python3.11
+VENV := build/venv
+PY := $(VENV)/bin/python
+SIGNOFF := signoff
+CONFIG := signoff/jasfab.toml
+CORNER ?= tt
+
+.PHONY: setup test pytest signoff loop ring mmd outbuf sizing plots clean
+
+$(PY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+setup: $(PY)
+
+# main job: the whole transistor loop at one corner
+loop: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+ring mmd outbuf: setup
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+sizing: setup
+	$(SIGNOFF) sim sizing/sizing.toml sweep --corner tt
+	$(PY) sizing/collect.py build/signoff/sizing.sim.sweep/spec/sweep/tt sizing/tables
+
+plots: setup
+	$(PY) benches/plot_ring.py doc/ring_tuning_tt.csv doc/ring_tuning_tt.png
+	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv doc/lock_transient_tt.png
+
+clean:
+	rm -rf build
