@@ -1,0 +1,85 @@
+"""Plot the phase error per reference cycle written by the loop bench.
+
+    build/venv/bin/python benches/plot_lock.py build/signoff/jasfab.sim.loop/spec/loop/tt/phase_error.csv \
+        --run "signoff sim signoff/jasfab.toml loop --corner tt"
+"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMNS = ("cycle", "time_ns", "error_ps", "vctrl_v", "window")
+
+
+def read_errors(path):
+    """Columns of the phase-error CSV as lists of floats, failing on a garbled file."""
+    path = Path(path)
+    with open(path, newline="") as file:
+        rows = list(csv.reader(file))
+    if not rows or tuple(rows[0]) != COLUMNS:
+        raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
+    if len(rows) < 3:
+        raise ValueError(f"{path}: {len(rows) - 1} rows, needs at least 2")
+    columns = {name: [] for name in COLUMNS}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise ValueError(f"{path} line {number}: {len(row)} fields")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise ValueError(f"{path} line {number}: not numeric") from None
+        for name, value in zip(COLUMNS, values):
+            columns[name].append(value)
+    return columns
+
+
+def plot(columns, run, output):
+    figure, error_axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    time = columns["time_ns"]
+    error_axis.plot(time, columns["error_ps"], "o-", markersize=3, color="tab:blue")
+    error_axis.axhline(0, color="grey", linewidth=0.5)
+    error_axis.set_xlabel("time (ns)")
+    error_axis.set_ylabel("phase error (ps), positive = ring early", color="tab:blue")
+
+    window = [t for t, flag in zip(time, columns["window"]) if flag]
+    if window:
+        error_axis.axvspan(window[0], window[-1], color="tab:green", alpha=0.1,
+                           label="measurement window")
+        error_axis.legend(loc="upper right", fontsize=8)
+
+    vctrl_axis = error_axis.twinx()
+    vctrl_axis.plot(time, [v * 1e3 for v in columns["vctrl_v"]], color="tab:orange",
+                    linewidth=1)
+    vctrl_axis.set_ylabel("vctrl at the sample (mV)", color="tab:orange")
+
+    error_axis.set_title(f"Closed loop at 5.0 GHz, schematic, control bits static\n{run}",
+                         fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("csv", help="phase_error.csv from the loop bench")
+    parser.add_argument("--run", default="signoff sim signoff/jasfab.toml loop --corner tt",
+                        help="the command that made the CSV, for the title")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "lock_transient_tt.png"))
+    options = parser.parse_args()
+    plot(read_errors(options.csv), options.run, options.output)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError) as exc:
+        print(f"plot_lock failed: {exc}", file=sys.stderr)
+        sys.exit(1)

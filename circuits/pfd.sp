@@ -1,0 +1,95 @@
+.subckt pfd vdd vss ref fb en dz0 dz1 up dn upd dnd
+
+* phase-frequency detector
+xtie vss vdd hi TIEHIx1_ASAP7_75t_R
+xffref vss vdd ref hi rstn hi qnr DFFASRHQNx1_ASAP7_75t_R
+xfffb vss vdd fb hi rstn hi qnf DFFASRHQNx1_ASAP7_75t_R
+
+* reset path
+Nbotha both qnr vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down, light load
+Nbothb both qnf vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down, light load
+Npbotha both qnr bothx vdd pmos_lvt l=21n nfin=2 $ 2 fins: series pull-up, rise near the fall time
+Npbothb bothx qnf vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: series pull-up, as Npbotha
+Nenb enb en vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static enable
+Npenb enb en vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static enable
+Nrsta rst0 both vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down, light load
+Nrstb rst0 enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down, light load
+Nprsta rst0 both rstx vdd pmos_lvt l=21n nfin=2 $ 2 fins: series pull-up, as Npbotha
+Nprstb rstx enb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: series pull-up, as Npbotha
+* two inverters stretch the reset so that the later flip-flop has cleared before rstn returns
+Ndly1 rst1 rst0 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: delay stage
+Npdly1 rst1 rst0 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: delay stage, balanced edges
+Ndly2 rstn rst1 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives both reset pins
+Npdly2 rstn rst1 vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives both reset pins
+
+* up dead-zone gate
+Npuchg uc qnr vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: small against the 20 kohm ramp resistor, so the delay follows rspread and cspread
+Nudis ux qnr vss vss nmos_lvt l=21n nfin=2 $ 2 fins: clears the ramp well inside the gap between pulses
+Rup uc ux {20k*rspread}
+Cu0 ux vss {8f*cspread}
+Cua uxa vss {0.8f*cspread}
+Cub uxb vss {34.5f*cspread}
+Nusa uxa dz0 ux vss nmos_lvt l=21n nfin=2 $ 2 fins: Ron well under the ramp resistor
+Nusb uxb dz1 ux vss nmos_lvt l=21n nfin=8 $ 8 fins: on-resistance small against the ramp resistor at ss_hot
+Nusen late ux vss vss nmos_lvt l=21n nfin=1 $ 1 fin: threshold near vdd/2 with Npusen
+Npusen late ux vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: pmos about half as strong per fin
+Nuga upg qnr vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down
+Nugb upg late vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down
+Npuga upg qnr ugx vdd pmos_lvt l=21n nfin=2 $ 2 fins: series pull-up
+Npugb ugx late vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: series pull-up
+Nub1 upb upg vss vss nmos_lvt l=21n nfin=1 $ 1 fin: first buffer stage
+Npub1 upb upg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: first buffer stage
+Nub2 up upb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the pump nand and its wire
+Npub2 up upb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the pump nand and its wire
+Nur2 upd upb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the logic input and 3 fF
+Npur2 upd upb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the logic input and 3 fF
+
+* dn dead-zone gate
+Npdchg dc qnf vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: as Npuchg
+Nddis dx qnf vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nudis
+Rdn dc dx {20k*rspread}
+Cd0 dx vss {8f*cspread}
+Cda dxa vss {0.8f*cspread}
+Cdb dxb vss {34.5f*cspread}
+Ndsa dxa dz0 dx vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nusa
+Ndsb dxb dz1 dx vss nmos_lvt l=21n nfin=8 $ 8 fins: as Nusb
+Ndsen dlate dx vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nusen
+Npdsen dlate dx vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npusen
+Ndga dng qnf vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nuga
+Ndgb dng dlate vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nugb
+Npdga dng qnf dgx vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npuga
+Npdgb dgx dlate vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npugb
+Ndb1 dnb dng vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nub1
+Npdb1 dnb dng vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npub1
+Ndb2 dn dnb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nub2
+Npdb2 dn dnb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as Npub2
+Ndr2 dnd dnb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nur2
+Npdr2 dnd dnb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as Npur2
+
+Cw_hi hi vss {0.15f*wscale}
+Cw_qnr qnr vss {0.15f*wscale}
+Cw_qnf qnf vss {0.15f*wscale}
+Cw_both both vss {0.15f*wscale}
+Cw_bothx bothx vss {0.15f*wscale}
+Cw_enb enb vss {0.15f*wscale}
+Cw_rst0 rst0 vss {0.15f*wscale}
+Cw_rstx rstx vss {0.15f*wscale}
+Cw_rst1 rst1 vss {0.15f*wscale}
+Cw_rstn rstn vss {0.15f*wscale}
+Cw_uc uc vss {0.15f*wscale}
+Cw_ux ux vss {0.15f*wscale}
+Cw_uxa uxa vss {0.15f*wscale}
+Cw_uxb uxb vss {0.15f*wscale}
+Cw_late late vss {0.15f*wscale}
+Cw_upg upg vss {0.15f*wscale}
+Cw_ugx ugx vss {0.15f*wscale}
+Cw_upb upb vss {0.15f*wscale}
+Cw_dc dc vss {0.15f*wscale}
+Cw_dx dx vss {0.15f*wscale}
+Cw_dxa dxa vss {0.15f*wscale}
+Cw_dxb dxb vss {0.15f*wscale}
+Cw_dlate dlate vss {0.15f*wscale}
+Cw_dng dng vss {0.15f*wscale}
+Cw_dgx dgx vss {0.15f*wscale}
+Cw_dnb dnb vss {0.15f*wscale}
+.ends pfd

@@ -1,0 +1,151 @@
+Bring-up record
+===============
+
+This record keeps what each first run of the JASFAB blocks showed, with its CPU time, in the
+order the blocks were brought up. Every figure here comes from the schematic, simulated in ngspice
+through ``signoff sim`` with the kit's BSIM-CMG cards, one thread per ngspice process. CPU times
+are user seconds of the whole bench, Python included, taken while other runs shared the machine.
+
+Ring range first
+----------------
+
+The ring was measured at the three corners before any other block was sized, because its range
+at ff_cold and at ss_hot with doubled wire loads sets what the typical corner must reach (findings
+R7 and R8 of the design review). The ring bench runs all 32 bands at both ends of the usable vctrl
+window (0.15 V and vdd - 0.15 V), about 70 transients a run on two ngspice processes.
+
+.. list-table:: Ring bench, schematic, final ring
+   :header-rows: 1
+
+   * - Corner
+     - f_low (GHz)
+     - f_high (GHz)
+     - Least overlap (%)
+     - Kvco near 5 GHz (GHz/V)
+     - CPU (s)
+     - Wall (s)
+   * - tt
+     - 1.408
+     - 8.207
+     - 122.8
+     - 4.84
+     - 317
+     - 184
+   * - ss_hot
+     - 0.861
+     - 6.286
+     - 57.2
+     - 4.36
+     - 405
+     - 252
+   * - ff_cold
+     - 2.311
+     - 10.222
+     - 237.7
+     - 5.05
+     - 268
+     - 141
+   * - ss_hot, wscale = 2
+     - 0.858
+     - 5.774
+     - 63.3
+     - 2.65
+     - 383
+     - 226
+   * - ff_cold, wscale = 2
+     - 2.302
+     - 9.578
+     - 190.3
+     - 5.12
+     - 274
+     - 151
+
+The tightest ends are f_low at ff_cold (2.31 GHz against 2.5 GHz) and f_high at ss_hot with
+doubled wire loads (5.77 GHz against 5.0 GHz). The tt range of 1.41 to 8.21 GHz follows from them.
+The first cut ran from 1.8 to 13 GHz, and an intermediate pass left f_low at ff_cold at 2.505 GHz
+(see the failure record). The fine-tuning gain near 5 GHz is about three times the 1.6 GHz/V of the
+plan, so the loop gain is set from the measured Kvco. The curve flattens below about 0.25 V (band 4
+at tt gives 4.59, 4.63, 4.86, 5.25, 5.54 and 5.71 GHz from 0.15 to 0.55 V in 80 mV steps).
+
+Started from the common-mode latch (p1 = n1 = vdd, p2 = n2 = 0, p3 = n3 = vdd, p4 = n4 = 0) with
+kick held low, the ring stays latched at every corner (p1 - n1 stays at 0 V), which confirms the
+second-review case S1. With kick high for 0.3 ns the ring starts and runs within 0.05 % of its swept
+frequency at every corner.
+
+Ring and tap buffer power at tt is 0.36 mW (band 0, vctrl = vdd/2), against a budget of 3.0 mW.
+The ring's noise (impulse sensitivity and .noise) has not been run yet.
+
+Divider
+-------
+
+The divider bench counts the fb output against the input for every N from 10 to 20 over six output
+periods, and the fvco/4 tap at N = 12, 16 and 20, at 1.1 times the ring's top frequency of the
+corner. Every ratio and every tap period was exact at the three corners, at 8.25 GHz (tt), 5.70 GHz
+(ss_hot) and 13.05 GHz (ff_cold) in the first runs. The worst TSPC droop at 125 C is 4.7 % of vdd
+(31.4 mV, cell 3) against a budget of 10 %. The divider draws about 0.01 mW at 5 GHz. A run takes
+610 to 720 CPU s a corner (about six minutes of wall time on two processes), most of it in the six
+windows per N at a step of Tvco/50.
+
+Run once outside CI at the crossings, from hand decks built by the bench's own code: ff at 125 C
+and 0.665 V counted N = 10 and 20 exactly at 13.05 GHz with 4.37 % droop (154 CPU s), and ss at
+-40 C and 0.665 V counted N = 10, 11, 16, 17 and 20 and the tap exactly at 5.70 GHz (305 CPU s).
+The other values of N at the crossings were not run.
+
+Output buffer
+-------------
+
+The output buffer bench drives the buffer from two kit inverters at 2.5 and 5.0 GHz and measures
+the far end of the fabric load (30 fF, 60 ohm, 120 fF).
+
+.. list-table:: Output buffer bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Duty at 2.5 GHz (%)
+     - Duty at 5.0 GHz (%)
+     - Missed cycles
+     - Power at 5.0 GHz (mW)
+     - CPU (s)
+   * - tt
+     - 50.29 to 50.31
+     - 50.32 to 50.36
+     - 0
+     - 0.536
+     - 54
+   * - ss_hot
+     - 50.59 to 50.65
+     - 50.64 to 50.81
+     - 0
+     - 0.472
+     - 56
+   * - ff_cold
+     - 50.22 to 50.23
+     - 50.27 to 50.28
+     - 0
+     - 0.615
+     - 55
+   * - tt, wscale = 2
+     - 50.37 to 50.41
+     - 50.37 to 50.49
+     - 0
+     - 0.862
+     - 54
+   * - ss_hot, wscale = 2
+     - 50.77 to 50.89
+     - 50.34 to 50.50
+     - 0
+     - 0.704
+     - 53
+   * - ff_cold, wscale = 2
+     - 50.26 to 50.26
+     - 50.33 to 50.34
+     - 0
+     - 1.008
+     - 55
+
+Run once outside CI at the crossings, every cycle counted: ss at -40 C and 0.665 V gave 49.93 to
+50.29 % (0.463 mW), ff at 125 C and 0.665 V gave 50.63 to 50.75 % (0.520 mW), ss_hot with the
+passives at 0.8 gave 50.55 to 50.80 %, and ff_cold with the passives at 1.2 gave 50.21 to 50.39 %.
+In hand decks at tt and 5.0 GHz, an input duty of 45 % came out at 50.2 % and 55 % at 50.5 %. With
+the duty integrator disconnected and its node held, the 45 % input came out at 46.7 %. Mismatch was
+not run.

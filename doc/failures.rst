@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each failure met while designing JASFAB is kept here with its cause and its fix, newest last
+within each block.
+
+Ring
+----
+
+Top band far too fast
+   The first cut ran from 1.8 to 13 GHz because each stage's own load was small against the
+   bank. A fixed load on every output brought the top down.
+
+Fixed load followed cspread
+   A 5 fF ideal capacitor as the fixed load moved with cspread, so ss_hot reached only 5.15 GHz
+   and, with doubled wire loads, no band reached 5.0 GHz. The load is now MOS gate capacitance
+   (50 fins of each type on each output), and the tuned part of the foot was widened.
+
+Bottom too high at ff_cold
+   An intermediate pass left f_low at ff_cold at 2.505 GHz. The bank's unit capacitor was raised
+   to 1.15 fF, which gives 2.31 GHz.
+
+Operating point at ff_cold
+   The DC operating point with ``.ic`` did not converge at ff_cold. Ring runs start with ``uic``
+   and set every ring node, vctrl and the band bits by ``.ic``.
+
+Time step too small at ff_cold
+   Band 31 at ff_cold aborted with a time step of 7.8 ps. The step is capped at 4 ps.
+
+Bench crash hid the range
+   When no band bracketed 5 GHz, the bench stopped before it printed the range. The range is
+   printed first, and the 5 GHz search then fails on its own.
+
+Common-mode latch
+   From equal outputs on every stage with kick low, the ring stays latched at every corner, so a
+   ring without a start input could power up dead. Stage 1 has 12-fin kick devices, strong enough
+   to overturn its inverters, and the ring starts within one cycle of kick falling.
+
+Divider
+-------
+
+Operating point
+   The TSPC dynamic nodes have no DC path with a static clock, and gmin and source stepping both
+   failed. Divider runs start with ``uic``, which also gives an arbitrary start state.
+
+Time step too small in the clock driver
+   A step of 8 ps aborted in the input network of the kit buffer that drives the clock. The step
+   is capped at 3 ps.
+
+Droop read from feedthrough
+   The first droop measure read 37 % at tt, because it took clock feedthrough spikes of about
+   85 mV and charge sharing on a node already read. Droop is now read at the end of each hold on
+   the held nodes only.
+
+Output buffer
+-------------
+
+Weak output driver
+   With a 44/40-fin last inverter the far end of the fabric load at ss_hot and 5.0 GHz swung
+   only from 0.04 to 0.62 V, and 23 cycles failed the full-swing count. At 72/64 fins every cycle
+   counted but cleared the 90 % level by about 25 mV. The driver is now 160/144 fins behind a
+   4, 14 and 48/44-fin chain, and the far end swings from -5 mV to 0.672 V at ss_hot.
+
+Residual duty error
+   The duty corrector's amplifier with single devices had too little gain and left 51.7 % at
+   ss_hot and 5.0 GHz. Two devices in series in each position raised the gain and brought it to
+   51.1 %.
+
+Slow duty settling
+   A 300 fF integrating capacitor was still moving the duty cycle from 51.65 to 51.12 % over the
+   last 20 ns of the run. 100 fF settles within the 100 cycles that the bench allows.
+
+Measurement
+-----------
+
+ngspice exits 0 after errors
+   A failed ``.control`` command or ``.meas`` leaves only an ``Error:`` line in the log and still
+   exits 0. The runner in benches/ngspice_run.py scans the log, stdout and stderr, and a test
+   covers it.
+
+Loose picosecond tests
+   The default absolute tolerance of ``pytest.approx`` is 1e-12, so a 3 ps result matched 4 ps in
+   a first test of the settled error. Every test at picosecond scale now gives its tolerance.
