@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sizing plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll sizing sizes plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +18,7 @@ setup: $(PY)
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-ring mmd outbuf: setup
+ring mmd outbuf sspd fll: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 pytest: setup
@@ -30,8 +30,10 @@ signoff: setup
 test: pytest signoff
 
 sizing: setup
-	$(SIGNOFF) sim sizing/sizing.toml sweep --corner tt
-	$(PY) sizing/collect.py build/signoff/sizing.sim.sweep/spec/sweep/tt sizing/tables
+	$(PY) sizing/generate.py
+
+sizes: setup
+	$(PY) sizing/sizes.py
 
 plots: setup
 	$(PY) benches/plot_ring.py doc/ring_tuning_tt.csv doc/ring_tuning_tt.png

@@ -60,7 +60,7 @@ RING_SKIP = 1e-9
 RING_TOLERANCE = 3e-4
 OPEN_TIME = 6.5e-9
 OPEN_SKIP = 2e-9
-OPEN_RUNS = 3
+OPEN_RUNS = 4
 FREQUENCY_TOLERANCE = 1e-4
 VCTRL_STEP = 0.03
 TAP_NEXT_LOAD = 1e-15
@@ -71,6 +71,7 @@ FIRST_EDGE_MIN = 0.2e-9
 
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
+PLACEMENT_TOLERANCE = 5e-12
 SETTLE_CYCLES = 10
 WINDOW_CYCLES = 20
 
@@ -360,10 +361,14 @@ class Bench:
         print(f"band {band}, ring alone {vctrl:.5f} V, gain {gain / 1e9:.3f} GHz/V",
               file=sys.stderr)
 
+        # the reference of each open-loop run is placed from the run before, so the
+        # last one sees exactly the reference edges and sampler kicks of the closed run
+        source_delay = PRE_REF_DELAY
+        placed = None
         for attempt in range(OPEN_RUNS):
             self.check_window(band, vctrl)
             wave = self.simulate(f"open{attempt}", band=band, vctrl=vctrl,
-                                 ref_delay=PRE_REF_DELAY, closed=False, stop=OPEN_TIME)
+                                 ref_delay=source_delay, closed=False, stop=OPEN_TIME)
             settled = wave["time"] >= OPEN_SKIP
             drift = np.max(np.abs(wave["vctrl"][settled] - vctrl))
             if drift > PRESET_TOLERANCE:
@@ -373,20 +378,36 @@ class Bench:
             if rises.size < 3:
                 raise ValueError(f"ring gives {rises.size} crossings in open{attempt}")
             frequency = (rises.size - 1) / (rises[-1] - rises[0])
+            on_frequency = abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE
             print(f"open{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz", file=sys.stderr)
-            if abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE:
-                return band, vctrl, wave
-            vctrl += (F_TARGET - frequency) / gain
-        raise ValueError(f"no vctrl within {FREQUENCY_TOLERANCE:.0e} of {F_TARGET / 1e9} GHz "
-                         f"after {OPEN_RUNS} open-loop runs")
+
+            if placed is not None:
+                first = self.first_error(wave, placed)
+                print(f"open{attempt}: first sample {first * 1e12:.1f} ps from the ring",
+                      file=sys.stderr)
+                if on_frequency and abs(abs(first) - INITIAL_ERROR) <= PLACEMENT_TOLERANCE:
+                    return band, vctrl, source_delay, placed
+            if not on_frequency:
+                vctrl += (F_TARGET - frequency) / gain
+            source_delay, placed = self.place_reference(wave, source_delay)
+        raise ValueError(f"no open-loop run within {FREQUENCY_TOLERANCE:.0e} of {F_TARGET / 1e9} GHz "
+                         f"with the first sample placed, after {OPEN_RUNS} runs")
+
+    def first_error(self, wave, ref_time):
+        t = wave["time"]
+        smp_falls = waveforms.crossings(t, wave["smp"], self.vdd / 2, "fall")
+        samples = smp_falls[smp_falls > ref_time]
+        if samples.size < 1:
+            raise ValueError("no sampling instant after the reference edge")
+        return waveforms.phase_errors(samples[:1], t, wave["tap1_p"] - wave["tap1_n"])[0]
 
     def check_window(self, band, vctrl):
         if not HEADROOM <= vctrl <= self.vdd - HEADROOM:
             raise ValueError(f"vctrl {vctrl:.4f} V for {F_TARGET / 1e9} GHz in band {band} "
                              f"is outside the window {HEADROOM} to {self.vdd - HEADROOM} V")
 
-    def place_reference(self, wave):
-        """Source delay of the reference for the closed run, from the open-loop run."""
+    def place_reference(self, wave, source_delay):
+        """Source delay and first edge time of the reference, from an open-loop run."""
         t = wave["time"]
         half = self.vdd / 2
         ref_rises = waveforms.crossings(t, wave["ref"], half, "rise")
@@ -394,7 +415,7 @@ class Bench:
         fb_rises = waveforms.crossings(t, wave["fb"], half, "rise")
         if ref_rises.size < 1:
             raise ValueError("no reference edge in the open-loop run")
-        driver_delay = ref_rises[0] - PRE_REF_DELAY
+        driver_delay = ref_rises[0] - source_delay
         following = smp_falls[np.searchsorted(smp_falls, ref_rises[0]):]
         if following.size < 1:
             raise ValueError("no sampling instant after the reference edge")
@@ -479,8 +500,7 @@ def main():
         raise ValueError(f"no stand-in for {', '.join(sorted(unknown))}")
 
     bench = Bench(standins)
-    band, vctrl, wave = bench.characterise()
-    source_delay, ref_time = bench.place_reference(wave)
+    band, vctrl, source_delay, ref_time = bench.characterise()
     stop = ref_time + (options.settle + options.window) * T_REF + T_REF / 2
     wave = bench.simulate("closed", band=band, vctrl=vctrl, ref_delay=source_delay,
                           closed=True, stop=stop)

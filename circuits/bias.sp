@@ -7,7 +7,7 @@ Npoff vbp en vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the pmos mirror off wh
 Nnoff vbn enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the nmos side off while en is low
 
 * constant-gm core
-Nm1a vbn vbn m1s vss nmos_lvt l=21n nfin=8 $ 8 fins: 1.25 uA a fin, weak inversion
+Nm1a vbn vbn m1s vss nmos_lvt l=21n nfin=8 $ 8 fins: 1.25 uA a fin, moderate inversion (gm/ID about 20)
 Nm1b m1s vbn vss vss nmos_lvt l=21n nfin=8 $ 8 fins: stacked with Nm1a for 42 nm length
 Nm2a vbp vbn m2s vss nmos_lvt l=21n nfin=32 $ 32 fins: 4x Nm1a, sets gm = ln4 / Rgm
 Nm2b m2s vbn ns vss nmos_lvt l=21n nfin=32 $ 32 fins: stacked with Nm2a

@@ -18,14 +18,14 @@ Npdni dni dnb vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: drives the sink switch
 
 * reference diode, 10 uA from the bias
 Nref ib en nd vss nmos_lvt l=21n nfin=4 $ 4 fins: about 35 mV drop at 10 uA
-Nda nd nd nds vss nmos_lvt l=21n nfin=8 $ 8 fins: 1.25 uA a fin, weak inversion for a low Vdsat
+Nda nd nd nds vss nmos_lvt l=21n nfin=8 $ 8 fins: 1.25 uA a fin, moderate inversion (gm/ID about 19) for a low Vdsat
 Ndb nds nd vss vss nmos_lvt l=21n nfin=8 $ 8 fins: stacked with Nda for 42 nm length
 Noff nd enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the mirror off while en is low
 
 * pmos diode leg, 10 uA
 Nla pd nd nls vss nmos_lvt l=21n nfin=8 $ 8 fins: copy of the reference stack
 Nlb nls nd vss vss nmos_lvt l=21n nfin=8 $ 8 fins: copy of the reference stack
-Nppa pd pd pps vdd pmos_lvt l=21n nfin=12 $ 12 fins: 0.8 uA a fin, weak inversion so the source works with 0.15 V headroom
+Nppa pd pd pps vdd pmos_lvt l=21n nfin=12 $ 12 fins: 0.8 uA a fin, moderate inversion (gm/ID about 19) so the source works with 0.15 V headroom
 Nppb pps pd vdd vdd pmos_lvt l=21n nfin=12 $ 12 fins: stacked with Nppa for 42 nm length
 Npoff pd en vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the pmos mirror off while en is low
 

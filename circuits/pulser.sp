@@ -11,15 +11,15 @@ Nrefg_n refg refn vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 * sampling pulse width
 Nwidth1_p width1 refg vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwidth1_n width1 refg vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwidth1_load_n width1_load width1 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwidth2_p width2 width1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwidth2_n width2 width1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth2_load_p width2_load width2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwidth2_load_p width2_load width2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwidth2_load_n width2_load width2 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwidth3_p width3 width2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwidth3_n width3 width2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth3_load_p width3_load width3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwidth3_load_p width3_load width3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwidth3_load_n width3_load width3 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nsmp_gate_pa smp_n refg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_gate_pb smp_n width3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
@@ -41,47 +41,47 @@ Nstart3_n start start2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 * pump window length
 Nwindow1_p window1 start vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow1_n window1 start vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow1_load_p window1_load window1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow1_load_p window1_load window1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow1_load_n window1_load window1 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow2_p window2 window1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow2_n window2 window1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow2_load_p window2_load window2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow2_load_p window2_load window2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow2_load_n window2_load window2 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow3_p window3 window2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow3_n window3 window2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow3_load_p window3_load window3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow3_load_p window3_load window3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow3_load_n window3_load window3 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow4_p window4 window3 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow4_n window4 window3 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow4_load_p window4_load window4 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow4_load_p window4_load window4 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow4_load_n window4_load window4 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow5_p window5 window4 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow5_n window5 window4 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow5_load_p window5_load window5 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow5_load_p window5_load window5 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow5_load_n window5_load window5 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow6_p window6 window5 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow6_n window6 window5 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow6_load_p window6_load window6 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow6_load_p window6_load window6 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow6_load_n window6_load window6 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow7_p window7 window6 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow7_n window7 window6 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow7_load_p window7_load window7 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow7_load_p window7_load window7 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow7_load_n window7_load window7 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow8_p window8 window7 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow8_n window8 window7 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow8_load_p window8_load window8 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow8_load_p window8_load window8 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow8_load_n window8_load window8 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow9_p window9 window8 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow9_n window9 window8 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow9_load_p window9_load window9 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow9_load_p window9_load window9 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow9_load_n window9_load window9 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow10_p window10 window9 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow10_n window10 window9 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow10_load_p window10_load window10 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow10_load_p window10_load window10 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow10_load_n window10_load window10 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow11_p window11 window10 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow11_n window11 window10 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow11_load_p window11_load window11 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load that sets about 34 ps a stage at tt
+Nwindow11_load_p window11_load window11 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt as the measured 0.39 ns pump window gives
 Nwindow11_load_n window11_load window11 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Npump_gate_pa pump_n start vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
 Npump_gate_pb pump_n window11 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter

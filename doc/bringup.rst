@@ -75,6 +75,113 @@ frequency at every corner.
 Ring and tap buffer power at tt is 0.36 mW (band 0, vctrl = vdd/2), against a budget of 3.0 mW.
 The ring's noise (impulse sensitivity and .noise) has not been run yet.
 
+Sub-sampling detector
+---------------------
+
+The detector bench drives the sampler from two kit inverters with 5.0 GHz pulses and 20 ps edges,
+and the pulser from the 250 MHz reference through a kit inverter. It sweeps the timing of the
+reference against the ring over 17 points from -60 to +60 ps, and runs about 190 CPU s a corner.
+
+.. list-table:: Detector bench, schematic, kit-inverter drive
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gm at the middle trim code (uS)
+     - 10.95
+     - 9.80
+     - 13.16
+   * - gm at codes 0 and 15 (uS)
+     - 5.70, 15.34
+     - 5.12, 13.64
+     - 6.86, 18.42
+   * - Ron times Ch (ps)
+     - 3.33
+     - 5.42
+     - 1.97
+   * - Kd (nA/ps)
+     - 74.8
+     - 54.8
+     - 121.1
+   * - Linear range (ps)
+     - 11.1
+     - 20.9
+     - 6.5
+   * - Current zero after the sampling edge (ps)
+     - 5.15
+     - 7.51
+     - 3.04
+   * - Pump leakage, window closed (nA)
+     - 0.0055
+     - 0.25
+     - 0.0077
+   * - Power (mW)
+     - 0.036
+     - 0.037
+     - 0.042
+
+The kit inverters give edges much sharper than the ring's tap buffer (dv/dphi about 2 V/rad at
+tt against 0.35 V/rad in the plan), so this Kd overstates the loop's. One run at tt with the tap
+buffer as the drive gave about 26 to 37 nA/ps near the centre, with a sinusoidal characteristic
+peaking near 530 nA, and the lockdet window then came out as wide as the linear range. The loop
+takes its gain from the real tap. gm times rspread stays within 10.5 to 11.8 across the corners,
+because the pump's degeneration resistor tracks R1. The crossings and mismatch were not run.
+
+Helper loop, filter and bias
+----------------------------
+
+The fll bench measures the dead zones of the PFD from three cycles per code (the offset where the
+gated pulse width extrapolates to zero), the helper pump, the filter's preset switch and the bias.
+A direct sweep of the offset took over 13 CPU minutes for one deck and was abandoned. A run takes
+about 6 CPU minutes a corner.
+
+.. list-table:: fll bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Dead zone, codes 00 and 01 (ps)
+     - 64.7, 81.5
+     - 106.7, 131.2
+     - 32.4, 44.3
+   * - Dead zone, codes 10 and 11 (ps)
+     - 602.7, 619.9
+     - 921.1, 946.1
+     - 372.3, 383.9
+   * - Pump up and down at vdd/2 (uA)
+     - 19.87, 19.69
+     - 20.89, 21.11
+     - 20.82, 20.58
+   * - Pump leakage, worst (nA)
+     - 0.012
+     - 0.085
+     - 0.020
+   * - Preset switch leakage (nA)
+     - 0.047
+     - 0.38
+     - 0.079
+   * - Bias output (uA)
+     - 9.94
+     - 10.86
+     - 10.29
+   * - vmid (V)
+     - 0.3499
+     - 0.3313
+     - 0.3680
+   * - C1 preset to within 5 mV (ns)
+     - 65
+     - 99
+     - 41
+
+The hold zones meet their rule at both ends. The acquisition zones are on target only at tt,
+because the ramp follows the RC spread, and the dn zone is about 12 ps narrower than the up zone.
+The C1 preset at ss_hot takes nearly all of the 0.1 us that the lock sequence gives to bias start
+and preset. The crossings, mismatch and doubled wire loads were not run.
+
 Divider
 -------
 

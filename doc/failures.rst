@@ -36,6 +36,72 @@ Common-mode latch
    ring without a start input could power up dead. Stage 1 has 12-fin kick devices, strong enough
    to overturn its inverters, and the ring starts within one cycle of kick falling.
 
+Detector path
+-------------
+
+Off NMOS stacks without an operating point
+   Through OSDI, a stack of two off NMOS devices of rvt, lvt or sram flavour gave NaN at ff_cold,
+   and stacks of three failed even at tt. Logic stacks that can be off at DC use slvt, and the
+   delay chains use single devices.
+
+Shorted MOS capacitor
+   A device with drain, source and bulk joined made the matrix singular at its thermal node. The
+   delay loads are the gates of load inverters instead.
+
+Pulser without an operating point at ff_cold
+   The pulser deck found no operating point at ff_cold. Its transients start with ``uic``, the
+   first reference edge comes at 1.2 ns, and the bench checks that smp and pump are quiet before
+   it.
+
+Offset of the transconductor pump
+   A single slvt diode as the sink mirror left -1.1 uA at zero input through channel-length
+   modulation. A two-device lvt sink mirror holds its reference near mid-rail and leaves
+   -0.41 uA.
+
+Slow characteristic sweep
+   Two 9 ns cycles a point took about two minutes each. Each point now runs one cycle that ends
+   after the pump window, and one full cycle is run for power.
+
+Helper loop and bias
+--------------------
+
+Kit logic too slow to simulate
+   A PFD built from kit gates carried about 294 devices and 3939 parasitic elements. Only the
+   flip-flops and the tie cell come from the kit, and the gates are the block's own.
+
+Negative acquisition zone
+   The reset path from the fb edge to the end of up took 190 ps, longer than the dead-zone ramp,
+   so the acquisition zone came out at -11 ps at tt. The ramp capacitance was raised.
+
+Hold width spread
+   The first cut put code 10 at 347 ps at ff_cold and code 11 at 1042 ps at ss_hot. A 6-fin
+   charging device, an 8-fin hold switch, and code 11 set to code 10 plus the small step bring
+   both inside the rule.
+
+Operating point with kit flip-flops
+   Several kit flip-flops at full supply did not converge. The transient decks ramp the supplies
+   from zero.
+
+Time step too small in the kit inverter
+   A 10 ps step at tt and 5 ps at ff_cold aborted in the kit inverter that drives the clocks. The
+   helper decks use 2 ps.
+
+Singular matrix in the pump's operating points
+   Separate operating points at ss_hot logged a singular matrix during gmin stepping. The pump is
+   measured in one DC sweep.
+
+Bias start from shutdown
+   With en low, vmid and the filter float, and the operating point failed at ff_cold. The bench
+   ramps the supply with en low and raises en after 20 ns.
+
+vmid 10 mV high
+   The 8-fin enable device in the vmid divider had 680 ohm against 300 ohm on the other side. It
+   is 18 fins.
+
+Start-up device left on
+   At ff_cold the start-up sense node sat at 0.235 V, the start-up device stayed partly on, and
+   the bias current rose to 15 uA. An 8-fin sense device and an rvt start-up device cure it.
+
 Divider
 -------
 

@@ -115,12 +115,82 @@ The pump currents and leakage come from a DC sweep of out over 0.15 V, vdd/2 and
 with the four pumps fed by the four bias outputs. Power is the average over four reference
 cycles at 250 MHz with fb 300 ps late at code 00. The start-up runs ramp the supply from zero
 with en high, and ramp it with en low and raise en after 20 ns. Start-up passes when every bias
-output settles within 10 % of its DC value and the C1 node within 5 mV of vdd/2.
+output settles within 10 % of its DC value and the C1 node within 5 mV of vdd/2. One run takes
+about 6 minutes of CPU at each corner, of which the two dead-zone decks (run side by side) take
+4 minutes.
 
 Results
 -------
 
-RESULTS_TABLE
+The figures below are from the schematic, one run of the testbench at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Dead zone, code 00 (ps)
+     - 65
+     - 107
+     - 32
+   * - Dead zone, code 01 (ps)
+     - 82
+     - 131
+     - 44
+   * - Dead zone, code 10 (ps)
+     - 603
+     - 921
+     - 372
+   * - Dead zone, code 11 (ps)
+     - 620
+     - 946
+     - 384
+   * - Dead zone on dn, code 00 (ps)
+     - 53
+     - 88
+     - 26
+   * - Pump source at vdd/2 (uA)
+     - 19.9
+     - 20.9
+     - 20.8
+   * - Pump sink at vdd/2 (uA)
+     - 19.7
+     - 21.1
+     - 20.6
+   * - Pump off leakage, worst of three levels (nA)
+     - 0.012
+     - 0.085
+     - 0.020
+   * - Preset switch leakage, worst of three levels (nA)
+     - 0.047
+     - 0.382
+     - 0.079
+   * - Bias output current (uA)
+     - 9.94
+     - 10.86
+     - 10.29
+   * - vmid - vdd/2 (mV)
+     - -0.1
+     - -1.2
+     - 0.5
+   * - Bias start from zero
+     - 1
+     - 1
+     - 1
+   * - Preset of C1 to 5 mV from supply ramp (ns)
+     - 65
+     - 99
+     - 41
+   * - PFD and pump power at 250 MHz (mW)
+     - 0.039
+     - 0.039
+     - 0.043
+   * - Bias power (mW)
+     - 0.087
+     - 0.076
+     - 0.111
 
 Notes
 -----
@@ -128,4 +198,8 @@ Notes
 The dead-zone figure is the extrapolated zero-width offset. A pulse of a few picoseconds does not
 reach full swing at upd, so the smallest offset that gives a visible pulse is slightly larger.
 The acquisition zones at ss_hot are above the 60 to 80 ps of the JASFAB architecture (section
-Loop design), because the ramp delay follows the corner spread.
+Loop design), because the ramp delay follows the corner spread. The dn zone is about 12 ps
+narrower than the up zone at code 00 at tt.
+
+With the supply ramp, the preset of C1 at ss_hot takes 99 ns, which uses the whole of the
+0.1 us given to bias start and preset in the lock sequence.

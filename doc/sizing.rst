@@ -103,18 +103,23 @@ cgg fully on. A transistor line that the script cannot read stops it.
    * - Band switch
      - Ron × C at most a tenth of the stage delay at 5 GHz (2.5 ps)
    * - Tap buffer edge
-     - 0.35 V/rad at 5 GHz, which is 11 V/ns
+     - 0.35 V/rad at 5 GHz, which is 11 V/ns, taken as the mean slope from 20 % to 80 %
    * - Sampler
      - Ron × Ch at most Tvco/20 at 5 GHz (10 ps)
    * - Output driver
      - 20 % to 80 % edge at most 20 ps into 150 fF
    * - Preset of C1
-     - five time constants in 20 ns
+     - within 5 mV of vmid inside the 0.1 µs start-up step, with the vmid divider's output resistance in series
    * - Constant-gm bias
-     - vgs(M1) − vgs(M2) = I × Rgm solved on the tables
+     - vgs of the small core device minus vgs of the large one equals I × Rgm, solved on the tables
+   * - gmpump transconductance
+     - Gm = 1/(1/gm + Rdegen/2) is 10 µS at the middle trim code
+   * - Weak inversion named in a size reason
+     - gm/ID at least 25
 
 A stack of two equal devices on one gate is read as a single device of half the fins. This holds
-well in weak inversion and overstates the stack's current in strong inversion.
+well in weak inversion. In strong inversion it understates the current of the stack, because
+velocity saturation lets a stack of two carry more than half.
 
 Limits
 ------

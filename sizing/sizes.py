@@ -18,6 +18,8 @@ STAGES = 4
 FABRIC_LOAD_FF = 150.0
 AGREE = (0.67, 1.5)
 WEAK_INVERSION_GM_ID = 25
+PRESET_TIME_NS = 100.0
+PRESET_ERROR = 0.005
 
 DEVICE_LINE = re.compile(r"^(N\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+(.*)$", re.IGNORECASE)
 PASSIVE_LINE = re.compile(r"^([RC]\w+)\s+(\S+)\s+(\S+)\s+\{?\s*([\d.]+)\s*([fpnkm]?)", re.IGNORECASE)
@@ -25,7 +27,8 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3, "m": 1e-3, "": 1.0}
 NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.IGNORECASE)
 CLAIMED_FINS = re.compile(r"^(\d+)\s+fins?\b")
 CLAIMED_DENSITY = re.compile(r"(\d+(?:\.\d+)?)\s*uA a fin")
-CLAIMED_GATE = re.compile(r"gate load (?:of |about |near )?(\d+(?:\.\d+)?)\s*fF", re.IGNORECASE)
+CLAIMED_GATE = re.compile(r"gate load (?:of |about |near )?(\d+(?:\.\d+)?)\s*fF|(\d+(?:\.\d+)?)\s*fF of gate",
+                          re.IGNORECASE)
 CLAIMED_RON = re.compile(r"Ron (?:near|about|of)?\s*(\d+(?:\.\d+)?)\s*(k?)ohm", re.IGNORECASE)
 RAILS = {"vss": 0.0, "0": 0.0, "vdd": VDD}
 
@@ -151,7 +154,7 @@ def find(devices, name):
 # sizes from the tables
 
 def table_rules(report, tables):
-    nmos, pmos = tables["nmos_lvt"], tables["pmos_lvt"]
+    nmos = tables["nmos_lvt"]
     inverter, switch = tables["inverter"], tables["switch"]
     headroom_gm_id = 2 / HEADROOM
     report.line("Sizes from the tables (tt, 0.70 V, 25 C, l = 21n)")
@@ -208,11 +211,10 @@ def table_rules(report, tables):
                 f" {FABRIC_LOAD_FF:g} fF -> {fins:.0f} fins at tt")
 
     # loop filter preset
-    tau = 20e3 / 5
+    total = PRESET_TIME_NS / (3.7 * 1e-3 * math.log(VDD / 2 / PRESET_ERROR)) / 1e3
     ron = switch.ron("nmos_lvt", 1, VDD / 2)
-    limit = tau / 3.7
-    report.line(f"  lpf preset of C1: five time constants in 20 ns -> Ron <= {limit / 1e3:.2f} kohm at vmid"
-                f" -> {ron:.1f} kohm a fin -> {ron / limit * 1e3:.0f} fins")
+    report.line(f"  lpf preset of C1 (3.7 pF) to {PRESET_ERROR * 1e3:g} mV within {PRESET_TIME_NS:g} ns -> switch and vmid"
+                f" source together <= {total:.2f} kohm, the switch at vmid {ron:.1f} kohm a fin")
     report.line("")
 
 
@@ -334,10 +336,16 @@ def drawn_claims(report, tables, devices):
         gate = CLAIMED_GATE.search(device.reason)
         if gate and device.model in tables:
             table = tables[device.model]
-            report.compare(f"{device.block} {device.name} gate load", float(gate.group(1)),
-                           table.cgg_mean_per_fin() * device.nfin, "fF",
-                           f"charge over a full swing, {table.cgg_on_per_fin() * device.nfin:.2f} fF fully on",
-                           kind="in its reason")
+            claimed_gate = float(gate.group(1) or gate.group(2))
+            mean, on = table.cgg_mean_per_fin() * device.nfin, table.cgg_on_per_fin() * device.nfin
+
+            # a reason that names a state ("while op is high") means the device fully on
+            if "while" in device.reason:
+                report.compare(f"{device.block} {device.name} gate load", claimed_gate, on, "fF",
+                               f"fully on, {mean:.2f} fF as charge over a full swing", kind="in its reason")
+            else:
+                report.compare(f"{device.block} {device.name} gate load", claimed_gate, mean, "fF",
+                               f"charge over a full swing, {on:.2f} fF fully on", kind="in its reason")
 
         ron = CLAIMED_RON.search(device.reason)
         if ron:
@@ -501,11 +509,28 @@ def drawn_rules(report, tables, blocks, directory=CIRCUITS):
             report.compare(f"{block} {name} at {amps} uA (stack of {device.stack})", device.nfin, wanted, "fins",
                            f"fewest fins for vdsat <= {HEADROOM} V", rule="least")
 
-    found = parts("lpf").get("lpf preset", "Npzero")
+    found = parts("lpf").get("lpf preset", "Npzero", "C1")
     if found:
-        limit = 20e3 / 5 / 3.7 / 1e3
-        wanted = switch.ron(found[0].model, 1, VDD / 2) / limit
-        report.compare("lpf preset switch on C1", found[0].nfin, wanted, "fins", "five time constants of C1 in 20 ns")
+        device, capacitor = found
+        ron = switch.ron(device.model, device.nfin, VDD / 2)
+
+        # vpre comes from the bias divider, whose own output resistance is in series with the switch
+        source = 0.0
+        found = parts("bias").get("lpf preset source", "Rtop", "Rbot", "Nptop", "Nbot")
+        if found:
+            top, bottom, top_switch, bottom_switch = found
+            source = parallel(top.value / 1e3 + switch.ron(top_switch.model, top_switch.nfin, VDD),
+                              bottom.value / 1e3 + switch.ron(bottom_switch.model, bottom_switch.nfin, 0.0))
+        tau = (ron + source) * 1e3 * capacitor.value * 1e9
+        settle = tau * math.log(VDD / 2 / PRESET_ERROR)
+        report.line(f"  lpf: {device.nfin} fins at vmid {ron:.2f} kohm plus {source:.2f} kohm of vmid source with C1"
+                    f" {capacitor.value * 1e12:g} pF -> tau {tau:.1f} ns -> {settle:.0f} ns from a rail-to-mid step"
+                    f" to within 5 mV")
+        report.compare("lpf preset time", settle, PRESET_TIME_NS, "ns", rule="most",
+                       kind="from the table at the drawn sizes", reference="allowed")
+        claimed = re.search(r"in about (\d+(?:\.\d+)?) ns", device.reason)
+        if claimed:
+            report.compare("lpf preset time", float(claimed.group(1)), settle, "ns", kind="in its reason")
 
 
 def device_line(tables, device):
