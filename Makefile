@@ -36,7 +36,7 @@ sizes: setup
 	$(PY) sizing/sizes.py
 
 plots: setup
-	$(PY) benches/plot_ring.py doc/ring_tuning_tt.csv doc/ring_tuning_tt.png
+	$(PY) benches/plot_ring.py doc/ring_tuning_tt.csv --run "signoff sim signoff/jasfab.toml ring --corner tt" --output doc/ring_tuning_tt.png
 	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv doc/lock_transient_tt.png
 
 clean:
