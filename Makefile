@@ -35,9 +35,14 @@ sizing: setup
 sizes: setup
 	$(PY) sizing/sizes.py
 
+# tuning curves and lock transient, from fresh bench runs at tt
 plots: setup
+	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+	cp build/signoff/jasfab.sim.ring/spec/ring/tt/ring_tuning.csv doc/ring_tuning_tt.csv
 	$(PY) benches/plot_ring.py doc/ring_tuning_tt.csv --run "signoff sim signoff/jasfab.toml ring --corner tt" --output doc/ring_tuning_tt.png
-	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv doc/lock_transient_tt.png
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	cp build/signoff/jasfab.sim.loop/spec/loop/tt/phase_error.csv doc/lock_transient_tt.csv
+	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv --run "signoff sim signoff/jasfab.toml loop --corner tt" --output doc/lock_transient_tt.png
 
 clean:
 	rm -rf build

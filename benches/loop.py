@@ -72,7 +72,7 @@ FIRST_EDGE_MIN = 0.2e-9
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 14
 WINDOW_CYCLES = 20
 
 LEAVES = ("ring", "tapbuf", "pulser", "sampler", "gmpump", "lockdet", "pfd", "fllpump",
@@ -85,8 +85,8 @@ RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
 CONTROL_BITS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "dz0", "dz1",
                 "p0", "p1", "p2", "p3", "ext", "en_bias", "en_sspd", "en_fll", "pre", "kick")
 STATUS = ("upd", "dnd", "inwin", "cnt")
-VECTORS = ("ring_p", "ring_n", "tap1_p", "tap1_n", "smp", "ref", "fb", "up", "dn", "clk_far", "vctrl", "lpf_out",
-           "supply")
+VECTORS = ("ring_p", "ring_n", "tap1_p", "tap1_n", "smp", "ref", "fb", "up", "dn", "clk_far",
+           "vctrl", "lpf_out", "supply")
 
 
 def bit_levels(band, closed):
@@ -140,24 +140,24 @@ def secant_vctrl(points, target):
     return v1 + (target - f1) * (v1 - v0) / (f1 - f0)
 
 
-def reference_time(fb_edges, ring_rises, smp_delay, offset, earliest):
-    """Time of the first reference edge at the top's ref input.
+def reference_time(fb_edges, tap_rises, smp_delay, offset, earliest):
+    """Time of the first reference edge at the top's ref input, and of its fb edge.
 
     The edge goes as near as it can to the first divider edge after earliest,
     so that the PFD sees both inside its dead zone, while the sampling instant
     (ref edge plus smp_delay) lands exactly offset away from a rising crossing
-    of the ring. Of the two candidates (ring early or late by offset) the one
-    nearer the divider edge is taken.
+    of the sampler's tap. Of the two candidates (ring early or late by offset)
+    the one nearer the divider edge is taken.
     """
     fb_edges = np.asarray(fb_edges, dtype=float)
-    ring_rises = np.asarray(ring_rises, dtype=float)
+    tap_rises = np.asarray(tap_rises, dtype=float)
     later = fb_edges[fb_edges >= earliest]
     if later.size == 0:
         raise ValueError(f"no divider edge after {earliest:.4g} s")
     first = later[0]
-    if ring_rises.size < 2:
-        raise ValueError("fewer than two ring crossings")
-    crossing = ring_rises[np.argmin(np.abs(ring_rises - (first + smp_delay)))]
+    if tap_rises.size < 2:
+        raise ValueError("fewer than two tap crossings")
+    crossing = tap_rises[np.argmin(np.abs(tap_rises - (first + smp_delay)))]
     candidates = np.array([crossing + offset, crossing - offset]) - smp_delay
     candidates = candidates[candidates >= earliest]
     if candidates.size == 0:
@@ -342,7 +342,7 @@ class Bench:
         return min(candidates, key=lambda band: abs(found[band] - F_TARGET)), found
 
     def characterise(self):
-        """Band and vctrl for F_TARGET, and the open-loop run made at them."""
+        """Band, vctrl, reference source delay and first reference edge for the closed run."""
         band, found = self.choose_band()
         middle = self.vdd / 2
         points = [(middle, found[band])]
@@ -361,8 +361,9 @@ class Bench:
         print(f"band {band}, ring alone {vctrl:.5f} V, gain {gain / 1e9:.3f} GHz/V",
               file=sys.stderr)
 
-        # the reference of each open-loop run is placed from the run before, so the
-        # last one sees exactly the reference edges and sampler kicks of the closed run
+        # the reference of each open-loop run is placed from the run before, because the
+        # tracking sampler loads the tap and moves its crossing by about 17 ps
+        # against an idle tap, so only a run with the final timing shows the first error
         source_delay = PRE_REF_DELAY
         placed = None
         for attempt in range(OPEN_RUNS):
@@ -383,7 +384,7 @@ class Bench:
 
             if placed is not None:
                 first = self.first_error(wave, placed)
-                print(f"open{attempt}: first sample {first * 1e12:.1f} ps from the ring",
+                print(f"open{attempt}: first sample {first * 1e12:.1f} ps from the tap crossing",
                       file=sys.stderr)
                 if on_frequency and abs(abs(first) - INITIAL_ERROR) <= PLACEMENT_TOLERANCE:
                     return band, vctrl, source_delay, placed

@@ -46,7 +46,7 @@ def plot(columns, run, output):
     error_axis.plot(time, columns["error_ps"], "o-", markersize=3, color="tab:blue")
     error_axis.axhline(0, color="grey", linewidth=0.5)
     error_axis.set_xlabel("time (ns)")
-    error_axis.set_ylabel("phase error (ps), positive = ring early", color="tab:blue")
+    error_axis.set_ylabel("phase error (ps), ring early > 0", color="tab:blue")
 
     window = [t for t, flag in zip(time, columns["window"]) if flag]
     if window:

@@ -256,3 +256,73 @@ passives at 0.8 gave 50.55 to 50.80 %, and ff_cold with the passives at 1.2 gave
 In hand decks at tt and 5.0 GHz, an input duty of 45 % came out at 50.2 % and 55 % at 50.5 %. With
 the duty integrator disconnected and its node held, the 45 % input came out at 46.7 %. Mismatch was
 not run.
+
+Closed loop
+-----------
+
+The loop was first closed at N = 20 (5.0 GHz) with behavioural stand-ins for every block, kept
+under benches/behavioural/, and the blocks were then swapped for their transistors in groups as
+they became ready. Every run starts near lock from preset codes (band from a search on the ring
+alone, middle trim, hold dead zone, detector and helper enabled, kick and preset low), a preset
+vctrl, and a reference placed so that the first sample falls about 40 ps from the ring's rising
+zero crossing. Every control bit is static through 10 kohm to a rail, so no logic acts during a
+run. The figures are taken over the window of 20 reference cycles after the settling cycles (10
+in these runs).
+
+.. list-table:: Loop bench at tt, schematic, swaps in order
+   :header-rows: 1
+
+   * - Run
+     - Transistor blocks (the rest behavioural)
+     - First error (ps)
+     - Window worst (ps)
+     - Notes
+     - CPU (s)
+   * - 1
+     - none
+     - +37.3
+     - 9.8
+     - no count errors, no helper pulses, stand-in band 17
+     - 80
+   * - 2
+     - ring, tapbuf
+     - +19.4
+     - 13.0
+     - band 4 at 0.3457 V; the first sample was placed from an idle tap and missed 30 to 50 ps
+     - 431
+   * - 3
+     - and lpf, bias, fllpump
+     - +40.6
+     - 23.1
+     - the stand-in sampler put false crossings on the transistor tap
+     - 518
+   * - 4
+     - and pulser, sampler, gmpump, lockdet
+     - +41.3
+     - 2.7
+     - settled in 4 cycles
+     - 877
+   * - 5
+     - all, older placement
+     - -25.3
+     - 6.2
+     - missed the 30 to 50 ps start, 1.07 mW
+     - 1693
+   * - 6
+     - all
+     - -43.8
+     - 8.06
+     - no count errors, no helper pulses, 1.07 mW
+     - 1776
+
+In run 6 the error went from -43.8 through -19.3, -5.4, +23.1 and +29.6 ps, stayed within 8 ps
+from the sixth cycle and sat near +3.6 ps by cycle 29. The worst value of the window was its first
+cycle, so the bench now settles for 14 cycles before its window. The loop overshoots because its
+gain is well above the plan: the ring's Kvco at 5 GHz is 4.9 GHz/V against 1.6 GHz/V, and the
+trim was left at its middle code. The duty cycle of clk_out at the far end of the fabric load was
+50.3 to 50.5 %. Of the 1776 CPU s, seven ring-alone runs took about 40 s, three open-loop runs
+231 s and the closed run 1510 s (about 12 s per ns at a 3 ps step), against the architecture's
+20 minutes. A 4 ps step aborts in the kit cells of the divider.
+
+While the sampler tracks, it loads the tap and moves its zero crossing by about 17 ps, so the
+reference is placed from open-loop runs of the whole deck with the reference at its final timing.

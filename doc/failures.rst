@@ -147,3 +147,26 @@ ngspice exits 0 after errors
 Loose picosecond tests
    The default absolute tolerance of ``pytest.approx`` is 1e-12, so a 3 ps result matched 4 ps in
    a first test of the settled error. Every test at picosecond scale now gives its tolerance.
+
+Closed loop
+-----------
+
+Time step too small in the whole deck
+   The whole deck aborted at a 4 ps step. The log named the reference driver, but swapping blocks
+   for stand-ins traced it to the kit buffer in the divider. The loop runs at 3 ps.
+
+First sample off its target
+   The first sample landed at +19 and -25 ps instead of 40 ps, because the tracking sampler loads
+   the tap and moves its crossing by about 17 ps against a pre-run with the reference elsewhere.
+   The open-loop runs are repeated with the reference at its final timing until the first sample
+   is within 5 ps of its target.
+
+vctrl fell after the start
+   With ``uic`` the filter's C1 started at 0 V and pulled vctrl down through R1. C1's node is set
+   by ``.ic`` with the filter's output and vctrl.
+
+Behavioural stand-ins
+   The stand-ins needed 1e12 ohm leaks on floating hold and state nodes, non-overlapping track
+   and hold levels in the divider, and a 10 ps time constant in the PFD latch, which rang under
+   trap at 1 ps. The stand-in sampler (20 fF behind 500 ohm) still puts false crossings on a
+   transistor tap. It is used for bring-up only.

@@ -13,6 +13,7 @@ Cfb_d fb_rc vss 6f ic=1
 Bfb_set fb_set vss v = v(fb_a)*(1-(0.5+0.5*tanh(20*(v(fb_rc)-0.5))))
 
 * set-reset latches, state 0 to 1, bistable while neither input is active
+* the state time constant is 10 ps because trap rings on a 1 ps state at 3 to 4 ps steps
 Bup_q vss up_q i = glatch*((1-v(ref_set))*(1-v(reset))*((0.5+0.5*tanh(10*(v(up_q)-0.5)))-v(up_q)) + v(ref_set)*(1-v(up_q)) - v(reset)*v(up_q))
 Cup_q up_q vss {clatch}
 Rup_q up_q vss 1e12
