@@ -82,8 +82,10 @@ Findings
        30 minutes.
      - The first ring bench was timed and the budgets were set from it. Lean benches, and a
        transistor loop of a few hundred nanoseconds.
-     - Partly. CPU times are recorded in the bring-up record and the README. The two-run form
-       and the row loop_correction wait for the model bench and are pending.
+     - Partly. CPU times are recorded in the bring-up record and the README. The transistor
+       loop at tt takes about 30 CPU minutes (1776 s in its bring-up run, the closed run 1510 s
+       of it at a 3 ps step), over the 20-minute budget, and stands in the pending list. The
+       two-run form and the row loop_correction wait for the model bench and are pending.
    * - R9
      - medium
      - The kit's cards set no flicker parameters, so the BSIM-CMG defaults apply and the ring and

@@ -63,11 +63,11 @@ loop run, so no logic acts in it.
 | ring_f_high_wire2x (GHz) | at least 5.0 | 7.599 | 5.774 | 9.578 | ring, wscale = 2 |
 | ring_overlap_wire2x (%) | at least 30 | 111.8 | 63.3 | 190.3 | ring, wscale = 2 |
 | ring_kick_start | 1 | 1 | 1 | 1 | ring |
-| loop_lock_typical, settled error (ps) | at most 10 | LOOP_ERR | | | loop |
-| loop_lock, settled error (ps) | at most 10 | LOOP_ERR | LOOP_SS | LOOP_FF | loop |
-| loop_count, count errors | 0 | LOOP_COUNT | LOOP_SS | LOOP_FF | loop |
-| loop_helper_quiet, helper pulses | 0 | LOOP_HELPER | LOOP_SS | LOOP_FF | loop |
-| power (mW, at 5.0 GHz) | at most 16 | LOOP_POWER | | | loop |
+| loop_lock_typical, settled error (ps) | at most 10 | 4.80 | | | loop |
+| loop_lock, settled error (ps) | at most 10 | 4.80 | LOOP_SS | LOOP_FF | loop |
+| loop_count, count errors | 0 | 0 | LOOP_SS | LOOP_FF | loop |
+| loop_helper_quiet, helper pulses | 0 | 0 | LOOP_SS | LOOP_FF | loop |
+| power (mW, at 5.0 GHz) | at most 16 | 1.07 | | | loop |
 | mmd_count, wrong ratios over N = 10 to 20 | 0 | 0 | 0 | 0 | mmd |
 | mmd_tap, wrong fvco/4 periods | 0 | 0 | 0 | 0 | mmd |
 | outbuf_duty_min (%) | at least 45 | 50.29 | 50.59 | 50.22 | outbuf |
