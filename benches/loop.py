@@ -11,8 +11,9 @@ ring and its four tap buffers) at vdd / 2, keeping the nearer of the two
 bands around 5.0 GHz, and finds the vctrl for 5.0 GHz there by secant steps.
 Open-loop runs of the whole deck (SSPD and helper disabled, filter preset by
 .ic) then correct vctrl with the ring's gain until the ring is within 1e-4 of
-5.0 GHz. The last of them is the pre-run, whose ring, divider and pulser
-timing places the reference. The closed run lasts --settle plus --window
+5.0 GHz. The first of them places the reference from its ring, divider and
+pulser timing, and each later one moves it by its own first error until the
+first sample lands. The closed run lasts --settle plus --window
 reference cycles, and every figure is taken over the window.
 
 Phase error follows benches/waveforms.phase_errors: the sampling instant
@@ -52,15 +53,17 @@ TRIM = 0b1000
 DEAD_ZONE = 0b10
 DIVIDER = {"p0": 0, "p1": 0, "p2": 1, "p3": 0, "ext": 0}
 
-# trap steps over about 3.5 ps abort in the kit cells' input networks (divider buffer, ref driver)
-MAX_STEP = 3e-12
+# trap steps over about 3.5 ps abort in the kit cells' input networks at tt, and 3 ps
+# steps already abort on the fast process, whose edges are fastest
+MAX_STEP = {"ff": 2e-12}
+MAX_STEP_DEFAULT = 3e-12
 EDGE = 20e-12
 RING_TIME = 3e-9
 RING_SKIP = 1e-9
 RING_TOLERANCE = 3e-4
 OPEN_TIME = 6.5e-9
 OPEN_SKIP = 2e-9
-OPEN_RUNS = 4
+OPEN_RUNS = 5
 FREQUENCY_TOLERANCE = 1e-4
 VCTRL_STEP = 0.03
 TAP_NEXT_LOAD = 1e-15
@@ -72,6 +75,7 @@ FIRST_EDGE_MIN = 0.2e-9
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
+SLOPE_LIMITS = (0.25, 4.0)
 SETTLE_CYCLES = 14
 WINDOW_CYCLES = 20
 
@@ -165,6 +169,30 @@ def reference_time(fb_edges, tap_rises, smp_delay, offset, earliest):
     return float(candidates[np.argmin(np.abs(candidates - first))]), float(first)
 
 
+def corrected_reference(trials, offset):
+    """Next reference time from (reference time, first error) pairs of earlier runs.
+
+    The target keeps the sign of the last error, so the run moves towards the
+    nearer of the two placements. The step uses the slope of the error against
+    the reference time from the last two runs, or 1 when there are not two
+    usable runs, because the sampler's kick onto the tap moves the crossing
+    with the reference edge.
+    """
+    if len(trials) < 1:
+        raise ValueError("no earlier run to correct from")
+    times = np.array([time for time, _ in trials], dtype=float)
+    errors = np.array([error for _, error in trials], dtype=float)
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError(f"unusable runs: {trials}")
+    target = offset if errors[-1] >= 0 else -offset
+    slope = 1.0
+    if len(trials) >= 2 and abs(times[-1] - times[-2]) > 1e-12:
+        measured = (errors[-1] - errors[-2]) / (times[-1] - times[-2])
+        if SLOPE_LIMITS[0] <= measured <= SLOPE_LIMITS[1]:
+            slope = measured
+    return float(times[-1] + (target - errors[-1]) / slope)
+
+
 def centred_windows(window_edges, edges, period):
     """Window edges moved to lie half a period away from the counted edges.
 
@@ -192,6 +220,7 @@ class Bench:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.corner = os.environ["SIGNOFF_CORNER"]
+        self.max_step = MAX_STEP.get(os.environ["SIGNOFF_PROCESS"], MAX_STEP_DEFAULT)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.standins = standins
         self.cpu = 0.0
@@ -251,7 +280,7 @@ class Bench:
         lines.append("")
 
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
-                  f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
+                  f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic",
                   "let ring_p = v(xtop.ring_p1)", "let ring_n = v(xtop.ring_n1)",
                   "let tap1_p = v(xtop.tap1_p)", "let tap1_n = v(xtop.tap1_n)",
                   "let smp = v(xtop.smp)", "let ref = v(ref)", "let fb = v(xtop.fb)",
@@ -304,7 +333,7 @@ class Bench:
             lines.append(".ic " + " ".join(f"v(ring_{node})={level * vdd:.3f}"
                                            for node, level in zip(RING_NODES, RING_START)))
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
-                  f"tran 1p {RING_TIME:.6e} 0 {MAX_STEP:.3e} uic",
+                  f"tran 1p {RING_TIME:.6e} 0 {self.max_step:.3e} uic",
                   f"wrdata {data} v(ring_p1) v(ring_n1)", ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -361,11 +390,12 @@ class Bench:
         print(f"band {band}, ring alone {vctrl:.5f} V, gain {gain / 1e9:.3f} GHz/V",
               file=sys.stderr)
 
-        # the reference of each open-loop run is placed from the run before, because the
-        # tracking sampler loads the tap and moves its crossing by about 17 ps
-        # against an idle tap, so only a run with the final timing shows the first error
+        # place once from the early-reference run, then correct by each run's own first
+        # error, because the sampler's kick moves the tap crossing with the reference edge
+        # and a fresh placement from the moved crossing can flip between the two signs
         source_delay = PRE_REF_DELAY
         placed = None
+        trials = []
         for attempt in range(OPEN_RUNS):
             self.check_window(band, vctrl)
             wave = self.simulate(f"open{attempt}", band=band, vctrl=vctrl,
@@ -388,9 +418,16 @@ class Bench:
                       file=sys.stderr)
                 if on_frequency and abs(abs(first) - INITIAL_ERROR) <= PLACEMENT_TOLERANCE:
                     return band, vctrl, source_delay, placed
+                trials.append((placed, first))
             if not on_frequency:
                 vctrl += (F_TARGET - frequency) / gain
-            source_delay, placed = self.place_reference(wave, source_delay)
+            if placed is None:
+                source_delay, placed = self.place_reference(wave, source_delay)
+            else:
+                driver_delay = placed - source_delay
+                placed = corrected_reference(trials, INITIAL_ERROR)
+                source_delay = placed - driver_delay
+                self.check_placement(wave, placed)
         raise ValueError(f"no open-loop run within {FREQUENCY_TOLERANCE:.0e} of {F_TARGET / 1e9} GHz "
                          f"with the first sample placed, after {OPEN_RUNS} runs")
 
@@ -401,6 +438,16 @@ class Bench:
         if samples.size < 1:
             raise ValueError("no sampling instant after the reference edge")
         return waveforms.phase_errors(samples[:1], t, wave["tap1_p"] - wave["tap1_n"])[0]
+
+    def check_placement(self, wave, ref_time):
+        fb_rises = waveforms.crossings(wave["time"], wave["fb"], self.vdd / 2, "rise")
+        if fb_rises.size < 1:
+            raise ValueError("no divider edge in the open-loop run")
+        fb_time = fb_rises[np.argmin(np.abs(fb_rises - ref_time))]
+        print(f"ref moved to {ref_time * 1e9:.4f} ns ({(ref_time - fb_time) * 1e12:.1f} ps from fb)",
+              file=sys.stderr)
+        if ref_time < FIRST_EDGE_MIN or abs(ref_time - fb_time) > T_VCO:
+            raise ValueError(f"reference at {ref_time * 1e9:.4f} ns is not near a divider edge")
 
     def check_window(self, band, vctrl):
         if not HEADROOM <= vctrl <= self.vdd - HEADROOM:

@@ -317,7 +317,11 @@ in these runs).
 
 In run 6 the error went from -43.8 through -19.3, -5.4, +23.1 and +29.6 ps, stayed within 8 ps
 from the sixth cycle and sat near +3.6 ps by cycle 29. The worst value of the window was its first
-cycle, so the bench now settles for 14 cycles before its window. The loop overshoots because its
+cycle, so the bench now settles for 14 cycles before its window. Run through the project's
+configuration (``signoff sim signoff/jasfab.toml loop --corner tt``) with that settling time, the
+same start gives a worst error of 4.80 ps over the window, no count errors, no helper pulses and
+1.07 mW, in 2133 CPU s (1849 s of it the closed run). The error settles to about +4 ps, which is
+the detector's own offset from the tap crossing. The loop overshoots because its
 gain is well above the plan: the ring's Kvco at 5 GHz is 4.9 GHz/V against 1.6 GHz/V, and the
 trim was left at its middle code. The duty cycle of clk_out at the far end of the fabric load was
 50.3 to 50.5 %. Of the 1776 CPU s, seven ring-alone runs took about 40 s, three open-loop runs
@@ -326,3 +330,10 @@ trim was left at its middle code. The duty cycle of clk_out at the far end of th
 
 While the sampler tracks, it loads the tap and moves its zero crossing by about 17 ps, so the
 reference is placed from open-loop runs of the whole deck with the reference at its final timing.
+
+At ss_hot the bench chooses band 1 at 0.339 V (4.12 GHz/V on the ring alone), places the first
+sample at -39.4 ps after four open-loop runs, and settles to a worst window error of 6.26 ps with
+no count errors, no helper pulses and 0.864 mW, in 2163 CPU s (1813 s the closed run at a 3 ps
+step). At ff_cold it chooses band 10 at 0.359 V (5.44 GHz/V) and places the first sample at
++44.1 ps after three open-loop runs of 122 to 141 CPU s at a 2 ps step. The ff_cold closed run
+did not finish in the bring-up runs, and its figures come from the sign-off run.

@@ -170,3 +170,16 @@ Behavioural stand-ins
    and hold levels in the divider, and a 10 ps time constant in the PFD latch, which rang under
    trap at 1 ps. The stand-in sampler (20 fF behind 500 ohm) still puts false crossings on a
    transistor tap. It is used for bring-up only.
+
+Placement at ss_hot did not converge
+   Each open-loop run placed the reference again from the previous run's tap crossing, choosing
+   the nearer of the two 40 ps placements to the fb edge. The sampler's kick at the reference
+   edge moves the tap crossing with the reference, so the choice switched sides on every run
+   (-15.0 ps, then +15.2 ps). The reference is placed once from the first run, then moved by each
+   run's own first error, scaled by the slope of error against reference from the last two runs.
+   At ss_hot the first sample then went -15.0, -47.9 and -39.6 ps.
+
+Time step too small at ff_cold
+   The first open-loop run at ff_cold aborted at 1.74 ns with a 3 ps step, the log naming a band
+   bit. The same deck runs through at 2 ps, and setting the band bits by ``.ic`` did not help at
+   3 ps. The loop runs at 2 ps on the fast process and 3 ps elsewhere.

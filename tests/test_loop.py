@@ -78,6 +78,83 @@ def test_reference_without_ring_fails():
         loop.reference_time([1.0 * NS], [0.5 * NS], 0.12 * NS, 40 * PS, 0.2 * NS)
 
 
+# placement corrected by the first error
+
+def kicked_error(ref, slope=0.55, centre=3.64 * NS):
+    return slope * (ref - centre)
+
+
+def test_correction_keeps_an_early_sample_early():
+    ref = loop.corrected_reference([(3.613 * NS, -15 * PS)], 40 * PS)
+    assert ref == pytest.approx(3.588 * NS)
+
+
+def test_correction_keeps_a_late_sample_late():
+    ref = loop.corrected_reference([(3.668 * NS, 15 * PS)], 40 * PS)
+    assert ref == pytest.approx(3.693 * NS)
+
+
+def test_correction_uses_the_measured_slope():
+    first = 3.613 * NS
+    second = loop.corrected_reference([(first, kicked_error(first))], 40 * PS)
+    trials = [(first, kicked_error(first)), (second, kicked_error(second))]
+    third = loop.corrected_reference(trials, 40 * PS)
+    assert kicked_error(third) == pytest.approx(-40 * PS)
+
+
+def test_correction_slope_works_in_either_order():
+    early, late = 3.60 * NS, 3.62 * NS
+    forward = [(early, kicked_error(early)), (late, kicked_error(late))]
+    backward = [(late, kicked_error(late)), (early, kicked_error(early))]
+    for trials in (forward, backward):
+        ref = loop.corrected_reference(trials, 40 * PS)
+        assert kicked_error(ref) == pytest.approx(-40 * PS)
+
+
+def test_correction_ignores_a_slope_across_a_wrap():
+    trials = [(3.60 * NS, -90 * PS), (3.62 * NS, 95 * PS)]
+    ref = loop.corrected_reference(trials, 40 * PS)
+    assert ref == pytest.approx(3.565 * NS)
+
+
+def test_correction_without_runs_fails():
+    with pytest.raises(ValueError):
+        loop.corrected_reference([], 40 * PS)
+
+
+def test_correction_with_a_garbled_error_fails():
+    with pytest.raises(ValueError):
+        loop.corrected_reference([(3.6 * NS, float("nan"))], 40 * PS)
+
+
+def fb_wave():
+    time = np.linspace(0, 8 * NS, 8001)
+    fb = np.where((time > 3.634 * NS) & (time < 5.634 * NS), 0.7, 0.0)
+    return {"time": time, "fb": fb}
+
+
+def placement_bench():
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.vdd = 0.7
+    return bench
+
+
+def test_placement_near_fb_is_accepted():
+    placement_bench().check_placement(fb_wave(), 3.594 * NS)
+
+
+def test_placement_far_from_fb_fails():
+    with pytest.raises(ValueError):
+        placement_bench().check_placement(fb_wave(), 3.30 * NS)
+
+
+def test_placement_without_fb_fails():
+    wave = fb_wave()
+    wave["fb"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        placement_bench().check_placement(wave, 3.594 * NS)
+
+
 # count windows
 
 WINDOWS = 4.0 * NS * np.arange(6)

@@ -64,9 +64,9 @@ loop run, so no logic acts in it.
 | ring_overlap_wire2x (%) | at least 30 | 111.8 | 63.3 | 190.3 | ring, wscale = 2 |
 | ring_kick_start | 1 | 1 | 1 | 1 | ring |
 | loop_lock_typical, settled error (ps) | at most 10 | 4.80 | | | loop |
-| loop_lock, settled error (ps) | at most 10 | 4.80 | LOOP_SS | LOOP_FF | loop |
-| loop_count, count errors | 0 | 0 | LOOP_SS | LOOP_FF | loop |
-| loop_helper_quiet, helper pulses | 0 | 0 | LOOP_SS | LOOP_FF | loop |
+| loop_lock, settled error (ps) | at most 10 | 4.80 | 6.26 | not run yet | loop |
+| loop_count, count errors | 0 | 0 | 0 | not run yet | loop |
+| loop_helper_quiet, helper pulses | 0 | 0 | 0 | not run yet | loop |
 | power (mW, at 5.0 GHz) | at most 16 | 1.07 | | | loop |
 | mmd_count, wrong ratios over N = 10 to 20 | 0 | 0 | 0 | 0 | mmd |
 | mmd_tap, wrong fvco/4 periods | 0 | 0 | 0 | 0 | mmd |
@@ -119,7 +119,11 @@ is what CI runs: it checks the tools, then runs `make test`. `make ring`, `make 
 `make mmd` and `make outbuf` run one bench at `CORNER` (default tt), `make sizing` sweeps the
 sizing tables again and `make sizes` prints the sizes against them.
 
-CI_TIMES
+CPU time of one bench run at one corner, measured in the bring-up runs (one ngspice thread per
+process): ring 270 to 410 s on two processes, sspd about 190 s, fll about 6 minutes, mmd 500 to
+720 s on two processes, outbuf about 55 s, and the transistor loop about 36 minutes at tt and
+ss_hot. `signoff run` runs the benches of every corner in parallel, so the loop sets the wall time
+of CI.
 
 ## Documents
 
