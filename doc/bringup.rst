@@ -336,4 +336,6 @@ sample at -39.4 ps after four open-loop runs, and settles to a worst window erro
 no count errors, no helper pulses and 0.864 mW, in 2163 CPU s (1813 s the closed run at a 3 ps
 step). At ff_cold it chooses band 10 at 0.359 V (5.44 GHz/V) and places the first sample at
 +44.1 ps after three open-loop runs of 122 to 141 CPU s at a 2 ps step. The ff_cold closed run
-did not finish in the bring-up runs, and its figures come from the sign-off run.
+did not finish in the bring-up runs. In the CI run of ``signoff run signoff/jasfab.toml`` it
+settled to a worst window error of 1.03 ps with no count errors and no helper pulses, at 1.38 mW,
+in 3105 CPU s. The same CI run reproduced the tt and ss_hot figures exactly.
