@@ -139,6 +139,18 @@ Slow duty settling
 Measurement
 -----------
 
+Gate capacitance read from one point
+   The sizing sweep read cgg as one value at every bias, because ngspice keeps only the last
+   operating point of a sweep. The sweep saves ``@device[cgg]`` by name.
+
+Inverter delay read before settling
+   A 0.3 ns half-period ended before a 1-fin inverter into 10 fF had settled, and tplh read 3 %
+   low. The delay sweep runs at a 1 ns period.
+
+Flat weak-inversion plateau
+   The gm/ID plateau in weak inversion is flat within numerical noise, which broke the
+   monotonic lookup. The usable branch of the table starts 3 % below the peak.
+
 ngspice exits 0 after errors
    A failed ``.control`` command or ``.meas`` leaves only an ``Error:`` line in the log and still
    exits 0. The runner in benches/ngspice_run.py scans the log, stdout and stderr, and a test

@@ -122,7 +122,7 @@ about 6 minutes of CPU at each corner, of which the two dead-zone decks (run sid
 Results
 -------
 
-The figures below are from the schematic, one run of the testbench at each corner.
+The figures below are from the schematic, the fll bench of ``signoff run signoff/jasfab.toml`` at each corner (the same figures as its bring-up runs).
 
 .. list-table::
    :header-rows: 1
