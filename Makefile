@@ -1,4 +1,4 @@
-PYTHON ?= python3.11
+PYTHON ?= /usr/bin/python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
