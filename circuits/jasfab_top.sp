@@ -8,7 +8,7 @@ xtap_output vdd vss ring_p3 ring_n3 tap3_p tap3_n tapbuf
 xtap_dummy vdd vss ring_p4 ring_n4 tap4_p tap4_n tapbuf
 
 * sub-sampling path
-xpulser vdd vss ref en_bias smp smpb pump pumpb pulser
+xpulser vdd vss ref en_sspd smp smpb pump pumpb pulser
 xsampler vdd vss tap1_p tap1_n smp smpb hp hn sampler
 xgmpump vdd vss hp hn pump pumpb en_sspd ib_gm t0 t1 t2 t3 lpf_out gmpump
 xlockdet vdd vss hp hn pumpb en_sspd ib_det inwin lockdet
