@@ -1,19 +1,18 @@
 """Sub-sampling detector bench: pulser, sampler, gmpump and lockdet.
 
-The ring taps are stood in for by two kit inverters fed by complementary
-5.0 GHz pulse sources with 20 ps edges, and the reference by a kit inverter
-fed by a 250 MHz pulse source. The ring-side delay is stepped so that the
-timing error covers about +-60 ps. Each step ends after the first pump
-window, and one more run covers a whole reference period for the power.
-The transients start from uic with the reference edge 1.2 ns in, because at
-ff_cold ngspice finds no operating point for the pulser deck.
+The sampler is driven by its tap buffer carrying the 2 fF tap load, and the
+tap buffer by two kit inverters fed by complementary pulse sources with 20 ps
+edges at the ring frequency. The pulser takes the reference from a kit
+inverter. The circuit is benches/sspd/path.sp, and this script sets its
+.param knobs and reads the runs.
 
 Timing error follows waveforms.phase_errors: the falling edge of smp minus
 the nearest rising zero crossing of v(vp) - v(vn), so a late ring gives a
 negative error. The pump current is the current into out averaged over the
-reference period, positive when gmpump sources. gmpump out is held
-at vdd/2 by a voltage source that stands in for the 3.7 pF filter capacitor
-and serves as the ammeter.
+reference period, positive when gmpump sources. out is held by a voltage
+source that stands in for the filter capacitor and serves as the ammeter.
+Transients start from uic with the first reference edge 1.0 ns in, because
+at ff_cold ngspice finds no operating point for the pulser deck.
 """
 
 import os
@@ -28,21 +27,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
 import waveforms as wf  # noqa: E402
 
+DECKS = Path(__file__).resolve().parent / "sspd"
 TREF = 4e-9
-TVCO = 200e-12
-EDGE = 20e-12
-REF_DELAY = 1.2e-9
+REF_DELAY = 1.0e-9
 STEP = 2e-12
-ERRORS_PS = (-60, -30, -16, -10, -6, -3, -1, 1, 3, 5, 7, 9, 12, 16, 22, 30, 60)
-SHORT_STOP = REF_DELAY + 1.0e-9
-QUIET_BEFORE = 0.4e-9
+SHORT_STOP = REF_DELAY + 0.9e-9
 FULL_STOP = REF_DELAY + 1.05 * TREF
-CENTRAL_PS = 4.0
+QUIET_BEFORE = 0.4e-9
+SETTLE_AFTER_WINDOW = 0.15e-9
+ERRORS_5G0_PS = (-60, -20, -6, 1, 5, 9, 13, 18, 30, 60)
+ERRORS_2G5_PS = (2, 8, 14, 20, 26)
+CENTRAL_PS = 5.0
 COMPRESSION = 0.2
+NEAR_PS = 1.0
 MIDDLE_CODE = 8
-TRIM_CODES = (0, 8, 15)
 GM_SPAN = 0.02
 VCTRL_MARGIN = 0.15
+WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
+         "i(vout)", "i(vdd_front)", "i(vdd_back)", "v(ref)"]
 
 
 def mean_over(t, v, t0, t1):
@@ -103,8 +105,10 @@ def linear_range(error, current, centre, slope, compression=COMPRESSION):
 
     On each side of centre the range ends where the current first falls short
     of the central line slope * (error - centre) by more than the given
-    fraction, interpolated between points. A side that never compresses
-    inside the sweep raises, because its range is not known.
+    fraction, interpolated between points. Points within 1 ps of centre are
+    left out, because their current is too small to judge a ratio. A side
+    that never compresses inside the sweep raises, because its range is not
+    known.
     """
     error, current = _sorted_pairs(error, current)
     if slope == 0 or not np.isfinite(slope):
@@ -112,7 +116,7 @@ def linear_range(error, current, centre, slope, compression=COMPRESSION):
     sides = []
     for direction in (1, -1):
         distance = direction * (error - centre)
-        pick = np.flatnonzero(distance > 0)
+        pick = np.flatnonzero(distance >= NEAR_PS)
         pick = pick[np.argsort(distance[pick])]
         line = slope * (error[pick] - centre)
         ratio = current[pick] / line
@@ -154,102 +158,80 @@ def window_edges(error, inside, centre):
             float(0.5 * (error[high] + error[high + 1])))
 
 
+
+
 def environment():
     keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [key for key in keys if not os.environ.get(key)]
     if missing:
         raise RuntimeError("not run by signoff, missing " + " ".join(missing))
-    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
 def code_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def static_bit(name, node, high):
-    rail = "vdd" if high else "0"
-    return f"R{name} {node} {rail} 10k"
-
-
-def head(env, title):
-    return [title, f".include {env['header']}", f".include {env['netlist']}",
-            "vdd vdd 0 {vdd}", "vdd_front vdd_front 0 {vdd}", "vdd_back vdd_back 0 {vdd}",
-            ".option method=trap"]
-
-
-def bias(names):
-    """Bench stand-in for the bias block: a pmos mirror output of 10 uA for each name."""
-    # the nodeset is needed because ff_cold finds no operating point from 0 V on this node
-    lines = ["Ibias_ref bias_gate 0 10u",
-             "Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4",
-             ".nodeset v(bias_gate)={vdd-0.3}"]
-    for name in names:
-        lines.append(f"Nbias_{name} {name} bias_gate vdd vdd pmos_lvt l=21n nfin=4")
+def knobs(**values):
+    """alterparam lines for the given .param knobs, bits of a trim code expanded."""
+    lines = []
+    for name, value in values.items():
+        if name == "code":
+            lines += [f"alterparam bit{k}={bit}" for k, bit in enumerate(code_bits(value))]
+        else:
+            lines.append(f"alterparam {name}={value:.6g}")
     return lines
 
 
-def path_lines(code, en_front, en_back):
-    """Pulser, sampler, gmpump and lockdet with their stated and next-stage loads."""
-    bits = code_bits(code)
-    lines = ["Cref ref 0 {5f*wscale}",
-             "Cvp vp 0 {2f*wscale}", "Cvn vn 0 {2f*wscale}",
-             "xpulser vdd_front 0 ref en_front smp smpb pump pumpb pulser",
-             "xsampler vdd_front 0 vp vn smp smpb hp hn sampler",
-             "xgmpump vdd_back 0 hp hn pump pumpb en_back ib_gm t0 t1 t2 t3 out gmpump",
-             "xlockdet vdd_back 0 hp hn pumpb en_back ib_det inwin lockdet",
-             "xinwin_load 0 vdd inwin inwin_load INVx2_ASAP7_75t_R",
-             "Cinwin inwin 0 {3f*wscale}",
-             static_bit("en_front", "en_front", en_front),
-             static_bit("en_back", "en_back", en_back)]
-    lines += [static_bit(f"t{k}", f"t{k}", bit) for k, bit in enumerate(bits)]
-    lines += [f"Ct{k} t{k} 0 {{3f*wscale}}" for k in range(4)]
-    lines += bias(["ib_gm", "ib_det"])
-    return lines
-
-
-def sweep_deck(env, name, runs, ring_base, enabled=True):
-    """One deck that steps the ring delay; runs holds (offset in ps, stop time) pairs."""
-    delay = f"{{{TVCO + ring_base:.5e}+toff}}"
-    lines = head(env, "sspd timing sweep")
-    lines += path_lines(MIDDLE_CODE, enabled, enabled)
-    lines += ["Vout out 0 {vdd/2}",
-              ".param toff=0",
-              f"Vref_src ref_src 0 pulse({{vdd}} 0 {REF_DELAY} {EDGE} {EDGE} {TREF / 2 - EDGE} {TREF})",
-              "xref_drive 0 vdd ref_src ref INVx2_ASAP7_75t_R",
-              f"Vring_p ring_p 0 pulse({{vdd}} 0 {delay} {EDGE} {EDGE} {TVCO / 2 - EDGE} {TVCO})",
-              f"Vring_n ring_n 0 pulse(0 {{vdd}} {delay} {EDGE} {EDGE} {TVCO / 2 - EDGE} {TVCO})",
-              "xring_p 0 vdd ring_p vp INVx2_ASAP7_75t_R",
-              "xring_n 0 vdd ring_n vn INVx2_ASAP7_75t_R",
-              ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (offset, stop) in enumerate(runs):
-        lines += [f"alterparam toff={offset * 1e-12:.4e}", "reset",
-                  f"tran {STEP} {stop:.4e} 0 {STEP} uic",
-                  f"wrdata {name}_{index}.txt v(vp) v(vn) v(smp) v(pump) v(hp) v(hn) v(inwin) "
-                  "i(vout) i(vdd_front) i(vdd_back) v(ref)"]
-    lines += [".endc", ".end"]
-    return lines
-
-
-def run_deck(env, name, lines):
-    deck = env["dir"] / f"{name}.sp"
+def write_deck(setup, name, body, control):
+    """Deck that includes the corner, the cells and one circuit file of benches/sspd."""
+    lines = [f"sspd {name}", f".include {setup['header']}", f".include {setup['netlist']}",
+             f".include {DECKS / body}", ".option method=trap", ".control", "set num_threads=1"]
+    lines += control + [".endc", ".end"]
+    deck = Path(setup["folder"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return ngspice_run.run(deck, env["dir"] / f"{name}.log")
+    return deck
 
 
-def read_run(env, name, index):
-    names = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
-             "i(vout)", "i(vdd_front)", "i(vdd_back)", "v(ref)"]
-    return wf.read_wrdata(env["dir"] / f"{name}_{index}.txt", names)
+def run(setup, name, body, control):
+    """Run a deck after deleting its data files, so that no earlier run can be read."""
+    folder = Path(setup["folder"])
+    for stale in folder.glob(f"{name}_*.txt"):
+        stale.unlink()
+    deck = write_deck(setup, name, body, control)
+    return ngspice_run.run(deck, folder / f"{name}.log")
+
+
+def transient_runs(name, runs, stop_default=SHORT_STOP):
+    """Control lines for a list of knob settings, one transient and one data file each."""
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, values in enumerate(runs):
+        values = dict(values)
+        stop = values.pop("stop", stop_default)
+        lines += knobs(**values) + ["reset", f"tran {STEP} {stop:.4e} 0 {STEP} uic",
+                                    f"wrdata {name}_{index}.txt " + " ".join(WAVES)]
+    return lines
+
+
+def read_run(setup, name, index):
+    return wf.read_wrdata(Path(setup["folder"]) / f"{name}_{index}.txt", WAVES)
+
+
+def reference_edge(data, vdd, after=0.0):
+    edges = wf.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size < 1:
+        raise ValueError("no reference edge reached the deck")
+    return float(edges[0])
 
 
 def first_cycle(data, vdd):
     """Reference edge, smp rise, sampling instant and pump window after the first reference edge."""
     t = data["time"]
-    ref_edges = wf.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    if ref_edges.size < 1:
-        raise ValueError("no reference edge")
-    start = ref_edges[0]
+    start = reference_edge(data, vdd)
     before = (t > start - QUIET_BEFORE) & (t < start)
     if np.any(data["v(smp)"][before] > vdd / 2) or np.any(data["v(pump)"][before] > vdd / 2):
         raise ValueError("smp or pump is high before the reference edge: start-up not settled")
@@ -264,110 +246,215 @@ def first_cycle(data, vdd):
     return (start, *found)
 
 
-def locate(env):
-    """Ring delay that puts a rising tap crossing on the sampling instant."""
-    run_deck(env, "locate", sweep_deck(env, "locate", [(0, SHORT_STOP)], 0.0))
-    data = read_run(env, "locate", 0)
-    _, _, sample, _, _ = first_cycle(data, env["vdd"])
-    error = wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]
-    return float(np.mod(error, TVCO))
+def window_current(data, vdd):
+    """Average current into out over the reference period, from a run that ends after the window.
+
+    The charge is integrated from the reference edge to 0.15 ns after the pump
+    window and divided by the whole period, because out carries only the
+    closed-window leakage (sspd_leak) for the rest of it.
+    """
+    t = data["time"]
+    start, _, _, _, pump_fall = first_cycle(data, vdd)
+    end = pump_fall + SETTLE_AFTER_WINDOW
+    return mean_over(t, data["i(vout)"], start, end) * (end - start) / TREF
 
 
 def measure_point(data, vdd):
-    """One point of the characteristic from a run that ends after the pump window.
-
-    The charge into out is integrated from the reference edge to 0.15 ns after
-    the pump window and divided by the whole reference period, because out
-    carries only the off-state leakage (from the dc deck) for the rest of it.
-    """
+    """One point of the characteristic from a run that ends after the pump window."""
     t = data["time"]
     start, smp_rise, sample, pump_rise, pump_fall = first_cycle(data, vdd)
-    end = pump_fall + 0.15e-9
-    vdiff = data["v(vp)"] - data["v(vn)"]
-    error = wf.phase_errors([sample], t, vdiff)[0]
-    current = mean_over(t, data["i(vout)"], start, end) * (end - start) / TREF
+    end = pump_fall + SETTLE_AFTER_WINDOW
+    error = wf.phase_errors([sample], t, data["v(vp)"] - data["v(vn)"])[0]
     held = np.interp(sample + 30e-12, t, data["v(hp)"] - data["v(hn)"])
     inwin = np.interp(end, t, data["v(inwin)"])
     if vdd * 0.2 < inwin < vdd * 0.8:
         raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) at {error * 1e12:.1f} ps")
-    return {"error_ps": error * 1e12, "current_na": current * 1e9, "held_v": held,
-            "inwin": int(inwin > vdd / 2),
+    return {"error_ps": error * 1e12, "current_na": window_current(data, vdd) * 1e9,
+            "held_v": held, "inwin": int(inwin > vdd / 2),
             "smp_width_ps": (sample - smp_rise) * 1e12,
             "pump_delay_ps": (pump_rise - sample) * 1e12,
             "pump_width_ps": (pump_fall - pump_rise) * 1e12}
 
 
-def measure_sweep(env, ring_base):
-    """Characteristic over the offsets, and the path power over one whole reference period."""
-    vdd = env["vdd"]
-    halves = ([(-offset, SHORT_STOP) for offset in ERRORS_PS[0::2]] + [(0, FULL_STOP)],
-              [(-offset, SHORT_STOP) for offset in ERRORS_PS[1::2]])
-    names = ("sweep_a", "sweep_b")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_deck, env, name, sweep_deck(env, name, runs, ring_base))
-                for name, runs in zip(names, halves)]
-        jobs.append(pool.submit(run_deck, env, "disabled",
-                                sweep_deck(env, "disabled", [(0, SHORT_STOP)], ring_base, False)))
-        for job in jobs:
-            job.result()
-
-    rows = []
-    for name, runs in zip(names, halves):
-        for index, (offset, stop) in enumerate(runs):
-            data = read_run(env, name, index)
-            if stop == FULL_STOP:
-                start = first_cycle(data, vdd)[0]
-                t = data["time"]
-                power = {"power_front_mw": 1e3 * wf.average_power(
-                             t, data["i(vdd_front)"], vdd, start, start + TREF),
-                         "power_back_mw": 1e3 * wf.average_power(
-                             t, data["i(vdd_back)"], vdd, start, start + TREF)}
-                continue
-            rows.append(measure_point(data, vdd))
-    rows.sort(key=lambda row: row["error_ps"])
-    power["disabled_ok"] = disabled_ok(read_run(env, "disabled", 0), vdd, REF_DELAY - QUIET_BEFORE)
-    return rows, power
-
-
 def disabled_ok(data, vdd, settled):
-    """1 when smp, pump and inwin stay below 10 % of vdd after the settled time, enables low."""
+    """1 when a reference edge reached the deck after it settled and smp, pump and inwin stayed low."""
     after = data["time"] >= settled
     if np.count_nonzero(after) < 2:
         raise ValueError("the disabled run ends before it has settled")
+    reference_edge(data, vdd, settled)
     quiet = all(np.max(data[name][after]) < 0.1 * vdd for name in ("v(smp)", "v(pump)", "v(inwin)"))
     return int(quiet)
 
 
-def dc_deck(env):
-    """gm at three trim codes, and leakage into out with the pump off.
+def balance_error_ps(currents_na, kd_na_per_ps):
+    """Worst equivalent static phase error of the pump alone, from its currents at zero input."""
+    currents = np.asarray(currents_na, dtype=float)
+    if currents.size < 1 or not np.all(np.isfinite(currents)):
+        raise ValueError("balance needs finite currents at zero input")
+    if not kd_na_per_ps > 0:
+        raise ValueError("Kd must be positive")
+    return float(np.max(np.abs(currents)) / kd_na_per_ps)
 
-    Leakage is taken at out = 0.15 V, vdd/2 and vdd - 0.15 V (the vctrl window),
-    with the block enabled and pump low, and again with en low.
+
+def characteristic(folder, header, netlist, vdd, frequency_hz, vctrl_v, trim_code, errors_s):
+    """Average current into the filter (A) at each timing error of the sampling instant (s).
+
+    Errors follow waveforms.phase_errors. The points are run at the requested
+    errors and 10 ps beyond both ends, and the measured curve is interpolated,
+    because the tracking sampler moves the tap crossing by a few ps.
     """
-    lines = head(env, "sspd gmpump dc")
-    lines += bias([f"ib{k}" for k in range(5)])
-    lines += ["Vcm cm 0 {vdd/2}", "Vdiff hp_src cm 0", "Ehn hn_src cm hp_src cm -1",
-              "Rhp hp hp_src 10k", "Rhn hn hn_src 10k"]
-    copies = [(code, True, True) for code in TRIM_CODES] + [(MIDDLE_CODE, False, True),
-                                                            (MIDDLE_CODE, False, False)]
-    for k, (code, pump_on, enabled) in enumerate(copies):
-        bits = code_bits(code)
-        lines += [f"xgm{k} vdd_back 0 hp hn pump{k} pumpb{k} en{k} ib{k} "
-                  f"t0_{k} t1_{k} t2_{k} t3_{k} out{k} gmpump",
-                  f"Vout{k} out{k} 0 {{vdd/2}}",
-                  static_bit(f"pump{k}", f"pump{k}", pump_on),
-                  static_bit(f"pumpb{k}", f"pumpb{k}", not pump_on),
-                  static_bit(f"en{k}", f"en{k}", enabled)]
-        lines += [static_bit(f"t{j}_{k}", f"t{j}_{k}", bit) for j, bit in enumerate(bits)]
-    span = GM_SPAN
-    low, high = VCTRL_MARGIN, env["vdd"] - VCTRL_MARGIN
-    lines += [".control",
-              f"dc vout3 {low:.4f} {high:.4f} {(high - low) / 2:.4f}", "print i(vout3)",
-              f"dc vout4 {low:.4f} {high:.4f} {(high - low) / 2:.4f}", "print i(vout4)",
-              f"dc vdiff {-span / 2} {span / 2} {span / 4}",
-              "print i(vout0) i(vout1) i(vout2)",
-              ".endc", ".end"]
+    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
+    requested = np.asarray(errors_s, dtype=float) * 1e12
+    if requested.ndim != 1 or requested.size < 1 or not np.all(np.isfinite(requested)):
+        raise ValueError("need one or more finite timing errors")
+    tvco = 1.0 / frequency_hz
+    base = locate(setup, "char_locate", tvco)
+    grid = np.unique(np.concatenate(([requested.min() - 10], requested, [requested.max() + 10])))
+    points = [settings(vdd, tvco=tvco, toff=base - error * 1e-12, vout=vctrl_v, code=trim_code)
+              for error in grid]
+    decks = {"char_a": points[0::2], "char_b": points[1::2]}
+    run_decks(setup, decks)
+    rows = [measure_point(read_run(setup, name, k), vdd)
+            for name, runs in decks.items() for k in range(len(runs))]
+    error = np.array([row["error_ps"] for row in rows])
+    current = np.array([row["current_na"] for row in rows])
+    order = np.argsort(error)
+    error, current = error[order], current[order]
+    if requested.min() < error[0] or requested.max() > error[-1]:
+        raise ValueError("the measured errors do not cover the requested ones")
+    return np.interp(requested, error, current) * 1e-9
+
+
+def idle_current(folder, header, netlist, vdd, vctrl_v):
+    """Average current into out (A) with the pump disabled and the pulser running."""
+    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
+    run(setup, "idle", "path.sp", transient_runs("idle", [settings(vdd, en_back=0, vout=vctrl_v)]))
+    return window_current(read_run(setup, "idle", 0), vdd)
+
+
+def zero_input_current(folder, header, netlist, vdd, vctrl_v, frequency_hz=5e9):
+    """Average current into out (A) with both sampler inputs on the same tap waveform.
+
+    The sampling instant is placed where the differential tap crosses zero, so
+    the held common mode is the one of the lock point.
+    """
+    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
+    tvco = 1.0 / frequency_hz
+    base = locate(setup, "zero_locate", tvco)
+    runs = [settings(vdd, tvco=tvco, toff=base, balanced=1, vout=vctrl_v)]
+    run(setup, "zero", "path.sp", transient_runs("zero", runs))
+    return window_current(read_run(setup, "zero", 0), vdd)
+
+
+# pump and sampler runs
+
+def dc_control(vdd):
+    """Leakage at three out levels (window closed, then disabled), then gm at every trim code."""
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+    lines = knobs(pump_on=0, en=1, code=MIDDLE_CODE) + [
+        "reset", f"dc vout {low:.4f} {high:.4f} {(high - low) / 2:.4f}", "print i(vout) > leak_on.out"]
+    lines += knobs(en=0) + [
+        "reset", f"dc vout {low:.4f} {high:.4f} {(high - low) / 2:.4f}", "print i(vout) > leak_off.out"]
+    lines += knobs(pump_on=1, en=1, vout=vdd / 2)
+    for code in range(16):
+        lines += knobs(code=code) + ["reset", f"dc vdiff {-GM_SPAN / 2} {GM_SPAN / 2} {GM_SPAN / 4}",
+                                     f"print i(vout) > gm_{code}.out"]
     return lines
+
+
+def leak_figures(enabled_a, disabled_a):
+    """Leakage figures (nA) from the three-point out sweeps with the window closed."""
+    enabled = np.asarray(enabled_a, dtype=float)
+    disabled = np.asarray(disabled_a, dtype=float)
+    if enabled.size != 3 or disabled.size != 3:
+        raise ValueError("leakage needs three operating points in each state")
+    if not (np.all(np.isfinite(enabled)) and np.all(np.isfinite(disabled))):
+        raise ValueError("non-finite leakage")
+    return {"pump_leak_na": enabled[1] * 1e9,
+            "pump_leak_max_na": float(np.max(np.abs(enabled))) * 1e9,
+            "pump_leak_off_max_na": float(np.max(np.abs(disabled))) * 1e9}
+
+
+def gm_from_sweep(vdiff, current):
+    """Transconductance (S), positive when hp above hn makes the pump sink."""
+    vdiff = np.asarray(vdiff, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vdiff.size < 3 or vdiff.shape != current.shape or not np.all(np.isfinite(current)):
+        raise ValueError("gm needs three or more finite points")
+    return float(-np.polyfit(vdiff, current, 1)[0])
+
+
+def trim_figures(gms):
+    """Gains relative to the middle code, and the span of the trim."""
+    gms = np.asarray(gms, dtype=float)
+    if gms.size != 16 or not np.all(gms > 0):
+        raise ValueError("need 16 positive gains")
+    if np.any(np.diff(gms) <= 0):
+        raise ValueError("the trim is not monotonic")
+    return gms / gms[MIDDLE_CODE]
+
+
+def read_print(folder, name, column):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise ValueError(f"{path.name} was not written")
+    return print_table(path.read_text(), [column])[column]
+
+
+def pump_dc(setup):
+    folder = Path(setup["folder"])
+    outputs = ["leak_on.out", "leak_off.out"] + [f"gm_{code}.out" for code in range(16)]
+    for stale in outputs:
+        (folder / stale).unlink(missing_ok=True)
+    text = run(setup, "dc", "pump_dc.sp", dc_control(setup["vdd"]))
+    figures = leak_figures(read_print(folder, "leak_on.out", "i(vout)"),
+                           read_print(folder, "leak_off.out", "i(vout)"))
+    vdiff = np.linspace(-GM_SPAN / 2, GM_SPAN / 2, 5)
+    gms = []
+    for code in range(16):
+        current = read_print(folder, f"gm_{code}.out", "i(vout)")
+        if current.size != vdiff.size:
+            raise ValueError(f"dc sweep of code {code} has {current.size} points")
+        gms.append(gm_from_sweep(vdiff, current))
+    return figures, np.array(gms), text
+
+
+def trim_ratios(folder, header, netlist, vdd, vctrl_v=None):
+    """Pump gains of the 16 trim codes relative to the middle code, from .dc sweeps."""
+    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
+    _, gms, _ = pump_dc(setup)
+    return trim_figures(gms)
+
+
+def f3db_from_log(text):
+    values = [line.split() for line in text.splitlines() if line.strip().lower().startswith("f3db")]
+    if len(values) != 1 or len(values[0]) < 3:
+        raise ValueError("f3db measurement missing")
+    try:
+        f3db = float(values[0][2])
+    except ValueError:
+        raise ValueError(f"f3db value {values[0][2]!r} is not a number") from None
+    if not 1e9 < f3db < 1e13:
+        raise ValueError(f"f3db {f3db:.4g} Hz is implausible")
+    return f3db
+
+
+def ron_ch_ps(f3db):
+    """Time constant of the tracking sampler from its -3 dB frequency."""
+    return 1e12 / (2 * np.pi * f3db)
+
+
+def measure_ac(setup):
+    control = ["op", "ac dec 50 1e8 1e13", "meas ac f3db when vm(hp)=0.70711 fall=1"]
+    text = run(setup, "ac", "sampler_ac.sp", control)
+    return {"ron_ch_ps": ron_ch_ps(f3db_from_log(text))}
+
+
+def write_csv(path, rows):
+    keys = list(rows[0])
+    lines = ["# generated by benches/sspd.py", ",".join(keys)]
+    lines += [",".join(f"{row[key]:.6g}" for key in keys) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def print_table(text, names):
@@ -391,63 +478,7 @@ def print_table(text, names):
     return {name: np.array(found) for name, found in values.items()}
 
 
-def measure_dc(env):
-    text = run_deck(env, "dc", dc_deck(env))
-    leak = print_table(text, ["i(vout3)", "i(vout4)"])
-    sweep = print_table(text, ["i(vout0)", "i(vout1)", "i(vout2)"])
-    if leak["i(vout3)"].size != 3 or leak["i(vout4)"].size != 3:
-        raise ValueError("leakage needs three operating points")
-    result = {"pump_leak_na": leak["i(vout3)"][1] * 1e9,
-              "pump_leak_max_na": float(np.max(np.abs(leak["i(vout3)"]))) * 1e9,
-              "pump_leak_off_max_na": float(np.max(np.abs(leak["i(vout4)"]))) * 1e9}
-    vid = np.linspace(-GM_SPAN, GM_SPAN, 5)
-    for k, code in enumerate(TRIM_CODES):
-        current = sweep[f"i(vout{k})"]
-        if current.size != vid.size:
-            raise ValueError(f"dc sweep of code {code} has {current.size} points")
-        result[f"gm_code{code}_us"] = -np.polyfit(vid, current, 1)[0] * 1e6
-    return result
-
-
-def ac_deck(env):
-    """Tracking bandwidth of the sampler with smp held high and the real hold loads."""
-    lines = head(env, "sspd sampler tracking")
-    lines += ["Vlow low_src 0 0", "Vhigh high_src 0 {vdd}",
-              "xsmp 0 vdd low_src smp INVx2_ASAP7_75t_R",
-              "xsmpb 0 vdd high_src smpb INVx2_ASAP7_75t_R",
-              "Vvp vp 0 dc {vdd/2} ac 1", "Vvn vn 0 dc {vdd/2}",
-              "xsampler vdd_front 0 vp vn smp smpb hp hn sampler",
-              "xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out gmpump",
-              "xlockdet vdd_back 0 hp hn pumpb en ib_det inwin lockdet",
-              "Vout out 0 {vdd/2}", "Cinwin inwin 0 {3f*wscale}",
-              static_bit("pump", "pump", True), static_bit("pumpb", "pumpb", False),
-              static_bit("en", "en", True)]
-    lines += [static_bit(f"t{k}", f"t{k}", bit) for k, bit in enumerate(code_bits(MIDDLE_CODE))]
-    lines += bias(["ib_gm", "ib_det"])
-    lines += [".control", "op", "ac dec 50 1e8 1e13", "meas ac f3db when vm(hp)=0.70711 fall=1",
-              ".endc", ".end"]
-    return lines
-
-
-def measure_ac(env):
-    text = run_deck(env, "ac", ac_deck(env))
-    values = [line.split() for line in text.splitlines() if line.strip().lower().startswith("f3db")]
-    if len(values) != 1 or len(values[0]) < 3:
-        raise ValueError("f3db measurement missing")
-    f3db = float(values[0][2])
-    if not 1e9 < f3db < 1e13:
-        raise ValueError(f"f3db {f3db:.4g} Hz is implausible")
-    return {"ron_ch_ps": 1e12 / (2 * np.pi * f3db)}
-
-
-def write_csv(path, rows):
-    keys = list(rows[0])
-    lines = [",".join(keys)]
-    lines += [",".join(f"{row[key]:.6g}" for key in keys) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def summarise(rows, period=TVCO):
+def summarise(rows, period):
     error = np.array([row["error_ps"] for row in rows])
     current = np.array([row["current_na"] for row in rows])
     held = np.array([row["held_v"] for row in rows])
@@ -462,7 +493,7 @@ def summarise(rows, period=TVCO):
     sign_ok = int(slope < 0 and late.size > 0 and early.size > 0
                   and np.all(late > 0) and np.all(early < 0))
     nearest = rows[int(np.argmin(np.abs(error - centre)))]
-    return {"kd_na_per_ps": -slope,
+    return {"kd_5g0_na_per_ps": -slope,
             "zero_error_ps": centre,
             "dvdphi_v_per_rad": held_slope * period * 1e12 / (2 * np.pi),
             "lin_range_ps": span,
@@ -475,19 +506,98 @@ def summarise(rows, period=TVCO):
             "pump_duty": nearest["pump_width_ps"] * 1e-12 / TREF}
 
 
+def settings(vdd, **changes):
+    """Every knob of path.sp, so that no alterparam carries over from the run before."""
+    values = {"tvco": 200e-12, "toff": 0.0, "vout": vdd / 2, "code": MIDDLE_CODE,
+              "en_front": 1, "en_back": 1, "balanced": 0}
+    unknown = set(changes) - set(values) - {"stop"}
+    if unknown:
+        raise ValueError("unknown knobs " + " ".join(sorted(unknown)))
+    values.update(changes)
+    return values
+
+
+def run_decks(setup, decks):
+    """Run transient decks on two processes; decks maps a name to its list of settings."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run, setup, name, "path.sp", transient_runs(name, runs))
+                for name, runs in decks.items()]
+        for job in jobs:
+            job.result()
+
+
+def locate(setup, name, tvco):
+    run(setup, name, "path.sp", transient_runs(name, [settings(setup["vdd"], tvco=tvco)]))
+    data = read_run(setup, name, 0)
+    _, _, sample, _, _ = first_cycle(data, setup["vdd"])
+    error = wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]
+    return float(np.mod(error, tvco))
+
+
 def main():
-    env = environment()
+    setup = environment()
+    vdd = setup["vdd"]
     started = os.times()
     figures = {}
-    figures.update(measure_dc(env))
-    figures["gm_us"] = figures[f"gm_code{MIDDLE_CODE}_us"]
-    figures.update(measure_ac(env))
-    ring_base = locate(env)
-    rows, power = measure_sweep(env, ring_base)
-    write_csv(env["dir"] / "sspd_characteristic.csv", rows)
-    figures.update(summarise(rows))
-    figures.update(power)
-    figures["power_mw"] = power["power_front_mw"] + power["power_back_mw"]
+
+    # pump, sampler and the quiet states
+    quiet = [settings(vdd, en_front=0, en_back=0)]
+    ends = (VCTRL_MARGIN, vdd - VCTRL_MARGIN)
+    quiet += [settings(vdd, en_back=0, vout=end) for end in ends]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        located = pool.submit(lambda: (locate(setup, "locate_5g0", 200e-12),
+                                       locate(setup, "locate_2g5", 400e-12)))
+        dc_figures, gms, _ = pump_dc(setup)
+        figures.update(measure_ac(setup))
+        run(setup, "quiet", "path.sp", transient_runs("quiet", quiet))
+        base_5g0, base_2g5 = located.result()
+    figures.update(dc_figures)
+    ratios = trim_figures(gms)
+    figures["gm_us"] = gms[MIDDLE_CODE] * 1e6
+    figures["trim_low_ratio"] = ratios[0]
+    figures["trim_high_ratio"] = ratios[-1]
+    figures["trim_span"] = ratios[-1] / ratios[0]
+    figures["disabled_ok"] = disabled_ok(read_run(setup, "quiet", 0), vdd, REF_DELAY - QUIET_BEFORE)
+    idle = [window_current(read_run(setup, "quiet", k), vdd) for k in (1, 2)]
+    figures["idle_current_low_na"], figures["idle_current_high_na"] = (value * 1e9 for value in idle)
+    figures["idle_current_max_na"] = max(abs(value) for value in idle) * 1e9
+
+    # characteristic at 5.0 GHz, slope at 2.5 GHz and the power over a whole period
+    points_5g0 = [settings(vdd, toff=base_5g0 - error * 1e-12) for error in ERRORS_5G0_PS]
+    points_2g5 = [settings(vdd, tvco=400e-12, toff=base_2g5 - error * 1e-12) for error in ERRORS_2G5_PS]
+    power_run = settings(vdd, toff=base_5g0, stop=FULL_STOP)
+    zero_runs = [settings(vdd, toff=base_5g0, balanced=1, vout=end) for end in ends]
+    first = points_5g0[0::2] + points_2g5[0::2] + [power_run]
+    second = points_5g0[1::2] + points_2g5[1::2] + zero_runs
+    run_decks(setup, {"sweep_a": first, "sweep_b": second})
+    rows_5g0, rows_2g5, zero_input = [], [], []
+    for name, runs in (("sweep_a", first), ("sweep_b", second)):
+        for index, values in enumerate(runs):
+            data = read_run(setup, name, index)
+            if any(values is zero for zero in zero_runs):
+                zero_input.append(window_current(data, vdd) * 1e9)
+                continue
+            if values is power_run:
+                start = first_cycle(data, vdd)[0]
+                t = data["time"]
+                figures["power_front_mw"] = 1e3 * wf.average_power(
+                    t, data["i(vdd_front)"], vdd, start, start + TREF)
+                figures["power_back_mw"] = 1e3 * wf.average_power(
+                    t, data["i(vdd_back)"], vdd, start, start + TREF)
+                continue
+            (rows_2g5 if values["tvco"] > 300e-12 else rows_5g0).append(measure_point(data, vdd))
+    rows_5g0.sort(key=lambda row: row["error_ps"])
+    rows_2g5.sort(key=lambda row: row["error_ps"])
+    write_csv(setup["folder"] / "sspd_characteristic.csv", rows_5g0)
+    figures.update(summarise(rows_5g0, 200e-12))
+    error_2g5 = np.array([row["error_ps"] for row in rows_2g5])
+    current_2g5 = np.array([row["current_na"] for row in rows_2g5])
+    centre_2g5 = zero_crossing(error_2g5, current_2g5)
+    figures["kd_2g5_na_per_ps"] = -central_slope(error_2g5, current_2g5, centre_2g5, 2 * CENTRAL_PS)
+    figures["balance_low_na"], figures["balance_high_na"] = zero_input
+    figures["balance_error_max_ps"] = balance_error_ps(zero_input, figures["kd_5g0_na_per_ps"])
+    figures["power_mw"] = figures["power_front_mw"] + figures["power_back_mw"]
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     finished = os.times()

@@ -16,10 +16,10 @@ Ntail_n tail_n tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the p side
 Npair_p load_p hp tail_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion near mid-rail leaves the tail about 0.15 V
 Npair_n load_n hn tail_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
 Rdegen tail_p tail_n {250k*rspread}
-Nload_p load_p load_p load_p_mid vdd pmos_slvt l=21n nfin=48 $ 48 fins slvt in a stack of two: mirror reference, 48 units against 13 at the middle code, for a loop gain near 11 MHz
-Nload_p2 load_p_mid load_p vdd vdd pmos_slvt l=21n nfin=48 $ 48 fins slvt: second device of the stack
-Nload_n load_n load_n load_n_mid vdd pmos_slvt l=21n nfin=48 $ 48 fins slvt in a stack of two: as the p side
-Nload_n2 load_n_mid load_n vdd vdd pmos_slvt l=21n nfin=48 $ 48 fins slvt: second device of the stack
+Nload_p load_p load_p load_p_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: mirror reference, 36 units against 13 at the middle code, for a loop gain near 11 MHz
+Nload_p2 load_p_mid load_p vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
+Nload_n load_n load_n load_n_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: as the p side
+Nload_n2 load_n_mid load_n vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
 
 * trim bits
 Nt0b_p t0b t0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
@@ -79,10 +79,10 @@ Nwin_na win pumpb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down
 Nwin_nb win enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down
 
 * steering into out or the dump
-Nsrc_on out winb src vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: small drop at 3 uA, small charge injection
-Nsrc_dump dump win src vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: as the out switch so that src stays put
-Nsnk_on out win snk vss nmos_slvt l=21n nfin=2 $ 2 fins slvt: an off lvt stack under the mirror has no operating point at ff_cold
-Nsnk_dump dump winb snk vss nmos_slvt l=21n nfin=2 $ 2 fins slvt: as the out switch
+Nsrc_on out winb src vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: the least charge injected into out at each window edge, 20 to 40 mV of drop at 3 uA
+Nsrc_dump dump win src vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: as the out switch so that src stays put
+Nsnk_on out win snk vss nmos_slvt l=21n nfin=1 $ 1 fin slvt: an off lvt stack under the mirror has no operating point at ff_cold
+Nsnk_dump dump winb snk vss nmos_slvt l=21n nfin=1 $ 1 fin slvt: as the out switch
 
 * dump follower
 * the dump is held at out by two unity-gain amplifiers, nmos and pmos input, so that src and snk do not

@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import sspd  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 
 def clipped(error, slope, offset, limit):
     """Ideal detector: linear through offset with the given slope, clipped at +-limit."""
@@ -104,6 +106,13 @@ def test_linear_range_takes_the_shorter_side():
         assert sspd.linear_range(errors, current, 0.0, -40.0) == pytest.approx(6.25, abs=0.05)
 
 
+def test_linear_range_ignores_a_point_next_to_the_centre():
+    errors = np.concatenate(([0.1], np.arange(-30.0, 30.5, 0.5)))
+    current = clipped(errors, -40.0, 0.0, 400.0)
+    current[0] = -40.0 * 0.1 * 0.5
+    assert sspd.linear_range(errors, current, 0.0, -40.0) == pytest.approx(12.5, abs=0.05)
+
+
 def test_linear_range_fails_without_compression():
     with pytest.raises(ValueError, match="does not compress"):
         sspd.linear_range(ERRORS, -40.0 * ERRORS, 0.0, -40.0)
@@ -160,8 +169,8 @@ def rows_for(slope, offset, limit, window):
 
 
 def test_summarise_known_detector():
-    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0))
-    assert figures["kd_na_per_ps"] == pytest.approx(80.0, rel=1e-6)
+    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0), 200e-12)
+    assert figures["kd_5g0_na_per_ps"] == pytest.approx(80.0, rel=1e-6)
     assert figures["zero_error_ps"] == pytest.approx(3.0, abs=1e-6)
     assert figures["sign_ok"] == 1
     assert figures["pump_duty"] == pytest.approx(0.1)
@@ -171,14 +180,14 @@ def test_summarise_known_detector():
 
 def test_summarise_wrong_sign_fails():
     with pytest.raises(ValueError):
-        sspd.summarise(rows_for(80.0, 3.0, 700.0, 5.0))
+        sspd.summarise(rows_for(80.0, 3.0, 700.0, 5.0), 200e-12)
 
 
 def test_summarise_flags_a_reversed_far_point():
     rows = rows_for(-80.0, 3.0, 700.0, 5.0)
     rows[0]["current_na"] = -rows[0]["current_na"]
     with pytest.raises(ValueError):
-        sspd.summarise(rows)
+        sspd.summarise(rows, 200e-12)
 
 
 # ngspice print parsing
@@ -208,19 +217,162 @@ def test_print_table_garbled_value_fails():
         sspd.print_table(PRINT_TEXT.replace("-2.3e-07", "-2.3e-0x"), ["i(vout1)"])
 
 
+def quiet_record(edge_at=2.5):
+    record = {name: np.zeros(6) for name in ("v(smp)", "v(pump)", "v(inwin)")}
+    record["time"] = np.arange(6.0)
+    record["v(ref)"] = np.where(record["time"] > edge_at, 0.7, 0.0)
+    return record
+
+
 def test_disabled_ok_needs_every_signal_quiet_after_settling():
-    quiet = {name: np.zeros(5) for name in ("v(smp)", "v(pump)", "v(inwin)")}
-    quiet["time"] = np.arange(5.0)
-    assert sspd.disabled_ok(quiet, 0.7, 1.0) == 1
+    assert sspd.disabled_ok(quiet_record(), 0.7, 1.0) == 1
     for name in ("v(smp)", "v(pump)", "v(inwin)"):
-        noisy = dict(quiet)
-        noisy[name] = np.array([0, 0, 0.4, 0, 0])
+        noisy = quiet_record()
+        noisy[name] = np.array([0, 0, 0.4, 0, 0, 0])
         assert sspd.disabled_ok(noisy, 0.7, 1.0) == 0
-        assert sspd.disabled_ok(noisy, 0.7, 2.5) == 1
+        assert sspd.disabled_ok(noisy, 0.7, 2.2) == 1
+
+
+def test_disabled_ok_needs_a_reference_edge():
+    with pytest.raises(ValueError, match="no reference edge"):
+        sspd.disabled_ok(quiet_record(edge_at=10.0), 0.7, 1.0)
+    with pytest.raises(ValueError, match="no reference edge"):
+        sspd.disabled_ok(quiet_record(edge_at=0.5), 0.7, 1.0)
 
 
 def test_disabled_ok_fails_on_a_short_record():
-    quiet = {name: np.zeros(5) for name in ("v(smp)", "v(pump)", "v(inwin)")}
-    quiet["time"] = np.arange(5.0)
     with pytest.raises(ValueError):
-        sspd.disabled_ok(quiet, 0.7, 4.5)
+        sspd.disabled_ok(quiet_record(), 0.7, 5.5)
+
+
+# currents over a reference period
+
+def pulse_record(charge, width=100e-12, edge=1.2e-9, vdd=0.7):
+    """Record with a reference edge, one smp pulse, one pump window carrying the given charge."""
+    t = np.arange(0, 6e-9, 1e-12)
+    def high(start, stop):
+        return np.where((t >= start) & (t < stop), vdd, 0.0)
+    window = (edge + 0.4e-9, edge + 0.4e-9 + width)
+    return {"time": t, "v(ref)": high(edge, edge + 2e-9), "v(smp)": high(edge + 0.02e-9, edge + 0.13e-9),
+            "v(pump)": high(*window), "i(vout)": np.where(high(*window) > 0, charge / width, 0.0)}
+
+
+@pytest.mark.parametrize("charge", [40e-18, -40e-18])
+def test_window_current_is_charge_over_the_period(charge):
+    # 40 aC a 4 ns period is 10 nA
+    assert sspd.window_current(pulse_record(charge), 0.7) == pytest.approx(charge / 4e-9, rel=0.02)
+
+
+def test_window_current_needs_the_pump_window():
+    record = pulse_record(40e-18)
+    record["v(pump)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError):
+        sspd.window_current(record, 0.7)
+
+
+def test_window_current_needs_a_reference_edge():
+    record = pulse_record(8e-18)
+    record["v(ref)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="no reference edge"):
+        sspd.window_current(record, 0.7)
+
+
+# balance
+
+def test_balance_error_takes_the_worse_end_in_either_order():
+    assert sspd.balance_error_ps([6.0, -12.0], 4.0) == pytest.approx(3.0)
+    assert sspd.balance_error_ps([-12.0, 6.0], 4.0) == pytest.approx(3.0)
+    assert sspd.balance_error_ps([2.0, 1.0], 4.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("currents, kd", [([], 4.0), ([1.0, np.nan], 4.0), ([1.0], 0.0), ([1.0], -4.0)])
+def test_balance_error_rejects_bad_input(currents, kd):
+    with pytest.raises(ValueError):
+        sspd.balance_error_ps(currents, kd)
+
+
+# pump dc figures from canned ngspice output
+
+def test_leak_figures_from_canned_output():
+    enabled = sspd.read_print(CASES, "sspd_leak_on.out", "i(vout)")
+    disabled = sspd.read_print(CASES, "sspd_leak_off.out", "i(vout)")
+    figures = sspd.leak_figures(enabled, disabled)
+    assert figures["pump_leak_na"] == pytest.approx(-0.0005)
+    assert figures["pump_leak_max_na"] == pytest.approx(0.004)
+    assert figures["pump_leak_off_max_na"] == pytest.approx(0.007)
+
+
+def test_leak_figures_take_the_largest_magnitude_at_either_end():
+    assert sspd.leak_figures([5e-9, 0, -1e-9], [0, 0, 0])["pump_leak_max_na"] == pytest.approx(5.0)
+    assert sspd.leak_figures([-1e-9, 0, 5e-9], [0, 0, 0])["pump_leak_max_na"] == pytest.approx(5.0)
+    assert sspd.leak_figures([0, 0, 0], [-3e-9, 0, 1e-9])["pump_leak_off_max_na"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("enabled", [[1e-12, 2e-12], [1e-12, np.nan, 2e-12]])
+def test_leak_figures_reject_bad_sweeps(enabled):
+    with pytest.raises(ValueError):
+        sspd.leak_figures(enabled, [0, 0, 0])
+
+
+def test_read_print_fails_on_missing_and_garbled_files(tmp_path):
+    with pytest.raises(ValueError, match="not written"):
+        sspd.read_print(tmp_path, "none.out", "i(vout)")
+    garbled = (CASES / "sspd_leak_on.out").read_text().replace("-5.000000000e-13", "-5.0x0e-13")
+    (tmp_path / "garbled.out").write_text(garbled)
+    with pytest.raises(ValueError):
+        sspd.read_print(tmp_path, "garbled.out", "i(vout)")
+
+
+def test_gm_from_canned_sweep():
+    current = sspd.read_print(CASES, "sspd_gm.out", "i(vout)")
+    vdiff = np.linspace(-0.01, 0.01, 5)
+    assert sspd.gm_from_sweep(vdiff, current) == pytest.approx(10e-6, rel=1e-6)
+    assert sspd.gm_from_sweep(vdiff, -current) == pytest.approx(-10e-6, rel=1e-6)
+
+
+def test_trim_figures_relative_to_the_middle_code():
+    gms = (5 + np.arange(16)) * 1e-6
+    ratios = sspd.trim_figures(gms)
+    assert ratios[8] == pytest.approx(1.0)
+    assert ratios[0] == pytest.approx(5 / 13)
+    assert ratios[15] == pytest.approx(20 / 13)
+
+
+@pytest.mark.parametrize("gms", [np.arange(1, 16) * 1e-6, np.arange(16) * 1e-6,
+                                 np.concatenate((np.arange(1, 9), np.arange(1, 9))) * 1e-6])
+def test_trim_figures_reject_bad_sets(gms):
+    with pytest.raises(ValueError):
+        sspd.trim_figures(gms)
+
+
+# sampler time constant from canned ngspice output
+
+def test_ron_ch_from_canned_log():
+    f3db = sspd.f3db_from_log((CASES / "sspd_ac.log").read_text())
+    assert f3db == pytest.approx(4e10)
+    assert sspd.ron_ch_ps(f3db) == pytest.approx(1e12 / (2 * np.pi * 4e10))
+    assert sspd.ron_ch_ps(f3db) == pytest.approx(3.979, abs=0.001)
+
+
+@pytest.mark.parametrize("text", ["no measurement here\n", "f3db = 4.0e+1x\n",
+                                  "f3db = 4e10\nf3db = 5e10\n", "f3db = 1e5\n"])
+def test_ron_ch_rejects_bad_logs(text):
+    with pytest.raises(ValueError):
+        sspd.f3db_from_log(text)
+
+
+# knobs
+
+def test_knobs_expand_the_trim_code():
+    assert sspd.knobs(code=8) == ["alterparam bit0=0", "alterparam bit1=0", "alterparam bit2=0",
+                                  "alterparam bit3=1"]
+    assert sspd.knobs(code=5)[:3] == ["alterparam bit0=1", "alterparam bit1=0", "alterparam bit2=1"]
+    with pytest.raises(ValueError):
+        sspd.knobs(code=16)
+
+
+def test_settings_set_every_knob_and_refuse_unknown_ones():
+    values = sspd.settings(0.7, toff=1e-12)
+    assert values["toff"] == 1e-12 and values["en_back"] == 1 and values["vout"] == pytest.approx(0.35)
+    with pytest.raises(ValueError):
+        sspd.settings(0.7, tof=1e-12)

@@ -1,0 +1,37 @@
+* transconductor pump with its inputs and output held
+
+.param pump_on=1 en=1 bit0=0 bit1=0 bit2=0 bit3=1 vout={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* differential input about vdd/2
+Vcm cm 0 {vdd/2}
+Vdiff hp_src cm 0
+Ehn hn_src cm hp_src cm -1
+Rhp hp hp_src 10k
+Rhn hn hn_src 10k
+
+xgmpump vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out gmpump
+Vout out 0 {vout}
+
+* static bits through 10 kohm to a rail
+Rpump_high pump vdd {pump_on > 0.5 ? 10k : 1e12}
+Rpump_low pump 0 {pump_on > 0.5 ? 1e12 : 10k}
+Rpumpb_high pumpb vdd {pump_on > 0.5 ? 1e12 : 10k}
+Rpumpb_low pumpb 0 {pump_on > 0.5 ? 10k : 1e12}
+Ren_high en vdd {en > 0.5 ? 10k : 1e12}
+Ren_low en 0 {en > 0.5 ? 1e12 : 10k}
+Rt0_high t0 vdd {bit0 > 0.5 ? 10k : 1e12}
+Rt0_low t0 0 {bit0 > 0.5 ? 1e12 : 10k}
+Rt1_high t1 vdd {bit1 > 0.5 ? 10k : 1e12}
+Rt1_low t1 0 {bit1 > 0.5 ? 1e12 : 10k}
+Rt2_high t2 vdd {bit2 > 0.5 ? 10k : 1e12}
+Rt2_low t2 0 {bit2 > 0.5 ? 1e12 : 10k}
+Rt3_high t3 vdd {bit3 > 0.5 ? 10k : 1e12}
+Rt3_low t3 0 {bit3 > 0.5 ? 1e12 : 10k}
+
+* bias stand-in
+Ibias_ref bias_gate 0 10u
+Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4
+Nbias_gm ib bias_gate vdd vdd pmos_lvt l=21n nfin=4
+.nodeset v(bias_gate)={vdd-0.3}
