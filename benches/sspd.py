@@ -35,8 +35,8 @@ SHORT_STOP = REF_DELAY + 0.9e-9
 FULL_STOP = REF_DELAY + 1.05 * TREF
 QUIET_BEFORE = 0.4e-9
 SETTLE_AFTER_WINDOW = 0.15e-9
-ERRORS_5G0_PS = (-60, -20, -6, 1, 5, 9, 13, 18, 30, 60)
-ERRORS_2G5_PS = (2, 8, 14, 20, 26)
+ERRORS_5G0_PS = (-60, -20, -8, -3, 1, 4, 7, 10, 14, 20, 32, 60)
+ERRORS_2G5_PS = (0, 8, 16, 24, 32, 44)
 CENTRAL_PS = 5.0
 COMPRESSION = 0.2
 NEAR_PS = 1.0
@@ -346,16 +346,24 @@ def zero_input_current(folder, header, netlist, vdd, vctrl_v, frequency_hz=5e9):
     return window_current(read_run(setup, "zero", 0), vdd)
 
 
+def balance_error(folder, header, netlist, vdd, kd_na_per_ps):
+    """Worst equivalent static phase error (ps) of the pump alone at both ends of the vctrl window."""
+    currents = [zero_input_current(folder, header, netlist, vdd, end) * 1e9
+                for end in (VCTRL_MARGIN, vdd - VCTRL_MARGIN)]
+    return balance_error_ps(currents, kd_na_per_ps)
+
+
 # pump and sampler runs
 
-def dc_control(vdd):
+def dc_control(vdd, vctrl_v=None):
     """Leakage at three out levels (window closed, then disabled), then gm at every trim code."""
     low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+    vctrl_v = vdd / 2 if vctrl_v is None else vctrl_v
     lines = knobs(pump_on=0, en=1, code=MIDDLE_CODE) + [
         "reset", f"dc vout {low:.4f} {high:.4f} {(high - low) / 2:.4f}", "print i(vout) > leak_on.out"]
     lines += knobs(en=0) + [
         "reset", f"dc vout {low:.4f} {high:.4f} {(high - low) / 2:.4f}", "print i(vout) > leak_off.out"]
-    lines += knobs(pump_on=1, en=1, vout=vdd / 2)
+    lines += knobs(pump_on=1, en=1, vout=vctrl_v)
     for code in range(16):
         lines += knobs(code=code) + ["reset", f"dc vdiff {-GM_SPAN / 2} {GM_SPAN / 2} {GM_SPAN / 4}",
                                      f"print i(vout) > gm_{code}.out"]
@@ -401,12 +409,12 @@ def read_print(folder, name, column):
     return print_table(path.read_text(), [column])[column]
 
 
-def pump_dc(setup):
+def pump_dc(setup, vctrl_v=None):
     folder = Path(setup["folder"])
     outputs = ["leak_on.out", "leak_off.out"] + [f"gm_{code}.out" for code in range(16)]
     for stale in outputs:
         (folder / stale).unlink(missing_ok=True)
-    text = run(setup, "dc", "pump_dc.sp", dc_control(setup["vdd"]))
+    text = run(setup, "dc", "pump_dc.sp", dc_control(setup["vdd"], vctrl_v))
     figures = leak_figures(read_print(folder, "leak_on.out", "i(vout)"),
                            read_print(folder, "leak_off.out", "i(vout)"))
     vdiff = np.linspace(-GM_SPAN / 2, GM_SPAN / 2, 5)
@@ -420,9 +428,9 @@ def pump_dc(setup):
 
 
 def trim_ratios(folder, header, netlist, vdd, vctrl_v=None):
-    """Pump gains of the 16 trim codes relative to the middle code, from .dc sweeps."""
+    """Pump gains of the 16 trim codes relative to the middle code, from .dc sweeps with out at vctrl_v."""
     setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
-    _, gms, _ = pump_dc(setup)
+    _, gms, _ = pump_dc(setup, vctrl_v)
     return trim_figures(gms)
 
 
@@ -487,23 +495,38 @@ def summarise(rows, period):
     slope = central_slope(error, current, centre, CENTRAL_PS)
     held_slope = central_slope(error, held, centre, CENTRAL_PS)
     span = linear_range(error, current, centre, slope)
-    low, high = window_edges(error, inside, centre)
     late = current[error < centre]
     early = current[error > centre]
     sign_ok = int(slope < 0 and late.size > 0 and early.size > 0
                   and np.all(late > 0) and np.all(early < 0))
     nearest = rows[int(np.argmin(np.abs(error - centre)))]
-    return {"kd_5g0_na_per_ps": -slope,
-            "zero_error_ps": centre,
-            "dvdphi_v_per_rad": held_slope * period * 1e12 / (2 * np.pi),
-            "lin_range_ps": span,
-            "lockdet_low_ps": low - centre,
-            "lockdet_high_ps": high - centre,
-            "lockdet_ratio": 0.5 * (high - low) / span,
-            "sign_ok": sign_ok,
-            "smp_width_ps": nearest["smp_width_ps"],
-            "pump_delay_ps": nearest["pump_delay_ps"],
-            "pump_duty": nearest["pump_width_ps"] * 1e-12 / TREF}
+    figures = {"kd_5g0_na_per_ps": -slope,
+               "zero_error_ps": centre,
+               "dvdphi_v_per_rad": held_slope * period * 1e12 / (2 * np.pi),
+               "lin_range_ps": span,
+               "sign_ok": sign_ok,
+               "smp_width_ps": nearest["smp_width_ps"],
+               "pump_delay_ps": nearest["pump_delay_ps"],
+               "pump_duty": nearest["pump_width_ps"] * 1e-12 / TREF}
+    figures.update(lockdet_figures(error, inside, centre, span))
+    return figures
+
+
+def lockdet_figures(error, inside, centre, span):
+    """Lock window around the zero of the characteristic, or lockdet_closed = 0.
+
+    A window that stays open to an end of the sweep is reported as such, with
+    no edges, because the edges are not known; inwin low at the zero raises.
+    """
+    try:
+        low, high = window_edges(error, inside, centre)
+    except ValueError as exc:
+        if "end of the sweep" not in str(exc):
+            raise
+        print(f"lockdet: {exc}", file=sys.stderr)
+        return {"lockdet_closed": 0}
+    return {"lockdet_closed": 1, "lockdet_low_ps": low - centre, "lockdet_high_ps": high - centre,
+            "lockdet_ratio": 0.5 * (high - low) / span}
 
 
 def settings(vdd, **changes):
@@ -526,12 +549,22 @@ def run_decks(setup, decks):
             job.result()
 
 
-def locate(setup, name, tvco):
-    run(setup, name, "path.sp", transient_runs(name, [settings(setup["vdd"], tvco=tvco)]))
+def sample_error(setup, name, tvco, toff):
+    run(setup, name, "path.sp", transient_runs(name, [settings(setup["vdd"], tvco=tvco, toff=toff)]))
     data = read_run(setup, name, 0)
     _, _, sample, _, _ = first_cycle(data, setup["vdd"])
-    error = wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]
-    return float(np.mod(error, tvco))
+    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
+
+
+def locate(setup, name, tvco):
+    """Ring delay that puts a rising tap crossing on the sampling instant.
+
+    A second run at that delay corrects it by its own error, because the
+    tracking sampler moves the crossing by 5 to 20 ps with the phase of the
+    sample.
+    """
+    base = float(np.mod(sample_error(setup, name, tvco, 0.0), tvco))
+    return base + sample_error(setup, f"{name}_check", tvco, base)
 
 
 def main():

@@ -178,6 +178,25 @@ def test_summarise_known_detector():
     assert figures["dvdphi_v_per_rad"] == pytest.approx(0.05 * 200 / (2 * np.pi), rel=1e-6)
 
 
+def test_summarise_reports_a_window_open_to_the_sweep_end():
+    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 100.0), 200e-12)
+    assert figures["lockdet_closed"] == 0
+    assert "lockdet_low_ps" not in figures
+    closed = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0), 200e-12)
+    assert closed["lockdet_closed"] == 1
+    # inside from -1 to 7 ps, edges at the midpoints -2 and 8, zero at 3
+    assert closed["lockdet_low_ps"] == pytest.approx(-5.0, abs=1e-6)
+    assert closed["lockdet_high_ps"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_summarise_fails_when_inwin_is_low_at_the_zero():
+    rows = rows_for(-80.0, 3.0, 700.0, 5.0)
+    for row in rows:
+        row["inwin"] = 0
+    with pytest.raises(ValueError, match="low at the lock point"):
+        sspd.summarise(rows, 200e-12)
+
+
 def test_summarise_wrong_sign_fails():
     with pytest.raises(ValueError):
         sspd.summarise(rows_for(80.0, 3.0, 700.0, 5.0), 200e-12)
@@ -376,3 +395,10 @@ def test_settings_set_every_knob_and_refuse_unknown_ones():
     assert values["toff"] == 1e-12 and values["en_back"] == 1 and values["vout"] == pytest.approx(0.35)
     with pytest.raises(ValueError):
         sspd.settings(0.7, tof=1e-12)
+
+
+def test_characteristic_refuses_bad_errors_before_running(tmp_path):
+    for errors in ([], [np.nan], [[1e-12, 2e-12]]):
+        with pytest.raises(ValueError):
+            sspd.characteristic(tmp_path, "header.spice", "cells.spice", 0.7, 5e9, 0.35, 8, errors)
+    assert not list(tmp_path.iterdir())

@@ -1,5 +1,8 @@
 * sampler tracking with smp held high and its real hold loads
 
+* the operating point at ff_cold fails with the default gmin of 1e-12 and converges with a smaller one
+.option gmin=1e-15
+
 vdd vdd 0 {vdd}
 vdd_front vdd_front 0 {vdd}
 vdd_back vdd_back 0 {vdd}
