@@ -62,6 +62,40 @@ Slow characteristic sweep
    Two 9 ns cycles a point took about two minutes each. Each point now runs one cycle that ends
    after the pump window, and one full cycle is run for power.
 
+Off PMOS stacks in the pump mirror
+   With the mirror legs made of two stacked lvt devices behind an lvt leg switch, the disabled
+   pump had no operating point at ff_cold. The mirror reference, the legs and their switches are
+   slvt.
+
+Zero of the characteristic moved with a short window
+   A 105 ps pump window opened 10 ps after the hold put the zero of the characteristic near
+   +30 ps, because the degenerated pair and its mirrors still carried the tracked waveform. The
+   window now opens about 0.3 ns after the sampling instant.
+
+Dump follower starved at the low end
+   A single NMOS-input follower left the dump 21 mV above out at 0.15 V, and the src and snk nodes
+   carried that step into out at each window edge (15 nA at zero input). A PMOS-input follower in
+   parallel holds the dump within 10 mV across the window.
+
+Charge injected at the window edges
+   With 2-fin steering switches the edges put about 40 aC into out each cycle. Single-fin switches
+   halve it, and the balance at 0.15 V went from 15 to 9 nA at tt.
+
+Tracking deck without an operating point at ff_cold
+   The sampler's tracking deck (smp held high, gmpump and lockdet as loads) found no operating
+   point at ff_cold with the default gmin of 1e-12, and converges with 1e-15.
+
+Ring placement missed by the tracking sampler
+   One run placed the sampling instant from a run at another phase, and the sampler's load moved
+   the tap crossing by 5 to 20 ps, more at 2.5 GHz and at ss_hot, so the 2.5 GHz points missed the
+   zero. A second run at the placed delay corrects it by its own error, and the 2.5 GHz grid
+   reaches 44 ps.
+
+Pump balance at the top of the window at ss_hot
+   With out at vdd - 0.15 V at ss_hot the pump sinks 9.1 nA at zero input (4.5 ps at its Kd),
+   because the source side has four devices in series with 0.15 V left to vdd. Not fixed, and
+   listed as pending.
+
 Helper loop and bias
 --------------------
 
