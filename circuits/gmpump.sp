@@ -6,7 +6,7 @@ Nenb_n enb en vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static logic
 Ntail_pass ib en tail_gate vss nmos_lvt l=21n nfin=1 $ 1 fin: carries no dc current, only the tail gates
 Ntail_off tail_gate enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the tails off while disabled
 
-* bias, 10 uA in
+* bias
 * the diode stays on while disabled, because the dump follower runs from it
 Nbias_diode ib ib vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 10 uA at 1.25 uA a fin
 Ntail_p tail_p tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: half the diode, 5 uA

@@ -217,7 +217,8 @@ CPU is the bench's own count of its Python and ngspice time.
      - 197
 
 Kd at the middle code meets the 3.5 to 4 nA/ps that an 11 MHz loop needs at 5.0 GHz and tt. The
-trim spans 3.9 to 1 by design and by measurement. The balance row is missed at ss_hot, where the
+trim spans 4 to 1 by design, and 3.86 to 1 at tt and ff_cold and 3.67 to 1 at ss_hot as measured.
+The balance row is missed at ss_hot, where the
 source legs run out of headroom with out at vdd - 0.15 V.
 
 Known limits
