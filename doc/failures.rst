@@ -93,8 +93,10 @@ Ring placement missed by the tracking sampler
 
 Pump balance at the top of the window at ss_hot
    With out at vdd - 0.15 V at ss_hot the pump sinks 9.1 nA at zero input (4.5 ps at its Kd),
-   because the source side has four devices in series with 0.15 V left to vdd. Not fixed, and
-   listed as pending.
+   because the source side has four devices in series with 0.15 V left to vdd. A third device in
+   every PMOS mirror stack with 2-fin source switches brought ss_hot to 2.81 ps, but tt rose to
+   3.43 ps (11.5 nA at 0.15 V, more charge at the window edges and a lower Kd), and the tracking
+   deck at ff_cold then also needed nodesets. It was not kept. Not fixed, and listed as pending.
 
 Helper loop and bias
 --------------------
