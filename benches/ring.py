@@ -1,29 +1,38 @@
 """Ring oscillator tuning bench.
 
-The ring drives four tap buffers, and each buffer output carries the 2 fF
-tap net. Band bits and vctrl come from sources through resistors, and kick
-comes through 10 kohm to vss or, in the start-up runs, from a kit INVx2 fed
-with 20 ps edges. Each band is run at both ends of the vctrl window (0.15 V
-and vdd - 0.15 V). Every run starts from .ic with the ring already running,
-and the frequency is the mean of three periods of the buffered sampler tap
-(v(s_p) - v(s_n)) after the first.
+The deck is benches/ring_tuning.sp. The ring drives four tap buffers, each
+output carrying the 2 fF tap net, vctrl comes through the filter's 10 kohm
+output resistor, the band bits through 10 kohm, and kick from a kit INVx2 fed
+with 20 ps edges. Every run starts from .ic with the ring already running.
 
-The end bands are run first with long runs, and the other bands get their run
-length and step from the end bands' periods, so that every corner costs about
-the same number of time points.
+Each band is one transient in which vctrl steps through seven levels from
+0.15 V to vdd - 0.15 V. A level is held until vctrl has settled and then for
+two more periods, and its frequency is taken from the last full period of the
+buffered sampler tap (v(s_p) - v(s_n)), over which vctrl must stay within 1 mV
+of the level. The runs with wire loads other than 1 (the
+ring_*_wire2x rows) need only the band ends, so they measure the two window
+ends alone and print no fine-tuning figures.
 
-Overlap of adjacent bands b and b + 1 is the span of frequency that both
-reach inside the vctrl window, divided by the step between their centre
-frequencies (benches/ringtable.py gives the exact rule). Pairs are counted
-when either band reaches into 2.5 to 5.0 GHz.
+The end bands run first, at the lowest level alone and then through the
+staircase with long holds. They give the settling time of vctrl after a step
+and the fastest period at the corner. The other bands take their
+holds and time step from them, so every corner costs about the same number of
+time points.
+
+Range and overlap use each band's lowest and highest frequency inside the
+window, with the overlap rule of benches/ringtable.py. Pairs are counted when
+either band reaches into 2.5 to 5.0 GHz. vctrl_cap_ff is the largest
+capacitance that the ring's vctrl input adds to the node, from the time
+constant of vctrl after each step.
 
 kick_start_ok is 1 when the ring, started from the common-mode latch with
-kick high for 0.3 ns, runs within 2 % of the frequency that the sweep gave
-for the same band and vctrl. A second run from the same state with kick low
+kick high for 0.3 ns, runs within 2 % of its swept frequency, measured from
+its first full-swing cycle. A second run from the same state with kick low
 throughout shows whether the latch holds, and is logged on stderr.
 """
 
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,97 +45,58 @@ import ringtable  # noqa: E402
 import waveforms  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "ring_tuning.sp"
 RING = ROOT / "circuits" / "ring.sp"
 
 BANDS = 32
+POINTS = 7
 VCTRL_MARGIN = 0.15
-SKIP_CYCLES = 1
-MEASURE_CYCLES = 3
+VCTRL_TOLERANCE = 1e-3
+MEASURE_PERIODS = 1
+START_PERIODS = 1
 STEPS_PER_PERIOD = 55
-STEP_CEILING = 4e-12
-KICK_WIDTH = 0.3e-9
+EDGE = 20e-12
+SETTLE_MARGIN = 1.2
+SWEEP_MARGIN = 1.05
+TUNE_RESISTOR = 10e3
+STATED_VCTRL = 5e-15
 KICK_TOLERANCE = 0.02
+KICK_WIDTH = 0.3e-9
+KICK_PERIODS = 3
 LATCH_SWING = 0.1
+VECTORS = ["v(s_p)", "v(s_n)", "v(vctrl)"]
 
-# shortest and longest plausible periods of the end bands, over every corner
+# shortest and longest plausible periods of the end bands over every corner
 END_PERIODS = {0: (90e-12, 320e-12), BANDS - 1: (280e-12, 1300e-12)}
-END_RUN_CYCLES = 6
-SWEEP_MARGIN = 1.1
+# vctrl settles with at most 12 kohm and 16 fF (ss_hot, wire loads doubled)
+END_TIME_CONSTANT = 0.2e-9
+END_STEP_CEILING = 4e-12
+END_RANGE = 1.5
+POWER_CYCLES = 6
 
-TAPS = {"s": ("p1", "n1"), "d": ("p2", "n2"), "o": ("p3", "n3"), "x": ("p4", "n4")}
-
-
-def run_length(period, cycles):
-    """Stop time and step for a run whose period is expected near period.
-
-    The step is at most a 55th of a period, and never over 4 ps because the
-    kit's devices fail to converge at ff_cold with trap steps of 8 ps.
-    """
-    return cycles * period, min(period / STEPS_PER_PERIOD, STEP_CEILING)
+# The step is also held under a 25th of the fastest period at the corner. With
+# 6 ps at ff_cold, band 31 scattered by 0.3 % from period to period.
+FASTEST_SHARE = 25
 
 
-def circuit(header, netlist, kick_driven):
-    lines = [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {RING}",
-        ".option method=trap",
-        ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 vtune=0.35 kicklevel=0",
-        "",
-        "Vdd_ring vdd_ring 0 {vdd}",
-        "Vdd_tap vdd_tap 0 {vdd}",
-        "Vdd_logic vdd_logic 0 {vdd}",
-        "",
-        "Vtune tune 0 {vtune}",
-        "Rtune tune vctrl {10k*rspread}",
-        "Cstated_vctrl vctrl 0 {5f*wscale}",
-    ]
-    for bit in range(5):
-        lines += [
-            f"Vbit{bit} bit{bit} 0 {{vdd*bit{bit}}}",
-            f"Rbit{bit} bit{bit} b{bit} 10k",
-            f"Cstated_b{bit} b{bit} 0 {{3f*wscale}}",
-        ]
-    if kick_driven:
-        lines += [
-            "Vkick kick_in 0 pulse({kicklevel} {vdd} "
-            f"{KICK_WIDTH:g} 20p 20p 1 2)",
-            "xkick_driver 0 vdd_logic kick_in kick INVx2_ASAP7_75t_R",
-        ]
-    else:
-        lines += ["Rkick kick 0 10k"]
-    lines += [
-        "Cstated_kick kick 0 {3f*wscale}",
-        "",
-        "xring vdd_ring 0 vctrl b0 b1 b2 b3 b4 kick p1 n1 p2 n2 p3 n3 p4 n4 ring",
-    ]
-    for prefix, (plus, minus) in TAPS.items():
-        lines.append(f"xtap_{prefix} vdd_tap 0 {plus} {minus} {prefix}_p {prefix}_n tapbuf")
-        for side in ("p", "n"):
-            lines.append(f"Cstated_{prefix}_{side} {prefix}_{side} 0 {{2f*wscale}}")
-    return lines
-
-
-def bits(band):
-    return {f"bit{bit}": (band >> bit) & 1 for bit in range(5)}
-
-
-def initial_state(vdd, latched):
-    """.ic line, controls at their final values and the ring running or latched.
-
-    The running state has stage 1 in transition, so the ring needs no start-up
-    time. The latched state is the common-mode latch (p1 = n1 = vdd). Runs use
-    uic because the operating point with these values does not converge at
-    ff_cold.
-    """
-    if latched:
-        ring = (vdd, vdd, 0, 0, vdd, vdd, 0, 0)
-    else:
-        ring = (vdd, 0, 0, vdd, vdd, 0, 0, vdd)
-    nodes = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
-    values = ["v(vctrl)={vtune}"] + [f"v(b{bit})={{vdd*bit{bit}}}" for bit in range(5)]
-    values += [f"v({node})={value:g}" for node, value in zip(nodes, ring)]
-    return ".ic " + " ".join(values)
+def deck_text(header, netlist, runs, title):
+    """The deck file with the run's includes and one control section for every run."""
+    lines = DECK.read_text().splitlines()
+    includes = {"header.spice": header, "cells.spice": netlist, "../circuits/ring.sp": RING}
+    text = [title]
+    skipping = False
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and words[1] in includes:
+            line = f".include {includes[words[1]]}"
+        if line.strip() == ".control":
+            skipping = True
+            text += control(runs)
+        if not skipping:
+            text.append(line)
+        if line.strip() == ".endc":
+            skipping = False
+    return "\n".join(text) + "\n"
 
 
 def control(runs):
@@ -134,9 +104,12 @@ def control(runs):
     for run in runs:
         for name, value in run["params"].items():
             lines.append(f"alterparam {name} = {value:.6g}")
+        lines.append("reset")
+        if "pwl" in run:
+            values = " ".join(f"{time:.6g} {level:.6g}" for time, level in run["pwl"])
+            lines.append(f"alter @vtune[pwl] = [ {values} ]")
         lines += [
-            "reset",
-            f"tran {run['step']:.4g} {run['stop']:.4g} 0 {run['step']:.4g} uic",
+            f"tran {run['step']:.4g} {run['stop']:.6g} 0 {run['step']:.4g} uic",
             f"wrdata {run['file']} {' '.join(run['vectors'])}",
             "destroy all",
         ]
@@ -144,117 +117,246 @@ def control(runs):
     return lines
 
 
-def write_deck(path, title, body, initial, runs):
-    text = [title, *body, "", initial, "", *control(runs), ".end", ""]
-    path.write_text("\n".join(text))
+def bits(band):
+    return {f"bit{bit}": (band >> bit) & 1 for bit in range(5)}
 
 
-def simulate(deck):
-    return ngspice_run.run(deck, deck.with_suffix(".log"))
+def staircase(levels, holds):
+    """PWL points of a vctrl staircase and the time at which each level starts.
+
+    The last PWL point lies a hold beyond the end of the run, so that the run
+    ends on no breakpoint.
+    """
+    points = [(0.0, levels[0])]
+    edges = [0.0]
+    for previous, level, hold in zip(levels, levels[1:], holds):
+        edges.append(edges[-1] + hold)
+        points += [(edges[-1], previous), (edges[-1] + EDGE, level)]
+    edges.append(edges[-1] + holds[-1])
+    points.append((edges[-1] + holds[-1], levels[-1]))
+    return points, edges
 
 
-def run_decks(folder, decks):
-    """Write and simulate decks, two ngspice processes at a time."""
-    paths = []
-    for name, (body, initial, runs) in decks.items():
-        path = folder / f"{name}.sp"
-        write_deck(path, f"ring {name}", body, initial, runs)
-        paths.append(path)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(simulate, paths))
+def band_run(band, levels, holds, step, vdd):
+    pwl, edges = staircase(levels, holds)
+    return {"band": band, "levels": list(levels), "edges": edges, "step": step,
+            "stop": edges[-1], "pwl": pwl, "file": f"band{band:02d}.txt", "vectors": VECTORS,
+            "params": {**bits(band), "vtune": levels[0], "kicklevel": vdd, "latched": 0}}
 
 
-def tap_frequency(path, step):
-    data = waveforms.read_wrdata(path, ["s_p", "s_n"])
-    difference = data["s_p"] - data["s_n"]
-    frequency = waveforms.frequency(data["time"], difference, 0.0, skip=SKIP_CYCLES)
-    rising = waveforms.crossings(data["time"], difference, 0.0, "rise")
-    if rising.size < SKIP_CYCLES + MEASURE_CYCLES + 1:
-        raise ValueError(f"{path.name}: {rising.size} rising crossings, run too short")
-    if step * 50 > 1 / frequency:
-        raise ValueError(f"{path.name}: step {step:.3g} s is over Tvco/50")
-    return frequency, data, difference, rising
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, processes=2):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.processes = processes
+
+    def simulate(self, decks):
+        """Write and run decks, `processes` ngspice runs at a time.
+
+        Each run's data file is deleted first, so that no file from an
+        earlier run can be read.
+        """
+        paths = []
+        for name, runs in decks.items():
+            for run in runs:
+                (self.folder / run["file"]).unlink(missing_ok=True)
+            path = self.folder / f"{name}.sp"
+            path.write_text(deck_text(self.header, self.netlist, runs, f"ring {name}"))
+            paths.append(path)
+        with ThreadPoolExecutor(max_workers=self.processes) as pool:
+            list(pool.map(lambda path: ngspice_run.run(path, path.with_suffix(".log")), paths))
+
+    def read(self, run, names=("s_p", "s_n", "vctrl")):
+        return waveforms.read_wrdata(self.folder / run["file"], list(names))
+
+    def curve(self, run):
+        """Frequency at every level of a band run."""
+        data = self.read(run)
+        difference = data["s_p"] - data["s_n"]
+        edges, levels = run["edges"], run["levels"]
+        frequencies = []
+        for index, level in enumerate(levels):
+            try:
+                frequency = ringtable.step_frequency(
+                    data["time"], difference, data["vctrl"], edges[index], edges[index + 1],
+                    level, VCTRL_TOLERANCE, MEASURE_PERIODS)
+            except ValueError as exc:
+                raise ValueError(f"{run['file']} level {level:.4f} V: {exc}") from None
+            if run["step"] * 50 > 1 / frequency:
+                raise ValueError(f"{run['file']}: step {run['step']:.3g} s is over Tvco/50")
+            frequencies.append(frequency)
+        return frequencies
+
+    def time_constants(self, run):
+        data = self.read(run, ["vctrl"])
+        edges, levels = run["edges"], run["levels"]
+        return [ringtable.time_constant(data["time"], data["vctrl"], edges[index],
+                                        edges[index + 1], levels[index], levels[index - 1])
+                for index in range(1, len(levels))]
+
+    def settle(self, run):
+        data = self.read(run, ["vctrl"])
+        return ringtable.settle_time(data["time"], data["vctrl"], run["edges"], run["levels"],
+                                     VCTRL_TOLERANCE)
+
+    def probe_runs(self, level):
+        """End bands at the lowest level, for their slowest periods at the corner."""
+        runs = {}
+        for band, (shortest, longest) in END_PERIODS.items():
+            step = min(shortest / STEPS_PER_PERIOD, END_STEP_CEILING)
+            hold = (START_PERIODS + MEASURE_PERIODS + 1) * longest
+            runs[band] = band_run(band, [level], [hold], step, self.vdd)
+            runs[band]["file"] = f"probe{band:02d}.txt"
+        return runs
+
+    def end_runs(self, levels, probes):
+        last = BANDS - 1
+        ceiling = 1 / (END_RANGE * probes[0]) / FASTEST_SHARE
+        settle = END_TIME_CONSTANT * np.log((levels[1] - levels[0]) / VCTRL_TOLERANCE)
+        runs = {}
+        for band in (0, last):
+            period = SWEEP_MARGIN / probes[band]
+            step = min(1 / (END_RANGE * probes[band]) / STEPS_PER_PERIOD, ceiling)
+            holds = [settle + (MEASURE_PERIODS + 1) * period] * len(levels)
+            holds[0] += START_PERIODS * period
+            runs[band] = band_run(band, levels, holds, step, self.vdd)
+        return runs
+
+    def sweep_runs(self, bands, levels, ends, settle):
+        """Band runs with holds from the end bands' periods, interpolated in 1/f."""
+        last = BANDS - 1
+        fastest = 1 / max(max(ends[0]), max(ends[last]))
+        ceiling = fastest / FASTEST_SHARE
+        runs = {}
+        for band in bands:
+            share = band / last
+            periods = [SWEEP_MARGIN * ((1 - share) / low + share / high)
+                       for low, high in zip(ends[0], ends[last])]
+            holds = [settle + (MEASURE_PERIODS + 1) * period for period in periods]
+            holds[0] += START_PERIODS * periods[0]
+            step = min(min(periods) / SWEEP_MARGIN ** 2 / STEPS_PER_PERIOD, ceiling)
+            runs[band] = band_run(band, levels, holds, step, self.vdd)
+        return runs
+
+    def decks(self, runs, prefix):
+        """Spread runs over `processes` decks of about equal time points."""
+        loads = [[] for _ in range(self.processes)]
+        costs = [0.0] * self.processes
+        for run in sorted(runs, key=lambda run: -run["stop"] / run["step"]):
+            lightest = int(np.argmin(costs))
+            loads[lightest].append(run)
+            costs[lightest] += run["stop"] / run["step"]
+        return {f"{prefix}{index}": load for index, load in enumerate(loads) if load}
 
 
-def band_runs(band, vdd, period_low, period_high, cycles, shortest):
-    runs = []
-    for end, vtune, period in (("low", VCTRL_MARGIN, period_low),
-                               ("high", vdd - VCTRL_MARGIN, period_high)):
-        stop = run_length(period, cycles)[0]
-        step = run_length(shortest, cycles)[1]
-        runs.append({
-            "band": band, "end": end, "vtune": vtune, "stop": stop, "step": step,
-            "params": {**bits(band), "vtune": vtune},
-            "file": f"band{band:02d}_{end}.txt", "vectors": ["v(s_p)", "v(s_n)"],
-        })
-    return runs
+def levels_for(vdd, points):
+    return [float(level) for level in np.linspace(VCTRL_MARGIN, vdd - VCTRL_MARGIN, points)]
+
+
+def measure(bench, levels, bands, first_extra=(), second_extra=None):
+    """Curves of the given bands, with the end bands always run first.
+
+    The end bands are first run at the lowest level alone, then through the
+    staircase. first_extra are further runs for the decks of the first
+    phase, and second_extra, given the end bands' curves, makes runs for the
+    last.
+    """
+    last = BANDS - 1
+    probe_runs = bench.probe_runs(levels[0])
+    bench.simulate(bench.decks([*probe_runs.values(), *first_extra], "probe"))
+    probes = {band: bench.curve(run)[0] for band, run in probe_runs.items()}
+
+    end_runs = bench.end_runs(levels, probes)
+    bench.simulate(bench.decks(list(end_runs.values()), "ends"))
+    curves = {band: bench.curve(run) for band, run in end_runs.items()}
+    settle = SETTLE_MARGIN * max(bench.settle(run) for run in end_runs.values())
+
+    others = [band for band in bands if band not in end_runs]
+    sweep = bench.sweep_runs(others, levels, curves, settle)
+    extra = second_extra(curves) if second_extra else []
+    bench.simulate(bench.decks([*sweep.values(), *extra], "sweep"))
+    curves.update({band: bench.curve(run) for band, run in sweep.items()})
+    runs = {**end_runs, **sweep}
+    return {band: curves[band] for band in bands}, {band: runs[band] for band in bands}
+
+
+def tuning_table(folder, header, netlist, vdd, points=7, bands=range(BANDS), processes=2):
+    """Ring frequency at `points` vctrl levels from 0.15 V to vdd - 0.15 V in every band.
+
+    netlist must hold ringstage, tapbuf and INVx2_ASAP7_75t_R. Returns
+    (band, vctrl_v, frequency_hz) rows, band by band.
+    """
+    bench = Bench(folder, header, netlist, vdd, processes)
+    levels = levels_for(vdd, points)
+    curves, _ = measure(bench, levels, list(bands))
+    return [(band, level, frequency) for band, curve in curves.items()
+            for level, frequency in zip(levels, curve)]
+
+
+def write_table(path, rows, corner):
+    with open(path, "w") as handle:
+        handle.write(f"# generated by benches/ring.py at {corner} (schematic)\n")
+        handle.write("band,vctrl_v,frequency_hz\n")
+        for band, level, frequency in rows:
+            handle.write(f"{band},{level:.4f},{frequency:.6e}\n")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_WSCALE"]),
+                float(os.environ["SIGNOFF_RSPREAD"]))
+    except (KeyError, ValueError) as exc:
+        sys.exit(f"ring bench needs the signoff environment: {exc}")
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as exc:
-        sys.exit(f"ring bench needs the signoff environment: {exc}")
-    sweep = circuit(header, netlist, kick_driven=False)
-    kicked = circuit(header, netlist, kick_driven=True)
-    running = initial_state(vdd, latched=False)
-    latched = initial_state(vdd, latched=True)
-    cycles = SKIP_CYCLES + MEASURE_CYCLES + 1
-    table = {}
-
-    # end bands, long runs
+    header, netlist, folder, vdd, corner, wscale, rspread = environment()
+    bench = Bench(folder, header, netlist, vdd)
+    points = POINTS if wscale == 1 else 2
+    levels = levels_for(vdd, points)
     last = BANDS - 1
-    end_runs = {band: band_runs(band, vdd, longest, longest, END_RUN_CYCLES, shortest)
-                for band, (shortest, longest) in END_PERIODS.items()}
-    power_stop = run_length(END_PERIODS[0][1], END_RUN_CYCLES)[0]
-    power_step = run_length(END_PERIODS[0][0], END_RUN_CYCLES)[1]
+
+    # power at band 0 and vdd/2, kick from the latch in band 31 at the low end
+    shortest, longest = END_PERIODS[0]
     power_run = {
-        "stop": power_stop, "step": power_step,
-        "params": {**bits(0), "vtune": vdd / 2},
+        "stop": POWER_CYCLES * longest, "step": min(shortest / STEPS_PER_PERIOD, END_STEP_CEILING),
+        "params": {**bits(0), "vtune": vdd / 2, "kicklevel": vdd, "latched": 0},
         "file": "power.txt", "vectors": ["v(s_p)", "v(s_n)", "i(vdd_ring)", "i(vdd_tap)"],
     }
-    run_decks(folder, {"ends_fast": (sweep, running, end_runs[0] + [power_run]),
-                       "ends_slow": (sweep, running, end_runs[last])})
-    for run in end_runs[0] + end_runs[last]:
-        table[(run["band"], run["end"])] = tap_frequency(folder / run["file"], run["step"])[0]
 
-    # remaining bands, period interpolated in 1/f between the end bands
-    def period(band, end):
-        share = band / last
-        return (1 - share) / table[(0, end)] + share / table[(last, end)]
+    def kick_runs(ends):
+        period = 1 / ends[last][0]
+        step = min(period / SWEEP_MARGIN / STEPS_PER_PERIOD, END_STEP_CEILING)
+        stop = KICK_WIDTH + (KICK_PERIODS + 2) * SWEEP_MARGIN * period
+        return [{"stop": stop, "step": step, "file": name,
+                 "params": {**bits(last), "vtune": VCTRL_MARGIN, "kicklevel": level, "latched": 1},
+                 "vectors": ["v(s_p)", "v(s_n)", "v(p1)", "v(n1)"]}
+                for name, level in (("latch.txt", vdd), ("kick.txt", 0.0))]
 
-    sweep_runs = {band: band_runs(band, vdd, SWEEP_MARGIN * period(band, "low"),
-                                  SWEEP_MARGIN * period(band, "high"), cycles,
-                                  period(band, "high") / SWEEP_MARGIN)
-                  for band in range(1, last)}
-    kick_period = 1 / table[(last, "low")]
-    kick_stop, kick_step = run_length(SWEEP_MARGIN * kick_period, cycles)
-    kick_step = run_length(kick_period / SWEEP_MARGIN, cycles)[1]
-    kick_runs = [
-        {"stop": stop, "step": kick_step, "file": name,
-         "params": {**bits(last), "vtune": VCTRL_MARGIN, "kicklevel": level},
-         "vectors": ["v(s_p)", "v(s_n)", "v(p1)", "v(n1)"]}
-        for name, level, stop in (("latch.txt", vdd, 3 * kick_period),
-                                  ("kick.txt", 0.0, kick_stop + KICK_WIDTH))]
-    fast = [run for band in range(1, 16) for run in sweep_runs[band]]
-    slow = [run for band in range(16, last) for run in sweep_runs[band]]
-    run_decks(folder, {"sweep_slow": (sweep, running, slow),
-                       "sweep_fast": (sweep, running, fast),
-                       "kick": (kicked, latched, kick_runs)})
-    for run in fast + slow:
-        table[(run["band"], run["end"])] = tap_frequency(folder / run["file"], run["step"])[0]
-    f_low = np.array([table[(band, "low")] for band in range(BANDS)])
-    f_high = np.array([table[(band, "high")] for band in range(BANDS)])
+    curves, runs = measure(bench, levels, list(range(BANDS)), [power_run], kick_runs)
+    f_low = np.array([min(curves[band]) for band in range(BANDS)])
+    f_high = np.array([max(curves[band]) for band in range(BANDS)])
+    rows = [(band, level, frequency) for band in range(BANDS)
+            for level, frequency in zip(levels, curves[band])]
+    write_table(folder / "ring_tuning.csv", rows,
+                corner if wscale == 1 else f"{corner}, wscale {wscale:g}")
 
-    # power at band 0, mid vctrl
+    # power
     power = waveforms.read_wrdata(folder / "power.txt", ["s_p", "s_n", "i(vdd_ring)", "i(vdd_tap)"])
     rising = waveforms.crossings(power["time"], power["s_p"] - power["s_n"], 0.0, "rise")
-    if rising.size < SKIP_CYCLES + MEASURE_CYCLES + 1:
+    if rising.size < 4:
         raise ValueError(f"power run: {rising.size} rising crossings, run too short")
-    start, end = rising[SKIP_CYCLES], rising[-1]
+    start, end = rising[1], rising[-1]
     ring_power = waveforms.average_power(power["time"], power["i(vdd_ring)"], vdd, start, end)
     tap_power = waveforms.average_power(power["time"], power["i(vdd_tap)"], vdd, start, end)
 
@@ -262,68 +364,68 @@ def main():
     latch = waveforms.read_wrdata(folder / "latch.txt", ["p1", "n1"])
     late = latch["time"] > latch["time"][-1] / 2
     swing = float(np.ptp((latch["p1"] - latch["n1"])[late]))
+    kick = waveforms.read_wrdata(folder / "kick.txt", ["s_p", "s_n"])
     try:
-        kick_frequency = tap_frequency(folder / "kick.txt", kick_step)[0]
+        kick_frequency = ringtable.start_frequency(kick["time"], kick["s_p"] - kick["s_n"], vdd,
+                                                   KICK_PERIODS)
     except ValueError as exc:
         print(f"kick run: {exc}", file=sys.stderr)
         kick_frequency = 0.0
-    kick_ok = abs(kick_frequency / f_low[last] - 1) < KICK_TOLERANCE
+    kick_ok = abs(kick_frequency / curves[last][0] - 1) < KICK_TOLERANCE
+
+    # vctrl load of the ring
+    constants = [tau for band in range(BANDS) for tau in bench.time_constants(runs[band])]
+    vctrl_cap = max(constants) / (TUNE_RESISTOR * rspread) - STATED_VCTRL * wscale
 
     overlap, overlap_band = ringtable.overlap_min(f_low, f_high)
     print(f"latch with kick low: p1 - n1 swings {swing:.4f} V in the second half, "
           f"{'latched' if swing < LATCH_SWING else 'running'}", file=sys.stderr)
-    print(f"kick start: {kick_frequency / 1e9:.4f} GHz against {f_low[last] / 1e9:.4f} GHz "
+    print(f"kick start: {kick_frequency / 1e9:.4f} GHz against {curves[last][0] / 1e9:.4f} GHz "
           f"from the sweep", file=sys.stderr)
     print(f"least overlap between bands {overlap_band} and {overlap_band + 1}", file=sys.stderr)
     print(f"band 0 at vdd/2: ring {ring_power * 1e3:.4f} mW, tap buffers {tap_power * 1e3:.4f} mW",
           file=sys.stderr)
+    print(f"vctrl time constants {min(constants) * 1e12:.1f} to {max(constants) * 1e12:.1f} ps",
+          file=sys.stderr)
+    for band in range(BANDS):
+        if len(levels) > 2:
+            slope = ringtable.slopes(levels, curves[band]) / 1e9
+            print(f"band {band} slope (GHz/V): " + " ".join(f"{value:.2f}" for value in slope),
+                  file=sys.stderr)
     print(f"f_low_ghz = {f_low.min() / 1e9:.4f}")
     print(f"f_high_ghz = {f_high.max() / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"kick_start_ok = {int(kick_ok)}")
-    print(f"power_mw = {(ring_power + tap_power) * 1e3:.4f}", flush=True)
+    print(f"power_mw = {(ring_power + tap_power) * 1e3:.4f}")
+    print(f"vctrl_cap_ff = {vctrl_cap * 1e15:.3f}", flush=True)
 
-    # fine tuning in the band that holds 5 GHz
-    write_table(folder, vdd, f_low, f_high, {})
+    if len(levels) > 2:
+        fine_tuning(bench, levels, curves, runs, f_low, f_high)
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+def fine_tuning(bench, levels, curves, runs, f_low, f_high):
+    """Gain and sampler tap slope in the band that holds 5 GHz."""
     try:
-        band_5g = ringtable.band_for(f_low, f_high, 5.0e9)
+        band = ringtable.band_for(f_low, f_high, 5.0e9)
     except ValueError as exc:
         sys.exit(f"ring bench: {exc}, so the 5 GHz figures are missing")
-    points = np.linspace(VCTRL_MARGIN, vdd - VCTRL_MARGIN, 6)[1:-1]
-    stop = run_length(SWEEP_MARGIN / f_low[band_5g], cycles)[0]
-    step = run_length(1 / (SWEEP_MARGIN * f_high[band_5g]), cycles)[1]
-    fine_runs = [{"stop": stop, "step": step, "params": {**bits(band_5g), "vtune": vtune},
-                  "file": f"fine{index}.txt", "vectors": ["v(s_p)", "v(s_n)"]}
-                 for index, vtune in enumerate(points)]
-    run_decks(folder, {"fine_low": (sweep, running, fine_runs[:2]),
-                       "fine_high": (sweep, running, fine_runs[2:])})
-    curve_f = [tap_frequency(folder / run["file"], run["step"])[0] for run in fine_runs]
-    curve_v = [VCTRL_MARGIN, *points, vdd - VCTRL_MARGIN]
-    curve_f = [f_low[band_5g], *curve_f, f_high[band_5g]]
-    vctrl_5g, kvco_5g = ringtable.tuning_point(curve_v, curve_f, 5.0e9)
-    write_table(folder, vdd, f_low, f_high, {band_5g: list(zip(curve_v, curve_f))})
+    vctrl_5g, kvco_5g = ringtable.tuning_point(levels, curves[band], 5.0e9)
 
-    # sampler tap slope near 5 GHz
-    nearest = fine_runs[int(np.argmin(np.abs(np.array(curve_f[1:-1]) - 5.0e9)))]
-    tap_hz, data, difference, rising = tap_frequency(folder / nearest["file"], nearest["step"])
-    slope = np.gradient(difference, data["time"])
-    slopes = [np.interp(instant, data["time"], slope) for instant in rising[SKIP_CYCLES:]]
-    dv_dphi = float(np.mean(slopes)) / (2 * np.pi * tap_hz)
-    print(f"sampler tap dv/dphi {dv_dphi:.4f} V/rad at {tap_hz / 1e9:.3f} GHz", file=sys.stderr)
-
+    run = runs[band]
+    index = int(np.argmin(np.abs(np.array(curves[band]) - 5.0e9)))
+    data = bench.read(run)
+    inside = (data["time"] >= run["edges"][index]) & (data["time"] < run["edges"][index + 1])
+    time = data["time"][inside]
+    difference = (data["s_p"] - data["s_n"])[inside]
+    rising = waveforms.crossings(time, difference, 0.0, "rise")[-MEASURE_PERIODS - 1:]
+    slope = np.gradient(difference, time)
+    dv_dphi = float(np.mean(np.interp(rising, time, slope))) / (2 * np.pi * curves[band][index])
+    print(f"sampler tap dv/dphi {dv_dphi:.4f} V/rad at {curves[band][index] / 1e9:.3f} GHz",
+          file=sys.stderr)
     print(f"kvco_5g_ghz_per_v = {kvco_5g / 1e9:.4f}")
-    print(f"band_5g = {band_5g}")
+    print(f"band_5g = {band}")
     print(f"vctrl_5g = {vctrl_5g:.4f}")
-
-
-def write_table(folder, vdd, f_low, f_high, curves):
-    with open(folder / "ring_tuning.csv", "w") as handle:
-        handle.write("band,vctrl_v,f_ghz\n")
-        for band in range(BANDS):
-            curve = curves.get(band, [(VCTRL_MARGIN, f_low[band]),
-                                      (vdd - VCTRL_MARGIN, f_high[band])])
-            for vtune, frequency in curve:
-                handle.write(f"{band},{vtune:.4f},{frequency / 1e9:.5f}\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 import numpy as np
 
+import waveforms
+
 TARGET_LOW = 2.5e9
 TARGET_HIGH = 5.0e9
 
@@ -101,3 +103,130 @@ def tuning_point(vctrl, frequency, target):
     segment = min(int(np.searchsorted(frequency, target, side="right")) - 1, vctrl.size - 2)
     gain = (frequency[segment + 1] - frequency[segment]) / (vctrl[segment + 1] - vctrl[segment])
     return vctrl[segment] + (target - frequency[segment]) / gain, gain
+
+
+def _record(time, vdiff, vctrl=None):
+    time, vdiff = waveforms._signal(time, vdiff)
+    if vctrl is None:
+        return time, vdiff
+    vctrl = waveforms._vector(vctrl, "vctrl", minimum=2)
+    if vctrl.size != time.size:
+        raise ValueError(f"time has {time.size} points but vctrl has {vctrl.size}")
+    return time, vdiff, vctrl
+
+
+def _slice(time, first, last):
+    """Index range of the samples from just before first to just after last."""
+    start = max(int(np.searchsorted(time, first)) - 1, 0)
+    stop = min(int(np.searchsorted(time, last)) + 1, time.size - 1)
+    return slice(start, stop + 1)
+
+
+def step_frequency(time, vdiff, vctrl, start, end, level, tolerance, periods=1):
+    """Frequency of one step of a vctrl staircase, in Hz.
+
+    The frequency is the inverse of the mean of the last `periods` full
+    periods (rising zero crossings of vdiff) between start and end. vctrl
+    must stay within tolerance of level over them, so a step that has not
+    settled fails.
+    """
+    time, vdiff, vctrl = _record(time, vdiff, vctrl)
+    if not start < end:
+        raise ValueError(f"step window {start:.6g} to {end:.6g} s is empty")
+    rising = waveforms.crossings(time, vdiff, 0.0, "rise")
+    rising = rising[(rising >= start) & (rising <= end)]
+    if rising.size < periods + 1:
+        raise ValueError(f"{rising.size} rising crossings between {start:.6g} and {end:.6g} s, "
+                         f"needs {periods + 1}")
+    first, last = rising[-periods - 1], rising[-1]
+    window = _slice(time, first, last)
+    offset = np.abs(vctrl[window] - level).max()
+    if offset > tolerance:
+        raise ValueError(f"vctrl is {offset * 1e3:.2f} mV off {level:.4f} V "
+                         f"between {first:.6g} and {last:.6g} s")
+    return periods / (last - first)
+
+
+def settle_time(time, vctrl, edges, levels, tolerance):
+    """Longest time after a staircase edge until vctrl stays within tolerance.
+
+    Step i runs from edges[i] to edges[i + 1] at levels[i], and the first step
+    is not counted because it starts at its level. A step that ends outside
+    the tolerance fails.
+    """
+    time = waveforms._vector(time, "time", minimum=2)
+    vctrl = waveforms._vector(vctrl, "vctrl", minimum=2)
+    edges = waveforms._vector(edges, "edges", minimum=3)
+    levels = waveforms._vector(levels, "levels", minimum=2)
+    if vctrl.size != time.size or edges.size != levels.size + 1:
+        raise ValueError("staircase needs one level a step and equal time and vctrl")
+    longest = 0.0
+    for index in range(1, levels.size):
+        inside = (time >= edges[index]) & (time < edges[index + 1])
+        outside = inside & (np.abs(vctrl - levels[index]) > tolerance)
+        if not inside.any() or outside[np.flatnonzero(inside)[-1]]:
+            raise ValueError(f"vctrl does not settle to {levels[index]:.4f} V in step {index}")
+        if outside.any():
+            last = int(np.flatnonzero(outside)[-1])
+            longest = max(longest, time[last + 1] - edges[index])
+    return longest
+
+
+def time_constant(time, vctrl, edge, end, level, previous, high=0.5, low=0.1):
+    """Time constant in s of vctrl settling after a staircase edge.
+
+    A straight line is fitted to log |vctrl - level| while the distance to
+    level falls from high to low of the step (previous to level), so ripple
+    near the level and the edge itself are left out.
+    """
+    time = waveforms._vector(time, "time", minimum=2)
+    vctrl = waveforms._vector(vctrl, "vctrl", minimum=2)
+    step = abs(level - previous)
+    if step <= 0:
+        raise ValueError("a step of zero has no time constant")
+    inside = (time >= edge) & (time < end)
+    distance = np.abs(vctrl - level) / step
+    inside &= (distance <= high) & (distance >= low)
+    if inside.sum() < 5:
+        raise ValueError(f"{int(inside.sum())} points between {high} and {low} of the step, needs 5")
+    slope = np.polyfit(time[inside], np.log(distance[inside]), 1)[0]
+    if slope >= 0:
+        raise ValueError("vctrl does not approach its level")
+    return -1.0 / slope
+
+
+def start_frequency(time, vdiff, swing, periods=3):
+    """Frequency in Hz of a ring from its first full-swing cycle on.
+
+    A full-swing cycle goes below -swing / 2 and then above +swing / 2, so the
+    small crossings of a ring that sits near zero before it starts are not
+    counted. The frequency is taken over the following `periods` rising zero
+    crossings, and every one of them must close a full-swing cycle.
+    """
+    time, vdiff = _record(time, vdiff)
+    swing = waveforms._number(swing, "swing")
+    if swing <= 0:
+        raise ValueError(f"swing must be positive, got {swing}")
+    full = waveforms.full_swing_edges(time, vdiff, -swing / 2, swing / 2)
+    if full.size == 0:
+        raise ValueError("no full-swing cycle")
+    rising = waveforms.crossings(time, vdiff, 0.0, "rise")
+    rising = rising[rising >= rising[rising < full[0]][-1]]
+    if rising.size < periods + 1:
+        raise ValueError(f"{rising.size} rising crossings from the first full-swing cycle, "
+                         f"needs {periods + 1}")
+    rising = rising[:periods + 1]
+    for first, last in zip(rising[:-1], rising[1:]):
+        if np.count_nonzero((full > first) & (full < last)) != 1:
+            raise ValueError(f"the cycle from {first:.6g} s is not one full-swing cycle")
+    window = _slice(time, rising[0], rising[-1])
+    return waveforms.frequency(time[window], vdiff[window], 0.0, skip=0)
+
+
+def slopes(vctrl, frequency):
+    """Slope of each segment of a measured tuning curve, in Hz/V."""
+    vctrl = waveforms._vector(vctrl, "vctrl", minimum=2)
+    frequency = waveforms._vector(frequency, "frequency", minimum=2)
+    if vctrl.size != frequency.size or np.any(np.diff(vctrl) <= 0):
+        raise ValueError("tuning curve needs equal columns and rising vctrl")
+    return np.diff(frequency) / np.diff(vctrl)

@@ -5,7 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import plot_ring  # noqa: E402
+import ring  # noqa: E402
 import ringtable  # noqa: E402
+import waveforms  # noqa: E402
 
 GHZ = 1e9
 
@@ -100,3 +103,191 @@ def test_unreachable_targets_fail():
         ringtable.tuning_point([0.15, 0.55], [5.5e9, 4.6e9], 5e9)
     with pytest.raises(ValueError):
         ringtable.tuning_point([0.15, 0.55], [4.6e9, 4.9e9], 5e9)
+
+
+def sine_record(frequencies, holds, tau=50e-12, levels=None, step=0.5e-12, amplitude=0.6):
+    """A tap difference whose frequency follows a first-order vctrl staircase."""
+    levels = levels if levels is not None else [0.15 + 0.1 * index for index in range(len(holds))]
+    edges = np.concatenate(([0.0], np.cumsum(holds)))
+    time = np.arange(0.0, edges[-1], step)
+    vctrl = np.full_like(time, levels[0])
+    frequency = np.full_like(time, frequencies[0])
+    for index in range(1, len(holds)):
+        after = time >= edges[index]
+        settle = 1 - np.exp(-(time[after] - edges[index]) / tau)
+        vctrl[after] = levels[index - 1] + (levels[index] - levels[index - 1]) * settle
+        frequency[after] = (frequencies[index - 1]
+                            + (frequencies[index] - frequencies[index - 1]) * settle)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1]) * step))
+    return time, amplitude * np.sin(phase + 0.3), vctrl, edges, levels
+
+
+def test_step_frequency_known_answer():
+    frequencies = [2.0e9, 3.0e9, 2.5e9]
+    time, vdiff, vctrl, edges, levels = sine_record(frequencies, [2e-9, 2e-9, 2e-9])
+    for index, expected in enumerate(frequencies):
+        measured = ringtable.step_frequency(time, vdiff, vctrl, edges[index], edges[index + 1],
+                                            levels[index], 1e-3)
+        assert measured == pytest.approx(expected, rel=1e-4)
+    two = ringtable.step_frequency(time, vdiff, vctrl, edges[1], edges[2], levels[1], 1e-3, 2)
+    assert two == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_step_frequency_rejects_an_unsettled_step():
+    # vctrl settles with 1 ns against a hold of 1 ns
+    time, vdiff, vctrl, edges, levels = sine_record([2e9, 3e9], [1e-9, 1e-9], tau=1e-9)
+    with pytest.raises(ValueError, match="off"):
+        ringtable.step_frequency(time, vdiff, vctrl, edges[1], edges[2], levels[1], 1e-3)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "length", "empty"])
+def test_step_frequency_garbled_input_fails(case):
+    time, vdiff, vctrl, edges, levels = sine_record([2e9], [2e-9])
+    end = edges[1]
+    if case == "short":
+        end = 0.4e-9
+    elif case == "nan":
+        vdiff = vdiff.copy()
+        vdiff[100] = np.nan
+    elif case == "length":
+        vctrl = vctrl[:-1]
+    else:
+        end = 0.0
+    with pytest.raises(ValueError):
+        ringtable.step_frequency(time, vdiff, vctrl, 0.0, end, levels[0], 1e-3)
+
+
+def test_settle_time_known_answer_in_both_orders():
+    slow, fast = 80e-12, 40e-12
+    for taus in ((slow, fast), (fast, slow)):
+        time = np.arange(0.0, 3e-9, 0.5e-12)
+        edges = [0.0, 1e-9, 2e-9, 3e-9]
+        levels = [0.15, 0.25, 0.35]
+        vctrl = np.full_like(time, levels[0])
+        for index, tau in zip((1, 2), taus):
+            after = time >= edges[index]
+            vctrl[after] = levels[index] - 0.1 * np.exp(-(time[after] - edges[index]) / tau)
+        settle = ringtable.settle_time(time, vctrl, edges, levels, 1e-3)
+        assert settle == pytest.approx(slow * np.log(100), abs=1e-12)
+
+
+def test_settle_time_fails_when_vctrl_never_settles():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    vctrl = np.where(time < 1e-9, 0.15, 0.20)
+    with pytest.raises(ValueError, match="does not settle"):
+        ringtable.settle_time(time, vctrl, [0.0, 1e-9, 2e-9], [0.15, 0.25], 1e-3)
+
+
+@pytest.mark.parametrize("previous, level", [(0.15, 0.25), (0.45, 0.35)])
+def test_time_constant_known_answer(previous, level):
+    tau = 80e-12
+    time = np.arange(0.0, 1e-9, 0.5e-12)
+    vctrl = level + (previous - level) * np.exp(-time / tau)
+    measured = ringtable.time_constant(time, vctrl, 0.0, 1e-9, level, previous)
+    assert measured == pytest.approx(tau, rel=1e-3, abs=0)
+
+
+def test_time_constant_fails_without_a_step():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        ringtable.time_constant(time, np.full_like(time, 0.25), 0.0, 1e-9, 0.25, 0.15)
+    with pytest.raises(ValueError):
+        ringtable.time_constant(time, np.full_like(time, 0.25), 0.0, 1e-9, 0.25, 0.25)
+
+
+def kick_record(runt=False):
+    """A ring that sits near zero for 1 ns, then runs at 2 GHz at full swing."""
+    time = np.arange(0.0, 4e-9, 0.5e-12)
+    quiet = 0.01 * np.sin(2 * np.pi * 9e9 * time)
+    running = 0.6 * np.sin(2 * np.pi * 2e9 * (time - 1e-9))
+    vdiff = np.where(time < 1e-9, quiet, running)
+    if runt:
+        # the third cycle turns back at 0.2 V
+        cycle = (time > 2.0e-9) & (time < 2.5e-9)
+        vdiff[cycle] = np.minimum(vdiff[cycle], 0.2)
+    return time, vdiff
+
+
+def test_start_frequency_counts_from_the_first_full_swing_cycle():
+    time, vdiff = kick_record()
+    assert ringtable.start_frequency(time, vdiff, 0.7) == pytest.approx(2e9, rel=1e-4)
+    # counting from the start of the record reads far off
+    assert abs(waveforms.frequency(time, vdiff, 0.0, skip=1) / 2e9 - 1) > 0.1
+
+
+def test_start_frequency_garbled_input_fails():
+    time, vdiff = kick_record()
+    with pytest.raises(ValueError, match="full-swing"):
+        ringtable.start_frequency(time, 0.2 * vdiff, 0.7)
+    with pytest.raises(ValueError, match="full-swing"):
+        ringtable.start_frequency(*kick_record(runt=True), 0.7)
+    with pytest.raises(ValueError):
+        ringtable.start_frequency(time[:2000], vdiff[:2000], 0.7)
+    broken = vdiff.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        ringtable.start_frequency(time, broken, 0.7)
+    with pytest.raises(ValueError):
+        ringtable.start_frequency(time, vdiff, -0.7)
+
+
+def test_slopes_known_answer():
+    slope = ringtable.slopes([0.15, 0.25, 0.45], [4.0e9, 4.1e9, 4.7e9])
+    assert slope == pytest.approx([1.0e9, 3.0e9])
+    with pytest.raises(ValueError):
+        ringtable.slopes([0.25, 0.15], [4.0e9, 4.1e9])
+
+
+def test_staircase_edges_and_levels():
+    points, edges = ring.staircase([0.15, 0.25, 0.35], [1e-9, 2e-9, 3e-9])
+    assert edges == pytest.approx([0.0, 1e-9, 3e-9, 6e-9], abs=1e-15)
+    assert points[0] == (0.0, 0.15)
+    assert np.array(points[1:5]) == pytest.approx(np.array(
+        [(1e-9, 0.15), (1e-9 + ring.EDGE, 0.25), (3e-9, 0.25), (3e-9 + ring.EDGE, 0.35)]), abs=1e-15)
+    # the source holds its last level past the end of the run
+    assert np.array(points[-1]) == pytest.approx(np.array((9e-9, 0.35)), abs=1e-15)
+
+
+def test_deck_takes_the_run_includes_and_controls():
+    run = ring.band_run(5, [0.15, 0.55], [1e-9, 1e-9], 3e-12, 0.7)
+    text = ring.deck_text("/run/header.spice", "/run/cells.spice", [run], "ring test")
+    lines = text.splitlines()
+    assert lines[0] == "ring test"
+    assert ".include /run/header.spice" in lines and ".include /run/cells.spice" in lines
+    assert f".include {ring.RING}" in lines
+    assert text.count(".control") == 1 and "ring_tuning.txt" not in text
+    assert "alterparam bit0 = 1" in lines and "alterparam bit2 = 1" in lines
+    assert "alterparam bit1 = 0" in lines
+    assert "wrdata band05.txt v(s_p) v(s_n) v(vctrl)" in lines
+    assert lines[-1] == ".end"
+
+
+def write_table(path, rows, header="band,vctrl_v,frequency_hz"):
+    path.write_text("# generated by benches/ring.py at tt (schematic)\n" + header + "\n"
+                    + "".join(f"{band},{vctrl},{frequency}\n" for band, vctrl, frequency in rows))
+
+
+def test_plot_reads_the_bench_table(tmp_path):
+    rows = [(band, 0.15 + 0.1 * point, 5e9 - 1e8 * band + 1e8 * point)
+            for band in range(32) for point in range(7)]
+    write_table(tmp_path / "table.csv", rows)
+    curves = plot_ring.read_table(tmp_path / "table.csv")
+    assert len(curves) == 32 and len(curves[3]) == 7
+    assert curves[3][0] == pytest.approx((0.15, 4.7e9))
+
+
+@pytest.mark.parametrize("case", ["header", "band", "points", "text"])
+def test_plot_rejects_a_garbled_table(tmp_path, case):
+    rows = [(band, 0.15 + 0.1 * point, 5e9) for band in range(32) for point in range(7)]
+    header = "band,vctrl_v,frequency_hz"
+    if case == "header":
+        header = "band,vctrl_v,f_ghz"
+    elif case == "band":
+        rows = [row for row in rows if row[0] != 17]
+    elif case == "points":
+        rows = [row for row in rows if not (row[0] == 4 and row[1] > 0.5)]
+    else:
+        rows[9] = (1, 0.25, "fast")
+    write_table(tmp_path / "table.csv", rows, header)
+    with pytest.raises(ValueError):
+        plot_ring.read_table(tmp_path / "table.csv")
