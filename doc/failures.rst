@@ -36,6 +36,28 @@ Common-mode latch
    ring without a start input could power up dead. Stage 1 has 12-fin kick devices, strong enough
    to overturn its inverters, and the ring starts within one cycle of kick falling.
 
+Frequency read during start-up
+   The first bench took each frequency from the periods right after the ``.ic`` start, when the
+   ring had not yet settled, and read up to 1.5 % high (f_high at tt 8.207 GHz against 8.141 GHz
+   once settled). Each level is now held until vctrl has settled and read from its last full
+   period.
+
+Scatter with a coarse step at ff_cold
+   With a 6 ps step, band 31 at ff_cold scattered by 0.3 % from period to period, against 0.04 %
+   at 4 ps, while ss_hot read within 0.03 % at 8 ps. The step is held under a 25th of the fastest
+   period measured at the corner.
+
+Slow vctrl step with doubled wire loads
+   The runs with doubled wire loads measure only the two window ends, so vctrl steps by 0.4 V at
+   once and needed 0.93 ns to settle within 1 mV, over the 0.8 ns that the end bands allowed.
+   The allowance is now the longest expected time constant times the logarithm of the step over
+   the tolerance.
+
+Repeated last time point
+   A run whose PWL source had a breakpoint at the stop time wrote its last time point twice, and
+   the data reader rejected the file. The staircase now holds its last level a full hold past the
+   end of the run.
+
 Detector path
 -------------
 
