@@ -35,11 +35,14 @@ sizing: setup
 sizes: setup
 	$(PY) sizing/sizes.py
 
-# tuning curves and lock transient, from fresh bench runs at tt
+# tuning tables and curves at every corner, lock transient at tt, from fresh bench runs
 plots: setup
-	$(SIGNOFF) sim $(CONFIG) ring --corner tt
-	cp build/signoff/jasfab.sim.ring/spec/ring/tt/ring_tuning.csv doc/ring_tuning_tt.csv
-	$(PY) benches/plot_ring.py doc/ring_tuning_tt.csv --run "signoff sim signoff/jasfab.toml ring --corner tt" --output doc/ring_tuning_tt.png
+	$(SIGNOFF) sim -j 1 $(CONFIG) ring --corner tt,ss_hot,ff_cold
+	for corner in tt ss_hot ff_cold; do \
+	  cp build/signoff/jasfab.sim.ring/spec/ring/$$corner/ring_tuning.csv doc/ring_tuning_$$corner.csv; \
+	  $(PY) benches/plot_ring.py doc/ring_tuning_$$corner.csv --output doc/ring_tuning_$$corner.png \
+	    --run "signoff sim signoff/jasfab.toml ring --corner $$corner"; \
+	done
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	cp build/signoff/jasfab.sim.loop/spec/loop/tt/phase_error.csv doc/lock_transient_tt.csv
 	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv --run "signoff sim signoff/jasfab.toml loop --corner tt" --output doc/lock_transient_tt.png

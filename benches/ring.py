@@ -56,7 +56,7 @@ MEASURE_PERIODS = 1
 START_PERIODS = 1
 STEPS_PER_PERIOD = 55
 EDGE = 20e-12
-SETTLE_MARGIN = 1.2
+SETTLE_MARGIN = 1.15
 SWEEP_MARGIN = 1.05
 TUNE_RESISTOR = 10e3
 STATED_VCTRL = 5e-15
@@ -198,8 +198,8 @@ class Bench:
 
     def settle(self, run):
         data = self.read(run, ["vctrl"])
-        return ringtable.settle_time(data["time"], data["vctrl"], run["edges"], run["levels"],
-                                     VCTRL_TOLERANCE)
+        return ringtable.settle_times(data["time"], data["vctrl"], run["edges"], run["levels"],
+                                      VCTRL_TOLERANCE)
 
     def probe_runs(self, level):
         """End bands at the lowest level, for their slowest periods at the corner."""
@@ -225,7 +225,10 @@ class Bench:
         return runs
 
     def sweep_runs(self, bands, levels, ends, settle):
-        """Band runs with holds from the end bands' periods, interpolated in 1/f."""
+        """Band runs with holds from the end bands' periods, interpolated in 1/f.
+
+        settle holds the time that vctrl needs after each edge of the staircase.
+        """
         last = BANDS - 1
         fastest = 1 / max(max(ends[0]), max(ends[last]))
         ceiling = fastest / FASTEST_SHARE
@@ -234,7 +237,7 @@ class Bench:
             share = band / last
             periods = [SWEEP_MARGIN * ((1 - share) / low + share / high)
                        for low, high in zip(ends[0], ends[last])]
-            holds = [settle + (MEASURE_PERIODS + 1) * period for period in periods]
+            holds = [wait + (MEASURE_PERIODS + 1) * period for wait, period in zip(settle, periods)]
             holds[0] += START_PERIODS * periods[0]
             step = min(min(periods) / SWEEP_MARGIN ** 2 / STEPS_PER_PERIOD, ceiling)
             runs[band] = band_run(band, levels, holds, step, self.vdd)
@@ -271,7 +274,7 @@ def measure(bench, levels, bands, first_extra=(), second_extra=None):
     end_runs = bench.end_runs(levels, probes)
     bench.simulate(bench.decks(list(end_runs.values()), "ends"))
     curves = {band: bench.curve(run) for band, run in end_runs.items()}
-    settle = SETTLE_MARGIN * max(bench.settle(run) for run in end_runs.values())
+    settle = SETTLE_MARGIN * np.maximum(*(bench.settle(run) for run in end_runs.values()))
 
     others = [band for band in bands if band not in end_runs]
     sweep = bench.sweep_runs(others, levels, curves, settle)

@@ -147,12 +147,12 @@ def step_frequency(time, vdiff, vctrl, start, end, level, tolerance, periods=1):
     return periods / (last - first)
 
 
-def settle_time(time, vctrl, edges, levels, tolerance):
-    """Longest time after a staircase edge until vctrl stays within tolerance.
+def settle_times(time, vctrl, edges, levels, tolerance):
+    """Time after each staircase edge until vctrl stays within tolerance.
 
-    Step i runs from edges[i] to edges[i + 1] at levels[i], and the first step
-    is not counted because it starts at its level. A step that ends outside
-    the tolerance fails.
+    Step i runs from edges[i] to edges[i + 1] at levels[i]. The first step
+    starts at its level and gives 0. A step that ends outside the tolerance
+    fails.
     """
     time = waveforms._vector(time, "time", minimum=2)
     vctrl = waveforms._vector(vctrl, "vctrl", minimum=2)
@@ -160,7 +160,7 @@ def settle_time(time, vctrl, edges, levels, tolerance):
     levels = waveforms._vector(levels, "levels", minimum=2)
     if vctrl.size != time.size or edges.size != levels.size + 1:
         raise ValueError("staircase needs one level a step and equal time and vctrl")
-    longest = 0.0
+    settle = np.zeros(levels.size)
     for index in range(1, levels.size):
         inside = (time >= edges[index]) & (time < edges[index + 1])
         outside = inside & (np.abs(vctrl - levels[index]) > tolerance)
@@ -168,8 +168,8 @@ def settle_time(time, vctrl, edges, levels, tolerance):
             raise ValueError(f"vctrl does not settle to {levels[index]:.4f} V in step {index}")
         if outside.any():
             last = int(np.flatnonzero(outside)[-1])
-            longest = max(longest, time[last + 1] - edges[index])
-    return longest
+            settle[index] = time[last + 1] - edges[index]
+    return settle
 
 
 def time_constant(time, vctrl, edge, end, level, previous, high=0.5, low=0.1):

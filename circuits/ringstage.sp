@@ -8,9 +8,11 @@ Npull_down_n on in foot_n vss nmos_lvt l=21n nfin=12 $ 12 fins: as the p side
 
 * partial starving
 Nfoot_fixed_p foot_p vdd vss vss nmos_lvt l=21n nfin=7 $ 7 fins: always on, sets the slow end of the fine range and keeps the stage running with vctrl at 0
-Nfoot_tune_p foot_p vctrl vss vss nmos_lvt l=21n nfin=10 $ 10 fins: fine range about 1.27x, which keeps band overlap well above 30 % at ss_hot
+Nfoot_tune_low_p foot_p vctrl vss vss nmos_slvt l=21n nfin=5 $ 5 fins slvt: conducts from the bottom of the vctrl window, where an lvt device alone left the slope 15 to 45 times below its peak
+Nfoot_tune_high_p foot_p vctrl vss vss nmos_lvt l=21n nfin=5 $ 5 fins lvt: takes over higher up, so the two together keep the fine range about 1.25x and the band overlap above 50 % at ss_hot
 Nfoot_fixed_n foot_n vdd vss vss nmos_lvt l=21n nfin=7 $ 7 fins: as the p side
-Nfoot_tune_n foot_n vctrl vss vss nmos_lvt l=21n nfin=10 $ 10 fins: as the p side
+Nfoot_tune_low_n foot_n vctrl vss vss nmos_slvt l=21n nfin=5 $ 5 fins slvt: as the p side
+Nfoot_tune_high_n foot_n vctrl vss vss nmos_lvt l=21n nfin=5 $ 5 fins lvt: as the p side
 
 * cross-coupled pair
 Ncross_up_p op on vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: a quarter of the main drive, aligns the two sides without slowing them

@@ -157,25 +157,24 @@ def test_step_frequency_garbled_input_fails(case):
         ringtable.step_frequency(time, vdiff, vctrl, 0.0, end, levels[0], 1e-3)
 
 
-def test_settle_time_known_answer_in_both_orders():
+def test_settle_times_known_answer():
     slow, fast = 80e-12, 40e-12
-    for taus in ((slow, fast), (fast, slow)):
-        time = np.arange(0.0, 3e-9, 0.5e-12)
-        edges = [0.0, 1e-9, 2e-9, 3e-9]
-        levels = [0.15, 0.25, 0.35]
-        vctrl = np.full_like(time, levels[0])
-        for index, tau in zip((1, 2), taus):
-            after = time >= edges[index]
-            vctrl[after] = levels[index] - 0.1 * np.exp(-(time[after] - edges[index]) / tau)
-        settle = ringtable.settle_time(time, vctrl, edges, levels, 1e-3)
-        assert settle == pytest.approx(slow * np.log(100), abs=1e-12)
+    time = np.arange(0.0, 3e-9, 0.5e-12)
+    edges = [0.0, 1e-9, 2e-9, 3e-9]
+    levels = [0.15, 0.25, 0.35]
+    vctrl = np.full_like(time, levels[0])
+    for index, tau in zip((1, 2), (slow, fast)):
+        after = time >= edges[index]
+        vctrl[after] = levels[index] - 0.1 * np.exp(-(time[after] - edges[index]) / tau)
+    settle = ringtable.settle_times(time, vctrl, edges, levels, 1e-3)
+    assert settle == pytest.approx([0.0, slow * np.log(100), fast * np.log(100)], abs=1e-12)
 
 
-def test_settle_time_fails_when_vctrl_never_settles():
+def test_settle_times_fail_when_vctrl_never_settles():
     time = np.arange(0.0, 2e-9, 1e-12)
     vctrl = np.where(time < 1e-9, 0.15, 0.20)
     with pytest.raises(ValueError, match="does not settle"):
-        ringtable.settle_time(time, vctrl, [0.0, 1e-9, 2e-9], [0.15, 0.25], 1e-3)
+        ringtable.settle_times(time, vctrl, [0.0, 1e-9, 2e-9], [0.15, 0.25], 1e-3)
 
 
 @pytest.mark.parametrize("previous, level", [(0.15, 0.25), (0.45, 0.35)])
