@@ -9,15 +9,16 @@ Each band is one transient in which vctrl steps through seven levels from
 0.15 V to vdd - 0.15 V. A level is held until vctrl has settled and then for
 two more periods, and its frequency is taken from the last full period of the
 buffered sampler tap (v(s_p) - v(s_n)), over which vctrl must stay within 1 mV
-of the level. The runs with wire loads other than 1 (the
-ring_*_wire2x rows) need only the band ends, so they measure the two window
-ends alone and print no fine-tuning figures.
+of the level. The first level is held at least 1.5 ns, because the bank nodes
+of switched-off bits settle for about a nanosecond after the start. The runs
+with wire loads other than 1 (the ring_*_wire2x rows) need only the band ends,
+so they measure the two window ends alone and print no fine-tuning figures.
 
 The end bands run first, at the lowest level alone and then through the
-staircase with long holds. They give the settling time of vctrl after a step
-and the fastest period at the corner. The other bands take their
-holds and time step from them, so every corner costs about the same number of
-time points.
+staircase with long holds. They give the settling time of vctrl after each
+step and the fastest period at the corner. The other bands take their holds
+and time step from them, so every corner costs about the same number of time
+points.
 
 Range and overlap use each band's lowest and highest frequency inside the
 window, with the overlap rule of benches/ringtable.py. Pairs are counted when
@@ -54,6 +55,9 @@ VCTRL_MARGIN = 0.15
 VCTRL_TOLERANCE = 1e-3
 MEASURE_PERIODS = 1
 START_PERIODS = 1
+# The bank nodes of switched-off bits float and take about a nanosecond after the start to
+# settle, which moved the fast bands by up to 1 %. The first level is held at least this long.
+START_TIME = 1.5e-9
 STEPS_PER_PERIOD = 55
 EDGE = 20e-12
 SETTLE_MARGIN = 1.15
@@ -135,6 +139,10 @@ def staircase(levels, holds):
     edges.append(edges[-1] + holds[-1])
     points.append((edges[-1] + holds[-1], levels[-1]))
     return points, edges
+
+
+def start_hold(period):
+    return max(START_TIME, START_PERIODS * period) + (MEASURE_PERIODS + 1) * period
 
 
 def band_run(band, levels, holds, step, vdd):
@@ -220,7 +228,7 @@ class Bench:
             period = SWEEP_MARGIN / probes[band]
             step = min(1 / (END_RANGE * probes[band]) / STEPS_PER_PERIOD, ceiling)
             holds = [settle + (MEASURE_PERIODS + 1) * period] * len(levels)
-            holds[0] += START_PERIODS * period
+            holds[0] = start_hold(period)
             runs[band] = band_run(band, levels, holds, step, self.vdd)
         return runs
 
@@ -238,7 +246,7 @@ class Bench:
             periods = [SWEEP_MARGIN * ((1 - share) / low + share / high)
                        for low, high in zip(ends[0], ends[last])]
             holds = [wait + (MEASURE_PERIODS + 1) * period for wait, period in zip(settle, periods)]
-            holds[0] += START_PERIODS * periods[0]
+            holds[0] = start_hold(periods[0])
             step = min(min(periods) / SWEEP_MARGIN ** 2 / STEPS_PER_PERIOD, ceiling)
             runs[band] = band_run(band, levels, holds, step, self.vdd)
         return runs

@@ -42,6 +42,19 @@ Frequency read during start-up
    once settled). Each level is now held until vctrl has settled and read from its last full
    period.
 
+Floating bank nodes after the start
+   With the first level held for three periods, the fast bands read up to 1.1 % high at ss_hot
+   (band 1) and 0.7 % at tt. The bank nodes of switched-off bits float on their off switches and
+   settle for about a nanosecond after the start, and the ring slows with them. Setting those
+   nodes to vdd/2 by ``.ic`` gained only one period, so the first level is now held at least
+   1.5 ns, which leaves about 0.1 % at ss_hot.
+
+Flat tuning at the bottom of the window
+   With a 10-fin lvt tune device, every band was nearly flat from 0.15 to 0.22 V, where the device
+   was still off, and its segment slope changed 13 to 15 times across the window at tt and 30 to 45
+   times at ff_cold. Half of each tune device is now slvt, which leaves 2.4 to 6.9 times over the
+   corners, with the same range and a little more overlap.
+
 Scatter with a coarse step at ff_cold
    With a 6 ps step, band 31 at ff_cold scattered by 0.3 % from period to period, against 0.04 %
    at 4 ps, while ss_hot read within 0.03 % at 8 ps. The step is held under a 25th of the fastest
