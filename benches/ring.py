@@ -75,6 +75,7 @@ END_PERIODS = {0: (90e-12, 320e-12), BANDS - 1: (280e-12, 1300e-12)}
 # vctrl settles with at most 12 kohm and 16 fF (ss_hot, wire loads doubled)
 END_TIME_CONSTANT = 0.2e-9
 END_STEP_CEILING = 4e-12
+# most that a band's frequency rises across the window
 END_RANGE = 1.5
 POWER_CYCLES = 6
 
