@@ -196,9 +196,9 @@ because a coarser step at ff_cold scattered the slow bands by 0.3 %. The runs wi
 loads measure each band at the two window ends only, which is all that their rows need, and print
 no fine-tuning figures.
 
-Two runs of the bench with different level times (commits 6119ac1 and 0fa3198) agree within 0.1 %
-at tt and ss_hot and within 0.2 % at ff_cold above the lowest level, which is the numerical
-accuracy of a single period. At ff_cold that is about 0.13 GHz/V on a segment slope.
+An earlier run of the same circuit with longer level times, made while the bench was written,
+agrees with the committed tables within 0.1 % at tt and ss_hot and within 0.2 % at ff_cold above
+the lowest level, which is the numerical accuracy of a single period. At ff_cold that is about 0.13 GHz/V on a segment slope.
 
 The same measurement is available to other benches as ``tuning_table()`` in benches/ring.py, which
 returns (band, vctrl, frequency) rows for a given run folder, header and netlist.
