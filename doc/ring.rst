@@ -287,6 +287,36 @@ The tightest ends are the lowest frequency at ff_cold (2.313 GHz against at most
 highest frequency at ss_hot with doubled wire loads (5.707 GHz against at least 5.0 GHz). The
 slope at 5.0 GHz is read from the segment that holds 5.0 GHz in that band.
 
+The ring bench was also run once outside CI at two crossings of the corners, with
+``signoff sim -j 1 signoff/jasfab.toml ring --corner ss_hot --at temp=-40`` and
+``--corner ff_cold --at temp=125 --at vdd=0.665`` at commit 84476e5. Every ring row held. The
+passives were not run against the transistors.
+
+.. list-table:: Ring bench at the crossings, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 0.665 V
+     - ff, 125 C, 0.665 V
+   * - Lowest frequency (GHz)
+     - 0.976
+     - 1.837
+   * - Highest frequency (GHz)
+     - 7.426
+     - 7.982
+   * - Least overlap (%)
+     - 70.6
+     - 176.7
+   * - Highest frequency, wire loads doubled (GHz)
+     - 6.752
+     - 7.447
+   * - Least overlap, wire loads doubled (%)
+     - 81.5
+     - 162.0
+   * - Largest vctrl capacitance of the ring (fF)
+     - 4.67
+     - 6.18
+
 .. image:: ring_tuning_tt.png
    :alt: Ring tuning at tt, 32 bands, measured points
 
