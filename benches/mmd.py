@@ -1,22 +1,27 @@
 """Multi-modulus divider bench.
 
-The divider is clocked through a kit BUFx4 on a 2 fF tap net, with its
-program bits and ext through 10 kohm and the 3 fF control-bit load. fb and cnt
-each drive a kit INVxp67, which stands in for the clock pin of the PFD and
-band-counter flip-flops (one 2-fin inverter in DFFHQNx1). Every N from 10 to
-20 is run at the corner's test frequency, and each fb period after start-up
-must hold exactly N input periods. For the codes that leave cells 0 and 1
-dividing by two (N = 12, 16, 20) every cnt period must hold exactly four.
+The divider is clocked from a full-swing tap buffer with its 2 fF tap nets,
+itself driven by kit inverters whose edges are slowed to about the ring
+node's. The program bits and ext come through 10 kohm with the 3 fF
+control-bit load. fb and cnt each drive a kit INVxp67, which stands in for the
+clock pin of the PFD and band-counter flip-flops (one 2-fin inverter in
+DFFHQNx1). The circuit is benches/mmd.sp, and its knobs are .params set by
+alterparam for each run.
 
-The test frequency is 1.1 times the ring's top frequency at the corner, from
-the table below. Droop is taken on the dynamic nodes of every cell at a
-2.5 GHz input with the all-ones code (N = 31), where each cell sees its
-longest clock phases. It is read on the precharged and output nodes of
-both flops, which hold state through a whole clock phase. The input nodes
-(q_in, m_in) are left out, because after the rising edge they only have to
-stay low, and a leak there shows up as droop on q_pre or m_pre. Power is
-the divider's own supply at N = 20 and 5 GHz. Runs start from zero with uic, because the operating point of the dynamic
-cells does not converge with a static clock.
+Every N from 10 to 20 is counted twice: at 1.1 times the ring's top frequency
+at the corner (the table below), and at N x 250 MHz, the lowest clock that
+each cell sees in use, where a dynamic cell is weakest. Each fb period after
+start-up must hold exactly N input periods. For the codes that leave cells 0
+and 1 dividing by two (N = 12, 16, 20) every cnt period must hold exactly
+four.
+
+Droop is read in the N x 250 MHz runs on the precharged and output nodes of
+both flops of every cell, which hold state through a whole clock phase. The
+input nodes (q_in, m_in) are left out, because after the rising edge they
+only have to stay low, and a leak there shows up as droop on q_pre or m_pre.
+Power is the divider's own supply at N = 20 and 5 GHz. Runs start from zero
+with uic, because the operating point of the dynamic cells does not converge
+with a static clock.
 """
 
 import os
@@ -33,6 +38,7 @@ from ngspice_run import run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MMD = ROOT / "circuits" / "mmd.sp"
+CIRCUIT = ROOT / "benches" / "mmd.sp"
 
 # corner: (ring top frequency in GHz, the run it comes from)
 RING_TOP_GHZ = {
@@ -41,26 +47,24 @@ RING_TOP_GHZ = {
     "ff_cold": (10.222, "ring bench at ff_cold, band 0 at vctrl = vdd - 0.15 V"),
 }
 TEST_MARGIN = 1.1
+F_REF = 250e6
 
 N_RANGE = range(10, 21)
-WINDOWS = 6
+TOP_WINDOWS = 3
+REFERENCE_WINDOWS = 2
 SETTLE_PERIODS = 1
 STEPS_PER_PERIOD = 50
-# ngspice aborts in the kit buffer's input network when the step exceeds about 5 ps
+# ngspice aborts in the kit cells' input network when the step exceeds about 5 ps
 MAX_STEP = 3e-12
 EDGE = 20e-12
 DELAY = 50e-12
 
-DROOP_FREQUENCY = 2.5e9
-DROOP_N = 31
-DROOP_PERIODS = 1
 DROOP_GUARD = 25e-12
 DROOP_NODES = ("q_pre", "q", "m_pre", "m")
 CELLS = 4
+DROOP_VECTORS = [f"v(xdut.xcell{cell}.{node})" for cell in range(CELLS) for node in DROOP_NODES]
 
-POWER_FREQUENCY = 5.0e9
 POWER_N = 20
-POWER_WINDOWS = 2
 
 
 def code(n):
@@ -70,6 +74,12 @@ def code(n):
     ext = 1 if n < 16 else 0
     value = n - 8 if ext else n - 16
     return [(value >> bit) & 1 for bit in range(4)], ext
+
+
+def tap_code(n):
+    """True where cells 0 and 1 both divide by two, so cnt is exactly fvco/4."""
+    bits, _ = code(n)
+    return bits[0] == 0 and bits[1] == 0
 
 
 def ratio_errors(clock_edges, divided_edges, n, start, windows):
@@ -116,40 +126,32 @@ def plateau_droop(t, v, vdd, start, guard):
     return worst
 
 
-def circuit(header, netlist):
-    lines = [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {MMD}",
-        ".option method=trap",
-        ".param fin=5g tedge=20p p0v=0 p1v=0 p2v=0 p3v=0 extv=0",
-        "",
-        "Vdd_mmd vdd_mmd 0 {vdd}",
-        "Vdd_logic vdd_logic 0 {vdd}",
-        "",
-        f"Vck ck_source 0 pulse(0 {{vdd}} {DELAY:g} {{tedge}} {{tedge}} {{0.5/fin-tedge}} {{1/fin}})",
-        "xck_driver 0 vdd_logic ck_source ck BUFx4_ASAP7_75t_R",
-        "Cstated_ck ck 0 {2f*wscale}",
-    ]
-    for name in ("p0", "p1", "p2", "p3", "ext"):
-        lines += [
-            f"V{name} {name}_source 0 {{vdd*{name}v}}",
-            f"R{name} {name}_source {name} 10k",
-            f"Cstated_{name} {name} 0 {{3f*wscale}}",
-        ]
-    lines += [
-        "",
-        "xdut vdd_mmd 0 ck p0 p1 p2 p3 ext fb cnt mmd",
-        "",
-        "* pfd and band counter clock pins",
-        "xfb_load 0 vdd_logic fb fb_load INVxp67_ASAP7_75t_R",
-        "xcnt_load 0 vdd_logic cnt cnt_load INVxp67_ASAP7_75t_R",
-    ]
-    return lines
+def case(name, n, frequency, windows, vectors):
+    bits, ext = code(n)
+    period = 1 / frequency
+    params = {"fin": frequency, "tedge": min(EDGE, period / 6), "extv": ext}
+    params.update({f"p{bit}v": value for bit, value in enumerate(bits)})
+    periods = (SETTLE_PERIODS + windows + 1) * n + 2
+    return {
+        "name": name, "n": n, "frequency": frequency, "windows": windows, "params": params,
+        "step": min(period / STEPS_PER_PERIOD, MAX_STEP), "stop": DELAY + periods * period,
+        "file": f"{name}.txt", "vectors": vectors,
+    }
+
+
+def plan(top_frequency):
+    """The runs of one bench at a corner whose test frequency is top_frequency."""
+    count = ["v(ck)", "v(fb)", "v(cnt)"]
+    top = [case(f"top_n{n}", n, top_frequency, TOP_WINDOWS, count) for n in N_RANGE]
+    reference = [case(f"ref_n{n}", n, n * F_REF, REFERENCE_WINDOWS,
+                      count + DROOP_VECTORS + (["i(vdd_mmd)"] if n == POWER_N else []))
+                 for n in N_RANGE]
+    return top, reference
 
 
 def control(runs):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "set noaskquit"]
     for item in runs:
         for name, value in item["params"].items():
             lines.append(f"alterparam {name} = {value:.6g}")
@@ -163,20 +165,9 @@ def control(runs):
     return lines
 
 
-def case(name, n, frequency, periods, vectors):
-    bits, ext = code(n)
-    period = 1 / frequency
-    params = {"fin": frequency, "tedge": min(EDGE, period / 6), "extv": ext}
-    params.update({f"p{bit}v": value for bit, value in enumerate(bits)})
-    return {
-        "name": name, "n": n, "frequency": frequency, "params": params,
-        "step": min(period / STEPS_PER_PERIOD, MAX_STEP), "stop": DELAY + periods * period,
-        "file": f"{name}.txt", "vectors": vectors,
-    }
-
-
-def write_deck(path, body, runs):
-    text = ["mmd bench", *body, "", *control(runs), ".end", ""]
+def write_deck(path, header, netlist, runs):
+    text = ["mmd bench", f".include {header}", f".include {netlist}", f".include {MMD}",
+            f".include {CIRCUIT}", ".option method=trap", "", *control(runs), ".end", ""]
     path.write_text("\n".join(text))
 
 
@@ -185,17 +176,22 @@ def edges(data, name, vdd):
 
 
 def count_figures(folder, runs, vdd):
+    """Wrong fb windows and wrong cnt windows summed over the runs.
+
+    Each run's record is read from its own file in folder. The check starts
+    one output period after the first input edge, and the cnt windows are
+    counted only for the codes where cnt is fvco/4.
+    """
     count, tap = 0, 0
     for item in runs:
-        data = waveforms.read_wrdata(folder / item["file"], ["ck", "fb", "cnt"])
+        data = waveforms.read_wrdata(Path(folder) / item["file"], ["ck", "fb", "cnt"])
         clock = edges(data, "ck", vdd)
         period = 1 / item["frequency"]
         start = DELAY + SETTLE_PERIODS * item["n"] * period
-        errors = ratio_errors(clock, edges(data, "fb", vdd), item["n"], start, WINDOWS)
+        errors = ratio_errors(clock, edges(data, "fb", vdd), item["n"], start, item["windows"])
         count += errors
-        line = f"N = {item['n']}: {errors} wrong fb windows"
-        bits, _ = code(item["n"])
-        if bits[0] == 0 and bits[1] == 0:
+        line = f"{item['name']}: {errors} wrong fb windows of {item['windows']}"
+        if tap_code(item["n"]):
             windows = int((data["time"][-1] - start) / (4 * period)) - 2
             wrong = ratio_errors(clock, edges(data, "cnt", vdd), 4, start, windows)
             tap += wrong
@@ -204,28 +200,41 @@ def count_figures(folder, runs, vdd):
     return count, tap
 
 
-def droop_figure(folder, item, vdd):
-    names = [f"xdut.xcell{cell}.{node}" for cell in range(CELLS) for node in DROOP_NODES]
-    data = waveforms.read_wrdata(folder / item["file"], names)
-    start = DELAY + SETTLE_PERIODS * item["n"] / item["frequency"]
-    worst_name, worst = None, -1.0
-    for name in names:
-        value = plateau_droop(data["time"], data[name], vdd, start, DROOP_GUARD)
-        if value > worst:
-            worst_name, worst = name, value
-    print(f"worst droop {1e3 * worst:.1f} mV on {worst_name}", file=sys.stderr)
+def droop_figure(folder, runs, vdd):
+    """Worst droop over the runs and the held nodes, in % of vdd."""
+    names = [vector[2:-1] for vector in DROOP_VECTORS]
+    worst_place, worst = None, -1.0
+    for item in runs:
+        data = waveforms.read_wrdata(Path(folder) / item["file"], names)
+        start = DELAY + SETTLE_PERIODS * item["n"] / item["frequency"]
+        for name in names:
+            value = plateau_droop(data["time"], data[name], vdd, start, DROOP_GUARD)
+            if value > worst:
+                worst_place, worst = f"{name} at N = {item['n']}", value
+    print(f"worst droop {1e3 * worst:.1f} mV on {worst_place}", file=sys.stderr)
     return 100 * worst / vdd
 
 
 def power_figure(folder, item, vdd):
-    data = waveforms.read_wrdata(folder / item["file"], ["fb", "i(vdd_mmd)"])
+    data = waveforms.read_wrdata(Path(folder) / item["file"], ["fb", "i(vdd_mmd)"])
     fb = edges(data, "fb", vdd)
     start = DELAY + SETTLE_PERIODS * item["n"] / item["frequency"]
     fb = fb[fb >= start]
-    if fb.size < POWER_WINDOWS + 1:
+    if fb.size < item["windows"] + 1:
         raise ValueError(f"power run has {fb.size} fb edges after start-up")
     return waveforms.average_power(data["time"], data["i(vdd_mmd)"], vdd,
-                                   fb[0], fb[POWER_WINDOWS])
+                                   fb[0], fb[item["windows"]])
+
+
+def split(runs, parts=2):
+    """Runs dealt into parts of about equal simulated steps, longest first."""
+    decks = [[] for _ in range(parts)]
+    load = [0.0] * parts
+    for item in sorted(runs, key=lambda item: -item["stop"] / item["step"]):
+        index = int(np.argmin(load))
+        decks[index].append(item)
+        load[index] += item["stop"] / item["step"]
+    return decks
 
 
 def main():
@@ -243,35 +252,28 @@ def main():
     frequency = TEST_MARGIN * ring_top * 1e9
     print(f"test frequency {frequency / 1e9:.3f} GHz ({source})", file=sys.stderr)
 
-    count_vectors = ["v(ck)", "v(fb)", "v(cnt)"]
-    periods = SETTLE_PERIODS + WINDOWS + 1
-    counts = [case(f"n{n}", n, frequency, periods * n + 2, count_vectors) for n in N_RANGE]
-    droop = case("droop", DROOP_N, DROOP_FREQUENCY, (SETTLE_PERIODS + DROOP_PERIODS) * DROOP_N + 2,
-                 [f"v(xdut.xcell{cell}.{node})" for cell in range(CELLS) for node in DROOP_NODES])
-    power = case("power", POWER_N, POWER_FREQUENCY, (SETTLE_PERIODS + POWER_WINDOWS + 1) * POWER_N + 2,
-                 ["v(fb)", "i(vdd_mmd)"])
-
-    # two decks of about equal length
-    body = circuit(header, netlist)
-    decks = {
-        "low": [item for item in counts if item["n"] <= 16] + [droop],
-        "high": [item for item in counts if item["n"] > 16] + [power],
-    }
-    for name, runs in decks.items():
-        write_deck(folder / f"mmd_{name}.sp", body, runs)
+    top, reference = plan(frequency)
+    for item in top + reference:
+        (folder / item["file"]).unlink(missing_ok=True)
+    decks = split(top + reference)
+    for index, runs in enumerate(decks):
+        write_deck(folder / f"mmd_{index}.sp", header, netlist, runs)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run, folder / f"mmd_{name}.sp", folder / f"mmd_{name}.log")
-                for name in decks]
+        jobs = [pool.submit(run, folder / f"mmd_{index}.sp", folder / f"mmd_{index}.log")
+                for index in range(len(decks))]
         for job in jobs:
             job.result()
 
-    count, tap = count_figures(folder, counts, vdd)
-    droop_pct = droop_figure(folder, droop, vdd)
-    power_w = power_figure(folder, power, vdd)
+    top_count, top_tap = count_figures(folder, top, vdd)
+    reference_count, reference_tap = count_figures(folder, reference, vdd)
+    droop_pct = droop_figure(folder, reference, vdd)
+    power_w = power_figure(folder, next(item for item in reference if item["n"] == POWER_N), vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"count_errors = {count}")
-    print(f"tap_errors = {tap}")
-    print(f"droop_pct = {droop_pct:.3f}")
+    print(f"count_errors = {top_count + reference_count}")
+    print(f"count_errors_top = {top_count}")
+    print(f"count_errors_reference = {reference_count}")
+    print(f"tap_errors = {top_tap + reference_tap}")
+    print(f"droop_max_pct = {droop_pct:.3f}")
     print(f"power_mw = {1e3 * power_w:.4f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

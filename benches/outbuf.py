@@ -1,58 +1,16 @@
 import os
-import resource
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-import ngspice_run
-import waveforms as wf
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveforms as wf  # noqa: E402
 
 FREQUENCIES = {"2g5": 2.5e9, "5g0": 5.0e9}
 SETTLE_CYCLES = {"2g5": 50, "5g0": 100}
-MEASURE_CYCLES = 24
-STEP = 1e-12
-
-
-def deck(frequency, settle_cycles, measure_cycles, header, netlist, data):
-    period = 1.0 / frequency
-    stop = (settle_cycles + measure_cycles + 1) * period
-    width = period / 2 - 20e-12
-    return f"""outbuf bench at {frequency / 1e9:g} GHz
-.include {header}
-.include {netlist}
-.option method=trap
-
-vsupply vdd 0 {{vdd}}
-vdrive vdd_drive 0 {{vdd}}
-
-* differential drive through kit inverters
-vsource_p source_p 0 pulse(0 {{vdd}} 100p 20p 20p {width:.6e} {period:.6e})
-vsource_n source_n 0 pulse({{vdd}} 0 100p 20p 20p {width:.6e} {period:.6e})
-xdrive_p 0 vdd_drive source_p ip INVx2_ASAP7_75t_R
-xdrive_n 0 vdd_drive source_n in INVx2_ASAP7_75t_R
-Ctap_p ip 0 {{2f*wscale}}
-Ctap_n in 0 {{2f*wscale}}
-
-* bias block mirror output
-ibias vdd ib 10u
-
-xbuffer vdd 0 ip in ib out outbuf
-
-* fabric clock-tree load
-Cfabric_near out 0 {{30f*wscale}}
-Rfabric out far {{60*rspread}}
-Cfabric_far far 0 {{120f*wscale}}
-
-.control
-set num_threads=1
-tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(ip) v(in) v(far) i(vsupply) v(xbuffer.trim)
-.endc
-.end
-"""
+CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
 
 def cycle_windows(input_edges, output_edges):
@@ -127,24 +85,31 @@ def summarize(results):
     return figures
 
 
+def cpu_seconds(text, runs):
+    """Sum of the analysis times that ngspice reports after each run, in CPU seconds."""
+    found = CPU_LINE.findall(text)
+    if len(found) != runs:
+        raise ValueError(f"{len(found)} analysis times in the log, expected {runs}")
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise ValueError(f"garbled analysis time in {found}") from None
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     results = []
     for name, frequency in FREQUENCIES.items():
-        path = directory / f"outbuf_{name}.sp"
         data = directory / f"outbuf_{name}.txt"
-        data.unlink(missing_ok=True)
-        path.write_text(deck(frequency, SETTLE_CYCLES[name], MEASURE_CYCLES,
-                             header, netlist, data))
-        ngspice_run.run(path, directory / f"outbuf_{name}.log")
         results.append((name, *measure(data, frequency, SETTLE_CYCLES[name], vdd)))
 
     figures = summarize(results)
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = directory / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log} is missing")
+    figures["cpu_s"] = cpu_seconds(log.read_text(errors="replace"), len(FREQUENCIES))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

@@ -1,10 +1,11 @@
 .subckt jasfab_top vdd vss ref clk_out b0 b1 b2 b3 b4 t0 t1 t2 t3 dz0 dz1 p0 p1 p2 p3 ext en_bias en_sspd en_fll pre kick upd dnd inwin cnt
 
 * oscillator and tap buffers
+* only the sampler tap keeps the slow edge, and the dummy on stage 4 matches its load
 xring vdd vss vctrl b0 b1 b2 b3 b4 kick ring_p1 ring_n1 ring_p2 ring_n2 ring_p3 ring_n3 ring_p4 ring_n4 ring
 xtap_sample vdd vss ring_p1 ring_n1 tap1_p tap1_n tapbuf
-xtap_divider vdd vss ring_p2 ring_n2 tap2_p tap2_n tapbuf
-xtap_output vdd vss ring_p3 ring_n3 tap3_p tap3_n tapbuf
+xtap_divider vdd vss ring_p2 ring_n2 tap2_p tap2_n tapfull
+xtap_output vdd vss ring_p3 ring_n3 tap3_p tap3_n tapfull
 xtap_dummy vdd vss ring_p4 ring_n4 tap4_p tap4_n tapbuf
 
 * sub-sampling path

@@ -172,3 +172,21 @@ def test_summarize_needs_both_frequencies():
         outbuf.summarize([run("2g5", 50.0, 50.0, 0)])
     with pytest.raises(ValueError):
         outbuf.summarize([run("5g0", 50.0, 50.0, 0), run("5g0", 50.0, 50.0, 0)])
+
+
+LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Total analysis time (seconds) = 21.5
+No. of Data Rows : 15001
+Total analysis time (seconds) = 40.25
+"""
+
+
+def test_cpu_is_the_sum_of_both_runs():
+    assert outbuf.cpu_seconds(LOG, 2) == pytest.approx(61.75)
+
+
+def test_cpu_fails_on_a_missing_or_garbled_time():
+    with pytest.raises(ValueError):
+        outbuf.cpu_seconds(LOG, 3)
+    with pytest.raises(ValueError):
+        outbuf.cpu_seconds(LOG.replace("40.25", "40.2x5"), 2)
