@@ -15,17 +15,25 @@ TREF = 4e-9
 EDGE = 20e-12
 SETTLE = 2e-9
 CODES = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}
-# one silent cycle in phase, then two offsets past the widest zone expected at any corner
-ACQ_OFFSETS = (0.0, 250e-12, 320e-12)
-HOLD_OFFSETS = (0.0, 1400e-12, 1800e-12)
-ZONE_DECKS = {"acq": {"00": ACQ_OFFSETS, "01": ACQ_OFFSETS, "dn00": ACQ_OFFSETS},
-              "hold": {"10": HOLD_OFFSETS, "11": HOLD_OFFSETS}}
+# two offsets past the widest zone expected at any corner, taken with fb late and then ref late
+ZONE_DECKS = {"acquisition": {"codes": ("00", "01"), "offsets": (250e-12, 320e-12)},
+              "hold": {"codes": ("10", "11"), "offsets": (1400e-12, 1800e-12)}}
+PATHS = ("up", "dn")
+# pump case: (bias output feeding it, up, dn)
+PUMP_CASES = {"up": ("ib_fll", 1, 0), "dn": ("ib_gm", 0, 1), "off": ("ib_buf", 0, 0),
+              "both": ("ib_det", 1, 1)}
+PUMP_PROBES = (["v(vmid)", "i(vbias)"] + [f"i(vo_{case})" for case in list(PUMP_CASES) + ["lpf"]]
+               + [f"i(va_{source})" for source, _, _ in PUMP_CASES.values()])
+DESIGN_CURRENT_UA = 10.0
+# the constant-gm reference reads 9.9 to 11.0 uA over the corners, and a core that is off or
+# stuck part-way reads far outside this band
+START_TOLERANCE = 0.2
 POWER_OFFSET = 300e-12
 POWER_CYCLES = 6
 START_TIME = 200e-9
 ENABLE_TIME = 20e-9
 # a 5 ps limit ends in "timestep too small" inside the kit clock drivers at ff_cold
-DZ_STEP = 2e-12
+STEP = 3e-12
 PRINT_LINE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 
 
@@ -148,7 +156,10 @@ def clock(name, node, delay, period):
             f"xi{name} 0 drv s{name} {node} INVx2_ASAP7_75t_R"]
 
 
-def run(env, name, lines):
+def run(env, name, lines, data=()):
+    """Write and run one deck, after deleting the data files that it is to write."""
+    for item in data:
+        (env["dir"] / item).unlink(missing_ok=True)
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
     return ngspice_run.run(deck, env["dir"] / f"{name}.log")
@@ -171,18 +182,25 @@ def offset_clock(name, node, offsets, vdd):
             f"xi{name} 0 drv s{name} {node} INVx2_ASAP7_75t_R"]
 
 
-def deadzone_deck(env, zones, tag):
+def cycle_offsets(offsets):
+    """Offsets of ref and of fb in each cycle: in phase, fb late twice, then ref late twice."""
+    ref = [0.0, 0.0, 0.0, *offsets]
+    fb = [0.0, *offsets, 0.0, 0.0]
+    return ref, fb
+
+
+def deadzone_deck(env, codes, offsets, data):
     lines = head(env, "pfd dead zone", ramp=True)
     lines += ["vdut dut 0 pwl(0 0 0.2n 0 1.2n {vdd})"]
+    ref_offsets, fb_offsets = cycle_offsets(offsets)
     saves = []
-    for key, offsets in zones.items():
-        code = CODES[key[-2:]]
-        early, late = (f"ref_{key}", f"fb_{key}") if key in CODES else (f"fb_{key}", f"ref_{key}")
-        lines += offset_clock(f"e{key}", early, [0.0] * len(offsets), env["vdd"])
-        lines += offset_clock(f"l{key}", late, offsets, env["vdd"])
+    for key in codes:
+        bits = CODES[key]
+        lines += offset_clock(f"r{key}", f"ref_{key}", ref_offsets, env["vdd"])
+        lines += offset_clock(f"f{key}", f"fb_{key}", fb_offsets, env["vdd"])
         lines += [f"Cref_{key} ref_{key} 0 {{5f*wscale}}"]
         lines += static_bit(f"en_{key}", True)
-        lines += static_bit(f"dzb1_{key}", code[0]) + static_bit(f"dzb0_{key}", code[1])
+        lines += static_bit(f"dzb1_{key}", bits[0]) + static_bit(f"dzb0_{key}", bits[1])
         lines += [f"xpfd_{key} dut 0 ref_{key} fb_{key} en_{key} dzb0_{key} dzb1_{key} "
                   f"up_{key} dn_{key} upd_{key} dnd_{key} pfd",
                   f"xload_{key} dut 0 up_{key} dn_{key} 0 0 pout_{key} fllpump",
@@ -190,32 +208,117 @@ def deadzone_deck(env, zones, tag):
                   f"xsu_{key} 0 drv upd_{key} upds_{key} INVx2_ASAP7_75t_R",
                   f"xsd_{key} 0 drv dnd_{key} dnds_{key} INVx2_ASAP7_75t_R",
                   f"Clu_{key} upd_{key} 0 {{3f*wscale}}", f"Cld_{key} dnd_{key} 0 {{3f*wscale}}"]
-        saves += [f"v(ref_{key})", f"v(fb_{key})", f"v(upd_{key})", f"v(dnd_{key})"]
-    longest = max(max(offsets) for offsets in zones.values())
-    stop = SETTLE + (len(ACQ_OFFSETS) - 1) * TREF + longest + 0.8e-9
-    lines += [f".tran 1p {stop:.6g} 0 {DZ_STEP:.3g}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata deadzone_{tag}.dat {' '.join(saves)}", ".endc"]
+        saves += [f"v(ref_{key})", f"v(fb_{key})", f"v(upd_{key})", f"v(dnd_{key})",
+                  f"v(xpfd_{key}.qnr)"]
+    stop = SETTLE + (len(ref_offsets) - 1) * TREF + max(offsets) + 0.5e-9
+    lines += [f".tran 1p {stop:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {data} {' '.join(saves)}", ".endc"]
     return lines
 
 
-def measure_deadzone(env, zones, tag):
-    run(env, f"deadzone_{tag}", deadzone_deck(env, zones, tag))
-    names = [f"{kind}_{key}" for key in zones for kind in ("ref", "fb", "upd", "dnd")]
-    data = wf.read_wrdata(env["dir"] / f"deadzone_{tag}.dat", names)
+def path_zones(offsets, up_widths, dn_widths):
+    """Dead zones of the up and dn paths from the five cycles of one code.
+
+    offsets are fb - ref of each cycle (in phase, fb late twice, ref late
+    twice), and the widths are the gated pulse widths of each path in each
+    cycle, NaN where it gave none. A pulse on the path that should stay
+    silent fails, so a swapped ref and fb cannot pass.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    up_widths = np.asarray(up_widths, dtype=float)
+    dn_widths = np.asarray(dn_widths, dtype=float)
+    if not offsets.size == up_widths.size == dn_widths.size == 5:
+        raise ValueError("need five cycles: in phase, fb late twice, ref late twice")
+    if np.any(offsets[1:3] <= 0) or np.any(offsets[3:] >= 0):
+        raise ValueError("cycles 1 and 2 must have fb late and cycles 3 and 4 ref late")
+    if np.any(np.isfinite(up_widths[3:])):
+        raise ValueError("up pulses while ref is late")
+    if np.any(np.isfinite(dn_widths[1:3])):
+        raise ValueError("dn pulses while fb is late")
+    up = zero_width_offset(offsets[[0, 1, 2]], up_widths[[0, 1, 2]])
+    dn = zero_width_offset(-offsets[[0, 3, 4]], dn_widths[[0, 3, 4]])
+    return up, dn
+
+
+def low_pulse_width(t, v, level, start, end):
+    """Width of the first low pulse of v that begins between start and end."""
+    falls = wf.crossings(t, v, level, "fall")
+    falls = falls[(falls >= start) & (falls < end)]
+    if falls.size == 0:
+        raise ValueError(f"no low pulse between {start:.4g} and {end:.4g} s")
+    rises = wf.crossings(t, v, level, "rise")
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise ValueError(f"the low pulse at {falls[0]:.4g} s never ends")
+    return float(rises[0] - falls[0])
+
+
+def measure_deadzone(env, codes, offsets, tag):
+    data = f"deadzone_{tag}.dat"
+    run(env, f"deadzone_{tag}", deadzone_deck(env, codes, offsets, data), [data])
+    kinds = ("ref", "fb", "upd", "dnd")
+    names = [f"{kind}_{key}" for key in codes for kind in kinds]
+    names += [f"xpfd_{key}.qnr" for key in codes]
+    trace = wf.read_wrdata(env["dir"] / data, names)
+    t = trace["time"]
     half = env["vdd"] / 2
-    results = {}
-    for key in zones:
-        rises = {kind: wf.crossings(data["time"], data[f"{kind}_{key}"], half, "rise")
-                 for kind in ("ref", "fb", "upd", "dnd")}
-        pulse = "upd" if key in CODES else "dnd"
-        falls = wf.crossings(data["time"], data[f"{pulse}_{key}"], half, "fall")
-        if key in CODES:
-            starts, offsets = pair_offsets(rises["ref"], rises["fb"], TREF)
-        else:
-            starts, offsets = pair_offsets(rises["fb"], rises["ref"], TREF)
-        widths = cycle_widths(starts, rises[pulse], falls, TREF)
-        results[key] = zero_width_offset(offsets, widths)
-    return results
+    zones, resets = {}, {}
+    for key in codes:
+        rises = {kind: wf.crossings(t, trace[f"{kind}_{key}"], half, "rise") for kind in kinds}
+        ref, offsets_seen = pair_offsets(rises["ref"], rises["fb"], TREF)
+        starts = np.minimum(ref, ref + offsets_seen)
+        widths = {}
+        for pulse in ("upd", "dnd"):
+            falls = wf.crossings(t, trace[f"{pulse}_{key}"], half, "fall")
+            widths[pulse] = cycle_widths(starts, rises[pulse], falls, TREF)
+        up, dn = path_zones(offsets_seen, widths["upd"], widths["dnd"])
+        zones[f"up_{key}"], zones[f"dn_{key}"] = up, dn
+        resets[key] = low_pulse_width(t, trace[f"xpfd_{key}.qnr"], half, starts[0],
+                                      starts[0] + TREF / 2)
+    return zones, resets
+
+
+def dead_zones(folder, header, netlist, vdd):
+    """Dead zones in s of both paths at every code in use, and the PFD reset pulse.
+
+    Returns {"acquisition": {"up_00": ..., "dn_00": ..., "up_01": ..., "dn_01": ...},
+    "hold": {"up_10": ..., "dn_10": ..., "up_11": ..., "dn_11": ...},
+    "reset_pulse": s}, the reset pulse being the longest low pulse of the ref
+    flip-flop's QN with ref and fb in phase. The two decks run side by side.
+    """
+    env = {"header": header, "netlist": netlist, "dir": Path(folder), "vdd": float(vdd)}
+    result = {}
+    resets = []
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {tag: pool.submit(measure_deadzone, env, deck["codes"], deck["offsets"], tag)
+                for tag, deck in ZONE_DECKS.items()}
+        for tag, job in jobs.items():
+            zones, reset = job.result()
+            result[tag] = zones
+            resets += list(reset.values())
+    result["reset_pulse"] = wf.worst(resets)
+    return result
+
+
+def zone_figures(zones):
+    """Bench figures in ps from the result of dead_zones."""
+    figures = {}
+    for tag, short in (("acquisition", "acq"), ("hold", "hold")):
+        values = zones[tag]
+        expected = {f"{path}_{key}" for path in PATHS for key in ZONE_DECKS[tag]["codes"]}
+        if set(values) != expected:
+            raise ValueError(f"{tag} zones {sorted(values)} are not {sorted(expected)}")
+        for name, value in values.items():
+            figures[f"dz_{short}_{name}_ps"] = value * 1e12
+        figures[f"dz_{short}_min_ps"] = wf.worst(list(values.values()), "min") * 1e12
+        figures[f"dz_{short}_max_ps"] = wf.worst(list(values.values()), "max") * 1e12
+    figures["reset_pulse_ps"] = zones["reset_pulse"] * 1e12
+    return figures
+
+
+def probe_key(index, probe):
+    return f"p{index}_{re.sub(r'[()]', '_', probe).strip('_')}"
 
 
 def pump_deck(env):
@@ -224,9 +327,7 @@ def pump_deck(env):
     lines += ["vbias vb 0 {vdd}", "vpump vp 0 {vdd}", "vout ov 0 {vdd/2}"]
     lines += static_bit("enb", True) + static_bit("enp", True)
     lines += ["xbias vb 0 enb ib_gm ib_fll ib_buf ib_det vmid bias"]
-    cases = {"up": ("ib_fll", 1, 0), "dn": ("ib_gm", 0, 1), "off": ("ib_buf", 0, 0),
-             "both": ("ib_det", 1, 1)}
-    for case, (source, up, dn) in cases.items():
+    for case, (source, up, dn) in PUMP_CASES.items():
         lines += static_bit(f"up_{case}", up) + static_bit(f"dn_{case}", dn)
         lines += [f"va_{source} {source} ibin_{case} 0",
                   f"xpump_{case} vp 0 up_{case} dn_{case} enp ibin_{case} pout_{case} fllpump",
@@ -234,32 +335,46 @@ def pump_deck(env):
     lines += static_bit("prehi", True) + static_bit("prelo", False)
     lines += ["xhold 0 hout hvctrl prehi vmid lpf",
               "xleak 0 lout lvctrl prelo vmid lpf", "vo_lpf ov lout 0"]
-    probes = ["v(vmid)", "i(vbias)"] + [f"i(vo_{case})" for case in list(cases) + ["lpf"]]
-    probes += [f"i(va_{source})" for source, _, _ in cases.values()]
     levels = [0.15, vdd / 2, vdd - 0.15]
     step = (levels[2] - levels[0]) / 2
     # one sweep rather than three operating points: a fresh op at ss_hot passes through a
     # singular gmin step that the run check rightly refuses
     lines += [".control", f"dc vout {levels[0]:.6g} {levels[2] + 0.01 * step:.6g} {step:.6g}"]
     for index in range(len(levels)):
-        for probe in probes:
-            name = f"p{index}_{re.sub(r'[()]', '_', probe).strip('_')}"
+        for probe in PUMP_PROBES:
+            name = probe_key(index, probe)
             lines += [f"let {name} = {probe}[{index}]", f"print {name}"]
     lines += [".endc"]
-    return lines, probes, levels
+    return lines, levels
 
 
-def measure_pump(env):
-    lines, probes, levels = pump_deck(env)
+def pump_keys(count=3):
+    return [probe_key(index, probe) for index in range(count) for probe in PUMP_PROBES]
+
+
+def pump_values(env):
+    """Run the DC deck and return the printed values and the three levels of out."""
+    lines, levels = pump_deck(env)
     text = run(env, "pump", lines)
-    keys = [f"p{index}_{re.sub(r'[()]', '_', probe).strip('_')}"
-            for index in range(len(levels)) for probe in probes]
-    values = read_prints(text, keys)
+    return read_prints(text, pump_keys(len(levels))), levels
+
+
+def pump_figures(values, levels, vdd):
+    """Pump, preset switch and bias figures from the printed DC values.
+
+    The ammeter vo_X runs from the forced node into the pump output, so a
+    sourcing pump reads negative and a sinking pump positive. The leakage is
+    the largest magnitude over the three levels of out, either sign.
+    """
+    if len(levels) != 3:
+        raise ValueError(f"need three levels of out, got {len(levels)}")
 
     def value(index, probe):
-        return values[f"p{index}_{re.sub(r'[()]', '_', probe).strip('_')}"]
+        key = probe_key(index, probe)
+        if key not in values:
+            raise ValueError(f"no printed value {key}")
+        return values[key]
 
-    # ammeter vo_X runs from the forced node into the pump output: sourcing reads negative
     figures = {"pump_up_ua": -value(1, "i(vo_up)") * 1e6, "pump_dn_ua": value(1, "i(vo_dn)") * 1e6,
                "pump_both_ua": -value(1, "i(vo_both)") * 1e6}
     figures["pump_leak_na"] = wf.worst([abs(value(i, "i(vo_off)")) for i in range(3)]) * 1e9
@@ -272,12 +387,20 @@ def measure_pump(env):
     figures["ib_min_ua"] = wf.worst(currents, "min")
     figures["ib_max_ua"] = wf.worst(currents, "max")
     figures["vmid_v"] = value(1, "v(vmid)")
-    figures["vmid_error_mv"] = (value(1, "v(vmid)") - env["vdd"] / 2) * 1e3
-    figures["power_bias_mw"] = -value(1, "i(vbias)") * env["vdd"] * 1e3
+    figures["vmid_error_mv"] = (value(1, "v(vmid)") - vdd / 2) * 1e3
+    figures["power_bias_mw"] = -value(1, "i(vbias)") * vdd * 1e3
     return figures
 
 
-def power_deck(env):
+def pump_current(folder, header, netlist, vdd):
+    """Up and dn currents of the helper pump in A with out at vdd/2, each fed by its own bias output."""
+    env = {"header": header, "netlist": netlist, "dir": Path(folder), "vdd": float(vdd)}
+    values, levels = pump_values(env)
+    figures = pump_figures(values, levels, env["vdd"])
+    return figures["pump_up_ua"] * 1e-6, figures["pump_dn_ua"] * 1e-6
+
+
+def power_deck(env, data):
     lines = head(env, "pfd and pump power at 250 MHz", ramp=True)
     lines += ["vbias vb 0 pwl(0 0 0.2n 0 1.2n {vdd})", "vdut dut 0 pwl(0 0 0.2n 0 1.2n {vdd})"]
     lines += clock("ref", "ref", SETTLE, TREF) + clock("fb", "fb", SETTLE + POWER_OFFSET, TREF)
@@ -295,27 +418,43 @@ def power_deck(env):
               "Nbd ibd ibd 0 0 nmos_lvt l=21n nfin=8",
               ".ic v(out)={vdd/2} v(xlpf.zero)={vdd/2} v(vctrl)={vdd/2}"]
     stop = SETTLE + (POWER_CYCLES + 0.5) * TREF
-    lines += [f".tran 1p {stop:.6g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", "wrdata power.dat i(vdut) v(out) v(upd) v(dnd)", ".endc"]
+    t0, t1 = power_window()
+    lines += [f".tran 1p {stop:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "run",
+              f"meas tran out_start find v(out) at={t0:.6g}",
+              f"meas tran out_end find v(out) at={t1:.6g}",
+              f"wrdata {data} i(vdut) v(upd) v(dnd)", ".endc"]
     return lines
 
 
+def power_window():
+    return SETTLE + 2 * TREF, SETTLE + POWER_CYCLES * TREF
+
+
+def out_rise(values):
+    """Change of out in V over the power window, from the printed out_start and out_end."""
+    for name in ("out_start", "out_end"):
+        if name not in values:
+            raise ValueError(f"no printed value {name}")
+    return values["out_end"] - values["out_start"]
+
+
 def measure_power(env):
-    run(env, "power", power_deck(env))
-    data = wf.read_wrdata(env["dir"] / "power.dat", ["i(vdut)", "out", "upd", "dnd"])
-    t0 = SETTLE + 2 * TREF
-    t1 = SETTLE + POWER_CYCLES * TREF
-    power = wf.average_power(data["time"], data["i(vdut)"], env["vdd"], t0, t1)
-    ups = wf.crossings(data["time"], data["upd"], env["vdd"] / 2, "rise")
-    dns = wf.crossings(data["time"], data["dnd"], env["vdd"] / 2, "rise")
-    rise = np.interp(t1, data["time"], data["out"]) - np.interp(t0, data["time"], data["out"])
+    data = "power.dat"
+    text = run(env, "power", power_deck(env, data), [data])
+    trace = wf.read_wrdata(env["dir"] / data, ["i(vdut)", "upd", "dnd"])
+    t0, t1 = power_window()
+    power = wf.average_power(trace["time"], trace["i(vdut)"], env["vdd"], t0, t1)
+    ups = wf.crossings(trace["time"], trace["upd"], env["vdd"] / 2, "rise")
+    dns = wf.crossings(trace["time"], trace["dnd"], env["vdd"] / 2, "rise")
+    rise = out_rise(read_prints(text, ["out_start", "out_end"]))
     return {"power_pfd_pump_mw": power * 1e3,
             "up_pulses": float(np.count_nonzero((ups > t0) & (ups < t1))),
             "dn_pulses": float(np.count_nonzero((dns > t0) & (dns < t1))),
             "out_rise_mv": rise * 1e3}
 
 
-def start_deck(env, ramp_supply):
+def start_deck(env, ramp_supply, data):
     lines = head(env, "bias start-up")
     if ramp_supply:
         lines += ["vbias vb 0 pwl(0 0 1n 0 6n {vdd})", "Ren en vb 10k"]
@@ -332,36 +471,51 @@ def start_deck(env, ramp_supply):
                   f"Nlb{index} mid{index} load{index} 0 0 nmos_lvt l=21n nfin=8"]
     lines += ["Rpre pre vb 10k", "Cl_pre pre 0 {3f*wscale}", "xlpf 0 out vctrl pre vmid lpf",
               "Cvctrl vctrl 0 {5f*wscale}"]
-    lines += [f".tran 10p {START_TIME:.6g} 0 10p", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run",
-              "wrdata start.dat i(va1) i(va2) i(va3) i(va4) v(vmid) v(xlpf.zero) v(vctrl)", ".endc"]
+    lines += [f".tran 10p {START_TIME:.6g} 0 10p", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {data} i(va1) i(va2) i(va3) i(va4) v(vmid) v(xlpf.zero) v(vctrl)", ".endc"]
     return lines
 
 
-def measure_start(env, nominal):
+def start_figures(t, currents, zero_node, vdd, origin, tag):
+    """Start-up times in ns and whether every output reached its design value.
+
+    Each bias output (in A) must settle within START_TOLERANCE of the design
+    current of 10 uA, so a core that stays off or starts at the wrong current
+    fails, and the C1 node within 5 mV of vdd/2.
+    """
+    ok = True
+    times = []
+    for current in currents:
+        try:
+            times.append(settle_time(t, np.asarray(current) * 1e6, DESIGN_CURRENT_UA,
+                                     START_TOLERANCE * DESIGN_CURRENT_UA))
+        except ValueError:
+            ok = False
+    try:
+        preset = settle_time(t, zero_node, vdd / 2, 0.005)
+    except ValueError:
+        ok = False
+        preset = float("nan")
+    figures = {f"preset_{tag}_ns": (preset - origin) * 1e9}
+    if times:
+        figures[f"bias_start_{tag}_ns"] = (wf.worst(times) - origin) * 1e9
+    return figures, ok
+
+
+def measure_start(env):
     figures = {}
     ok = True
     for tag, ramp, origin in (("supply", True, 0.0), ("enable", False, ENABLE_TIME)):
-        run(env, f"start_{tag}", start_deck(env, ramp))
-        data = wf.read_wrdata(env["dir"] / "start.dat",
-                              ["i(va1)", "i(va2)", "i(va3)", "i(va4)", "vmid", "xlpf.zero", "vctrl"])
-        t = data["time"]
-        times = []
-        for index in range(1, 5):
-            current = data[f"i(va{index})"] * 1e6
-            try:
-                times.append(settle_time(t, current, nominal, 0.1 * nominal))
-            except ValueError:
-                ok = False
-        half = env["vdd"] / 2
-        try:
-            preset = settle_time(t, data["xlpf.zero"], half, 0.005)
-        except ValueError:
-            ok = False
-            preset = float("nan")
-        if times:
-            figures[f"bias_start_{tag}_ns"] = (wf.worst(times) - origin) * 1e9
-        figures[f"preset_{tag}_ns"] = (preset - origin) * 1e9
+        data = f"start_{tag}.dat"
+        run(env, f"start_{tag}", start_deck(env, ramp, data), [data])
+        trace = wf.read_wrdata(env["dir"] / data,
+                               ["i(va1)", "i(va2)", "i(va3)", "i(va4)", "vmid", "xlpf.zero", "vctrl"])
+        currents = [trace[f"i(va{index})"] for index in range(1, 5)]
+        part, started = start_figures(trace["time"], currents, trace["xlpf.zero"], env["vdd"],
+                                      origin, tag)
+        figures.update(part)
+        ok = ok and started
     figures["bias_start_ok"] = 1.0 if ok else 0.0
     return figures
 
@@ -371,24 +525,13 @@ def main():
     figures = {}
 
     started = cpu_seconds()
-    pump = measure_pump(env)
-    figures.update(pump)
+    values, levels = pump_values(env)
+    figures.update(pump_figures(values, levels, env["vdd"]))
     figures["cpu_pump_s"] = cpu_seconds() - started
 
-    # two decks at once, within the limit of two ngspice runs a bench
     started = cpu_seconds()
-    zones = {}
-    with ThreadPoolExecutor(2) as pool:
-        for part in pool.map(lambda tag: measure_deadzone(env, ZONE_DECKS[tag], tag), ZONE_DECKS):
-            zones.update(part)
+    figures.update(zone_figures(dead_zones(env["dir"], env["header"], env["netlist"], env["vdd"])))
     figures["cpu_deadzone_s"] = cpu_seconds() - started
-    figures["dz_acq_00_ps"] = zones["00"] * 1e12
-    figures["dz_acq_01_ps"] = zones["01"] * 1e12
-    figures["dz_hold_10_ps"] = zones["10"] * 1e12
-    figures["dz_hold_11_ps"] = zones["11"] * 1e12
-    figures["dz_hold_min_ps"] = wf.worst([zones["10"], zones["11"]], "min") * 1e12
-    figures["dz_hold_max_ps"] = wf.worst([zones["10"], zones["11"]], "max") * 1e12
-    figures["dz_dn_00_ps"] = zones["dn00"] * 1e12
 
     started = cpu_seconds()
     figures.update(measure_power(env))
@@ -396,8 +539,9 @@ def main():
     figures["cpu_power_s"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    figures.update(measure_start(env, pump["ib_min_ua"]))
+    figures.update(measure_start(env))
     figures["cpu_start_s"] = cpu_seconds() - started
+    figures["cpu_s"] = cpu_seconds()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -139,3 +139,183 @@ def test_settle_time_fails_when_never_settled():
         fll.settle_time(t, np.zeros(11), 1.0, 0.1)
     with pytest.raises(ValueError):
         fll.settle_time(t[:1], np.zeros(1), 0.0, 0.1)
+
+
+# both paths of one code
+
+FIVE = np.array([0, 250, 320, -250, -320]) * 1e-12
+NONE = [np.nan, np.nan]
+
+
+def test_both_paths_from_five_cycles():
+    up = [np.nan, 180e-12, 250e-12, *NONE]
+    dn = [np.nan, *NONE, 200e-12, 270e-12]
+    zone_up, zone_dn = fll.path_zones(FIVE, up, dn)
+    assert zone_up == pytest.approx(70e-12, abs=0.1e-12)
+    assert zone_dn == pytest.approx(50e-12, abs=0.1e-12)
+
+
+def test_paths_are_not_swapped():
+    up = [np.nan, 180e-12, 250e-12, *NONE]
+    dn = [np.nan, *NONE, 120e-12, 190e-12]
+    zone_up, zone_dn = fll.path_zones(FIVE, up, dn)
+    assert zone_up == pytest.approx(70e-12, abs=0.1e-12)
+    assert zone_dn == pytest.approx(130e-12, abs=0.1e-12)
+
+
+def test_a_pulse_on_the_wrong_path_fails():
+    good_up = [np.nan, 180e-12, 250e-12, *NONE]
+    good_dn = [np.nan, *NONE, 200e-12, 270e-12]
+    with pytest.raises(ValueError):
+        fll.path_zones(FIVE, [np.nan, 180e-12, 250e-12, 10e-12, np.nan], good_dn)
+    with pytest.raises(ValueError):
+        fll.path_zones(FIVE, good_up, [np.nan, 5e-12, np.nan, 200e-12, 270e-12])
+
+
+def test_cycles_in_the_wrong_order_fail():
+    with pytest.raises(ValueError):
+        fll.path_zones(-FIVE, [np.nan] * 5, [np.nan] * 5)
+    with pytest.raises(ValueError):
+        fll.path_zones(FIVE[:4], [np.nan] * 4, [np.nan] * 4)
+
+
+def test_cycle_offsets_put_fb_late_then_ref_late():
+    ref, fb = fll.cycle_offsets((1.0, 2.0))
+    assert np.allclose(np.array(fb) - np.array(ref), [0, 1, 2, -1, -2])
+
+
+def test_low_pulse_width():
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.where((t > 1e-9) & (t < 1.15e-9), 0.0, 0.7)
+    assert fll.low_pulse_width(t, v, 0.35, 0.9e-9, 2e-9) == pytest.approx(150e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        fll.low_pulse_width(t, v, 0.35, 2e-9, 3e-9)
+    with pytest.raises(ValueError):
+        fll.low_pulse_width(t, np.where(t > 1e-9, 0.0, 0.7), 0.35, 0.9e-9, 2e-9)
+
+
+def zones(hold, acquisition=None):
+    acquisition = acquisition or {"up_00": 65e-12, "dn_00": 53e-12, "up_01": 82e-12, "dn_01": 70e-12}
+    return {"acquisition": acquisition, "hold": hold, "reset_pulse": 40e-12}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_figures_are_the_worst_of_four(order):
+    items = list({"up_10": 603e-12, "dn_10": 380e-12, "up_11": 620e-12, "dn_11": 990e-12}.items())
+    figures = fll.zone_figures(zones(dict(items[::order])))
+    assert figures["dz_hold_min_ps"] == pytest.approx(380)
+    assert figures["dz_hold_max_ps"] == pytest.approx(990)
+    assert figures["dz_acq_min_ps"] == pytest.approx(53)
+    assert figures["dz_acq_max_ps"] == pytest.approx(82)
+    assert figures["dz_hold_dn_11_ps"] == pytest.approx(990)
+    assert figures["reset_pulse_ps"] == pytest.approx(40)
+
+
+def test_hold_figures_need_both_paths_of_both_codes():
+    with pytest.raises(ValueError):
+        fll.zone_figures(zones({"up_10": 603e-12, "up_11": 620e-12}))
+    with pytest.raises(ValueError):
+        fll.zone_figures(zones({"up_10": 6e-10, "dn_10": 6e-10, "up_11": 6e-10, "dn_11": 6e-10,
+                                "up_00": 6e-10}))
+
+
+# pump figures from a canned DC log
+
+CASES = Path(__file__).resolve().parent / "cases"
+LEVELS = [0.15, 0.35, 0.55]
+
+
+def pump_log():
+    return (CASES / "fll_pump.log").read_text()
+
+
+def test_pump_figures_known_answer():
+    figures = fll.pump_figures(fll.read_prints(pump_log(), fll.pump_keys()), LEVELS, 0.7)
+    assert figures["pump_up_ua"] == pytest.approx(20.0)
+    assert figures["pump_dn_ua"] == pytest.approx(19.0)
+    assert figures["pump_leak_na"] == pytest.approx(0.12)
+    assert figures["pump_leak_550mv_na"] == pytest.approx(0.12)
+    assert figures["pump_leak_150mv_na"] == pytest.approx(-5e-5)
+    assert figures["lpf_leak_na"] == pytest.approx(0.04)
+    assert figures["ib_min_ua"] == pytest.approx(9.8)
+    assert figures["ib_max_ua"] == pytest.approx(10.2)
+    assert figures["vmid_error_mv"] == pytest.approx(-2.0)
+    assert figures["power_bias_mw"] == pytest.approx(0.0875)
+
+
+def test_pump_leak_takes_either_sign():
+    text = pump_log().replace("p2_i_vo_off = -1.2000000000e-10", "p2_i_vo_off = 1.2000000000e-10")
+    text = text.replace("p1_i_vo_off = 2.0000000000e-12", "p1_i_vo_off = -3.0000000000e-10")
+    figures = fll.pump_figures(fll.read_prints(text, fll.pump_keys()), LEVELS, 0.7)
+    assert figures["pump_leak_na"] == pytest.approx(0.3)
+
+
+def test_pump_figures_fail_on_missing_or_garbled_lines():
+    text = pump_log()
+    with pytest.raises(ValueError):
+        fll.read_prints(text.replace("p1_i_vo_up", "p1_i_vo_upx"), fll.pump_keys())
+    with pytest.raises(ValueError):
+        fll.read_prints(text.replace("= 2.0000000000e-12", "= 2.00000x0000e-12"), fll.pump_keys())
+    values = fll.read_prints(text, fll.pump_keys())
+    del values["p2_i_vo_off"]
+    with pytest.raises(ValueError):
+        fll.pump_figures(values, LEVELS, 0.7)
+    with pytest.raises(ValueError):
+        fll.pump_figures(fll.read_prints(text, fll.pump_keys()), LEVELS[:2], 0.7)
+
+
+def test_pump_current_units_and_signs():
+    values = fll.read_prints(pump_log(), fll.pump_keys())
+    figures = fll.pump_figures(values, LEVELS, 0.7)
+    assert figures["pump_up_ua"] > 0 and figures["pump_dn_ua"] > 0
+    assert figures["pump_up_ua"] * 1e-6 == pytest.approx(-values["p1_i_vo_up"])
+
+
+# up sign from a canned power log
+
+def test_out_rise_known_answer():
+    values = fll.read_prints((CASES / "fll_power.log").read_text(), ["out_start", "out_end"])
+    assert fll.out_rise(values) * 1e3 == pytest.approx(4.2, abs=1e-6)
+
+
+def test_out_rise_sign_follows_the_order():
+    assert fll.out_rise({"out_start": 0.36, "out_end": 0.35}) == pytest.approx(-0.01)
+    with pytest.raises(ValueError):
+        fll.out_rise({"out_start": 0.35})
+
+
+def test_out_rise_fails_on_a_garbled_log():
+    text = (CASES / "fll_power.log").read_text().replace("3.542", "3.5x2")
+    with pytest.raises(ValueError):
+        fll.read_prints(text, ["out_start", "out_end"])
+
+
+# bias start against the design current
+
+def start_record(final_ua, delay=20e-9):
+    t = np.linspace(0, 200e-9, 2001)
+    current = np.where(t > delay, final_ua * 1e-6 * (1 - np.exp(-(t - delay) / 5e-9)), 0.0)
+    zero = np.where(t > delay, 0.35 * (1 - np.exp(-(t - delay) / 10e-9)), 0.0)
+    return t, current, zero
+
+
+def test_start_passes_at_the_design_current():
+    t, current, zero = start_record(10.3)
+    figures, ok = fll.start_figures(t, [current] * 4, zero, 0.7, 20e-9, "enable")
+    assert ok
+    assert figures["bias_start_enable_ns"] == pytest.approx(5 * np.log(10.3 / 2.3), abs=0.2)
+    assert figures["preset_enable_ns"] == pytest.approx(10 * np.log(350 / 5), abs=0.3)
+
+
+@pytest.mark.parametrize("final_ua", [0.0, 5.0, 7.5, 12.5, 20.0])
+def test_start_fails_for_a_dead_or_wrong_core(final_ua):
+    t, current, zero = start_record(10.0)
+    _, wrong, _ = start_record(final_ua)
+    _, ok = fll.start_figures(t, [current, current, wrong, current], zero, 0.7, 20e-9, "enable")
+    assert not ok
+
+
+def test_start_fails_when_the_preset_does_not_settle():
+    t, current, zero = start_record(10.0)
+    _, ok = fll.start_figures(t, [current] * 4, zero * 0.5, 0.7, 20e-9, "enable")
+    assert not ok
