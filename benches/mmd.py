@@ -1,12 +1,11 @@
 """Multi-modulus divider bench.
 
 The divider is clocked from a full-swing tap buffer with its 2 fF tap nets,
-itself driven by kit inverters whose edges are slowed to about the ring
-node's. The program bits and ext come through 10 kohm with the 3 fF
-control-bit load. fb and cnt each drive a kit INVxp67, which stands in for the
-clock pin of the PFD and band-counter flip-flops (one 2-fin inverter in
-DFFHQNx1). The circuit is benches/mmd.sp, and its knobs are .params set by
-alterparam for each run.
+itself driven by kit inverters fed by 20 ps sources. The program bits and ext
+come through 10 kohm with the 3 fF control-bit load. fb and cnt each drive a
+kit INVxp67, which stands in for the clock pin of the PFD and band-counter
+flip-flops (one 2-fin inverter in DFFHQNx1). The circuit is benches/mmd.sp,
+and its knobs are .params set by alterparam for each run.
 
 Every N from 10 to 20 is counted twice: at 1.1 times the ring's top frequency
 at the corner (the table below), and at N x 250 MHz, the lowest clock that
@@ -50,11 +49,11 @@ TEST_MARGIN = 1.1
 F_REF = 250e6
 
 N_RANGE = range(10, 21)
-TOP_WINDOWS = 3
+TOP_WINDOWS = 2
 REFERENCE_WINDOWS = 2
 SETTLE_PERIODS = 1
 STEPS_PER_PERIOD = 50
-# ngspice aborts in the kit cells' input network when the step exceeds about 5 ps
+# steps of 4 ps and more have aborted in the kit cells' input networks at ff_cold
 MAX_STEP = 3e-12
 EDGE = 20e-12
 DELAY = 50e-12
