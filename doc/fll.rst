@@ -102,27 +102,48 @@ Testbench
 ``benches/fll.py`` is a command bench. Clocks come from kit INVx2 inverters fed by sources with
 20 ps edges, static bits through 10 kohm to a rail with 3 fF of wire, and ref carries its 5 fF
 distribution load. up and dn are loaded by a pump, upd and dnd by a kit inverter and 3 fF. The
-transient decks ramp the supplies from zero and are limited to 2 ps steps.
+transient decks ramp the supplies from zero and are limited to 3 ps steps. Every deck writes its
+own data file, which is deleted before the deck runs.
 
-The dead zone is taken from three cycles of each code: one in phase, which must give no pulse,
-and two with fb late by more than the widest zone expected at any corner. The output width grows
-one for one with the offset, and the figure is the offset at which the width reaches zero by
-straight-line extrapolation. A bench that sees a pulse in phase, no pulse at the upper offsets or
-a slope outside 0.8 to 1.25 fails. The dn path is measured in the same way at code 00, with ref
-late.
+The dead zones are taken from one PFD for each code, run through five reference cycles: one in
+phase, two with fb late and two with ref late, each late edge past the widest zone expected at any
+corner (250 and 320 ps for codes 00 and 01, 1400 and 1800 ps for codes 10 and 11). On each path
+the output width grows one for one with the offset, and the zone is the offset at which the width
+reaches zero by straight-line extrapolation. The bench fails when it sees a pulse in phase, a
+missing pulse at a late offset, a slope outside 0.8 to 1.25, or a pulse on the path that should
+stay silent. Both paths of codes 10 and 11 give four hold zones, and fll_dz_hold_min and
+fll_dz_hold_max are the narrowest and widest of them. The reset pulse is the low pulse of the ref
+flip-flop's QN in the cycle in phase.
 
 The pump currents and leakage come from a DC sweep of out over 0.15 V, vdd/2 and vdd - 0.15 V,
-with the four pumps fed by the four bias outputs. Power is the average over four reference
-cycles at 250 MHz with fb 300 ps late at code 00. The start-up runs ramp the supply from zero
-with en high, and ramp it with en low and raise en after 20 ns. Start-up passes when every bias
-output settles within 10 % of its DC value and the C1 node within 5 mV of vdd/2. One run takes
-about 6 minutes of CPU at each corner, of which the two dead-zone decks (run side by side) take
-4 minutes.
+with the four pumps fed by the four bias outputs. fll_pump_leak is the largest magnitude of the
+idle pump's current over the three levels. Power is the average over four reference cycles at
+250 MHz with fb 300 ps late at code 00, and fll_up_sign is the change of out over the same cycles.
+
+The start-up runs ramp the supply from zero with en high, and ramp it with en low and raise en
+after 20 ns. Start-up passes when every bias output settles within 20 % of the design current of
+10 uA and the C1 node within 5 mV of vdd/2. The constant-gm reference itself reads 9.9 to
+11.0 uA over the corners, and a core that stays off or stops part-way falls outside the band.
+
+The model bench calls two functions of ``benches/fll.py`` at its own corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Returns
+   * - ``pump_current(folder, header, netlist, vdd)``
+     - up and dn currents (A) with out at vdd/2
+   * - ``dead_zones(folder, header, netlist, vdd)``
+     - ``{"acquisition": {"up_00", "dn_00", "up_01", "dn_01"}, "hold": {"up_10", "dn_10",
+       "up_11", "dn_11"}, "reset_pulse"}``, every value in s
 
 Results
 -------
 
-The figures below are from the schematic, the fll bench of ``signoff run signoff/jasfab.toml`` at each corner (the same figures as its bring-up runs).
+The figures below are from the schematic, each corner from one run of
+``signoff sim signoff/jasfab.toml fll --corner CORNER`` on this bench. CPU times were taken while
+other benches shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -131,34 +152,30 @@ The figures below are from the schematic, the fll bench of ``signoff run signoff
      - tt
      - ss_hot
      - ff_cold
-   * - Dead zone, code 00 (ps)
-     - 65
-     - 107
-     - 32
-   * - Dead zone, code 01 (ps)
-     - 82
-     - 131
-     - 44
-   * - Dead zone, code 10 (ps)
-     - 603
-     - 921
-     - 372
-   * - Dead zone, code 11 (ps)
-     - 620
-     - 946
-     - 384
-   * - Dead zone on dn, code 00 (ps)
-     - 53
-     - 88
-     - 26
-   * - Pump source at vdd/2 (uA)
-     - 19.9
-     - 20.9
-     - 20.8
-   * - Pump sink at vdd/2 (uA)
-     - 19.7
-     - 21.1
-     - 20.6
+   * - Dead zone, code 00, up and dn (ps)
+     - 64.1, 52.7
+     - 106.5, 87.6
+     - 32.3, 25.6
+   * - Dead zone, code 01, up and dn (ps)
+     - 81.0, 69.7
+     - 131.1, 112.0
+     - 44.0, 36.8
+   * - Dead zone, code 10, up and dn (ps)
+     - 602.2, 590.9
+     - 921.0, 900.8
+     - 371.8, 365.0
+   * - Dead zone, code 11, up and dn (ps)
+     - 619.3, 608.0
+     - 946.0, 925.8
+     - 383.5, 376.6
+   * - PFD reset pulse (ps)
+     - 95.1
+     - 129.3
+     - 70.7
+   * - Pump source and sink at vdd/2 (uA)
+     - 19.87, 19.69
+     - 20.89, 21.11
+     - 20.82, 20.58
    * - Pump off leakage, worst of three levels (nA)
      - 0.012
      - 0.085
@@ -179,10 +196,18 @@ The figures below are from the schematic, the fll bench of ``signoff run signoff
      - 1
      - 1
      - 1
-   * - Preset of C1 to 5 mV from supply ramp (ns)
+   * - Bias start after the supply ramp and after en (ns)
+     - 4.4, 0.8
+     - 4.3, 0.8
+     - 4.4, 0.9
+   * - Preset of C1 to 5 mV after the supply ramp (ns)
      - 65
      - 99
      - 41
+   * - Rise of out over four cycles with fb late (mV)
+     - 4.65
+     - 3.75
+     - 6.90
    * - PFD and pump power at 250 MHz (mW)
      - 0.039
      - 0.039
@@ -191,6 +216,10 @@ The figures below are from the schematic, the fll bench of ``signoff run signoff
      - 0.087
      - 0.076
      - 0.111
+   * - CPU of the bench (s)
+     - 222
+     - 149
+     - 255
 
 Notes
 -----
@@ -198,8 +227,9 @@ Notes
 The dead-zone figure is the extrapolated zero-width offset. A pulse of a few picoseconds does not
 reach full swing at upd, so the smallest offset that gives a visible pulse is slightly larger.
 The acquisition zones at ss_hot are above the 60 to 80 ps of the JASFAB architecture (section
-Loop design), because the ramp delay follows the corner spread. The dn zone is about 12 ps
-narrower than the up zone at code 00 at tt.
+Loop design), because the ramp delay follows the corner spread. The dn zone is narrower than the
+up zone at every code, by about 11 ps at tt, 20 ps at ss_hot and 7 ps at ff_cold, so the
+narrowest hold zone (fll_dz_hold_min) is on the dn path at code 10.
 
 With the supply ramp, the preset of C1 at ss_hot takes 99 ns, which uses the whole of the
 0.1 us given to bias start and preset in the lock sequence.
