@@ -7,7 +7,7 @@ Nfirst_up_n mid_p in vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as the p side
 Nfirst_down_n mid_p in vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the p side
 
 * output inverters, full swing
-Nsecond_up_p op mid_n vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: edge near 7 ps into the 2 fF tap net and the divider's clock gates
+Nsecond_up_p op mid_n vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: 20 to 80 % edge near 8 ps at tt into the 2 fF tap net and the divider's clock gates
 Nsecond_down_p op mid_n vss vss nmos_lvt l=21n nfin=6 $ 6 fins: equal to the pull-up, so the duty cycle holds
 Nsecond_up_n on mid_p vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: as the p side
 Nsecond_down_n on mid_p vss vss nmos_lvt l=21n nfin=6 $ 6 fins: as the p side

@@ -102,6 +102,16 @@ Start-up device left on
    At ff_cold the start-up sense node sat at 0.235 V, the start-up device stayed partly on, and
    the bias current rose to 15 uA. An 8-fin sense device and an rvt start-up device cure it.
 
+Bias start band
+   Compared with the design current of 10 uA instead of the cell's own DC solution, the ss_hot
+   outputs settled at 11.0 uA, just outside a 10 % band, although the core had started. The band
+   is 20 %, which still fails a core that stays off or stops part-way.
+
+Helper bench over its CPU budget
+   With both paths measured at every code, the bench took 342 CPU s at tt at a 2 ps step. The
+   transient decks run at 3 ps, which moved the ff_cold hold zone by 0.5 ps, and the bench takes
+   about 265 s.
+
 Divider
 -------
 
@@ -117,6 +127,21 @@ Droop read from feedthrough
    The first droop measure read 37 % at tt, because it took clock feedthrough spikes of about
    85 mV and charge sharing on a node already read. Droop is now read at the end of each hold on
    the held nodes only.
+
+Divider bench over its CPU budget
+   Counting every N at N x 250 MHz as well as at the ring's top, behind the tap buffer, would have
+   taken about 900 CPU s with six windows a run. With three fb periods at the top frequency and
+   two at N x 250 MHz the bench took 410 CPU s at tt and 527 s at ss_hot. A 4 ps step for the
+   N x 250 MHz runs aborted in the kit inverter that drives the tap buffer at ff_cold. The bench
+   counts two fb periods at each rate with a 3 ps step, and reads droop and power from the
+   N x 250 MHz runs.
+
+Time step too small behind a loaded kit inverter
+   With 3.5 fF on each kit inverter, to give the tap buffer the ring node's edge, the first
+   divider run at ff_cold aborted at 13 ns with a 3 ps step, and with a kit buffer and 4 fF at
+   5 ns. Gear integration ran through but took 30 % more CPU with the inverter and seven times
+   more with the buffer. The divider bench drives the tap buffer from unloaded kit inverters,
+   which changes the tap buffer's output edge by 0.1 ps at tt.
 
 Output buffer
 -------------
@@ -136,6 +161,11 @@ Slow duty settling
    A 300 fF integrating capacitor was still moving the duty cycle from 51.65 to 51.12 % over the
    last 20 ns of the run. 100 fF settles within the 100 cycles that the bench allows.
 
+Output bench over its CPU budget
+   Driven through the tap buffer and with the bias block on its tail, the bench took 93 CPU s
+   at tt with a 1 ps step at both frequencies. The 2.5 GHz run steps at 2 ps, which moved the
+   duty cycle by 0.002 %, and the bench takes 75 s.
+
 Measurement
 -----------
 
@@ -150,6 +180,10 @@ Inverter delay read before settling
 Flat weak-inversion plateau
    The gm/ID plateau in weak inversion is flat within numerical noise, which broke the
    monotonic lookup. The usable branch of the table starts 3 % below the peak.
+
+No CPU time from ngspice in batch
+   ``rusage totcputime`` prints nothing in batch mode. The output buffer deck prints
+   ``rusage time`` after each run, and its post script sums the analysis times.
 
 ngspice exits 0 after errors
    A failed ``.control`` command or ``.meas`` leaves only an ``Error:`` line in the log and still

@@ -1,0 +1,211 @@
+Tap buffers, divider and output buffer
+======================================
+
+Each of the ring's four phases drives a tap buffer, so no block loads the ring directly. The
+sampler tap keeps a slow edge, because its slope sets the detector gain. The divider and output
+taps are full-swing, because a TSPC cell and a CML pair clocked by a slow triangle lose their
+margin first. The divider is a Vaucher chain of four TSPC 2/3 cells with range extension, and the
+output buffer turns the tap into the fabric clock.
+
+Tap buffers
+-----------
+
+Both kinds of tap buffer are pseudo-differential, with two inverters on each side, and both have
+the same 2-fin input inverters. The ring therefore sees the same load on every stage whichever
+buffer it drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance in jasfab_top
+     - Ring stage
+     - Cell
+     - Output stage
+     - Load
+   * - xtap_sample
+     - 1
+     - tapbuf
+     - 1-fin stacks of two, slow edge
+     - sampler, 2 fF a side
+   * - xtap_divider
+     - 2
+     - tapfull
+     - 6-fin inverters, full swing
+     - divider clock (p side), 2 fF a side
+   * - xtap_output
+     - 3
+     - tapfull
+     - 6-fin inverters, full swing
+     - output buffer, 2 fF a side
+   * - xtap_dummy
+     - 4
+     - tapbuf
+     - as xtap_sample
+     - 2 fF a side, matches the sampler tap's load on the ring
+
+The figures below come from one probe deck of the schematic (ring in band 0 at vctrl =
+vdd - 0.15 V with the four tap buffers as in jasfab_top, and each buffer's input driven alone by a
+20 ps ramp through an ammeter). Input capacitance is the charge over a full-swing ramp divided by
+vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Ring frequency (GHz)
+     - 8.16
+     - 6.21
+   * - Ring node, swing (V) and 20 to 80 % rise (ps)
+     - -0.01 to 0.71, 12.9
+     - 0.00 to 0.67, 18.0
+   * - tapbuf output swing (V)
+     - 0.06 to 0.53
+     - 0.06 to 0.46
+   * - tapfull output swing (V) and 20 to 80 % rise (ps)
+     - -0.01 to 0.71, 7.9
+     - -0.01 to 0.68, 11.9
+   * - Input capacitance of tapbuf and of tapfull (fF)
+     - 0.237, 0.237
+     - 0.211, 0.211
+
+Divider
+-------
+
+The chain divides by N = 8 to 31. With ext high the fourth cell is left out and N = 8 + p, and
+with ext low N = 16 + p, where p is the program word p3 p2 p1 p0. fb is the second cell's modulus
+output, inverted by a kit INVx2, and cnt is the second cell's output through a kit BUFx2. With
+p0 = p1 = 0 the first two cells divide by two, and cnt is exactly fvco/4 for the band counter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+   * - mmd (parent)
+     - vdd vss ck p0 p1 p2 p3 ext fb cnt
+   * - div23
+     - vdd vss ci co mi mo p
+   * - divext
+     - vdd vss mo3 ext mi2
+   * - tapfull
+     - vdd vss ip in op on
+
+``benches/mmd.py`` is a command bench that writes its decks around ``benches/mmd.sp``, whose knobs
+(input frequency, edge, program bits) are .params set by alterparam for each run. The divider is
+clocked from tapfull with its 2 fF tap nets. The tap buffer is driven by kit INVx2 inverters fed by
+20 ps sources, whose edge is sharper than the ring node's. The tap buffer's output edge hardly
+depends on it (7.9 ps at tt behind the ring, 7.8 ps behind a kit inverter), and the ring node's load
+on the inverters made the runs abort at ff_cold. Program bits come through 10 kohm with 3 fF, and fb
+and cnt each drive a kit INVxp67 in place of the flip-flop clock pins. Every N from 10 to 20 is run
+at 1.1 times the ring's top frequency at the corner (9.03, 6.91 and 11.24 GHz at tt, ss_hot and
+ff_cold, from the ring bench's band 0 at vdd - 0.15 V) and at N x 250 MHz. After one fb period of
+settling, each of the next two fb periods must hold exactly N input periods (mmd_count), and for N =
+12, 16 and 20 each cnt period exactly four (mmd_tap).
+
+Droop is read in the N x 250 MHz runs, which give each cell the lowest clock it sees in use, on the
+precharged and output nodes of both flops of every cell. Each held level is read 25 ps before the
+node next crosses vdd/2, so clock feedthrough that has decayed by then does not count. The worst
+departure from its rail over all nodes and all N is mmd_droop (at most 10 % of vdd). Runs start from
+zero with uic, because the dynamic cells have no DC operating point with a static clock. The step is
+at most 3 ps, because steps of 4 ps and more have aborted in the kit cells' input networks.
+
+.. list-table:: Divider bench, schematic, ``signoff sim signoff/jasfab.toml mmd --corner CORNER``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Wrong fb periods at 1.1 times the ring's top
+     - 0
+     - 0
+     - 0
+   * - Wrong fb periods at N x 250 MHz
+     - 0
+     - 0
+     - 0
+   * - Wrong cnt periods
+     - 0
+     - 0
+     - 0
+   * - Worst droop (% of vdd)
+     - 2.83
+     - 7.53
+     - 2.47
+   * - Divider power at N = 20 and 5.0 GHz (mW)
+     - 0.0099
+     - 0.0088
+     - 0.0119
+   * - CPU of the bench (s, two processes)
+     - 420
+     - 493
+     - 377
+
+The worst droop is on q_pre of the third cell at N = 16 at tt and ff_cold (19.8 and 18.1 mV), and
+on q of the fourth cell at N = 15 at ss_hot (50.1 mV). Below N = 16 the fourth cell still runs but
+is left out of the chain, so the row is stricter than the divider needs there. CPU times were taken
+while other benches shared the machine.
+
+Output buffer
+-------------
+
+The output buffer is a CML pair on a mirrored tail, AC-coupled into a CMOS converter, followed by
+an inverter chain into the fabric clock-tree load (30 fF, 60 ohm, 120 fF). An integrator compares
+the average of out with vdd/2 and moves the converter's threshold, which corrects the duty cycle
+of the whole chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+   * - outbuf
+     - vdd vss ip in ib out
+
+``benches/outbuf.sp`` is a plain deck bench with a title line, the input frequency, edge and ring
+node load as .params, and two runs (2.5 GHz over 75 cycles at a 2 ps step, 5.0 GHz over 125 cycles
+at 1 ps). The buffer is driven from tapfull with its 2 fF tap nets. The tap buffer is driven by kit
+INVx2 inverters fed by 20 ps sources, each loaded with 3.5 fF times cspread, which gives the ring
+node's edge (12.4 ps from 20 to 80 % at tt, against 12.9 ps on the ring). The tail reference comes
+from the bias block. ``benches/outbuf.py`` is the post script. Over the last 24 cycles of each run
+it reads the duty cycle at the far end of the fabric load (outbuf_duty_min and outbuf_duty_max) and
+counts input cycles without exactly one far-end cycle from below 10 % to above 90 % of vdd
+(outbuf_count). Its CPU figure is the sum of the analysis times that ngspice reports for the two
+runs.
+
+.. list-table:: Output buffer bench, schematic, ``signoff sim signoff/jasfab.toml outbuf --corner CORNER``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Duty cycle at 2.5 GHz (%)
+     - 50.26 to 50.28
+     - 50.59 to 50.69
+     - 50.21 to 50.22
+   * - Duty cycle at 5.0 GHz (%)
+     - 50.40 to 50.45
+     - 50.54 to 50.79
+     - 50.26 to 50.27
+   * - Missed cycles
+     - 0
+     - 0
+     - 0
+   * - Power at 5.0 GHz, buffer alone (mW)
+     - 0.529
+     - 0.466
+     - 0.608
+   * - CPU, ngspice analysis time of both runs (s)
+     - 75
+     - 50
+     - 35
+
+Not run
+-------
+
+The crossings and doubled wire loads have not been run with the full-swing drive. The band
+search counts cnt at trial bands whose ring frequency lies below 2.5 GHz, and no bench has
+counted the divider there.

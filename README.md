@@ -133,6 +133,7 @@ tt, 0.86 mW at ss_hot and 1.38 mW at ff_cold.
 - doc/bringup.rst: what each block's first runs showed, with CPU times
 - doc/design_review.rst: the review findings, their fixes and what covers them
 - doc/failures.rst: design failures met, with cause and fix
+- doc/divider.rst: the tap buffers, the divider and the output buffer
 - doc/fll.rst: the helper loop, filter and bias
 - doc/sizing.rst: the sizing tables
 - doc/ring_tuning_tt.png and doc/lock_transient_tt.png, with the CSV files they are drawn from:
