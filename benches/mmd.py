@@ -51,7 +51,9 @@ F_REF = 250e6
 N_RANGE = range(10, 21)
 TOP_WINDOWS = 2
 REFERENCE_WINDOWS = 2
-SETTLE_PERIODS = 1
+# the first fb period after a start from zero is short, and counting starts after half of it
+SETTLE_PERIODS = 0.5
+DROOP_SETTLE_PERIODS = 1
 STEPS_PER_PERIOD = 50
 # steps of 4 ps and more have aborted in the kit cells' input networks at ff_cold
 MAX_STEP = 3e-12
@@ -178,7 +180,7 @@ def count_figures(folder, runs, vdd):
     """Wrong fb windows and wrong cnt windows summed over the runs.
 
     Each run's record is read from its own file in folder. The check starts
-    one output period after the first input edge, and the cnt windows are
+    half an output period after the first input edge, and the cnt windows are
     counted only for the codes where cnt is fvco/4.
     """
     count, tap = 0, 0
@@ -205,7 +207,7 @@ def droop_figure(folder, runs, vdd):
     worst_place, worst = None, -1.0
     for item in runs:
         data = waveforms.read_wrdata(Path(folder) / item["file"], names)
-        start = DELAY + SETTLE_PERIODS * item["n"] / item["frequency"]
+        start = DELAY + DROOP_SETTLE_PERIODS * item["n"] / item["frequency"]
         for name in names:
             value = plateau_droop(data["time"], data[name], vdd, start, DROOP_GUARD)
             if value > worst:

@@ -100,16 +100,18 @@ depends on it (7.9 ps at tt behind the ring, 7.8 ps behind a kit inverter), and 
 on the inverters made the runs abort at ff_cold. Program bits come through 10 kohm with 3 fF, and fb
 and cnt each drive a kit INVxp67 in place of the flip-flop clock pins. Every N from 10 to 20 is run
 at 1.1 times the ring's top frequency at the corner (9.03, 6.91 and 11.24 GHz at tt, ss_hot and
-ff_cold, from the ring bench's band 0 at vdd - 0.15 V) and at N x 250 MHz. After one fb period of
-settling, each of the next two fb periods must hold exactly N input periods (mmd_count), and for N =
-12, 16 and 20 each cnt period exactly four (mmd_tap).
+ff_cold, from the ring bench's band 0 at vdd - 0.15 V) and at N x 250 MHz. The first fb period after
+a start from zero is short, so counting starts half an fb period after the first input edge. Each of
+the next two fb periods must hold exactly N input periods (mmd_count), and for N = 12, 16 and 20
+each cnt period to the end of the run exactly four (mmd_tap).
 
-Droop is read in the N x 250 MHz runs, which give each cell the lowest clock it sees in use, on the
-precharged and output nodes of both flops of every cell. Each held level is read 25 ps before the
-node next crosses vdd/2, so clock feedthrough that has decayed by then does not count. The worst
-departure from its rail over all nodes and all N is mmd_droop (at most 10 % of vdd). Runs start from
-zero with uic, because the dynamic cells have no DC operating point with a static clock. The step is
-at most 3 ps, because steps of 4 ps and more have aborted in the kit cells' input networks.
+Droop is read in the N x 250 MHz runs, which give each cell the lowest clock it sees in use, from
+one fb period after the start. It is read on the precharged and output nodes of both flops of every
+cell. Each held level is read 25 ps before the node next crosses vdd/2, so clock feedthrough that
+has decayed by then does not count. The worst departure from its rail over all nodes and all N is
+mmd_droop (at most 10 % of vdd). Runs start from zero with uic, because the dynamic cells have no DC
+operating point with a static clock. The step is at most 3 ps, because steps of 4 ps and more have
+aborted in the kit cells' input networks.
 
 .. list-table:: Divider bench, schematic, ``signoff sim signoff/jasfab.toml mmd --corner CORNER``
    :header-rows: 1
@@ -131,7 +133,7 @@ at most 3 ps, because steps of 4 ps and more have aborted in the kit cells' inpu
      - 0
      - 0
    * - Worst droop (% of vdd)
-     - 2.83
+     - 2.85
      - 7.53
      - 2.47
    * - Divider power at N = 20 and 5.0 GHz (mW)
@@ -139,14 +141,14 @@ at most 3 ps, because steps of 4 ps and more have aborted in the kit cells' inpu
      - 0.0088
      - 0.0119
    * - CPU of the bench (s, two processes)
-     - 420
-     - 493
-     - 377
+     - 307
+     - 375
+     - 290
 
-The worst droop is on q_pre of the third cell at N = 16 at tt and ff_cold (19.8 and 18.1 mV), and
-on q of the fourth cell at N = 15 at ss_hot (50.1 mV). Below N = 16 the fourth cell still runs but
-is left out of the chain, so the row is stricter than the divider needs there. CPU times were taken
-while other benches shared the machine.
+The worst droop is on q_pre of the third cell at N = 19 at tt (20.0 mV), on q_pre of the first cell
+at N = 17 at ff_cold (18.2 mV), and on q of the fourth cell at N = 15 at ss_hot (50.1 mV). Below N =
+16 the fourth cell still runs but is left out of the chain, so the row is stricter than the divider
+needs there. CPU times were taken while other benches shared the machine.
 
 Output buffer
 -------------

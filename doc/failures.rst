@@ -133,8 +133,9 @@ Divider bench over its CPU budget
    taken about 900 CPU s with six windows a run. With three fb periods at the top frequency and
    two at N x 250 MHz the bench took 410 CPU s at tt and 527 s at ss_hot. A 4 ps step for the
    N x 250 MHz runs aborted in the kit inverter that drives the tap buffer at ff_cold. The bench
-   counts two fb periods at each rate with a 3 ps step, and reads droop and power from the
-   N x 250 MHz runs.
+   counts two fb periods at each rate with a 3 ps step, starts counting half an fb period after
+   the start (every run's first fb period is short, and every later one was exact), and reads
+   droop and power from the N x 250 MHz runs. It takes 290 to 375 CPU s.
 
 Time step too small behind a loaded kit inverter
    With 3.5 fF on each kit inverter, to give the tap buffer the ring node's edge, the first
