@@ -43,10 +43,13 @@ buffer it drives.
      - as xtap_sample
      - 2 fF a side, matches the sampler tap's load on the ring
 
-The figures below come from one probe deck of the schematic (ring in band 0 at vctrl =
-vdd - 0.15 V with the four tap buffers as in jasfab_top, and each buffer's input driven alone by a
-20 ps ramp through an ammeter). Input capacitance is the charge over a full-swing ramp divided by
-vdd.
+``benches/taps.py`` runs the ring in band 0 at vctrl = vdd - 0.15 V with the four tap buffers of
+jasfab_top on their 2 fF stated loads, so the figures below carry no block load. It also drives a
+tapfull from kit inverters as the output buffer and divider benches do, and drives each kind of
+buffer alone from a kit inverter through an ammeter. Rise times are from 20 to 80 % of vdd, and
+input capacitance is the charge into the p input over a full-swing edge divided by vdd. The figures
+are from the schematic, one run of ``signoff sim signoff/jasfab.toml taps --corner CORNER`` at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -54,21 +57,47 @@ vdd.
    * - Figure
      - tt
      - ss_hot
+     - ff_cold
    * - Ring frequency (GHz)
      - 8.16
      - 6.21
-   * - Ring node, swing (V) and 20 to 80 % rise (ps)
-     - -0.01 to 0.71, 12.9
-     - 0.00 to 0.67, 18.0
+     - 10.20
+   * - Ring node swing (V)
+     - -0.01 to 0.71
+     - 0.00 to 0.67
+     - -0.01 to 0.74
+   * - Ring node rise (ps)
+     - 12.9
+     - 18.0
+     - 10.1
    * - tapbuf output swing (V)
      - 0.06 to 0.53
      - 0.06 to 0.46
-   * - tapfull output swing (V) and 20 to 80 % rise (ps)
-     - -0.01 to 0.71, 7.9
-     - -0.01 to 0.68, 11.9
+     - 0.06 to 0.61
+   * - tapfull output swing (V)
+     - -0.01 to 0.71
+     - -0.01 to 0.68
+     - -0.02 to 0.75
+   * - tapfull output rise (ps)
+     - 6.5
+     - 9.7
+     - 4.6
+   * - Kit inverter with 3.5 fF times cspread, rise (ps)
+     - 12.4
+     - 22.3
+     - 7.5
+   * - tapfull rise behind that inverter and behind an unloaded one (ps)
+     - 6.5, 6.4
+     - 9.9, 9.5
+     - 4.5, 4.4
    * - Input capacitance of tapbuf and of tapfull (fF)
      - 0.237, 0.237
      - 0.211, 0.211
+     - 0.279, 0.279
+   * - CPU of the bench (s)
+     - 16
+     - 13
+     - 13
 
 Divider
 -------
@@ -96,14 +125,14 @@ p0 = p1 = 0 the first two cells divide by two, and cnt is exactly fvco/4 for the
 (input frequency, edge, program bits) are .params set by alterparam for each run. The divider is
 clocked from tapfull with its 2 fF tap nets. The tap buffer is driven by kit INVx2 inverters fed by
 20 ps sources, whose edge is sharper than the ring node's. The tap buffer's output edge hardly
-depends on it (7.9 ps at tt behind the ring, 7.8 ps behind a kit inverter), and the ring node's load
-on the inverters made the runs abort at ff_cold. Program bits come through 10 kohm with 3 fF, and fb
-and cnt each drive a kit INVxp67 in place of the flip-flop clock pins. Every N from 10 to 20 is run
-at 1.1 times the ring's top frequency at the corner (9.03, 6.91 and 11.24 GHz at tt, ss_hot and
-ff_cold, from the ring bench's band 0 at vdd - 0.15 V) and at N x 250 MHz. The first fb period after
-a start from zero is short, so counting starts half an fb period after the first input edge. Each of
-the next two fb periods must hold exactly N input periods (mmd_count), and for N = 12, 16 and 20
-each cnt period to the end of the run exactly four (mmd_tap).
+depends on it (6.5 ps at tt behind the ring, 6.4 ps behind an unloaded kit inverter), and the ring
+node's load on the inverters made the runs abort at ff_cold. Program bits come through 10 kohm with
+3 fF, and fb and cnt each drive a kit INVxp67 in place of the flip-flop clock pins. Every N from 10
+to 20 is run at 1.1 times the ring's top frequency at the corner (9.03, 6.91 and 11.24 GHz at tt,
+ss_hot and ff_cold, from the ring bench's band 0 at vdd - 0.15 V) and at N x 250 MHz. The first fb
+period after a start from zero is short, so counting starts half an fb period after the first input
+edge. Each of the next two fb periods must hold exactly N input periods (mmd_count), and for N = 12,
+16 and 20 each cnt period to the end of the run exactly four (mmd_tap).
 
 Droop is read in the N x 250 MHz runs, which give each cell the lowest clock it sees in use, from
 one fb period after the start. It is read on the precharged and output nodes of both flops of every
