@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll sizing sizes plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll taps sizing sizes plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +18,7 @@ setup: $(PY)
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-ring mmd outbuf sspd fll: setup
+ring mmd outbuf sspd fll taps: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 pytest: setup
