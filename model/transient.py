@@ -1,0 +1,265 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.linalg import expm
+
+from model import loop
+
+QUIET_CYCLES = 16
+LOCK_CYCLES = 64
+SUBSTEPS = 8
+
+
+class Characteristic:
+    """Average detector current against timing error, periodic in the ring period.
+
+    errors (s) and currents (A) are measured points. Between the measured
+    range and half a ring period on either side the current falls linearly
+    to zero, because the falling zero crossing there is the detector's other,
+    unstable, balance point. A table that already spans the period is used
+    as it is.
+    """
+
+    def __init__(self, errors, currents, period):
+        errors = np.asarray(errors, dtype=float)
+        currents = np.asarray(currents, dtype=float)
+        if errors.ndim != 1 or errors.shape != currents.shape or errors.size < 3:
+            raise ValueError("the characteristic needs three or more (error, current) points")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(currents))):
+            raise ValueError("the characteristic has a non-finite point")
+        if not period > 0:
+            raise ValueError(f"period must be positive, got {period}")
+        order = np.argsort(errors)
+        errors, currents = errors[order], currents[order]
+        if np.any(np.diff(errors) <= 0):
+            raise ValueError("the characteristic repeats an error")
+        half = period / 2
+        if errors[0] < -half - 1e-15 or errors[-1] > half + 1e-15:
+            raise ValueError("the characteristic runs past half a ring period")
+        if errors[0] > -half:
+            errors, currents = np.concatenate(([-half], errors)), np.concatenate(([0.0], currents))
+        if errors[-1] < half:
+            errors, currents = np.concatenate((errors, [half])), np.concatenate((currents, [0.0]))
+        self.errors = errors
+        self.currents = currents
+        self.period = period
+
+    @classmethod
+    def linear(cls, kd, span, period):
+        """A late ring sources kd per second of error, flat beyond +-span."""
+        errors = np.array([-span, 0.0, span])
+        return cls(errors, -kd * errors, period)
+
+    def wrap(self, error):
+        return (np.asarray(error, dtype=float) + self.period / 2) % self.period - self.period / 2
+
+    def __call__(self, error):
+        return np.interp(self.wrap(error), self.errors, self.currents)
+
+    def slope(self, half_width=2e-12):
+        """Kd (A/s, positive for the right sign) from the points around zero error."""
+        return -float((self(half_width) - self(-half_width)) / (2 * half_width))
+
+    def scaled(self, ratio):
+        return Characteristic(self.errors, self.currents * ratio, self.period)
+
+
+def phase_step(params, initial_error_s, cycles):
+    """Timing error at each sampling instant after a step, started from rest in lock.
+
+    Uses the linear filter and ring of params (Kvco at the lock point) and
+    the detector characteristic of params, or a linear one of gain kd when
+    params has none. The first value is the initial error.
+    """
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    detector = params.characteristic
+    if detector is None:
+        detector = Characteristic.linear(params.kd, 1.0 / params.f_vco / 4, 1.0 / params.f_vco)
+    phi, gamma, steady = loop.discrete(params)
+
+    state = np.array([0.0, 0.0, 0.0, float(initial_error_s)])
+    errors = np.empty(cycles)
+    for cycle in range(cycles):
+        error = float(detector.wrap(state[3]))
+        errors[cycle] = error
+        current = float(detector(error)) * params.trim
+        state = phi @ state + gamma * current + steady * params.leakage
+    return errors
+
+
+@dataclass
+class Helper:
+    """Helper PFD and pump: currents (A) and effective dead zones (s) of each path.
+
+    A gated pulse narrower than min_width is taken as lost, because it does
+    not reach full swing at the pump switches or the logic's synchroniser.
+    """
+
+    up_current: float
+    dn_current: float
+    acquisition: tuple
+    hold: tuple
+    enabled: bool = True
+    min_width: float = 10e-12
+
+    def charge(self, offset, zone, period):
+        """Charge into the filter for fb later than ref by offset (s), per cycle."""
+        up_zone, dn_zone = zone
+        limited = np.clip(offset, -period, period)
+        up = np.clip(limited - up_zone, 0.0, None)
+        dn = np.clip(-limited - dn_zone, 0.0, None)
+        up = np.where(up >= self.min_width, up, 0.0)
+        dn = np.where(dn >= self.min_width, dn, 0.0)
+        return self.up_current * up - self.dn_current * dn, (up > 0) | (dn > 0)
+
+
+@dataclass
+class Ring:
+    """Ring tuning of one band, frequency(vctrl) in Hz for arrays of vctrl."""
+
+    tuning: object
+    band: int
+
+    def frequency(self, vctrl):
+        return np.asarray(self.tuning.frequency(self.band, vctrl), dtype=float)
+
+
+@dataclass
+class StartUp:
+    """What a start-up simulation gives back, one entry a case."""
+
+    errors: np.ndarray
+    vctrl: np.ndarray
+    frequency: np.ndarray
+    helper_pulses: np.ndarray
+    handover_cycle: np.ndarray
+    settled_cycle: np.ndarray
+    helper_after_handover: np.ndarray
+    extra: dict = field(default_factory=dict)
+
+
+class Simulator:
+    """Per-reference-cycle start-up of the whole loop from helper acquisition on.
+
+    The filter is propagated exactly in sub-steps, and the ring's phase is
+    the integral of its measured tuning curve over them, so the large swing
+    of vctrl during acquisition sees the curvature of the band. The helper's
+    charge is placed in the pump window of the same cycle, an approximation
+    that holds because the filter's fastest pole is far below f_ref.
+    """
+
+    def __init__(self, params, ring, detector, helper, vmid, substeps=SUBSTEPS):
+        self.params = params
+        self.ring = ring
+        self.detector = detector.scaled(params.trim)
+        self.helper = helper
+        self.vmid = vmid
+        self.substeps = substeps
+        self.period = params.t_ref
+        self.t_vco = 1.0 / params.f_vco
+        self._maps()
+
+    def _maps(self):
+        params = self.params
+        r1, c1, c2, r3, c3 = params.filter_values()
+        a = np.array([
+            [-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+            [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2)],
+            [0.0, 1 / (r3 * c3), -1 / (r3 * c3)],
+        ])
+        b = np.array([0.0, 1 / c2, 0.0])
+        step = self.period / self.substeps
+        width = params.duty * self.period
+        if params.pump_delay + width > step:
+            raise ValueError("the pump window must end inside the first sub-step")
+
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = a
+        augmented[:3, 3] = b
+        self.step_map = expm(a * step)
+        self.leak_map = expm(augmented * step)[:3, 3]
+        during = expm(augmented * width)[:3, 3] / params.duty
+        self.charge_map = expm(a * (step - params.pump_delay - width)) @ during
+        self.step = step
+
+    def run(self, cycles, start_offset, path_offset, vctrl0=None, sspd_at_start=False):
+        """Start-ups for arrays of start offset and path offset (s), one case each.
+
+        start_offset is fb minus ref at the first cycle. path_offset is where
+        the detector's balance points sit against the PFD's centre: the ring
+        is balanced when fb - ref = path_offset modulo a ring period.
+        """
+        start_offset = np.atleast_1d(np.asarray(start_offset, dtype=float))
+        path_offset = np.broadcast_to(np.asarray(path_offset, dtype=float), start_offset.shape)
+        cases = start_offset.size
+        start = np.broadcast_to(np.asarray(self.vmid if vctrl0 is None else vctrl0, dtype=float),
+                                (cases,))
+        state = np.column_stack([start] * 3)
+
+        # ring lead in target periods: fb - ref = -lead * t_vco
+        lead = -start_offset / self.t_vco
+        balance = -path_offset / self.t_vco
+        f_target = self.params.f_vco
+
+        sspd = np.full(cases, bool(sspd_at_start))
+        quiet = np.zeros(cases, dtype=int)
+        handover = np.where(sspd, 0, -1)
+        errors = np.empty((cycles, cases))
+        vctrl = np.empty((cycles, cases))
+        frequency = np.empty((cycles, cases))
+        pulses = np.zeros((cycles, cases), dtype=bool)
+
+        for cycle in range(cycles):
+            offset = -lead * self.t_vco
+            error = self.detector.wrap((lead - balance) * self.t_vco)
+            zone_up = np.where(sspd, self.helper.hold[0], self.helper.acquisition[0])
+            zone_dn = np.where(sspd, self.helper.hold[1], self.helper.acquisition[1])
+            charge, pulsing = self.helper.charge(offset, (zone_up, zone_dn), self.period)
+            if not self.helper.enabled:
+                charge = np.zeros(cases)
+                pulsing = np.zeros(cases, dtype=bool)
+            current = charge / self.period + np.where(sspd, self.detector(error), 0.0)
+
+            errors[cycle] = error
+            pulses[cycle] = pulsing
+
+            # filter and ring over the cycle
+            advance = np.zeros(cases)
+            before = self.ring.frequency(state[:, 2])
+            for sub in range(self.substeps):
+                new = state @ self.step_map.T + self.leak_map * self.params.leakage
+                if sub == 0:
+                    new = new + np.outer(current, self.charge_map)
+                after = self.ring.frequency(new[:, 2])
+                advance += 0.5 * (before + after) * self.step
+                state, before = new, after
+            lead = lead + advance - f_target * self.period
+            vctrl[cycle] = state[:, 2]
+            frequency[cycle] = advance / self.period
+
+            # hand-over after 16 quiet cycles, with the zone widened in the same cycle
+            quiet = np.where(pulsing, 0, quiet + 1)
+            ready = (~sspd) & (quiet >= QUIET_CYCLES)
+            handover = np.where(ready, cycle + 1, handover)
+            sspd = sspd | ready
+
+        settled = settled_cycle(errors, handover)
+        after = np.array([pulses[max(h, 0):, k].any() if h >= 0 else True
+                          for k, h in enumerate(handover)])
+        return StartUp(errors, vctrl, frequency, pulses.sum(axis=0), handover, settled, after)
+
+
+def settled_cycle(errors, handover, tolerance=10e-12):
+    """First cycle after the hand-over from which |error| stays within tolerance, or -1."""
+    cycles, cases = errors.shape
+    result = np.full(cases, -1)
+    for case in range(cases):
+        if handover[case] < 0:
+            continue
+        outside = np.nonzero(np.abs(errors[handover[case]:, case]) > tolerance)[0]
+        if outside.size == 0:
+            result[case] = handover[case]
+        elif outside[-1] + 1 + handover[case] < cycles:
+            result[case] = handover[case] + outside[-1] + 1
+    return result
