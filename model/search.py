@@ -89,11 +89,12 @@ def ideal_count(tuning, band, cycles, vmid, f_ref=F_REF, phase=0.0):
     return int(math.floor(edges + phase))
 
 
-def reach_q8(tunings, vmid, low=None, high=None):
+def reach_q8(tunings, vmid, low=None, high=None, n_min=10):
     """Least fine excursion from vmid over every band of every table, in Q8.
 
     low and high bound the vctrl range the search may rely on (the measured
-    range of each band when None).
+    range of each band when None). One count of the 64-cycle window at the
+    lowest N is taken off, because the count is truncated.
     """
     least = math.inf
     for tuning in tunings:
@@ -107,6 +108,7 @@ def reach_q8(tunings, vmid, low=None, high=None):
 
             # the logic compares against the target, not the vmid count
             least = min(least, (top - centre) / top, (centre - bottom) / centre)
+    least -= 1 / target_count(n_min, CHECK_WINDOW)
     if not math.isfinite(least) or least <= 0:
         raise ValueError("no band reaches either side of vmid")
     return int(math.floor(least * 256))

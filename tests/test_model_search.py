@@ -176,7 +176,7 @@ def test_gap_between_bands_is_cal_err():
 
 
 def test_reach_q8_from_tables():
-    # +-6 % around vmid, linear: up 0.06/1.06, down 0.06
+    # +-6 % around vmid, linear: up 0.06/1.06, down 0.06, less one count in 160
     tuning = ladder()
-    assert bandsearch.reach_q8([tuning], VMID) == int(256 * 0.06 / 1.06)
-    assert bandsearch.reach_q8([tuning], VMID, 0.25, 0.45) == int(256 * 0.03 / 1.03)
+    assert bandsearch.reach_q8([tuning], VMID) == int(256 * (0.06 / 1.06 - 1 / 160))
+    assert bandsearch.reach_q8([tuning], VMID, 0.25, 0.45) == int(256 * (0.03 / 1.03 - 1 / 160))

@@ -1,0 +1,338 @@
+import json
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from model import loop, search, transient
+from model.tuning import Tuning
+
+N_RANGE = range(10, 21)
+LOCK_TOLERANCE = 10e-12
+ACQUISITION_CYCLES = 1000
+FINAL_CYCLES = 64
+PATH_OFFSETS = 12
+START_PHASES = 8
+TARGET_SHIFTS = np.linspace(-0.05, 0.05, 21)
+COUNT_PHASES = (0.0, 0.5, 0.999)
+BANDWIDTH_TARGET = (8e6 * 16e6) ** 0.5
+
+
+@dataclass
+class Corner:
+    """Block characterisation at one corner, as the model reads it."""
+
+    name: str
+    vdd: float
+    temperature: float
+    tuning_rows: list
+    detector: dict
+    trim_ratios: list
+    helper_up: float
+    helper_dn: float
+    acquisition_zone: tuple
+    hold_zone: tuple
+    leakage: float = 0.0
+    duty: float = 0.05
+    pump_delay: float = 30e-12
+    rspread: float = 1.0
+    cspread: float = 1.0
+    wscale: float = 1.0
+    c_ring: float = 0.0
+    vmid: float = None
+    source: str = "schematic"
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.vmid is None:
+            self.vmid = self.vdd / 2
+        self.tuning = Tuning(self.tuning_rows)
+        if len(self.trim_ratios) != 16:
+            raise ValueError(f"{len(self.trim_ratios)} trim ratios, expected 16")
+        if len(self.detector) < 1:
+            raise ValueError("no detector characteristic")
+
+    @property
+    def window(self):
+        return 0.15, self.vdd - 0.15
+
+    def save(self, path):
+        data = asdict(self)
+        data["tuning_rows"] = [[int(b), float(v), float(f)] for b, v, f in self.tuning_rows]
+        data["trim_ratios"] = [float(r) for r in self.trim_ratios]
+        data["detector"] = {str(f): [list(map(float, e)), list(map(float, i))]
+                            for f, (e, i) in self.detector.items()}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        data["detector"] = {float(f): (np.array(e), np.array(i))
+                            for f, (e, i) in data["detector"].items()}
+        data["tuning_rows"] = [tuple(row) for row in data["tuning_rows"]]
+        data["acquisition_zone"] = tuple(data["acquisition_zone"])
+        data["hold_zone"] = tuple(data["hold_zone"])
+        return cls(**data)
+
+
+def detector_at(corner, frequency):
+    """Detector characteristic at a ring frequency, from the nearest two measured.
+
+    Between measured frequencies the currents are blended linearly at equal
+    fractions of the ring period, so the error axis scales with the period.
+    """
+    measured = sorted(corner.detector)
+    period = 1.0 / frequency
+    fractions = np.linspace(-0.5, 0.5, 201)
+    if len(measured) == 1 or frequency <= measured[0]:
+        low = high = measured[0] if frequency <= measured[0] else measured[-1]
+    elif frequency >= measured[-1]:
+        low = high = measured[-1]
+    else:
+        index = np.searchsorted(measured, frequency)
+        low, high = measured[index - 1], measured[index]
+
+    def currents(f):
+        errors, values = corner.detector[f]
+        table = transient.Characteristic(errors, values, 1.0 / f)
+        return table(fractions / f)
+
+    if low == high:
+        blend = currents(low)
+    else:
+        weight = (frequency - low) / (high - low)
+        blend = (1 - weight) * currents(low) + weight * currents(high)
+    return transient.Characteristic(fractions * period, blend, period)
+
+
+def helper(corner):
+    return transient.Helper(corner.helper_up, corner.helper_dn, tuple(corner.acquisition_zone),
+                            tuple(corner.hold_zone))
+
+
+def parameters(corner, n, band, code):
+    """LoopParameters at the lock point of band for N, or None when out of reach."""
+    f_vco = n * search.F_REF
+    vctrl = corner.tuning.vctrl_for(band, f_vco)
+    if vctrl is None or not corner.window[0] <= vctrl <= corner.window[1]:
+        return None, None
+    detector = detector_at(corner, f_vco)
+    params = loop.LoopParameters(
+        kd=detector.slope(), kvco=corner.tuning.slope(band, vctrl), n=n,
+        trim=corner.trim_ratios[code] / corner.trim_ratios[loop.MIDDLE_CODE],
+        duty=corner.duty, pump_delay=corner.pump_delay, leakage=corner.leakage,
+        rspread=corner.rspread, cspread=corner.cspread, wscale=corner.wscale,
+        c_ring=corner.c_ring, characteristic=detector)
+    return params, vctrl
+
+
+# band search
+
+def counter(corner, scale=1.0, phase=0.0):
+    def count(band, cycles):
+        edges = corner.tuning.frequency(band, corner.vmid) * scale / 4 * cycles / search.F_REF
+        return int(np.floor(edges + phase))
+    return count
+
+
+def reachable(corner, band, frequency, scale=1.0):
+    vctrl = corner.tuning.vctrl_for(band, frequency / scale)
+    return vctrl is not None and corner.window[0] <= vctrl <= corner.window[1]
+
+
+def search_cases(corner, reach_q8=search.REACH_Q8, shifts=TARGET_SHIFTS, phases=COUNT_PHASES):
+    """Every search over N, target position and count phase, and whether it missed.
+
+    A target position scales the whole tuning table, so the target falls at
+    every point across a band step. A miss is a band kept that cannot
+    reach the target inside the vctrl window, or CAL_ERR while some band could.
+    """
+    rows = []
+    for n in N_RANGE:
+        target = n * search.F_REF
+        for shift in shifts:
+            scale = 1.0 + shift
+            possible = any(reachable(corner, band, target, scale) for band in corner.tuning.bands)
+            for phase in phases:
+                result = search.search(counter(corner, scale, phase), n, reach_q8)
+                if result.cal_err:
+                    miss = possible
+                else:
+                    miss = not reachable(corner, result.band, target, scale)
+                rows.append({"n": n, "shift": shift, "phase": phase, "band": result.band,
+                             "cal_err": result.cal_err, "possible": possible, "miss": miss,
+                             "cycles": result.cycles})
+    return rows
+
+
+def chosen_bands(corner, n, reach_q8=search.REACH_Q8):
+    """Bands the search keeps for N at the corner's own table, over count phases."""
+    found = {}
+    for phase in COUNT_PHASES:
+        result = search.search(counter(corner, 1.0, phase), n, reach_q8)
+        found.setdefault(result.band, result)
+    return found
+
+
+# bandwidth and margin after trim
+
+def bandwidth_rows(corner, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE,
+                   reach_q8=search.REACH_Q8):
+    rows = []
+    for n in N_RANGE:
+        for band, result in chosen_bands(corner, n, reach_q8).items():
+            code = loop.trim_code(band, base, slope)
+            params, vctrl = parameters(corner, n, band, code)
+            row = {"n": n, "band": band, "cal_err": result.cal_err, "code": code}
+            if params is None:
+                row.update(vctrl=float("nan"), kvco=float("nan"), kd=float("nan"),
+                           bandwidth=float("nan"), phase_margin=float("nan"))
+            else:
+                margins = loop.margins(params)
+                row.update(vctrl=vctrl, kvco=params.kvco, kd=params.kd,
+                           bandwidth=margins.bandwidth, phase_margin=margins.phase_margin)
+            rows.append(row)
+    return rows
+
+
+def best_trim(cases, target=BANDWIDTH_TARGET):
+    """Base and slope that keep every case's bandwidth nearest target (worst log error).
+
+    cases holds (band, bandwidths at the 16 codes) pairs, from any corners.
+    """
+    best = None
+    for base in range(16):
+        for slope in range(-8, 8):
+            worst = 0.0
+            for band, bandwidths in cases:
+                value = bandwidths[loop.trim_code(band, base, slope)]
+                worst = max(worst, abs(np.log(value / target)) if np.isfinite(value) else np.inf)
+            if best is None or worst < best[0]:
+                best = (worst, base, slope)
+    return best[1], best[2], float(target * np.exp(best[0]))
+
+
+def trim_cases(corner, reach_q8=search.REACH_Q8):
+    """(band, bandwidth at each code) for every band the search keeps over N."""
+    cases = []
+    for n in N_RANGE:
+        for band in chosen_bands(corner, n, reach_q8):
+            row = []
+            for code in range(16):
+                params, _ = parameters(corner, n, band, code)
+                row.append(float("nan") if params is None else loop.margins(params).bandwidth)
+            cases.append((band, row))
+    return cases
+
+
+# start-up
+
+def start_up(corner, n, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE, reach_q8=search.REACH_Q8,
+             paths=PATH_OFFSETS, phases=START_PHASES, cycles=ACQUISITION_CYCLES):
+    """Cold start-ups at N over path offset and start phase, at the corner's own table.
+
+    Each band the search can keep is started from vmid with every path offset
+    over one ring period and every PFD start offset over one reference
+    period. Returns a list of dicts, one per band.
+    """
+    t_vco = 1.0 / (n * search.F_REF)
+    outcomes = []
+    for band, result in chosen_bands(corner, n, reach_q8).items():
+        preset_and_search = search.PRESET_CYCLES + result.cycles
+        code = loop.trim_code(band, base, slope)
+        params, _ = parameters(corner, n, band, code)
+        if result.cal_err or params is None:
+            outcomes.append({"band": band, "reached": False, "cal_err": result.cal_err,
+                             "lock_time": float("inf"), "handover_failures": paths * phases,
+                             "wrong_harmonic": 0, "cases": paths * phases})
+            continue
+        simulator = transient.Simulator(params, transient.Ring(corner.tuning, band),
+                                        params.characteristic.scaled(1.0), helper(corner),
+                                        corner.vmid)
+        path = np.repeat(np.arange(paths) / paths * t_vco, phases)
+        start = np.tile((np.arange(phases) / phases - 0.5) * search.F_REF ** -1, paths)
+        run = simulator.run(cycles, start, path)
+        final = run.frequency[-FINAL_CYCLES:].mean(axis=0)
+        wrong = np.abs(final - params.f_vco) > search.F_REF / 2
+        settled = run.settled_cycle
+        times = np.where(settled >= 0, (preset_and_search + settled) / search.F_REF, np.inf)
+        outcomes.append({"band": band, "reached": True, "cal_err": False,
+                         "lock_time": float(np.max(times)),
+                         "handover_failures": int(np.count_nonzero(run.helper_after_handover)),
+                         "wrong_harmonic": int(np.count_nonzero(wrong)),
+                         "cases": int(start.size), "run": run})
+    return outcomes
+
+
+def harmonic_starts(corner, n, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE,
+                    reach_q8=search.REACH_Q8, paths=PATH_OFFSETS, cycles=ACQUISITION_CYCLES):
+    """Detector enabled with the ring on N - 1 or N + 1 and the hold zone in place.
+
+    Counts the runs whose ring is still on a wrong harmonic at the end.
+    The ring is placed on the harmonic inside the chosen band where it can
+    be, and at the nearer end of the window otherwise.
+    """
+    t_vco = 1.0 / (n * search.F_REF)
+    held = 0
+    total = 0
+    for band, result in chosen_bands(corner, n, reach_q8).items():
+        code = loop.trim_code(band, base, slope)
+        params, _ = parameters(corner, n, band, code)
+        if result.cal_err or params is None:
+            continue
+        simulator = transient.Simulator(params, transient.Ring(corner.tuning, band),
+                                        params.characteristic, helper(corner), corner.vmid)
+        for harmonic in (n - 1, n + 1):
+            vctrl = corner.tuning.vctrl_for(band, harmonic * search.F_REF)
+            if vctrl is None:
+                vctrl = corner.window[1] if harmonic > n else corner.window[0]
+            path = np.arange(paths) / paths * t_vco
+            run = simulator.run(cycles, np.zeros(paths), path, vctrl0=vctrl, sspd_at_start=True)
+            final = run.frequency[-FINAL_CYCLES:].mean(axis=0)
+            held += int(np.count_nonzero(np.abs(final - params.f_vco) > search.F_REF / 2))
+            total += paths
+    return held, total
+
+
+def figures(corner, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE, reach_q8=search.REACH_Q8):
+    """The model's figures of the locked rows at the corner, with the tables behind them."""
+    rows = bandwidth_rows(corner, base, slope, reach_q8)
+    usable = [row for row in rows if not row["cal_err"]]
+    bandwidths = np.array([row["bandwidth"] for row in usable])
+    margins = np.array([row["phase_margin"] for row in usable])
+    searches = search_cases(corner, reach_q8)
+
+    lock = {}
+    handover = 0
+    wrong = 0
+    starts = {}
+    for n in N_RANGE:
+        outcomes = start_up(corner, n, base, slope, reach_q8)
+        starts[n] = outcomes
+        handover += sum(outcome["handover_failures"] for outcome in outcomes)
+        wrong += sum(outcome["wrong_harmonic"] for outcome in outcomes)
+        lock[n] = max(outcome["lock_time"] for outcome in outcomes)
+        held, _ = harmonic_starts(corner, n, base, slope, reach_q8)
+        wrong += held
+
+    def worst(values, pick):
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            return float("nan")
+        return float(pick(values))
+
+    result = {
+        "lock_time_2g5_us": lock[10] * 1e6,
+        "lock_time_5g0_us": lock[20] * 1e6,
+        "bw_min_mhz": worst(bandwidths, np.min) / 1e6,
+        "bw_max_mhz": worst(bandwidths, np.max) / 1e6,
+        "pm_min_deg": worst(margins, np.min),
+        "wrong_harmonic_locks": wrong,
+        "handover_failures": handover,
+        "search_misses": sum(int(row["miss"]) for row in searches),
+    }
+    return result, {"bandwidth": rows, "search": searches, "lock": lock, "starts": starts}
+
+
+def with_corner(corner, **changes):
+    return replace(corner, **changes)
