@@ -144,11 +144,13 @@ def discrete(params):
 def open_loop(params, frequency):
     """Open-loop gain of the sampled loop at frequencies below f_ref / 2."""
     phi, gamma, _ = discrete(params)
-    output = np.array([0.0, 0.0, 0.0, 1.0])
     z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float)) * params.t_ref)
-    values = np.array([params.gain * output @ np.linalg.solve(zk * np.eye(4) - phi, gamma)
-                       for zk in z])
-    return values if np.ndim(frequency) else values[0]
+
+    # phi holds a double eigenvalue at 1 (ring and C1 charge), so solve rather than diagonalise
+    matrices = z[:, None, None] * np.eye(4) - phi
+    response = np.linalg.solve(matrices, np.broadcast_to(gamma, (z.size, 4))[..., None])
+    gain = params.gain * response[:, 3, 0]
+    return gain if np.ndim(frequency) else gain[0]
 
 
 def closed_loop(params, frequency):

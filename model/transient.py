@@ -114,15 +114,26 @@ class Helper:
         return self.up_current * up - self.dn_current * dn, (up > 0) | (dn > 0)
 
 
-@dataclass
 class Ring:
-    """Ring tuning of one band, frequency(vctrl) in Hz for arrays of vctrl."""
+    """Ring tuning of one band, frequency(vctrl) in Hz for arrays of vctrl.
 
-    tuning: object
-    band: int
+    The curve is tabulated once on a fine grid, 0.3 V beyond the measured
+    range on both sides, because the per-cycle runs call it millions of times.
+    """
+
+    def __init__(self, tuning, band, points=4001):
+        low, high = tuning.window(band)
+        self.grid = np.linspace(low - 0.3, high + 0.3, points)
+        self.values = np.asarray(tuning.frequency(band, self.grid), dtype=float)
 
     def frequency(self, vctrl):
-        return np.asarray(self.tuning.frequency(self.band, vctrl), dtype=float)
+        slope_low = (self.values[1] - self.values[0]) / (self.grid[1] - self.grid[0])
+        slope_high = (self.values[-1] - self.values[-2]) / (self.grid[-1] - self.grid[-2])
+        v = np.asarray(vctrl, dtype=float)
+        inside = np.interp(v, self.grid, self.values)
+        below = self.values[0] + slope_low * (v - self.grid[0])
+        above = self.values[-1] + slope_high * (v - self.grid[-1])
+        return np.where(v < self.grid[0], below, np.where(v > self.grid[-1], above, inside))
 
 
 @dataclass
