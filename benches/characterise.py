@@ -7,6 +7,7 @@ capacitance are measured here in small decks of their own.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -254,6 +255,218 @@ def leakage(env):
     return float(into_node[np.argmax(np.abs(into_node))])
 
 
+# noise
+
+RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
+RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
+KICKS = 20
+KICK_SPACING = 4
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 4e-12
+WARM_CYCLES = 4
+BIAS_POINTS = 16
+NOISE_LOW = 1e3
+NOISE_HIGH = 1e9
+
+
+def ring_deck(env, band, vctrl, title):
+    lines = [title, f".include {env.header}", f".include {env.netlist}",
+             f".include {ROOT / 'circuits' / 'ring.sp'}", ".option method=trap",
+             "Vdd vdd 0 {vdd}", "Vdd_tap vdd_tap 0 {vdd}", f"Vtune tune 0 {vctrl:.5f}",
+             "Rtune tune vctrl {10k*rspread}", "Cvctrl vctrl 0 {5f*wscale}", "Rkick kick 0 10k"]
+    lines += [f"Rb{bit} b{bit} {'vdd' if (band >> bit) & 1 else '0'} 10k" for bit in range(5)]
+    lines.append("xring vdd 0 vctrl b0 b1 b2 b3 b4 kick p1 n1 p2 n2 p3 n3 p4 n4 ring")
+    for stage in range(1, 5):
+        lines.append(f"xtap{stage} vdd_tap 0 p{stage} n{stage} t{stage}p t{stage}n tapbuf")
+        lines += [f"Ct{stage}{side} t{stage}{side} 0 {{2f*wscale}}" for side in "pn"]
+    lines.append(f".ic v(vctrl)={vctrl:.5f} " + " ".join(
+        f"v({node})={level * env.vdd:.3f}" for node, level in zip(RING_NODES, RING_START)))
+    return lines
+
+
+def kick_times(period):
+    first = WARM_CYCLES * period
+    return [first + k * KICK_SPACING * period + (k / KICKS) * period for k in range(KICKS)]
+
+
+def phase_kicks(env, band, vctrl, frequency):
+    """Phase sensitivity of node p1 (rad/C) at KICKS points of the cycle, and the waveforms.
+
+    One run carries every kick, spaced KICK_SPACING cycles apart so the
+    amplitude recovers, and a second run without kicks gives the crossings
+    to compare with. Both use the same fixed step so that their numerical
+    phase drift cancels.
+    """
+    period = 1 / frequency
+    times = kick_times(period)
+    stop = times[-1] + KICK_SPACING * period
+    step = period / 150
+    pwl = ["0 0"]
+    for time in times:
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        pwl += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {{{peak:.6e}*kickon}}",
+                f"{time + KICK_WIDTH:.6e} 0"]
+    lines = ring_deck(env, band, vctrl, "ring impulse sensitivity")
+    lines += [".param kickon=0", f"Ikick 0 p1 pwl({' '.join(pwl)})"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, on in (("isf_free", 0), ("isf_kicked", 1)):
+        lines += [f"alterparam kickon={on}", "reset",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+                  f"wrdata {name}.txt " + " ".join(f"v({node})" for node in RING_NODES),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    env.run("isf", lines)
+
+    names = [f"v({node})" for node in RING_NODES]
+    free = waveforms.read_wrdata(env.folder / "isf_free.txt", names)
+    kicked = waveforms.read_wrdata(env.folder / "isf_kicked.txt", names)
+    phases, sensitivity = isf_from_runs(free, kicked, times, KICK_CHARGE)
+    return phases, sensitivity, free
+
+
+def isf_from_runs(free, kicked, times, charge):
+    """Phase of each kick in the cycle and the phase step it caused per coulomb."""
+    rise_free = waveforms.crossings(free["time"], free["v(p1)"] - free["v(n1)"], 0.0, "rise")
+    rise_kicked = waveforms.crossings(kicked["time"], kicked["v(p1)"] - kicked["v(n1)"], 0.0,
+                                      "rise")
+    count = min(rise_free.size, rise_kicked.size)
+    if count < len(times) * 2:
+        raise ValueError(f"{count} ring crossings in the impulse-sensitivity runs")
+    rise_free, rise_kicked = rise_free[:count], rise_kicked[:count]
+    period = float(np.median(np.diff(rise_free)))
+    shift = rise_kicked - rise_free
+    if abs(shift[0]) > 1e-15:
+        raise ValueError("the runs differ before the first kick")
+
+    phases, steps = [], []
+    edges = list(times) + [rise_free[-1] + period]
+    for index, time in enumerate(times):
+        before = shift[(rise_free > edges[index] - 2 * period) & (rise_free < edges[index])]
+        after = shift[(rise_free > time + 2 * period) & (rise_free < edges[index + 1])]
+        if before.size < 1 or after.size < 1:
+            raise ValueError(f"kick {index} has no settled crossings on both sides")
+        last = rise_free[rise_free <= time]
+        if last.size < 1:
+            raise ValueError(f"kick {index} comes before the first crossing")
+        phases.append(((time - last[-1]) / period) % 1.0)
+        steps.append(-2 * np.pi * (np.median(after) - np.median(before)) / period / charge)
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(steps)[order]
+
+
+def stage_noise(env, band, vctrl, free, frequency):
+    """White PSD and flicker coefficient of the noise current into p1 at points of a cycle.
+
+    Each point holds stage 1's inputs and outputs at the voltages of the free
+    run at that instant, and .noise reads the current into p1 through a
+    current-controlled source, which adds no noise of its own.
+    """
+    period = 1 / frequency
+    t = free["time"]
+    rises = waveforms.crossings(t, free["v(p1)"] - free["v(n1)"], 0.0, "rise")
+    rises = rises[rises > WARM_CYCLES * period / 2]
+    if rises.size < 2:
+        raise ValueError("no settled cycle in the free run")
+    instants = rises[0] + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    voltages = {node: np.interp(instants, t, free[f"v({node})"]) for node in ("n4", "p4", "p1", "n1")}
+
+    lines = ["ring stage noise", f".include {env.header}", f".include {env.netlist}",
+             ".param vip=0 vin=0 vop=0 von=0", "Vdd vdd 0 {vdd}",
+             "Vip ip 0 dc {vip} ac 1", "Vin in 0 {vin}", "Vop opx 0 {vop}", "Von on 0 {von}",
+             "Vam opx op 0", "Hsense sense 0 Vam 1", f"Vctl vctrl 0 {vctrl:.5f}", "Rkick kick 0 10k"]
+    lines += [f"Rb{bit} b{bit} {'vdd' if (band >> bit) & 1 else '0'} 10k" for bit in range(5)]
+    lines += ["xstage vdd 0 ip in op on vctrl b0 b1 b2 b3 b4 kick ringstage", ".control"]
+    for index in range(BIAS_POINTS):
+        lines += [f"alterparam vip={voltages['n4'][index]:.5f}",
+                  f"alterparam vin={voltages['p4'][index]:.5f}",
+                  f"alterparam vop={voltages['p1'][index]:.5f}",
+                  f"alterparam von={voltages['n1'][index]:.5f}", "reset",
+                  f"noise v(sense) Vip dec 1 {NOISE_LOW:g} {NOISE_HIGH:g}",
+                  f"let low{index} = noise1.onoise_spectrum[0]",
+                  f"let high{index} = noise1.onoise_spectrum[length(noise1.onoise_spectrum) - 1]",
+                  f"print low{index} high{index}", "destroy all"]
+    lines += [".endc", ".end"]
+    text = env.run("stage_noise", lines)
+    low = printed(text, "low", BIAS_POINTS)
+    high = printed(text, "high", BIAS_POINTS)
+    white = high ** 2
+    flicker = np.clip(low ** 2 - white, 0.0, None) * NOISE_LOW
+    return white, flicker
+
+
+def printed(text, prefix, count):
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower().startswith(prefix):
+            suffix = words[0][len(prefix):]
+            if suffix.isdigit():
+                values[int(suffix)] = float(words[2])
+    if sorted(values) != list(range(count)):
+        raise ValueError(f"{prefix}: found {sorted(values)}, expected 0 to {count - 1}")
+    return np.array([values[index] for index in range(count)])
+
+
+def ring_noise(env, band, vctrl, frequency):
+    phases, sensitivity, free = phase_kicks(env, band, vctrl, frequency)
+    white, flicker = stage_noise(env, band, vctrl, free, frequency)
+    points = np.arange(BIAS_POINTS) / BIAS_POINTS
+    return {"band": band, "vctrl": vctrl, "frequency": frequency,
+            "isf_phase": phases.tolist(), "isf_rad_per_c": sensitivity.tolist(),
+            "noise_phase": points.tolist(), "white_a2_hz": white.tolist(),
+            "flicker_a2": flicker.tolist(), "nodes": len(RING_NODES)}
+
+
+def hold_capacitance(env):
+    """Hold capacitor of the sampler, read from the netlist at the corner's cspread."""
+    text = Path(env.netlist).read_text()
+    found = re.search(r"^Chold_p\s+\S+\s+\S+\s+\{([0-9.]+)f\*cspread\}", text, re.MULTILINE)
+    if not found:
+        raise ValueError("no Chold_p of the form {Nf*cspread} in the sampler")
+    return float(found.group(1)) * 1e-15 * env.cspread
+
+
+def pump_noise(env, vmid):
+    """Output noise current of gmpump with the window open at balance, and its gm."""
+    lines = ["gmpump noise", f".include {env.header}", f".include {env.netlist}",
+             "Vdd vdd 0 {vdd}", "Vcm cm 0 {vdd/2}", "Vdiff hp cm dc 0 ac 1", "Ehn hn cm hp cm -1",
+             "Ibias_ref bias_gate 0 10u", "Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             ".nodeset v(bias_gate)={vdd-0.3}", "Nbias_gm ib bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             "Ren en vdd 10k", "Rpump pump vdd 10k", "Rpumpb pumpb 0 10k",
+             f"Vout outx 0 {vmid:.4f}", "Vam outx out 0", "Hsense sense 0 Vam 1"]
+    lines += [f"Rt{bit} t{bit} {'vdd' if (loop.MIDDLE_CODE >> bit) & 1 else '0'} 10k"
+              for bit in range(4)]
+    lines += ["xgm vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out gmpump", ".control",
+              f"noise v(sense) Vdiff dec 1 {NOISE_LOW:g} {NOISE_HIGH:g}",
+              "let last = length(noise1.onoise_spectrum) - 1",
+              "let pump_low = noise1.onoise_spectrum[0]",
+              "let pump_high = noise1.onoise_spectrum[last]",
+              "let pump_gain = noise1.onoise_spectrum[last] / noise1.inoise_spectrum[last]",
+              "print pump_low pump_high pump_gain", ".endc", ".end"]
+    text = env.run("pump_noise", lines)
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("pump_"):
+            values[words[0]] = float(words[2])
+    if set(values) != {"pump_low", "pump_high", "pump_gain"}:
+        raise ValueError(f"pump noise output incomplete: {sorted(values)}")
+    return {"white_a2_hz": values["pump_high"] ** 2,
+            "flicker_a2": max(values["pump_low"] ** 2 - values["pump_high"] ** 2, 0.0) * NOISE_LOW,
+            "gm_s": values["pump_gain"]}
+
+
+def noise_point(corner):
+    """Band and vctrl of the 5.0 GHz lock point that the search keeps at the corner."""
+    from model import startup
+    f_vco = 20 * search.F_REF
+    for band in startup.chosen_bands(corner, 20):
+        vctrl = corner.tuning.vctrl_for(band, f_vco)
+        if vctrl is not None and corner.window[0] <= vctrl <= corner.window[1]:
+            return band, vctrl, float(corner.tuning.frequency(band, vctrl))
+    raise ValueError("no band reaches 5.0 GHz, so the ring noise has no lock point")
+
+
 def corner(env):
     vmid = env.vdd / 2
     rows = tuning_rows(env)
@@ -267,4 +480,8 @@ def corner(env):
                     leakage=leakage(env), duty=duty, pump_delay=delay,
                     rspread=env.rspread, cspread=env.cspread, wscale=env.wscale,
                     c_ring=vctrl_capacitance(env), vmid=vmid)
+    band, vctrl, frequency = noise_point(result)
+    result.extra = {"ring_noise": ring_noise(env, band, vctrl, frequency),
+                    "pump_noise": pump_noise(env, vctrl),
+                    "hold_capacitance": hold_capacitance(env)}
     return result

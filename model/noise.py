@@ -101,10 +101,18 @@ def sampler_timing_psd(params, hold_capacitance, slope_v_per_s, temperature_c):
     return 2 * timing / params.f_ref
 
 
-def pump_timing_psd(params, current_psd, duty=None):
-    """Pump output noise current (A^2/Hz while on) as detector timing noise (s^2/Hz)."""
-    duty = params.duty if duty is None else duty
-    return duty * np.asarray(current_psd, dtype=float) / params.gain ** 2
+def pump_timing_psd(params, white_psd, flicker_psd=0.0, kd=None):
+    """Pump output noise current while the window is open, as detector timing noise (s^2/Hz).
+
+    White noise averaged over a window of duty D adds D times its PSD per
+    cycle, while flicker, correlated from cycle to cycle, is gated as a
+    signal and adds D^2 times its PSD. kd is the gain of the code at which
+    the noise was taken (params.gain when None).
+    """
+    kd = params.gain if kd is None else kd
+    duty = params.duty
+    return (duty * np.asarray(white_psd, dtype=float)
+            + duty ** 2 * np.asarray(flicker_psd, dtype=float)) / kd ** 2
 
 
 def ring_psd_from_isf(frequency, nodes):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop, search, transient
+from model import loop, noise, search, transient
 from model.tuning import Tuning
 
 N_RANGE = range(10, 21)
@@ -336,3 +336,47 @@ def figures(corner, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE, reach_q8=search.
 
 def with_corner(corner, **changes):
     return replace(corner, **changes)
+
+
+# jitter
+
+def jitter_budget(corner, n=20, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE,
+                  reach_q8=search.REACH_Q8, frequency=None):
+    """Closed-loop phase noise by source at N, worst of the bands the search keeps."""
+    data = corner.extra
+    missing = [key for key in ("ring_noise", "pump_noise", "hold_capacitance") if key not in data]
+    if missing:
+        raise ValueError(f"no noise characterisation: {', '.join(missing)}")
+    frequency = noise.frequency_grid() if frequency is None else frequency
+    ring = data["ring_noise"]
+    points = np.asarray(ring["noise_phase"])
+    sensitivity = np.interp(points, ring["isf_phase"], ring["isf_rad_per_c"], period=1.0)
+    ring_psd = ring["nodes"] * noise.ring_psd_from_isf(
+        frequency, [(sensitivity, ring["white_a2_hz"], ring["flicker_a2"])])
+
+    worst = None
+    for band in chosen_bands(corner, n, reach_q8):
+        params, _ = parameters(corner, n, band, loop.trim_code(band, base, slope))
+        if params is None:
+            continue
+        from_r1, from_r3 = noise.resistor_vctrl_psd(params, frequency, corner.temperature)
+        pump = data["pump_noise"]
+        slope_v = params.kd / (pump["gm_s"] * params.duty)
+        sampler = noise.sampler_timing_psd(params, data["hold_capacitance"], slope_v,
+                                           corner.temperature)
+        ring_sources = {"ring": ring_psd,
+                        "R1": noise.vctrl_to_phase(params, frequency, from_r1),
+                        "R3": noise.vctrl_to_phase(params, frequency, from_r3)}
+        detector_sources = {
+            "sampler": noise.detector_psd(params, frequency, sampler),
+            "pumps": noise.detector_psd(params, frequency,
+                                        noise.pump_timing_psd(params, pump["white_a2_hz"],
+                                                               pump["flicker_a2"] / frequency,
+                                                               params.kd)),
+            "reference": noise.reference_psd(frequency, n)}
+        result = noise.budget(params, frequency, ring_sources, detector_sources)
+        if worst is None or result.total_jitter > worst.total_jitter:
+            worst = result
+    if worst is None:
+        raise ValueError(f"no band reaches N = {n}, so there is no jitter estimate")
+    return worst

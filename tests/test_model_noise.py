@@ -67,6 +67,9 @@ def test_pump_timing_scales_with_duty_and_gain():
     assert noise.pump_timing_psd(params, 1e-24) == pytest.approx(0.05 * 1e-24 / 4e3 ** 2)
     doubled = loop.with_trim(params, 2.0)
     assert noise.pump_timing_psd(doubled, 1e-24) == pytest.approx(0.05 * 1e-24 / 8e3 ** 2)
+    assert noise.pump_timing_psd(doubled, 1e-24, kd=4e3) == pytest.approx(0.05 * 1e-24 / 4e3 ** 2)
+    # flicker is gated as a signal, so it takes the duty squared
+    assert noise.pump_timing_psd(params, 0.0, 1e-24) == pytest.approx(0.05 ** 2 * 1e-24 / 4e3 ** 2)
 
 
 def test_sampler_timing():
