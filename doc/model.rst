@@ -1,0 +1,199 @@
+Phase-domain model
+==================
+
+The phase-domain model judges what the transistor runs cannot reach in CI time: the bandwidth
+and phase margin after trim at every N, the cold lock time, the band search, the hand-over from
+the helper to the detector, locking on a wrong harmonic, and the jitter. It is written in NumPy
+and SciPy (package ``model/``), and every parameter it uses comes from block simulations at the
+same corner, made by the model bench (``benches/model.py``) in the same run.
+
+Timing error follows the benches: the sampling instant minus the nearest rising zero crossing of
+the sampler tap, so a positive error is a ring that is early, and a late ring sources current into
+the filter.
+
+Loop
+----
+
+The open loop in ring-phase units is
+
+.. math::
+
+   L(s) = K_d \, Z_T(s) \, \frac{2\pi K_{vco}}{s} \cdot \frac{1}{2\pi f_{vco}}
+        = \frac{K_d \, Z_T(s) \, K_{vco}}{f_{vco} \, s}
+
+where :math:`K_d` is the detector's average current per second of timing error at the trim code
+in use, :math:`K_{vco}` the slope of the band's tuning curve at the lock point, and
+:math:`Z_T` the transimpedance from the pump output to vctrl. The filter network is taken whole:
+R1 in series with C1, C2 in parallel, then R3 to vctrl with C3, the ring's vctrl gate capacitance
+and the 5 fF stated wire load. R and C take rspread and cspread, the wire load wscale.
+
+The detector is a sampled system, so the margins are taken on the exact discrete loop rather than
+on :math:`L(s)`. The filter and ring form a four-state linear system (C1, C2 and C3 voltages and
+the ring's timing advance). Over one reference period the state is propagated exactly by matrix
+exponentials, with the pump current flowing for the measured pump window (duty D) starting the
+measured delay after the sampling instant. The open-loop gain at frequency f is then
+:math:`K_d\,C\,(zI-\Phi)^{-1}\Gamma` with :math:`z = e^{j 2\pi f T_{ref}}`. The bandwidth is
+the lowest frequency at which its magnitude falls through 1, and the phase margin is 180 degrees
+plus its unwrapped phase there. With Kd = 3.75 nA/ps and Kvco = 4.8 GHz/V at 5.0 GHz (11.5 MHz)
+the sampled loop has 2.1 degrees less margin than :math:`L(s)` with the pump delay.
+
+Trim
+----
+
+The pump gain is trimmed by a 4-bit code indexed by the band that the search keeps:
+
+.. math::
+
+   \mathrm{CP\_TRIM} = \mathrm{clamp}\left(\mathrm{TRIM\_BASE} +
+   ((\mathrm{TRIM\_SLOPE} \cdot (band - 16)) \gg 3), 0, 15\right)
+
+with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
+code 8 is measured by the sspd bench's ``trim_ratios``. The defaults of TRIM_BASE and TRIM_SLOPE
+live in ``model/loop.py`` and are chosen by ``benches/plot_model.py`` from the three corners'
+model runs, as the pair that keeps every band's bandwidth nearest to 11.3 MHz (the geometric
+middle of 8 and 16 MHz) in the worst case.
+
+Band search
+-----------
+
+``model/search.py`` holds the search of the logic, step for step, so that the logic bench can
+check its RTL against it. With vctrl preset to vmid, five successive-approximation steps count
+fvco/4 over 32, 32, 32, 64 and 64 reference cycles after 5 cycles of band settling each, and keep
+the trial band when its count is at least N·W/4. A sixth 64-cycle window counts the neighbour
+across the target, and of the two bands the one whose 64-cycle count is nearer 16·N is kept (a tie
+keeps the higher band code, the lower frequency). When the kept count differs from 16·N by more
+than (16·N·REACH_Q8) >> 8 the search ends with CAL_ERR and band 16.
+
+REACH_Q8 is the least fine-tuning excursion from vmid, over every band and corner, as a fraction of
+the target (the excursion above vmid is divided by the top frequency, because the logic compares
+with the target), less one count of the 64-cycle window at N = 10 for the truncated count.
+``search.reach_q8`` computes it from tuning tables.
+
+The counts of the model are :math:`\lfloor f_{vmid} W / (4 f_{ref}) + \phi \rfloor`, with the
+phase :math:`\phi` of fvco/4 at the window opening taken at 0, 0.5 and 0.999, so that both
+truncations are seen.
+
+Lock transient
+--------------
+
+The start-up model runs one step a reference cycle for a batch of cases at once. The filter is
+propagated exactly in 8 sub-steps a cycle, and the ring's phase is the integral of its measured
+tuning curve (a monotone cubic through the measured points) over them, so the large swing of vctrl
+during acquisition sees the curvature of the band. The detector current is the measured
+characteristic at the ring's frequency, interpolated between the 2.5 and 5.0 GHz measurements at
+equal fractions of the ring period. Between the measured range and half a ring period the
+current falls linearly to zero at the falling crossing, the detector's other balance point.
+
+The helper PFD is modelled by the offset of fb against ref, which grows with the ring's phase. The
+gated pulse is the offset less the dead zone of its path, up to one reference period, and carries
+the measured pump current. A gated pulse narrower than 10 ps is taken as lost, because it does not
+reach full swing at the pump switches or at the logic's synchroniser. This width is a model
+assumption, not a measurement. The helper's charge is placed in the pump window of the same cycle,
+which holds because the filter's fastest pole is far below the reference frequency. The leakage
+into the filter node is a constant current.
+
+The sequence follows the logic: preset for 25 cycles, the search (its cycles counted from the
+search model), then helper acquisition with the acquisition zone (code 00). After 16 cycles without
+a gated pulse the detector is enabled and the zone widened to the hold width (code 10) in the same
+cycle. The synchroniser latency of upd and dnd is not modelled.
+
+``transient.phase_step`` gives the response to a phase step from rest in lock on the exact
+discrete loop with the detector's measured characteristic. The loop bench compares it with the
+transistor run for model_agreement and correction_ratio.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - lock_time_2g5_us, lock_time_5g0_us
+     - Worst cold lock time at N = 10 and 20 over 12 path offsets (one ring period) and 8 PFD
+       start offsets (one reference period), for every band that the search keeps: preset, search
+       and acquisition, up to the cycle after which the timing error stays within 10 ps. A run
+       that never settles prints the simulated horizon, a lower bound.
+   * - bw_min_mhz, bw_max_mhz, pm_min_deg
+     - Bandwidth and phase margin of the sampled loop at the lock point of every band the search
+       keeps for N = 10 to 20, with the band's trim code.
+   * - wrong_harmonic_locks
+     - Cold start-ups whose ring runs more than f_ref/2 from N·f_ref over the last 64 cycles,
+       plus runs started with the detector enabled and the ring on harmonic N - 1 or N + 1 (over
+       12 path offsets) that stay there.
+   * - handover_failures
+     - Cold start-ups, over path offset and start offset at every N, with any gated helper
+       pulse after the detector is enabled, or with no hand-over at all.
+   * - search_misses
+     - Searches over N = 10 to 20, 21 target positions (the tuning table scaled by -5 to +5 %)
+       and three count phases that keep a band unable to reach the target inside the vctrl
+       window, or that end in CAL_ERR while some band could reach it.
+   * - jitter_5g0_ps
+     - Integrated jitter from 10 kHz to 100 MHz at 5.0 GHz (below).
+
+Noise
+-----
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. Each source is a phase PSD at the
+ring output, shaped by the sampled loop: sources at the ring by :math:`|1/(1+L)|^2`, sources at the
+detector input by :math:`|L/(1+L)|^2`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - From
+   * - Ring
+     - Phase sensitivity of node p1 from 20 charge kicks of 0.5 fC spread over the cycle in one
+       transient, against a run without kicks on the same time step. The noise current into p1 at
+       16 points of the cycle comes from ``.noise`` on stage 1 with its inputs and outputs held at
+       the voltages of that instant (the current is read through a current-controlled source, which
+       is noiseless). White noise adds :math:`\overline{h^2 S_w}/\omega^2`, flicker
+       :math:`\overline{h\sqrt{k}}^2/(f\,\omega^2)`, for each of the 8 ring nodes.
+   * - R1 and R3
+     - 4kTR of each, through the filter network to vctrl, times :math:`K_{vco}/f`.
+   * - Pumps
+     - ``.noise`` of gmpump at its middle code with the window open and the inputs balanced,
+       averaged over the window (white PSD times D, flicker times D²) and referred to timing by
+       :math:`K_d`.
+   * - Sampler
+     - kT/C of both hold capacitors, sampled once a reference cycle, divided by the tap's slope
+       :math:`K_d/(g_m D)`.
+   * - Reference
+     - -150 dBc/Hz, multiplied by N².
+
+The helper pump is off in lock and its leakage noise is not counted. The BSIM-CMG flicker
+parameters of the kit's cards are the model defaults.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source at the corner
+   * - Tuning of every band, seven points where N = 10 to 20 can land, three elsewhere
+     - ``ring.tuning_table``
+   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 errors over ±0.45 of a period
+     - ``sspd.characteristic``
+   * - Pump gain of the 16 trim codes
+     - ``sspd.trim_ratios``
+   * - Helper pump currents, dead zones of both paths at codes 00 and 10
+     - ``fll.pump_current``, ``fll.dead_zones``
+   * - Pump delay after the sampling instant, pump window duty
+     - pulser alone from a kit inverter (``characterise.pulser_timing``)
+   * - Leakage into the filter node, worst of 0.15 V, vdd/2 and vdd - 0.15 V
+     - gmpump with the window shut, fllpump idle and the preset switches off (``.dc``)
+   * - Ring vctrl gate capacitance
+     - lock-in on a 10 mV, 1 GHz sine on vctrl with the ring running
+   * - Ring, pump and sampler noise
+     - as above
+
+Results
+-------
+
+The model bench has not yet run through signoff at any corner, because the block functions it
+calls are not yet in the ring, sspd and fll benches. The bench and the model were run on a
+synthetic corner only (tests/test_model_startup.py), and no figure of that corner is a result.
