@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll sizing sizes plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll model sizing sizes plots model-plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +18,7 @@ setup: $(PY)
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-ring mmd outbuf sspd fll: setup
+ring mmd outbuf sspd fll model: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 pytest: setup
@@ -43,6 +43,11 @@ plots: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	cp build/signoff/jasfab.sim.loop/spec/loop/tt/phase_error.csv doc/lock_transient_tt.csv
 	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv --run "signoff sim signoff/jasfab.toml loop --corner tt" --output doc/lock_transient_tt.png
+
+# model bench at every corner, its plots, and the trim defaults fitted over the corners
+model-plots: setup
+	$(SIGNOFF) sim $(CONFIG) model
+	$(PY) benches/plot_model.py --run "signoff sim signoff/jasfab.toml model"
 
 clean:
 	rm -rf build
