@@ -195,3 +195,21 @@ Time step too small at ff_cold
    The first open-loop run at ff_cold aborted at 1.74 ns with a 3 ps step, the log naming a band
    bit. The same deck runs through at 2 ps, and setting the band bits by ``.ic`` did not help at
    3 ps. The loop runs at 2 ps on the fast process and 3 ps elsewhere.
+
+Model
+-----
+
+Helper never quiet
+   With the dead-zone gate modelled as offset less zone, the helper drove the phase towards the
+   zone edge along a decaying exponential and kept making ever narrower pulses, so no start-up
+   reached the 16 quiet cycles of the hand-over. A gated pulse narrower than 10 ps is now taken as
+   lost, which is a stated model assumption.
+
+Margins at a slow loop
+   The sampled open loop was first evaluated by diagonalising the one-cycle state map. That map has
+   a double eigenvalue at 1 (the ring's phase and the charge on C1), so the margin of a 1 MHz loop
+   came out 0.7 degrees off. The response is now solved at each frequency.
+
+Bench name hides the package
+   ``benches/model.py`` shares its name with the ``model`` package, so with ``benches/`` first on
+   the path the bench imported itself. The project root now goes first on the path.
