@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT))
 import ngspice_run  # noqa: E402
 import waveforms  # noqa: E402
 from model import loop, search  # noqa: E402
-from model.startup import N_RANGE, Corner  # noqa: E402
+from model.startup import COUNT_PHASES, N_RANGE, Corner  # noqa: E402
+from model.tuning import Tuning  # noqa: E402
 
 VCTRL_MARGIN = 0.15
 FINE_POINTS = 7
@@ -77,19 +78,33 @@ def needed(module, name):
 # ring
 
 def tuning_rows(env):
-    """vmid and the window ends for every band, seven points where N = 10 to 20 can land."""
+    """vmid and the window ends of every band, seven points in the bands the search keeps."""
     import ring
     table = needed(ring, "tuning_table")
     rows = table(env.folder, env.header, env.netlist, env.vdd, points=COARSE_POINTS,
                  bands=range(32), processes=2)
-    landing = landing_bands(rows)
+    kept = kept_bands(rows, env.vdd / 2)
     fine = table(env.folder, env.header, env.netlist, env.vdd, points=FINE_POINTS,
-                 bands=sorted(landing), processes=2)
-    kept = [row for row in rows if row[0] not in landing]
-    return sorted(kept + list(fine))
+                 bands=sorted(kept), processes=2)
+    others = [tuple(row) for row in rows if row[0] not in kept]
+    return sorted(others + [tuple(row) for row in fine])
+
+
+def kept_bands(rows, vmid):
+    """Bands that the search keeps for N = 10 to 20 on a table, over the count phases."""
+    tuning = Tuning(rows)
+    kept = set()
+    for n in N_RANGE:
+        for phase in COUNT_PHASES:
+            def count(band, cycles):
+                return int(np.floor(tuning.frequency(band, vmid) / 4 * cycles / search.F_REF
+                                    + phase))
+            kept.add(search.search(count, n).band)
+    return kept
 
 
 def landing_bands(rows):
+
     """Bands whose window holds some N times f_ref, and their neighbours."""
     ends = {}
     for band, _, frequency in rows:
@@ -259,8 +274,8 @@ def leakage(env):
 
 RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
 RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
-KICKS = 20
-KICK_SPACING = 4
+KICKS = 16
+KICK_SPACING = 3
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 4e-12
 WARM_CYCLES = 4

@@ -27,3 +27,20 @@ def test_landing_bands_empty_when_nothing_reaches():
 def test_needed_names_the_missing_function():
     with pytest.raises(RuntimeError, match="benches/ring.py has no tuning_table"):
         characterise.needed(types.SimpleNamespace(__name__="ring"), "tuning_table")
+
+
+def test_kept_bands_follow_the_search():
+    # bands 5 % apart at vmid: each N keeps the band nearest its target, or its neighbour
+    # where the truncated counts of the two are equally near
+    rows = []
+    for band in range(32):
+        centre = 7e9 * 0.95 ** band
+        rows += [(band, 0.15, centre * 0.9), (band, 0.35, centre), (band, 0.55, centre * 1.1)]
+    kept = characterise.kept_bands(rows, 0.35)
+    expected = set()
+    for n in range(10, 21):
+        distance = [abs(7e9 * 0.95 ** band - n * 250e6) for band in range(32)]
+        expected.add(distance.index(min(distance)))
+    assert expected <= kept
+    assert all(band - 1 in expected or band + 1 in expected or band in expected for band in kept)
+    assert len(kept) <= len(expected) + 2
