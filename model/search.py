@@ -9,8 +9,9 @@ SETTLE_CYCLES = 5
 PRESET_CYCLES = 25
 HOLD_BAND = 16
 
-# least fine excursion from vmid, in 1/256 of the target, over bands and corners
-REACH_Q8 = 16
+# Between the largest half band step near the targets (5.6 % at tt) and the least fine
+# excursion from vmid (8.2 % at tt and ss_hot), from the ring tables of the three corners.
+REACH_Q8 = 18
 
 
 @dataclass
