@@ -257,17 +257,23 @@ def leakage(env):
     low, high = env.window
     lines += [".control", f"dc vnode {low:.4f} {high + 1e-4:.4f} {(high - low) / 2:.4f}",
               "print i(vnode)", ".endc", ".end"]
-    text = env.run("leakage", lines)
+    values = sweep_column(env.run("leakage", lines), 3)
+
+    # the source sinks what the blocks put into the node
+    into_node = -values
+    return float(into_node[np.argmax(np.abs(into_node))])
+
+
+def sweep_column(text, count):
+    """Last column of the rows of an ngspice print of a dc sweep, which must have count rows."""
     values = []
     for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0].isdigit():
             values.append(float(words[2]))
-    if len(values) != 3:
-        raise ValueError(f"leakage needs three points, found {len(values)}")
-    # the source sinks what the blocks put into the node
-    into_node = -np.array(values)
-    return float(into_node[np.argmax(np.abs(into_node))])
+    if len(values) != count:
+        raise ValueError(f"the sweep printed {len(values)} points, expected {count}")
+    return np.array(values)
 
 
 # noise

@@ -2,6 +2,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,3 +45,60 @@ def test_kept_bands_follow_the_search():
     assert expected <= kept
     assert all(band - 1 in expected or band + 1 in expected or band in expected for band in kept)
     assert len(kept) <= len(expected) + 2
+
+
+def ring_waves(period, times, jumps, stop, step=0.5e-12):
+    # p1 - n1 as a sine; each kick moves the phase by its jump (rad) from the kick on
+    t = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * t / period
+    for time, jump in zip(times, jumps):
+        phase = phase + np.where(t >= time, jump, 0.0)
+    half = 0.3 * np.sin(phase)
+    return {"time": t, "v(p1)": half, "v(n1)": -half}
+
+
+def test_isf_known_answer():
+    period = 200e-12
+    times = [4 * period + k * 3 * period + (k / 8 + 0.01) * period for k in range(8)]
+    sensitivity = 1e14 * np.cos(2 * np.pi * (np.arange(8) / 8 + 0.01))
+    charge = 0.5e-15
+    stop = times[-1] + 3 * period
+    free = ring_waves(period, times, np.zeros(8), stop)
+    kicked = ring_waves(period, times, sensitivity * charge, stop)
+    phases, measured = characterise.isf_from_runs(free, kicked, times, charge)
+    assert phases == pytest.approx(np.arange(8) / 8 + 0.01, abs=2e-3)
+    assert measured == pytest.approx(sensitivity, rel=0.02, abs=1e12)
+    # a delayed crossing is a negative phase step
+    _, flipped = characterise.isf_from_runs(free, ring_waves(period, times, -sensitivity * charge,
+                                                             stop), times, charge)
+    assert flipped == pytest.approx(-sensitivity, rel=0.02, abs=1e12)
+
+
+def test_isf_needs_matching_runs():
+    period = 200e-12
+    times = [4 * period + k * 3 * period for k in range(4)]
+    free = ring_waves(period, times, np.zeros(4), times[-1] + 3 * period)
+    late = ring_waves(period, [0.0], [0.3], times[-1] + 3 * period)
+    with pytest.raises(ValueError):
+        characterise.isf_from_runs(free, late, times, 1e-15)
+    short = ring_waves(period, times, np.zeros(4), 3 * period)
+    with pytest.raises(ValueError):
+        characterise.isf_from_runs(short, short, times, 1e-15)
+
+
+def test_printed_values():
+    text = "low0 = 1.0e-12\nhigh0 = 2e-12\nlow1 = 3e-12\nhigh1 = 4e-12\nother = 5\n"
+    assert list(characterise.printed(text, "low", 2)) == [1e-12, 3e-12]
+    with pytest.raises(ValueError):
+        characterise.printed(text, "low", 3)
+    with pytest.raises(ValueError):
+        characterise.printed("low0 = 1\nlow2 = 1\n", "low", 2)
+
+
+def test_sweep_column():
+    text = ("Index   v-sweep         i(vnode)\n"
+            "---------------------------------\n"
+            "0\t1.500000e-01\t-6.3e-11\n1\t3.500000e-01\t2.0e-11\n2\t5.500000e-01\t4.0e-11\n")
+    assert list(characterise.sweep_column(text, 3)) == [-6.3e-11, 2.0e-11, 4.0e-11]
+    with pytest.raises(ValueError):
+        characterise.sweep_column(text, 4)
