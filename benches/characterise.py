@@ -225,10 +225,10 @@ def helper_loop(env):
     up, dn = needed(fll, "pump_current")(env.folder, env.header, env.netlist, env.vdd)
     zones = needed(fll, "dead_zones")(env.folder, env.header, env.netlist, env.vdd)
     try:
-        acquisition = (zones[f"up_{DZ_ACQ}"], zones[f"dn_{DZ_ACQ}"])
-        hold = (zones[f"up_{DZ_HOLD}"], zones[f"dn_{DZ_HOLD}"])
-    except KeyError as missing:
-        raise ValueError(f"dead zones lack {missing}: {sorted(zones)}") from None
+        acquisition = (zones["acquisition"][f"up_{DZ_ACQ}"], zones["acquisition"][f"dn_{DZ_ACQ}"])
+        hold = (zones["hold"][f"up_{DZ_HOLD}"], zones["hold"][f"dn_{DZ_HOLD}"])
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"dead zones lack {missing}: {zones}") from None
     if not (up > 0 and dn > 0):
         raise ValueError(f"helper pump currents unusable: {up}, {dn}")
     return float(up), float(dn), tuple(map(float, acquisition)), tuple(map(float, hold))
