@@ -438,6 +438,26 @@ def ring_noise(env, band, vctrl, frequency):
             "flicker_a2": flicker.tolist(), "nodes": len(RING_NODES)}
 
 
+FILTER_ELEMENTS = {"R1": "r1", "C1": "c1", "C2": "c2", "R3": "r3", "C3": "c3"}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3, "meg": 1e6}
+
+
+def filter_values(env):
+    """R1, C1, C2, R3 and C3 of the lpf as drawn, before rspread and cspread."""
+    text = Path(env.netlist).read_text()
+    body = re.search(r"^\.subckt lpf .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ValueError("no lpf subcircuit in the netlist")
+    values = {}
+    for name, key in FILTER_ELEMENTS.items():
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[fpnk])\*[rc]spread\}}",
+                          body.group(0), re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise ValueError(f"no {name} of the form {{value*spread}} in the lpf")
+        values[key] = float(found.group(1)) * SUFFIXES[found.group(2).lower()]
+    return values
+
+
 def hold_capacitance(env):
     """Hold capacitor of the sampler, read from the netlist at the corner's cspread."""
     text = Path(env.netlist).read_text()
@@ -500,7 +520,7 @@ def corner(env):
                     helper_up=up, helper_dn=dn, acquisition_zone=acquisition, hold_zone=hold,
                     leakage=leakage(env), duty=duty, pump_delay=delay,
                     rspread=env.rspread, cspread=env.cspread, wscale=env.wscale,
-                    c_ring=vctrl_capacitance(env), vmid=vmid)
+                    c_ring=vctrl_capacitance(env), vmid=vmid, network=filter_values(env))
     band, vctrl, frequency = noise_point(result)
     result.extra = {"ring_noise": ring_noise(env, band, vctrl, frequency),
                     "pump_noise": pump_noise(env, vctrl),

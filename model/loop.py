@@ -13,7 +13,7 @@ R1 = 20e3
 C1 = 3.7e-12
 C2 = 70e-15
 R3 = 10e3
-C3 = 10e-15
+C3 = 8e-15
 VCTRL_WIRE = 5e-15
 
 # band-indexed trim defaults, set from the three corners' model runs

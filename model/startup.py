@@ -41,6 +41,7 @@ class Corner:
     c_ring: float = 0.0
     vmid: float = None
     source: str = "schematic"
+    network: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -122,7 +123,7 @@ def parameters(corner, n, band, code):
         trim=corner.trim_ratios[code] / corner.trim_ratios[loop.MIDDLE_CODE],
         duty=corner.duty, pump_delay=corner.pump_delay, leakage=corner.leakage,
         rspread=corner.rspread, cspread=corner.cspread, wscale=corner.wscale,
-        c_ring=corner.c_ring, characteristic=detector)
+        c_ring=corner.c_ring, characteristic=detector, **corner.network)
     return params, vctrl
 
 

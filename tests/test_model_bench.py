@@ -102,3 +102,18 @@ def test_sweep_column():
     assert list(characterise.sweep_column(text, 3)) == [-6.3e-11, 2.0e-11, 4.0e-11]
     with pytest.raises(ValueError):
         characterise.sweep_column(text, 4)
+
+
+def test_filter_values_from_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gmpump a b\nR1 a b {99k*rspread}\n.ends gmpump\n"
+                       ".subckt lpf vss out vctrl pre vpre\nR1 out zero {20k*rspread}\n"
+                       "C1 zero vss {3.7p*cspread}\nC2 out vss {70f*cspread}\n"
+                       "R3 out vctrl {10k*rspread}\nC3 vctrl vss {8f*cspread} $ 8 fF\n.ends lpf\n")
+    env = types.SimpleNamespace(netlist=str(netlist))
+    values = characterise.filter_values(env)
+    assert values == pytest.approx({"r1": 20e3, "c1": 3.7e-12, "c2": 70e-15, "r3": 10e3,
+                                    "c3": 8e-15})
+    netlist.write_text(".subckt lpf vss out vctrl pre vpre\nR1 out zero 20k\n.ends lpf\n")
+    with pytest.raises(ValueError):
+        characterise.filter_values(env)
