@@ -11,6 +11,11 @@ sys.path.insert(0, str(ROOT))
 import characterise  # noqa: E402
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    # no absolute floor by default, because the quantities here are pico and femto
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def test_landing_bands_known_answer():
     # band b spans 6 - 0.5 b to 6.6 - 0.5 b GHz: 5.0 GHz sits in bands 2 and 3, 2.5 GHz in 7 and 8
     rows = []
@@ -66,12 +71,12 @@ def test_isf_known_answer():
     free = ring_waves(period, times, np.zeros(8), stop)
     kicked = ring_waves(period, times, sensitivity * charge, stop)
     phases, measured = characterise.isf_from_runs(free, kicked, times, charge)
-    assert phases == pytest.approx(np.arange(8) / 8 + 0.01, abs=2e-3)
-    assert measured == pytest.approx(sensitivity, rel=0.02, abs=1e12)
+    assert phases == approx(np.arange(8) / 8 + 0.01, abs=2e-3)
+    assert measured == approx(sensitivity, rel=0.02, abs=1e12)
     # a delayed crossing is a negative phase step
     _, flipped = characterise.isf_from_runs(free, ring_waves(period, times, -sensitivity * charge,
                                                              stop), times, charge)
-    assert flipped == pytest.approx(-sensitivity, rel=0.02, abs=1e12)
+    assert flipped == approx(-sensitivity, rel=0.02, abs=1e12)
 
 
 def test_isf_needs_matching_runs():
@@ -112,7 +117,7 @@ def test_filter_values_from_netlist(tmp_path):
                        "R3 out vctrl {10k*rspread}\nC3 vctrl vss {8f*cspread} $ 8 fF\n.ends lpf\n")
     env = types.SimpleNamespace(netlist=str(netlist))
     values = characterise.filter_values(env)
-    assert values == pytest.approx({"r1": 20e3, "c1": 3.7e-12, "c2": 70e-15, "r3": 10e3,
+    assert values == approx({"r1": 20e3, "c1": 3.7e-12, "c2": 70e-15, "r3": 10e3,
                                     "c3": 8e-15})
     netlist.write_text(".subckt lpf vss out vctrl pre vpre\nR1 out zero 20k\n.ends lpf\n")
     with pytest.raises(ValueError):

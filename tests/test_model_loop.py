@@ -8,6 +8,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop  # noqa: E402
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    # no absolute floor by default, because the quantities here are pico and femto
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 TINY = 1e-21
 
 
@@ -26,8 +31,8 @@ def test_second_order_textbook_margin():
     w2 = (tau ** 2 + math.sqrt(tau ** 4 + 4 * ratio ** 2)) / (2 * ratio ** 2)
     expected = math.sqrt(w2) / (2 * math.pi)
     result = loop.margins(params, sampled=False)
-    assert result.bandwidth == pytest.approx(expected, rel=1e-4)
-    assert result.phase_margin == pytest.approx(math.degrees(math.atan(math.sqrt(w2) * tau)),
+    assert result.bandwidth == approx(expected, rel=1e-4)
+    assert result.phase_margin == approx(math.degrees(math.atan(math.sqrt(w2) * tau)),
                                                 abs=0.05)
 
 
@@ -44,32 +49,32 @@ def test_third_order_peak_margin():
                                  c_wire=0.0)
     b = 1 + c1 / c2
     result = loop.margins(params, sampled=False)
-    assert result.bandwidth == pytest.approx(w0 / (2 * math.pi), rel=1e-4)
-    assert result.phase_margin == pytest.approx(
+    assert result.bandwidth == approx(w0 / (2 * math.pi), rel=1e-4)
+    assert result.phase_margin == approx(
         math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))), abs=0.05)
 
 
 def test_impedance_of_network():
     params = loop.LoopParameters(kd=1.0, kvco=1.0, rspread=1.2, cspread=0.8)
     r1, c1, c2, r3, c3 = params.filter_values()
-    assert r1 == pytest.approx(24e3) and c1 == pytest.approx(2.96e-12)
-    assert c3 == pytest.approx(8e-15 + 5e-15)
+    assert r1 == approx(24e3) and c1 == approx(2.96e-12)
+    assert c3 == approx(6.4e-15 + 5e-15)
     # far below every pole, out and vctrl both look like the whole capacitance
     z_out, z_vctrl = loop.impedance(params, 1e3)
     whole = c1 + c2 + c3
-    assert abs(z_out) == pytest.approx(1 / (2 * math.pi * 1e3 * whole), rel=1e-3)
-    assert abs(z_vctrl) == pytest.approx(abs(z_out), rel=1e-3)
+    assert abs(z_out) == approx(1 / (2 * math.pi * 1e3 * whole), rel=1e-3)
+    assert abs(z_vctrl) == approx(abs(z_out), rel=1e-3)
     # between the zero and C2's pole R1 dominates, less a few % of C2 shunt
     z_out, _ = loop.impedance(params, 30e6)
-    assert abs(z_out) == pytest.approx(r1, rel=0.1)
+    assert abs(z_out) == approx(r1, rel=0.1)
 
 
 def test_sampled_matches_continuous_for_slow_loop():
     params = loop.LoopParameters(kd=3.75e3 / 10, kvco=4.8e9)
     sampled = loop.margins(params)
     continuous = loop.margins(params, sampled=False)
-    assert sampled.bandwidth == pytest.approx(continuous.bandwidth, rel=0.01)
-    assert sampled.phase_margin == pytest.approx(continuous.phase_margin, abs=0.5)
+    assert sampled.bandwidth == approx(continuous.bandwidth, rel=0.01)
+    assert sampled.phase_margin == approx(continuous.phase_margin, abs=0.5)
 
 
 def test_sampling_costs_margin_at_speed():
@@ -86,12 +91,12 @@ def test_bandwidth_follows_gain():
     high = loop.margins(loop.with_trim(params, 2.0)).bandwidth
     assert 1.7 < high / low < 2.1
     expected = params.kd * params.r1 * params.kvco / params.f_vco / (2 * math.pi)
-    assert low == pytest.approx(expected, rel=0.15)
+    assert low == approx(expected, rel=0.15)
 
 
 def test_closed_loop_unity_in_band():
     params = loop.LoopParameters(kd=3.75e3, kvco=4.8e9)
-    assert abs(loop.closed_loop(params, 1e4)) == pytest.approx(1.0, abs=1e-3)
+    assert abs(loop.closed_loop(params, 1e4)) == approx(1.0, abs=1e-3)
     assert abs(loop.error_transfer(params, 1e4)) < 1e-2
     assert abs(loop.closed_loop(params, 100e6)) < 0.3
 
@@ -122,4 +127,4 @@ def test_trim_for_target():
     ratios = np.linspace(0.4, 1.6, 16)
     code, result = loop.trim_ratio_for(params, 11e6, ratios)
     assert 0 < code < 15
-    assert result.bandwidth == pytest.approx(11e6, rel=0.06)
+    assert result.bandwidth == approx(11e6, rel=0.06)

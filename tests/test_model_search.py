@@ -8,6 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import search as bandsearch  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    # no absolute floor by default, because the quantities here are pico and femto
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 F_REF = 250e6
 VMID = 0.35
 
@@ -35,9 +40,9 @@ def nearest(tuning, n):
 
 def test_tuning_interpolates_and_slopes():
     tuning = Tuning([(3, 0.15, 4e9), (3, 0.35, 5e9), (3, 0.55, 6e9)])
-    assert tuning.frequency(3, 0.25) == pytest.approx(4.5e9)
-    assert tuning.slope(3, 0.45) == pytest.approx(5e9)
-    assert tuning.vctrl_for(3, 5.5e9) == pytest.approx(0.45)
+    assert tuning.frequency(3, 0.25) == approx(4.5e9)
+    assert tuning.slope(3, 0.45) == approx(5e9)
+    assert tuning.vctrl_for(3, 5.5e9) == approx(0.45)
     assert tuning.vctrl_for(3, 6.1e9) is None
     assert tuning.vctrl_for(3, 3.9e9) is None
     assert tuning.bands == [3]
@@ -45,8 +50,8 @@ def test_tuning_interpolates_and_slopes():
 
 def test_tuning_extends_end_tangent():
     tuning = Tuning([(0, 0.15, 4e9), (0, 0.55, 6e9)])
-    assert tuning.frequency(0, 0.05) == pytest.approx(3.5e9)
-    assert tuning.frequency(0, 0.65) == pytest.approx(6.5e9)
+    assert tuning.frequency(0, 0.05) == approx(3.5e9)
+    assert tuning.frequency(0, 0.65) == approx(6.5e9)
 
 
 def test_tuning_csv(tmp_path):
@@ -55,7 +60,7 @@ def test_tuning_csv(tmp_path):
                     "band,vctrl_v,frequency_hz\n1,0.15,5e9\n1,0.55,6e9\n0,0.15,6e9\n0,0.55,7e9\n")
     tuning = Tuning.from_csv(path)
     assert tuning.bands == [0, 1]
-    assert tuning.frequency(1, 0.35) == pytest.approx(5.5e9)
+    assert tuning.frequency(1, 0.35) == approx(5.5e9)
 
 
 @pytest.mark.parametrize("text", [

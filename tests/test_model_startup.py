@@ -8,6 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, search, startup  # noqa: E402
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    # no absolute floor by default, because the quantities here are pico and femto
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def canned(width=0.11, kd5=3.75e3, kd25=2.5e3, hold=500e-12, acquisition=70e-12):
     # 32 bands from 7.4 GHz down by 0.9512 a band, S-shaped fine tuning like the measured band 4
     rows = []
@@ -30,9 +35,9 @@ def test_corner_round_trip(tmp_path):
     corner = canned()
     corner.save(tmp_path / "corner.json")
     again = startup.Corner.load(tmp_path / "corner.json")
-    assert again.tuning.frequency(5, 0.3) == pytest.approx(corner.tuning.frequency(5, 0.3))
+    assert again.tuning.frequency(5, 0.3) == approx(corner.tuning.frequency(5, 0.3))
     assert again.hold_zone == corner.hold_zone
-    assert startup.detector_at(again, 5e9).slope() == pytest.approx(
+    assert startup.detector_at(again, 5e9).slope() == approx(
         startup.detector_at(corner, 5e9).slope())
 
 
@@ -50,7 +55,7 @@ def test_detector_blend_between_frequencies():
     assert five > two
     assert two < middle < five
     # blending at equal fractions of the period keeps the current, not the slope, in the middle
-    assert middle == pytest.approx(0.5 * (five * 4 / 3 + two * 2 / 3), rel=0.05)
+    assert middle == approx(0.5 * (five * 4 / 3 + two * 2 / 3), rel=0.05)
 
 
 def test_bandwidth_at_5g0_matches_hand_estimate():
@@ -59,7 +64,7 @@ def test_bandwidth_at_5g0_matches_hand_estimate():
     assert rows
     for row in rows:
         estimate = row["kd"] * loop.R1 * row["kvco"] / 5e9 / (2 * np.pi)
-        assert row["bandwidth"] == pytest.approx(estimate, rel=0.15)
+        assert row["bandwidth"] == approx(estimate, rel=0.15)
         assert row["phase_margin"] > 60
 
 

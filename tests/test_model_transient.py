@@ -9,6 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop, transient  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    # no absolute floor by default, because the quantities here are pico and femto
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 T_VCO = 200e-12
 KD = 3.75e3
 VMID = 0.35
@@ -32,20 +37,20 @@ def helper(up=20e-6, dn=20e-6):
 
 def test_characteristic_wraps_and_tapers():
     detector = transient.Characteristic.linear(KD, 20e-12, T_VCO)
-    assert detector(10e-12) == pytest.approx(-KD * 10e-12)
-    assert detector(10e-12 + T_VCO) == pytest.approx(-KD * 10e-12)
-    assert detector(-10e-12) == pytest.approx(KD * 10e-12)
+    assert detector(10e-12) == approx(-KD * 10e-12)
+    assert detector(10e-12 + T_VCO) == approx(-KD * 10e-12)
+    assert detector(-10e-12) == approx(KD * 10e-12)
     # flat to the table's end, then down to zero at the falling crossing
-    assert detector(20e-12) == pytest.approx(-KD * 20e-12)
-    assert detector(60e-12) == pytest.approx(-KD * 20e-12 * 0.5)
-    assert detector(99.999e-12) == pytest.approx(0.0, abs=1e-9)
-    assert detector.slope() == pytest.approx(KD)
+    assert detector(20e-12) == approx(-KD * 20e-12)
+    assert detector(60e-12) == approx(-KD * 20e-12 * 0.5)
+    assert detector(99.999e-12) == approx(0.0, abs=1e-9)
+    assert detector.slope() == approx(KD)
 
 
 def test_characteristic_sorts_points():
     forward = transient.Characteristic([-1e-12, 0.0, 2e-12], [1e-9, 0.0, -3e-9], T_VCO)
     backward = transient.Characteristic([2e-12, 0.0, -1e-12], [-3e-9, 0.0, 1e-9], T_VCO)
-    assert forward(1e-12) == pytest.approx(backward(1e-12)) == pytest.approx(-1.5e-9)
+    assert forward(1e-12) == approx(backward(1e-12)) == approx(-1.5e-9)
 
 
 @pytest.mark.parametrize("errors, currents", [
@@ -90,7 +95,7 @@ def test_phase_step_matches_direct_integration():
     p = params(characteristic=transient.Characteristic.linear(KD, 40e-12, T_VCO))
     model = transient.phase_step(p, 10e-12, 4)
     direct = direct_step(p, 10e-12, 4)
-    assert model[0] == pytest.approx(10e-12)
+    assert model[0] == approx(10e-12)
     assert np.allclose(model, direct, atol=0.02e-12)
 
 
@@ -112,13 +117,13 @@ def test_phase_step_sign_flips_with_detector():
 def test_phase_step_follows_trim():
     weak = transient.phase_step(params(trim=0.5), 10e-12, 2)
     strong = transient.phase_step(params(trim=1.0), 10e-12, 2)
-    assert (10e-12 - strong[1]) == pytest.approx(2 * (10e-12 - weak[1]), rel=1e-6)
+    assert (10e-12 - strong[1]) == approx(2 * (10e-12 - weak[1]), rel=1e-6)
 
 
 def test_leakage_sets_static_error():
     # 1 nA sourced by leakage must be sunk by the detector: error +1 nA / Kd
     errors = transient.phase_step(params(leakage=1e-9), 0.0, 3000)
-    assert errors[-1] == pytest.approx(1e-9 / KD, rel=0.02)
+    assert errors[-1] == approx(1e-9 / KD, rel=0.02)
 
 
 # start-up
@@ -154,7 +159,7 @@ def test_wrong_harmonic_is_pulled_back():
     result = sim.run(600, np.array([0.0]), 0.0, vctrl0=VMID + 250e6 / 4.8e9,
                      sspd_at_start=True)
     assert result.helper_pulses[0] > 0
-    assert np.mean(result.frequency[-100:, 0]) == pytest.approx(5e9, rel=1e-3)
+    assert np.mean(result.frequency[-100:, 0]) == approx(5e9, rel=1e-3)
 
 
 def test_without_helper_wrong_harmonic_holds():
@@ -162,4 +167,4 @@ def test_without_helper_wrong_harmonic_holds():
     sim.helper = transient.Helper(20e-6, 20e-6, (70e-12,) * 2, (500e-12,) * 2, enabled=False)
     result = sim.run(300, np.array([0.0]), 0.0, vctrl0=VMID + 250e6 / 4.8e9,
                      sspd_at_start=True)
-    assert result.frequency[-1, 0] == pytest.approx(5.25e9, rel=1e-3)
+    assert result.frequency[-1, 0] == approx(5.25e9, rel=1e-3)
