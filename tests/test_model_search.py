@@ -13,6 +13,7 @@ def approx(expected, rel=1e-6, abs=0.0):
     # no absolute floor by default, because the quantities here are pico and femto
     return pytest.approx(expected, rel=rel, abs=abs)
 
+
 F_REF = 250e6
 VMID = 0.35
 

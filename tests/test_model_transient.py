@@ -14,6 +14,7 @@ def approx(expected, rel=1e-6, abs=0.0):
     # no absolute floor by default, because the quantities here are pico and femto
     return pytest.approx(expected, rel=rel, abs=abs)
 
+
 T_VCO = 200e-12
 KD = 3.75e3
 VMID = 0.35
