@@ -180,19 +180,23 @@ class Simulator:
             [0.0, 1 / (r3 * c3), -1 / (r3 * c3)],
         ])
         b = np.array([0.0, 1 / c2, 0.0])
-        step = self.period / self.substeps
         width = params.duty * self.period
-        if params.pump_delay + width > step:
-            raise ValueError("the pump window must end inside the first sub-step")
+        window_end = params.pump_delay + width
+        if not (0 < width and window_end < self.period):
+            raise ValueError("the pump window must lie inside one reference period")
+
+        # the first sub-step holds the whole pump window, the rest share what is left
+        first = max(self.period / self.substeps, window_end)
+        rest = (self.period - first) / (self.substeps - 1)
+        self.steps = [first] + [rest] * (self.substeps - 1)
 
         augmented = np.zeros((4, 4))
         augmented[:3, :3] = a
         augmented[:3, 3] = b
-        self.step_map = expm(a * step)
-        self.leak_map = expm(augmented * step)[:3, 3]
+        self.step_maps = [expm(a * step) for step in self.steps]
+        self.leak_maps = [expm(augmented * step)[:3, 3] for step in self.steps]
         during = expm(augmented * width)[:3, 3] / params.duty
-        self.charge_map = expm(a * (step - params.pump_delay - width)) @ during
-        self.step = step
+        self.charge_map = expm(a * (first - window_end)) @ during
 
     def run(self, cycles, start_offset, path_offset, vctrl0=None, sspd_at_start=False):
         """Start-ups for arrays of start offset and path offset (s), one case each.
@@ -238,12 +242,12 @@ class Simulator:
             # filter and ring over the cycle
             advance = np.zeros(cases)
             before = self.ring.frequency(state[:, 2])
-            for sub in range(self.substeps):
-                new = state @ self.step_map.T + self.leak_map * self.params.leakage
+            for sub, step in enumerate(self.steps):
+                new = state @ self.step_maps[sub].T + self.leak_maps[sub] * self.params.leakage
                 if sub == 0:
                     new = new + np.outer(current, self.charge_map)
                 after = self.ring.frequency(new[:, 2])
-                advance += 0.5 * (before + after) * self.step
+                advance += 0.5 * (before + after) * step
                 state, before = new, after
             lead = lead + advance - f_target * self.period
             vctrl[cycle] = state[:, 2]

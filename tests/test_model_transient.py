@@ -169,3 +169,12 @@ def test_without_helper_wrong_harmonic_holds():
     result = sim.run(300, np.array([0.0]), 0.0, vctrl0=VMID + 250e6 / 4.8e9,
                      sspd_at_start=True)
     assert result.frequency[-1, 0] == approx(5.25e9, rel=1e-3)
+
+
+def test_late_pump_window_matches_early_one():
+    # the window may end past the first eighth of the cycle; the outcome barely moves
+    early = simulator().run(400, np.array([1e-9]), 40e-12, vctrl0=VMID - 30e6 / 4.8e9)
+    late = simulator(pump_delay=600e-12, duty=0.03).run(400, np.array([1e-9]), 40e-12,
+                                                        vctrl0=VMID - 30e6 / 4.8e9)
+    assert late.handover_cycle[0] > 0 and late.settled_cycle[0] > 0
+    assert abs(late.settled_cycle[0] - early.settled_cycle[0]) < 20
