@@ -176,7 +176,7 @@ Parameters
      - Source at the corner
    * - Tuning of every band, seven points where N = 10 to 20 can land, three elsewhere
      - ``ring.tuning_table``
-   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 errors over ±0.4 of a period
+   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 errors over ±0.3 of a period
      - ``sspd.characteristic``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``
