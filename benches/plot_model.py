@@ -65,7 +65,7 @@ def plot_noise(folder, corner, run, output):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="lower left")
     axes.set_title(f"Model estimate at 5.0 GHz, {corner}, after the loop\n{run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
