@@ -29,7 +29,7 @@ FINE_POINTS = 7
 COARSE_POINTS = 3
 DETECTOR_FREQUENCIES = (2.5e9, 5.0e9)
 DETECTOR_POINTS = 21
-DETECTOR_SPAN = 0.3
+DETECTOR_SPAN = 0.4
 TREF = 1 / search.F_REF
 EDGE = 20e-12
 DZ_ACQ = "00"
@@ -157,18 +157,55 @@ def vctrl_capacitance(env, band=16):
 # detector
 
 def detector_tables(env, vmid):
-    import sspd
-    characteristic = needed(sspd, "characteristic")
     tables = {}
     for frequency in DETECTOR_FREQUENCIES:
-        errors = np.linspace(-DETECTOR_SPAN, DETECTOR_SPAN, DETECTOR_POINTS) / frequency
-        currents = np.asarray(characteristic(env.folder, env.header, env.netlist, env.vdd,
-                                             frequency, vmid, loop.MIDDLE_CODE, errors),
-                              dtype=float)
-        if currents.shape != errors.shape or not np.all(np.isfinite(currents)):
-            raise ValueError(f"detector characteristic at {frequency / 1e9} GHz is unusable")
+        errors, currents = detector_points(env, frequency, vmid)
         tables[frequency] = (errors, currents)
     return tables
+
+
+def detector_points(env, frequency, vmid):
+    """Measured (error, current) points of the detector at one ring frequency, middle code.
+
+    The points are taken as measured rather than interpolated onto requested
+    errors, because at ss_hot the sampler's kick moves the tap crossing by
+    more than sspd.characteristic allows for, and that function then refuses
+    every span.
+    """
+    import sspd
+    for name in ("locate", "settings", "run_decks", "read_run", "measure_point"):
+        needed(sspd, name)
+    setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
+    period = 1 / frequency
+    base = sspd.locate(setup, "model_locate", period)
+    offsets = np.linspace(-DETECTOR_SPAN, DETECTOR_SPAN, DETECTOR_POINTS) * period
+    points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid,
+                            code=loop.MIDDLE_CODE) for offset in offsets]
+    decks = {"model_char_a": points[0::2], "model_char_b": points[1::2]}
+    sspd.run_decks(setup, decks)
+    rows = [sspd.measure_point(sspd.read_run(setup, name, index), env.vdd)
+            for name, runs in decks.items() for index in range(len(runs))]
+    errors = np.array([row["error_ps"] for row in rows]) * 1e-12
+    currents = np.array([row["current_na"] for row in rows]) * 1e-9
+    return detector_table(errors, currents, period)
+
+
+def detector_table(errors, currents, period):
+    """Sorted points inside half a period, with errors closer than 0.1 ps merged."""
+    errors = np.asarray(errors, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if errors.shape != currents.shape or not (np.all(np.isfinite(errors))
+                                              and np.all(np.isfinite(currents))):
+        raise ValueError("the detector points are not finite pairs")
+    keep = np.abs(errors) < period / 2
+    errors, currents = errors[keep], currents[keep]
+    order = np.argsort(errors)
+    errors, currents = errors[order], currents[order]
+    distinct = np.concatenate(([True], np.diff(errors) > 0.1e-12))
+    errors, currents = errors[distinct], currents[distinct]
+    if errors.size < 5 or errors[0] > -10e-12 or errors[-1] < 10e-12:
+        raise ValueError(f"the detector points do not span zero error: {errors * 1e12} ps")
+    return errors, currents
 
 
 def trim_ratios(env, vmid):

@@ -176,8 +176,9 @@ Parameters
      - Source at the corner
    * - Tuning of every band, seven points where N = 10 to 20 can land, three elsewhere
      - ``ring.tuning_table``
-   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 errors over ±0.3 of a period
-     - ``sspd.characteristic``
+   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 ring delays over ±0.4 of a
+       period, each point at the error it measured
+     - the sspd bench's deck and its ``locate``, ``settings``, ``run_decks`` and ``measure_point``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``
    * - Helper pump currents, dead zones of both paths at codes 00 and 10

@@ -122,3 +122,17 @@ def test_filter_values_from_netlist(tmp_path):
     netlist.write_text(".subckt lpf vss out vctrl pre vpre\nR1 out zero 20k\n.ends lpf\n")
     with pytest.raises(ValueError):
         characterise.filter_values(env)
+
+
+def test_detector_table_sorts_and_checks():
+    period = 200e-12
+    errors, currents = characterise.detector_table([20e-12, -20e-12, 0.0, 40e-12, -40e-12,
+                                                    150e-12, 20.05e-12],
+                                                   [-1e-9, 1e-9, 0.0, -2e-9, 2e-9, 5e-9, -1e-9],
+                                                   period)
+    assert list(errors) == [-40e-12, -20e-12, 0.0, 20e-12, 40e-12]
+    assert list(currents) == [2e-9, 1e-9, 0.0, -1e-9, -2e-9]
+    with pytest.raises(ValueError):
+        characterise.detector_table([-5e-12, 1e-12, 20e-12, 30e-12, 40e-12], [0.0] * 5, period)
+    with pytest.raises(ValueError):
+        characterise.detector_table([0.0, np.nan], [0.0, 1.0], period)
