@@ -428,8 +428,10 @@ def stage_noise(env, band, vctrl, free, frequency):
     instants = rises[0] + np.arange(BIAS_POINTS) / BIAS_POINTS * period
     voltages = {node: np.interp(instants, t, free[f"v({node})"]) for node in ("n4", "p4", "p1", "n1")}
 
+    # noopiter goes straight to gmin stepping, because at ff_cold the plain Newton start
+    # meets a singular matrix at the kick inverter's thermal node before converging
     lines = ["ring stage noise", f".include {env.header}", f".include {env.netlist}",
-             ".param vip=0 vin=0 vop=0 von=0", "Vdd vdd 0 {vdd}",
+             ".option noopiter", ".param vip=0 vin=0 vop=0 von=0", "Vdd vdd 0 {vdd}",
              "Vip ip 0 dc {vip} ac 1", "Vin in 0 {vin}", "Vop opx 0 {vop}", "Von on 0 {von}",
              "Vam opx op 0", "Hsense sense 0 Vam 1", f"Vctl vctrl 0 {vctrl:.5f}", "Rkick kick 0 10k"]
     lines += [f"Rb{bit} b{bit} {'vdd' if (band >> bit) & 1 else '0'} 10k" for bit in range(5)]
@@ -507,7 +509,7 @@ def hold_capacitance(env):
 def pump_noise(env, vmid):
     """Output noise current of gmpump with the window open at balance, and its gm."""
     lines = ["gmpump noise", f".include {env.header}", f".include {env.netlist}",
-             "Vdd vdd 0 {vdd}", "Vcm cm 0 {vdd/2}", "Vdiff hp cm dc 0 ac 1", "Ehn hn cm hp cm -1",
+             ".option noopiter", "Vdd vdd 0 {vdd}", "Vcm cm 0 {vdd/2}", "Vdiff hp cm dc 0 ac 1", "Ehn hn cm hp cm -1",
              "Ibias_ref bias_gate 0 10u", "Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4",
              ".nodeset v(bias_gate)={vdd-0.3}", "Nbias_gm ib bias_gate vdd vdd pmos_lvt l=21n nfin=4",
              "Ren en vdd 10k", "Rpump pump vdd 10k", "Rpumpb pumpb 0 10k",

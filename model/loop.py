@@ -16,8 +16,9 @@ R3 = 10e3
 C3 = 8e-15
 VCTRL_WIRE = 5e-15
 
-# band-indexed trim defaults, set from the three corners' model runs
-TRIM_BASE = 8
+# Band-indexed trim defaults from the tt and ss_hot model runs: the pair that keeps tt inside
+# 8 to 16 MHz with the least shortfall at ss_hot, where no pair holds both corners.
+TRIM_BASE = 13
 TRIM_SLOPE = 0
 
 
