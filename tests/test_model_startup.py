@@ -60,7 +60,7 @@ def test_detector_blend_between_frequencies():
 
 def test_bandwidth_at_5g0_matches_hand_estimate():
     corner = canned()
-    rows = [row for row in startup.bandwidth_rows(corner) if row["n"] == 20]
+    rows = [row for row in startup.bandwidth_rows(corner, base=8, slope=0) if row["n"] == 20]
     assert rows
     for row in rows:
         estimate = row["kd"] * loop.R1 * row["kvco"] / 5e9 / (2 * np.pi)
