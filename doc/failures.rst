@@ -235,3 +235,14 @@ Margins at a slow loop
 Bench name hides the package
    ``benches/model.py`` shares its name with the ``model`` package, so with ``benches/`` first on
    the path the bench imported itself. The project root now goes first on the path.
+
+Detector table refused at ss_hot
+   The model first asked the sspd bench for currents at requested errors. At ss_hot the sampler's
+   kick moves the tap crossing by more than the 10 ps that the bench runs beyond each end (a ring
+   delay of +70 ps measured +47.5 ps), so every span was refused. The model now takes each point
+   at the error it measured.
+
+Stage noise at ff_cold
+   The ``.noise`` deck of one ring stage met a singular matrix at the kick inverter's thermal node
+   on its first Newton step at ff_cold, and the run check refused it although gmin stepping then
+   converged. The noise decks start with ``noopiter``.
