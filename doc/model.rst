@@ -48,10 +48,18 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
    ((\mathrm{TRIM\_SLOPE} \cdot (band - 16)) \gg 3), 0, 15\right)
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
-code 8 is measured by the sspd bench's ``trim_ratios``. The defaults of TRIM_BASE and TRIM_SLOPE
-live in ``model/loop.py`` and are chosen by ``benches/plot_model.py`` from the three corners'
-model runs, as the pair that keeps every band's bandwidth nearest to 11.3 MHz (the geometric
-middle of 8 and 16 MHz) in the worst case.
+code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
+``model/loop.py``: TRIM_BASE = 13 and TRIM_SLOPE = 0. Every pair of base and slope was tried on
+the tt and ss_hot characterisations, and no pair holds 8 to 16 MHz at both. The best pair for
+both corners together misses by 0.17 MHz at each end, because at a fixed code the bandwidth at
+tt already spans 1.6:1 over N, and the trim steps are 7.5 % apart. The chosen pair keeps tt
+inside the window with the least shortfall at ss_hot. ``benches/plot_model.py`` prints the pair
+that a fit over every corner's ``model_trim.csv`` gives.
+
+The spread at one code comes mostly from the tuning slope at the lock point: within band 5 at
+tt, N = 19 lands at 0.33 V with 4.5 GHz/V and N = 20 at 0.40 V with 3.4 GHz/V, and a trim indexed
+by band cannot tell them apart. Holding every corner needs a trim that follows the measured
+slope, a flatter tuning curve or a finer trim step.
 
 Band search
 -----------
