@@ -51,8 +51,8 @@ with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each c
 code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
 ``model/loop.py``: TRIM_BASE = 13 and TRIM_SLOPE = 0. Every pair of base and slope was tried on
 the tt and ss_hot characterisations, and no pair holds 8 to 16 MHz at both. The best pair for
-both corners together misses by 0.17 MHz at each end, because at a fixed code the bandwidth at
-tt already spans 1.6:1 over N, and the trim steps are 7.5 % apart. The chosen pair keeps tt
+both corners together misses by 0.10 MHz at the bottom and 0.17 MHz at the top, because at a
+fixed code the bandwidth at tt already spans 1.6:1 over N, and the trim steps are 7.5 % apart. The chosen pair keeps tt
 inside the window with the least shortfall at ss_hot. ``benches/plot_model.py`` prints the pair
 that a fit over every corner's ``model_trim.csv`` gives.
 
