@@ -56,9 +56,22 @@ class Characteristic:
     def __call__(self, error):
         return np.interp(self.wrap(error), self.errors, self.currents)
 
+    def balance(self):
+        """Error at which the current falls through zero nearest to zero error."""
+        # the zero added at half a period is the other balance point, not this one
+        inside = self.errors[1:] < self.period / 2 * (1 - 1e-9)
+        falls = np.nonzero((self.currents[:-1] > 0) & (self.currents[1:] <= 0) & inside)[0]
+        if falls.size == 0:
+            raise ValueError("the characteristic never falls through zero")
+        e0, e1 = self.errors[falls], self.errors[falls + 1]
+        i0, i1 = self.currents[falls], self.currents[falls + 1]
+        crossings = e0 + (e1 - e0) * i0 / (i0 - i1)
+        return float(crossings[np.argmin(np.abs(crossings))])
+
     def slope(self, half_width=2e-12):
-        """Kd (A/s, positive for the right sign) from the points around zero error."""
-        return -float((self(half_width) - self(-half_width)) / (2 * half_width))
+        """Kd (A/s, positive for the right sign) around the balance point, where the loop holds."""
+        centre = self.balance()
+        return -float((self(centre + half_width) - self(centre - half_width)) / (2 * half_width))
 
     def scaled(self, ratio):
         return Characteristic(self.errors, self.currents * ratio, self.period)

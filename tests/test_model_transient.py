@@ -178,3 +178,14 @@ def test_late_pump_window_matches_early_one():
                                                         vctrl0=VMID - 30e6 / 4.8e9)
     assert late.handover_cycle[0] > 0 and late.settled_cycle[0] > 0
     assert abs(late.settled_cycle[0] - early.settled_cycle[0]) < 20
+
+
+def test_slope_taken_at_the_balance_point():
+    # balance at +4 ps, steep around it and shallow at zero error
+    errors = np.array([-40, -10, 0, 2, 6, 10, 40]) * 1e-12
+    currents = np.array([40, 30, 20, 8, -8, -20, -40]) * 1e-9
+    detector = transient.Characteristic(errors, currents, T_VCO)
+    assert detector.balance() == approx(4e-12)
+    assert detector.slope() == approx(4e3)
+    with pytest.raises(ValueError):
+        transient.Characteristic(errors, np.abs(currents) + 1e-9, T_VCO).balance()
