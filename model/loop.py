@@ -16,10 +16,10 @@ R3 = 10e3
 C3 = 8e-15
 VCTRL_WIRE = 5e-15
 
-# Band-indexed trim defaults from the tt and ss_hot model runs: the pair that keeps tt inside
-# 8 to 16 MHz with the least shortfall at ss_hot, where no pair holds both corners.
+# Band-indexed trim defaults from the three corners' model runs. No pair holds 8 to 16 MHz at
+# every corner, and this one holds tt and ff_cold with the least shortfall at ss_hot.
 TRIM_BASE = 13
-TRIM_SLOPE = 0
+TRIM_SLOPE = -1
 
 
 @dataclass
