@@ -203,6 +203,85 @@ Parameters
 Results
 -------
 
-The model bench has not yet run through signoff at any corner, because the block functions it
-calls are not yet in the ring, sspd and fll benches. The bench and the model were run on a
-synthetic corner only (tests/test_model_startup.py), and no figure of that corner is a result.
+The blocks were characterised by ``signoff sim signoff/jasfab.toml model --corner CORNER`` on the
+schematic. The figures below were then made by ``benches/model.py --corner-file`` on the
+``corner.json`` that each of those runs saved, with the code as committed (trim defaults 13 and
+-1, Kd at the balance point), because the trim defaults were refitted after the runs. The source
+of every figure is the model, and the jitter is an estimate from simulated sensitivities and
+device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock_time_2g5_us
+     - at most 3
+     - 2.148
+     - 2.468
+     - 1.684
+   * - lock_time_5g0_us
+     - at most 3
+     - 2.648
+     - 2.276
+     - 2.016
+   * - bw_min_mhz
+     - at least 8
+     - 9.41
+     - 5.73
+     - 8.68
+   * - bw_max_mhz
+     - at most 16
+     - 15.74
+     - 11.96
+     - 14.62
+   * - pm_min_deg
+     - at least 50
+     - 67.8
+     - 68.8
+     - 62.3
+   * - jitter_5g0_ps
+     - at most 4.5
+     - 1.45
+     - 2.22
+     - 1.09
+   * - wrong_harmonic_locks
+     - 0
+     - 0
+     - 0
+     - 0
+   * - handover_failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - search_misses
+     - 0
+     - 0
+     - 0
+     - 25
+
+.. image:: model_bandwidth.png
+
+At ss_hot the bandwidth falls to 5.73 MHz at N = 19, where the search lands band 2 low on its
+tuning curve. No band-indexed trim holds every corner (see Trim).
+
+The 25 search misses at ff_cold are all at N = 10 with the tuning table scaled up by 1 to 5 %:
+band 31 still reaches 2.5 GHz inside the window, but its vmid count is further above the target
+than the symmetric reach allows, so the search ends in CAL_ERR. At the corner's own table the
+search finds a band at every N.
+
+The worst cold lock of a row is 2.65 us at 5.0 GHz and tt. The longest runs are those whose
+path offset puts the hand-over next to the detector's falling crossing, where its current is
+small, so the lock time has 0.35 us of margin at that corner.
+
+The jitter at ss_hot, the worst corner, is 2.22 ps rms: ring 1.41, R1 1.27, R3 0.94, pumps 0.64,
+reference 0.12 and sampler 0.09 ps.
+
+.. image:: model_noise_ss_hot.png
+
+The characterisation took 834 CPU seconds at tt, 711 at ss_hot and 856 at ff_cold, and the
+model 14 to 17 s.
