@@ -1,11 +1,3 @@
-"""Block characterisation at one corner for the phase-domain model.
-
-The ring's tuning, the detector's characteristic and trim, and the helper's
-currents and dead zones come from the functions of the ring, sspd and fll
-benches. The pulser timing, the leakage into vctrl and the ring's vctrl gate
-capacitance are measured here in small decks of their own.
-"""
-
 import os
 import re
 import sys

@@ -182,7 +182,8 @@ Parameters
 
    * - Parameter
      - Source at the corner
-   * - Tuning of every band, seven points where N = 10 to 20 can land, three elsewhere
+   * - Tuning of every band at 0.15 V, vdd/2 and vdd - 0.15 V, and at seven points in the bands
+       that the search keeps for N = 10 to 20
      - ``ring.tuning_table``
    * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 ring delays over ±0.4 of a
        period, each point at the error it measured
