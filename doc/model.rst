@@ -37,6 +37,10 @@ the lowest frequency at which its magnitude falls through 1, and the phase margi
 plus its unwrapped phase there. With Kd = 3.75 nA/ps and Kvco = 4.8 GHz/V at 5.0 GHz (11.5 MHz)
 the sampled loop has 2.1 degrees less margin than :math:`L(s)` with the pump delay.
 
+Kd is the slope of the measured characteristic over ±2 ps about its balance point (the error
+at which the current falls through zero), because the loop holds there. The characteristic is
+steeper at zero error than at the balance point (at tt and 5.0 GHz, 5.1 against 3.0 nA/ps).
+
 Trim
 ----
 
