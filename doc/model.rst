@@ -211,9 +211,10 @@ Results
 The blocks were characterised by ``signoff sim signoff/jasfab.toml model --corner CORNER`` on the
 schematic. The figures below were then made by ``benches/model.py --corner-file`` on the
 ``corner.json`` that each of those runs saved, with the code as committed (trim defaults 13 and
--1, Kd at the balance point), because the trim defaults were refitted after the runs. The source
-of every figure is the model, and the jitter is an estimate from simulated sensitivities and
-device noise.
+-1, Kd at the balance point), because the trim defaults were refitted after the runs. A run of
+``signoff sim signoff/jasfab.toml model --corner tt`` with the committed code then printed the
+same tt figures. The source of every figure is the model, and the jitter is an estimate from
+simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
