@@ -289,5 +289,5 @@ reference 0.12 and sampler 0.09 ps.
 
 .. image:: model_noise_ss_hot.png
 
-The characterisation took 834 CPU seconds at tt, 711 at ss_hot and 856 at ff_cold, and the
+The characterisation took 922 CPU seconds at tt, 711 at ss_hot and 856 at ff_cold, and the
 model 14 to 17 s.
