@@ -1,0 +1,180 @@
+"""Logic bench: the cocotb cases around the loop plant, then the Icarus reset test.
+
+Prints failures, cases and reset_unknowns as name = number. Exits non-zero
+when a simulation cannot be built or run, or leaves no readable result.
+"""
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "jasfab_ctrl"
+
+sys.path.insert(0, str(ROOT))
+from model import search as bandsearch  # noqa: E402
+
+
+class BenchError(Exception):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def parse_reset(text):
+    """Unknown output bits reported by the reset test, and its sample count."""
+    unknowns = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
+    samples = re.findall(r"^samples = (\d+)$", text, re.MULTILINE)
+    if len(unknowns) != 1 or len(samples) != 1:
+        raise BenchError("reset test printed no single reset_unknowns and samples line")
+    if int(samples[0]) == 0:
+        raise BenchError("reset test took no sample")
+    return int(unknowns[0])
+
+
+def parse_results(lines, tests):
+    """Cases, failed checks and listed misses from the case records and cocotb's tests.
+
+    lines are the JSON records that the cases write, one a case; tests maps
+    each test that cocotb ran to True when it passed. A test that failed or
+    left no record counts as one failure of its own.
+    """
+    cases = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            name = record["case"]
+            checks = record["checks"]
+            if not isinstance(checks, list) or not all(
+                    isinstance(check, dict) and {"check", "ok"} <= set(check) for check in checks):
+                raise ValueError("checks is not a list of checks")
+        except (ValueError, KeyError, TypeError) as exc:
+            raise BenchError(f"case record {number} is not readable: {exc}") from None
+        if name in cases:
+            raise BenchError(f"case {name} recorded twice")
+        cases[name] = checks
+    if not tests:
+        raise BenchError("cocotb ran no test")
+
+    misses = []
+    for name, checks in cases.items():
+        if not checks:
+            misses.append((name, "case made no check", ""))
+        misses += [(name, check["check"], check.get("detail", "")) for check in checks if not check["ok"]]
+    for test, passed in tests.items():
+        if test not in cases:
+            misses.append((test, "case left no record", "crashed or timed out" if not passed else ""))
+        elif not passed:
+            misses.append((test, "case raised an error", ""))
+    return len(set(cases) | set(tests)), misses
+
+
+def read_junit(path):
+    """Test name (as its case is named) to True when it passed, from cocotb's results file."""
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as exc:
+        raise BenchError(f"cocotb results {path}: {exc}") from None
+    tests = {}
+    for testcase in tree.iter("testcase"):
+        name = testcase.get("name", "")
+        failed = testcase.find("failure") is not None or testcase.find("error") is not None
+        tests[case_name(name)] = not failed and testcase.find("skipped") is None
+    return tests
+
+
+def case_name(test):
+    """cocotb names a parametrized test every_n/corner=tt/n=10; the case calls it every_n[tt,10]."""
+    base, *parameters = test.split("/")
+    if not parameters:
+        return base
+    return f"{base}[{','.join(part.split('=', 1)[-1] for part in parameters)}]"
+
+
+def run_reset_test(folder):
+    build = folder / "reset"
+    build.mkdir(parents=True, exist_ok=True)
+    commands = build / "cmds.f"
+    commands.write_text("+timescale+1ns/1ps\n")
+    binary = build / "reset.vvp"
+    compile_ = subprocess.run(["iverilog", "-g2012", "-f", str(commands), "-o", str(binary), "-s", "reset_tb",
+                               str(HERE / "reset_tb.sv"), *map(str, RTL)], capture_output=True, text=True)
+    if compile_.returncode != 0:
+        raise BenchError(f"reset test does not compile:\n{compile_.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    (build / "reset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"reset test exited with {run.returncode}")
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown output bits"):
+            print(line, file=sys.stderr)
+    return parse_reset(run.stdout)
+
+
+def run_cases(folder):
+    from cocotb_tools.runner import get_runner
+
+    build = folder / "cases"
+    if build.exists():
+        shutil.rmtree(build)
+    build.mkdir(parents=True)
+    results = build / "cases.jsonl"
+    junit = build / "results.xml"
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, always=True,
+                 parameters={"REACH_Q8": bandsearch.REACH_Q8}, timescale=("1ns", "1fs"),
+                 log_file=build / "build.log")
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_TABLES": str(HERE / "tables"),
+                   "LOGIC_REACH_Q8": str(bandsearch.REACH_Q8), "COCOTB_RANDOM_SEED": "1"}
+    try:
+        runner.test(hdl_toplevel=TOP, test_module="cases", test_dir=HERE, build_dir=build,
+                    results_xml=str(junit), extra_env=environment, log_file=build / "cases.log")
+    except SystemExit as exc:
+        raise BenchError(f"cocotb simulation exited with {exc.code}; see {build / 'cases.log'}") from None
+    tests = read_junit(junit)
+    lines = results.read_text().splitlines() if results.exists() else []
+    return parse_results(lines, tests)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"logic: {tool} not found", file=sys.stderr)
+            return 1
+    if not RTL:
+        print("logic: no RTL under rtl/", file=sys.stderr)
+        return 1
+
+    try:
+        cases, misses = run_cases(folder)
+        unknowns = run_reset_test(folder)
+    except (BenchError, subprocess.TimeoutExpired, OSError) as exc:
+        print(f"logic: {exc}", file=sys.stderr)
+        return 1
+
+    for case, check, detail in misses:
+        print(f"miss: {case}: {check}: {detail}")
+    print(f"failures = {len(misses)}")
+    print(f"cases = {cases}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
