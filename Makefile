@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll sizing sizes plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll logic sizing sizes plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,9 @@ loop: setup
 
 ring mmd outbuf sspd fll: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
 
 pytest: setup
 	$(PY) -m pytest -q tests

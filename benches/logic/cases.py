@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import sys
 import tomllib
@@ -18,6 +17,8 @@ from model import search as bandsearch  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 from mmd import code as divider_code  # noqa: E402
 from plant import F_REF, Controls, LoopPlant, Zones  # noqa: E402
+from registers import (COUNT, CTRL, DZ, DZ_ACQUIRE, DZ_HOLD, STATUS, TRIM, TRIM_BASE,  # noqa: E402
+                       band_trim, ctrl_word, dz_word, status_fields, trim_word)
 
 TABLES = Path(os.environ.get("LOGIC_TABLES", Path(__file__).resolve().parent / "tables"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
@@ -32,11 +33,6 @@ DEAD_ZONES = {
     "ff_cold": {0: 32e-12, 1: 44e-12, 2: 372e-12, 3: 384e-12},
 }
 
-# register map
-CTRL, TRIM, DZ, STATUS, COUNT = range(5)
-DZ_ACQUIRE = 0b00
-DZ_HOLD = 0b10
-TRIM_BASE = 8
 TRIM_SLOPE = -3
 RESET_OUTPUTS = {"b": 16, "t": 8, "dz": 0, "p": 0, "ext": 0, "en_bias": 0, "en_sspd": 0,
                  "en_fll": 0, "pre": 0, "kick": 0, "lock": 0}
@@ -50,28 +46,6 @@ PRESET_CYCLES = bandsearch.PRESET_CYCLES
 def corner_vdd():
     limits = tomllib.loads((ROOT / "signoff" / "jasfab.limits.toml").read_text())
     return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
-
-
-def ctrl_word(n, enable=1, start=1, auto_recal=0):
-    return enable | start << 1 | auto_recal << 2 | (n & 0x1F) << 8
-
-
-def trim_word(base=TRIM_BASE, slope=TRIM_SLOPE, cp_override=0, band=16, band_override=0):
-    return base | (slope & 0xF) << 4 | cp_override << 8 | band << 9 | band_override << 14
-
-
-def dz_word(acquire=DZ_ACQUIRE, hold=DZ_HOLD):
-    return acquire | hold << 2
-
-
-def band_trim(base, slope, band):
-    return max(0, min(15, base + ((slope * (band - 16)) >> 3)))
-
-
-def status_fields(word):
-    return {"lock": word & 1, "lol": word >> 1 & 1, "cal_done": word >> 2 & 1,
-            "cal_err": word >> 3 & 1, "bad_n": word >> 4 & 1, "band": word >> 5 & 0x1F,
-            "cp_trim": word >> 10 & 0xF}
 
 
 class Scaled:
@@ -101,6 +75,9 @@ class Case:
 
 
 class Bench:
+    dz_acquire = DZ_ACQUIRE
+    dz_hold = DZ_HOLD
+
     def __init__(self, dut, case, corner="tt", scale=1.0):
         self.dut = dut
         self.case = case
@@ -118,7 +95,6 @@ class Bench:
         self.state = None
         self.violations = {}
         self.helper_pulses = 0
-        self.pulse_cycles = []
         self.counter_clock = None
         self.counter_period = None
 
@@ -192,7 +168,6 @@ class Bench:
             self.set_counter_clock(step.frequency)
             if step.upd or step.dnd:
                 self.helper_pulses += 1
-                self.pulse_cycles.append(self.cycle)
                 pin = dut.upd if step.upd else dut.dnd
                 pin.value = 1
                 await Timer(100, unit="ps")
@@ -250,9 +225,6 @@ class Bench:
         if controls.kick and not (controls.en_bias and controls.pre):
             self.violation("kick outside the bias start")
         self.controls = controls
-
-    dz_acquire = DZ_ACQUIRE
-    dz_hold = DZ_HOLD
 
     # waits
     async def wait_for(self, predicate, limit):
@@ -378,7 +350,11 @@ async def every_n(dut, corner, n):
     await bench.start()
     expected = bench.expected(n)
     first, _ = await lock_from_start(bench, n)
-    check_search(bench, n, bench.windows[first:], expected)
+    windows = bench.windows[first:]
+    check_search(bench, n, windows, expected)
+    count = await bench.read(COUNT)
+    last = windows[-1]["count"] if windows else None
+    case.check("COUNT holds the last window's count", count == last, f"COUNT {count}, last window {last}")
     lock_cycles = await check_lock(bench, n, expected)
     check_controls(bench)
 

@@ -1,0 +1,29 @@
+CTRL, TRIM, DZ, STATUS, COUNT = range(5)
+DZ_ACQUIRE = 0b00
+DZ_HOLD = 0b10
+TRIM_BASE = 8
+
+
+def ctrl_word(n, enable=1, start=1, auto_recal=0):
+    return enable | start << 1 | auto_recal << 2 | (n & 0x1F) << 8
+
+
+def trim_word(base=TRIM_BASE, slope=0, cp_override=0, band=16, band_override=0):
+    return base | (slope & 0xF) << 4 | cp_override << 8 | band << 9 | band_override << 14
+
+
+def dz_word(acquire=DZ_ACQUIRE, hold=DZ_HOLD):
+    return acquire | hold << 2
+
+
+def band_trim(base, slope, band):
+    """CP_TRIM for a band: TRIM_BASE plus the signed slope times (band - 16), over 8, floored."""
+    if not -8 <= slope <= 7:
+        raise ValueError(f"TRIM_SLOPE {slope} is outside -8 to 7")
+    return max(0, min(15, base + ((slope * (band - 16)) >> 3)))
+
+
+def status_fields(word):
+    return {"lock": word & 1, "lol": word >> 1 & 1, "cal_done": word >> 2 & 1,
+            "cal_err": word >> 3 & 1, "bad_n": word >> 4 & 1, "band": word >> 5 & 0x1F,
+            "cp_trim": word >> 10 & 0xF}
