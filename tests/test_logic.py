@@ -201,6 +201,54 @@ def test_parse_results_refuses_garbled_input(tmp_path):
     assert misses == [("neighbour", "case made no check", "")]
 
 
+# synthesis log
+
+YOSYS_LOG = """Build succeeded: 0 errors, {slang} warnings
+2.5. Executing CHECK pass (checking for obvious problems).
+Found and reported 0 problems.
+{warning}
+4. Printing statistics.
+
+=== jasfab_ctrl ===
+     1366 cells
+       82   $_ANDNOT_
+      139   $_DFFE_PN0P_
+        8   $_DFFE_PN1P_
+{latch}
+3. Executing CHECK pass (checking for obvious problems).
+Found and reported {problems} problems.
+"""
+
+
+def yosys_log(slang=0, warning="ABC: Warning: The network is combinational.", latch="", problems=0):
+    return YOSYS_LOG.format(slang=slang, warning=warning, latch=latch, problems=problems)
+
+
+def test_parse_synthesis_clean_log():
+    checks, figures = run.parse_synthesis(yosys_log())
+    assert all(check["ok"] for check in checks)
+    assert figures == {"flops": 147, "cells": 229}
+
+
+@pytest.mark.parametrize("change, failed", [
+    (dict(slang=2), "read_slang reads the RTL with no error or warning"),
+    (dict(warning="Warning: Replacing memory with list of registers."), "no Yosys warning"),
+    (dict(latch="        3   $_DLATCH_P_"), "no latch"),
+    (dict(problems=2), "check pass finds no problem"),
+])
+def test_parse_synthesis_flags_each_fault(change, failed):
+    checks, _ = run.parse_synthesis(yosys_log(**change))
+    assert [check["check"] for check in checks if not check["ok"]] == [failed]
+
+
+def test_parse_synthesis_refuses_truncated_log():
+    text = yosys_log()
+    for cut in (text[:text.index("4. Printing")], text.replace("Build succeeded", "Build"),
+                text[:text.index("=== jasfab_ctrl")] + "4. Printing statistics.\n"):
+        with pytest.raises(run.BenchError):
+            run.parse_synthesis(cut)
+
+
 # reset test
 
 def test_reset_test_catches_a_flop_without_reset(tmp_path):

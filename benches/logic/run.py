@@ -1,4 +1,4 @@
-"""Logic bench: the cocotb cases around the loop plant, then the Icarus reset test.
+"""Logic bench: the cocotb cases around the loop plant, synthesis, then the Icarus reset test.
 
 Prints failures, cases and reset_unknowns as name = number. Exits non-zero
 when a simulation cannot be built or run, or leaves no readable result.
@@ -104,6 +104,47 @@ def case_name(test):
     return f"{base}[{','.join(part.split('=', 1)[-1] for part in parameters)}]"
 
 
+def parse_synthesis(text):
+    """Checks and figures from a Yosys log of read_slang, synth, check and stat."""
+    slang = re.findall(r"^Build succeeded: (\d+) errors, (\d+) warnings$", text, re.MULTILINE)
+    problems = re.findall(r"^Found and reported (\d+) problems\.$", text, re.MULTILINE)
+    statistics = text.rfind("Printing statistics")
+    if len(slang) != 1 or not problems or statistics < 0:
+        raise BenchError("Yosys log has no read_slang result, check pass or statistics")
+    table = text[statistics:]
+    cells = re.findall(r"^\s+(\d+)\s+(\$\S+)$", table, re.MULTILINE)
+    if not cells:
+        raise BenchError("Yosys statistics list no cell")
+    latches = sum(int(count) for count, name in cells if "latch" in name.lower())
+    flops = sum(int(count) for count, name in cells if "dff" in name.lower())
+    warnings = re.findall(r"^Warning: (.*)$", text, re.MULTILINE)
+    checks = [
+        {"check": "read_slang reads the RTL with no error or warning", "ok": slang[0] == ("0", "0"),
+         "detail": f"{slang[0][0]} errors, {slang[0][1]} warnings"},
+        {"check": "no Yosys warning", "ok": not warnings, "detail": "; ".join(warnings)},
+        {"check": "check pass finds no problem", "ok": int(problems[-1]) == 0, "detail": f"{problems[-1]} problems"},
+        {"check": "no latch", "ok": latches == 0, "detail": f"{latches} latches"},
+    ]
+    return checks, {"flops": flops, "cells": sum(int(count) for count, _ in cells)}
+
+
+def run_synthesis(folder):
+    build = folder / "synthesis"
+    build.mkdir(parents=True, exist_ok=True)
+    log = build / "yosys.log"
+    script = f"read_slang {' '.join(map(str, RTL))} --top {TOP}; synth -top {TOP}; check; stat"
+    environment = dict(os.environ, TMPDIR="/tmp")
+    result = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True,
+                            env=environment, timeout=300)
+    if result.returncode != 0:
+        raise BenchError(f"Yosys exited with {result.returncode}: {result.stderr.strip()[-400:]}")
+    checks, figures = parse_synthesis(log.read_text())
+    record = json.dumps({"case": "synthesis", "checks": checks, **figures})
+    (build / "synthesis.json").write_text(record + "\n")
+    print(f"synthesis: {figures['flops']} flip-flops, {figures['cells']} cells", file=sys.stderr)
+    return record
+
+
 def run_reset_test(folder):
     build = folder / "reset"
     build.mkdir(parents=True, exist_ok=True)
@@ -146,13 +187,13 @@ def run_cases(folder):
         raise BenchError(f"cocotb simulation exited with {exc.code}; see {build / 'cases.log'}") from None
     tests = read_junit(junit)
     lines = results.read_text().splitlines() if results.exists() else []
-    return parse_results(lines, tests)
+    return lines, tests
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp", "yosys"):
         if shutil.which(tool) is None:
             print(f"logic: {tool} not found", file=sys.stderr)
             return 1
@@ -161,7 +202,9 @@ def main():
         return 1
 
     try:
-        cases, misses = run_cases(folder)
+        lines, tests = run_cases(folder)
+        lines.append(run_synthesis(folder))
+        cases, misses = parse_results(lines, {**tests, "synthesis": True})
         unknowns = run_reset_test(folder)
     except (BenchError, subprocess.TimeoutExpired, OSError) as exc:
         print(f"logic: {exc}", file=sys.stderr)
