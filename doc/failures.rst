@@ -195,3 +195,13 @@ Time step too small at ff_cold
    The first open-loop run at ff_cold aborted at 1.74 ns with a 3 ps step, the log naming a band
    bit. The same deck runs through at 2 ps, and setting the band bits by ``.ic`` did not help at
    3 ps. The loop runs at 2 ps on the fast process and 3 ps elsewhere.
+
+Control logic
+-------------
+
+Loss of lock at every hand-over
+   With the inwin rule of the loss-of-lock detector armed from the start of the tracking state,
+   the logic bench's auto_recal case never settled: every hand-over reported a loss, because
+   inwin is low for several cycles while the detector pulls in, and AUTO_RECAL started a new
+   search each time (43 count windows after the first loss instead of 6). The inwin rule is now
+   armed only once LOCK has been set. The helper-pulse rule stays armed from the hand-over.

@@ -1,0 +1,529 @@
+Control logic
+=============
+
+``jasfab_ctrl`` starts the loop, picks the ring's band, trims the detector pump and watches the
+lock. It is synthesisable SystemVerilog under ``rtl/``, one module a file, and runs on ref_clk
+(250 MHz) except for the band counter, which runs on the fvco/4 tap of the divider (cnt_clk).
+Every flip-flop has an asynchronous active-low reset. Each clock domain has its own reset
+synchroniser, so reset is asserted at once and released on a clock edge.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - jasfab_ctrl
+     - Top, wires the parts below
+   * - jasfab_regs
+     - APB-like register block
+   * - jasfab_seq
+     - Start-up sequencer, trim and the registered outputs to the analog top
+   * - jasfab_search
+     - Five-step band search, neighbour check and reach test
+   * - jasfab_counter
+     - Count window on ref_clk, edge counter on cnt_clk, and the crossing between them
+   * - jasfab_lockmon
+     - LOCK and loss-of-lock rules
+   * - jasfab_pulse_catch
+     - Catches the helper's short upd and dnd pulses
+   * - jasfab_sync, jasfab_reset_sync
+     - Two-flop synchronisers for levels and for reset release
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - Reference clock, 250 MHz
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low
+   * - cnt_clk
+     - in
+     - 1
+     - fvco/4 from the second divider cell (exact only with p = 0 and ext = 0)
+   * - psel, penable, pwrite
+     - in
+     - 1 each
+     - Register access, written in the access phase
+   * - paddr
+     - in
+     - 3
+     - Register address
+   * - pwdata, prdata
+     - in, out
+     - 16 each
+     - Write and read data (prdata follows paddr)
+   * - pready, pslverr
+     - out
+     - 1 each
+     - pready is always high. pslverr flags an access above 0x4 and a refused CTRL write
+   * - upd, dnd
+     - in
+     - 1 each
+     - Gated helper pulses from the PFD, asynchronous
+   * - inwin
+     - in
+     - 1
+     - Lock detector output, asynchronous level
+   * - b
+     - out
+     - 5
+     - Band code (a higher code is a lower frequency)
+   * - t
+     - out
+     - 4
+     - Detector pump trim (CP_TRIM)
+   * - dz
+     - out
+     - 2
+     - Dead-zone code {dz1, dz0}
+   * - p, ext
+     - out
+     - 4, 1
+     - Divider program: ext = 1 and p = N - 8 for N < 16, else ext = 0 and p = N - 16
+   * - en_bias, en_sspd, en_fll, pre, kick
+     - out
+     - 1 each
+     - Bias enable, detector enable, helper enable, vctrl preset to vmid, ring start pulse
+   * - lock
+     - out
+     - 1
+     - Same as STATUS.LOCK
+
+Every output is registered in jasfab_seq or jasfab_regs (prdata and pslverr are decoded from
+registers and the bus), so all analog controls change on one ref_clk edge.
+
+Registers
+---------
+
+Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0x0
+     - CTRL
+     - 0
+     - EN
+     - read/write
+     - 0
+   * -
+     -
+     - 1
+     - START (self-clearing, reads 0)
+     - write
+     - 0
+   * -
+     -
+     - 2
+     - AUTO_RECAL
+     - read/write
+     - 0
+   * -
+     -
+     - 12:8
+     - N
+     - read/write
+     - 16
+   * - 0x1
+     - TRIM
+     - 3:0
+     - TRIM_BASE
+     - read/write
+     - 8
+   * -
+     -
+     - 7:4
+     - TRIM_SLOPE (two's complement)
+     - read/write
+     - 0
+   * -
+     -
+     - 8
+     - CP_OVR
+     - read/write
+     - 0
+   * -
+     -
+     - 13:9
+     - BAND
+     - read/write
+     - 16
+   * -
+     -
+     - 14
+     - BAND_OVR
+     - read/write
+     - 0
+   * - 0x2
+     - DZ
+     - 1:0
+     - DZ_ACQ
+     - read/write
+     - 00
+   * -
+     -
+     - 3:2
+     - DZ_HOLD
+     - read/write
+     - 10
+   * - 0x3
+     - STATUS
+     - 0
+     - LOCK
+     - read
+     - 0
+   * -
+     -
+     - 1
+     - LOL (sticky)
+     - read, write 1 to clear
+     - 0
+   * -
+     -
+     - 2
+     - CAL_DONE
+     - read
+     - 0
+   * -
+     -
+     - 3
+     - CAL_ERR
+     - read
+     - 0
+   * -
+     -
+     - 4
+     - BAD_N (sticky)
+     - read, write 1 to clear
+     - 0
+   * -
+     -
+     - 9:5
+     - BAND (the b output)
+     - read
+     - 16
+   * -
+     -
+     - 13:10
+     - CP_TRIM (the t output)
+     - read
+     - 8
+   * - 0x4
+     - COUNT
+     - 11:0
+     - Count of the last window
+     - read
+     - 0
+
+A CTRL write whose N is outside 10 to 20 is refused whole: no field changes, START has no
+effect, BAD_N is set and pslverr is returned. An accepted CTRL write clears BAD_N. N is taken
+when the sequence starts, so a later write of N acts at the next START. TRIM_SLOPE, TRIM_BASE,
+CP_OVR and the band fields are read when the sequence reaches the step that uses them, and the
+DZ fields are read in every cycle. The reset values of TRIM_BASE, TRIM_SLOPE and the DZ codes are
+placeholders until the model sets the trim defaults.
+
+Sequence
+--------
+
+A write of START with EN high starts the sequence from the bias step, from any state, and
+clears CAL_DONE, CAL_ERR and LOCK. EN low returns to idle at once and aborts any count.
+
+.. list-table:: Sequencer states (outputs follow one cycle later)
+   :header-rows: 1
+
+   * - State
+     - en_bias, pre, en_fll, en_sspd
+     - dz
+     - b
+     - p, ext
+     - Leaves
+   * - IDLE
+     - 0, 0, 0, 0
+     - DZ_ACQ
+     - held
+     - for N
+     - START with EN
+   * - BIAS
+     - 1, 1, 0, 0
+     - DZ_ACQ
+     - 16
+     - 0, 0
+     - after 25 cycles, kick high in its 21st
+   * - SEARCH
+     - 1, 1, 0, 0
+     - DZ_ACQ
+     - trial
+     - 0, 0
+     - search done
+   * - TRIM
+     - 1, 1, 0, 0
+     - DZ_ACQ
+     - chosen
+     - for N
+     - next cycle
+   * - ACQUIRE
+     - 1, 0, 1, 0
+     - DZ_ACQ
+     - chosen
+     - for N
+     - 16 cycles without upd or dnd
+   * - TRACK
+     - 1, 0, 1, 1
+     - DZ_HOLD
+     - chosen
+     - for N
+     - LOL with AUTO_RECAL (to BIAS)
+   * - STOPPED
+     - 1, 1, 0, 0
+     - DZ_ACQ
+     - 16
+     - for N
+     - START
+
+The divider is held at p = 0 and ext = 0 during bias and search, because only then is the
+second cell's output exactly fvco/4. The kick lasts one reference cycle (4 ns). The ring bench
+starts the ring with a 0.3 ns kick, and no transistor run has used the 4 ns kick yet.
+
+With BAND_OVR the search is skipped, BAND is taken as the band and the sequence goes from BIAS
+to TRIM.
+
+Band search
+-----------
+
+The search is the successive approximation of the model's band search, bit for bit. Starting
+from band 0, each bit from 4 down to 0 is tried: the trial band is applied, the ring settles for
+5 reference cycles, and fvco/4 rising edges are counted over 32 cycles (bits 4, 3 and 2) or 64
+cycles (bits 1 and 0). The trial is kept when the count is at least N·W/4.
+
+The neighbour check then compares the band b left by the approximation with b + 1. The one of
+the pair that was not counted over 64 cycles as the last trial is counted in one more 64-cycle
+window (none when b = 31), and the band whose count is nearer 16·N is kept, a tie keeping
+b + 1. The search succeeds when that count is within (16·N·REACH_Q8) >> 8 of 16·N. Otherwise
+CAL_ERR is set, the ring is held at band 16 with the preset on, and no lock is attempted.
+REACH_Q8 is a parameter of jasfab_ctrl (16 by default, the model's value).
+
+Each count costs about 6 cycles more than its window, for the start, the window close and the
+read. From the START write to CAL_DONE the logic takes 378 cycles (1.51 us) in the bench, where
+the model's search counts 343 (25 of bias, then settling and windows).
+
+CP_TRIM is then clamp(TRIM_BASE + ((TRIM_SLOPE·(band - 16)) >>> 3), 0, 15), with an arithmetic
+shift that rounds toward minus infinity. CP_OVR replaces it with TRIM_BASE.
+
+Band counter
+------------
+
+The count window is a level on ref_clk that is high for exactly W cycles. jasfab_counter
+synchronises it into the cnt_clk domain with two flops, clears the edge count when the
+synchronised enable rises, and counts every cnt_clk edge while it is high. The synchronised
+enable is sent back to ref_clk through two more flops. The count is read only after this copy
+has been seen high during the window and low again after it, when the count has been still for
+at least a reference cycle. If the copy never rose, or is still high 15 cycles after the window,
+the count reads 0. A ring that does not run therefore reads as far too slow, which never stops
+the search.
+
+Lock and loss of lock
+---------------------
+
+inwin passes through a two-flop synchroniser. upd and dnd are far shorter than a reference
+cycle, so each one toggles a flop clocked by the pulse itself, and the toggle is synchronised
+and turned back into a one-cycle event.
+
+In the TRACK state LOCK is set after 64 consecutive cycles with inwin high. A loss of lock is
+reported when helper pulses (upd or dnd) occur in 4 of the last 8 cycles, or, once LOCK has been
+set, when inwin is low in 4 of the last 8 cycles. Both rules clear LOCK and set the sticky LOL,
+and with AUTO_RECAL the sequence restarts from BIAS. Without AUTO_RECAL the sequencer stays in
+TRACK, and LOCK can return after another 64 cycles with inwin.
+
+The inwin rule is armed only by LOCK because inwin is low while the detector pulls in after the
+hand-over. Armed from the start of TRACK it reports a loss at every hand-over, and AUTO_RECAL
+then searches again without end (see the design failures).
+
+Synthesis
+---------
+
+Yosys with read_slang synthesises jasfab_ctrl into 221 flip-flops and 1366 generic cells, with
+no latch, no warning and no problem from its check pass. The logic bench repeats this on every
+run.
+
+Testbench
+---------
+
+The bench (``benches/logic/run.py``, the ``logic`` bench of the sign-off configuration) runs the
+RTL in Icarus 13 under cocotb 2.1.0 and closes the loops around it with a per-cycle plant
+(``benches/logic/plant.py``). At each reference edge the plant reads the outputs and advances:
+
+- the ring runs only after a kick with en_bias high, at the frequency of the tuning table for
+  the band and vctrl (the table is not extrapolated, so vctrl stops at the table's ends)
+- pre holds vctrl at vmid (vdd/2 of the corner)
+- the divider edge moves by N/f - 4 ns a cycle, saturating at one reference period
+- beyond the dead zone of the dz code, a helper pulse of the excess width steps vctrl by
+  20 uA times the width over C1 and moves the edge by the frequency jump of 20 uA through R1
+- with en_sspd the detector sees the edge modulo the ring period through a sine, corrects a
+  quarter of it and integrates the rest into vctrl, and inwin is high within 20 ps
+
+The dead zones are the fll bench's figures at each corner. cnt_clk is a clock at a quarter of the
+plant's frequency, restarted only when that frequency changes. The tuning tables are generated
+files under ``benches/logic/tables/``, made by ``benches/logic/tables.py`` from the ring bench's
+tuning table of each corner.
+
+The expected band of every search is the model's (``model/search.py``) on the same table, with
+the count of a window the whole fvco/4 periods at vmid. Each search is also checked window by
+window: the windows must be the model's trials in order and length, every count must be the
+table's or one more, the band must settle 5 cycles before every window (the first window
+opens 30 cycles after the bias start), and the model run on the counts that the logic read must
+give the logic's band. In every cycle the bench checks that the divider code is p = 0, ext = 0,
+the preset is on and both loops are off inside a count window, that acquisition uses DZ_ACQ,
+that TRACK uses DZ_HOLD with the helper on, and that the kick falls inside the bias start.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - Set-up
+     - Expected
+   * - every_n[CORNER,N]
+     - N = 10 to 20 at the table of each corner, TRIM_SLOPE = -3
+     - Model's band, its trials, CP_TRIM by the formula, divider code for N, COUNT, LOCK
+   * - beyond_range[above]
+     - N = 20 with the ring at half the table's frequency
+     - CAL_ERR, band 16, preset held, no lock attempted
+   * - beyond_range[below]
+     - N = 10 with the ring at twice the table's frequency
+     - As above
+   * - neighbour
+     - Target 0.05 of a band step above the vmid frequency of the band the search must keep
+     - Approximation ends one band faster, the neighbour check moves to the model's band, LOCK
+   * - cycle_slip
+     - In lock at N = 20, a 4 mV step on vctrl
+     - One ring period slipped with no helper pulse, LOL from inwin, LOCK back without a search,
+       LOL cleared by writing 1
+   * - slow_drift
+     - In lock, the ring slows by 50 ppm a cycle
+     - LOL when vctrl reaches the top of the table, no new search without AUTO_RECAL
+   * - auto_recal
+     - In lock with AUTO_RECAL, the ring drops 10 %
+     - LOL, a new search to the model's band for the moved ring, LOCK again
+   * - bad_n
+     - Writes of N = 9, 21 and 31 after N = 12
+     - Refused with pslverr, BAD_N set, N = 12 kept, nothing started, BAD_N cleared by writing 1
+   * - band_override
+     - BAND_OVR with BAND = 7, N = 17
+     - No count window, b = 7, LOCK
+   * - cp_override
+     - CP_OVR with TRIM_BASE = 11, TRIM_SLOPE = 5, N = 20
+     - t = 11 where the formula gives 3
+   * - start_during_search
+     - START at N = 19 during a search for N = 14
+     - A clean search for N = 19, LOCK
+   * - reset_mid_search
+     - rst_n low during a search for N = 15, then START again
+     - Reset values on every output and register, then a clean search and LOCK
+   * - synthesis
+     - Yosys on the RTL
+     - No latch, warning or check problem
+
+A failed check is printed as a miss and counted in logic.failures, and a case that raises an
+error or leaves no record counts as one more. The reset test (``benches/logic/reset_tb.sv``) is a
+plain Icarus testbench. It holds rst_n low with both clocks stopped and reads every output at
+every register address, then runs both clocks, releases reset and samples every output for 64
+cycles and at every address again. Each unknown (x or z) output bit in a sample counts in
+logic.reset_unknowns.
+
+Results
+-------
+
+The figures below come from the RTL in Icarus around the plant, run by
+``signoff sim signoff/jasfab.toml logic``, with the tt table generated from the schematic ring
+bench's table in ``doc/ring_tuning_tt.csv`` (two vctrl points in most bands, seven in band 4).
+They are not from a transistor simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - logic.cases
+     - 23
+   * - logic.failures
+     - 0
+   * - logic.reset_unknowns
+     - 0 (81 samples)
+   * - CPU time of the bench
+     - 12 to 15 s
+
+.. list-table:: Bands at tt (every_n)
+   :header-rows: 1
+
+   * - N
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+     - 17
+     - 18
+     - 19
+     - 20
+   * - Band (logic and model)
+     - 17
+     - 15
+     - 13
+     - 11
+     - 10
+     - 8
+     - 8
+     - 7
+     - 6
+     - 5
+     - 4
+   * - Cycles from CAL_DONE to LOCK
+     - 159
+     - 159
+     - 160
+     - 118
+     - 159
+     - 156
+     - 158
+     - 160
+     - 165
+     - 124
+     - 133
+   * - Plant's vctrl in lock (V)
+     - 0.384
+     - 0.381
+     - 0.380
+     - 0.337
+     - 0.384
+     - 0.304
+     - 0.424
+     - 0.382
+     - 0.372
+     - 0.332
+     - 0.340
+
+The lock cycles measure the plant, not the loop, whose lock time is the model's lock_time rows.
+In cycle_slip the loss is reported 8 cycles after the step and LOCK returns 97 cycles later. In
+slow_drift lock is lost 2703 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
+moves from band 4 to band 3.
+
+The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives
+35 misses.
