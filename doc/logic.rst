@@ -265,7 +265,7 @@ clears CAL_DONE, CAL_ERR and LOCK. EN low returns to idle at once and aborts any
      - DZ_ACQ
      - 16
      - 0, 0
-     - after 25 cycles, kick high in its 21st
+     - after 25 cycles, with kick high for one cycle near the end
    * - SEARCH
      - 1, 1, 0, 0
      - DZ_ACQ
