@@ -39,6 +39,7 @@ RESET_OUTPUTS = {"b": 16, "t": 8, "dz": 0, "p": 0, "ext": 0, "en_bias": 0, "en_s
 
 SEQUENCER_BIAS = 1
 LOCK_LIMIT = 3000
+SIM_LIMIT_US = 100
 SETTLE_CYCLES = bandsearch.SETTLE_CYCLES
 PRESET_CYCLES = bandsearch.PRESET_CYCLES
 
@@ -342,7 +343,7 @@ async def lock_from_start(bench, n, **settings):
 
 # cases
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 @cocotb.parametrize(corner=CORNERS, n=list(N_RANGE))
 async def every_n(dut, corner, n):
     case = Case(f"every_n[{corner},{n}]")
@@ -368,7 +369,7 @@ async def every_n(dut, corner, n):
               vctrl=round(bench.plant.vctrl, 4))
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 @cocotb.parametrize(end=["above", "below"])
 async def beyond_range(dut, end):
     case = Case(f"beyond_range[{end}]")
@@ -392,7 +393,7 @@ async def beyond_range(dut, end):
     case.save(band=bench.controls.b)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def neighbour(dut):
     # target 0.05 of a band step above the vmid frequency of the band below the search's end
     case = Case("neighbour")
@@ -429,7 +430,7 @@ async def locked_bench(dut, case, n=20, auto_recal=0):
     return bench, expected
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def cycle_slip(dut):
     case = Case("cycle_slip")
     bench, expected = await locked_bench(dut, case)
@@ -456,7 +457,7 @@ async def cycle_slip(dut):
     case.save(slipped=slipped, lost_after=lost, relocked_after=relocked)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def slow_drift(dut):
     case = Case("slow_drift")
     bench, expected = await locked_bench(dut, case)
@@ -477,7 +478,7 @@ async def slow_drift(dut):
     case.save(lost_after=lost, vctrl=round(bench.plant.vctrl, 4))
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def auto_recal(dut):
     case = Case("auto_recal")
     n = 20
@@ -504,7 +505,7 @@ async def auto_recal(dut):
               relocked_after=relocked)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def bad_n(dut):
     case = Case("bad_n")
     bench = Bench(dut, case, "tt")
@@ -529,7 +530,7 @@ async def bad_n(dut):
     case.save()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def band_override(dut):
     case = Case("band_override")
     n = 17
@@ -546,7 +547,7 @@ async def band_override(dut):
     case.save(band=bench.controls.b, lock_cycles=lock_cycles)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def cp_override(dut):
     case = Case("cp_override")
     n = 20
@@ -568,7 +569,7 @@ async def cp_override(dut):
     case.save(trim=bench.controls.t)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def start_during_search(dut):
     case = Case("start_during_search")
     bench = Bench(dut, case, "tt")
@@ -589,7 +590,7 @@ async def start_during_search(dut):
     case.save(band=bench.controls.b, lock_cycles=lock_cycles)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
 async def reset_mid_search(dut):
     case = Case("reset_mid_search")
     n = 15

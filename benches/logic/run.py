@@ -206,7 +206,7 @@ def main():
         lines.append(run_synthesis(folder))
         cases, misses = parse_results(lines, {**tests, "synthesis": True})
         unknowns = run_reset_test(folder)
-    except (BenchError, subprocess.TimeoutExpired, OSError) as exc:
+    except (BenchError, subprocess.SubprocessError, OSError) as exc:
         print(f"logic: {exc}", file=sys.stderr)
         return 1
 
