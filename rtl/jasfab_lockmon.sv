@@ -11,8 +11,8 @@ module jasfab_lockmon #(
 );
 
   logic [6:0] inwin_run;
-  logic [7:0] outside_history;
-  logic [7:0] pulse_history;
+  logic [6:0] outside_history;
+  logic [6:0] pulse_history;
   logic [7:0] outside_next;
   logic [7:0] pulse_next;
 
@@ -23,8 +23,8 @@ module jasfab_lockmon #(
     four_of_eight = ones >= 4;
   endfunction
 
-  assign outside_next = {outside_history[6:0], ~inwin};
-  assign pulse_next   = {pulse_history[6:0], helper_pulse};
+  assign outside_next = {outside_history, ~inwin};
+  assign pulse_next   = {pulse_history, helper_pulse};
 
   // inwin is low while the detector settles after the hand-over, so the
   // inwin rule is armed only once lock has been reported
@@ -42,8 +42,8 @@ module jasfab_lockmon #(
       lock            <= 1'b0;
       loss            <= 1'b0;
     end else begin
-      outside_history <= outside_next;
-      pulse_history   <= pulse_next;
+      outside_history <= outside_next[6:0];
+      pulse_history   <= pulse_next[6:0];
       loss            <= 1'b0;
       if (four_of_eight(pulse_next) || (lock && four_of_eight(outside_next))) begin
         loss            <= 1'b1;
