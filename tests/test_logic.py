@@ -186,6 +186,11 @@ def test_parse_results_counts_misses_and_crashes():
     assert len(misses) == 4
 
 
+def test_case_notes():
+    lines = ['{"case": "a", "checks": [], "notes": ["one", "two"]}', '{"case": "b", "checks": []}', ""]
+    assert run.case_notes(lines) == [("a", "one"), ("a", "two")]
+
+
 def test_parse_results_refuses_garbled_input(tmp_path):
     tests = {"neighbour": True}
     for lines in (["{not json"], ['{"case": "neighbour"}'], ['{"case": "neighbour", "checks": [1]}'],

@@ -64,6 +64,7 @@ class Case:
     def __init__(self, name):
         self.name = name
         self.checks = []
+        self.notes = []
 
     def check(self, name, ok, detail=""):
         self.checks.append({"check": name, "ok": bool(ok), "detail": str(detail)})
@@ -72,7 +73,8 @@ class Case:
 
     def save(self, **facts):
         with open(RESULTS, "a") as handle:
-            handle.write(json.dumps({"case": self.name, "checks": self.checks, **facts}) + "\n")
+            handle.write(json.dumps({"case": self.name, "checks": self.checks, "notes": self.notes,
+                                     **facts}) + "\n")
 
 
 class Bench:
@@ -277,14 +279,21 @@ async def start_search(bench, n, base=TRIM_BASE, slope=TRIM_SLOPE, cp_override=0
 def check_search(bench, n, windows, expected):
     case = bench.case
     rtl = [(window["band"], window["cycles"]) for window in windows]
-    model = [(trial.band, trial.cycles) for trial in expected.trials]
-    case.check("count windows follow the model's trials", rtl == model, f"logic {rtl}, model {model}")
+    try:
+        replay = bandsearch.search(bench.read_counts(windows), n, reach_q8=REACH_Q8)
+        model = [(trial.band, trial.cycles) for trial in replay.trials]
+        same = rtl == model and replay.band == bench.controls.b and \
+            replay.cal_err == bool(bench.dut.u_seq.cal_error.value)
+        detail = f"logic {rtl} to band {bench.controls.b}, model {model} to band {replay.band}"
+    except KeyError as exc:
+        same, detail = False, exc
+    case.check("windows and band follow the model run on the logic's counts", same, detail)
 
     count = bench.count_function()
     wrong = [(window["band"], window["cycles"], window["count"]) for window in windows
              if window["count"] is None
              or not 0 <= window["count"] - count(window["band"], window["cycles"]) <= 1]
-    case.check("every count within one edge of the table", not wrong, f"off: {wrong}")
+    case.check("every count the table's or one more", not wrong, f"off: {wrong}")
 
     settles = sorted({window["settle"] for window in windows[1:]})
     case.check(f"band settles {SETTLE_CYCLES} cycles before each window", settles == [SETTLE_CYCLES],
@@ -293,13 +302,10 @@ def check_search(bench, n, windows, expected):
     case.check(f"first window opens {PRESET_CYCLES} + {SETTLE_CYCLES} cycles after bias start",
                first == PRESET_CYCLES + SETTLE_CYCLES, f"opens {first} cycles after en_bias")
 
-    try:
-        replay = bandsearch.search(bench.read_counts(windows), n, reach_q8=REACH_Q8)
-        same = replay.band == bench.controls.b and replay.cal_err == bool(bench.dut.u_seq.cal_error.value)
-        detail = f"model on the logic's counts: band {replay.band}, logic band {bench.controls.b}"
-    except KeyError as exc:
-        same, detail = False, exc
-    case.check("model on the logic's own counts gives the logic's band", same, detail)
+    # a count can end one edge above the phase-0 model's, which may move a trial but not the band
+    ideal = [(trial.band, trial.cycles) for trial in expected.trials]
+    if rtl != ideal:
+        case.notes.append(f"trials differ from the phase-0 model: logic {rtl}, model {ideal}")
 
 
 async def check_lock(bench, n, expected, limit=LOCK_LIMIT, slope=TRIM_SLOPE, base=TRIM_BASE):

@@ -82,6 +82,16 @@ def parse_results(lines, tests):
     return len(set(cases) | set(tests)), misses
 
 
+def case_notes(lines):
+    """(case, note) for every note that the case records carry."""
+    notes = []
+    for line in lines:
+        if line.strip():
+            record = json.loads(line)
+            notes += [(record["case"], note) for note in record.get("notes", [])]
+    return notes
+
+
 def read_junit(path):
     """Test name (as its case is named) to True when it passed, from cocotb's results file."""
     try:
@@ -210,6 +220,8 @@ def main():
         print(f"logic: {exc}", file=sys.stderr)
         return 1
 
+    for case, note in case_notes(lines):
+        print(f"note: {case}: {note}")
     for case, check, detail in misses:
         print(f"miss: {case}: {check}: {detail}")
     print(f"failures = {len(misses)}")
