@@ -358,7 +358,7 @@ then searches again without end (see the design failures).
 Synthesis
 ---------
 
-Yosys with read_slang synthesises jasfab_ctrl into 221 flip-flops and 1366 generic cells, with
+Yosys with read_slang synthesises jasfab_ctrl into 221 flip-flops and 1361 generic cells, with
 no latch, no warning and no problem from its check pass. The logic bench repeats this on every
 run.
 
@@ -385,10 +385,10 @@ tuning table of each corner.
 
 The expected band of every search is the model's (``model/search.py``) on the same table, with
 the count of a window the whole fvco/4 periods at vmid. Each search is also checked window by
-window: the windows must be the model's trials in order and length, every count must be the
-table's or one more, the band must settle 5 cycles before every window (the first window
-opens 30 cycles after the bias start), and the model run on the counts that the logic read must
-give the logic's band. In every cycle the bench checks that the divider code is p = 0, ext = 0,
+window. The model, run on the counts that the logic read, must give the logic's windows in order
+and length and the logic's band. Every count must be the table's or one more, because the
+counter's phase at the window's start is not known. The band must settle 5 cycles before every
+window, and the first window must open 30 cycles after the bias start. In every cycle the bench checks that the divider code is p = 0, ext = 0,
 the preset is on and both loops are off inside a count window, that acquisition uses DZ_ACQ,
 that TRACK uses DZ_HOLD with the helper on, and that the kick falls inside the bias start.
 
@@ -450,9 +450,11 @@ Results
 -------
 
 The figures below come from the RTL in Icarus around the plant, run by
-``signoff sim signoff/jasfab.toml logic``, with the tt table generated from the schematic ring
-bench's table in ``doc/ring_tuning_tt.csv`` (two vctrl points in most bands, seven in band 4).
-They are not from a transistor simulation.
+``signoff sim signoff/jasfab.toml logic``. They are not from a transistor simulation. The tables
+were generated from the schematic ring bench at each corner: tt from ``doc/ring_tuning_tt.csv``,
+ss_hot from ``signoff sim signoff/jasfab.toml ring --corner ss_hot`` and ff_cold from
+``signoff sim signoff/jasfab.toml ring --corner ff_cold --at wscale=1``. Those runs measured two
+vctrl points in every band but band 4 at tt.
 
 .. list-table::
    :header-rows: 1
@@ -460,15 +462,15 @@ They are not from a transistor simulation.
    * - Figure
      - Value
    * - logic.cases
-     - 23
+     - 45
    * - logic.failures
      - 0
    * - logic.reset_unknowns
      - 0 (81 samples)
    * - CPU time of the bench
-     - 12 to 15 s
+     - 16 to 20 s
 
-.. list-table:: Bands at tt (every_n)
+.. list-table:: Band chosen by the logic and the model (every_n)
    :header-rows: 1
 
    * - N
@@ -483,7 +485,7 @@ They are not from a transistor simulation.
      - 18
      - 19
      - 20
-   * - Band (logic and model)
+   * - tt
      - 17
      - 15
      - 13
@@ -495,35 +497,44 @@ They are not from a transistor simulation.
      - 6
      - 5
      - 4
-   * - Cycles from CAL_DONE to LOCK
-     - 159
-     - 159
-     - 160
-     - 118
-     - 159
-     - 156
-     - 158
-     - 160
-     - 165
-     - 124
-     - 133
-   * - Plant's vctrl in lock (V)
-     - 0.384
-     - 0.381
-     - 0.380
-     - 0.337
-     - 0.384
-     - 0.304
-     - 0.424
-     - 0.382
-     - 0.372
-     - 0.332
-     - 0.340
+   * - ss_hot
+     - 8
+     - 7
+     - 6
+     - 5
+     - 4
+     - 4
+     - 3
+     - 3
+     - 2
+     - 2
+     - 1
+   * - ff_cold
+     - 31
+     - 29
+     - 25
+     - 23
+     - 20
+     - 18
+     - 16
+     - 15
+     - 13
+     - 12
+     - 10
 
-The lock cycles measure the plant, not the loop, whose lock time is the model's lock_time rows.
+The search takes 378 cycles from the START write to CAL_DONE (303 at ff_cold with N = 10, where
+band 31 needs no neighbour window). The plant then locks 99 to 165 cycles after CAL_DONE, which
+measures the plant and not the loop, whose lock time is the model's lock_time rows.
+
+At ff_cold with N = 14 the 32-cycle count of band 20 lies within one edge of its target, so the
+counter's phase decides that trial. The logic kept band 20 where the model, counting from a
+rising edge, rejects it. The later trials differ, and both end on band 20. The bench prints this
+as a note.
+
 In cycle_slip the loss is reported 8 cycles after the step and LOCK returns 97 cycles later. In
 slow_drift lock is lost 2703 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
 moves from band 4 to band 3.
 
 The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives
-35 misses.
+35 misses in the fault run of logic_failures with the tt table alone, and 41 with the tables of
+all three corners.
