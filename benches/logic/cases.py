@@ -23,7 +23,6 @@ from registers import (COUNT, CTRL, DZ, DZ_ACQUIRE, DZ_HOLD, STATUS, TRIM, TRIM_
 TABLES = Path(os.environ.get("LOGIC_TABLES", Path(__file__).resolve().parent / "tables"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 REACH_Q8 = int(os.environ.get("LOGIC_REACH_Q8", bandsearch.REACH_Q8))
-CORNERS = sorted(path.stem for path in TABLES.glob("*.csv"))
 N_RANGE = range(10, 21)
 
 # helper dead zones (s) by code dz1 dz0, from the fll bench at each corner
@@ -47,6 +46,10 @@ PRESET_CYCLES = bandsearch.PRESET_CYCLES
 def corner_vdd():
     limits = tomllib.loads((ROOT / "signoff" / "jasfab.limits.toml").read_text())
     return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
+
+
+# every corner of the specification needs its table, so a missing one fails its cases
+CORNERS = list(corner_vdd())
 
 
 class Scaled:
