@@ -312,9 +312,9 @@ from band 0, each bit from 4 down to 0 is tried: the trial band is applied, the 
 5 reference cycles, and fvco/4 rising edges are counted over 32 cycles (bits 4, 3 and 2) or 64
 cycles (bits 1 and 0). The trial is kept when the count is at least N·W/4.
 
-The neighbour check then compares the band b left by the approximation with b + 1. The one of
-the pair that was not counted over 64 cycles as the last trial is counted in one more 64-cycle
-window (none when b = 31), and the band whose count is nearer 16·N is kept, a tie keeping
+The neighbour check then compares the band b left by the approximation with b + 1. The last
+trial has already given one of the pair a 64-cycle count, and the other is counted in one more
+64-cycle window (none when b = 31). The band whose count is nearer 16·N is kept, and a tie keeps
 b + 1. The search succeeds when that count is within (16·N·REACH_Q8) >> 8 of 16·N. Otherwise
 CAL_ERR is set, the ring is held at band 16 with the preset on, and no lock is attempted.
 REACH_Q8 is a parameter of jasfab_ctrl (16 by default, the model's value).
@@ -376,7 +376,7 @@ RTL in Icarus 13 under cocotb 2.1.0 and closes the loops around it with a per-cy
 - beyond the dead zone of the dz code, a helper pulse of the excess width steps vctrl by
   20 uA times the width over C1 and moves the edge by the frequency jump of 20 uA through R1
 - with en_sspd the detector sees the edge modulo the ring period through a sine, corrects a
-  quarter of it and integrates the rest into vctrl, and inwin is high within 20 ps
+  quarter of it at once and integrates 2 % of it into vctrl, and inwin is high within 20 ps
 
 The dead zones are the fll bench's figures at each corner. cnt_clk is a clock at a quarter of the
 plant's frequency, restarted only when that frequency changes. The tuning tables are generated
