@@ -84,17 +84,6 @@ def test_tables_refuses_garbled_rows(tmp_path):
 
 # registers
 
-def test_band_trim_known_values():
-    assert registers.band_trim(8, -3, 4) == 12
-    assert registers.band_trim(8, -3, 31) == 2
-    assert registers.band_trim(8, 3, 31) == 13
-    assert registers.band_trim(8, -3, 16) == 8
-    assert registers.band_trim(2, 7, 0) == 0
-    assert registers.band_trim(14, -8, 0) == 15
-    with pytest.raises(ValueError):
-        registers.band_trim(8, 8, 0)
-
-
 def test_register_words():
     assert registers.ctrl_word(20, enable=1, start=1, auto_recal=1) == 0x1407
     assert registers.trim_word(8, -3, 1, 7, 1) == 8 | 0xD0 | 0x100 | 7 << 9 | 0x4000

@@ -14,15 +14,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import search as bandsearch  # noqa: E402
+from model import loop as loopmodel  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 from mmd import code as divider_code  # noqa: E402
 from plant import F_REF, Controls, LoopPlant, Zones  # noqa: E402
 from registers import (COUNT, CTRL, DZ, DZ_ACQUIRE, DZ_HOLD, STATUS, TRIM, TRIM_BASE,  # noqa: E402
-                       band_trim, ctrl_word, dz_word, status_fields, trim_word)
+                       ctrl_word, dz_word, status_fields, trim_word)
 
 TABLES = Path(os.environ.get("LOGIC_TABLES", Path(__file__).resolve().parent / "tables"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
-REACH_Q8 = int(os.environ.get("LOGIC_REACH_Q8", bandsearch.REACH_Q8))
+REACH_Q8 = bandsearch.REACH_Q8
 N_RANGE = range(10, 21)
 
 # helper dead zones (s) by code dz1 dz0, from the fll bench at each corner
@@ -321,7 +322,7 @@ async def check_lock(bench, n, expected, limit=LOCK_LIMIT, slope=TRIM_SLOPE, bas
     status = await bench.status()
     case.check("CAL_DONE set and CAL_ERR clear", status["cal_done"] == 1 and status["cal_err"] == 0,
                status)
-    trim = band_trim(base, slope, band)
+    trim = loopmodel.trim_code(band, base, slope)
     case.check("CP_TRIM follows the band", status["cp_trim"] == trim and bench.controls.t == trim,
                f"STATUS {status['cp_trim']}, t {bench.controls.t}, expected {trim}")
     case.check("STATUS band equals b", status["band"] == bench.controls.b,
@@ -565,7 +566,7 @@ async def cp_override(dut):
     await bench.start()
     expected = bench.expected(n)
     await lock_from_start(bench, n, base=base, slope=slope, cp_override=1)
-    formula = band_trim(base, slope, bench.controls.b)
+    formula = loopmodel.trim_code(bench.controls.b, base, slope)
     status = await bench.status()
     case.check("CP_OVR gives TRIM_BASE", bench.controls.t == base and status["cp_trim"] == base,
                f"t {bench.controls.t}, STATUS {status['cp_trim']}, base {base}, by band {formula}")
@@ -621,8 +622,12 @@ async def reset_mid_search(dut):
     dut.rst_n.value = 1
     await ClockCycles(dut.ref_clk, 4)
     words = [await bench.read(address) for address in (CTRL, TRIM, DZ)]
-    case.check("registers back at their defaults", words == [16 << 8, trim_word(8, 0), dz_word()],
-               [f"{word:#06x}" for word in words])
+    defaults = [16 << 8, trim_word(loopmodel.TRIM_BASE, loopmodel.TRIM_SLOPE), dz_word()]
+    case.check("registers back at their defaults, the model's trim among them", words == defaults,
+               f"read {[f'{word:#06x}' for word in words]}, expected {[f'{word:#06x}' for word in defaults]}")
+    reach = int(dut.u_search.REACH_Q8.value)
+    case.check("REACH_Q8 of the logic is the model's", reach == bandsearch.REACH_Q8,
+               f"logic {reach}, model {bandsearch.REACH_Q8}")
     expected = bench.expected(n)
     first, _ = await lock_from_start(bench, n)
     check_search(bench, n, bench.windows[first:], expected)

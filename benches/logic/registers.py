@@ -16,13 +16,6 @@ def dz_word(acquire=DZ_ACQUIRE, hold=DZ_HOLD):
     return acquire | hold << 2
 
 
-def band_trim(base, slope, band):
-    """CP_TRIM for a band: TRIM_BASE plus the signed slope times (band - 16), over 8, floored."""
-    if not -8 <= slope <= 7:
-        raise ValueError(f"TRIM_SLOPE {slope} is outside -8 to 7")
-    return max(0, min(15, base + ((slope * (band - 16)) >> 3)))
-
-
 def status_fields(word):
     return {"lock": word & 1, "lol": word >> 1 & 1, "cal_done": word >> 2 & 1,
             "cal_err": word >> 3 & 1, "bad_n": word >> 4 & 1, "band": word >> 5 & 0x1F,

@@ -18,8 +18,6 @@ HERE = Path(__file__).resolve().parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "jasfab_ctrl"
 
-sys.path.insert(0, str(ROOT))
-from model import search as bandsearch  # noqa: E402
 
 
 class BenchError(Exception):
@@ -185,11 +183,10 @@ def run_cases(folder):
     results = build / "cases.jsonl"
     junit = build / "results.xml"
     runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, always=True,
-                 parameters={"REACH_Q8": bandsearch.REACH_Q8}, timescale=("1ns", "1fs"),
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, always=True, timescale=("1ns", "1fs"),
                  log_file=build / "build.log")
     environment = {"LOGIC_RESULTS": str(results), "LOGIC_TABLES": str(HERE / "tables"),
-                   "LOGIC_REACH_Q8": str(bandsearch.REACH_Q8), "COCOTB_RANDOM_SEED": "1"}
+                   "COCOTB_RANDOM_SEED": "1"}
     try:
         runner.test(hdl_toplevel=TOP, test_module="cases", test_dir=HERE, build_dir=build,
                     results_xml=str(junit), extra_env=environment, log_file=build / "cases.log")
