@@ -236,8 +236,8 @@ A CTRL write whose N is outside 10 to 20 is refused whole: no field changes, STA
 effect, BAD_N is set and pslverr is returned. An accepted CTRL write clears BAD_N. N is taken
 when the sequence starts, so a later write of N acts at the next START. TRIM_SLOPE, TRIM_BASE,
 CP_OVR and the band fields are read when the sequence reaches the step that uses them, and the
-DZ fields are read in every cycle. The reset values of TRIM_BASE, TRIM_SLOPE and the DZ codes are
-placeholders until the model sets the trim defaults.
+DZ fields are read in every cycle. TRIM_BASE and TRIM_SLOPE reset to the model's trim defaults,
+and the bench checks that they and REACH_Q8 agree with the model.
 
 Sequence
 --------
