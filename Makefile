@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll logic sizing sizes plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll logic logic-tables sizing sizes plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,14 @@ ring mmd outbuf sspd fll: setup
 
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic bench's ring tables, from fresh ring bench runs at every corner
+logic-tables: setup
+	for corner in tt ss_hot ff_cold; do \
+	  $(SIGNOFF) sim -j 1 $(CONFIG) ring --corner $$corner --at wscale=1 && \
+	  $(PY) benches/logic/tables.py $$corner build/signoff/jasfab.sim.ring/spec/ring/$${corner}_wscale_1.0/ring_tuning.csv \
+	    --run "signoff sim signoff/jasfab.toml ring --corner $$corner --at wscale=1" || exit 1; \
+	done
 
 pytest: setup
 	$(PY) -m pytest -q tests
