@@ -1,12 +1,10 @@
-"""Per-reference-cycle stand-in for the analog loop around jasfab_ctrl."""
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 F_REF = 250e6
 FLL_CURRENT = 20e-6
 R1 = 20e3
 C1 = 3.7e-12
-C2 = 70e-15
 
 
 def divider_ratio(p, ext):
@@ -66,7 +64,6 @@ class LoopPlant:
     vctrl: float = 0.0
     error: float = 0.0
     drift: float = 0.0
-    log: list = field(default_factory=list)
 
     @property
     def vmid(self):

@@ -1,8 +1,4 @@
-"""Logic bench: the cocotb cases around the loop plant, synthesis, then the Icarus reset test.
-
-Prints failures, cases and reset_unknowns as name = number. Exits non-zero
-when a simulation cannot be built or run, or leaves no readable result.
-"""
+"""Exits non-zero when a simulation cannot be built or run, or leaves no readable result."""
 import json
 import os
 import re
