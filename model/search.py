@@ -9,8 +9,9 @@ SETTLE_CYCLES = 5
 PRESET_CYCLES = 25
 HOLD_BAND = 16
 
-# least fine excursion from vmid, in 1/256 of the target, over bands and corners
-REACH_Q8 = 16
+# Between the largest half band step near the targets (5.6 % at tt) and the least fine
+# excursion from vmid (8.2 % at tt and ss_hot), from the ring tables of the three corners.
+REACH_Q8 = 18
 
 
 @dataclass
@@ -89,11 +90,12 @@ def ideal_count(tuning, band, cycles, vmid, f_ref=F_REF, phase=0.0):
     return int(math.floor(edges + phase))
 
 
-def reach_q8(tunings, vmid, low=None, high=None):
+def reach_q8(tunings, vmid, low=None, high=None, n_min=10):
     """Least fine excursion from vmid over every band of every table, in Q8.
 
     low and high bound the vctrl range the search may rely on (the measured
-    range of each band when None).
+    range of each band when None). One count of the 64-cycle window at the
+    lowest N is taken off, because the count is truncated.
     """
     least = math.inf
     for tuning in tunings:
@@ -107,6 +109,7 @@ def reach_q8(tunings, vmid, low=None, high=None):
 
             # the logic compares against the target, not the vmid count
             least = min(least, (top - centre) / top, (centre - bottom) / centre)
+    least -= 1 / target_count(n_min, CHECK_WINDOW)
     if not math.isfinite(least) or least <= 0:
         raise ValueError("no band reaches either side of vmid")
     return int(math.floor(least * 256))

@@ -1,0 +1,508 @@
+"""Block characterisation at one corner for the phase-domain model.
+
+The ring's tuning, the detector's characteristic and trim, and the helper's
+currents and dead zones come from the functions of the ring, sspd and fll
+benches. The pulser timing, the leakage into vctrl and the ring's vctrl gate
+capacitance are measured here in small decks of their own.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
+
+import ngspice_run  # noqa: E402
+import waveforms  # noqa: E402
+from model import loop, search  # noqa: E402
+from model.startup import COUNT_PHASES, N_RANGE, Corner  # noqa: E402
+from model.tuning import Tuning  # noqa: E402
+
+VCTRL_MARGIN = 0.15
+FINE_POINTS = 7
+COARSE_POINTS = 3
+DETECTOR_FREQUENCIES = (2.5e9, 5.0e9)
+DETECTOR_POINTS = 21
+DETECTOR_SPAN = 0.45
+TREF = 1 / search.F_REF
+EDGE = 20e-12
+DZ_ACQ = "00"
+DZ_HOLD = "10"
+
+
+class Environment:
+    def __init__(self):
+        keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+        missing = [key for key in keys if not os.environ.get(key)]
+        if missing:
+            raise RuntimeError("not run by signoff, missing " + " ".join(missing))
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.temperature = float(os.environ["SIGNOFF_TEMP"])
+        self.rspread = float(os.environ.get("SIGNOFF_RSPREAD", "nan"))
+        self.cspread = float(os.environ.get("SIGNOFF_CSPREAD", "nan"))
+        self.wscale = float(os.environ.get("SIGNOFF_WSCALE", "nan"))
+        if not all(np.isfinite([self.rspread, self.cspread, self.wscale])):
+            raise RuntimeError("rspread, cspread or wscale missing from the corner")
+
+    @property
+    def window(self):
+        return VCTRL_MARGIN, self.vdd - VCTRL_MARGIN
+
+    def run(self, name, lines):
+        deck = self.folder / f"{name}.sp"
+        data = self.folder / f"{name}.txt"
+        if data.exists():
+            data.unlink()
+        deck.write_text("\n".join(lines) + "\n")
+        return ngspice_run.run(deck, self.folder / f"{name}.log")
+
+
+def needed(module, name):
+    function = getattr(module, name, None)
+    if function is None:
+        raise RuntimeError(f"benches/{module.__name__}.py has no {name}()")
+    return function
+
+
+# ring
+
+def tuning_rows(env):
+    """vmid and the window ends of every band, seven points in the bands the search keeps."""
+    import ring
+    table = needed(ring, "tuning_table")
+    rows = table(env.folder, env.header, env.netlist, env.vdd, points=COARSE_POINTS,
+                 bands=range(32), processes=2)
+    kept = kept_bands(rows, env.vdd / 2)
+    fine = table(env.folder, env.header, env.netlist, env.vdd, points=FINE_POINTS,
+                 bands=sorted(kept), processes=2)
+    others = [tuple(row) for row in rows if row[0] not in kept]
+    return sorted(others + [tuple(row) for row in fine])
+
+
+def kept_bands(rows, vmid):
+    """Bands that the search keeps for N = 10 to 20 on a table, over the count phases."""
+    tuning = Tuning(rows)
+    kept = set()
+    for n in N_RANGE:
+        for phase in COUNT_PHASES:
+            def count(band, cycles):
+                return int(np.floor(tuning.frequency(band, vmid) / 4 * cycles / search.F_REF
+                                    + phase))
+            kept.add(search.search(count, n).band)
+    return kept
+
+
+def landing_bands(rows):
+
+    """Bands whose window holds some N times f_ref, and their neighbours."""
+    ends = {}
+    for band, _, frequency in rows:
+        low, high = ends.get(band, (np.inf, 0.0))
+        ends[band] = (min(low, frequency), max(high, frequency))
+    found = set()
+    for n in N_RANGE:
+        target = n * search.F_REF
+        for band, (low, high) in ends.items():
+            if low <= target <= high:
+                found.update(b for b in (band - 1, band, band + 1) if b in ends)
+    return found
+
+
+def vctrl_capacitance(env, band=16):
+    """Capacitance of the ring's vctrl pins while it runs, by lock-in on a small sine.
+
+    The DC point of the ring does not solve (the gate-only load devices
+    leave floating thermal nodes), so the ring runs from .ic and vctrl
+    carries 10 mV at 1 GHz on vmid through a source that also reads the
+    current.
+    """
+    vmid = env.vdd / 2
+    amplitude, frequency, start, stop = 0.01, 1e9, 1e-9, 6e-9
+    lines = ["ring vctrl capacitance", f".include {env.header}", f".include {env.netlist}",
+             f".include {ROOT / 'circuits' / 'ring.sp'}", ".option method=trap",
+             "Vdd vdd 0 {vdd}", f"Vtune vctrl 0 sin({vmid:.4f} {amplitude} {frequency:.4g})",
+             "Rkick kick 0 10k"]
+    lines += [f"Rb{bit} b{bit} {'vdd' if (band >> bit) & 1 else '0'} 10k" for bit in range(5)]
+    lines += ["xring vdd 0 vctrl b0 b1 b2 b3 b4 kick p1 n1 p2 n2 p3 n3 p4 n4 ring",
+              ".ic " + " ".join(f"v({node})={level * env.vdd:.3f}" for node, level in
+                                zip(("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"),
+                                    (1, 0, 0, 1, 1, 0, 0, 1))),
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 2p uic", "wrdata vctrl_cap.txt i(vtune)", ".endc", ".end"]
+    env.run("vctrl_cap", lines)
+    data = waveforms.read_wrdata(env.folder / "vctrl_cap.txt", ["i(vtune)"])
+    t = data["time"]
+    inside = t >= start
+    t, current = t[inside], -data["i(vtune)"][inside]
+    omega = 2 * np.pi * frequency
+    in_phase = np.trapezoid(current * np.cos(omega * t), t)
+    weight = np.trapezoid(np.cos(omega * t) ** 2, t)
+    capacitance = in_phase / weight / (amplitude * omega)
+    if not 0 < capacitance < 1e-12:
+        raise ValueError(f"ring vctrl capacitance implausible: {capacitance:.3g} F")
+    return float(capacitance)
+
+
+# detector
+
+def detector_tables(env, vmid):
+    import sspd
+    characteristic = needed(sspd, "characteristic")
+    tables = {}
+    for frequency in DETECTOR_FREQUENCIES:
+        errors = np.linspace(-DETECTOR_SPAN, DETECTOR_SPAN, DETECTOR_POINTS) / frequency
+        currents = np.asarray(characteristic(env.folder, env.header, env.netlist, env.vdd,
+                                             frequency, vmid, loop.MIDDLE_CODE, errors),
+                              dtype=float)
+        if currents.shape != errors.shape or not np.all(np.isfinite(currents)):
+            raise ValueError(f"detector characteristic at {frequency / 1e9} GHz is unusable")
+        tables[frequency] = (errors, currents)
+    return tables
+
+
+def trim_ratios(env, vmid):
+    import sspd
+    ratios = np.asarray(needed(sspd, "trim_ratios")(env.folder, env.header, env.netlist,
+                                                    env.vdd, vmid), dtype=float)
+    if ratios.shape != (16,) or not np.all(ratios > 0):
+        raise ValueError(f"trim ratios unusable: {ratios}")
+    return [float(ratio) for ratio in ratios]
+
+
+def pulser_timing(env):
+    """Delay from the sampling instant to the pump window, and the window's duty."""
+    vdd = env.vdd
+    lines = ["pulser timing", f".include {env.header}", f".include {env.netlist}",
+             ".option method=trap", "Vdd vdd 0 {vdd}", "Vdd_drive vdd_drive 0 {vdd}",
+             f"Vref_src ref_src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} {TREF / 2 - EDGE} {TREF})",
+             "xref_drive 0 vdd_drive ref_src ref INVx2_ASAP7_75t_R", "Cref ref 0 {5f*wscale}",
+             "Ren en vdd 10k",
+             "xpulser vdd 0 ref en smp smpb pump pumpb pulser",
+             "Csmp smp 0 {4f*wscale}", "Csmpb smpb 0 {4f*wscale}",
+             "Cpump pump 0 {3f*wscale}", "Cpumpb pumpb 0 {3f*wscale}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {1e-9 + 1.5 * TREF:.4e} 0 2p uic",
+             "wrdata pulser_timing.txt v(ref) v(smp) v(pump)", ".endc", ".end"]
+    env.run("pulser_timing", lines)
+    data = waveforms.read_wrdata(env.folder / "pulser_timing.txt", ["v(ref)", "v(smp)", "v(pump)"])
+    t = data["time"]
+    half = vdd / 2
+    ref = waveforms.crossings(t, data["v(ref)"], half, "rise")
+    if ref.size < 1:
+        raise ValueError("no reference edge in the pulser run")
+    smp_fall = waveforms.crossings(t, data["v(smp)"], half, "fall")
+    pump_rise = waveforms.crossings(t, data["v(pump)"], half, "rise")
+    pump_fall = waveforms.crossings(t, data["v(pump)"], half, "fall")
+    sample = smp_fall[smp_fall > ref[0]][:1]
+    rise = pump_rise[pump_rise > ref[0]][:1]
+    if sample.size < 1 or rise.size < 1:
+        raise ValueError("no sampling instant or pump window after the reference edge")
+    fall = pump_fall[pump_fall > rise[0]][:1]
+    if fall.size < 1:
+        raise ValueError("the pump window does not close")
+    delay = float(rise[0] - sample[0])
+    duty = float((fall[0] - rise[0]) / TREF)
+    if not 0 <= delay < TREF / 4 or not 0 < duty < 0.5:
+        raise ValueError(f"pulser timing implausible: delay {delay:.3g} s, duty {duty:.3g}")
+    return delay, duty
+
+
+# helper and leakage
+
+def helper_loop(env):
+    import fll
+    up, dn = needed(fll, "pump_current")(env.folder, env.header, env.netlist, env.vdd)
+    zones = needed(fll, "dead_zones")(env.folder, env.header, env.netlist, env.vdd)
+    try:
+        acquisition = (zones["acquisition"][f"up_{DZ_ACQ}"], zones["acquisition"][f"dn_{DZ_ACQ}"])
+        hold = (zones["hold"][f"up_{DZ_HOLD}"], zones["hold"][f"dn_{DZ_HOLD}"])
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"dead zones lack {missing}: {zones}") from None
+    if not (up > 0 and dn > 0):
+        raise ValueError(f"helper pump currents unusable: {up}, {dn}")
+    return float(up), float(dn), tuple(map(float, acquisition)), tuple(map(float, hold))
+
+
+def leakage(env):
+    """Current into vctrl's filter node with the pump window shut, the helper idle and no preset.
+
+    Taken at both window ends and vmid; the value of largest magnitude is
+    kept with its sign, positive when it raises vctrl.
+    """
+    lines = ["filter node leakage", f".include {env.header}", f".include {env.netlist}",
+             "Vdd vdd 0 {vdd}", "Vnode node 0 {vdd/2}",
+             "Ibias_ref bias_gate 0 10u", "Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             ".nodeset v(bias_gate)={vdd-0.3}",
+             "Nbias_gm ib_gm bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             "Nbias_fll ib_fll bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             "Ren en vdd 10k", "Rpump pump 0 10k", "Rpumpb pumpb vdd 10k",
+             "Rup up 0 10k", "Rdn dn 0 10k", "Rpre pre 0 10k", "Vvmid vmid 0 {vdd/2}",
+             "Rhp hp hpsrc 10k", "Rhn hn hpsrc 10k", "Vhp hpsrc 0 {vdd/2}"]
+    lines += [f"Rt{bit} t{bit} {'vdd' if (loop.MIDDLE_CODE >> bit) & 1 else '0'} 10k"
+              for bit in range(4)]
+    lines += ["xgm vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 node gmpump",
+              "xfll vdd 0 up dn en ib_fll node fllpump",
+              "xlpf 0 node vctrl pre vmid lpf"]
+    low, high = env.window
+    lines += [".control", f"dc vnode {low:.4f} {high + 1e-4:.4f} {(high - low) / 2:.4f}",
+              "print i(vnode)", ".endc", ".end"]
+    values = sweep_column(env.run("leakage", lines), 3)
+
+    # the source sinks what the blocks put into the node
+    into_node = -values
+    return float(into_node[np.argmax(np.abs(into_node))])
+
+
+def sweep_column(text, count):
+    """Last column of the rows of an ngspice print of a dc sweep, which must have count rows."""
+    values = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].isdigit():
+            values.append(float(words[2]))
+    if len(values) != count:
+        raise ValueError(f"the sweep printed {len(values)} points, expected {count}")
+    return np.array(values)
+
+
+# noise
+
+RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
+RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
+KICKS = 16
+KICK_SPACING = 3
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 4e-12
+WARM_CYCLES = 4
+BIAS_POINTS = 16
+NOISE_LOW = 1e3
+NOISE_HIGH = 1e9
+
+
+def ring_deck(env, band, vctrl, title):
+    lines = [title, f".include {env.header}", f".include {env.netlist}",
+             f".include {ROOT / 'circuits' / 'ring.sp'}", ".option method=trap",
+             "Vdd vdd 0 {vdd}", "Vdd_tap vdd_tap 0 {vdd}", f"Vtune tune 0 {vctrl:.5f}",
+             "Rtune tune vctrl {10k*rspread}", "Cvctrl vctrl 0 {5f*wscale}", "Rkick kick 0 10k"]
+    lines += [f"Rb{bit} b{bit} {'vdd' if (band >> bit) & 1 else '0'} 10k" for bit in range(5)]
+    lines.append("xring vdd 0 vctrl b0 b1 b2 b3 b4 kick p1 n1 p2 n2 p3 n3 p4 n4 ring")
+    for stage in range(1, 5):
+        lines.append(f"xtap{stage} vdd_tap 0 p{stage} n{stage} t{stage}p t{stage}n tapbuf")
+        lines += [f"Ct{stage}{side} t{stage}{side} 0 {{2f*wscale}}" for side in "pn"]
+    lines.append(f".ic v(vctrl)={vctrl:.5f} " + " ".join(
+        f"v({node})={level * env.vdd:.3f}" for node, level in zip(RING_NODES, RING_START)))
+    return lines
+
+
+def kick_times(period):
+    first = WARM_CYCLES * period
+    return [first + k * KICK_SPACING * period + (k / KICKS) * period for k in range(KICKS)]
+
+
+def phase_kicks(env, band, vctrl, frequency):
+    """Phase sensitivity of node p1 (rad/C) at KICKS points of the cycle, and the waveforms.
+
+    One run carries every kick, spaced KICK_SPACING cycles apart so the
+    amplitude recovers, and a second run without kicks gives the crossings
+    to compare with. Both use the same fixed step so that their numerical
+    phase drift cancels.
+    """
+    period = 1 / frequency
+    times = kick_times(period)
+    stop = times[-1] + KICK_SPACING * period
+    step = period / 150
+    pwl = ["0 0"]
+    for time in times:
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        pwl += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {{{peak:.6e}*kickon}}",
+                f"{time + KICK_WIDTH:.6e} 0"]
+    lines = ring_deck(env, band, vctrl, "ring impulse sensitivity")
+    lines += [".param kickon=0", f"Ikick 0 p1 pwl({' '.join(pwl)})"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, on in (("isf_free", 0), ("isf_kicked", 1)):
+        lines += [f"alterparam kickon={on}", "reset",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+                  f"wrdata {name}.txt " + " ".join(f"v({node})" for node in RING_NODES),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    env.run("isf", lines)
+
+    names = [f"v({node})" for node in RING_NODES]
+    free = waveforms.read_wrdata(env.folder / "isf_free.txt", names)
+    kicked = waveforms.read_wrdata(env.folder / "isf_kicked.txt", names)
+    phases, sensitivity = isf_from_runs(free, kicked, times, KICK_CHARGE)
+    return phases, sensitivity, free
+
+
+def isf_from_runs(free, kicked, times, charge):
+    """Phase of each kick in the cycle and the phase step it caused per coulomb."""
+    rise_free = waveforms.crossings(free["time"], free["v(p1)"] - free["v(n1)"], 0.0, "rise")
+    rise_kicked = waveforms.crossings(kicked["time"], kicked["v(p1)"] - kicked["v(n1)"], 0.0,
+                                      "rise")
+    count = min(rise_free.size, rise_kicked.size)
+    if count < len(times) * 2:
+        raise ValueError(f"{count} ring crossings in the impulse-sensitivity runs")
+    rise_free, rise_kicked = rise_free[:count], rise_kicked[:count]
+    period = float(np.median(np.diff(rise_free)))
+    shift = rise_kicked - rise_free
+    if abs(shift[0]) > 1e-15:
+        raise ValueError("the runs differ before the first kick")
+
+    phases, steps = [], []
+    edges = list(times) + [rise_free[-1] + period]
+    for index, time in enumerate(times):
+        before = shift[(rise_free > edges[index] - 2 * period) & (rise_free < edges[index])]
+        after = shift[(rise_free > time + 2 * period) & (rise_free < edges[index + 1])]
+        if before.size < 1 or after.size < 1:
+            raise ValueError(f"kick {index} has no settled crossings on both sides")
+        last = rise_free[rise_free <= time]
+        if last.size < 1:
+            raise ValueError(f"kick {index} comes before the first crossing")
+        phases.append(((time - last[-1]) / period) % 1.0)
+        steps.append(-2 * np.pi * (np.median(after) - np.median(before)) / period / charge)
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(steps)[order]
+
+
+def stage_noise(env, band, vctrl, free, frequency):
+    """White PSD and flicker coefficient of the noise current into p1 at points of a cycle.
+
+    Each point holds stage 1's inputs and outputs at the voltages of the free
+    run at that instant, and .noise reads the current into p1 through a
+    current-controlled source, which adds no noise of its own.
+    """
+    period = 1 / frequency
+    t = free["time"]
+    rises = waveforms.crossings(t, free["v(p1)"] - free["v(n1)"], 0.0, "rise")
+    rises = rises[rises > WARM_CYCLES * period / 2]
+    if rises.size < 2:
+        raise ValueError("no settled cycle in the free run")
+    instants = rises[0] + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    voltages = {node: np.interp(instants, t, free[f"v({node})"]) for node in ("n4", "p4", "p1", "n1")}
+
+    lines = ["ring stage noise", f".include {env.header}", f".include {env.netlist}",
+             ".param vip=0 vin=0 vop=0 von=0", "Vdd vdd 0 {vdd}",
+             "Vip ip 0 dc {vip} ac 1", "Vin in 0 {vin}", "Vop opx 0 {vop}", "Von on 0 {von}",
+             "Vam opx op 0", "Hsense sense 0 Vam 1", f"Vctl vctrl 0 {vctrl:.5f}", "Rkick kick 0 10k"]
+    lines += [f"Rb{bit} b{bit} {'vdd' if (band >> bit) & 1 else '0'} 10k" for bit in range(5)]
+    lines += ["xstage vdd 0 ip in op on vctrl b0 b1 b2 b3 b4 kick ringstage", ".control"]
+    for index in range(BIAS_POINTS):
+        lines += [f"alterparam vip={voltages['n4'][index]:.5f}",
+                  f"alterparam vin={voltages['p4'][index]:.5f}",
+                  f"alterparam vop={voltages['p1'][index]:.5f}",
+                  f"alterparam von={voltages['n1'][index]:.5f}", "reset",
+                  f"noise v(sense) Vip dec 1 {NOISE_LOW:g} {NOISE_HIGH:g}",
+                  f"let low{index} = noise1.onoise_spectrum[0]",
+                  f"let high{index} = noise1.onoise_spectrum[length(noise1.onoise_spectrum) - 1]",
+                  f"print low{index} high{index}", "destroy all"]
+    lines += [".endc", ".end"]
+    text = env.run("stage_noise", lines)
+    low = printed(text, "low", BIAS_POINTS)
+    high = printed(text, "high", BIAS_POINTS)
+    white = high ** 2
+    flicker = np.clip(low ** 2 - white, 0.0, None) * NOISE_LOW
+    return white, flicker
+
+
+def printed(text, prefix, count):
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower().startswith(prefix):
+            suffix = words[0][len(prefix):]
+            if suffix.isdigit():
+                values[int(suffix)] = float(words[2])
+    if sorted(values) != list(range(count)):
+        raise ValueError(f"{prefix}: found {sorted(values)}, expected 0 to {count - 1}")
+    return np.array([values[index] for index in range(count)])
+
+
+def ring_noise(env, band, vctrl, frequency):
+    phases, sensitivity, free = phase_kicks(env, band, vctrl, frequency)
+    white, flicker = stage_noise(env, band, vctrl, free, frequency)
+    points = np.arange(BIAS_POINTS) / BIAS_POINTS
+    return {"band": band, "vctrl": vctrl, "frequency": frequency,
+            "isf_phase": phases.tolist(), "isf_rad_per_c": sensitivity.tolist(),
+            "noise_phase": points.tolist(), "white_a2_hz": white.tolist(),
+            "flicker_a2": flicker.tolist(), "nodes": len(RING_NODES)}
+
+
+def hold_capacitance(env):
+    """Hold capacitor of the sampler, read from the netlist at the corner's cspread."""
+    text = Path(env.netlist).read_text()
+    found = re.search(r"^Chold_p\s+\S+\s+\S+\s+\{([0-9.]+)f\*cspread\}", text, re.MULTILINE)
+    if not found:
+        raise ValueError("no Chold_p of the form {Nf*cspread} in the sampler")
+    return float(found.group(1)) * 1e-15 * env.cspread
+
+
+def pump_noise(env, vmid):
+    """Output noise current of gmpump with the window open at balance, and its gm."""
+    lines = ["gmpump noise", f".include {env.header}", f".include {env.netlist}",
+             "Vdd vdd 0 {vdd}", "Vcm cm 0 {vdd/2}", "Vdiff hp cm dc 0 ac 1", "Ehn hn cm hp cm -1",
+             "Ibias_ref bias_gate 0 10u", "Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             ".nodeset v(bias_gate)={vdd-0.3}", "Nbias_gm ib bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+             "Ren en vdd 10k", "Rpump pump vdd 10k", "Rpumpb pumpb 0 10k",
+             f"Vout outx 0 {vmid:.4f}", "Vam outx out 0", "Hsense sense 0 Vam 1"]
+    lines += [f"Rt{bit} t{bit} {'vdd' if (loop.MIDDLE_CODE >> bit) & 1 else '0'} 10k"
+              for bit in range(4)]
+    lines += ["xgm vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out gmpump", ".control",
+              f"noise v(sense) Vdiff dec 1 {NOISE_LOW:g} {NOISE_HIGH:g}",
+              "let last = length(noise1.onoise_spectrum) - 1",
+              "let pump_low = noise1.onoise_spectrum[0]",
+              "let pump_high = noise1.onoise_spectrum[last]",
+              "let pump_gain = noise1.onoise_spectrum[last] / noise1.inoise_spectrum[last]",
+              "print pump_low pump_high pump_gain", ".endc", ".end"]
+    text = env.run("pump_noise", lines)
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("pump_"):
+            values[words[0]] = float(words[2])
+    if set(values) != {"pump_low", "pump_high", "pump_gain"}:
+        raise ValueError(f"pump noise output incomplete: {sorted(values)}")
+    return {"white_a2_hz": values["pump_high"] ** 2,
+            "flicker_a2": max(values["pump_low"] ** 2 - values["pump_high"] ** 2, 0.0) * NOISE_LOW,
+            "gm_s": values["pump_gain"]}
+
+
+def noise_point(corner):
+    """Band and vctrl of the 5.0 GHz lock point that the search keeps at the corner."""
+    from model import startup
+    f_vco = 20 * search.F_REF
+    for band in startup.chosen_bands(corner, 20):
+        vctrl = corner.tuning.vctrl_for(band, f_vco)
+        if vctrl is not None and corner.window[0] <= vctrl <= corner.window[1]:
+            return band, vctrl, float(corner.tuning.frequency(band, vctrl))
+    raise ValueError("no band reaches 5.0 GHz, so the ring noise has no lock point")
+
+
+def corner(env):
+    vmid = env.vdd / 2
+    rows = tuning_rows(env)
+    detector = detector_tables(env, vmid)
+    ratios = trim_ratios(env, vmid)
+    delay, duty = pulser_timing(env)
+    up, dn, acquisition, hold = helper_loop(env)
+    result = Corner(name=env.corner, vdd=env.vdd, temperature=env.temperature,
+                    tuning_rows=rows, detector=detector, trim_ratios=ratios,
+                    helper_up=up, helper_dn=dn, acquisition_zone=acquisition, hold_zone=hold,
+                    leakage=leakage(env), duty=duty, pump_delay=delay,
+                    rspread=env.rspread, cspread=env.cspread, wscale=env.wscale,
+                    c_ring=vctrl_capacitance(env), vmid=vmid)
+    band, vctrl, frequency = noise_point(result)
+    result.extra = {"ring_noise": ring_noise(env, band, vctrl, frequency),
+                    "pump_noise": pump_noise(env, vctrl),
+                    "hold_capacitance": hold_capacitance(env)}
+    return result
