@@ -317,7 +317,7 @@ trial has already given one of the pair a 64-cycle count, and the other is count
 64-cycle window (none when b = 31). The band whose count is nearer 16·N is kept, and a tie keeps
 b + 1. The search succeeds when that count is within (16·N·REACH_Q8) >> 8 of 16·N. Otherwise
 CAL_ERR is set, the ring is held at band 16 with the preset on, and no lock is attempted.
-REACH_Q8 is a parameter of jasfab_ctrl (16 by default, the model's value).
+REACH_Q8 is a parameter of jasfab_ctrl (18 by default, the model's value).
 
 Each count costs about 6 cycles more than its window, for the start, the window close and the
 read. From the START write to CAL_DONE the logic takes 378 cycles (1.51 us) in the bench, where
@@ -358,7 +358,7 @@ then searches again without end (see the design failures).
 Synthesis
 ---------
 
-Yosys with read_slang synthesises jasfab_ctrl into 221 flip-flops and 1361 generic cells, with
+Yosys with read_slang synthesises jasfab_ctrl into 221 flip-flops and 1367 generic cells, with
 no latch, no warning and no problem from its check pass. The logic bench repeats this on every
 run.
 

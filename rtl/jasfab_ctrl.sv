@@ -1,5 +1,5 @@
 module jasfab_ctrl #(
-  parameter int REACH_Q8 = 16
+  parameter int REACH_Q8 = 18
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

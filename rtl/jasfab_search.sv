@@ -1,7 +1,7 @@
 module jasfab_search #(
   parameter int WIDTH         = 12,
   parameter int SETTLE_CYCLES = 5,
-  parameter int REACH_Q8      = 16
+  parameter int REACH_Q8      = 18
 ) (
   input  logic             clk,
   input  logic             rst_n,

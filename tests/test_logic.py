@@ -11,11 +11,12 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+# model comes before mmd, which puts benches/ (and so benches/model.py) first on the path
+from model.tuning import Tuning  # noqa: E402, I001
 import registers  # noqa: E402
 import run  # noqa: E402
 import tables  # noqa: E402
 from mmd import code  # noqa: E402
-from model.tuning import Tuning  # noqa: E402
 from plant import C1, FLL_CURRENT, Controls, LoopPlant, Zones, divider_ratio  # noqa: E402
 
 

@@ -9,9 +9,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# the project root goes first, because benches/model.py would hide the model package
+sys.path[:0] = [str(ROOT), str(Path(__file__).resolve().parent), str(ROOT / "benches")]
 
 from model import search as bandsearch  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
