@@ -24,12 +24,11 @@ ring mmd outbuf sspd fll model: setup
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
 
-# the logic bench's ring tables, from fresh ring bench runs at every corner
+# the logic bench's tables, from the ring tables that make plots copies into doc/
 logic-tables: setup
 	for corner in tt ss_hot ff_cold; do \
-	  $(SIGNOFF) sim -j 1 $(CONFIG) ring --corner $$corner --at wscale=1 && \
-	  $(PY) benches/logic/tables.py $$corner build/signoff/jasfab.sim.ring/spec/ring/$${corner}_wscale_1.0/ring_tuning.csv \
-	    --run "signoff sim signoff/jasfab.toml ring --corner $$corner --at wscale=1" || exit 1; \
+	  $(PY) benches/logic/tables.py $$corner doc/ring_tuning_$$corner.csv \
+	    --run "signoff sim signoff/jasfab.toml ring --corner $$corner, copied by make plots" || exit 1; \
 	done
 
 pytest: setup

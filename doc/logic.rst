@@ -381,8 +381,8 @@ RTL in Icarus 13 under cocotb 2.1.0 and closes the loops around it with a per-cy
 The dead zones are the fll bench's figures at each corner. cnt_clk is a clock at a quarter of the
 plant's frequency, restarted only when that frequency changes. The tuning tables are generated
 files under ``benches/logic/tables/``, made by ``benches/logic/tables.py`` from the ring bench's
-tuning table of each corner. ``make logic-tables`` runs the ring bench at every corner and
-generates all three again.
+tuning table of each corner. ``make logic-tables`` generates all three again from the ring
+tables in ``doc/`` that ``make plots`` makes.
 
 The expected band of every search is the model's (``model/search.py``) on the same table, with
 the count of a window the whole fvco/4 periods at vmid. Each search is also checked window by
