@@ -36,6 +36,41 @@ Common-mode latch
    ring without a start input could power up dead. Stage 1 has 12-fin kick devices, strong enough
    to overturn its inverters, and the ring starts within one cycle of kick falling.
 
+Frequency read during start-up
+   The first bench took each frequency from the periods right after the ``.ic`` start, when the
+   ring had not yet settled, and read up to 1.5 % high (f_high at tt 8.207 GHz against 8.141 GHz
+   once settled). Each level is now held until vctrl has settled and read from its last full
+   period.
+
+Floating bank nodes after the start
+   With the first level held for three periods, the fast bands read up to 1.1 % high at ss_hot
+   (band 1) and 0.7 % at tt. The bank nodes of switched-off bits float on their off switches and
+   settle for about a nanosecond after the start, and the ring slows with them. Setting those
+   nodes to vdd/2 by ``.ic`` gained only one period, so the first level is now held at least
+   1.5 ns, which leaves about 0.1 % at ss_hot.
+
+Flat tuning at the bottom of the window
+   With a 10-fin lvt tune device, every band was nearly flat from 0.15 to 0.22 V, where the device
+   was still off, and its segment slope changed 13 to 15 times across the window at tt and 30 to 45
+   times at ff_cold. Half of each tune device is now slvt, which leaves 2.4 to 6.9 times over the
+   corners, with the same range and a little more overlap.
+
+Scatter with a coarse step at ff_cold
+   With a 6 ps step, band 31 at ff_cold scattered by 0.3 % from period to period, against 0.04 %
+   at 4 ps, while ss_hot read within 0.03 % at 8 ps. The step is held under a 25th of the fastest
+   period measured at the corner.
+
+Slow vctrl step with doubled wire loads
+   The runs with doubled wire loads measure only the two window ends, so vctrl steps by 0.4 V at
+   once and needed 0.93 ns to settle within 1 mV, over the 0.8 ns that the end bands allowed.
+   The allowance is now the longest expected time constant times the logarithm of the step over
+   the tolerance.
+
+Repeated last time point
+   A run whose PWL source had a breakpoint at the stop time wrote its last time point twice, and
+   the data reader rejected the file. The staircase now holds its last level a full hold past the
+   end of the run.
+
 Detector path
 -------------
 
