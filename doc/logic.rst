@@ -412,7 +412,7 @@ that TRACK uses DZ_HOLD with the helper on, and that the kick falls inside the b
      - Target 0.05 of a band step above the vmid frequency of the band the search must keep
      - Approximation ends one band faster, the neighbour check moves to the model's band, LOCK
    * - cycle_slip
-     - In lock at N = 20, a 4 mV step on vctrl
+     - In lock at N = 20, the ring's phase stepped by 0.6 of its period
      - One ring period slipped with no helper pulse, LOL from inwin, LOCK back without a search,
        LOL cleared by writing 1
    * - slow_drift
@@ -452,10 +452,9 @@ Results
 
 The figures below come from the RTL in Icarus around the plant, run by
 ``signoff sim signoff/jasfab.toml logic``. They are not from a transistor simulation. The tables
-were generated from the schematic ring bench at each corner: tt from ``doc/ring_tuning_tt.csv``,
-ss_hot from ``signoff sim signoff/jasfab.toml ring --corner ss_hot`` and ff_cold from
-``signoff sim signoff/jasfab.toml ring --corner ff_cold --at wscale=1``. Those runs measured two
-vctrl points in every band but band 4 at tt.
+were generated from the seven-point ring tables of the schematic ring bench at each corner
+(``doc/ring_tuning_tt.csv``, ``doc/ring_tuning_ss_hot.csv`` and ``doc/ring_tuning_ff_cold.csv``,
+made by ``make plots``).
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +468,7 @@ vctrl points in every band but band 4 at tt.
    * - logic.reset_unknowns
      - 0 (81 samples)
    * - CPU time of the bench
-     - 16 to 20 s
+     - 14 to 21 s
 
 .. list-table:: Band chosen by the logic and the model (every_n)
    :header-rows: 1
@@ -492,14 +491,14 @@ vctrl points in every band but band 4 at tt.
      - 13
      - 11
      - 10
-     - 8
+     - 9
      - 8
      - 7
      - 6
      - 5
-     - 4
+     - 5
    * - ss_hot
-     - 8
+     - 9
      - 7
      - 6
      - 5
@@ -513,29 +512,30 @@ vctrl points in every band but band 4 at tt.
    * - ff_cold
      - 31
      - 29
-     - 25
+     - 26
      - 23
-     - 20
+     - 21
      - 18
      - 16
      - 15
-     - 13
+     - 14
      - 12
-     - 10
+     - 11
 
 The search takes 378 cycles from the START write to CAL_DONE (303 at ff_cold with N = 10, where
-band 31 needs no neighbour window). The plant then locks 99 to 165 cycles after CAL_DONE, which
-measures the plant and not the loop, whose lock time is the model's lock_time rows.
+band 31 needs no neighbour window). The plant then locks 106 to 181 cycles after CAL_DONE, with
+vctrl between 0.288 and 0.417 V. These cycles measure the plant and not the loop, whose lock
+time is the model's lock_time rows.
 
-At ff_cold with N = 14 the 32-cycle count of band 20 lies within one edge of its target, so the
-counter's phase decides that trial. The logic kept band 20 where the model, counting from a
-rising edge, rejects it. The later trials differ, and both end on band 20. The bench prints this
-as a note.
+At tt with N = 11 the 64-cycle count of band 15 lies within one edge of its target, so the
+counter's phase decides that trial. The logic kept band 15 where the model, counting from a
+rising edge, rejects it, so the neighbour windows differ, and both end on band 15. The bench
+prints this as a note.
 
-In cycle_slip the loss is reported 8 cycles after the step and LOCK returns 97 cycles later. In
-slow_drift lock is lost 2703 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
-moves from band 4 to band 3.
+In cycle_slip the phase is stepped by 0.6 of a ring period, the ring slips one period, the loss
+is reported 7 cycles later with no helper pulse, and LOCK returns 66 cycles after that. In
+slow_drift lock is lost 1269 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
+moves from band 5 to band 3.
 
-The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives
-35 misses in the fault run of logic_failures with the tt table alone, and 41 with the tables of
-all three corners.
+The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gave 35
+misses in a fault run of logic_failures made with the tt table alone.

@@ -139,6 +139,17 @@ def test_plant_quiet_inside_dead_zone_and_detector_pulls_to_zero():
     assert step.inwin and abs(step.error) < 1e-12
 
 
+def test_plant_phase_jump_past_half_a_period_slips_one_period():
+    for fraction, slipped in ((0.4, 0), (0.6, 1), (-0.6, -1)):
+        plant = flat_plant()
+        plant.step(Controls(b=4, en_bias=1, pre=1, kick=1))
+        plant.error = -(20 / 5e9 - 4e-9)
+        plant.jump(fraction * 200e-12)
+        for _ in range(60):
+            plant.step(Controls(b=4, en_bias=1, en_fll=1, en_sspd=1, dz=2, p=4))
+        assert plant.error == pytest.approx(slipped * 200e-12, abs=1e-12)
+
+
 def test_plant_ring_needs_kick():
     plant = flat_plant()
     assert plant.step(Controls(b=4, en_bias=1, pre=1)).frequency == 0

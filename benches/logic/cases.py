@@ -446,7 +446,8 @@ async def cycle_slip(dut):
     period = 1 / bench.plant.frequency(bench.controls.b)
     before = bench.plant.error
     pulses = bench.helper_pulses
-    bench.plant.disturb(bench.controls.b, 0.004)
+    # past half a period the detector pulls the ring on to the next sampling point
+    bench.plant.jump(0.6 * period)
     lost = await bench.wait_for(bench.lol, 100)
     case.check("LOL set by the slip", lost is not None, "no LOL in 100 cycles")
     case.check("LOCK dropped", not bench.locked(), "LOCK still high")

@@ -75,9 +75,9 @@ class LoopPlant:
         vctrl = self.vctrl if vctrl is None else vctrl
         return self.scale * self.tuning.frequency(band, vctrl)
 
-    def disturb(self, band, volts):
-        """Step vctrl, as a hit on the filter from the supply or substrate does."""
-        self.vctrl = self.clamp(band, self.vctrl + volts)
+    def jump(self, seconds):
+        """Step the ring's phase, as a hit from the supply or substrate does."""
+        self.error += seconds
 
     def step(self, controls):
         period = 1 / self.f_ref
