@@ -537,5 +537,6 @@ is reported 7 cycles later with no helper pulse, and LOCK returns 66 cycles afte
 slow_drift lock is lost 1269 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
 moves from band 5 to band 3.
 
-The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gave 35
-misses in a fault run of logic_failures made with the tt table alone.
+The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives 40
+misses when it is applied to the RTL and the bench is run with the tables above. signoff's own
+fault run of logic_failures, made earlier with the tt table alone, gave 35.
