@@ -389,9 +389,10 @@ the count of a window the whole fvco/4 periods at vmid. Each search is also chec
 window. The model, run on the counts that the logic read, must give the logic's windows in order
 and length and the logic's band. Every count must be the table's or one more, because the
 counter's phase at the window's start is not known. The band must settle 5 cycles before every
-window, and the first window must open 30 cycles after the bias start. In every cycle the bench checks that the divider code is p = 0, ext = 0,
-the preset is on and both loops are off inside a count window, that acquisition uses DZ_ACQ,
-that TRACK uses DZ_HOLD with the helper on, and that the kick falls inside the bias start.
+window, and the first window must open 30 cycles after the bias start. In every cycle the bench
+checks that the divider code is p = 0, ext = 0, the preset is on and both loops are off inside a
+count window, that acquisition uses DZ_ACQ, that TRACK uses DZ_HOLD with the helper on, and that
+the kick falls inside the bias start.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -401,7 +402,7 @@ that TRACK uses DZ_HOLD with the helper on, and that the kick falls inside the b
      - Expected
    * - every_n[CORNER,N]
      - N = 10 to 20 at the table of each corner, TRIM_SLOPE = -3
-     - Model's band, its trials, CP_TRIM by the formula, divider code for N, COUNT, LOCK
+     - Model's band and windows, CP_TRIM by the formula, divider code for N, COUNT, LOCK
    * - beyond_range[above]
      - N = 20 with the ring at half the table's frequency
      - CAL_ERR, band 16, preset held, no lock attempted
@@ -429,7 +430,7 @@ that TRACK uses DZ_HOLD with the helper on, and that the kick falls inside the b
      - No count window, b = 7, LOCK
    * - cp_override
      - CP_OVR with TRIM_BASE = 11, TRIM_SLOPE = 5, N = 20
-     - t = 11 where the formula gives 3
+     - t = 11 where the formula gives 4 (band 5 at tt)
    * - start_during_search
      - START at N = 19 during a search for N = 14
      - A clean search for N = 19, LOCK
