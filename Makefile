@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll taps model sizing sizes plots model-plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll taps model logic logic-tables sizing sizes plots model-plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,16 @@ loop: setup
 
 ring mmd outbuf sspd fll taps model: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic bench's tables, from the ring tables that make plots copies into doc/
+logic-tables: setup
+	for corner in tt ss_hot ff_cold; do \
+	  $(PY) benches/logic/tables.py $$corner doc/ring_tuning_$$corner.csv \
+	    --run "signoff sim signoff/jasfab.toml ring --corner $$corner, copied by make plots" || exit 1; \
+	done
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -330,3 +330,13 @@ Stage noise at ff_cold
    The ``.noise`` deck of one ring stage met a singular matrix at the kick inverter's thermal node
    on its first Newton step at ff_cold, and the run check refused it although gmin stepping then
    converged. The noise decks start with ``noopiter``.
+
+Control logic
+-------------
+
+Loss of lock at every hand-over
+   With the inwin rule of the loss-of-lock detector armed from the start of the tracking state,
+   the logic bench's auto_recal case never settled: every hand-over reported a loss, because
+   inwin is low for several cycles while the detector pulls in, and AUTO_RECAL started a new
+   search each time (43 count windows after the first loss instead of 6). The inwin rule is now
+   armed only once LOCK has been set. The helper-pulse rule stays armed from the hand-over.
