@@ -123,3 +123,109 @@ Findings
        and the duty cycle is held to 45 to 55 % at 2.5 and 5.0 GHz.
      - Own rows outbuf_duty_min, outbuf_duty_max and outbuf_count at every corner, and the
        clk_out count inside loop_count.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop (every leaf as first-cut transistors, locked at every corner) was reviewed by
+reading its netlists, benches, measurement code, lock transient and tuning plot, with the CI run of
+that landing repeated on a clean clone. Estimates in the failing cases are hand arithmetic from the
+project's sizing tables and measured figures. The figures in the last column come from the runs
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - With the tap buffer driving the sampler, Kd was 26 to 37 nA/ps and Kvco near 5 GHz 4.8 GHz/V,
+       so the crossover at 5.0 GHz and tt was about 45 MHz (about 30 deg of margin from the
+       transient's ringing), and the trim spanned only 0.5 to 1.44 of the middle code.
+     - A late pump window of about 105 ps, a scaled and stacked output mirror and a 4:1 trim (0.39
+       to 1.52 of the middle code). Kd at 5.0 GHz is 3.85 nA/ps at tt, 2.05 at ss_hot and 6.05 at
+       ff_cold (sspd bench). Rdegen is unchanged.
+     - Rows bandwidth_min, bandwidth_max and phase_margin (model bench) at every corner.
+       phase_margin is met. bandwidth_min misses at ss_hot and band-indexed trim defaults hold
+       8 to 16 MHz at tt only, so both bandwidth rows stay pending. model_agreement is in the loop
+       bench.
+   * - R11
+     - high
+     - Only one band was measured inside the vctrl window, with slopes from 0.25 to 5.0 GHz/V, and
+       the tuning plot drew chords between the two ends of every other band.
+     - Every band is measured at seven vctrl points at every corner, and the tune device is split
+       into slvt and lvt halves. The slope across the window now changes about 4:1 at tt, 2.4:1 at
+       ss_hot and 6:1 at ff_cold, against 13 to 45:1 before.
+     - Ring bench tuning tables and plots at every corner. The model's bandwidth at each N's lock
+       point shows the remaining spread, which a band-indexed trim cannot remove at every corner.
+   * - R12
+     - high
+     - The pulser ran on en_bias and a disabled gmpump toggled its steering switches, so charge
+       moved between the dump and the filter in every cycle of acquisition.
+     - Pulser enabled from en_sspd. Both steering pairs are parked on the dump while disabled,
+       and the dump follows out through two unity-gain followers.
+     - Own row sspd_idle_current at every corner (at most 0.013 nA against 2 nA). Model row
+       handover.
+   * - R13
+     - high
+     - The sspd bench held out at vdd/2, while the source legs and the sink stack see different
+       drain voltages at the window ends (an estimated 6 to 9 ps of offset change).
+     - Stacked mirror devices, and the dump follows out.
+     - Own row sspd_balance at both window ends and every corner. It is met at tt (1.90 ps) and
+       ff_cold (2.14 ps) and missed at ss_hot (4.47 ps against 3 ps), where it stands pending.
+   * - R14
+     - medium
+     - The sampler, divider and output buffer were driven from kit cells in their benches, but
+       from tap buffers in the top, so Kd was overstated and the divider was counted with edges
+       that tap2 cannot give.
+     - The sampler bench is driven by the slow-edge tapbuf. A full-swing leaf (tapfull) drives the
+       divider and the output buffer in the top and in their benches. The divider is also counted
+       at N times 250 MHz for every N.
+     - Rows sspd_*, mmd_count, mmd_tap, new row mmd_droop, outbuf_* at every corner.
+   * - R15
+     - medium
+     - The hold dead zone was measured on the up path only.
+     - Both paths at every code in use, worst of four.
+     - Rows fll_dz_hold_min and fll_dz_hold_max at every corner.
+   * - R16
+     - medium
+     - Measurements that printed a passing figure for a broken circuit: bias_start against the
+       DC solution of the same cell, frequency from count over span, untested loop figures, data
+       files reused across runs, disabled_ok with no reference edge, untested arithmetic.
+     - bias_start against the 10 uA design current, frequency refusing unsteady periods, loop
+       figures split and tested on synthetic records, data files deleted before each run,
+       disabled_ok requiring a reference edge, and the arithmetic split and tested.
+     - The project's tests.
+   * - R17
+     - low
+     - C3 = 10 fF was a starting value until the ring's vctrl gate capacitance was known.
+     - The ring's vctrl capacitance is measured (5.4 fF at tt, 6.8 fF at ff_cold) and C3 is
+       7.5 fF, so the third section is 17.8 to 18.4 fF against C2/3 at every corner.
+     - Ring bench figure vctrl_cap_ff and the model's phase_margin. With doubled wire loads at
+       ff_cold the section is 22.4 fF against 18.7 fF, which is left to the wire-load table.
+   * - R18
+     - medium
+     - CI took 236 CPU minutes and 60 minutes of wall time, the transistor loop 39 to 52 CPU
+       minutes a corner.
+     - The whole transistor run is kept at tt, and the two-run form serves where the estimated
+       whole run exceeds 30 CPU minutes.
+     - Loop figures name their runs. CI time is in the README.
+   * - R19
+     - high
+     - The gmpump's separate tails and mirrors give an estimated 5 to 7 ps sigma of offset, so the
+       worst of 30 seeds is near 11 to 15 ps.
+     - Lower current density and more area in tails and mirrors, after the gain repair.
+     - Not covered yet. The offset bench (30 seeds) is not built, and static_phase_error stands
+       pending.
+   * - R20
+     - high
+     - In lockdet the window edges carry an estimated 2.6 uA sigma against a 3.75 uA threshold,
+       so about one seed in five would hold inwin low in lock.
+     - Threshold from a replica, or the offset stored between windows.
+     - Not covered yet. The lockdet window is still lopsided with the tap buffer driving
+       (pending lockdet-threshold), and the offset bench's own row is not built.
