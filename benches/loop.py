@@ -1,33 +1,3 @@
-"""Closed loop at 5.0 GHz (N = 20), every analog block as transistors.
-
-The run starts near lock from preset codes and a preset vctrl, with the
-reference placed so that the first sampling instant is 40 ps from a rising
-zero crossing of the sampler's tap and the divider edge sits inside the hold
-dead zone. Every control bit is static through 10 kohm to a rail, so no logic
-acts during the run.
-
-The characterisation picks the band by a binary search on the ring alone (the
-ring and its four tap buffers) at vdd / 2, keeping the nearer of the two
-bands around 5.0 GHz, and finds the vctrl for 5.0 GHz there by secant steps.
-Open-loop runs of the whole deck (SSPD and helper disabled, filter preset by
-.ic) then correct vctrl with the ring's gain until the ring is within 1e-4 of
-5.0 GHz. The first of them places the reference from its ring, divider and
-pulser timing, and each later one moves it by its own first error until the
-first sample lands. The closed run lasts --settle plus --window
-reference cycles, and every figure is taken over the window.
-
-Phase error follows benches/waveforms.phase_errors: the sampling instant
-(falling smp) minus the nearest rising zero crossing of tap1_p - tap1_n, so a
-positive error is a ring that is early. Ring cycles are counted on the ring's
-own stage-1 outputs, clk_out cycles at the far end of the fabric load, each in
-windows placed half a period away from the counted edges.
-
-Every run starts with uic from the .ic values. The operating point did not
-converge with the behavioural stand-ins, and the ring bench meets the same
-with the ring at ff_cold. With --standin BLOCK[,BLOCK] the named
-blocks come from benches/behavioural/ instead, for bring-up only.
-"""
-
 import argparse
 import csv
 import os
@@ -61,14 +31,15 @@ EDGE = 20e-12
 RING_TIME = 3e-9
 RING_SKIP = 1e-9
 RING_TOLERANCE = 3e-4
-OPEN_TIME = 6.5e-9
 OPEN_SKIP = 2e-9
+EARLY_REF = 5e-9
+EARLY_TIME = 5.6e-9
+PLACED_TAIL = 0.5e-9
 OPEN_RUNS = 5
 FREQUENCY_TOLERANCE = 1e-4
 VCTRL_STEP = 0.03
 TAP_NEXT_LOAD = 1e-15
 HEADROOM = 0.15
-PRE_REF_DELAY = 1e-9
 PRESET_TOLERANCE = 2e-3
 FIRST_EDGE_MIN = 0.2e-9
 
@@ -78,6 +49,21 @@ PLACEMENT_TOLERANCE = 5e-12
 SLOPE_LIMITS = (0.25, 4.0)
 SETTLE_CYCLES = 14
 WINDOW_CYCLES = 20
+
+# two-run form
+WHOLE_RUN_LIMIT = 1800.0
+# a closed run costs more a ns than the early run, whose detector and helper are idle
+# until its last half nanosecond; 1.4 is the ratio seen at ss_hot in the bring-up runs
+CLOSED_FACTOR = 1.4
+LOCK_CYCLES = 10
+LOCK_ERROR = 20e-12
+LOCK_LIMITS = (10e-12, 30e-12)
+LOCK_TOLERANCE = 10e-12
+FIT_SPAN = 0.04
+LAG_TOLERANCE = 3e-12
+# 80 fins of tuning gate at about 0.042 fF a fin (sizing tables, tt, 0.35 V), rounded up
+# for the Miller part, until the ring bench measures the gate capacitance
+VCTRL_GATE_LOAD = 4e-15
 
 LEAVES = ("ring", "tapbuf", "pulser", "sampler", "gmpump", "lockdet", "pfd", "fllpump",
           "lpf", "bias", "mmd", "outbuf")
@@ -89,17 +75,21 @@ RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
 CONTROL_BITS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "dz0", "dz1",
                 "p0", "p1", "p2", "p3", "ext", "en_bias", "en_sspd", "en_fll", "pre", "kick")
 STATUS = ("upd", "dnd", "inwin", "cnt")
-VECTORS = ("ring_p", "ring_n", "tap1_p", "tap1_n", "smp", "ref", "fb", "up", "dn", "clk_far",
-           "vctrl", "lpf_out", "supply")
+VECTORS = ("ring_p", "ring_n", "tap1_p", "tap1_n", "tap2_p", "smp", "ref", "fb", "up", "dn",
+           "clk_far", "vctrl", "lpf_out", "supply")
 
 
 def bit_levels(band, closed):
-    """Static level (0 or 1) of every control bit of the analog top."""
+    """Static level (0 or 1) of every control bit of the analog top.
+
+    The detector is enabled in every run, so that the pulser runs whichever
+    enable it takes, and the helper only in the closed runs.
+    """
     levels = {f"b{i}": (band >> i) & 1 for i in range(5)}
     levels.update({f"t{i}": (TRIM >> i) & 1 for i in range(4)})
     levels.update({"dz0": DEAD_ZONE & 1, "dz1": (DEAD_ZONE >> 1) & 1})
     levels.update(DIVIDER)
-    levels.update({"en_bias": 1, "en_sspd": int(closed), "en_fll": int(closed),
+    levels.update({"en_bias": 1, "en_sspd": 1, "en_fll": int(closed),
                    "pre": 0, "kick": 0})
     return levels
 
@@ -215,6 +205,158 @@ def centred_windows(window_edges, edges, period):
     return windows + offset + period / 2
 
 
+def lock_figures(wave, ref_time, window_cycles, vdd):
+    """Phase error at every sample and the figures over the last window_cycles reference cycles.
+
+    Returns (figures, trace). The figures are the worst absolute error in the
+    window, the count errors of the ring and of clk_out (one a window whose
+    count is not N), the helper pulses on up and dn in the window, the supply
+    power over the window and the first error of the run. The trace holds the
+    sampling instants, their errors, the window flags and vctrl at each sample.
+    """
+    t = wave["time"]
+    half = vdd / 2
+    vdiff = wave["tap1_p"] - wave["tap1_n"]
+    ref_rises = waveforms.crossings(t, wave["ref"], half, "rise")
+    ref_rises = ref_rises[ref_rises >= ref_time - T_VCO]
+    if ref_rises.size < window_cycles + 1:
+        raise ValueError(f"{ref_rises.size} reference edges, needs {window_cycles + 1}")
+    smp_falls = waveforms.crossings(t, wave["smp"], half, "fall")
+    samples = smp_falls[smp_falls > ref_rises[0]]
+    samples = samples[samples < ref_rises[-1]]
+    if samples.size < 1:
+        raise ValueError("no sampling instant after the first reference edge")
+    errors = waveforms.phase_errors(samples, t, vdiff)
+
+    start, end = ref_rises[-window_cycles - 1], ref_rises[-1]
+    inside = (samples >= start) & (samples < end)
+    if np.count_nonzero(inside) != window_cycles:
+        raise ValueError(f"{np.count_nonzero(inside)} samples in the window, "
+                         f"expected {window_cycles}")
+    windows = ref_rises[-window_cycles - 1:]
+
+    ring = waveforms.crossings(t, wave["ring_p"] - wave["ring_n"], 0.0, "rise")
+    ring_windows = centred_windows(windows, ring, T_VCO)
+    clock = waveforms.full_swing_edges(t, wave["clk_far"], 0.1 * vdd, 0.9 * vdd)
+    clock_windows = centred_windows(windows, clock, T_VCO)
+    if max(ring_windows[-1], clock_windows[-1]) > t[-1]:
+        raise ValueError("the last count window runs past the record")
+    ring_errors = waveforms.count_errors(ring_windows, ring, N)
+    clock_errors = waveforms.count_errors(clock_windows, clock, N)
+
+    part = (t >= start) & (t <= end)
+    pulses = (waveforms.pulse_count(t[part], wave["up"][part], half, 1e-12)
+              + waveforms.pulse_count(t[part], wave["dn"][part], half, 1e-12))
+    power = waveforms.average_power(t, wave["supply"], vdd, start, end)
+
+    figures = {
+        "settled_error_ps": waveforms.settled_error(errors[inside]) * 1e12,
+        "ring_count_errors": ring_errors,
+        "clock_count_errors": clock_errors,
+        "count_errors": ring_errors + clock_errors,
+        "helper_pulses": pulses,
+        "power_mw": power * 1e3,
+        "initial_error_ps": errors[0] * 1e12,
+    }
+    trace = {"samples": samples, "errors": errors, "window": inside,
+             "vctrl": np.interp(samples, t, wave["vctrl"])}
+    return figures, trace
+
+
+def check_initial(error, limits):
+    """Fail unless the first error's size lies inside limits (seconds)."""
+    if not np.isfinite(error) or not limits[0] <= abs(error) <= limits[1]:
+        raise ValueError(f"first error {error * 1e12:.1f} ps is outside "
+                         f"{limits[0] * 1e12:.0f} to {limits[1] * 1e12:.0f} ps in size")
+
+
+def first_correction(errors):
+    """Change of the error over the first reference cycle, and whether it corrects.
+
+    A correction of the right sign moves the error towards zero and leaves it
+    smaller, without crossing to more than the start on the other side.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors[:2])):
+        raise ValueError("two finite errors are needed")
+    change = errors[1] - errors[0]
+    right = errors[0] != 0 and change * errors[0] < 0 and abs(errors[1]) < abs(errors[0])
+    return float(change), int(right)
+
+
+def whole_run_estimate(cpu_so_far, open_cpu, open_time, closed_time):
+    """CPU seconds of the whole transistor run, from the rate of an open-loop run of the same deck."""
+    if not (open_cpu > 0 and open_time > 0 and closed_time > 0 and cpu_so_far >= 0):
+        raise ValueError("open-loop cost or run times missing")
+    return cpu_so_far + open_cpu / open_time * closed_time
+
+
+def fit_ring(points, v_lock):
+    """Frequency against vctrl near v_lock, as (f_lock, kvco, curve) of a quadratic in v - v_lock."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 3:
+        raise ValueError("three or more (vctrl, frequency) points are needed")
+    if not np.all(np.isfinite(points)):
+        raise ValueError("a ring point is not finite")
+    offsets = points[:, 0] - v_lock
+    if np.unique(np.round(offsets, 6)).size < 3:
+        raise ValueError("three distinct vctrl values are needed")
+    curve, kvco, f_lock = np.polyfit(offsets, points[:, 1], 2)
+    span = np.max(np.abs(offsets))
+    if kvco - 2 * abs(curve) * span <= 0:
+        raise ValueError(f"the fitted ring does not rise with vctrl over +-{span:.3f} V")
+    return float(f_lock), float(kvco), float(curve)
+
+
+def ring_shape(slope, vdd, frequency):
+    """Gain g of vdd * tanh(g sin x) / tanh(g) whose slope at the crossing is slope (V/s)."""
+    ratio = slope / (vdd * 2 * np.pi * frequency)
+    if not np.isfinite(ratio) or ratio < 1.0 or ratio > 20:
+        raise ValueError(f"crossing slope {slope:.4g} V/s is outside the sine-to-square range")
+    low, high = 1e-3, 20.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if middle / np.tanh(middle) < ratio:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def crossing_slope(t, v):
+    """Median slope (V/s) of v at its rising zero crossings, from the samples either side."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    if index.size < 2:
+        raise ValueError(f"{index.size} rising zero crossings, needs 2")
+    slopes = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
+    return float(np.median(slopes))
+
+
+def divider_delay(ck_rises, fb_rises):
+    """Median time from the divider's clock edge to the fb edge that it starts."""
+    ck_rises = np.asarray(ck_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    if ck_rises.size < 2 or fb_rises.size < 1:
+        raise ValueError("clock or fb edges missing")
+    fb_rises = fb_rises[fb_rises > ck_rises[0]]
+    if fb_rises.size < 1:
+        raise ValueError("no fb edge after the first clock edge")
+    before = ck_rises[np.searchsorted(ck_rises, fb_rises) - 1]
+    return float(np.median(fb_rises - before))
+
+
+def write_trace(path, trace, comment):
+    with open(path, "w", newline="") as file:
+        file.write(f"# {comment}\n")
+        writer = csv.writer(file)
+        writer.writerow(["cycle", "time_ns", "error_ps", "vctrl_v", "window"])
+        for cycle, (sample, error, vctrl, flag) in enumerate(
+                zip(trace["samples"], trace["errors"], trace["vctrl"], trace["window"])):
+            writer.writerow([cycle, f"{sample * 1e9:.5f}", f"{error * 1e12:.3f}",
+                             f"{vctrl:.5f}", int(flag)])
+
+
 class Bench:
     def __init__(self, standins):
         self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -224,6 +366,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.standins = standins
         self.cpu = 0.0
+        self.slopes = {}
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         netlist = drop_subcircuits(netlist, set(standins))
         self.netlist = self.folder / "cells_loop.spice"
@@ -234,22 +377,28 @@ class Bench:
         if missing:
             raise ValueError(f"netlist has no {', '.join(missing)}")
 
-    def includes(self):
+    def includes(self, fitted=None):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         for block, file in PARENTS.items():
-            if block not in self.standins:
+            if fitted is not None:
+                lines.append(f".include {BENCHES / 'behavioural' / (block + '_fitted.sp')}")
+            elif block not in self.standins:
                 lines.append(f".include {ROOT / 'circuits' / file}")
         for block in self.standins:
             lines.append(f".include {BENCHES / 'behavioural' / (block + '.sp')}")
         lines.append(f".include {ROOT / 'circuits' / 'jasfab_top.sp'}")
         return lines
 
-    def deck(self, title, band, vctrl, ref_delay, closed, stop, data):
+    def deck(self, title, band, vctrl, ref_delay, closed, stop, data, fitted=None):
         vdd = self.vdd
         levels = bit_levels(band, closed)
-        lines = [title] + self.includes()
-        lines += [".option method=trap", "", "* supplies, the top alone on vdd",
-                  "Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
+        lines = [title] + self.includes(fitted)
+        lines += [".option method=trap", ""]
+        if fitted is not None:
+            lines += ["* fitted ring and divider",
+                      ".param " + " ".join(f"{name}={value:.6e}" for name, value in fitted.items()),
+                      ""]
+        lines += ["* supplies, the top alone on vdd", "Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
 
         lines += ["* reference through a kit inverter",
                   f"Vref_source ref_source 0 pulse({vdd} 0 {ref_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
@@ -274,7 +423,7 @@ class Bench:
         lines.append("* preset filter, fb at its idle level, and the ring out of its common-mode latch")
         lines.append(f".ic v(xtop.vctrl)={vctrl:.6f} v(xtop.lpf_out)={vctrl:.6f} "
                      f"v(xtop.xlpf.{FILTER_NODE})={vctrl:.6f} v(xtop.fb)={vdd:.3f}")
-        if "ring" not in self.standins:
+        if "ring" not in self.standins and fitted is None:
             lines.append(".ic " + " ".join(f"v(xtop.ring_{node})={level * vdd:.3f}"
                                            for node, level in zip(RING_NODES, RING_START)))
         lines.append("")
@@ -283,6 +432,7 @@ class Bench:
                   f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic",
                   "let ring_p = v(xtop.ring_p1)", "let ring_n = v(xtop.ring_n1)",
                   "let tap1_p = v(xtop.tap1_p)", "let tap1_n = v(xtop.tap1_n)",
+                  "let tap2_p = v(xtop.tap2_p)",
                   "let smp = v(xtop.smp)", "let ref = v(ref)", "let fb = v(xtop.fb)",
                   "let up = v(xtop.up)", "let dn = v(xtop.dn)", "let clk_far = v(clk_far)",
                   "let vctrl = v(xtop.vctrl)", "let lpf_out = v(xtop.lpf_out)",
@@ -296,12 +446,15 @@ class Bench:
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.cpu += seconds
         print(f"{deck.stem}: {seconds:.0f} s CPU", file=sys.stderr)
+        return seconds
 
     def simulate(self, name, **settings):
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.data"
+        if data.exists():
+            data.unlink()
         deck.write_text(self.deck(f"* jasfab loop, {name}", data=data, **settings))
-        self.execute(deck)
+        self.last_cpu = self.execute(deck)
         return waveforms.read_wrdata(data, VECTORS)
 
     def ring_rises(self, wave):
@@ -341,14 +494,17 @@ class Bench:
         name = f"ring_b{band}_{vctrl * 1e3:.1f}mv"
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.data"
+        if data.exists():
+            data.unlink()
         deck.write_text(self.ring_deck(band, vctrl, data))
         self.execute(deck)
         wave = waveforms.read_wrdata(data, ["ring_p1", "ring_n1"])
-        rises = waveforms.crossings(wave["time"], wave["ring_p1"] - wave["ring_n1"], 0.0, "rise")
-        rises = rises[rises >= RING_SKIP]
-        if rises.size < 3:
-            raise ValueError(f"ring gives {rises.size} crossings in {name}")
-        frequency = (rises.size - 1) / (rises[-1] - rises[0])
+        t = wave["time"]
+        difference = wave["ring_p1"] - wave["ring_n1"]
+        rises = waveforms.crossings(t, difference, 0.0, "rise")
+        frequency = waveforms.edge_frequency(rises[rises >= RING_SKIP])
+        late = t >= RING_SKIP
+        self.slopes[(band, round(vctrl, 6))] = crossing_slope(t[late], difference[late])
         print(f"{name}: {frequency / 1e9:.5f} GHz", file=sys.stderr)
         return frequency
 
@@ -370,8 +526,8 @@ class Bench:
         candidates = [band for band in (low, low + 1) if band <= 31]
         return min(candidates, key=lambda band: abs(found[band] - F_TARGET)), found
 
-    def characterise(self):
-        """Band, vctrl, reference source delay and first reference edge for the closed run."""
+    def ring_alone(self):
+        """Band, vctrl for F_TARGET, gain and the (vctrl, frequency) points of that band."""
         band, found = self.choose_band()
         middle = self.vdd / 2
         points = [(middle, found[band])]
@@ -389,47 +545,101 @@ class Bench:
         gain = (f1 - f0) / (v1 - v0)
         print(f"band {band}, ring alone {vctrl:.5f} V, gain {gain / 1e9:.3f} GHz/V",
               file=sys.stderr)
+        return band, vctrl, gain, points
 
-        # place once from the early-reference run, then correct by each run's own first
-        # error, because the sampler's kick moves the tap crossing with the reference edge
-        # and a fresh placement from the moved crossing can flip between the two signs
-        source_delay = PRE_REF_DELAY
+    def place(self, prefix, band, vctrl, gain, offset, tolerance, fitted=None, early=None):
+        """Runs until the ring is on frequency and the first sample is offset from the tap crossing.
+
+        The helper is off and nothing before the first reference edge closes
+        the loop, so the frequency and the preset are read before that edge and
+        each run ends just after the first sample. The early run places the
+        reference from its ring, divider and pulser timing, and each later run
+        moves it by its own first error, because the sampler's kick moves the
+        tap crossing with the reference edge and a fresh placement from the
+        moved crossing can flip between the two signs. A fitted deck also sets
+        its divider lag from each run until its divider delay matches the
+        transistor divider's.
+        """
+        source_delay = EARLY_REF
         placed = None
         trials = []
         for attempt in range(OPEN_RUNS):
             self.check_window(band, vctrl)
-            wave = self.simulate(f"open{attempt}", band=band, vctrl=vctrl,
-                                 ref_delay=source_delay, closed=False, stop=OPEN_TIME)
-            settled = wave["time"] >= OPEN_SKIP
-            drift = np.max(np.abs(wave["vctrl"][settled] - vctrl))
+            if attempt == 0 and early is not None:
+                wave = early
+            else:
+                stop = EARLY_TIME if placed is None else placed + PLACED_TAIL
+                wave = self.simulate(f"{prefix}{attempt}", band=band, vctrl=vctrl,
+                                     ref_delay=source_delay, closed=False, stop=stop,
+                                     fitted=fitted)
+            t = wave["time"]
+            ref_rises = waveforms.crossings(t, wave["ref"], self.vdd / 2, "rise")
+            if ref_rises.size < 1:
+                raise ValueError(f"no reference edge in {prefix}{attempt}")
+            quiet = (t >= OPEN_SKIP) & (t < ref_rises[0])
+            drift = np.max(np.abs(wave["vctrl"][quiet] - vctrl))
             if drift > PRESET_TOLERANCE:
-                raise ValueError(f"vctrl moved {drift * 1e3:.1f} mV from its preset in open{attempt}")
+                raise ValueError(f"vctrl moved {drift * 1e3:.1f} mV from its preset in "
+                                 f"{prefix}{attempt}")
             rises = self.ring_rises(wave)
-            rises = rises[rises >= OPEN_SKIP]
-            if rises.size < 3:
-                raise ValueError(f"ring gives {rises.size} crossings in open{attempt}")
-            frequency = (rises.size - 1) / (rises[-1] - rises[0])
+            rises = rises[(rises >= OPEN_SKIP) & (rises < ref_rises[0])]
+            frequency = waveforms.edge_frequency(rises)
             on_frequency = abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE
-            print(f"open{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz", file=sys.stderr)
+            print(f"{prefix}{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz",
+                  file=sys.stderr)
+            lag_ok = True
+            if fitted is not None:
+                delay = self.divider_delay(wave)
+                print(f"{prefix}{attempt}: divider delay {delay * 1e12:.1f} ps against "
+                      f"{fitted['mmd_target'] * 1e12:.1f} ps", file=sys.stderr)
+                if abs(delay - fitted["mmd_target"]) > LAG_TOLERANCE:
+                    fitted["mmd_lag"] = max(fitted["mmd_lag"] + fitted["mmd_target"] - delay, 1e-12)
+                    lag_ok = False
 
             if placed is not None:
                 first = self.first_error(wave, placed)
-                print(f"open{attempt}: first sample {first * 1e12:.1f} ps from the tap crossing",
+                print(f"{prefix}{attempt}: first sample {first * 1e12:.1f} ps from the tap crossing",
                       file=sys.stderr)
-                if on_frequency and abs(abs(first) - INITIAL_ERROR) <= PLACEMENT_TOLERANCE:
-                    return band, vctrl, source_delay, placed
+                if on_frequency and lag_ok and abs(abs(first) - offset) <= tolerance:
+                    return vctrl, source_delay, placed
                 trials.append((placed, first))
             if not on_frequency:
                 vctrl += (F_TARGET - frequency) / gain
             if placed is None:
-                source_delay, placed = self.place_reference(wave, source_delay)
+                source_delay, placed = self.place_reference(wave, source_delay, offset)
             else:
                 driver_delay = placed - source_delay
-                placed = corrected_reference(trials, INITIAL_ERROR)
+                placed = corrected_reference(trials, offset)
                 source_delay = placed - driver_delay
                 self.check_placement(wave, placed)
-        raise ValueError(f"no open-loop run within {FREQUENCY_TOLERANCE:.0e} of {F_TARGET / 1e9} GHz "
+        raise ValueError(f"no {prefix} run within {FREQUENCY_TOLERANCE:.0e} of {F_TARGET / 1e9} GHz "
                          f"with the first sample placed, after {OPEN_RUNS} runs")
+
+    def divider_delay(self, wave):
+        t = wave["time"]
+        half = self.vdd / 2
+        late = t >= OPEN_SKIP
+        ck = waveforms.crossings(t[late], wave["tap2_p"][late], half, "rise")
+        fb = waveforms.crossings(t[late], wave["fb"][late], half, "rise")
+        return divider_delay(ck, fb)
+
+    def fit(self, band, v_lock, points, divider):
+        """Parameters of the behavioural ring and divider from this corner's transistor runs."""
+        points = list(points)
+        for vctrl in (v_lock - FIT_SPAN, v_lock + FIT_SPAN):
+            self.check_window(band, vctrl)
+            points.append((vctrl, self.ring_frequency(band, vctrl)))
+        near = [point for point in points if abs(point[0] - v_lock) <= FIT_SPAN + 1e-9]
+        f_lock, kvco, curve = fit_ring(near, v_lock)
+        nearest = min(near, key=lambda point: abs(point[0] - v_lock))
+        slope = self.slopes[(band, round(nearest[0], 6))]
+        shape = ring_shape(slope, self.vdd, nearest[1])
+        print(f"fitted ring: {f_lock / 1e9:.5f} GHz at {v_lock:.5f} V, {kvco / 1e9:.3f} GHz/V, "
+              f"curve {curve / 1e9:.2f} GHz/V^2, shape {shape:.3f} from {len(near)} points; "
+              f"divider delay {divider * 1e12:.1f} ps", file=sys.stderr)
+        return {"ring_f_lock": f_lock, "ring_v_lock": v_lock, "ring_kvco": kvco,
+                "ring_curve": curve, "ring_shape": shape, "ring_vctrl_load": VCTRL_GATE_LOAD,
+                "mmd_lag": divider, "mmd_target": divider}
 
     def first_error(self, wave, ref_time):
         t = wave["time"]
@@ -454,7 +664,7 @@ class Bench:
             raise ValueError(f"vctrl {vctrl:.4f} V for {F_TARGET / 1e9} GHz in band {band} "
                              f"is outside the window {HEADROOM} to {self.vdd - HEADROOM} V")
 
-    def place_reference(self, wave, source_delay):
+    def place_reference(self, wave, source_delay, offset):
         """Source delay and first edge time of the reference, from an open-loop run."""
         t = wave["time"]
         half = self.vdd / 2
@@ -471,64 +681,29 @@ class Bench:
         if not 0 < smp_delay < T_REF / 2:
             raise ValueError(f"sampling instant {smp_delay * 1e12:.1f} ps after the reference edge")
         earliest = max(FIRST_EDGE_MIN, driver_delay + EDGE)
-        ref_time, fb_time = reference_time(fb_rises, self.tap_rises(wave), smp_delay,
-                                           INITIAL_ERROR, earliest)
+        taps = self.tap_rises(wave)
+        ref_time, fb_time = reference_time(fb_rises, taps[taps < ref_rises[0]], smp_delay,
+                                           offset, earliest)
+        if ref_time + smp_delay >= ref_rises[0]:
+            raise ValueError(f"placed sample at {(ref_time + smp_delay) * 1e9:.4f} ns is not "
+                             f"before the early reference edge")
         print(f"driver {driver_delay * 1e12:.1f} ps, smp {smp_delay * 1e12:.1f} ps after ref, "
               f"first fb {fb_time * 1e9:.4f} ns, ref at {ref_time * 1e9:.4f} ns "
               f"({(ref_time - fb_time) * 1e12:.1f} ps from fb)", file=sys.stderr)
         return ref_time - driver_delay, ref_time
 
-    def measure(self, wave, ref_time, window_cycles):
-        t = wave["time"]
-        half = self.vdd / 2
-        vdiff = wave["tap1_p"] - wave["tap1_n"]
-        ref_rises = waveforms.crossings(t, wave["ref"], half, "rise")
-        ref_rises = ref_rises[ref_rises >= ref_time - T_VCO]
-        if ref_rises.size < window_cycles + 1:
-            raise ValueError(f"{ref_rises.size} reference edges, needs {window_cycles + 1}")
-        smp_falls = waveforms.crossings(t, wave["smp"], half, "fall")
-        samples = smp_falls[smp_falls > ref_rises[0]]
-        samples = samples[samples < ref_rises[-1]]
-        errors = waveforms.phase_errors(samples, t, vdiff)
+    def closed(self, name, band, vctrl, source_delay, ref_time, cycles, window, fitted=None):
+        stop = ref_time + cycles * T_REF + T_REF / 2
+        wave = self.simulate(name, band=band, vctrl=vctrl, ref_delay=source_delay, closed=True,
+                             stop=stop, fitted=fitted)
+        return lock_figures(wave, ref_time, window, self.vdd)
 
-        start, end = ref_rises[-window_cycles - 1], ref_rises[-1]
-        inside = (samples >= start) & (samples < end)
-        if np.count_nonzero(inside) != window_cycles:
-            raise ValueError(f"{np.count_nonzero(inside)} samples in the window, "
-                             f"expected {window_cycles}")
-        windows = ref_rises[-window_cycles - 1:]
 
-        ring = self.ring_rises(wave)
-        ring_windows = centred_windows(windows, ring, T_VCO)
-        clock = waveforms.full_swing_edges(t, wave["clk_far"], 0.1 * self.vdd, 0.9 * self.vdd)
-        clock_windows = centred_windows(windows, clock, T_VCO)
-        if max(ring_windows[-1], clock_windows[-1]) > t[-1]:
-            raise ValueError("the last count window runs past the record")
-        ring_errors = waveforms.count_errors(ring_windows, ring, N)
-        clock_errors = waveforms.count_errors(clock_windows, clock, N)
-
-        part = (t >= start) & (t <= end)
-        pulses = (waveforms.pulse_count(t[part], wave["up"][part], half, 1e-12)
-                  + waveforms.pulse_count(t[part], wave["dn"][part], half, 1e-12))
-        power = waveforms.average_power(t, wave["supply"], self.vdd, start, end)
-
-        with open(self.folder / "phase_error.csv", "w", newline="") as file:
-            writer = csv.writer(file)
-            writer.writerow(["cycle", "time_ns", "error_ps", "vctrl_v", "window"])
-            for cycle, (sample, error) in enumerate(zip(samples, errors)):
-                writer.writerow([cycle, f"{sample * 1e9:.5f}", f"{error * 1e12:.3f}",
-                                 f"{np.interp(sample, t, wave['vctrl']):.5f}",
-                                 int(start <= sample < end)])
-
-        print(f"ring count errors {ring_errors}, clk_out count errors {clock_errors}",
-              file=sys.stderr)
-        return {
-            "settled_error_ps": waveforms.settled_error(errors[inside]) * 1e12,
-            "count_errors": ring_errors + clock_errors,
-            "helper_pulses": pulses,
-            "power_mw": power * 1e3,
-            "initial_error_ps": errors[0] * 1e12,
-        }
+def report(figures, runs):
+    """Print each figure with the run it comes from, the run on stderr."""
+    for name, value in figures.items():
+        print(f"loop: {name} from {runs[name]}", file=sys.stderr)
+        print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -546,22 +721,89 @@ def main():
     unknown = set(standins) - set(LEAVES)
     if unknown:
         raise ValueError(f"no stand-in for {', '.join(sorted(unknown))}")
+    cycles = options.settle + options.window
 
     bench = Bench(standins)
-    band, vctrl, source_delay, ref_time = bench.characterise()
-    stop = ref_time + (options.settle + options.window) * T_REF + T_REF / 2
-    wave = bench.simulate("closed", band=band, vctrl=vctrl, ref_delay=source_delay,
-                          closed=True, stop=stop)
-    figures = bench.measure(wave, ref_time, options.window)
-    print(f"vctrl preset {vctrl:.5f} V, band {band}, CPU {bench.cpu:.0f} s", file=sys.stderr)
+    band, ring_vctrl, gain, points = bench.ring_alone()
+    early = bench.simulate("open0", band=band, vctrl=ring_vctrl, ref_delay=EARLY_REF,
+                           closed=False, stop=EARLY_TIME)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    initial = abs(figures["initial_error_ps"]) * 1e-12
-    if not INITIAL_LIMITS[0] <= initial <= INITIAL_LIMITS[1]:
-        print(f"initial error {initial * 1e12:.1f} ps is outside "
-              f"{INITIAL_LIMITS[0] * 1e12:.0f} to {INITIAL_LIMITS[1] * 1e12:.0f} ps", file=sys.stderr)
-        return 1
+    # the specification's rule: a corner whose whole transistor run would take over 30 CPU
+    # minutes takes the two-run form, and the typical corner keeps the whole run for
+    # loop_lock_typical whatever it costs
+    estimate = whole_run_estimate(bench.cpu, bench.last_cpu * CLOSED_FACTOR, EARLY_TIME,
+                                  (cycles + 1.5) * T_REF)
+    whole = bench.corner == "tt" or estimate <= WHOLE_RUN_LIMIT
+    form = "whole transistor run" if whole else "two-run form"
+    print(f"loop: whole transistor run estimated at {estimate:.0f} CPU s from open0 "
+          f"({bench.last_cpu / EARLY_TIME * 1e-9:.1f} s a ns times {CLOSED_FACTOR}), limit {WHOLE_RUN_LIMIT:.0f} s "
+          f"at {bench.corner}, so the {form} serves", file=sys.stderr)
+
+    if whole:
+        whole_run = "the whole transistor run (schematic)"
+        vctrl, source_delay, ref_time = bench.place("open", band, ring_vctrl, gain, INITIAL_ERROR,
+                                                    PLACEMENT_TOLERANCE, early=early)
+        figures, trace = bench.closed("closed", band, vctrl, source_delay, ref_time, cycles,
+                                      options.window)
+        check_initial(trace["errors"][0], INITIAL_LIMITS)
+        change, right = first_correction(trace["errors"])
+        write_trace(bench.folder / "phase_error.csv", trace,
+                    f"generated by benches/loop.py at {bench.corner}, {whole_run}")
+        results = {name: figures[name] for name in
+                   ("settled_error_ps", "count_errors", "helper_pulses", "power_mw",
+                    "initial_error_ps")}
+        results.update({"first_correction_ps": change * 1e12, "correction_sign_ok": right})
+        runs = {name: whole_run for name in results}
+        print(f"vctrl preset {vctrl:.5f} V, band {band}", file=sys.stderr)
+    else:
+        lock_run = "the ten-cycle run on transistors started in lock (schematic)"
+        settling_run = "the settling run (behavioural ring and divider, the rest schematic)"
+        vctrl, source_delay, ref_time = bench.place("open", band, ring_vctrl, gain, LOCK_ERROR,
+                                                    LOCK_TOLERANCE, early=early)
+        divider = bench.divider_delay(early)
+        lock, lock_trace = bench.closed("lock", band, vctrl, source_delay, ref_time,
+                                        LOCK_CYCLES, LOCK_CYCLES)
+        check_initial(lock_trace["errors"][0], LOCK_LIMITS)
+        change, right = first_correction(lock_trace["errors"])
+        write_trace(bench.folder / "lock_phase_error.csv", lock_trace,
+                    f"generated by benches/loop.py at {bench.corner}, {lock_run}")
+
+        fitted = bench.fit(band, vctrl, points, divider)
+        fit_vctrl, fit_delay, fit_ref = bench.place("fit", band, vctrl, fitted["ring_kvco"],
+                                                    INITIAL_ERROR, PLACEMENT_TOLERANCE,
+                                                    fitted=fitted)
+        settling, trace = bench.closed("settling", band, fit_vctrl, fit_delay, fit_ref, cycles,
+                                       options.window, fitted=fitted)
+        check_initial(trace["errors"][0], INITIAL_LIMITS)
+        write_trace(bench.folder / "phase_error.csv", trace,
+                    f"generated by benches/loop.py at {bench.corner}, {settling_run}")
+
+        results = {
+            "settled_error_ps": settling["settled_error_ps"],
+            "count_errors": lock["count_errors"] + settling["count_errors"],
+            "helper_pulses": lock["helper_pulses"] + settling["helper_pulses"],
+            "power_mw": lock["power_mw"],
+            "initial_error_ps": settling["initial_error_ps"],
+            "lock_count_errors": lock["count_errors"],
+            "lock_helper_pulses": lock["helper_pulses"],
+            "lock_initial_error_ps": lock["initial_error_ps"],
+            "lock_worst_error_ps": lock["settled_error_ps"],
+            "first_correction_ps": change * 1e12,
+            "correction_sign_ok": right,
+        }
+        both = f"{lock_run} and the window of {settling_run}"
+        runs = {name: lock_run for name in results}
+        runs.update({"settled_error_ps": settling_run, "initial_error_ps": settling_run,
+                     "count_errors": both, "helper_pulses": both})
+        print(f"vctrl preset {vctrl:.5f} V (transistors), {fit_vctrl:.5f} V (fitted), band {band}",
+              file=sys.stderr)
+
+    report(results, runs)
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    total = own + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"loop: bench CPU {total:.0f} s at {bench.corner} ({bench.cpu:.0f} s in ngspice), "
+          f"{form}", file=sys.stderr)
+    print(f"cpu_s = {total:.0f}")
     return 0
 
 

@@ -19,10 +19,18 @@ COLUMNS = ("cycle", "time_ns", "error_ps", "vctrl_v", "window")
 
 
 def read_errors(path):
-    """Columns of the phase-error CSV as lists of floats, failing on a garbled file."""
+    """Columns of the phase-error CSV as lists of floats, failing on a garbled file.
+
+    A first line that starts with # names the generator and the run, and is
+    returned under "comment".
+    """
     path = Path(path)
     with open(path, newline="") as file:
-        rows = list(csv.reader(file))
+        lines = file.read().splitlines()
+    comment = ""
+    if lines and lines[0].startswith("#"):
+        comment = lines.pop(0).lstrip("# ").strip()
+    rows = list(csv.reader(lines))
     if not rows or tuple(rows[0]) != COLUMNS:
         raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
     if len(rows) < 3:
@@ -37,6 +45,7 @@ def read_errors(path):
             raise ValueError(f"{path} line {number}: not numeric") from None
         for name, value in zip(COLUMNS, values):
             columns[name].append(value)
+    columns["comment"] = comment
     return columns
 
 
@@ -59,8 +68,8 @@ def plot(columns, run, output):
                     linewidth=1)
     vctrl_axis.set_ylabel("vctrl at the sample (mV)", color="tab:orange")
 
-    error_axis.set_title(f"Closed loop at 5.0 GHz, schematic, control bits static\n{run}",
-                         fontsize=9)
+    source = columns["comment"].split(", ", 1)[-1] if columns["comment"] else "schematic"
+    error_axis.set_title(f"Closed loop at 5.0 GHz, {source}\n{run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -122,8 +122,33 @@ def crossings(t, v, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(t, v, level, skip=2):
-    """Frequency in Hz from the mean period of the rising crossings of level.
+def edge_frequency(edges, tolerance=0.01):
+    """Frequency in Hz from the mean period of a run of edges.
+
+    Every period must lie within tolerance (a fraction) of the median period.
+    A glitch or a missed edge then fails instead of reading as a faster or a
+    slower clock.
+    """
+    edges = _vector(edges, "edges", minimum=3)
+    tolerance = _number(tolerance, "tolerance")
+    if not 0 < tolerance < 0.5:
+        raise ValueError(f"tolerance must lie between 0 and 0.5, got {tolerance}")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise ValueError("edges are not strictly increasing")
+    median = np.median(periods)
+    spread = np.abs(periods / median - 1)
+    if spread.max() > tolerance:
+        bad = int(np.argmax(spread))
+        raise ValueError(
+            f"unsteady periods: {periods[bad]:.6g} s after the edge at {edges[bad]:.6g} s "
+            f"against a median of {median:.6g} s"
+        )
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def frequency(t, v, level, skip=2, tolerance=0.01):
+    """Frequency in Hz from the rising crossings of level, by edge_frequency.
 
     The first ``skip`` rising crossings are dropped so that start-up does not
     count, and at least 3 must be left.
@@ -135,7 +160,7 @@ def frequency(t, v, level, skip=2):
         raise ValueError(
             f"{rising.size} rising crossings of {level} left after skipping {skip}, needs 3"
         )
-    return (rising.size - 1) / (rising[-1] - rising[0])
+    return edge_frequency(rising, tolerance)
 
 
 def duty_cycle(t, v, level):

@@ -224,7 +224,8 @@ def test_bits_give_band_trim_code_and_enables():
     assert [levels[f"t{i}"] for i in range(4)] == [0, 0, 0, 1]
     assert (levels["dz1"], levels["dz0"]) == (1, 0)
     assert (levels["en_sspd"], levels["en_fll"], levels["pre"], levels["kick"]) == (1, 1, 0, 0)
-    assert loop.bit_levels(0, closed=False)["en_sspd"] == 0
+    assert loop.bit_levels(0, closed=False)["en_fll"] == 0
+    assert loop.bit_levels(0, closed=False)["en_sspd"] == 1
 
 
 def test_divider_code_is_twenty():
@@ -253,3 +254,271 @@ def test_plot_refuses_a_garbled_csv(tmp_path):
 def test_plot_refuses_a_missing_csv(tmp_path):
     with pytest.raises(OSError):
         plot_lock.read_errors(tmp_path / "absent.csv")
+
+
+# figures of a closed run, on a synthetic record
+
+VDD = 0.7
+REF0 = 2.0 * NS
+SMP_DELAY = 0.1 * NS
+TAP_DELAY = 30 * PS
+CLOCK_DELAY = 50 * PS
+
+
+def crossing_times(errors, cycles):
+    """Rising tap crossings, 20 a reference cycle, with the nearest one error_j before sample j."""
+    k = np.arange(-20, 20 * (cycles + 2))
+    cycle = np.clip(np.round(k / 20).astype(int), 0, len(errors) - 1)
+    return REF0 + SMP_DELAY + k * loop.T_VCO - np.asarray(errors)[cycle]
+
+
+def differential(t, rises, amplitude):
+    """Piecewise-linear difference whose rising zero crossings are exactly rises."""
+    nodes, values = [], []
+    for start, end in zip(rises[:-1], rises[1:]):
+        middle = (start + end) / 2
+        nodes += [start, (start + middle) / 2, middle, (middle + end) / 2]
+        values += [0.0, amplitude, 0.0, -amplitude]
+    return np.interp(t, nodes, values)
+
+
+def pulses(t, starts, width, heights, edge=20 * PS):
+    """Trapezoid pulses rising from each start over edge, high for width."""
+    nodes = np.column_stack([starts, starts + edge, starts + width, starts + width + edge]).ravel()
+    values = np.column_stack([0 * heights, heights, heights, 0 * heights]).ravel()
+    return np.interp(t, nodes, values, left=0, right=0)
+
+
+def synthetic_record(errors, missing_ring=None, missing_clock=None, pulse_at=None):
+    cycles = len(errors)
+    t = np.arange(0.0, REF0 + (cycles + 0.5) * loop.T_REF, 0.5 * PS)
+    taps = crossing_times(errors, cycles)
+    tap = differential(t, taps, 0.3)
+    ring_rises = taps - TAP_DELAY
+    if missing_ring is not None:
+        ring_rises = np.delete(ring_rises, missing_ring)
+    ring = differential(t, ring_rises, VDD)
+
+    refs = REF0 + loop.T_REF * np.arange(cycles + 1)
+    edge = 20 * PS
+    ref = pulses(t, refs - edge / 2, loop.T_REF / 2, np.full(refs.size, VDD))
+    smp = pulses(t, refs, SMP_DELAY - edge / 2, np.full(refs.size, VDD))
+    heights = np.full(ring_rises.size, VDD)
+    if missing_clock is not None:
+        heights[missing_clock] = 0.5 * VDD
+    clock = pulses(t, ring_rises + CLOCK_DELAY - edge / 2, 0.1 * NS, heights)
+
+    up = np.zeros_like(t)
+    if pulse_at is not None:
+        up = np.interp(t, [pulse_at, pulse_at + 10 * PS, pulse_at + 50 * PS, pulse_at + 60 * PS],
+                       [0, VDD, VDD, 0], left=0, right=0)
+    return {
+        "time": t, "ring_p": VDD / 2 + ring / 2, "ring_n": VDD / 2 - ring / 2,
+        "tap1_p": VDD / 2 + tap / 2, "tap1_n": VDD / 2 - tap / 2, "smp": smp, "ref": ref,
+        "up": up, "dn": np.zeros_like(t), "clk_far": clock,
+        "vctrl": np.full_like(t, 0.35), "supply": np.full_like(t, -1e-3),
+    }
+
+
+SETTLING = [40, 28, 15, 6, -3, -6, 4.5, -2, 3, -1.5, 2, -1, 1.2, 0.5]
+WINDOW = 8
+
+
+def figures_of(errors=SETTLING, **faults):
+    wave = synthetic_record(np.array(errors) * PS, **faults)
+    return loop.lock_figures(wave, REF0, WINDOW, VDD)
+
+
+def test_figures_of_a_clean_record():
+    figures, trace = figures_of()
+    assert trace["errors"] * 1e12 == pytest.approx(SETTLING, abs=0.01)
+    assert figures["settled_error_ps"] == pytest.approx(4.5, abs=0.01)
+    assert figures["initial_error_ps"] == pytest.approx(40.0, abs=0.01)
+    assert figures["count_errors"] == 0
+    assert figures["helper_pulses"] == 0
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
+    assert list(trace["window"]) == [False] * 6 + [True] * 8
+
+
+def test_settled_error_takes_the_worst_of_either_sign():
+    late = list(SETTLING)
+    late[9], late[11] = -7.5, 7.0
+    assert figures_of(late)[0]["settled_error_ps"] == pytest.approx(7.5, abs=0.01)
+    early = list(SETTLING)
+    early[9], early[11] = 7.5, -7.0
+    assert figures_of(early)[0]["settled_error_ps"] == pytest.approx(7.5, abs=0.01)
+
+
+def test_settled_error_leaves_out_the_settling_cycles():
+    errors = list(SETTLING)
+    errors[5] = -9.0
+    assert figures_of(errors)[0]["settled_error_ps"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_a_late_ring_reads_negative():
+    figures, trace = figures_of([-40] + SETTLING[1:])
+    assert figures["initial_error_ps"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_a_missing_ring_edge_is_one_count_error():
+    figures, _ = figures_of(missing_ring=20 * 10 + 27)
+    assert (figures["ring_count_errors"], figures["clock_count_errors"]) == (1, 1)
+    assert figures["count_errors"] == 2
+
+
+def test_a_missing_clock_edge_is_one_count_error():
+    figures, _ = figures_of(missing_clock=20 * 9 + 33)
+    assert (figures["ring_count_errors"], figures["clock_count_errors"]) == (0, 1)
+    assert figures["count_errors"] == 1
+
+
+def test_a_missing_edge_before_the_window_is_not_counted():
+    figures, _ = figures_of(missing_ring=20 * 2 + 27)
+    assert figures["count_errors"] == 0
+
+
+def test_one_helper_pulse_in_the_window():
+    figures, _ = figures_of(pulse_at=REF0 + 9.5 * loop.T_REF)
+    assert figures["helper_pulses"] == 1
+
+
+def test_a_helper_pulse_before_the_window_is_not_counted():
+    figures, _ = figures_of(pulse_at=REF0 + 2.5 * loop.T_REF)
+    assert figures["helper_pulses"] == 0
+
+
+def test_figures_need_enough_reference_edges():
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, len(SETTLING) + 1, VDD)
+
+
+def test_figures_refuse_a_garbled_record():
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    wave["tap1_p"] = wave["tap1_p"].copy()
+    wave["tap1_p"][5000] = np.nan
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD)
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    del wave["clk_far"]
+    with pytest.raises(KeyError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD)
+
+
+def test_figures_refuse_a_record_without_samples():
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    wave["smp"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD)
+
+
+# first error and first correction
+
+def test_initial_error_inside_the_limits_passes():
+    loop.check_initial(-40e-12, loop.INITIAL_LIMITS)
+    loop.check_initial(21e-12, loop.LOCK_LIMITS)
+
+
+def test_initial_error_outside_the_limits_fails():
+    for error in (25e-12, -55e-12, float("nan")):
+        with pytest.raises(ValueError):
+            loop.check_initial(error, loop.INITIAL_LIMITS)
+
+
+def test_correction_towards_zero_is_right_for_either_sign():
+    assert loop.first_correction([40e-12, 28e-12]) == (pytest.approx(-12e-12), 1)
+    assert loop.first_correction([-20e-12, -14e-12]) == (pytest.approx(6e-12), 1)
+
+
+def test_correction_away_from_zero_is_wrong():
+    assert loop.first_correction([20e-12, 26e-12])[1] == 0
+    assert loop.first_correction([-20e-12, -26e-12])[1] == 0
+
+
+def test_correction_past_the_start_on_the_other_side_is_wrong():
+    assert loop.first_correction([20e-12, -25e-12])[1] == 0
+    assert loop.first_correction([20e-12, -15e-12])[1] == 1
+
+
+def test_correction_needs_two_errors():
+    with pytest.raises(ValueError):
+        loop.first_correction([20e-12])
+    with pytest.raises(ValueError):
+        loop.first_correction([20e-12, float("nan")])
+
+
+# form of the run
+
+def test_whole_run_estimate_scales_the_rate():
+    assert loop.whole_run_estimate(300.0, 60.0, 5e-9, 100e-9) == pytest.approx(1500.0)
+
+
+def test_whole_run_estimate_needs_a_cost():
+    with pytest.raises(ValueError):
+        loop.whole_run_estimate(300.0, 0.0, 5e-9, 100e-9)
+
+
+# fitted ring and divider
+
+def test_ring_fit_returns_the_quadratic():
+    points = [(v, 5e9 + 4.8e9 * (v - 0.35) - 2e9 * (v - 0.35) ** 2) for v in (0.31, 0.35, 0.39, 0.33)]
+    f_lock, kvco, curve = loop.fit_ring(points, 0.35)
+    assert (f_lock, kvco, curve) == (pytest.approx(5e9), pytest.approx(4.8e9), pytest.approx(-2e9))
+
+
+def test_ring_fit_refuses_a_falling_ring_and_too_few_points():
+    with pytest.raises(ValueError):
+        loop.fit_ring([(0.31, 5.1e9), (0.35, 5.0e9), (0.39, 4.9e9)], 0.35)
+    with pytest.raises(ValueError):
+        loop.fit_ring([(0.31, 4.9e9), (0.35, 5.0e9)], 0.35)
+    with pytest.raises(ValueError):
+        loop.fit_ring([(0.31, 4.9e9), (0.35, float("nan")), (0.39, 5.1e9)], 0.35)
+
+
+def test_ring_shape_matches_the_slope():
+    for gain in (0.5, 1.6, 4.0):
+        slope = 0.7 * 2 * np.pi * 5e9 * gain / np.tanh(gain)
+        assert loop.ring_shape(slope, 0.7, 5e9) == pytest.approx(gain, rel=1e-6)
+
+
+def test_ring_shape_refuses_a_slope_below_a_sine():
+    with pytest.raises(ValueError):
+        loop.ring_shape(0.5 * 0.7 * 2 * np.pi * 5e9, 0.7, 5e9)
+
+
+def test_crossing_slope_of_a_sine():
+    t = np.linspace(0, 2 * NS, 2001)
+    v = 0.7 * np.sin(2 * np.pi * 5e9 * t - 0.3)
+    assert loop.crossing_slope(t, v) == pytest.approx(0.7 * 2 * np.pi * 5e9, rel=1e-3)
+    assert loop.crossing_slope(t, -v) == pytest.approx(0.7 * 2 * np.pi * 5e9, rel=1e-3)
+
+
+def test_divider_delay_from_the_clock_edge_before():
+    ck = 0.2 * NS * np.arange(40)
+    fb = np.array([0.845, 4.845]) * NS
+    assert loop.divider_delay(ck, fb) == pytest.approx(45 * PS)
+
+
+def test_divider_delay_without_fb_fails():
+    with pytest.raises(ValueError):
+        loop.divider_delay(0.2 * NS * np.arange(40), [])
+
+
+def test_plot_reads_the_generator_line(tmp_path):
+    path = tmp_path / "phase_error.csv"
+    path.write_text("# generated by benches/loop.py at tt, the whole transistor run (schematic)\n"
+                    "cycle,time_ns,error_ps,vctrl_v,window\n0,4.0,40.0,0.35,0\n1,8.0,-2.5,0.34,1\n")
+    columns = plot_lock.read_errors(path)
+    assert columns["error_ps"] == [40.0, -2.5]
+    assert columns["comment"].endswith("the whole transistor run (schematic)")
+
+
+def test_trace_written_by_the_bench_reads_back(tmp_path):
+    trace = {"samples": np.array([4e-9, 8e-9]), "errors": np.array([40e-12, -2.5e-12]),
+             "vctrl": np.array([0.35, 0.34]), "window": np.array([False, True])}
+    path = tmp_path / "phase_error.csv"
+    loop.write_trace(path, trace, "generated by benches/loop.py at tt, a run")
+    columns = plot_lock.read_errors(path)
+    assert columns["error_ps"] == [40.0, -2.5]
+    assert columns["window"] == [0.0, 1.0]
+    assert columns["comment"] == "generated by benches/loop.py at tt, a run"

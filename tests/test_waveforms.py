@@ -131,6 +131,60 @@ def test_frequency_too_few_crossings():
         wf.frequency(t, v, 0.0, skip=-1)
 
 
+def glitched_clock(glitch_at=None, width=3e-12):
+    t, v = square(200e-12, 0.5, 30, points=400, delay=10e-12, edge=20e-12)
+    if glitch_at is not None:
+        # a dip below the level and back, inside one high phase
+        inside = (t >= glitch_at) & (t < glitch_at + width)
+        v = np.where(inside, 0.0, v)
+    return t, v
+
+
+def test_frequency_of_a_steady_clock():
+    t, v = glitched_clock()
+    assert wf.frequency(t, v, 0.5) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_frequency_fails_on_a_glitch():
+    t, v = glitched_clock(glitch_at=2.07e-9)
+    with pytest.raises(ValueError, match="unsteady"):
+        wf.frequency(t, v, 0.5)
+
+
+def test_edge_frequency_known_answer_and_tolerance():
+    edges = 1e-9 + 200e-12 * np.arange(11)
+    assert wf.edge_frequency(edges) == pytest.approx(5e9, rel=1e-9)
+    edges[5] += 3e-12
+    assert wf.edge_frequency(edges, tolerance=0.02) == pytest.approx(5e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        wf.edge_frequency(edges, tolerance=0.01)
+
+
+def test_edge_frequency_fails_on_a_missed_edge():
+    edges = np.delete(200e-12 * np.arange(12), 6)
+    with pytest.raises(ValueError, match="unsteady"):
+        wf.edge_frequency(edges)
+
+
+def test_edge_frequency_fails_on_an_extra_edge():
+    edges = np.sort(np.append(200e-12 * np.arange(12), 1.003e-9))
+    with pytest.raises(ValueError):
+        wf.edge_frequency(edges)
+
+
+def test_edge_frequency_refuses_garbled_edges():
+    with pytest.raises(ValueError):
+        wf.edge_frequency([0.0, 200e-12, float("nan"), 600e-12])
+    with pytest.raises(ValueError):
+        wf.edge_frequency([0.0, 400e-12, 200e-12, 600e-12])
+    with pytest.raises(ValueError):
+        wf.edge_frequency([0.0, 200e-12])
+    with pytest.raises(ValueError):
+        wf.edge_frequency(["a", "b", "c"])
+    with pytest.raises(ValueError):
+        wf.edge_frequency(200e-12 * np.arange(5), tolerance=0.0)
+
+
 # duty_cycle
 
 def test_duty_cycle_forty_percent():
