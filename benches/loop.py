@@ -31,7 +31,7 @@ EDGE = 20e-12
 RING_TIME = 3e-9
 RING_SKIP = 1e-9
 RING_TOLERANCE = 3e-4
-OPEN_SKIP = 2e-9
+OPEN_SKIP = 1.5e-9
 EARLY_REF = 5e-9
 EARLY_TIME = 5.6e-9
 PLACED_TAIL = 0.5e-9
@@ -41,7 +41,7 @@ VCTRL_STEP = 0.03
 TAP_NEXT_LOAD = 1e-15
 HEADROOM = 0.15
 PRESET_TOLERANCE = 2e-3
-FIRST_EDGE_MIN = 0.2e-9
+FIRST_EDGE_MIN = 3e-9
 
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
@@ -672,7 +672,7 @@ class Bench:
               f"divider delay {divider * 1e12:.1f} ps", file=sys.stderr)
         return {"ring_f_lock": f_lock, "ring_v_lock": v_lock, "ring_kvco": kvco,
                 "ring_curve": curve, "ring_shape": shape, "ring_vctrl_load": VCTRL_GATE_LOAD,
-                "mmd_lag": divider, "mmd_target": divider}
+                "mmd_modulus": N, "mmd_lag": divider, "mmd_target": divider}
 
     def first_error(self, wave, ref_time):
         t = wave["time"]
@@ -848,17 +848,19 @@ def main():
 
         results = {
             "settled_error_ps": settling["settled_error_ps"],
-            "count_errors": lock["count_errors"] + settling["count_errors"],
+            "count_errors": lock["ring_count_errors"] + settling["count_errors"],
             "helper_pulses": lock["helper_pulses"] + settling["helper_pulses"],
             "power_mw": lock["power_mw"],
             "initial_error_ps": settling["initial_error_ps"],
-            "lock_count_errors": lock["count_errors"],
+            "lock_count_errors": lock["ring_count_errors"],
             "lock_helper_pulses": lock["helper_pulses"],
             "lock_initial_error_ps": lock["initial_error_ps"],
             "lock_worst_error_ps": lock["settled_error_ps"],
             "first_correction_ps": change * 1e12,
             "correction_sign_ok": right,
         }
+        # clk_out is counted in the settling run only, because the output buffer's duty loop
+        # takes about 20 ns from its uic start to give full-swing cycles
         both = f"{lock_run} and the window of {settling_run}"
         runs = {name: lock_run for name in results}
         runs.update({"settled_error_ps": settling_run, "initial_error_ps": settling_run,

@@ -1,3 +1,5 @@
+.global ring_cycles
+
 .subckt ring vdd vss vctrl b0 b1 b2 b3 b4 kick p1 n1 p2 n2 p3 n3 p4 n4
 
 * bench-only oscillator for the loop's settling run, fitted by benches/loop.py at its corner
@@ -12,6 +14,7 @@ Rfreq freq vss 1meg
 Bphase vss phase i = 1p*(v(freq)-ring_f_lock)
 Cphase phase vss 1p
 Rphase phase vss 1e15
+Bcycles ring_cycles 0 v = ring_f_lock*time+v(phase)
 
 * eight phases 45 degrees apart, shaped to the measured slope at the crossing
 Bp1 p1_int vss v = v(vdd,vss)/2*(1+tanh(ring_shape*sin(2*pi*(ring_f_lock*time+v(phase))-0*pi/4))/tanh(ring_shape))

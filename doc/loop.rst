@@ -1,0 +1,128 @@
+Closed loop
+===========
+
+The loop bench closes the whole JASFAB loop at 5.0 GHz (N = 20) and shows that it reaches and holds
+lock from preset codes and voltages with a phase error. Every control bit is static through
+10 kohm to a rail, so no logic acts during a run. The reference comes from a 250 MHz source with
+20 ps edges through a kit inverter (INVx2_ASAP7_75t_R), the status outputs are loaded by kit
+inverters, and clk_out drives the fabric clock-tree load (30 fF, 60 ohm, 120 fF). The bench is
+``benches/loop.py``, run as ``signoff sim signoff/jasfab.toml loop --corner CORNER``.
+
+Phase error follows ``benches/waveforms.py``: the sampling instant (falling smp) minus the nearest
+rising zero crossing of the sampler's tap (tap1_p - tap1_n). A positive error is a ring that is
+early, and a late ring sources current into the filter.
+
+Runs
+----
+
+Every corner starts with the same characterisation. A binary search on the ring alone (the
+transistor ring and its four tap buffers) at vdd/2 picks the band nearest 5.0 GHz, and secant
+steps find the vctrl for 5.0 GHz in that band. Placement runs of the whole deck then bring the ring
+to within 1e-4 of 5.0 GHz and place the reference so that the first sample falls a set distance
+from a tap crossing while the divider edge sits inside the hold dead zone. The helper is off in a
+placement run and the detector can act only after the first sample, so the frequency and the
+preset are read before the first reference edge. The first placement run has its reference at
+5 ns, and each later run ends half a nanosecond after its reference edge. Two more ring-alone runs
+40 mV either side of the lock vctrl give the fitted ring (see below), whose slope is also the Kvco
+that the model takes.
+
+The closed runs then take one of two forms.
+
+.. list-table:: Forms of the closed run
+   :header-rows: 1
+
+   * - Form
+     - Runs
+     - Start
+     - Length
+     - Figures
+   * - Whole transistor run
+     - every block as transistors
+     - 40 ps (30 to 50 ps accepted)
+     - 14 settling and 20 window cycles
+     - all, over the window
+   * - Two-run form, lock run
+     - every block as transistors
+     - 20 ps (10 to 30 ps accepted), vctrl and frequency at lock
+     - 10 cycles, all in the window
+     - count, helper pulses, power, first correction
+   * - Two-run form, settling run
+     - ring and divider behavioural and fitted, the rest transistors
+     - 40 ps (30 to 50 ps accepted)
+     - 14 settling and 20 window cycles
+     - settled error, count, helper pulses
+
+The bench chooses the form from the corner's own cost. It times the first placement run, scales
+its CPU time a nanosecond by 1.4 for the detector and helper activity of a closed run, and
+estimates the whole transistor run from it. Where the estimate is over 30 CPU minutes the two-run
+form serves, as the specification allows. The typical corner always takes the whole transistor
+run, because loop_lock_typical is held on it. The log states the estimate and the form, and names
+the run of every figure that it prints (for example ``loop: settled_error_ps from the settling run
+(behavioural ring and divider, the rest schematic)``).
+
+Fitted ring and divider
+-----------------------
+
+The settling run takes ``benches/behavioural/ring_fitted.sp`` and
+``benches/behavioural/mmd_fitted.sp`` in place of the ring and the divider. Both are bench-only
+models, and the deck sets their parameters from the transistor runs of the same corner.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - ring_f_lock, ring_kvco, ring_curve
+     - quadratic through the ring-alone points of the lock band within 40 mV of the lock vctrl
+   * - ring_shape
+     - slope of the ring's stage-1 difference at its zero crossing, ring alone at the lock point
+   * - ring_vctrl_load
+     - the ring's vctrl gate load
+   * - mmd_modulus
+     - the divider code of the bench (N = 20)
+   * - mmd_lag
+     - set run by run until the delay from the tap2_p edge to the fb edge matches the transistor
+       divider's, measured in the first placement run
+
+The ring's phase is integrated against a steady ring_f_lock, so the time step costs no frequency
+error and the phase node stays small. The divider is an XSPICE counter on the tap2_p edges, which
+the transistor tap buffer drives as in the top. It cannot miscount, so the count of the divider is
+taken from the transistor runs alone.
+
+Measurements
+------------
+
+The figures of a closed run are taken over its window of reference cycles.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - settled_error_ps
+     - largest absolute phase error of the samples in the window
+   * - count_errors
+     - windows whose count of ring cycles (stage-1 outputs) or of full-swing clk_out cycles (far
+       end of the fabric load, 10 % and 90 % of vdd) is not N; each count window is moved half a
+       ring period away from the counted edges
+   * - helper_pulses
+     - up and dn pulses wider than 1 ps in the window
+   * - power_mw
+     - average power from the top's supply over the window
+   * - initial_error_ps
+     - error of the first sample; the bench fails before it prints a figure when this lies
+       outside the accepted start
+   * - first_correction_ps, correction_sign_ok
+     - change of the error over the first cycle, and 1 when it moves the error towards zero
+       without passing the start on the other side
+   * - correction_ratio
+     - first correction of the transistor run over the model's from the same start error
+       (``model.transient.phase_step``)
+   * - model_error_pct
+     - largest difference between the run and the model over the first 20 cycles, in % of the
+       start error
+
+The model takes the detector characteristic from ``benches/sspd.py`` at the lock vctrl and trim
+code, the pulser timing and the ring's vctrl load from the model's characterisation, and Kvco from
+the fitted ring. In the two-run form the correction ratio comes from the lock run and the model
+error from the settling run.
