@@ -36,6 +36,28 @@ Common-mode latch
    ring without a start input could power up dead. Stage 1 has 12-fin kick devices, strong enough
    to overturn its inverters, and the ring starts within one cycle of kick falling.
 
+Frequency read during start-up
+   The first bench took each frequency from the periods right after the ``.ic`` start, when the
+   ring had not yet settled, and read up to 1.5 % high (f_high at tt 8.207 GHz against 8.141 GHz
+   once settled). Each level is now held until vctrl has settled and read from its last full
+   period.
+
+Scatter with a coarse step at ff_cold
+   With a 6 ps step, band 31 at ff_cold scattered by 0.3 % from period to period, against 0.04 %
+   at 4 ps, while ss_hot read within 0.03 % at 8 ps. The step is held under a 25th of the fastest
+   period measured at the corner.
+
+Slow vctrl step with doubled wire loads
+   The runs with doubled wire loads measure only the two window ends, so vctrl steps by 0.4 V at
+   once and needed 0.93 ns to settle within 1 mV, over the 0.8 ns that the end bands allowed.
+   The allowance is now the longest expected time constant times the logarithm of the step over
+   the tolerance.
+
+Repeated last time point
+   A run whose PWL source had a breakpoint at the stop time wrote its last time point twice, and
+   the data reader rejected the file. The staircase now holds its last level a full hold past the
+   end of the run.
+
 Detector path
 -------------
 
@@ -195,3 +217,21 @@ Time step too small at ff_cold
    The first open-loop run at ff_cold aborted at 1.74 ns with a 3 ps step, the log naming a band
    bit. The same deck runs through at 2 ps, and setting the band bits by ``.ic`` did not help at
    3 ps. The loop runs at 2 ps on the fast process and 3 ps elsewhere.
+
+Model
+-----
+
+Helper never quiet
+   With the dead-zone gate modelled as offset less zone, the helper drove the phase towards the
+   zone edge along a decaying exponential and kept making ever narrower pulses, so no start-up
+   reached the 16 quiet cycles of the hand-over. A gated pulse narrower than 10 ps is now taken as
+   lost, which is a stated model assumption.
+
+Margins at a slow loop
+   The sampled open loop was first evaluated by diagonalising the one-cycle state map. That map has
+   a double eigenvalue at 1 (the ring's phase and the charge on C1), so the margin of a 1 MHz loop
+   came out 0.7 degrees off. The response is now solved at each frequency.
+
+Bench name hides the package
+   ``benches/model.py`` shares its name with the ``model`` package, so with ``benches/`` first on
+   the path the bench imported itself. The project root now goes first on the path.
