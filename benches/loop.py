@@ -64,11 +64,8 @@ MODEL_CYCLES = 20
 DETECTOR_POINTS = 13
 DETECTOR_SPAN = 0.45
 LAG_TOLERANCE = 3e-12
-# 80 fins of tuning gate at about 0.042 fF a fin (sizing tables, tt, 0.35 V), rounded up
-# for the Miller part, until the ring bench measures the gate capacitance
-VCTRL_GATE_LOAD = 4e-15
 
-LEAVES = ("ring", "tapbuf", "pulser", "sampler", "gmpump", "lockdet", "pfd", "fllpump",
+LEAVES = ("ring", "tapbuf", "tapfull", "pulser", "sampler", "gmpump", "lockdet", "pfd", "fllpump",
           "lpf", "bias", "mmd", "outbuf")
 PARENTS = {"ring": "ring.sp", "mmd": "mmd.sp"}
 CHILDREN = {"ring": ("ringstage",), "mmd": ("div23", "divext")}
@@ -82,14 +79,14 @@ VECTORS = ("ring_p", "ring_n", "tap1_p", "tap1_n", "tap2_p", "smp", "ref", "fb",
            "clk_far", "vctrl", "lpf_out", "supply")
 
 
-def bit_levels(band, closed):
+def bit_levels(band, closed, trim=TRIM):
     """Static level (0 or 1) of every control bit of the analog top.
 
     The detector is enabled in every run, so that the pulser runs whichever
     enable it takes, and the helper only in the closed runs.
     """
     levels = {f"b{i}": (band >> i) & 1 for i in range(5)}
-    levels.update({f"t{i}": (TRIM >> i) & 1 for i in range(4)})
+    levels.update({f"t{i}": (trim >> i) & 1 for i in range(4)})
     levels.update({"dz0": DEAD_ZONE & 1, "dz1": (DEAD_ZONE >> 1) & 1})
     levels.update(DIVIDER)
     levels.update({"en_bias": 1, "en_sspd": 1, "en_fll": int(closed),
@@ -400,6 +397,8 @@ class Bench:
         self.standins = standins
         self.cpu = 0.0
         self.slopes = {}
+        self.trim = TRIM
+        self.c_ring = None
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         netlist = drop_subcircuits(netlist, set(standins))
         self.netlist = self.folder / "cells_loop.spice"
@@ -424,7 +423,7 @@ class Bench:
 
     def deck(self, title, band, vctrl, ref_delay, closed, stop, data, fitted=None):
         vdd = self.vdd
-        levels = bit_levels(band, closed)
+        levels = bit_levels(band, closed, self.trim)
         lines = [title] + self.includes(fitted)
         lines += [".option method=trap", ""]
         if fitted is not None:
@@ -578,6 +577,11 @@ class Bench:
         gain = (f1 - f0) / (v1 - v0)
         print(f"band {band}, ring alone {vctrl:.5f} V, gain {gain / 1e9:.3f} GHz/V",
               file=sys.stderr)
+        sys.path.insert(0, str(ROOT))
+        from model import loop as model_loop
+        self.trim = model_loop.trim_code(band)
+        print(f"trim code {self.trim} from the model's trim law (base {model_loop.TRIM_BASE}, "
+              f"slope {model_loop.TRIM_SLOPE})", file=sys.stderr)
         return band, vctrl, gain, points
 
     def place(self, prefix, band, vctrl, gain, offset, tolerance, fitted=None, early=None):
@@ -667,11 +671,15 @@ class Bench:
         nearest = min(near, key=lambda point: abs(point[0] - v_lock))
         slope = self.slopes[(band, round(nearest[0], 6))]
         shape = ring_shape(slope, self.vdd, nearest[1])
+        sys.path.insert(0, str(ROOT))
+        import characterise
+        self.c_ring = characterise.vctrl_capacitance(characterise.Environment(), band)
         print(f"fitted ring: {f_lock / 1e9:.5f} GHz at {v_lock:.5f} V, {kvco / 1e9:.3f} GHz/V, "
-              f"curve {curve / 1e9:.2f} GHz/V^2, shape {shape:.3f} from {len(near)} points; "
-              f"divider delay {divider * 1e12:.1f} ps", file=sys.stderr)
+              f"curve {curve / 1e9:.2f} GHz/V^2, shape {shape:.3f} from {len(near)} points, "
+              f"vctrl load {self.c_ring * 1e15:.2f} fF; divider delay {divider * 1e12:.1f} ps",
+              file=sys.stderr)
         return {"ring_f_lock": f_lock, "ring_v_lock": v_lock, "ring_kvco": kvco,
-                "ring_curve": curve, "ring_shape": shape, "ring_vctrl_load": VCTRL_GATE_LOAD,
+                "ring_curve": curve, "ring_shape": shape, "ring_vctrl_load": self.c_ring,
                 "mmd_modulus": N, "mmd_lag": divider, "mmd_target": divider}
 
     def first_error(self, wave, ref_time):
@@ -747,7 +755,7 @@ class Bench:
             raise ValueError("the detector characteristic is unusable")
         detector = transient.Characteristic(errors, currents, T_VCO)
         delay, duty = characterise.pulser_timing(environment)
-        c_ring = characterise.vctrl_capacitance(environment, band)
+        c_ring = self.c_ring
         params = model_loop.LoopParameters(
             kd=detector.slope(), kvco=kvco, n=N, trim=1.0, duty=duty, pump_delay=delay,
             rspread=environment.rspread, cspread=environment.cspread,
@@ -872,7 +880,7 @@ def main():
 
     # comparison with the phase-domain model on the same start error
     try:
-        params, phase_step = bench.model_parameters(band, vctrl, fitted["ring_kvco"], TRIM)
+        params, phase_step = bench.model_parameters(band, vctrl, fitted["ring_kvco"], bench.trim)
         errors, run = steps["correction_ratio"]
         modelled = phase_step(params, errors[0], 2)
         results["correction_ratio"] = correction_ratio(errors, modelled)

@@ -210,8 +210,9 @@ def kick_record(runt=False):
 def test_start_frequency_counts_from_the_first_full_swing_cycle():
     time, vdiff = kick_record()
     assert ringtable.start_frequency(time, vdiff, 0.7) == pytest.approx(2e9, rel=1e-4)
-    # counting from the start of the record reads far off
-    assert abs(waveforms.frequency(time, vdiff, 0.0, skip=1) / 2e9 - 1) > 0.1
+    # counting from the start of the record takes in unsteady periods
+    with pytest.raises(ValueError, match="unsteady"):
+        waveforms.frequency(time, vdiff, 0.0, skip=1)
 
 
 def test_start_frequency_garbled_input_fails():
