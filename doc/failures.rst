@@ -218,6 +218,35 @@ Time step too small at ff_cold
    bit. The same deck runs through at 2 ps, and setting the band bits by ``.ic`` did not help at
    3 ps. The loop runs at 2 ps on the fast process and 3 ps elsewhere.
 
+Fitted ring stalled the step
+   The first fitted ring integrated its whole phase on a capacitor, a node that grew by a volt a
+   cycle, and ngspice aborted at one of its outputs with a 5 ps step. The ring now integrates only
+   its offset from a steady frequency and adds that frequency times ``time`` in its outputs.
+
+Settling run dearer than the whole run
+   With the first fitted divider (master-slave counters of B sources) the settling run took about
+   15 CPU s a nanosecond, and with an XSPICE counter on the tap edges about 17 s, against about
+   12 s for the whole transistor run, because every divider edge cut the time step. The fitted
+   divider now divides the fitted ring's phase, and the settling run takes about 5.3 s a
+   nanosecond at tt.
+
+Kit flip-flop at a longer step
+   With the fitted ring and divider, the settling run aborted in the lock detector's kit
+   flip-flop at a 5 ps step, and Gear integration aborted at 6 ps. The settling run keeps the
+   corner's step (3 ps, 2 ps on the fast process).
+
+Open-loop runs without a sampling pulse
+   Once the pulser took en_sspd as its enable, an open-loop run with the detector disabled had no
+   sampling instant to place the reference from. The placement runs enable the detector, keep the
+   helper off, read the frequency and the preset before the first reference edge, and end half a
+   nanosecond after it.
+
+Whole run estimated low
+   The first estimate of the whole run's cost at ss_hot took the open-loop run's 9.3 CPU s a
+   nanosecond and gave 1415 s, while the run took 1948 s (11.7 s a nanosecond in its closed run).
+   The estimate now scales the first placement run's rate by 1.4 for the detector and helper
+   activity of a closed run.
+
 Model
 -----
 

@@ -577,3 +577,8 @@ def test_model_error_refuses_short_or_garbled_responses():
         loop.model_error_pct(garbled, MEASURED)
     with pytest.raises(ValueError):
         loop.model_error_pct(MEASURED - MEASURED[0], MEASURED - MEASURED[0])
+
+
+def test_bits_take_the_trim_code_given():
+    levels = loop.bit_levels(5, closed=True, trim=0b0110)
+    assert [levels[f"t{i}"] for i in range(4)] == [0, 1, 1, 0]
