@@ -126,3 +126,21 @@ The model takes the detector characteristic from ``benches/sspd.py`` at the lock
 code, the pulser timing and the ring's vctrl load from the model's characterisation, and Kvco from
 the fitted ring. In the two-run form the correction ratio comes from the lock run and the model
 error from the settling run.
+
+Limits of the bench
+-------------------
+
+The fitted divider divides the fitted ring's phase instead of counting the tap2_p edges, because
+an edge counter cut the time step at every edge and made the settling run dearer than the whole
+transistor run. The tap buffer that drives the divider still carries its load. The count of the
+transistor divider is shown by the lock run and by the divider's own bench.
+
+The output buffer's duty loop takes about 20 ns from its ``uic`` start before clk_out makes
+full-swing cycles at the far end of the fabric load. The lock run is shorter than that allows, so
+clk_out is counted in the whole transistor run and in the settling run only.
+
+Every run starts with ``uic``, and the start of the ring kicks vctrl by about 2 mV through its
+gate capacitance, which then relaxes over a few nanoseconds. The placement reads the frequency
+through that relaxation, so a run whose ring is within 1e-4 of 5.0 GHz before its first reference
+edge can still be a few parts in 1e4 off at the edge itself. The loop removes that as part of its
+start.
