@@ -630,7 +630,8 @@ class Bench:
                 print(f"{prefix}{attempt}: divider delay {delay * 1e12:.1f} ps against "
                       f"{fitted['mmd_target'] * 1e12:.1f} ps", file=sys.stderr)
                 if abs(delay - fitted["mmd_target"]) > LAG_TOLERANCE:
-                    fitted["mmd_lag"] = max(fitted["mmd_lag"] + fitted["mmd_target"] - delay, 1e-12)
+                    # the lag is a phase offset of the fitted divider, so it may be negative
+                    fitted["mmd_lag"] += fitted["mmd_target"] - delay
                     lag_ok = False
 
             if placed is not None:
