@@ -425,26 +425,28 @@ def test_initial_error_outside_the_limits_fails():
             loop.check_initial(error, loop.INITIAL_LIMITS)
 
 
-def test_correction_towards_zero_is_right_for_either_sign():
-    assert loop.first_correction([40e-12, 28e-12]) == (pytest.approx(-12e-12), 1)
-    assert loop.first_correction([-20e-12, -14e-12]) == (pytest.approx(6e-12), 1)
+def test_correction_is_right_when_vctrl_opposes_the_error():
+    assert loop.first_correction([40e-12, 28e-12], [0.40, 0.39]) == (pytest.approx(-12e-12), 1)
+    assert loop.first_correction([-20e-12, -14e-12], [0.39, 0.40]) == (pytest.approx(6e-12), 1)
 
 
-def test_correction_away_from_zero_is_wrong():
-    assert loop.first_correction([20e-12, 26e-12])[1] == 0
-    assert loop.first_correction([-20e-12, -26e-12])[1] == 0
+def test_correction_is_wrong_when_vctrl_follows_the_error():
+    assert loop.first_correction([20e-12, 26e-12], [0.39, 0.40])[1] == 0
+    assert loop.first_correction([-20e-12, -26e-12], [0.40, 0.39])[1] == 0
 
 
-def test_correction_past_the_start_on_the_other_side_is_wrong():
-    assert loop.first_correction([20e-12, -25e-12])[1] == 0
-    assert loop.first_correction([20e-12, -15e-12])[1] == 1
+def test_correction_sign_ignores_the_first_error_step():
+    # a kicked first sample can read the error growing while vctrl already corrects
+    assert loop.first_correction([41e-12, 48e-12], [0.3930, 0.3925]) == (pytest.approx(7e-12), 1)
 
 
-def test_correction_needs_two_errors():
+def test_correction_needs_two_samples():
     with pytest.raises(ValueError):
-        loop.first_correction([20e-12])
+        loop.first_correction([20e-12], [0.4])
     with pytest.raises(ValueError):
-        loop.first_correction([20e-12, float("nan")])
+        loop.first_correction([20e-12, float("nan")], [0.4, 0.39])
+    with pytest.raises(ValueError):
+        loop.first_correction([20e-12, 10e-12], [0.4, float("nan")])
 
 
 # form of the run
