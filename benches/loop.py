@@ -52,8 +52,8 @@ WINDOW_CYCLES = 20
 
 # two-run form
 WHOLE_RUN_LIMIT = 1800.0
-# a closed run costs more a ns than the early run, whose detector and helper are idle
-# until its last half nanosecond; 1.4 is the ratio seen at ss_hot in the bring-up runs
+# a closed run's CPU a ns was 0.89 times the first placement run's at tt and 1.26 times an
+# open-loop run's at ss_hot, so the estimate takes 1.4 to keep on the safe side
 CLOSED_FACTOR = 1.4
 LOCK_CYCLES = 10
 LOCK_ERROR = 20e-12

@@ -244,8 +244,23 @@ Open-loop runs without a sampling pulse
 Whole run estimated low
    The first estimate of the whole run's cost at ss_hot took the open-loop run's 9.3 CPU s a
    nanosecond and gave 1415 s, while the run took 1948 s (11.7 s a nanosecond in its closed run).
-   The estimate now scales the first placement run's rate by 1.4 for the detector and helper
-   activity of a closed run.
+   The estimate now scales the first placement run's rate by 1.4. In the tt run that followed,
+   the closed run cost 0.89 times the first placement run's rate, so the estimate errs high.
+
+Slow tail at the lower loop gain
+   With the detector gain cut to about an eighth, the tt run from +41.2 ps swung to -16.5 ps and
+   was still at -11.9 ps after 34 cycles, so loop_lock_typical missed. vctrl ended about 1.1 mV
+   above its preset and was still rising: the placement runs read the ring before the first
+   reference edge, while the pulser (now enabled with the detector) is idle, and the running
+   pulser and sampler slow the ring by about 5 MHz. The loop has to integrate that through the
+   R1 C1 zero (74 ns), which at about 8 MHz of bandwidth takes some 40 cycles. Not fixed in this
+   step: the preset must come from a ring that runs with the reference, or the run must be
+   longer.
+
+First error read from a kicked tap
+   In the same run the error went from +41.2 to +48.7 ps over the first cycle while vctrl already
+   fell. The sampler's first kick onto an idle tap moves the first crossing, so the first error
+   reads several ps low. The sign of the first correction is read from vctrl instead.
 
 Model
 -----
