@@ -144,3 +144,73 @@ gate capacitance, which then relaxes over a few nanoseconds. The placement reads
 through that relaxation, so a run whose ring is within 1e-4 of 5.0 GHz before its first reference
 edge can still be a few parts in 1e4 off at the edge itself. The loop removes that as part of its
 start.
+
+Results
+-------
+
+Every figure below comes from the schematic, run through ``signoff sim signoff/jasfab.toml loop
+--corner CORNER`` in this step, after the detector gain repair (pump mirror of 36 units against
+13), the full-swing divider and output taps and the ring with the split tune foot. CPU times are
+user seconds of the whole bench, Python included, on a machine shared with other runs.
+
+.. list-table:: Loop bench, schematic
+   :header-rows: 1
+
+   * - Corner, cycles
+     - Run
+     - Start (ps)
+     - Settled error (ps)
+     - Count errors
+     - Helper pulses
+     - Power (mW)
+     - CPU (s)
+   * - tt, 14 + 20
+     - whole transistor run
+     - +41.2
+     - 16.52 (missed)
+     - 0
+     - 0
+     - 1.105
+     - 1740
+   * - ff_cold, 14 + 20
+     - lock run (transistors, started in lock)
+     - +23.4
+     - 23.4 over its 10 cycles, falling to -7.5
+     - 0 (ring)
+     - 0
+     - 1.267
+     - 602 (run)
+   * - ff_cold, 14 + 20
+     - settling run (behavioural ring and divider, the rest schematic)
+     - -41.0
+     - 23.83 (missed)
+     - 0
+     - 0
+     -
+     - 1515 (run), 2657 (bench)
+
+Both runs show the same slow tail. The tt run rose from +41.2 to +48.7 ps in its first cycle,
+crossed zero at cycle 7, swung to -16.5 ps at cycle 21 and was at -11.9 ps after 34 cycles, while
+vctrl ended about 1.1 mV above its preset and still rising. The ff_cold settling run swung from
+-41.0 to +23.8 ps and was at +12.4 ps after 34 cycles. The preset comes from placement runs in
+which the pulser is idle before the first reference edge, and the running pulser and sampler slow
+the ring by about 5 MHz, which the loop integrates through the R1 C1 zero. The bench now settles
+40 cycles before a 12-cycle window. The lasting fix is a preset taken from a ring that runs with
+the reference. The plot of the tt run is ``doc/lock_transient_tt.png``, made from
+``doc/lock_transient_tt.csv``.
+
+At ff_cold the model (Kd 3.07 nA/ps from the detector's characteristic, Kvco 4.62 GHz/V, pump
+window duty 0.021 starting 242 ps after the sample) gave a correction ratio of 0.249 against the
+lock run and a model error of 36.7 % against the settling run, so loop_correction and
+model_agreement are missed there. The lock run's first error reads a tap kicked by the sampler's
+first sample, and the settling run carries the preset's frequency offset, which the model's phase
+step leaves out. At tt the detector characteristic did not cover the requested span and no
+comparison was printed. ss_hot was not run after the gain repair.
+
+Every figure of the ff_cold settling run comes from the fitted ring, whose parameters at that
+corner were 4.99583 GHz at 0.36410 V, 4.621 GHz/V, -8.41 GHz/V^2, shape 1.629 and a vctrl load of
+5.65 fF, with a divider delay of 35.8 ps. At tt they were 4.99601 GHz at 0.39276 V, 3.390 GHz/V,
+-10.21 GHz/V^2, shape 1.613, 4.47 fF and 46.6 ps. In a trial at tt (6 cycles) the settling run
+followed the whole transistor run within 2.5 ps (-43.1, -19.3, -5.7, +25.2 and +31.0 ps against
+-43.8, -19.3, -5.4, +23.1 and +29.6 ps, before the gain repair) at about 5.3 CPU s a nanosecond
+against about 10 s for the whole run.
