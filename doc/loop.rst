@@ -39,7 +39,7 @@ The closed runs then take one of two forms.
    * - Whole transistor run
      - every block as transistors
      - 40 ps (30 to 50 ps accepted)
-     - 14 settling and 20 window cycles
+     - 40 settling and 12 window cycles
      - all, over the window
    * - Two-run form, lock run
      - every block as transistors
@@ -49,11 +49,11 @@ The closed runs then take one of two forms.
    * - Two-run form, settling run
      - ring and divider behavioural and fitted, the rest transistors
      - 40 ps (30 to 50 ps accepted)
-     - 14 settling and 20 window cycles
+     - 40 settling and 12 window cycles
      - settled error, count, helper pulses
 
 The bench chooses the form from the corner's own cost. It times the first placement run, scales
-its CPU time a nanosecond by 1.4 for the detector and helper activity of a closed run, and
+its CPU time a nanosecond by 1.4 (a closed run cost 0.89 times that rate at tt), and
 estimates the whole transistor run from it. Where the estimate is over 30 CPU minutes the two-run
 form serves, as the specification allows. The typical corner always takes the whole transistor
 run, because loop_lock_typical is held on it. The log states the estimate and the form, and names
