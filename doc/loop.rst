@@ -195,7 +195,8 @@ vctrl ended about 1.1 mV above its preset and still rising. The ff_cold settling
 -41.0 to +23.8 ps and was at +12.4 ps after 34 cycles. The preset comes from placement runs in
 which the pulser is idle before the first reference edge, and the running pulser and sampler slow
 the ring by about 5 MHz, which the loop integrates through the R1 C1 zero. The bench now settles
-40 cycles before a 12-cycle window. The lasting fix is a preset taken from a ring that runs with
+40 cycles before a 12-cycle window, but a tt run of that length was stopped unfinished after 44
+CPU minutes of its closed run. The lasting fix is a preset taken from a ring that runs with
 the reference. The plot of the tt run is ``doc/lock_transient_tt.png``, made from
 ``doc/lock_transient_tt.csv``.
 
