@@ -766,7 +766,8 @@ class Bench:
         params = model_loop.LoopParameters(
             kd=detector.slope(), kvco=kvco, n=N, trim=1.0, duty=duty, pump_delay=delay,
             rspread=environment.rspread, cspread=environment.cspread,
-            wscale=environment.wscale, c_ring=c_ring, characteristic=detector)
+            wscale=environment.wscale, c_ring=c_ring, characteristic=detector,
+            **characterise.filter_values(environment))
         print(f"model: Kd {detector.slope() * 1e-3:.2f} nA/ps, Kvco {kvco / 1e9:.3f} GHz/V, "
               f"duty {duty:.4f}, pump delay {delay * 1e12:.1f} ps, ring vctrl load "
               f"{c_ring * 1e15:.2f} fF", file=sys.stderr)

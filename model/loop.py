@@ -13,7 +13,7 @@ R1 = 20e3
 C1 = 3.7e-12
 C2 = 70e-15
 R3 = 10e3
-C3 = 8e-15
+C3 = 7.5e-15
 VCTRL_WIRE = 5e-15
 
 # Band-indexed trim defaults from the three corners' model runs. No pair holds 8 to 16 MHz at
