@@ -59,7 +59,7 @@ def test_impedance_of_network():
     params = loop.LoopParameters(kd=1.0, kvco=1.0, rspread=1.2, cspread=0.8)
     r1, c1, c2, r3, c3 = params.filter_values()
     assert r1 == approx(24e3) and c1 == approx(2.96e-12)
-    assert c3 == approx(6.4e-15 + 5e-15)
+    assert c3 == approx(7.5e-15 * 0.8 + 5e-15)
     # far below every pole, out and vctrl both look like the whole capacitance
     z_out, z_vctrl = loop.impedance(params, 1e3)
     whole = c1 + c2 + c3
