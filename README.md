@@ -9,8 +9,11 @@ times the reference and then falls silent inside its dead zone, and a 5-bit capa
 ring's band before the loop is closed.
 
 Every analog block is a hand-written SPICE subcircuit in `circuits/`, one block a file, sized from
-gm/ID and delay tables swept in ngspice (`sizing/`). The design is pre-layout. The control logic,
-the phase-domain model and the flow of the logic are not built yet.
+gm/ID and delay tables swept in ngspice (`sizing/`). The design is pre-layout. The control logic
+(`rtl/`, SystemVerilog) starts the loop, searches the band, trims the pump and watches the lock,
+and the phase-domain model (`model/`, NumPy and SciPy) judges bandwidth, margin, lock time, the
+band search and jitter from block simulations at each corner. The logic's OpenROAD flow is not
+built yet.
 
 ## Block diagram
 
@@ -19,11 +22,11 @@ the phase-domain model and the flow of the logic are not built yet.
        │                                            ▼
        │   ring ──tapbuf──► sampler ──► gmpump ─────────────┐
        │    ▲  │                └─────► lockdet ── inwin ──► logic
-       │    │  ├──tapbuf──► mmd ── fb ──► pfd               ▼
+       │    │  ├──tapfull─► mmd ── fb ──► pfd               ▼
        │    │  │             └── cnt (fvco/4) ──► logic    lpf (R1 C1 ∥ C2, R3 C3, preset)
        └────┼──┼───────────────────────────────► pfd ── up, dn ──► fllpump ──┘
             │  │                                  └── upd, dnd ──► logic
-            │  ├──tapbuf──► outbuf ──► clk_out (fabric clock-tree load)
+            │  ├──tapfull─► outbuf ──► clk_out (fabric clock-tree load)
             │  └──tapbuf (dummy)
             └──────────────── vctrl ◄── lpf
  bias ──► 10 uA references for gmpump, fllpump, outbuf, lockdet; preset level vmid
@@ -34,7 +37,8 @@ the phase-domain model and the flow of the logic are not built yet.
 |---|---|---|
 | ringstage | circuits/ringstage.sp | Pseudo-differential stage, weak cross-coupled pair, partial starving by vctrl, 5-bit capacitor bank, kick input |
 | ring | circuits/ring.sp | Four stages, wires crossed once, kick on stage 1 (parent) |
-| tapbuf | circuits/tapbuf.sp | Isolating tap buffer, four copies |
+| tapbuf | circuits/tapbuf.sp | Isolating tap buffer with a slow edge, on the sampler tap and the dummy tap |
+| tapfull | circuits/tapfull.sp | Full-swing tap buffer, on the divider and output taps |
 | pulser | circuits/pulser.sp | Sampling pulse and pump window from the reference edge |
 | sampler | circuits/sampler.sp | Differential sampling switch and hold capacitors |
 | gmpump | circuits/gmpump.sp | Gated transconductor pump with a 4-bit trim |
@@ -47,46 +51,90 @@ the phase-domain model and the flow of the logic are not built yet.
 | bias | circuits/bias.sp | Constant-gm bias with start-up, vmid |
 | outbuf | circuits/outbuf.sp | CML stage, CML-to-CMOS converter with duty restore, fabric driver |
 | jasfab_top | circuits/jasfab_top.sp | Analog top (parent) |
+| jasfab_ctrl | rtl/jasfab_ctrl.sv and its parts | Start-up sequencer, band search with neighbour check, band counter, trim, lock and loss-of-lock detection, registers |
+| model | model/*.py | Sampled-loop transfer functions and margins, band search, lock transient, noise by source |
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by the benches of
-`signoff run signoff/jasfab.toml` on the circuits as committed. Control bits are static during the
-loop run, so no logic acts in it.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 619ad0b (the
+circuits, benches, model and logic as committed here; later commits change only the pending list,
+the documents and a tool check in `.ci/run`). Transistor figures come from the schematic, since no
+block is drawn yet. Model figures come from the phase-domain model, whose parameters the model
+bench measures on the schematic at the same corner. The jitter is an estimate from simulated
+sensitivities (the ring's impulse sensitivity from charge kicks) and device noise (`.noise` at the
+cycle's bias points), not from a noisy transient. In the loop bench the control bits are static, so
+no logic acts during a loop run. At tt the loop figures come from the whole transistor run. At
+ss_hot and ff_cold the settled error comes from the settling run of the two-run form (behavioural
+ring and divider fitted to that corner's transistor runs, every other block as transistors), and
+the counts, helper pulses, correction sign and power from ten reference cycles on transistors
+started near lock, with the counts of both runs added. A row marked pending stands in
+`signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| ring_f_low (GHz) | at most 2.5 | 1.408 | 0.861 | 2.311 | ring |
-| ring_f_high (GHz) | at least 5.0 | 8.207 | 6.286 | 10.222 | ring |
-| ring_overlap (% of a band step) | at least 30 | 122.8 | 57.2 | 237.7 | ring |
-| ring_f_low_wire2x (GHz) | at most 2.5 | 1.403 | 0.858 | 2.302 | ring, wscale = 2 |
-| ring_f_high_wire2x (GHz) | at least 5.0 | 7.599 | 5.774 | 9.578 | ring, wscale = 2 |
-| ring_overlap_wire2x (%) | at least 30 | 111.8 | 63.3 | 190.3 | ring, wscale = 2 |
-| ring_kick_start | 1 | 1 | 1 | 1 | ring |
-| loop_lock_typical, settled error (ps) | at most 10 | 4.80 | | | loop |
-| loop_lock, settled error (ps) | at most 10 | 4.80 | 6.26 | 1.03 | loop |
-| loop_count, count errors | 0 | 0 | 0 | 0 | loop |
-| loop_helper_quiet, helper pulses | 0 | 0 | 0 | 0 | loop |
-| power (mW, at 5.0 GHz) | at most 16 | 1.07 | | | loop |
-| mmd_count, wrong ratios over N = 10 to 20 | 0 | 0 | 0 | 0 | mmd |
-| mmd_tap, wrong fvco/4 periods | 0 | 0 | 0 | 0 | mmd |
-| outbuf_duty_min (%) | at least 45 | 50.29 | 50.59 | 50.22 | outbuf |
-| outbuf_duty_max (%) | at most 55 | 50.36 | 50.81 | 50.27 | outbuf |
-| outbuf_count, missed full-swing cycles | 0 | 0 | 0 | 0 | outbuf |
-| sspd_sign | 1 | 1 | 1 | 1 | sspd |
-| sspd_ron_ch (ps) | at most 10 | 3.33 | 5.42 | 1.97 | sspd |
-| sspd_leak (nA) | at most 20 | 0.005 | 0.247 | 0.008 | sspd |
-| sspd_disabled | 1 | 1 | 1 | 1 | sspd |
-| fll_dz_hold_min (ps) | at least 350 | 602.7 | 921.1 | 372.3 | fll |
-| fll_dz_hold_max (ps) | at most 1000 | 619.9 | 946.1 | 383.9 | fll |
-| fll_up_sign (mV) | at least 0.1 | 4.64 | 3.75 | 6.88 | fll |
-| fll_pump_leak (nA) | at most 1 | 0.012 | 0.085 | 0.020 | fll |
-| bias_start | 1 | 1 | 1 | 1 | fll |
+| Row | Limit | tt | ss_hot | ff_cold | Source | State |
+|---|---|---|---|---|---|---|
+| ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
+| ring_f_high (GHz) | at least 5 | 8.21 | 6.26 | 10.24 | ring bench, schematic |  |
+| ring_overlap (%) | at least 30 | 131 | 61.41 | 248 | ring bench, schematic |  |
+| ring_f_low_wire2x (GHz) | at most 2.5 | 1.41 | 0.864 | 2.30 | ring bench, schematic, wscale = 2 |  |
+| ring_f_high_wire2x (GHz) | at least 5 | 7.56 | 5.71 | 9.56 | ring bench, schematic, wscale = 2 |  |
+| ring_overlap_wire2x (%) | at least 30 | 124 | 70.30 | 203 | ring bench, schematic, wscale = 2 |  |
+| lock_time_2g5 (us) | at most 3 | 2.14 | 2.54 | 1.69 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_5g0 (us) | at most 3 | 2.20 | 2.42 | 1.92 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_min (MHz) | at least 8 | 10.98 | 5.92 | 12.05 | model bench: the model, on blocks characterised at the corner | pending |
+| bandwidth_max (MHz) | at most 16 | 16.24 | 11.56 | 16.83 | model bench: the model, on blocks characterised at the corner | pending |
+| phase_margin (deg) | at least 50 | 67.57 | 68.99 | 65.25 | model bench: the model, on blocks characterised at the corner |  |
+| jitter (ps) | at most 4.5 | 1.35 | 2.23 | 1.16 | model bench: the model, on blocks characterised at the corner |  |
+| wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
+| handover | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
+| band_search | 0 | 0 | 0 | 25 | model bench: the model, on blocks characterised at the corner | pending |
+| ref_spur (dBc) | at most -35 | not built |  |  | spur bench, schematic | pending |
+| ref_spur_stretch (dBc) | at most -42 |  |  |  | spur bench, schematic | stretch |
+| ref_spur_wire2x (dBc) | at most -35 | not built |  |  | spur bench, schematic | pending |
+| static_phase_error (ps) | at most 10 | not built |  |  | offset bench, schematic | pending |
+| static_phase_error_stretch (ps) | at most 5 |  |  |  | offset bench, schematic | stretch |
+| static_phase_error_wire2x (ps) | at most 10 | not built |  |  | offset bench, schematic | pending |
+| loop_lock_typical (ps) | at most 10 | 4.17 |  |  | loop bench, schematic |  |
+| loop_lock (ps) | at most 10 | 4.17 | 6.03 | 1.40 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
+| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
+| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
+| loop_correction | at least 0.5, at most 2 | -1.36 | none | 0.557 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold | pending |
+| model_agreement (%) | at most 20 | 38.6 | none | 40.1 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold | pending |
+| power (mW) | at most 16 | 1.11 |  |  | loop bench, schematic |  |
+| logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
+| logic_cases | at least 13 | 45 |  |  | logic bench: RTL in Icarus around the model |  |
+| logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
+| flow_setup (ns) | at least 0 | not built |  |  | flow bench, schematic | pending |
+| flow_hold (ns) | at least 0 | not built |  |  | flow bench, schematic | pending |
+| flow_violations | 0 | not built |  |  | flow bench, schematic | pending |
+| flow_derate (%) | at least 5 | not built |  |  | flow bench, schematic | pending |
+| ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic |  |
+| mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
+| mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
+| mmd_droop (%) | at most 10 | 2.85 | 7.53 | 2.47 | mmd bench, schematic |  |
+| outbuf_duty_min (%) | at least 45 | 50.26 | 50.54 | 50.21 | outbuf bench, schematic |  |
+| outbuf_duty_max (%) | at most 55 | 50.45 | 50.79 | 50.27 | outbuf bench, schematic |  |
+| outbuf_count | 0 | 0 | 0 | 0 | outbuf bench, schematic |  |
+| sspd_sign | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
+| sspd_ron_ch (ps) | at most 10 | 3.33 | 5.42 | 1.97 | sspd bench, schematic |  |
+| sspd_leak (nA) | at most 20 | 0.00136 | 0.172 | 0.00364 | sspd bench, schematic |  |
+| sspd_disabled | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
+| sspd_idle_current (nA) | at most 2 | 0.00263 | 0.0126 | 0.000224 | sspd bench, schematic |  |
+| sspd_balance (ps) | at most 3 | 1.90 | 4.47 | 2.14 | sspd bench, schematic | pending |
+| fll_dz_hold_min (ps) | at least 350 | 591 | 901 | 365 | fll bench, schematic |  |
+| fll_dz_hold_max (ps) | at most 1000 | 619 | 946 | 384 | fll bench, schematic |  |
+| fll_up_sign (mV) | at least 0.1 | 4.63 | 3.68 | 6.91 | fll bench, schematic |  |
+| fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
+| bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
+| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
 
-The rows of the model (lock time, bandwidth, phase margin, jitter, wrong harmonic, hand-over, band
-search), the spur and offset benches, loop_correction, model_agreement, and the logic and flow rows
-are not built yet and stand in `signoff/pending`. The ring's tuning curves at tt and the lock
-transient at tt are plotted below, both from the schematic.
+The run ended SIGNOFF FAIL for one reason only: loop_lock_typical and loop_lock, which the loop
+bench now meets at every corner, still stood in the pending list, and signoff fails a pending row
+under which nothing fails. The two rows have since been removed from the list. Every other failing
+item of the run was covered by a pending row.
+
+The tuning curves at every corner and the lock transient at tt are plotted below, from the
+schematic. The model's bandwidth and margin against N and its phase noise by source are in
+doc/model.rst.
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
 
@@ -107,27 +155,32 @@ own rows in `signoff/jasfab.toml`.
 ## Set-up and use
 
 The build machine needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`,
-`signoff`, Python 3.11 and make. Two commands do all the set-up on a fresh machine:
+`signoff`, Icarus Verilog and Yosys (the logic bench), Debian's python3 with python3-venv, and make.
+`.ci/run` installs make, python3 and python3-venv from Debian where they are missing. Two commands
+do all the set-up on a fresh machine:
 
 ```
 make loop     # main job: the whole transistor loop at tt (CORNER=ss_hot or ff_cold for others)
 make test     # the tests, then signoff run signoff/jasfab.toml whole
 ```
 
-Both create the Python environment in `build/venv` from `requirements.txt` first. `bash .ci/run`
-is what CI runs: it checks the tools, then runs `make test`. `make ring`, `make sspd`, `make fll`,
-`make mmd` and `make outbuf` run one bench at `CORNER` (default tt), `make logic` runs the logic
-bench (Icarus, cocotb and Yosys, no corner), `make sizing` sweeps the
-sizing tables again and `make sizes` prints the sizes against them.
+Both create the Python environment in `build/venv` from `requirements.txt` first (cocotb is among
+its packages). `bash .ci/run` is what CI runs: it installs and checks the tools, then runs
+`make test`. `make ring`, `make sspd`, `make fll`, `make mmd`, `make outbuf`, `make taps` and
+`make model` run one bench at `CORNER` (default tt), `make logic` runs the logic bench (Icarus,
+cocotb and Yosys, no corner), `make plots` makes the tuning tables and plots at every corner and the
+lock transient at tt, `make model-plots` the model's plots, `make logic-tables` the logic bench's
+tables from the ring tables, `make sizing` sweeps the sizing tables again and `make sizes` prints
+the sizes against them.
 
-CPU time of one bench run at one corner, measured in the bring-up runs (one ngspice thread per
-process): ring 270 to 410 s on two processes, sspd about 190 s, fll about 6 minutes, mmd 500 to
-720 s on two processes, outbuf about 55 s, and the transistor loop about 36 minutes at tt and
-ss_hot. `signoff run` runs the benches of every corner in parallel, so the loop sets the wall time
-of CI. The last CI run (`bash .ci/run` on a fresh clone, empty HOME) took 3605 s of wall time and
-236 CPU minutes, ending SIGNOFF OPEN. Its loop bench took 2350 CPU s at tt, 2323 s at ss_hot and
-3105 s at ff_cold (2 ps step), and the supply power of the whole loop at 5.0 GHz was 1.07 mW at
-tt, 0.86 mW at ss_hot and 1.38 mW at ff_cold.
+CPU time of one bench run at one corner in that CI run (one ngspice thread a process, with every
+bench of every corner sharing 8 cores): ring 434 to 481 s (two processes) and 206 to 264 s with
+wscale = 2, sspd 220 to 230 s, fll 224 to 240 s, mmd 344 to 442 s (two processes), outbuf 58 to
+80 s, model 961 to 1011 s (of which the characterisation is 947 to 995 s), logic 17 s, and the loop
+2867 s at tt (whole transistor run, 40 + 12 reference cycles), 2501 s at ss_hot and 3634 s at
+ff_cold (two-run form). The run took about 73 minutes of wall time (4299 s in the spec check) and
+281 CPU minutes, over the 60 minutes and 200 CPU minutes that CI aims at; the loop and model benches
+set it, and this stands in the pending list (loop-cpu).
 
 ## Documents
 
@@ -137,6 +190,13 @@ tt, 0.86 mW at ss_hot and 1.38 mW at ff_cold.
 - doc/divider.rst: the tap buffers, the divider and the output buffer
 - doc/fll.rst: the helper loop, filter and bias
 - doc/logic.rst: the control logic, its registers and its bench
+- doc/loop.rst: the closed-loop bench, its two forms and its results
+- doc/model.rst: the phase-domain model, its parameters and figures
+- doc/ring.rst: the ring, its tuning tables and plots
+- doc/sspd.rst: the sub-sampling detector path
 - doc/sizing.rst: the sizing tables
-- doc/ring_tuning_tt.png and doc/lock_transient_tt.png, with the CSV files they are drawn from:
-  generated by `make plots`, which runs the ring and loop benches at tt and plots their tables
+- doc/ring_tuning_CORNER.png (tt, ss_hot, ff_cold) and doc/lock_transient_tt.png, with the CSV
+  files they are drawn from: generated by `make plots`, which runs the ring bench at every corner
+  and the loop bench at tt and plots their tables
+- doc/model_bandwidth.png and doc/model_noise_CORNER.png: generated by `make model-plots` from the
+  model bench at every corner
