@@ -151,9 +151,10 @@ named in the README.
        to 1.52 of the middle code). Kd at 5.0 GHz is 3.85 nA/ps at tt, 2.05 at ss_hot and 6.05 at
        ff_cold (sspd bench). Rdegen is unchanged.
      - Rows bandwidth_min, bandwidth_max and phase_margin (model bench) at every corner.
-       phase_margin is met. bandwidth_min misses at ss_hot and band-indexed trim defaults hold
-       8 to 16 MHz at tt only, so both bandwidth rows stay pending. model_agreement is in the loop
-       bench.
+       phase_margin is met (at least 65 deg). No band-indexed trim holds 8 to 16 MHz at every
+       corner: bandwidth_max misses at tt (16.24 MHz) and ff_cold (16.83 MHz) and bandwidth_min
+       at ss_hot (5.92 MHz), so both stay pending. model_agreement (loop bench) misses and is
+       pending.
    * - R11
      - high
      - Only one band was measured inside the vctrl window, with slopes from 0.25 to 5.0 GHz/V, and

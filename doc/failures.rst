@@ -384,3 +384,10 @@ Loss of lock at every hand-over
    inwin is low for several cycles while the detector pulls in, and AUTO_RECAL started a new
    search each time (43 count windows after the first loss instead of 6). The inwin rule is now
    armed only once LOCK has been set. The helper-pulse rule stays armed from the hand-over.
+
+Trim registers reset to an old default
+   TRIM_BASE and TRIM_SLOPE reset to 8 and 0, the model's defaults when the logic was written,
+   after the model's trim fit had moved them to 13 and -1. The logic bench compares the reset
+   values with the model, so its defaults case would have failed. The registers now reset to 13
+   and -1.
+

@@ -148,65 +148,69 @@ start.
 Results
 -------
 
-Every figure below comes from the schematic, run through ``signoff sim signoff/jasfab.toml loop
---corner CORNER`` in this step, after the detector gain repair (pump mirror of 36 units against
-13), the full-swing divider and output taps and the ring with the split tune foot. CPU times are
-user seconds of the whole bench, Python included, on a machine shared with other runs.
+The figures below come from the clean-clone CI run of commit 619ad0b (``signoff run
+signoff/jasfab.toml``), with 40 settling cycles before a 12-cycle window and the pump trim from
+the model's trim law (code 14 at tt and ss_hot, 13 at ff_cold). Transistor runs are schematic. The
+settling run of the two-run form has the behavioural ring and divider and every other block as
+transistors.
 
-.. list-table:: Loop bench, schematic
+.. list-table:: Loop bench in the CI run
    :header-rows: 1
 
-   * - Corner, cycles
-     - Run
+   * - Corner
+     - Form
      - Start (ps)
      - Settled error (ps)
      - Count errors
      - Helper pulses
      - Power (mW)
+     - Correction ratio
+     - Model error (%)
      - CPU (s)
-   * - tt, 14 + 20
+   * - tt
      - whole transistor run
      - +41.2
-     - 16.52 (missed)
+     - 4.17
      - 0
      - 0
-     - 1.105
-     - 1740
-   * - ff_cold, 14 + 20
-     - lock run (transistors, started in lock)
-     - +23.4
-     - 23.4 over its 10 cycles, falling to -7.5
-     - 0 (ring)
-     - 0
-     - 1.267
-     - 602 (run)
-   * - ff_cold, 14 + 20
-     - settling run (behavioural ring and divider, the rest schematic)
-     - -41.0
-     - 23.83 (missed)
+     - 1.111
+     - -1.36 (missed)
+     - 38.6 (missed)
+     - 2867
+   * - ss_hot
+     - two-run form
+     - -39.8 (settling), -14.1 (lock run)
+     - 6.03
      - 0
      - 0
-     -
-     - 1515 (run), 2657 (bench)
+     - 0.666
+     - not printed
+     - not printed
+     - 2501
+   * - ff_cold
+     - two-run form
+     - -41.0 (settling), +23.4 (lock run)
+     - 1.40
+     - 0
+     - 0
+     - 1.268
+     - 0.557
+     - 40.1 (missed)
+     - 3634
 
-Both runs show the same slow tail. The tt run rose from +41.2 to +48.7 ps in its first cycle,
-crossed zero at cycle 7, swung to -16.5 ps at cycle 21 and was at -11.9 ps after 34 cycles, while
-vctrl ended about 1.1 mV above its preset and still rising. The ff_cold settling run swung from
--41.0 to +23.8 ps and was at +12.4 ps after 34 cycles. The preset comes from placement runs in
-which the pulser is idle before the first reference edge, and the running pulser and sampler slow
-the ring by about 5 MHz, which the loop integrates through the R1 C1 zero. The bench now settles
-40 cycles before a 12-cycle window, but a tt run of that length was stopped unfinished after 44
-CPU minutes of its closed run. The lasting fix is a preset taken from a ring that runs with
-the reference. The plot of the tt run is ``doc/lock_transient_tt.png``, made from
-``doc/lock_transient_tt.csv``.
+The loop settles at every corner, with the first correction of the right sign, but slowly. The tt
+run crosses zero near 25 ns, swings to about -13 ps and returns along the R1 C1 tail, while vctrl
+rises by about 1.3 mV from its preset (doc/lock_transient_tt.png). The preset comes from placement
+runs that read the ring's frequency before the first reference edge, and the closed loop then has
+to integrate a frequency offset of about 800 ppm. That tail is why the run needs 40 settling
+cycles, and why the model, whose phase step starts on frequency, differs from the transistor run
+by about 40 %. The correction ratio at tt is negative because the transistor run's first sample
+reads a tap kicked by the sampler, a term the model lacks. At ss_hot the detector characteristic
+from the sspd bench did not cover the requested errors, so no comparison was printed. A preset
+taken with the reference running, and a model term for the sampler's kick, are the next repairs.
 
-At ff_cold the model (Kd 3.07 nA/ps from the detector's characteristic, Kvco 4.62 GHz/V, pump
-window duty 0.021 starting 242 ps after the sample) gave a correction ratio of 0.249 against the
-lock run and a model error of 36.7 % against the settling run, so loop_correction and
-model_agreement are missed there. The lock run's first error reads a tap kicked by the sampler's
-first sample, and the settling run carries the preset's frequency offset, which the model's phase
-step leaves out. At tt the detector characteristic did not cover the requested span and no
-comparison was printed. ss_hot was not run after the gain repair.
+Earlier runs of this step, with 14 + 20 cycles and trim code 8, missed the settled error (16.52 ps
+at tt, 23.83 ps in the ff_cold settling run) for the same tail.
 
 Every figure of the ff_cold settling run comes from the fitted ring, whose parameters at that
 corner were 4.99583 GHz at 0.36410 V, 4.621 GHz/V, -8.41 GHz/V^2, shape 1.629 and a vctrl load of
