@@ -387,7 +387,7 @@ Loss of lock at every hand-over
 
 Trim registers reset to an old default
    TRIM_BASE and TRIM_SLOPE reset to 8 and 0, the model's defaults when the logic was written,
-   after the model's trim fit had moved them to 13 and -1. The logic bench compares the reset
-   values with the model, so its defaults case would have failed. The registers now reset to 13
-   and -1.
+   after the model's trim fit had moved them to 13 and -1. The logic bench's defaults case compares
+   the reset values with the model's, so the registers now reset to 13 and -1, and the bench
+   passes.
 
