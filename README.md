@@ -178,7 +178,8 @@ bench of every corner sharing 8 cores): ring 434 to 481 s (two processes) and 20
 wscale = 2, sspd 220 to 230 s, fll 224 to 240 s, mmd 344 to 442 s (two processes), outbuf 58 to
 80 s, model 961 to 1011 s (of which the characterisation is 947 to 995 s), logic 17 s, and the loop
 2867 s at tt (whole transistor run, 40 + 12 reference cycles), 2501 s at ss_hot and 3634 s at
-ff_cold (two-run form). The run took about 73 minutes of wall time (4299 s in the spec check) and
+ff_cold (two-run form). The taps bench has no rows and is not run by signoff; its own runs took 13 to
+16 s. The run took about 73 minutes of wall time (4299 s in the spec check) and
 281 CPU minutes, over the 60 minutes and 200 CPU minutes that CI aims at; the loop and model benches
 set it, and this stands in the pending list (loop-cpu).
 
