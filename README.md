@@ -103,10 +103,10 @@ started near lock, with the counts of both runs added. A row marked pending stan
 | logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_cases | at least 13 | 45 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
-| flow_setup (ns) | at least 0 | not built |  |  | flow bench, schematic | pending |
-| flow_hold (ns) | at least 0 | not built |  |  | flow bench, schematic | pending |
-| flow_violations | 0 | not built |  |  | flow bench, schematic | pending |
-| flow_derate (%) | at least 5 | not built |  |  | flow bench, schematic | pending |
+| flow_setup (ns) | at least 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
+| flow_hold (ns) | at least 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
+| flow_violations | 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
+| flow_derate (%) | at least 5 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic |  |
 | mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
@@ -130,9 +130,10 @@ started near lock, with the counts of both runs added. A row marked pending stan
 The run ended SIGNOFF FAIL for one reason only: loop_lock_typical and loop_lock, which the loop
 bench now meets at every corner, still stood in the pending list, and signoff fails a pending row
 under which nothing fails. The two rows have since been removed from the list. Every other failing
-item of the run was covered by a pending row.
+item of the run was covered by a pending row. The one planted fault (a band-counter window one
+reference cycle short, caught by logic_failures) was caught.
 
-The tuning curves at every corner and the lock transient at tt are plotted below, from the
+The tuning curves at tt and the lock transient at tt are plotted below, from the
 schematic. The model's bandwidth and margin against N and its phase noise by source are in
 doc/model.rst.
 
