@@ -130,8 +130,8 @@ started near lock, with the counts of both runs added. A row marked pending stan
 The run ended SIGNOFF FAIL for one reason only: loop_lock_typical and loop_lock, which the loop
 bench now meets at every corner, still stood in the pending list, and signoff fails a pending row
 under which nothing fails. The two rows have since been removed from the list. Every other failing
-item of the run was covered by a pending row. The one planted fault (a band-counter window one
-reference cycle short, caught by logic_failures) was caught.
+item of the run was covered by a pending row. The one planted fault, a band-counter window one
+reference cycle short, was caught by logic_failures.
 
 The tuning curves at tt and the lock transient at tt are plotted below, from the
 schematic. The model's bandwidth and margin against N and its phase noise by source are in
