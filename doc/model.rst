@@ -270,6 +270,13 @@ simulated sensitivities and device noise.
      - 0
      - 25
 
+In the clean-clone CI run of commit 619ad0b, with every block as merged, the model bench
+characterised the blocks afresh and the figures moved: bw_max_mhz 16.24 at tt and 16.83 at
+ff_cold (both missed, 11.56 at ss_hot), bw_min_mhz 10.98, 5.92 and 12.05, pm_min_deg 67.6, 69.0
+and 65.2, jitter_5g0_ps 1.35, 2.23 and 1.16, lock times 2.14 to 2.54 us, and search_misses 25 at
+ff_cold. The README's results table holds that run. The plots above and below come from the
+earlier runs named in their titles.
+
 .. image:: model_bandwidth.png
 
 At ss_hot the bandwidth falls to 5.73 MHz at N = 19, where the search lands band 2 low on its
