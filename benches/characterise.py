@@ -51,6 +51,10 @@ class Environment:
     def window(self):
         return VCTRL_MARGIN, self.vdd - VCTRL_MARGIN
 
+    @property
+    def vmid(self):
+        return loop.VMID_FRACTION * self.vdd
+
     def run(self, name, lines):
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.txt"
@@ -75,7 +79,7 @@ def tuning_rows(env):
     table = needed(ring, "tuning_table")
     rows = table(env.folder, env.header, env.netlist, env.vdd, points=COARSE_POINTS,
                  bands=range(32), processes=2)
-    kept = kept_bands(rows, env.vdd / 2)
+    kept = kept_bands(rows, env.vmid)
     fine = table(env.folder, env.header, env.netlist, env.vdd, points=FINE_POINTS,
                  bands=sorted(kept), processes=2)
     others = [tuple(row) for row in rows if row[0] not in kept]
@@ -119,7 +123,7 @@ def vctrl_capacitance(env, band=16):
     carries 10 mV at 1 GHz on vmid through a source that also reads the
     current.
     """
-    vmid = env.vdd / 2
+    vmid = env.vmid
     amplitude, frequency, start, stop = 0.01, 1e9, 1e-9, 6e-9
     lines = ["ring vctrl capacitance", f".include {env.header}", f".include {env.netlist}",
              f".include {ROOT / 'circuits' / 'ring.sp'}", ".option method=trap",
@@ -266,7 +270,7 @@ def helper_loop(env):
 def leakage(env):
     """Current into vctrl's filter node with the pump window shut, the helper idle and no preset.
 
-    Taken at both window ends and vmid; the value of largest magnitude is
+    Taken at both window ends and the middle; the value of largest magnitude is
     kept with its sign, positive when it raises vctrl.
     """
     lines = ["filter node leakage", f".include {env.header}", f".include {env.netlist}",
@@ -540,7 +544,7 @@ def noise_point(corner):
 
 
 def corner(env):
-    vmid = env.vdd / 2
+    vmid = env.vmid
     rows = tuning_rows(env)
     detector = detector_tables(env, vmid)
     ratios = trim_ratios(env, vmid)

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice_run  # noqa: E402
 import waveforms as wf  # noqa: E402
+from model.loop import VMID_FRACTION  # noqa: E402
 
 TREF = 4e-9
 EDGE = 20e-12
@@ -387,7 +389,7 @@ def pump_figures(values, levels, vdd):
     figures["ib_min_ua"] = wf.worst(currents, "min")
     figures["ib_max_ua"] = wf.worst(currents, "max")
     figures["vmid_v"] = value(1, "v(vmid)")
-    figures["vmid_error_mv"] = (value(1, "v(vmid)") - vdd / 2) * 1e3
+    figures["vmid_error_mv"] = (value(1, "v(vmid)") - VMID_FRACTION * vdd) * 1e3
     figures["power_bias_mw"] = -value(1, "i(vbias)") * vdd * 1e3
     return figures
 
@@ -482,7 +484,7 @@ def start_figures(t, currents, zero_node, vdd, origin, tag):
 
     Each bias output (in A) must settle within START_TOLERANCE of the design
     current of 10 uA, so a core that stays off or starts at the wrong current
-    fails, and the C1 node within 5 mV of vdd/2.
+    fails, and the C1 node within 5 mV of vmid.
     """
     ok = True
     times = []
@@ -493,7 +495,7 @@ def start_figures(t, currents, zero_node, vdd, origin, tag):
         except ValueError:
             ok = False
     try:
-        preset = settle_time(t, zero_node, vdd / 2, 0.005)
+        preset = settle_time(t, zero_node, VMID_FRACTION * vdd, 0.005)
     except ValueError:
         ok = False
         preset = float("nan")

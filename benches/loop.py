@@ -47,8 +47,8 @@ INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
 SLOPE_LIMITS = (0.25, 4.0)
-SETTLE_CYCLES = 40
-WINDOW_CYCLES = 12
+SETTLE_CYCLES = 16
+WINDOW_CYCLES = 8
 
 # two-run form
 WHOLE_RUN_LIMIT = 1800.0
@@ -72,6 +72,10 @@ CHILDREN = {"ring": ("ringstage",), "mmd": ("div23", "divext")}
 FILTER_NODE = "zero"
 RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
 RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
+
+# An off bank node rides on its output and is clamped at vss by its switch. From uic it takes
+# about 10 ns to settle, and the ring runs about 0.1 % fast meanwhile, so it starts settled.
+BANK_OFF_SWING = 0.94
 CONTROL_BITS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "dz0", "dz1",
                 "p0", "p1", "p2", "p3", "ext", "en_bias", "en_sspd", "en_fll", "pre", "kick")
 STATUS = ("upd", "dnd", "inwin", "cnt")
@@ -92,6 +96,17 @@ def bit_levels(band, closed, trim=TRIM):
     levels.update({"en_bias": 1, "en_sspd": 1, "en_fll": int(closed),
                    "pre": 0, "kick": 0})
     return levels
+
+
+def ring_start(prefix, band, vdd):
+    """.ic line of the ring's outputs and of the off bank nodes on its high outputs."""
+    values = [f"v({prefix}ring_{node})={level * vdd:.3f}"
+              for node, level in zip(RING_NODES, RING_START)]
+    for node, level in zip(RING_NODES, RING_START):
+        side, stage = node[0], node[1]
+        values += [f"v({prefix}xring.xstage{stage}.bank_{side}{bit})={BANK_OFF_SWING * vdd:.3f}"
+                   for bit in range(5) if level and not (band >> bit) & 1]
+    return ".ic " + " ".join(values)
 
 
 def subcircuits(text):
@@ -400,6 +415,9 @@ class Bench:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.max_step = MAX_STEP.get(os.environ["SIGNOFF_PROCESS"], MAX_STEP_DEFAULT)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        sys.path.insert(0, str(ROOT))
+        from model import loop as model_loop
+        self.vmid = model_loop.VMID_FRACTION * self.vdd
         self.standins = standins
         self.cpu = 0.0
         self.slopes = {}
@@ -462,8 +480,7 @@ class Bench:
         lines.append(f".ic v(xtop.vctrl)={vctrl:.6f} v(xtop.lpf_out)={vctrl:.6f} "
                      f"v(xtop.xlpf.{FILTER_NODE})={vctrl:.6f} v(xtop.fb)={vdd:.3f}")
         if "ring" not in self.standins and fitted is None:
-            lines.append(".ic " + " ".join(f"v(xtop.ring_{node})={level * vdd:.3f}"
-                                           for node, level in zip(RING_NODES, RING_START)))
+            lines.append(ring_start("xtop.", band, vdd))
         lines.append("")
 
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
@@ -521,8 +538,7 @@ class Bench:
         lines.append(f".ic v(vctrl)={vctrl:.6f} " + " ".join(
             f"v(b{bit})={level * vdd:.3f}" for bit, level in enumerate(levels)))
         if "ring" not in self.standins:
-            lines.append(".ic " + " ".join(f"v(ring_{node})={level * vdd:.3f}"
-                                           for node, level in zip(RING_NODES, RING_START)))
+            lines.append(ring_start("", band, vdd))
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
                   f"tran 1p {RING_TIME:.6e} 0 {self.max_step:.3e} uic",
                   f"wrdata {data} v(ring_p1) v(ring_n1)", ".endc", ".end", ""]
@@ -547,8 +563,8 @@ class Bench:
         return frequency
 
     def choose_band(self):
-        """Band whose frequency at vdd / 2 is nearest F_TARGET, by binary search."""
-        middle = self.vdd / 2
+        """Band whose frequency at vmid is nearest F_TARGET, by binary search."""
+        middle = self.vmid
         low, high = 0, 31
         found = {}
         while low < high:
@@ -567,7 +583,7 @@ class Bench:
     def ring_alone(self):
         """Band, vctrl for F_TARGET, gain and the (vctrl, frequency) points of that band."""
         band, found = self.choose_band()
-        middle = self.vdd / 2
+        middle = self.vmid
         points = [(middle, found[band])]
         vctrl = middle + (VCTRL_STEP if found[band] < F_TARGET else -VCTRL_STEP)
         for attempt in range(OPEN_RUNS + 2):

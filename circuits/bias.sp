@@ -35,10 +35,10 @@ Nobub obu vbp vdd vdd pmos_lvt l=21n nfin=12 $ 12 fins: copy of Np2b
 Nodea ib_det vbp ode vdd pmos_lvt l=21n nfin=12 $ 12 fins: copy of Np2a
 Nodeb ode vbp vdd vdd pmos_lvt l=21n nfin=12 $ 12 fins: copy of Np2b
 
-* mid-rail divider
+* preset divider at 0.43 of vdd, so that lock points within half a band step of vmid keep the fine-tuning slope near its peak
 Nptop top enb vdd vdd pmos_lvt l=21n nfin=24 $ 24 fins: Ron near 300 ohm, matched to Nbot
-Rtop top vmid {6k*rspread}
-Rbot vmid bot {6k*rspread}
+Rtop top vmid {6.84k*rspread}
+Rbot vmid bot {5.16k*rspread}
 Nbot bot en vss vss nmos_lvt l=21n nfin=18 $ 18 fins: Ron near 300 ohm, matched to Nptop
 
 Cw_enb enb vss {0.15f*wscale}

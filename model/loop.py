@@ -8,6 +8,10 @@ F_REF = 250e6
 MIDDLE_CODE = 8
 HOLD_BAND = 16
 
+# vmid of the bias divider (6.84k over 5.16k), a little below the peak of the fine-tuning
+# slope at every corner, so that a lock point within half a band step of vmid keeps its slope
+VMID_FRACTION = 0.43
+
 # loop filter as drawn, before rspread and cspread
 R1 = 20e3
 C1 = 3.7e-12
@@ -16,10 +20,9 @@ R3 = 10e3
 C3 = 7.5e-15
 VCTRL_WIRE = 5e-15
 
-# Band-indexed trim defaults from the three corners' model runs. No pair holds 8 to 16 MHz at
-# every corner, and this one holds tt and ff_cold with the least shortfall at ss_hot.
-TRIM_BASE = 13
-TRIM_SLOPE = -1
+# band-indexed trim defaults, from the three corners' model runs
+TRIM_BASE = 10
+TRIM_SLOPE = -2
 
 
 @dataclass

@@ -295,7 +295,7 @@ def test_out_rise_fails_on_a_garbled_log():
 def start_record(final_ua, delay=20e-9):
     t = np.linspace(0, 200e-9, 2001)
     current = np.where(t > delay, final_ua * 1e-6 * (1 - np.exp(-(t - delay) / 5e-9)), 0.0)
-    zero = np.where(t > delay, 0.35 * (1 - np.exp(-(t - delay) / 10e-9)), 0.0)
+    zero = np.where(t > delay, 0.301 * (1 - np.exp(-(t - delay) / 10e-9)), 0.0)
     return t, current, zero
 
 
@@ -304,7 +304,7 @@ def test_start_passes_at_the_design_current():
     figures, ok = fll.start_figures(t, [current] * 4, zero, 0.7, 20e-9, "enable")
     assert ok
     assert figures["bias_start_enable_ns"] == pytest.approx(5 * np.log(10.3 / 2.3), abs=0.2)
-    assert figures["preset_enable_ns"] == pytest.approx(10 * np.log(350 / 5), abs=0.3)
+    assert figures["preset_enable_ns"] == pytest.approx(10 * np.log(301 / 5), abs=0.3)
 
 
 @pytest.mark.parametrize("final_ua", [0.0, 5.0, 7.5, 12.5, 20.0])

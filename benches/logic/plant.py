@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+from model.loop import VMID_FRACTION
+
 F_REF = 250e6
 FLL_CURRENT = 20e-6
 R1 = 20e3
@@ -67,7 +69,7 @@ class LoopPlant:
 
     @property
     def vmid(self):
-        return self.vdd / 2
+        return VMID_FRACTION * self.vdd
 
     def frequency(self, band, vctrl=None):
         if not self.running:
