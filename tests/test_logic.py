@@ -102,19 +102,19 @@ def test_divider_ratio_matches_mmd_code():
 
 
 def flat_plant():
-    tuning = Tuning([(band, v, 5e9 * (1 + (v - 0.35))) for band in range(32) for v in (0.15, 0.55)])
+    tuning = Tuning([(band, v, 5e9 * (1 + (v - 0.301))) for band in range(32) for v in (0.15, 0.55)])
     return LoopPlant(tuning, 0.7, Zones({0: 50e-12, 2: 600e-12}))
 
 
 def test_plant_helper_raises_vctrl_when_ring_is_slow():
     plant = flat_plant()
     plant.step(Controls(b=4, en_bias=1, pre=1, kick=1))
-    plant.vctrl = 0.30
+    plant.vctrl = 0.251
     step = plant.step(Controls(b=4, en_bias=1, en_fll=1, p=4))
     frequency = 5e9 * 0.95
     error = 20 / frequency - 4e-9
     assert step.upd and not step.dnd
-    assert plant.vctrl == pytest.approx(0.30 + FLL_CURRENT * (error - 50e-12) / C1, rel=1e-9)
+    assert plant.vctrl == pytest.approx(0.251 + FLL_CURRENT * (error - 50e-12) / C1, rel=1e-9)
 
     plant.vctrl = 0.40
     plant.error = 0.0
