@@ -53,17 +53,24 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
 code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
-``model/loop.py``: TRIM_BASE = 13 and TRIM_SLOPE = 0. Every pair of base and slope was tried on
-the tt and ss_hot characterisations, and no pair holds 8 to 16 MHz at both. The best pair for
-both corners together misses by 0.10 MHz at the bottom and 0.17 MHz at the top, because at a
-fixed code the bandwidth at tt already spans 1.6:1 over N, and the trim steps are 7.5 % apart. The chosen pair keeps tt
-inside the window with the least shortfall at ss_hot. ``benches/plot_model.py`` prints the pair
-that a fit over every corner's ``model_trim.csv`` gives.
+``model/loop.py``: TRIM_BASE = 11 and TRIM_SLOPE = -2. Every pair of base and slope was tried on
+the three corners' characterisations together, and this pair keeps the most margin to both ends
+of 8 to 16 MHz (about 3 %).
 
-The spread at one code comes mostly from the tuning slope at the lock point: within band 5 at
-tt, N = 19 lands at 0.33 V with 4.5 GHz/V and N = 20 at 0.40 V with 3.4 GHz/V, and a trim indexed
-by band cannot tell them apart. Holding every corner needs a trim that follows the measured
-slope, a flatter tuning curve or a finer trim step.
+A band-indexed trim can only hold the window because vctrl is preset to 0.43 of vdd rather than
+vdd/2. The ring's relative fine-tuning slope (Kvco/f) peaks between 0.30 and 0.34 V at every
+corner and falls off on both sides, fastest above. The search keeps the band whose vmid count is
+nearest the target, so the lock point lies within about half a band step of vmid. With vmid at
+vdd/2 the lock points reached 0.42 V, where the slope at ss_hot is half its peak, and at one code
+the bandwidth at ss_hot spanned 2:1 over N (4.25 to 8.18 MHz at code 8); no trim indexed by band
+could hold every corner. With vmid at 0.43 of vdd the lock points lie between 0.23 and 0.36 V, and
+at one code the spread within a corner is 1.3:1 at tt and ss_hot. The rest of the spread between
+corners is Kd and Kvco together, which the band index follows, because a slow corner needs a
+lower band for the same N.
+
+The widest spread left is at ff_cold (8.69 to 15.58 MHz), where N = 12, 14 and 16 land between
+0.255 and 0.283 V, below the slope's peak, with Kvco/f near 0.6 /V against 1.0 to 1.1 /V at the
+other N.
 
 Band search
 -----------
@@ -76,10 +83,14 @@ across the target, and of the two bands the one whose 64-cycle count is nearer 1
 keeps the higher band code, the lower frequency). When the kept count differs from 16·N by more
 than (16·N·REACH_Q8) >> 8 the search ends with CAL_ERR and band 16.
 
-REACH_Q8 is the least fine-tuning excursion from vmid, over every band and corner, as a fraction of
-the target (the excursion above vmid is divided by the top frequency, because the logic compares
-with the target), less one count of the 64-cycle window at N = 10 for the truncated count.
-``search.reach_q8`` computes it from tuning tables.
+REACH_Q8 = 18 (7.0 % of the target) lies above the largest half band step near the targets (6.6 %
+at ss_hot), so a target between two bands is never refused, and inside the fine-tuning excursion
+from vmid of the bands that the search keeps, as a fraction of the target (the excursion above
+vmid is divided by the top frequency, because the logic compares with the target).
+``search.reach_q8`` gives the least excursion over every band of a table, less one count of the
+64-cycle window at N = 10 for the truncated count (17 at tt and ss_hot, 18 at ff_cold, because
+it also counts bands that no N uses). The band_search row sweeps the target across every band
+step at every corner.
 
 The counts of the model are :math:`\lfloor f_{vmid} W / (4 f_{ref}) + \phi \rfloor`, with the
 phase :math:`\phi` of fvco/4 at the window opening taken at 0, 0.5 and 0.999, so that both
@@ -209,12 +220,11 @@ Results
 -------
 
 The blocks were characterised by ``signoff sim signoff/jasfab.toml model --corner CORNER`` on the
-schematic. The figures below were then made by ``benches/model.py --corner-file`` on the
-``corner.json`` that each of those runs saved, with the code as committed (trim defaults 13 and
--1, Kd at the balance point), because the trim defaults were refitted after the runs. A run of
-``signoff sim signoff/jasfab.toml model --corner tt`` with the committed code then printed the
-same tt figures. The source of every figure is the model, and the jitter is an estimate from
-simulated sensitivities and device noise.
+schematic at commit 698fa20 (vmid at 0.43 of vdd, trim defaults 10 and -2). The figures below
+were then made by ``benches/model.py --corner-file`` on the ``corner.json`` that each of those runs
+saved, with the trim defaults refitted to 11 and -2, because the characterisation does not depend
+on the trim defaults (every code's gain is measured). The source of every figure is the model, and
+the jitter is an estimate from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -226,34 +236,34 @@ simulated sensitivities and device noise.
      - ff_cold
    * - lock_time_2g5_us
      - at most 3
-     - 2.148
-     - 2.468
-     - 1.684
+     - 2.156
+     - 2.472
+     - 1.776
    * - lock_time_5g0_us
      - at most 3
-     - 2.648
-     - 2.276
-     - 2.016
+     - 2.132
+     - 2.508
+     - 1.940
    * - bw_min_mhz
      - at least 8
-     - 9.41
-     - 5.73
-     - 8.68
+     - 12.02
+     - 8.35
+     - 8.69
    * - bw_max_mhz
      - at most 16
-     - 15.74
-     - 11.96
-     - 14.62
+     - 15.07
+     - 11.28
+     - 15.58
    * - pm_min_deg
      - at least 50
-     - 67.8
-     - 68.8
-     - 62.3
+     - 68.1
+     - 69.5
+     - 62.4
    * - jitter_5g0_ps
      - at most 4.5
-     - 1.45
-     - 2.22
-     - 1.09
+     - 1.51
+     - 2.36
+     - 1.33
    * - wrong_harmonic_locks
      - 0
      - 0
@@ -268,33 +278,21 @@ simulated sensitivities and device noise.
      - 0
      - 0
      - 0
-     - 25
+     - 0
 
-In the clean-clone CI run of commit 619ad0b, with every block as merged, the model bench
-characterised the blocks afresh and the figures moved: bw_max_mhz 16.24 at tt and 16.83 at
-ff_cold (both missed, 11.56 at ss_hot), bw_min_mhz 10.98, 5.92 and 12.05, pm_min_deg 67.6, 69.0
-and 65.2, jitter_5g0_ps 1.35, 2.23 and 1.16, lock times 2.14 to 2.54 us, and search_misses 25 at
-ff_cold. The README's results table holds that run. The plots above and below come from the
-earlier runs named in their titles.
+Every model row is met at every corner. The bandwidth keeps about 3 % to the window at its
+worst (8.35 MHz at ss_hot, N = 19, and 15.58 MHz at ff_cold, N = 15).
 
 .. image:: model_bandwidth.png
 
-At ss_hot the bandwidth falls to 5.73 MHz at N = 19, where the search lands band 2 low on its
-tuning curve. No band-indexed trim holds every corner (see Trim).
+The worst cold lock of a row is 2.68 us at N = 19 and ss_hot (2.51 us at N = 20). The longest
+runs are those whose path offset puts the hand-over next to the detector's falling crossing,
+where its current is small.
 
-The 25 search misses at ff_cold are all at N = 10 with the tuning table scaled up by 1 to 5 %:
-band 31 still reaches 2.5 GHz inside the window, but its vmid count is further above the target
-than the symmetric reach allows, so the search ends in CAL_ERR. At the corner's own table the
-search finds a band at every N.
-
-The worst cold lock of a row is 2.65 us at 5.0 GHz and tt. The longest runs are those whose
-path offset puts the hand-over next to the detector's falling crossing, where its current is
-small, so the lock time has 0.35 us of margin at that corner.
-
-The jitter at ss_hot, the worst corner, is 2.22 ps rms: ring 1.41, R1 1.27, R3 0.94, pumps 0.64,
+The jitter at ss_hot, the worst corner, is 2.36 ps rms: ring 1.52, R1 1.34, R3 0.99, pumps 0.68,
 reference 0.12 and sampler 0.09 ps.
 
 .. image:: model_noise_ss_hot.png
 
-The characterisation took 922 CPU seconds at tt, 711 at ss_hot and 856 at ff_cold, and the
-model 14 to 17 s.
+The characterisation took 970 CPU seconds at tt, 904 at ss_hot and 1027 at ff_cold, and the
+model 13 to 15 s.

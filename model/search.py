@@ -9,8 +9,8 @@ SETTLE_CYCLES = 5
 PRESET_CYCLES = 25
 HOLD_BAND = 16
 
-# Between the largest half band step near the targets (5.6 % at tt) and the least fine
-# excursion from vmid (8.2 % at tt and ss_hot), from the ring tables of the three corners.
+# Above the largest half band step near the targets (6.6 % at ss_hot) and inside the fine
+# excursion from vmid of the bands kept, from the ring tables of the three corners.
 REACH_Q8 = 18
 
 
