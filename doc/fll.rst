@@ -75,8 +75,9 @@ The bias is a constant-gm reference. A 4:1 pair of NMOS stacks with a resistor o
 kind as R1 (6 kohm times rspread) sets gm to ln 4 over the resistor, so gm R1 does not move with
 rspread. Four PMOS copies of the diode stack source 10 uA each into the consumers' NMOS diodes.
 A weak start-up inverter senses the NMOS gate and pulls the PMOS gate down while the core is off.
-vmid is a divider of two 6 kohm resistors between an enable PMOS and an enable NMOS, sized so that
-their on-resistances match. en low turns the core, the outputs and the divider off, and vmid then
+vmid is a divider of 6.84 and 5.16 kohm between an enable PMOS and an enable NMOS, sized so that
+their on-resistances match, and sits at 0.43 of vdd, where lock points within half a band step
+keep the ring's fine-tuning slope near its peak (see the model's Trim section). en low turns the core, the outputs and the divider off, and vmid then
 floats.
 
 Ports
@@ -122,7 +123,7 @@ idle pump's current over the three levels. Power is the average over four refere
 
 The start-up runs ramp the supply from zero with en high, and ramp it with en low and raise en
 after 20 ns. Start-up passes when every bias output settles within 20 % of the design current of
-10 uA and the C1 node within 5 mV of vdd/2. The constant-gm reference itself reads 9.9 to
+10 uA and the C1 node within 5 mV of 0.43 of vdd. The constant-gm reference itself reads 9.9 to
 11.0 uA over the corners, and a core that stays off or stops part-way falls outside the band.
 
 The model bench calls two functions of ``benches/fll.py`` at its own corner:
@@ -142,7 +143,9 @@ Results
 -------
 
 The figures below are from the schematic, each corner from one run of
-``signoff sim signoff/jasfab.toml fll --corner CORNER`` on this bench. CPU times were taken while
+``signoff sim signoff/jasfab.toml fll --corner CORNER`` on this bench, with vmid at 0.43 of vdd.
+vmid reads about 2 mV high, because the enable devices' 300 ohm adds to each side of an unequal
+divider. CPU times were taken while
 other benches shared the machine.
 
 .. list-table::
@@ -188,10 +191,10 @@ other benches shared the machine.
      - 9.94
      - 10.86
      - 10.29
-   * - vmid - vdd/2 (mV)
-     - -0.1
-     - -1.2
-     - 0.5
+   * - vmid - 0.43 vdd (mV)
+     - 2.2
+     - 1.5
+     - 2.7
    * - Bias start from zero
      - 1
      - 1
@@ -201,13 +204,13 @@ other benches shared the machine.
      - 4.3, 0.8
      - 4.4, 0.9
    * - Preset of C1 to 5 mV after the supply ramp (ns)
-     - 65
-     - 99
-     - 41
+     - 55
+     - 81
+     - 36
    * - Rise of out over four cycles with fb late (mV)
-     - 4.65
-     - 3.75
-     - 6.90
+     - 4.63
+     - 3.68
+     - 6.91
    * - PFD and pump power at 250 MHz (mW)
      - 0.039
      - 0.039
@@ -217,9 +220,9 @@ other benches shared the machine.
      - 0.076
      - 0.111
    * - CPU of the bench (s)
-     - 222
-     - 149
-     - 255
+     - 220
+     - 216
+     - 215
 
 Notes
 -----

@@ -371,7 +371,7 @@ RTL in Icarus 13 under cocotb 2.1.0 and closes the loops around it with a per-cy
 
 - the ring runs only after a kick with en_bias high, at the frequency of the tuning table for
   the band and vctrl (the table is not extrapolated, so vctrl stops at the table's ends)
-- pre holds vctrl at vmid (vdd/2 of the corner)
+- pre holds vctrl at vmid (0.43 of the corner's vdd)
 - the divider edge moves by N/f - 4 ns a cycle, saturating at one reference period
 - beyond the dead zone of the dz code, a helper pulse of the excess width steps vctrl by
   20 uA times the width over C1 and moves the edge by the frequency jump of 20 uA through R1
