@@ -160,8 +160,8 @@ def detector_tables(env, vmid):
     return tables
 
 
-def detector_points(env, frequency, vmid):
-    """Measured (error, current) points of the detector at one ring frequency, middle code.
+def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model"):
+    """Measured (error, current) points of the detector at one ring frequency and trim code.
 
     The points are taken as measured rather than interpolated onto requested
     errors, because at ss_hot the sampler's kick moves the tap crossing by
@@ -173,11 +173,11 @@ def detector_points(env, frequency, vmid):
         needed(sspd, name)
     setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
     period = 1 / frequency
-    base = sspd.locate(setup, "model_locate", period)
+    base = sspd.locate(setup, f"{prefix}_locate", period)
     offsets = np.linspace(-DETECTOR_SPAN, DETECTOR_SPAN, DETECTOR_POINTS) * period
-    points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid,
-                            code=loop.MIDDLE_CODE) for offset in offsets]
-    decks = {"model_char_a": points[0::2], "model_char_b": points[1::2]}
+    points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid, code=code)
+              for offset in offsets]
+    decks = {f"{prefix}_char_a": points[0::2], f"{prefix}_char_b": points[1::2]}
     sspd.run_decks(setup, decks)
     rows = [sspd.measure_point(sspd.read_run(setup, name, index), env.vdd)
             for name, runs in decks.items() for index in range(len(runs))]

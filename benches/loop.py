@@ -61,8 +61,6 @@ LOCK_LIMITS = (10e-12, 30e-12)
 LOCK_TOLERANCE = 10e-12
 FIT_SPAN = 0.04
 MODEL_CYCLES = 20
-DETECTOR_POINTS = 13
-DETECTOR_SPAN = 0.35
 LAG_TOLERANCE = 3e-12
 
 LEAVES = ("ring", "tapbuf", "tapfull", "pulser", "sampler", "gmpump", "lockdet", "pfd", "fllpump",
@@ -759,23 +757,19 @@ class Bench:
     def model_parameters(self, band, vctrl, kvco, trim_code):
         """Loop parameters of the phase-domain model at this corner's lock point.
 
-        The detector's characteristic comes from the sspd bench at the lock
-        vctrl and trim code, the pulser timing and the ring's vctrl load from
-        the model's characterisation, and Kvco from the fitted ring.
+        The detector's characteristic comes from the sspd bench's deck at the
+        lock vctrl and trim code, each point at the error it measured, the
+        pulser timing and the ring's vctrl load from the model's
+        characterisation, and Kvco from the fitted ring.
         """
         sys.path.insert(0, str(ROOT))
         import characterise
-        import sspd
         from model import loop as model_loop
         from model import transient
 
         environment = characterise.Environment()
-        errors = np.linspace(-DETECTOR_SPAN, DETECTOR_SPAN, DETECTOR_POINTS) * T_VCO
-        currents = np.asarray(sspd.characteristic(self.folder, str(self.header),
-                                                  os.environ["SIGNOFF_NETLIST"], self.vdd,
-                                                  F_TARGET, vctrl, trim_code, errors), dtype=float)
-        if currents.shape != errors.shape or not np.all(np.isfinite(currents)):
-            raise ValueError("the detector characteristic is unusable")
+        errors, currents = characterise.detector_points(environment, F_TARGET, vctrl,
+                                                        code=trim_code, prefix="loop")
         detector = transient.Characteristic(errors, currents, T_VCO)
         delay, duty = characterise.pulser_timing(environment)
         c_ring = self.c_ring
