@@ -137,6 +137,18 @@ def drop_subcircuits(text, names):
     return "\n".join(kept) + "\n"
 
 
+def preset_frequency(frequency, level, preset, gain):
+    """Ring frequency read over a span where vctrl averaged level, taken back to the preset.
+
+    From the uic start vctrl sits about 1 mV above its preset and decays over
+    a few ns, so the ring read before the first reference edge runs fast by
+    gain times the mean offset (about 600 ppm at tt).
+    """
+    if not gain > 0:
+        raise ValueError(f"tuning gain {gain:.4g} Hz/V is not positive")
+    return frequency - gain * (level - preset)
+
+
 def secant_vctrl(points, target):
     """Next vctrl from the two last (vctrl, frequency) points, aiming at target Hz."""
     if len(points) < 2:
@@ -640,9 +652,11 @@ class Bench:
                                  f"{prefix}{attempt}")
             rises = self.ring_rises(wave)
             rises = rises[(rises >= OPEN_SKIP) & (rises < ref_rises[0])]
-            frequency = waveforms.edge_frequency(rises)
+            level = waveforms.mean_over(t, wave["vctrl"], rises[0], rises[-1])
+            frequency = preset_frequency(waveforms.edge_frequency(rises), level, vctrl, gain)
             on_frequency = abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE
-            print(f"{prefix}{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz",
+            print(f"{prefix}{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz at the "
+                  f"preset (vctrl {(level - vctrl) * 1e3:+.2f} mV from it meanwhile)",
                   file=sys.stderr)
             lag_ok = True
             if fitted is not None:

@@ -293,6 +293,20 @@ def settled_error(errors):
     return float(np.max(np.abs(errors)))
 
 
+def mean_over(t, v, t0, t1):
+    """Time average of a signal over [t0, t1], trapezoidal, with both ends interpolated."""
+    t, v = _signal(t, v)
+    t0 = _number(t0, "t0")
+    t1 = _number(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:.6g} to {t1:.6g} s is not inside the record "
+                         f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t1 - t0))
+
+
 def average_power(t, i_supply, vdd, t0, t1):
     """Average power in W delivered by a supply source over [t0, t1].
 
@@ -302,22 +316,10 @@ def average_power(t, i_supply, vdd, t0, t1):
     that delivers. A result that is not positive means the current has the
     wrong sign or comes from the wrong source, and raises.
     """
-    t, i_supply = _signal(t, i_supply)
     vdd = _number(vdd, "vdd")
-    t0 = _number(t0, "t0")
-    t1 = _number(t1, "t1")
     if vdd <= 0:
         raise ValueError(f"vdd must be positive, got {vdd}")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise ValueError(f"window {t0:.6g} to {t1:.6g} s is not inside the record "
-                         f"({t[0]:.6g} to {t[-1]:.6g} s)")
-
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    current = np.concatenate(([np.interp(t0, t, i_supply)], i_supply[inside],
-                              [np.interp(t1, t, i_supply)]))
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
-    power = -vdd * charge / (t1 - t0)
+    power = -vdd * mean_over(t, i_supply, t0, t1)
     if power <= 0:
         raise ValueError(f"supply delivers {power:.6g} W, check the current sign and source")
     return float(power)

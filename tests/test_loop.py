@@ -584,3 +584,15 @@ def test_model_error_refuses_short_or_garbled_responses():
 def test_bits_take_the_trim_code_given():
     levels = loop.bit_levels(5, closed=True, trim=0b0110)
     assert [levels[f"t{i}"] for i in range(4)] == [0, 1, 1, 0]
+
+
+def test_preset_frequency_takes_back_the_vctrl_offset():
+    # read 5.003 GHz while vctrl sat 0.6 mV above its preset, at 5 GHz/V
+    assert loop.preset_frequency(5.003e9, 0.3116, 0.311, 5e9) == pytest.approx(5.000e9, rel=1e-9)
+    assert loop.preset_frequency(4.997e9, 0.3104, 0.311, 5e9) == pytest.approx(5.000e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [0.0, -5e9, float("nan")])
+def test_preset_frequency_needs_a_positive_gain(gain):
+    with pytest.raises(ValueError):
+        loop.preset_frequency(5e9, 0.3116, 0.311, gain)

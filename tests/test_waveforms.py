@@ -354,3 +354,17 @@ def test_worst_bad_input():
         wf.worst(["a", "b"])
     with pytest.raises(ValueError):
         wf.worst([1.0], kind="mean")
+
+
+def test_mean_over_a_ramp_and_a_parabola():
+    t = np.linspace(0.0, 1e-9, 2001)
+    assert wf.mean_over(t, t / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(0.5, rel=1e-9)
+    assert wf.mean_over(t, (t / 1e-9) ** 2, 0.0, 1e-9) == pytest.approx(1 / 3, rel=1e-5)
+    assert wf.mean_over(t, 3.0 + 0 * t, 0.1e-9, 0.2e-9) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("window", [(-0.1e-9, 0.5e-9), (0.5e-9, 1.1e-9), (0.6e-9, 0.4e-9)])
+def test_mean_over_refuses_a_window_outside_the_record(window):
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        wf.mean_over(t, t, *window)
