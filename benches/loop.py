@@ -43,6 +43,9 @@ HEADROOM = 0.15
 PRESET_TOLERANCE = 2e-3
 FIRST_EDGE_MIN = 3e-9
 
+# The runs start with the ring early. From a late start the detector's steep side drives the
+# phase past its balance point into the compressed side, and the R1 C1 tail takes over 40 cycles
+# to bring it back (the model at ss_hot: 11.3 ps after 20 cycles from -40 ps, 1.3 ps from +40 ps).
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
@@ -162,11 +165,11 @@ def secant_vctrl(points, target):
 def reference_time(fb_edges, tap_rises, smp_delay, offset, earliest):
     """Time of the first reference edge at the top's ref input, and of its fb edge.
 
-    The edge goes as near as it can to the first divider edge after earliest,
-    so that the PFD sees both inside its dead zone, while the sampling instant
-    (ref edge plus smp_delay) lands exactly offset away from a rising crossing
-    of the sampler's tap. Of the two candidates (ring early or late by offset)
-    the one nearer the divider edge is taken.
+    The sampling instant (ref edge plus smp_delay) lands exactly offset after
+    a rising crossing of the sampler's tap, so a positive offset is a ring
+    that is early. Of the edges that do so, the one nearest the first divider
+    edge after earliest is taken, so that the PFD sees both inside its dead
+    zone.
     """
     fb_edges = np.asarray(fb_edges, dtype=float)
     tap_rises = np.asarray(tap_rises, dtype=float)
@@ -176,8 +179,7 @@ def reference_time(fb_edges, tap_rises, smp_delay, offset, earliest):
     first = later[0]
     if tap_rises.size < 2:
         raise ValueError("fewer than two tap crossings")
-    crossing = tap_rises[np.argmin(np.abs(tap_rises - (first + smp_delay)))]
-    candidates = np.array([crossing + offset, crossing - offset]) - smp_delay
+    candidates = tap_rises + offset - smp_delay
     candidates = candidates[candidates >= earliest]
     if candidates.size == 0:
         raise ValueError("no reference time after the earliest allowed")
@@ -187,11 +189,9 @@ def reference_time(fb_edges, tap_rises, smp_delay, offset, earliest):
 def corrected_reference(trials, offset):
     """Next reference time from (reference time, first error) pairs of earlier runs.
 
-    The target keeps the sign of the last error, so the run moves towards the
-    nearer of the two placements. The step uses the slope of the error against
-    the reference time from the last two runs, or 1 when there are not two
-    usable runs, because the sampler's kick onto the tap moves the crossing
-    with the reference edge.
+    The step uses the slope of the error against the reference time from the
+    last two runs, or 1 when there are not two usable runs, because the
+    sampler's kick onto the tap moves the crossing with the reference edge.
     """
     if len(trials) < 1:
         raise ValueError("no earlier run to correct from")
@@ -199,13 +199,12 @@ def corrected_reference(trials, offset):
     errors = np.array([error for _, error in trials], dtype=float)
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
         raise ValueError(f"unusable runs: {trials}")
-    target = offset if errors[-1] >= 0 else -offset
     slope = 1.0
     if len(trials) >= 2 and abs(times[-1] - times[-2]) > 1e-12:
         measured = (errors[-1] - errors[-2]) / (times[-1] - times[-2])
         if SLOPE_LIMITS[0] <= measured <= SLOPE_LIMITS[1]:
             slope = measured
-    return float(times[-1] + (target - errors[-1]) / slope)
+    return float(times[-1] + (offset - errors[-1]) / slope)
 
 
 def centred_windows(window_edges, edges, period):
@@ -289,10 +288,10 @@ def lock_figures(wave, ref_time, window_cycles, vdd):
 
 
 def check_initial(error, limits):
-    """Fail unless the first error's size lies inside limits (seconds)."""
-    if not np.isfinite(error) or not limits[0] <= abs(error) <= limits[1]:
+    """Fail unless the first error lies inside limits (seconds)."""
+    if not np.isfinite(error) or not limits[0] <= error <= limits[1]:
         raise ValueError(f"first error {error * 1e12:.1f} ps is outside "
-                         f"{limits[0] * 1e12:.0f} to {limits[1] * 1e12:.0f} ps in size")
+                         f"{limits[0] * 1e12:.0f} to {limits[1] * 1e12:.0f} ps")
 
 
 def first_correction(errors, vctrl):
@@ -672,7 +671,7 @@ class Bench:
                 first = self.first_error(wave, placed)
                 print(f"{prefix}{attempt}: first sample {first * 1e12:.1f} ps from the tap crossing",
                       file=sys.stderr)
-                if on_frequency and lag_ok and abs(abs(first) - offset) <= tolerance:
+                if on_frequency and lag_ok and abs(first - offset) <= tolerance:
                     return vctrl, source_delay, placed
                 trials.append((placed, first))
             if not on_frequency:

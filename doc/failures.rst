@@ -346,6 +346,25 @@ First error read from a kicked tap
    fell. The sampler's first kick onto an idle tap moves the first crossing, so the first error
    reads several ps low. The sign of the first correction is read from vctrl instead.
 
+Slow tail from vctrl's start transient
+   The slow tail above was not the detector. In the placement runs vctrl starts from ``uic``
+   about 1.5 mV above its preset and decays over a few ns, so the ring read between 1.5 ns and
+   the first reference edge saw vctrl 0.63 mV high on average at tt (0.46 to 0.66 mV at the other
+   corners, in both the transistor and the fitted runs). The bench took that fast ring as on
+   frequency and preset vctrl low by as much, and the closed loop then had to charge C1 through
+   the R1 C1 zero. A short closed run at tt confirmed it: the ring's mean frequency over each
+   reference cycle, taken back to the preset by the tuning gain, read 0.62 to 0.68 mV of vctrl
+   short in every cycle. The placement now takes the frequency it reads back to the preset by the
+   tuning gain and the mean offset of vctrl over the same edges.
+
+Ring bank nodes not settled
+   An off bank node rides on its output and is clamped at vss by its off switch. From ``uic``
+   the nodes on outputs that start high sit a whole swing low and charge up over about 10 ns,
+   and a 60 ns run of the ring alone in band 5 at tt read 4.9974 GHz over its first 4 ns and
+   4.9925 GHz after 10 ns. The loop bench now starts those nodes at 0.94 of vdd, where they
+   settle, and the same ring then reads 4.9924 GHz in every 4 ns window from its first
+   nanosecond. The ring bench's short runs still start from ``uic`` and read about 0.1 % fast.
+
 Model
 -----
 
@@ -374,6 +393,15 @@ Stage noise at ff_cold
    The ``.noise`` deck of one ring stage met a singular matrix at the kick inverter's thermal node
    on its first Newton step at ff_cold, and the run check refused it although gmin stepping then
    converged. The noise decks start with ``noopiter``.
+
+Bandwidth spread from the lock point
+   With vctrl preset to vdd/2 the search put lock points up to 0.42 V, above the peak of the
+   ring's fine-tuning slope (0.30 to 0.34 V), where Kvco/f falls to half at ss_hot. At one trim
+   code the bandwidth then spanned 2:1 over N at ss_hot, and no band-indexed trim held 8 to
+   16 MHz at every corner: the best pair (13 and -1) left 5.92 MHz at ss_hot and 16.24 MHz at tt
+   in one CI run. The bias divider now presets vmid to 0.43 of vdd, the lock points lie between
+   0.23 and 0.36 V, and the trim defaults 11 and -2 hold 8.35 to 15.58 MHz over the three
+   corners.
 
 Control logic
 -------------

@@ -54,13 +54,22 @@ def test_reference_gives_the_offset_and_stays_near_fb():
     assert sample - nearest == pytest.approx(40 * PS)
 
 
-def test_reference_takes_the_late_candidate_when_it_is_nearer():
+def test_reference_with_a_negative_offset_puts_the_ring_late():
     ring = RING + 0.16 * NS
-    ref, _ = loop.reference_time([1.0 * NS], ring, 0.12 * NS, 40 * PS, 0.2 * NS)
+    ref, _ = loop.reference_time([1.0 * NS], ring, 0.12 * NS, -40 * PS, 0.2 * NS)
     assert ref == pytest.approx(1.05 * NS)
     sample = ref + 0.12 * NS
     nearest = ring[np.argmin(np.abs(ring - sample))]
     assert sample - nearest == pytest.approx(-40 * PS)
+
+
+def test_reference_keeps_the_sign_of_the_offset_when_the_other_is_nearer():
+    ring = RING + 0.16 * NS
+    ref, _ = loop.reference_time([1.0 * NS], ring, 0.12 * NS, 40 * PS, 0.2 * NS)
+    assert ref == pytest.approx(0.93 * NS)
+    sample = ref + 0.12 * NS
+    nearest = ring[np.argmin(np.abs(ring - sample))]
+    assert sample - nearest == pytest.approx(40 * PS)
 
 
 def test_reference_skips_fb_edges_before_the_earliest_time():
@@ -84,14 +93,10 @@ def kicked_error(ref, slope=0.55, centre=3.64 * NS):
     return slope * (ref - centre)
 
 
-def test_correction_keeps_an_early_sample_early():
-    ref = loop.corrected_reference([(3.613 * NS, -15 * PS)], 40 * PS)
-    assert ref == pytest.approx(3.588 * NS)
-
-
-def test_correction_keeps_a_late_sample_late():
-    ref = loop.corrected_reference([(3.668 * NS, 15 * PS)], 40 * PS)
-    assert ref == pytest.approx(3.693 * NS)
+def test_correction_aims_at_the_signed_offset_from_either_side():
+    assert loop.corrected_reference([(3.613 * NS, -15 * PS)], 40 * PS) == pytest.approx(3.668 * NS)
+    assert loop.corrected_reference([(3.668 * NS, 15 * PS)], 40 * PS) == pytest.approx(3.693 * NS)
+    assert loop.corrected_reference([(3.668 * NS, 15 * PS)], -40 * PS) == pytest.approx(3.613 * NS)
 
 
 def test_correction_uses_the_measured_slope():
@@ -99,7 +104,7 @@ def test_correction_uses_the_measured_slope():
     second = loop.corrected_reference([(first, kicked_error(first))], 40 * PS)
     trials = [(first, kicked_error(first)), (second, kicked_error(second))]
     third = loop.corrected_reference(trials, 40 * PS)
-    assert kicked_error(third) == pytest.approx(-40 * PS)
+    assert kicked_error(third) == pytest.approx(40 * PS)
 
 
 def test_correction_slope_works_in_either_order():
@@ -108,7 +113,7 @@ def test_correction_slope_works_in_either_order():
     backward = [(late, kicked_error(late)), (early, kicked_error(early))]
     for trials in (forward, backward):
         ref = loop.corrected_reference(trials, 40 * PS)
-        assert kicked_error(ref) == pytest.approx(-40 * PS)
+        assert kicked_error(ref) == pytest.approx(40 * PS)
 
 
 def test_correction_ignores_a_slope_across_a_wrap():
@@ -415,12 +420,12 @@ def test_figures_refuse_a_record_without_samples():
 # first error and first correction
 
 def test_initial_error_inside_the_limits_passes():
-    loop.check_initial(-40e-12, loop.INITIAL_LIMITS)
+    loop.check_initial(40e-12, loop.INITIAL_LIMITS)
     loop.check_initial(21e-12, loop.LOCK_LIMITS)
 
 
 def test_initial_error_outside_the_limits_fails():
-    for error in (25e-12, -55e-12, float("nan")):
+    for error in (25e-12, 55e-12, -40e-12, float("nan")):
         with pytest.raises(ValueError):
             loop.check_initial(error, loop.INITIAL_LIMITS)
 
