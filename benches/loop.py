@@ -283,8 +283,41 @@ def lock_figures(wave, ref_time, window_cycles, vdd):
         "initial_error_ps": errors[0] * 1e12,
     }
     trace = {"samples": samples, "errors": errors, "window": inside,
-             "vctrl": np.interp(samples, t, wave["vctrl"])}
+             "vctrl": np.interp(samples, t, wave["vctrl"]),
+             "start_error": steady_first_error(samples, errors, ring)}
     return figures, trace
+
+
+def steady_start(trace):
+    """Errors of a trace with the first one read through the tap buffer's steady delay."""
+    errors = np.array(trace["errors"], dtype=float)
+    errors[0] = trace["start_error"]
+    return errors
+
+
+def steady_first_error(samples, errors, ring_rises):
+    """First error read through the tap buffer's delay at the second sample.
+
+    The first sample finds the hold capacitors at their start state, so its
+    kick moves the tap crossing by more than any later sample's (about 13 ps
+    at tt). The ring's own crossing, ahead of the tap buffer, does not move,
+    so the first error is taken from it and from the buffer's delay at the
+    second sample, as the detector characteristic sees it.
+    """
+    samples = np.asarray(samples, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    ring_rises = np.asarray(ring_rises, dtype=float)
+    if samples.size < 2 or errors.size < 2:
+        raise ValueError("two samples are needed")
+    delays = []
+    for sample, error in zip(samples[:2], errors[:2]):
+        crossing = sample - error
+        before = ring_rises[ring_rises <= crossing]
+        if before.size == 0 or crossing - before[-1] > T_VCO / 2:
+            raise ValueError(f"no ring crossing within half a period before the tap crossing "
+                             f"at {crossing * 1e9:.4f} ns")
+        delays.append(crossing - before[-1])
+    return float(errors[0] + delays[0] - delays[1])
 
 
 def check_initial(error, limits):
@@ -860,8 +893,8 @@ def main():
         results.update({"first_correction_ps": change * 1e12, "correction_sign_ok": right})
         runs = {name: whole_run for name in results}
         print(f"vctrl preset {vctrl:.5f} V, band {band}", file=sys.stderr)
-        steps = {"correction_ratio": (trace["errors"], whole_run),
-                 "model_error_pct": (trace["errors"], whole_run)}
+        steps = {"correction_ratio": (steady_start(trace), whole_run),
+                 "model_error_pct": (steady_start(trace), whole_run)}
     else:
         lock_run = "the ten-cycle run on transistors started in lock (schematic)"
         settling_run = "the settling run (behavioural ring and divider, the rest schematic)"
@@ -906,8 +939,8 @@ def main():
                      "count_errors": both, "helper_pulses": both})
         print(f"vctrl preset {vctrl:.5f} V (transistors), {fit_vctrl:.5f} V (fitted), band {band}",
               file=sys.stderr)
-        steps = {"correction_ratio": (lock_trace["errors"], lock_run),
-                 "model_error_pct": (trace["errors"], settling_run)}
+        steps = {"correction_ratio": (steady_start(lock_trace), lock_run),
+                 "model_error_pct": (steady_start(trace), settling_run)}
 
     # comparison with the phase-domain model on the same start error
     try:
@@ -920,6 +953,8 @@ def main():
         modelled = phase_step(params, errors[0], MODEL_CYCLES)
         results["model_error_pct"] = model_error_pct(errors, modelled)
         runs["model_error_pct"] = f"{run} against the model (phase_step)"
+        print(f"model comparison from {errors[0] * 1e12:.1f} ps, the first error read through "
+              f"the tap buffer's delay at the second sample", file=sys.stderr)
         print("model: " + " ".join(f"{value * 1e12:.1f}" for value in modelled) + " ps",
               file=sys.stderr)
     except (ImportError, AttributeError, SimulationError, ValueError) as exc:

@@ -150,20 +150,20 @@ named in the README.
      - A late pump window of about 105 ps, a scaled and stacked output mirror and a 4:1 trim (0.39
        to 1.52 of the middle code). Kd at 5.0 GHz is 3.85 nA/ps at tt, 2.05 at ss_hot and 6.05 at
        ff_cold (sspd bench). Rdegen is unchanged.
-     - Rows bandwidth_min, bandwidth_max and phase_margin (model bench) at every corner.
-       phase_margin is met (at least 65 deg). No band-indexed trim holds 8 to 16 MHz at every
-       corner: bandwidth_max misses at tt (16.24 MHz) and ff_cold (16.83 MHz) and bandwidth_min
-       at ss_hot (5.92 MHz), so both stay pending. model_agreement (loop bench) misses and is
-       pending.
+     - Rows bandwidth_min, bandwidth_max and phase_margin (model bench) at every corner, met
+       with vmid at 0.43 of vdd (see R11): 8.35 to 15.58 MHz and at least 62 deg.
+       model_agreement and loop_correction (loop bench) at every corner.
    * - R11
      - high
      - Only one band was measured inside the vctrl window, with slopes from 0.25 to 5.0 GHz/V, and
        the tuning plot drew chords between the two ends of every other band.
      - Every band is measured at seven vctrl points at every corner, and the tune device is split
        into slvt and lvt halves. The slope across the window now changes about 4:1 at tt, 2.4:1 at
-       ss_hot and 6:1 at ff_cold, against 13 to 45:1 before.
-     - Ring bench tuning tables and plots at every corner. The model's bandwidth at each N's lock
-       point shows the remaining spread, which a band-indexed trim cannot remove at every corner.
+       ss_hot and 6:1 at ff_cold, against 13 to 45:1 before. vmid is preset to 0.43 of vdd, so
+       that the lock points (within half a band step of vmid) stay near the slope's peak, and the
+       band-indexed trim (11 and -2) holds 8.35 to 15.58 MHz over the three corners.
+     - Ring bench tuning tables and plots at every corner; the model's bandwidth_min,
+       bandwidth_max and phase_margin at each N's lock point at every corner.
    * - R12
      - high
      - The pulser ran on en_bias and a disabled gmpump toggled its steering switches, so charge

@@ -601,3 +601,38 @@ def test_preset_frequency_takes_back_the_vctrl_offset():
 def test_preset_frequency_needs_a_positive_gain(gain):
     with pytest.raises(ValueError):
         loop.preset_frequency(5e9, 0.3116, 0.311, gain)
+
+
+# first error through the tap buffer's steady delay
+
+def ring_before(crossings, delays):
+    edges = [crossing - delay for crossing, delay in zip(crossings, delays)]
+    return np.sort(np.concatenate([np.array(edges) + k * 200 * PS for k in (-2, -1, 1, 2)]
+                                  + [np.array(edges)]))
+
+
+def test_first_error_takes_the_second_samples_tap_delay():
+    samples = np.array([3.8 * NS, 7.8 * NS, 11.8 * NS])
+    errors = np.array([42.0, 50.3, 45.5]) * PS
+    crossings = samples - errors
+    ring = ring_before(crossings, [49.9 * PS, 36.7 * PS, 35.0 * PS])
+    assert loop.steady_first_error(samples, errors, ring) == pytest.approx(55.2 * PS, abs=1e-15)
+
+    # the delays the other way round move the start the other way
+    ring = ring_before(crossings, [36.7 * PS, 49.9 * PS, 35.0 * PS])
+    assert loop.steady_first_error(samples, errors, ring) == pytest.approx(28.8 * PS, abs=1e-15)
+
+
+def test_first_error_without_a_ring_crossing_fails():
+    samples = np.array([3.8 * NS, 7.8 * NS])
+    errors = np.array([42.0, 50.3]) * PS
+    with pytest.raises(ValueError):
+        loop.steady_first_error(samples, errors, np.array([7.7 * NS]))
+    with pytest.raises(ValueError):
+        loop.steady_first_error(samples[:1], errors[:1], np.array([3.7 * NS]))
+
+
+def test_steady_start_replaces_only_the_first_error():
+    trace = {"errors": np.array([42.0, 50.3, 45.5]) * PS, "start_error": 55.2 * PS}
+    assert loop.steady_start(trace) == pytest.approx(np.array([55.2, 50.3, 45.5]) * PS)
+    assert trace["errors"][0] == pytest.approx(42.0 * PS)
