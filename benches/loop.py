@@ -54,6 +54,10 @@ SETTLE_CYCLES = 16
 WINDOW_CYCLES = 8
 
 # two-run form
+# The form is fixed by process from this bench's whole runs, which cost 9 to 12 CPU s a ns at tt
+# and ss_hot and 13 to 17 s on the fast process, where 25 cycles pass 30 CPU minutes. Each run
+# prints its own estimate, but no CPU time chooses the form, so every run of a corner is alike.
+TWO_RUN_PROCESSES = ("ff",)
 WHOLE_RUN_LIMIT = 1800.0
 # a closed run's CPU a ns was 0.89 times the first placement run's at tt and 1.26 times an
 # open-loop run's at ss_hot, so the estimate takes 1.4 to keep on the safe side
@@ -455,7 +459,8 @@ class Bench:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.corner = os.environ["SIGNOFF_CORNER"]
-        self.max_step = MAX_STEP.get(os.environ["SIGNOFF_PROCESS"], MAX_STEP_DEFAULT)
+        self.process = os.environ["SIGNOFF_PROCESS"]
+        self.max_step = MAX_STEP.get(self.process, MAX_STEP_DEFAULT)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         sys.path.insert(0, str(ROOT))
         from model import loop as model_loop
@@ -870,11 +875,12 @@ def main():
     # loop_lock_typical whatever it costs
     estimate = whole_run_estimate(bench.cpu, bench.last_cpu * CLOSED_FACTOR, EARLY_TIME,
                                   (cycles + 1.5) * T_REF)
-    whole = bench.corner == "tt" or estimate <= WHOLE_RUN_LIMIT
+    whole = bench.corner == "tt" or bench.process not in TWO_RUN_PROCESSES
     form = "whole transistor run" if whole else "two-run form"
     print(f"loop: whole transistor run estimated at {estimate:.0f} CPU s from open0 "
-          f"({bench.last_cpu / EARLY_TIME * 1e-9:.1f} s a ns times {CLOSED_FACTOR}), limit {WHOLE_RUN_LIMIT:.0f} s "
-          f"at {bench.corner}, so the {form} serves", file=sys.stderr)
+          f"({bench.last_cpu / EARLY_TIME * 1e-9:.1f} s a ns times {CLOSED_FACTOR}) against "
+          f"{WHOLE_RUN_LIMIT:.0f} s; the {form} serves at {bench.corner}, as set for the "
+          f"{bench.process} process", file=sys.stderr)
 
     if whole:
         whole_run = "the whole transistor run (schematic)"

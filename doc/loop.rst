@@ -16,13 +16,16 @@ Runs
 ----
 
 Every corner starts with the same characterisation. A binary search on the ring alone (the
-transistor ring and its four tap buffers) at vdd/2 picks the band nearest 5.0 GHz, and secant
-steps find the vctrl for 5.0 GHz in that band. Placement runs of the whole deck then bring the ring
-to within 1e-4 of 5.0 GHz and place the reference so that the first sample falls a set distance
-from a tap crossing while the divider edge sits inside the hold dead zone. The helper is off in a
-placement run and the detector can act only after the first sample, so the frequency and the
-preset are read before the first reference edge. The first placement run has its reference at
-5 ns, and each later run ends half a nanosecond after its reference edge. Two more ring-alone runs
+transistor ring and its four tap buffers) at vmid (0.43 of vdd) picks the band nearest 5.0 GHz,
+and secant steps find the vctrl for 5.0 GHz in that band. Placement runs of the whole deck then
+bring the ring to within 1e-4 of 5.0 GHz and place the reference so that the first sample falls a
+set distance after a tap crossing (the ring early) while the divider edge sits inside the hold
+dead zone. The helper is off in a placement run and the detector can act only after the first
+sample, so the frequency and the preset are read before the first reference edge. From the
+``uic`` start vctrl sits about 1 mV above its preset and relaxes over a few nanoseconds, so the
+frequency read over the ring's edges is taken back to the preset by the tuning gain and the mean
+offset of vctrl over the same edges. The first placement run has its reference at 5 ns, and each
+later run ends half a nanosecond after its reference edge. Two more ring-alone runs
 40 mV either side of the lock vctrl give the fitted ring (see below), whose slope is also the Kvco
 that the model takes.
 
@@ -38,19 +41,29 @@ The closed runs then take one of two forms.
      - Figures
    * - Whole transistor run
      - every block as transistors
-     - 40 ps (30 to 50 ps accepted)
-     - 40 settling and 12 window cycles
+     - +40 ps (+30 to +50 ps accepted)
+     - 16 settling and 8 window cycles
      - all, over the window
    * - Two-run form, lock run
      - every block as transistors
-     - 20 ps (10 to 30 ps accepted), vctrl and frequency at lock
+     - +20 ps (+10 to +30 ps accepted), vctrl and frequency at lock
      - 10 cycles, all in the window
      - count, helper pulses, power, first correction
    * - Two-run form, settling run
      - ring and divider behavioural and fitted, the rest transistors
-     - 40 ps (30 to 50 ps accepted)
-     - 40 settling and 12 window cycles
+     - +40 ps (+30 to +50 ps accepted)
+     - 16 settling and 8 window cycles
      - settled error, count, helper pulses
+
+Every run starts with the ring early. From a late start the detector's steep side drives the
+phase past its balance point into the compressed side of its characteristic, and the R1 C1 tail
+then takes over 40 cycles to bring it back. In the model at ss_hot the error is still 11.3 ps
+after 20 cycles from -40 ps, and 1.3 ps from +40 ps.
+
+The ring starts from its latched state with the bottom plates of its off bank capacitors at 0.94
+of vdd on the outputs that start high. Those nodes ride on their outputs and are clamped at vss by
+their off switches, and from 0 V they take about 10 ns to settle, during which the ring runs about
+0.1 % fast.
 
 The bench chooses the form from the corner's own cost. It times the first placement run, scales
 its CPU time a nanosecond by 1.4 (a closed run cost 0.89 times that rate at tt), and
@@ -122,8 +135,15 @@ The figures of a closed run are taken over its window of reference cycles.
      - largest difference between the run and the model over the first 20 cycles, in % of the
        start error
 
-The model takes the detector characteristic from ``benches/sspd.py`` at the lock vctrl and trim
-code, the pulser timing and the ring's vctrl load from the model's characterisation, and Kvco from
+For the comparison the first error is read through the tap buffer's delay at the second sample.
+The first sample finds the hold capacitors at their start state, so its kick moves the tap
+crossing by more than any later sample's: at tt the tap buffer's delay from the ring's crossing
+was 49.9 ps at the first sample and 36.7 ps at the second, while the ring's own crossing moved
+by the loop's correction alone. The first error as printed (initial_error_ps) is the tap
+reading.
+
+The model takes the detector characteristic from the sspd bench's deck at the lock vctrl and trim
+code, each point at the error it measured, the pulser timing and the ring's vctrl load from the model's characterisation, and Kvco from
 the fitted ring. In the two-run form the correction ratio comes from the lock run and the model
 error from the settling run.
 
@@ -138,12 +158,6 @@ transistor divider is shown by the lock run and by the divider's own bench.
 The output buffer's duty loop takes about 20 ns from its ``uic`` start before clk_out makes
 full-swing cycles at the far end of the fabric load. The lock run is shorter than that allows, so
 clk_out is counted in the whole transistor run and in the settling run only.
-
-Every run starts with ``uic``, and the start of the ring kicks vctrl by about 2 mV through its
-gate capacitance, which then relaxes over a few nanoseconds. The placement reads the frequency
-through that relaxation, so a run whose ring is within 1e-4 of 5.0 GHz before its first reference
-edge can still be a few parts in 1e4 off at the edge itself. The loop removes that as part of its
-start.
 
 Results
 -------
