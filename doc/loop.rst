@@ -65,13 +65,14 @@ of vdd on the outputs that start high. Those nodes ride on their outputs and are
 their off switches, and from 0 V they take about 10 ns to settle, during which the ring runs about
 0.1 % fast.
 
-The bench chooses the form from the corner's own cost. It times the first placement run, scales
-its CPU time a nanosecond by 1.4 (a closed run cost 0.89 times that rate at tt), and
-estimates the whole transistor run from it. Where the estimate is over 30 CPU minutes the two-run
-form serves, as the specification allows. The typical corner always takes the whole transistor
-run, because loop_lock_typical is held on it. The log states the estimate and the form, and names
-the run of every figure that it prints (for example ``loop: settled_error_ps from the settling run
-(behavioural ring and divider, the rest schematic)``).
+The form is set by process. The whole transistor run of 25 reference cycles costs 9 to 12 CPU s
+a nanosecond at tt and ss_hot, about 20 to 25 CPU minutes, and 13 to 17 s on the fast process,
+over the specification's 30 minutes, so ff_cold takes the two-run form and the other corners the
+whole run. Each run still prints an estimate of its whole run from the first placement run (its
+CPU time a nanosecond times 1.4), but a CPU time never chooses the form, so every run of a corner
+takes the same one. The log names the run of every figure that it prints (for example
+``loop: settled_error_ps from the settling run (behavioural ring and divider, the rest
+schematic)``).
 
 Fitted ring and divider
 -----------------------
