@@ -146,13 +146,13 @@ Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
      - 3:0
      - TRIM_BASE
      - read/write
-     - 13
+     - 11
    * -
      -
      - 7:4
      - TRIM_SLOPE (two's complement)
      - read/write
-     - -1 (0xF)
+     - -2 (0xE)
    * -
      -
      - 8
