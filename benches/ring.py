@@ -27,8 +27,9 @@ capacitance that the ring's vctrl input adds to the node, from the time
 constant of vctrl after each step.
 
 kick_start_ok is 1 when the ring, started from the common-mode latch with
-kick high for 0.3 ns, runs within 2 % of its swept frequency, measured from
-its first full-swing cycle. A second run from the same state with kick low
+kick high for 0.3 ns and again for 4 ns (one reference cycle, as the logic
+holds it), runs within 2 % of its swept frequency, measured from its first
+full-swing cycle. A second run from the same state with kick low
 throughout shows whether the latch holds, and is logged on stderr.
 """
 
@@ -65,7 +66,7 @@ SWEEP_MARGIN = 1.05
 TUNE_RESISTOR = 10e3
 STATED_VCTRL = 5e-15
 KICK_TOLERANCE = 0.02
-KICK_WIDTH = 0.3e-9
+KICK_WIDTHS = (0.3e-9, 4e-9)
 KICK_PERIODS = 3
 LATCH_SWING = 0.1
 VECTORS = ["v(s_p)", "v(s_n)", "v(vctrl)"]
@@ -349,11 +350,13 @@ def main():
     def kick_runs(ends):
         period = 1 / ends[last][0]
         step = min(period / SWEEP_MARGIN / STEPS_PER_PERIOD, END_STEP_CEILING)
-        stop = KICK_WIDTH + (KICK_PERIODS + 2) * SWEEP_MARGIN * period
-        return [{"stop": stop, "step": step, "file": name,
-                 "params": {**bits(last), "vtune": VCTRL_MARGIN, "kicklevel": level, "latched": 1},
-                 "vectors": ["v(s_p)", "v(s_n)", "v(p1)", "v(n1)"]}
-                for name, level in (("latch.txt", vdd), ("kick.txt", 0.0))]
+        runs = [("latch.txt", vdd, KICK_WIDTHS[0])]
+        runs += [(f"kick{index}.txt", 0.0, width) for index, width in enumerate(KICK_WIDTHS)]
+        return [{"stop": width + (KICK_PERIODS + 2) * SWEEP_MARGIN * period, "step": step,
+                 "file": name, "vectors": ["v(s_p)", "v(s_n)", "v(p1)", "v(n1)"],
+                 "params": {**bits(last), "vtune": VCTRL_MARGIN, "kicklevel": level,
+                            "kickwidth": width, "latched": 1}}
+                for name, level, width in runs]
 
     curves, runs = measure(bench, levels, list(range(BANDS)), [power_run], kick_runs)
     f_low = np.array([min(curves[band]) for band in range(BANDS)])
@@ -376,14 +379,17 @@ def main():
     latch = waveforms.read_wrdata(folder / "latch.txt", ["p1", "n1"])
     late = latch["time"] > latch["time"][-1] / 2
     swing = float(np.ptp((latch["p1"] - latch["n1"])[late]))
-    kick = waveforms.read_wrdata(folder / "kick.txt", ["s_p", "s_n"])
-    try:
-        kick_frequency = ringtable.start_frequency(kick["time"], kick["s_p"] - kick["s_n"], vdd,
-                                                   KICK_PERIODS)
-    except ValueError as exc:
-        print(f"kick run: {exc}", file=sys.stderr)
-        kick_frequency = 0.0
-    kick_ok = abs(kick_frequency / curves[last][0] - 1) < KICK_TOLERANCE
+    kick_frequencies = []
+    for index, width in enumerate(KICK_WIDTHS):
+        kick = waveforms.read_wrdata(folder / f"kick{index}.txt", ["s_p", "s_n"])
+        try:
+            kick_frequencies.append(ringtable.start_frequency(
+                kick["time"], kick["s_p"] - kick["s_n"], vdd, KICK_PERIODS))
+        except ValueError as exc:
+            print(f"kick run of {width * 1e9:g} ns: {exc}", file=sys.stderr)
+            kick_frequencies.append(0.0)
+    kick_ok = all(abs(frequency / curves[last][0] - 1) < KICK_TOLERANCE
+                  for frequency in kick_frequencies)
 
     # vctrl load of the ring
     constants = [tau for band in range(BANDS) for tau in bench.time_constants(runs[band])]
@@ -392,8 +398,9 @@ def main():
     overlap, overlap_band = ringtable.overlap_min(f_low, f_high)
     print(f"latch with kick low: p1 - n1 swings {swing:.4f} V in the second half, "
           f"{'latched' if swing < LATCH_SWING else 'running'}", file=sys.stderr)
-    print(f"kick start: {kick_frequency / 1e9:.4f} GHz against {curves[last][0] / 1e9:.4f} GHz "
-          f"from the sweep", file=sys.stderr)
+    for width, frequency in zip(KICK_WIDTHS, kick_frequencies):
+        print(f"kick start, {width * 1e9:g} ns: {frequency / 1e9:.4f} GHz against "
+              f"{curves[last][0] / 1e9:.4f} GHz from the sweep", file=sys.stderr)
     print(f"least overlap between bands {overlap_band} and {overlap_band + 1}", file=sys.stderr)
     print(f"band 0 at vdd/2: ring {ring_power * 1e3:.4f} mW, tap buffers {tap_power * 1e3:.4f} mW",
           file=sys.stderr)

@@ -5,7 +5,7 @@ ring tuning, one band, four tap buffers with their tap loads
 .include cells.spice
 .include ../circuits/ring.sp
 .option method=trap
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 vtune=0.35 kicklevel={vdd} latched=0
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 vtune=0.35 kicklevel={vdd} kickwidth=0.3n latched=0
 
 * supplies
 Vdd_ring vdd_ring 0 {vdd}
@@ -35,8 +35,8 @@ Vbit4 bit4 0 {vdd*bit4}
 Rbit4 bit4 b4 10k
 Cstated_b4 b4 0 {3f*wscale}
 
-* kick, high for the first 0.3 ns when kicklevel is 0 and low throughout when it is vdd
-Vkick kick_in 0 pulse({kicklevel} {vdd} 0.3n 20p 20p 1 2)
+* kick, high for the first kickwidth when kicklevel is 0 and low throughout when it is vdd
+Vkick kick_in 0 pulse({kicklevel} {vdd} {kickwidth} 20p 20p 1 2)
 xkick_driver 0 vdd_logic kick_in kick INVx2_ASAP7_75t_R
 Cstated_kick kick 0 {3f*wscale}
 
