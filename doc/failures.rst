@@ -346,6 +346,22 @@ First error read from a kicked tap
    fell. The sampler's first kick onto an idle tap moves the first crossing, so the first error
    reads several ps low. The sign of the first correction is read from vctrl instead.
 
+Model comparison from the kicked first error
+   With the preset repaired, the tt run still went from +42.0 to +50.3 ps over the first cycle,
+   so correction_ratio read -1.52 and model_error_pct 36.2 %. Against the ring's own crossings
+   the error fell by 4.8 ps over that cycle, as the model's 5.0 ps, while the tap buffer's delay
+   from the ring's crossing was 49.9 ps at the first sample and 36.7 ps at the second: the first
+   sample finds the hold capacitors at their start state. The comparison now starts from the
+   first error read through the tap buffer's delay at the second sample (55.2 ps at tt), which
+   gives 0.81 and 11.2 % at tt and 0.72 and 10.4 % at ss_hot on the same runs.
+
+Overshoot from a late start
+   At ss_hot and ff_cold the placement chose the nearer of the two 40 ps placements, which put the
+   ring late. From there the detector's steep side drove the phase past its balance point into the
+   compressed side, and the ff_cold settling run reached +22.2 ps before the R1 C1 tail brought it
+   back, so loop_lock missed with 24 cycles. The model shows the same from -40 ps at ss_hot (11.3
+   ps after 20 cycles, against 1.3 ps from +40 ps). Every run now starts with the ring early.
+
 Slow tail from vctrl's start transient
    The slow tail above was not the detector. In the placement runs vctrl starts from ``uic``
    about 1.5 mV above its preset and decays over a few ns, so the ring read between 1.5 ns and
