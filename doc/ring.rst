@@ -113,9 +113,10 @@ Start-up
 --------
 
 From equal outputs on every stage the ring stays latched at every corner, so it must be started
-by kick. Held high for 0.3 ns from the common-mode latch, kick starts the ring in band 31 at
-0.15 V, and the ring then runs within 0.1 % of its swept frequency at every corner, measured over
-three periods from its first full-swing cycle (row ring_kick_start, which allows 2 %).
+by kick. Held high for 0.3 ns from the common-mode latch, or for 4 ns (one reference cycle, as
+the logic holds it), kick starts the ring in band 31 at 0.15 V, and the ring then runs within
+0.1 % of its swept frequency at every corner, measured over three periods from its first
+full-swing cycle (row ring_kick_start, which allows 2 % and takes both kicks).
 
 Load on vctrl
 -------------
@@ -254,6 +255,10 @@ other simulations shared the machine.
      - 1.4112, 1.4107
      - 0.8670, 0.8662
      - 2.3127, 2.3133
+   * - Kick start of 4 ns (GHz), ring bench runs of commit 3ebad83
+     - 1.4112
+     - 0.8667
+     - 2.3127
    * - CPU (s)
      - 411
      - 371
