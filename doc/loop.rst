@@ -163,11 +163,11 @@ clk_out is counted in the whole transistor run and in the settling run only.
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit 619ad0b (``signoff run
-signoff/jasfab.toml``), with 40 settling cycles before a 12-cycle window and the pump trim from
-the model's trim law (code 14 at tt and ss_hot, 13 at ff_cold). Transistor runs are schematic. The
-settling run of the two-run form has the behavioural ring and divider and every other block as
-transistors.
+The figures below come from the clean-clone CI run of commit e228593 (``signoff run
+signoff/jasfab.toml``), with 16 settling cycles before an 8-cycle window, every run started with
+the ring early, and the pump trim from the model's trim law (code 14 at tt and ss_hot, 12 at
+ff_cold). Transistor runs are schematic. The settling run of the two-run form has the behavioural
+ring and divider and every other block as transistors.
 
 .. list-table:: Loop bench in the CI run
    :header-rows: 1
@@ -184,53 +184,43 @@ transistors.
      - CPU (s)
    * - tt
      - whole transistor run
-     - +41.2
-     - 4.17
+     - +42.0 (+55.2 through the steady tap delay)
+     - 3.38
      - 0
      - 0
-     - 1.111
-     - -1.36 (missed)
-     - 38.6 (missed)
-     - 2867
+     - 1.093
+     - 0.814
+     - 11.2
+     - 1419
    * - ss_hot
-     - two-run form
-     - -39.8 (settling), -14.1 (lock run)
-     - 6.03
+     - whole transistor run
+     - +39.2 (+50.7)
+     - 0.40
      - 0
      - 0
-     - 0.666
-     - not printed
-     - not printed
-     - 2501
+     - 0.899
+     - 0.723
+     - 10.4
+     - 1332
    * - ff_cold
      - two-run form
-     - -41.0 (settling), +23.4 (lock run)
-     - 1.40
+     - +42.0 (+54.1) settling, +24.0 (+28.9) lock run
+     - 3.90
      - 0
      - 0
-     - 1.268
-     - 0.557
-     - 40.1 (missed)
-     - 3634
+     - 1.252
+     - 0.843
+     - 23.5 (missed)
+     - 2040
 
-The loop settles at every corner, with the first correction of the right sign, but slowly. The tt
-run crosses zero near 25 ns, swings to about -13 ps and returns along the R1 C1 tail, while vctrl
-rises by about 1.3 mV from its preset (doc/lock_transient_tt.png). The preset comes from placement
-runs that read the ring's frequency before the first reference edge, and the closed loop then has
-to integrate a frequency offset of about 800 ppm. That tail is why the run needs 40 settling
-cycles, and why the model, whose phase step starts on frequency, differs from the transistor run
-by about 40 %. The correction ratio at tt is negative because the transistor run's first sample
-reads a tap kicked by the sampler, a term the model lacks. At ss_hot the detector characteristic
-from the sspd bench did not cover the requested errors, so no comparison was printed. A preset
-taken with the reference running, and a model term for the sampler's kick, are the next repairs.
+The loop settles at every corner within 16 cycles, and the model follows the transistor runs at
+tt and ss_hot within 11 % of the step. At tt the error falls from +55.2 ps (through the steady tap
+delay) to +2.0 ps after 8 cycles and settles at -3.4 ps, while the model settles at +2 to +3 ps,
+because the detector characteristic from the sspd deck places its balance point about 5 ps later
+than the loop holds it (doc/lock_transient_tt.png). At ff_cold the settling run corrects up to
+twice as fast as the model over cycles 2 to 5, and model_agreement is missed there (see the
+pending list). The ten-cycle run on transistors at ff_cold follows the model within 2.1 ps from
++28.9 ps.
 
-Earlier runs of this step, with 14 + 20 cycles and trim code 8, missed the settled error (16.52 ps
-at tt, 23.83 ps in the ff_cold settling run) for the same tail.
-
-Every figure of the ff_cold settling run comes from the fitted ring, whose parameters at that
-corner were 4.99583 GHz at 0.36410 V, 4.621 GHz/V, -8.41 GHz/V^2, shape 1.629 and a vctrl load of
-5.65 fF, with a divider delay of 35.8 ps. At tt they were 4.99601 GHz at 0.39276 V, 3.390 GHz/V,
--10.21 GHz/V^2, shape 1.613, 4.47 fF and 46.6 ps. In a trial at tt (6 cycles) the settling run
-followed the whole transistor run within 2.5 ps (-43.1, -19.3, -5.7, +25.2 and +31.0 ps against
--43.8, -19.3, -5.4, +23.1 and +29.6 ps, before the gain repair) at about 5.3 CPU s a nanosecond
-against about 10 s for the whole run.
+Earlier CI runs with 40 + 12 cycles read the ring's frequency through vctrl's start transient and
+integrated an offset of about 0.6 mV through the R1 C1 zero (doc/failures.rst).

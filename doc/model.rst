@@ -280,7 +280,8 @@ the jitter is an estimate from simulated sensitivities and device noise.
      - 0
      - 0
 
-Every model row is met at every corner. The bandwidth keeps about 3 % to the window at its
+The clean-clone CI run of commit e228593, which characterised the blocks afresh, printed the same
+figures at every corner. Every model row is met at every corner. The bandwidth keeps about 3 % to the window at its
 worst (8.35 MHz at ss_hot, N = 19, and 15.58 MHz at ff_cold, N = 15).
 
 .. image:: model_bandwidth.png

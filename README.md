@@ -56,50 +56,49 @@ built yet.
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 619ad0b (the
-circuits, benches, model and logic as committed here; later commits change only the pending list,
-the documents and a tool check in `.ci/run`). Transistor figures come from the schematic, since no
-block is drawn yet. Model figures come from the phase-domain model, whose parameters the model
-bench measures on the schematic at the same corner. The jitter is an estimate from simulated
-sensitivities (the ring's impulse sensitivity from charge kicks) and device noise (`.noise` at the
-cycle's bias points), not from a noisy transient. In the loop bench the control bits are static, so
-no logic acts during a loop run. At tt the loop figures come from the whole transistor run. At
-ss_hot and ff_cold the settled error comes from the settling run of the two-run form (behavioural
-ring and divider fitted to that corner's transistor runs, every other block as transistors), and
-the counts, helper pulses, correction sign and power from ten reference cycles on transistors
-started near lock, with the counts of both runs added. A row marked pending stands in
-`signoff/pending` with its reason.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit e228593 with an
+empty HOME (later commits change only the pending list, the documents and the lock-transient
+plot). Transistor figures come from the schematic, since no block is drawn yet. Model figures come
+from the phase-domain model, whose parameters the model bench measures on the schematic at the same
+corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
+charge kicks) and device noise (`.noise` at the cycle's bias points), not from a noisy transient.
+In the loop bench the control bits are static, so no logic acts during a loop run. At tt and
+ss_hot the loop figures come from the whole transistor run. At ff_cold the settled error and the
+model error come from the settling run of the two-run form (behavioural ring and divider fitted to
+that corner's transistor runs, every other block as transistors), and the counts, helper pulses,
+correction and power from ten reference cycles on transistors started near lock, with the counts
+of both runs added. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
 | ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
 | ring_f_high (GHz) | at least 5 | 8.21 | 6.26 | 10.24 | ring bench, schematic |  |
-| ring_overlap (%) | at least 30 | 131 | 61.41 | 248 | ring bench, schematic |  |
+| ring_overlap (%) | at least 30 | 131 | 61.45 | 248 | ring bench, schematic |  |
 | ring_f_low_wire2x (GHz) | at most 2.5 | 1.41 | 0.864 | 2.30 | ring bench, schematic, wscale = 2 |  |
 | ring_f_high_wire2x (GHz) | at least 5 | 7.56 | 5.71 | 9.56 | ring bench, schematic, wscale = 2 |  |
 | ring_overlap_wire2x (%) | at least 30 | 124 | 70.30 | 203 | ring bench, schematic, wscale = 2 |  |
-| lock_time_2g5 (us) | at most 3 | 2.14 | 2.54 | 1.69 | model bench: the model, on blocks characterised at the corner |  |
-| lock_time_5g0 (us) | at most 3 | 2.20 | 2.42 | 1.92 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_min (MHz) | at least 8 | 10.98 | 5.92 | 12.05 | model bench: the model, on blocks characterised at the corner | pending |
-| bandwidth_max (MHz) | at most 16 | 16.24 | 11.56 | 16.83 | model bench: the model, on blocks characterised at the corner | pending |
-| phase_margin (deg) | at least 50 | 67.57 | 68.99 | 65.25 | model bench: the model, on blocks characterised at the corner |  |
-| jitter (ps) | at most 4.5 | 1.35 | 2.23 | 1.16 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_2g5 (us) | at most 3 | 2.16 | 2.47 | 1.78 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_5g0 (us) | at most 3 | 2.13 | 2.51 | 1.94 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_min (MHz) | at least 8 | 12.02 | 8.35 | 8.69 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_max (MHz) | at most 16 | 15.07 | 11.28 | 15.58 | model bench: the model, on blocks characterised at the corner |  |
+| phase_margin (deg) | at least 50 | 68.09 | 69.49 | 62.37 | model bench: the model, on blocks characterised at the corner |  |
+| jitter (ps) | at most 4.5 | 1.51 | 2.36 | 1.33 | model bench: the model, on blocks characterised at the corner |  |
 | wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | handover | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| band_search | 0 | 0 | 0 | 25 | model bench: the model, on blocks characterised at the corner | pending |
+| band_search | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | ref_spur (dBc) | at most -35 | not built |  |  | spur bench, schematic | pending |
 | ref_spur_stretch (dBc) | at most -42 |  |  |  | spur bench, schematic | stretch |
 | ref_spur_wire2x (dBc) | at most -35 | not built |  |  | spur bench, schematic | pending |
 | static_phase_error (ps) | at most 10 | not built |  |  | offset bench, schematic | pending |
 | static_phase_error_stretch (ps) | at most 5 |  |  |  | offset bench, schematic | stretch |
 | static_phase_error_wire2x (ps) | at most 10 | not built |  |  | offset bench, schematic | pending |
-| loop_lock_typical (ps) | at most 10 | 4.17 |  |  | loop bench, schematic |  |
-| loop_lock (ps) | at most 10 | 4.17 | 6.03 | 1.40 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
-| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
-| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
-| loop_correction | at least 0.5, at most 2 | -1.36 | none | 0.557 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold | pending |
-| model_agreement (%) | at most 20 | 38.6 | none | 40.1 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold | pending |
-| power (mW) | at most 16 | 1.11 |  |  | loop bench, schematic |  |
+| loop_lock_typical (ps) | at most 10 | 3.38 |  |  | loop bench: whole transistor run, schematic |  |
+| loop_lock (ps) | at most 10 | 3.38 | 0.40 | 3.90 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| loop_correction | at least 0.5, at most 2 | 0.814 | 0.723 | 0.843 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| model_agreement (%) | at most 20 | 11.2 | 10.4 | 23.5 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold | pending |
+| power (mW) | at most 16 | 1.09 |  |  | loop bench, schematic |  |
 | logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_cases | at least 13 | 45 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
@@ -107,7 +106,7 @@ started near lock, with the counts of both runs added. A row marked pending stan
 | flow_hold (ns) | at least 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
 | flow_violations | 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
 | flow_derate (%) | at least 5 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
-| ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic |  |
+| ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
 | mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_droop (%) | at most 10 | 2.85 | 7.53 | 2.47 | mmd bench, schematic |  |
@@ -125,13 +124,12 @@ started near lock, with the counts of both runs added. A row marked pending stan
 | fll_up_sign (mV) | at least 0.1 | 4.63 | 3.68 | 6.91 | fll bench, schematic |  |
 | fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
-| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run at tt; two-run form at ss_hot and ff_cold |  |
+| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
 
-The run ended SIGNOFF FAIL for one reason only: loop_lock_typical and loop_lock, which the loop
-bench now meets at every corner, still stood in the pending list, and signoff fails a pending row
-under which nothing fails. The two rows have since been removed from the list. Every other failing
-item of the run was covered by a pending row. The one planted fault, a band-counter window one
-reference cycle short, was caught by logic_failures.
+The run ended SIGNOFF OPEN: every failing item is on the pending list. model_agreement is met at
+tt and ss_hot and missed at ff_cold, sspd_balance is missed at ss_hot, and the spur, offset and
+flow benches are not built yet. The one planted fault, a band-counter window one reference cycle
+short, was caught by logic_failures.
 
 The tuning curves at tt and the lock transient at tt are plotted below, from the
 schematic. The model's bandwidth and margin against N and its phase noise by source are in
@@ -175,14 +173,13 @@ tables from the ring tables, `make sizing` sweeps the sizing tables again and `m
 the sizes against them.
 
 CPU time of one bench run at one corner in that CI run (one ngspice thread a process, with every
-bench of every corner sharing 8 cores): ring 434 to 481 s (two processes) and 206 to 264 s with
-wscale = 2, sspd 220 to 230 s, fll 224 to 240 s, mmd 344 to 442 s (two processes), outbuf 58 to
-80 s, model 961 to 1011 s (of which the characterisation is 947 to 995 s), logic 17 s, and the loop
-2867 s at tt (whole transistor run, 40 + 12 reference cycles), 2501 s at ss_hot and 3634 s at
-ff_cold (two-run form). The taps bench has no rows and is not run by signoff; its own runs took 13 to
-16 s. The run took about 73 minutes of wall time (4299 s in the spec check) and
-281 CPU minutes, over the 60 minutes and 200 CPU minutes that CI aims at; the loop and model benches
-set it, and this stands in the pending list (loop-cpu).
+bench of every corner sharing 8 cores): ring 370 to 415 s (two processes) and 170 to 200 s with
+wscale = 2, sspd 192 to 208 s, fll 205 to 215 s, mmd 389 to 406 s (two processes), outbuf 80 to
+90 s, model 883 to 1006 s (of which the characterisation is 862 to 990 s), logic 16 s, and the loop
+1419 s at tt and 1332 s at ss_hot (whole transistor runs, 16 + 8 reference cycles) and 2040 s at
+ff_cold (two-run form). The taps bench has no rows and is not run by signoff; its own runs took 13
+to 16 s. The run took 2625 s of wall time on 8 cores (2568 s in the spec check), set by the loop
+at ff_cold, and about 200 CPU minutes.
 
 ## Documents
 
