@@ -165,8 +165,7 @@ def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model")
 
     The points are taken as measured rather than interpolated onto requested
     errors, because at ss_hot the sampler's kick moves the tap crossing by
-    more than sspd.characteristic allows for, and that function then refuses
-    every span.
+    tens of ps against the requested delay.
     """
     import sspd
     for name in ("locate", "settings", "run_decks", "read_run", "measure_point"):

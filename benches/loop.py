@@ -9,8 +9,13 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
+# the project root goes first, so that the model package wins over benches/model.py
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
+import characterise  # noqa: E402
 import waveforms  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model import transient  # noqa: E402
 from ngspice_run import SimulationError, run  # noqa: E402
 
 N = 20
@@ -43,9 +48,8 @@ HEADROOM = 0.15
 PRESET_TOLERANCE = 2e-3
 FIRST_EDGE_MIN = 3e-9
 
-# The runs start with the ring early. From a late start the detector's steep side drives the
-# phase past its balance point into the compressed side, and the R1 C1 tail takes over 40 cycles
-# to bring it back (the model at ss_hot: 11.3 ps after 20 cycles from -40 ps, 1.3 ps from +40 ps).
+# runs start with the ring early, because from a late start the detector's steep side drives
+# the phase into its compressed side and the R1 C1 tail takes over 40 cycles to bring it back
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
@@ -54,9 +58,8 @@ SETTLE_CYCLES = 16
 WINDOW_CYCLES = 8
 
 # two-run form
-# The form is fixed by process from this bench's whole runs, which cost 9 to 12 CPU s a ns at tt
-# and ss_hot and 13 to 17 s on the fast process, where 25 cycles pass 30 CPU minutes. Each run
-# prints its own estimate, but no CPU time chooses the form, so every run of a corner is alike.
+# the form is fixed by process from this bench's whole runs (9 to 12 CPU s a ns at tt and ss_hot,
+# 13 to 17 s on the fast process, where 25 cycles pass 30 CPU minutes), so no CPU time chooses it
 TWO_RUN_PROCESSES = ("ff",)
 WHOLE_RUN_LIMIT = 1800.0
 # a closed run's CPU a ns was 0.89 times the first placement run's at tt and 1.26 times an
@@ -78,8 +81,8 @@ FILTER_NODE = "zero"
 RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
 RING_START = (1, 0, 0, 1, 1, 0, 0, 1)
 
-# An off bank node rides on its output and is clamped at vss by its switch. From uic it takes
-# about 10 ns to settle, and the ring runs about 0.1 % fast meanwhile, so it starts settled.
+# an off bank node rides on its output, clamped at vss by its switch, and from uic takes about
+# 10 ns to settle with the ring 0.1 % fast meanwhile, so it starts at its settled level
 BANK_OFF_SWING = 0.94
 CONTROL_BITS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "dz0", "dz1",
                 "p0", "p1", "p2", "p3", "ext", "en_bias", "en_sspd", "en_fll", "pre", "kick")
@@ -462,8 +465,6 @@ class Bench:
         self.process = os.environ["SIGNOFF_PROCESS"]
         self.max_step = MAX_STEP.get(self.process, MAX_STEP_DEFAULT)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        sys.path.insert(0, str(ROOT))
-        from model import loop as model_loop
         self.vmid = model_loop.VMID_FRACTION * self.vdd
         self.standins = standins
         self.cpu = 0.0
@@ -646,8 +647,6 @@ class Bench:
         gain = (f1 - f0) / (v1 - v0)
         print(f"band {band}, ring alone {vctrl:.5f} V, gain {gain / 1e9:.3f} GHz/V",
               file=sys.stderr)
-        sys.path.insert(0, str(ROOT))
-        from model import loop as model_loop
         self.trim = model_loop.trim_code(band)
         print(f"trim code {self.trim} from the model's trim law (base {model_loop.TRIM_BASE}, "
               f"slope {model_loop.TRIM_SLOPE})", file=sys.stderr)
@@ -743,8 +742,6 @@ class Bench:
         nearest = min(near, key=lambda point: abs(point[0] - v_lock))
         slope = self.slopes[(band, round(nearest[0], 6))]
         shape = ring_shape(slope, self.vdd, nearest[1])
-        sys.path.insert(0, str(ROOT))
-        import characterise
         self.c_ring = characterise.vctrl_capacitance(characterise.Environment(), band)
         print(f"fitted ring: {f_lock / 1e9:.5f} GHz at {v_lock:.5f} V, {kvco / 1e9:.3f} GHz/V, "
               f"curve {curve / 1e9:.2f} GHz/V^2, shape {shape:.3f} from {len(near)} points, "
@@ -813,10 +810,6 @@ class Bench:
         pulser timing and the ring's vctrl load from the model's
         characterisation, and Kvco from the fitted ring.
         """
-        sys.path.insert(0, str(ROOT))
-        import characterise
-        from model import loop as model_loop
-        from model import transient
 
         environment = characterise.Environment()
         errors, currents = characterise.detector_points(environment, F_TARGET, vctrl,

@@ -296,35 +296,6 @@ def balance_error_ps(currents_na, kd_na_per_ps):
     return float(np.max(np.abs(currents)) / kd_na_per_ps)
 
 
-def characteristic(folder, header, netlist, vdd, frequency_hz, vctrl_v, trim_code, errors_s):
-    """Average current into the filter (A) at each timing error of the sampling instant (s).
-
-    Errors follow waveforms.phase_errors. The points are run at the requested
-    errors and 10 ps beyond both ends, and the measured curve is interpolated,
-    because the tracking sampler moves the tap crossing by a few ps.
-    """
-    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
-    requested = np.asarray(errors_s, dtype=float) * 1e12
-    if requested.ndim != 1 or requested.size < 1 or not np.all(np.isfinite(requested)):
-        raise ValueError("need one or more finite timing errors")
-    tvco = 1.0 / frequency_hz
-    base = locate(setup, "char_locate", tvco)
-    grid = np.unique(np.concatenate(([requested.min() - 10], requested, [requested.max() + 10])))
-    points = [settings(vdd, tvco=tvco, toff=base - error * 1e-12, vout=vctrl_v, code=trim_code)
-              for error in grid]
-    decks = {"char_a": points[0::2], "char_b": points[1::2]}
-    run_decks(setup, decks)
-    rows = [measure_point(read_run(setup, name, k), vdd)
-            for name, runs in decks.items() for k in range(len(runs))]
-    error = np.array([row["error_ps"] for row in rows])
-    current = np.array([row["current_na"] for row in rows])
-    order = np.argsort(error)
-    error, current = error[order], current[order]
-    if requested.min() < error[0] or requested.max() > error[-1]:
-        raise ValueError("the measured errors do not cover the requested ones")
-    return np.interp(requested, error, current) * 1e-9
-
-
 def idle_current(folder, header, netlist, vdd, vctrl_v):
     """Average current into out (A) with the pump disabled and the pulser running."""
     setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}

@@ -213,9 +213,12 @@ named in the README.
      - medium
      - CI took 236 CPU minutes and 60 minutes of wall time, the transistor loop 39 to 52 CPU
        minutes a corner.
-     - The whole transistor run is kept at tt, and the two-run form serves where the estimated
-       whole run exceeds 30 CPU minutes.
-     - Loop figures name their runs. CI time is in the README.
+     - The whole transistor run is kept at tt and ss_hot, and the two-run form serves on the fast
+       process, whose whole run exceeds 30 CPU minutes. With the preset repaired the runs settle
+       in 16 + 8 cycles.
+     - Loop figures name their runs. CI time is in the README (2625 s of wall time and about 200
+       CPU minutes in the run of e228593). The ff_cold loop takes 34 CPU minutes and stands in the
+       pending list (loop-cpu).
    * - R19
      - high
      - The gmpump's separate tails and mirrors give an estimated 5 to 7 ps sigma of offset, so the

@@ -346,24 +346,16 @@ First error read from a kicked tap
    fell. The sampler's first kick onto an idle tap moves the first crossing, so the first error
    reads several ps low. The sign of the first correction is read from vctrl instead.
 
-Model comparison from the kicked first error
-   With the preset repaired, the tt run still went from +42.0 to +50.3 ps over the first cycle,
-   so correction_ratio read -1.52 and model_error_pct 36.2 %. Against the ring's own crossings
-   the error fell by 4.8 ps over that cycle, as the model's 5.0 ps, while the tap buffer's delay
-   from the ring's crossing was 49.9 ps at the first sample and 36.7 ps at the second: the first
-   sample finds the hold capacitors at their start state. The comparison now starts from the
-   first error read through the tap buffer's delay at the second sample (55.2 ps at tt), which
-   gives 0.81 and 11.2 % at tt and 0.72 and 10.4 % at ss_hot on the same runs.
-
-Overshoot from a late start
-   At ss_hot and ff_cold the placement chose the nearer of the two 40 ps placements, which put the
-   ring late. From there the detector's steep side drove the phase past its balance point into the
-   compressed side, and the ff_cold settling run reached +22.2 ps before the R1 C1 tail brought it
-   back, so loop_lock missed with 24 cycles. The model shows the same from -40 ps at ss_hot (11.3
-   ps after 20 cycles, against 1.3 ps from +40 ps). Every run now starts with the ring early.
+Ring bank nodes not settled
+   An off bank node rides on its output and is clamped at vss by its off switch. From ``uic``
+   the nodes on outputs that start high sit a whole swing low and charge up over about 10 ns,
+   and a 60 ns run of the loop bench's ring-alone deck (schematic) in band 5 at tt read
+   4.9974 GHz over its first 4 ns and 4.9925 GHz after 10 ns. The loop bench now starts those nodes at 0.94 of vdd, where they
+   settle, and the same ring then reads 4.9924 GHz in every 4 ns window from its first
+   nanosecond. The ring bench's short runs still start from ``uic`` and read about 0.1 % fast.
 
 Slow tail from vctrl's start transient
-   The slow tail above was not the detector. In the placement runs vctrl starts from ``uic``
+   The slow tail at the lower loop gain was not the detector. In the placement runs vctrl starts from ``uic``
    about 1.5 mV above its preset and decays over a few ns, so the ring read between 1.5 ns and
    the first reference edge saw vctrl 0.63 mV high on average at tt (0.46 to 0.66 mV at the other
    corners, in both the transistor and the fitted runs). The bench took that fast ring as on
@@ -373,13 +365,26 @@ Slow tail from vctrl's start transient
    short in every cycle. The placement now takes the frequency it reads back to the preset by the
    tuning gain and the mean offset of vctrl over the same edges.
 
-Ring bank nodes not settled
-   An off bank node rides on its output and is clamped at vss by its off switch. From ``uic``
-   the nodes on outputs that start high sit a whole swing low and charge up over about 10 ns,
-   and a 60 ns run of the ring alone in band 5 at tt read 4.9974 GHz over its first 4 ns and
-   4.9925 GHz after 10 ns. The loop bench now starts those nodes at 0.94 of vdd, where they
-   settle, and the same ring then reads 4.9924 GHz in every 4 ns window from its first
-   nanosecond. The ring bench's short runs still start from ``uic`` and read about 0.1 % fast.
+Overshoot from a late start
+   At ss_hot and ff_cold the placement chose the nearer of the two 40 ps placements, which put the
+   ring late. From there the detector's steep side drove the phase past its balance point into the
+   compressed side, and the ff_cold settling run reached +22.2 ps before the R1 C1 tail brought it
+   back, so loop_lock missed with 24 cycles. The model shows the same from -40 ps at ss_hot (11.3
+   ps after 20 cycles, against 1.3 ps from +40 ps). Every run now starts with the ring early.
+
+Model comparison from the kicked first error
+   With the preset repaired, the tt run still went from +42.0 to +50.3 ps over the first cycle,
+   so correction_ratio read -1.52 and model_error_pct 36.2 %. Against the ring's own crossings
+   the error fell by 4.8 ps over that cycle, as the model's 5.0 ps, while the tap buffer's delay
+   from the ring's crossing was 49.9 ps at the first sample and 36.7 ps at the second: the first
+   sample finds the hold capacitors at their start state. The comparison now starts from the
+   first error read through the tap buffer's delay at the second sample (55.2 ps at tt), which
+   gives 0.81 and 11.2 % at tt and 0.72 and 10.4 % at ss_hot on the same runs.
+
+Form chosen by a CPU time
+   The bench chose between the whole run and the two-run form from the first placement run's CPU
+   time, which moves with the load on the machine: ss_hot estimated 1868 s in one run and 1335 s
+   in the next, either side of the 30-minute line. The form is now set by process.
 
 Model
 -----

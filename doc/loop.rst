@@ -57,8 +57,9 @@ The closed runs then take one of two forms.
 
 Every run starts with the ring early. From a late start the detector's steep side drives the
 phase past its balance point into the compressed side of its characteristic, and the R1 C1 tail
-then takes over 40 cycles to bring it back. In the model at ss_hot the error is still 11.3 ps
-after 20 cycles from -40 ps, and 1.3 ps from +40 ps.
+then takes over 40 cycles to bring it back. In the model (``model.transient.phase_step`` on the
+detector points of an ss_hot loop run, trim code 13) the error is still 11.3 ps after 20 cycles
+from -40 ps, and 1.3 ps from +40 ps.
 
 The ring starts from its latched state with the bottom plates of its off bank capacitors at 0.94
 of vdd on the outputs that start high. Those nodes ride on their outputs and are clamped at vss by

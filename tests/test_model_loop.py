@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -129,3 +130,10 @@ def test_trim_for_target():
     code, result = loop.trim_ratio_for(params, 11e6, ratios)
     assert 0 < code < 15
     assert result.bandwidth == approx(11e6, rel=0.06)
+
+
+def test_vmid_fraction_is_the_bias_divider():
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "bias.sp").read_text()
+    values = dict(re.findall(r"^(Rtop|Rbot) \S+ \S+ \{([0-9.]+)k\*rspread\}", text, re.MULTILINE))
+    top, bottom = float(values["Rtop"]), float(values["Rbot"])
+    assert bottom / (top + bottom) == pytest.approx(loop.VMID_FRACTION, abs=1e-3)

@@ -395,10 +395,3 @@ def test_settings_set_every_knob_and_refuse_unknown_ones():
     assert values["toff"] == 1e-12 and values["en_back"] == 1 and values["vout"] == pytest.approx(0.35)
     with pytest.raises(ValueError):
         sspd.settings(0.7, tof=1e-12)
-
-
-def test_characteristic_refuses_bad_errors_before_running(tmp_path):
-    for errors in ([], [np.nan], [[1e-12, 2e-12]]):
-        with pytest.raises(ValueError):
-            sspd.characteristic(tmp_path, "header.spice", "cells.spice", 0.7, 5e9, 0.35, 8, errors)
-    assert not list(tmp_path.iterdir())
