@@ -56,9 +56,9 @@ built yet.
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit e228593 with an
-empty HOME (later commits change only the pending list, the documents and the lock-transient
-plot). Transistor figures come from the schematic, since no block is drawn yet. Model figures come
+Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit cb49fe0 with an
+empty HOME (later commits change only this README). An earlier clean-clone run of e228593, before
+a clean-up that changed no figure, printed the same figures. Transistor figures come from the schematic, since no block is drawn yet. Model figures come
 from the phase-domain model, whose parameters the model bench measures on the schematic at the same
 corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
 charge kicks) and device noise (`.noise` at the cycle's bias points), not from a noisy transient.
@@ -173,13 +173,13 @@ tables from the ring tables, `make sizing` sweeps the sizing tables again and `m
 the sizes against them.
 
 CPU time of one bench run at one corner in that CI run (one ngspice thread a process, with every
-bench of every corner sharing 8 cores): ring 370 to 415 s (two processes) and 170 to 200 s with
-wscale = 2, sspd 192 to 208 s, fll 205 to 215 s, mmd 389 to 406 s (two processes), outbuf 80 to
-90 s, model 883 to 1006 s (of which the characterisation is 862 to 990 s), logic 16 s, and the loop
-1419 s at tt and 1332 s at ss_hot (whole transistor runs, 16 + 8 reference cycles) and 2040 s at
+bench of every corner sharing 8 cores): ring 372 to 425 s (two processes) and 159 to 197 s with
+wscale = 2, sspd 164 to 181 s, fll 177 to 190 s, mmd 351 to 367 s (two processes), outbuf 72 to
+97 s, model 830 to 928 s (of which the characterisation is 812 to 912 s), logic 19 s, and the loop
+1320 s at tt and 1222 s at ss_hot (whole transistor runs, 16 + 8 reference cycles) and 2117 s at
 ff_cold (two-run form). The taps bench has no rows and is not run by signoff; its own runs took 13
-to 16 s. The run took 2625 s of wall time on 8 cores (2568 s in the spec check), set by the loop
-at ff_cold, and about 200 CPU minutes.
+to 16 s. The run took 2650 s of wall time on 8 cores (2594 s in the spec check), set by the loop
+at ff_cold, and about 190 CPU minutes.
 
 ## Documents
 
