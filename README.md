@@ -57,17 +57,18 @@ built yet.
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit cb49fe0 with an
-empty HOME (later commits change only this README). An earlier clean-clone run of e228593, before
-a clean-up that changed no figure, printed the same figures. Transistor figures come from the schematic, since no block is drawn yet. Model figures come
-from the phase-domain model, whose parameters the model bench measures on the schematic at the same
-corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
-charge kicks) and device noise (`.noise` at the cycle's bias points), not from a noisy transient.
-In the loop bench the control bits are static, so no logic acts during a loop run. At tt and
-ss_hot the loop figures come from the whole transistor run. At ff_cold the settled error and the
-model error come from the settling run of the two-run form (behavioural ring and divider fitted to
-that corner's transistor runs, every other block as transistors), and the counts, helper pulses,
-correction and power from ten reference cycles on transistors started near lock, with the counts
-of both runs added. A row marked pending stands in `signoff/pending` with its reason.
+empty HOME (later commits change only this README). An earlier clean-clone run of e228593, before a
+clean-up that changed no figure, printed the same figures. Transistor figures come from the
+schematic, since no block is drawn yet. Model figures come from the phase-domain model, whose
+parameters the model bench measures on the schematic at the same corner. The jitter is an estimate
+from simulated sensitivities (the ring's impulse sensitivity from charge kicks) and device noise
+(`.noise` at the cycle's bias points), not from a noisy transient. In the loop bench the control
+bits are static, so no logic acts during a loop run. At tt and ss_hot the loop figures come from the
+whole transistor run. At ff_cold the settled error and the model error come from the settling run of
+the two-run form (behavioural ring and divider fitted to that corner's transistor runs, every other
+block as transistors), and the counts, helper pulses, correction and power from ten reference cycles
+on transistors started near lock, with the counts of both runs added. A row marked pending stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
