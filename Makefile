@@ -62,5 +62,10 @@ model-plots: setup
 	$(SIGNOFF) sim $(CONFIG) model
 	$(PY) benches/plot_model.py --run "signoff sim signoff/jasfab.toml model"
 
+# block benches once at each crossing of the corners, outside CI, into doc/crossings.rst
+.PHONY: crossings
+crossings: setup
+	$(PY) benches/crossings.py all
+
 clean:
 	rm -rf build

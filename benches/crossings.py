@@ -44,8 +44,6 @@ BLOCKS = {
     "outbuf": "output buffer behind tapfull, with the bias",
 }
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-FAILURE_WORDS = ("aborted", "timestep too small", "traceback", "error:")
 
 
 def settings_args(settings):
@@ -99,112 +97,95 @@ def run(crossings, benches, processes):
     return results
 
 
-# judging
+# reading the runs
+
+VERDICT_LINE = re.compile(r"^row ([\w.+-]+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
+FAILURE_WORDS = ("traceback", "aborted", "timestep too small", "signoff error")
+
 
 def load_rows(paths):
-    """Rows of the configuration by figure, each with its name, limits and settings."""
+    """Configured rows by name, each with its figure, limits, settings and corners."""
     rows = {}
     for path in paths:
         with open(ROOT / path, "rb") as stream:
             data = tomllib.load(stream)
         for row in data.get("spec", []):
-            if "figure" not in row or row.get("stretch"):
-                continue
-            rows.setdefault(row["figure"], []).append(row)
+            rows[row["name"]] = row
     return rows
 
 
-def judge(value, low=None, high=None):
-    """'met' or 'missed' for a finite value against min and max; anything else raises."""
-    if low is None and high is None:
-        raise ValueError("a row needs min or max")
-    if not isinstance(value, float) or not math.isfinite(value):
-        raise ValueError(f"figure {value!r} is not a finite number")
-    if low is not None and value < low:
-        return "missed"
-    if high is not None and value > high:
-        return "missed"
-    return "met"
-
-
-def parse_figures(text, bench):
-    """Figures printed as 'name = number' by a bench; a value that is not a number raises."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if "." in name:
-            continue
-        try:
-            number = float(value)
-        except ValueError as exc:
-            raise ValueError(f"{bench}: figure {name} reads {value!r}") from exc
-        if not math.isfinite(number):
-            raise ValueError(f"{bench}: figure {name} reads {value!r}")
-        figures[f"{bench}.{name}"] = number
-    return figures
-
-
-def summary_figures(text, bench):
-    """Figures of the summary line that signoff sim prints, 'BENCH corner ...: a=1, b=2'."""
-    figures = {}
-    for line in text.splitlines():
-        if not line.startswith(bench + " ") or ": " not in line:
-            continue
-        for item in line.split(": ", 1)[1].split(", "):
-            if "=" not in item:
-                raise ValueError(f"{bench}: garbled summary item {item!r}")
-            name, value = item.split("=", 1)
-            try:
-                number = float(value)
-            except ValueError as exc:
-                raise ValueError(f"{bench}: figure {name} reads {value!r}") from exc
-            if not math.isfinite(number):
-                raise ValueError(f"{bench}: figure {name} reads {value!r}")
-            figures[f"{bench}.{name.strip()}"] = number
-    return figures
-
-
-def log_failures(text):
-    """Lines of a log that show a failed or aborted simulation."""
+def expected_rows(rows, bench, corner):
+    """Rows that a bench must print a verdict for when run at a corner."""
     found = []
-    for line in text.splitlines():
-        lower = line.lower()
-        if any(word in lower for word in FAILURE_WORDS):
-            found.append(line.strip())
+    for name, row in rows.items():
+        if not row.get("figure", "").startswith(bench + "."):
+            continue
+        if row.get("corners") and corner not in row["corners"]:
+            continue
+        found.append(name)
     return found
 
 
+def parse_verdicts(text):
+    """signoff's verdict for each row from a run's log: {row: (word, rest of the line)}."""
+    verdicts = {}
+    for line in text.splitlines():
+        match = VERDICT_LINE.match(line.strip())
+        if match:
+            name, word, rest = match.groups()
+            verdicts[name] = (word, rest)
+    return verdicts
+
+
 def read_values(path):
-    """Row values from signoff's spec/values.csv, by row name; a garbled line raises."""
+    """Row values from signoff's spec/values.csv as {row: [(where, value)]}; a garbled line raises."""
     values = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row and value columns")
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: no row, where and value columns")
         for line in reader:
             try:
                 number = float(line["value"])
             except (TypeError, ValueError) as exc:
                 raise ValueError(f"{path}: row {line.get('row')} reads {line.get('value')!r}") from exc
-            values.setdefault(line["row"], []).append(number)
+            if not line["row"] or not line["where"] or not math.isfinite(number):
+                raise ValueError(f"{path}: garbled line {line}")
+            values.setdefault(line["row"], []).append((line["where"], number))
     return values
 
 
-def applies(row, corner):
-    """A row counts at a crossing when it runs at the crossing's corner with no settings of its own."""
-    if row.get("at"):
-        return False
-    corners = row.get("corners")
-    return corners is None or corner in corners
+def summary_figures(text, bench):
+    """Figures of each summary line that signoff sim prints ('BENCH WHERE: a=1, b=2') by where."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith(bench + " ") or ": " not in line:
+            continue
+        where, items = line[len(bench) + 1:].split(": ", 1)
+        found = {}
+        for item in items.split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                number = float(value)
+            except ValueError:
+                number = None
+            if not equals or number is None or not math.isfinite(number):
+                raise ValueError(f"{bench}: garbled figure {item!r} at {where}")
+            found[name.strip()] = number
+        figures[where.strip()] = found
+    return figures
 
 
-def judge_run(crossing, bench, rows, folder):
-    """Every configured figure of one run, judged, with the run's failures."""
+def log_failures(text):
+    """Lines of a log that show a crash or an aborted simulation."""
+    return [line.strip() for line in text.splitlines()
+            if any(word in line.lower() for word in FAILURE_WORDS)]
+
+
+def read_run(crossing, bench, rows, folder):
+    """Every configured row of one run with signoff's verdict and value, and the run's failures."""
     corner = CROSSINGS[crossing][0]
-    result = {"crossing": crossing, "bench": bench, "figures": {}, "rows": [], "failures": []}
+    result = {"crossing": crossing, "bench": bench, "rows": [], "failures": [], "figures": {}}
     record_path = folder / f"{bench}.json"
     log_path = folder / f"{bench}.log"
     if not record_path.exists() or not log_path.exists():
@@ -216,49 +197,43 @@ def judge_run(crossing, bench, rows, folder):
         result["failures"].append(f"signoff sim ended with {record['status']}")
     text = log_path.read_text(errors="replace")
     result["failures"] += log_failures(text)
+
     try:
-        figures = summary_figures(text, bench)
+        result["figures"] = summary_figures(text, bench)
     except ValueError as exc:
         result["failures"].append(str(exc))
-        figures = {}
-    result["figures"] = figures
-    if not figures:
+    if not result["figures"]:
         result["failures"].append("no figure printed")
+    cpu = [figures["cpu_s"] for figures in result["figures"].values() if "cpu_s" in figures]
+    if cpu:
+        result["cpu_s"] = sum(cpu)
+
     values_path = folder / bench / "spec" / "values.csv"
+    values = {}
     try:
-        values = read_values(values_path) if values_path.exists() else None
-    except ValueError as exc:
-        result["failures"].append(str(exc))
-        values = None
-    if values is None:
-        result["failures"].append("no spec/values.csv")
-    for figure, configured in sorted(rows.items()):
-        if not figure.startswith(bench + "."):
-            continue
-        for row in configured:
-            if not applies(row, corner):
-                continue
-            entry = {"row": row["name"], "figure": figure, "min": row.get("min"),
-                     "max": row.get("max"), "unit": row.get("unit", "")}
-            value = figures.get(figure)
-            if value is None and values and values.get(row["name"]):
-                value = values[row["name"]][0]
-            if value is None:
-                entry.update(value=None, status="no figure")
-                result["failures"].append(f"{row['name']}: no figure {figure}")
-            else:
-                entry.update(value=value, status=judge(value, row.get("min"), row.get("max")))
-            result["rows"].append(entry)
-    if "cpu_s" not in {name.split(".", 1)[1] for name in figures}:
-        cpu = re.findall(r"cpu[ _a-z]*?(?:s|seconds)[^0-9\n]*([0-9.]+)", text, flags=re.I)
-        if cpu:
-            result["cpu_s"] = float(cpu[-1])
-    else:
-        result["cpu_s"] = figures[f"{bench}.cpu_s"]
+        values = read_values(values_path)
+    except (OSError, ValueError) as exc:
+        result["failures"].append(f"values: {exc}")
+
+    verdicts = parse_verdicts(text)
+    for name in expected_rows(rows, bench, corner):
+        row = rows[name]
+        word, rest = verdicts.get(name, ("no verdict", ""))
+        pairs = values.get(name, [])
+        entry = {"row": name, "status": word, "stretch": bool(row.get("stretch")),
+                 "min": row.get("min"), "max": row.get("max"), "unit": row.get("unit", ""),
+                 "where": [where for where, _ in pairs], "values": [value for _, value in pairs]}
+        if word in ("no verdict", "not measured") or not pairs:
+            result["failures"].append(f"{name}: {word}{', ' + rest if rest else ''}"
+                                      + ("" if pairs else ", no value"))
+        result["rows"].append(entry)
     return result
 
 
 # report
+
+SHOWN = {"taps": ["ring_frequency_ghz", "tapbuf_low_v", "tapbuf_high_v", "tapfull_rise_ps"]}
+
 
 def limit_text(entry):
     parts = []
@@ -271,10 +246,11 @@ def limit_text(entry):
 
 def cell(entry):
     if entry is None:
-        return "not judged"
-    if entry["value"] is None:
-        return "no figure, failed"
-    return f"{entry['value']:.4g}, {entry['status']}"
+        return "not run"
+    if not entry["values"]:
+        return f"{entry['status']}, no value"
+    shown = ", ".join(f"{value:.4g}" for value in entry["values"])
+    return f"{shown} ({entry['status']})"
 
 
 def table(title, header, lines, widths=None):
@@ -288,84 +264,100 @@ def table(title, header, lines, widths=None):
     return out + [""]
 
 
+def base_figures(item):
+    """Figures of the run at the crossing itself, without a row's own settings."""
+    if not item:
+        return {}
+    corner, settings = CROSSINGS[item["crossing"]]
+    for where, figures in item.get("figures", {}).items():
+        words = where.split()
+        if words and words[0] == corner and len(words) == 1 + len(settings):
+            return figures
+    return {}
+
+
 def report(results, generator):
     crossings = list(CROSSINGS)
     found = {(item["crossing"], item["bench"]): item for item in results}
-    lines = [f".. generated by {generator} from the runs in build/crossings; do not edit by hand", "",
-             "Crossings", "=========", ""]
-    lines += [
-        "The corners of the specification pair slow process with high temperature and low supply, and",
-        "fast process with low temperature and high supply, with the passives moving against the",
-        "transistors' speed. The crossings are the other pairings that the specification's ranges",
-        "allow. Each block's shortest bench was run once at each of them from the schematic, outside",
-        "CI, with ``make crossings``.",
-        "",
-    ]
-    header = ["Crossing", "Corner and settings", "Process", "vdd (V)", "temp (C)", "rspread, cspread"]
     with open(ROOT / LIMITS, "rb") as stream:
         corners = {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
-    rows = []
+    lines = [f".. generated by {generator} from the runs in build/crossings, not edited by hand", "",
+             "Crossings", "=========", ""]
+    lines += [
+        "The corners of the specification pair slow process with high temperature and low supply,",
+        "and fast process with low temperature and high supply, each with the passives moving the",
+        "same way as the transistors' delay. The crossings are the other pairings that the",
+        "specification's ranges allow. Each block's shortest bench was run once at each crossing,",
+        "on the schematic and outside CI, by ``make crossings``. The crossings are set on signoff's",
+        "corners with ``--at``.",
+        "",
+    ]
+    body = []
     for crossing in crossings:
         corner, settings = CROSSINGS[crossing]
         base = corners[corner]
-        params = dict(base["params"], **{k: v for k, v in settings.items() if k not in ("vdd", "temp")})
-        rows.append([crossing, f"{corner} " + " ".join(f"{k}={v}" for k, v in settings.items()),
-                     base["process"], f"{settings.get('vdd', base['vdd']):g}",
-                     f"{settings.get('temp', base['temp']):g}",
+        params = dict(base["params"])
+        params.update({name: value for name, value in settings.items() if name in params})
+        body.append([crossing, TITLES[crossing],
+                     f"``--corner {corner} " + " ".join(f"--at {k}={v}" for k, v in settings.items()) + "``",
+                     f"{settings.get('vdd', base['vdd']):g}", f"{settings.get('temp', base['temp']):g}",
                      f"{params['rspread']:g}, {params['cspread']:g}"])
-    lines += table("Crossings", header, rows)
+    lines += table("Crossings", ["Crossing", "Case", "Settings", "vdd (V)", "temp (C)",
+                                 "rspread, cspread"], body)
 
     lines += ["Results", "-------", "",
-              "Every configured row of a bench is judged at each crossing against its min and max.",
-              "Rows with settings of their own (the _wire2x rows) and stretch rows are not judged here.",
-              "A run that crashed, timed out, aborted or printed no figure is a failure.", ""]
+              "Each row of the configuration that a bench prints is shown with the figure and the",
+              "verdict that signoff printed for it at the crossing. A row with settings of its own",
+              "(the _wire2x rows) is run with them on top of the crossing. A run that crashed, timed",
+              "out, aborted or printed no figure, and a row with no verdict or no value, count as",
+              "failures.", ""]
     for bench in BENCHES:
         entries = {}
         for crossing in crossings:
-            item = found.get((crossing, bench))
-            for entry in (item or {}).get("rows", []):
-                entries.setdefault((entry["row"], limit_text(entry)), {})[crossing] = entry
+            for entry in (found.get((crossing, bench)) or {}).get("rows", []):
+                entries.setdefault(entry["row"], {})[crossing] = entry
         body = []
-        for (name, limit), by_crossing in entries.items():
-            body.append([name, limit] + [cell(by_crossing.get(crossing)) for crossing in crossings])
-        status = []
+        for name, by_crossing in entries.items():
+            any_entry = next(iter(by_crossing.values()))
+            body.append([name, limit_text(any_entry)] + [cell(by_crossing.get(crossing))
+                                                        for crossing in crossings])
+        for figure in SHOWN.get(bench, []):
+            shown = []
+            for crossing in crossings:
+                value = base_figures(found.get((crossing, bench)) or {}).get(figure)
+                shown.append("not printed" if value is None else f"{value:.4g}")
+            body.append([figure, "no row"] + shown)
+        status, cpu = [], []
         for crossing in crossings:
             item = found.get((crossing, bench))
-            if item is None:
-                status.append("not run, failed")
-            elif item["failures"]:
-                status.append("failed")
-            else:
-                status.append("ran")
+            status.append("failed" if item is None or item["failures"] else "ran")
+            cpu.append(f"{item['cpu_s']:.0f}" if item and "cpu_s" in item else "not printed")
         body.append(["Run", ""] + status)
-        cpu = []
-        for crossing in crossings:
-            item = found.get((crossing, bench)) or {}
-            cpu.append(f"{item['cpu_s']:.0f}" if "cpu_s" in item else "not printed")
         body.append(["CPU (s)", ""] + cpu)
-        lines += [f"{bench}", "~" * len(bench), "", f"The {bench} bench runs the {BLOCKS[bench]}.", ""]
-        lines += table(f"{bench} bench at the crossings", ["Row", "Limit"] + crossings, body)
+        lines += [bench, "~" * len(bench), "", f"The {bench} bench runs the {BLOCKS[bench]}.", ""]
+        lines += table(f"{bench} bench at the crossings, schematic", ["Row", "Limit"] + crossings, body)
 
-    failed = [item for item in results if item["failures"]]
     lines += ["Failures", "--------", ""]
+    failed = [item for item in results if item["failures"]]
     if failed:
-        body = [[item["crossing"], item["bench"], "; ".join(item["failures"][:3]).replace("*", r"\*")]
+        body = [[item["crossing"], item["bench"], "; ".join(item["failures"][:4]).replace("*", r"\*")]
                 for item in failed]
-        lines += table("Runs that failed", ["Crossing", "Bench", "Failure"], body)
+        lines += table("Runs that failed", ["Crossing", "Bench", "Failure"], body, widths=[15, 10, 75])
     else:
         lines += ["No run failed.", ""]
-    missed = [(item, entry) for item in results for entry in item["rows"] if entry["status"] == "missed"]
+    missed = [(item, entry) for item in results for entry in item["rows"]
+              if entry["status"] == "missed" and not entry["stretch"]]
     if missed:
-        body = [[item["crossing"], entry["row"], f"{entry['value']:.4g}", limit_text(entry)]
-                for item, entry in missed]
+        body = [[item["crossing"], entry["row"], ", ".join(f"{value:.4g}" for value in entry["values"]),
+                 limit_text(entry)] for item, entry in missed]
         lines += table("Rows missed", ["Crossing", "Row", "Figure", "Limit"], body)
     else:
         lines += ["No configured row was missed.", ""]
 
     lines += ["Not run", "-------", "",
-              "The model and loop benches are not block benches and were not run at the crossings, so",
-              "the rows that they print (lock time, bandwidth, phase margin, jitter, the transistor loop",
-              "and power) are open there. No offset or spur bench was run at the crossings.", ""]
+              "The model and loop benches are not block benches and were not run at the crossings.",
+              "Their rows (lock time, bandwidth, phase margin, jitter, the transistor loop and power)",
+              "are open there. The offset and spur benches were not run at the crossings either.", ""]
 
     lines += ["Runs", "----", ""]
     body = []
@@ -376,6 +368,12 @@ def report(results, generator):
                 body.append([f"``{item['command']}``", item["commit"]])
     lines += table("Commands", ["Command", "Commit"], body, widths=[85, 15])
     return "\n".join(lines).rstrip() + "\n"
+
+
+def failed_runs(results):
+    """Runs with a failure or a missed row, for the exit status."""
+    return [item for item in results if item["failures"]
+            or any(entry["status"] == "missed" and not entry["stretch"] for entry in item["rows"])]
 
 
 def main():
@@ -391,11 +389,10 @@ def main():
         run(crossings, benches, args.processes)
     if args.action in ("report", "all"):
         rows = load_rows([LIMITS, CONFIG])
-        results = [judge_run(crossing, bench, rows, ROOT / OUT / crossing)
+        results = [read_run(crossing, bench, rows, ROOT / OUT / crossing)
                    for bench in BENCHES for crossing in CROSSINGS]
         (ROOT / DOC).write_text(report(results, "benches/crossings.py (make crossings)"))
-        bad = [item for item in results if item["failures"]
-               or any(entry["status"] != "met" for entry in item["rows"])]
+        bad = failed_runs(results)
         for item in bad:
             print(f"{item['crossing']} {item['bench']}: " + "; ".join(
                 item["failures"] + [f"{entry['row']} {entry['status']}" for entry in item["rows"]
