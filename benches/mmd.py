@@ -39,11 +39,15 @@ ROOT = Path(__file__).resolve().parent.parent
 MMD = ROOT / "circuits" / "mmd.sp"
 CIRCUIT = ROOT / "benches" / "mmd.sp"
 
-# corner: (ring top frequency in GHz, the run it comes from)
+# (corner, temp, vdd): ring top frequency in GHz and the run it comes from. The crossings keep
+# the corner's name with another temp or vdd, so they need entries of their own; passives move
+# the top by about 0.1 % and are left out of the key.
 RING_TOP_GHZ = {
-    "tt": (8.207, "ring bench at tt, band 0 at vctrl = vdd - 0.15 V"),
-    "ss_hot": (6.286, "ring bench at ss_hot, band 0 at vctrl = vdd - 0.15 V"),
-    "ff_cold": (10.222, "ring bench at ff_cold, band 0 at vctrl = vdd - 0.15 V"),
+    ("tt", 25.0, 0.7): (8.207, "ring bench at tt, band 0 at vctrl = vdd - 0.15 V"),
+    ("ss_hot", 125.0, 0.665): (6.286, "ring bench at ss_hot, band 0 at vctrl = vdd - 0.15 V"),
+    ("ff_cold", -40.0, 0.735): (10.222, "ring bench at ff_cold, band 0 at vctrl = vdd - 0.15 V"),
+    ("ss_hot", -40.0, 0.665): (7.426, "ring bench at ss_hot with temp -40 C, band 0 at vctrl = vdd - 0.15 V"),
+    ("ff_cold", 125.0, 0.665): (7.982, "ring bench at ff_cold with temp 125 C and vdd 0.665 V, band 0 at vctrl = vdd - 0.15 V"),
 }
 TEST_MARGIN = 1.1
 F_REF = 250e6
@@ -238,6 +242,14 @@ def split(runs, parts=2):
     return decks
 
 
+def ring_top_ghz(corner, temp, vdd):
+    """The ring's top frequency at a corner, temp and vdd, with its source; unknown ones fail."""
+    for (name, at_temp, at_vdd), entry in RING_TOP_GHZ.items():
+        if name == corner and abs(temp - at_temp) < 0.01 and abs(vdd - at_vdd) < 1e-4:
+            return entry
+    sys.exit(f"no ring top frequency for corner {corner} at {temp:g} C and {vdd:g} V")
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -245,11 +257,10 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as exc:
         sys.exit(f"mmd bench needs the signoff environment: {exc}")
-    if corner not in RING_TOP_GHZ:
-        sys.exit(f"no test frequency for corner {corner}")
-    ring_top, source = RING_TOP_GHZ[corner]
+    ring_top, source = ring_top_ghz(corner, temp, vdd)
     frequency = TEST_MARGIN * ring_top * 1e9
     print(f"test frequency {frequency / 1e9:.3f} GHz ({source})", file=sys.stderr)
 

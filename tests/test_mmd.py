@@ -232,3 +232,17 @@ def test_split_keeps_every_run_once():
     assert names == sorted(run["name"] for run in top + reference)
     steps = [sum(run["stop"] / run["step"] for run in deck) for deck in decks]
     assert max(steps) < 1.2 * min(steps)
+
+
+def test_ring_top_follows_the_crossing():
+    assert mmd.ring_top_ghz("ss_hot", 125.0, 0.665)[0] == pytest.approx(6.286)
+    assert mmd.ring_top_ghz("ss_hot", -40.0, 0.665)[0] == pytest.approx(7.426)
+    assert mmd.ring_top_ghz("ff_cold", 125.0, 0.665)[0] == pytest.approx(7.982)
+    assert mmd.ring_top_ghz("ff_cold", -40.0, 0.735)[0] == pytest.approx(10.222)
+
+
+def test_ring_top_unknown_fails():
+    with pytest.raises(SystemExit):
+        mmd.ring_top_ghz("ss_hot", 25.0, 0.665)
+    with pytest.raises(SystemExit):
+        mmd.ring_top_ghz("nokit", 25.0, 0.7)
