@@ -62,13 +62,16 @@ def command(crossing, bench):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the runner and the docs do not reach the runs, so their edits do not mark the commit
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            "circuits", "benches", "signoff", ":!benches/crossings.py"], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + ("+changes" if dirty else "")
 
 
-def run_one(crossing, bench, version):
+def run_one(crossing, bench):
     argv = command(crossing, bench)
+    version = commit()
     folder = ROOT / OUT / crossing
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{bench}.log"
@@ -90,16 +93,18 @@ def run_one(crossing, bench, version):
 
 
 def run(crossings, benches, processes):
-    version = commit()
     jobs = [(crossing, bench) for bench in benches for crossing in crossings]
     with ThreadPoolExecutor(max_workers=processes) as pool:
-        results = list(pool.map(lambda job: run_one(*job, version), jobs))
+        results = list(pool.map(lambda job: run_one(*job), jobs))
     return results
 
 
 # reading the runs
 
 VERDICT_LINE = re.compile(r"^row ([\w.+-]+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
+CPU_LINE = re.compile(r"^cpu seconds of the bench[^:]*: ([0-9.]+)$", re.M)
+MORE = re.compile(r" and \d+ more$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 FAILURE_WORDS = ("traceback", "aborted", "timestep too small", "signoff error")
 
 
@@ -156,12 +161,17 @@ def read_values(path):
 
 
 def summary_figures(text, bench):
-    """Figures of each summary line that signoff sim prints ('BENCH WHERE: a=1, b=2') by where."""
+    """Figures of each summary line that signoff sim prints ('BENCH WHERE: a=1, b=2') by where.
+
+    signoff cuts a long line short with 'and N more', so those figures are read from the run
+    folders by folder_figures.
+    """
     figures = {}
     for line in text.splitlines():
         if not line.startswith(bench + " ") or ": " not in line:
             continue
         where, items = line[len(bench) + 1:].split(": ", 1)
+        items = MORE.sub("", items.strip())
         found = {}
         for item in items.split(", "):
             name, equals, value = item.partition("=")
@@ -170,16 +180,44 @@ def summary_figures(text, bench):
             except ValueError:
                 number = None
             if not equals or number is None or not math.isfinite(number):
-                raise ValueError(f"{bench}: garbled figure {item!r} at {where}")
+                raise ValueError(f"{bench}: no figures at {where.strip()} ({item[:120]})")
             found[name.strip()] = number
         figures[where.strip()] = found
     return figures
 
 
-def log_failures(text):
-    """Lines of a log that show a crash or an aborted simulation."""
-    return [line.strip() for line in text.splitlines()
-            if any(word in line.lower() for word in FAILURE_WORDS)]
+def folder_figures(folder, where):
+    """Figures printed as 'name = number' in the logs of one where's run folder."""
+    path = folder / where.replace(" ", "_").replace("=", "_")
+    found = {}
+    for name in ("command.log", "run.log"):
+        if not (path / name).exists():
+            continue
+        for line in (path / name).read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+    return found
+
+
+def log_failures(text, bench):
+    """Lines of a log that show a crash or an aborted simulation, once each and cut short.
+
+    Verdict and summary lines are left to parse_verdicts and summary_figures.
+    """
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(("row ", bench + " ")):
+            continue
+        if not any(word in line.lower() for word in FAILURE_WORDS):
+            continue
+        if line[:200] not in found:
+            found.append(line[:200])
+    return found
 
 
 def read_run(crossing, bench, rows, folder):
@@ -193,10 +231,8 @@ def read_run(crossing, bench, rows, folder):
         return result
     record = json.loads(record_path.read_text())
     result.update(command=record["command"], commit=record["commit"], wall_s=record["wall_s"])
-    if record["status"] != 0:
-        result["failures"].append(f"signoff sim ended with {record['status']}")
     text = log_path.read_text(errors="replace")
-    result["failures"] += log_failures(text)
+    result["failures"] += log_failures(text, bench)
 
     try:
         result["figures"] = summary_figures(text, bench)
@@ -204,7 +240,15 @@ def read_run(crossing, bench, rows, folder):
         result["failures"].append(str(exc))
     if not result["figures"]:
         result["failures"].append("no figure printed")
+    for where, figures in result["figures"].items():
+        figures.update(folder_figures(folder / bench / "spec" / bench, where))
     cpu = [figures["cpu_s"] for figures in result["figures"].values() if "cpu_s" in figures]
+    if not cpu:
+        for where in result["figures"]:
+            path = folder / bench / "spec" / bench / where.replace(" ", "_").replace("=", "_")
+            if (path / "command.log").exists():
+                cpu += [float(match) for match in
+                        CPU_LINE.findall((path / "command.log").read_text(errors="replace"))]
     if cpu:
         result["cpu_s"] = sum(cpu)
 
@@ -224,9 +268,13 @@ def read_run(crossing, bench, rows, folder):
                  "min": row.get("min"), "max": row.get("max"), "unit": row.get("unit", ""),
                  "where": [where for where, _ in pairs], "values": [value for _, value in pairs]}
         if word in ("no verdict", "not measured") or not pairs:
-            result["failures"].append(f"{name}: {word}{', ' + rest if rest else ''}"
-                                      + ("" if pairs else ", no value"))
+            result["failures"].append(f"{name}: {word}" + ("" if pairs else ", no value"))
         result["rows"].append(entry)
+
+    # signoff sim ends with 1 when a row is missed; any other end, or one left unexplained, fails
+    missed = any(entry["status"] == "missed" for entry in result["rows"])
+    if record["status"] != 0 and not (record["status"] == 1 and missed and not result["failures"]):
+        result["failures"].insert(0, f"signoff sim ended with {record['status']}")
     return result
 
 
@@ -330,14 +378,21 @@ def report(results, generator):
         status, cpu = [], []
         for crossing in crossings:
             item = found.get((crossing, bench))
-            status.append("failed" if item is None or item["failures"] else "ran")
+            if item is None or item["failures"]:
+                status.append("failed")
+            elif any(entry["status"] == "missed" for entry in item["rows"]):
+                status.append("ran, row missed")
+            else:
+                status.append("ran")
             cpu.append(f"{item['cpu_s']:.0f}" if item and "cpu_s" in item else "not printed")
         body.append(["Run", ""] + status)
         body.append(["CPU (s)", ""] + cpu)
         lines += [bench, "~" * len(bench), "", f"The {bench} bench runs the {BLOCKS[bench]}.", ""]
         lines += table(f"{bench} bench at the crossings, schematic", ["Row", "Limit"] + crossings, body)
 
-    lines += ["Failures", "--------", ""]
+    lines += ["Failures", "--------", "",
+              "The cause of each failure below, and its fix where there is one, is kept in Design",
+              "failures, section Crossings.", ""]
     failed = [item for item in results if item["failures"]]
     if failed:
         body = [[item["crossing"], item["bench"], "; ".join(item["failures"][:4]).replace("*", r"\*")]
@@ -357,7 +412,9 @@ def report(results, generator):
     lines += ["Not run", "-------", "",
               "The model and loop benches are not block benches and were not run at the crossings.",
               "Their rows (lock time, bandwidth, phase margin, jitter, the transistor loop and power)",
-              "are open there. The offset and spur benches were not run at the crossings either.", ""]
+              "are open there. The offset and spur benches were not run at the crossings either.",
+              "The detector bench feeds its pump from a 10 uA stand-in, not from the bias block, so",
+              "the bias current of a crossing does not reach it.", ""]
 
     lines += ["Runs", "----", ""]
     body = []

@@ -440,3 +440,38 @@ Trim registers reset to an old default
    the reset values with the model's, so the registers now reset to 13 and -1, and the bench
    passes.
 
+
+Crossings
+---------
+
+Divider counted at the wrong top
+   The divider bench took its test frequency from the corner's name, so at ss_hot with -40 C it
+   counted at 6.91 GHz although the ring reaches 7.426 GHz there, and at ff_cold with 125 C and
+   0.665 V at 11.24 GHz against a top of 7.982 GHz. The table of ring tops is now keyed by corner,
+   temperature and supply, holds the two crossings' tops from their ring runs, and an unknown
+   case stops the bench.
+
+Bias current outside the start band
+   bias_start missed at all four crossings, because the bias outputs settled at 6.30 uA (ss at
+   -40 C), 17.00 uA (ff at 125 C and 0.665 V), 7.98 uA (tt, passives +20 %) and 13.40 uA (tt,
+   passives -20 %), outside 10 uA +- 20 %. At each of them the core starts from zero, and every
+   output settles within 2 % of its final current about 6 ns after the supply ramp starts and
+   1.2 ns after en. The constant-gm current falls with a higher resistor and with the higher
+   mobility of the cold device, and at the corners these two cancel. Not fixed: the bias keeps
+   gm R1 constant by design, so it cannot hold a fixed current against rspread. The start-up
+   criterion has to follow the constant-gm current of the case.
+
+Detector bench without an operating point
+   At ss with -40 C the detector bench stopped in its pump DC deck. With en low and out at
+   0.15 V, gmin and source stepping both failed (trouble at node hp), so no detector row was
+   measured. Not fixed, because the detector path and its bench are left unchanged here.
+
+Singular matrix in the pump at low passives
+   At tt with passives -20 % the same DC deck reported a singular matrix at the gmpump's
+   nsrc_on node before source stepping converged. The run check refuses any singular matrix, so
+   the detector rows were not measured there. Not fixed, for the same reason.
+
+Pump balance at 0.665 V and 125 C
+   At ff with 125 C and 0.665 V the pump sank 17.6 nA at zero input with out at vdd - 0.15 V,
+   5.22 ps at a Kd of 3.38 nA/ps, so sspd_balance missed (at most 3 ps). This is the loss of
+   headroom in the pmos source legs already seen at ss_hot. Not fixed.

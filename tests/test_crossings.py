@@ -156,3 +156,41 @@ def test_run_never_made_fails(tmp_path):
     assert result["failures"] == ["not run"]
     assert "ss_cold\n     - fll\n     - not run" in crossings.report([result], "a test")
     assert crossings.failed_runs([result]) == [result]
+
+
+def test_long_summary_is_read_from_the_run_folder(tmp_path):
+    log = fll_log().replace(", cpu_s=200.5", " and 3 more")
+    write_run(tmp_path, "fll", log, fll_values())
+    run_folder = tmp_path / "fll" / "spec" / "fll" / "ff_cold_temp_125.0_vdd_0.665"
+    run_folder.mkdir(parents=True)
+    (run_folder / "command.log").write_text("bias_start_ok = 0\ncpu_s = 181.68\n")
+    result = crossings.read_run("ff_hot_low", "fll", ROWS, tmp_path)
+    assert result["failures"] == []
+    assert result["cpu_s"] == pytest.approx(181.68)
+    assert result["figures"]["ff_cold temp=125.0 vdd=0.665"]["dz_hold_max_ps"] == pytest.approx(946.0)
+
+
+def test_exit_one_is_explained_only_by_a_miss(tmp_path):
+    write_run(tmp_path, "fll", fll_log("missed", "met", 340.0), fll_values(340.0), status=1)
+    result = crossings.read_run("ff_hot_low", "fll", ROWS, tmp_path)
+    assert result["failures"] == []
+    assert crossings.failed_runs([result]) == [result]
+    assert "ran, row missed" in crossings.report([result], "a test")
+
+    write_run(tmp_path, "fll", fll_log(), fll_values(), status=1)
+    result = crossings.read_run("ff_hot_low", "fll", ROWS, tmp_path)
+    assert result["failures"] == ["signoff sim ended with 1"]
+
+    write_run(tmp_path, "fll", fll_log("missed", "met", 340.0), fll_values(340.0), status=2)
+    result = crossings.read_run("ff_hot_low", "fll", ROWS, tmp_path)
+    assert result["failures"] == ["signoff sim ended with 2"]
+
+
+def test_cpu_from_the_bench_line_when_no_figure_has_it(tmp_path):
+    log = fll_log().replace(", cpu_s=200.5", "")
+    write_run(tmp_path, "fll", log, fll_values())
+    run_folder = tmp_path / "fll" / "spec" / "fll" / "ff_cold_temp_125.0_vdd_0.665"
+    run_folder.mkdir(parents=True)
+    (run_folder / "command.log").write_text("cpu seconds of the bench and its ngspice runs: 236\n")
+    result = crossings.read_run("ff_hot_low", "fll", ROWS, tmp_path)
+    assert result["cpu_s"] == pytest.approx(236)
