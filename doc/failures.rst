@@ -449,7 +449,8 @@ Divider counted at the wrong top
    counted at 6.91 GHz although the ring reaches 7.426 GHz there, and at ff_cold with 125 C and
    0.665 V at 11.24 GHz against a top of 7.982 GHz. The table of ring tops is now keyed by corner,
    temperature and supply, holds the two crossings' tops from their ring runs, and an unknown
-   case stops the bench.
+   case stops the bench. The divider then met its rows at both crossings (8.17 and 8.78 GHz),
+   and at tt, ss_hot and ff_cold it still counts at 9.03, 6.92 and 11.24 GHz with every row met.
 
 Bias current outside the start band
    bias_start missed at all four crossings, because the bias outputs settled at 6.30 uA (ss at
@@ -464,7 +465,7 @@ Bias current outside the start band
 Detector bench without an operating point
    At ss with -40 C the detector bench stopped in its pump DC deck. With en low and out at
    0.15 V, gmin and source stepping both failed (trouble at node hp), so no detector row was
-   measured. Not fixed, because the detector path and its bench are left unchanged here.
+   measured. A plain ``.op`` of the same deck with en low gives NaN on every node. Not fixed, because the detector path and its bench are left unchanged here.
 
 Singular matrix in the pump at low passives
    At tt with passives -20 % the same DC deck reported a singular matrix at the gmpump's
@@ -475,3 +476,15 @@ Pump balance at 0.665 V and 125 C
    At ff with 125 C and 0.665 V the pump sank 17.6 nA at zero input with out at vdd - 0.15 V,
    5.22 ps at a Kd of 3.38 nA/ps, so sspd_balance missed (at most 3 ps). This is the loss of
    headroom in the pmos source legs already seen at ss_hot. Not fixed.
+
+Acquisition zone lost with fast passives
+   No row judges the acquisition dead zone, but at tt with passives -20 % code 00 left 15.7 ps
+   on the up path and 3.5 ps on the dn path (27.7 and 15.7 ps at code 01), and at ff with 125 C
+   and 0.665 V 19.7 and 10.1 ps (32.1 and 22.5 ps), against 25.6 ps at least at the corners.
+   The ramp delay follows R and C, while the reset pulse that it must outlast follows the
+   transistors (95 ps at tt, 90 ps at ff with 125 C), so the zone closes when the passives are
+   fast and the transistors are not. A zone of a few ps is below the 10 ps under which the model
+   takes a gated pulse as lost, so the helper may not fall quiet before the hand-over there. Not
+   fixed: the zones feed the model's hand-over and lock rows, which were not run at the
+   crossings. A ramp whose resistor or part of whose capacitance is a device, or more
+   acquisition capacitance, is to be weighed against the hold rows.
