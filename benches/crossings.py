@@ -180,7 +180,7 @@ def summary_figures(text, bench):
             except ValueError:
                 number = None
             if not equals or number is None or not math.isfinite(number):
-                raise ValueError(f"{bench}: no figures at {where.strip()} ({item[:120]})")
+                raise ValueError(f"{bench}: no figures at {where.strip()} ({item.split('; see ')[0][:120]})")
             found[name.strip()] = number
         figures[where.strip()] = found
     return figures
@@ -343,7 +343,8 @@ def report(results, generator):
         "same way as the transistors' delay. The crossings are the other pairings that the",
         "specification's ranges allow. Each block's shortest bench was run once at each crossing,",
         "on the schematic and outside CI, by ``make crossings``. The crossings are set on signoff's",
-        "corners with ``--at``.",
+        "corners with ``--at``. Where a bench was run again after a mend, its last run is shown, and",
+        "the commit of every run is named under Runs.",
         "",
     ]
     body = []
