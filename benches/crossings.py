@@ -45,7 +45,6 @@ BLOCKS = {
 }
 
 
-
 def settings_args(settings):
     args = []
     for name, value in settings.items():
