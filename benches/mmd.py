@@ -40,8 +40,8 @@ MMD = ROOT / "circuits" / "mmd.sp"
 CIRCUIT = ROOT / "benches" / "mmd.sp"
 
 # (corner, temp, vdd): ring top frequency in GHz and the run it comes from. The crossings keep
-# the corner's name with another temp or vdd, so they need entries of their own; passives move
-# the top by about 0.1 % and are left out of the key.
+# the corner's name with another temp or vdd, so they need entries of their own. Passives move
+# the top by less than 0.2 % (8.196 and 8.220 GHz at tt with +-20 %) and are left out of the key.
 RING_TOP_GHZ = {
     ("tt", 25.0, 0.7): (8.207, "ring bench at tt, band 0 at vctrl = vdd - 0.15 V"),
     ("ss_hot", 125.0, 0.665): (6.286, "ring bench at ss_hot, band 0 at vctrl = vdd - 0.15 V"),
