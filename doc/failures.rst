@@ -483,8 +483,8 @@ Acquisition zone lost with fast passives
    and 0.665 V 19.7 and 10.1 ps (32.1 and 22.5 ps), against 25.6 ps at least at the corners.
    The ramp delay follows R and C, while the reset pulse that it must outlast follows the
    transistors (95 ps at tt, 90 ps at ff with 125 C), so the zone closes when the passives are
-   fast and the transistors are not. A zone of a few ps is below the 10 ps under which the model
-   takes a gated pulse as lost, so the helper may not fall quiet before the hand-over there. Not
+   fast and the transistors are not. A gated pulse of a few ps does not reach full swing, and the
+   model drops those under 10 ps, so the zone that acts is somewhat wider than the figure. Not
    fixed: the zones feed the model's hand-over and lock rows, which were not run at the
    crossings. A ramp whose resistor or part of whose capacitance is a device, or more
    acquisition capacitance, is to be weighed against the hold rows.
