@@ -1,0 +1,425 @@
+"""Reference spur bench: detector path and loop filter in lock, with the ring's own gain.
+
+The circuit is benches/spur/lock.sp. For each target (2.5 and 5.0 GHz, the
+ring stand-in at exactly N x 250 MHz) and each end of the vctrl window, the
+ring timing is first set to the detector's balance point with out held by
+an ammeter (held = 1), then one run with the filter free (held = 0) gives
+the vctrl ripple. The ring's gain and its vctrl load at that end come from
+short runs of benches/ring.py's deck on the band nearest the target.
+"""
+
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ngspice_run  # noqa: E402
+import ring  # noqa: E402
+import sspd  # noqa: E402
+import waveforms as wf  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "spur" / "lock.sp"
+REFERENCE = 250e6
+TREF = 1 / REFERENCE
+TARGETS = (2.5e9, 5.0e9)
+VCTRL_MARGIN = 0.15
+HARMONICS = 10
+STEPS_PER_PERIOD = 50
+# An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in.
+STEP_CEILING = 4e-12
+REF_DELAY = 1.0e-9
+HELD_STOP = REF_DELAY + 0.9e-9
+RELEASE = 0.7e-9
+SETTLE_CYCLES = 1
+MEASURE_CYCLES = 1
+LEAD = 0.3e-9
+GRID = 1e-12
+BALANCE_STEPS = (6e-12, 16e-12)
+WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
+
+KVCO_SPAN = 0.03
+KVCO_PERIODS = 2
+NEAR_SHARE = 0.5
+PROBE_BANDS = (0, ring.BANDS - 1)
+
+
+# ripple and spur arithmetic
+
+def remove_drift(time, value, start, period, cycles):
+    """Samples on a uniform grid over whole cycles from start, with the slow drift removed.
+
+    The drift is the straight line fitted through the values at the cycle
+    boundaries, which is exact for a periodic ripple on a linear drift. The
+    grid holds no end point, so it spans the cycles exactly once.
+    """
+    time, value = wf._signal(time, value)
+    if cycles < 1 or period <= 0:
+        raise ValueError("needs one or more cycles of a positive period")
+    end = start + cycles * period
+    if start < time[0] or end > time[-1]:
+        raise ValueError(f"window {start:.4g} to {end:.4g} s is outside the record")
+    points = int(round(period / GRID)) * cycles
+    grid = start + np.arange(points) * (end - start) / points
+    boundaries = start + period * np.arange(cycles + 1)
+    slope, offset = np.polyfit(boundaries - start, np.interp(boundaries, time, value), 1)
+    return grid, np.interp(grid, time, value) - (offset + slope * (grid - start))
+
+
+def harmonic_amplitudes(time, value, start, period, cycles, count=HARMONICS):
+    """Peak amplitude of the ripple at each harmonic 1 .. count of 1/period, drift removed."""
+    _, ripple = remove_drift(time, value, start, period, cycles)
+    if count < 1 or count * cycles >= ripple.size // 2:
+        raise ValueError(f"{count} harmonics do not fit a grid of {ripple.size} points")
+    spectrum = np.fft.rfft(ripple)
+    return 2 * np.abs(spectrum[cycles * np.arange(1, count + 1)]) / ripple.size
+
+
+def spur_dbc(kvco, amplitude, harmonic, reference=REFERENCE):
+    """Sideband of narrow-band FM by a ripple of the given peak amplitude, in dBc."""
+    kvco = wf._number(kvco, "kvco")
+    amplitude = wf._number(amplitude, "amplitude")
+    if kvco <= 0 or amplitude <= 0 or harmonic < 1 or reference <= 0:
+        raise ValueError("gain, ripple, harmonic and reference must be positive")
+    return float(20 * np.log10(kvco * amplitude / (2 * harmonic * reference)))
+
+
+def case_spurs(kvco, amplitudes, reference=REFERENCE):
+    """Spur of every harmonic, and the worst as (dBc, harmonic)."""
+    amplitudes = wf._vector(amplitudes, "amplitudes")
+    spurs = [spur_dbc(kvco, value, index + 1, reference) for index, value in enumerate(amplitudes)]
+    worst = int(np.argmax(spurs))
+    return spurs, (spurs[worst], worst + 1)
+
+
+def worst_case(cases):
+    """The case with the highest spur; each case is a dict with spur_dbc."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no spur cases")
+    for case in cases:
+        if not np.isfinite(case.get("spur_dbc", np.nan)):
+            raise ValueError(f"case {case.get('name', '?')} has no finite spur")
+    return max(cases, key=lambda case: case["spur_dbc"])
+
+
+def zero_offset(offsets, currents):
+    """Ring offset where the current changes sign, by the secant of the two nearest points."""
+    offsets = wf._vector(offsets, "offsets", minimum=2)
+    currents = wf._vector(currents, "currents", minimum=2)
+    if offsets.size != currents.size:
+        raise ValueError("offsets and currents differ in length")
+    nearest = np.argsort(np.abs(currents))[:2]
+    (x0, x1), (y0, y1) = offsets[nearest], currents[nearest]
+    if y0 == y1 or x0 == x1:
+        raise ValueError("the balance points give no slope")
+    slope = (y1 - y0) / (x1 - x0)
+    if slope <= 0:
+        raise ValueError("the current falls as the ring moves later: wrong sign")
+    return float(x0 - y0 / slope)
+
+
+def gain_at(levels, frequencies):
+    """Frequency midway between two levels and the slope (Hz/V) between them."""
+    levels = wf._vector(levels, "levels", minimum=2)
+    frequencies = wf._vector(frequencies, "frequencies", minimum=2)
+    if levels.size != 2 or frequencies.size != 2:
+        raise ValueError("the gain needs exactly two levels")
+    if not levels[1] > levels[0]:
+        raise ValueError("levels must rise")
+    slope = (frequencies[1] - frequencies[0]) / (levels[1] - levels[0])
+    if slope <= 0:
+        raise ValueError(f"the ring does not speed up with vctrl near {np.mean(levels):.3f} V")
+    return float(np.mean(frequencies)), float(slope)
+
+
+def predicted_band(frequency_fast, frequency_slow, target, bands=ring.BANDS):
+    """Band expected nearest target, the ring period taken as linear in the band code."""
+    fast, slow = 1 / frequency_fast, 1 / frequency_slow
+    if not slow > fast:
+        raise ValueError("the last band is not slower than band 0")
+    share = (1 / target - fast) / (slow - fast)
+    return int(np.clip(round(share * (bands - 1)), 0, bands - 1))
+
+
+def band_distance(frequency, target, step):
+    """Distance from frequency to target in band steps of the ring period, positive when slow."""
+    return (1 / frequency - 1 / target) / step
+
+
+# decks
+
+def environment():
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_RSPREAD",
+            "SIGNOFF_WSCALE")
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise RuntimeError("not run by signoff, missing " + " ".join(missing))
+    return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "rspread": float(os.environ["SIGNOFF_RSPREAD"]),
+            "wscale": float(os.environ["SIGNOFF_WSCALE"])}
+
+
+def step_for(tvco):
+    return min(tvco / STEPS_PER_PERIOD, STEP_CEILING)
+
+
+def control(name, runs):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, run in enumerate(runs):
+        for knob in ("tvco", "toff", "vstart", "release", "ring_gates"):
+            lines.append(f"alterparam {knob}={run[knob]:.8g}")
+        step = step_for(run["tvco"])
+        lines += ["reset", f"tran {step:.4g} {run['stop']:.6g} 0 {step:.4g} uic",
+                  f"wrdata {name}_{index}.txt " + " ".join(WAVES)]
+    return lines + [".endc", ".end"]
+
+
+def simulate(setup, decks):
+    """Run lock.sp decks two at a time; decks maps a name to its list of runs."""
+    folder = setup["folder"]
+
+    def one(name, runs):
+        for stale in folder.glob(f"{name}_*.txt"):
+            stale.unlink()
+        lines = [f"spur {name}", f".include {setup['header']}", f".include {setup['netlist']}",
+                 f".include {DECK}", ".option method=trap"] + control(name, runs)
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        ngspice_run.run(deck, folder / f"{name}.log")
+        return [wf.read_wrdata(folder / f"{name}_{index}.txt", WAVES) for index in range(len(runs))]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(one, name, runs) for name, runs in decks.items() if runs}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def held_run(tvco, toff, vstart):
+    return {"tvco": tvco, "toff": toff, "vstart": vstart, "release": 2 * HELD_STOP,
+            "ring_gates": 0.0, "stop": HELD_STOP}
+
+
+def sample_error(data, vdd):
+    _, _, sample, _, _ = sspd.first_cycle(data, vdd)
+    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
+
+
+# balance
+
+def balance(setup, ends):
+    """Ring offset at the balance point for every target and window end.
+
+    The first run of a target puts the tap crossing on the sampling instant,
+    and two held runs at each end with the ring earlier than that give the
+    secant whose zero is taken.
+    """
+    vdd = setup["vdd"]
+    first = simulate(setup, {f"locate{index}": [held_run(1 / target, 0.0, ends[0])]
+                             for index, target in enumerate(TARGETS)})
+    bases = {target: float(np.mod(sample_error(first[f"locate{index}"][0], vdd), 1 / target))
+             for index, target in enumerate(TARGETS)}
+    keys = [(target, end) for target in TARGETS for end in ends]
+    points = {key: [] for key in keys}
+
+    def measure(offsets, name):
+        decks = {}
+        for index, target in enumerate(TARGETS):
+            decks[f"{name}{index}"] = [dict(held_run(1 / target, toff, end), key=(target, end))
+                                       for end in ends for toff in offsets[(target, end)]]
+        results = simulate(setup, decks)
+        for deck, runs in decks.items():
+            for run, data in zip(runs, results[deck]):
+                points[run["key"]].append((run["toff"], sspd.window_current(data, vdd),
+                                           sample_error(data, vdd)))
+
+    measure({key: [bases[key[0]] - step for step in BALANCE_STEPS] for key in keys}, "bracket")
+    offsets = {}
+    for target, end in keys:
+        found = points[(target, end)]
+        offsets[(target, end)] = zero_offset([point[0] for point in found],
+                                             [point[1] for point in found])
+        print(f"balance {target / 1e9:.1f} GHz at {end:.3f} V: "
+              + ", ".join(f"{(toff - bases[target]) * 1e12:+.2f} ps {current * 1e9:.2f} nA "
+                          f"(error {error * 1e12:.2f} ps)" for toff, current, error in found)
+              + f", zero at {(offsets[(target, end)] - bases[target]) * 1e12:+.2f} ps",
+              file=sys.stderr)
+    return offsets
+
+
+# ring gain
+
+def ring_step(frequency):
+    return 1 / frequency / ring.STEPS_PER_PERIOD
+
+
+def gain_run(bench, band, vctrl, frequency, file):
+    levels = [vctrl - KVCO_SPAN, vctrl + KVCO_SPAN]
+    period = ring.SWEEP_MARGIN / frequency
+    settle = ring.END_TIME_CONSTANT * np.log(2 * KVCO_SPAN / ring.VCTRL_TOLERANCE)
+    holds = [ring.start_hold(period) + (KVCO_PERIODS - 1) * period,
+             settle + (KVCO_PERIODS + 1) * period]
+    run = ring.band_run(band, levels, holds, ring_step(ring.END_RANGE * frequency), bench.vdd)
+    run["file"] = file
+    return run
+
+
+def measure_gain(bench, run):
+    data = bench.read(run)
+    difference = data["s_p"] - data["s_n"]
+    frequencies = [ring.ringtable.step_frequency(
+        data["time"], difference, data["vctrl"], run["edges"][index], run["edges"][index + 1],
+        level, ring.VCTRL_TOLERANCE, KVCO_PERIODS) for index, level in enumerate(run["levels"])]
+    if run["step"] * 50 > 1 / max(frequencies):
+        raise ValueError(f"{run['file']}: step {run['step']:.3g} s is over Tvco/50")
+    frequency, gain = gain_at(run["levels"], frequencies)
+    return {"frequency": frequency, "kvco": gain, "tau": bench.time_constants(run)[0]}
+
+
+def ring_gains(setup, ends):
+    """Gain and vctrl load of the band nearest each target at each window end."""
+    bench = ring.Bench(setup["folder"], setup["header"], setup["netlist"], setup["vdd"])
+    probes = {}
+    for band in PROBE_BANDS:
+        shortest, longest = ring.END_PERIODS[band]
+        holds = [ring.start_hold(longest), ring.END_TIME_CONSTANT * np.log(
+            (ends[1] - ends[0]) / ring.VCTRL_TOLERANCE) + (ring.MEASURE_PERIODS + 1) * longest]
+        probes[band] = ring.band_run(band, list(ends), holds,
+                                     min(shortest / ring.STEPS_PER_PERIOD, ring.END_STEP_CEILING),
+                                     setup["vdd"])
+        probes[band]["file"] = f"ring_probe{band:02d}.txt"
+    bench.simulate({f"ring_probe{band}": [run] for band, run in probes.items()})
+    ends_f = {band: bench.curve(run) for band, run in probes.items()}
+
+    cases = [(target, position, end) for target in TARGETS for position, end in enumerate(ends)]
+    fast, slow = PROBE_BANDS
+    steps = {end: (1 / ends_f[slow][position] - 1 / ends_f[fast][position]) / (slow - fast)
+             for position, end in enumerate(ends)}
+    chosen = {(target, end): predicted_band(ends_f[fast][position], ends_f[slow][position], target)
+              for target, position, end in cases}
+    measured = {}
+    for _ in range(4):
+        runs = {}
+        for target, position, end in cases:
+            band = chosen[(target, end)]
+            if (band, end) in measured:
+                continue
+            guess = 1 / (1 / ends_f[fast][position] + band * steps[end])
+            runs[(band, end)] = gain_run(bench, band, end, guess, f"ring_b{band:02d}_{position}.txt")
+        if not runs:
+            break
+        bench.simulate(bench.decks(list(runs.values()), "ring_gain"))
+        measured.update({key: measure_gain(bench, run) for key, run in runs.items()})
+        settled = True
+        for target, position, end in cases:
+            band = chosen[(target, end)]
+            distance = band_distance(measured[(band, end)]["frequency"], target, steps[end])
+            if abs(distance) <= NEAR_SHARE:
+                continue
+            neighbour = int(np.clip(band - np.sign(distance), 0, ring.BANDS - 1))
+            if (neighbour, end) in measured:
+                other = measured[(neighbour, end)]["frequency"]
+                if abs(other - target) < abs(measured[(band, end)]["frequency"] - target):
+                    chosen[(target, end)] = neighbour
+                continue
+            chosen[(target, end)] = neighbour
+            settled = False
+        if settled:
+            break
+    else:
+        raise ValueError("the band nearest a target was not found in four rounds")
+
+    gains = {}
+    for target, _, end in cases:
+        band = chosen[(target, end)]
+        if (band, end) not in measured:
+            raise ValueError(f"band {band} at {end:.3f} V was chosen but not run")
+        result = dict(measured[(band, end)], band=band)
+        result["ring_gates"] = (result["tau"] / (ring.TUNE_RESISTOR * setup["rspread"])
+                                - ring.STATED_VCTRL * setup["wscale"])
+        gains[(target, end)] = result
+    return gains
+
+
+# lock
+
+def lock_run(tvco, toff, vstart, ring_gates):
+    stop = REF_DELAY + (SETTLE_CYCLES + MEASURE_CYCLES) * TREF - LEAD + 0.1e-9
+    return {"tvco": tvco, "toff": toff, "vstart": vstart, "release": RELEASE,
+            "ring_gates": max(ring_gates, 0.0), "stop": stop}
+
+
+def ripple(data, vdd):
+    """Harmonic amplitudes of vctrl and its drift over the settled window of whole cycles."""
+    edges = wf.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    if edges.size < SETTLE_CYCLES + 1:
+        raise ValueError(f"{edges.size} reference edges, needs {SETTLE_CYCLES + 1}")
+    start = edges[SETTLE_CYCLES] - LEAD
+    amplitudes = harmonic_amplitudes(data["time"], data["v(vctrl)"], start, TREF, MEASURE_CYCLES)
+    end = start + MEASURE_CYCLES * TREF
+    drift = (np.interp(end, data["time"], data["v(vctrl)"])
+             - np.interp(start, data["time"], data["v(vctrl)"])) / (end - start)
+    return amplitudes, float(drift)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    setup = environment()
+    vdd = setup["vdd"]
+    ends = (VCTRL_MARGIN, vdd - VCTRL_MARGIN)
+
+    spent = cpu_seconds()
+    gains = ring_gains(setup, ends)
+    print(f"cpu of the ring runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    spent = cpu_seconds()
+    offsets = balance(setup, ends)
+    print(f"cpu of the balance runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    spent = cpu_seconds()
+
+    keys = [(target, end) for target in TARGETS for end in ends]
+    runs = [lock_run(1 / target, offsets[(target, end)], end, gains[(target, end)]["ring_gates"])
+            for target, end in keys]
+    results = simulate(setup, {"lock0": runs[0::2], "lock1": runs[1::2]})
+    data = results["lock0"] + results["lock1"]
+    print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    cases = []
+    for key, item in zip([keys[index] for index in (0, 2, 1, 3)], data):
+        target, end = key
+        amplitudes, drift = ripple(item, vdd)
+        gain = gains[key]
+        spurs, (worst, harmonic) = case_spurs(gain["kvco"], amplitudes)
+        cases.append({"name": f"{target / 1e9:.1f} GHz at {end:.3f} V", "spur_dbc": worst,
+                      "harmonic": harmonic, "ripple_mv": amplitudes[harmonic - 1] * 1e3,
+                      "kvco_ghz_per_v": gain["kvco"] / 1e9, "band": gain["band"],
+                      "target": target, "end": end})
+        print(f"{cases[-1]['name']}: band {gain['band']} at {gain['frequency'] / 1e9:.4f} GHz, "
+              f"Kvco {gain['kvco'] / 1e9:.3f} GHz/V, ring vctrl load {gain['ring_gates'] * 1e15:.2f} fF, "
+              f"drift {drift * 1e-3:.3f} mV/us, ripple (uV) "
+              + " ".join(f"{value * 1e6:.1f}" for value in amplitudes)
+              + ", spurs (dBc) " + " ".join(f"{value:.1f}" for value in spurs), file=sys.stderr)
+
+    worst = worst_case(cases)
+    print(f"worst case {worst['name']}, harmonic {worst['harmonic']}", file=sys.stderr)
+    print(f"ref_spur_dbc = {worst['spur_dbc']:.3f}")
+    print(f"ripple_mv = {worst['ripple_mv']:.5f}")
+    print(f"kvco_ghz_per_v = {worst['kvco_ghz_per_v']:.4f}")
+    print(f"harmonic = {worst['harmonic']}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice_run.SimulationError, ValueError, RuntimeError, OSError) as exc:
+        print(f"spur bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,190 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spur  # noqa: E402
+import waveforms as wf  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TREF = 4e-9
+
+
+def uneven_time(start, stop, seed=3):
+    """Time points of uneven spacing, as ngspice writes them."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5e-12, 3.5e-12, int((stop - start) / 1.5e-12))
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def ripple_wave(time, amplitudes, drift=0.0, offset=0.35, phase=0.7):
+    value = offset + drift * time
+    for index, amplitude in enumerate(amplitudes):
+        value = value + amplitude * np.cos(2 * np.pi * (index + 1) * time / TREF + phase * index)
+    return value
+
+
+# ripple
+
+def test_harmonics_of_known_ripple_on_drift():
+    time = uneven_time(0, 3 * TREF)
+    value = ripple_wave(time, [1e-3, 0.0, 0.25e-3], drift=2e4)
+    amplitudes = spur.harmonic_amplitudes(time, value, 0.6e-9, TREF, 2, count=4)
+    assert amplitudes[0] == pytest.approx(1e-3, rel=2e-3)
+    assert amplitudes[1] == pytest.approx(0.0, abs=2e-6)
+    assert amplitudes[2] == pytest.approx(0.25e-3, rel=5e-3)
+    assert amplitudes[3] == pytest.approx(0.0, abs=2e-6)
+
+
+def test_drift_alone_leaves_no_ripple():
+    time = uneven_time(0, 2 * TREF)
+    amplitudes = spur.harmonic_amplitudes(time, 0.2 - 3e4 * time, 0.1e-9, TREF, 1)
+    assert np.max(amplitudes) < 1e-9
+
+
+def test_one_cycle_window_removes_drift():
+    time = uneven_time(0, 2 * TREF)
+    value = ripple_wave(time, [0.5e-3], drift=-5e4)
+    assert spur.harmonic_amplitudes(time, value, 1.3e-9, TREF, 1)[0] == pytest.approx(0.5e-3, rel=2e-3)
+
+
+@pytest.mark.parametrize("start", [-0.1e-9, 1.5e-9])
+def test_window_outside_record_fails(start):
+    time = uneven_time(0, 2 * TREF)
+    with pytest.raises(ValueError):
+        spur.harmonic_amplitudes(time, ripple_wave(time, [1e-3]), start, TREF, 2)
+
+
+def test_garbled_ripple_fails():
+    time = uneven_time(0, 2 * TREF)
+    value = ripple_wave(time, [1e-3])
+    value[100] = np.nan
+    with pytest.raises(ValueError):
+        spur.harmonic_amplitudes(time, value, 0.0, TREF, 1)
+
+
+def test_ripple_starts_after_the_settling_cycle():
+    time = uneven_time(0, spur.REF_DELAY + 2.2 * TREF)
+    ref = np.where(np.mod(time - spur.REF_DELAY, TREF) < TREF / 2, 0.7, 0.0)
+    ref[time < spur.REF_DELAY] = 0.0
+    first = time < spur.REF_DELAY + TREF - spur.LEAD - 0.05e-9
+    vctrl = ripple_wave(time, [0.4e-3, 0.1e-3], drift=1e4)
+    vctrl[first] += 5e-3
+    amplitudes, drift = spur.ripple({"time": time, "v(ref)": ref, "v(vctrl)": vctrl}, 0.7)
+    assert amplitudes[0] == pytest.approx(0.4e-3, rel=5e-3)
+    assert amplitudes[1] == pytest.approx(0.1e-3, rel=2e-2)
+    assert drift == pytest.approx(1e4, rel=1e-3)
+
+
+def test_ripple_needs_reference_edges():
+    time = uneven_time(0, 2 * TREF)
+    with pytest.raises(ValueError):
+        spur.ripple({"time": time, "v(ref)": np.zeros_like(time),
+                     "v(vctrl)": ripple_wave(time, [1e-3])}, 0.7)
+
+
+# spur arithmetic
+
+def test_spur_of_known_ripple():
+    # 1 GHz/V and 1 mV at 250 MHz deviate the ring by 1 MHz, beta / 2 = 2e-3
+    assert spur.spur_dbc(1e9, 1e-3, 1) == pytest.approx(20 * np.log10(2e-3), abs=1e-9)
+    assert spur.spur_dbc(1e9, 1e-3, 2) == pytest.approx(20 * np.log10(1e-3), abs=1e-9)
+
+
+def test_spur_from_sinusoid_and_drift():
+    time = uneven_time(0, 3 * TREF)
+    value = ripple_wave(time, [2e-3, 0.0, 1.5e-3], drift=-1e4)
+    amplitudes = spur.harmonic_amplitudes(time, value, 0.5e-9, TREF, 2, count=5)
+    spurs, (worst, harmonic) = spur.case_spurs(2e9, amplitudes)
+    assert harmonic == 1
+    assert worst == pytest.approx(20 * np.log10(2e9 * 2e-3 / (2 * 250e6)), abs=0.02)
+    assert spurs[2] == pytest.approx(20 * np.log10(2e9 * 1.5e-3 / (2 * 3 * 250e6)), abs=0.05)
+
+
+@pytest.mark.parametrize("amplitudes, harmonic", [([1e-3, 2.5e-3, 1e-4], 2), ([2.5e-3, 1e-3, 1e-4], 1)])
+def test_worst_harmonic_either_order(amplitudes, harmonic):
+    assert spur.case_spurs(1e9, amplitudes)[1][1] == harmonic
+
+
+@pytest.mark.parametrize("bad", [(0.0, 1e-3, 1), (1e9, 0.0, 1), (1e9, 1e-3, 0), (np.nan, 1e-3, 1)])
+def test_spur_rejects_bad_input(bad):
+    with pytest.raises(ValueError):
+        spur.spur_dbc(*bad)
+
+
+def test_worst_case_either_order():
+    low = {"name": "2.5 GHz at 0.150 V", "spur_dbc": -70.0}
+    high = {"name": "5.0 GHz at 0.550 V", "spur_dbc": -60.0}
+    assert spur.worst_case([low, high]) is high
+    assert spur.worst_case([high, low]) is high
+
+
+@pytest.mark.parametrize("cases", [[], [{"name": "x", "spur_dbc": np.nan}], [{"name": "y"}]])
+def test_worst_case_fails_without_figures(cases):
+    with pytest.raises(ValueError):
+        spur.worst_case(cases)
+
+
+# balance and ring gain
+
+@pytest.mark.parametrize("offsets", [[0.0, -6e-12, 10e-12], [10e-12, 0.0, -6e-12]])
+def test_zero_offset_of_linear_current(offsets):
+    offsets = np.array(offsets)
+    currents = 3e-9 / 1e-12 * (offsets - (-2e-12))
+    assert spur.zero_offset(offsets, currents) == pytest.approx(-2e-12, abs=1e-16)
+
+
+def test_zero_offset_rejects_wrong_sign():
+    with pytest.raises(ValueError):
+        spur.zero_offset([0.0, -6e-12], [-10e-9, 10e-9])
+
+
+def test_gain_between_two_levels():
+    frequency, gain = spur.gain_at([0.12, 0.18], [4.9e9, 4.99e9])
+    assert frequency == pytest.approx(4.945e9)
+    assert gain == pytest.approx(1.5e9)
+
+
+@pytest.mark.parametrize("levels, frequencies", [
+    ([0.12, 0.18], [4.99e9, 4.9e9]),
+    ([0.18, 0.12], [4.99e9, 4.9e9]),
+    ([0.12, 0.15, 0.18], [4.9e9, 4.93e9, 4.99e9]),
+    ([0.12, np.nan], [4.9e9, 4.93e9]),
+])
+def test_gain_rejects_bad_curve(levels, frequencies):
+    with pytest.raises(ValueError):
+        spur.gain_at(levels, frequencies)
+
+
+def test_predicted_band_from_linear_period():
+    fast, step = 1 / 8e9, 20e-12
+    for band in (0, 7, 19, 31):
+        target = 1 / (fast + band * step)
+        assert spur.predicted_band(8e9, 1 / (fast + 31 * step), target) == band
+
+
+def test_band_distance_sign():
+    assert spur.band_distance(4.9e9, 5e9, 20e-12) > 0
+    assert spur.band_distance(5.1e9, 5e9, 20e-12) < 0
+
+
+# inputs
+
+def test_garbled_data_file_fails():
+    with pytest.raises(ValueError):
+        wf.read_wrdata(CASES / "spur_lock_garbled.txt", spur.WAVES)
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        wf.read_wrdata(tmp_path / "lock0_0.txt", spur.WAVES)
+
+
+def test_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(RuntimeError):
+        spur.environment()
