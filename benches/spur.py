@@ -214,9 +214,10 @@ def sample_error(data, vdd):
 def balance(setup, ends):
     """Ring offset at the balance point for every target and window end.
 
-    The first run of a target puts the tap crossing on the sampling instant,
-    and two held runs at each end with the ring earlier than that give the
-    secant whose zero is taken.
+    The first run of a target puts the tap crossing on the sampling instant.
+    Two held runs at each end, with the ring earlier than that, give a
+    secant, and a third run at its zero gives the final secant through the
+    two points nearest zero current.
     """
     vdd = setup["vdd"]
     first = simulate(setup, {f"locate{index}": [held_run(1 / target, 0.0, ends[0])]
@@ -238,6 +239,8 @@ def balance(setup, ends):
                                            sample_error(data, vdd)))
 
     measure({key: [bases[key[0]] - step for step in BALANCE_STEPS] for key in keys}, "bracket")
+    measure({key: [zero_offset([point[0] for point in points[key]],
+                               [point[1] for point in points[key]])] for key in keys}, "refine")
     offsets = {}
     for target, end in keys:
         found = points[(target, end)]
