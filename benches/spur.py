@@ -2,10 +2,11 @@
 
 The circuit is benches/spur/lock.sp. For each target (2.5 and 5.0 GHz, the
 ring stand-in at exactly N x 250 MHz) and each end of the vctrl window, the
-ring timing is first set to the detector's balance point with out held by
-an ammeter (held = 1), then one run with the filter free (held = 0) gives
-the vctrl ripple. The ring's gain and its vctrl load at that end come from
-short runs of benches/ring.py's deck on the band nearest the target.
+ring timing is first set to the detector's balance point with out clamped
+through an ammeter, then one run with the clamp released before the first
+reference edge gives the vctrl ripple. The ring's gain and its vctrl load
+at that end come from short runs of benches/ring.py's deck on the band
+nearest the target.
 """
 
 import os
@@ -46,6 +47,8 @@ KVCO_SPAN = 0.03
 KVCO_PERIODS = 2
 NEAR_SHARE = 0.5
 PROBE_BANDS = (0, ring.BANDS - 1)
+# The probes only place the bands, so they skip the bank settling hold of the ring bench.
+PROBE_PERIODS = 3
 
 
 # ripple and spur arithmetic
@@ -289,14 +292,14 @@ def ring_gains(setup, ends):
     probes = {}
     for band in PROBE_BANDS:
         shortest, longest = ring.END_PERIODS[band]
-        holds = [ring.start_hold(longest), ring.END_TIME_CONSTANT * np.log(
-            (ends[1] - ends[0]) / ring.VCTRL_TOLERANCE) + (ring.MEASURE_PERIODS + 1) * longest]
-        probes[band] = ring.band_run(band, list(ends), holds,
-                                     min(shortest / ring.STEPS_PER_PERIOD, ring.END_STEP_CEILING),
-                                     setup["vdd"])
-        probes[band]["file"] = f"ring_probe{band:02d}.txt"
-    bench.simulate({f"ring_probe{band}": [run] for band, run in probes.items()})
-    ends_f = {band: bench.curve(run) for band, run in probes.items()}
+        step = min(shortest / ring.STEPS_PER_PERIOD, ring.END_STEP_CEILING)
+        for position, end in enumerate(ends):
+            run = ring.band_run(band, [end], [PROBE_PERIODS * longest], step, setup["vdd"])
+            run["file"] = f"ring_probe{band:02d}_{position}.txt"
+            probes[(band, position)] = run
+    bench.simulate(bench.decks(list(probes.values()), "ring_probe"))
+    ends_f = {band: [bench.curve(probes[(band, position)])[0] for position in range(len(ends))]
+              for band in PROBE_BANDS}
 
     cases = [(target, position, end) for target in TARGETS for position, end in enumerate(ends)]
     fast, slow = PROBE_BANDS
@@ -351,9 +354,11 @@ def ring_gains(setup, ends):
 # lock
 
 def lock_run(tvco, toff, vstart, ring_gates):
+    if not ring_gates >= 0:
+        raise ValueError(f"the ring's vctrl load reads {ring_gates * 1e15:.2f} fF")
     stop = REF_DELAY + (SETTLE_CYCLES + MEASURE_CYCLES) * TREF - LEAD + 0.1e-9
     return {"tvco": tvco, "toff": toff, "vstart": vstart, "release": RELEASE,
-            "ring_gates": max(ring_gates, 0.0), "stop": stop}
+            "ring_gates": ring_gates, "stop": stop}
 
 
 def ripple(data, vdd):
@@ -388,14 +393,16 @@ def main():
     print(f"cpu of the balance runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
     spent = cpu_seconds()
 
-    keys = [(target, end) for target in TARGETS for end in ends]
-    runs = [lock_run(1 / target, offsets[(target, end)], end, gains[(target, end)]["ring_gates"])
-            for target, end in keys]
-    results = simulate(setup, {"lock0": runs[0::2], "lock1": runs[1::2]})
-    data = results["lock0"] + results["lock1"]
+    decks = {f"lock{index}": [dict(lock_run(1 / target, offsets[(target, end)], end,
+                                            gains[(target, end)]["ring_gates"]), key=(target, end))
+                              for end in ends]
+             for index, target in enumerate(TARGETS)}
+    results = simulate(setup, decks)
     print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    locked = [(run["key"], data) for name, runs in decks.items()
+              for run, data in zip(runs, results[name])]
     cases = []
-    for key, item in zip([keys[index] for index in (0, 2, 1, 3)], data):
+    for key, item in locked:
         target, end = key
         amplitudes, drift = ripple(item, vdd)
         gain = gains[key]

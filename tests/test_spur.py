@@ -188,3 +188,8 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError):
         spur.environment()
+
+
+def test_negative_ring_load_fails():
+    with pytest.raises(ValueError):
+        spur.lock_run(2e-10, 0.0, 0.15, -1e-15)
