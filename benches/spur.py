@@ -31,8 +31,9 @@ TARGETS = (2.5e9, 5.0e9)
 VCTRL_MARGIN = 0.15
 HARMONICS = 10
 STEPS_PER_PERIOD = 50
-# An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in.
-STEP_CEILING = 4e-12
+# An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in,
+# and 4 ps did so once at ff_cold, so the detector runs fall back to finer ceilings then.
+STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
 REF_DELAY = 1.0e-9
 HELD_STOP = REF_DELAY + 0.9e-9
 RELEASE = 0.7e-9
@@ -168,16 +169,16 @@ def environment():
             "wscale": float(os.environ["SIGNOFF_WSCALE"])}
 
 
-def step_for(tvco):
-    return min(tvco / STEPS_PER_PERIOD, STEP_CEILING)
+def step_for(tvco, ceiling):
+    return min(tvco / STEPS_PER_PERIOD, ceiling)
 
 
-def control(name, runs):
+def control(name, runs, ceiling):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, run in enumerate(runs):
         for knob in ("tvco", "toff", "vstart", "release", "ring_gates"):
             lines.append(f"alterparam {knob}={run[knob]:.8g}")
-        step = step_for(run["tvco"])
+        step = step_for(run["tvco"], ceiling)
         lines += ["reset", f"tran {step:.4g} {run['stop']:.6g} 0 {step:.4g} uic",
                   f"wrdata {name}_{index}.txt " + " ".join(WAVES)]
     return lines + [".endc", ".end"]
@@ -191,7 +192,7 @@ def simulate(setup, decks):
         for stale in folder.glob(f"{name}_*.txt"):
             stale.unlink()
         lines = [f"spur {name}", f".include {setup['header']}", f".include {setup['netlist']}",
-                 f".include {DECK}", ".option method=trap"] + control(name, runs)
+                 f".include {DECK}", ".option method=trap"] + control(name, runs, setup["ceiling"])
         deck = folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         ngspice_run.run(deck, folder / f"{name}.log")
@@ -380,6 +381,21 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def lock_cases(setup, ends, gains):
+    """Balance and lock runs of every case, as (case key, lock data) pairs."""
+    spent = cpu_seconds()
+    offsets = balance(setup, ends)
+    print(f"cpu of the balance runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    spent = cpu_seconds()
+    decks = {f"lock{index}": [dict(lock_run(1 / target, offsets[(target, end)], end,
+                                            gains[(target, end)]["ring_gates"]), key=(target, end))
+                              for end in ends]
+             for index, target in enumerate(TARGETS)}
+    results = simulate(setup, decks)
+    print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    return [(run["key"], data) for name, runs in decks.items() for run, data in zip(runs, results[name])]
+
+
 def main():
     setup = environment()
     vdd = setup["vdd"]
@@ -388,19 +404,17 @@ def main():
     spent = cpu_seconds()
     gains = ring_gains(setup, ends)
     print(f"cpu of the ring runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    spent = cpu_seconds()
-    offsets = balance(setup, ends)
-    print(f"cpu of the balance runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    spent = cpu_seconds()
+    for ceiling in STEP_CEILINGS:
+        setup["ceiling"] = ceiling
+        try:
+            locked = lock_cases(setup, ends, gains)
+            break
+        except ngspice_run.SimulationError as exc:
+            if "timestep too small" not in str(exc).lower() or ceiling == STEP_CEILINGS[-1]:
+                raise
+            print(f"time step too small with a {ceiling * 1e12:g} ps ceiling, detector runs "
+                  "again with the next", file=sys.stderr)
 
-    decks = {f"lock{index}": [dict(lock_run(1 / target, offsets[(target, end)], end,
-                                            gains[(target, end)]["ring_gates"]), key=(target, end))
-                              for end in ends]
-             for index, target in enumerate(TARGETS)}
-    results = simulate(setup, decks)
-    print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    locked = [(run["key"], data) for name, runs in decks.items()
-              for run, data in zip(runs, results[name])]
     cases = []
     for key, item in locked:
         target, end = key

@@ -266,6 +266,30 @@ Loose picosecond tests
    The default absolute tolerance of ``pytest.approx`` is 1e-12, so a 3 ps result matched 4 ps in
    a first test of the settled error. Every test at picosecond scale now gives its tolerance.
 
+Spur bench
+----------
+
+Filter lifted by the start from uic
+   With out free from the start, the nodes of the pumps and the dump follower charging from 0 V
+   lifted out by about 2 mV within 0.3 ns, and the filter was still relaxing through R1 in the
+   measured cycle, which read as a drift of 40 mV/us. out is now clamped through the ammeter
+   until 0.7 ns, before the first reference edge.
+
+Balance extrapolated from one secant
+   Two balance runs 6 ps apart both sourced at 2.5 GHz, and their secant put the ring up to
+   14 ps away from the zero, which tripled the ripple at the fundamental (62 to 189 uV at
+   0.55 V, tt). The runs are now 6 and 16 ps early, and a third run at the secant's zero gives
+   the final secant.
+
+Time step too small at 2.5 GHz
+   A step of a 50th of the ring period (8 ps at 2.5 GHz) aborted at a kit inverter of the ring
+   stand-in. The step is at most 4 ps.
+
+Bench over its CPU budget
+   The first complete bench took 227 CPU s at tt with a 2 ps step. The 4 ps step, band probes
+   without the bank-settling hold and ring gain runs of two levels brought it to about 160 s on
+   a quiet machine, still over the 120 s that a run may take.
+
 Closed loop
 -----------
 

@@ -193,3 +193,9 @@ def test_bench_needs_signoff(monkeypatch):
 def test_negative_ring_load_fails():
     with pytest.raises(ValueError):
         spur.lock_run(2e-10, 0.0, 0.15, -1e-15)
+
+
+def test_step_is_a_fiftieth_of_the_period_under_the_ceiling():
+    assert spur.step_for(2e-10, 4e-12) == pytest.approx(4e-12)
+    assert spur.step_for(4e-10, 4e-12) == pytest.approx(4e-12)
+    assert spur.step_for(1e-10, 4e-12) == pytest.approx(2e-12)
