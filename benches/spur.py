@@ -35,7 +35,7 @@ STEPS_PER_PERIOD = 50
 # and 4 ps did so once at ff_cold, so the detector runs fall back to finer ceilings then.
 STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
 REF_DELAY = 1.0e-9
-HELD_STOP = REF_DELAY + 0.9e-9
+HELD_STOP = REF_DELAY + 1.1e-9
 RELEASE = 0.7e-9
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1

@@ -283,7 +283,14 @@ Balance extrapolated from one secant
 
 Time step too small at 2.5 GHz
    A step of a 50th of the ring period (8 ps at 2.5 GHz) aborted at a kit inverter of the ring
-   stand-in. The step is at most 4 ps.
+   stand-in. The step is at most 4 ps, and at ff_cold a balance run aborted even so at 2.5 GHz.
+   After such an abort the balance and lock runs are made again with a 3 ps and then a 2 ps
+   ceiling.
+
+Balance run too short at ss_hot
+   With doubled wire loads at ss_hot the pump window closed later than 0.75 ns after the
+   reference edge, and the balance runs, which ended 0.9 ns after it, could not take the charge
+   to 0.15 ns past the window. They now run 1.1 ns past the edge.
 
 Bench over its CPU budget
    The first complete bench took 227 CPU s at tt with a 2 ps step. The 4 ps step, band probes
