@@ -294,8 +294,9 @@ Balance run too short at ss_hot
 
 Bench over its CPU budget
    The first complete bench took 227 CPU s at tt with a 2 ps step. The 4 ps step, band probes
-   without the bank-settling hold and ring gain runs of two levels brought it to about 160 s on
-   a quiet machine, still over the 120 s that a run may take.
+   without the bank-settling hold and ring gain runs of two levels brought it to 159 s at tt, and
+   the third balance run, needed for the balance, took it back to 164 to 205 s at tt and ss_hot.
+   It is still over the 120 s that a run may take, and the rest is listed as open.
 
 Closed loop
 -----------
