@@ -214,10 +214,11 @@ and -85.4 dBc in cycles 1, 2 and 3, so the measured cycle reads about 2 dB above
 This was checked at that case and corner alone.
 
 The balance comes from the first cycle of a clamped run. In the measured cycle of the lock run
-vctrl still drifts by up to about 11 mV/us (some 40 nA into the filter), either from a residual
-imbalance or from the path still settling. The drift is removed before the harmonics are taken,
-but the ripple rises steeply with the distance from the balance (an error of 14 ps tripled it at
-tt), so each figure carries that uncertainty.
+vctrl still drifts, by 1.8 to 10.6 mV/us with nominal wire loads and by up to 37 mV/us with
+doubled ones (ss_hot, 2.5 GHz at 0.515 V), either from a residual imbalance or from the path still
+settling. The drift is removed before the harmonics are taken, but the ripple rises steeply with
+the distance from the balance (an error of 14 ps tripled it at tt), so each figure carries that
+uncertainty.
 
 The pump runs at the middle trim code alone. Kvco and the ring's vctrl capacitance come from the
 ring bench's deck (the ring with its four tap buffers, the 5 fF vctrl wire and 10 kohm times
