@@ -1,13 +1,4 @@
-"""Reference spur bench: detector path and loop filter in lock, with the ring's own gain.
-
-The circuit is benches/spur/lock.sp. For each target (2.5 and 5.0 GHz, the
-ring stand-in at exactly N x 250 MHz) and each end of the vctrl window, the
-ring timing is first set to the detector's balance point with out clamped
-through an ammeter, then one run with the clamp released before the first
-reference edge gives the vctrl ripple. The ring's gain and its vctrl load
-at that end come from short runs of benches/ring.py's deck on the band
-nearest the target.
-"""
+"""Reference spur bench: detector path and loop filter in lock, with the ring's own gain."""
 
 import os
 import resource

@@ -45,8 +45,8 @@ Rvmid_low vmid 0 {5.16k*rspread}
 Cring_gates vctrl 0 {ring_gates}
 Cvctrl vctrl 0 {5f*wscale}
 
-* out is clamped to vstart through the ammeter until release, so that the start of the
-* path from uic does not charge the filter; a release past the stop holds out for the balance
+* out is clamped to vstart through the ammeter until release, so that the start of the path
+* from uic does not charge the filter. A release past the stop holds out for a balance run.
 Vout hold 0 {vstart}
 Shold out hold clamp 0 hold_switch
 Vclamp clamp 0 pwl(0 1 {release} 1 {release+20p} 0)
