@@ -210,9 +210,9 @@ The detector path settles over several reference cycles after its start from ``u
 the held voltages and the pump's mirror nodes drift between samples (hn at the start of cycles 1
 to 3 rose from 0.19 to 0.27 V at tt). The bench measures the second cycle. In one run of four
 cycles of lock.sp at tt, made by hand outside the bench (5.0 GHz, 0.55 V, at the balance point of
-an earlier bench run), the worst sideband read -83.6, -84.4
-and -85.4 dBc in cycles 1, 2 and 3, so the measured cycle reads about 2 dB above the later ones.
-This was checked at that case and corner alone.
+an earlier bench run), the worst sideband read -83.6, -84.4 and -85.4 dBc in cycles 1, 2 and 3,
+so the measured cycle reads about 2 dB above the later ones. This was checked at that case and
+corner alone.
 
 The balance comes from the first cycle of a clamped run. In the measured cycle of the lock run
 vctrl still drifts, by 1.8 to 10.6 mV/us with nominal wire loads and by up to 37 mV/us with
