@@ -266,6 +266,38 @@ Loose picosecond tests
    The default absolute tolerance of ``pytest.approx`` is 1e-12, so a 3 ps result matched 4 ps in
    a first test of the settled error. Every test at picosecond scale now gives its tolerance.
 
+Spur bench
+----------
+
+Filter lifted by the start from uic
+   With out free from the start, the nodes of the pumps and the dump follower charging from 0 V
+   lifted out by about 2 mV within 0.3 ns, and the filter was still relaxing through R1 in the
+   measured cycle, which read as a drift of 40 mV/us. out is now clamped through the ammeter
+   until 0.7 ns, before the first reference edge.
+
+Balance extrapolated from one secant
+   Two balance runs 6 ps apart both sourced at 2.5 GHz, and their secant put the ring up to
+   14 ps away from the zero, which tripled the ripple at the fundamental (62 to 189 uV at
+   0.55 V, tt). The runs are now 6 and 16 ps early, and a third run at the secant's zero gives
+   the final secant.
+
+Time step too small at 2.5 GHz
+   A step of a 50th of the ring period (8 ps at 2.5 GHz) aborted at a kit inverter of the ring
+   stand-in. The step is at most 4 ps, and at ff_cold a balance run aborted even so at 2.5 GHz.
+   After such an abort the balance and lock runs are made again with a 3 ps and then a 2 ps
+   ceiling.
+
+Balance run too short at ss_hot
+   With doubled wire loads at ss_hot the pump window closed later than 0.75 ns after the
+   reference edge, and the balance runs, which ended 0.9 ns after it, could not take the charge
+   to 0.15 ns past the window. They now run 1.1 ns past the edge.
+
+Bench over its CPU budget
+   The first complete bench took 227 CPU s at tt with a 2 ps step. The 4 ps step, band probes
+   without the bank-settling hold and ring gain runs of two levels brought it to 159 s at tt, and
+   the third balance run, needed for the balance, took it back to 164 to 205 s at tt and ss_hot.
+   It is still over the 120 s that a run may take, and the rest is listed as open.
+
 Closed loop
 -----------
 
