@@ -1,0 +1,456 @@
+"""Wire-load table: every row of the configuration as drawn, with the sampler and
+hold nets doubled (wsample 2) and with every wire load doubled (wscale 2).
+
+Each bench, way and corner is one `signoff sim` run in build/wire_loads/WAY/BENCH/CORNER,
+with its record (commit, state of circuits/ and benches/, command, CPU time) beside it
+in CORNER.json, so runs made at different times can be merged into one table.
+"""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/jasfab.toml"
+OUT = Path("build/wire_loads")
+DOC = Path("doc/wire_loads.rst")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+WAYS = {"wscale1": {}, "wsample2": {"wsample": 2.0}, "wscale2": {"wscale": 2.0}}
+TITLES = {"wscale1": "As drawn", "wsample2": "wsample 2", "wscale2": "wscale 2"}
+GENERATOR = "benches/wire_loads.py"
+
+# the table's own script moves no figure, so it stays out of the state hash
+UNHASHED = {GENERATOR}
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    quantity: str
+    min: float = None
+    max: float = None
+    unit: str = ""
+    about: str = ""
+    stretch: bool = False
+    at: dict = field(default_factory=dict)
+    corners: tuple = CORNERS
+
+    @property
+    def way(self):
+        """The one way a row with its own conditions belongs to, or None for a plain row."""
+        if not self.at:
+            return None
+        for way, changes in WAYS.items():
+            if changes and changes == self.at:
+                return way
+        raise TableError(f"row {self.name} has conditions {self.at} that match no way")
+
+    def ways(self):
+        return [self.way] if self.at else list(WAYS)
+
+    def margin(self, value):
+        margins = []
+        if self.min is not None:
+            margins.append(value - self.min)
+        if self.max is not None:
+            margins.append(self.max - value)
+        return min(margins)
+
+    def limits(self):
+        parts = []
+        if self.min is not None and self.min == self.max:
+            return f"= {self.min:g}"
+        if self.min is not None:
+            parts.append(f">= {self.min:g}")
+        if self.max is not None:
+            parts.append(f"<= {self.max:g}")
+        return ", ".join(parts)
+
+
+def read_config(path=CONFIG, root=ROOT):
+    config = {"bench": [], "spec": [], "corner": [], "library": {}}
+    pending = [Path(path)]
+    while pending:
+        with open(root / pending.pop(0), "rb") as stream:
+            part = tomllib.load(stream)
+        for key in ("bench", "spec", "corner"):
+            config[key] += part.get(key, [])
+        config["library"] |= part.get("library", {})
+        include = part.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+    return config
+
+
+def rows_of(config):
+    rows = []
+    for entry in config["spec"]:
+        if "figure" not in entry or "." not in entry["figure"]:
+            raise TableError(f"row {entry.get('name')} has no figure BENCH.NAME")
+        bench, quantity = entry["figure"].split(".", 1)
+        at = {}
+        for name, value in entry.get("at", {}).items():
+            if isinstance(value, list):
+                raise TableError(f"row {entry['name']} sweeps {name}, which the table cannot place in one way")
+            at[name.lower()] = float(value)
+        rows.append(Row(entry["name"], bench, quantity, entry.get("min"), entry.get("max"), entry.get("unit", ""),
+                        entry.get("about", ""), entry.get("stretch", False), at,
+                        tuple(entry.get("corners", CORNERS))))
+    for row in rows:
+        row.way
+    return rows
+
+
+def reaches(config, bench, parameter, root=ROOT):
+    """Whether a parameter appears in any cell or file of a bench, so that it can move its figures."""
+    entry = next(one for one in config["bench"] if one["name"] == bench)
+    schematic = config["library"].get("schematic", "circuits/{cell}.sp")
+    cells = entry.get("cell", [])
+    files = [root / schematic.format(cell=cell) for cell in ([cells] if isinstance(cells, str) else cells)]
+    for key in ("command", "deck", "post"):
+        files += [root / word for word in entry.get(key, "").split() if word.endswith((".py", ".sp"))]
+    pattern = re.compile(rf"\b{parameter}\b", re.I)
+    return any(pattern.search(path.read_text()) for path in files if path.exists())
+
+
+def git(*arguments, root=ROOT):
+    return subprocess.run(["git", *arguments], cwd=root, check=True, capture_output=True).stdout
+
+
+def state_hash(commit=None, root=ROOT):
+    """sha256 over the paths and contents of circuits/ and benches/, in the work tree or at a commit."""
+    if commit:
+        names = git("ls-tree", "-r", "--name-only", commit, "--", "circuits", "benches", root=root).decode().split()
+    else:
+        names = git("ls-files", "-co", "--exclude-standard", "--", "circuits", "benches", root=root).decode().split()
+    digest = hashlib.sha256()
+    for name in sorted(set(names) - UNHASHED):
+        if "__pycache__" in name:
+            continue
+        if commit:
+            content = git("show", f"{commit}:{name}", root=root)
+        elif (root / name).exists():
+            content = (root / name).read_bytes()
+        else:
+            continue
+        digest.update(name.encode() + b"\0" + content + b"\0")
+    return digest.hexdigest()[:12]
+
+
+def work_tree_state(root=ROOT):
+    commit = git("rev-parse", "--short=12", "HEAD", root=root).decode().strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--", "circuits", "benches", root=root).decode().splitlines()]
+    return {"commit": commit, "uncommitted": sorted(set(changed) - UNHASHED), "state": state_hash(root=root)}
+
+
+def record_path(out, way, bench, corner):
+    return out / way / bench / f"{corner}.json"
+
+
+def run_one(bench, way, corner, out=OUT, root=ROOT):
+    folder = out / way / bench / corner
+    record_file = record_path(out, way, bench, corner)
+    record_file.parent.mkdir(parents=True, exist_ok=True)
+    record_file.unlink(missing_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    for name, value in WAYS[way].items():
+        command += ["--at", f"{name}={value:g}"]
+    record = {"bench": bench, "way": way, "corner": corner, "command": " ".join(command),
+              "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")}
+    record |= work_tree_state(root)
+    wall = time.monotonic()
+    with open(record_file.with_suffix(".log"), "w") as log:
+        process = subprocess.Popen(command, cwd=root, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    # signoff sim also exits 1 when a row is missed, so the record keeps the code and the table judges the values
+    record |= {"exit": os.waitstatus_to_exitcode(status), "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+               "wall_s": round(time.monotonic() - wall, 1)}
+    record_file.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"{way} {bench} {corner}: exit {record['exit']}, cpu_s = {record['cpu_s']}", flush=True)
+    return record
+
+
+def read_values(path, rows_by_name):
+    """Values of spec/values.csv as {(row, corner, changes): [numbers]}; a garbled line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise TableError(f"{path} has no header row,where,value")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(lines[0]):
+            raise TableError(f"{path} line {number} has {len(line)} fields, not {len(lines[0])}")
+        name, where, text = line[:3]
+        words = where.split()
+        try:
+            value = float(text)
+            changes = tuple(sorted((key.lower(), float(setting)) for key, setting in
+                                   (word.split("=", 1) for word in words[1:])))
+        except ValueError:
+            raise TableError(f"{path} line {number} is garbled: {','.join(line)}") from None
+        if not words or not math.isfinite(value) or name not in rows_by_name:
+            raise TableError(f"{path} line {number} is garbled: {','.join(line)}")
+        values.setdefault((name, words[0], changes), []).append(value)
+    return values
+
+
+def wanted_changes(row, way):
+    return tuple(sorted((row.at | WAYS[way]).items()))
+
+
+@dataclass
+class Cell:
+    """A row's worst figure under one way, over its corners."""
+    value: float = None
+    margin: float = None
+    corner: str = ""
+    note: str = ""
+
+
+def worst(row, found):
+    """The figure of least margin from [(value, corner)], the earlier corner on a tie."""
+    if not found:
+        raise TableError(f"row {row.name} has no value")
+    value, corner = min(found, key=lambda pair: row.margin(pair[0]))
+    return Cell(value, row.margin(value), corner)
+
+
+def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=ROOT):
+    """Cells {(row, way): Cell} and the runs that gave them."""
+    rows = rows_of(config)
+    by_name = {row.name: row for row in rows}
+    benches = {entry["name"]: entry for entry in config["bench"]}
+    runs, missing, cells = [], [], {}
+    base_values = None
+    if base:
+        base_values = read_values(base, by_name)
+        state = state_hash(base_commit, root) if base_commit else "not recorded"
+        runs.append({"way": "wscale1", "bench": "every bench", "corner": "every corner", "commit": base_commit or "not recorded",
+                     "state": state, "command": f"signoff run {CONFIG} (values from {base})", "cpu_s": None, "uncommitted": []})
+    for row in rows:
+        if row.bench not in benches:
+            for way in row.ways():
+                cells[row.name, way] = Cell(note="no bench")
+            continue
+        if benches[row.bench].get("no_corners"):
+            for way in row.ways():
+                cells[row.name, way] = Cell(note="no wire loads")
+            continue
+        for way in row.ways():
+            stand_in = way == "wsample2" and not reaches(config, row.bench, "wsample", root)
+            source = "wscale1" if stand_in else way
+            found, absent = [], False
+            for corner in row.corners:
+                if source == "wscale1" and base_values is not None:
+                    values = base_values
+                else:
+                    record_file = record_path(out, source, row.bench, corner)
+                    if not record_file.is_file():
+                        if not partial:
+                            raise TableError(f"no run of {row.bench} at {corner} under {source} ({record_file})")
+                        missing.append((source, row.bench, corner))
+                        absent = True
+                        continue
+                    values = read_values(out / source / row.bench / corner / "spec" / "values.csv", by_name)
+                key = (row.name, corner, wanted_changes(row, source))
+                if key not in values:
+                    raise TableError(f"row {row.name} has no value at {corner} {dict(key[2]) or ''} "
+                                     f"in the {source} run of {row.bench}")
+                found += [(value, corner) for value in values[key]]
+            if absent:
+                cells[row.name, way] = Cell(note="not run")
+            else:
+                cells[row.name, way] = worst(row, found)
+                if stand_in:
+                    cells[row.name, way].note = "as drawn"
+    seen = set()
+    for way in WAYS:
+        for bench_name in benches:
+            for corner in CORNERS:
+                record_file = record_path(out, way, bench_name, corner)
+                if record_file.is_file() and not (way == "wscale1" and base_values is not None):
+                    record = json.loads(record_file.read_text())
+                    if (way, bench_name, corner) not in seen:
+                        seen.add((way, bench_name, corner))
+                        runs.append(record)
+    return rows, cells, runs, sorted(set(missing))
+
+
+def reference(rows, cells, row):
+    """The as-drawn cell that a row's moves are taken from: its own, or a plain row's of the same figure and limits."""
+    if not row.at:
+        return cells.get((row.name, "wscale1"))
+    for other in rows:
+        if (not other.at and other.bench == row.bench and other.quantity == row.quantity
+                and (other.min, other.max) == (row.min, row.max)):
+            return cells.get((other.name, "wscale1"))
+    return None
+
+
+def number(value):
+    return f"{value:.4g}" if value is not None else ""
+
+
+def table_text(rows, cells, runs, missing, config, out=OUT):
+    benches = {entry["name"]: entry for entry in config["bench"]}
+    states = sorted({run["state"] for run in runs})
+    mixed = len(states) > 1 or "not recorded" in states or any(run["uncommitted"] for run in runs)
+    lines = [f".. generated by {GENERATOR} from the runs listed under Runs, do not edit", "",
+             "Wire-load table", "===============", "",
+             "No analog block of the IP is drawn, so the margins of every row are taken again with the wire loads "
+             "doubled. Each row is shown as drawn (wscale 1), with the sampler and hold nets doubled alone "
+             "(wsample 2) and with every wire load doubled (wscale 2). A figure is the worst over the corners "
+             "tt, ss_hot and ff_cold (or the corners that the row names), with that corner in parentheses. "
+             "The margin is positive when the limit is met and is given in the row's unit. Moved is the change "
+             "of margin from the as-drawn figure, so a negative move is margin lost. The _wire2x rows of the "
+             "specification are judged under wscale 2 alone, and their moves are taken from the plain row of the "
+             "same figure. Stretch rows are marked and gate nothing. Every figure comes from the schematic.", ""]
+    notes = []
+    if missing:
+        notes.append("This table is partial. Runs not made: "
+                     + ", ".join(f"{bench} at {corner} ({way})" for way, bench, corner in missing) + ".")
+    absent = sorted({row.bench for row in rows if row.bench not in benches})
+    if absent:
+        notes.append("The configuration has no bench yet for " + ", ".join(absent) + ", so their rows have no figure.")
+    if mixed:
+        notes.append("The runs come from more than one state of circuits/ and benches/ (or from uncommitted or "
+                     "unrecorded states), so the columns may not be compared as they stand. States: "
+                     + ", ".join(states) + ".")
+    else:
+        notes.append(f"Every run comes from the same state of circuits/ and benches/ ({states[0] if states else 'none'}).")
+    unreached = sorted({row.bench for row in rows if cells.get((row.name, "wsample2"), Cell()).note == "as drawn"})
+    if unreached:
+        notes.append("wsample reaches no cell or file of " + ", ".join(unreached) + ", whose netlists are then "
+                     "the same as drawn, so their wsample 2 column repeats the as-drawn runs (marked =).")
+    for entry in benches.values():
+        if entry.get("no_corners"):
+            notes.append(f"The {entry['name']} bench simulates no corner and has no wire loads "
+                         f"({entry['no_corners']}), so its rows show no figure.")
+    lines += [" ".join(notes), ""]
+
+    header = ["Row", "Limit", "Unit"]
+    for way in WAYS:
+        header += [TITLES[way], "Margin"] + (["Moved"] if way != "wscale1" else [])
+    lines += ["Rows", "----", "", ".. list-table::", "   :header-rows: 1", ""]
+
+    def add(cells_of_line):
+        lines.append("   * - " + (cells_of_line[0] or " "))
+        lines.extend("     - " + (text or " ") for text in cells_of_line[1:])
+
+    add(header)
+    for row in rows:
+        line = [row.name + (" (stretch)" if row.stretch else ""), row.limits(), row.unit]
+        base = reference(rows, cells, row)
+        for way in WAYS:
+            cell = cells.get((row.name, way))
+            width = 2 if way == "wscale1" else 3
+            if cell is None:
+                line += [""] * width
+                continue
+            if cell.value is None:
+                line += [cell.note] + [""] * (width - 1)
+                continue
+            mark = " =" if cell.note == "as drawn" else ""
+            line += [f"{number(cell.value)} ({cell.corner}){mark}", f"{cell.margin:+.4g}"]
+            if way != "wscale1":
+                moved = cell.margin - base.margin if base is not None and base.value is not None else None
+                line.append(f"{moved:+.3g}" if moved is not None else "")
+        add(line)
+    lines.append("")
+
+    lines += ["Missed rows", "-----------", ""]
+    for way in WAYS:
+        gating = [row.name for row in rows if (cell := cells.get((row.name, way))) and cell.margin is not None
+                  and cell.margin < 0 and not row.stretch]
+        stretch = [row.name for row in rows if (cell := cells.get((row.name, way))) and cell.margin is not None
+                   and cell.margin < 0 and row.stretch]
+        text = f"{TITLES[way]}: " + (", ".join(gating) if gating else "no row missed") + "."
+        if stretch:
+            text += " Stretch rows missed: " + ", ".join(stretch) + "."
+        lines += [f"* {text}"]
+    lines.append("")
+
+    lines += ["Runs", "----", "", ".. list-table::", "   :header-rows: 1", ""]
+    add(["Way", "Bench", "Corner", "Commit", "State", "CPU s", "Command"])
+    for run in runs:
+        commit = run["commit"] + (" (uncommitted changes)" if run["uncommitted"] else "")
+        cpu = f"{run['cpu_s']:.0f}" if run.get("cpu_s") is not None else ""
+        add([TITLES[run["way"]], run["bench"], run["corner"], commit, run["state"], cpu, f"``{run['command']}``"])
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--benches", help="benches to run, with commas (default: every bench with corners)")
+    parser.add_argument("--ways", default=",".join(WAYS), help=f"ways to run, of {', '.join(WAYS)}")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="runs at once")
+    parser.add_argument("--base", help="spec/values.csv of a whole signoff run, for the as-drawn column")
+    parser.add_argument("--base-commit", help="the commit that the whole run was made from")
+    parser.add_argument("--table-only", action="store_true", help="write the table from the runs kept, and run nothing")
+    parser.add_argument("--partial", action="store_true", help="list runs not made in the table instead of failing")
+    parser.add_argument("--wsample-everywhere", action="store_true",
+                        help="run the wsample 2 way on benches that wsample does not reach too")
+    parser.add_argument("--output", default=str(DOC))
+    args = parser.parse_args(argv)
+
+    config = read_config()
+    benches = {entry["name"]: entry for entry in config["bench"]}
+    chosen = args.benches.split(",") if args.benches else [name for name, entry in benches.items()
+                                                           if not entry.get("no_corners")]
+    ways = args.ways.split(",")
+    corners = args.corners.split(",")
+    for name, known, what in ((chosen, benches, "bench"), (ways, WAYS, "way"), (corners, CORNERS, "corner")):
+        if unknown := [one for one in name if one not in known]:
+            parser.error(f"no {what} {', '.join(unknown)}")
+    if args.base and "wscale1" in ways and not args.table_only:
+        ways.remove("wscale1")
+
+    if not args.table_only:
+        todo = []
+        for way in ways:
+            for bench in chosen:
+                if benches[bench].get("no_corners"):
+                    print(f"{bench}: no corners, so no wire loads")
+                    continue
+                if way == "wsample2" and not args.wsample_everywhere and not reaches(config, bench, "wsample"):
+                    print(f"{bench}: wsample reaches none of its cells, the as-drawn runs stand for wsample 2")
+                    continue
+                todo += [(bench, way, corner) for corner in corners]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            records = list(pool.map(lambda job: run_one(*job), todo))
+        print(f"runs {len(records)}, cpu_s = {sum(record['cpu_s'] for record in records):.1f}")
+
+    try:
+        rows, cells, runs, missing = collect(config, base=args.base, base_commit=args.base_commit,
+                                             partial=args.partial)
+    except TableError as error:
+        print(f"wire-load table: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(table_text(rows, cells, runs, missing, config))
+    print(f"wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
