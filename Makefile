@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll taps model logic logic-tables sizing sizes plots model-plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll taps model logic logic-tables sizing sizes plots model-plots wire-loads clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -61,6 +61,13 @@ plots: setup
 model-plots: setup
 	$(SIGNOFF) sim $(CONFIG) model
 	$(PY) benches/plot_model.py --run "signoff sim signoff/jasfab.toml model"
+
+# wire-load table: BENCHES, WAYS, CORNERS narrow the runs, BASE=values.csv of a whole run stands for wscale 1
+WIRE_ARGS = $(if $(BENCHES),--benches $(BENCHES)) $(if $(WAYS),--ways $(WAYS)) $(if $(CORNERS),--corners $(CORNERS)) \
+  $(if $(BASE),--base $(BASE)) $(if $(BASE_COMMIT),--base-commit $(BASE_COMMIT)) $(if $(PARTIAL),--partial) \
+  $(if $(TABLE_ONLY),--table-only)
+wire-loads: setup
+	$(PY) benches/wire_loads.py -j 2 $(WIRE_ARGS)
 
 clean:
 	rm -rf build

@@ -192,6 +192,7 @@ def read_values(path, rows_by_name):
     if not path.is_file():
         raise TableError(f"{path} is missing")
     values = {}
+    netlists = set()
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
     if not lines or lines[0][:3] != ["row", "where", "value"]:
@@ -210,7 +211,9 @@ def read_values(path, rows_by_name):
         if not words or not math.isfinite(value) or name not in rows_by_name:
             raise TableError(f"{path} line {number} is garbled: {','.join(line)}")
         values.setdefault((name, words[0], changes), []).append(value)
-    return values
+        if len(line) > 4:
+            netlists.add(line[4])
+    return values, netlists
 
 
 def wanted_changes(row, way):
@@ -239,10 +242,11 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
     rows = rows_of(config)
     by_name = {row.name: row for row in rows}
     benches = {entry["name"]: entry for entry in config["bench"]}
-    runs, missing, cells = [], [], {}
+    runs, missing, cells, netlists, cache = [], [], {}, set(), {}
     base_values = None
     if base:
-        base_values = read_values(base, by_name)
+        base_values, kinds = read_values(base, by_name)
+        netlists |= kinds
         state = state_hash(base_commit, root) if base_commit else "not recorded"
         runs.append({"way": "wscale1", "bench": "every bench", "corner": "every corner", "commit": base_commit or "not recorded",
                      "state": state, "command": f"signoff run {CONFIG} (values from {base})", "cpu_s": None, "uncommitted": []})
@@ -270,7 +274,11 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
                         missing.append((source, row.bench, corner))
                         absent = True
                         continue
-                    values = read_values(out / source / row.bench / corner / "spec" / "values.csv", by_name)
+                    path = out / source / row.bench / corner / "spec" / "values.csv"
+                    if path not in cache:
+                        cache[path] = read_values(path, by_name)
+                    values, kinds = cache[path]
+                    netlists |= kinds
                 key = (row.name, corner, wanted_changes(row, source))
                 if key not in values:
                     raise TableError(f"row {row.name} has no value at {corner} {dict(key[2]) or ''} "
@@ -292,7 +300,7 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
                     if (way, bench_name, corner) not in seen:
                         seen.add((way, bench_name, corner))
                         runs.append(record)
-    return rows, cells, runs, sorted(set(missing))
+    return rows, cells, runs, sorted(set(missing)), netlists
 
 
 def reference(rows, cells, row):
@@ -307,95 +315,145 @@ def reference(rows, cells, row):
 
 
 def number(value):
-    return f"{value:.4g}" if value is not None else ""
+    return f"{value:.4g}"
 
 
-def table_text(rows, cells, runs, missing, config, out=OUT):
+def signed(value):
+    return "0" if value == 0 else f"{value:+.3g}"
+
+
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def missing_text(missing, order):
+    """Runs not made, a whole bench at once where none of its runs was made."""
+    by_bench = {}
+    for way, bench, corner in sorted(missing, key=lambda run: order.index(run[1])):
+        by_bench.setdefault(bench, {}).setdefault(way, []).append(corner)
+    whole = [bench for bench, ways in by_bench.items()
+             if all(len(corners) == len(CORNERS) for corners in ways.values()) and len(ways) >= 2]
+    parts = []
+    if whole:
+        parts.append(f"{words(whole)} {'was' if len(whole) == 1 else 'were'} not run under any way")
+    for bench, ways in by_bench.items():
+        if bench not in whole:
+            parts += [f"{bench} was not run {TITLES[way].lower() if way == 'wscale1' else 'at ' + TITLES[way]} "
+                      f"at {words(sorted(corners, key=CORNERS.index))}" for way, corners in ways.items()]
+    return "This table is partial: " + "; ".join(parts) + "."
+
+
+def list_table(header, lines_of_cells):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells_of_line in [header, *lines_of_cells]:
+        lines.append("   * - " + (cells_of_line[0] or " "))
+        lines.extend("     - " + (text or " ") for text in cells_of_line[1:])
+    return lines + [""]
+
+
+def row_line(rows, cells, row):
+    line = [row.name + (" (stretch)" if row.stretch else ""), row.limits(), row.unit]
+    base = reference(rows, cells, row)
+    for way in WAYS:
+        cell = cells.get((row.name, way))
+        width = 2 if way == "wscale1" else 3
+        if cell is None or cell.value is None:
+            line += [cell.note if cell else ""] + [""] * (width - 1)
+            continue
+        mark = " =" if cell.note == "as drawn" else ""
+        line += [f"{number(cell.value)} ({cell.corner}){mark}", signed(cell.margin)]
+        if way != "wscale1":
+            line.append(signed(cell.margin - base.margin) if base is not None and base.value is not None else "")
+    return line
+
+
+def table_text(rows, cells, runs, missing, config, netlists=()):
     benches = {entry["name"]: entry for entry in config["bench"]}
     states = sorted({run["state"] for run in runs})
     mixed = len(states) > 1 or "not recorded" in states or any(run["uncommitted"] for run in runs)
     lines = [f".. generated by {GENERATOR} from the runs listed under Runs, do not edit", "",
              "Wire-load table", "===============", "",
-             "No analog block of the IP is drawn, so the margins of every row are taken again with the wire loads "
-             "doubled. Each row is shown as drawn (wscale 1), with the sampler and hold nets doubled alone "
-             "(wsample 2) and with every wire load doubled (wscale 2). A figure is the worst over the corners "
-             "tt, ss_hot and ff_cold (or the corners that the row names), with that corner in parentheses. "
-             "The margin is positive when the limit is met and is given in the row's unit. Moved is the change "
-             "of margin from the as-drawn figure, so a negative move is margin lost. The _wire2x rows of the "
-             "specification are judged under wscale 2 alone, and their moves are taken from the plain row of the "
-             "same figure. Stretch rows are marked and gate nothing. Every figure comes from the schematic.", ""]
+             "No analog block of the IP is drawn, so every row is taken again with its wire loads doubled. "
+             "Each row is shown as drawn (wscale 1), with the sampler and hold nets doubled alone (wsample 2) "
+             "and with every wire load doubled (wscale 2). A figure is the worst over the corners tt, ss_hot "
+             "and ff_cold, or over the corners that the row names, and the corner of the worst is given in "
+             "parentheses. The margin is positive when the limit is met and is given in the row's unit. Moved "
+             "is the change of margin from the as-drawn figure, so a negative move is margin lost. The _wire2x "
+             "rows of the specification are judged under wscale 2 alone, and their moves are taken from the "
+             "plain row of the same figure. Stretch rows are marked and gate nothing.", ""]
     notes = []
+    if set(netlists) <= {"schematic", "configured"}:
+        notes.append("Every figure comes from the schematic netlists in circuits/.")
+    else:
+        notes.append("The runs name these netlists: " + ", ".join(sorted(netlists)) + ".")
     if missing:
-        notes.append("This table is partial. Runs not made: "
-                     + ", ".join(f"{bench} at {corner} ({way})" for way, bench, corner in missing) + ".")
-    absent = sorted({row.bench for row in rows if row.bench not in benches})
-    if absent:
-        notes.append("The configuration has no bench yet for " + ", ".join(absent) + ", so their rows have no figure.")
+        notes.append(missing_text(missing, list(benches)))
     if mixed:
-        notes.append("The runs come from more than one state of circuits/ and benches/ (or from uncommitted or "
-                     "unrecorded states), so the columns may not be compared as they stand. States: "
+        notes.append("The runs come from more than one state of circuits/ and benches/, or from an uncommitted "
+                     "or unrecorded state, so the columns cannot be compared as they stand. States: "
                      + ", ".join(states) + ".")
     else:
         notes.append(f"Every run comes from the same state of circuits/ and benches/ ({states[0] if states else 'none'}).")
-    unreached = sorted({row.bench for row in rows if cells.get((row.name, "wsample2"), Cell()).note == "as drawn"})
+    unreached = [name for name in benches if any(cells.get((row.name, "wsample2"), Cell()).note == "as drawn"
+                                                  for row in rows if row.bench == name)]
     if unreached:
-        notes.append("wsample reaches no cell or file of " + ", ".join(unreached) + ", whose netlists are then "
-                     "the same as drawn, so their wsample 2 column repeats the as-drawn runs (marked =).")
-    for entry in benches.values():
-        if entry.get("no_corners"):
-            notes.append(f"The {entry['name']} bench simulates no corner and has no wire loads "
-                         f"({entry['no_corners']}), so its rows show no figure.")
+        notes.append(f"wsample reaches no cell or file of the {words(unreached)} bench{'es' * (len(unreached) > 1)}, "
+                     "whose netlists are then the same as drawn, so the wsample 2 column repeats the as-drawn "
+                     "runs there (marked =).")
+    rowless = [name for name in benches if not any(row.bench == name for row in rows)]
+    if rowless:
+        notes.append(f"No row of the configuration takes a figure from the {words(rowless)} "
+                     f"bench{'es' * (len(rowless) > 1)}, so {'their' if len(rowless) > 1 else 'its'} runs "
+                     "add no line to this table.")
     lines += [" ".join(notes), ""]
 
     header = ["Row", "Limit", "Unit"]
     for way in WAYS:
         header += [TITLES[way], "Margin"] + (["Moved"] if way != "wscale1" else [])
-    lines += ["Rows", "----", "", ".. list-table::", "   :header-rows: 1", ""]
-
-    def add(cells_of_line):
-        lines.append("   * - " + (cells_of_line[0] or " "))
-        lines.extend("     - " + (text or " ") for text in cells_of_line[1:])
-
-    add(header)
-    for row in rows:
-        line = [row.name + (" (stretch)" if row.stretch else ""), row.limits(), row.unit]
-        base = reference(rows, cells, row)
-        for way in WAYS:
-            cell = cells.get((row.name, way))
-            width = 2 if way == "wscale1" else 3
-            if cell is None:
-                line += [""] * width
-                continue
-            if cell.value is None:
-                line += [cell.note] + [""] * (width - 1)
-                continue
-            mark = " =" if cell.note == "as drawn" else ""
-            line += [f"{number(cell.value)} ({cell.corner}){mark}", f"{cell.margin:+.4g}"]
-            if way != "wscale1":
-                moved = cell.margin - base.margin if base is not None and base.value is not None else None
-                line.append(f"{moved:+.3g}" if moved is not None else "")
-        add(line)
-    lines.append("")
+    for name, entry in benches.items():
+        own = [row for row in rows if row.bench == name]
+        if not own:
+            continue
+        lines += [name, "-" * len(name), ""]
+        if entry.get("no_corners"):
+            lines += [f"The {name} bench simulates no corner and has no wire loads ({entry['no_corners']}). "
+                      f"Its rows are {', '.join(row.name for row in own)}.", ""]
+            continue
+        if all(cells.get((row.name, way), Cell()).note == "not run" for row in own for way in row.ways()):
+            lines += [f"The {name} bench was not run for this table. Its rows are "
+                      f"{', '.join(row.name for row in own)}.", ""]
+            continue
+        lines += list_table(header, [row_line(rows, cells, row) for row in own])
+    absent = [row for row in rows if row.bench not in benches]
+    if absent:
+        lines += ["Rows with no bench", "------------------", ""]
+        for name in dict.fromkeys(row.bench for row in absent):
+            lines.append(f"The configuration has no {name} bench yet, so these rows have no figure: "
+                         + ", ".join(row.name for row in absent if row.bench == name) + ".")
+            lines.append("")
 
     lines += ["Missed rows", "-----------", ""]
     for way in WAYS:
-        gating = [row.name for row in rows if (cell := cells.get((row.name, way))) and cell.margin is not None
-                  and cell.margin < 0 and not row.stretch]
-        stretch = [row.name for row in rows if (cell := cells.get((row.name, way))) and cell.margin is not None
-                   and cell.margin < 0 and row.stretch]
-        text = f"{TITLES[way]}: " + (", ".join(gating) if gating else "no row missed") + "."
+        judged = [(row, cell) for row in rows if (cell := cells.get((row.name, way))) and cell.margin is not None]
+        gating = [row.name for row, cell in judged if cell.margin < 0 and not row.stretch]
+        stretch = [row.name for row, cell in judged if cell.margin < 0 and row.stretch]
+        text = f"{TITLES[way]}: " + (", ".join(gating) if gating else "no row missed" + " of those run" * bool(missing)) + "."
         if stretch:
             text += " Stretch rows missed: " + ", ".join(stretch) + "."
         lines += [f"* {text}"]
     lines.append("")
 
-    lines += ["Runs", "----", "", ".. list-table::", "   :header-rows: 1", ""]
-    add(["Way", "Bench", "Corner", "Commit", "State", "CPU s", "Command"])
+    lines += ["Runs", "----", ""]
+    listed = []
     for run in runs:
         commit = run["commit"] + (" (uncommitted changes)" if run["uncommitted"] else "")
         cpu = f"{run['cpu_s']:.0f}" if run.get("cpu_s") is not None else ""
-        add([TITLES[run["way"]], run["bench"], run["corner"], commit, run["state"], cpu, f"``{run['command']}``"])
-    lines.append("")
+        listed.append([TITLES[run["way"]], run["bench"], run["corner"], commit, run["state"], cpu,
+                       f"``{run['command']}``"])
+    total = sum(run["cpu_s"] for run in runs if run.get("cpu_s") is not None)
+    lines += [f"The runs below took {total:.0f} CPU seconds in all.", ""]
+    lines += list_table(["Way", "Bench", "Corner", "Commit", "State", "CPU s", "Command"], listed)
     return "\n".join(lines)
 
 
@@ -442,12 +500,12 @@ def main(argv=None):
         print(f"runs {len(records)}, cpu_s = {sum(record['cpu_s'] for record in records):.1f}")
 
     try:
-        rows, cells, runs, missing = collect(config, base=args.base, base_commit=args.base_commit,
-                                             partial=args.partial)
+        rows, cells, runs, missing, netlists = collect(config, base=args.base, base_commit=args.base_commit,
+                                                       partial=args.partial)
     except TableError as error:
         print(f"wire-load table: {error}", file=sys.stderr)
         return 1
-    Path(args.output).write_text(table_text(rows, cells, runs, missing, config))
+    Path(args.output).write_text(table_text(rows, cells, runs, missing, config, netlists))
     print(f"wrote {args.output}")
     return 0
 
