@@ -165,7 +165,7 @@ def record_path(out, way, bench, corner):
 
 def run_one(bench, way, corner, out=OUT, root=ROOT):
     folder = out / way / bench / corner
-    record_file = record_path(out, way, bench, corner)
+    record_file = record_path(root / out, way, bench, corner)
     record_file.parent.mkdir(parents=True, exist_ok=True)
     record_file.unlink(missing_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
@@ -239,6 +239,7 @@ def worst(row, found):
 
 def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=ROOT):
     """Cells {(row, way): Cell} and the runs that gave them."""
+    out = root / out
     rows = rows_of(config)
     by_name = {row.name: row for row in rows}
     benches = {entry["name"]: entry for entry in config["bench"]}
@@ -259,11 +260,13 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
             for way in row.ways():
                 cells[row.name, way] = Cell(note="no wire loads")
             continue
+        unreached = not reaches(config, row.bench, "wsample", root)
         for way in row.ways():
-            stand_in = way == "wsample2" and not reaches(config, row.bench, "wsample", root)
-            source = "wscale1" if stand_in else way
-            found, absent = [], False
+            found, absent, stood_in = [], False, False
             for corner in row.corners:
+                source = way
+                if way == "wsample2" and unreached and not record_path(out, way, row.bench, corner).is_file():
+                    source, stood_in = "wscale1", True
                 if source == "wscale1" and base_values is not None:
                     values = base_values
                 else:
@@ -288,7 +291,7 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
                 cells[row.name, way] = Cell(note="not run")
             else:
                 cells[row.name, way] = worst(row, found)
-                if stand_in:
+                if stood_in:
                     cells[row.name, way].note = "as drawn"
     seen = set()
     for way in WAYS:
@@ -452,8 +455,29 @@ def table_text(rows, cells, runs, missing, config, netlists=()):
         listed.append([TITLES[run["way"]], run["bench"], run["corner"], commit, run["state"], cpu,
                        f"``{run['command']}``"])
     total = sum(run["cpu_s"] for run in runs if run.get("cpu_s") is not None)
-    lines += [f"The runs below took {total:.0f} CPU seconds in all.", ""]
-    lines += list_table(["Way", "Bench", "Corner", "Commit", "State", "CPU s", "Command"], listed)
+    if listed:
+        lines += [f"The runs below took {total:.0f} CPU seconds in all.", ""]
+        lines += list_table(["Way", "Bench", "Corner", "Commit", "State", "CPU s", "Command"], listed)
+    else:
+        lines += ["No run is kept yet.", ""]
+
+    lines += ["Making the table", "----------------", "",
+              "``make wire-loads`` runs every bench with corners under each way at every corner, two runs at a "
+              "time, and writes this file. Each run is kept in build/wire_loads/WAY/BENCH/CORNER with its record "
+              "in CORNER.json, so a subset can be rerun and the table written again from all the runs kept. The "
+              "state is a hash of the files in circuits/ and benches/. A table made from runs of different states "
+              "says so at its top. The wsample 2 way is run only on benches whose cells or files name wsample "
+              "(``--wsample-everywhere`` runs it on the others too). A "
+              "missing run, a missing row value or a garbled line of values.csv stops the table unless PARTIAL is "
+              "set, and then only missing runs are allowed, each of them listed at the top.", ""]
+    lines += list_table(["Variable", "Meaning"], [
+        ["BENCHES", "benches to run, with commas (default: every bench with corners)"],
+        ["WAYS", "ways to run, of wscale1, wsample2 and wscale2"],
+        ["CORNERS", "corners to run, of tt, ss_hot and ff_cold"],
+        ["BASE", "spec/values.csv of a whole ``signoff run``, which stands for the as-drawn runs"],
+        ["BASE_COMMIT", "the commit of that whole run, without which its state counts as unrecorded"],
+        ["PARTIAL", "list runs not made instead of stopping"],
+        ["TABLE_ONLY", "write the table from the runs kept, and run nothing"]])
     return "\n".join(lines)
 
 
@@ -469,7 +493,7 @@ def main(argv=None):
     parser.add_argument("--partial", action="store_true", help="list runs not made in the table instead of failing")
     parser.add_argument("--wsample-everywhere", action="store_true",
                         help="run the wsample 2 way on benches that wsample does not reach too")
-    parser.add_argument("--output", default=str(DOC))
+    parser.add_argument("--output", default=str(ROOT / DOC))
     args = parser.parse_args(argv)
 
     config = read_config()

@@ -176,3 +176,16 @@ def test_moved_is_change_of_margin(root):
     start = text.index("   * - ring_f_high_wire2x")
     # as drawn 6.0 at ss_hot (margin +1), doubled 4.8 (margin -0.2)
     assert text[start + 9] == "     - -0.2" and text[start + 10] == "     - -1.2"
+
+
+def test_wsample_run_kept_where_made(root):
+    out = root / "build" / "wire_loads"
+    place_all(out)
+    place(out, "wsample2", "tt", "wire_loads_drawn_tt.csv")
+    (out / "wsample2" / "ring" / "tt" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nring_f_low,tt wsample=2.0,1.9,GHz,schematic\n"
+        "ring_f_high,tt wsample=2.0,5.9,GHz,schematic\n")
+    rows, cells, runs, missing, netlists = wl.collect(config(), out=out, root=root)
+    assert (cells["ring_f_high", "wsample2"].value, cells["ring_f_high", "wsample2"].corner) == (5.9, "tt")
+    assert cells["ring_f_high", "wsample2"].note == "as drawn"
+    assert cells["ring_f_low", "wsample2"].value == 1.9
