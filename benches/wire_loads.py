@@ -54,13 +54,8 @@ class Row:
 
     @property
     def way(self):
-        """The one way a row with its own conditions belongs to, or None for a plain row."""
-        if not self.at:
-            return None
-        for way, changes in WAYS.items():
-            if changes and changes == self.at:
-                return way
-        raise TableError(f"row {self.name} has conditions {self.at} that match no way")
+        """The one way a row with its own conditions belongs to, or None."""
+        return next((way for way, changes in WAYS.items() if self.at and changes == self.at), None)
 
     def ways(self):
         return [self.way] if self.at else list(WAYS)
@@ -113,20 +108,28 @@ def rows_of(config):
                         entry.get("about", ""), entry.get("stretch", False), at,
                         tuple(entry.get("corners", CORNERS))))
     for row in rows:
-        row.way
+        if row.at and row.way is None:
+            raise TableError(f"row {row.name} has conditions {row.at} that match no way")
     return rows
 
 
 def reaches(config, bench, parameter, root=ROOT):
-    """Whether a parameter appears in any cell or file of a bench, so that it can move its figures."""
+    """Whether a parameter is named in a cell of the bench, its scripts and decks, or the modules and decks they name."""
     entry = next(one for one in config["bench"] if one["name"] == bench)
     schematic = config["library"].get("schematic", "circuits/{cell}.sp")
     cells = entry.get("cell", [])
     files = [root / schematic.format(cell=cell) for cell in ([cells] if isinstance(cells, str) else cells)]
-    for key in ("command", "deck", "post"):
-        files += [root / word for word in entry.get(key, "").split() if word.endswith((".py", ".sp"))]
+    scripts = [root / word for key in ("command", "deck", "post") for word in entry.get(key, "").split()
+               if word.endswith((".py", ".sp"))]
+    files += scripts
+    for script in scripts:
+        if script.exists():
+            text = script.read_text()
+            named = re.findall(r"\b(\w+\.sp)\b", text)
+            named += [f"{module}.py" for module in re.findall(r"^\s*(?:from|import)\s+(\w+)", text, re.M)]
+            files += [script.parent / name for name in named]
     pattern = re.compile(rf"\b{parameter}\b", re.I)
-    return any(pattern.search(path.read_text()) for path in files if path.exists())
+    return any(pattern.search(path.read_text()) for path in files if path.is_file())
 
 
 def git(*arguments, root=ROOT):
@@ -201,15 +204,18 @@ def read_values(path, rows_by_name):
         if len(line) != len(lines[0]):
             raise TableError(f"{path} line {number} has {len(line)} fields, not {len(lines[0])}")
         name, where, text = line[:3]
-        words = where.split()
+        # mismatch samples and statistics follow the conditions, as in "tt wscale=2.0 sample 3" or "tt, mean of 30 samples"
+        words = re.sub(r"\bsample \d+\b", "", where.split(",")[0]).split()
         try:
             value = float(text)
             changes = tuple(sorted((key.lower(), float(setting)) for key, setting in
                                    (word.split("=", 1) for word in words[1:])))
         except ValueError:
             raise TableError(f"{path} line {number} is garbled: {','.join(line)}") from None
-        if not words or not math.isfinite(value) or name not in rows_by_name:
+        if not words or not math.isfinite(value):
             raise TableError(f"{path} line {number} is garbled: {','.join(line)}")
+        if name not in rows_by_name:
+            raise TableError(f"{path} line {number} names row {name}, which the configuration does not hold")
         values.setdefault((name, words[0], changes), []).append(value)
         if len(line) > 4:
             netlists.add(line[4])

@@ -189,3 +189,29 @@ def test_wsample_run_kept_where_made(root):
     assert (cells["ring_f_high", "wsample2"].value, cells["ring_f_high", "wsample2"].corner) == (5.9, "tt")
     assert cells["ring_f_high", "wsample2"].note == "as drawn"
     assert cells["ring_f_low", "wsample2"].value == 1.9
+
+
+def test_row_conditions_outside_the_ways_fail():
+    entry = {"name": "ring_f_low_hot", "figure": "ring.f_low_ghz", "max": 2.5, "at": {"temp": 150}}
+    with pytest.raises(wl.TableError, match="match no way"):
+        wl.rows_of({"spec": [entry]})
+
+
+def test_where_with_samples_and_statistics(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "ring_f_low,tt wscale=2.0 sample 7,1.4,GHz,schematic\n"
+                    "ring_f_low,tt wscale=2.0 sample 8,1.5,GHz,schematic\n"
+                    "ring_f_high,\"ss_hot, mean of 30 samples\",5.5,GHz,schematic\n")
+    rows = {row.name: row for row in wl.rows_of(config())}
+    values, netlists = wl.read_values(path, rows)
+    assert values["ring_f_low", "tt", (("wscale", 2.0),)] == [1.4, 1.5]
+    assert values["ring_f_high", "ss_hot", ()] == [5.5]
+    assert netlists == {"schematic"}
+
+
+def test_row_outside_the_configuration_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nring_f_mid,tt,3.1,GHz,schematic\n")
+    with pytest.raises(wl.TableError, match="ring_f_mid, which the configuration does not hold"):
+        wl.read_values(path, {row.name: row for row in wl.rows_of(config())})
