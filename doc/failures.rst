@@ -215,6 +215,12 @@ Time step too small behind a loaded kit inverter
    more with the buffer. The divider bench drives the tap buffer from unloaded kit inverters,
    which changes the tap buffer's output edge by 0.1 ps at tt.
 
+Droop over its limit with doubled wire loads
+   With every wire load doubled the worst droop at ss_hot rose from 50.1 mV (7.53 %, q of the
+   fourth cell at N = 15) to 68.3 mV (10.27 %, q_pre of the third cell at N = 17), over the 10 %
+   of vdd that mmd_droop allows, while at tt and ff_cold it fell. The cause has not been studied
+   and the divider is unchanged. The miss stands in the wire-load table.
+
 Output buffer
 -------------
 
