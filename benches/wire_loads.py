@@ -284,6 +284,10 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
                         absent = True
                         continue
                     path = out / source / row.bench / corner / "spec" / "values.csv"
+                    if not path.is_file():
+                        record = json.loads(record_file.read_text())
+                        raise TableError(f"the {source} run of {row.bench} at {corner} left no values.csv "
+                                         f"(exit {record.get('exit')}, see {record_file.with_suffix('.log')})")
                     if path not in cache:
                         cache[path] = read_values(path, by_name)
                     values, kinds = cache[path]

@@ -132,7 +132,7 @@ def test_missing_values_file_fails(root):
     out = root / "build" / "wire_loads"
     place_all(out)
     (out / "wscale2" / "ring" / "tt" / "spec" / "values.csv").unlink()
-    with pytest.raises(wl.TableError, match="missing"):
+    with pytest.raises(wl.TableError, match="wscale2 run of ring at tt left no values.csv"):
         wl.collect(config(), out=out, root=root)
 
 
