@@ -303,16 +303,12 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
                 cells[row.name, way] = worst(row, found)
                 if stood_in:
                     cells[row.name, way].note = "as drawn"
-    seen = set()
     for way in WAYS:
         for bench_name in benches:
             for corner in CORNERS:
                 record_file = record_path(out, way, bench_name, corner)
                 if record_file.is_file() and not (way == "wscale1" and base_values is not None):
-                    record = json.loads(record_file.read_text())
-                    if (way, bench_name, corner) not in seen:
-                        seen.add((way, bench_name, corner))
-                        runs.append(record)
+                    runs.append(json.loads(record_file.read_text()))
     return rows, cells, runs, sorted(set(missing)), netlists
 
 
@@ -477,7 +473,8 @@ def table_text(rows, cells, runs, missing, config, netlists=()):
               "in CORNER.json, so a subset can be rerun and the table written again from all the runs kept. The "
               "state is a hash of the files in circuits/ and benches/. A table made from runs of different states "
               "says so at its top. The wsample 2 way is run only on benches whose cells or files name wsample "
-              "(``--wsample-everywhere`` runs it on the others too). A "
+              "(``--wsample-everywhere`` runs it on the others too, and signoff refuses it on a deck that never "
+              "uses wsample). A "
               "missing run, a missing row value or a garbled line of values.csv stops the table unless PARTIAL is "
               "set, and then only missing runs are allowed, each of them listed at the top.", ""]
     lines += list_table(["Variable", "Meaning"], [
