@@ -184,9 +184,9 @@ wscale = 2, sspd 164 to 181 s, fll 177 to 190 s, mmd 351 to 367 s (two processes
 ff_cold (two-run form). The taps bench has no rows and is not run by signoff; its own runs took 13
 to 16 s. The run took 2650 s of wall time on 8 cores (2594 s in the spec check), set by the loop
 at ff_cold, and about 190 CPU minutes. `make wire-loads` is not part of CI. Its runs of ring, taps,
-mmd, outbuf and fll as drawn and with wscale = 2 at every corner (two processes at once, while other
-benches shared the machine) took 5428 CPU s, and are listed with their CPU times in
-doc/wire_loads.rst.
+mmd, outbuf and fll as drawn and with wscale = 2 at every corner took 5428 CPU s, and those with
+wsample = 2 (all but outbuf) 3304 CPU s, two processes at once while other benches shared the
+machine. Each run is listed with its CPU time in doc/wire_loads.rst.
 
 ## Documents
 
