@@ -185,7 +185,7 @@ ff_cold (two-run form). The taps bench has no rows and is not run by signoff; it
 to 16 s. The run took 2650 s of wall time on 8 cores (2594 s in the spec check), set by the loop
 at ff_cold, and about 190 CPU minutes. `make wire-loads` is not part of CI. Its runs of ring, taps,
 mmd, outbuf and fll as drawn and with wscale = 2 at every corner took 5428 CPU s, and those with
-wsample = 2 (all but outbuf) 3304 CPU s, two processes at once while other benches shared the
+wsample = 2 (all but outbuf) 3300 CPU s, two processes at once while other benches shared the
 machine. Each run is listed with its CPU time in doc/wire_loads.rst.
 
 ## Documents
