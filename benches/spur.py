@@ -23,22 +23,38 @@ VCTRL_MARGIN = 0.15
 HARMONICS = 10
 STEPS_PER_PERIOD = 50
 # An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in,
-# and 4 ps did so once at ff_cold, so the detector runs fall back to finer ceilings then.
+# so the detector runs fall back to finer ceilings then.
 STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
+# ff_cold stops at 4 ps (2.5 GHz at vdd - 0.15 V), and at 3 ps with nominal wire loads, so those
+# runs start at the ceiling known to converge instead of paying for the aborted runs.
+FIRST_CEILING = {("ff_cold", 1.0): 2e-12, ("ff_cold", 2.0): 3e-12}
 REF_DELAY = 1.0e-9
 HELD_STOP = REF_DELAY + 1.1e-9
+HELD_MARGIN = 0.1e-9
 RELEASE = 0.7e-9
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 LEAD = 0.3e-9
 GRID = 1e-12
 BALANCE_STEPS = (6e-12, 16e-12)
+# Slope of the window current against the ring offset between 6 and 16 ps early, read from
+# earlier runs of this bench (A/s, by corner and target). It only places the second balance run,
+# and a corner missing here measures it with both bracket runs.
+DETECTOR_SLOPE = {"tt": {2.5e9: 2.25e3, 5.0e9: 2.35e3}, "ss_hot": {2.5e9: 1.05e3, 5.0e9: 1.3e3},
+                  "ff_cold": {2.5e9: 3.9e3, 5.0e9: 3.8e3}}
+REFINE_SHARE = 0.1
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
 KVCO_SPAN = 0.03
 KVCO_PERIODS = 2
 NEAR_SHARE = 0.5
 PROBE_BANDS = (0, ring.BANDS - 1)
+# Bands found nearest each target in earlier runs of this bench, by corner and wscale, as
+# (2.5 GHz at 0.15 V, at vdd - 0.15 V, 5.0 GHz at 0.15 V, at vdd - 0.15 V). They only start the
+# search, which still moves to the band within half a band step, and a run missing here probes.
+KNOWN_BANDS = {("tt", 1.0): (14, 19, 3, 6), ("tt", 2.0): (14, 19, 2, 5),
+               ("ss_hot", 1.0): (7, 10, 0, 2), ("ss_hot", 2.0): (7, 9, 0, 1),
+               ("ff_cold", 1.0): (28, 31, 8, 13), ("ff_cold", 2.0): (27, 31, 7, 13)}
 # The probes only place the bands, so they skip the bank settling hold of the ring bench.
 PROBE_PERIODS = 3
 
@@ -141,6 +157,23 @@ def predicted_band(frequency_fast, frequency_slow, target, bands=ring.BANDS):
     return int(np.clip(round(share * (bands - 1)), 0, bands - 1))
 
 
+def band_step(band_a, frequency_a, band_b, frequency_b):
+    """Mean band step of the ring period between two bands measured at one window end."""
+    frequency_a, frequency_b = wf._number(frequency_a, "frequency"), wf._number(frequency_b, "frequency")
+    if band_a == band_b or frequency_a <= 0 or frequency_b <= 0:
+        raise ValueError("the band step needs two bands of positive frequency")
+    step = (1 / frequency_a - 1 / frequency_b) / (band_a - band_b)
+    if step <= 0:
+        raise ValueError(f"band {max(band_a, band_b)} is not slower than band {min(band_a, band_b)}")
+    return float(step)
+
+
+def next_band(band, distance, bands=ring.BANDS):
+    """Band to try next, a whole number of band steps toward the target, at least one."""
+    jump = max(1, int(round(abs(distance))))
+    return int(np.clip(band - np.sign(distance) * jump, 0, bands - 1))
+
+
 def band_distance(frequency, target, step):
     """Distance from frequency to target in band steps of the ring period, positive when slow."""
     return (1 / frequency - 1 / target) / step
@@ -150,14 +183,14 @@ def band_distance(frequency, target, step):
 
 def environment():
     keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_RSPREAD",
-            "SIGNOFF_WSCALE")
+            "SIGNOFF_WSCALE", "SIGNOFF_CORNER")
     missing = [key for key in keys if not os.environ.get(key)]
     if missing:
         raise RuntimeError("not run by signoff, missing " + " ".join(missing))
     return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"]),
             "rspread": float(os.environ["SIGNOFF_RSPREAD"]),
-            "wscale": float(os.environ["SIGNOFF_WSCALE"])}
+            "wscale": float(os.environ["SIGNOFF_WSCALE"]), "corner": os.environ["SIGNOFF_CORNER"]}
 
 
 def step_for(tvco, ceiling):
@@ -194,14 +227,37 @@ def simulate(setup, decks):
         return {name: job.result() for name, job in jobs.items()}
 
 
-def held_run(tvco, toff, vstart):
+def held_run(tvco, toff, vstart, stop=HELD_STOP):
     return {"tvco": tvco, "toff": toff, "vstart": vstart, "release": 2 * HELD_STOP,
-            "ring_gates": 0.0, "stop": HELD_STOP}
+            "ring_gates": 0.0, "stop": stop}
 
 
 def sample_error(data, vdd):
     _, _, sample, _, _ = sspd.first_cycle(data, vdd)
     return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
+
+
+def held_stop(data, vdd):
+    """Stop of a balance run, a margin past the end of the window current's integral."""
+    *_, pump_fall = sspd.first_cycle(data, vdd)
+    return min(pump_fall + sspd.SETTLE_AFTER_WINDOW + HELD_MARGIN, HELD_STOP)
+
+
+def predicted_zero(offset, current, slope):
+    """Offset at which a current of the given slope against the offset would cross zero."""
+    offset, current, slope = (wf._number(value, name) for value, name in
+                              ((offset, "offset"), (current, "current"), (slope, "slope")))
+    if slope <= 0:
+        raise ValueError("the detector slope must be positive")
+    return offset - current / slope
+
+
+def closed_in(first, second, share=REFINE_SHARE):
+    """True when the second balance current is within share of the first in magnitude."""
+    first, second = wf._number(first, "first current"), wf._number(second, "second current")
+    if first == 0:
+        return True
+    return abs(second) <= share * abs(first)
 
 
 # balance
@@ -210,37 +266,53 @@ def balance(setup, ends):
     """Ring offset at the balance point for every target and window end.
 
     The first run of a target puts the tap crossing on the sampling instant.
-    Two held runs at each end, with the ring earlier than that, give a
-    secant, and a third run at its zero gives the final secant through the
-    two points nearest zero current.
+    A held run 16 ps earlier than that and a second at the zero that the
+    detector's known slope predicts give a secant. A third run at its zero
+    follows when the second current is over a tenth of the first, and the
+    balance is the zero of the secant through the two points nearest zero
+    current.
     """
     vdd = setup["vdd"]
     first = simulate(setup, {f"locate{index}": [held_run(1 / target, 0.0, ends[0])]
                              for index, target in enumerate(TARGETS)})
-    bases = {target: float(np.mod(sample_error(first[f"locate{index}"][0], vdd), 1 / target))
-             for index, target in enumerate(TARGETS)}
+    bases, stops = {}, {}
+    for index, target in enumerate(TARGETS):
+        data = first[f"locate{index}"][0]
+        bases[target] = float(np.mod(sample_error(data, vdd), 1 / target))
+        stops[target] = held_stop(data, vdd)
     keys = [(target, end) for target in TARGETS for end in ends]
     points = {key: [] for key in keys}
 
     def measure(offsets, name):
         decks = {}
         for index, target in enumerate(TARGETS):
-            decks[f"{name}{index}"] = [dict(held_run(1 / target, toff, end), key=(target, end))
-                                       for end in ends for toff in offsets[(target, end)]]
+            decks[f"{name}{index}"] = [dict(held_run(1 / target, toff, end, stops[target]),
+                                            key=(target, end))
+                                       for end in ends for toff in offsets.get((target, end), [])]
         results = simulate(setup, decks)
         for deck, runs in decks.items():
-            for run, data in zip(runs, results[deck]):
+            for run, data in zip(runs, results.get(deck, [])):
                 points[run["key"]].append((run["toff"], sspd.window_current(data, vdd),
                                            sample_error(data, vdd)))
 
-    measure({key: [bases[key[0]] - step for step in BALANCE_STEPS] for key in keys}, "bracket")
-    measure({key: [zero_offset([point[0] for point in points[key]],
-                               [point[1] for point in points[key]])] for key in keys}, "refine")
+    def secant(key):
+        return zero_offset([point[0] for point in points[key]], [point[1] for point in points[key]])
+
+    slopes = DETECTOR_SLOPE.get(setup["corner"])
+    if slopes:
+        measure({key: [bases[key[0]] - BALANCE_STEPS[1]] for key in keys}, "early")
+        measure({key: [predicted_zero(*points[key][0][:2], slopes[key[0]])] for key in keys},
+                "predicted")
+        refine = [key for key in keys if not closed_in(points[key][0][1], points[key][1][1])]
+    else:
+        measure({key: [bases[key[0]] - step for step in BALANCE_STEPS] for key in keys}, "bracket")
+        refine = keys
+    measure({key: [secant(key)] for key in refine}, "refine")
+
     offsets = {}
     for target, end in keys:
         found = points[(target, end)]
-        offsets[(target, end)] = zero_offset([point[0] for point in found],
-                                             [point[1] for point in found])
+        offsets[(target, end)] = secant((target, end))
         print(f"balance {target / 1e9:.1f} GHz at {end:.3f} V: "
               + ", ".join(f"{(toff - bases[target]) * 1e12:+.2f} ps {current * 1e9:.2f} nA "
                           f"(error {error * 1e12:.2f} ps)" for toff, current, error in found)
@@ -278,9 +350,8 @@ def measure_gain(bench, run):
     return {"frequency": frequency, "kvco": gain, "tau": bench.time_constants(run)[0]}
 
 
-def ring_gains(setup, ends):
-    """Gain and vctrl load of the band nearest each target at each window end."""
-    bench = ring.Bench(setup["folder"], setup["header"], setup["netlist"], setup["vdd"])
+def probe_bands(bench, setup, ends):
+    """Frequencies of bands 0 and 31 at each window end, from short ring runs."""
     probes = {}
     for band in PROBE_BANDS:
         shortest, longest = ring.END_PERIODS[band]
@@ -290,35 +361,58 @@ def ring_gains(setup, ends):
             run["file"] = f"ring_probe{band:02d}_{position}.txt"
             probes[(band, position)] = run
     bench.simulate(bench.decks(list(probes.values()), "ring_probe"))
-    ends_f = {band: [bench.curve(probes[(band, position)])[0] for position in range(len(ends))]
-              for band in PROBE_BANDS}
+    return {(band, end): bench.curve(probes[(band, position)])[0]
+            for band in PROBE_BANDS for position, end in enumerate(ends)}
 
+
+def ring_gains(setup, ends):
+    """Gain and vctrl load of the band nearest each target at each window end."""
+    bench = ring.Bench(setup["folder"], setup["header"], setup["netlist"], setup["vdd"])
     cases = [(target, position, end) for target in TARGETS for position, end in enumerate(ends)]
-    fast, slow = PROBE_BANDS
-    steps = {end: (1 / ends_f[slow][position] - 1 / ends_f[fast][position]) / (slow - fast)
-             for position, end in enumerate(ends)}
-    chosen = {(target, end): predicted_band(ends_f[fast][position], ends_f[slow][position], target)
-              for target, position, end in cases}
+    frequencies = {}
+    known = KNOWN_BANDS.get((setup["corner"], setup["wscale"]))
+    if known:
+        chosen = {(target, end): band for (target, _, end), band in zip(cases, known)}
+    else:
+        frequencies = probe_bands(bench, setup, ends)
+        fast, slow = PROBE_BANDS
+        chosen = {(target, end): predicted_band(frequencies[(fast, end)], frequencies[(slow, end)],
+                                                target)
+                  for target, _, end in cases}
+
+    def step_at(end):
+        found = sorted((band, frequency) for (band, at), frequency in frequencies.items() if at == end)
+        return band_step(*found[0], *found[-1])
+
+    def guess(band, end, target):
+        found = [(abs(band - other), other, frequency)
+                 for (other, at), frequency in frequencies.items() if at == end]
+        if len(found) < 2:
+            return target
+        _, nearest, frequency = min(found)
+        return 1 / (1 / frequency + (band - nearest) * step_at(end))
+
     measured = {}
     for _ in range(4):
         runs = {}
         for target, position, end in cases:
             band = chosen[(target, end)]
-            if (band, end) in measured:
-                continue
-            guess = 1 / (1 / ends_f[fast][position] + band * steps[end])
-            runs[(band, end)] = gain_run(bench, band, end, guess, f"ring_b{band:02d}_{position}.txt")
+            if (band, end) not in measured and (band, end) not in runs:
+                runs[(band, end)] = gain_run(bench, band, end, guess(band, end, target),
+                                             f"ring_b{band:02d}_{position}.txt")
         if not runs:
             break
         bench.simulate(bench.decks(list(runs.values()), "ring_gain"))
-        measured.update({key: measure_gain(bench, run) for key, run in runs.items()})
+        for key, run in runs.items():
+            measured[key] = measure_gain(bench, run)
+            frequencies.setdefault(key, measured[key]["frequency"])
         settled = True
         for target, position, end in cases:
             band = chosen[(target, end)]
-            distance = band_distance(measured[(band, end)]["frequency"], target, steps[end])
+            distance = band_distance(measured[(band, end)]["frequency"], target, step_at(end))
             if abs(distance) <= NEAR_SHARE:
                 continue
-            neighbour = int(np.clip(band - np.sign(distance), 0, ring.BANDS - 1))
+            neighbour = next_band(band, distance)
             if (neighbour, end) in measured:
                 other = measured[(neighbour, end)]["frequency"]
                 if abs(other - target) < abs(measured[(band, end)]["frequency"] - target):
@@ -395,7 +489,8 @@ def main():
     spent = cpu_seconds()
     gains = ring_gains(setup, ends)
     print(f"cpu of the ring runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    for ceiling in STEP_CEILINGS:
+    first = FIRST_CEILING.get((setup["corner"], setup["wscale"]), STEP_CEILINGS[0])
+    for ceiling in [value for value in STEP_CEILINGS if value <= first]:
         setup["ceiling"] = ceiling
         try:
             locked = lock_cases(setup, ends, gains)

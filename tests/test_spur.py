@@ -160,6 +160,64 @@ def test_gain_rejects_bad_curve(levels, frequencies):
         spur.gain_at(levels, frequencies)
 
 
+def test_predicted_zero_of_known_slope():
+    assert spur.predicted_zero(-16e-12, 30e-9, 2e3) == pytest.approx(-31e-12, abs=1e-17)
+    assert spur.predicted_zero(-16e-12, -10e-9, 2e3) == pytest.approx(-11e-12, abs=1e-17)
+
+
+@pytest.mark.parametrize("bad", [(-16e-12, 30e-9, 0.0), (-16e-12, 30e-9, -2e3),
+                                 (-16e-12, np.nan, 2e3), (None, 30e-9, 2e3)])
+def test_predicted_zero_rejects_bad_input(bad):
+    with pytest.raises(ValueError):
+        spur.predicted_zero(*bad)
+
+
+@pytest.mark.parametrize("first, second, closed", [
+    (30e-9, 2e-9, True), (30e-9, -2e-9, True), (2e-9, 30e-9, False), (-30e-9, 4e-9, False),
+    (0.0, 5e-9, True)])
+def test_second_balance_current_closed_in(first, second, closed):
+    assert spur.closed_in(first, second) is closed
+
+
+def test_closed_in_rejects_garbled_current():
+    with pytest.raises(ValueError):
+        spur.closed_in(30e-9, np.nan)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_band_step_of_linear_period(order):
+    fast, step = 1 / 8e9, 20e-12
+    points = [(3, 1 / (fast + 3 * step)), (19, 1 / (fast + 19 * step))]
+    if order:
+        points.reverse()
+    assert spur.band_step(*points[0], *points[1]) == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [(3, 5e9, 3, 4e9), (3, 4e9, 19, 5e9), (3, 5e9, 19, 0.0),
+                                 (3, np.nan, 19, 2.5e9)])
+def test_band_step_rejects_bad_bands(bad):
+    with pytest.raises(ValueError):
+        spur.band_step(*bad)
+
+
+@pytest.mark.parametrize("band, distance, expected", [
+    (10, 0.7, 9), (10, -0.7, 11), (10, 3.4, 7), (10, -2.6, 13), (1, 4.0, 0), (30, -3.0, 31)])
+def test_next_band_moves_toward_target(band, distance, expected):
+    assert spur.next_band(band, distance) == expected
+
+
+def test_held_stop_follows_the_pump_window():
+    time = np.arange(0, 2.3e-9, 1e-12)
+    ref = np.where(time > 1.0e-9, 0.7, 0.0)
+    smp = np.where((time > 1.02e-9) & (time < 1.13e-9), 0.7, 0.0)
+    pump = np.where((time > 1.43e-9) & (time < 1.54e-9), 0.7, 0.0)
+    data = {"time": time, "v(ref)": ref, "v(smp)": smp, "v(pump)": pump}
+    stop = spur.held_stop(data, 0.7)
+    assert stop == pytest.approx(1.54e-9 + 0.15e-9 + spur.HELD_MARGIN, abs=2e-12)
+    late = dict(data, **{"v(pump)": np.where((time > 1.43e-9) & (time < 1.99e-9), 0.7, 0.0)})
+    assert spur.held_stop(late, 0.7) == pytest.approx(spur.HELD_STOP)
+
+
 def test_predicted_band_from_linear_period():
     fast, step = 1 / 8e9, 20e-12
     for band in (0, 7, 19, 31):
