@@ -285,7 +285,8 @@ Time step too small at 2.5 GHz
    A step of a 50th of the ring period (8 ps at 2.5 GHz) aborted at a kit inverter of the ring
    stand-in. The step is at most 4 ps, and at ff_cold a balance run aborted even so at 2.5 GHz.
    After such an abort the balance and lock runs are made again with a 3 ps and then a 2 ps
-   ceiling.
+   ceiling. The aborted attempts cost 114 CPU s at ff_cold, so that corner now starts at 2 ps
+   (3 ps with wscale = 2), and the fallback stays for other cases.
 
 Balance run too short at ss_hot
    With doubled wire loads at ss_hot the pump window closed later than 0.75 ns after the
@@ -296,7 +297,17 @@ Bench over its CPU budget
    The first complete bench took 227 CPU s at tt with a 2 ps step. The 4 ps step, band probes
    without the bank-settling hold and ring gain runs of two levels brought it to 159 s at tt, and
    the third balance run, needed for the balance, took it back to 164 to 205 s at tt and ss_hot.
-   It is still over the 120 s that a run may take, and the rest is listed as open.
+   The ceiling chosen up front at ff_cold, the second balance run placed by the detector's slope,
+   shorter balance runs and a band search without probes then brought the six runs from 164 to
+   387 s down to 135 to 192 s. Every run is still over the 120 s that a run may take, because the
+   four lock runs alone take 65 to 114 s, and the rest is listed as open.
+
+Secant through a far balance point
+   With the second balance run placed by the detector's slope, a third run was first made only
+   when the second current was over half the first. At tt with wscale = 2 (5.0 GHz at 0.55 V) the
+   secant through the run 16 ps early (-10.8 nA) and the second run (-1.4 nA) put the ring 0.4 ps
+   from the zero, and that case read -78.8 dBc against -76.3 dBc before. A third run now follows
+   when the second current is over a tenth of the first, which moved that case to -76.8 dBc.
 
 Closed loop
 -----------

@@ -68,23 +68,30 @@ reference edge.
 Procedure
 ---------
 
-**Ring gain.** Bands 0 and 31 run at each window end in benches/ring_tuning.sp for three of their
-slowest plausible periods. The band expected nearest each target follows from their periods, taken
-as linear in the band code. That band then runs from 30 mV below the window end to 30 mV above it,
-after the 1.5 ns hold of the ring bench that lets the bank nodes settle, and the frequency is read
-over two periods at each level. Kvco is the slope between the two levels, and the frequency at the
-window end is their mean. The band is kept when that frequency lies within half a mean band step
-(in period) of the target, and otherwise its neighbour runs and the nearer of the two is kept. The
+**Ring gain.** The search starts from the bands that earlier runs of the bench found nearest
+each target at that corner and wire load, listed in the bench. A band runs from 30 mV below the
+window end to 30 mV above it, after the 1.5 ns hold of the ring bench that lets the bank nodes
+settle, and the frequency is read over two periods at each level. Kvco is the slope between the
+two levels, and the frequency at the window end is their mean. The mean band step (in period) at
+a window end follows from the two bands measured there. The band is kept when its frequency lies
+within half a band step of the target. Otherwise the band that many whole steps nearer runs, and
+the nearer of two neighbours is kept. For a corner without listed bands, bands 0 and 31 run first
+at each window end in benches/ring_tuning.sp for three of their slowest plausible periods, and
+the first band and the band step follow from their periods, taken as linear in the band code. The
 ring's vctrl capacitance is the time constant of vctrl after the step, divided by 10 kohm times
 rspread, less the 5 fF wire.
 
 **Balance.** In a balance run out is clamped at the window end, and the average current into out
-over one reference period is the charge from the reference edge to 0.15 ns after the pump window,
-as in the detector bench. A first run with toff = 0 finds the tap crossing nearest the sampling
-instant. Two runs with the ring 6 and 16 ps earlier than that give a secant, its zero is run as a
-third point, and the balance is the zero of the secant through the two points nearest zero
-current. The two window ends are searched separately, because the pump's zero-input current
-differs between them.
+over one reference period is the charge from the reference edge to 0.15 ns after the pump
+window, as in the detector bench. A first run with toff = 0 finds the tap crossing nearest the
+sampling instant and the end of the pump window, and every later balance run stops 0.1 ns after
+the end of that integral (at most 1.1 ns after the reference edge). A run with the ring 16 ps
+earlier than the crossing is followed by one at the zero predicted by the detector's slope, and
+a third run at the zero of their secant follows when the second current is more than a tenth of
+the first. The balance is the zero of the secant through the two points nearest zero current.
+The slopes, from earlier runs of this bench, only place the second run. A corner without them
+runs the ring 6 and 16 ps early and then at their secant's zero. The two window ends are searched
+separately, because the pump's zero-input current differs between them.
 
 **Lock.** The clamp opens at 0.7 ns and the first reference edge comes at 1.0 ns. One reference
 cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The drift is
@@ -129,9 +136,9 @@ Results
 -------
 
 Every figure below comes from the schematic, in the run
-``signoff sim -j 1 signoff/jasfab.toml spur --corner tt,ss_hot,ff_cold`` at commit 858eea5, which
-runs each corner with nominal wire loads and again with wscale = 2 for ref_spur_wire2x. The
-sideband at 250 MHz was the largest of the ten in every case.
+``signoff sim -j 1 signoff/jasfab.toml spur --corner tt,ss_hot,ff_cold`` at commit 2be2bca, which
+runs each corner with nominal wire loads and again with wscale = 2 for ref_spur_wire2x, one run
+at a time. The sideband at 250 MHz was the largest of the ten in every case.
 
 .. list-table:: Reference spur, worst case of each run
    :header-rows: 1
@@ -141,33 +148,37 @@ sideband at 250 MHz was the largest of the ten in every case.
      - ss_hot
      - ff_cold
    * - ref_spur_dbc
-     - -83.2
+     - -83.3
      - -79.6
-     - -76.5
+     - -76.2
    * - Worst case
      - 2.5 GHz at 0.55 V
      - 5.0 GHz at 0.515 V
      - 5.0 GHz at 0.585 V
    * - Ripple at 250 MHz (uV)
-     - 61.8
-     - 43.7
-     - 86.2
+     - 61.5
+     - 43.6
+     - 89.6
    * - Kvco (GHz/V)
-     - 0.560
-     - 1.198
-     - 0.866
+     - 0.553
+     - 1.199
+     - 0.867
    * - ref_spur_dbc, wscale = 2
-     - -76.3
-     - -76.0
-     - -71.5
+     - -76.8
+     - -75.6
+     - -71.4
    * - Worst case, wscale = 2
      - 5.0 GHz at 0.55 V
      - 2.5 GHz at 0.515 V
      - 5.0 GHz at 0.585 V
+   * - Ripple at 250 MHz (uV), wscale = 2
+     - 65.4
+     - 129.9
+     - 158.6
    * - CPU (s), wscale 1 and 2
-     - 205, 172
-     - 164, 181
-     - 387, 309
+     - 162, 135
+     - 149, 147
+     - 192, 149
 
 .. list-table:: Sideband at 250 MHz of every case (dBc), nominal wire loads
    :header-rows: 1
@@ -177,31 +188,97 @@ sideband at 250 MHz was the largest of the ten in every case.
      - ss_hot
      - ff_cold
    * - 2.5 GHz, 0.15 V
-     - -104.3 (band 14, 0.261 GHz/V)
-     - -93.8 (band 7, 0.574 GHz/V)
-     - -105.6 (band 28, 0.115 GHz/V)
+     - -95.9 (band 14, 0.266 GHz/V)
+     - -93.5 (band 7, 0.574 GHz/V)
+     - -102.2 (band 28, 0.117 GHz/V)
    * - 2.5 GHz, vdd - 0.15 V
-     - -83.2 (band 19, 0.560 GHz/V)
-     - -98.2 (band 10, 0.617 GHz/V)
-     - -81.8 (band 31, 0.496 GHz/V)
+     - -83.3 (band 19, 0.553 GHz/V)
+     - -86.1 (band 10, 0.605 GHz/V)
+     - -81.1 (band 31, 0.541 GHz/V)
    * - 5.0 GHz, 0.15 V
-     - -85.6 (band 3, 0.507 GHz/V)
-     - -81.2 (band 0, 1.086 GHz/V)
-     - -94.0 (band 8, 0.234 GHz/V)
+     - -85.9 (band 3, 0.499 GHz/V)
+     - -81.3 (band 0, 1.080 GHz/V)
+     - -95.7 (band 8, 0.219 GHz/V)
    * - 5.0 GHz, vdd - 0.15 V
-     - -84.6 (band 6, 1.078 GHz/V)
-     - -79.6 (band 2, 1.198 GHz/V)
-     - -76.5 (band 13, 0.866 GHz/V)
+     - -84.5 (band 6, 1.078 GHz/V)
+     - -79.6 (band 2, 1.199 GHz/V)
+     - -76.2 (band 13, 0.867 GHz/V)
 
 Every row is met with more than 36 dB to spare. Kvco at a window end is well below the slope
 near the middle of the window, because the tuning slope of a band falls toward both ends. Two
 chosen bands lie far from their target because no band reaches it at that end: band 0 at ss_hot
-runs at 5.15 GHz at 0.15 V, and band 31 at ff_cold at 2.93 GHz at vdd - 0.15 V.
+runs at 5.14 GHz at 0.15 V, and band 31 at ff_cold at 2.92 GHz at vdd - 0.15 V.
 
-At ff_cold the balance and lock runs aborted with a time step too small at 4 ps, and with nominal
-wire loads also at 3 ps, so they ran at 2 ps with nominal wire loads and at 3 ps with doubled
-ones. That, and a machine shared with other simulations, sets the CPU figures, which are all above
-the 120 s that a run of this bench may take.
+CPU time
+--------
+
+The run at commit 858eea5 took 205, 164 and 387 CPU s at tt, ss_hot and ff_cold, and 172, 181
+and 309 s with wscale = 2. Four changes brought it to the figures above:
+
+* At ff_cold the balance and lock runs start at a 2 ps ceiling (3 ps with wscale = 2), because
+  4 ps stopped with a time step too small there (2.5 GHz at vdd - 0.15 V) and 3 ps did so with
+  nominal wire loads. The runs no longer pay for the aborted attempts, and the fallback to finer
+  ceilings is kept.
+* The second balance run of each case is placed by the detector's slope instead of a run 6 ps
+  early, and a third follows only where the second is not near zero current. A run takes 12 to
+  14 held runs in all, the two that locate the crossing among them, against 14.
+* Balance runs after the first stop 0.1 ns after the end of the charge integral instead of 1.1 ns
+  after the reference edge.
+* The band search starts from the bands found in earlier runs, which saves the four probe runs
+  of bands 0 and 31 and usually the neighbour's gain run.
+
+In the run above the ring runs took 17 to 25 s, the balance runs 50 to 59 s and the lock runs 65
+to 114 s (the last at ff_cold with a 2 ps step). Every run is still over the 120 s that a run
+may take. The four lock runs alone (8.8 ns each, one settling and one measured reference cycle
+after a 1 ns start) cost 65 to 114 s, because the step is held at 4 ps or less and every time
+point takes 2 to 3 ms of device evaluation for about 270 transistors. Going below 100 s would
+need a shorter lock run, which the settled measured cycle does not allow, or a larger step,
+which aborts at 2.5 GHz.
+
+Comparison with the earlier balance
+-----------------------------------
+
+The worst figure of each run moved by less than 1 dB between the two runs, and so did its ripple
+at 250 MHz.
+
+.. list-table:: Worst case of each run, commit 858eea5 against commit 2be2bca
+   :header-rows: 1
+
+   * - Run
+     - ref_spur_dbc (dBc)
+     - Ripple at 250 MHz (uV)
+     - Balance of the worst case (ps)
+   * - tt
+     - -83.19, -83.35
+     - 61.8, 61.5
+     - -23.23, -23.22
+   * - tt, wscale = 2
+     - -76.33, -76.78
+     - 68.8, 65.4
+     - -11.21, -11.14
+   * - ss_hot
+     - -79.60, -79.61
+     - 43.7, 43.6
+     - -16.42, -16.42
+   * - ss_hot, wscale = 2
+     - -76.03, -75.63
+     - 124.2, 129.9
+     - -35.68, -36.02
+   * - ff_cold
+     - -76.53, -76.18
+     - 86.2, 89.6
+     - -15.21, -15.31
+   * - ff_cold, wscale = 2
+     - -71.47, -71.40
+     - 155.5, 158.6
+     - -7.91, -7.92
+
+The cases away from the worst moved further, up to 8.4 dB (tt, 2.5 GHz at 0.15 V, from -104.3
+to -95.9 dBc), where the balance moved by 0.3 ps. Near the balance the ripple at 250 MHz does
+not have its minimum at zero window current, so a fraction of a picosecond changes a small
+ripple by a large ratio. The new balance lies nearer zero current (the point nearest zero is
+within 3.2 nA in every case, against up to 35 nA before). Kvco of band 31 at ff_cold rose from 0.496 to 0.541 GHz/V, because its gain
+run now takes its step from the 2.5 GHz target instead of the probed 2.93 GHz.
 
 Known limits
 ------------
@@ -215,10 +292,11 @@ so the measured cycle reads about 2 dB above the later ones. This was checked at
 corner alone.
 
 The balance comes from the first cycle of a clamped run. In the measured cycle of the lock run
-vctrl still drifts, by 1.8 to 10.6 mV/us with nominal wire loads and by up to 37 mV/us with
+vctrl still drifts, by 2.0 to 10.6 mV/us with nominal wire loads and by up to 37.5 mV/us with
 doubled ones (ss_hot, 2.5 GHz at 0.515 V), either from a residual imbalance or from the path still
 settling. The drift is removed before the harmonics are taken, but the ripple rises steeply with
-the distance from the balance (an error of 14 ps tripled it at tt), so each figure carries that
+the distance from the balance (an error of 14 ps tripled it at tt), and a move of 0.3 ps changed
+a small ripple by a factor of 2.6 (tt, 2.5 GHz at 0.15 V), so each figure carries that
 uncertainty.
 
 The pump runs at the middle trim code alone. Kvco and the ring's vctrl capacitance come from the
