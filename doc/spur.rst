@@ -235,6 +235,13 @@ point takes 2 to 3 ms of device evaluation for about 270 transistors. Going belo
 need a shorter lock run, which the settled measured cycle does not allow, or a larger step,
 which aborts at 2.5 GHz.
 
+The figures depend on the load of the shared machine (a load average of 6 to 8 on its 8 cores
+during these runs). The bench was also run once at tt outside signoff, with the header and
+netlist of the run above and a corner name missing from the bench's tables, so that it probed
+the bands and bracketed the balance at 6 and 16 ps. It gave -83.19 dBc, the figure of commit
+858eea5, in 139 CPU s (ring 35 s, balance 44 s, lock 59 s). Its four lock runs match those of
+the signoff run in length and step, and took 59 s against 78 s there.
+
 Comparison with the earlier balance
 -----------------------------------
 
