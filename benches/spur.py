@@ -25,8 +25,8 @@ STEPS_PER_PERIOD = 50
 # An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in,
 # so the detector runs fall back to finer ceilings then.
 STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
-# ff_cold stops at 4 ps (2.5 GHz at vdd - 0.15 V), and at 3 ps with nominal wire loads, so those
-# runs start at the ceiling known to converge instead of paying for the aborted runs.
+# At ff_cold the 2.5 GHz runs stopped at 4 ps, and once at 3 ps with nominal wire loads, so that
+# corner starts at the ceiling that converged instead of paying for the aborted runs.
 FIRST_CEILING = {("ff_cold", 1.0): 2e-12, ("ff_cold", 2.0): 3e-12}
 REF_DELAY = 1.0e-9
 HELD_STOP = REF_DELAY + 1.1e-9
