@@ -231,7 +231,8 @@ In the run above the ring runs took 17 to 25 s, the balance runs 50 to 59 s and 
 to 114 s (the last at ff_cold with a 2 ps step). Every run is still over the 120 s that a run
 may take. The four lock runs alone (8.8 ns each, one settling and one measured reference cycle
 after a 1 ns start) cost 65 to 114 s, because the step is held at 4 ps or less and every time
-point takes 2 to 3 ms of device evaluation for about 270 transistors. Going below 100 s would
+point takes three to four Newton iterations of about 2 ms, nearly all of it in the models of
+about 290 transistors (ngspice's rusage of ff_cold lock runs). Going below 100 s would
 need a shorter lock run, which the settled measured cycle does not allow, or a larger step,
 which aborts at 2.5 GHz.
 
@@ -254,7 +255,7 @@ at 250 MHz.
    * - Run
      - ref_spur_dbc (dBc)
      - Ripple at 250 MHz (uV)
-     - Balance of the worst case (ps)
+     - Balance offset of the worst case (ps)
    * - tt
      - -83.19, -83.35
      - 61.8, 61.5
@@ -284,8 +285,10 @@ The cases away from the worst moved further, up to 8.4 dB (tt, 2.5 GHz at 0.15 V
 to -95.9 dBc), where the balance moved by 0.3 ps. Near the balance the ripple at 250 MHz does
 not have its minimum at zero window current, so a fraction of a picosecond changes a small
 ripple by a large ratio. The new balance lies nearer zero current (the point nearest zero is
-within 3.2 nA in every case, against up to 35 nA before). Kvco of band 31 at ff_cold rose from 0.496 to 0.541 GHz/V, because its gain
-run now takes its step from the 2.5 GHz target instead of the probed 2.93 GHz.
+within 3.2 nA in every case, against up to 35 nA before). Kvco of band 31 at ff_cold rose from
+0.496 to 0.541 GHz/V, because its gain run now takes its step from the 2.5 GHz target instead of
+the probed 2.93 GHz. The balance offset is the ring's delay from the position that puts its tap
+crossing on the sampling instant.
 
 Known limits
 ------------
