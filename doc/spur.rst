@@ -232,9 +232,9 @@ to 114 s (the last at ff_cold with a 2 ps step). Every run is still over the 120
 may take. The four lock runs alone (8.8 ns each, one settling and one measured reference cycle
 after a 1 ns start) cost 65 to 114 s, because the step is held at 4 ps or less and every time
 point takes three to four Newton iterations of about 2 ms, nearly all of it in the models of
-about 290 transistors (ngspice's rusage in ff_cold lock decks of the bench run by hand). Going below 100 s would
-need a shorter lock run, which the settled measured cycle does not allow, or a larger step,
-which aborts at 2.5 GHz.
+about 290 transistors (ngspice's rusage in ff_cold lock decks of the bench run by hand). Going
+below 100 s would need a shorter lock run, which the settled measured cycle does not allow, or a
+larger step, which aborts at 2.5 GHz.
 
 The figures depend on the load of the shared machine (a load average of 6 to 8 on its 8 cores
 during these runs). The bench was also run once at tt outside signoff, with the header and
