@@ -8,9 +8,10 @@ Nq_in_up_ck q_in ci q_in_top vdd pmos_lvt l=21n nfin=2 $ 2 fins: clock device pl
 Nq_in_dn_q q_in q q_in_foot vss nmos_lvt l=21n nfin=2 $ 2 fins: toggle pull-down, as the pull-up
 Nq_in_dn_mo q_in_foot mo vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the toggle pull-down
 Nq_in_dn_pb q_in_foot pb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the toggle pull-down
-Nq_pre_up q_pre ci vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: q_in rises as the clock falls and shares q_pre with the discharged foot, and 1 fin let q_pre dip 82 mV at ss_hot with doubled wire loads
+Nq_pre_up q_pre ci vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: precharge has a whole clock phase, and a weak one limits the output glitch at the falling edge
 Nq_pre_dn q_pre q_in q_pre_foot vss nmos_lvt l=21n nfin=2 $ 2 fins: evaluate stack, twice the precharge
 Nq_pre_ck q_pre_foot ci vss vss nmos_lvt l=21n nfin=2 $ 2 fins: in series with the evaluate device
+Nq_foot_up q_pre_foot ci vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the foot at vdd while the clock is low, so q_in rising at the falling edge takes no charge off q_pre
 Nq_out_up q q_pre vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: q drives six gates
 Nq_out_ck q ci q_out_foot vss nmos_lvt l=21n nfin=2 $ 2 fins: as the q pull-up
 Nq_out_dn q_out_foot q_pre vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the q pull-up
@@ -21,9 +22,10 @@ Nm_in_up_q m_in_mid q m_in_top vdd pmos_lvt l=21n nfin=2 $ 2 fins: as the mi dev
 Nm_in_up_ck m_in ci m_in_mid vdd pmos_lvt l=21n nfin=2 $ 2 fins: as the mi device
 Nm_in_dn_mi m_in mi vss vss nmos_lvt l=21n nfin=1 $ 1 fin: parallel pull-downs, either alone is enough
 Nm_in_dn_q m_in q vss vss nmos_lvt l=21n nfin=1 $ 1 fin: parallel pull-downs, either alone is enough
-Nm_pre_up m_pre ci vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: refills the charge that m_pre shares with its foot at the falling edge, as in the state flop
+Nm_pre_up m_pre ci vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slow precharge, as in the state flop
 Nm_pre_dn m_pre m_in m_pre_foot vss nmos_lvt l=21n nfin=2 $ 2 fins: as the state flop
 Nm_pre_ck m_pre_foot ci vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the state flop
+Nm_foot_up m_pre_foot ci vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as the state flop
 Nm_out_up m m_pre vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: m drives one inverter
 Nm_out_ck m ci m_out_foot vss nmos_lvt l=21n nfin=1 $ 1 fin: m drives one inverter
 Nm_out_dn m_out_foot m_pre vss vss nmos_lvt l=21n nfin=1 $ 1 fin: m drives one inverter
