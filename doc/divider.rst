@@ -107,6 +107,11 @@ with ext low N = 16 + p, where p is the program word p3 p2 p1 p0. fb is the seco
 output, inverted by a kit INVx2, and cnt is the second cell's output through a kit BUFx2. With
 p0 = p1 = 0 the first two cells divide by two, and cnt is exactly fvco/4 for the band counter.
 
+Each cell holds two TSPC flops, one for the state and one for the modulus. The foot of each flop's
+evaluate stack is precharged to vdd with the held node while the clock is low. Without it, an
+input that rises as the clock falls joins the held node to a foot that the clock device has just
+discharged, and the held node dips before the precharge restores it.
+
 .. list-table::
    :header-rows: 1
 
@@ -138,11 +143,12 @@ Droop is read in the N x 250 MHz runs, which give each cell the lowest clock it 
 one fb period after the start. It is read on the precharged and output nodes of both flops of every
 cell. Each held level is read 25 ps before the node next crosses vdd/2, so clock feedthrough that
 has decayed by then does not count. The worst departure from its rail over all nodes and all N is
-mmd_droop (at most 10 % of vdd). Runs start from zero with uic, because the dynamic cells have no DC
-operating point with a static clock. The step is at most 3 ps, because steps of 4 ps and more have
-aborted in the kit cells' input networks.
+mmd_droop (at most 10 % of vdd). The last stretch of a record has no crossing after it and is read
+at the record's end, which can fall on a clock edge. Runs start from zero with uic, because the
+dynamic cells have no DC operating point with a static clock. The step is at most 3 ps, because
+steps of 4 ps and more have aborted in the kit cells' input networks.
 
-.. list-table:: Divider bench, schematic, ``signoff sim signoff/jasfab.toml mmd --corner CORNER``
+.. list-table:: Divider bench, schematic, ``signoff sim signoff/jasfab.toml mmd --corner CORNER``, as drawn and with ``--at wscale=2``, circuits of commit d793ae3
    :header-rows: 1
 
    * - Figure
@@ -162,22 +168,40 @@ aborted in the kit cells' input networks.
      - 0
      - 0
    * - Worst droop (% of vdd)
-     - 2.85
-     - 7.53
-     - 2.47
+     - 2.97
+     - 7.81
+     - 2.63
+   * - Worst droop with wscale 2 (% of vdd)
+     - 2.00
+     - 5.65
+     - 1.70
    * - Divider power at N = 20 and 5.0 GHz (mW)
-     - 0.0099
-     - 0.0088
-     - 0.0119
+     - 0.0120
+     - 0.0106
+     - 0.0142
    * - CPU of the bench (s, two processes)
-     - 307
-     - 375
-     - 290
+     - 374
+     - 328
+     - 360
+   * - CPU of the bench with wscale 2 (s)
+     - 456
+     - 385
+     - 341
 
-The worst droop is on q_pre of the third cell at N = 19 at tt (20.0 mV), on q_pre of the first cell
-at N = 17 at ff_cold (18.2 mV), and on q of the fourth cell at N = 15 at ss_hot (50.1 mV). Below N =
-16 the fourth cell still runs but is left out of the chain, so the row is stricter than the divider
-needs there. CPU times were taken while other benches shared the machine.
+As drawn, the worst droop is on q_pre of the third cell at N = 16 at tt (20.8 mV), on q_pre of the
+third cell at N = 19 at ff_cold (19.4 mV), and on q of the fourth cell at N = 15 at ss_hot
+(51.9 mV). With wscale 2 it is on q_pre of the first cell at N = 17 at tt (14.0 mV) and ff_cold
+(12.5 mV), and on q of the fourth cell at N = 15 at ss_hot (37.5 mV). Every count is exact with
+wscale 2 as well. The worst case at ss_hot is a held-low q that leaks up through a long clock
+phase, so more wire capacitance lowers it. Below N = 16 the fourth cell still runs but is left out
+of the chain, so the row is stricter than the divider needs there. CPU times were taken while
+other benches shared the machine.
+
+At the crossings, with the same circuits, every count is exact and the worst droop is 2.98 %
+(19.8 mV on q_pre of the first cell at N = 17, 469 CPU s) with ``--corner ss_hot --at temp=-40``,
+and 7.41 % (49.3 mV on q of the fourth cell at N = 15, 400 CPU s) with ``--corner ff_cold --at
+temp=125 --at vdd=0.665``. The divider is counted there at 1.1 times the crossing's own ring top
+(8.17 and 8.78 GHz).
 
 Output buffer
 -------------
@@ -237,6 +261,6 @@ runs.
 Not run
 -------
 
-The crossings and doubled wire loads have not been run with the full-swing drive. The band
-search counts cnt at trial bands whose ring frequency lies below 2.5 GHz, and no bench has
-counted the divider there.
+The divider has not been run at the two crossings with passives at +20 % and -20 % since the foot
+precharge was added. The band search counts cnt at trial bands whose ring frequency lies below
+2.5 GHz, and no bench has counted the divider there.

@@ -218,8 +218,16 @@ Time step too small behind a loaded kit inverter
 Droop over its limit with doubled wire loads
    With every wire load doubled the worst droop at ss_hot rose from 50.1 mV (7.53 %, q of the
    fourth cell at N = 15) to 68.3 mV (10.27 %, q_pre of the third cell at N = 17), over the 10 %
-   of vdd that mmd_droop allows, while at tt and ff_cold it fell. The cause has not been studied
-   and the divider is unchanged. The miss stands in the wire-load table.
+   of vdd that mmd_droop allows, while at tt and ff_cold it fell. The 68.3 mV was read at the
+   end of the record, which fell on a falling edge of that cell's clock. As the clock falls,
+   q_in rises and joins q_pre to the foot of the evaluate stack, which the clock device has just
+   discharged, and q_pre dipped by up to 82 mV (68 mV as drawn) before the 1-fin precharge
+   restored it. Doubled wire loads gave the foot a larger share of the charge. A 2-fin precharge
+   cut the dip to 49 mV but doubled the leakage onto a held-low q_pre, which raised the figure as
+   drawn to 8.13 %. A 1-fin pmos now holds the foot of each flop at vdd while the clock is low.
+   In a run of the bench's deck at N = 17 at ss_hot with doubled wire loads the dip at the
+   falling edge is now 23 mV, and the bench reads 5.65 % with doubled wire loads and 7.81 % as
+   drawn.
 
 Output buffer
 -------------
