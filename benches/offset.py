@@ -1,0 +1,613 @@
+"""Offset bench: static phase error of the detector path over 30 mismatch seeds.
+
+Every transistor of the tap buffer, pulser, sampler, gmpump and lockdet (with
+the kit flip-flop inside lockdet) gets its own delvtrand, drawn with sigma
+15 mV over the root of its fin count. The kit inverters that stand in for the
+ring, the reference distribution and the inwin load are not drawn.
+
+The timing error is in ring timing: the sampling instant minus the tap's
+rising zero crossing one ring period earlier, carried one period on. The
+crossing under the sample is not used, because the tracking sampler pulls
+it towards the sampling instant. The static phase error is that error where
+the average current into out is zero.
+
+Each seed's path runs one short transient through its sampling instant, which
+gives its held voltages. The pumps and lock detectors of all seeds then run
+as .dc sweeps of their held inputs along the timing error, at both ends of
+the vctrl window. What a .dc cannot show (window edges, settling, kick-back
+during the window) is taken from a full transient of the seedless path, and
+the worst seed is checked by a full transient at its own lock points.
+"""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import mismatch  # noqa: E402
+import ngspice_run  # noqa: E402
+import waveforms as wf  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "offset"
+SEEDS = tuple(range(1, 31))
+PATH = {"xtap": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
+        "xgmpump": "gmpump", "xlockdet": "lockdet"}
+TREF = 4e-9
+TVCO = 200e-12
+STEP = 2e-12
+REF_FIRST = 0.5e-9
+REF_GAP = 1.6e-9
+OUT_STEP = 0.9e-9
+SHORT_STOP = 0.27e-9
+FULL_STOP = 0.95e-9
+HELD_AFTER = 80e-12
+SETTLE_AFTER_WINDOW = 0.15e-9
+VCTRL_MARGIN = 0.15
+SLOPE_STEP_PS = 4.0
+PLACE_LIMIT_PS = 40.0
+HISTORY_STEP = 0.02
+SWEEP_PS = 30.0
+SWEEP_STEP_PS = 2.0
+CHECKED_SEEDS = 2
+MIDDLE_CODE = 8
+WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)", "i(vout)", "v(ref)"]
+
+
+def environment():
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise RuntimeError("not run by signoff, missing " + " ".join(missing))
+    return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+# figures
+
+def ring_error(sample, t, vdiff, period=TVCO):
+    """Sampling instant minus the rising zero crossing of vdiff one period before, plus the period.
+
+    The crossing used is the last one more than three quarters of a period
+    before the sample, when the sampler is holding and does not load the tap.
+    """
+    rising = wf.crossings(t, vdiff, 0.0, "rise")
+    earlier = rising[rising < sample - 0.75 * period]
+    if earlier.size < 1:
+        raise ValueError("no tap crossing a period before the sample")
+    return float(sample - (earlier[-1] + period))
+
+
+def tap_error(sample, t, vdiff, period=TVCO):
+    """Sampling instant minus the rising zero crossing of vdiff within a quarter period of it."""
+    rising = wf.crossings(t, vdiff, 0.0, "rise")
+    near = rising[np.abs(rising - sample) < period / 4]
+    if near.size != 1:
+        raise ValueError(f"{near.size} tap crossings within a quarter period of the sample")
+    return float(sample - near[0])
+
+
+def spe_ps(error_ps, current_na, kd_na_per_ps):
+    """Timing error (ps) at which a current measured at error_ps would be zero, through Kd.
+
+    A positive current (sourcing) comes from a late ring, so the zero lies at
+    a larger error: the characteristic falls with slope -Kd.
+    """
+    if not np.isfinite(kd_na_per_ps) or kd_na_per_ps <= 0:
+        raise ValueError(f"Kd must be positive, got {kd_na_per_ps}")
+    if not (np.isfinite(error_ps) and np.isfinite(current_na)):
+        raise ValueError("error and current must be finite")
+    return float(error_ps + current_na / kd_na_per_ps)
+
+
+def worst(figures):
+    """Key and value of the largest magnitude in a {key: value} map."""
+    if not figures:
+        raise ValueError("no figures to pick a worst from")
+    values = {key: float(value) for key, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("a figure is not finite")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
+
+
+def sweep_zero(error_ps, current_na):
+    """Timing error (ps) where a swept current changes from sourcing to sinking, and the slope there.
+
+    The current must change sign exactly once, from positive to negative, as
+    the error rises.
+    """
+    error = np.asarray(error_ps, dtype=float)
+    current = np.asarray(current_na, dtype=float)
+    if error.ndim != 1 or error.shape != current.shape or error.size < 3:
+        raise ValueError("need three or more swept points of equal length")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(current))):
+        raise ValueError("non-finite point in the sweep")
+    if np.any(np.diff(error) <= 0):
+        raise ValueError("the sweep is not increasing")
+    positive = current > 0
+    changes = np.flatnonzero(positive[:-1] != positive[1:])
+    if changes.size != 1:
+        raise ValueError(f"the swept current changes sign {changes.size} times, needs 1")
+    k = changes[0]
+    if not positive[k]:
+        raise ValueError("the swept current goes from sinking to sourcing: wrong sign")
+    slope = (current[k + 1] - current[k]) / (error[k + 1] - error[k])
+    return float(error[k] - current[k] / slope), float(slope)
+
+
+def level_at(error_ps, values, at_ps, vdd):
+    """1 when a logic node of a sweep is high at the point nearest at_ps; mid-rail counts as low."""
+    error = np.asarray(error_ps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if error.shape != values.shape or error.size < 1:
+        raise ValueError("logic sweep and its scale differ in length")
+    if not error[0] <= at_ps <= error[-1]:
+        raise ValueError(f"lock point {at_ps:.2f} ps is outside the sweep")
+    return int(values[int(np.argmin(np.abs(error - at_ps)))] > 0.8 * vdd)
+
+
+def steady_held(first, history, memory):
+    """Held voltage that repeated samples converge to, from one sample after a known history.
+
+    Each sample keeps the fraction memory of the voltage held before it,
+    because the sampler shares its charge with a weakly driven tap.
+    """
+    memory = np.asarray(memory, dtype=float)
+    if not np.all((memory >= 0) & (memory < 1)):
+        raise ValueError(f"sampler memory {memory} is outside 0 to 1")
+    return (np.asarray(first, dtype=float) - memory * np.asarray(history, dtype=float)) / (1 - memory)
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name (scale first)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path.name} was not written")
+    lines = path.read_text().strip().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path.name} holds no rows")
+    header = [word.lower() for word in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise ValueError(f"{path.name} line {number}: {len(words)} fields, header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path.name} line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path.name} holds a non-finite value")
+    table = {"scale": data[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{name} missing from {path.name}")
+        table[name] = data[:, header.index(name.lower())]
+    return table
+
+
+SEED_LINE = re.compile(r"^seed (\d+) (low|high): spe (\S+) ps, dc (\S+) ps, inwin (\S+)$")
+
+
+def seed_lines(text):
+    """Per-seed figures from the bench's log, keyed by (seed, end); a garbled seed line raises."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("seed "):
+            continue
+        match = SEED_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"garbled seed line: {line!r}")
+        try:
+            record = {"spe_ps": float(match[3]), "dc_ps": float(match[4]), "inwin": int(match[5])}
+        except ValueError:
+            raise ValueError(f"garbled seed line: {line!r}") from None
+        if record["inwin"] not in (0, 1) or not np.isfinite(record["spe_ps"]):
+            raise ValueError(f"garbled seed line: {line!r}")
+        found[(int(match[1]), match[2])] = record
+    if not found:
+        raise ValueError("no seed lines in the log")
+    return found
+
+
+# decks
+
+def code_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def path_knobs(vdd, toff, delay, history, full):
+    """alterparam lines of path.sp and the stop time for one run."""
+    ref_second = REF_FIRST + REF_GAP + delay
+    values = {"toff": float(np.mod(toff, TVCO)), "ref_first": REF_FIRST, "ref_second": ref_second,
+              "out_step": REF_FIRST + OUT_STEP, "vout_first": VCTRL_MARGIN,
+              "vout_second": vdd - VCTRL_MARGIN, "hold_p": history[0], "hold_n": history[1]}
+    values.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
+    stop = ref_second + FULL_STOP if full else REF_FIRST + SHORT_STOP
+    return [f"alterparam {name}={value:.6g}" for name, value in values.items()], stop
+
+
+def dc_copy(text, cell, name):
+    """A .subckt of text renamed, with its flip-flop replaced by a 1 Gohm tie of its output.
+
+    The flip-flop only latches the window; with its clock static it gives
+    the .dc no operating point worth the time, so the .dc copies leave it out.
+    """
+    cells = mismatch.subcircuits(text)
+    if cell.lower() not in cells:
+        raise ValueError(f"{cell} is not in the netlist")
+    lines = cells[cell.lower()]
+    out = [" ".join([".subckt", name] + lines[0].split()[2:])]
+    latches = 0
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0].lower() == "xlatch":
+            out.append(f"Rlatch_tie {words[5]} {words[1]} 1e9")
+            latches += 1
+        else:
+            out.append(line)
+    if latches != 1:
+        raise ValueError(f"{cell} has {latches} latches, expected 1")
+    return out + [f".ends {name}"]
+
+
+def seed_block(label, offset, gmpump_cell, lockdet_cell):
+    """One seed's pump and lock detector on their own held inputs and ammeter."""
+    k = label
+    return [f"* seed {k}",
+            f"Vhp_{k} hp_{k} hp_base {offset[0]:.6e}",
+            f"Vhn_{k} hn_{k} hn_base {offset[1]:.6e}",
+            f"Nbias_gm_{k} ib_gm_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+            f"Nbias_det_{k} ib_det_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+            f"xgmpump_{k} vdd 0 hp_{k} hn_{k} pump pumpb en ib_gm_{k} t0 t1 t2 t3 out_{k} {gmpump_cell}",
+            f"Vout_{k} out_{k} out_level 0",
+            f"xlockdet_{k} vdd 0 hp_{k} hn_{k} pumpb en ib_det_{k} inwin_{k} {lockdet_cell}"]
+
+
+def average_current(sweep, width, span, correction_na=0.0):
+    """Average current into out along a sweep: open window for its width, closed for the rest."""
+    return (np.asarray(sweep["open_na"]) * width / TREF + correction_na
+            + sweep["closed_na"] * (TREF - span) / TREF)
+
+
+# bench
+
+class Bench:
+    def __init__(self, setup):
+        self.setup = setup
+        self.vdd = setup["vdd"]
+        self.folder = Path(setup["folder"])
+        self.ends = ("low", "high")
+        self.levels = {"low": VCTRL_MARGIN, "high": self.vdd - VCTRL_MARGIN}
+        self.base_netlist = Path(setup["netlist"])
+        self.base_deck = DECKS / "path.sp"
+        self.names = {}
+
+    def write_seed(self, seed):
+        """Netlist and deck of one seed in the run folder, its drawn copies appended."""
+        text = self.base_netlist.read_text()
+        copies, names, _ = mismatch.mismatch_netlist(text, PATH, seed, f"_s{seed}")
+        (self.folder / f"cells_seed{seed}.spice").write_text(text.rstrip() + "\n\n" + copies)
+        (self.folder / f"path_seed{seed}.sp").write_text(
+            mismatch.renamed_instances(self.base_deck.read_text(), PATH, names))
+        self.names[seed] = names
+        return copies
+
+    def path_run(self, name, seed, toff, history, delay=0.0, full=False):
+        """One transient of the path, one sample or two (low end, then high end)."""
+        if seed is None:
+            netlist, deck = self.base_netlist, self.base_deck
+        else:
+            netlist, deck = self.folder / f"cells_seed{seed}.spice", self.folder / f"path_seed{seed}.sp"
+        knobs, stop = path_knobs(self.vdd, toff, delay, history, full)
+        lines = [f"offset {name}", f".include {self.setup['header']}", f".include {netlist}",
+                 f".include {deck}", ".option method=trap", ".control", "set num_threads=1",
+                 "set wr_singlescale", "set wr_vecnames"] + knobs + [
+                 "reset", f"tran {STEP} {stop:.4e} 0 {STEP} uic",
+                 f"wrdata {name}.txt " + " ".join(WAVES), ".endc", ".end"]
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        ngspice_run.run(path, self.folder / f"{name}.log")
+        data = wf.read_wrdata(self.folder / f"{name}.txt", WAVES)
+        return [self.sample_figures(data, event) for event in self.events(data, 2 if full else 1)]
+
+    def events(self, data, count):
+        t = data["time"]
+        refs = wf.crossings(t, data["v(ref)"], self.vdd / 2, "rise")
+        if refs.size != count:
+            raise ValueError(f"{refs.size} reference edges in the run, expected {count}")
+        found = []
+        for k, start in enumerate(refs):
+            end = refs[k + 1] if k + 1 < refs.size else t[-1]
+            edges = {}
+            for signal, edge in (("v(smp)", "fall"), ("v(pump)", "rise"), ("v(pump)", "fall")):
+                times = wf.crossings(t, data[signal], self.vdd / 2, edge)
+                times = times[(times > start) & (times < end)]
+                if signal == "v(pump)" and count == 1 and times.size == 0:
+                    edges[edge if signal == "v(pump)" else "sample"] = None
+                    continue
+                if times.size != 1:
+                    raise ValueError(f"{signal} has {times.size} {edge} edges after reference edge {k + 1}")
+                edges[edge if signal == "v(pump)" else "sample"] = float(times[0])
+            found.append({"ref": float(start), **edges})
+        return found
+
+    def sample_figures(self, data, event):
+        t = data["time"]
+        sample = event["sample"]
+        vdiff = data["v(vp)"] - data["v(vn)"]
+        figures = {"error_ps": ring_error(sample, t, vdiff) * 1e12,
+                   "tap_error_ps": tap_error(sample, t, vdiff) * 1e12,
+                   "held": np.array([np.interp(sample + HELD_AFTER, t, data["v(hp)"]),
+                                     np.interp(sample + HELD_AFTER, t, data["v(hn)"])]),
+                   "delay_ps": (sample - event["ref"]) * 1e12}
+        if sample + HELD_AFTER > t[-1]:
+            raise ValueError("the run ends before the held voltage is read")
+        if event["fall"] is not None:
+            end = event["fall"] + SETTLE_AFTER_WINDOW
+            if end > t[-1]:
+                raise ValueError("the run ends before the pump window has settled")
+            charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
+            inwin = float(np.interp(end, t, data["v(inwin)"]))
+            if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
+                raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
+            figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
+                            "width": event["fall"] - event["rise"], "inwin": int(inwin > self.vdd / 2)})
+        return figures
+
+    def parallel(self, jobs):
+        """Run (name, seed, toff, history, delay, full) jobs on two processes, results in order."""
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            futures = [pool.submit(self.path_run, *job) for job in jobs]
+            return [future.result() for future in futures]
+
+    def dc_sweeps(self, name, line, copies, netlists, error_range):
+        """As sweeps_once, run again from the other end of the sweep when the first point has no
+        operating point, which happens for some seeds."""
+        try:
+            return self.sweeps_once(name, line, copies, netlists, error_range, False)
+        except ngspice_run.SimulationError as exc:
+            print(f"{name}: {str(exc).splitlines()[0]}; sweeping from the other end", file=sys.stderr)
+            return self.sweeps_once(f"{name}_reversed", line, copies, netlists, error_range, True)
+
+    def sweeps_once(self, name, line, copies, netlists, error_range, reverse):
+        """Pump current and lockdet window of every copy along the error, at both window ends."""
+        blocks = []
+        for label, (offset, gmpump_cell, lockdet_cell) in copies.items():
+            blocks += seed_block(label, offset, gmpump_cell, lockdet_cell)
+        knobs = {"hp_ref": line["held"][0], "hn_ref": line["held"][1], "hp_slope": line["slope"][0],
+                 "hn_slope": line["slope"][1], "error_ref": line["error_ps"]}
+        knobs.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
+        labels = list(copies)
+        currents = " ".join(f"i(vout_{k})" for k in labels)
+        windows = " ".join(f"v(xlockdet_{k}.win)" for k in labels)
+        low, high = error_range
+        sweep = (f"dc verror {high:.4f} {low:.4f} {-SWEEP_STEP_PS}" if reverse
+                 else f"dc verror {low:.4f} {high:.4f} {SWEEP_STEP_PS}")
+        control = []
+        for end in self.ends:
+            control += [f"alter vout_level dc={self.levels[end]:.4f}",
+                        f"alter vpump_level dc={self.vdd:.4f}", "alter vpumpb_level dc=0", sweep,
+                        f"wrdata {name}_{end}.txt {currents} {windows}",
+                        "alter vpump_level dc=0", f"alter vpumpb_level dc={self.vdd:.4f}",
+                        f"dc verror {line['error_ps']:.4f} {line['error_ps'] + SWEEP_STEP_PS:.4f} "
+                        f"{SWEEP_STEP_PS}",
+                        f"wrdata {name}_{end}_closed.txt {currents}"]
+        control += [f"alter vhp_{k} dc=0" for k in labels] + [f"alter vhn_{k} dc=0" for k in labels]
+        for end in self.ends:
+            control += [f"alter vout_level dc={self.levels[end]:.4f}",
+                        f"alter vpump_level dc={self.vdd:.4f}", "alter vpumpb_level dc=0",
+                        f"dc verror {line['error_ps']:.4f} {line['error_ps'] + SWEEP_STEP_PS:.4f} "
+                        f"{SWEEP_STEP_PS}",
+                        f"wrdata {name}_{end}_pump.txt {currents}"]
+        for end in self.ends:
+            for suffix in ("", "_closed", "_pump"):
+                (self.folder / f"{name}_{end}{suffix}.txt").unlink(missing_ok=True)
+        lines = [f"offset {name}", f".include {self.setup['header']}"]
+        lines += [f".include {path}" for path in netlists]
+        lines += [f".include {DECKS / 'back_dc.sp'}"] + blocks + [
+            ".option klu rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
+        lines += control + [".endc", ".end"]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        run_dc(deck, self.folder / f"{name}.log")
+        result = {}
+        for end in self.ends:
+            names = [f"i(vout_{k})" for k in labels] + [f"v(xlockdet_{k}.win)" for k in labels]
+            table = read_table(self.folder / f"{name}_{end}.txt", names)
+            order = np.argsort(table["scale"])
+            table = {key: values[order] for key, values in table.items()}
+            closed = read_table(self.folder / f"{name}_{end}_closed.txt", names[:len(labels)])
+            pump = read_table(self.folder / f"{name}_{end}_pump.txt", names[:len(labels)])
+            for k in labels:
+                # i(vout_k) is positive when the pump sources into out_k, as i(vout) in the transient
+                result[(k, end)] = {"error": table["scale"], "open_na": table[f"i(vout_{k})"] * 1e9,
+                                    "win": table[f"v(xlockdet_{k}.win)"],
+                                    "closed_na": float(closed[f"i(vout_{k})"][0] * 1e9),
+                                    "pump_na": float(pump[f"i(vout_{k})"][0] * 1e9)}
+        return result
+
+
+def run_dc(deck, log):
+    """Run a .dc deck; singular-matrix warnings of gmin stepping pass when the run completes.
+
+    Every other problem that ngspice_run finds still fails the run.
+    """
+    try:
+        return ngspice_run.run(deck, log)
+    except ngspice_run.SimulationError:
+        text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+        if not text.strip():
+            raise
+        problems = [line for line in ngspice_run.log_problems(text)
+                    if not line.lower().startswith("warning: singular matrix")]
+        if problems:
+            raise
+        return text
+
+
+def cpu_seconds(started):
+    finished = os.times()
+    return sum(getattr(finished, key) - getattr(started, key)
+               for key in ("user", "system", "children_user", "children_system"))
+
+
+def main():
+    setup = environment()
+    started = os.times()
+    bench = Bench(setup)
+    vdd = bench.vdd
+    figures = {}
+    guess = np.array([0.23 * vdd, 0.23 * vdd])
+
+    # seedless placement: a sample on the ring's crossing, then the held line and the sampler memory
+    first = bench.path_run("place", None, 0.0, guess)[0]
+    toff = first["error_ps"] * 1e-12
+    placed, moved = bench.parallel([("place_near", None, toff, first["held"]),
+                                    ("place_step", None, toff - SLOPE_STEP_PS * 1e-12, first["held"])])
+    placed, moved = placed[0], moved[0]
+    slope = (moved["held"] - placed["held"]) / (moved["error_ps"] - placed["error_ps"])
+    shift = float(-(placed["held"][0] - placed["held"][1]) / (slope[0] - slope[1]))
+    shift = float(np.clip(shift, -PLACE_LIMIT_PS, PLACE_LIMIT_PS))
+    toff -= shift * 1e-12
+    history = placed["held"] + slope * shift
+    centre, step, remembered = bench.parallel([
+        ("centre", None, toff, history),
+        ("centre_step", None, toff - SLOPE_STEP_PS * 1e-12, history),
+        ("centre_memory", None, toff, history + HISTORY_STEP)])
+    centre, step, remembered = centre[0], step[0], remembered[0]
+    memory = (remembered["held"] - centre["held"]) / HISTORY_STEP
+    for side, value in zip(("p", "n"), memory):
+        figures[f"sampler_memory_{side}"] = value
+    held = steady_held(centre["held"], history, memory)
+    held_step = steady_held(step["held"], history, memory)
+    line = {"error_ps": centre["error_ps"], "held": held,
+            "slope": (held_step - held) / (step["error_ps"] - centre["error_ps"])}
+    tap_gain = (step["tap_error_ps"] - centre["tap_error_ps"]) / (step["error_ps"] - centre["error_ps"])
+    figures["tap_error_gain"] = tap_gain
+
+    # every seed's sample from the same history and ring offset
+    copies_text = {seed: bench.write_seed(seed) for seed in SEEDS}
+    shorts = bench.parallel([(f"short_seed{seed}", seed, toff, history) for seed in SEEDS])
+    shorts = {seed: result[0] for seed, result in zip(SEEDS, shorts)}
+
+    # .dc of every pump and lock detector, the seed's held offset on its inputs, one deck a seed
+    # because ngspice needs minutes for the operating point of all of them in one deck
+    base_text = bench.base_netlist.read_text()
+    (bench.folder / "dc_seed0.spice").write_text("\n".join(dc_copy(base_text, "lockdet", "lockdet_dc0")) + "\n")
+    jobs = {0: ({0: ((0.0, 0.0), "gmpump", "lockdet_dc0")}, [bench.base_netlist, bench.folder / "dc_seed0.spice"])}
+    offsets = {0: np.zeros(2)}
+    for seed in SEEDS:
+        own = steady_held(shorts[seed]["held"], history, memory)
+        at_own = line["held"] + line["slope"] * (shorts[seed]["error_ps"] - line["error_ps"])
+        offsets[seed] = own - at_own
+        names = bench.names[seed]
+        copy = bench.folder / f"dc_seed{seed}.spice"
+        copy.write_text("\n".join(dc_copy(copies_text[seed], names["xlockdet"], f"lockdet_dc{seed}")) + "\n")
+        jobs[seed] = ({seed: (tuple(offsets[seed]), names["xgmpump"], f"lockdet_dc{seed}")},
+                      [bench.base_netlist, bench.folder / f"cells_seed{seed}.spice", copy])
+    error_range = (line["error_ps"] - SWEEP_PS, line["error_ps"] + SWEEP_PS)
+    sweeps = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(bench.dc_sweeps, f"dc_seed{seed}", line, copies, files, error_range)
+                   for seed, (copies, files) in jobs.items()]
+        for future in futures:
+            sweeps.update(future.result())
+
+    # seedless lock points from the .dc, then a full transient there for what the .dc leaves out
+    # the window's width and span are not known before the first full run, so the first guess
+    # of the lock points takes the window open for a fortieth of the period and closed elsewhere
+    width = {end: TREF / 40 for end in bench.ends}
+    predicted = {end: sweep_zero(sweeps[(0, end)]["error"],
+                                 average_current(sweeps[(0, end)], width[end], TREF / 6))[0]
+                 for end in bench.ends}
+    history_lock = line["held"] + line["slope"] * (predicted["low"] - line["error_ps"])
+    full = bench.path_run("full_seedless", None, toff - (predicted["low"] - centre["error_ps"]) * 1e-12,
+                          history_lock, (predicted["high"] - predicted["low"]) * 1e-12, True)
+    full = dict(zip(bench.ends, full))
+    correction, span, kd, systematic = {}, {}, {}, {}
+    for end in bench.ends:
+        width[end], span[end] = full[end]["width"], full[end]["span"]
+        sweep = sweeps[(0, end)]
+        at_run = float(np.interp(full[end]["error_ps"], sweep["error"],
+                                 average_current(sweep, width[end], span[end])))
+        correction[end] = full[end]["current_na"] - at_run
+        kd[end] = -sweep_zero(sweep["error"], average_current(sweep, width[end], span[end], correction[end]))[1]
+        systematic[end] = spe_ps(full[end]["tap_error_ps"], full[end]["current_na"], kd[end] / tap_gain)
+        figures[f"loaded_tap_delay_{end}_ps"] = full[end]["error_ps"] - full[end]["tap_error_ps"]
+        figures[f"kd_{end}_na_per_ps"] = kd[end]
+        figures[f"window_correction_{end}_na"] = correction[end]
+        figures[f"systematic_{end}_ps"] = systematic[end]
+        figures[f"inwin_systematic_{end}"] = full[end]["inwin"]
+    figures["spe_systematic_ps"] = abs(worst(systematic)[1])
+
+    # every seed's lock point, its part from the pump alone, and inwin there
+    spe, dc_part, inwin, lock_zero = {}, {}, {}, {}
+    for end in bench.ends:
+        seedless = sweeps[(0, end)]
+        lock_0 = sweep_zero(seedless["error"], average_current(seedless, width[end], span[end], correction[end]))[0]
+        lock_zero[end] = lock_0
+        for seed in SEEDS:
+            sweep = sweeps[(seed, end)]
+            lock = sweep_zero(sweep["error"], average_current(sweep, width[end], span[end], correction[end]))[0]
+            spe[(seed, end)] = systematic[end] + lock - lock_0
+            inwin[(seed, end)] = level_at(sweep["error"], sweep["win"], lock, vdd)
+            dc_part[(seed, end)] = (sweep["pump_na"] - seedless["pump_na"]) * width[end] / TREF / kd[end]
+
+    # full transients of the two worst seeds at their own .dc lock points, whose residual
+    # currents correct their figures through Kd
+    ranked = sorted(SEEDS, key=lambda seed: -max(abs(spe[(seed, end)]) for end in bench.ends))
+    jobs = []
+    for seed in ranked[:CHECKED_SEEDS]:
+        targets = {end: spe[(seed, end)] - systematic[end] + lock_zero[end] for end in bench.ends}
+        seed_history = line["held"] + line["slope"] * (targets["low"] - line["error_ps"]) + offsets[seed]
+        seed_toff = toff - (targets["low"] - shorts[seed]["error_ps"]) * 1e-12
+        jobs.append((f"full_seed{seed}", seed, seed_toff, seed_history,
+                     (targets["high"] - targets["low"]) * 1e-12, True))
+    residual, agree = {}, 1
+    for seed, results in zip(ranked[:CHECKED_SEEDS], bench.parallel(jobs)):
+        for end, result in zip(bench.ends, results):
+            target = spe[(seed, end)] - systematic[end] + lock_zero[end]
+            residual[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - target
+            agree &= int(result["inwin"] == inwin[(seed, end)])
+            spe[(seed, end)] += residual[(seed, end)]
+            inwin[(seed, end)] = result["inwin"]
+    figures["check_residual_max_ps"] = abs(worst(residual)[1])
+    figures["check_inwin_agrees"] = agree
+
+    for seed in SEEDS:
+        for end in bench.ends:
+            print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
+                  f"inwin {inwin[(seed, end)]}", file=sys.stderr)
+    (worst_seed, worst_end), spe_max = worst(spe)
+    figures["spe_max_ps"] = abs(spe_max)
+    figures["spe_worst_seed"] = worst_seed
+    figures["spe_worst_high_end"] = int(worst_end == "high")
+    figures["spe_dc_max_ps"] = abs(worst(dc_part)[1])
+    figures["spe_sigma_ps"] = float(np.std(list(spe.values())))
+    figures["inwin_lock_seeds"] = sum(inwin[(seed, "low")] * inwin[(seed, "high")] for seed in SEEDS)
+    delays = [shorts[seed]["delay_ps"] for seed in SEEDS]
+    figures["pulser_delay_spread_ps"] = max(delays) - min(delays)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds(started):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice_run.SimulationError, ValueError, RuntimeError, OSError) as exc:
+        print(f"offset bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
