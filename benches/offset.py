@@ -20,7 +20,6 @@ the worst seed is checked by a full transient at its own lock points.
 """
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,7 +42,7 @@ STEP = 2e-12
 REF_FIRST = 0.5e-9
 REF_GAP = 1.6e-9
 OUT_STEP = 0.9e-9
-SHORT_STOP = 0.27e-9
+SHORT_STOP = 0.35e-9
 FULL_STOP = 0.95e-9
 HELD_AFTER = 80e-12
 SETTLE_AFTER_WINDOW = 0.15e-9
@@ -192,30 +191,6 @@ def read_table(path, names):
     return table
 
 
-SEED_LINE = re.compile(r"^seed (\d+) (low|high): spe (\S+) ps, dc (\S+) ps, inwin (\S+)$")
-
-
-def seed_lines(text):
-    """Per-seed figures from the bench's log, keyed by (seed, end); a garbled seed line raises."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("seed "):
-            continue
-        match = SEED_LINE.match(line.strip())
-        if not match:
-            raise ValueError(f"garbled seed line: {line!r}")
-        try:
-            record = {"spe_ps": float(match[3]), "dc_ps": float(match[4]), "inwin": int(match[5])}
-        except ValueError:
-            raise ValueError(f"garbled seed line: {line!r}") from None
-        if record["inwin"] not in (0, 1) or not np.isfinite(record["spe_ps"]):
-            raise ValueError(f"garbled seed line: {line!r}")
-        found[(int(match[1]), match[2])] = record
-    if not found:
-        raise ValueError("no seed lines in the log")
-    return found
-
-
 # decks
 
 def code_bits(code):
@@ -260,9 +235,17 @@ def dc_copy(text, cell, name):
 
 
 def seed_block(label, offset, gmpump_cell, lockdet_cell):
-    """One seed's pump and lock detector on their own held inputs and ammeter."""
+    """One seed's pump and lock detector on their own held inputs and ammeter.
+
+    A second instance of the same drawn pump sits on the seedless held line
+    alone, so one sweep gives the pump's own part of the offset too.
+    """
     k = label
     return [f"* seed {k}",
+            f"Nbias_alone_{k} ib_alone_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+            f"xalone_{k} vdd 0 hp_base hn_base pump pumpb en ib_alone_{k} t0 t1 t2 t3 out_alone_{k} "
+            f"{gmpump_cell}",
+            f"Valone_{k} out_alone_{k} out_level 0",
             f"Vhp_{k} hp_{k} hp_base {offset[0]:.6e}",
             f"Vhn_{k} hn_{k} hn_base {offset[1]:.6e}",
             f"Nbias_gm_{k} ib_gm_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
@@ -272,10 +255,30 @@ def seed_block(label, offset, gmpump_cell, lockdet_cell):
             f"xlockdet_{k} vdd 0 hp_{k} hn_{k} pumpb en ib_det_{k} inwin_{k} {lockdet_cell}"]
 
 
-def average_current(sweep, width, span, correction_na=0.0):
-    """Average current into out along a sweep: open window for its width, closed for the rest."""
-    return (np.asarray(sweep["open_na"]) * width / TREF + correction_na
-            + sweep["closed_na"] * (TREF - span) / TREF)
+def sweep_range(line, vdd, margin=0.05):
+    """Timing errors within SWEEP_PS of the line's centre where both held inputs stay inside the rails.
+
+    The held line is straight, so far from its centre it would drive the inputs past a rail,
+    where ngspice finds no operating point at ff_cold.
+    """
+    low, high = line["error_ps"] - SWEEP_PS, line["error_ps"] + SWEEP_PS
+    for held, slope in zip(line["held"], line["slope"]):
+        if slope == 0:
+            continue
+        ends = sorted(line["error_ps"] + (np.array([margin, vdd - margin]) - held) / slope)
+        low, high = max(low, ends[0]), min(high, ends[1])
+    if high - low < 4 * SWEEP_STEP_PS:
+        raise ValueError(f"the held line leaves the rails within {high - low:.1f} ps")
+    return float(low), float(high)
+
+
+def average_current(open_na, width, correction_na=0.0):
+    """Average current into out over a reference period from the open-window current along a sweep.
+
+    The closed window's leakage is left out: the sspd_leak row holds it under 0.2 nA, a tenth
+    of a picosecond at these gains.
+    """
+    return np.asarray(open_na, dtype=float) * width / TREF + correction_na
 
 
 # bench
@@ -371,15 +374,16 @@ class Bench:
             return [future.result() for future in futures]
 
     def dc_sweeps(self, name, line, copies, netlists, error_range):
-        """As sweeps_once, run again from the other end of the sweep when the first point has no
-        operating point, which happens for some seeds."""
-        try:
-            return self.sweeps_once(name, line, copies, netlists, error_range, False)
-        except ngspice_run.SimulationError as exc:
-            print(f"{name}: {str(exc).splitlines()[0]}; sweeping from the other end", file=sys.stderr)
-            return self.sweeps_once(f"{name}_reversed", line, copies, netlists, error_range, True)
+        """As sweeps_once, run again from the other end and then from the centre out when the
+        first point has no operating point, which happens for some seeds at ff_cold."""
+        for order in ("forward", "reverse", "centre"):
+            try:
+                return self.sweeps_once(f"{name}_{order}", line, copies, netlists, error_range, order)
+            except ngspice_run.SimulationError as exc:
+                print(f"{name} {order}: {str(exc).splitlines()[0]}", file=sys.stderr)
+        raise ngspice_run.SimulationError(f"{name}: no sweep found an operating point")
 
-    def sweeps_once(self, name, line, copies, netlists, error_range, reverse):
+    def sweeps_once(self, name, line, copies, netlists, error_range, order):
         """Pump current and lockdet window of every copy along the error, at both window ends."""
         blocks = []
         for label, (offset, gmpump_cell, lockdet_cell) in copies.items():
@@ -391,27 +395,17 @@ class Bench:
         currents = " ".join(f"i(vout_{k})" for k in labels)
         windows = " ".join(f"v(xlockdet_{k}.win)" for k in labels)
         low, high = error_range
-        sweep = (f"dc verror {high:.4f} {low:.4f} {-SWEEP_STEP_PS}" if reverse
-                 else f"dc verror {low:.4f} {high:.4f} {SWEEP_STEP_PS}")
+        centre = line["error_ps"]
+        sweeps = {"forward": [(low, high, SWEEP_STEP_PS)], "reverse": [(high, low, -SWEEP_STEP_PS)],
+                  "centre": [(centre, high, SWEEP_STEP_PS), (centre, low, -SWEEP_STEP_PS)]}[order]
+        alone = " ".join(f"i(valone_{k})" for k in labels)
         control = []
         for end in self.ends:
-            control += [f"alter vout_level dc={self.levels[end]:.4f}",
-                        f"alter vpump_level dc={self.vdd:.4f}", "alter vpumpb_level dc=0", sweep,
-                        f"wrdata {name}_{end}.txt {currents} {windows}",
-                        "alter vpump_level dc=0", f"alter vpumpb_level dc={self.vdd:.4f}",
-                        f"dc verror {line['error_ps']:.4f} {line['error_ps'] + SWEEP_STEP_PS:.4f} "
-                        f"{SWEEP_STEP_PS}",
-                        f"wrdata {name}_{end}_closed.txt {currents}"]
-        control += [f"alter vhp_{k} dc=0" for k in labels] + [f"alter vhn_{k} dc=0" for k in labels]
-        for end in self.ends:
-            control += [f"alter vout_level dc={self.levels[end]:.4f}",
-                        f"alter vpump_level dc={self.vdd:.4f}", "alter vpumpb_level dc=0",
-                        f"dc verror {line['error_ps']:.4f} {line['error_ps'] + SWEEP_STEP_PS:.4f} "
-                        f"{SWEEP_STEP_PS}",
-                        f"wrdata {name}_{end}_pump.txt {currents}"]
-        for end in self.ends:
-            for suffix in ("", "_closed", "_pump"):
-                (self.folder / f"{name}_{end}{suffix}.txt").unlink(missing_ok=True)
+            control.append(f"alter vout_level dc={self.levels[end]:.4f}")
+            for part, (start, stop, step) in enumerate(sweeps):
+                control += [f"dc verror {start:.4f} {stop:.4f} {step}",
+                            f"wrdata {name}_{end}_{part}.txt {currents} {alone} {windows}"]
+                (self.folder / f"{name}_{end}_{part}.txt").unlink(missing_ok=True)
         lines = [f"offset {name}", f".include {self.setup['header']}"]
         lines += [f".include {path}" for path in netlists]
         lines += [f".include {DECKS / 'back_dc.sp'}"] + blocks + [
@@ -423,18 +417,17 @@ class Bench:
         run_dc(deck, self.folder / f"{name}.log")
         result = {}
         for end in self.ends:
-            names = [f"i(vout_{k})" for k in labels] + [f"v(xlockdet_{k}.win)" for k in labels]
-            table = read_table(self.folder / f"{name}_{end}.txt", names)
-            order = np.argsort(table["scale"])
-            table = {key: values[order] for key, values in table.items()}
-            closed = read_table(self.folder / f"{name}_{end}_closed.txt", names[:len(labels)])
-            pump = read_table(self.folder / f"{name}_{end}_pump.txt", names[:len(labels)])
+            names = ([f"i(vout_{k})" for k in labels] + [f"i(valone_{k})" for k in labels]
+                     + [f"v(xlockdet_{k}.win)" for k in labels])
+            parts = [read_table(self.folder / f"{name}_{end}_{part}.txt", names) for part in range(len(sweeps))]
+            table = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
+            _, keep = np.unique(np.round(table["scale"], 6), return_index=True)
+            table = {key: values[keep] for key, values in table.items()}
             for k in labels:
                 # i(vout_k) is positive when the pump sources into out_k, as i(vout) in the transient
                 result[(k, end)] = {"error": table["scale"], "open_na": table[f"i(vout_{k})"] * 1e9,
-                                    "win": table[f"v(xlockdet_{k}.win)"],
-                                    "closed_na": float(closed[f"i(vout_{k})"][0] * 1e9),
-                                    "pump_na": float(pump[f"i(vout_{k})"][0] * 1e9)}
+                                    "alone_na": table[f"i(valone_{k})"] * 1e9,
+                                    "win": table[f"v(xlockdet_{k}.win)"]}
         return result
 
 
@@ -516,33 +509,38 @@ def main():
         copy.write_text("\n".join(dc_copy(copies_text[seed], names["xlockdet"], f"lockdet_dc{seed}")) + "\n")
         jobs[seed] = ({seed: (tuple(offsets[seed]), names["xgmpump"], f"lockdet_dc{seed}")},
                       [bench.base_netlist, bench.folder / f"cells_seed{seed}.spice", copy])
-    error_range = (line["error_ps"] - SWEEP_PS, line["error_ps"] + SWEEP_PS)
-    sweeps = {}
+    error_range = sweep_range(line, vdd)
+    sweeps, unsolved = {}, []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(bench.dc_sweeps, f"dc_seed{seed}", line, copies, files, error_range)
-                   for seed, (copies, files) in jobs.items()]
-        for future in futures:
-            sweeps.update(future.result())
+        futures = {seed: pool.submit(bench.dc_sweeps, f"dc_seed{seed}", line, copies, files, error_range)
+                   for seed, (copies, files) in jobs.items()}
+        for seed, future in futures.items():
+            try:
+                sweeps.update(future.result())
+            except ngspice_run.SimulationError:
+                if seed == 0:
+                    raise
+                unsolved.append(seed)
+    figures["transient_seeds"] = len(unsolved)
 
-    # seedless lock points from the .dc, then a full transient there for what the .dc leaves out
-    # the window's width and span are not known before the first full run, so the first guess
-    # of the lock points takes the window open for a fortieth of the period and closed elsewhere
+    # seedless lock points from the .dc, then a full transient there for what the .dc leaves out;
+    # the first guess takes the window open for a fortieth of the period
     width = {end: TREF / 40 for end in bench.ends}
     predicted = {end: sweep_zero(sweeps[(0, end)]["error"],
-                                 average_current(sweeps[(0, end)], width[end], TREF / 6))[0]
+                                 average_current(sweeps[(0, end)]["open_na"], width[end]))[0]
                  for end in bench.ends}
     history_lock = line["held"] + line["slope"] * (predicted["low"] - line["error_ps"])
     full = bench.path_run("full_seedless", None, toff - (predicted["low"] - centre["error_ps"]) * 1e-12,
                           history_lock, (predicted["high"] - predicted["low"]) * 1e-12, True)
     full = dict(zip(bench.ends, full))
-    correction, span, kd, systematic = {}, {}, {}, {}
+    correction, kd, systematic = {}, {}, {}
     for end in bench.ends:
-        width[end], span[end] = full[end]["width"], full[end]["span"]
+        width[end] = full[end]["width"]
         sweep = sweeps[(0, end)]
         at_run = float(np.interp(full[end]["error_ps"], sweep["error"],
-                                 average_current(sweep, width[end], span[end])))
+                                 average_current(sweep["open_na"], width[end])))
         correction[end] = full[end]["current_na"] - at_run
-        kd[end] = -sweep_zero(sweep["error"], average_current(sweep, width[end], span[end], correction[end]))[1]
+        kd[end] = -sweep_zero(sweep["error"], average_current(sweep["open_na"], width[end], correction[end]))[1]
         systematic[end] = spe_ps(full[end]["tap_error_ps"], full[end]["current_na"], kd[end] / tap_gain)
         figures[f"loaded_tap_delay_{end}_ps"] = full[end]["error_ps"] - full[end]["tap_error_ps"]
         figures[f"kd_{end}_na_per_ps"] = kd[end]
@@ -551,22 +549,41 @@ def main():
         figures[f"inwin_systematic_{end}"] = full[end]["inwin"]
     figures["spe_systematic_ps"] = abs(worst(systematic)[1])
 
-    # every seed's lock point, its part from the pump alone, and inwin there
+    # every seed's lock point, the pump's own part of it, and inwin there
     spe, dc_part, inwin, lock_zero = {}, {}, {}, {}
     for end in bench.ends:
         seedless = sweeps[(0, end)]
-        lock_0 = sweep_zero(seedless["error"], average_current(seedless, width[end], span[end], correction[end]))[0]
-        lock_zero[end] = lock_0
+        lock_zero[end] = sweep_zero(seedless["error"],
+                                    average_current(seedless["open_na"], width[end], correction[end]))[0]
         for seed in SEEDS:
+            if seed in unsolved:
+                continue
             sweep = sweeps[(seed, end)]
-            lock = sweep_zero(sweep["error"], average_current(sweep, width[end], span[end], correction[end]))[0]
-            spe[(seed, end)] = systematic[end] + lock - lock_0
+            lock = sweep_zero(sweep["error"], average_current(sweep["open_na"], width[end], correction[end]))[0]
+            alone = sweep_zero(sweep["error"], average_current(sweep["alone_na"], width[end], correction[end]))[0]
+            spe[(seed, end)] = systematic[end] + lock - lock_zero[end]
+            dc_part[(seed, end)] = alone - lock_zero[end]
             inwin[(seed, end)] = level_at(sweep["error"], sweep["win"], lock, vdd)
-            dc_part[(seed, end)] = (sweep["pump_na"] - seedless["pump_na"]) * width[end] / TREF / kd[end]
+
+    # a seed whose .dc found no operating point runs a full transient at the seedless lock
+    # points instead, its current converted through Kd
+    jobs = []
+    for seed in unsolved:
+        history_seed = line["held"] + line["slope"] * (lock_zero["low"] - line["error_ps"]) + offsets[seed]
+        jobs.append((f"full_seed{seed}", seed, toff - (lock_zero["low"] - shorts[seed]["error_ps"]) * 1e-12,
+                     history_seed, (lock_zero["high"] - lock_zero["low"]) * 1e-12, True))
+    for seed, results in zip(unsolved, bench.parallel(jobs)):
+        print(f"seed {seed}: no .dc operating point, measured by a full transient", file=sys.stderr)
+        for end, result in zip(bench.ends, results):
+            own = spe_ps(result["error_ps"], result["current_na"], kd[end])
+            spe[(seed, end)] = systematic[end] + own - lock_zero[end]
+            dc_part[(seed, end)] = float("nan")
+            inwin[(seed, end)] = result["inwin"]
 
     # full transients of the two worst seeds at their own .dc lock points, whose residual
     # currents correct their figures through Kd
-    ranked = sorted(SEEDS, key=lambda seed: -max(abs(spe[(seed, end)]) for end in bench.ends))
+    ranked = sorted((seed for seed in SEEDS if seed not in unsolved),
+                    key=lambda seed: -max(abs(spe[(seed, end)]) for end in bench.ends))
     jobs = []
     for seed in ranked[:CHECKED_SEEDS]:
         targets = {end: spe[(seed, end)] - systematic[end] + lock_zero[end] for end in bench.ends}
@@ -593,7 +610,8 @@ def main():
     figures["spe_max_ps"] = abs(spe_max)
     figures["spe_worst_seed"] = worst_seed
     figures["spe_worst_high_end"] = int(worst_end == "high")
-    figures["spe_dc_max_ps"] = abs(worst(dc_part)[1])
+    figures["spe_dc_max_ps"] = abs(worst({key: value for key, value in dc_part.items()
+                                          if np.isfinite(value)})[1])
     figures["spe_sigma_ps"] = float(np.std(list(spe.values())))
     figures["inwin_lock_seeds"] = sum(inwin[(seed, "low")] * inwin[(seed, "high")] for seed in SEEDS)
     delays = [shorts[seed]["delay_ps"] for seed in SEEDS]

@@ -133,6 +133,43 @@ Pump balance at the top of the window at ss_hot
    3.43 ps (11.5 nA at 0.15 V, more charge at the window edges and a lower Kd), and the tracking
    deck at ff_cold then also needed nodesets. It was not kept. Not fixed, and listed as pending.
 
+Offset bench over its CPU budget
+   One transient of the whole path that shows both window ends takes about 8 CPU s at tt, so a
+   full transient for each of 30 seeds would take about 250 s against the 120 s allowed. Each seed
+   now runs one short transient through its sampling instant, and its pump and lock detector run
+   as .dc sweeps. The bench still takes 209 to 283 CPU s at tt, so its CPU stays pending.
+
+Pumps of every seed in one .dc
+   With the pumps and lock detectors of all 31 copies in one .dc deck, ngspice took 7 to 9 minutes
+   in gmin stepping and then failed. Two copies took 338 s while the kit flip-flop in lockdet was in
+   the deck and 1.8 s without it. Every seed now has its own .dc deck, the .dc copies of lockdet
+   tie the flip-flop's output through 1 Gohm in its place, and ``rshunt=1e12`` is set. A seed
+   whose first point still finds no operating point is swept again from the other end.
+
+Larger time step in the path transient
+   With ``method=gear`` and a 4 ps step the window currents moved by 1.3 to 2.3 nA against the
+   2 ps trap run, about 1 ps of ring timing. A 5 ps trap step aborted in the ring stand-in's kit
+   inverter. The path transients keep a 2 ps step.
+
+Sampler memory
+   Two samples at the same timing but with hold capacitors started 20 mV apart held 7 to 8 mV
+   apart: the sampler keeps 0.37 to 0.40 of its previous held voltage at tt, because it shares its
+   charge with the tap and the tap buffer restores the tap slowly. A first sample from a
+   ``uic`` start is therefore not a lock-point sample. The offset bench starts the hold capacitors
+   at the lock point's held voltage and corrects every held voltage to its steady state with the
+   measured memory.
+
+Tap crossing pulled by the sampler
+   The tap crossing under the sample comes about 13 ps later than the crossing one period before,
+   when the sampler is holding. A timing error read from the pulled crossing moved 1.15 ps for
+   each ps of ring timing near the lock point at tt, and 0.44 ps about 20 ps before it. The offset
+   bench reads ring timing from the crossing one period before.
+
+Lock points from the .dc alone
+   The seeds with the largest figures landed up to 2.5 ps from their .dc lock points in a full
+   transient at tt. The two largest are now checked by a full transient each, and their residual
+   currents through Kd correct their figures.
+
 Helper loop and bias
 --------------------
 

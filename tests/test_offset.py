@@ -1,0 +1,270 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import mismatch  # noqa: E402
+import offset  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = (CASES / "offset_cells.sp").read_text()
+DECK = (CASES / "offset_deck.sp").read_text()
+PATH = {"xdet": "detector", "xother": "detector"}
+
+
+def device_lines(text):
+    return [line for line in text.splitlines() if mismatch.is_device(line)]
+
+
+def drawn(text):
+    return [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]
+
+
+# draws
+
+def test_sigma_follows_root_of_fins():
+    one, four = [], []
+    for seed in range(1, 201):
+        _, _, draws = mismatch.mismatch_netlist(CELLS, {"xwide": "wide"}, seed)
+        one += [value for _, fins, value in draws if fins == 1]
+        four += [value for _, fins, value in draws if fins == 4]
+    assert len(one) == len(four) == 1600
+    assert np.std(one) == pytest.approx(15e-3, rel=0.06)
+    assert np.std(four) == pytest.approx(7.5e-3, rel=0.06)
+    assert abs(np.mean(one)) < 1.5e-3
+
+
+def test_same_seed_same_netlist_and_other_seed_differs():
+    first = mismatch.mismatch_netlist(CELLS, PATH, 7)[0]
+    again = mismatch.mismatch_netlist(CELLS, PATH, 7)[0]
+    other = mismatch.mismatch_netlist(CELLS, PATH, 8)[0]
+    assert first == again
+    assert drawn(first) != drawn(other)
+
+
+def test_every_path_device_drawn_once_and_no_other():
+    copies, names, draws = mismatch.mismatch_netlist(CELLS, PATH, 3, "_s3")
+    # a detector holds 2 pairs of 2 devices, a flop of 2 and its own tail: 7, twice
+    assert len(draws) == 14
+    assert len(drawn(copies)) == 14
+    assert len(device_lines(copies)) == 14
+    assert all("delvtrand=" in line for line in device_lines(copies))
+    assert names == {"xdet": "detector_xdet_s3", "xother": "detector_xother_s3"}
+    assert "standin" not in copies.lower()
+    assert "subckt pm_flop%d" not in copies.lower()
+    assert "delvtrand" not in CELLS
+
+
+def test_each_instance_has_its_own_copies_and_draws():
+    copies, _, draws = mismatch.mismatch_netlist(CELLS, PATH, 5)
+    cells = mismatch.subcircuits(copies)
+    for name in ("detector_xdet", "detector_xother", "pair_xdet_xfirst", "pair_xdet_xsecond",
+                 "pair_xother_xfirst", "flop_xdet_xlatch", "flop_xother_xlatch"):
+        assert name in cells
+    assert len({path for path, _, _ in draws}) == len(draws)
+    assert len(set(value for _, _, value in draws)) == len(draws)
+    assert "xlatch vss vdd clk out q flop_xdet_xlatch" in cells["detector_xdet"]
+    assert "x_PM_flop%D vss D N_D_1 PM_flop%D" in cells["flop_xdet_xlatch"]
+
+
+def test_delvtrand_goes_before_the_comment():
+    line = "NM0 QN CLK VSS VSS nmos_rvt l=2e-08 nfin=2 $x=0.071 $y=0.027"
+    assert mismatch.with_delvtrand(line, 1e-3) == (
+        "NM0 QN CLK VSS VSS nmos_rvt l=2e-08 nfin=2 delvtrand=1.000000e-03 $x=0.071 $y=0.027")
+    with pytest.raises(ValueError):
+        mismatch.with_delvtrand(line + " delvtrand=0", 1e-3)
+
+
+def test_device_without_fins_fails():
+    with pytest.raises(ValueError):
+        mismatch.fins("N1 d g s b nmos_lvt l=21n")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(ValueError):
+        mismatch.mismatch_netlist(CELLS, {"xdet": "nokit_cell"}, 1)
+
+
+def test_deck_instances_renamed():
+    _, names, _ = mismatch.mismatch_netlist(CELLS, PATH, 2, "_s2")
+    deck = mismatch.renamed_instances(DECK, PATH, names)
+    assert "xdet vdd 0 a b clk q detector_xdet_s2" in deck
+    assert "xother vdd 0 a b clk q2 detector_xother_s2" in deck
+    assert "xdrive 0 vdd in a standin" in deck
+
+
+def test_deck_without_an_instance_fails():
+    _, names, _ = mismatch.mismatch_netlist(CELLS, PATH, 2)
+    with pytest.raises(ValueError):
+        mismatch.renamed_instances(DECK.replace("xother", "xspare"), PATH, names)
+    with pytest.raises(ValueError):
+        mismatch.renamed_instances(DECK.replace("q2 detector", "q2 standin"), PATH, names)
+
+
+def test_unterminated_subckt_fails():
+    with pytest.raises(ValueError):
+        mismatch.subcircuits(".subckt a x\nN1 x x 0 0 nmos_lvt nfin=1\n")
+
+
+# conversion to ps
+
+def test_spe_known_answer():
+    assert offset.spe_ps(3.0, 4.0, 2.0) == pytest.approx(5.0, abs=1e-9)
+    assert offset.spe_ps(3.0, 4.0, 4.0) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_spe_sign():
+    # sourcing comes from a late ring, so the zero lies later than the point measured
+    assert offset.spe_ps(0.0, 2.0, 1.0) > 0
+    assert offset.spe_ps(0.0, -2.0, 1.0) == pytest.approx(-2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("kd", [0.0, -1.0, np.nan])
+def test_spe_needs_positive_gain(kd):
+    with pytest.raises(ValueError):
+        offset.spe_ps(0.0, 1.0, kd)
+
+
+def test_sweep_zero_known_answer():
+    error = np.arange(-10.0, 11.0, 2.0)
+    zero, slope = offset.sweep_zero(error, -3.0 * (error - 1.5))
+    assert zero == pytest.approx(1.5, abs=1e-9)
+    assert slope == pytest.approx(-3.0)
+
+
+def test_sweep_zero_rejects_wrong_sign_and_no_crossing():
+    error = np.arange(-10.0, 11.0, 2.0)
+    with pytest.raises(ValueError):
+        offset.sweep_zero(error, 3.0 * (error - 1.5))
+    with pytest.raises(ValueError):
+        offset.sweep_zero(error, -3.0 * (error - 40))
+
+
+def test_steady_held_known_answer():
+    steady, history, memory = 0.30, 0.20, 0.4
+    first = steady * (1 - memory) + memory * history
+    assert offset.steady_held(first, history, memory) == pytest.approx(steady)
+    with pytest.raises(ValueError):
+        offset.steady_held(first, history, 1.0)
+
+
+def test_average_current_known_answer():
+    total = offset.average_current(np.array([400.0, -80.0]), 0.1e-9, 1.0)
+    assert total == pytest.approx([11.0, -1.0])
+
+
+# timing errors
+
+def tap(t, crossing, period=200e-12):
+    return np.sin(2 * np.pi * (t - crossing) / period)
+
+
+def test_ring_error_from_the_crossing_a_period_before():
+    t = np.linspace(0, 1e-9, 20001)
+    vdiff = tap(t, 100e-12)
+    sample = 703e-12
+    # the tracking sampler pulls the crossing under the sample 10 ps late
+    pulled = np.where(t > sample - 150e-12, tap(t, 110e-12), vdiff)
+    assert offset.ring_error(sample, t, pulled) == pytest.approx(3e-12, abs=0.05e-12)
+    assert offset.tap_error(sample, t, pulled) == pytest.approx(-7e-12, abs=0.05e-12)
+
+
+def test_ring_error_needs_an_earlier_crossing():
+    t = np.linspace(0, 0.2e-9, 2001)
+    with pytest.raises(ValueError):
+        offset.ring_error(150e-12, t, tap(t, 100e-12))
+
+
+def test_tap_error_needs_a_crossing_near_the_sample():
+    t = np.linspace(0, 1e-9, 20001)
+    with pytest.raises(ValueError):
+        offset.tap_error(400e-12, t, tap(t, 100e-12) * 0 + 1)
+
+
+# worst pick
+
+def test_worst_in_both_orders():
+    first = {("a", "low"): 3.0, ("b", "high"): -5.0, ("c", "low"): 4.0}
+    second = dict(reversed(list(first.items())))
+    assert offset.worst(first) == (("b", "high"), -5.0)
+    assert offset.worst(second) == (("b", "high"), -5.0)
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(ValueError):
+        offset.worst({})
+    with pytest.raises(ValueError):
+        offset.worst({"a": np.nan})
+
+
+def test_level_at():
+    error = np.arange(0.0, 10.0, 1.0)
+    values = np.array([0.0, 0.0, 0.35, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.0])
+    assert offset.level_at(error, values, 4.2, 0.7) == 1
+    assert offset.level_at(error, values, 2.1, 0.7) == 0
+    assert offset.level_at(error, values, 7.4, 0.7) == 0
+    with pytest.raises(ValueError):
+        offset.level_at(error, values, 12.0, 0.7)
+
+
+# simulator output
+
+def write(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_table(tmp_path):
+    path = write(tmp_path, " v-sweep i(vout_3) v(xlockdet_3.win)\n 1 2e-9 0.7\n 2 -1e-9 0.0\n")
+    table = offset.read_table(path, ["i(vout_3)", "v(xlockdet_3.win)"])
+    assert list(table["scale"]) == [1, 2]
+    assert list(table["i(vout_3)"]) == [2e-9, -1e-9]
+
+
+@pytest.mark.parametrize("text", [
+    " v-sweep i(vout_3)\n 1 2e-9\n 2\n",
+    " v-sweep i(vout_3)\n 1 2e-9\n 2 abc\n",
+    " v-sweep i(vout_3)\n 1 nan\n 2 1e-9\n",
+    " v-sweep i(vout_3)\n",
+    " v-sweep i(vout_4)\n 1 2e-9\n 2 1e-9\n",
+])
+def test_read_table_rejects_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        offset.read_table(write(tmp_path, text), ["i(vout_3)"])
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        offset.read_table(tmp_path / "absent.txt", ["i(vout_3)"])
+
+
+def test_dc_copy_replaces_the_latch():
+    lines = offset.dc_copy(CELLS, "detector", "detector_dc")
+    assert lines[0] == ".subckt detector_dc vdd vss a b clk q"
+    assert "Rlatch_tie q vss 1e9" in lines
+    assert not any(line.startswith("xlatch") for line in lines)
+    with pytest.raises(ValueError):
+        offset.dc_copy(CELLS, "pair", "pair_dc")
+
+
+def test_path_knobs_place_the_second_edge():
+    knobs, stop = offset.path_knobs(0.7, 250e-12, 3e-12, (0.3, 0.25), True)
+    values = dict(line.split()[1].split("=") for line in knobs)
+    assert float(values["toff"]) == pytest.approx(50e-12)
+    assert float(values["ref_second"]) == pytest.approx(offset.REF_FIRST + offset.REF_GAP + 3e-12)
+    assert float(values["vout_second"]) == pytest.approx(0.55)
+    assert stop == pytest.approx(float(values["ref_second"]) + offset.FULL_STOP)
+
+
+def test_sweep_range_keeps_held_inputs_inside_the_rails():
+    line = {"error_ps": 20.0, "held": np.array([0.40, 0.30]), "slope": np.array([0.01, -0.01])}
+    low, high = offset.sweep_range(line, 0.7)
+    assert low == pytest.approx(-10.0)
+    assert high == pytest.approx(45.0)
+    steep = {"error_ps": 20.0, "held": np.array([0.40, 0.30]), "slope": np.array([0.02, -0.005])}
+    assert offset.sweep_range(steep, 0.7) == pytest.approx((2.5, 32.5))
