@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd fll taps model logic logic-tables sizing sizes plots model-plots clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd offset fll taps model logic logic-tables sizing sizes plots model-plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +18,7 @@ setup: $(PY)
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-ring mmd outbuf sspd fll taps model: setup
+ring mmd outbuf sspd offset fll taps model: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: setup

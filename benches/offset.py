@@ -1,22 +1,9 @@
 """Offset bench: static phase error of the detector path over 30 mismatch seeds.
 
-Every transistor of the tap buffer, pulser, sampler, gmpump and lockdet (with
-the kit flip-flop inside lockdet) gets its own delvtrand, drawn with sigma
-15 mV over the root of its fin count. The kit inverters that stand in for the
-ring, the reference distribution and the inwin load are not drawn.
-
-The timing error is in ring timing: the sampling instant minus the tap's
-rising zero crossing one ring period earlier, carried one period on. The
-crossing under the sample is not used, because the tracking sampler pulls
-it towards the sampling instant. The static phase error is that error where
-the average current into out is zero.
-
-Each seed's path runs one short transient through its sampling instant, which
-gives its held voltages. The pumps and lock detectors of all seeds then run
-as .dc sweeps of their held inputs along the timing error, at both ends of
-the vctrl window. What a .dc cannot show (window edges, settling, kick-back
-during the window) is taken from a full transient of the seedless path, and
-the worst seed is checked by a full transient at its own lock points.
+Timing is read in ring timing, from the tap's rising crossing one ring period
+before the sample, because the tracking sampler pulls the crossing under the
+sample late. The stand-ins for the ring, the reference distribution and the
+inwin load are bench parts and get no mismatch.
 """
 
 import os

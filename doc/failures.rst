@@ -144,7 +144,18 @@ Pumps of every seed in one .dc
    in gmin stepping and then failed. Two copies took 338 s while the kit flip-flop in lockdet was in
    the deck and 1.8 s without it. Every seed now has its own .dc deck, the .dc copies of lockdet
    tie the flip-flop's output through 1 Gohm in its place, and ``rshunt=1e12`` is set. A seed
-   whose first point still finds no operating point is swept again from the other end.
+   whose first point still finds no operating point is swept again from the other end, then from
+   the centre out.
+
+Held line past the rails at ff_cold
+   At ff_cold the held line rises 11.5 mV/ps on hp, so a 30 ps sweep drove hp above vdd and the
+   .dc found no operating point there. The sweep is now cut where either held input comes within
+   50 mV of a rail. Seeds 12 and 27 at ff_cold still find no operating point in any order, and are
+   measured by a full transient at the seedless lock points instead.
+
+Short run too short at ss_hot
+   The short runs ended 0.27 ns after the reference edge, before the held voltage is read 80 ps
+   after the slower sampling instant at ss_hot. They now end at 0.35 ns.
 
 Larger time step in the path transient
    With ``method=gear`` and a 4 ps step the window currents moved by 1.3 to 2.3 nA against the

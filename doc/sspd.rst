@@ -221,6 +221,165 @@ trim spans 4 to 1 by design, and 3.86 to 1 at tt and ff_cold and 3.67 to 1 at ss
 The balance row is missed at ss_hot, where the
 source legs run out of headroom with out at vdd - 0.15 V.
 
+Offset bench
+------------
+
+The offset bench (benches/offset.py, decks in benches/offset/) gives the static phase error of the
+detector path with mismatch, at both ends of the vctrl window (out at 0.15 V and vdd - 0.15 V),
+at 5.0 GHz and the middle trim code. Every transistor of the tap buffer, pulser, sampler, gmpump
+and lockdet, the kit flip-flop inside lockdet included, gets its own delvtrand drawn from a seeded
+generator with a sigma of 15 mV over the root of its fin count, for seeds 1 to 30. Each instance
+gets renamed copies of its cells, so no two instances share a draw, and a seed always gives the
+same netlist. The kit inverters that stand in for the ring, the reference distribution and the
+inwin load are parts of the bench and are not drawn. On this kit a positive delvtrand raises the
+drain current (a 4-fin nmos_lvt at vgs = vds = 0.35 V went from 23.2 to 25.5 uA with +7.5 mV at
+tt). The draws have zero mean, so no figure depends on that sign.
+
+The path is driven as in the detector bench. Its deck (benches/offset/path.sp) gives two
+reference edges 1.6 ns apart, and out steps from the low to the high end of the window between
+them, so one transient measures both ends. The hold capacitors start at the held voltage of the
+lock point, because the sampler keeps about 0.34 to 0.47 of the voltage it held before: it shares
+its charge with the tap, which the tap buffer restores slowly. Held voltages read after another
+history are corrected to their steady state with that measured fraction.
+
+Timing is read in ring timing, as the sampling instant minus the tap's rising crossing one ring
+period before, carried on by a period. The crossing under the sample is not used, because the
+tracking sampler delays it by 6 to 15 ps. The static phase error of a seed is the systematic part
+plus the move of the seed's lock point in ring timing. The systematic part is the seedless
+detector's own offset, the sampling instant minus the loaded tap crossing where the average
+current into out is zero, as the detector characteristic above defines it. The extra delay of
+the loaded crossing is a fixed delay of the tap buffer, and it is printed apart.
+
+A transient of the whole path over both samples takes about 8 CPU s, so most of the work is done
+by .dc. Each seed runs one short transient through its sampling instant (0.85 ns from a uic
+start), which gives its held voltages at the seedless placing point. The seed's gmpump and lockdet
+then run in their own .dc deck (benches/offset/back_dc.sp) with their inputs swept along the
+seedless held line plus the seed's held offset, with the pump window held open. A second instance
+of the same drawn pump on the seedless line alone gives the pump's own part. The average current
+is the open-window current times the window width over the reference period, plus a correction
+for what a .dc cannot show (window edges, settling and kick-back during the window), taken at each
+end from a full transient of the seedless path at its .dc lock point. Leakage with the window
+closed is left out (under 0.2 nA, see sspd_leak). inwin at a seed's lock point comes from the .dc
+of the comparator's window node. The two seeds with the largest figures are then run as full
+transients at their own lock points, and their residual currents through Kd correct their figures.
+A seed whose .dc finds no operating point is measured by a full transient at the seedless lock
+points instead.
+
+.. list-table:: Offset bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - spe_max_ps
+     - worst static phase error of the 30 seeds and both ends (rows static_phase_error, its stretch
+       and _wire2x)
+   * - inwin_lock_seeds
+     - seeds whose inwin is high at their own lock point at both ends (row lockdet_lock, 30 of 30)
+   * - spe_systematic_ps
+     - seedless figure, the larger of the two ends
+   * - spe_dc_max_ps
+     - largest move of a lock point by the pump alone, from the .dc
+   * - spe_sigma_ps
+     - spread of the 60 seed figures
+   * - spe_worst_seed, spe_worst_high_end
+     - the seed and window end of spe_max_ps
+   * - kd_low_na_per_ps, kd_high_na_per_ps
+     - detector gain in ring timing at each end, seedless
+   * - check_residual_max_ps
+     - largest correction that the full transients made to a .dc lock point
+   * - transient_seeds
+     - seeds measured by a full transient because their .dc found no operating point
+   * - sampler_memory_p, sampler_memory_n
+     - fraction of the previous held voltage that a sample keeps
+   * - pulser_delay_spread_ps
+     - spread of the delay from the reference edge to the sampling instant over the seeds; it
+       moves the ring against the reference but not the detector, and is not in spe_max_ps
+
+Every seed's figures are printed in the bench's log (command.log) as ``seed N low: spe X ps, dc Y
+ps, inwin B``.
+
+Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml offset
+--corner tt,ss_hot,ff_cold`` on the bench as committed with this section. The low end is out at
+0.15 V and the high end out at vdd - 0.15 V.
+
+.. list-table:: Offset bench, schematic, 30 seeds
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Worst static phase error (ps)
+     - 21.86
+     - 28.10
+     - 18.14
+   * - Worst seed and end
+     - 19, low
+     - 19, low
+     - 19, low
+   * - Seedless part, low and high end (ps)
+     - 7.22, -2.39
+     - 10.29, -1.22
+     - 6.09, -3.45
+   * - Largest move by the pump alone (ps)
+     - 14.78
+     - 17.86
+     - 12.71
+   * - Spread of the seed figures (ps)
+     - 7.91
+     - 10.57
+     - 6.79
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 26
+     - 23
+   * - Kd in ring timing, low and high end (nA/ps)
+     - 1.92, 2.42
+     - 1.58, 1.50
+     - 2.47, 3.40
+   * - Window correction, low and high end (nA)
+     - 0.82, -8.16
+     - -0.89, -11.71
+     - 3.41, -7.87
+   * - Largest correction by a full transient (ps)
+     - 2.46
+     - 3.70
+     - 2.11
+   * - Seeds measured by a full transient
+     - 0
+     - 0
+     - 2 (12 and 27)
+   * - Delay of the loaded tap crossing, low end (ps)
+     - 13.64
+     - 8.04
+     - 14.88
+   * - Sampler memory, hp and hn
+     - 0.367, 0.395
+     - 0.372, 0.466
+     - 0.353, 0.344
+   * - Spread of the pulser delay (ps)
+     - 10.6
+     - 14.9
+     - 7.7
+   * - CPU (s)
+     - 271
+     - 166
+     - 616
+
+@@W2TABLE@@
+
+The static phase error misses its 10 ps at every corner, and the pump's own offset is most of
+it (finding R19). Seed 19 is worst at every corner. The lock detector misses its row at every
+corner as well. Every seed whose inwin is low at its lock point is at the high end of the window
+with the ring late, and at ff_cold also at the low end, where the window edge is near the lock
+point (finding R20, pending lockdet-threshold). Neither gmpump nor lockdet was changed, so the
+detector bench figures above still hold.
+
+The .dc lock points are checked only at the two worst seeds, where full transients moved them by
+up to 3.7 ps. The other seeds carry that error of the method. The bench takes 166 to 616 CPU s a
+run, over the 120 s allowed, mostly in the short transients and at ff_cold in .dc sweeps that find
+no operating point. Only 5.0 GHz and the middle trim code are run.
+
 Known limits
 ------------
 
@@ -230,4 +389,5 @@ is therefore lopsided (it compresses within 2.3 ps on the late-ring side at ff_c
 window is wide and one-sided. At ss_hot the held voltage stays within about 0.15 V over the sweep,
 and inwin never goes low. The lockdet threshold has not been changed.
 
-Doubled wire loads, mismatch and the crossings were not run on this path.
+Mismatch is run by the offset bench above, with wire loads as drawn and doubled. The crossings
+were not run on this path.
