@@ -30,9 +30,10 @@ REF_FIRST = 0.5e-9
 REF_GAP = 1.6e-9
 OUT_STEP = 0.9e-9
 SHORT_STOP = 0.35e-9
-FULL_STOP = 0.95e-9
+FULL_STOP = 1.3e-9
 HELD_AFTER = 80e-12
 SETTLE_AFTER_WINDOW = 0.15e-9
+INWIN_AFTER = 0.35e-9
 VCTRL_MARGIN = 0.15
 SLOPE_STEP_PS = 4.0
 PLACE_LIMIT_PS = 40.0
@@ -336,18 +337,26 @@ class Bench:
         sample = event["sample"]
         vdiff = data["v(vp)"] - data["v(vn)"]
         figures = {"error_ps": ring_error(sample, t, vdiff) * 1e12,
-                   "tap_error_ps": tap_error(sample, t, vdiff) * 1e12,
+                   "tap_error_ps": None,
                    "held": np.array([np.interp(sample + HELD_AFTER, t, data["v(hp)"]),
                                      np.interp(sample + HELD_AFTER, t, data["v(hn)"])]),
                    "delay_ps": (sample - event["ref"]) * 1e12}
         if sample + HELD_AFTER > t[-1]:
             raise ValueError("the run ends before the held voltage is read")
+        # the placing run samples anywhere on the ring cycle, where no loaded crossing may be near
+        try:
+            figures["tap_error_ps"] = tap_error(sample, t, vdiff) * 1e12
+        except ValueError:
+            pass
         if event["fall"] is not None:
             end = event["fall"] + SETTLE_AFTER_WINDOW
             if end > t[-1]:
                 raise ValueError("the run ends before the pump window has settled")
             charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
-            inwin = float(np.interp(end, t, data["v(inwin)"]))
+            # the latched inwin takes more than the current's settling at ss_hot with doubled wire loads
+            if event["fall"] + INWIN_AFTER > t[-1]:
+                raise ValueError("the run ends before inwin has settled")
+            inwin = float(np.interp(event["fall"] + INWIN_AFTER, t, data["v(inwin)"]))
             if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
                 raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
@@ -473,6 +482,8 @@ def main():
     held_step = steady_held(step["held"], history, memory)
     line = {"error_ps": centre["error_ps"], "held": held,
             "slope": (held_step - held) / (step["error_ps"] - centre["error_ps"])}
+    if step["tap_error_ps"] is None or centre["tap_error_ps"] is None:
+        raise ValueError("no loaded tap crossing near the sample at the placing point")
     tap_gain = (step["tap_error_ps"] - centre["tap_error_ps"]) / (step["error_ps"] - centre["error_ps"])
     figures["tap_error_gain"] = tap_gain
 
@@ -528,6 +539,8 @@ def main():
                                  average_current(sweep["open_na"], width[end])))
         correction[end] = full[end]["current_na"] - at_run
         kd[end] = -sweep_zero(sweep["error"], average_current(sweep["open_na"], width[end], correction[end]))[1]
+        if full[end]["tap_error_ps"] is None:
+            raise ValueError(f"no loaded tap crossing near the seedless sample at the {end} end")
         systematic[end] = spe_ps(full[end]["tap_error_ps"], full[end]["current_na"], kd[end] / tap_gain)
         figures[f"loaded_tap_delay_{end}_ps"] = full[end]["error_ps"] - full[end]["tap_error_ps"]
         figures[f"kd_{end}_na_per_ps"] = kd[end]

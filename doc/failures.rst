@@ -153,6 +153,17 @@ Held line past the rails at ff_cold
    50 mV of a rail. Seeds 12 and 27 at ff_cold still find no operating point in any order, and are
    measured by a full transient at the seedless lock points instead.
 
+No loaded crossing near the placing sample
+   With doubled wire loads at ss_hot the first placing run, whose ring offset is arbitrary,
+   sampled 74 ps after a ring crossing and 71 ps after the loaded one, and the bench failed
+   looking for a loaded crossing there. The loaded crossing is now required only where it is
+   used, at the placing point and in the full runs.
+
+Late inwin at ss_hot with doubled wire loads
+   With wscale 2 at ss_hot inwin was still at 0.41 V 0.15 ns after the pump window closed, and
+   the bench stopped on a mid-rail inwin. inwin is now read 0.35 ns after the window, and the full
+   runs end 1.3 ns after their second reference edge.
+
 Short run too short at ss_hot
    The short runs ended 0.27 ns after the reference edge, before the held voltage is read 80 ps
    after the slower sampling instant at ss_hot. They now end at 0.35 ns.

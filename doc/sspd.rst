@@ -366,7 +366,47 @@ Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/j
      - 166
      - 616
 
-@@W2TABLE@@
+With doubled wire loads (``--at wscale=2`` of the same command) the figures are:
+
+.. list-table:: Offset bench with wscale 2, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Worst static phase error (ps)
+     - 21.94 (seed 23, low)
+     - 22.17 (seed 23, low)
+     - 25.00 (seed 19, low)
+   * - Seedless part, low and high end (ps)
+     - 7.31, -3.79
+     - 3.53, -3.81
+     - 6.29, -5.42
+   * - Largest move by the pump alone (ps)
+     - 19.28
+     - 20.97
+     - 19.37
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 27
+     - 22
+   * - Largest correction by a full transient (ps)
+     - 3.23
+     - 4.88
+     - 3.97
+   * - Delay of the loaded tap crossing, low end (ps)
+     - 5.18
+     - 0.92
+     - 5.64
+   * - CPU (s)
+     - 255
+     - 202
+     - 281
+
+The ss_hot run with wscale 2 first failed on the placing run and then on a late inwin (see Design
+failures, Detector path), and its figures come from the bench after those mends. The other five runs
+read inwin 0.15 ns after the window closed, where the mended bench reads it 0.35 ns after.
 
 The static phase error misses its 10 ps at every corner, and the pump's own offset is most of
 it (finding R19). Seed 19 is worst at every corner. The lock detector misses its row at every
@@ -376,8 +416,8 @@ point (finding R20, pending lockdet-threshold). Neither gmpump nor lockdet was c
 detector bench figures above still hold.
 
 The .dc lock points are checked only at the two worst seeds, where full transients moved them by
-up to 3.7 ps. The other seeds carry that error of the method. The bench takes 166 to 616 CPU s a
-run, over the 120 s allowed, mostly in the short transients and at ff_cold in .dc sweeps that find
+up to 3.7 ps (4.9 ps with wscale 2). The other seeds carry that error of the method. The bench takes 166 to 616 CPU s a
+run (202 to 281 s with wscale 2), over the 120 s allowed, mostly in the short transients and at ff_cold in .dc sweeps that find
 no operating point. Only 5.0 GHz and the middle trim code are run.
 
 Known limits
