@@ -244,7 +244,7 @@ history are corrected to their steady state with that measured fraction.
 
 Timing is read in ring timing, as the sampling instant minus the tap's rising crossing one ring
 period before, carried on by a period. The crossing under the sample is not used, because the
-tracking sampler delays it by 6 to 15 ps. The static phase error of a seed is the systematic part
+tracking sampler delays it, by 6 to 15 ps as drawn and by about 1 ps at ss_hot with wscale 2. The static phase error of a seed is the systematic part
 plus the move of the seed's lock point in ring timing. The systematic part is the seedless
 detector's own offset, the sampling instant minus the loaded tap crossing where the average
 current into out is zero, as the detector characteristic above defines it. The extra delay of
@@ -280,7 +280,7 @@ points instead.
    * - spe_dc_max_ps
      - largest move of a lock point by the pump alone, from the .dc
    * - spe_sigma_ps
-     - spread of the 60 seed figures
+     - standard deviation of the 60 seed figures
    * - spe_worst_seed, spe_worst_high_end
      - the seed and window end of spe_max_ps
    * - kd_low_na_per_ps, kd_high_na_per_ps
@@ -299,7 +299,8 @@ Every seed's figures are printed in the bench's log (command.log) as ``seed N lo
 ps, inwin B``.
 
 Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml offset
---corner tt,ss_hot,ff_cold`` on the bench as committed with this section. The low end is out at
+--corner tt,ss_hot,ff_cold``. A later run of the final bench by hand at tt gave the same worst
+figure (21.86 ps) and 24 seeds, in 257 CPU s. The low end is out at
 0.15 V and the high end out at vdd - 0.15 V.
 
 .. list-table:: Offset bench, schematic, 30 seeds
@@ -325,7 +326,7 @@ Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/j
      - 14.78
      - 17.86
      - 12.71
-   * - Spread of the seed figures (ps)
+   * - Standard deviation of the seed figures (ps)
      - 7.91
      - 10.57
      - 6.79
