@@ -299,8 +299,8 @@ Every seed's figures are printed in the bench's log (command.log) as ``seed N lo
 ps, inwin B``.
 
 Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml offset
---corner tt,ss_hot,ff_cold``. A later run of the final bench by hand at tt gave the same worst
-figure (21.86 ps) and 24 seeds, in 257 CPU s. The low end is out at
+--corner tt,ss_hot,ff_cold``. The final bench, run outside signoff at tt on the same header and
+cells, gave the same worst figure (21.86 ps) and 24 seeds, in 257 CPU s. The low end is out at
 0.15 V and the high end out at vdd - 0.15 V.
 
 .. list-table:: Offset bench, schematic, 30 seeds
