@@ -31,7 +31,9 @@ DECKS = Path(__file__).resolve().parent / "sspd"
 TREF = 4e-9
 REF_DELAY = 1.0e-9
 STEP = 2e-12
-SHORT_STOP = REF_DELAY + 0.9e-9
+# short runs reach 1.1 ns past the reference edge, because with doubled wire loads at ss_hot the
+# pump window closes 0.81 ns after it and the charge is read to 0.15 ns later
+SHORT_STOP = REF_DELAY + 1.1e-9
 FULL_STOP = REF_DELAY + 1.05 * TREF
 QUIET_BEFORE = 0.4e-9
 SETTLE_AFTER_WINDOW = 0.15e-9
