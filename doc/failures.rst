@@ -604,3 +604,28 @@ Acquisition zone lost with fast passives
    fixed: the zones feed the model's hand-over and lock rows, which were not run at the
    crossings. A ramp whose resistor or part of whose capacitance is a device, or more
    acquisition capacitance, is to be weighed against the hold rows.
+
+Doubled wire loads
+------------------
+
+No divider edge before the reference
+   The loop bench placed its reference from the divider edge that falls between 3 ns and the
+   early reference edge at 5 ns of the open-loop run. That span is half a reference period, and
+   with every wire load doubled the divider's first edges fell at 2.2 and 6.2 ns at tt and at
+   ff_cold, so the bench stopped before its closed run. When the span holds no divider edge, the
+   reference now moves 2.4 ns later, so that the span covers more than a whole period. Runs that
+   found an edge before are unchanged.
+
+Detector runs too short at ss_hot
+   At ss_hot with doubled wire loads the pump window closed 0.81 ns after the reference edge, and
+   the charge read to 0.15 ns past it ran beyond the 0.9 ns that the detector's short runs lasted,
+   so the model bench stopped in its detector table. The short runs now last 1.1 ns. The time step
+   is fixed, so the earlier part of every run is unchanged.
+
+Ring tuning table fast with doubled wire loads
+   At tt with doubled wire loads the model bench stopped in its impulse-sensitivity run (kick 6
+   had no settled crossing after it), because the ring ran at 4.87 GHz where the tuning table
+   promised 5.0 GHz: band 3 reaches 5.0 GHz at 0.210 V in the table but at 0.257 V in the loop
+   bench's ring-alone run and in the impulse-sensitivity deck, which agree. As drawn the two agree
+   within 0.3 mV. The tuning table is swept, and the off bank nodes settle over about 10 ns
+   (ring-bank-off-node), which doubled wire capacitance on those nodes may lengthen. Not fixed.
