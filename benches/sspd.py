@@ -31,12 +31,14 @@ DECKS = Path(__file__).resolve().parent / "sspd"
 TREF = 4e-9
 REF_DELAY = 1.0e-9
 STEP = 2e-12
-# short runs reach 1.1 ns past the reference edge, because with doubled wire loads at ss_hot the
-# pump window closes 0.81 ns after it and the charge is read to 0.15 ns later
-SHORT_STOP = REF_DELAY + 1.1e-9
+# short runs reach 1.2 ns past the reference edge, because with doubled wire loads at ss_hot the
+# pump window closes 0.81 ns after it, the charge is read to 0.15 ns later and inwin settles
+# only about 0.3 ns after the window
+SHORT_STOP = REF_DELAY + 1.2e-9
 FULL_STOP = REF_DELAY + 1.05 * TREF
 QUIET_BEFORE = 0.4e-9
 SETTLE_AFTER_WINDOW = 0.15e-9
+INWIN_AFTER_WINDOW = 0.3e-9
 ERRORS_5G0_PS = (-60, -20, -8, -3, 1, 4, 7, 10, 14, 20, 32, 60)
 ERRORS_2G5_PS = (0, 8, 16, 24, 32, 44)
 CENTRAL_PS = 5.0
@@ -268,7 +270,7 @@ def measure_point(data, vdd):
     end = pump_fall + SETTLE_AFTER_WINDOW
     error = wf.phase_errors([sample], t, data["v(vp)"] - data["v(vn)"])[0]
     held = np.interp(sample + 30e-12, t, data["v(hp)"] - data["v(hn)"])
-    inwin = np.interp(end, t, data["v(inwin)"])
+    inwin = np.interp(pump_fall + INWIN_AFTER_WINDOW, t, data["v(inwin)"])
     if vdd * 0.2 < inwin < vdd * 0.8:
         raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) at {error * 1e12:.1f} ps")
     return {"error_ps": error * 1e12, "current_na": window_current(data, vdd) * 1e9,

@@ -619,8 +619,10 @@ No divider edge before the reference
 Detector runs too short at ss_hot
    At ss_hot with doubled wire loads the pump window closed 0.81 ns after the reference edge, and
    the charge read to 0.15 ns past it ran beyond the 0.9 ns that the detector's short runs lasted,
-   so the model bench stopped in its detector table. The short runs now last 1.1 ns. The time step
-   is fixed, so the earlier part of every run is unchanged.
+   so the model bench stopped in its detector table. There inwin also settled only about 0.3 ns
+   after the window, where it had been read at 0.15 ns. The short runs now last 1.2 ns and inwin
+   is read 0.3 ns after the window. The time step is fixed, so the earlier part of every run is
+   unchanged, and inwin is latched, so the later reading gives the same level at the corners.
 
 Ring tuning table fast with doubled wire loads
    At tt with doubled wire loads the model bench stopped in its impulse-sensitivity run (kick 6
