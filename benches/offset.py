@@ -30,6 +30,7 @@ REF_FIRST = 0.5e-9
 REF_GAP = 1.6e-9
 OUT_STEP = 0.9e-9
 SHORT_STOP = 0.35e-9
+STOP_MARGIN = 50e-12
 FULL_STOP = 1.3e-9
 HELD_AFTER = 80e-12
 SETTLE_AFTER_WINDOW = 0.15e-9
@@ -40,6 +41,7 @@ PLACE_LIMIT_PS = 40.0
 HISTORY_STEP = 0.02
 SWEEP_PS = 30.0
 SWEEP_STEP_PS = 2.0
+RAMP_POINTS = 4
 CHECKED_SEEDS = 2
 MIDDLE_CODE = 8
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)", "i(vout)", "v(ref)"]
@@ -187,14 +189,14 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def path_knobs(vdd, toff, delay, history, full):
+def path_knobs(vdd, toff, delay, history, full, short_stop=SHORT_STOP, full_stop=FULL_STOP):
     """alterparam lines of path.sp and the stop time for one run."""
     ref_second = REF_FIRST + REF_GAP + delay
     values = {"toff": float(np.mod(toff, TVCO)), "ref_first": REF_FIRST, "ref_second": ref_second,
               "out_step": REF_FIRST + OUT_STEP, "vout_first": VCTRL_MARGIN,
               "vout_second": vdd - VCTRL_MARGIN, "hold_p": history[0], "hold_n": history[1]}
     values.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
-    stop = ref_second + FULL_STOP if full else REF_FIRST + SHORT_STOP
+    stop = ref_second + full_stop if full else REF_FIRST + short_stop
     return [f"alterparam {name}={value:.6g}" for name, value in values.items()], stop
 
 
@@ -269,6 +271,44 @@ def average_current(open_na, width, correction_na=0.0):
     return np.asarray(open_na, dtype=float) * width / TREF + correction_na
 
 
+def sweep_plan(error_range, centre, ramp=RAMP_POINTS):
+    """Points of the single .dc over both window ends as (grid index, end, out fraction).
+
+    The grid is the error range in SWEEP_STEP_PS steps. The sweep starts at
+    the grid point nearest the centre of the held line, where the operating
+    point is easiest, and runs the low end down to the first grid point.
+    There out ramps to the high end over ramp points whose end is None, the
+    high end runs up the whole grid as in a plain forward sweep, out ramps
+    back and the low end runs down to the centre.
+    """
+    low, high = error_range
+    count = int(np.floor((high - low) / SWEEP_STEP_PS + 1e-6)) + 1
+    if count < 3:
+        raise ValueError(f"the error range {low:.2f} to {high:.2f} ps holds {count} sweep points")
+    start = int(np.clip(np.rint((centre - low) / SWEEP_STEP_PS), 0, count - 1))
+    steps = [j / (ramp + 1) for j in range(1, ramp + 1)]
+    plan = [(k, "low", 0.0) for k in range(start, -1, -1)]
+    plan += [(0, None, fraction) for fraction in steps]
+    plan += [(k, "high", 1.0) for k in range(count)]
+    if start < count - 1:
+        plan += [(count - 1, None, 1 - fraction) for fraction in steps]
+        plan += [(k, "low", 0.0) for k in range(count - 1, start, -1)]
+    return plan
+
+
+def pwl_source(head, values, per_line=6):
+    """A behavioural source whose value follows values over the sweep index 0, 1, 2 ..."""
+    pairs = [f"{index}, {value:.6g}" for index, value in enumerate(values)]
+    if len(pairs) < 2:
+        raise ValueError("a pwl source needs two or more points")
+    lines = [f"{head} v=pwl(v(sweep),"]
+    for first in range(0, len(pairs), per_line):
+        chunk = ", ".join(pairs[first:first + per_line])
+        last = first + per_line >= len(pairs)
+        lines.append(f"+ {chunk}" + (")" if last else ","))
+    return lines
+
+
 # bench
 
 class Bench:
@@ -281,29 +321,53 @@ class Bench:
         self.base_netlist = Path(setup["netlist"])
         self.base_deck = DECKS / "path.sp"
         self.names = {}
+        self.short_stop = SHORT_STOP
+        self.full_stop = FULL_STOP
+        self.write_seedless()
+
+    def write_seedless(self):
+        """The seedless lockdet without its flip-flop, for the short runs and the .dc."""
+        text = self.base_netlist.read_text()
+        (self.folder / "dc_seed0.spice").write_text("\n".join(dc_copy(text, "lockdet", "lockdet_dc0")) + "\n")
+        (self.folder / "path_short.sp").write_text(
+            mismatch.renamed_instances(self.base_deck.read_text(), {"xlockdet": "lockdet"},
+                                       {"xlockdet": "lockdet_dc0"}))
 
     def write_seed(self, seed):
-        """Netlist and deck of one seed in the run folder, its drawn copies appended."""
+        """Netlist and decks of one seed in the run folder, its drawn copies appended.
+
+        The short runs end before the pump window opens, so their lockdet is
+        the .dc copy without the flip-flop, which only latches the window.
+        """
         text = self.base_netlist.read_text()
         copies, names, _ = mismatch.mismatch_netlist(text, PATH, seed, f"_s{seed}")
         (self.folder / f"cells_seed{seed}.spice").write_text(text.rstrip() + "\n\n" + copies)
-        (self.folder / f"path_seed{seed}.sp").write_text(
-            mismatch.renamed_instances(self.base_deck.read_text(), PATH, names))
+        (self.folder / f"dc_seed{seed}.spice").write_text(
+            "\n".join(dc_copy(copies, names["xlockdet"], f"lockdet_dc{seed}")) + "\n")
+        deck = self.base_deck.read_text()
+        (self.folder / f"path_seed{seed}.sp").write_text(mismatch.renamed_instances(deck, PATH, names))
+        (self.folder / f"path_short_seed{seed}.sp").write_text(
+            mismatch.renamed_instances(deck, PATH, {**names, "xlockdet": f"lockdet_dc{seed}"}))
         self.names[seed] = names
-        return copies
 
     def path_run(self, name, seed, toff, history, delay=0.0, full=False):
         """One transient of the path, one sample or two (low end, then high end)."""
+        short = "" if full else "_short"
         if seed is None:
-            netlist, deck = self.base_netlist, self.base_deck
+            netlists = [self.base_netlist] + ([] if full else [self.folder / "dc_seed0.spice"])
+            deck = self.base_deck if full else self.folder / "path_short.sp"
         else:
-            netlist, deck = self.folder / f"cells_seed{seed}.spice", self.folder / f"path_seed{seed}.sp"
-        knobs, stop = path_knobs(self.vdd, toff, delay, history, full)
-        lines = [f"offset {name}", f".include {self.setup['header']}", f".include {netlist}",
-                 f".include {deck}", ".option method=trap", ".control", "set num_threads=1",
-                 "set wr_singlescale", "set wr_vecnames"] + knobs + [
-                 "reset", f"tran {STEP} {stop:.4e} 0 {STEP} uic",
-                 f"wrdata {name}.txt " + " ".join(WAVES), ".endc", ".end"]
+            netlists = [self.folder / f"cells_seed{seed}.spice"] + (
+                [] if full else [self.folder / f"dc_seed{seed}.spice"])
+            deck = self.folder / f"path{short}_seed{seed}.sp"
+        knobs, stop = path_knobs(self.vdd, toff, delay, history, full, self.short_stop,
+                                 self.full_stop)
+        lines = [f"offset {name}", f".include {self.setup['header']}"]
+        lines += [f".include {netlist}" for netlist in netlists]
+        lines += [f".include {deck}", ".option method=trap klu", ".control", "set num_threads=1",
+                  "set wr_singlescale", "set wr_vecnames"] + knobs + [
+                  "reset", f"tran {STEP} {stop:.4e} 0 {STEP} uic",
+                  f"wrdata {name}.txt " + " ".join(WAVES), ".endc", ".end"]
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
@@ -360,6 +424,7 @@ class Bench:
             if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
                 raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
+                            "fall_after_ref": event["fall"] - event["ref"],
                             "width": event["fall"] - event["rise"], "inwin": int(inwin > self.vdd / 2)})
         return figures
 
@@ -369,9 +434,56 @@ class Bench:
             futures = [pool.submit(self.path_run, *job) for job in jobs]
             return [future.result() for future in futures]
 
+    def dc_sweep(self, name, line, copies, netlists, error_range):
+        """Pump current and lockdet window of every copy along the error, at both window ends."""
+        blocks = []
+        for label, (offset, gmpump_cell, lockdet_cell) in copies.items():
+            blocks += seed_block(label, offset, gmpump_cell, lockdet_cell)
+        knobs = {"hp_ref": line["held"][0], "hn_ref": line["held"][1], "hp_slope": line["slope"][0],
+                 "hn_slope": line["slope"][1], "error_ref": line["error_ps"]}
+        knobs.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
+        plan = sweep_plan(error_range, line["error_ps"])
+        low = error_range[0]
+        errors = [low + k * SWEEP_STEP_PS for k, _, _ in plan]
+        levels = [self.levels["low"] + fraction * (self.levels["high"] - self.levels["low"])
+                  for _, _, fraction in plan]
+        labels = list(copies)
+        names = (["v(error)"] + [f"i(vout_{k})" for k in labels] + [f"i(valone_{k})" for k in labels]
+                 + [f"v(xlockdet_{k}.win)" for k in labels])
+        lines = [f"offset {name}", f".include {self.setup['header']}"]
+        lines += [f".include {path}" for path in netlists]
+        lines += [f".include {DECKS / 'back_dc.sp'}", "Vsweep sweep 0 0"]
+        lines += pwl_source("Berror error 0", errors) + pwl_source("Bout_level out_level 0", levels)
+        lines += blocks + [".option klu rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
+                           "set wr_vecnames"]
+        lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
+        lines += [f"dc vsweep 0 {len(plan) - 1} 1", f"wrdata {name}.txt " + " ".join(names), ".endc", ".end"]
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        run_dc(deck, self.folder / f"{name}.log")
+        table = read_table(self.folder / f"{name}.txt", names)
+        if table["scale"].size != len(plan) or np.any(np.abs(table["scale"] - np.arange(len(plan))) > 1e-6):
+            raise ValueError(f"{name}: the sweep did not reach all {len(plan)} points")
+        result = {}
+        for end in self.ends:
+            rows = sorted((k, row) for row, (k, at, _) in enumerate(plan) if at == end)
+            keep = [row for _, row in rows]
+            for k in labels:
+                # i(vout_k) is positive when the pump sources into out_k, as i(vout) in the transient
+                result[(k, end)] = {"error": table["v(error)"][keep],
+                                    "open_na": table[f"i(vout_{k})"][keep] * 1e9,
+                                    "alone_na": table[f"i(valone_{k})"][keep] * 1e9,
+                                    "win": table[f"v(xlockdet_{k}.win)"][keep]}
+        return result
+
     def dc_sweeps(self, name, line, copies, netlists, error_range):
-        """As sweeps_once, run again from the other end and then from the centre out when the
-        first point has no operating point, which happens for some seeds at ff_cold."""
+        """Sweeps of dc_sweep, or when that fails, of sweeps_once from the low end, then from the
+        high end and then from the centre out."""
+        try:
+            return self.dc_sweep(name, line, copies, netlists, error_range)
+        except ngspice_run.SimulationError as exc:
+            print(f"{name}: {str(exc).splitlines()[0]}", file=sys.stderr)
         for order in ("forward", "reverse", "centre"):
             try:
                 return self.sweeps_once(f"{name}_{order}", line, copies, netlists, error_range, order)
@@ -404,7 +516,8 @@ class Bench:
                 (self.folder / f"{name}_{end}_{part}.txt").unlink(missing_ok=True)
         lines = [f"offset {name}", f".include {self.setup['header']}"]
         lines += [f".include {path}" for path in netlists]
-        lines += [f".include {DECKS / 'back_dc.sp'}"] + blocks + [
+        lines += [f".include {DECKS / 'back_dc.sp'}", "Verror error 0 {error_ref}",
+                  "Vout_level out_level 0 {vdd/2}"] + blocks + [
             ".option klu rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
         lines += control + [".endc", ".end"]
@@ -462,6 +575,11 @@ def main():
     # seedless placement: a sample on the ring's crossing, then the held line and the sampler memory
     first = bench.path_run("place", None, 0.0, guess)[0]
     toff = first["error_ps"] * 1e-12
+
+    # later short runs end a margin after the held voltage is read, the margin well over the
+    # spread of the pulser delay between seeds
+    sample_after_ref = first["delay_ps"] * 1e-12
+    bench.short_stop = min(SHORT_STOP, sample_after_ref + HELD_AFTER + STOP_MARGIN)
     placed, moved = bench.parallel([("place_near", None, toff, first["held"]),
                                     ("place_step", None, toff - SLOPE_STEP_PS * 1e-12, first["held"])])
     placed, moved = placed[0], moved[0]
@@ -487,15 +605,18 @@ def main():
     tap_gain = (step["tap_error_ps"] - centre["tap_error_ps"]) / (step["error_ps"] - centre["error_ps"])
     figures["tap_error_gain"] = tap_gain
 
+    print(f"cpu after placing: {cpu_seconds(started):.1f} s", file=sys.stderr)
+
     # every seed's sample from the same history and ring offset
-    copies_text = {seed: bench.write_seed(seed) for seed in SEEDS}
+    for seed in SEEDS:
+        bench.write_seed(seed)
     shorts = bench.parallel([(f"short_seed{seed}", seed, toff, history) for seed in SEEDS])
     shorts = {seed: result[0] for seed, result in zip(SEEDS, shorts)}
 
+    print(f"cpu after short runs: {cpu_seconds(started):.1f} s", file=sys.stderr)
+
     # .dc of every pump and lock detector, the seed's held offset on its inputs, one deck a seed
     # because ngspice needs minutes for the operating point of all of them in one deck
-    base_text = bench.base_netlist.read_text()
-    (bench.folder / "dc_seed0.spice").write_text("\n".join(dc_copy(base_text, "lockdet", "lockdet_dc0")) + "\n")
     jobs = {0: ({0: ((0.0, 0.0), "gmpump", "lockdet_dc0")}, [bench.base_netlist, bench.folder / "dc_seed0.spice"])}
     offsets = {0: np.zeros(2)}
     for seed in SEEDS:
@@ -503,10 +624,9 @@ def main():
         at_own = line["held"] + line["slope"] * (shorts[seed]["error_ps"] - line["error_ps"])
         offsets[seed] = own - at_own
         names = bench.names[seed]
-        copy = bench.folder / f"dc_seed{seed}.spice"
-        copy.write_text("\n".join(dc_copy(copies_text[seed], names["xlockdet"], f"lockdet_dc{seed}")) + "\n")
         jobs[seed] = ({seed: (tuple(offsets[seed]), names["xgmpump"], f"lockdet_dc{seed}")},
-                      [bench.base_netlist, bench.folder / f"cells_seed{seed}.spice", copy])
+                      [bench.base_netlist, bench.folder / f"cells_seed{seed}.spice",
+                       bench.folder / f"dc_seed{seed}.spice"])
     error_range = sweep_range(line, vdd)
     sweeps, unsolved = {}, []
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -520,6 +640,7 @@ def main():
                     raise
                 unsolved.append(seed)
     figures["transient_seeds"] = len(unsolved)
+    print(f"cpu after .dc: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
     # seedless lock points from the .dc, then a full transient there for what the .dc leaves out;
     # the first guess takes the window open for a fortieth of the period
@@ -531,6 +652,10 @@ def main():
     full = bench.path_run("full_seedless", None, toff - (predicted["low"] - centre["error_ps"]) * 1e-12,
                           history_lock, (predicted["high"] - predicted["low"]) * 1e-12, True)
     full = dict(zip(bench.ends, full))
+    print(f"cpu after the seedless full run: {cpu_seconds(started):.1f} s", file=sys.stderr)
+
+    # the seeds' full runs end a margin after inwin is read at the high end
+    bench.full_stop = min(FULL_STOP, full["high"]["fall_after_ref"] + INWIN_AFTER + STOP_MARGIN)
     correction, kd, systematic = {}, {}, {}
     for end in bench.ends:
         width[end] = full[end]["width"]

@@ -268,3 +268,49 @@ def test_sweep_range_keeps_held_inputs_inside_the_rails():
     assert high == pytest.approx(45.0)
     steep = {"error_ps": 20.0, "held": np.array([0.40, 0.30]), "slope": np.array([0.02, -0.005])}
     assert offset.sweep_range(steep, 0.7) == pytest.approx((2.5, 32.5))
+
+
+def test_short_stop_follows_the_knob():
+    _, stop = offset.path_knobs(0.7, 0.0, 0.0, (0.3, 0.3), False, 0.27e-9)
+    assert stop == pytest.approx(offset.REF_FIRST + 0.27e-9)
+    _, stop = offset.path_knobs(0.7, 0.0, 0.0, (0.3, 0.3), False)
+    assert stop == pytest.approx(offset.REF_FIRST + offset.SHORT_STOP)
+
+
+def test_sweep_plan_covers_both_ends_once_from_the_centre():
+    plan = offset.sweep_plan((-6.0, 14.0), 5.2, ramp=2)
+    assert plan[0] == (6, "low", 0.0)
+    for end in ("low", "high"):
+        assert sorted(k for k, at, _ in plan if at == end) == list(range(11))
+    assert [k for k, at, _ in plan if at == "high"] == list(range(11))
+    ramps = [(k, fraction) for k, at, fraction in plan if at is None]
+    assert ramps == [(0, pytest.approx(1 / 3)), (0, pytest.approx(2 / 3)),
+                     (10, pytest.approx(2 / 3)), (10, pytest.approx(1 / 3))]
+    steps = [abs(a[0] - b[0]) for a, b in zip(plan, plan[1:])]
+    assert max(steps) == 1
+
+
+def test_sweep_plan_from_either_edge():
+    low_start = offset.sweep_plan((0.0, 8.0), -3.0, ramp=1)
+    assert low_start[0] == (0, "low", 0.0)
+    assert [k for k, at, _ in low_start if at == "low"] == [0, 4, 3, 2, 1]
+    high_start = offset.sweep_plan((0.0, 8.0), 30.0, ramp=1)
+    assert high_start[0] == (4, "low", 0.0)
+    assert [at for _, at, _ in high_start].count(None) == 1
+    assert [k for k, at, _ in high_start if at == "low"] == [4, 3, 2, 1, 0]
+
+
+def test_sweep_plan_grid_ends_inside_the_range():
+    plan = offset.sweep_plan((0.0, 9.9), 0.0, ramp=1)
+    assert max(k for k, _, _ in plan) == 4
+    with pytest.raises(ValueError):
+        offset.sweep_plan((0.0, 3.0), 0.0)
+
+
+def test_pwl_source_lists_every_index():
+    lines = offset.pwl_source("Bx x 0", [0.15, 0.25, 0.55], per_line=2)
+    assert lines[0] == "Bx x 0 v=pwl(v(sweep),"
+    assert lines[1] == "+ 0, 0.15, 1, 0.25,"
+    assert lines[2] == "+ 2, 0.55)"
+    with pytest.raises(ValueError):
+        offset.pwl_source("Bx x 0", [0.1])

@@ -5,13 +5,11 @@
 
 vdd vdd 0 {vdd}
 
-* held inputs along the timing error (in ps), each seed adds its own held offset
-Verror error 0 {error_ref}
+* held inputs along the timing error (node error, in ps), each seed adds its own held offset.
+* The bench drives error and out_level from one swept index, and both window ends then share
+* one operating point.
 Ehp hp_base 0 vol='hp_ref + hp_slope*(v(error) - error_ref)'
 Ehn hn_base 0 vol='hn_ref + hn_slope*(v(error) - error_ref)'
-
-* filter node level, each seed has its own ammeter on it
-Vout_level out_level 0 {vdd/2}
 
 * pump window held open or closed, and the static bits, through 10 kohm
 Vpump_level pump_level 0 {vdd}
