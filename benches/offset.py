@@ -42,6 +42,7 @@ HISTORY_STEP = 0.02
 SWEEP_PS = 30.0
 SWEEP_STEP_PS = 2.0
 RAMP_POINTS = 4
+SUBSTEPS = 2
 CHECKED_SEEDS = 2
 MIDDLE_CODE = 8
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)", "i(vout)", "v(ref)"]
@@ -296,6 +297,23 @@ def sweep_plan(error_range, centre, ramp=RAMP_POINTS):
     return plan
 
 
+def refined(plan, substeps=SUBSTEPS):
+    """The plan with substeps - 1 unrecorded points (end None) between neighbours.
+
+    Sweeping a whole grid step at once sent ngspice into gmin stepping at
+    one or two points a seed, which cost more than the points in between.
+    """
+    if substeps < 1:
+        raise ValueError(f"substeps must be 1 or more, got {substeps}")
+    out = []
+    for (k, end, fraction), (k_next, _, fraction_next) in zip(plan, plan[1:]):
+        out.append((k, end, fraction))
+        for j in range(1, substeps):
+            part = j / substeps
+            out.append((k + (k_next - k) * part, None, fraction + (fraction_next - fraction) * part))
+    return out + plan[-1:]
+
+
 def pwl_source(head, values, per_line=6):
     """A behavioural source whose value follows values over the sweep index 0, 1, 2 ..."""
     pairs = [f"{index}, {value:.6g}" for index, value in enumerate(values)]
@@ -442,7 +460,7 @@ class Bench:
         knobs = {"hp_ref": line["held"][0], "hn_ref": line["held"][1], "hp_slope": line["slope"][0],
                  "hn_slope": line["slope"][1], "error_ref": line["error_ps"]}
         knobs.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
-        plan = sweep_plan(error_range, line["error_ps"])
+        plan = refined(sweep_plan(error_range, line["error_ps"]))
         low = error_range[0]
         errors = [low + k * SWEEP_STEP_PS for k, _, _ in plan]
         levels = [self.levels["low"] + fraction * (self.levels["high"] - self.levels["low"])
@@ -454,8 +472,10 @@ class Bench:
         lines += [f".include {path}" for path in netlists]
         lines += [f".include {DECKS / 'back_dc.sp'}", "Vsweep sweep 0 0"]
         lines += pwl_source("Berror error 0", errors) + pwl_source("Bout_level out_level 0", levels)
-        lines += blocks + [".option klu rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
-                           "set wr_vecnames"]
+        # gmin stepped by factors of 3 rather than 10 took about a third fewer iterations over the
+        # seeds at ff_cold and tt, to the same solutions
+        lines += blocks + [".option klu rshunt=1e12 gminfactor=3", ".control", "set num_threads=1",
+                           "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
         lines += [f"dc vsweep 0 {len(plan) - 1} 1", f"wrdata {name}.txt " + " ".join(names), ".endc", ".end"]
         (self.folder / f"{name}.txt").unlink(missing_ok=True)

@@ -314,3 +314,14 @@ def test_pwl_source_lists_every_index():
     assert lines[2] == "+ 2, 0.55)"
     with pytest.raises(ValueError):
         offset.pwl_source("Bx x 0", [0.1])
+
+
+def test_refined_adds_unrecorded_midpoints():
+    plan = [(3, "low", 0.0), (2, "low", 0.0), (2, None, 0.5), (2, "high", 1.0)]
+    out = offset.refined(plan, 2)
+    assert out[:3] == [(3, "low", 0.0), (2.5, None, 0.0), (2, "low", 0.0)]
+    assert out[3:] == [(2, None, 0.25), (2, None, 0.5), (2, None, 0.75), (2, "high", 1.0)]
+    assert [point for point in out if point[1] is not None] == [point for point in plan if point[1]]
+    assert offset.refined(plan, 1) == plan
+    with pytest.raises(ValueError):
+        offset.refined(plan, 0)
