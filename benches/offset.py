@@ -391,7 +391,15 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         ngspice_run.run(path, self.folder / f"{name}.log")
         data = wf.read_wrdata(self.folder / f"{name}.txt", WAVES)
-        return [self.sample_figures(data, event) for event in self.events(data, 2 if full else 1)]
+        events = self.events(data, 2 if full else 1)
+        results = [self.sample_figures(data, event) for event in events]
+        # times from the source edge, which the reference buffer delays by up to 50 ps
+        edges = [REF_FIRST, REF_FIRST + REF_GAP + delay]
+        for result, event, edge in zip(results, events, edges):
+            result["sample_after_edge"] = event["sample"] - edge
+            if event["fall"] is not None:
+                result["fall_after_edge"] = event["fall"] - edge
+        return results
 
     def events(self, data, count):
         t = data["time"]
@@ -442,7 +450,6 @@ class Bench:
             if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
                 raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
-                            "fall_after_ref": event["fall"] - event["ref"],
                             "width": event["fall"] - event["rise"], "inwin": int(inwin > self.vdd / 2)})
         return figures
 
@@ -598,8 +605,7 @@ def main():
 
     # later short runs end a margin after the held voltage is read, the margin well over the
     # spread of the pulser delay between seeds
-    sample_after_ref = first["delay_ps"] * 1e-12
-    bench.short_stop = min(SHORT_STOP, sample_after_ref + HELD_AFTER + STOP_MARGIN)
+    bench.short_stop = min(SHORT_STOP, first["sample_after_edge"] + HELD_AFTER + STOP_MARGIN)
     placed, moved = bench.parallel([("place_near", None, toff, first["held"]),
                                     ("place_step", None, toff - SLOPE_STEP_PS * 1e-12, first["held"])])
     placed, moved = placed[0], moved[0]
@@ -675,7 +681,7 @@ def main():
     print(f"cpu after the seedless full run: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
     # the seeds' full runs end a margin after inwin is read at the high end
-    bench.full_stop = min(FULL_STOP, full["high"]["fall_after_ref"] + INWIN_AFTER + STOP_MARGIN)
+    bench.full_stop = min(FULL_STOP, full["high"]["fall_after_edge"] + INWIN_AFTER + STOP_MARGIN)
     correction, kd, systematic = {}, {}, {}
     for end in bench.ends:
         width[end] = full[end]["width"]
