@@ -137,7 +137,10 @@ Offset bench over its CPU budget
    One transient of the whole path that shows both window ends takes about 8 CPU s at tt, so a
    full transient for each of 30 seeds would take about 250 s against the 120 s allowed. Each seed
    now runs one short transient through its sampling instant, and its pump and lock detector run
-   as .dc sweeps. The bench still takes 209 to 283 CPU s at tt, so its CPU stays pending.
+   as .dc sweeps. The bench still took 209 to 283 CPU s at tt. Most of what is left is the 36
+   short transients, about 2 CPU s each, which no setting tried here made cheaper without moving the
+   held voltage: a 3 ps step moved it by 1 mV, and an earlier reference edge by up to 2 mV because
+   the tap buffer has not settled from its uic start.
 
 Pumps of every seed in one .dc
    With the pumps and lock detectors of all 31 copies in one .dc deck, ngspice took 7 to 9 minutes
@@ -191,6 +194,31 @@ Lock points from the .dc alone
    The seeds with the largest figures landed up to 2.5 ps from their .dc lock points in a full
    transient at tt. The two largest are now checked by a full transient each, and their residual
    currents through Kd correct their figures.
+
+Operating points of the offset .dc decks
+   Each seed's .dc deck found its operating point only by gmin stepping, once for each window
+   end, and then fell into gmin stepping again inside the sweep where the window comparator
+   switched. At ff_cold seeds 12 and 27 found no operating point from either end or the centre,
+   and their retries and full transients brought the run to 616 CPU s. Both ends now run in one
+   .dc from the centre of the held line, with half steps between the grid points and gmin stepped
+   by factors of 3. All 30 seeds are solved by the .dc at ff_cold.
+
+High end swept down at ff_cold
+   A first single sweep ran the high end down from the top of the range. Seed 26 at ff_cold then
+   found no solution where its window comparator switched, after gmin and source stepping and a
+   transient operating point (7 CPU s). The high end now runs up, as in the separate sweeps, and
+   the low end runs down.
+
+Short run stop inside the reference buffer delay
+   The short runs first ended 130 ps after the sampling instant of the first placing run, counted
+   from the buffered reference edge. At ss_hot with wscale 2 the reference buffer delays that edge
+   by 49 ps, so the next placing runs ended before the held voltage was read and the bench failed.
+   The stops of the short and full runs are now counted from the source edge.
+
+Operating point at the centre with wscale 2 at ff_cold
+   With gmin stepped by factors of 3, seed 3's single sweep found no operating point at the centre
+   of the held line at ff_cold with wscale 2. The bench fell back to the two separate sweeps, whose
+   operating points are found with the default gmin steps, and they solved it.
 
 Helper loop and bias
 --------------------

@@ -251,19 +251,36 @@ current into out is zero, as the detector characteristic above defines it. The e
 the loaded crossing is a fixed delay of the tap buffer, and it is printed apart.
 
 A transient of the whole path over both samples takes about 8 CPU s, so most of the work is done
-by .dc. Each seed runs one short transient through its sampling instant (0.85 ns from a uic
-start), which gives its held voltages at the seedless placing point. The seed's gmpump and lockdet
-then run in their own .dc deck (benches/offset/back_dc.sp) with their inputs swept along the
-seedless held line plus the seed's held offset, with the pump window held open. A second instance
-of the same drawn pump on the seedless line alone gives the pump's own part. The average current
-is the open-window current times the window width over the reference period, plus a correction
-for what a .dc cannot show (window edges, settling and kick-back during the window), taken at each
-end from a full transient of the seedless path at its .dc lock point. Leakage with the window
-closed is left out (under 0.2 nA, see sspd_leak). inwin at a seed's lock point comes from the .dc
-of the comparator's window node. The two seeds with the largest figures are then run as full
-transients at their own lock points, and their residual currents through Kd correct their figures.
-A seed whose .dc finds no operating point is measured by a full transient at the seedless lock
-points instead.
+by .dc. Each seed runs one short transient through its sampling instant, which gives its held
+voltages at the seedless placing point. The short runs start from uic and end 50 ps after the held
+voltage is read (0.79 ns at tt). The pump window opens only after that, so their lockdet is the
+.dc copy described below, without its flip-flop. The seed's gmpump and lockdet then run in their
+own .dc deck (benches/offset/back_dc.sp) with their inputs swept along the seedless held line plus
+the seed's held offset, with the pump window held open. A second instance of the same drawn pump
+on the seedless line alone gives the pump's own part. The average current is the open-window
+current times the window width over the reference period, plus a correction for what a .dc cannot
+show (window edges, settling and kick-back during the window), taken at each end from a full
+transient of the seedless path at its .dc lock point. Leakage with the window closed is left out
+(under 0.2 nA, see sspd_leak). inwin at a seed's lock point comes from the .dc of the comparator's
+window node, at the grid point nearest the lock point. The two seeds with the largest figures are
+then run as full transients at their own lock points, and their residual currents through Kd
+correct their figures. These full runs end 50 ps after inwin is read in the seedless full run.
+
+Both window ends are swept in one .dc, so one operating point serves the deck. A swept index
+drives the timing error and the out level through behavioural sources. The sweep starts at the
+2 ps grid point nearest the centre of the held line and runs the low end down to the first grid
+point. Out then ramps to the high end over four points, the high end runs up the whole grid, out
+ramps back and the low end runs down to the centre. A point halfway between grid points is solved
+and not recorded, because a whole step sent ngspice into gmin stepping where the window comparator
+switches, at up to four points of a seed. The recorded points are the grid of two separate sweeps,
+one an end. A deck whose single sweep fails is run again as two separate sweeps, from the low end,
+then from the high end, then from the centre out. A seed that none of them solves is measured by a
+full transient at the seedless lock points.
+
+ngspice prints a "singular matrix" warning at each step of gmin stepping. The project's run check
+(benches/ngspice_run.py) fails a run on any such line, so the bench checks the logs of its .dc
+decks itself. It passes these warnings when the run completes and fails on every other problem
+that the run check finds.
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -299,9 +316,8 @@ Every seed's figures are printed in the bench's log (command.log) as ``seed N lo
 ps, inwin B``.
 
 Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml offset
---corner tt,ss_hot,ff_cold``. The final bench, run outside signoff at tt on the same header and
-cells, gave the same worst figure (21.86 ps) and 24 seeds, in 257 CPU s. The low end is out at
-0.15 V and the high end out at vdd - 0.15 V.
+--corner tt,ss_hot,ff_cold`` with the bench as described above. The low end is out at 0.15 V and
+the high end out at vdd - 0.15 V.
 
 .. list-table:: Offset bench, schematic, 30 seeds
    :header-rows: 1
@@ -329,11 +345,11 @@ cells, gave the same worst figure (21.86 ps) and 24 seeds, in 257 CPU s. The low
    * - Standard deviation of the seed figures (ps)
      - 7.91
      - 10.57
-     - 6.79
+     - 6.78
    * - Seeds with inwin high at their lock point
      - 24
      - 26
-     - 23
+     - 21
    * - Kd in ring timing, low and high end (nA/ps)
      - 1.92, 2.42
      - 1.58, 1.50
@@ -341,7 +357,7 @@ cells, gave the same worst figure (21.86 ps) and 24 seeds, in 257 CPU s. The low
    * - Window correction, low and high end (nA)
      - 0.82, -8.16
      - -0.89, -11.71
-     - 3.41, -7.87
+     - 3.41, -7.86
    * - Largest correction by a full transient (ps)
      - 2.46
      - 3.70
@@ -349,7 +365,7 @@ cells, gave the same worst figure (21.86 ps) and 24 seeds, in 257 CPU s. The low
    * - Seeds measured by a full transient
      - 0
      - 0
-     - 2 (12 and 27)
+     - 0
    * - Delay of the loaded tap crossing, low end (ps)
      - 13.64
      - 8.04
@@ -363,9 +379,9 @@ cells, gave the same worst figure (21.86 ps) and 24 seeds, in 257 CPU s. The low
      - 14.9
      - 7.7
    * - CPU (s)
-     - 271
-     - 166
-     - 616
+     - 156
+     - 126
+     - 174
 
 With doubled wire loads (``--at wscale=2`` of the same command) the figures are:
 
@@ -401,13 +417,12 @@ With doubled wire loads (``--at wscale=2`` of the same command) the figures are:
      - 0.92
      - 5.64
    * - CPU (s)
-     - 255
-     - 202
-     - 281
+     - 160
+     - 136
+     - 171
 
-The ss_hot run with wscale 2 first failed on the placing run and then on a late inwin (see Design
-failures, Detector path), and its figures come from the bench after those mends. The other five runs
-read inwin 0.15 ns after the window closed, where the mended bench reads it 0.35 ns after.
+Every run reads inwin 0.35 ns after the window closed. At ff_cold with wscale 2 the single .dc of
+seed 3 found no operating point, and the two separate sweeps solved it.
 
 The static phase error misses its 10 ps at every corner, and the pump's own offset is most of
 it (finding R19). Seed 19 is worst at every corner. The lock detector misses its row at every
@@ -417,9 +432,71 @@ point (finding R20, pending lockdet-threshold). Neither gmpump nor lockdet was c
 detector bench figures above still hold.
 
 The .dc lock points are checked only at the two worst seeds, where full transients moved them by
-up to 3.7 ps (4.9 ps with wscale 2). The other seeds carry that error of the method. The bench takes 166 to 616 CPU s a
-run (202 to 281 s with wscale 2), over the 120 s allowed, mostly in the short transients and at ff_cold in .dc sweeps that find
-no operating point. Only 5.0 GHz and the middle trim code are run.
+up to 3.7 ps (4.9 ps with wscale 2). The other seeds carry that error of the method. Only 5.0 GHz
+and the middle trim code are run.
+
+Run time
+--------
+
+The offset bench takes 126 to 174 CPU s a run (see the CPU rows above), over the 120 s allowed for
+one bench run. At tt the placing runs take 15 s, the 30 short transients 65 s, the 31 .dc decks 39
+s, the seedless full transient 14 s and the two checked seeds 23 s. Each phase prints its CPU time
+to the bench's log. The CPU time moved by up to 13 % between two runs of nearly the same bench, with
+the load of the machine. The short transients are about 2 CPU s each and set the floor. A 3 ps time
+step moved their held voltages by 1 mV, and a reference edge 0.2 ns earlier moved them by up to 2 mV
+because the tap buffer has not settled from its uic start, so neither was taken.
+
+The bench was first run with one .dc deck for each window end, the flip-flop of lockdet in the
+short runs, the sparse solver and the short and full runs ending at fixed times. The two versions
+were run on the same header and cells. Both tt runs and the later ff_cold run were made by
+``signoff sim``, and the earlier ff_cold run outside it with the same settings. The table compares
+them.
+
+.. list-table:: Offset bench before and after the run-time changes, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ff_cold before
+     - ff_cold after
+   * - Worst static phase error (ps)
+     - 21.865
+     - 21.865
+     - 18.138
+     - 18.138
+   * - Worst seed and end
+     - 19, low
+     - 19, low
+     - 19, low
+     - 19, low
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 24
+     - 23
+     - 21
+   * - Seeds measured by a full transient
+     - 0
+     - 0
+     - 2
+     - 0
+   * - CPU (s)
+     - 344
+     - 156
+     - 644
+     - 174
+
+The CPU figures before were taken on the same busy machine and lie above the 271 s and 616 s
+recorded earlier for that bench. At tt no seed figure moved by more than 0.002 ps, no pump-alone
+figure by more than 0.001 ps, and no inwin changed, and the same holds at tt with wscale 2. At
+ff_cold every seed that the .dc solved before moved by less than 0.02 ps, and so did its pump-alone
+figure. Seeds 12 and 27 were measured by full transients before, because their .dc found no
+operating point, and are now measured by the .dc. Their figures moved by 0.73 and 0.66 ps (seed 12)
+and by -1.71 and 0.08 ps (seed 27), within the 2.1 ps by which full transients moved the checked
+seeds at ff_cold. The .dc finds inwin low at seed 27's lock point at the high end, where the full
+transient found it high. inwin of seed 22 at the low end went from high to low. Its lock point lies
+within 0.002 ps of the midpoint between two grid points on either side of the window edge (win at
+0.063 V and 0.706 V), and it moved across that midpoint by 0.002 ps.
 
 Known limits
 ------------
