@@ -301,7 +301,8 @@ def refined(plan, substeps=SUBSTEPS):
     """The plan with substeps - 1 unrecorded points (end None) between neighbours.
 
     Sweeping a whole grid step at once sent ngspice into gmin stepping at
-    one or two points a seed, which cost more than the points in between.
+    one or two points of a seed at tt, which cost more than the points in
+    between.
     """
     if substeps < 1:
         raise ValueError(f"substeps must be 1 or more, got {substeps}")
@@ -479,8 +480,8 @@ class Bench:
         lines += [f".include {path}" for path in netlists]
         lines += [f".include {DECKS / 'back_dc.sp'}", "Vsweep sweep 0 0"]
         lines += pwl_source("Berror error 0", errors) + pwl_source("Bout_level out_level 0", levels)
-        # gmin stepped by factors of 3 rather than 10 took about a third fewer iterations over the
-        # seeds at ff_cold and tt, to the same solutions
+        # gmin stepped by factors of 3 rather than 10 took a third fewer iterations over eight seeds
+        # at ff_cold, to the same solutions; the separate sweeps below keep the default
         lines += blocks + [".option klu rshunt=1e12 gminfactor=3", ".control", "set num_threads=1",
                            "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
