@@ -9,15 +9,13 @@ Ntail_off tail_gate enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the tails o
 * bias
 * the diode stays on while disabled, because the dump follower runs from it
 Nbias_diode ib ib vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 10 uA at 1.25 uA a fin
-Ntail_p tail_p tail_gate tail_p_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: half the diode, 5 uA, with four times the area of a single 4-fin device, because the tails pass their whole difference to the output
-Ntail_p2 tail_p_mid tail_gate vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
-Ntail_n tail_n tail_gate tail_n_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: as the p side
-Ntail_n2 tail_n_mid tail_gate vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
+Ntail_p tail_p tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: half the diode, 5 uA
+Ntail_n tail_n tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the p side
 
 * degenerated input pair
 Npair_p load_p hp tail_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion near mid-rail leaves the tail about 0.15 V
 Npair_n load_n hn tail_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
-Rdegen tail_p tail_n {215k*rspread} $ 215 kohm: the stacked tails load the degeneration node and shunt less of it, and 215 kohm holds Kd near its value with single 4-fin tails and 250 kohm
+Rdegen tail_p tail_n {250k*rspread}
 Nload_p load_p load_p load_p_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: mirror reference, 36 units against 13 at the middle code, for a loop gain near 11 MHz
 Nload_p2 load_p_mid load_p vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
 Nload_n load_n load_n load_n_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: as the p side
@@ -108,8 +106,6 @@ Cw_enb enb vss {0.15f*wscale}
 Cw_tail_gate tail_gate vss {0.15f*wscale}
 Cw_tail_p tail_p vss {0.15f*wscale}
 Cw_tail_n tail_n vss {0.15f*wscale}
-Cw_tail_p_mid tail_p_mid vss {0.15f*wscale}
-Cw_tail_n_mid tail_n_mid vss {0.15f*wscale}
 Cw_load_p load_p vss {0.15f*wscale}
 Cw_load_n load_n vss {0.15f*wscale}
 Cw_load_p_mid load_p_mid vss {0.15f*wscale}

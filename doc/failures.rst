@@ -192,6 +192,37 @@ Lock points from the .dc alone
    transient at tt. The two largest are now checked by a full transient each, and their residual
    currents through Kd correct their figures.
 
+Sink mirror area slowed the pump
+   Stacks of four 8-fin devices in the pump's sink mirror cut its share of the offset to about a
+   third, but their gate load slowed the sink path after each sample. At tt Kd at 5.0 GHz fell
+   from 3.85 to 3.25 nA/ps, the zero moved from 4.5 to 8.2 ps and sspd_balance missed (5.6 ps).
+   The sink mirror keeps its stacks of two 4-fin devices.
+
+Stacked tails lowered the pump's gm
+   With the tails as stacks of two 8-fin devices, the pump's static gm at the held common mode fell
+   by 10 %, because the output conductance of the single 4-fin tails had shunted part of Rdegen.
+   At 200 kohm the static gm was back, but the detector bench read Kd 1.6 % high at 5.0 GHz and
+   2.4 % high at 2.5 GHz. Kd follows Rdegen far less than the static gm does, so the rise comes from
+   the transient after the sample, where the stacks add capacitance on the degeneration node.
+   At 215 kohm Kd was 1.1 % and 1.6 % high. Not kept, see below.
+
+Lower lockdet degeneration narrowed the window
+   With Rdegen at 200 kohm in lockdet, as in the pump, the lock window's late-ring side moved from
+   -13.1 to -9.8 ps at tt. The next attempt went back to 250 kohm.
+
+Lock window open with a 5 uA threshold
+   A 5 uA threshold on the late-ring side brought every seed's inwin high in lock at tt, but the
+   detector bench then read inwin high down to -60 ps, so a late ring would not have been
+   reported. The next attempt used 4.375 uA.
+
+No operating point at ff_cold after the offset repairs
+   With the stacked pump tails or the stacked lockdet currents, the detector bench's sampler ac
+   deck found no operating point at ff_cold (NaN at every node, first at the kit inverter that drives
+   smp), so no
+   sspd row was measured there. The same deck also fails with only Rdegen at 215 kohm in the
+   pump, or with one more fin in one lockdet threshold sink, and with gmin from 1e-16 to 1e-13 or
+   rshunt set, while today's circuits converge. Both repairs were reverted.
+
 Helper loop and bias
 --------------------
 

@@ -1,0 +1,125 @@
+Lock detector in lock: repair attempts
+======================================
+
+The lockdet_lock row needs inwin high at the seed's own lock point, at both ends of the vctrl
+window, for all 30 mismatch seeds of the offset bench (finding R20). Before these attempts it was
+24 at tt, 26 at ss_hot and 23 at ff_cold, and 24, 27 and 22 with wscale 2.
+
+Offset groups of the window
+---------------------------
+
+The window edges were found by .dc of lockdet alone at tt with its flip-flop tied as in the offset
+bench, hp and hn swept apart about a common mode of 0.275 V (the held line near the lock point),
+and each device in turn given one sigma of delvtrand. With the inputs at that common mode the
+window reaches -227 mV and +225 mV of hp - hn, and one sigma of all devices together moves each
+edge by about 90 mV. The held line moves hp - hn by about 12.4 mV for each ps of ring timing at tt,
+so an edge 18 ps from the centre moves by about 7 ps for one sigma, as much as the pump moves the
+lock point. The largest parts are the threshold sinks (47 mV), the tails (40 mV), the mirror
+references and the high and low sources (39 mV each), and the copy diodes and the comparison
+sinks (19 mV each). The input pair and the gates add little.
+
+In the offset bench's run with the pump's first attempt at tt, seed 26 held inwin low at both ends
+with its lock points within 4 ps of the seedless ones, so the detector's own offset, not the move
+of the lock point, closed its window.
+
+Attempt 1: four times the area in every current of the comparison
+-----------------------------------------------------------------
+
+The tails, the threshold sinks, the mirror references, the copies, the copy diodes and the high
+and low sources and sinks went from single devices to stacks of two with twice the fins, four times
+the area at the same W/L. The degeneration went from 250 to 200 kohm, as in the pump's second
+attempt. In the same .dc one sigma of a device now moves an edge by at most about 16 mV of
+hp - hn, against 47 mV before, and the edges sit at -206 and +203 mV.
+
+.. list-table:: Attempt 1, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 1
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 29
+   * - The same with wscale 2
+     - 24
+     - 28
+   * - Lock window around the zero, detector bench (ps)
+     - -13.1 to +36.0
+     - -9.8 to +35.9
+
+Runs: ``signoff sim signoff/jasfab.toml offset --corner tt`` and ``signoff sim signoff/jasfab.toml
+sspd --corner tt``, together with the pump's second attempt at 200 kohm. The one seed left (15) is
+at the high end with a lock point 7.1 ps early, and the lower 200 kohm narrowed the window on that
+side from -13.1 to -9.8 ps. The area was kept and the degeneration put back, which is attempt 2.
+
+Attempt 2: as attempt 1 with 250 kohm
+-------------------------------------
+
+The degeneration went back to 250 kohm and the area of attempt 1 was kept.
+
+.. list-table:: Attempt 2, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 2
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 29
+   * - The same with wscale 2
+     - 24
+     - 29
+   * - Lock window around the zero, detector bench (ps)
+     - -13.1 to +36.0
+     - -13.2 to +36.0
+
+The same commands, with the pump's second attempt at 205 kohm. Seed 15 still held inwin low at
+the high end, 7.2 ps late, so its window's late-ring edge, not the degeneration, decides it.
+
+Attempt 3: wider window on the late-ring side
+---------------------------------------------
+
+The pump's lock point sits about 9.5 ps later in ring timing at the top of the vctrl window than
+at the bottom (the seedless parts are 7.3 and -2.4 ps at tt), so the late-ring edge of the window
+is the one that the seeds reach. The threshold of the low comparison (hp - hn below minus the
+threshold) was raised and the high one kept at 3.75 uA, which widens the window on the late-ring
+side alone and keeps it over the detector's linear range.
+
+.. list-table:: Attempt 3, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - 5 uA
+     - 4.375 uA
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 30
+     - 30
+   * - The same with wscale 2
+     - 24
+     - 30
+     - 30
+   * - Lock window around the zero, detector bench (ps)
+     - -13.1 to +36.0
+     - open past -60 ps
+     - -13.2 to +36.0
+
+The same commands, with the pump's second attempt at 215 kohm. At 5 uA the row was met, but the
+detector bench found inwin high at every point down to -60 ps, so a late ring would not have been
+reported. The threshold was then set to 4.375 uA (stacks of two 7-fin devices), which meets the
+row at tt and keeps the window closed. The detector bench samples the late-ring side at -20 and
+-8 ps, so it does not resolve how far the edge moved within that gap.
+
+At tt the detector bench met every row it had met before, with the window closed at -13.2 to
++36.0 ps, and at ss_hot as well, where the window stays open over the sweep as before. At ff_cold
+the bench found no operating point in its sampler ac deck (see the pump's second attempt), also
+with this lockdet alone in an otherwise unchanged path. Not landed, and the circuit was reverted;
+the attempt is kept in the branch's history. The offset bench was not run at ss_hot or ff_cold
+with it.
+
+Result
+------
+
+No attempt was landed, so the row stands at 24 of 30 at tt, 26 at ss_hot and 23 at ff_cold. The
+third attempt met the row at tt, also with wscale 2, with the pump's stacked tails beside it.

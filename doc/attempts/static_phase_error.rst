@@ -1,0 +1,189 @@
+Static phase error: repair attempts
+===================================
+
+The static phase error row allows at most 10 ps over 30 mismatch seeds at both ends of the vctrl
+window (finding R19). Before these attempts the offset bench gave 21.86 ps at tt, 28.10 ps at
+ss_hot and 18.14 ps at ff_cold (seed 19, low end at every corner), 21.94, 22.17 and 25.00 ps with
+wscale 2, and the pump alone moved a lock point by up to 14.78 ps at tt. The seedless part was
+7.22 ps at the low end and -2.39 ps at the high end.
+
+Offset groups of the pump
+-------------------------
+
+The devices that carry the pump's offset were found by .dc of gmpump alone at tt, with the window
+held open, the trim at the middle code, out at 0.15 V and at vdd - 0.15 V, and hp and hn equal at
+0.275 V, the common mode of the offset bench's held line near the lock point. Each device in turn
+was given a delvtrand of one sigma (15 mV over the root of its fin count) and the change of the
+open-window current was read. The groups below add their devices in root sum of squares.
+
+.. list-table:: Open-window current for one sigma of each group, tt, before the attempts
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Out at 0.15 V (nA)
+     - Out at vdd - 0.15 V (nA)
+   * - Tails
+     - Ntail_p, Ntail_n
+     - 409
+     - 407
+   * - Sink mirror
+     - Nsnk_diode, Nsnk_out and their second devices
+     - 335
+     - 365
+   * - PMOS legs at the middle code
+     - Nsrc_base, Nsnk_base, Nsrc_leg3, Nsnk_leg3 and their second devices
+     - 214
+     - 213
+   * - PMOS mirror references
+     - Nload_p, Nload_n and their second devices
+     - 124
+     - 123
+   * - Input pair
+     - Npair_p, Npair_n
+     - 43
+     - 42
+   * - Every other device
+     -
+     - under 10
+     - under 10
+   * - All devices
+     -
+     - 586
+     - 602
+
+The tails lead because their gates are a static bias and, with the inputs near 0.28 V, they run
+in saturation at 1.25 uA a fin, so their whole current difference reaches the output. With hp and
+hn at 0.16 V the tails fall into the triode region, the input pair leads instead, and the total is
+232 nA. The window correction of the offset bench shows that the open-window current is seen for
+about 2.6 % of the reference period, so 100 nA is near 1.4 ps at the low end at tt.
+
+Note that the offset bench draws delvtrand in the order of the devices, so adding a device to
+gmpump draws every later device (lockdet, pulser, sampler, tap buffer) afresh. Figures before and
+after a change compare as statistics of 30 seeds, never seed by seed.
+
+Attempt 1: sink mirror in stacks of four
+----------------------------------------
+
+The sink mirror (Nsnk_diode, Nsnk_out) went from stacks of two 4-fin devices to stacks of four
+8-fin devices, four times the area at a lower gm/I, with the same 1:1 ratio.
+
+.. list-table:: Attempt 1, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 1
+   * - Worst static phase error (ps)
+     - 21.86
+     - 15.71
+   * - Worst static phase error with wscale 2 (ps)
+     - 21.94
+     - 21.22
+   * - Largest move by the pump alone (ps)
+     - 14.78
+     - 15.24
+   * - Kd at 5.0 GHz (nA/ps)
+     - 3.85
+     - 3.25
+   * - Kd at 2.5 GHz (nA/ps)
+     - 3.53
+     - 4.35
+   * - Current zero after the tap crossing (ps)
+     - 4.52
+     - 8.19
+   * - Balance error (ps, row sspd_balance, at most 3)
+     - 1.90
+     - 5.62
+
+Runs: ``signoff sim signoff/jasfab.toml offset --corner tt`` and ``signoff sim signoff/jasfab.toml
+sspd --corner tt``. The worst figure fell, but the larger gate load slowed the sink path after
+each sample, so Kd moved by -15 % and +23 % and the balance row missed. Not landed, and the
+circuit was reverted.
+
+Attempt 2: stacked tails
+------------------------
+
+The tails went from single 4-fin devices to stacks of two 8-fin devices, four times the area at the
+same W/L and a lower gm/I. They sit on a static bias, so the signal path is not slowed. With the
+stacked tails the pump's gm at the held common mode fell by 10 %, because the single tails'
+output conductance had shunted part of the degeneration. Rdegen was first set to 200 kohm, which
+restored the static gm, but the detector bench read Kd 1.6 % and 2.4 % high. At 205 kohm the
+static gm fell by 1.8 % and Kd by 0.2 to 0.3 %, so the rise comes from the transient after the
+sample, where the stacks add capacitance on the degeneration node, and Rdegen went to 215 kohm.
+
+.. list-table:: Attempt 2, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - 200 kohm
+     - 205 kohm
+     - 215 kohm
+   * - Worst static phase error (ps)
+     - 21.86
+     - 19.09
+     - 19.25
+     - 19.63
+   * - Worst static phase error with wscale 2 (ps)
+     - 21.94
+     - 18.63
+     - 18.77
+     - 19.14
+   * - Largest move by the pump alone (ps)
+     - 14.78
+     - 9.38
+     - 9.47
+     - 9.60
+   * - Seedless part, low and high end (ps)
+     - 7.22, -2.39
+     - 7.24, -2.26
+     - 7.26, -2.31
+     - 7.31, -2.40
+   * - Kd at 5.0 GHz (nA/ps)
+     - 3.85
+     - 3.91
+     - 3.91
+     - 3.89
+   * - Kd at 2.5 GHz (nA/ps)
+     - 3.53
+     - 3.62
+     - 3.61
+     - 3.59
+   * - Trim, codes 0 and 15 over code 8
+     - 0.393, 1.518
+     - 0.393, 1.518
+     - 0.393, 1.518
+     - 0.393, 1.518
+   * - Balance error (ps)
+     - 1.90
+     - 1.87
+     - 1.87
+     - 1.88
+
+The same two commands made every figure. Each run carried one of the lock detector's attempts as
+well, which does not enter the pump's figures. At 215 kohm Kd is 1.1 % and 1.6 % above its value
+before, the trim ratios are unchanged, and the pump's own move of a lock point fell from 14.78 to
+9.60 ps. The worst figure fell less, from 21.86 to 19.63 ps, because the seedless part (7.31 ps at
+the low end) and the held offsets that the sampler and tap buffer give the pump's inputs are
+unchanged. The worst seed (20) is made of 7.31 ps seedless, 6.92 ps from the pump alone and
+5.40 ps from the held offset and the full transient's correction.
+
+The detector bench (the same command with ``--corner ss_hot`` and ``--corner ff_cold``) met every
+row it had met before at tt and ss_hot at 215 kohm (with the lock detector's third attempt), with Kd at 2.05 and 2.25 nA/ps and the trim ratios at 0.410 and 1.504
+at ss_hot, within 1.3 % of their values before. At ff_cold it stopped: the operating point of its
+sampler ac deck (benches/sspd/sampler_ac.sp) was not found, so no sspd row was measured. The
+same deck at ff_cold also fails with either change alone, with only Rdegen at 215 kohm in an
+otherwise unchanged pump, and with one more fin in one threshold sink of an unchanged lockdet,
+while it converges with today's circuits. Not landed, and the circuits were reverted; the
+attempt is kept in the branch's history.
+
+Result
+------
+
+No attempt was landed, so the row stands at 21.86 ps at tt, 28.10 ps at ss_hot and 18.14 ps at
+ff_cold. The stacked tails are the change to land once the detector bench finds its ff_cold
+operating point; they would then move the model and loop rows through Kd (1.1 % and 1.6 % at tt).
+Even with them the row misses at tt, because the seedless part and the held offsets are about
+13 ps of the worst seed. A third pump attempt, the sink mirror as stacks of four 2-fin devices
+(the same area at a lower gm/I), was prepared but not run.
