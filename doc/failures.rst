@@ -196,7 +196,9 @@ Sink mirror area slowed the pump
    Stacks of four 8-fin devices in the pump's sink mirror cut its share of the offset to about a
    third, but their gate load slowed the sink path after each sample. At tt Kd at 5.0 GHz fell
    from 3.85 to 3.25 nA/ps, the zero moved from 4.5 to 8.2 ps and sspd_balance missed (5.6 ps).
-   The sink mirror keeps its stacks of two 4-fin devices.
+   Stacks of four 2-fin devices, the same gate area at a lower gm/I, left the pump's own part of
+   the offset as it was, added 1.3 ps to the seedless part at 0.15 V and moved Kd by -7.1 %. The
+   sink mirror keeps its stacks of two 4-fin devices.
 
 Stacked tails lowered the pump's gm
    With the tails as stacks of two 8-fin devices, the pump's static gm at the held common mode fell

@@ -16,7 +16,8 @@ edge by about 90 mV. The held line moves hp - hn by about 12.4 mV for each ps of
 so an edge 18 ps from the centre moves by about 7 ps for one sigma, as much as the pump moves the
 lock point. The largest parts are the threshold sinks (47 mV), the tails (40 mV), the mirror
 references and the high and low sources (39 mV each), and the copy diodes and the comparison
-sinks (19 mV each). The input pair and the gates add little.
+sinks (19 mV each). The input pair and the gates add little. These .dc decks, like the pump's,
+were run outside the project's benches and are not kept.
 
 In the offset bench's run with the pump's first attempt at tt, seed 26 held inwin low at both ends
 with its lock points within 4 ps of the seedless ones, so the detector's own offset, not the move

@@ -45,8 +45,8 @@ open-window current was read. The groups below add their devices in root sum of 
      - 42
    * - Every other device
      -
-     - under 10
-     - under 10
+     - under 30
+     - under 30
    * - All devices
      -
      - 586
@@ -55,8 +55,10 @@ open-window current was read. The groups below add their devices in root sum of 
 The tails lead because their gates are a static bias and, with the inputs near 0.28 V, they run
 in saturation at 1.25 uA a fin, so their whole current difference reaches the output. With hp and
 hn at 0.16 V the tails fall into the triode region, the input pair leads instead, and the total is
-232 nA. The window correction of the offset bench shows that the open-window current is seen for
-about 2.6 % of the reference period, so 100 nA is near 1.4 ps at the low end at tt.
+232 nA. The pump window is open for 2.6 % of the reference period (pump_duty of the detector
+bench), so 100 nA of open-window current is near 1.4 ps at the low end at tt, where Kd in ring
+timing is 1.92 nA/ps. These .dc decks were run outside the project's benches, with the mismatch
+code of the offset bench, and are not kept.
 
 Note that the offset bench draws delvtrand in the order of the devices, so adding a device to
 gmpump draws every later device (lockdet, pulser, sampler, tap buffer) afresh. Figures before and
@@ -178,6 +180,46 @@ otherwise unchanged pump, and with one more fin in one threshold sink of an unch
 while it converges with today's circuits. Not landed, and the circuits were reverted; the
 attempt is kept in the branch's history.
 
+Attempt 3: sink mirror at the same area and a lower gm/I
+--------------------------------------------------------
+
+On today's pump, the sink mirror went from stacks of two 4-fin devices to stacks of four 2-fin
+devices. The gate area and so the gate load stay as they were, and the longer stack runs at a
+lower gm/I.
+
+.. list-table:: Attempt 3, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 3
+   * - Worst static phase error (ps)
+     - 21.86
+     - 17.37
+   * - Worst static phase error with wscale 2 (ps)
+     - 21.94
+     - 19.64
+   * - Largest move by the pump alone (ps)
+     - 14.78
+     - 15.30
+   * - Seedless part, low and high end (ps)
+     - 7.22, -2.39
+     - 8.52, -1.18
+   * - Kd at 5.0 GHz (nA/ps)
+     - 3.85
+     - 3.58
+   * - Kd at 2.5 GHz (nA/ps)
+     - 3.53
+     - 3.63
+   * - Balance error (ps)
+     - 1.90
+     - 2.92
+
+The same two commands at tt. The pump's own part did not fall, and the worst figure moved only
+with the new draws (seed 23 is now the worst). The seedless part grew by 1.3 ps at the low end,
+where the longer output stack has less headroom, and Kd moved by -7.1 % and +2.9 %. Not landed,
+and the circuit was reverted. The change is not in the branch's history.
+
 Result
 ------
 
@@ -185,5 +227,4 @@ No attempt was landed, so the row stands at 21.86 ps at tt, 28.10 ps at ss_hot a
 ff_cold. The stacked tails are the change to land once the detector bench finds its ff_cold
 operating point; they would then move the model and loop rows through Kd (1.1 % and 1.6 % at tt).
 Even with them the row misses at tt, because the seedless part and the held offsets are about
-13 ps of the worst seed. A third pump attempt, the sink mirror as stacks of four 2-fin devices
-(the same area at a lower gm/I), was prepared but not run.
+13 ps of the worst seed.
