@@ -50,7 +50,7 @@ hp - hn, against 47 mV before, and the edges sit at -206 and +203 mV.
 
 Runs: ``signoff sim signoff/jasfab.toml offset --corner tt`` and ``signoff sim signoff/jasfab.toml
 sspd --corner tt``, together with the pump's second attempt at 200 kohm. The one seed left (15) is
-at the high end with a lock point 7.1 ps early, and the lower 200 kohm narrowed the window on that
+at the high end with a lock point 7.1 ps late, and the lower 200 kohm narrowed the window on that
 side from -13.1 to -9.8 ps. The area was kept and the degeneration put back, which is attempt 2.
 
 Attempt 2: as attempt 1 with 250 kohm
@@ -80,9 +80,9 @@ the high end, 7.2 ps late, so its window's late-ring edge, not the degeneration,
 Attempt 3: wider window on the late-ring side
 ---------------------------------------------
 
-The pump's lock point sits about 9.5 ps later in ring timing at the top of the vctrl window than
-at the bottom (the seedless parts are 7.3 and -2.4 ps at tt), so the late-ring edge of the window
-is the one that the seeds reach. The threshold of the low comparison (hp - hn below minus the
+The ring locks about 9.7 ps later at the top of the vctrl window than at the bottom (the seedless
+parts are 7.3 and -2.4 ps at tt), so the late-ring edge of the window is the one that the seeds
+reach. The threshold of the low comparison (hp - hn below minus the
 threshold) was raised and the high one kept at 3.75 uA, which widens the window on the late-ring
 side alone and keeps it over the detector's linear range.
 
