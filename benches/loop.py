@@ -39,7 +39,6 @@ RING_TOLERANCE = 3e-4
 OPEN_SKIP = 1.5e-9
 EARLY_REF = 5e-9
 EARLY_TIME = 5.6e-9
-LATE_SHIFT = 2.4e-9
 PLACED_TAIL = 0.5e-9
 OPEN_RUNS = 5
 FREQUENCY_TOLERANCE = 1e-4
@@ -353,12 +352,6 @@ def first_correction(errors, vctrl):
     change = errors[1] - errors[0]
     right = errors[0] != 0 and (vctrl[1] - vctrl[0]) * errors[0] < 0
     return float(change), int(right)
-
-
-def divider_edge_between(t, fb, level, start, end):
-    """True where fb rises through level at least once in [start, end)."""
-    rises = waveforms.crossings(t, fb, level, "rise")
-    return bool(np.any((rises >= start) & (rises < end)))
 
 
 def whole_run_estimate(cpu_so_far, open_cpu, open_time, closed_time):
@@ -680,7 +673,7 @@ class Bench:
             if attempt == 0 and early is not None:
                 wave = early
             else:
-                stop = source_delay + EARLY_TIME - EARLY_REF if placed is None else placed + PLACED_TAIL
+                stop = EARLY_TIME if placed is None else placed + PLACED_TAIL
                 wave = self.simulate(f"{prefix}{attempt}", band=band, vctrl=vctrl,
                                      ref_delay=source_delay, closed=False, stop=stop,
                                      fitted=fitted)
@@ -721,18 +714,6 @@ class Bench:
             if not on_frequency:
                 vctrl += (F_TARGET - frequency) / gain
             if placed is None:
-                # the divider's phase follows its start, so the span from FIRST_EDGE_MIN to the
-                # early reference edge can miss its edge; the reference then moves later, and
-                # the span grows past a whole reference period
-                if not divider_edge_between(t, wave["fb"], self.vdd / 2, FIRST_EDGE_MIN,
-                                            ref_rises[0]):
-                    if source_delay != EARLY_REF:
-                        raise ValueError(f"no divider edge before the reference in {prefix}{attempt}")
-                    source_delay = EARLY_REF + LATE_SHIFT
-                    print(f"{prefix}{attempt}: no divider edge from {FIRST_EDGE_MIN * 1e9:.1f} ns "
-                          f"to the reference, reference moved {LATE_SHIFT * 1e9:.1f} ns later",
-                          file=sys.stderr)
-                    continue
                 source_delay, placed = self.place_reference(wave, source_delay, offset)
             else:
                 driver_delay = placed - source_delay

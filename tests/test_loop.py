@@ -636,18 +636,3 @@ def test_steady_start_replaces_only_the_first_error():
     trace = {"errors": np.array([42.0, 50.3, 45.5]) * PS, "start_error": 55.2 * PS}
     assert loop.steady_start(trace) == pytest.approx(np.array([55.2, 50.3, 45.5]) * PS)
     assert trace["errors"][0] == pytest.approx(42.0 * PS)
-
-
-def test_divider_edge_between():
-    t = np.linspace(0, 8e-9, 8001)
-    fb = np.where((t % 4e-9) >= 2.2e-9, 0.7, 0.0)
-    assert loop.divider_edge_between(t, fb, 0.35, 1e-9, 3e-9)
-    assert not loop.divider_edge_between(t, fb, 0.35, 3e-9, 5e-9)
-    assert loop.divider_edge_between(t, fb, 0.35, 3e-9, 7.4e-9)
-    falling = 0.7 - fb
-    assert not loop.divider_edge_between(t, falling, 0.35, 1e-9, 3e-9)
-
-
-def test_divider_edge_between_garbled():
-    with pytest.raises(ValueError):
-        loop.divider_edge_between(np.array([0.0, 1e-9]), np.array([0.0]), 0.35, 0.0, 1e-9)
