@@ -672,9 +672,12 @@ No divider edge before the reference
    The loop bench placed its reference from the divider edge that falls between 3 ns and the
    early reference edge at 5 ns of the open-loop run. That span is half a reference period, and
    with every wire load doubled the divider's first edges fell at 2.2 and 6.2 ns at tt and at
-   ff_cold, so the bench stopped before its closed run. When the span holds no divider edge, the
-   reference now moves 2.4 ns later, so that the span covers more than a whole period. Runs that
-   found an edge before are unchanged.
+   ff_cold, so the bench stopped before its closed run. Moving the reference 2.4 ns later, so
+   that the span covered a whole period, was tried and taken out again: the divider's edge at
+   2.2 ns then reached the helper's PFD about 3.8 ns before any reference edge, the helper pumped
+   before the first sample, and the closed run at tt started at -81.4 ps instead of the placed
+   +36.8 ps (at ff_cold the lock run at -18.6 ps). Not fixed: the divider's start state or the
+   span has to be chosen so that its first edge after the start meets the reference.
 
 Detector runs too short at ss_hot
    At ss_hot with doubled wire loads the pump window closed 0.81 ns after the reference edge, and
