@@ -249,7 +249,7 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
     rows = rows_of(config)
     by_name = {row.name: row for row in rows}
     benches = {entry["name"]: entry for entry in config["bench"]}
-    runs, missing, cells, netlists, cache = [], [], {}, set(), {}
+    runs, missing, cells, netlists, cache, failed = [], [], {}, set(), {}, []
     base_values = None
     if base:
         base_values, kinds = read_values(base, by_name)
@@ -268,7 +268,7 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
             continue
         unreached = not reaches(config, row.bench, "wsample", root)
         for way in row.ways():
-            found, absent, stood_in = [], False, False
+            found, absent, stood_in, broken = [], False, False, False
             for corner in row.corners:
                 source = way
                 if way == "wsample2" and unreached and not record_path(out, way, row.bench, corner).is_file():
@@ -283,21 +283,33 @@ def collect(config, out=OUT, base=None, base_commit=None, partial=False, root=RO
                         missing.append((source, row.bench, corner))
                         absent = True
                         continue
+                    record = json.loads(record_file.read_text())
                     path = out / source / row.bench / corner / "spec" / "values.csv"
                     if not path.is_file():
-                        record = json.loads(record_file.read_text())
-                        raise TableError(f"the {source} run of {row.bench} at {corner} left no values.csv "
-                                         f"(exit {record.get('exit')}, see {record_file.with_suffix('.log')})")
+                        if not (partial and record.get("exit")):
+                            raise TableError(f"the {source} run of {row.bench} at {corner} left no values.csv "
+                                             f"(exit {record.get('exit')}, see {record_file.with_suffix('.log')})")
+                        failed.append((source, row.bench, corner, row.name))
+                        broken = True
+                        continue
                     if path not in cache:
                         cache[path] = read_values(path, by_name)
                     values, kinds = cache[path]
                     netlists |= kinds
                 key = (row.name, corner, wanted_changes(row, source))
                 if key not in values:
-                    raise TableError(f"row {row.name} has no value at {corner} {dict(key[2]) or ''} "
-                                     f"in the {source} run of {row.bench}")
+                    # a bench that stopped gives no value, which PARTIAL shows as a failed cell
+                    if not (partial and source != "wscale1" and record.get("exit")):
+                        raise TableError(f"row {row.name} has no value at {corner} {dict(key[2]) or ''} "
+                                         f"in the {source} run of {row.bench}")
+                    failed.append((source, row.bench, corner, row.name))
+                    broken = True
+                    continue
                 found += [(value, corner) for value in values[key]]
-            if absent:
+            if broken:
+                cells[row.name, way] = Cell(note="failed at " + words(
+                    [corner for way_of, bench, corner, name in failed if name == row.name and way_of == way]))
+            elif absent:
                 cells[row.name, way] = Cell(note="not run")
             else:
                 cells[row.name, way] = worst(row, found)
@@ -450,6 +462,9 @@ def table_text(rows, cells, runs, missing, config, netlists=()):
         text = f"{TITLES[way]}: " + (", ".join(gating) if gating else "no row missed" + " of those run" * bool(missing)) + "."
         if stretch:
             text += " Stretch rows missed: " + ", ".join(stretch) + "."
+        broken = [row.name for row in rows if (cell := cells.get((row.name, way))) and cell.note.startswith("failed")]
+        if broken:
+            text += " Rows whose bench stopped without a figure: " + ", ".join(broken) + "."
         lines += [f"* {text}"]
     lines.append("")
 
@@ -476,7 +491,9 @@ def table_text(rows, cells, runs, missing, config, netlists=()):
               "(``--wsample-everywhere`` runs it on the others too, and signoff refuses it on a deck that never "
               "uses wsample). A "
               "missing run, a missing row value or a garbled line of values.csv stops the table unless PARTIAL is "
-              "set, and then only missing runs are allowed, each of them listed at the top.", ""]
+              "set. Then missing runs are listed at the top, and a row that a stopped bench (a run that exited "
+              "non-zero) left without a value is shown as failed at its corners, and the make target ends with "
+              "an error after writing the table.", ""]
     lines += list_table(["Variable", "Meaning"], [
         ["BENCHES", "benches to run, with commas (default: every bench with corners)"],
         ["WAYS", "ways to run, of wscale1, wsample2 and wscale2"],
@@ -538,6 +555,10 @@ def main(argv=None):
         return 1
     Path(args.output).write_text(table_text(rows, cells, runs, missing, config, netlists))
     print(f"wrote {args.output}")
+    broken = sorted({name for (name, way), cell in cells.items() if cell.note.startswith("failed")})
+    if broken:
+        print(f"wire-load table: no figure from a stopped bench for {', '.join(broken)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -215,3 +215,33 @@ def test_row_outside_the_configuration_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nring_f_mid,tt,3.1,GHz,schematic\n")
     with pytest.raises(wl.TableError, match="ring_f_mid, which the configuration does not hold"):
         wl.read_values(path, {row.name: row for row in wl.rows_of(config())})
+
+
+def test_stopped_bench_shown_as_failed_under_partial(root):
+    out = root / "build" / "wire_loads"
+    place_all(out)
+    shutil.copy(CASES / "wire_loads_missing_row.csv", out / "wscale2" / "ring" / "tt" / "spec" / "values.csv")
+    with pytest.raises(wl.TableError, match="has no value at tt"):
+        wl.collect(config(), out=out, root=root, partial=True)
+    record_file = wl.record_path(out, "wscale2", "ring", "tt")
+    record = json.loads(record_file.read_text())
+    record_file.write_text(json.dumps(record | {"exit": 1}))
+    with pytest.raises(wl.TableError, match="has no value at tt"):
+        wl.collect(config(), out=out, root=root)
+    rows, cells, runs, missing, netlists = wl.collect(config(), out=out, root=root, partial=True)
+    assert cells["ring_f_high", "wscale2"].note == "failed at tt"
+    assert cells["ring_f_high", "wscale1"].value is not None
+    text = wl.table_text(rows, cells, runs, missing, config(), netlists)
+    stopped = [line for line in text.splitlines() if "Rows whose bench stopped without a figure" in line]
+    assert len(stopped) == 1 and stopped[0].startswith("* wscale 2") and "ring_f_high" in stopped[0]
+
+
+def test_stopped_run_without_values_shown_as_failed(root):
+    out = root / "build" / "wire_loads"
+    place_all(out)
+    (out / "wscale2" / "ring" / "ss_hot" / "spec" / "values.csv").unlink()
+    record_file = wl.record_path(out, "wscale2", "ring", "ss_hot")
+    record_file.write_text(json.dumps(json.loads(record_file.read_text()) | {"exit": 1}))
+    rows, cells, runs, missing, netlists = wl.collect(config(), out=out, root=root, partial=True)
+    assert cells["ring_f_low", "wscale2"].note == "failed at ss_hot"
+    assert cells["ring_f_low_wire2x", "wscale2"].note == "failed at ss_hot"
