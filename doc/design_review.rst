@@ -224,12 +224,20 @@ named in the README.
      - The gmpump's separate tails and mirrors give an estimated 5 to 7 ps sigma of offset, so the
        worst of 30 seeds is near 11 to 15 ps.
      - Lower current density and more area in tails and mirrors, after the gain repair.
-     - Not covered yet. The offset bench (30 seeds) is not built, and static_phase_error stands
-       pending.
+     - The offset bench (30 seeds, both ends of the vctrl window) and static_phase_error with its
+       stretch and _wire2x rows. It confirms the finding: the worst seed is 21.9 ps at tt, 28.1 ps
+       at ss_hot and 18.1 ps at ff_cold, of which the pump's own mismatch moves the lock point by
+       up to 14.8, 17.9 and 12.7 ps and the seedless part at the low end is 7.2, 10.3 and 6.1 ps.
+       Three repair attempts are recorded in the attempts for static_phase_error. The best kept
+       Kd (stacked tails, 19.6 ps at tt) but left the detector bench without an operating point at
+       ff_cold, so none was kept and the row stands pending.
    * - R20
      - high
      - In lockdet the window edges carry an estimated 2.6 uA sigma against a 3.75 uA threshold,
        so about one seed in five would hold inwin low in lock.
      - Threshold from a replica, or the offset stored between windows.
-     - Not covered yet. The lockdet window is still lopsided with the tap buffer driving
-       (pending lockdet-threshold), and the offset bench's own row is not built.
+     - The offset bench's own row lockdet_lock (seeds whose inwin is high at their own lock point
+       at both window ends). It confirms the finding: 24 of 30 at tt, 26 at ss_hot and 21 at
+       ff_cold. Stacked comparison currents with a 4.375 uA late-ring threshold gave 30 of 30 at
+       tt, but were not kept for the same operating-point failure at ff_cold. Three attempts are
+       recorded in the attempts for lockdet_lock, and the row stands pending.
