@@ -224,4 +224,4 @@ pending list). The ten-cycle run on transistors at ff_cold follows the model wit
 +28.9 ps.
 
 Earlier CI runs with 40 + 12 cycles read the ring's frequency through vctrl's start transient and
-integrated an offset of about 0.6 mV through the R1 C1 zero (doc/failures.rst).
+integrated an offset of about 0.6 mV through the R1 C1 zero (Design failures, section Closed loop).
