@@ -56,9 +56,9 @@ built yet.
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit cb49fe0 with an
-empty HOME (later commits change only this README). An earlier clean-clone run of e228593, before a
-clean-up that changed no figure, printed the same figures. Transistor figures come from the
+Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 4cd5ddb with an
+empty HOME. Later commits change the CI schedule (bench priorities and the number of runs at once),
+the wire-load table and documents, and no circuit or bench. Transistor figures come from the
 schematic, since no block is drawn yet. Model figures come from the phase-domain model, whose
 parameters the model bench measures on the schematic at the same corner. The jitter is an estimate
 from simulated sensitivities (the ring's impulse sensitivity from charge kicks) and device noise
@@ -87,17 +87,17 @@ on transistors started near lock, with the counts of both runs added. A row mark
 | wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | handover | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | band_search | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| ref_spur (dBc) | at most -35 | not built |  |  | spur bench, schematic | pending |
-| ref_spur_stretch (dBc) | at most -42 |  |  |  | spur bench, schematic | stretch |
-| ref_spur_wire2x (dBc) | at most -35 | not built |  |  | spur bench, schematic | pending |
-| static_phase_error (ps) | at most 10 | not built |  |  | offset bench, schematic | pending |
-| static_phase_error_stretch (ps) | at most 5 |  |  |  | offset bench, schematic | stretch |
-| static_phase_error_wire2x (ps) | at most 10 | not built |  |  | offset bench, schematic | pending |
-| loop_lock_typical (ps) | at most 10 | 3.38 |  |  | loop bench: whole transistor run, schematic |  |
-| loop_lock (ps) | at most 10 | 3.38 | 0.40 | 3.90 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| ref_spur (dBc) | at most -35 | -83.35 | -79.61 | -76.18 | spur bench, schematic |  |
+| ref_spur_stretch (dBc) | at most -42 | -83.35 | -79.61 | -76.18 | spur bench, schematic | stretch |
+| ref_spur_wire2x (dBc) | at most -35 | -76.78 | -75.63 | -71.40 | spur bench, schematic, wscale = 2 |  |
+| static_phase_error (ps) | at most 10 | 21.86 | 28.10 | 18.14 | offset bench (30 seeds), schematic | pending |
+| static_phase_error_stretch (ps) | at most 5 | 21.86 | 28.10 | 18.14 | offset bench (30 seeds), schematic | stretch |
+| static_phase_error_wire2x (ps) | at most 10 | 21.94 | 22.17 | 25.00 | offset bench (30 seeds), schematic, wscale = 2 | pending |
+| loop_lock_typical (ps) | at most 10 | 3.39 |  |  | loop bench: whole transistor run, schematic |  |
+| loop_lock (ps) | at most 10 | 3.39 | 0.41 | 3.90 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
 | loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
 | loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
-| loop_correction | at least 0.5, at most 2 | 0.814 | 0.723 | 0.843 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| loop_correction | at least 0.5, at most 2 | 0.814 | 0.723 | 0.844 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
 | model_agreement (%) | at most 20 | 11.2 | 10.4 | 23.5 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold | pending |
 | power (mW) | at most 16 | 1.09 |  |  | loop bench, schematic |  |
 | logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
@@ -110,7 +110,7 @@ on transistors started near lock, with the counts of both runs added. A row mark
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
 | mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
-| mmd_droop (%) | at most 10 | 2.85 | 7.53 | 2.47 | mmd bench, schematic |  |
+| mmd_droop (%) | at most 10 | 2.96 | 7.81 | 2.63 | mmd bench, schematic |  |
 | outbuf_duty_min (%) | at least 45 | 50.26 | 50.54 | 50.21 | outbuf bench, schematic |  |
 | outbuf_duty_max (%) | at most 55 | 50.45 | 50.79 | 50.27 | outbuf bench, schematic |  |
 | outbuf_count | 0 | 0 | 0 | 0 | outbuf bench, schematic |  |
@@ -120,6 +120,7 @@ on transistors started near lock, with the counts of both runs added. A row mark
 | sspd_disabled | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
 | sspd_idle_current (nA) | at most 2 | 0.00263 | 0.0126 | 0.000224 | sspd bench, schematic |  |
 | sspd_balance (ps) | at most 3 | 1.90 | 4.47 | 2.14 | sspd bench, schematic | pending |
+| lockdet_lock | at least 30 | 24 | 26 | 21 | offset bench (30 seeds), schematic | pending |
 | fll_dz_hold_min (ps) | at least 350 | 591 | 901 | 365 | fll bench, schematic |  |
 | fll_dz_hold_max (ps) | at most 1000 | 619 | 946 | 384 | fll bench, schematic |  |
 | fll_up_sign (mV) | at least 0.1 | 4.63 | 3.68 | 6.91 | fll bench, schematic |  |
@@ -127,10 +128,32 @@ on transistors started near lock, with the counts of both runs added. A row mark
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
 | loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
 
-The run ended SIGNOFF OPEN: every failing item is on the pending list. model_agreement is met at
-tt and ss_hot and missed at ff_cold, sspd_balance is missed at ss_hot, and the spur, offset and
-flow benches are not built yet. The one planted fault, a band-counter window one reference cycle
-short, was caught by logic_failures.
+The run ended SIGNOFF OPEN: every failing item is on the pending list. static_phase_error (with its
+_wire2x row) and lockdet_lock are missed at every corner after three recorded repair attempts each,
+model_agreement is met at tt and ss_hot and missed at ff_cold, sspd_balance is missed at ss_hot,
+and the flow bench is not built yet. The reference spur is met with more than 36 dB to spare. The
+one planted fault, a band-counter window one reference cycle short, was caught by logic_failures.
+
+With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
+that it names, with the as-drawn column from the same clean-clone run) the rows that lose most are
+these, all from the schematic:
+
+| Row | As drawn, worst | wsample = 2 | wscale = 2 |
+|---|---|---|---|
+| bandwidth_min (MHz, model) | 8.35 at ss_hot | 7.95 at ss_hot, missed | model bench stopped at tt and ff_cold |
+| bandwidth_max (MHz, model) | 15.58 at ff_cold | 15.95 at ff_cold | model bench stopped at tt and ff_cold |
+| sspd_balance (ps) | 4.47 at ss_hot | 4.43 at ss_hot | 6.67 at ss_hot |
+| ref_spur (dBc) | -76.2 at ff_cold | -76.3 at ff_cold | -71.4 at ff_cold |
+| static_phase_error (ps) | 28.1 at ss_hot | offset bench stopped at ss_hot | 25.0 at ff_cold |
+| ring_f_high (GHz) | 6.26 at ss_hot | same netlist | 5.71 at ss_hot |
+| model_agreement (%) | 23.5 at ff_cold | 24.6 at ff_cold | loop bench stopped |
+
+With every wire load doubled the loop bench stops at every corner, because no divider edge falls
+between 3 ns and its early reference edge, and the model bench stops in its impulse-sensitivity run
+at tt and ff_cold, because the swept tuning table is off there; both are listed in the pending file.
+The crossings of the corners are in doc/crossings.rst: ring, taps, divider and output buffer meet
+every row there, bias_start misses at all four (the constant-gm current follows R and mobility), and
+the detector bench stops at two of them.
 
 The tuning curves at tt and the lock transient at tt are plotted below, from the
 schematic. The model's bandwidth and margin against N and its phase noise by source are in
