@@ -295,7 +295,8 @@ slope at 5.0 GHz is read from the segment that holds 5.0 GHz in that band.
 The ring bench was also run once outside CI at two crossings of the corners, with
 ``signoff sim -j 1 signoff/jasfab.toml ring --corner ss_hot --at temp=-40`` and
 ``--corner ff_cold --at temp=125 --at vdd=0.665`` at commit 84476e5. Every ring row held. The
-passives were not run against the transistors.
+four crossings, passives against transistors among them, are run by ``make crossings``, whose
+results (every ring row met at all four) are in the Crossings document.
 
 .. list-table:: Ring bench at the crossings, schematic
    :header-rows: 1
