@@ -199,17 +199,18 @@ and hold nets doubled (wsample = 2) and with every wire load doubled (wscale = 2
 and writes doc/wire_loads.rst from the runs that it keeps in build/wire_loads (BENCHES, WAYS,
 CORNERS, BASE and PARTIAL narrow it, as that file lists).
 
-CPU time of one bench run at one corner in that CI run (one ngspice thread a process, with every
-bench of every corner sharing 8 cores): ring 372 to 425 s (two processes) and 159 to 197 s with
-wscale = 2, sspd 164 to 181 s, fll 177 to 190 s, mmd 351 to 367 s (two processes), outbuf 72 to
-97 s, model 830 to 928 s (of which the characterisation is 812 to 912 s), logic 19 s, and the loop
-1320 s at tt and 1222 s at ss_hot (whole transistor runs, 16 + 8 reference cycles) and 2117 s at
-ff_cold (two-run form). The taps bench has no rows and is not run by signoff; its own runs took 13
-to 16 s. The run took 2650 s of wall time on 8 cores (2594 s in the spec check), set by the loop
-at ff_cold, and about 190 CPU minutes. `make wire-loads` is not part of CI. Its runs of ring, taps,
-mmd, outbuf and fll as drawn and with wscale = 2 at every corner took 5428 CPU s, and those with
-wsample = 2 (all but outbuf) 3300 CPU s, two processes at once while other benches shared the
-machine. Each run is listed with its CPU time in doc/wire_loads.rst.
+CPU time of one bench run at one corner in the clean-clone run of 4cd5ddb (one ngspice thread a
+process, every bench of every corner sharing 8 cores with up to 17 runnable processes, which inflates
+these figures against a quiet machine by about a third): ring 477 to 542 s (two processes) and 178 to
+224 s with wscale = 2, sspd 295 to 309 s, spur 215 to 318 s, offset 184 to 226 s, fll 277 to 307 s,
+mmd 439 to 463 s (two processes), outbuf 77 to 95 s, model 1137 to 1267 s, logic 20 s, and the
+loop 1832 s at tt and 1750 s at ss_hot (whole transistor runs, 16 + 8 reference cycles) and 2886 s
+at ff_cold (two-run form). The taps bench has no rows and is not run by signoff. The benches
+printed about 300 CPU minutes, over the budget of about 200 (pending ci-cpu), and the run took
+4120 s of wall time, because signoff starts bench runs in the order of their rows, and the spur and
+offset rows come before the loop's: the loop runs started 15 minutes late. `make signoff` (and so
+CI) now runs three bench runs a core, and every bench but the loop at nice 10, so the three loop
+runs start at once and keep a core each. `make wire-loads` is not part of CI. Its runs, two at a time while other benches shared the machine, are listed with their commits and CPU times in doc/wire_loads.rst.
 
 `make crossings` is not part of CI. It runs the ring, taps, sspd, fll, mmd and outbuf benches
 once at each of the four crossings of the corners (three benches at a time), keeps the runs in
