@@ -34,12 +34,8 @@ logic-tables: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-# three bench runs a core, so that the loop runs start at once and not behind the
-# shorter benches whose rows come first
-JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
-
 signoff: setup
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
 
