@@ -57,8 +57,7 @@ built yet.
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 4cd5ddb with an
-empty HOME. Later commits change the CI schedule (bench priorities and the number of runs at once),
-the wire-load table and documents, and no circuit or bench. Transistor figures come from the
+empty HOME. Later commits change the wire-load table and documents, and no circuit or bench. Transistor figures come from the
 schematic, since no block is drawn yet. Model figures come from the phase-domain model, whose
 parameters the model bench measures on the schematic at the same corner. The jitter is an estimate
 from simulated sensitivities (the ring's impulse sensitivity from charge kicks) and device noise
@@ -208,9 +207,9 @@ loop 1832 s at tt and 1750 s at ss_hot (whole transistor runs, 16 + 8 reference 
 at ff_cold (two-run form). The taps bench has no rows and is not run by signoff. The benches
 printed about 300 CPU minutes, over the budget of about 200 (pending ci-cpu), and the run took
 4120 s of wall time, because signoff starts bench runs in the order of their rows, and the spur and
-offset rows come before the loop's: the loop runs started 15 minutes late. `make signoff` (and so
-CI) now runs three bench runs a core, and every bench but the loop at nice 10, so the three loop
-runs start at once and keep a core each. `make wire-loads` is not part of CI. Its runs, two at a time while other benches shared the machine, are listed with their commits and CPU times in doc/wire_loads.rst.
+offset rows come before the loop's: the loop runs started 15 minutes late. A schedule of three bench runs a core with every bench but the loop at nice 10 was tried in a
+clean-clone run of 9fc7896 and taken out: the ring and model runs at tt passed signoff's 30-minute
+limit a run, so that run failed. `make wire-loads` is not part of CI. Its runs, two at a time while other benches shared the machine, are listed with their commits and CPU times in doc/wire_loads.rst.
 
 `make crossings` is not part of CI. It runs the ring, taps, sspd, fll, mmd and outbuf benches
 once at each of the four crossings of the corners (three benches at a time), keeps the runs in
