@@ -694,3 +694,19 @@ Ring tuning table fast with doubled wire loads
    bench's ring-alone run and in the impulse-sensitivity deck, which agree. As drawn the two agree
    within 0.3 mV. The tuning table is swept, and the off bank nodes settle over about 10 ns
    (ring-bank-off-node), which doubled wire capacitance on those nodes may lengthen. Not fixed.
+
+CI run time
+-----------
+
+Loop runs started late
+   signoff starts the runs of each bench in the order of the rows that need them, and the
+   specification's file listed the spur and offset rows before the loop's, so in the clean-clone
+   run of 4cd5ddb the three loop runs, the longest of the whole run, started 15 minutes in and
+   the run took 4120 s of wall time. The specification's file now lists its rows longest bench
+   first, and the project's copy follows it.
+
+Lower priority for the short benches
+   A schedule of three bench runs a core, with every bench but the loop at nice 10, was tried in
+   a clean-clone run of 9fc7896 to let the loop runs keep their cores. The ring and model runs at
+   tt then passed signoff's 30-minute limit a run, and that run failed. The schedule was taken
+   out. The wall time is brought down by the order of the rows and by cheaper benches instead.
