@@ -7,20 +7,19 @@ kit INVxp67, which stands in for the clock pin of the PFD and band-counter
 flip-flops (one 2-fin inverter in DFFHQNx1). The circuit is benches/mmd.sp,
 and its knobs are .params set by alterparam for each run.
 
-Every N from 10 to 20 is counted twice: at 1.1 times the ring's top frequency
-at the corner (the table below), and at N x 250 MHz, the lowest clock that
-each cell sees in use, where a dynamic cell is weakest. Each fb period after
-start-up must hold exactly N input periods. For the codes that leave cells 0
-and 1 dividing by two (N = 12, 16, 20) every cnt period must hold exactly
-four.
+Every N from 10 to 20 is counted once at each of two clocks: 1.1 times the
+ring's top frequency at the corner (the table below), and N x 250 MHz, the
+lowest clock that each cell sees in use, where a dynamic cell is weakest. The
+first whole fb period after start-up must hold exactly N input periods. For
+the codes that leave cells 0 and 1 dividing by two (N = 12, 16, 20) every cnt
+period must hold exactly four.
 
 Droop is read in the N x 250 MHz runs on the precharged and output nodes of
-both flops of every cell, which hold state through a whole clock phase. The
-input nodes (q_in, m_in) are left out, because after the rising edge they
-only have to stay low, and a leak there shows up as droop on q_pre or m_pre.
-Power is the divider's own supply at N = 20 and 5 GHz. Runs start from zero
-with uic, because the operating point of the dynamic cells does not converge
-with a static clock.
+both flops of every cell. The input nodes (q_in, m_in) are left out, because
+after the rising edge they only have to stay low, and a leak there shows up
+as droop on q_pre or m_pre. Power is the divider's own supply at N = 20 and
+5 GHz. Runs start from zero with uic, because the operating point of the
+dynamic cells does not converge with a static clock.
 """
 
 import os
@@ -53,13 +52,19 @@ TEST_MARGIN = 1.1
 F_REF = 250e6
 
 N_RANGE = range(10, 21)
-TOP_WINDOWS = 2
-REFERENCE_WINDOWS = 2
-# the first fb period after a start from zero is short, and counting starts after half of it
+WINDOWS = 1
+# the first fb period after a start from zero is one or two input periods short, so the first
+# whole one ends before 2 N, and counting starts halfway through the short one
 SETTLE_PERIODS = 0.5
-DROOP_SETTLE_PERIODS = 1
+RECORD_CYCLES = 2
+DROOP_SETTLE_PERIODS = 0.75
+# below N = 16 the fourth cell divides co2 by two outside the chain, so its holds last a whole
+# fb period and repeat every two
+FREE_CELL_BELOW = 16
+FREE_CELL_PERIODS = 2.5
 STEPS_PER_PERIOD = 50
-# steps of 4 ps and more have aborted in the kit cells' input networks at ff_cold
+# steps of 4 ps and more abort in the inverters that drive the tap buffer at ff_cold, with the
+# kit's extracted network or without it
 MAX_STEP = 3e-12
 EDGE = 20e-12
 DELAY = 50e-12
@@ -68,8 +73,17 @@ DROOP_GUARD = 25e-12
 DROOP_NODES = ("q_pre", "q", "m_pre", "m")
 CELLS = 4
 DROOP_VECTORS = [f"v(xdut.xcell{cell}.{node})" for cell in range(CELLS) for node in DROOP_NODES]
+# cell 0 is clocked by ck and every other cell by the co of the one before
+CELL_CLOCKS = ["v(ck)"] + [f"v(xdut.co{cell})" for cell in range(CELLS - 1)]
 
 POWER_N = 20
+
+# ext only ever goes high here, which leaves the fourth cell out cleanly; when ext goes low the
+# fourth cell joins in whatever state it runs, and the first period is wrong
+CHAIN = (16, 17, 18, 19, 20, 10, 11, 12, 13, 14, 15)
+# the program moves with the input edge that ends each period; moves from two edges before it to
+# one after it give a whole period at the new ratio at tt
+PROGRAM_EDGE = 10e-12
 
 
 def code(n):
@@ -103,43 +117,115 @@ def ratio_errors(clock_edges, divided_edges, n, start, windows):
     return waveforms.count_errors(divided, clock_edges, n) + windows - (divided.size - 1)
 
 
-def plateau_droop(t, v, vdd, start, guard):
-    """Worst departure from its rail of a held node at the end of a hold, in V.
+def sequence_errors(clock_edges, divided_edges, sequence, start):
+    """Periods of the divided clock after start whose input count is not the expected one.
 
-    The node is split at its crossings of vdd / 2. Each stretch after start is
-    read guard seconds before it ends (or at the end of the record), which
-    leaves out the edges and any feedthrough spike that has decayed by then.
-    A high stretch gives vdd minus that value and a low stretch the value
-    itself, so a level that has leaked away or been shared off counts in
-    full. A node that does not cross vdd / 2 twice after start raises.
+    The k-th period that begins at or after start must hold sequence[k] input
+    edges, and every period missing from the record counts as an error.
+    """
+    if len(sequence) < 1:
+        raise ValueError("no expected ratios")
+    divided = np.asarray(divided_edges, dtype=float)
+    divided = divided[divided >= start][: len(sequence) + 1]
+    if divided.size < 2:
+        return len(sequence)
+    counts = waveforms.count_per_window(divided, clock_edges)
+    wrong = np.count_nonzero(counts != np.asarray(sequence[: counts.size]))
+    return int(wrong) + len(sequence) - counts.size
+
+
+def tap_errors(clock_edges, tap_edges, begin, end, n):
+    """Wrong cnt periods in the fb period from begin to end, for a code where cnt is fvco/4.
+
+    The period must hold exactly n / 4 rising cnt edges, and four input edges
+    must lie between each cnt edge and the next.
+    """
+    tap = np.asarray(tap_edges, dtype=float)
+    inside = tap[(tap >= begin) & (tap < end)]
+    wrong = abs(inside.size - n // 4)
+    if inside.size >= 2:
+        wrong += waveforms.count_errors(inside, clock_edges, 4)
+    return wrong
+
+
+def first_trigger(n):
+    """Index of the input edge that ends the short first fb period after a start from zero."""
+    return n - 2 - n % 2
+
+
+def both_edges(t, v, level):
+    return np.sort(np.concatenate((waveforms.crossings(t, v, level, "rise"),
+                                   waveforms.crossings(t, v, level, "fall"))))
+
+
+def held_droop(t, v, vdd, clock_edges, start, stop, guard):
+    """Worst departure from its rail of a held node between start and stop, in V.
+
+    The node is read guard seconds before every edge of its cell's clock and
+    before each of its own crossings of vdd / 2, which is where the next stage
+    or the next clock phase uses the level. Readings within guard of one of the
+    node's own crossings are left out, so neither its edge nor its settling
+    counts, and feedthrough has decayed by then. A level above vdd / 2 counts from vdd and one
+    below from zero, so a level that has leaked away or been shared off counts
+    in full even where the node recovers before it next crosses. A node that
+    does not cross vdd / 2 twice between start and stop raises.
     """
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     level = vdd / 2
-    edges = np.sort(np.concatenate((waveforms.crossings(t, v, level, "rise"),
-                                    waveforms.crossings(t, v, level, "fall"))))
-    edges = edges[edges >= start]
-    if edges.size < 2:
-        raise ValueError(f"node crosses {level:.3g} V {edges.size} times after start")
-    ends = np.concatenate((edges[1:] - guard, [t[-1]]))
-    worst = 0.0
-    for begin, end in zip(edges, ends):
-        if end <= begin + guard:
-            continue
-        held = np.interp(end, t, v)
-        high = np.interp(0.5 * (begin + end), t, v) >= level
-        worst = max(worst, vdd - held if high else held)
-    return worst
+    edges = both_edges(t, v, level)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise ValueError(f"node crosses {level:.3g} V {inside.size} times between start and stop")
+    clock = np.asarray(clock_edges, dtype=float)
+    if clock.size == 0 or not np.all(np.isfinite(clock)):
+        raise ValueError("no clock edges for the held node")
+    readings = np.concatenate((edges, clock)) - guard
+    readings = readings[(readings >= start) & (readings <= stop - guard)]
+    following = np.searchsorted(edges, readings, side="right")
+    after = (following == 0) | (readings - edges[np.maximum(following - 1, 0)] >= guard)
+    before = (following == edges.size) | (
+        edges[np.minimum(following, edges.size - 1)] - readings >= guard * (1 - 1e-6))
+    held = np.interp(readings[after & before], t, v)
+    if held.size == 0:
+        raise ValueError("no reading of the held node between start and stop")
+    return float(np.max(np.where(held >= level, vdd - held, held)))
 
 
-def case(name, n, frequency, windows, vectors):
+def record_cycles(n, reference):
+    """Input periods in the record of one run at a single ratio."""
+    cycles = (1 + WINDOWS) * n + RECORD_CYCLES
+    if reference and n < FREE_CELL_BELOW:
+        cycles = max(cycles, FREE_CELL_PERIODS * n)
+    return int(np.ceil(cycles))
+
+
+def case(name, n, frequency, vectors, reference=True):
     bits, ext = code(n)
     period = 1 / frequency
     params = {"fin": frequency, "tedge": min(EDGE, period / 6), "extv": ext}
     params.update({f"p{bit}v": value for bit, value in enumerate(bits)})
-    periods = (SETTLE_PERIODS + windows + 1) * n + 2
     return {
-        "name": name, "n": n, "frequency": frequency, "windows": windows, "params": params,
-        "step": min(period / STEPS_PER_PERIOD, MAX_STEP), "stop": DELAY + periods * period,
+        "name": name, "n": n, "sequence": [n] * WINDOWS, "frequency": frequency,
+        "params": params, "program": None,
+        "step": min(period / STEPS_PER_PERIOD, MAX_STEP),
+        "stop": DELAY + record_cycles(n, reference) * period,
+        "file": f"{name}.txt", "vectors": vectors,
+    }
+
+
+def chain_case(name, frequency, vectors):
+    """Every ratio of CHAIN in turn in one run, the program moving at each period's last edge."""
+    period = 1 / frequency
+    edge = first_trigger(CHAIN[0])
+    program = [(0.0, CHAIN[0])]
+    for previous, n in zip(CHAIN, CHAIN[1:]):
+        edge += previous
+        program.append((DELAY + edge * period, n))
+    return {
+        "name": name, "n": CHAIN[0], "sequence": list(CHAIN), "frequency": frequency,
+        "params": {"fin": frequency, "tedge": min(EDGE, period / 6)}, "program": program,
+        "step": min(period / STEPS_PER_PERIOD, MAX_STEP),
+        "stop": DELAY + (edge + CHAIN[-1] + RECORD_CYCLES) * period,
         "file": f"{name}.txt", "vectors": vectors,
     }
 
@@ -147,11 +233,31 @@ def case(name, n, frequency, windows, vectors):
 def plan(top_frequency):
     """The runs of one bench at a corner whose test frequency is top_frequency."""
     count = ["v(ck)", "v(fb)", "v(cnt)"]
-    top = [case(f"top_n{n}", n, top_frequency, TOP_WINDOWS, count) for n in N_RANGE]
-    reference = [case(f"ref_n{n}", n, n * F_REF, REFERENCE_WINDOWS,
-                      count + DROOP_VECTORS + (["i(vdd_mmd)"] if n == POWER_N else []))
+    held = count + CELL_CLOCKS[1:] + DROOP_VECTORS
+    top = chain_case("top", top_frequency, count)
+    reference = [case(f"ref_n{n}", n, n * F_REF,
+                      held + (["i(vdd_mmd)"] if n == POWER_N else []))
                  for n in N_RANGE]
     return top, reference
+
+
+def program_sources(program):
+    """Sources of the program bits and ext, set by .params or stepped at the given times."""
+    names = [f"p{bit}" for bit in range(4)] + ["ext"]
+    if program is None:
+        return [f"V{name} {name}_source 0 {{vdd*{name}v}}" for name in names]
+    levels = []
+    for _, n in program:
+        bits, ext = code(n)
+        levels.append(bits + [ext])
+    lines = []
+    for index, name in enumerate(names):
+        points = [f"0 {{vdd*{levels[0][index]}}}"]
+        for (time, _), before, after in zip(program[1:], levels, levels[1:]):
+            points.append(f"{time:.6g} {{vdd*{before[index]}}}")
+            points.append(f"{time + PROGRAM_EDGE:.6g} {{vdd*{after[index]}}}")
+        lines.append(f"V{name} {name}_source 0 pwl({' '.join(points)})")
+    return lines
 
 
 def control(runs):
@@ -171,8 +277,12 @@ def control(runs):
 
 
 def write_deck(path, header, netlist, runs):
+    programs = {repr(item["program"]) for item in runs}
+    if len(programs) != 1:
+        raise ValueError("runs of one deck must share their program sources")
     text = ["mmd bench", f".include {header}", f".include {netlist}", f".include {MMD}",
-            f".include {CIRCUIT}", ".option method=trap", "", *control(runs), ".end", ""]
+            f".include {CIRCUIT}", *program_sources(runs[0]["program"]), ".option method=trap",
+            "", *control(runs), ".end", ""]
     path.write_text("\n".join(text))
 
 
@@ -181,26 +291,37 @@ def edges(data, name, vdd):
 
 
 def count_figures(folder, runs, vdd):
-    """Wrong fb windows and wrong cnt windows summed over the runs.
+    """Wrong fb periods and wrong cnt periods summed over the runs.
 
     Each run's record is read from its own file in folder. The check starts
-    half an output period after the first input edge, and the cnt windows are
-    counted only for the codes where cnt is fvco/4.
+    half an output period after the first input edge, and each fb period after
+    that must hold the next ratio of the run's sequence. cnt is checked inside
+    the fb periods of the codes where it is fvco/4.
     """
     count, tap = 0, 0
     for item in runs:
         data = waveforms.read_wrdata(Path(folder) / item["file"], ["ck", "fb", "cnt"])
         clock = edges(data, "ck", vdd)
-        period = 1 / item["frequency"]
-        start = DELAY + SETTLE_PERIODS * item["n"] * period
-        errors = ratio_errors(clock, edges(data, "fb", vdd), item["n"], start, item["windows"])
+        divided = edges(data, "fb", vdd)
+        sequence = item["sequence"]
+        start = DELAY + SETTLE_PERIODS * sequence[0] / item["frequency"]
+        errors = sequence_errors(clock, divided, sequence, start)
         count += errors
-        line = f"{item['name']}: {errors} wrong fb windows of {item['windows']}"
-        if tap_code(item["n"]):
-            windows = int((data["time"][-1] - start) / (4 * period)) - 2
-            wrong = ratio_errors(clock, edges(data, "cnt", vdd), 4, start, windows)
+        line = f"{item['name']}: {errors} wrong fb periods of {len(sequence)}"
+        opening = divided[divided >= start]
+        tap_edges = edges(data, "cnt", vdd)
+        checked, wrong = 0, 0
+        for index, n in enumerate(sequence):
+            if not tap_code(n):
+                continue
+            checked += n // 4
+            if index + 1 >= opening.size:
+                wrong += n // 4
+                continue
+            wrong += tap_errors(clock, tap_edges, opening[index], opening[index + 1], n)
+        if checked:
             tap += wrong
-            line += f", {wrong} wrong cnt windows of {windows}"
+            line += f", {wrong} wrong cnt periods of {checked}"
         print(line, file=sys.stderr)
     return count, tap
 
@@ -208,12 +329,16 @@ def count_figures(folder, runs, vdd):
 def droop_figure(folder, runs, vdd):
     """Worst droop over the runs and the held nodes, in % of vdd."""
     names = [vector[2:-1] for vector in DROOP_VECTORS]
+    clocks = [vector[2:-1] for vector in CELL_CLOCKS]
     worst_place, worst = None, -1.0
     for item in runs:
-        data = waveforms.read_wrdata(Path(folder) / item["file"], names)
+        data = waveforms.read_wrdata(Path(folder) / item["file"], clocks + names)
+        t = data["time"]
+        edges = [both_edges(t, data[clock], vdd / 2) for clock in clocks]
         start = DELAY + DROOP_SETTLE_PERIODS * item["n"] / item["frequency"]
         for name in names:
-            value = plateau_droop(data["time"], data[name], vdd, start, DROOP_GUARD)
+            cell = int(name.split(".")[1].removeprefix("xcell"))
+            value = held_droop(t, data[name], vdd, edges[cell], start, t[-1], DROOP_GUARD)
             if value > worst:
                 worst_place, worst = f"{name} at N = {item['n']}", value
     print(f"worst droop {1e3 * worst:.1f} mV on {worst_place}", file=sys.stderr)
@@ -225,20 +350,20 @@ def power_figure(folder, item, vdd):
     fb = edges(data, "fb", vdd)
     start = DELAY + SETTLE_PERIODS * item["n"] / item["frequency"]
     fb = fb[fb >= start]
-    if fb.size < item["windows"] + 1:
+    if fb.size < 2:
         raise ValueError(f"power run has {fb.size} fb edges after start-up")
-    return waveforms.average_power(data["time"], data["i(vdd_mmd)"], vdd,
-                                   fb[0], fb[item["windows"]])
+    return waveforms.average_power(data["time"], data["i(vdd_mmd)"], vdd, fb[0], fb[1])
+
+
+def steps(runs):
+    return sum(item["stop"] / item["step"] for item in runs)
 
 
 def split(runs, parts=2):
     """Runs dealt into parts of about equal simulated steps, longest first."""
     decks = [[] for _ in range(parts)]
-    load = [0.0] * parts
-    for item in sorted(runs, key=lambda item: -item["stop"] / item["step"]):
-        index = int(np.argmin(load))
-        decks[index].append(item)
-        load[index] += item["stop"] / item["step"]
+    for item in sorted(runs, key=lambda item: -steps([item])):
+        decks[int(np.argmin([steps(deck) for deck in decks]))].append(item)
     return decks
 
 
@@ -265,9 +390,10 @@ def main():
     print(f"test frequency {frequency / 1e9:.3f} GHz ({source})", file=sys.stderr)
 
     top, reference = plan(frequency)
-    for item in top + reference:
+    for item in [top] + reference:
         (folder / item["file"]).unlink(missing_ok=True)
-    decks = split(top + reference)
+    # the top run has a deck of its own, because its program sources are stepped
+    decks = sorted([[top]] + split(reference), key=lambda runs: -steps(runs))
     for index, runs in enumerate(decks):
         write_deck(folder / f"mmd_{index}.sp", header, netlist, runs)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -276,7 +402,7 @@ def main():
         for job in jobs:
             job.result()
 
-    top_count, top_tap = count_figures(folder, top, vdd)
+    top_count, top_tap = count_figures(folder, [top], vdd)
     reference_count, reference_tap = count_figures(folder, reference, vdd)
     droop_pct = droop_figure(folder, reference, vdd)
     power_w = power_figure(folder, next(item for item in reference if item["n"] == POWER_N), vdd)

@@ -19,19 +19,14 @@ Cstated_ck ck 0 {2f*wscale}
 Cstated_ck_n ck_n 0 {2f*wscale}
 
 * program bits
-Vp0 p0_source 0 {vdd*p0v}
 Rp0 p0_source p0 10k
 Cstated_p0 p0 0 {3f*wscale}
-Vp1 p1_source 0 {vdd*p1v}
 Rp1 p1_source p1 10k
 Cstated_p1 p1 0 {3f*wscale}
-Vp2 p2_source 0 {vdd*p2v}
 Rp2 p2_source p2 10k
 Cstated_p2 p2 0 {3f*wscale}
-Vp3 p3_source 0 {vdd*p3v}
 Rp3 p3_source p3 10k
 Cstated_p3 p3 0 {3f*wscale}
-Vext ext_source 0 {vdd*extv}
 Rext ext_source ext 10k
 Cstated_ext ext 0 {3f*wscale}
 

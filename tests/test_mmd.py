@@ -86,14 +86,19 @@ def test_ratio_garbled_input():
         mmd.ratio_errors(clock(200), ["x", 1e-9], 10, 0.0, 6)
 
 
+def half_periods(cycles, period=1e-9):
+    return np.arange(1, 2 * cycles) * period / 2
+
+
 def test_droop_known_answer():
     t, v = node([(0.05, 0.0)] * 5)
-    assert mmd.plateau_droop(t, v, 0.7, 1e-9, 12e-12) == pytest.approx(0.05, abs=0.004)
+    droop = mmd.held_droop(t, v, 0.7, half_periods(5), 1e-9, t[-1], 12e-12)
+    assert droop == pytest.approx(0.05, abs=0.004)
 
 
 def test_droop_clean_edges_are_not_droop():
     t, v = node([(0.0, 0.0)] * 5)
-    assert mmd.plateau_droop(t, v, 0.7, 1e-9, 12e-12) < 1e-3
+    assert mmd.held_droop(t, v, 0.7, half_periods(5), 1e-9, t[-1], 12e-12) < 1e-3
 
 
 @pytest.mark.parametrize("plateaus, expected", [
@@ -103,32 +108,89 @@ def test_droop_clean_edges_are_not_droop():
 ])
 def test_droop_picks_the_worst_either_way(plateaus, expected):
     t, v = node(plateaus)
-    assert mmd.plateau_droop(t, v, 0.7, 1e-9, 12e-12) == pytest.approx(expected, abs=0.004)
+    droop = mmd.held_droop(t, v, 0.7, half_periods(5), 1e-9, t[-1], 12e-12)
+    assert droop == pytest.approx(expected, abs=0.004)
 
 
 def test_droop_ignores_a_spike_that_decays():
     t, v = node([(0.0, 0.0)] * 5)
     spike = (t > 2.2e-9) & (t < 2.23e-9)
     v[spike] -= 0.2
-    assert mmd.plateau_droop(t, v, 0.7, 1e-9, 12e-12) < 1e-3
+    clock = np.arange(1, 50) * 100e-12
+    assert mmd.held_droop(t, v, 0.7, clock, 1e-9, t[-1], 12e-12) < 1e-3
 
 
 def test_droop_counts_a_level_that_stays_shared_off():
     t, v = node([(0.0, 0.0)] * 5)
     v[(t > 2.6e-9) & (t < 2.995e-9)] += 0.23
-    assert mmd.plateau_droop(t, v, 0.7, 1e-9, 12e-12) == pytest.approx(0.23, abs=0.004)
+    assert mmd.held_droop(t, v, 0.7, half_periods(5), 1e-9, t[-1], 12e-12) == pytest.approx(0.23, abs=0.004)
+
+
+def test_droop_reads_a_dip_at_the_cell_clock():
+    t, v = node([(0.0, 0.0)] * 5)
+    v[(t > 2.1e-9) & (t < 2.3e-9)] -= 0.05
+    with_edge = np.sort(np.concatenate((half_periods(5), [2.25e-9])))
+    assert mmd.held_droop(t, v, 0.7, with_edge, 1e-9, t[-1], 12e-12) == pytest.approx(0.05, abs=0.004)
+    assert mmd.held_droop(t, v, 0.7, half_periods(5), 1e-9, t[-1], 12e-12) < 1e-3
+
+
+def test_droop_skips_the_settling_of_its_own_edge():
+    t, v = node([(0.0, 0.0)] * 5)
+    v[(t > 2.012e-9) & (t < 2.02e-9)] -= 0.1
+    clock = np.sort(np.concatenate((half_periods(5), [2.025e-9])))
+    assert mmd.held_droop(t, v, 0.7, clock, 1e-9, t[-1], 25e-12) < 1e-3
+
+
+def test_droop_skips_a_reading_on_its_own_coming_edge():
+    t, v = node([(0.0, 0.0)] * 5, edge=40e-12)
+    assert np.interp(2.49e-9, t, v) == pytest.approx(0.7 * 0.75, abs=0.01)
+    clock = np.sort(np.concatenate((half_periods(5), half_periods(5) + 15e-12)))
+    assert mmd.held_droop(t, v, 0.7, clock, 1e-9, t[-1], 25e-12) < 1e-3
+
+
+def test_droop_only_between_start_and_stop():
+    t, v = node([(0.0, 0.0), (0.0, 0.0), (0.06, 0.0), (0.0, 0.0), (0.0, 0.0)])
+    assert mmd.held_droop(t, v, 0.7, half_periods(5), 3e-9, t[-1], 12e-12) < 1e-3
+    assert mmd.held_droop(t, v, 0.7, half_periods(5), 0.0, 2e-9, 12e-12) < 1e-3
+    assert mmd.held_droop(t, v, 0.7, half_periods(5), 0.0, t[-1], 12e-12) == pytest.approx(0.06, abs=0.004)
 
 
 def test_droop_fails_on_stuck_or_garbled_node():
     t = np.linspace(0.0, 5e-9, 1000)
     with pytest.raises(ValueError):
-        mmd.plateau_droop(t, np.full_like(t, 0.7), 0.7, 0.0, 25e-12)
+        mmd.held_droop(t, np.full_like(t, 0.7), 0.7, half_periods(5), 0.0, t[-1], 25e-12)
     t, v = node([(0.05, 0.0)] * 5)
+    with pytest.raises(ValueError):
+        mmd.held_droop(t, v, 0.7, [], 1e-9, t[-1], 12e-12)
     v[100] = np.nan
     with pytest.raises(ValueError):
-        mmd.plateau_droop(t, v, 0.7, 1e-9, 12e-12)
+        mmd.held_droop(t, v, 0.7, half_periods(5), 1e-9, t[-1], 12e-12)
     with pytest.raises(ValueError):
-        mmd.plateau_droop(t, v[:-5], 0.7, 1e-9, 12e-12)
+        mmd.held_droop(t, v[:-5], 0.7, half_periods(5), 1e-9, t[-1], 12e-12)
+
+
+def test_sequence_exact_and_swapped():
+    edges = np.concatenate(([0.0], np.cumsum([10, 12, 11]))) * PERIOD + 30e-12
+    assert mmd.sequence_errors(clock(60), edges, [10, 12, 11], 0.0) == 0
+    assert mmd.sequence_errors(clock(60), edges, [12, 10, 11], 0.0) == 2
+    assert mmd.sequence_errors(clock(60), edges, [10, 11, 12], 0.0) == 2
+
+
+def test_sequence_missing_periods_are_errors():
+    edges = np.array([0, 10, 22]) * PERIOD + 30e-12
+    assert mmd.sequence_errors(clock(60), edges, [10, 12, 11], 0.0) == 1
+    assert mmd.sequence_errors(clock(60), edges[:1], [10, 12, 11], 0.0) == 3
+    with pytest.raises(ValueError):
+        mmd.sequence_errors(clock(60), edges, [], 0.0)
+
+
+def test_tap_errors_count_a_missing_or_extra_cnt_edge():
+    fb = [30e-12, 1630e-12]
+    tap = np.arange(0, 16, 4) * PERIOD + 40e-12
+    assert mmd.tap_errors(clock(40), tap, *fb, 16) == 0
+    assert mmd.tap_errors(clock(40), np.delete(tap, 0), *fb, 16) == 1
+    assert mmd.tap_errors(clock(40), np.delete(tap, 2), *fb, 16) == 2
+    assert mmd.tap_errors(clock(40), np.arange(0, 16, 2) * PERIOD + 40e-12, *fb, 16) == 11
 
 
 # figures from canned records
@@ -145,7 +207,7 @@ def canned(folder, name):
 
 
 def item(folder, name, n, frequency, windows):
-    return {"name": name, "n": n, "frequency": frequency, "windows": windows,
+    return {"name": name, "n": n, "sequence": [n] * windows, "frequency": frequency,
             "file": canned(folder, name)}
 
 
@@ -177,9 +239,19 @@ def test_counts_add_up_in_either_order(tmp_path, runs):
 
 
 def test_counts_wrong_ratio_is_an_error(tmp_path, runs):
-    wrong = dict(runs["exact"], n=11)
+    wrong = dict(runs["exact"], sequence=[11] * 3)
     count, _ = mmd.count_figures(tmp_path, [wrong], 0.7)
     assert count == 3
+
+
+@pytest.mark.parametrize("sequence, expected", [
+    ([12, 13], (0, 0)),
+    ([13, 12], (2, 1)),
+    ([12, 13, 12], (1, 3)),
+])
+def test_counts_follow_the_sequence_of_a_chain(tmp_path, sequence, expected):
+    chain = dict(item(tmp_path, "chain_n12_n13", 12, 9e9, 1), sequence=sequence)
+    assert mmd.count_figures(tmp_path, [chain], 0.7) == expected
 
 
 def test_counts_fail_on_missing_or_garbled_record(tmp_path, runs):
@@ -218,19 +290,69 @@ def test_droop_fails_on_a_missing_node(tmp_path, monkeypatch):
 
 def test_plan_counts_every_ratio_at_both_rates():
     top, reference = mmd.plan(9e9)
-    assert [run["n"] for run in top] == list(range(10, 21))
-    assert [run["n"] for run in reference] == list(range(10, 21))
-    assert all(run["frequency"] == 9e9 for run in top)
+    assert sorted(top["sequence"]) == list(range(10, 21))
+    assert top["frequency"] == 9e9
+    assert [run["sequence"] for run in reference] == [[n] for n in range(10, 21)]
     assert [run["frequency"] for run in reference] == [n * 250e6 for n in range(10, 21)]
-    assert len({run["file"] for run in top + reference}) == 22
+    assert len({run["file"] for run in [top] + reference}) == 12
+    assert all(run["step"] == pytest.approx(3e-12) for run in reference)
+    assert top["step"] == pytest.approx(1 / 9e9 / 50)
+
+
+def test_records_hold_the_first_whole_period():
+    for n in range(10, 21):
+        cycles = mmd.record_cycles(n, True)
+        assert cycles >= mmd.first_trigger(n) + n + 2
+        assert cycles >= (2.5 * n if n < 16 else 2 * n)
+        assert mmd.record_cycles(n, False) == 2 * n + 2
+    assert mmd.first_trigger(16) == 14
+    assert mmd.first_trigger(17) == 14
+
+
+def test_chain_leaves_the_fourth_cell_out_only_once():
+    ext = [mmd.code(n)[1] for n in mmd.CHAIN]
+    assert ext == sorted(ext)
+
+
+def test_chain_moves_the_program_at_each_period_end():
+    top, _ = mmd.plan(10e9)
+    period = 1e-10
+    times = [time for time, _ in top["program"][1:]]
+    expected = mmd.DELAY + (14 + np.cumsum(mmd.CHAIN[:-1])) * period
+    assert times == pytest.approx(expected)
+    assert [n for _, n in top["program"]] == list(mmd.CHAIN)
+    assert top["stop"] == pytest.approx(mmd.DELAY + (14 + sum(mmd.CHAIN) + 2) * period)
+
+
+def pwl_levels(line):
+    values = line[line.index("pwl(") + 4:-1].split()
+    return [(float(values[index]), values[index + 1]) for index in range(0, len(values), 2)]
+
+
+def test_program_sources_step_every_bit():
+    program = [(0.0, 16), (1e-9, 17), (2e-9, 10)]
+    lines = mmd.program_sources(program)
+    assert [line.split()[0] for line in lines] == ["Vp0", "Vp1", "Vp2", "Vp3", "Vext"]
+    p0 = pwl_levels(lines[0])
+    assert [level for _, level in p0] == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}"]
+    assert [time for time, _ in p0] == pytest.approx([0.0, 1e-9, 1.01e-9, 2e-9, 2.01e-9])
+    assert [level for _, level in pwl_levels(lines[1])][-1] == "{vdd*1}"
+    assert [level for _, level in pwl_levels(lines[4])] == ["{vdd*0}"] * 4 + ["{vdd*1}"]
+    assert mmd.program_sources(None)[0] == "Vp0 p0_source 0 {vdd*p0v}"
+
+
+def test_deck_refuses_mixed_program_sources(tmp_path):
+    top, reference = mmd.plan(9e9)
+    with pytest.raises(ValueError):
+        mmd.write_deck(tmp_path / "deck.sp", "header", "cells", [top, reference[0]])
 
 
 def test_split_keeps_every_run_once():
-    top, reference = mmd.plan(9e9)
-    decks = mmd.split(top + reference)
+    _, reference = mmd.plan(9e9)
+    decks = mmd.split(reference)
     names = sorted(run["name"] for deck in decks for run in deck)
-    assert names == sorted(run["name"] for run in top + reference)
-    steps = [sum(run["stop"] / run["step"] for run in deck) for deck in decks]
+    assert names == sorted(run["name"] for run in reference)
+    steps = [mmd.steps(deck) for deck in decks]
     assert max(steps) < 1.2 * min(steps)
 
 

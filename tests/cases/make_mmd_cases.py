@@ -30,6 +30,23 @@ def divided_levels(cycles, ratio, missing=()):
     return np.array(levels)
 
 
+def sequence_levels(cycles, ratios):
+    """A clock divided by each ratio in turn, high for the first half of each output period."""
+    levels, cycle = [], 0
+    for ratio in ratios:
+        for step in range(ratio):
+            if cycle < cycles:
+                levels += [VDD if step < ratio / 2 else 0.0] * SAMPLES
+                cycle += 1
+    levels += [0.0] * SAMPLES * (cycles - cycle)
+    return np.array(levels)
+
+
+def cell_clocks(cycles):
+    """co0 to co2 of a chain whose first three cells all divide by two."""
+    return {f"v(xdut.co{cell})": divided_levels(cycles, 2 ** (cell + 1)) for cell in range(3)}
+
+
 def held_node(cycles, droop):
     """A node that toggles every two cycles and holds droop below vdd while high."""
     levels = []
@@ -66,11 +83,17 @@ def main():
     write("cnt_gap_n16", 4e9, {"v(ck)": clock_levels(cycles), "v(fb)": divided_levels(cycles, 16),
                                "v(cnt)": divided_levels(cycles, 4, missing=(8,))}, cycles)
 
+    # n = 12 then 13 at 9 GHz in one record after eight cycles of start-up, fvco/4 on cnt
+    cycles = 8 + 12 + 13 + 4
+    fb = np.concatenate((np.zeros(8 * SAMPLES), sequence_levels(cycles - 8, [12, 13, 12])))
+    write("chain_n12_n13", 9e9, {"v(ck)": clock_levels(cycles), "v(fb)": fb,
+                                 "v(cnt)": divided_levels(cycles, 4)}, cycles)
+
     # held nodes for the droop figure, 20 and 45 mV; at 10 GHz the edges fit inside the guard
     cycles = (1 + 2 + 1) * 10 + 2
     for name, droops in (("droop_small_n10", (0.020, 0.010)), ("droop_large_n10", (0.010, 0.045))):
         write(name, 10e9, {"v(ck)": clock_levels(cycles), "v(fb)": divided_levels(cycles, 10),
-                            "v(cnt)": divided_levels(cycles, 4),
+                            "v(cnt)": divided_levels(cycles, 4), **cell_clocks(cycles),
                             "v(xdut.xcell0.q_pre)": held_node(cycles, droops[0]),
                             "v(xdut.xcell3.m)": held_node(cycles, droops[1])}, cycles)
 
