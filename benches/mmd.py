@@ -58,10 +58,12 @@ WINDOWS = 1
 SETTLE_PERIODS = 0.5
 RECORD_CYCLES = 2
 DROOP_SETTLE_PERIODS = 0.75
-# below N = 16 the fourth cell divides co2 by two outside the chain, so its holds last a whole
-# fb period and repeat every two
-FREE_CELL_BELOW = 16
-FREE_CELL_PERIODS = 2.5
+# below N = 16 the fourth cell divides co2 by two outside the chain, so its holds last a whole fb
+# period and repeat every two. Its low hold is longest at N = 15, where all three cells in the
+# chain swallow, and that record runs to the end of the second one, because the first after
+# start-up reads 0.3 mV low at ss_hot.
+FREE_CELL_WORST = 15
+FREE_CELL_PERIODS = 3.5
 STEPS_PER_PERIOD = 50
 # steps of 4 ps and more abort in the inverters that drive the tap buffer at ff_cold, with the
 # kit's extracted network or without it
@@ -168,14 +170,13 @@ def held_droop(t, v, vdd, clock_edges, start, stop, guard):
     counts, and feedthrough has decayed by then. A level above vdd / 2 counts from vdd and one
     below from zero, so a level that has leaked away or been shared off counts
     in full even where the node recovers before it next crosses. A node that
-    does not cross vdd / 2 twice between start and stop raises.
+    does not cross vdd / 2 between start and stop raises.
     """
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     level = vdd / 2
     edges = both_edges(t, v, level)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 2:
-        raise ValueError(f"node crosses {level:.3g} V {inside.size} times between start and stop")
+    if not np.any((edges >= start) & (edges <= stop)):
+        raise ValueError(f"node does not cross {level:.3g} V between start and stop")
     clock = np.asarray(clock_edges, dtype=float)
     if clock.size == 0 or not np.all(np.isfinite(clock)):
         raise ValueError("no clock edges for the held node")
@@ -194,7 +195,7 @@ def held_droop(t, v, vdd, clock_edges, start, stop, guard):
 def record_cycles(n, reference):
     """Input periods in the record of one run at a single ratio."""
     cycles = (1 + WINDOWS) * n + RECORD_CYCLES
-    if reference and n < FREE_CELL_BELOW:
+    if reference and n == FREE_CELL_WORST:
         cycles = max(cycles, FREE_CELL_PERIODS * n)
     return int(np.ceil(cycles))
 

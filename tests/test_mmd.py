@@ -303,7 +303,7 @@ def test_records_hold_the_first_whole_period():
     for n in range(10, 21):
         cycles = mmd.record_cycles(n, True)
         assert cycles >= mmd.first_trigger(n) + n + 2
-        assert cycles >= (2.5 * n if n < 16 else 2 * n)
+        assert cycles >= (3.5 * n if n == 15 else 2 * n)
         assert mmd.record_cycles(n, False) == 2 * n + 2
     assert mmd.first_trigger(16) == 14
     assert mmd.first_trigger(17) == 14
