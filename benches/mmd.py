@@ -80,11 +80,11 @@ CELL_CLOCKS = ["v(ck)"] + [f"v(xdut.co{cell})" for cell in range(CELLS - 1)]
 
 POWER_N = 20
 
-# ext only ever goes high here, which leaves the fourth cell out cleanly; when ext goes low the
-# fourth cell joins in whatever state it runs, and the first period is wrong
+# ext only goes high in this order, which leaves the fourth cell out cleanly. When ext goes low
+# the fourth cell joins in whatever state it runs, and the first period is wrong.
 CHAIN = (16, 17, 18, 19, 20, 10, 11, 12, 13, 14, 15)
-# the program moves with the input edge that ends each period; moves from two edges before it to
-# one after it give a whole period at the new ratio at tt
+# the program moves at the input edge that ends each period, in the middle of the moves from two
+# edges before it to one after it that gave a whole period at the new ratio at tt
 PROGRAM_EDGE = 10e-12
 
 

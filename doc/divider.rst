@@ -127,28 +127,47 @@ discharged, and the held node dips before the precharge restores it.
      - vdd vss ip in op on
 
 ``benches/mmd.py`` is a command bench that writes its decks around ``benches/mmd.sp``, whose knobs
-(input frequency, edge, program bits) are .params set by alterparam for each run. The divider is
-clocked from tapfull with its 2 fF tap nets. The tap buffer is driven by kit INVx2 inverters fed by
-20 ps sources, whose edge is sharper than the ring node's. The tap buffer's output edge hardly
-depends on it (6.5 ps at tt behind the ring, 6.4 ps behind an unloaded kit inverter), and the ring
-node's load on the inverters made the runs abort at ff_cold. Program bits come through 10 kohm with
-3 fF, and fb and cnt each drive a kit INVxp67 in place of the flip-flop clock pins. Every N from 10
-to 20 is run at 1.1 times the ring's top frequency at the corner (9.03, 6.91 and 11.24 GHz at tt,
-ss_hot and ff_cold, from the ring bench's band 0 at vdd - 0.15 V) and at N x 250 MHz. The first fb
-period after a start from zero is short, so counting starts half an fb period after the first input
-edge. Each of the next two fb periods must hold exactly N input periods (mmd_count), and for N = 12,
-16 and 20 each cnt period to the end of the run exactly four (mmd_tap).
+(input frequency and edge) are .params set by alterparam for each run. The script writes the sources
+of the program bits and ext into each deck. The divider is clocked from tapfull with its 2 fF tap
+nets. The tap buffer is driven by kit INVx2 inverters fed by 20 ps sources, whose edge is sharper
+than the ring node's. The tap buffer's output edge hardly depends on it (6.5 ps at tt behind the
+ring, 6.4 ps behind an unloaded kit inverter), and the ring node's load on the inverters made the
+runs abort at ff_cold. Program bits come through 10 kohm with 3 fF, and fb and cnt each drive a kit
+INVxp67 in place of the flip-flop clock pins.
+
+Every N from 10 to 20 is counted once at N x 250 MHz and once at 1.1 times the ring's top frequency
+at the corner (9.03, 6.91 and 11.24 GHz at tt, ss_hot and ff_cold, from the ring bench's band 0 at
+vdd - 0.15 V). Runs start from zero with uic, because the dynamic cells have no DC operating point
+with a static clock. The first fb period after the start is one or two input periods short (it ends
+at input edge N - 2 for even N and N - 3 for odd N), so counting starts half an fb period after the
+first input edge, and the first whole fb period after that must hold exactly N input periods
+(mmd_count). At N x 250 MHz each N has a run of its own. At the top frequency the eleven ratios
+follow each other in one run, in the order 16 to 20 and then 10 to 15, and the program moves at the
+input edge that ends each period. At tt a move from two input edges before that edge to one after it
+gave a whole period at the new ratio. ext only goes high in this order, because a fourth cell that
+joins the chain does so in whatever state it runs, and the first period is then wrong. For N = 12, 16
+and 20 each counted fb period must hold N/4 rising cnt edges, four input periods apart (mmd_tap).
 
 Droop is read in the N x 250 MHz runs, which give each cell the lowest clock it sees in use, from
-one fb period after the start. It is read on the precharged and output nodes of both flops of every
-cell. Each held level is read 25 ps before the node next crosses vdd/2, so clock feedthrough that
-has decayed by then does not count. The worst departure from its rail over all nodes and all N is
-mmd_droop (at most 10 % of vdd). The last stretch of a record has no crossing after it and is read
-at the record's end, which can fall on a clock edge. Runs start from zero with uic, because the
-dynamic cells have no DC operating point with a static clock. The step is at most 3 ps, because
-steps of 4 ps and more have aborted in the kit cells' input networks.
+three quarters of an fb period after the start to the end of the record. Each held node (the
+precharged and output nodes of both flops of every cell) is read 25 ps before every edge of its
+cell's clock (ck for the first cell, the co of the cell before for the others) and 25 ps before each
+of its own crossings of vdd/2. Readings within 25 ps of the node's own crossings are left out, so its
+edge and its settling do not count, and clock feedthrough has decayed by then. The worst departure
+from its rail over all nodes and all N is mmd_droop (at most 10 % of vdd). A precharged node that
+charge sharing pulls down in its evaluate phase keeps that level until the next precharge without
+crossing vdd/2, and it is read at the clock edges within its hold.
 
-.. list-table:: Divider bench, schematic, ``signoff sim signoff/jasfab.toml mmd --corner CORNER``, as drawn and with ``--at wscale=2``, circuits of commit d793ae3
+Each record runs to 2N + 2 input periods, which holds a whole fb period of every cell at N = 16 to
+20, and of the first three cells below N = 16. There the fourth cell divides co2 by two outside the
+chain, so its levels repeat every two fb periods. The low hold of its q grows with N (at ss_hot co2
+is low for 2.39 ns at N = 10 and for 2.93 ns at N = 15, and q leaks up by 45.1 and 51.6 mV), so the
+N = 15 record runs to 3.5 fb periods, past the second low hold. The first low hold after the start
+reads 0.3 mV lower (51.6 against 51.9 mV at ss_hot). The step is Tvco/50 at the top frequency and
+3 ps at N x 250 MHz, because steps of 4 ps and more abort at ff_cold in the inverters that drive the
+tap buffer. They abort there with the kit's extracted network and with bare devices in its place.
+
+.. list-table:: Divider bench, schematic, ``signoff sim -j 1 signoff/jasfab.toml mmd --corner CORNER``, commit 53e3b4b
    :header-rows: 1
 
    * - Figure
@@ -170,38 +189,32 @@ steps of 4 ps and more have aborted in the kit cells' input networks.
    * - Worst droop (% of vdd)
      - 2.97
      - 7.81
-     - 2.63
-   * - Worst droop with wscale 2 (% of vdd)
-     - 2.00
-     - 5.65
-     - 1.70
+     - 2.66
    * - Divider power at N = 20 and 5.0 GHz (mW)
      - 0.0120
      - 0.0106
      - 0.0142
-   * - CPU of the bench (s, two processes)
-     - 374
-     - 328
-     - 360
-   * - CPU of the bench with wscale 2 (s)
-     - 456
-     - 385
-     - 341
+   * - CPU of the bench (s, three decks, two at a time)
+     - 254
+     - 323
+     - 313
 
-As drawn, the worst droop is on q_pre of the third cell at N = 16 at tt (20.8 mV), on q_pre of the
-third cell at N = 19 at ff_cold (19.4 mV), and on q of the fourth cell at N = 15 at ss_hot
-(51.9 mV). With wscale 2 it is on q_pre of the first cell at N = 17 at tt (14.0 mV) and ff_cold
-(12.5 mV), and on q of the fourth cell at N = 15 at ss_hot (37.5 mV). Every count is exact with
-wscale 2 as well. The worst case at ss_hot is a held-low q that leaks up through a long clock
-phase, so more wire capacitance lowers it. Below N = 16 the fourth cell still runs but is left out
-of the chain, so the row is stricter than the divider needs there. CPU times were taken while
-other benches shared the machine.
+The worst droop is on q_pre of the third cell at N = 20 at tt (20.8 mV), on q of the fourth cell
+at N = 15 at ss_hot (51.9 mV) and on q_pre of the third cell at N = 15 at ff_cold (19.6 mV). At tt
+and ff_cold it is charge sharing on a precharged node held high, and at ss_hot a held-low q that
+leaks up through a long clock phase. Below N = 16 the fourth cell still runs but is left out of the
+chain, so the row is stricter than the divider needs there. CPU times were taken while other benches shared the machine.
 
-At the crossings, with the same circuits, every count is exact and the worst droop is 2.98 %
-(19.8 mV on q_pre of the first cell at N = 17, 469 CPU s) with ``--corner ss_hot --at temp=-40``,
-and 7.41 % (49.3 mV on q of the fourth cell at N = 15, 400 CPU s) with ``--corner ff_cold --at
-temp=125 --at vdd=0.665``. The divider is counted there at 1.1 times the crossing's own ring top
-(8.17 and 8.78 GHz).
+The doubled wire loads and the crossings were run with the earlier form of the bench, which counted
+two fb periods at each clock in separate runs from zero and read each held level only at the end of
+its stretch and at the end of the record, with the circuits of commit d793ae3. With ``--at
+wscale=2`` every count was exact and the worst droop was 2.00 % at tt, 5.65 % at ss_hot and 1.70 %
+at ff_cold (q_pre of the first cell at N = 17 at tt, 14.0 mV, and ff_cold, 12.5 mV, and q of the
+fourth cell at N = 15 at ss_hot, 37.5 mV), in 456, 385 and 341 CPU s. At the crossings every count
+was exact and the worst droop was 2.98 % (19.8 mV on q_pre of the first cell at N = 17, 469 CPU s)
+with ``--corner ss_hot --at temp=-40``, and 7.41 % (49.3 mV on q of the fourth cell at N = 15, 400
+CPU s) with ``--corner ff_cold --at temp=125 --at vdd=0.665``. The divider was counted there at 1.1
+times the crossing's own ring top (8.17 and 8.78 GHz).
 
 Output buffer
 -------------
@@ -261,6 +274,7 @@ runs.
 Not run
 -------
 
+The divider bench in its present form has not been run with ``--at wscale=2`` or at the crossings.
 The divider has not been run at the two crossings with passives at +20 % and -20 % since the foot
 precharge was added. The band search counts cnt at trial bands whose ring frequency lies below
 2.5 GHz, and no bench has counted the divider there.
