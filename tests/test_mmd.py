@@ -281,6 +281,17 @@ def test_droop_worst_over_runs_and_nodes(tmp_path, monkeypatch, order):
     assert mmd.droop_figure(tmp_path, droop, 0.7) == pytest.approx(100 * 0.045 / 0.7, abs=0.05)
 
 
+def test_droop_fails_without_a_cell_clock(tmp_path, monkeypatch):
+    monkeypatch.setattr(mmd, "DROOP_VECTORS", ["v(xdut.xcell0.q_pre)", "v(xdut.xcell3.m)"])
+    droop = [item(tmp_path, "droop_small_n10", 10, 10e9, 2)]
+    path = tmp_path / droop[0]["file"]
+    rows = [line.split() for line in path.read_text().splitlines()]
+    column = rows[0].index("v(xdut.co2)")
+    path.write_text("\n".join(" ".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
+    with pytest.raises(ValueError):
+        mmd.droop_figure(tmp_path, droop, 0.7)
+
+
 def test_droop_fails_on_a_missing_node(tmp_path, monkeypatch):
     monkeypatch.setattr(mmd, "DROOP_VECTORS", ["v(xdut.xcell0.q_pre)", "v(xdut.xcell2.q)"])
     droop = [item(tmp_path, "droop_small_n10", 10, 10e9, 2)]
