@@ -103,22 +103,6 @@ def tap_code(n):
     return bits[0] == 0 and bits[1] == 0
 
 
-def ratio_errors(clock_edges, divided_edges, n, start, windows):
-    """Windows of the divided clock after start whose input count is not n.
-
-    The first `windows` periods of the divided clock that begin at or after
-    start are checked, and every period missing from the record counts as an
-    error, so a dead output gives `windows` errors.
-    """
-    if windows < 1:
-        raise ValueError(f"windows must be at least 1, got {windows}")
-    divided = np.asarray(divided_edges, dtype=float)
-    divided = divided[divided >= start][: windows + 1]
-    if divided.size < 2:
-        return windows
-    return waveforms.count_errors(divided, clock_edges, n) + windows - (divided.size - 1)
-
-
 def sequence_errors(clock_edges, divided_edges, sequence, start):
     """Periods of the divided clock after start whose input count is not the expected one.
 
@@ -335,11 +319,11 @@ def droop_figure(folder, runs, vdd):
     for item in runs:
         data = waveforms.read_wrdata(Path(folder) / item["file"], clocks + names)
         t = data["time"]
-        edges = [both_edges(t, data[clock], vdd / 2) for clock in clocks]
+        clock_edges = [both_edges(t, data[clock], vdd / 2) for clock in clocks]
         start = DELAY + DROOP_SETTLE_PERIODS * item["n"] / item["frequency"]
         for name in names:
             cell = int(name.split(".")[1].removeprefix("xcell"))
-            value = held_droop(t, data[name], vdd, edges[cell], start, t[-1], DROOP_GUARD)
+            value = held_droop(t, data[name], vdd, clock_edges[cell], start, t[-1], DROOP_GUARD)
             if value > worst:
                 worst_place, worst = f"{name} at N = {item['n']}", value
     print(f"worst droop {1e3 * worst:.1f} mV on {worst_place}", file=sys.stderr)

@@ -51,39 +51,39 @@ def test_code_refuses_out_of_range(n):
         mmd.code(n)
 
 
-def test_ratio_exact():
-    assert mmd.ratio_errors(clock(200), divided(10, 200), 10, 0.0, 6) == 0
+def test_sequence_ratio_exact():
+    assert mmd.sequence_errors(clock(200), divided(10, 200), [10] * 6, 0.0) == 0
 
 
-def test_ratio_factor_of_two():
-    assert mmd.ratio_errors(clock(200), divided(10, 200), 20, 0.0, 6) == 6
-    assert mmd.ratio_errors(clock(300), divided(20, 300), 10, 0.0, 6) == 6
+def test_sequence_ratio_factor_of_two():
+    assert mmd.sequence_errors(clock(200), divided(10, 200), [20] * 6, 0.0) == 6
+    assert mmd.sequence_errors(clock(300), divided(20, 300), [10] * 6, 0.0) == 6
 
 
-def test_ratio_one_slipped_edge():
+def test_sequence_ratio_one_slipped_edge():
     edges = divided(10, 200)
     edges[3] += PERIOD
-    assert mmd.ratio_errors(clock(200), edges, 10, 0.0, 6) == 2
+    assert mmd.sequence_errors(clock(200), edges, [10] * 6, 0.0) == 2
 
 
-def test_ratio_ignores_start_up():
+def test_sequence_ratio_ignores_start_up():
     edges = np.concatenate(([5e-12, 300e-12], divided(10, 200)[1:]))
-    assert mmd.ratio_errors(clock(200), edges, 10, 0.9e-9, 6) == 0
-    assert mmd.ratio_errors(clock(200), edges, 10, 0.0, 6) > 0
+    assert mmd.sequence_errors(clock(200), edges, [10] * 6, 0.9e-9) == 0
+    assert mmd.sequence_errors(clock(200), edges, [10] * 6, 0.0) > 0
 
 
-def test_ratio_dead_or_short_output():
-    assert mmd.ratio_errors(clock(200), [], 10, 0.0, 6) == 6
-    assert mmd.ratio_errors(clock(200), divided(10, 30), 10, 0.0, 6) == 4
+def test_sequence_ratio_dead_or_short_output():
+    assert mmd.sequence_errors(clock(200), [], [10] * 6, 0.0) == 6
+    assert mmd.sequence_errors(clock(200), divided(10, 30), [10] * 6, 0.0) == 4
 
 
-def test_ratio_garbled_input():
+def test_sequence_ratio_garbled_input():
     with pytest.raises(ValueError):
-        mmd.ratio_errors([0.0, np.nan, 2e-10], divided(10, 200), 10, 0.0, 6)
+        mmd.sequence_errors([0.0, np.nan, 2e-10], divided(10, 200), [10] * 6, 0.0)
     with pytest.raises(ValueError):
-        mmd.ratio_errors(clock(200), divided(10, 200), 10, 0.0, 0)
+        mmd.sequence_errors(clock(200), divided(10, 200), [], 0.0)
     with pytest.raises(ValueError):
-        mmd.ratio_errors(clock(200), ["x", 1e-9], 10, 0.0, 6)
+        mmd.sequence_errors(clock(200), ["x", 1e-9], [10] * 6, 0.0)
 
 
 def half_periods(cycles, period=1e-9):
