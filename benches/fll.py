@@ -17,9 +17,16 @@ TREF = 4e-9
 EDGE = 20e-12
 SETTLE = 2e-9
 CODES = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}
-# two offsets past the widest zone expected at any corner, taken with fb late and then ref late
-ZONE_DECKS = {"acquisition": {"codes": ("00", "01"), "offsets": (250e-12, 320e-12)},
-              "hold": {"codes": ("10", "11"), "offsets": (1400e-12, 1800e-12)}}
+# two offsets past the widest zone expected at any corner, each taken with fb late and then ref
+# late. Each cycle starts a gap after the later edge of the one before. The hold ramp needs
+# 1.75 ns at ss_hot to discharge from the reset pulse of the cycle before, and after 1.5 ns it
+# still holds enough to widen the next pulse by 0.3 ps.
+ZONE_DECKS = {"acquisition": {"codes": ("00", "01"), "offsets": (250e-12, 320e-12), "gap": 0.8e-9},
+              "hold": {"codes": ("10", "11"), "offsets": (1400e-12, 1800e-12), "gap": 1.75e-9}}
+# record kept after the later edge of the last cycle
+TAIL = 0.5e-9
+# driven offset against the one seen at the pins, which differ by the inverters' unequal loads
+EDGE_TOLERANCE = 50e-12
 PATHS = ("up", "dn")
 # pump case: (bias output feeding it, up, dn)
 PUMP_CASES = {"up": ("ib_fll", 1, 0), "dn": ("ib_gm", 0, 1), "off": ("ib_buf", 0, 0),
@@ -34,36 +41,39 @@ POWER_OFFSET = 300e-12
 POWER_CYCLES = 6
 START_TIME = 200e-9
 ENABLE_TIME = 20e-9
-# a 5 ps limit ends in "timestep too small" inside the kit clock drivers at ff_cold
+# a 4 ps limit ends in "timestep too small" inside the kit clock inverters at ff_cold
 STEP = 3e-12
 PRINT_LINE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 
 
-def pair_offsets(ref_edges, fb_edges, period):
-    """Pair each ref edge with the fb edge within half a period of it.
+def pair_offsets(ref_edges, fb_edges, expected, tolerance=EDGE_TOLERANCE):
+    """Offsets fb - ref of each cycle, the n-th ref edge paired with the n-th fb edge.
 
-    Returns the ref edge times and the offsets fb - ref (positive when fb is late).
+    Each clock must give exactly one rising edge a cycle, and each offset seen
+    must lie within tolerance of the one driven (expected).
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size == 0 or fb_edges.size == 0:
-        raise ValueError("no ref or fb edges")
-    offsets = []
-    for edge in ref_edges:
-        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        if abs(nearest - edge) >= period / 2:
-            raise ValueError(f"no fb edge within half a period of the ref edge at {edge:.4g} s")
-        offsets.append(nearest - edge)
-    return ref_edges, np.array(offsets)
+    expected = np.asarray(expected, dtype=float)
+    if ref_edges.size != expected.size or fb_edges.size != expected.size:
+        raise ValueError(f"{ref_edges.size} ref and {fb_edges.size} fb edges for "
+                         f"{expected.size} cycles")
+    offsets = fb_edges - ref_edges
+    wrong = np.flatnonzero(np.abs(offsets - expected) > tolerance)
+    if wrong.size:
+        index = wrong[0]
+        raise ValueError(f"cycle {index}: fb - ref is {offsets[index]:.4g} s, "
+                         f"driven {expected[index]:.4g} s")
+    return ref_edges, offsets
 
 
-def cycle_widths(starts, rises, falls, period):
-    """Width of the pulse that rises within 3/4 period of each cycle start, NaN where none does."""
+def cycle_widths(starts, ends, rises, falls):
+    """Width of the pulse that rises between each cycle's start and end, NaN where none does."""
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
     widths = []
-    for start in np.asarray(starts, dtype=float):
-        inside = rises[(rises >= start) & (rises < start + 0.75 * period)]
+    for start, end in zip(np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)):
+        inside = rises[(rises >= start) & (rises < end)]
         if inside.size == 0:
             widths.append(np.nan)
             continue
@@ -172,34 +182,61 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def offset_clock(name, node, offsets, vdd):
-    # source idles high and falls once a cycle, so the inverter gives rising pin edges
+def cycle_offsets(offsets):
+    """Offsets of ref and of fb in each cycle: in phase, then fb late and ref late at each offset.
+
+    The paths take turns, so the ramp that a long pulse has charged gets a
+    whole cycle of the other path in which to discharge.
+    """
+    ref, fb = [0.0], [0.0]
+    for offset in offsets:
+        ref += [0.0, offset]
+        fb += [offset, 0.0]
+    return ref, fb
+
+
+def cycle_times(ref_offsets, fb_offsets, gap):
+    """Start and end of each cycle.
+
+    The first cycle starts after SETTLE, and each later one a gap after the
+    later edge of the cycle before. The last ends TAIL after its later edge.
+    """
+    if len(ref_offsets) != len(fb_offsets) or not ref_offsets:
+        raise ValueError("need one ref and one fb offset for each cycle")
+    if min(*ref_offsets, *fb_offsets) < 0:
+        raise ValueError("offsets are delays from the cycle start and cannot be negative")
+    if not gap > 0:
+        raise ValueError(f"gap must be positive, got {gap}")
+    late = np.maximum(ref_offsets, fb_offsets)
+    starts = SETTLE + np.concatenate(([0.0], np.cumsum(late[:-1] + gap)))
+    ends = np.append(starts[1:], starts[-1] + late[-1] + TAIL)
+    return starts, ends
+
+
+def offset_clock(name, node, rises, falls, vdd):
+    # the source idles high, so the kit inverter gives a rising pin edge at each source fall
     points = [f"0 {vdd:.6g}"]
-    for index, offset in enumerate(offsets):
-        fall = SETTLE + index * TREF + offset
-        rise = fall + TREF / 2
-        points += [f"{fall:.6g} {vdd:.6g}", f"{fall + EDGE:.6g} 0", f"{rise:.6g} 0",
-                   f"{rise + EDGE:.6g} {vdd:.6g}"]
+    for rise, fall in zip(rises, falls):
+        points += [f"{rise:.6g} {vdd:.6g}", f"{rise + EDGE:.6g} 0", f"{fall:.6g} 0",
+                   f"{fall + EDGE:.6g} {vdd:.6g}"]
     return [f"v{name} s{name} 0 pwl({' '.join(points)})",
             f"xi{name} 0 drv s{name} {node} INVx2_ASAP7_75t_R"]
 
 
-def cycle_offsets(offsets):
-    """Offsets of ref and of fb in each cycle: in phase, fb late twice, then ref late twice."""
-    ref = [0.0, 0.0, 0.0, *offsets]
-    fb = [0.0, *offsets, 0.0, 0.0]
-    return ref, fb
-
-
-def deadzone_deck(env, codes, offsets, data):
+def deadzone_deck(env, codes, offsets, gap, data):
     lines = head(env, "pfd dead zone", ramp=True)
     lines += ["vdut dut 0 pwl(0 0 0.2n 0 1.2n {vdd})"]
     ref_offsets, fb_offsets = cycle_offsets(offsets)
+    starts, ends = cycle_times(ref_offsets, fb_offsets, gap)
+
+    # both clocks fall halfway through the gap, clear of the reset, because a clock falling
+    # during the reset shortens the pulse (by 1.8 ps on dn at ss_hot)
+    falls = starts + np.maximum(ref_offsets, fb_offsets) + gap / 2
     saves = []
     for key in codes:
         bits = CODES[key]
-        lines += offset_clock(f"r{key}", f"ref_{key}", ref_offsets, env["vdd"])
-        lines += offset_clock(f"f{key}", f"fb_{key}", fb_offsets, env["vdd"])
+        lines += offset_clock(f"r{key}", f"ref_{key}", starts + ref_offsets, falls, env["vdd"])
+        lines += offset_clock(f"f{key}", f"fb_{key}", starts + fb_offsets, falls, env["vdd"])
         lines += [f"Cref_{key} ref_{key} 0 {{5f*wscale}}"]
         lines += static_bit(f"en_{key}", True)
         lines += static_bit(f"dzb1_{key}", bits[0]) + static_bit(f"dzb0_{key}", bits[1])
@@ -212,9 +249,8 @@ def deadzone_deck(env, codes, offsets, data):
                   f"Clu_{key} upd_{key} 0 {{3f*wscale}}", f"Cld_{key} dnd_{key} 0 {{3f*wscale}}"]
         saves += [f"v(ref_{key})", f"v(fb_{key})", f"v(upd_{key})", f"v(dnd_{key})",
                   f"v(xpfd_{key}.qnr)"]
-    stop = SETTLE + (len(ref_offsets) - 1) * TREF + max(offsets) + 0.5e-9
-    lines += [f".tran 1p {stop:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {ends[-1]:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}", "run",
               f"wrdata {data} {' '.join(saves)}", ".endc"]
     return lines
 
@@ -222,24 +258,25 @@ def deadzone_deck(env, codes, offsets, data):
 def path_zones(offsets, up_widths, dn_widths):
     """Dead zones of the up and dn paths from the five cycles of one code.
 
-    offsets are fb - ref of each cycle (in phase, fb late twice, ref late
-    twice), and the widths are the gated pulse widths of each path in each
-    cycle, NaN where it gave none. A pulse on the path that should stay
-    silent fails, so a swapped ref and fb cannot pass.
+    offsets are fb - ref of each cycle (in phase, then fb late and ref late
+    at each of two offsets), and the widths are the gated pulse widths of each
+    path in each cycle, NaN where it gave none. A pulse on the path that
+    should stay silent fails, so a swapped ref and fb cannot pass.
     """
     offsets = np.asarray(offsets, dtype=float)
     up_widths = np.asarray(up_widths, dtype=float)
     dn_widths = np.asarray(dn_widths, dtype=float)
     if not offsets.size == up_widths.size == dn_widths.size == 5:
-        raise ValueError("need five cycles: in phase, fb late twice, ref late twice")
-    if np.any(offsets[1:3] <= 0) or np.any(offsets[3:] >= 0):
-        raise ValueError("cycles 1 and 2 must have fb late and cycles 3 and 4 ref late")
-    if np.any(np.isfinite(up_widths[3:])):
+        raise ValueError("need five cycles: in phase, then fb late and ref late twice")
+    fb_late, ref_late = [0, 1, 3], [0, 2, 4]
+    if np.any(offsets[[1, 3]] <= 0) or np.any(offsets[[2, 4]] >= 0):
+        raise ValueError("cycles 1 and 3 must have fb late and cycles 2 and 4 ref late")
+    if np.any(np.isfinite(up_widths[[2, 4]])):
         raise ValueError("up pulses while ref is late")
-    if np.any(np.isfinite(dn_widths[1:3])):
+    if np.any(np.isfinite(dn_widths[[1, 3]])):
         raise ValueError("dn pulses while fb is late")
-    up = zero_width_offset(offsets[[0, 1, 2]], up_widths[[0, 1, 2]])
-    dn = zero_width_offset(-offsets[[0, 3, 4]], dn_widths[[0, 3, 4]])
+    up = zero_width_offset(offsets[fb_late], up_widths[fb_late])
+    dn = zero_width_offset(-offsets[ref_late], dn_widths[ref_late])
     return up, dn
 
 
@@ -256,45 +293,55 @@ def low_pulse_width(t, v, level, start, end):
     return float(rises[0] - falls[0])
 
 
-def measure_deadzone(env, codes, offsets, tag):
+def measure_deadzone(env, codes, offsets, gap, tag):
     data = f"deadzone_{tag}.dat"
-    run(env, f"deadzone_{tag}", deadzone_deck(env, codes, offsets, data), [data])
+    run(env, f"deadzone_{tag}", deadzone_deck(env, codes, offsets, gap, data), [data])
     kinds = ("ref", "fb", "upd", "dnd")
     names = [f"{kind}_{key}" for key in codes for kind in kinds]
     names += [f"xpfd_{key}.qnr" for key in codes]
     trace = wf.read_wrdata(env["dir"] / data, names)
     t = trace["time"]
     half = env["vdd"] / 2
+    ref_offsets, fb_offsets = cycle_offsets(offsets)
+    driven = np.array(fb_offsets) - np.array(ref_offsets)
+    _, ends = cycle_times(ref_offsets, fb_offsets, gap)
     zones, resets = {}, {}
     for key in codes:
         rises = {kind: wf.crossings(t, trace[f"{kind}_{key}"], half, "rise") for kind in kinds}
-        ref, offsets_seen = pair_offsets(rises["ref"], rises["fb"], TREF)
+        ref, offsets_seen = pair_offsets(rises["ref"], rises["fb"], driven)
         starts = np.minimum(ref, ref + offsets_seen)
         widths = {}
         for pulse in ("upd", "dnd"):
             falls = wf.crossings(t, trace[f"{pulse}_{key}"], half, "fall")
-            widths[pulse] = cycle_widths(starts, rises[pulse], falls, TREF)
+            widths[pulse] = cycle_widths(starts, ends, rises[pulse], falls)
         up, dn = path_zones(offsets_seen, widths["upd"], widths["dnd"])
         zones[f"up_{key}"], zones[f"dn_{key}"] = up, dn
-        resets[key] = low_pulse_width(t, trace[f"xpfd_{key}.qnr"], half, starts[0],
-                                      starts[0] + TREF / 2)
+        resets[key] = low_pulse_width(t, trace[f"xpfd_{key}.qnr"], half, starts[0], ends[0])
     return zones, resets
 
 
-def dead_zones(folder, header, netlist, vdd):
-    """Dead zones in s of both paths at every code in use, and the PFD reset pulse.
+def dead_zones(folder, header, netlist, vdd, codes=tuple(CODES)):
+    """Dead zones in s of both paths at each of the codes, and the PFD reset pulse.
 
     Returns {"acquisition": {"up_00": ..., "dn_00": ..., "up_01": ..., "dn_01": ...},
     "hold": {"up_10": ..., "dn_10": ..., "up_11": ..., "dn_11": ...},
-    "reset_pulse": s}, the reset pulse being the longest low pulse of the ref
-    flip-flop's QN with ref and fb in phase. The two decks run side by side.
+    "reset_pulse": s} for every code, the reset pulse being the longest low
+    pulse of the ref flip-flop's QN with ref and fb in phase. codes narrows
+    the codes taken, and a group with none of them is left out. The two decks
+    run side by side.
     """
+    unknown = set(codes) - set(CODES)
+    if unknown or not codes:
+        raise ValueError(f"dead-zone codes {sorted(codes)} are not among {sorted(CODES)}")
     env = {"header": header, "netlist": netlist, "dir": Path(folder), "vdd": float(vdd)}
+    decks = {tag: [key for key in deck["codes"] if key in codes]
+             for tag, deck in ZONE_DECKS.items()}
     result = {}
     resets = []
     with ThreadPoolExecutor(2) as pool:
-        jobs = {tag: pool.submit(measure_deadzone, env, deck["codes"], deck["offsets"], tag)
-                for tag, deck in ZONE_DECKS.items()}
+        jobs = {tag: pool.submit(measure_deadzone, env, keys, ZONE_DECKS[tag]["offsets"],
+                                 ZONE_DECKS[tag]["gap"], tag)
+                for tag, keys in decks.items() if keys}
         for tag, job in jobs.items():
             zones, reset = job.result()
             result[tag] = zones
@@ -419,10 +466,10 @@ def power_deck(env, data):
               "Nbg ibg ibg 0 0 nmos_lvt l=21n nfin=8", "Nbb ibb ibb 0 0 nmos_lvt l=21n nfin=8",
               "Nbd ibd ibd 0 0 nmos_lvt l=21n nfin=8",
               ".ic v(out)={vdd/2} v(xlpf.zero)={vdd/2} v(vctrl)={vdd/2}"]
-    stop = SETTLE + (POWER_CYCLES + 0.5) * TREF
     t0, t1 = power_window()
+    stop = t1 + 50e-12
     lines += [f".tran 1p {stop:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "run",
+              "set wr_vecnames", "save i(vdut) v(upd) v(dnd) v(out)", "run",
               f"meas tran out_start find v(out) at={t0:.6g}",
               f"meas tran out_end find v(out) at={t1:.6g}",
               f"wrdata {data} i(vdut) v(upd) v(dnd)", ".endc"]

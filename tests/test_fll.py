@@ -11,54 +11,152 @@ import fll  # noqa: E402
 PERIOD = 4e-9
 
 
-def ramp(start, step, count):
-    ref = 2e-9 + PERIOD * np.arange(count)
-    fb = ref + start + step * np.arange(count)
-    return ref, fb
+DRIVEN = np.array([0, 250, -250, 320, -320]) * 1e-12
+
+
+def pins(driven, skew=8e-12):
+    ref = 2e-9 + 1.5e-9 * np.arange(len(driven)) + np.maximum(-driven, 0)
+    return ref, ref + driven + skew
 
 
 # edge pairing
 
-def test_offsets_follow_the_late_fb_edge():
-    ref, fb = ramp(50e-12, 10e-12, 5)
-    starts, offsets = fll.pair_offsets(ref, fb, PERIOD)
+def test_offsets_pair_the_edges_of_each_cycle():
+    ref, fb = pins(DRIVEN)
+    starts, offsets = fll.pair_offsets(ref, fb, DRIVEN)
     assert np.allclose(starts, ref)
-    assert np.allclose(offsets * 1e12, [50, 60, 70, 80, 90])
+    assert np.allclose(offsets * 1e12, [8, 258, -242, 328, -312])
 
 
-def test_offsets_are_negative_when_fb_leads():
-    ref, fb = ramp(-120e-12, 0.0, 3)
-    _, offsets = fll.pair_offsets(ref, fb, PERIOD)
-    assert np.allclose(offsets * 1e12, -120)
+def test_offsets_longer_than_half_the_cycle_spacing_pair():
+    driven = np.array([0, 1400, -1400, 1800, -1800]) * 1e-12
+    ref, fb = pins(driven, skew=-5e-12)
+    _, offsets = fll.pair_offsets(ref, fb, driven)
+    assert np.allclose(offsets * 1e12, [-5, 1395, -1405, 1795, -1805])
 
 
-def test_pairing_fails_without_a_nearby_fb_edge():
-    ref, _ = ramp(0.0, 0.0, 3)
+def test_swapped_clocks_fail():
+    ref, fb = pins(DRIVEN)
     with pytest.raises(ValueError):
-        fll.pair_offsets(ref, ref[:1] + 10e-9, PERIOD)
+        fll.pair_offsets(fb, ref, DRIVEN)
+
+
+def test_a_missing_or_extra_edge_fails():
+    ref, fb = pins(DRIVEN)
     with pytest.raises(ValueError):
-        fll.pair_offsets(ref, [], PERIOD)
+        fll.pair_offsets(ref, fb[:-1], DRIVEN)
+    with pytest.raises(ValueError):
+        fll.pair_offsets(ref, np.append(fb, fb[-1] + 1e-9), DRIVEN)
+    with pytest.raises(ValueError):
+        fll.pair_offsets(ref, [], DRIVEN)
+
+
+def test_an_offset_off_its_driven_value_fails():
+    ref, fb = pins(DRIVEN)
+    fb[2] += 60e-12
+    with pytest.raises(ValueError):
+        fll.pair_offsets(ref, fb, DRIVEN)
 
 
 # pulse widths
 
 def test_widths_follow_each_cycle():
-    starts = np.array([0.0, 4e-9, 8e-9])
-    rises = [4.2e-9, 8.1e-9]
-    falls = [4.3e-9, 8.35e-9]
-    widths = fll.cycle_widths(starts, rises, falls, PERIOD)
+    starts = np.array([0.0, 2e-9, 4e-9])
+    ends = np.array([2e-9, 4e-9, 5e-9])
+    rises = [2.2e-9, 4.1e-9]
+    falls = [2.3e-9, 4.35e-9]
+    widths = fll.cycle_widths(starts, ends, rises, falls)
     assert np.isnan(widths[0])
     assert np.allclose(widths[1:] * 1e12, [100, 250])
 
 
-def test_a_rise_late_in_the_cycle_is_not_counted():
-    widths = fll.cycle_widths([0.0], [3.5e-9], [3.6e-9], PERIOD)
+def test_a_rise_after_the_cycle_end_is_not_counted():
+    widths = fll.cycle_widths([0.0], [1e-9], [1.2e-9], [1.3e-9])
     assert np.isnan(widths[0])
 
 
 def test_a_pulse_that_never_falls_fails():
     with pytest.raises(ValueError):
-        fll.cycle_widths([0.0], [1e-9], [0.5e-9], PERIOD)
+        fll.cycle_widths([0.0], [2e-9], [1e-9], [0.5e-9])
+
+
+# cycle schedule
+
+def test_each_cycle_starts_a_gap_after_the_later_edge():
+    ref, fb = fll.cycle_offsets((250e-12, 320e-12))
+    starts, ends = fll.cycle_times(ref, fb, 1e-9)
+    late = np.array([0, 250, 250, 320, 320]) * 1e-12
+    assert starts[0] == pytest.approx(fll.SETTLE)
+    assert np.allclose(starts[1:], ends[:-1])
+    assert np.allclose(ends[:-1] - starts[:-1], late[:-1] + 1e-9)
+    assert ends[-1] - starts[-1] == pytest.approx(320e-12 + fll.TAIL)
+
+
+def test_schedule_rejects_bad_offsets():
+    with pytest.raises(ValueError):
+        fll.cycle_times([0.0, -1e-12], [0.0, 0.0], 1e-9)
+    with pytest.raises(ValueError):
+        fll.cycle_times([0.0], [0.0, 1e-12], 1e-9)
+    with pytest.raises(ValueError):
+        fll.cycle_times([0.0], [0.0], 0.0)
+
+
+def pwl_points(line):
+    values = [float(item) for item in line[line.index("(") + 1:line.index(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_clock_source_falls_at_each_pin_rise():
+    times, levels = pwl_points(fll.offset_clock("x", "x", [2e-9, 5e-9], [3e-9, 6.5e-9], 0.7)[0])
+    assert np.all(np.diff(times) > 0)
+    assert np.allclose(times[:-1][np.diff(levels) < 0], [2e-9, 5e-9])
+    assert np.allclose(times[:-1][np.diff(levels) > 0], [3e-9, 6.5e-9])
+    assert levels[0] == pytest.approx(0.7) and levels[-1] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("tag", ["acquisition", "hold"])
+def test_deck_clocks_fall_after_the_later_edge(tmp_path, tag):
+    deck = fll.ZONE_DECKS[tag]
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "vdd": 0.7}
+    lines = fll.deadzone_deck(env, ("00",), deck["offsets"], deck["gap"], "x.dat")
+    ref_times, ref_levels = pwl_points(next(line for line in lines if line.startswith("vr00")))
+    fb_times, fb_levels = pwl_points(next(line for line in lines if line.startswith("vf00")))
+    ref_rises = ref_times[:-1][np.diff(ref_levels) < 0]
+    fb_rises = fb_times[:-1][np.diff(fb_levels) < 0]
+    fb_falls = fb_times[:-1][np.diff(fb_levels) > 0]
+    offsets = np.array(deck["offsets"])
+    assert np.allclose(fb_rises - ref_rises, [0, offsets[0], -offsets[0], offsets[1], -offsets[1]])
+    later = np.maximum(ref_rises, fb_rises)
+    assert np.allclose(fb_falls, later + deck["gap"] / 2)
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(later[-1] + fll.TAIL)
+
+
+def test_dead_zones_refuse_unknown_codes(tmp_path):
+    with pytest.raises(ValueError):
+        fll.dead_zones(tmp_path, "header", "netlist", 0.7, codes=("00", "12"))
+    with pytest.raises(ValueError):
+        fll.dead_zones(tmp_path, "header", "netlist", 0.7, codes=())
+
+
+def test_narrowed_codes_leave_out_the_other_deck(tmp_path, monkeypatch):
+    calls = []
+
+    def measure(env, codes, offsets, gap, tag):
+        calls.append((tag, tuple(codes), offsets, gap))
+        zones = {f"{path}_{key}": 1e-10 for path in fll.PATHS for key in codes}
+        return zones, {key: 9e-11 for key in codes}
+
+    monkeypatch.setattr(fll, "measure_deadzone", measure)
+    result = fll.dead_zones(tmp_path, "header", "netlist", 0.7, codes=("10",))
+    hold = fll.ZONE_DECKS["hold"]
+    assert calls == [("hold", ("10",), hold["offsets"], hold["gap"])]
+    assert set(result) == {"hold", "reset_pulse"}
+    assert set(result["hold"]) == {"up_10", "dn_10"}
+    calls.clear()
+    result = fll.dead_zones(tmp_path, "header", "netlist", 0.7)
+    assert sorted(tag for tag, *_ in calls) == ["acquisition", "hold"]
+    assert set(result["acquisition"]) == {"up_00", "dn_00", "up_01", "dn_01"}
 
 
 # dead zone
@@ -143,45 +241,47 @@ def test_settle_time_fails_when_never_settled():
 
 # both paths of one code
 
-FIVE = np.array([0, 250, 320, -250, -320]) * 1e-12
-NONE = [np.nan, np.nan]
+FIVE = np.array([0, 250, -250, 320, -320]) * 1e-12
+UP = [np.nan, 180e-12, np.nan, 250e-12, np.nan]
+DN = [np.nan, np.nan, 200e-12, np.nan, 270e-12]
 
 
 def test_both_paths_from_five_cycles():
-    up = [np.nan, 180e-12, 250e-12, *NONE]
-    dn = [np.nan, *NONE, 200e-12, 270e-12]
-    zone_up, zone_dn = fll.path_zones(FIVE, up, dn)
+    zone_up, zone_dn = fll.path_zones(FIVE, UP, DN)
     assert zone_up == pytest.approx(70e-12, abs=0.1e-12)
     assert zone_dn == pytest.approx(50e-12, abs=0.1e-12)
 
 
 def test_paths_are_not_swapped():
-    up = [np.nan, 180e-12, 250e-12, *NONE]
-    dn = [np.nan, *NONE, 120e-12, 190e-12]
-    zone_up, zone_dn = fll.path_zones(FIVE, up, dn)
+    dn = [np.nan, np.nan, 120e-12, np.nan, 190e-12]
+    zone_up, zone_dn = fll.path_zones(FIVE, UP, dn)
     assert zone_up == pytest.approx(70e-12, abs=0.1e-12)
     assert zone_dn == pytest.approx(130e-12, abs=0.1e-12)
+    zone_up, zone_dn = fll.path_zones(FIVE, [np.nan, 120e-12, np.nan, 190e-12, np.nan], DN)
+    assert zone_up == pytest.approx(130e-12, abs=0.1e-12)
+    assert zone_dn == pytest.approx(50e-12, abs=0.1e-12)
 
 
 def test_a_pulse_on_the_wrong_path_fails():
-    good_up = [np.nan, 180e-12, 250e-12, *NONE]
-    good_dn = [np.nan, *NONE, 200e-12, 270e-12]
     with pytest.raises(ValueError):
-        fll.path_zones(FIVE, [np.nan, 180e-12, 250e-12, 10e-12, np.nan], good_dn)
+        fll.path_zones(FIVE, [np.nan, 180e-12, 10e-12, 250e-12, np.nan], DN)
     with pytest.raises(ValueError):
-        fll.path_zones(FIVE, good_up, [np.nan, 5e-12, np.nan, 200e-12, 270e-12])
+        fll.path_zones(FIVE, UP, [np.nan, 5e-12, 200e-12, np.nan, 270e-12])
 
 
 def test_cycles_in_the_wrong_order_fail():
     with pytest.raises(ValueError):
         fll.path_zones(-FIVE, [np.nan] * 5, [np.nan] * 5)
     with pytest.raises(ValueError):
+        fll.path_zones(FIVE[[0, 1, 3, 2, 4]], UP, DN)
+    with pytest.raises(ValueError):
         fll.path_zones(FIVE[:4], [np.nan] * 4, [np.nan] * 4)
 
 
-def test_cycle_offsets_put_fb_late_then_ref_late():
+def test_cycle_offsets_alternate_the_late_clock():
     ref, fb = fll.cycle_offsets((1.0, 2.0))
-    assert np.allclose(np.array(fb) - np.array(ref), [0, 1, 2, -1, -2])
+    assert np.allclose(np.array(fb) - np.array(ref), [0, 1, -1, 2, -2])
+    assert min(ref + fb) == 0
 
 
 def test_low_pulse_width():
