@@ -103,18 +103,31 @@ Testbench
 ``benches/fll.py`` is a command bench. Clocks come from kit INVx2 inverters fed by sources with
 20 ps edges, static bits through 10 kohm to a rail with 3 fF of wire, and ref carries its 5 fF
 distribution load. up and dn are loaded by a pump, upd and dnd by a kit inverter and 3 fF. The
-transient decks ramp the supplies from zero and are limited to 3 ps steps. Every deck writes its
-own data file, which is deleted before the deck runs.
+transient decks ramp the supplies from zero. Those with kit cells are limited to 3 ps steps,
+because a 4 ps limit ends in a time-step failure inside the kit clock inverters at ff_cold, and
+the start-up decks to 10 ps. Every deck saves only the vectors it reads and writes its own data
+file, which is deleted before the deck runs.
 
-The dead zones are taken from one PFD for each code, run through five reference cycles: one in
-phase, two with fb late and two with ref late, each late edge past the widest zone expected at any
-corner (250 and 320 ps for codes 00 and 01, 1400 and 1800 ps for codes 10 and 11). On each path
-the output width grows one for one with the offset, and the zone is the offset at which the width
-reaches zero by straight-line extrapolation. The bench fails when it sees a pulse in phase, a
-missing pulse at a late offset, a slope outside 0.8 to 1.25, or a pulse on the path that should
-stay silent. Both paths of codes 10 and 11 give four hold zones, and fll_dz_hold_min and
-fll_dz_hold_max are the narrowest and widest of them. The reset pulse is the low pulse of the ref
-flip-flop's QN in the cycle in phase.
+The dead zones are taken from one PFD for each code, run through five cycles: one in phase, then
+fb late and ref late at a first offset and again at a second, each offset past the widest zone
+expected at any corner (250 and 320 ps for codes 00 and 01, 1400 and 1800 ps for codes 10 and
+11). On each path the output width grows one for one with the offset, and the zone is the offset
+at which the width reaches zero by straight-line extrapolation. The bench fails when it sees a
+pulse in phase, a missing pulse at a late offset, a slope outside 0.8 to 1.25, or a pulse on the
+path that should stay silent. Both paths of codes 10 and 11 give four hold zones, and
+fll_dz_hold_min and fll_dz_hold_max are the narrowest and widest of them. The reset pulse is the
+low pulse of the ref flip-flop's QN in the cycle in phase.
+
+Each cycle starts a gap after the later edge of the cycle before (0.8 ns for codes 00 and 01,
+1.75 ns for codes 10 and 11), and both clocks fall halfway through the gap. Because the paths take
+turns, a ramp that a long pulse has charged discharges through a whole cycle of the other path
+before it is used again. Every cycle also charges both ramps for the length of the reset pulse,
+and the hold gap is set by that charge. At ss_hot a 1.5 ns gap leaves enough of it to widen the
+next pulse by 0.3 ps, and 1.75 ns agrees with 2 ns within 0.1 ps. The clocks must not fall during
+the reset, which shortens the pulse. A clock falling half a reference period after its rise falls
+90 ps before the end of the 1800 ps dn pulse at ss_hot, cuts that pulse by 1.8 ps and makes the
+dn zones read 1.4 ps narrow. The n-th ref edge at the pins is paired with the n-th
+fb edge, and each offset seen must lie within 50 ps of the one driven.
 
 The pump currents and leakage come from a DC sweep of out over 0.15 V, vdd/2 and vdd - 0.15 V,
 with the four pumps fed by the four bias outputs. fll_pump_leak is the largest magnitude of the
@@ -135,18 +148,20 @@ The model bench calls two functions of ``benches/fll.py`` at its own corner:
      - Returns
    * - ``pump_current(folder, header, netlist, vdd)``
      - up and dn currents (A) with out at vdd/2
-   * - ``dead_zones(folder, header, netlist, vdd)``
+   * - ``dead_zones(folder, header, netlist, vdd, codes=("00", "01", "10", "11"))``
      - ``{"acquisition": {"up_00", "dn_00", "up_01", "dn_01"}, "hold": {"up_10", "dn_10",
-       "up_11", "dn_11"}, "reset_pulse"}``, every value in s
+       "up_11", "dn_11"}, "reset_pulse"}``, every value in s. codes narrows the codes taken,
+       and a group with none of them is left out, so ``codes=("00", "10")`` runs one PFD in
+       each deck.
 
 Results
 -------
 
 The figures below are from the schematic, each corner from one run of
-``signoff sim signoff/jasfab.toml fll --corner CORNER`` on this bench, with vmid at 0.43 of vdd.
-vmid reads about 2 mV high, because the enable devices' 300 ohm adds to each side of an unequal
-divider. CPU times were taken while
-other benches shared the machine.
+``signoff sim -j 1 signoff/jasfab.toml fll --corner CORNER`` on the bench of commit da3b801, with
+vmid at 0.43 of vdd. vmid reads about 2 mV high, because the enable devices' 300 ohm adds to each
+side of an unequal divider. CPU times were taken while other benches shared the machine (load
+average 8 to 9 on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -156,20 +171,20 @@ other benches shared the machine.
      - ss_hot
      - ff_cold
    * - Dead zone, code 00, up and dn (ps)
-     - 64.1, 52.7
-     - 106.5, 87.6
-     - 32.3, 25.6
+     - 64.0, 52.6
+     - 106.6, 87.6
+     - 32.1, 25.4
    * - Dead zone, code 01, up and dn (ps)
-     - 81.0, 69.7
-     - 131.1, 112.0
-     - 44.0, 36.8
+     - 80.8, 69.5
+     - 131.1, 111.9
+     - 43.9, 36.7
    * - Dead zone, code 10, up and dn (ps)
-     - 602.2, 590.9
-     - 921.0, 900.8
+     - 602.1, 590.9
+     - 920.8, 902.2
      - 371.8, 365.0
    * - Dead zone, code 11, up and dn (ps)
      - 619.3, 608.0
-     - 946.0, 925.8
+     - 945.8, 927.2
      - 383.5, 376.6
    * - PFD reset pulse (ps)
      - 95.1
@@ -185,7 +200,7 @@ other benches shared the machine.
      - 0.020
    * - Preset switch leakage, worst of three levels (nA)
      - 0.047
-     - 0.382
+     - 0.364
      - 0.079
    * - Bias output current (uA)
      - 9.94
@@ -220,9 +235,9 @@ other benches shared the machine.
      - 0.076
      - 0.111
    * - CPU of the bench (s)
-     - 220
-     - 216
-     - 215
+     - 253
+     - 263
+     - 252
 
 Notes
 -----
@@ -231,8 +246,12 @@ The dead-zone figure is the extrapolated zero-width offset. A pulse of a few pic
 reach full swing at upd, so the smallest offset that gives a visible pulse is slightly larger.
 The acquisition zones at ss_hot are above the 60 to 80 ps of the JASFAB architecture (section
 Loop design), because the ramp delay follows the corner spread. The dn zone is narrower than the
-up zone at every code, by about 11 ps at tt, 20 ps at ss_hot and 7 ps at ff_cold, so the
+up zone at every code, by about 11 ps at tt, 19 ps at ss_hot and 7 ps at ff_cold, so the
 narrowest hold zone (fll_dz_hold_min) is on the dn path at code 10.
 
-With the supply ramp, the preset of C1 at ss_hot takes 99 ns, which uses the whole of the
-0.1 us given to bias start and preset in the lock sequence.
+The zone figures are resolved to about 0.5 ps. At tt a 2 ps step limit gives zones 0.1 to 0.6 ps
+wider than the 3 ps limit, on both the acquisition and the hold codes, so the 3 ps figures err
+on the narrow side.
+
+With the supply ramp, the preset of C1 at ss_hot takes 81 ns of the 0.1 us given to bias start and
+preset in the lock sequence.
