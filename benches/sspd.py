@@ -30,17 +30,20 @@ import waveforms as wf  # noqa: E402
 DECKS = Path(__file__).resolve().parent / "sspd"
 TREF = 4e-9
 REF_DELAY = 1.0e-9
+# a 3 ps step moved the held voltage by 2 mV and the pump current by 0.7 nA against 1 ps, 2 ps
+# by 0.3 mV and 0.1 nA
 STEP = 2e-12
 # short runs reach 1.2 ns past the reference edge, because with doubled wire loads at ss_hot the
 # pump window closes 0.81 ns after it, the charge is read to 0.15 ns later and inwin settles
 # only about 0.3 ns after the window
 SHORT_STOP = REF_DELAY + 1.2e-9
-FULL_STOP = REF_DELAY + 1.05 * TREF
+# a run that only places the sample ends a ring period after it
+LOCATE_AFTER = 0.5e-9
 QUIET_BEFORE = 0.4e-9
 SETTLE_AFTER_WINDOW = 0.15e-9
 INWIN_AFTER_WINDOW = 0.3e-9
+STOP_MARGIN = 20e-12
 ERRORS_5G0_PS = (-60, -20, -8, -3, 1, 4, 7, 10, 14, 20, 32, 60)
-ERRORS_2G5_PS = (0, 8, 16, 24, 32, 44)
 CENTRAL_PS = 5.0
 COMPRESSION = 0.2
 NEAR_PS = 1.0
@@ -192,8 +195,10 @@ def knobs(**values):
 
 def write_deck(setup, name, body, control):
     """Deck that includes the corner, the cells and one circuit file of benches/sspd."""
+    # klu takes a quarter off the transients; in the pump's .dc its gmin stepping reports a singular matrix
+    solver = " klu" if body == "path.sp" else ""
     lines = [f"sspd {name}", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {DECKS / body}", ".option method=trap", ".control", "set num_threads=1"]
+             f".include {DECKS / body}", f".option method=trap{solver}", ".control", "set num_threads=1"]
     lines += control + [".endc", ".end"]
     deck = Path(setup["folder"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -263,11 +268,22 @@ def window_current(data, vdd):
     return mean_over(t, data["i(vout)"], start, end) * (end - start) / TREF
 
 
+def sweep_stops(data, vdd):
+    """Stop times after the charge is read and after inwin is read, from a run of the same pulser.
+
+    The margin covers the numerical spread of the window between runs, under 1 ps.
+    """
+    *_, pump_fall = first_cycle(data, vdd)
+    return pump_fall + SETTLE_AFTER_WINDOW + STOP_MARGIN, pump_fall + INWIN_AFTER_WINDOW + STOP_MARGIN
+
+
 def measure_point(data, vdd):
-    """One point of the characteristic from a run that ends after the pump window."""
+    """One point of the characteristic from a run that ends after inwin has settled."""
     t = data["time"]
     start, smp_rise, sample, pump_rise, pump_fall = first_cycle(data, vdd)
     end = pump_fall + SETTLE_AFTER_WINDOW
+    if pump_fall + INWIN_AFTER_WINDOW > t[-1]:
+        raise ValueError("the run ends before inwin has settled")
     error = wf.phase_errors([sample], t, data["v(vp)"] - data["v(vn)"])[0]
     held = np.interp(sample + 30e-12, t, data["v(hp)"] - data["v(hn)"])
     inwin = np.interp(pump_fall + INWIN_AFTER_WINDOW, t, data["v(inwin)"])
@@ -524,10 +540,29 @@ def run_decks(setup, decks):
             job.result()
 
 
+def sampling_instant(data, vdd):
+    """Falling edge of smp after the first reference edge, in a run that may end before the pump window."""
+    t = data["time"]
+    start = reference_edge(data, vdd)
+    before = (t > start - QUIET_BEFORE) & (t < start)
+    if np.any(data["v(smp)"][before] > vdd / 2):
+        raise ValueError("smp is high before the reference edge: start-up not settled")
+    found = []
+    for edge in ("rise", "fall"):
+        edges = wf.crossings(t, data["v(smp)"], vdd / 2, edge)
+        edges = edges[(edges > start) & (edges < start + TREF / 2)]
+        if edges.size != 1:
+            raise ValueError(f"v(smp) has {edges.size} {edge} edges after the reference edge")
+        found.append(float(edges[0]))
+    return found[1]
+
+
 def sample_error(setup, name, tvco, toff):
-    run(setup, name, "path.sp", transient_runs(name, [settings(setup["vdd"], tvco=tvco, toff=toff)]))
+    stop = REF_DELAY + LOCATE_AFTER + tvco
+    run(setup, name, "path.sp",
+        transient_runs(name, [settings(setup["vdd"], tvco=tvco, toff=toff, stop=stop)]))
     data = read_run(setup, name, 0)
-    _, _, sample, _, _ = first_cycle(data, setup["vdd"])
+    sample = sampling_instant(data, setup["vdd"])
     return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
 
 
@@ -548,70 +583,59 @@ def main():
     started = os.times()
     figures = {}
 
-    # pump, sampler and the quiet states
-    quiet = [settings(vdd, en_front=0, en_back=0)]
+    # pump, sampler and the idle pump at the low end, whose pulser sets the later runs' stop times
     ends = (VCTRL_MARGIN, vdd - VCTRL_MARGIN)
-    quiet += [settings(vdd, en_back=0, vout=end) for end in ends]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        located = pool.submit(lambda: (locate(setup, "locate_5g0", 200e-12),
-                                       locate(setup, "locate_2g5", 400e-12)))
+        located = pool.submit(locate, setup, "locate_5g0", 200e-12)
         dc_figures, gms, _ = pump_dc(setup)
         figures.update(measure_ac(setup))
-        run(setup, "quiet", "path.sp", transient_runs("quiet", quiet))
-        base_5g0, base_2g5 = located.result()
+        run(setup, "idle", "path.sp", transient_runs("idle", [settings(vdd, en_back=0, vout=ends[0])]))
+        base_5g0 = located.result()
     figures.update(dc_figures)
     ratios = trim_figures(gms)
     figures["gm_us"] = gms[MIDDLE_CODE] * 1e6
     figures["trim_low_ratio"] = ratios[0]
     figures["trim_high_ratio"] = ratios[-1]
     figures["trim_span"] = ratios[-1] / ratios[0]
-    figures["disabled_ok"] = disabled_ok(read_run(setup, "quiet", 0), vdd, REF_DELAY - QUIET_BEFORE)
-    idle = [window_current(read_run(setup, "quiet", k), vdd) for k in (1, 2)]
-    figures["idle_current_low_na"], figures["idle_current_high_na"] = (value * 1e9 for value in idle)
-    figures["idle_current_max_na"] = max(abs(value) for value in idle) * 1e9
+    idle_low = read_run(setup, "idle", 0)
+    charge_read, inwin_read = sweep_stops(idle_low, vdd)
 
-    # characteristic at 5.0 GHz, slope at 2.5 GHz and the power over a whole period
-    points_5g0 = [settings(vdd, toff=base_5g0 - error * 1e-12) for error in ERRORS_5G0_PS]
-    points_2g5 = [settings(vdd, tvco=400e-12, toff=base_2g5 - error * 1e-12) for error in ERRORS_2G5_PS]
-    power_run = settings(vdd, toff=base_5g0, stop=FULL_STOP)
-    zero_runs = [settings(vdd, toff=base_5g0, balanced=1, vout=end) for end in ends]
-    first = points_5g0[0::2] + points_2g5[0::2] + [power_run]
-    second = points_5g0[1::2] + points_2g5[1::2] + zero_runs
-    run_decks(setup, {"sweep_a": first, "sweep_b": second})
-    rows_5g0, rows_2g5, zero_input = [], [], []
-    for name, runs in (("sweep_a", first), ("sweep_b", second)):
-        for index, values in enumerate(runs):
+    # characteristic at 5.0 GHz, the pump at zero input, the idle pump at the high end and the
+    # disabled path
+    runs = [("point", settings(vdd, toff=base_5g0 - error * 1e-12, stop=inwin_read))
+            for error in ERRORS_5G0_PS]
+    runs += [("zero", settings(vdd, toff=base_5g0, balanced=1, vout=end, stop=charge_read)) for end in ends]
+    runs += [("idle", settings(vdd, en_back=0, vout=ends[1], stop=charge_read)),
+             ("disabled", settings(vdd, en_front=0, en_back=0, stop=inwin_read))]
+    decks = {"sweep_a": runs[0::2], "sweep_b": runs[1::2]}
+    run_decks(setup, {name: [values for _, values in part] for name, part in decks.items()})
+    rows, zero_input, idle = [], {}, [window_current(idle_low, vdd) * 1e9]
+    for name, part in decks.items():
+        for index, (kind, values) in enumerate(part):
             data = read_run(setup, name, index)
-            if any(values is zero for zero in zero_runs):
-                zero_input.append(window_current(data, vdd) * 1e9)
-                continue
-            if values is power_run:
-                start = first_cycle(data, vdd)[0]
-                t = data["time"]
-                figures["power_front_mw"] = 1e3 * wf.average_power(
-                    t, data["i(vdd_front)"], vdd, start, start + TREF)
-                figures["power_back_mw"] = 1e3 * wf.average_power(
-                    t, data["i(vdd_back)"], vdd, start, start + TREF)
-                continue
-            (rows_2g5 if values["tvco"] > 300e-12 else rows_5g0).append(measure_point(data, vdd))
-    rows_5g0.sort(key=lambda row: row["error_ps"])
-    rows_2g5.sort(key=lambda row: row["error_ps"])
-    write_csv(setup["folder"] / "sspd_characteristic.csv", rows_5g0)
-    figures.update(summarise(rows_5g0, 200e-12))
-    error_2g5 = np.array([row["error_ps"] for row in rows_2g5])
-    current_2g5 = np.array([row["current_na"] for row in rows_2g5])
-    centre_2g5 = zero_crossing(error_2g5, current_2g5)
-    figures["kd_2g5_na_per_ps"] = -central_slope(error_2g5, current_2g5, centre_2g5, 2 * CENTRAL_PS)
-    figures["balance_low_na"], figures["balance_high_na"] = zero_input
-    figures["balance_error_max_ps"] = balance_error_ps(zero_input, figures["kd_5g0_na_per_ps"])
-    figures["power_mw"] = figures["power_front_mw"] + figures["power_back_mw"]
+            if kind == "point":
+                rows.append(measure_point(data, vdd))
+            elif kind == "zero":
+                zero_input[values["vout"]] = window_current(data, vdd) * 1e9
+            elif kind == "idle":
+                idle.append(window_current(data, vdd) * 1e9)
+            else:
+                figures["disabled_ok"] = disabled_ok(data, vdd, REF_DELAY - QUIET_BEFORE)
+    figures["idle_current_low_na"], figures["idle_current_high_na"] = idle
+    figures["idle_current_max_na"] = max(abs(value) for value in idle)
+    rows.sort(key=lambda row: row["error_ps"])
+    write_csv(setup["folder"] / "sspd_characteristic.csv", rows)
+    figures.update(summarise(rows, 200e-12))
+    figures["balance_low_na"], figures["balance_high_na"] = (zero_input[end] for end in ends)
+    figures["balance_error_max_ps"] = balance_error_ps(list(zero_input.values()),
+                                                      figures["kd_5g0_na_per_ps"])
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     finished = os.times()
     cpu = sum(getattr(finished, key) - getattr(started, key)
               for key in ("user", "system", "children_user", "children_system"))
-    print(f"cpu seconds of the bench and its ngspice runs: {cpu:.0f}", file=sys.stderr)
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 

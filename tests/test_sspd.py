@@ -395,3 +395,38 @@ def test_settings_set_every_knob_and_refuse_unknown_ones():
     assert values["toff"] == 1e-12 and values["en_back"] == 1 and values["vout"] == pytest.approx(0.35)
     with pytest.raises(ValueError):
         sspd.settings(0.7, tof=1e-12)
+
+
+# runs that end early
+
+def test_sampling_instant_is_the_falling_edge_of_smp():
+    record = pulse_record(40e-18)
+    assert sspd.sampling_instant(record, 0.7) == pytest.approx(1.33e-9, abs=2e-12)
+    early = {key: value[:1500] for key, value in record.items()}
+    assert sspd.sampling_instant(early, 0.7) == pytest.approx(1.33e-9, abs=2e-12)
+
+
+def test_sampling_instant_needs_one_pulse_after_a_quiet_start():
+    record = pulse_record(40e-18)
+    record["v(smp)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="0 rise edges"):
+        sspd.sampling_instant(record, 0.7)
+    record = pulse_record(40e-18)
+    record["v(smp)"][(record["time"] > 0.9e-9) & (record["time"] < 1.0e-9)] = 0.7
+    with pytest.raises(ValueError, match="before the reference edge"):
+        sspd.sampling_instant(record, 0.7)
+
+
+def test_sweep_stops_follow_the_pump_window():
+    charge, inwin = sspd.sweep_stops(pulse_record(40e-18), 0.7)
+    assert charge == pytest.approx(1.7e-9 + 0.17e-9, abs=2e-12)
+    assert inwin == pytest.approx(1.7e-9 + 0.32e-9, abs=2e-12)
+    wide = pulse_record(40e-18, width=200e-12)
+    assert sspd.sweep_stops(wide, 0.7)[1] == pytest.approx(1.8e-9 + 0.32e-9, abs=2e-12)
+
+
+def test_measure_point_needs_the_record_to_reach_inwin():
+    record = pulse_record(40e-18)
+    short = {key: value[:2000] for key, value in record.items()}
+    with pytest.raises(ValueError, match="inwin has settled"):
+        sspd.measure_point(short, 0.7)
