@@ -7,6 +7,7 @@ inwin load are bench parts and get no mismatch.
 """
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -328,6 +329,53 @@ def pwl_source(head, values, per_line=6):
     return lines
 
 
+def read_raw_point(path, index=0):
+    """Node voltages of one point of an ascii raw file, by lower-case node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    counts = [line.split(":")[1] for line in lines if line.startswith("No. Variables:")]
+    points = [line.split(":")[1] for line in lines if line.startswith("No. Points:")]
+    if len(counts) != 1 or len(points) != 1 or "Variables:" not in lines or "Values:" not in lines:
+        raise ValueError(f"{path.name} is not an ascii raw file of one plot")
+    count, total = int(counts[0]), int(points[0])
+    if not 0 <= index < total:
+        raise ValueError(f"{path.name} holds {total} points, no point {index}")
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1].lower() for line in lines[start:start + count]]
+    first = lines.index("Values:") + 1 + index * count
+    rows = lines[first:first + count]
+    if len(rows) != count:
+        raise ValueError(f"{path.name} ends inside point {index}")
+    try:
+        values = [float(row.split()[-1]) for row in rows]
+    except (ValueError, IndexError):
+        raise ValueError(f"{path.name} point {index} is not numeric") from None
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")")}
+
+
+BEHAVIOURAL_NODE = re.compile(r"^[be]\w*_int\d+$")
+SEED_NODE = re.compile(r"^(ib_alone|xalone|out_alone|hp|hn|ib_gm|ib_det|xgmpump|out|xlockdet|inwin)_0(?=\.|$)")
+
+
+def nodeset_lines(voltages, label):
+    """.nodeset lines for one seed's block from the seedless block's solution (label 0).
+
+    Nodes inside a device (#) and the behavioural sources' own nodes are left
+    to ngspice, and so is the sweep source's node.
+    """
+    lines = []
+    for node, value in sorted(voltages.items()):
+        if "#" in node or BEHAVIOURAL_NODE.match(node) or node.startswith("v-") or node == "sweep":
+            continue
+        lines.append(f".nodeset v({SEED_NODE.sub(lambda m: f'{m.group(1)}_{label}', node)})={value:.9g}")
+    if not lines:
+        raise ValueError("the seedless solution holds no node voltages")
+    return lines
+
+
 # bench
 
 class Bench:
@@ -460,8 +508,12 @@ class Bench:
             futures = [pool.submit(self.path_run, *job) for job in jobs]
             return [future.result() for future in futures]
 
-    def dc_sweep(self, name, line, copies, netlists, error_range):
-        """Pump current and lockdet window of every copy along the error, at both window ends."""
+    def dc_sweep(self, name, line, copies, netlists, error_range, nodeset=(), keep=False):
+        """Pump current and lockdet window of every copy along the error, at both window ends.
+
+        keep writes every node voltage of the sweep, so that its first point can
+        start the other decks.
+        """
         blocks = []
         for label, (offset, gmpump_cell, lockdet_cell) in copies.items():
             blocks += seed_block(label, offset, gmpump_cell, lockdet_cell)
@@ -482,11 +534,15 @@ class Bench:
         lines += pwl_source("Berror error 0", errors) + pwl_source("Bout_level out_level 0", levels)
         # gmin stepped by factors of 3 rather than 10 took a third fewer iterations over eight seeds
         # at ff_cold, to the same solutions; the separate sweeps below keep the default
-        lines += blocks + [".option klu rshunt=1e12 gminfactor=3", ".control", "set num_threads=1",
-                           "set wr_singlescale", "set wr_vecnames"]
+        lines += blocks + list(nodeset) + [".option klu rshunt=1e12 gminfactor=3", ".control",
+                                           "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
-        lines += [f"dc vsweep 0 {len(plan) - 1} 1", f"wrdata {name}.txt " + " ".join(names), ".endc", ".end"]
+        lines += [f"dc vsweep 0 {len(plan) - 1} 1", f"wrdata {name}.txt " + " ".join(names)]
+        if keep:
+            lines += ["set filetype=ascii", f"write {name}_nodes.raw all"]
+        lines += [".endc", ".end"]
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        (self.folder / f"{name}_nodes.raw").unlink(missing_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         run_dc(deck, self.folder / f"{name}.log")
@@ -505,11 +561,11 @@ class Bench:
                                     "win": table[f"v(xlockdet_{k}.win)"][keep]}
         return result
 
-    def dc_sweeps(self, name, line, copies, netlists, error_range):
+    def dc_sweeps(self, name, line, copies, netlists, error_range, nodeset=(), keep=False):
         """Sweeps of dc_sweep, or when that fails, of sweeps_once from the low end, then from the
         high end and then from the centre out."""
         try:
-            return self.dc_sweep(name, line, copies, netlists, error_range)
+            return self.dc_sweep(name, line, copies, netlists, error_range, nodeset, keep)
         except ngspice_run.SimulationError as exc:
             print(f"{name}: {str(exc).splitlines()[0]}", file=sys.stderr)
         for order in ("forward", "reverse", "centre"):
@@ -656,15 +712,21 @@ def main():
                        bench.folder / f"dc_seed{seed}.spice"])
     error_range = sweep_range(line, vdd)
     sweeps, unsolved = {}, []
+    # the seedless sweep's first point starts every seed's sweep, which saves the gmin stepping
+    # of the operating point, about a third of a seed's .dc
+    copies, files = jobs.pop(0)
+    sweeps.update(bench.dc_sweeps("dc_seed0", line, copies, files, error_range, keep=True))
+    # the separate sweeps that stand in for a failed single sweep keep no solution
+    kept = bench.folder / "dc_seed0_nodes.raw"
+    seedless = read_raw_point(kept) if kept.is_file() else None
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {seed: pool.submit(bench.dc_sweeps, f"dc_seed{seed}", line, copies, files, error_range)
+        futures = {seed: pool.submit(bench.dc_sweeps, f"dc_seed{seed}", line, copies, files, error_range,
+                                     nodeset_lines(seedless, seed) if seedless else ())
                    for seed, (copies, files) in jobs.items()}
         for seed, future in futures.items():
             try:
                 sweeps.update(future.result())
             except ngspice_run.SimulationError:
-                if seed == 0:
-                    raise
                 unsolved.append(seed)
     figures["transient_seeds"] = len(unsolved)
     print(f"cpu after .dc: {cpu_seconds(started):.1f} s", file=sys.stderr)

@@ -325,3 +325,45 @@ def test_refined_adds_unrecorded_midpoints():
     assert offset.refined(plan, 1) == plan
     with pytest.raises(ValueError):
         offset.refined(plan, 0)
+
+
+# seedless solution as the start of the seeds' sweeps
+
+def test_read_raw_point_takes_the_voltages_of_one_point():
+    first = offset.read_raw_point(CASES / "offset_nodes.raw")
+    second = offset.read_raw_point(CASES / "offset_nodes.raw", 1)
+    assert first["hp_0"] == pytest.approx(0.285) and second["hp_0"] == pytest.approx(0.287)
+    assert first["xgmpump_0.tail_p"] == pytest.approx(0.12)
+    assert "vout_0" not in first and "i(vout_0)" not in first
+    with pytest.raises(ValueError, match="no point 2"):
+        offset.read_raw_point(CASES / "offset_nodes.raw", 2)
+
+
+def test_read_raw_point_fails_on_missing_short_and_garbled_files(tmp_path):
+    with pytest.raises(ValueError, match="not written"):
+        offset.read_raw_point(tmp_path / "none.raw")
+    text = (CASES / "offset_nodes.raw").read_text()
+    (tmp_path / "short.raw").write_text(text[:text.rindex(" 1\t")])
+    with pytest.raises(ValueError, match="ends inside"):
+        offset.read_raw_point(tmp_path / "short.raw", 1)
+    (tmp_path / "garbled.raw").write_text(text.replace("1.200000000000000e-01", "1.2x0e-01"))
+    with pytest.raises(ValueError, match="not numeric"):
+        offset.read_raw_point(tmp_path / "garbled.raw")
+    (tmp_path / "plain.raw").write_text("0 0.1\n1 0.2\n")
+    with pytest.raises(ValueError, match="not an ascii raw"):
+        offset.read_raw_point(tmp_path / "plain.raw")
+
+
+def test_nodeset_lines_rename_the_seed_block_only():
+    voltages = offset.read_raw_point(CASES / "offset_nodes.raw")
+    voltages["hp_base"] = 0.28
+    voltages["out_level"] = 0.15
+    lines = offset.nodeset_lines(voltages, 12)
+    assert ".nodeset v(hp_12)=0.285" in lines
+    assert ".nodeset v(xgmpump_12.tail_p)=0.12" in lines
+    assert ".nodeset v(bias_gate)=0.384029071" in lines
+    assert ".nodeset v(hp_base)=0.28" in lines and ".nodeset v(out_level)=0.15" in lines
+    assert not any("#" in line or "_int" in line or "v-sweep" in line or "_0" in line for line in lines)
+    assert len(lines) == 5
+    with pytest.raises(ValueError):
+        offset.nodeset_lines({"v-sweep": 0.0}, 3)
