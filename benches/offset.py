@@ -26,9 +26,14 @@ PATH = {"xtap": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
         "xgmpump": "gmpump", "xlockdet": "lockdet"}
 TREF = 4e-9
 TVCO = 200e-12
+# a 3 ps step moved the seeds' held voltages by up to 2.7 mV against 2 ps, and their figures by
+# up to 0.8 ps
 STEP = 2e-12
+# the ring error of a short run is 0.2 ps from settled with the first edge here, 6 ps at 0.3 ns
 REF_FIRST = 0.5e-9
-REF_GAP = 1.6e-9
+# second reference edge 0.2 ns after out has stepped; a gap 0.4 ns longer moved the seedless
+# high end at tt by 0.006 ps and 0.002 nA
+REF_GAP = 1.2e-9
 OUT_STEP = 0.9e-9
 SHORT_STOP = 0.35e-9
 STOP_MARGIN = 50e-12
