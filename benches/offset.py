@@ -37,6 +37,8 @@ REF_GAP = 1.2e-9
 OUT_STEP = 0.9e-9
 SHORT_STOP = 0.35e-9
 STOP_MARGIN = 50e-12
+# the pulser delay spreads over at most 15 ps between seeds (ss_hot)
+SHORT_MARGIN = 25e-12
 FULL_STOP = 1.3e-9
 HELD_AFTER = 80e-12
 SETTLE_AFTER_WINDOW = 0.15e-9
@@ -667,7 +669,7 @@ def main():
 
     # later short runs end a margin after the held voltage is read, the margin well over the
     # spread of the pulser delay between seeds
-    bench.short_stop = min(SHORT_STOP, first["sample_after_edge"] + HELD_AFTER + STOP_MARGIN)
+    bench.short_stop = min(SHORT_STOP, first["sample_after_edge"] + HELD_AFTER + SHORT_MARGIN)
     placed, moved = bench.parallel([("place_near", None, toff, first["held"]),
                                     ("place_step", None, toff - SLOPE_STEP_PS * 1e-12, first["held"])])
     placed, moved = placed[0], moved[0]
