@@ -31,9 +31,9 @@ TVCO = 200e-12
 STEP = 2e-12
 # the ring error of a short run is 0.2 ps from settled with the first edge here, 6 ps at 0.3 ns
 REF_FIRST = 0.5e-9
-# second reference edge 0.2 ns after out has stepped; a gap 0.4 ns longer moved the seedless
-# high end at tt by 0.006 ps and 0.002 nA
-REF_GAP = 1.2e-9
+# 1.2 ns moved the seedless high end at ss_hot with wscale 2 by 0.03 ps and 0.1 nA, 1.6 and 2.0 ns
+# agree within 0.003 ps and 0.001 nA
+REF_GAP = 1.6e-9
 OUT_STEP = 0.9e-9
 SHORT_STOP = 0.35e-9
 STOP_MARGIN = 50e-12
