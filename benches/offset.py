@@ -364,7 +364,8 @@ def read_raw_point(path, index=0):
 
 
 BEHAVIOURAL_NODE = re.compile(r"^[be]\w*_int\d+$")
-SEED_NODE = re.compile(r"^(ib_alone|xalone|out_alone|hp|hn|ib_gm|ib_det|xgmpump|out|xlockdet|inwin)_0(?=\.|$)")
+SEED_NODE = re.compile(r"^(ib_alone|xalone|out_alone|hp|hn|ib_gm|ib_det|xgmpump|out|xlockdet|inwin)"
+                       r"_0(?=\.|$)")
 
 
 def nodeset_lines(voltages, label):

@@ -195,7 +195,8 @@ def knobs(**values):
 
 def write_deck(setup, name, body, control):
     """Deck that includes the corner, the cells and one circuit file of benches/sspd."""
-    # klu takes a quarter off the transients; in the pump's .dc its gmin stepping reports a singular matrix
+    # klu takes a quarter off the transients, and in the pump's .dc its gmin stepping reports a
+    # singular matrix
     solver = " klu" if body == "path.sp" else ""
     lines = [f"sspd {name}", f".include {setup['header']}", f".include {setup['netlist']}",
              f".include {DECKS / body}", f".option method=trap{solver}", ".control", "set num_threads=1"]
@@ -604,7 +605,8 @@ def main():
     # disabled path
     runs = [("point", settings(vdd, toff=base_5g0 - error * 1e-12, stop=inwin_read))
             for error in ERRORS_5G0_PS]
-    runs += [("zero", settings(vdd, toff=base_5g0, balanced=1, vout=end, stop=charge_read)) for end in ends]
+    runs += [("zero", settings(vdd, toff=base_5g0, balanced=1, vout=end, stop=charge_read))
+             for end in ends]
     runs += [("idle", settings(vdd, en_back=0, vout=ends[1], stop=charge_read)),
              ("disabled", settings(vdd, en_front=0, en_back=0, stop=inwin_read))]
     decks = {"sweep_a": runs[0::2], "sweep_b": runs[1::2]}

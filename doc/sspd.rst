@@ -105,15 +105,20 @@ sampler is driven by a tap buffer with the 2 fF tap load, itself driven by two k
 by complementary pulses with 20 ps edges at the ring frequency. The pulser takes the reference
 from a kit inverter, out is held by a voltage source at the chosen vctrl, and the bias block is
 stood in for by a PMOS mirror of an ideal 10 uA. Each point of the characteristic is one
-transient from uic that ends after the pump window, and the charge into out from the reference
-edge to 0.15 ns after the window is divided by the reference period. The timing error is the
-sampling instant minus the nearest rising zero crossing of vp - vn.
+transient from uic with the first reference edge 1.0 ns in, and the charge into out from the
+reference edge to 0.15 ns after the window is divided by the reference period. The timing error is
+the sampling instant minus the nearest rising zero crossing of vp - vn. The ring delay that puts a
+tap crossing on the sampling instant is found by two runs that end a ring period after the sample.
+The first run of the idle pump gives the pump window, and every later run ends 20 ps after what it
+reads: the charge 0.15 ns after the window, inwin 0.3 ns after it.
 
 The pump balance is measured with both tap buffer halves driven alike and the sampling instant
 placed where the differential tap crosses zero, so the sampler holds zero input at the common
 mode of the lock point. The balance error is the larger of the two window-end currents divided
 by Kd at 5.0 GHz. The idle current is measured with the pump disabled and the pulser running.
-Trim ratios come from .dc sweeps of the pump alone at every code.
+Trim ratios come from .dc sweeps of the pump alone at every code. Kd at 2.5 GHz and the power of
+the path are not measured by this bench, because no row uses them. The model bench characterises
+the detector at both frequencies, and the loop bench's power row covers the whole PLL.
 
 .. list-table:: Detector rows
    :header-rows: 1
@@ -145,8 +150,10 @@ Results
 
 Every figure below comes from the schematic, run by ``signoff sim signoff/jasfab.toml sspd
 --corner CORNER`` with the tap buffer driving the sampler, out at vdd/2 and the middle trim code
-unless stated. The ss_hot run is the one that followed the last change of the 2.5 GHz grid.
-CPU is the bench's own count of its Python and ngspice time.
+unless stated. The figures were first measured by an earlier version of the bench, and runs of the
+bench as it is now (see the run time below) gave every one of them again to the digits shown. CPU is
+the bench's own count of its Python and ngspice time in those later runs, made while six other bench
+runs shared the machine.
 
 .. list-table:: Detector bench, schematic
    :header-rows: 1
@@ -159,10 +166,6 @@ CPU is the bench's own count of its Python and ngspice time.
      - 3.85
      - 2.05
      - 6.05
-   * - Kd at 2.5 GHz (nA/ps)
-     - 3.53
-     - 2.22
-     - 4.53
    * - Current zero after the tap crossing (ps)
      - 4.52
      - 4.27
@@ -207,19 +210,38 @@ CPU is the bench's own count of its Python and ngspice time.
      - 1.90
      - 4.47
      - 2.14
-   * - Power, pulser and sampler plus pump and lockdet (mW)
-     - 0.042
-     - 0.040
-     - 0.051
    * - CPU (s)
-     - 192
-     - 150
-     - 197
+     - 175
+     - 198
+     - 163
 
 Kd at the middle code meets the 3.5 to 4 nA/ps that an 11 MHz loop needs at 5.0 GHz and tt. The
 trim spans 4 to 1 by design, and 3.86 to 1 at tt and ff_cold and 3.67 to 1 at ss_hot as measured.
 The balance row is missed at ss_hot, where the
 source legs run out of headroom with out at vdd - 0.15 V.
+
+The detector bench took 390 CPU s at tt in a run of the bench as it was before (commit 0725a63,
+``signoff sim`` while every other bench ran on the same machine) and 175 s as it is now. Every
+figure of that run came out again within 1e-5 of its value, apart from the idle currents (0.0026347
+and 0.0026302 nA before and after at the high end, 0.00045504 and 0.00045177 nA at the low end),
+which lie far below the solver's 1 pA current tolerance. The time went down for these reasons.
+
+- The transients use the KLU solver, which takes about a quarter off each run and gives the same
+  held voltage and pump current to 1e-7. The pump's .dc keeps the default solver, because there
+  KLU reports a singular matrix during gmin stepping, which the run check refuses.
+- Each run ends 20 ps after the last value it reads: the characteristic's points after inwin
+  (1.91 ns at tt), the zero-input and idle runs after the charge, the two placing runs a ring period
+  and 0.5 ns after the reference edge. They all ran to 2.2 ns before.
+- The six 2.5 GHz points, their two placing runs and the 5.2 ns run for the power are gone.
+
+The time step stays 2 ps and the first reference edge stays 1.0 ns in. Against a 1 ps step, 2 ps
+moves the held voltage of a point near the lock by 0.3 mV and its current by 0.1 nA (0.03 ps
+through Kd), 2.5 ps by 0.9 mV and 0.3 nA, and 3 ps by 2.3 mV and 0.7 nA. The larger errors come from
+the edges after the reference: a run limited to 5 ps before 0.95 ns and held to 2 ps or less after
+it by breakpoints gave the held voltage within 0.02 mV, but the breakpoints cost more steps than they
+saved, and ngspice has no way to change the largest step inside one run. With the first
+reference edge 0.2 ns earlier the pump current of that point moved by 0.15 nA, and by 0.29 nA with
+it 0.4 ns earlier, so the start-up has not finished settling even at 1.0 ns.
 
 Offset bench
 ------------
@@ -236,7 +258,7 @@ drain current (a 4-fin nmos_lvt at vgs = vds = 0.35 V went from 23.2 to 25.5 uA 
 tt). The draws have zero mean, so no figure depends on that sign.
 
 The path is driven as in the detector bench. Its deck (benches/offset/path.sp) gives two
-reference edges 1.6 ns apart, and out steps from the low to the high end of the window between
+reference edges 1.2 ns apart, and out steps from the low to the high end of the window between
 them, so one transient measures both ends. The hold capacitors start at the held voltage of the
 lock point, because the sampler keeps about 0.34 to 0.47 of the voltage it held before: it shares
 its charge with the tap, which the tap buffer restores slowly. Held voltages read after another
@@ -252,11 +274,12 @@ the loaded crossing is a fixed delay of the tap buffer, and it is printed apart.
 
 A transient of the whole path over both samples takes about 8 CPU s, so most of the work is done
 by .dc. Each seed runs one short transient through its sampling instant, which gives its held
-voltages at the seedless placing point. The short runs start from uic and end 50 ps after the held
-voltage is read (0.79 ns at tt). The pump window opens only after that, so their lockdet is the
-.dc copy described below, without its flip-flop. The seed's gmpump and lockdet then run in their
-own .dc deck (benches/offset/back_dc.sp) with their inputs swept along the seedless held line plus
-the seed's held offset, with the pump window held open. A second instance of the same drawn pump
+voltages at the seedless placing point. The short runs start from uic and end 25 ps after the held
+voltage is read (0.76 ns at tt), more than the 15 ps by which the pulser delay spreads between
+seeds. The pump window opens only after that, so their lockdet is the .dc copy described below,
+without its flip-flop. The seed's gmpump and lockdet then run in their own .dc deck
+(benches/offset/back_dc.sp) with their inputs swept along the seedless held line plus the seed's
+held offset, with the pump window held open. A second instance of the same drawn pump
 on the seedless line alone gives the pump's own part. The average current is the open-window
 current times the window width over the reference period, plus a correction for what a .dc cannot
 show (window edges, settling and kick-back during the window), taken at each end from a full
@@ -276,6 +299,11 @@ switches, at up to four points of a seed. The recorded points are the grid of tw
 one an end. A deck whose single sweep fails is run again as two separate sweeps, from the low end,
 then from the high end, then from the centre out. A seed that none of them solves is measured by a
 full transient at the seedless lock points.
+
+The seedless deck runs first and writes every node voltage of its sweep. Its first point, with each
+node of the seedless block renamed to the seed's, is the .nodeset of every seed's deck. This replaces
+the gmin stepping of each seed's operating point (at tt seed 5 took 477 Newton iterations in place
+of 819) and leaves every figure as it was.
 
 ngspice prints a "singular matrix" warning at each step of gmin stepping. The project's run check
 (benches/ngspice_run.py) fails a run on any such line, so the bench checks the logs of its .dc
@@ -378,10 +406,6 @@ the high end out at vdd - 0.15 V.
      - 10.6
      - 14.9
      - 7.7
-   * - CPU (s)
-     - 156
-     - 126
-     - 174
 
 With doubled wire loads (``--at wscale=2`` of the same command) the figures are:
 
@@ -416,10 +440,6 @@ With doubled wire loads (``--at wscale=2`` of the same command) the figures are:
      - 5.18
      - 0.92
      - 5.64
-   * - CPU (s)
-     - 160
-     - 136
-     - 171
 
 Every run reads inwin 0.35 ns after the window closed. At ff_cold with wscale 2 the single .dc of
 seed 3 found no operating point, and the two separate sweeps solved it.
@@ -438,21 +458,87 @@ and the middle trim code are run.
 Run time
 --------
 
-The offset bench takes 126 to 174 CPU s a run (see the CPU rows above), over the 120 s allowed for
-one bench run. At tt the placing runs take 15 s, the 30 short transients 65 s, the 31 .dc decks 39
-s, the seedless full transient 14 s and the two checked seeds 23 s. Each phase prints its CPU time
-to the bench's log. The CPU time moved by up to 13 % between two runs of nearly the same bench, with
-the load of the machine. The short transients are about 2 CPU s each and set the floor. A 3 ps time
-step moved their held voltages by 1 mV, and a reference edge 0.2 ns earlier moved them by up to 2 mV
-because the tap buffer has not settled from its uic start, so neither was taken.
+Each phase of the offset bench prints its CPU time to the bench's log. The table compares a run of
+the bench as it was before the changes below (commit 0725a63, ``signoff sim`` at tt while every other
+bench ran on the same machine) with a run of the bench as it is now, on the same machine with six
+other bench runs beside it.
 
-The bench was first run with one .dc deck for each window end, the flip-flop of lockdet in the
-short runs, the sparse solver and the short and full runs ending at fixed times. The two versions
-were run on the same header and cells. Both tt runs and the later ff_cold run were made by
+.. list-table:: Offset bench CPU time at tt, schematic
+   :header-rows: 1
+
+   * - Phase (CPU s)
+     - before
+     - after
+     - before, wscale 2
+     - after, wscale 2
+   * - Placing, six short runs
+     - 25.5
+     - 22.4
+     - 24.0
+     - 25.7
+   * - 30 short runs
+     - 111.5
+     - 121.4
+     - 130.7
+     - 110.5
+   * - 31 .dc decks
+     - 48.0
+     - 46.3
+     - 54.4
+     - 37.4
+   * - Seedless full run
+     - 18.0
+     - 20.7
+     - 18.9
+     - 21.1
+   * - Two checked seeds
+     - 37.0
+     - 39.2
+     - 34.0
+     - 38.3
+   * - Whole bench
+     - 240
+     - 250
+     - 262
+     - 233
+
+The load of the machine moves these figures by up to a third: the same 30 short runs took 88.7 s in
+another run of the bench as it is now. Only two changes were kept. The .dc decks start from the
+seedless solution (see above), which saves the 350 or so Newton iterations of each seed's operating
+point, and the short runs end 25 ps after the held voltage is read instead of 50 ps, which takes 3 % off them.
+Every seed figure and every pump-alone figure at tt, as drawn and with wscale 2, moved by at most
+0.001 ps, and no inwin changed. The same holds for every row figure at ss_hot and ff_cold, as drawn
+and with wscale 2.
+
+The pump-alone copy in each seed's .dc deck takes about a third of the deck's time. It gives only
+spe_dc_max_ps, which no row uses, and was kept.
+
+The short runs set the floor, 3 to 4 CPU s each. Their 2 ps step and 0.5 ns start were kept, and
+so was the 1.6 ns between the two samples of a full run.
+
+- With a 3 ps step in the placing and short runs, the seeds' held voltages moved by up to 2.7 mV
+  against 2 ps after the common part was taken out, seed figures by up to 0.81 ps, and the worst
+  static phase error at tt from 21.86 to 21.98 ps.
+- With the first reference edge at 0.3 ns the crossing a ring period before the sample is the ring's
+  first, and the seedless ring error moved by 6 ps. With it at 0.7 or 0.9 ns the ring error moved by
+  0.2 ps and the held difference by 0.1 mV against 0.5 ns, and the two later edges agreed within
+  0.01 ps.
+- Started from an operating point instead of uic, a short run took 8 CPU s instead of 4, and its
+  held voltages came out about 12 mV lower.
+- Several decks in one ngspice process (by source) save only the start of the process, about
+  0.02 CPU s. The setup of each analysis, about 0.2 s, stays. Several seeds in one circuit share one
+  time step, so they cost as much per seed.
+- With 1.2 ns between the samples of the seedless full run, its high end moved by 0.006 ps and
+  0.002 nA at tt, but by 0.03 ps and 0.1 nA at ss_hot with wscale 2, against 1.6 ns. At 1.4 ns it
+  moved there by 0.006 ps and 0.02 nA, while 1.6 and 2.0 ns agree within 0.003 ps and 0.001 nA.
+
+An earlier version of the bench ran with one .dc deck for each window end, the flip-flop of lockdet
+in the short runs, the sparse solver and the short and full runs ending at fixed times. The two
+versions were run on the same header and cells. Both tt runs and the later ff_cold run were made by
 ``signoff sim``, and the earlier ff_cold run outside it with the same settings. The table compares
 them.
 
-.. list-table:: Offset bench before and after the run-time changes, schematic
+.. list-table:: Offset bench before and after the earlier run-time changes, schematic
    :header-rows: 1
 
    * - Figure
