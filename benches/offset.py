@@ -37,7 +37,7 @@ REF_GAP = 1.6e-9
 OUT_STEP = 0.9e-9
 SHORT_STOP = 0.35e-9
 STOP_MARGIN = 50e-12
-# the pulser delay spreads over at most 15 ps between seeds (ss_hot)
+# the pulser delay spreads over at most 17 ps between seeds (ss_hot with wscale 2)
 SHORT_MARGIN = 25e-12
 FULL_STOP = 1.3e-9
 HELD_AFTER = 80e-12

@@ -275,8 +275,8 @@ the loaded crossing is a fixed delay of the tap buffer, and it is printed apart.
 A transient of the whole path over both samples takes about 8 CPU s, so most of the work is done
 by .dc. Each seed runs one short transient through its sampling instant, which gives its held
 voltages at the seedless placing point. The short runs start from uic and end 25 ps after the held
-voltage is read (0.76 ns at tt), more than the 15 ps by which the pulser delay spreads between
-seeds. The pump window opens only after that, so their lockdet is the .dc copy described below,
+voltage is read (0.76 ns at tt), more than the 17 ps by which the pulser delay spreads between
+seeds (ss_hot with wscale 2). The pump window opens only after that, so their lockdet is the .dc copy described below,
 without its flip-flop. The seed's gmpump and lockdet then run in their own .dc deck
 (benches/offset/back_dc.sp) with their inputs swept along the seedless held line plus the seed's
 held offset, with the pump window held open. A second instance of the same drawn pump
