@@ -230,14 +230,15 @@ which lie far below the solver's 1 pA current tolerance. The time went down for 
   held voltage and pump current to 1e-7. The pump's .dc keeps the default solver, because there
   KLU reports a singular matrix during gmin stepping, which the run check refuses.
 - Each run ends 20 ps after the last value it reads: the characteristic's points after inwin
-  (1.91 ns at tt), the zero-input and idle runs after the charge, the two placing runs a ring period
-  and 0.5 ns after the reference edge. They all ran to 2.2 ns before.
+  (1.88 ns at tt), the zero-input and idle runs after the charge (1.73 ns), and the two placing
+  runs a ring period and 0.5 ns after the reference edge (1.7 ns). They all ran to 2.2 ns before,
+  and so does the first idle run, which gives the pump window.
 - The six 2.5 GHz points, their two placing runs and the 5.2 ns run for the power are gone.
 
 The time step stays 2 ps and the first reference edge stays 1.0 ns in. Against a 1 ps step, 2 ps
 moves the held voltage of a point near the lock by 0.3 mV and its current by 0.1 nA (0.03 ps
-through Kd), 2.5 ps by 0.9 mV and 0.3 nA, and 3 ps by 2.3 mV and 0.7 nA. The larger errors come from
-the edges after the reference: a run limited to 5 ps before 0.95 ns and held to 2 ps or less after
+through Kd), 2.5 ps by 0.9 mV and 0.3 nA, and 3 ps by 2.3 mV and 0.7 nA. The errors arise after the
+reference edge: a run limited to 5 ps before 0.95 ns and held to 2 ps or less after
 it by breakpoints gave the held voltage within 0.02 mV, but the breakpoints cost more steps than they
 saved, and ngspice has no way to change the largest step inside one run. With the first
 reference edge 0.2 ns earlier the pump current of that point moved by 0.15 nA, and by 0.29 nA with
