@@ -511,6 +511,11 @@ Every seed figure and every pump-alone figure at tt, as drawn and with wscale 2,
 0.001 ps, and no inwin changed. The same holds for every row figure at ss_hot and ff_cold, as drawn
 and with wscale 2.
 
+The bench as it is now took 193 CPU s at ss_hot (156 s with wscale 2) and 232 s at ff_cold (183 s),
+in runs with five to six other bench runs beside it. At ff_cold the .dc decks take 75 s: most seeds
+need gmin stepping at one to five points of their sweep, and the single sweep of seed 7 stops, so
+its two separate sweeps run as well.
+
 The pump-alone copy in each seed's .dc deck takes about a third of the deck's time. It gives only
 spe_dc_max_ps, which no row uses, and was kept.
 
