@@ -570,12 +570,21 @@ class Bench:
         return result
 
     def dc_sweeps(self, name, line, copies, netlists, error_range, nodeset=(), keep=False):
-        """Sweeps of dc_sweep, or when that fails, of sweeps_once from the low end, then from the
-        high end and then from the centre out."""
+        """Sweeps of dc_sweep, or when that fails, of dc_sweep without the nodeset, then of
+        sweeps_once from the low end, then from the high end and then from the centre out.
+
+        The single sweep of one seed at ff_cold stopped half way from the seedless start and ran
+        through from ngspice's own operating point.
+        """
         try:
             return self.dc_sweep(name, line, copies, netlists, error_range, nodeset, keep)
         except ngspice_run.SimulationError as exc:
             print(f"{name}: {str(exc).splitlines()[0]}", file=sys.stderr)
+        if nodeset:
+            try:
+                return self.dc_sweep(name, line, copies, netlists, error_range, (), keep)
+            except ngspice_run.SimulationError as exc:
+                print(f"{name} without the nodeset: {str(exc).splitlines()[0]}", file=sys.stderr)
         for order in ("forward", "reverse", "centre"):
             try:
                 return self.sweeps_once(f"{name}_{order}", line, copies, netlists, error_range, order)

@@ -304,7 +304,13 @@ full transient at the seedless lock points.
 The seedless deck runs first and writes every node voltage of its sweep. Its first point, with each
 node of the seedless block renamed to the seed's, is the .nodeset of every seed's deck. This replaces
 the gmin stepping of each seed's operating point (at tt seed 5 took 477 Newton iterations in place
-of 819) and leaves every figure as it was.
+of 819). At tt, ss_hot and ff_cold, as drawn and with wscale 2, every seed's sweep gave the same
+currents and window voltages as from ngspice's own operating point, with two exceptions at ff_cold.
+The single sweep of seed 7 stops half way from the seedless start, so a deck that fails is run
+again without it before the separate sweeps; seed 7 then gives its earlier figures within
+0.001 ps. With wscale 2 the single sweep of seed 3 now runs through from the seedless start, where
+from ngspice's own operating point it stopped and its separate sweeps were used. The two ways of
+sweeping gave seed 7 the same figures within 0.001 ps.
 
 ngspice prints a "singular matrix" warning at each step of gmin stepping. The project's run check
 (benches/ngspice_run.py) fails a run on any such line, so the bench checks the logs of its .dc
