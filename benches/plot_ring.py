@@ -12,8 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["band", "vctrl_v", "frequency_hz"]
 
 
-def read_table(path, bands=32, points=7):
-    """Points of a ring tuning table as {band: [(vctrl, frequency in Hz), ...]}."""
+def read_table(path, bands=32, points=2):
+    """Points of a ring tuning table as {band: [(vctrl, frequency in Hz), ...]}.
+
+    Every band needs at least `points` points, the two window ends by default.
+    """
     lines = [line for line in Path(path).read_text().splitlines()
              if line.strip() and not line.startswith("#")]
     reader = csv.DictReader(lines)
@@ -41,6 +44,8 @@ def main():
     arguments = parser.parse_args()
 
     curves = read_table(arguments.table)
+    most = max(len(points) for points in curves.values())
+    sparse = sum(len(points) < most for points in curves.values())
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=90)
     for band, points in curves.items():
         vctrl, frequency = zip(*points)
@@ -53,8 +58,10 @@ def main():
     axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring tuning, 32 bands, measured points, schematic\n{arguments.run}",
-                   fontsize=9)
+    title = "Ring tuning, 32 bands, measured points, schematic"
+    if sparse:
+        title += f"\n{sparse} bands at the window ends alone"
+    axes.set_title(f"{title}\n{arguments.run}", fontsize=9)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(arguments.output)

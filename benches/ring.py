@@ -6,25 +6,33 @@ output resistor, the band bits through 10 kohm, and kick from a kit INVx2 fed
 with 20 ps edges. Every run starts from .ic with the ring already running.
 
 Each band is one transient in which vctrl steps through seven levels from
-0.15 V to vdd - 0.15 V. A level is held until vctrl has settled and then for
-two more periods, and its frequency is taken from the last full period of the
-buffered sampler tap (v(s_p) - v(s_n)), over which vctrl must stay within 1 mV
-of the level. The first level is held at least 1.5 ns, because the bank nodes
-of switched-off bits settle for about a nanosecond after the start. The runs
-with wire loads other than 1 (the ring_*_wire2x rows) need only the band ends,
-so they measure the two window ends alone and print no fine-tuning figures.
+0.15 V to vdd - 0.15 V, or through the two window ends alone. A level is held
+until vctrl has settled and then for two more periods, and its frequency is
+taken from the last full period of the buffered sampler tap (v(s_p) -
+v(s_n)), over which vctrl must stay within 1 mV of the level. The first level
+is held at least 1.5 ns, because the bank nodes of switched-off bits settle
+for about a nanosecond after the start.
+
+The rows need each band at the window ends alone. With nominal wire loads the
+end bands and the three bands around the one predicted to hold 5 GHz run
+through all seven levels, for the fine-tuning figures and the vctrl
+capacitance, and the other bands run at the window ends. RING_FULL_TABLE=1
+in the environment runs every band through all seven levels, for the tuning
+tables of the documents. The runs with wire loads other than 1 (the
+ring_*_wire2x rows) measure every band at the window ends alone and print no
+fine-tuning figures.
 
 The end bands run first, at the lowest level alone and then through the
 staircase with long holds. They give the settling time of vctrl after each
-step and the fastest period at the corner. The other bands take their holds
-and time step from them, so every corner costs about the same number of time
-points.
+step, its time constant and the fastest period at the corner. The other bands
+take their holds and time step from them, so every corner costs about the
+same number of time points.
 
 Range and overlap use each band's lowest and highest frequency inside the
 window, with the overlap rule of benches/ringtable.py. Pairs are counted when
 either band reaches into 2.5 to 5.0 GHz. vctrl_cap_ff is the largest
 capacitance that the ring's vctrl input adds to the node, from the time
-constant of vctrl after each step.
+constant of vctrl after each step of the runs through every level.
 
 kick_start_ok is 1 when the ring, started from the common-mode latch with
 kick high for 0.3 ns and again for 4 ns (one reference cycle, as the logic
@@ -60,6 +68,8 @@ START_PERIODS = 1
 # settle, which moved the fast bands by up to 1 %. The first level is held at least this long.
 START_TIME = 1.5e-9
 STEPS_PER_PERIOD = 55
+FULL_TABLE = "RING_FULL_TABLE"
+TARGET = 5.0e9
 EDGE = 20e-12
 SETTLE_MARGIN = 1.15
 SWEEP_MARGIN = 1.05
@@ -80,8 +90,10 @@ END_STEP_CEILING = 4e-12
 END_RANGE = 1.5
 POWER_CYCLES = 6
 
-# The step is also held under a 25th of the fastest period at the corner. With
-# 6 ps at ff_cold, band 31 scattered by 0.3 % from period to period.
+# The step is also held under a 25th of the fastest period at the corner (3.9 ps at ff_cold),
+# because the error follows the step and not the period. Band 31 at ff_cold read 0.06 % slow
+# with 3.9 ps, 0.1 % with 5 ps and 0.2 % with 6.8 ps (a 50th of its period), where 6.8 ps also
+# scattered it by 0.3 % from period to period.
 FASTEST_SHARE = 25
 
 
@@ -234,23 +246,26 @@ class Bench:
             runs[band] = band_run(band, levels, holds, step, self.vdd)
         return runs
 
-    def sweep_runs(self, bands, levels, ends, settle):
+    def sweep_runs(self, plan, levels, ends, settle):
         """Band runs with holds from the end bands' periods, interpolated in 1/f.
 
-        settle holds the time that vctrl needs after each edge of the staircase.
+        plan maps each band to the indices of the levels that it runs
+        through, and settle(previous, index) gives the time that vctrl needs
+        after a step between two levels.
         """
         last = BANDS - 1
         fastest = 1 / max(max(ends[0]), max(ends[last]))
         ceiling = fastest / FASTEST_SHARE
         runs = {}
-        for band in bands:
+        for band, indices in plan.items():
             share = band / last
-            periods = [SWEEP_MARGIN * ((1 - share) / low + share / high)
-                       for low, high in zip(ends[0], ends[last])]
-            holds = [wait + (MEASURE_PERIODS + 1) * period for wait, period in zip(settle, periods)]
-            holds[0] = start_hold(periods[0])
+            periods = [SWEEP_MARGIN * ((1 - share) / ends[0][index] + share / ends[last][index])
+                       for index in indices]
+            holds = [start_hold(periods[0])]
+            holds += [settle(previous, index) + (MEASURE_PERIODS + 1) * period
+                      for previous, index, period in zip(indices, indices[1:], periods[1:])]
             step = min(min(periods) / SWEEP_MARGIN ** 2 / STEPS_PER_PERIOD, ceiling)
-            runs[band] = band_run(band, levels, holds, step, self.vdd)
+            runs[band] = band_run(band, [levels[index] for index in indices], holds, step, self.vdd)
         return runs
 
     def decks(self, runs, prefix):
@@ -268,15 +283,59 @@ def levels_for(vdd, points):
     return [float(level) for level in np.linspace(VCTRL_MARGIN, vdd - VCTRL_MARGIN, points)]
 
 
-def measure(bench, levels, bands, first_extra=(), second_extra=None):
+def settle_rule(bench, end_runs, levels):
+    """Time that vctrl needs after a step between two levels, from the end runs.
+
+    A step between neighbouring levels takes the longer settling time that the
+    end bands showed there. A wider step takes the longest time constant of
+    the end runs down to the tolerance, since vctrl closes on its level with
+    the largest capacitance of the window.
+    """
+    measured = SETTLE_MARGIN * np.maximum(*(bench.settle(run) for run in end_runs.values()))
+    longest = []
+
+    def settle(previous, index):
+        if index == previous + 1:
+            return measured[index]
+        if not longest:
+            longest.append(max(tau for run in end_runs.values()
+                               for tau in bench.time_constants(run)))
+        distance = abs(levels[index] - levels[previous])
+        return SETTLE_MARGIN * longest[0] * np.log(distance / VCTRL_TOLERANCE)
+    return settle
+
+
+def near_target(ends, target=TARGET):
+    """The band expected to hold target nearest its middle and its two neighbours."""
+    low, high = predicted_ends(ends)
+    try:
+        band = ringtable.band_for(low, high, target)
+    except ValueError:
+        return set()
+    return {neighbour for neighbour in (band - 1, band, band + 1) if 0 <= neighbour < BANDS}
+
+
+def predicted_ends(ends):
+    """Window ends of every band, interpolated in 1/f between the end bands."""
+    last = BANDS - 1
+    share = np.arange(BANDS) / last
+    low = 1 / ((1 - share) / min(ends[0]) + share / min(ends[last]))
+    high = 1 / ((1 - share) / max(ends[0]) + share / max(ends[last]))
+    return low, high
+
+
+def measure(bench, levels, bands, first_extra=(), second_extra=None, fine=None, reach=False):
     """Curves of the given bands, with the end bands always run first.
 
     The end bands are first run at the lowest level alone, then through the
     staircase. first_extra are further runs for the decks of the first
     phase, and second_extra, given the end bands' curves, makes runs for the
-    last.
+    last. fine, given the end bands' curves, names the bands that run through
+    every level, and the other bands run at the two window ends alone. Without
+    it every band runs through every level. With reach, only the end bands and
+    the bands of the pairs that the overlap counts are run, those predicted
+    first and then any neighbour that the measured bands show to be needed.
     """
-    last = BANDS - 1
     probe_runs = bench.probe_runs(levels[0])
     bench.simulate(bench.decks([*probe_runs.values(), *first_extra], "probe"))
     probes = {band: bench.curve(run)[0] for band, run in probe_runs.items()}
@@ -284,15 +343,47 @@ def measure(bench, levels, bands, first_extra=(), second_extra=None):
     end_runs = bench.end_runs(levels, probes)
     bench.simulate(bench.decks(list(end_runs.values()), "ends"))
     curves = {band: bench.curve(run) for band, run in end_runs.items()}
-    settle = SETTLE_MARGIN * np.maximum(*(bench.settle(run) for run in end_runs.values()))
+    bench.sweep_basis = (levels, dict(curves), settle_rule(bench, end_runs, levels))
 
-    others = [band for band in bands if band not in end_runs]
-    sweep = bench.sweep_runs(others, levels, curves, settle)
+    every = list(range(len(levels)))
+    chosen = set(fine(curves)) if fine else set(bands)
+    requested = list(bands)
+    if reach:
+        low, high = predicted_ends(curves)
+        counted = ringtable.counted_bands({band: (low[band], high[band]) for band in bands})
+        bands = [band for band in bands if band in counted or band in end_runs]
+    plan = {band: every if band in chosen else [0, len(levels) - 1]
+            for band in bands if band not in end_runs}
+    sweep = bench.sweep_runs(plan, levels, curves, bench.sweep_basis[2])
     extra = second_extra(curves) if second_extra else []
     bench.simulate(bench.decks([*sweep.values(), *extra], "sweep"))
     curves.update({band: bench.curve(run) for band, run in sweep.items()})
     runs = {**end_runs, **sweep}
-    return {band: curves[band] for band in bands}, {band: runs[band] for band in bands}
+
+    # neighbours that the measured bands show to be needed
+    for _ in range(BANDS if reach else 0):
+        measured = {band: (min(curves[band]), max(curves[band])) for band in runs}
+        missing = [band for band in ringtable.counted_bands(measured) if band not in runs]
+        if not missing:
+            break
+        print(f"bands {missing} were not predicted to reach 2.5 to 5.0 GHz and run now",
+              file=sys.stderr)
+        more = bench.sweep_runs({band: [0, len(levels) - 1] for band in missing}, levels,
+                                bench.sweep_basis[1], bench.sweep_basis[2])
+        bench.simulate(bench.decks(list(more.values()), "more"))
+        curves.update({band: bench.curve(run) for band, run in more.items()})
+        runs.update(more)
+    measured = [band for band in requested if band in runs]
+    return {band: curves[band] for band in measured}, {band: runs[band] for band in measured}
+
+
+def run_through(bench, band):
+    """One band through every level, on the end runs of the last measure()."""
+    levels, ends, settle = bench.sweep_basis
+    run = bench.sweep_runs({band: list(range(len(levels)))}, levels, ends, settle)[band]
+    run["file"] = f"band{band:02d}_every.txt"
+    bench.simulate({"through": [run]})
+    return bench.curve(run), run
 
 
 def tuning_table(folder, header, netlist, vdd, points=7, bands=range(BANDS), processes=2):
@@ -308,9 +399,10 @@ def tuning_table(folder, header, netlist, vdd, points=7, bands=range(BANDS), pro
             for level, frequency in zip(levels, curve)]
 
 
-def write_table(path, rows, corner):
+def write_table(path, rows, corner, note=""):
     with open(path, "w") as handle:
-        handle.write(f"# generated by benches/ring.py at {corner} (schematic)\n")
+        handle.write(f"# generated by benches/ring.py at {corner} (schematic)"
+                     + (f", {note}" if note else "") + "\n")
         handle.write("band,vctrl_v,frequency_hz\n")
         for band, level, frequency in rows:
             handle.write(f"{band},{level:.4f},{frequency:.6e}\n")
@@ -338,6 +430,9 @@ def main():
     points = POINTS if wscale == 1 else 2
     levels = levels_for(vdd, points)
     last = BANDS - 1
+    full = os.environ.get(FULL_TABLE, "0")
+    if full not in ("0", "1"):
+        sys.exit(f"ring bench: {FULL_TABLE} must be 0 or 1, got {full!r}")
 
     # power at band 0 and vdd/2, kick from the latch in band 31 at the low end
     shortest, longest = END_PERIODS[0]
@@ -358,13 +453,30 @@ def main():
                             "kickwidth": width, "latched": 1}}
                 for name, level, width in runs]
 
-    curves, runs = measure(bench, levels, list(range(BANDS)), [power_run], kick_runs)
-    f_low = np.array([min(curves[band]) for band in range(BANDS)])
-    f_high = np.array([max(curves[band]) for band in range(BANDS)])
-    rows = [(band, level, frequency) for band in range(BANDS)
-            for level, frequency in zip(levels, curves[band])]
+    fine = None if full == "1" or points == 2 else near_target
+    curves, runs = measure(bench, levels, list(range(BANDS)), [power_run], kick_runs, fine,
+                           reach=wscale != 1)
+    if fine:
+        # the band that holds 5 GHz runs through every level if the prediction missed it
+        try:
+            band = ringtable.band_for(*window_ends(curves), TARGET)
+        except ValueError:
+            band = None
+        if band is not None and len(runs[band]["levels"]) < len(levels):
+            print(f"band {band} holds 5 GHz but was not predicted, so it runs again through "
+                  "every level", file=sys.stderr)
+            curves[band], runs[band] = run_through(bench, band)
+    measured = sorted(curves)
+    ends = {band: (min(curves[band]), max(curves[band])) for band in measured}
+    rows = [(band, level, frequency) for band in measured
+            for level, frequency in zip(runs[band]["levels"], curves[band])]
+    every = [band for band in measured if len(runs[band]["levels"]) == len(levels)]
+    skipped = [band for band in range(BANDS) if band not in measured]
+    ends_only = [band for band in measured if band not in every]
+    notes = [f"bands {spans(ends_only)} at the window ends alone"] if ends_only and points > 2 else []
+    notes += [f"bands {spans(skipped)} not run"] if skipped else []
     write_table(folder / "ring_tuning.csv", rows,
-                corner if wscale == 1 else f"{corner}, wscale {wscale:g}")
+                corner if wscale == 1 else f"{corner}, wscale {wscale:g}", ", ".join(notes))
 
     # power
     power = waveforms.read_wrdata(folder / "power.txt", ["s_p", "s_n", "i(vdd_ring)", "i(vdd_tap)"])
@@ -391,11 +503,11 @@ def main():
     kick_ok = all(abs(frequency / curves[last][0] - 1) < KICK_TOLERANCE
                   for frequency in kick_frequencies)
 
-    # vctrl load of the ring
-    constants = [tau for band in range(BANDS) for tau in bench.time_constants(runs[band])]
+    # vctrl load of the ring, from the runs through every level
+    constants = [tau for band in every for tau in bench.time_constants(runs[band])]
     vctrl_cap = max(constants) / (TUNE_RESISTOR * rspread) - STATED_VCTRL * wscale
 
-    overlap, overlap_band = ringtable.overlap_min(f_low, f_high)
+    overlap, overlap_band = ringtable.overlap_of(ends)
     print(f"latch with kick low: p1 - n1 swings {swing:.4f} V in the second half, "
           f"{'latched' if swing < LATCH_SWING else 'running'}", file=sys.stderr)
     for width, frequency in zip(KICK_WIDTHS, kick_frequencies):
@@ -404,23 +516,42 @@ def main():
     print(f"least overlap between bands {overlap_band} and {overlap_band + 1}", file=sys.stderr)
     print(f"band 0 at vdd/2: ring {ring_power * 1e3:.4f} mW, tap buffers {tap_power * 1e3:.4f} mW",
           file=sys.stderr)
-    print(f"vctrl time constants {min(constants) * 1e12:.1f} to {max(constants) * 1e12:.1f} ps",
-          file=sys.stderr)
-    for band in range(BANDS):
-        if len(levels) > 2:
+    print(f"vctrl time constants {min(constants) * 1e12:.1f} to {max(constants) * 1e12:.1f} ps "
+          f"in bands {spans(every)}", file=sys.stderr)
+    if len(levels) > 2:
+        for band in every:
             slope = ringtable.slopes(levels, curves[band]) / 1e9
             print(f"band {band} slope (GHz/V): " + " ".join(f"{value:.2f}" for value in slope),
                   file=sys.stderr)
-    print(f"f_low_ghz = {f_low.min() / 1e9:.4f}")
-    print(f"f_high_ghz = {f_high.max() / 1e9:.4f}")
+    print(f"f_low_ghz = {min(low for low, _ in ends.values()) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(high for _, high in ends.values()) / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"kick_start_ok = {int(kick_ok)}")
     print(f"power_mw = {(ring_power + tap_power) * 1e3:.4f}")
     print(f"vctrl_cap_ff = {vctrl_cap * 1e15:.3f}", flush=True)
 
     if len(levels) > 2:
-        fine_tuning(bench, levels, curves, runs, f_low, f_high)
+        fine_tuning(bench, levels, curves, runs, *window_ends(curves))
     print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+def window_ends(curves):
+    """Lowest and highest frequency of every band, band by band, all bands measured."""
+    return (np.array([min(curves[band]) for band in range(BANDS)]),
+            np.array([max(curves[band]) for band in range(BANDS)]))
+
+
+def spans(bands):
+    """Bands as runs of consecutive numbers, for example 1 to 3, 6 and 8 to 30."""
+    bands = sorted(bands)
+    groups = []
+    for band in bands:
+        if groups and band == groups[-1][1] + 1:
+            groups[-1][1] = band
+        else:
+            groups.append([band, band])
+    return ", ".join(f"{first}" if first == last else f"{first} to {last}"
+                     for first, last in groups)
 
 
 def fine_tuning(bench, levels, curves, runs, f_low, f_high):
@@ -429,6 +560,8 @@ def fine_tuning(bench, levels, curves, runs, f_low, f_high):
         band = ringtable.band_for(f_low, f_high, 5.0e9)
     except ValueError as exc:
         sys.exit(f"ring bench: {exc}, so the 5 GHz figures are missing")
+    if len(curves[band]) != len(levels):
+        sys.exit(f"ring bench: band {band} holds 5 GHz but was run at {len(curves[band])} levels")
     vctrl_5g, kvco_5g = ringtable.tuning_point(levels, curves[band], 5.0e9)
 
     run = runs[band]

@@ -63,6 +63,42 @@ def overlap_min(f_low, f_high, target_low=TARGET_LOW, target_high=TARGET_HIGH):
     return overlaps[band], band
 
 
+def counted_bands(ends, target_low=TARGET_LOW, target_high=TARGET_HIGH, bands=32):
+    """Bands of the pairs that band_overlaps counts, from the window ends known.
+
+    ends maps a band to its (f_low, f_high). A pair is counted when either
+    band reaches into [target_low, target_high], so every band that reaches
+    brings both its neighbours. Returns the bands lowest first.
+    """
+    reaching = [band for band, (low, high) in ends.items()
+                if high >= target_low and low <= target_high]
+    return sorted({other for band in reaching for other in (band - 1, band, band + 1)
+                   if 0 <= other < bands})
+
+
+def overlap_of(ends, target_low=TARGET_LOW, target_high=TARGET_HIGH, bands=32):
+    """overlap_min over the bands in ends, which must hold every counted pair.
+
+    ends maps a band to its (f_low, f_high). Every band from the neighbour
+    below the first reaching band to the neighbour above the last must be
+    there. Returns the least overlap and the faster band of its pair.
+    """
+    for band, (low, high) in ends.items():
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise ValueError(f"band {band} has window ends {low!r} and {high!r}")
+    reaching = [band for band, (low, high) in ends.items()
+                if high >= target_low and low <= target_high]
+    if not reaching:
+        raise ValueError("no band reaches into the target range")
+    block = range(max(min(reaching) - 1, 0), min(max(reaching) + 1, bands - 1) + 1)
+    missing = [band for band in block if band not in ends]
+    if missing:
+        raise ValueError(f"bands {missing} are needed and were not measured")
+    overlap, band = overlap_min([ends[band][0] for band in block],
+                                [ends[band][1] for band in block], target_low, target_high)
+    return overlap, band + block[0]
+
+
 def band_for(f_low, f_high, target):
     """The band whose range brackets target nearest its middle.
 

@@ -5,9 +5,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
 import plot_ring  # noqa: E402
 import ring  # noqa: E402
 import ringtable  # noqa: E402
+import tables  # noqa: E402
 import waveforms  # noqa: E402
 
 GHZ = 1e9
@@ -285,9 +287,167 @@ def test_plot_rejects_a_garbled_table(tmp_path, case):
     elif case == "band":
         rows = [row for row in rows if row[0] != 17]
     elif case == "points":
-        rows = [row for row in rows if not (row[0] == 4 and row[1] > 0.5)]
+        rows = [row for row in rows if not (row[0] == 4 and row[1] > 0.2)]
     else:
         rows[9] = (1, 0.25, "fast")
     write_table(tmp_path / "table.csv", rows, header)
     with pytest.raises(ValueError):
         plot_ring.read_table(tmp_path / "table.csv")
+
+
+# measuring only what the rows need
+
+def ladder_ends(count=32, fast=8.0e9, slow=1.4e9, width=1.25):
+    """Window ends of bands whose lower end is linear in period from fast to slow."""
+    share = np.arange(count) / (count - 1)
+    low = 1 / ((1 - share) / fast + share / slow)
+    return {band: (low[band], width * low[band]) for band in range(count)}
+
+
+def test_counted_bands_known_answer():
+    ends = {0: (6.0e9, 7.0e9), 1: (5.2e9, 6.1e9), 2: (4.4e9, 5.3e9), 3: (3.0e9, 3.6e9),
+            4: (2.1e9, 2.4e9), 5: (1.6e9, 2.0e9)}
+    # bands 2 and 3 reach into 2.5 to 5.0 GHz, so the pairs 1-2, 2-3 and 3-4 count
+    assert ringtable.counted_bands(ends) == [1, 2, 3, 4]
+    assert ringtable.counted_bands(dict(reversed(list(ends.items())))) == [1, 2, 3, 4]
+    assert ringtable.counted_bands({0: (2.6e9, 3.0e9)}) == [0, 1]
+    assert ringtable.counted_bands({31: (2.0e9, 2.6e9)}) == [30, 31]
+    assert ringtable.counted_bands({5: (5.1e9, 6e9)}) == []
+
+
+def test_overlap_of_a_subset_matches_the_whole_table():
+    ends = ladder_ends()
+    low = np.array([ends[band][0] for band in range(32)])
+    high = np.array([ends[band][1] for band in range(32)])
+    high[9] *= 0.97
+    whole = ringtable.overlap_min(low, high)
+    counted = ringtable.counted_bands({band: (low[band], high[band]) for band in range(32)})
+    assert 0 < counted[0] and counted[-1] < 31
+    subset = {band: (low[band], high[band]) for band in [0, *counted, 31]}
+    assert ringtable.overlap_of(subset) == pytest.approx(whole)
+
+
+@pytest.mark.parametrize("case", ["neighbour", "inside", "nan", "flat", "none"])
+def test_overlap_of_fails_without_every_counted_band(case):
+    ends = ladder_ends()
+    counted = ringtable.counted_bands(ends)
+    subset = {band: ends[band] for band in counted}
+    if case == "neighbour":
+        del subset[counted[-1]]
+    elif case == "inside":
+        del subset[counted[len(counted) // 2]]
+    elif case == "nan":
+        subset[counted[2]] = (np.nan, 3e9)
+    elif case == "flat":
+        subset[counted[2]] = (3e9, 3e9)
+    else:
+        subset = {0: (6e9, 7e9), 1: (5.5e9, 6.5e9)}
+    with pytest.raises(ValueError):
+        ringtable.overlap_of(subset)
+
+
+def test_spans_of_bands():
+    assert ring.spans([8, 1, 2, 3, 6, 9, 10]) == "1 to 3, 6, 8 to 10"
+    assert ring.spans([31]) == "31"
+
+
+def test_predicted_ends_interpolate_in_period():
+    ends = {0: [8.0e9, 10.0e9], ring.BANDS - 1: [2.0e9, 2.5e9]}
+    low, high = ring.predicted_ends(ends)
+    assert low[0] == pytest.approx(8.0e9) and high[-1] == pytest.approx(2.5e9)
+    middle = 1 / (0.5 / 8.0e9 + 0.5 / 2.0e9)
+    share = 15 / 31
+    assert low[15] == pytest.approx(1 / ((1 - share) / 8.0e9 + share / 2.0e9))
+    assert low[15] < middle * 1.1
+
+
+def test_near_target_takes_the_neighbours():
+    ends = ladder_ends()
+    low, high = ring.predicted_ends({0: ends[0], 31: ends[31]})
+    band = ringtable.band_for(low, high, 5.0e9)
+    assert ring.near_target({0: ends[0], 31: ends[31]}) == {band - 1, band, band + 1}
+    # a target above every band leaves nothing to run
+    assert ring.near_target({0: ends[0], 31: ends[31]}, target=20e9) == set()
+
+
+class FakeBench(ring.Bench):
+    """A bench whose runs give a known tuning curve instead of running ngspice."""
+
+    def __init__(self, folder, frequency):
+        super().__init__(folder, "header.spice", "cells.spice", 0.7)
+        self.frequency = frequency
+        self.ran = []
+
+    def simulate(self, decks):
+        for runs in decks.values():
+            self.ran += [run for run in runs if "band" in run]
+
+    def curve(self, run):
+        return [self.frequency(run["band"], level) for level in run["levels"]]
+
+    def settle(self, run):
+        return np.array([0.0] + [0.3e-9] * (len(run["levels"]) - 1))
+
+    def time_constants(self, run):
+        return [0.1e-9] * (len(run["levels"]) - 1)
+
+
+def bowed(band, level):
+    # the middle bands run faster than a period linear in the band code
+    period = 1 / 8e9 + band / 31 * (1 / 1.4e9 - 1 / 8e9) - 25e-12 * np.sin(np.pi * band / 31)
+    return (1 + 0.6 * (level - 0.15)) / period
+
+
+def test_measure_runs_the_counted_bands_and_their_missed_neighbours(tmp_path):
+    bench = FakeBench(tmp_path, bowed)
+    levels = ring.levels_for(0.7, 2)
+    curves, runs = ring.measure(bench, levels, list(range(32)), reach=True)
+    truth = {band: (bowed(band, levels[0]), bowed(band, levels[-1])) for band in range(32)}
+    counted = ringtable.counted_bands(truth)
+    assert set(counted) | {0, 31} <= set(curves) and len(curves) < 32
+    assert ringtable.overlap_of({band: (min(curve), max(curve)) for band, curve in curves.items()}) \
+        == pytest.approx(ringtable.overlap_min(*map(np.array, zip(*truth.values()))))
+    # the prediction from the end bands alone misses some of them
+    low, high = ring.predicted_ends({0: truth[0], 31: truth[31]})
+    predicted = ringtable.counted_bands({band: (low[band], high[band]) for band in range(32)})
+    assert set(counted) - set(predicted)
+    assert len({run["band"] for run in bench.ran}) == len(bench.ran) - 2
+
+
+def test_measure_runs_every_level_in_the_fine_bands_alone(tmp_path):
+    bench = FakeBench(tmp_path, bowed)
+    levels = ring.levels_for(0.7, 7)
+    curves, runs = ring.measure(bench, levels, list(range(32)), fine=lambda ends: {4, 5, 6})
+    assert sorted(curves) == list(range(32))
+    every = sorted(band for band, run in runs.items() if len(run["levels"]) == 7)
+    assert every == [0, 4, 5, 6, 31]
+    assert all(run["levels"] == [levels[0], levels[-1]] for band, run in runs.items()
+               if band not in every)
+    # the wide step waits for the longest time constant down to 1 mV
+    wide = runs[10]
+    share = 10 / 31
+    period = ring.SWEEP_MARGIN * ((1 - share) / bowed(0, levels[-1]) + share / bowed(31, levels[-1]))
+    wait = wide["edges"][2] - wide["edges"][1] - 2 * period
+    assert wait == pytest.approx(ring.SETTLE_MARGIN * 0.1e-9 * np.log(0.4 / 1e-3), rel=1e-6)
+
+
+def test_tuning_table_keeps_every_level_of_the_bands_asked(tmp_path, monkeypatch):
+    bench = FakeBench(tmp_path, bowed)
+    monkeypatch.setattr(ring, "Bench", lambda *arguments: bench)
+    rows = ring.tuning_table(tmp_path, "header.spice", "cells.spice", 0.7, points=3, bands=[3, 9])
+    assert [row[0] for row in rows] == [3, 3, 3, 9, 9, 9]
+    assert rows[4][1] == pytest.approx(0.35) and rows[4][2] == pytest.approx(bowed(9, 0.35))
+
+
+def test_sparse_table_reads_in_the_logic_tables_and_the_plot(tmp_path):
+    levels = ring.levels_for(0.7, 7)
+    rows = [(band, level, bowed(band, level)) for band in range(32)
+            for level in (levels if band in (0, 4, 31) else [levels[0], levels[-1]])]
+    path = tmp_path / "ring_tuning.csv"
+    ring.write_table(path, rows, "tt", "bands 1 to 3 and 5 to 30 at the window ends alone")
+    assert path.read_text().startswith("# generated by benches/ring.py at tt (schematic), bands")
+    assert len(tables.read_source(path, "tt")) == 3 * 7 + 29 * 2
+    with pytest.raises(ValueError, match="not at ss_hot"):
+        tables.read_source(path, "ss_hot")
+    curves = plot_ring.read_table(path)
+    assert len(curves[4]) == 7 and len(curves[5]) == 2
