@@ -125,7 +125,10 @@ The ring's vctrl input is the gates of the eight tune feet. Its capacitance is t
 time constant of vctrl after each level step of the testbench (10 kohm times rspread into the 5 fF
 vctrl wire and the ring), fitted while vctrl closes from 50 % to 10 % of the step, so it includes
 the swing of the foot nodes. It grows with vctrl, from about 2 fF at the bottom of the window to
-the largest values below at the top, and it does not depend on the band.
+the largest values below at the top, and it does not depend on the band. The bench takes the
+largest over the runs through every level. In the run of commit 0725a63 at tt, which took every
+band through every level, the time constant of the top step lay between 102.0 and 103.6 ps in the
+32 bands, so the largest over five bands reads up to 0.04 fF below the largest over all 32.
 
 C3 in circuits/lpf.sp is 7.5 fF times cspread. With the ring's vctrl capacitance at its largest
 and the 5 fF vctrl wire, the third section of the filter then stays within C2/3 at every corner
@@ -184,18 +187,33 @@ rspread with the 5 fF vctrl wire, the band bits through 10 kohm with their 3 fF,
 kit INVx2 fed with 20 ps edges. Every run starts from ``.ic`` with the ring already running.
 
 Each band is one transient in which vctrl steps through seven evenly spaced levels from 0.15 V to
-vdd - 0.15 V. The frequency of a level is the inverse of the last full period of the buffered
-sampler tap (s_p - s_n) in that level, and vctrl must stay within 1 mV of the level over that
-period, otherwise the run fails. The ring follows vctrl within a period, so the time spent at a
-level is set by the vctrl time constant (60 to 113 ps over the corners).
+vdd - 0.15 V, or through the two window ends alone. The frequency of a level is the inverse of the
+last full period of the buffered sampler tap (s_p - s_n) in that level, and vctrl must stay within
+1 mV of the level over that period, otherwise the run fails. The ring follows vctrl within a
+period, so the time spent at a level is set by the vctrl time constant (60 to 113 ps over the
+corners).
 
 Bands 0 and 31 run first, at the lowest level alone and then through the staircase with long
-levels. They give the settling time of vctrl after each step and the fastest period at the corner.
-The other bands take their level times from the end bands' periods, interpolated in 1/f. The time
-step is at most a 55th of the expected period and a 25th of the fastest period at the corner,
-because a coarser step at ff_cold scattered the slow bands by 0.3 %. The runs with doubled wire
-loads measure each band at the two window ends only, which is all that their rows need, and print
-no fine-tuning figures.
+levels. They give the settling time of vctrl after each step, its longest time constant and the
+fastest period at the corner. The other bands take their level times from the end bands' periods,
+interpolated in 1/f. A step across the whole window is given the longest time constant down to
+1 mV. The time step is at most a 55th of the expected period and a 25th of the fastest period at
+the corner (3.9 ps at ff_cold), because the error follows the step. Run by hand with the bench's
+deck, band 31 at ff_cold read 0.06 % slow with the 3.9 ps step, 0.1 % with 5 ps and 0.2 % with
+6.8 ps (a 50th of its period, where it also scattered by 0.3 % from period to period), against a
+1.7 ps step. Band 0 at tt read 0.25 % slow with a 50th of its period (2.4 ps) against 0.6 ps, so
+the fast bands of the tables, with about 2 ps, read about 0.1 % slow.
+
+The rows need every band at the two window ends alone. With nominal wire loads the bench runs
+bands 0 and 31 and the three bands around the one that the end bands predict to hold 5.0 GHz
+through all seven levels, for the fine-tuning figures, the segment slopes and the vctrl
+capacitance, and every other band at the window ends. If the band that holds 5.0 GHz was not
+among them, it runs again through every level. With ``RING_FULL_TABLE=1`` in the environment
+every band runs through every level, and the tables and plots of this document need it. The runs
+with doubled wire loads run only bands 0 and 31 and the bands of the pairs that the overlap counts
+(a pair counts when either band reaches into 2.5 to 5.0 GHz), at the window ends: first those
+predicted from bands 0 and 31, then any neighbour that the measured bands show to be needed. They
+print no fine-tuning figures, and their table leaves the other bands out.
 
 An earlier run of the same circuit with longer level times, made while the bench was written,
 agrees with the committed tables within 0.1 % at tt and ss_hot and within 0.2 % at ff_cold above
@@ -292,6 +310,70 @@ The tightest ends are the lowest frequency at ff_cold (2.313 GHz against at most
 highest frequency at ss_hot with doubled wire loads (5.707 GHz against at least 5.0 GHz). The
 slope at 5.0 GHz is read from the segment that holds 5.0 GHz in that band.
 
+CPU time
+--------
+
+The bench of commit 0725a63 ran every band through every level with nominal wire loads and every
+band at the window ends with doubled ones. At tt it took 613 CPU s and 253 s with doubled wire
+loads, in a run made while every other bench ran at tt on the same machine. The bench of commit
+17580a7, which runs only what the rows need, took 255 and 177 s at tt and 303 and 180 s at
+ff_cold (``signoff sim -j 1 signoff/jasfab.toml ring --corner tt`` and ``--corner ff_cold``, one
+bench at a time on a shared machine, schematic).
+
+.. list-table:: Ring bench of commit 17580a7 against the tables above
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Lowest frequency (GHz)
+     - 1.4107
+     - 2.3133
+   * - Highest frequency (GHz)
+     - 8.2071
+     - 10.2422
+   * - Least overlap (%)
+     - 131.01
+     - 247.99
+   * - Band holding 5.0 GHz, vctrl there (V)
+     - 4, 0.3118
+     - 11, 0.3665
+   * - Slope at 5.0 GHz (GHz/V)
+     - 4.661
+     - 4.826
+   * - Sampler tap slope near 5.0 GHz (V/rad)
+     - 0.604
+     - 0.882
+   * - Largest vctrl capacitance of the ring (fF)
+     - 5.319
+     - 6.798
+   * - Ring and tap buffer power (mW)
+     - 0.370
+     - 0.582
+   * - Kick start, 0.3 and 4 ns (GHz)
+     - 1.4112, 1.4112
+     - 2.3127, 2.3127
+   * - Lowest frequency, wire loads doubled (GHz)
+     - 1.4059
+     - 2.3036
+   * - Highest frequency, wire loads doubled (GHz)
+     - 7.5637
+     - 9.5626
+   * - Least overlap, wire loads doubled (%)
+     - 123.71
+     - 203.82
+   * - Largest vctrl capacitance, wire loads doubled (fF)
+     - 5.031
+     - 6.428
+
+Against the run of commit 0725a63 at tt every figure is the same to the printed digit except the
+vctrl capacitance (5.357 fF there, see Load on vctrl) and the least overlap with doubled wire
+loads (123.89 % there). The same run of band 3 in another deck read 0.01 % apart, which moves the
+overlap by about 0.2 % of a band step, so that is its resolution. At ff_cold the overlap (248.2 %
+in the run of commit 0fa3198) reads lower because bands 7 and 8 now reach the top of the window
+a few nanoseconds earlier, while the off bank nodes still settle, and read 0.05 % and 0.04 %
+faster there than in doc/ring_tuning_ff_cold.csv.
+
 The ring bench was also run once outside CI at two crossings of the corners, with
 ``signoff sim -j 1 signoff/jasfab.toml ring --corner ss_hot --at temp=-40`` and
 ``--corner ff_cold --at temp=125 --at vdd=0.665`` at commit 84476e5. Every ring row held. The
@@ -327,6 +409,8 @@ results (every ring row met at all four) are in the Crossings document.
    :alt: Ring tuning at tt, 32 bands, measured points
 
 The tables behind the plot are doc/ring_tuning_tt.csv, doc/ring_tuning_ss_hot.csv and
-doc/ring_tuning_ff_cold.csv, each generated by the bench at its corner, with ring_tuning_ss_hot.png
-and ring_tuning_ff_cold.png beside them. The ring's impulse sensitivity and its noise have not
+doc/ring_tuning_ff_cold.csv, each generated by the bench at its corner with every band through
+every level (``RING_FULL_TABLE=1``), with ring_tuning_ss_hot.png and ring_tuning_ff_cold.png beside
+them. A table of a run without it holds seven points in five bands and the window ends in the
+others, and the plot then marks the bands with two points. The ring's impulse sensitivity and its noise have not
 been simulated, so its power was not sized from them.
