@@ -257,3 +257,53 @@ def test_step_is_a_fiftieth_of_the_period_under_the_ceiling():
     assert spur.step_for(2e-10, 4e-12) == pytest.approx(4e-12)
     assert spur.step_for(4e-10, 4e-12) == pytest.approx(4e-12)
     assert spur.step_for(1e-10, 4e-12) == pytest.approx(2e-12)
+
+
+# time points in the detector windows
+
+def first_cycle_record(smp=(1.05e-9, 1.16e-9), pump=(1.46e-9, 1.56e-9)):
+    time = np.arange(0, 2.3e-9, 1e-12)
+    ref = np.where(time > 1.03e-9, 0.7, 0.0)
+    return {"time": time, "v(ref)": ref,
+            "v(smp)": np.where((time > smp[0]) & (time < smp[1]), 0.7, 0.0),
+            "v(pump)": np.where((time > pump[0]) & (time < pump[1]), 0.7, 0.0)}
+
+
+def test_detector_windows_cover_smp_and_pump():
+    windows = spur.detector_windows(first_cycle_record(), 0.7, margins=(30e-12, 40e-12))
+    assert np.array(windows) == pytest.approx(np.array(
+        [(1.02e-9, 1.2e-9), (1.43e-9, 1.6e-9)]), abs=2e-12)
+    late = spur.detector_windows(first_cycle_record(pump=(1.66e-9, 1.76e-9)), 0.7)
+    assert late[1][0] == pytest.approx(1.66e-9 - spur.TIMING_MARGINS[0], abs=2e-12)
+
+
+def test_detector_windows_need_the_pulses():
+    record = first_cycle_record()
+    record["v(pump)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError):
+        spur.detector_windows(record, 0.7)
+
+
+def test_timing_points_known_answer():
+    windows = [(1.0e-9, 1.1e-9), (1.4e-9, 1.45e-9)]
+    points = np.array(spur.timing_points(windows, 6e-9, gap=10e-12))
+    assert points.size == 2 * (10 + 5)
+    assert points[:10] == pytest.approx(1.0e-9 + 10e-12 * np.arange(10), abs=1e-16)
+    assert points[15:25] == pytest.approx(5.0e-9 + 10e-12 * np.arange(10), abs=1e-16)
+    assert np.all(np.diff(points) > 0)
+    # a run that stops in the first window gets the points before its stop alone
+    assert max(spur.timing_points(windows, 1.05e-9, gap=10e-12)) < 1.05e-9
+
+
+@pytest.mark.parametrize("windows", [[(1.1e-9, 1.0e-9)], [(1.0e-9, 1.3e-9), (1.2e-9, 1.4e-9)]])
+def test_timing_points_reject_bad_windows(windows):
+    with pytest.raises(ValueError):
+        spur.timing_points(windows, 6e-9)
+
+
+def test_timing_source_is_a_pwl_on_its_own_node():
+    lines = spur.timing_source([1.0e-9, 1.002e-9, 1.004e-9])
+    assert lines[1].startswith("Vtiming timing 0 pwl(0 0")
+    assert lines[-1] == "Rtiming timing 0 1k"
+    body = " ".join(line.lstrip("+ ") for line in lines[2:-2]).split()
+    assert [float(value) for value in body[0::2]] == pytest.approx([1.0e-9, 1.002e-9, 1.004e-9])
