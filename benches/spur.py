@@ -43,14 +43,6 @@ BALANCE_STEPS = (6e-12, 16e-12)
 DETECTOR_SLOPE = {"tt": {2.5e9: 2.25e3, 5.0e9: 2.35e3}, "ss_hot": {2.5e9: 1.05e3, 5.0e9: 1.3e3},
                   "ff_cold": {2.5e9: 3.9e3, 5.0e9: 3.8e3}}
 REFINE_SHARE = 0.1
-# Time points every 2 ps (ngspice then steps about 0.5 ps) while smp or pump is high, from 30 ps
-# before each window to 40 ps after it. At the bench's 4 ps step the sampler's 3 ps tracking
-# constant and the pump window are not resolved: at tt, 2.5 GHz at 0.55 V, the worst sideband read
-# -83.4 dBc at 4 ps, -85.9 at 2 ps and -86.7 at 1 ps, and -87.7, -87.9 and -87.9 dBc with points
-# every 2, 1 and 0.5 ps in the windows, and a held run at that offset gave -0.01, 2.84 and 3.38 nA
-# at 4 ps, 1 ps and 4 ps with the points.
-TIMING_GAP = 2e-12
-TIMING_MARGINS = (30e-12, 40e-12)
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
 KVCO_SPAN = 0.03
@@ -216,38 +208,6 @@ def control(name, runs, ceiling):
     return lines + [".endc", ".end"]
 
 
-def detector_windows(data, vdd, margins=TIMING_MARGINS):
-    """Spans around smp and the pump window of the first reference cycle, in s."""
-    _, smp_rise, sample, pump_rise, pump_fall = sspd.first_cycle(data, vdd)
-    before, after = margins
-    return [(smp_rise - before, sample + after), (pump_rise - before, pump_fall + after)]
-
-
-def timing_points(windows, stop, gap=TIMING_GAP, period=TREF):
-    """Times every gap across each window, repeated every period up to stop."""
-    points = []
-    for cycle in range(int(np.ceil(stop / period)) + 1):
-        for first, last in windows:
-            if not first < last:
-                raise ValueError(f"timing window {first:.4g} to {last:.4g} s is empty")
-            count = int(np.floor((last - first) / gap + 1e-6))
-            points += [time for time in first + gap * np.arange(count) + cycle * period
-                       if 0 < time < stop]
-    points = sorted(points)
-    if np.any(np.diff(points) <= 0):
-        raise ValueError("timing windows overlap")
-    return points
-
-
-def timing_source(points):
-    """A PWL source on a node of its own, whose corners set ngspice's time points."""
-    values = [f"{time:.6e} {1e-3 * (index % 2):g}" for index, time in enumerate(points)]
-    lines = ["* time points for the simulator alone, on a node that reaches no block",
-             "Vtiming timing 0 pwl(0 0"]
-    lines += ["+ " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
-    return lines + ["+ )", "Rtiming timing 0 1k"]
-
-
 def simulate(setup, decks):
     """Run lock.sp decks two at a time; decks maps a name to its list of runs."""
     folder = setup["folder"]
@@ -256,10 +216,7 @@ def simulate(setup, decks):
         for stale in folder.glob(f"{name}_*.txt"):
             stale.unlink()
         lines = [f"spur {name}", f".include {setup['header']}", f".include {setup['netlist']}",
-                 f".include {DECK}", ".option method=trap"]
-        if setup.get("windows"):
-            lines += timing_source(timing_points(setup["windows"], max(run["stop"] for run in runs)))
-        lines += control(name, runs, setup["ceiling"])
+                 f".include {DECK}", ".option method=trap"] + control(name, runs, setup["ceiling"])
         deck = folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         ngspice_run.run(deck, folder / f"{name}.log")
@@ -316,7 +273,6 @@ def balance(setup, ends):
     current.
     """
     vdd = setup["vdd"]
-    setup["windows"] = None
     first = simulate(setup, {f"locate{index}": [held_run(1 / target, 0.0, ends[0])]
                              for index, target in enumerate(TARGETS)})
     bases, stops = {}, {}
@@ -324,10 +280,6 @@ def balance(setup, ends):
         data = first[f"locate{index}"][0]
         bases[target] = float(np.mod(sample_error(data, vdd), 1 / target))
         stops[target] = held_stop(data, vdd)
-    setup["windows"] = detector_windows(first["locate0"][0], vdd)
-    print("time points every {:g} ps in ".format(TIMING_GAP * 1e12)
-          + " and ".join(f"{first * 1e9:.3f} to {last * 1e9:.3f} ns" for first, last in setup["windows"])
-          + " and a reference period later", file=sys.stderr)
     keys = [(target, end) for target in TARGETS for end in ends]
     points = {key: [] for key in keys}
 
