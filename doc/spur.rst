@@ -236,6 +236,15 @@ about 290 transistors (ngspice's rusage in ff_cold lock decks of the bench run b
 below 100 s would need a shorter lock run, which the settled measured cycle does not allow, or a
 larger step, which aborts at 2.5 GHz.
 
+In a run of commit 0725a63 made while every other bench ran at tt, the bench took 261 CPU s at tt
+(ring runs 37 s, balance runs 97 s, lock runs 126 s) and 276 s with wscale = 2, and in a run of
+its own at ff_cold 341 and 298 s. No run of the bench can be left out or shortened without moving
+its figures: the four cases are needed for the worst, a lock run needs its settling cycle and its
+window, the balance needs its secant, the step is held by the stand-in's kit inverter at 2.5 GHz
+and by the 50th of the period at 5.0 GHz, and even then it is too coarse for the detector (see
+Known limits). Kvco is the difference of two frequencies 1.3 % apart or less, so its ring runs
+keep their finer step.
+
 The figures depend on the load of the shared machine (a load average of 6 to 8 on its 8 cores
 during these runs). The bench was also run once at tt outside signoff, with the header and
 netlist of the run above and a corner name missing from the bench's tables, so that it probed
@@ -308,6 +317,23 @@ settling. The drift is removed before the harmonics are taken, but the ripple ri
 the distance from the balance (an error of 14 ps tripled it at tt), and a move of 0.3 ps changed
 a small ripple by a factor of 2.6 (tt, 2.5 GHz at 0.15 V), so each figure carries that
 uncertainty.
+
+The figures are not converged in the time step. Lock and held runs of lock.sp were run by hand at
+tt with the header and netlist of a bench run of commit 0725a63, at the balance offsets that it
+found. For 2.5 GHz at 0.55 V the worst sideband read -83.4 dBc with the bench's 4 ps step, -85.9
+dBc with 2 ps and -86.7 dBc with 1 ps. With time points every 2 ps while smp and pump are high
+(ngspice then steps about 0.5 ps there) it read -87.7 dBc with 4 ps elsewhere and -86.9 dBc with
+2 ps elsewhere, and points every 1 and 0.5 ps changed it by less than 0.2 dB. For 5.0 GHz at
+0.15 V it read -85.9 dBc with 4 ps, -84.4 dBc with 2 ps and -84.1 dBc with the points and 4 ps
+elsewhere. A held run at the offset of the first case gave -0.01 nA with 4 ps, 2.84 nA with 1 ps
+and 3.32 nA with the points, so the balance itself moves by about 1 ps. The sampler tracks the tap
+with a time constant of about 3 ps (sspd_ron_ch), which a 4 ps step does not resolve. A coarser
+step is not possible: 6 ps stopped at 2.5 GHz (5.5 ns into a lock run at tt) and 8 ps at 5.0 GHz,
+both with a time step too small at the stand-in's kit inverter, and gear integration at 4 ps read
+-80.9 dBc for the first case. With the points in every balance and lock run, the whole bench read
+-82.20 dBc at tt and -76.57 dBc with wscale = 2 (-83.35 and -76.78 dBc without), in 365 and 385
+CPU s against 261 and 276 s (commit aa36e24, taken out again by the next commit). Each figure
+above can thus be off by a few dB, which leaves every row met by more than 30 dB.
 
 The pump runs at the middle trim code alone. Kvco and the ring's vctrl capacitance come from the
 ring bench's deck (the ring with its four tap buffers, the 5 fF vctrl wire and 10 kohm times
