@@ -424,15 +424,24 @@ def environment():
         sys.exit(f"ring bench needs the signoff environment: {exc}")
 
 
+def full_table(environ):
+    """True when the environment asks for every band through every level."""
+    value = environ.get(FULL_TABLE, "0")
+    if value not in ("0", "1"):
+        raise ValueError(f"{FULL_TABLE} must be 0 or 1, got {value!r}")
+    return value == "1"
+
+
 def main():
     header, netlist, folder, vdd, corner, wscale, rspread = environment()
     bench = Bench(folder, header, netlist, vdd)
     points = POINTS if wscale == 1 else 2
     levels = levels_for(vdd, points)
     last = BANDS - 1
-    full = os.environ.get(FULL_TABLE, "0")
-    if full not in ("0", "1"):
-        sys.exit(f"ring bench: {FULL_TABLE} must be 0 or 1, got {full!r}")
+    try:
+        full = full_table(os.environ)
+    except ValueError as exc:
+        sys.exit(f"ring bench: {exc}")
 
     # power at band 0 and vdd/2, kick from the latch in band 31 at the low end
     shortest, longest = END_PERIODS[0]
@@ -453,7 +462,7 @@ def main():
                             "kickwidth": width, "latched": 1}}
                 for name, level, width in runs]
 
-    fine = None if full == "1" or points == 2 else near_target
+    fine = None if full or points == 2 else near_target
     curves, runs = measure(bench, levels, list(range(BANDS)), [power_run], kick_runs, fine,
                            reach=wscale != 1)
     if fine:

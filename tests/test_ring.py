@@ -451,3 +451,15 @@ def test_sparse_table_reads_in_the_logic_tables_and_the_plot(tmp_path):
         tables.read_source(path, "ss_hot")
     curves = plot_ring.read_table(path)
     assert len(curves[4]) == 7 and len(curves[5]) == 2
+
+
+@pytest.mark.parametrize("environ, full", [({}, False), ({"RING_FULL_TABLE": "0"}, False),
+                                           ({"RING_FULL_TABLE": "1"}, True)])
+def test_full_table_from_the_environment(environ, full):
+    assert ring.full_table(environ) is full
+
+
+@pytest.mark.parametrize("value", ["yes", "", "2"])
+def test_full_table_rejects_other_values(value):
+    with pytest.raises(ValueError):
+        ring.full_table({"RING_FULL_TABLE": value})
