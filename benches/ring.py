@@ -10,8 +10,8 @@ Each band is one transient in which vctrl steps through seven levels from
 until vctrl has settled and then for two more periods, and its frequency is
 taken from the last full period of the buffered sampler tap (v(s_p) -
 v(s_n)), over which vctrl must stay within 1 mV of the level. The first level
-is held at least 1.5 ns, because the bank nodes of switched-off bits settle
-for about a nanosecond after the start.
+is held at least 0.6 ns, because the bank nodes of switched-off bits settle
+for about half a nanosecond after the start.
 
 The rows need each band at the window ends alone. With nominal wire loads the
 end bands and the three bands around the one predicted to hold 5 GHz run
@@ -64,9 +64,9 @@ VCTRL_MARGIN = 0.15
 VCTRL_TOLERANCE = 1e-3
 MEASURE_PERIODS = 1
 START_PERIODS = 1
-# The bank nodes of switched-off bits float and take about a nanosecond after the start to
-# settle, which moved the fast bands by up to 1 %. The first level is held at least this long.
-START_TIME = 1.5e-9
+# The bank nodes of switched-off bits start at their stage output (ring_tuning.sp) and then settle
+# in about half a nanosecond, against 10 ns from 0 V. The first level is held at least this long.
+START_TIME = 0.6e-9
 STEPS_PER_PERIOD = 55
 FULL_TABLE = "RING_FULL_TABLE"
 TARGET = 5.0e9

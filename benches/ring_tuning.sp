@@ -62,6 +62,27 @@ Cstated_x_n x_n 0 {2f*wscale}
 + v(b4)={vdd*bit4} v(p1)={vdd} v(n1)={vdd*latched} v(p2)=0 v(n2)={vdd*(1-latched)}
 + v(p3)={vdd} v(n3)={vdd*latched} v(p4)=0 v(n4)={vdd*(1-latched)}
 
+* bank nodes of switched-off bits start at their stage output, on which they ride once settled;
+* from 0 V they take about 10 ns to settle and the fast bands read 0.1 % fast meanwhile
+.ic v(xring.xstage1.bank_p0)={vdd*(1-bit0)} v(xring.xstage1.bank_p1)={vdd*(1-bit1)}
++ v(xring.xstage1.bank_p2)={vdd*(1-bit2)} v(xring.xstage1.bank_p3)={vdd*(1-bit3)}
++ v(xring.xstage1.bank_p4)={vdd*(1-bit4)}
+.ic v(xring.xstage3.bank_p0)={vdd*(1-bit0)} v(xring.xstage3.bank_p1)={vdd*(1-bit1)}
++ v(xring.xstage3.bank_p2)={vdd*(1-bit2)} v(xring.xstage3.bank_p3)={vdd*(1-bit3)}
++ v(xring.xstage3.bank_p4)={vdd*(1-bit4)}
+.ic v(xring.xstage1.bank_n0)={vdd*latched*(1-bit0)} v(xring.xstage1.bank_n1)={vdd*latched*(1-bit1)}
++ v(xring.xstage1.bank_n2)={vdd*latched*(1-bit2)} v(xring.xstage1.bank_n3)={vdd*latched*(1-bit3)}
++ v(xring.xstage1.bank_n4)={vdd*latched*(1-bit4)}
+.ic v(xring.xstage3.bank_n0)={vdd*latched*(1-bit0)} v(xring.xstage3.bank_n1)={vdd*latched*(1-bit1)}
++ v(xring.xstage3.bank_n2)={vdd*latched*(1-bit2)} v(xring.xstage3.bank_n3)={vdd*latched*(1-bit3)}
++ v(xring.xstage3.bank_n4)={vdd*latched*(1-bit4)}
+.ic v(xring.xstage2.bank_n0)={vdd*(1-latched)*(1-bit0)} v(xring.xstage2.bank_n1)={vdd*(1-latched)*(1-bit1)}
++ v(xring.xstage2.bank_n2)={vdd*(1-latched)*(1-bit2)} v(xring.xstage2.bank_n3)={vdd*(1-latched)*(1-bit3)}
++ v(xring.xstage2.bank_n4)={vdd*(1-latched)*(1-bit4)}
+.ic v(xring.xstage4.bank_n0)={vdd*(1-latched)*(1-bit0)} v(xring.xstage4.bank_n1)={vdd*(1-latched)*(1-bit1)}
++ v(xring.xstage4.bank_n2)={vdd*(1-latched)*(1-bit2)} v(xring.xstage4.bank_n3)={vdd*(1-latched)*(1-bit3)}
++ v(xring.xstage4.bank_n4)={vdd*(1-latched)*(1-bit4)}
+
 .control
 tran 4p 3n 0 4p uic
 wrdata ring_tuning.txt v(s_p) v(s_n) v(vctrl)

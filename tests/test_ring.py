@@ -463,3 +463,17 @@ def test_full_table_from_the_environment(environ, full):
 def test_full_table_rejects_other_values(value):
     with pytest.raises(ValueError):
         ring.full_table({"RING_FULL_TABLE": value})
+
+
+def test_off_bank_nodes_start_at_their_stage_output():
+    text = ring.deck_text("header.spice", "cells.spice", [], "ring test")
+    logical = text.replace("\n+", " ")
+    starts = {"p1": "{vdd}", "n1": "{vdd*latched}", "p3": "{vdd}", "n3": "{vdd*latched}",
+              "n2": "{vdd*(1-latched)}", "n4": "{vdd*(1-latched)}"}
+    for output, start in starts.items():
+        assert f"v({output})={start}" in logical
+        for bit in range(5):
+            node = f"v(xring.xstage{output[1]}.bank_{output[0]}{bit})"
+            assert f"{node}={start[:-1]}*(1-bit{bit})}}" in logical
+    # outputs that start low leave their bank nodes at 0 V, as uic does
+    assert "xstage2.bank_p" not in logical and "xstage4.bank_p" not in logical
