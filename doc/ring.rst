@@ -186,6 +186,12 @@ buffer whose outputs carry the 2 fF tap nets. vctrl comes from a source through 
 rspread with the 5 fF vctrl wire, the band bits through 10 kohm with their 3 fF, and kick from a
 kit INVx2 fed with 20 ps edges. Every run starts from ``.ic`` with the ring already running.
 
+The bank nodes of switched-off bits start at the voltage of their stage output, on which they
+ride once settled. From 0 V they took about 10 ns to settle: band 0 at tt and 0.15 V read
+6.599 GHz 1.5 ns after the start, 6.595 GHz after 3 ns and 6.594 GHz after 7.5 ns, while started at
+their output it reads 6.592 GHz from 0.6 ns on (runs of the bench's deck by hand). The first level
+of every band run is held at least 0.6 ns.
+
 Each band is one transient in which vctrl steps through seven evenly spaced levels from 0.15 V to
 vdd - 0.15 V, or through the two window ends alone. The frequency of a level is the inverse of the
 last full period of the buffered sampler tap (s_p - s_n) in that level, and vctrl must stay within
@@ -314,13 +320,15 @@ CPU time
 --------
 
 The bench of commit 0725a63 ran every band through every level with nominal wire loads and every
-band at the window ends with doubled ones. At tt it took 613 CPU s and 253 s with doubled wire
-loads, in a run made while every other bench ran at tt on the same machine. The bench of commit
-17580a7, which runs only what the rows need, took 255 and 177 s at tt and 303 and 180 s at
-ff_cold (``signoff sim -j 1 signoff/jasfab.toml ring --corner tt`` and ``--corner ff_cold``, one
-bench at a time on a shared machine, schematic).
+band at the window ends with doubled ones, and started the off bank nodes at 0 V. At tt it took
+613 CPU s and 253 s with doubled wire loads (86869 and 38034 time points), in a run made while
+every other bench ran at tt on the same machine. The bench of commit ec59189, which runs only what
+the rows need and holds the first level 0.6 ns, took the CPU and time points below
+(``signoff sim -j 1 signoff/jasfab.toml ring --corner CORNER``, one bench at a time while other
+simulations shared the machine, schematic). Its time points are 47 % and 59 % of those of commit
+0725a63 at tt, which is the fairer comparison, because the machine was less loaded.
 
-.. list-table:: Ring bench of commit 17580a7 against the tables above
+.. list-table:: Ring bench of commit ec59189
    :header-rows: 1
 
    * - Figure
@@ -328,51 +336,58 @@ bench at a time on a shared machine, schematic).
      - ff_cold
    * - Lowest frequency (GHz)
      - 1.4107
-     - 2.3133
+     - 2.3134
    * - Highest frequency (GHz)
-     - 8.2071
-     - 10.2422
+     - 8.2054
+     - 10.241
    * - Least overlap (%)
-     - 131.01
-     - 247.99
+     - 132.14
+     - 246.24
    * - Band holding 5.0 GHz, vctrl there (V)
-     - 4, 0.3118
+     - 4, 0.3123
      - 11, 0.3665
    * - Slope at 5.0 GHz (GHz/V)
-     - 4.661
-     - 4.826
+     - 4.645
+     - 4.889
    * - Sampler tap slope near 5.0 GHz (V/rad)
      - 0.604
      - 0.882
    * - Largest vctrl capacitance of the ring (fF)
-     - 5.319
-     - 6.798
+     - 5.313
+     - 6.803
    * - Ring and tap buffer power (mW)
-     - 0.370
+     - 0.371
      - 0.582
    * - Kick start, 0.3 and 4 ns (GHz)
      - 1.4112, 1.4112
      - 2.3127, 2.3127
+   * - CPU (s), time points
+     - 240, 40411
+     - 266, 40625
    * - Lowest frequency, wire loads doubled (GHz)
-     - 1.4059
-     - 2.3036
+     - 1.4058
+     - 2.3038
    * - Highest frequency, wire loads doubled (GHz)
-     - 7.5637
-     - 9.5626
+     - 7.5611
+     - 9.5619
    * - Least overlap, wire loads doubled (%)
-     - 123.71
-     - 203.82
+     - 124.44
+     - 204.72
    * - Largest vctrl capacitance, wire loads doubled (fF)
      - 5.031
-     - 6.428
+     - 6.431
+   * - CPU (s), time points, wire loads doubled
+     - 88, 22520
+     - 109, 26957
 
-Against the run of commit 0725a63 at tt every figure is the same to the printed digit except the
-vctrl capacitance (5.357 fF there, see Load on vctrl) and the least overlap with doubled wire
-loads (123.89 % there). The same run of band 3 in another deck read 0.01 % apart, which moves the
-overlap by about 0.2 % of a band step, so that is its resolution. At ff_cold the overlap (248.2 %
-in the run of commit 0fa3198) reads lower because bands 7 and 8 now reach the top of the window
-a few nanoseconds earlier, while the off bank nodes still settle, and read 0.05 % and 0.04 %
-faster there than in doc/ring_tuning_ff_cold.csv.
+The highest frequencies read 0.01 to 0.03 % lower and the least overlaps move by up to 2 % of a
+band step against the tables above, because the bands no longer run with their off bank nodes
+still settling. The segment slopes move by up to 0.13 GHz/V, the numerical accuracy of a single
+period at ff_cold. With the bank nodes started at 0 V and every band through every level, the same
+bench of commit 17580a7 gave the figures of commit 0725a63 at tt to the printed digit, except the
+vctrl capacitance (5.319 against 5.357 fF, see Load on vctrl) and the least overlap with doubled
+wire loads (123.71 against 123.89 %). The same run of band 3 in another deck read 0.01 % apart,
+which moves the overlap by about 0.2 % of a band step.
 
 The ring bench was also run once outside CI at two crossings of the corners, with
 ``signoff sim -j 1 signoff/jasfab.toml ring --corner ss_hot --at temp=-40`` and
