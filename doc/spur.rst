@@ -70,8 +70,9 @@ Procedure
 
 **Ring gain.** The search starts from the bands that earlier runs of the bench found nearest
 each target at that corner and wire load, listed in the bench. A band runs from 30 mV below the
-window end to 30 mV above it, after the 1.5 ns hold of the ring bench that lets the bank nodes
-settle, and the frequency is read over two periods at each level. Kvco is the slope between the
+window end to 30 mV above it in the ring bench's deck, with the bank nodes of switched-off bits
+started at their stage output and the 0.6 ns hold of the ring bench, and the frequency is read
+over two periods at each level. Kvco is the slope between the
 two levels, and the frequency at the window end is their mean. The mean band step (in period) at
 a window end follows from the two bands measured there. The band is kept when its frequency lies
 within half a band step of the target. Otherwise the band that many whole steps nearer runs, and
@@ -235,6 +236,16 @@ point takes three to four Newton iterations of about 2 ms, nearly all of it in t
 about 290 transistors (ngspice's rusage in ff_cold lock decks of the bench run by hand). Going
 below 100 s would need a shorter lock run, which the settled measured cycle does not allow, or a
 larger step, which aborts at 2.5 GHz.
+
+Since commit ec59189 the ring runs start the off bank nodes at their stage output and hold the
+first level 0.6 ns instead of 1.5 ns. Before, the bank nodes still settled between the two levels
+and the frequency drifted down by a few hundredths of a percent meanwhile, against a step of 0.6 to
+1.3 %. At tt the ring runs then took 27 CPU s against 37 s, and Kvco moved by 0.3 to 6.6 % (5.0
+GHz at 0.15 V, 0.499 to 0.532 GHz/V). The worst case read -83.30 dBc (Kvco 0.556 GHz/V) against
+-83.35 dBc and -76.69 dBc with wscale = 2 (1.119 GHz/V) against -76.78 dBc, with the same balance
+and ripple, in 209 and 215 CPU s (``signoff sim -j 1 signoff/jasfab.toml spur --corner tt`` at
+commit ec59189, on a less loaded machine than the run below, so that the balance and lock runs,
+the same as there, took 92 and 90 s against 97 and 126 s).
 
 In a run of commit 0725a63 made while every other bench ran at tt, the bench took 261 CPU s at tt
 (ring runs 37 s, balance runs 97 s, lock runs 126 s) and 276 s with wscale = 2, and in a run of
