@@ -324,8 +324,8 @@ band at the window ends with doubled ones, and started the off bank nodes at 0 V
 613 CPU s and 253 s with doubled wire loads (86869 and 38034 time points), in a run made while
 every other bench ran at tt on the same machine. The bench of commit ec59189, which runs only what
 the rows need and holds the first level 0.6 ns, took the CPU and time points below
-(``signoff sim -j 1 signoff/jasfab.toml ring --corner CORNER``, one bench at a time while other
-simulations shared the machine, schematic). Its time points are 47 % and 59 % of those of commit
+(``signoff sim -j 1 signoff/jasfab.toml ring --corner CORNER`` at each corner, one bench at a
+time while other simulations shared the machine, schematic). Its time points are 47 % and 59 % of those of commit
 0725a63 at tt, which is the fairer comparison, because the machine was less loaded.
 
 .. list-table:: Ring bench of commit ec59189
@@ -333,54 +333,70 @@ simulations shared the machine, schematic). Its time points are 47 % and 59 % of
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
    * - Lowest frequency (GHz)
      - 1.4107
+     - 0.8662
      - 2.3134
    * - Highest frequency (GHz)
      - 8.2054
+     - 6.2538
      - 10.241
    * - Least overlap (%)
      - 132.14
+     - 62.84
      - 246.24
    * - Band holding 5.0 GHz, vctrl there (V)
      - 4, 0.3123
+     - 1, 0.3073
      - 11, 0.3665
    * - Slope at 5.0 GHz (GHz/V)
      - 4.645
+     - 4.025
      - 4.889
    * - Sampler tap slope near 5.0 GHz (V/rad)
      - 0.604
+     - 0.363
      - 0.882
    * - Largest vctrl capacitance of the ring (fF)
      - 5.313
+     - 4.335
      - 6.803
    * - Ring and tap buffer power (mW)
      - 0.371
+     - 0.239
      - 0.582
    * - Kick start, 0.3 and 4 ns (GHz)
      - 1.4112, 1.4112
+     - 0.8670, 0.8667
      - 2.3127, 2.3127
    * - CPU (s), time points
      - 240, 40411
+     - 210, 40734
      - 266, 40625
    * - Lowest frequency, wire loads doubled (GHz)
      - 1.4058
+     - 0.8636
      - 2.3038
    * - Highest frequency, wire loads doubled (GHz)
      - 7.5611
+     - 5.7029
      - 9.5619
    * - Least overlap, wire loads doubled (%)
      - 124.44
+     - 70.53
      - 204.72
    * - Largest vctrl capacitance, wire loads doubled (fF)
      - 5.031
+     - 4.122
      - 6.431
    * - CPU (s), time points, wire loads doubled
      - 88, 22520
+     - 95, 17313
      - 109, 26957
 
-The highest frequencies read 0.01 to 0.03 % lower and the least overlaps move by up to 2 % of a
+The highest frequencies read 0.01 to 0.08 % lower and the least overlaps move by up to 2 % of a
 band step against the tables above, because the bands no longer run with their off bank nodes
 still settling. The segment slopes move by up to 0.13 GHz/V, the numerical accuracy of a single
 period at ff_cold. With the bank nodes started at 0 V and every band through every level, the same
