@@ -245,7 +245,10 @@ GHz at 0.15 V, 0.499 to 0.532 GHz/V). The worst case read -83.30 dBc (Kvco 0.556
 -83.35 dBc and -76.69 dBc with wscale = 2 (1.119 GHz/V) against -76.78 dBc, with the same balance
 and ripple, in 209 and 215 CPU s (``signoff sim -j 1 signoff/jasfab.toml spur --corner tt`` at
 commit ec59189, on a less loaded machine than the run below, so that the balance and lock runs,
-the same as there, took 92 and 90 s against 97 and 126 s).
+the same as there, took 92 and 90 s against 97 and 126 s). At ff_cold it read -76.08 dBc (Kvco
+0.876 GHz/V) against -76.18 dBc and -71.32 dBc with wscale = 2 against -71.40 dBc, in 256 and 199
+CPU s against 341 and 298 s, with ring runs of 18 and 23 s against 32 and 47 s (``--corner
+ff_cold``, the bench of commit 0725a63 run the same way just before).
 
 In a run of commit 0725a63 made while every other bench ran at tt, the bench took 261 CPU s at tt
 (ring runs 37 s, balance runs 97 s, lock runs 126 s) and 276 s with wscale = 2, and in a run of
