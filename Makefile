@@ -47,7 +47,7 @@ sizes: setup
 
 # tuning tables and curves at every corner, lock transient at tt, from fresh bench runs
 plots: setup
-	$(SIGNOFF) sim -j 1 $(CONFIG) ring --corner tt,ss_hot,ff_cold
+	RING_FULL_TABLE=1 $(SIGNOFF) sim -j 1 $(CONFIG) ring --corner tt,ss_hot,ff_cold
 	for corner in tt ss_hot ff_cold; do \
 	  cp build/signoff/jasfab.sim.ring/spec/ring/$$corner/ring_tuning.csv doc/ring_tuning_$$corner.csv; \
 	  $(PY) benches/plot_ring.py doc/ring_tuning_$$corner.csv --output doc/ring_tuning_$$corner.png \
