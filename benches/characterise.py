@@ -20,8 +20,13 @@ VCTRL_MARGIN = 0.15
 FINE_POINTS = 7
 COARSE_POINTS = 3
 DETECTOR_FREQUENCIES = (2.5e9, 5.0e9)
-DETECTOR_POINTS = 21
-DETECTOR_SPAN = 0.4
+# requested errors: the tails as fractions of the ring period, and two probes near zero error
+# that bracket the balance point, which lies a few ps on the early side
+TAIL_FRACTIONS = (-0.38, -0.2, -0.08, 0.08, 0.2, 0.38)
+BALANCE_PROBES = (0.0, 6e-12)
+DENSE_SPAN = 10e-12
+DENSE_STEP = 2e-12
+FILL_PASSES = 2
 TREF = 1 / search.F_REF
 EDGE = 20e-12
 DZ_ACQ = "00"
@@ -64,6 +69,28 @@ class Environment:
         return ngspice_run.run(deck, self.folder / f"{name}.log")
 
 
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+class Ledger:
+    """CPU seconds spent in each step, ngspice runs included."""
+
+    def __init__(self):
+        self.spent = {}
+
+    def call(self, name, function, *args, **kwargs):
+        start = cpu_seconds()
+        try:
+            return function(*args, **kwargs)
+        finally:
+            self.spent[name] = self.spent.get(name, 0.0) + cpu_seconds() - start
+
+    def summary(self):
+        return ", ".join(f"{name} {value:.0f}" for name, value in self.spent.items())
+
+
 def needed(module, name):
     function = getattr(module, name, None)
     if function is None:
@@ -73,17 +100,33 @@ def needed(module, name):
 
 # ring
 
-def tuning_rows(env):
-    """vmid and the window ends of every band, seven points in the bands the search keeps."""
+def tuning_rows(env, ledger=None):
+    """vmid and the window ends of every band, seven points in the bands the search keeps.
+
+    The bands kept are found on the three-point table and then again on the
+    merged one, whose seven-point bands can move a count across its target, so
+    every band that the model locks in has its seven points.
+    """
     import ring
+    ledger = ledger or Ledger()
     table = needed(ring, "tuning_table")
-    rows = table(env.folder, env.header, env.netlist, env.vdd, points=COARSE_POINTS,
-                 bands=range(32), processes=2)
-    kept = kept_bands(rows, env.vmid)
-    fine = table(env.folder, env.header, env.netlist, env.vdd, points=FINE_POINTS,
-                 bands=sorted(kept), processes=2)
-    others = [tuple(row) for row in rows if row[0] not in kept]
-    return sorted(others + [tuple(row) for row in fine])
+
+    def measure(points, bands):
+        return ledger.call("ring.tuning_table", table, env.folder, env.header, env.netlist,
+                           env.vdd, points=points, bands=sorted(bands), processes=2)
+
+    rows = [tuple(row) for row in measure(COARSE_POINTS, range(32))]
+    fine = set()
+    for _ in range(2):
+        wanted = kept_bands(rows, env.vmid) - fine
+        if not wanted:
+            return sorted(rows)
+        added = [tuple(row) for row in measure(FINE_POINTS, wanted)]
+        rows = [row for row in rows if row[0] not in wanted] + added
+        fine |= wanted
+    if kept_bands(rows, env.vmid) - fine:
+        raise ValueError("the bands kept on the merged tuning table still move")
+    return sorted(rows)
 
 
 def kept_bands(rows, vmid):
@@ -153,19 +196,27 @@ def vctrl_capacitance(env, band=16):
 # detector
 
 def detector_tables(env, vmid):
+    from model import transient
     tables = {}
     for frequency in DETECTOR_FREQUENCIES:
         errors, currents = detector_points(env, frequency, vmid)
         tables[frequency] = (errors, currents)
+        characteristic = transient.Characteristic(errors, currents, 1 / frequency)
+        print(f"detector at {frequency / 1e9:g} GHz: {errors.size} points, balance "
+              f"{characteristic.balance() * 1e12:.2f} ps, Kd {characteristic.slope() * 1e-3:.3f} "
+              f"nA/ps", file=sys.stderr)
     return tables
 
 
 def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model"):
     """Measured (error, current) points of the detector at one ring frequency and trim code.
 
-    The points are taken as measured rather than interpolated onto requested
-    errors, because at ss_hot the sampler's kick moves the tap crossing by
-    tens of ps against the requested delay.
+    The points lie DENSE_STEP apart within DENSE_SPAN of the balance point,
+    where Kd is taken and the lock settles, and sparsely over the tails out
+    to 0.38 of a period. They are taken as measured rather than interpolated
+    onto requested errors, because at ss_hot the sampler's kick moves the tap
+    crossing by tens of ps against the requested delay, so the dense points
+    are placed from the measured map of requested to measured error.
     """
     import sspd
     for name in ("locate", "settings", "run_decks", "read_run", "measure_point"):
@@ -173,16 +224,64 @@ def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model")
     setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
     period = 1 / frequency
     base = sspd.locate(setup, f"{prefix}_locate", period)
-    offsets = np.linspace(-DETECTOR_SPAN, DETECTOR_SPAN, DETECTOR_POINTS) * period
-    points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid, code=code)
-              for offset in offsets]
-    decks = {f"{prefix}_char_a": points[0::2], f"{prefix}_char_b": points[1::2]}
-    sspd.run_decks(setup, decks)
-    rows = [sspd.measure_point(sspd.read_run(setup, name, index), env.vdd)
-            for name, runs in decks.items() for index in range(len(runs))]
-    errors = np.array([row["error_ps"] for row in rows]) * 1e-12
-    currents = np.array([row["current_na"] for row in rows]) * 1e-9
+
+    def measure(name, requested):
+        points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid, code=code)
+                  for offset in requested]
+        decks = {f"{name}_a": points[0::2], f"{name}_b": points[1::2]}
+        decks = {deck: runs for deck, runs in decks.items() if runs}
+        sspd.run_decks(setup, decks)
+        rows = [sspd.measure_point(sspd.read_run(setup, deck, index), env.vdd)
+                for deck, runs in decks.items() for index in range(len(runs))]
+        order = list(requested[0::2]) + list(requested[1::2])
+        return (order, [row["error_ps"] * 1e-12 for row in rows],
+                [row["current_na"] * 1e-9 for row in rows])
+
+    requested, errors, currents = measure(
+        f"{prefix}_char", [fraction * period for fraction in TAIL_FRACTIONS] + list(BALANCE_PROBES))
+    for index in range(FILL_PASSES):
+        targets = dense_targets(errors, currents)
+        if not targets:
+            break
+        more = measure(f"{prefix}_fill{index}", placements(requested, errors, targets))
+        requested, errors, currents = (old + new for old, new in zip((requested, errors,
+                                                                      currents), more))
+    missing = dense_targets(errors, currents)
+    if missing:
+        raise ValueError(f"no detector point within {DENSE_STEP / 2e-12:g} ps of "
+                         f"{np.round(np.array(missing) * 1e12, 1)} ps after {FILL_PASSES} passes")
     return detector_table(errors, currents, period)
+
+
+def balance_point(errors, currents):
+    """Error at which the current falls through zero nearest to zero error."""
+    order = np.argsort(errors)
+    errors, currents = np.asarray(errors)[order], np.asarray(currents)[order]
+    falls = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
+    if falls.size == 0:
+        raise ValueError("the detector current never falls through zero")
+    e0, e1 = errors[falls], errors[falls + 1]
+    i0, i1 = currents[falls], currents[falls + 1]
+    crossings = e0 + (e1 - e0) * i0 / (i0 - i1)
+    return float(crossings[np.argmin(np.abs(crossings))])
+
+
+def dense_targets(errors, currents):
+    """Errors of the dense grid about the balance point that no measured point is near."""
+    centre = balance_point(errors, currents)
+    count = int(round(DENSE_SPAN / DENSE_STEP))
+    grid = centre + DENSE_STEP * np.arange(-count, count + 1)
+    measured = np.asarray(errors, dtype=float)
+    return [float(target) for target in grid
+            if np.min(np.abs(measured - target)) > DENSE_STEP / 2]
+
+
+def placements(requested, errors, targets):
+    """Requested errors expected to land on the targets, from the measured map."""
+    requested = np.asarray(requested, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    order = np.argsort(errors)
+    return [float(value) for value in np.interp(targets, errors[order], requested[order])]
 
 
 def detector_table(errors, currents, period):
@@ -252,10 +351,12 @@ def pulser_timing(env):
 
 # helper and leakage
 
-def helper_loop(env):
+def helper_loop(env, ledger):
     import fll
-    up, dn = needed(fll, "pump_current")(env.folder, env.header, env.netlist, env.vdd)
-    zones = needed(fll, "dead_zones")(env.folder, env.header, env.netlist, env.vdd)
+    up, dn = ledger.call("fll.pump_current", needed(fll, "pump_current"), env.folder,
+                         env.header, env.netlist, env.vdd)
+    zones = ledger.call("fll.dead_zones", needed(fll, "dead_zones"), env.folder, env.header,
+                        env.netlist, env.vdd)
     try:
         acquisition = (zones["acquisition"][f"up_{DZ_ACQ}"], zones["acquisition"][f"dn_{DZ_ACQ}"])
         hold = (zones["hold"][f"up_{DZ_HOLD}"], zones["hold"][f"dn_{DZ_HOLD}"])
@@ -542,21 +643,24 @@ def noise_point(corner):
     raise ValueError("no band reaches 5.0 GHz, so the ring noise has no lock point")
 
 
-def corner(env):
+def corner(env, ledger=None):
+    ledger = ledger or Ledger()
     vmid = env.vmid
-    rows = tuning_rows(env)
-    detector = detector_tables(env, vmid)
-    ratios = trim_ratios(env, vmid)
-    delay, duty = pulser_timing(env)
-    up, dn, acquisition, hold = helper_loop(env)
+    rows = tuning_rows(env, ledger)
+    detector = ledger.call("sspd detector points", detector_tables, env, vmid)
+    ratios = ledger.call("sspd.trim_ratios", trim_ratios, env, vmid)
+    delay, duty = ledger.call("pulser timing", pulser_timing, env)
+    up, dn, acquisition, hold = helper_loop(env, ledger)
     result = Corner(name=env.corner, vdd=env.vdd, temperature=env.temperature,
                     tuning_rows=rows, detector=detector, trim_ratios=ratios,
                     helper_up=up, helper_dn=dn, acquisition_zone=acquisition, hold_zone=hold,
-                    leakage=leakage(env), duty=duty, pump_delay=delay,
+                    leakage=ledger.call("leakage", leakage, env), duty=duty, pump_delay=delay,
                     rspread=env.rspread, cspread=env.cspread, wscale=env.wscale,
-                    c_ring=vctrl_capacitance(env), vmid=vmid, network=filter_values(env))
+                    c_ring=ledger.call("vctrl capacitance", vctrl_capacitance, env), vmid=vmid,
+                    network=filter_values(env))
     band, vctrl, frequency = noise_point(result)
-    result.extra = {"ring_noise": ring_noise(env, band, vctrl, frequency),
-                    "pump_noise": pump_noise(env, vctrl),
+    result.extra = {"ring_noise": ledger.call("ring noise", ring_noise, env, band, vctrl,
+                                              frequency),
+                    "pump_noise": ledger.call("pump noise", pump_noise, env, vctrl),
                     "hold_capacitance": hold_capacitance(env)}
     return result

@@ -105,8 +105,10 @@ def main():
     else:
         env = characterise.Environment()
         folder = env.folder
-        corner = characterise.corner(env)
+        ledger = characterise.Ledger()
+        corner = characterise.corner(env, ledger)
         corner.save(folder / "corner.json")
+        print(f"characterisation cpu seconds by step: {ledger.summary()}", file=sys.stderr)
     characterised = cpu_seconds()
 
     figures = report(corner, folder)

@@ -16,6 +16,9 @@ START_PHASES = 8
 TARGET_SHIFTS = np.linspace(-0.05, 0.05, 21)
 COUNT_PHASES = (0.0, 0.5, 0.999)
 BANDWIDTH_TARGET = (8e6 * 16e6) ** 0.5
+# points of the blended characteristic over one period, 0.4 ps apart at 2.5 GHz, so that the
+# slope over +-2 ps about balance is that of the measured points
+DETECTOR_GRID = 1001
 
 
 @dataclass
@@ -84,7 +87,7 @@ def detector_at(corner, frequency):
     """
     measured = sorted(corner.detector)
     period = 1.0 / frequency
-    fractions = np.linspace(-0.5, 0.5, 201)
+    fractions = np.linspace(-0.5, 0.5, DETECTOR_GRID)
     if len(measured) == 1 or frequency <= measured[0]:
         low = high = measured[0] if frequency <= measured[0] else measured[-1]
     elif frequency >= measured[-1]:

@@ -136,3 +136,173 @@ def test_detector_table_sorts_and_checks():
         characterise.detector_table([-5e-12, 1e-12, 20e-12, 30e-12, 40e-12], [0.0] * 5, period)
     with pytest.raises(ValueError):
         characterise.detector_table([0.0, np.nan], [0.0, 1.0], period)
+
+
+# detector points
+
+PERIOD = 200e-12
+BALANCE = 5.4e-12
+
+
+def knee_current(error):
+    # steep within a few ps of balance and flattening towards the tails
+    offset = np.asarray(error) - BALANCE
+    return -60e-9 * np.tanh(offset / 12e-12) - 10e-9 * np.tanh(offset / 3e-12)
+
+
+def knee_slope():
+    return -(knee_current(BALANCE + 2e-12) - knee_current(BALANCE - 2e-12)) / 4e-12
+
+
+class FakeDetector:
+    """sspd's deck calls, with the kick as a bent map from requested to measured error."""
+
+    __name__ = "sspd"
+
+    def __init__(self, bend=3e-12, shift=1e-12, base=50e-12):
+        self.bend, self.shift, self.base = bend, shift, base
+        self.batches = []
+        self.runs = {}
+
+    def locate(self, setup, name, tvco):
+        return self.base
+
+    def settings(self, vdd, **values):
+        return values
+
+    def error(self, requested):
+        return requested + self.bend * np.tanh(requested / 10e-12) + self.shift
+
+    def run_decks(self, setup, decks):
+        self.batches.append(sum(len(runs) for runs in decks.values()))
+        for name, runs in decks.items():
+            for index, values in enumerate(runs):
+                self.runs[(name, index)] = self.error(self.base - values["toff"])
+
+    def read_run(self, setup, name, index):
+        return self.runs[(name, index)]
+
+    def measure_point(self, error, vdd):
+        return {"error_ps": error * 1e12, "current_na": float(knee_current(error)) * 1e9}
+
+
+def measured_points(monkeypatch, fake, frequency=1 / PERIOD):
+    monkeypatch.setitem(sys.modules, "sspd", fake)
+    env = types.SimpleNamespace(folder=".", header="h", netlist="n", vdd=0.7)
+    return characterise.detector_points(env, frequency, 0.3)
+
+
+def test_detector_points_dense_at_balance(monkeypatch):
+    fake = FakeDetector()
+    errors, currents = measured_points(monkeypatch, fake)
+    from model import transient
+    characteristic = transient.Characteristic(errors, currents, PERIOD)
+    assert characteristic.balance() == approx(BALANCE, abs=0.05e-12)
+    assert characteristic.slope() == approx(knee_slope(), rel=0.02)
+    near = np.sort(errors[np.abs(errors - BALANCE) <= 10e-12])
+    assert np.max(np.diff(near)) <= 3e-12
+    assert near[0] - BALANCE < -8e-12 and near[-1] - BALANCE > 8e-12
+    assert errors.min() < -0.3 * PERIOD and errors.max() > 0.3 * PERIOD
+    # tails and probes, then at most two passes of fill
+    assert fake.batches[0] == 8 and len(fake.batches) <= 3
+    assert errors.size <= 20
+
+
+def test_detector_points_follow_a_shifted_map(monkeypatch):
+    # the kick moves every crossing 12 ps late: the dense points still land about balance
+    errors, currents = measured_points(monkeypatch, FakeDetector(bend=6e-12, shift=-12e-12))
+    near = np.sort(errors[np.abs(errors - BALANCE) <= 10e-12])
+    assert near.size >= 10
+    assert np.max(np.diff(near)) <= 3e-12
+
+
+def test_detector_points_fail_when_the_fill_cannot_land(monkeypatch):
+    class Stuck(FakeDetector):
+        def error(self, requested):
+            # every run near balance lands on the same error
+            value = super().error(requested)
+            return np.where(np.abs(value - BALANCE) < 12e-12, BALANCE - 9e-12, value)
+    with pytest.raises(ValueError, match="no detector point"):
+        measured_points(monkeypatch, Stuck())
+
+
+def test_balance_point_picks_the_falling_crossing_nearest_zero():
+    errors = [-90e-12, -40e-12, -10e-12, 4e-12, 8e-12, 60e-12, 95e-12]
+    currents = [-5e-9, 20e-9, 30e-9, 10e-9, -10e-9, -30e-9, 5e-9]
+    assert characterise.balance_point(errors, currents) == approx(6e-12)
+    # order of the points does not matter
+    assert characterise.balance_point(errors[::-1], currents[::-1]) == approx(6e-12)
+    with pytest.raises(ValueError):
+        characterise.balance_point([0.0, 1e-12], [-1e-9, -2e-9])
+
+
+def test_dense_targets_and_placements():
+    errors = [-20e-12, 0.0, 6e-12, 20e-12]
+    currents = [30e-9, 12e-9, -6e-9, -20e-9]
+    targets = characterise.dense_targets(errors, currents)
+    # balance at 4 ps: grid -6 to 14 ps, less 0 (measured) and 6 ps (measured)
+    assert targets == approx([-6e-12, -4e-12, -2e-12, 2e-12, 4e-12, 8e-12, 10e-12, 12e-12,
+                              14e-12], abs=1e-15)
+    # requested errors twice the measured ones, inverted between the points
+    requested = [-40e-12, 0.0, 12e-12, 40e-12]
+    assert characterise.placements(requested, errors, [3e-12, -10e-12]) == approx(
+        [6e-12, -20e-12], abs=1e-15)
+    shuffled = characterise.placements(requested[::-1], errors[::-1], [3e-12])
+    assert shuffled == approx([6e-12], abs=1e-15)
+
+
+# ring table
+
+class FakeRing:
+    __name__ = "ring"
+
+    def __init__(self, shift_fine=0.0):
+        self.calls = []
+        self.shift_fine = shift_fine
+
+    def tuning_table(self, folder, header, netlist, vdd, points=7, bands=range(32), processes=2):
+        self.calls.append((points, list(bands)))
+        rows = []
+        for band in bands:
+            centre = 7e9 * 0.95 ** band * (1 + (self.shift_fine if points == 7 else 0.0))
+            for vctrl in np.linspace(0.15, vdd - 0.15, points):
+                rows.append((band, float(vctrl), float(centre * (1 + 0.5 * (vctrl - 0.301)))))
+        return rows
+
+
+def ring_env():
+    return types.SimpleNamespace(folder=".", header="h", netlist="n", vdd=0.7, vmid=0.301)
+
+
+def test_tuning_rows_fine_in_the_kept_bands(monkeypatch):
+    fake = FakeRing()
+    monkeypatch.setitem(sys.modules, "ring", fake)
+    rows = characterise.tuning_rows(ring_env())
+    assert [call[0] for call in fake.calls] == [3, 7]
+    assert fake.calls[0][1] == list(range(32))
+    kept = characterise.kept_bands(rows, 0.301)
+    assert set(fake.calls[1][1]) == kept
+    counts = {band: sum(1 for row in rows if row[0] == band) for band in range(32)}
+    assert all(counts[band] == (7 if band in kept else 3) for band in range(32))
+
+
+def test_tuning_rows_measure_bands_that_the_merged_table_keeps(monkeypatch):
+    # the seven-point bands run 2.6 % fast, so the merged table keeps other bands
+    fake = FakeRing(shift_fine=0.026)
+    monkeypatch.setitem(sys.modules, "ring", fake)
+    rows = characterise.tuning_rows(ring_env())
+    assert len(fake.calls) == 3
+    assert not set(fake.calls[2][1]) & set(fake.calls[1][1])
+    kept = characterise.kept_bands(rows, 0.301)
+    assert kept <= set(fake.calls[1][1]) | set(fake.calls[2][1])
+
+
+def test_ledger_counts_each_step():
+    ledger = characterise.Ledger()
+    assert ledger.call("step", lambda value: value * 2, 4) == 8
+    ledger.call("step", sum, range(10))
+    with pytest.raises(ZeroDivisionError):
+        ledger.call("broken", lambda: 1 / 0)
+    assert set(ledger.spent) == {"step", "broken"}
+    assert all(value >= 0 for value in ledger.spent.values())
+    assert ledger.summary().startswith("step ")
