@@ -246,9 +246,9 @@ def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model")
         more = measure(f"{prefix}_fill{index}", placements(requested, errors, targets))
         requested, errors, currents = (old + new for old, new in zip((requested, errors,
                                                                       currents), more))
-    missing = dense_targets(errors, currents)
+    missing = dense_targets(errors, currents, DENSE_STEP)
     if missing:
-        raise ValueError(f"no detector point within {DENSE_STEP / 2e-12:g} ps of "
+        raise ValueError(f"no detector point within {DENSE_STEP * 1e12:g} ps of "
                          f"{np.round(np.array(missing) * 1e12, 1)} ps after {FILL_PASSES} passes")
     return detector_table(errors, currents, period)
 
@@ -266,14 +266,13 @@ def balance_point(errors, currents):
     return float(crossings[np.argmin(np.abs(crossings))])
 
 
-def dense_targets(errors, currents):
-    """Errors of the dense grid about the balance point that no measured point is near."""
+def dense_targets(errors, currents, tolerance=DENSE_STEP / 2):
+    """Errors of the dense grid about the balance point with no measured point within tolerance."""
     centre = balance_point(errors, currents)
     count = int(round(DENSE_SPAN / DENSE_STEP))
     grid = centre + DENSE_STEP * np.arange(-count, count + 1)
     measured = np.asarray(errors, dtype=float)
-    return [float(target) for target in grid
-            if np.min(np.abs(measured - target)) > DENSE_STEP / 2]
+    return [float(target) for target in grid if np.min(np.abs(measured - target)) > tolerance]
 
 
 def placements(requested, errors, targets):

@@ -306,3 +306,13 @@ def test_ledger_counts_each_step():
     assert set(ledger.spent) == {"step", "broken"}
     assert all(value >= 0 for value in ledger.spent.values())
     assert ledger.summary().startswith("step ")
+
+
+def test_dense_targets_tolerance():
+    errors = [-20e-12, 0.0, 5e-12, 20e-12]
+    currents = [30e-9, 12e-9, -6e-9, -20e-9]
+    # balance at 10/3 ps: a point 1.67 ps from a target counts only at the wider tolerance
+    strict = characterise.dense_targets(errors, currents)
+    loose = characterise.dense_targets(errors, currents, 2e-12)
+    assert len(loose) < len(strict)
+    assert set(loose) <= set(strict)
