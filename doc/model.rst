@@ -39,7 +39,12 @@ the sampled loop has 2.1 degrees less margin than :math:`L(s)` with the pump del
 
 Kd is the slope of the measured characteristic over ±2 ps about its balance point (the error
 at which the current falls through zero), because the loop holds there. The characteristic is
-steeper at zero error than at the balance point (at tt and 5.0 GHz, 5.1 against 3.0 nA/ps).
+steepest near zero error and bends over within a few ps of the balance point (at tt and 5.0 GHz,
+5.9 nA/ps between the points either side of zero error against 3.04 nA/ps at the balance point,
+5.0 ps), so it is measured 2 ps apart within ±10 ps of the balance point. With points 8 to 22 ps
+apart the slope at balance was the chord of the two points around it, 11 % above the dense value
+at 5.0 GHz and 39 % above it at 2.5 GHz (tt). The characteristic blended between frequencies is
+resampled at 1001 points a period, so that its slope is that of the measured points.
 
 Trim
 ----
@@ -53,9 +58,11 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
 code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
-``model/loop.py``: TRIM_BASE = 11 and TRIM_SLOPE = -2. Every pair of base and slope was tried on
-the three corners' characterisations together, and this pair keeps the most margin to both ends
-of 8 to 16 MHz (about 3 %).
+``model/loop.py``: TRIM_BASE = 11 and TRIM_SLOPE = -2, fitted on characterisations whose Kd was
+the chord described above. On the dense characterisations of the runs under Results, this pair
+gives 7.75 to 14.95 MHz, so the least bandwidth at ss_hot is below 8 MHz. Tried on the three
+corners together, the only pair that holds every corner is base 12 with slope -2 (8.12 to
+15.82 MHz, 1.5 % and 1.1 % inside the limits).
 
 A band-indexed trim can only hold the window because vctrl is preset to 0.43 of vdd rather than
 vdd/2. The ring's relative fine-tuning slope (Kvco/f) peaks between 0.30 and 0.34 V at every
@@ -68,9 +75,11 @@ at one code the spread within a corner is 1.3:1 at tt and ss_hot. The rest of th
 corners is Kd and Kvco together, which the band index follows, because a slow corner needs a
 lower band for the same N.
 
-The widest spread left is at ff_cold (8.69 to 15.58 MHz), where N = 12, 14 and 16 land between
-0.255 and 0.283 V, below the slope's peak, with Kvco/f near 0.6 /V against 1.0 to 1.1 /V at the
-other N.
+The widest spread left is at ff_cold (8.45 to 14.95 MHz at the defaults), from N = 10 in band 31
+(Kvco/f 1.0 /V and Kd 3.36 nA/ps at 2.5 GHz) to N = 17 in band 14 (1.08 /V and 4.35 nA/ps). The
+seven-point curves matter here. Bands 15, 19 and 24 are kept for N = 16, 14 and 12 only on the
+merged table, and on their three-point curves these N locked between 0.255 and 0.284 V with
+Kvco/f near 0.6 /V, which was read earlier as a property of the ring.
 
 Band search
 -----------
@@ -168,8 +177,9 @@ detector input by :math:`|L/(1+L)|^2`.
    * - Source
      - From
    * - Ring
-     - Phase sensitivity of node p1 from 20 charge kicks of 0.5 fC spread over the cycle in one
-       transient, against a run without kicks on the same time step. The noise current into p1 at
+     - Phase sensitivity of node p1 from 16 charge kicks of 0.5 fC spread over the cycle in one
+       transient, against a run without kicks on the same time step (every other kick alone gives
+       a ring share of the jitter 6.5 % lower at tt). The noise current into p1 at
        16 points of the cycle comes from ``.noise`` on stage 1 with its inputs and outputs held at
        the voltages of that instant (the current is read through a current-controlled source, which
        is noiseless). White noise adds :math:`\overline{h^2 S_w}/\omega^2`, flicker
@@ -198,10 +208,13 @@ Parameters
    * - Parameter
      - Source at the corner
    * - Tuning of every band at 0.15 V, vdd/2 and vdd - 0.15 V, and at seven points in the bands
-       that the search keeps for N = 10 to 20
+       that the search keeps for N = 10 to 20, found on the three-point table and again on the
+       merged one
      - ``ring.tuning_table``
-   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, 21 ring delays over ±0.4 of a
-       period, each point at the error it measured
+   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, points 2 ps apart within ±10 ps of
+       the balance point and at 0.08, 0.2 and 0.38 of a period either side, each point at the
+       error it measured. The dense points are placed from the measured map of requested to
+       measured error, in at most two passes after the first eight runs.
      - the sspd bench's deck and its ``locate``, ``settings``, ``run_decks`` and ``measure_point``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``
@@ -219,12 +232,10 @@ Parameters
 Results
 -------
 
-The blocks were characterised by ``signoff sim signoff/jasfab.toml model --corner CORNER`` on the
-schematic at commit 698fa20 (vmid at 0.43 of vdd, trim defaults 10 and -2). The figures below
-were then made by ``benches/model.py --corner-file`` on the ``corner.json`` that each of those runs
-saved, with the trim defaults refitted to 11 and -2, because the characterisation does not depend
-on the trim defaults (every code's gain is measured). The source of every figure is the model, and
-the jitter is an estimate from simulated sensitivities and device noise.
+The blocks were characterised and the figures made by ``signoff sim -j 1 signoff/jasfab.toml
+model --corner CORNER`` on the schematic, at commit 1fe5986 at tt and d9ebc74 at ss_hot and
+ff_cold (the two differ in a check that neither run reached). The source of every figure is the
+model, and the jitter is an estimate from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -236,34 +247,34 @@ the jitter is an estimate from simulated sensitivities and device noise.
      - ff_cold
    * - lock_time_2g5_us
      - at most 3
-     - 2.156
-     - 2.472
+     - 2.144
+     - 2.452
      - 1.776
    * - lock_time_5g0_us
      - at most 3
-     - 2.132
-     - 2.508
+     - 2.120
+     - 2.408
      - 1.940
    * - bw_min_mhz
      - at least 8
-     - 12.02
-     - 8.35
-     - 8.69
+     - 10.80
+     - 7.75
+     - 8.45
    * - bw_max_mhz
      - at most 16
-     - 15.07
-     - 11.28
-     - 15.58
+     - 13.95
+     - 9.56
+     - 14.95
    * - pm_min_deg
      - at least 50
-     - 68.1
-     - 69.5
-     - 62.4
+     - 68.5
+     - 70.1
+     - 62.0
    * - jitter_5g0_ps
      - at most 4.5
-     - 1.51
+     - 1.58
      - 2.36
-     - 1.33
+     - 1.25
    * - wrong_harmonic_locks
      - 0
      - 0
@@ -280,20 +291,55 @@ the jitter is an estimate from simulated sensitivities and device noise.
      - 0
      - 0
 
-The clean-clone CI run of commit e228593, which characterised the blocks afresh, printed the same
-figures at every corner. Every model row is met at every corner. The bandwidth keeps about 3 % to the window at its
-worst (8.35 MHz at ss_hot, N = 19, and 15.58 MHz at ff_cold, N = 15).
+bw_min_mhz is missed at ss_hot: 7.75 MHz at N = 15, where the search keeps band 3 and the loop
+locks at 0.228 V (Kvco 2.53 GHz/V, Kd 2.11 nA/ps at code 14). Every other row is met at every
+corner. The runs before the dense detector points (the README's results) gave 8.35 MHz at ss_hot
+and 15.58 MHz at ff_cold for the two ends of the window, on a Kd that was 11 to 39 % high at tt
+and, at ff_cold, on three-point curves for three of the bands kept.
 
 .. image:: model_bandwidth.png
 
-The worst cold lock of a row is 2.68 us at N = 19 and ss_hot (2.51 us at N = 20). The longest
-runs are those whose path offset puts the hand-over next to the detector's falling crossing,
-where its current is small.
+The worst cold lock over N is 2.48 us, at N = 11 and ss_hot.
 
 The jitter at ss_hot, the worst corner, is 2.36 ps rms: ring 1.52, R1 1.34, R3 0.99, pumps 0.68,
 reference 0.12 and sampler 0.09 ps.
 
 .. image:: model_noise_ss_hot.png
 
-The characterisation took 970 CPU seconds at tt, 904 at ss_hot and 1027 at ff_cold, and the
-model 13 to 15 s.
+CPU time of the characterisation in these runs, by step, in seconds (one ngspice thread, two runs
+at a time, on a machine shared with other runs, where the same work at tt took 979 s in one run
+and 1132 s in another):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``ring.tuning_table`` (two calls, three at ff_cold)
+     - 329
+     - 485
+     - 616
+   * - Detector points (``sspd.locate`` and ``run_decks``)
+     - 318
+     - 491
+     - 425
+   * - ``fll.dead_zones``
+     - 199
+     - 200
+     - 207
+   * - Ring impulse sensitivity and noise
+     - 107
+     - 70
+     - 84
+   * - The rest
+     - 26
+     - 26
+     - 25
+   * - Characterisation
+     - 979
+     - 1272
+     - 1357
+
+The model itself took 19 to 29 s.
