@@ -355,7 +355,7 @@ def helper_loop(env, ledger):
     up, dn = ledger.call("fll.pump_current", needed(fll, "pump_current"), env.folder,
                          env.header, env.netlist, env.vdd)
     zones = ledger.call("fll.dead_zones", needed(fll, "dead_zones"), env.folder, env.header,
-                        env.netlist, env.vdd)
+                        env.netlist, env.vdd, codes=(DZ_ACQ, DZ_HOLD))
     try:
         acquisition = (zones["acquisition"][f"up_{DZ_ACQ}"], zones["acquisition"][f"dn_{DZ_ACQ}"])
         hold = (zones["hold"][f"up_{DZ_HOLD}"], zones["hold"][f"dn_{DZ_HOLD}"])

@@ -600,6 +600,23 @@ Bandwidth spread from the lock point
    0.23 and 0.36 V, and the trim defaults 11 and -2 hold 8.35 to 15.58 MHz over the three
    corners.
 
+Kd from a chord around balance
+   The detector's Kd was the slope of the straight line between the two characteristic points
+   either side of balance, which lay 8 to 22 ps apart. Near balance the characteristic bends
+   (5.9 nA/ps near zero error, 3.04 nA/ps at balance at tt), so the chord read Kd 11 % high at
+   5.0 GHz and 39 % high at 2.5 GHz, and the model's bandwidths were high with it. With points
+   2 ps apart within 10 ps of balance the least bandwidth at ss_hot fell to 7.75 MHz under the
+   trim defaults 11 and -2. The defaults, in the model and as the logic's reset values, are now
+   12 and -2, the one pair that holds every corner on the dense characterisations (8.12 to
+   15.82 MHz in the model).
+
+Bands kept only on the merged tuning table
+   The bands measured at seven points were chosen on the three-point table, so at ff_cold the
+   model locked N = 12, 14 and 16 on three-point curves of bands 15, 19 and 24, at a Kvco about
+   0.6 of the seven-point one. The bench now repeats the search on the merged table and measures
+   any band kept only there at seven points.
+
+
 Control logic
 -------------
 

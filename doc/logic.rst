@@ -146,7 +146,7 @@ Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
      - 3:0
      - TRIM_BASE
      - read/write
-     - 11
+     - 12
    * -
      -
      - 7:4

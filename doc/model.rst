@@ -58,11 +58,12 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
 code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
-``model/loop.py``: TRIM_BASE = 11 and TRIM_SLOPE = -2, fitted on characterisations whose Kd was
-the chord described above. On the dense characterisations of the runs under Results, this pair
-gives 7.75 to 14.95 MHz, so the least bandwidth at ss_hot is below 8 MHz. Tried on the three
-corners together, the only pair that holds every corner is base 12 with slope -2 (8.12 to
-15.82 MHz, 1.5 % and 1.1 % inside the limits).
+``model/loop.py`` and are the logic's reset values: TRIM_BASE = 12 and TRIM_SLOPE = -2. The
+earlier pair, 11 and -2, was fitted on characterisations whose Kd was the chord described above.
+On the dense characterisations of the runs under Results it gives 7.75 to 14.95 MHz, so the least
+bandwidth at ss_hot was below 8 MHz. Tried on the three corners together, the only pair that
+holds every corner is base 12 with slope -2 (8.12 to 15.82 MHz in the model, 1.5 % and 1.1 %
+inside the limits).
 
 A band-indexed trim can only hold the window because vctrl is preset to 0.43 of vdd rather than
 vdd/2. The ring's relative fine-tuning slope (Kvco/f) peaks between 0.30 and 0.34 V at every

@@ -21,7 +21,7 @@ C3 = 7.5e-15
 VCTRL_WIRE = 5e-15
 
 # band-indexed trim defaults, from the three corners' model runs
-TRIM_BASE = 11
+TRIM_BASE = 12
 TRIM_SLOPE = -2
 
 
