@@ -71,6 +71,14 @@ Repeated last time point
    the data reader rejected the file. The staircase now holds its last level a full hold past the
    end of the run.
 
+Off bank nodes from 0 V
+   Even with the first level held 1.5 ns the fast bands read about 0.1 % fast, and band 0 at tt
+   drifted from 6.599 GHz at 1.5 ns to 6.594 GHz at 7.5 ns, because the off bank nodes started
+   at 0 V and their off switches pulled them up slowly. They now start by ``.ic`` at their stage
+   output's start value, where they settle within 0.6 ns (band 0 at tt reads 6.592 GHz from
+   0.6 ns on), and the first level is held 0.6 ns.
+
+
 Detector path
 -------------
 
@@ -252,6 +260,23 @@ No operating point at ff_cold after the offset repairs
    pump, or with one more fin in one lockdet threshold sink, and with gmin from 1e-16 to 1e-13 or
    rshunt set, while today's circuits converge. Both repairs were reverted.
 
+KLU on every detector deck
+   KLU made the path transients about a quarter cheaper with the same held voltages to 1e-7, but
+   in the pump .dc decks its gmin stepping printed singular-matrix warnings, and the run check
+   refused the bench at tt. KLU is used on the path transients only.
+
+Second reference edge at 1.2 ns
+   Bringing the offset bench's second reference edge from 1.6 to 1.2 ns after the first left the
+   seedless high end unsettled at ss_hot with doubled wire loads (systematic error -3.81 ps
+   became -3.78 ps), where 1.6 and 2.0 ns agree within 0.003 ps. It stays at 1.6 ns.
+
+Seed .dc from the seedless start
+   Each seed's .dc now starts from the seedless sweep's first point by ``.nodeset`` in place of
+   gmin stepping. At ff_cold seed 7's sweep then stopped at its 51st point. A deck that stops is
+   run again from ngspice's own operating point before the separate sweeps are tried, which gives
+   seed 7 the same figures within 0.001 ps.
+
+
 Helper loop and bias
 --------------------
 
@@ -302,6 +327,17 @@ Helper bench over its CPU budget
    transient decks run at 3 ps, which moved the ff_cold hold zone by 0.5 ps, and the bench takes
    about 265 s.
 
+Dead-zone clock edge inside the reset at ss_hot
+   The dead-zone deck's clocks fell half a period after their rise, which at ss_hot lay 90 ps
+   before the end of the 1800 ps dn pulse and cut it by 1.8 ps, so the dn hold zones read 1.4 ps
+   narrow. The clocks now fall in the gap after the later edge of each cycle.
+
+Packed dead-zone cycles left the ramp charged
+   With the cycles packed 1 ns apart, the 42.5 fF hold ramp had not discharged after a full-width
+   pulse and the next pulse on the same path came out 1.7 to 2.3 ps wider. The up and dn paths
+   now take turns, with a 1.75 ns gap between hold cycles (2 ns agrees within 0.07 ps at ss_hot).
+
+
 Divider
 -------
 
@@ -347,6 +383,23 @@ Droop over its limit with doubled wire loads
    In a run of the bench's deck at N = 17 at ss_hot with doubled wire loads the dip at the
    falling edge is now 23 mV, and the bench reads 5.65 % with doubled wire loads and 7.81 % as
    drawn.
+
+Droop read only at the ends of holds
+   A precharged node that charge sharing pulls down during evaluation recovers at the next
+   precharge without crossing vdd/2, so reading each hold 25 ps before the node's next crossing
+   missed it, and the tt figure (2.96 %) came from a record end that happened to fall in such a
+   dip. Every held node is now also read 25 ps before every edge of its cell's clock: 2.97 % at
+   tt, taken in every period.
+
+First low hold after the start
+   The fourth cell's first low hold after a start from zero read 0.3 mV low against the steady one
+   at ss_hot (51.6 against 51.9 mV at N = 15). The N = 15 record runs to 3.5 fb periods.
+
+Divider program stepped with ext going low
+   Stepping the program from N = 15 to 16 in one run gave one period of 8 input periods at tt,
+   because the fourth cell joins the chain in whatever state it is running. The run at the top
+   rate steps ext only high (N = 16 to 20, then 10 to 15).
+
 
 Output buffer
 -------------
