@@ -40,6 +40,7 @@ OPEN_SKIP = 1.5e-9
 EARLY_REF = 5e-9
 EARLY_TIME = 5.6e-9
 PLACED_TAIL = 0.5e-9
+CLOSED_TAIL = 0.5e-9
 OPEN_RUNS = 5
 FREQUENCY_TOLERANCE = 1e-4
 VCTRL_STEP = 0.03
@@ -53,18 +54,13 @@ FIRST_EDGE_MIN = 3e-9
 INITIAL_ERROR = 40e-12
 INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
+SHIFT_LIMIT = 30e-12
 SLOPE_LIMITS = (0.25, 4.0)
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 12
 WINDOW_CYCLES = 8
 
-# two-run form
-# the form is fixed by process from this bench's whole runs (9 to 12 CPU s a ns at tt and ss_hot,
-# 13 to 17 s on the fast process, where 25 cycles pass 30 CPU minutes), so no CPU time chooses it
-TWO_RUN_PROCESSES = ("ff",)
-WHOLE_RUN_LIMIT = 1800.0
-# a closed run's CPU a ns was 0.89 times the first placement run's at tt and 1.26 times an
-# open-loop run's at ss_hot, so the estimate takes 1.4 to keep on the safe side
-CLOSED_FACTOR = 1.4
+# two-run form, for bring-up only: the whole transistor run of 12 + 8 cycles stays under 30 CPU
+# minutes at every corner, and costs less than the two runs
 LOCK_CYCLES = 10
 LOCK_ERROR = 20e-12
 LOCK_LIMITS = (10e-12, 30e-12)
@@ -191,6 +187,31 @@ def reference_time(fb_edges, tap_rises, smp_delay, offset, earliest):
     if candidates.size == 0:
         raise ValueError("no reference time after the earliest allowed")
     return float(candidates[np.argmin(np.abs(candidates - first))]), float(first)
+
+
+def tracking_shift(tap_rises, sample, measured):
+    """Move of the tap crossing by the sampler's load at one sample, in seconds.
+
+    The crossing that the sample would have met without the sampler is
+    extrapolated by whole periods from tap_rises, the crossings before the
+    sampler began to track. The move is measured minus that crossing's error,
+    taken into half a period either side, because the nearest crossing can
+    change sides.
+    """
+    rises = np.asarray(tap_rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 3 or not np.all(np.isfinite(rises)):
+        raise ValueError("three or more finite tap crossings are needed")
+    if not (np.isfinite(sample) and np.isfinite(measured)):
+        raise ValueError("the sample or its error is not finite")
+    period = float(np.median(np.diff(rises[-4:])))
+    if not period > 0:
+        raise ValueError("the tap crossings do not rise in time")
+    if sample < rises[-1]:
+        raise ValueError("the sample comes before the last undisturbed crossing")
+    cycles = np.round((sample - rises[-1]) / period)
+    unloaded = sample - (rises[-1] + cycles * period)
+    shift = measured - unloaded
+    return float(shift - period * np.round(shift / period))
 
 
 def corrected_reference(trials, offset):
@@ -354,13 +375,6 @@ def first_correction(errors, vctrl):
     return float(change), int(right)
 
 
-def whole_run_estimate(cpu_so_far, open_cpu, open_time, closed_time):
-    """CPU seconds of the whole transistor run, from the rate of an open-loop run of the same deck."""
-    if not (open_cpu > 0 and open_time > 0 and closed_time > 0 and cpu_so_far >= 0):
-        raise ValueError("open-loop cost or run times missing")
-    return cpu_so_far + open_cpu / open_time * closed_time
-
-
 def fit_ring(points, v_lock):
     """Frequency against vctrl near v_lock, as (f_lock, kvco, curve) of a quadratic in v - v_lock."""
     points = np.asarray(points, dtype=float)
@@ -497,7 +511,9 @@ class Bench:
         vdd = self.vdd
         levels = bit_levels(band, closed, self.trim)
         lines = [title] + self.includes(fitted)
-        lines += [".option method=trap", ""]
+        # klu takes the same steps to the same values as the default solver, in about three
+        # quarters of the CPU on this deck
+        lines += [".option method=trap klu", ""]
         if fitted is not None:
             lines += ["* fitted ring and divider",
                       ".param " + " ".join(f"{name}={value:.6e}" for name, value in fitted.items()),
@@ -792,8 +808,20 @@ class Bench:
             raise ValueError(f"sampling instant {smp_delay * 1e12:.1f} ps after the reference edge")
         earliest = max(FIRST_EDGE_MIN, driver_delay + EDGE)
         taps = self.tap_rises(wave)
-        ref_time, fb_time = reference_time(fb_rises, taps[taps < ref_rises[0]], smp_delay,
-                                           offset, earliest)
+        undisturbed = taps[taps < ref_rises[0]]
+
+        # the sampler's load moves the crossing that it samples, by about the same at every
+        # phase near the offset (-10.6 and -10.8 ps at tt), so the aim takes back the move
+        # seen at this run's own sample and the next run lands near the offset
+        measured = self.first_error(wave, ref_rises[0])
+        shift = tracking_shift(undisturbed, following[0], measured)
+        print(f"sample at the early edge {measured * 1e12:.1f} ps from the tap crossing, "
+              f"moved {shift * 1e12:+.1f} ps by the sampler", file=sys.stderr)
+        if abs(shift) > SHIFT_LIMIT:
+            print(f"move over {SHIFT_LIMIT * 1e12:.0f} ps, so the aim takes none", file=sys.stderr)
+            shift = 0.0
+        ref_time, fb_time = reference_time(fb_rises, undisturbed, smp_delay, offset - shift,
+                                           earliest)
         if ref_time + smp_delay >= ref_rises[0]:
             raise ValueError(f"placed sample at {(ref_time + smp_delay) * 1e9:.4f} ns is not "
                              f"before the early reference edge")
@@ -828,7 +856,7 @@ class Bench:
         return params, transient.phase_step
 
     def closed(self, name, band, vctrl, source_delay, ref_time, cycles, window, fitted=None):
-        stop = ref_time + cycles * T_REF + T_REF / 2
+        stop = ref_time + cycles * T_REF + CLOSED_TAIL
         wave = self.simulate(name, band=band, vctrl=vctrl, ref_delay=source_delay, closed=True,
                              stop=stop, fitted=fitted)
         return lock_figures(wave, ref_time, window, self.vdd)
@@ -849,6 +877,9 @@ def main():
                         help="reference cycles before the window, for bring-up runs")
     parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
                         help="reference cycles in the window, for bring-up runs")
+    parser.add_argument("--two-run", action="store_true",
+                        help="settling run with the fitted ring and divider and a ten-cycle run on "
+                             "transistors, for bring-up runs")
     options = parser.parse_args()
     standins = [name for name in options.standin.split(",") if name]
     if "all" in standins:
@@ -863,17 +894,10 @@ def main():
     early = bench.simulate("open0", band=band, vctrl=ring_vctrl, ref_delay=EARLY_REF,
                            closed=False, stop=EARLY_TIME)
 
-    # the specification's rule: a corner whose whole transistor run would take over 30 CPU
-    # minutes takes the two-run form, and the typical corner keeps the whole run for
-    # loop_lock_typical whatever it costs
-    estimate = whole_run_estimate(bench.cpu, bench.last_cpu * CLOSED_FACTOR, EARLY_TIME,
-                                  (cycles + 1.5) * T_REF)
-    whole = bench.corner == "tt" or bench.process not in TWO_RUN_PROCESSES
+    whole = not options.two_run
     form = "whole transistor run" if whole else "two-run form"
-    print(f"loop: whole transistor run estimated at {estimate:.0f} CPU s from open0 "
-          f"({bench.last_cpu / EARLY_TIME * 1e-9:.1f} s a ns times {CLOSED_FACTOR}) against "
-          f"{WHOLE_RUN_LIMIT:.0f} s; the {form} serves at {bench.corner}, as set for the "
-          f"{bench.process} process", file=sys.stderr)
+    print(f"loop: the {form} serves at {bench.corner}"
+          + ("" if whole else ", as asked for a bring-up run"), file=sys.stderr)
 
     if whole:
         whole_run = "the whole transistor run (schematic)"

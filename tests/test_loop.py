@@ -132,6 +132,44 @@ def test_correction_with_a_garbled_error_fails():
         loop.corrected_reference([(3.6 * NS, float("nan"))], 40 * PS)
 
 
+# move of the tap crossing by the sampler's load
+
+TAPS = 3.0 * NS + np.arange(10) * 200 * PS
+
+
+def test_tracking_shift_of_an_early_and_a_late_sample():
+    sample = TAPS[-1] + 3 * 200 * PS + 19 * PS
+    assert loop.tracking_shift(TAPS, sample, 8.5 * PS) == pytest.approx(-10.5 * PS)
+    assert loop.tracking_shift(TAPS, sample, 31 * PS) == pytest.approx(12 * PS)
+    sample = TAPS[-1] + 2 * 200 * PS - 60 * PS
+    assert loop.tracking_shift(TAPS, sample, -70 * PS) == pytest.approx(-10 * PS)
+
+
+def test_tracking_shift_across_the_half_period():
+    sample = TAPS[-1] + 200 * PS - 95 * PS
+    # the loaded crossing moved past the sample's half period, so the nearest one changed sides
+    assert loop.tracking_shift(TAPS, sample, 95 * PS) == pytest.approx(-10 * PS)
+    sample = TAPS[-1] + 200 * PS + 95 * PS
+    assert loop.tracking_shift(TAPS, sample, -95 * PS) == pytest.approx(10 * PS)
+
+
+def test_tracking_shift_takes_the_period_of_the_last_crossings():
+    taps = np.concatenate(([1.0 * NS, 1.3 * NS], 2.0 * NS + np.arange(4) * 190 * PS))
+    sample = taps[-1] + 5 * 190 * PS + 30 * PS
+    assert loop.tracking_shift(taps, sample, 20 * PS) == pytest.approx(-10 * PS)
+
+
+def test_tracking_shift_refuses_bad_inputs():
+    with pytest.raises(ValueError):
+        loop.tracking_shift(TAPS[:2], TAPS[-1] + 50 * PS, 0.0)
+    with pytest.raises(ValueError):
+        loop.tracking_shift(TAPS, TAPS[-1] + 50 * PS, float("nan"))
+    with pytest.raises(ValueError):
+        loop.tracking_shift(TAPS[::-1], TAPS[0] + 50 * PS, 0.0)
+    with pytest.raises(ValueError):
+        loop.tracking_shift(TAPS, TAPS[-2], 0.0)
+
+
 def fb_wave():
     time = np.linspace(0, 8 * NS, 8001)
     fb = np.where((time > 3.634 * NS) & (time < 5.634 * NS), 0.7, 0.0)
@@ -452,17 +490,6 @@ def test_correction_needs_two_samples():
         loop.first_correction([20e-12, float("nan")], [0.4, 0.39])
     with pytest.raises(ValueError):
         loop.first_correction([20e-12, 10e-12], [0.4, float("nan")])
-
-
-# form of the run
-
-def test_whole_run_estimate_scales_the_rate():
-    assert loop.whole_run_estimate(300.0, 60.0, 5e-9, 100e-9) == pytest.approx(1500.0)
-
-
-def test_whole_run_estimate_needs_a_cost():
-    with pytest.raises(ValueError):
-        loop.whole_run_estimate(300.0, 0.0, 5e-9, 100e-9)
 
 
 # fitted ring and divider
