@@ -511,8 +511,8 @@ class Bench:
         vdd = self.vdd
         levels = bit_levels(band, closed, self.trim)
         lines = [title] + self.includes(fitted)
-        # klu takes the same steps to the same values as the default solver, in about three
-        # quarters of the CPU on this deck
+        # klu takes the same steps to the same values as the default solver, in about 15 % less
+        # CPU on this deck
         lines += [".option method=trap klu", ""]
         if fitted is not None:
             lines += ["* fitted ring and divider",

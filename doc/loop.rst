@@ -29,7 +29,16 @@ later run ends half a nanosecond after its reference edge. Two more ring-alone r
 40 mV either side of the lock vctrl give the fitted ring (see below), whose slope is also the Kvco
 that the model takes.
 
-The closed runs then take one of two forms.
+While the sampler tracks, its load moves the tap crossing that it samples. The first placement
+run reads that move at its own first sample, against the crossings before the reference edge,
+and the second run's reference is placed to take it back. The move hardly depends on the phase
+near the aim (-10.6 ps at the first placement run and -10.8 ps at the aim at tt), so the second
+run lands within 2 ps of +40 ps and the closed run follows it. A move over 30 ps is not taken,
+and later runs correct the reference by their own first errors as before.
+
+The closed run is the whole transistor run at every corner. A two-run form, with a settling run
+on a fitted ring and divider and a short run on transistors started near lock, is kept for
+bring-up (``--two-run``) and serves at no corner.
 
 .. list-table:: Forms of the closed run
    :header-rows: 1
@@ -39,20 +48,20 @@ The closed runs then take one of two forms.
      - Start
      - Length
      - Figures
-   * - Whole transistor run
+   * - Whole transistor run, every corner
      - every block as transistors
      - +40 ps (+30 to +50 ps accepted)
-     - 16 settling and 8 window cycles
+     - 12 settling and 8 window cycles
      - all, over the window
-   * - Two-run form, lock run
+   * - Two-run form (bring-up), lock run
      - every block as transistors
      - +20 ps (+10 to +30 ps accepted), vctrl and frequency at lock
      - 10 cycles, all in the window
      - count, helper pulses, power, first correction
-   * - Two-run form, settling run
+   * - Two-run form (bring-up), settling run
      - ring and divider behavioural and fitted, the rest transistors
      - +40 ps (+30 to +50 ps accepted)
-     - 16 settling and 8 window cycles
+     - 12 settling and 8 window cycles
      - settled error, count, helper pulses
 
 Every run starts with the ring early. From a late start the detector's steep side drives the
@@ -66,19 +75,27 @@ of vdd on the outputs that start high. Those nodes ride on their outputs and are
 their off switches, and from 0 V they take about 10 ns to settle, during which the ring runs about
 0.1 % fast.
 
-The form is set by process. The whole transistor run of 25 reference cycles costs 9 to 12 CPU s
-a nanosecond at tt and ss_hot, about 20 to 25 CPU minutes, and 13 to 17 s on the fast process,
-over the specification's 30 minutes, so ff_cold takes the two-run form and the other corners the
-whole run. Each run still prints an estimate of its whole run from the first placement run (its
-CPU time a nanosecond times 1.4), but a CPU time never chooses the form, so every run of a corner
-takes the same one. The log names the run of every figure that it prints (for example
-``loop: settled_error_ps from the settling run (behavioural ring and divider, the rest
-schematic)``).
+The window follows 12 settling cycles. At tt the worst error of the window is that of cycle 16
+whether the window starts at cycle 12 or 16, and the 20 cycles of the model comparison end with
+the window. At ff_cold the error passes zero after 8 cycles, reaches -4.4 ps at cycle 14 and
+returns by about 0.2 ps a cycle through the R1 C1 tail, so a window after 16 cycles would read
+about 0.2 ps less.
+
+The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in
+the kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the
+same values as the default solver (within 0.2 uV on the first placement run at tt) in about 15 %
+less CPU. The closed run of 84 ns then took 1049 CPU s at tt and 1564 s at ff_cold, under the
+specification's 30 minutes. At ff_cold the two-run form would cost more, because its two runs
+together simulate more time than the whole run and the fitted ring and divider cut the settling
+run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on transistors and 1430 s for a settling run of 16 + 8 cycles in the
+CI run of commit 0725a63). The log names the run of every figure that it prints (for example
+``loop: settled_error_ps from the whole transistor run (schematic)``).
 
 Fitted ring and divider
 -----------------------
 
-The settling run takes ``benches/behavioural/ring_fitted.sp`` and
+The ring fit gives the model its Kvco in every run. The settling run of the two-run form
+takes ``benches/behavioural/ring_fitted.sp`` and
 ``benches/behavioural/mmd_fitted.sp`` in place of the ring and the divider. Both are bench-only
 models, and the deck sets their parameters from the transistor runs of the same corner.
 
@@ -100,9 +117,9 @@ models, and the deck sets their parameters from the transistor runs of the same 
        divider's, measured in the first placement run
 
 The ring's phase is integrated against a steady ring_f_lock, so the time step costs no frequency
-error and the phase node stays small. The divider is an XSPICE counter on the tap2_p edges, which
-the transistor tap buffer drives as in the top. It cannot miscount, so the count of the divider is
-taken from the transistor runs alone.
+error and the phase node stays small. The divider divides the fitted ring's phase, and the
+transistor tap buffer still drives its clock input as in the top. It cannot miscount, so the
+count of the divider is taken from the transistor runs alone.
 
 Measurements
 ------------
