@@ -33,8 +33,8 @@ While the sampler tracks, its load moves the tap crossing that it samples. The f
 run reads that move at its own first sample, against the crossings before the reference edge,
 and the second run's reference is placed to take it back. The move hardly depends on the phase
 near the aim (-10.6 ps at the first placement run and -10.8 ps at the aim at tt), so the second
-run lands within 2 ps of +40 ps and the closed run follows it. A move over 30 ps is not taken,
-and later runs correct the reference by their own first errors as before.
+run lands within 2 ps of +40 ps at every corner and the closed run follows it. A move over 30 ps
+is not taken, and any later run corrects the reference by its own first error.
 
 The closed run is the whole transistor run at every corner. A two-run form, with a settling run
 on a fitted ring and divider and a short run on transistors started near lock, is kept for
@@ -75,21 +75,22 @@ of vdd on the outputs that start high. Those nodes ride on their outputs and are
 their off switches, and from 0 V they take about 10 ns to settle, during which the ring runs about
 0.1 % fast.
 
-The window follows 12 settling cycles. At tt the worst error of the window is that of cycle 16
-whether the window starts at cycle 12 or 16, and the 20 cycles of the model comparison end with
-the window. At ff_cold the error passes zero after 8 cycles, reaches -4.4 ps at cycle 14 and
-returns by about 0.2 ps a cycle through the R1 C1 tail, so a window after 16 cycles would read
-about 0.2 ps less.
+The window follows 12 settling cycles, and the 20 cycles of the model comparison end with it. At
+tt the worst error of the window is that of cycle 16 whether the window starts at cycle 12 or 16.
+At ss_hot the error is still 1.2 ps at cycle 12, against 0.40 ps over a window after 16 cycles.
+At ff_cold the error passes zero after 8 cycles, reaches -4.4 ps at cycle 14 and returns by about
+0.2 ps a cycle through the R1 C1 tail. Each of these is well inside the 10 ps of loop_lock.
 
 The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in
 the kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the
 same values as the default solver (within 0.2 uV on the first placement run at tt) in about 15 %
-less CPU. The closed run of 84 ns then took 1049 CPU s at tt and 1564 s at ff_cold, under the
-specification's 30 minutes. At ff_cold the two-run form would cost more, because its two runs
-together simulate more time than the whole run and the fitted ring and divider cut the settling
-run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on transistors and 1430 s for a settling run of 16 + 8 cycles in the
-CI run of commit 0725a63). The log names the run of every figure that it prints (for example
-``loop: settled_error_ps from the whole transistor run (schematic)``).
+less CPU. The closed run of 84 ns then took 1049 CPU s at tt, 954 s at ss_hot and 1564 s at
+ff_cold, under the specification's 30 minutes. At ff_cold the two-run form would cost more,
+because its two runs together simulate more time than the whole run and the fitted ring and
+divider cut the settling run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on
+transistors and 1430 s for a settling run of 16 + 8 cycles in the CI run of commit 0725a63).
+The log names the run of every figure that it prints (for example ``loop: settled_error_ps from
+the whole transistor run (schematic)``).
 
 Fitted ring and divider
 -----------------------
@@ -162,17 +163,17 @@ by the loop's correction alone. The first error as printed (initial_error_ps) is
 reading.
 
 The model takes the detector characteristic from the sspd bench's deck at the lock vctrl and trim
-code, each point at the error it measured, the pulser timing and the ring's vctrl load from the model's characterisation, and Kvco from
-the fitted ring. In the two-run form the correction ratio comes from the lock run and the model
-error from the settling run.
+code, each point at the error it measured, the pulser timing and the ring's vctrl load from the
+model's characterisation, and Kvco from the fitted ring. In the two-run form the correction ratio
+comes from the lock run and the model error from the settling run.
 
 Limits of the bench
 -------------------
 
 The fitted divider divides the fitted ring's phase instead of counting the tap2_p edges, because
 an edge counter cut the time step at every edge and made the settling run dearer than the whole
-transistor run. The tap buffer that drives the divider still carries its load. The count of the
-transistor divider is shown by the lock run and by the divider's own bench.
+transistor run. The tap buffer that drives the divider still carries its load. In that form the
+count of the transistor divider is shown by the lock run and by the divider's own bench.
 
 The output buffer's duty loop takes about 20 ns from its ``uic`` start before clk_out makes
 full-swing cycles at the far end of the fabric load. The lock run is shorter than that allows, so
@@ -181,17 +182,18 @@ clk_out is counted in the whole transistor run and in the settling run only.
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit e228593 (``signoff run
-signoff/jasfab.toml``), with 16 settling cycles before an 8-cycle window, every run started with
-the ring early, and the pump trim from the model's trim law (code 14 at tt and ss_hot, 12 at
-ff_cold). Transistor runs are schematic. The settling run of the two-run form has the behavioural
-ring and divider and every other block as transistors.
+The figures below come from runs of commit c6fc8b9 (``signoff sim -j 1 signoff/jasfab.toml loop
+--corner CORNER``), one corner at a time on a shared 8-core machine, with the whole transistor
+run of 12 settling cycles before an 8-cycle window, every run started with the ring early, and the
+pump trim from the model's trim law (code 14 at tt and ss_hot, 12 at ff_cold). Transistor runs
+are schematic, and the model figures come from ``model.transient.phase_step`` on parameters
+measured at the same corner. The start is the first error as read on the tap, and in
+parentheses through the steady tap delay.
 
-.. list-table:: Loop bench in the CI run
+.. list-table:: Loop bench, whole transistor runs
    :header-rows: 1
 
    * - Corner
-     - Form
      - Start (ps)
      - Settled error (ps)
      - Count errors
@@ -201,44 +203,43 @@ ring and divider and every other block as transistors.
      - Model error (%)
      - CPU (s)
    * - tt
-     - whole transistor run
-     - +42.0 (+55.2 through the steady tap delay)
-     - 3.38
+     - +41.7 (+54.7)
+     - 3.36
      - 0
      - 0
-     - 1.093
-     - 0.814
-     - 11.2
-     - 1419
+     - 1.095
+     - 0.813
+     - 11.0
+     - 1490
    * - ss_hot
-     - whole transistor run
-     - +39.2 (+50.7)
-     - 0.40
+     - +38.2 (+49.2)
+     - 1.19
      - 0
      - 0
-     - 0.899
-     - 0.723
-     - 10.4
-     - 1332
+     - 0.901
+     - 0.731
+     - 10.1
+     - 1380
    * - ff_cold
-     - two-run form
-     - +42.0 (+54.1) settling, +24.0 (+28.9) lock run
-     - 3.90
+     - +41.5 (+53.7)
+     - 4.43
      - 0
      - 0
-     - 1.252
-     - 0.843
-     - 23.5 (missed)
-     - 2040
+     - 1.399
+     - 0.850
+     - 22.9 (missed)
+     - 2122
 
-The loop settles at every corner within 16 cycles, and the model follows the transistor runs at
-tt and ss_hot within 11 % of the step. At tt the error falls from +55.2 ps (through the steady tap
-delay) to +2.0 ps after 8 cycles and settles at -3.4 ps, while the model settles at +2 to +3 ps,
-because the detector characteristic from the sspd deck places its balance point about 5 ps later
-than the loop holds it (doc/lock_transient_tt.png). At ff_cold the settling run corrects up to
-twice as fast as the model over cycles 2 to 5, and model_agreement is missed there (see the
-pending list). The ten-cycle run on transistors at ff_cold follows the model within 2.1 ps from
-+28.9 ps.
+The loop settles at every corner, and the model follows the transistor runs at tt and ss_hot
+within 11 % of the step. At tt the error falls from +54.7 ps (through the steady tap delay) to
++2.0 ps after 8 cycles and settles at -3.4 ps, while the model settles at +2 to +3 ps, because
+the detector characteristic from the sspd deck places its balance point about 5 ps later than
+the loop holds it. At ss_hot the error is still 1.2 ps at cycle 12 and -0.26 ps at cycle 19, so
+the window's worst error is its first cycle (0.40 ps in the CI run of commit e228593 with 16
+settling cycles). At ff_cold the transistor loop corrects faster than the model over cycles 3 to
+7, up to 12.3 ps ahead at cycle 6 (22.9 % of the step), although its first correction is 0.85 of
+the model's, and model_agreement is missed there (see the pending list). The settling run of
+the two-run form showed the same at ff_cold in the CI run of commit e228593 (23.5 %).
 
 Earlier CI runs with 40 + 12 cycles read the ring's frequency through vctrl's start transient and
 integrated an offset of about 0.6 mV through the R1 C1 zero (Design failures, section Closed loop).
