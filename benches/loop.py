@@ -56,7 +56,10 @@ INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
 SHIFT_LIMIT = 30e-12
 SLOPE_LIMITS = (0.25, 4.0)
-SETTLE_CYCLES = 12
+# the slow process, with the lowest Kd, is still 1.2 ps from its final error after 12 cycles,
+# against 0.3 ps after 16
+SETTLE_CYCLES = {"ss": 16}
+SETTLE_CYCLES_DEFAULT = 12
 WINDOW_CYCLES = 8
 
 # two-run form, for bring-up only: the whole transistor run of 12 + 8 cycles stays under 30 CPU
@@ -873,7 +876,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks taken from benches/behavioural/")
-    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES,
+    parser.add_argument("--settle", type=int, default=None,
                         help="reference cycles before the window, for bring-up runs")
     parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
                         help="reference cycles in the window, for bring-up runs")
@@ -887,9 +890,12 @@ def main():
     unknown = set(standins) - set(LEAVES)
     if unknown:
         raise ValueError(f"no stand-in for {', '.join(sorted(unknown))}")
-    cycles = options.settle + options.window
 
     bench = Bench(standins)
+    settle = options.settle
+    if settle is None:
+        settle = SETTLE_CYCLES.get(bench.process, SETTLE_CYCLES_DEFAULT)
+    cycles = settle + options.window
     band, ring_vctrl, gain, points = bench.ring_alone()
     early = bench.simulate("open0", band=band, vctrl=ring_vctrl, ref_delay=EARLY_REF,
                            closed=False, stop=EARLY_TIME)
@@ -897,7 +903,8 @@ def main():
     whole = not options.two_run
     form = "whole transistor run" if whole else "two-run form"
     print(f"loop: the {form} serves at {bench.corner}"
-          + ("" if whole else ", as asked for a bring-up run"), file=sys.stderr)
+          + ("" if whole else ", as asked for a bring-up run")
+          + f", {settle} settling and {options.window} window cycles", file=sys.stderr)
 
     if whole:
         whole_run = "the whole transistor run (schematic)"
