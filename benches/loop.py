@@ -62,8 +62,8 @@ SETTLE_CYCLES = {"ss": 16}
 SETTLE_CYCLES_DEFAULT = 12
 WINDOW_CYCLES = 8
 
-# two-run form, for bring-up only: the whole transistor run of 12 + 8 cycles stays under 30 CPU
-# minutes at every corner, and costs less than the two runs
+# two-run form, for bring-up only: the whole transistor run stays under 30 CPU minutes at every
+# corner, and costs less than the two runs
 LOCK_CYCLES = 10
 LOCK_ERROR = 20e-12
 LOCK_LIMITS = (10e-12, 30e-12)

@@ -51,7 +51,7 @@ bring-up (``--two-run``) and serves at no corner.
    * - Whole transistor run, every corner
      - every block as transistors
      - +40 ps (+30 to +50 ps accepted)
-     - 12 settling and 8 window cycles
+     - 12 settling and 8 window cycles (16 and 8 on the slow process)
      - all, over the window
    * - Two-run form (bring-up), lock run
      - every block as transistors
@@ -61,7 +61,7 @@ bring-up (``--two-run``) and serves at no corner.
    * - Two-run form (bring-up), settling run
      - ring and divider behavioural and fitted, the rest transistors
      - +40 ps (+30 to +50 ps accepted)
-     - 12 settling and 8 window cycles
+     - as the whole transistor run
      - settled error, count, helper pulses
 
 Every run starts with the ring early. From a late start the detector's steep side drives the
@@ -75,11 +75,12 @@ of vdd on the outputs that start high. Those nodes ride on their outputs and are
 their off switches, and from 0 V they take about 10 ns to settle, during which the ring runs about
 0.1 % fast.
 
-The window follows 12 settling cycles, and the 20 cycles of the model comparison end with it. At
-tt the worst error of the window is that of cycle 16 whether the window starts at cycle 12 or 16.
-At ss_hot the error is still 1.2 ps at cycle 12, against 0.40 ps over a window after 16 cycles.
-At ff_cold the error passes zero after 8 cycles, reaches -4.4 ps at cycle 14 and returns by about
-0.2 ps a cycle through the R1 C1 tail. Each of these is well inside the 10 ps of loop_lock.
+The window follows 12 settling cycles, and 16 on the slow process, so the 20 cycles of the model
+comparison end with the window or inside it. At tt the worst error of the window is that of cycle
+16 whether the window starts at cycle 12 or 16. At ff_cold the error passes zero after 8 cycles,
+reaches -4.4 ps at cycle 14 and returns by about 0.2 ps a cycle through the R1 C1 tail. At ss_hot,
+where Kd is lowest, the error was still 1.2 ps at cycle 12 and -0.26 ps at cycle 19, so a window
+after 12 cycles would read its first cycle rather than the settled loop.
 
 The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in
 the kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the
