@@ -85,8 +85,8 @@ after 12 cycles would read its first cycle rather than the settled loop.
 The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in
 the kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the
 same values as the default solver (within 0.2 uV on the first placement run at tt) in about 15 %
-less CPU. The closed run of 84 ns then took 1049 CPU s at tt, 954 s at ss_hot and 1564 s at
-ff_cold, under the specification's 30 minutes. At ff_cold the two-run form would cost more,
+less CPU. The closed run then took 1049 CPU s at tt (84 ns), 1172 s at ss_hot (100 ns) and 1564 s
+at ff_cold (84 ns), under the specification's 30 minutes. At ff_cold the two-run form would cost more,
 because its two runs together simulate more time than the whole run and the fitted ring and
 divider cut the settling run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on
 transistors and 1430 s for a settling run of 16 + 8 cycles in the CI run of commit 0725a63).
@@ -183,13 +183,13 @@ clk_out is counted in the whole transistor run and in the settling run only.
 Results
 -------
 
-The figures below come from runs of commit c6fc8b9 (``signoff sim -j 1 signoff/jasfab.toml loop
---corner CORNER``), one corner at a time on a shared 8-core machine, with the whole transistor
-run of 12 settling cycles before an 8-cycle window, every run started with the ring early, and the
-pump trim from the model's trim law (code 14 at tt and ss_hot, 12 at ff_cold). Transistor runs
-are schematic, and the model figures come from ``model.transient.phase_step`` on parameters
-measured at the same corner. The start is the first error as read on the tap, and in
-parentheses through the steady tap delay.
+The figures below come from runs of ``signoff sim -j 1 signoff/jasfab.toml loop --corner CORNER``
+at commit c6fc8b9 (tt and ff_cold) and a121deb (ss_hot), one corner at a time on a shared 8-core
+machine, with the whole transistor run of 12 settling cycles (16 at ss_hot) before an 8-cycle
+window, every run started with the ring early, and the pump trim from the model's trim law (code 14
+at tt and ss_hot, 12 at ff_cold). Transistor runs are schematic, and the model figures come from
+``model.transient.phase_step`` on parameters measured at the same corner. The start is the first
+error as read on the tap, and in parentheses through the steady tap delay.
 
 .. list-table:: Loop bench, whole transistor runs
    :header-rows: 1
@@ -214,13 +214,13 @@ parentheses through the steady tap delay.
      - 1490
    * - ss_hot
      - +38.2 (+49.2)
-     - 1.19
+     - 0.26
      - 0
      - 0
      - 0.901
      - 0.731
      - 10.1
-     - 1380
+     - 1640
    * - ff_cold
      - +41.5 (+53.7)
      - 4.43
@@ -231,16 +231,15 @@ parentheses through the steady tap delay.
      - 22.9 (missed)
      - 2122
 
-The loop settles at every corner, and the model follows the transistor runs at tt and ss_hot
-within 11 % of the step. At tt the error falls from +54.7 ps (through the steady tap delay) to
-+2.0 ps after 8 cycles and settles at -3.4 ps, while the model settles at +2 to +3 ps, because
-the detector characteristic from the sspd deck places its balance point about 5 ps later than
-the loop holds it. At ss_hot the error is still 1.2 ps at cycle 12 and -0.26 ps at cycle 19, so
-the window's worst error is its first cycle (0.40 ps in the CI run of commit e228593 with 16
-settling cycles). At ff_cold the transistor loop corrects faster than the model over cycles 3 to
-7, up to 12.3 ps ahead at cycle 6 (22.9 % of the step), although its first correction is 0.85 of
-the model's, and model_agreement is missed there (see the pending list). The settling run of
-the two-run form showed the same at ff_cold in the CI run of commit e228593 (23.5 %).
+The loop settles at every corner, and the model follows the transistor runs at tt and ss_hot within
+11 % of the step. At tt the error falls from +54.7 ps (through the steady tap delay) to +2.0 ps
+after 8 cycles and settles at -3.4 ps, while the model settles at +2 to +3 ps, because the detector
+characteristic from the sspd deck places its balance point about 5 ps later than the loop holds it.
+At ss_hot the error is 1.2 ps at cycle 12 and stays within 0.26 ps from cycle 16 on. At ff_cold the
+transistor loop corrects faster than the model over cycles 3 to 7, up to 12.3 ps ahead at cycle 6
+(22.9 % of the step), although its first correction is 0.85 of the model's, and model_agreement is
+missed there (see the pending list). The settling run of the two-run form showed the same at
+ff_cold in the CI run of commit e228593 (23.5 %).
 
 Earlier CI runs with 40 + 12 cycles read the ring's frequency through vctrl's start transient and
 integrated an offset of about 0.6 mV through the R1 C1 zero (Design failures, section Closed loop).
