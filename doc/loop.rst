@@ -82,16 +82,16 @@ reaches -4.4 ps at cycle 14 and returns by about 0.2 ps a cycle through the R1 C
 where Kd is lowest, the error was still 1.2 ps at cycle 12 and -0.26 ps at cycle 19, so a window
 after 12 cycles would read its first cycle rather than the settled loop.
 
-The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in
-the kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the
-same values as the default solver (within 0.2 uV on the first placement run at tt) in about 15 %
-less CPU. The closed run then took 1049 CPU s at tt (84 ns), 1172 s at ss_hot (100 ns) and 1564 s
-at ff_cold (84 ns), under the specification's 30 minutes. At ff_cold the two-run form would cost more,
-because its two runs together simulate more time than the whole run and the fitted ring and
-divider cut the settling run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on
-transistors and 1430 s for a settling run of 16 + 8 cycles in the CI run of commit 0725a63).
-The log names the run of every figure that it prints (for example ``loop: settled_error_ps from
-the whole transistor run (schematic)``).
+The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in the
+kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the same
+values as the default solver (within 0.2 uV on the first placement run at tt) in about 15 % less
+CPU. The closed run then took 1049 CPU s at tt (84 ns), 1172 s at ss_hot (100 ns) and 1564 s at
+ff_cold (84 ns), under the specification's 30 minutes. At ff_cold the two-run form would cost more,
+because its two runs together simulate more time than the whole run and the fitted ring and divider
+cut the settling run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on
+transistors and 1430 s for a settling run of 16 + 8 cycles in the CI run of commit 0725a63). The
+log names the run of every figure that it prints (for example ``loop: settled_error_ps from the
+whole transistor run (schematic)``).
 
 Fitted ring and divider
 -----------------------
