@@ -615,6 +615,17 @@ Form chosen by a CPU time
    time, which moves with the load on the machine: ss_hot estimated 1868 s in one run and 1335 s
    in the next, either side of the 30-minute line. The form is now set by process.
 
+Placement missed by the sampler's own move
+   The first reference placed from the crossings before the early reference edge landed 10.8 ps
+   short at tt, because the sampler's load moves the crossing that it samples. The early run now
+   reads that move at its own first sample and the next reference is aimed past it, so the second
+   placement run lands within 2 ps and a third is no longer needed.
+
+Settled error read on the tail at ss_hot
+   With 12 settling cycles the ss_hot window started while the error was still 1.2 ps from its
+   final value (0.26 ps from cycle 16), because this corner has the lowest Kd. The slow process
+   keeps 16 settling cycles, the others 12.
+
 Model
 -----
 
