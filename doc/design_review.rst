@@ -241,3 +241,16 @@ named in the README.
        ff_cold. Stacked comparison currents with a 4.375 uA late-ring threshold gave 30 of 30 at
        tt, but were not kept for the same operating-point failure at ff_cold. Three attempts are
        recorded in the attempts for lockdet_lock, and the row stands pending.
+   * - R35
+     - high
+     - CI took 4120 s of wall time and about 300 CPU minutes in the doubled-wire-load run, and
+       5080 s and 388 CPU minutes when repeated on a clean clone, which is over three hours on 2
+       cores. The model's characterisation and the loop bench repeat sweeps, and the loop runs
+       started 15 minutes late.
+     - Rows in run-time order, loop, model and logic first. Detector points dense at balance and
+       sparse elsewhere, the loop bench measuring only what its comparison uses in 12 + 8 cycles,
+       the whole run at ff_cold, every other bench at its cheapest honest cost.
+     - The CI time in the README. The clean-clone run of 61f8354 took 2329 s of wall time and
+       about 237 CPU minutes, so the wall time is met and the CPU is still about a fifth over its
+       budget (pending ci-cpu). The model bench takes about 1000 CPU s a corner against 480, the
+       loop 1833 s at ff_cold against 1500.

@@ -56,49 +56,46 @@ built yet.
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 4cd5ddb with an
-empty HOME. Later commits change the wire-load table and documents, and no circuit or bench. Transistor figures come from the
-schematic, since no block is drawn yet. Model figures come from the phase-domain model, whose
-parameters the model bench measures on the schematic at the same corner. The jitter is an estimate
-from simulated sensitivities (the ring's impulse sensitivity from charge kicks) and device noise
-(`.noise` at the cycle's bias points), not from a noisy transient. In the loop bench the control
-bits are static, so no logic acts during a loop run. At tt and ss_hot the loop figures come from the
-whole transistor run. At ff_cold the settled error and the model error come from the settling run of
-the two-run form (behavioural ring and divider fitted to that corner's transistor runs, every other
-block as transistors), and the counts, helper pulses, correction and power from ten reference cycles
-on transistors started near lock, with the counts of both runs added. A row marked pending stands in
+Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 61f8354 with an
+empty HOME. Later commits change the pending list and documents, and no circuit or bench.
+Transistor figures come from the schematic, since no block is drawn yet. Model figures come from
+the phase-domain model, whose parameters the model bench measures on the schematic at the same
+corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
+charge kicks) and device noise (`.noise` at the cycle's bias points), not from a noisy transient.
+In the loop bench the control bits are static, so no logic acts during a loop run, and the loop
+figures come from the whole transistor run at every corner. A row marked pending stands in
 `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
 | ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
-| ring_f_high (GHz) | at least 5 | 8.21 | 6.26 | 10.24 | ring bench, schematic |  |
-| ring_overlap (%) | at least 30 | 131 | 61.45 | 248 | ring bench, schematic |  |
+| ring_f_high (GHz) | at least 5 | 8.21 | 6.25 | 10.24 | ring bench, schematic |  |
+| ring_overlap (%) | at least 30 | 132 | 62.84 | 246 | ring bench, schematic |  |
 | ring_f_low_wire2x (GHz) | at most 2.5 | 1.41 | 0.864 | 2.30 | ring bench, schematic, wscale = 2 |  |
-| ring_f_high_wire2x (GHz) | at least 5 | 7.56 | 5.71 | 9.56 | ring bench, schematic, wscale = 2 |  |
-| ring_overlap_wire2x (%) | at least 30 | 124 | 70.30 | 203 | ring bench, schematic, wscale = 2 |  |
-| lock_time_2g5 (us) | at most 3 | 2.16 | 2.47 | 1.78 | model bench: the model, on blocks characterised at the corner |  |
-| lock_time_5g0 (us) | at most 3 | 2.13 | 2.51 | 1.94 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_min (MHz) | at least 8 | 12.02 | 8.35 | 8.69 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_max (MHz) | at most 16 | 15.07 | 11.28 | 15.58 | model bench: the model, on blocks characterised at the corner |  |
-| phase_margin (deg) | at least 50 | 68.09 | 69.49 | 62.37 | model bench: the model, on blocks characterised at the corner |  |
-| jitter (ps) | at most 4.5 | 1.51 | 2.36 | 1.33 | model bench: the model, on blocks characterised at the corner |  |
+| ring_f_high_wire2x (GHz) | at least 5 | 7.56 | 5.70 | 9.56 | ring bench, schematic, wscale = 2 |  |
+| ring_overlap_wire2x (%) | at least 30 | 124 | 70.53 | 205 | ring bench, schematic, wscale = 2 |  |
+| lock_time_2g5 (us) | at most 3 | 2.14 | 2.44 | 1.76 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_5g0 (us) | at most 3 | 2.10 | 2.40 | 1.93 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_min (MHz) | at least 8 | 11.27 | 8.30 | 9.04 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_max (MHz) | at most 16 | 14.76 | 9.97 | 16.14 | model bench: the model, on blocks characterised at the corner | pending |
+| phase_margin (deg) | at least 50 | 68.21 | 70.00 | 62.84 | model bench: the model, on blocks characterised at the corner |  |
+| jitter (ps) | at most 4.5 | 1.55 | 2.27 | 1.24 | model bench: the model, on blocks characterised at the corner |  |
 | wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | handover | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | band_search | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| ref_spur (dBc) | at most -35 | -83.35 | -79.61 | -76.18 | spur bench, schematic |  |
-| ref_spur_stretch (dBc) | at most -42 | -83.35 | -79.61 | -76.18 | spur bench, schematic | stretch |
-| ref_spur_wire2x (dBc) | at most -35 | -76.78 | -75.63 | -71.40 | spur bench, schematic, wscale = 2 |  |
+| ref_spur (dBc) | at most -35 | -83.30 | -79.23 | -76.08 | spur bench, schematic |  |
+| ref_spur_stretch (dBc) | at most -42 | -83.30 | -79.23 | -76.08 | spur bench, schematic | stretch |
+| ref_spur_wire2x (dBc) | at most -35 | -76.69 | -75.67 | -71.31 | spur bench, schematic, wscale = 2 |  |
 | static_phase_error (ps) | at most 10 | 21.86 | 28.10 | 18.14 | offset bench (30 seeds), schematic | pending |
 | static_phase_error_stretch (ps) | at most 5 | 21.86 | 28.10 | 18.14 | offset bench (30 seeds), schematic | stretch |
 | static_phase_error_wire2x (ps) | at most 10 | 21.94 | 22.17 | 25.00 | offset bench (30 seeds), schematic, wscale = 2 | pending |
-| loop_lock_typical (ps) | at most 10 | 3.39 |  |  | loop bench: whole transistor run, schematic |  |
-| loop_lock (ps) | at most 10 | 3.39 | 0.41 | 3.90 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
-| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
-| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
-| loop_correction | at least 0.5, at most 2 | 0.814 | 0.723 | 0.844 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
-| model_agreement (%) | at most 20 | 11.2 | 10.4 | 23.5 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold | pending |
-| power (mW) | at most 16 | 1.09 |  |  | loop bench, schematic |  |
+| loop_lock_typical (ps) | at most 10 | 3.26 |  |  | loop bench: whole transistor run, schematic |  |
+| loop_lock (ps) | at most 10 | 3.26 | 0.200 | 4.32 | loop bench: whole transistor run, schematic |  |
+| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
+| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
+| loop_correction | at least 0.5, at most 2 | 0.900 | 0.806 | 0.890 | loop bench: whole transistor run, schematic |  |
+| model_agreement (%) | at most 20 | 14.85 | 12.60 | 25.58 | loop bench: whole transistor run, schematic | pending |
+| power (mW) | at most 16 | 1.10 |  |  | loop bench, schematic |  |
 | logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_cases | at least 13 | 45 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
@@ -109,7 +106,7 @@ on transistors started near lock, with the counts of both runs added. A row mark
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
 | mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
-| mmd_droop (%) | at most 10 | 2.96 | 7.81 | 2.63 | mmd bench, schematic |  |
+| mmd_droop (%) | at most 10 | 2.97 | 7.81 | 2.66 | mmd bench, schematic |  |
 | outbuf_duty_min (%) | at least 45 | 50.26 | 50.54 | 50.21 | outbuf bench, schematic |  |
 | outbuf_duty_max (%) | at most 55 | 50.45 | 50.79 | 50.27 | outbuf bench, schematic |  |
 | outbuf_count | 0 | 0 | 0 | 0 | outbuf bench, schematic |  |
@@ -117,24 +114,35 @@ on transistors started near lock, with the counts of both runs added. A row mark
 | sspd_ron_ch (ps) | at most 10 | 3.33 | 5.42 | 1.97 | sspd bench, schematic |  |
 | sspd_leak (nA) | at most 20 | 0.00136 | 0.172 | 0.00364 | sspd bench, schematic |  |
 | sspd_disabled | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
-| sspd_idle_current (nA) | at most 2 | 0.00263 | 0.0126 | 0.000224 | sspd bench, schematic |  |
+| sspd_idle_current (nA) | at most 2 | 0.00263 | 0.0126 | 0.000239 | sspd bench, schematic |  |
 | sspd_balance (ps) | at most 3 | 1.90 | 4.47 | 2.14 | sspd bench, schematic | pending |
 | lockdet_lock | at least 30 | 24 | 26 | 21 | offset bench (30 seeds), schematic | pending |
-| fll_dz_hold_min (ps) | at least 350 | 591 | 901 | 365 | fll bench, schematic |  |
+| fll_dz_hold_min (ps) | at least 350 | 591 | 902 | 365 | fll bench, schematic |  |
 | fll_dz_hold_max (ps) | at most 1000 | 619 | 946 | 384 | fll bench, schematic |  |
 | fll_up_sign (mV) | at least 0.1 | 4.63 | 3.68 | 6.91 | fll bench, schematic |  |
 | fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
-| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run at tt and ss_hot; two-run form at ff_cold |  |
+| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
 
-The run ended SIGNOFF OPEN: every failing item is on the pending list. static_phase_error (with its
-_wire2x row) and lockdet_lock are missed at every corner after three recorded repair attempts each,
-model_agreement is met at tt and ss_hot and missed at ff_cold, sspd_balance is missed at ss_hot,
-and the flow bench is not built yet. The reference spur is met with more than 36 dB to spare. The
-one planted fault, a band-counter window one reference cycle short, was caught by logic_failures.
+That run ended SIGNOFF FAIL for one row: bandwidth_max missed at ff_cold (16.14 MHz) and was not
+yet on the pending list. It is listed there now, with the reason below, and every other failing item
+was on the list. static_phase_error (with its _wire2x row) and lockdet_lock are missed at every
+corner after three recorded repair attempts each, model_agreement is met at tt and ss_hot and
+missed at ff_cold, sspd_balance is missed at ss_hot, and the flow bench is not built yet. The
+reference spur is met with more than 36 dB to spare. The one planted fault, a band-counter window
+one reference cycle short, was caught by logic_failures.
+
+The model's Kd is now the local slope at balance, from detector points 2 ps apart within 10 ps of
+balance. It had been the chord between points 8 to 22 ps apart, which read 11 to 39 % high. With
+the new points the trim defaults 11 and -2 gave 7.92 MHz at ss_hot, and they are now 12 and -2 in
+the model and as the logic's reset values, but no pair of defaults holds 8 to 16 MHz at every
+corner on these characterisations, so bandwidth_max stands missed at ff_cold by 0.9 % until the
+detector's front end is taken again. The loop's figures moved with the new points and defaults
+(correction ratio 0.81, 0.72 and 0.84 before, model error 11.2, 10.4 and 23.5 %).
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
-that it names, with the as-drawn column from the same clean-clone run) the rows that lose most are
+that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
+made cheaper and before the new detector points and trim defaults) the rows that lose most are
 these, all from the schematic:
 
 | Row | As drawn, worst | wsample = 2 | wscale = 2 |
@@ -154,9 +162,10 @@ The crossings of the corners are in doc/crossings.rst: ring, taps, divider and o
 every row there, bias_start misses at all four (the constant-gm current follows R and mobility), and
 the detector bench stops at two of them.
 
-The tuning curves at tt and the lock transient at tt are plotted below, from the
-schematic. The model's bandwidth and margin against N and its phase noise by source are in
-doc/model.rst.
+The tuning curves at tt (from `make plots` at an earlier commit, named in the plot) and the lock
+transient at tt (from the loop run of the clean-clone run of 61f8354) are plotted below, from the
+schematic. The model's bandwidth and margin against N and its phase noise by source, from the model
+runs of the same clean-clone run, are in doc/model.rst.
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
 
@@ -198,18 +207,37 @@ and hold nets doubled (wsample = 2) and with every wire load doubled (wscale = 2
 and writes doc/wire_loads.rst from the runs that it keeps in build/wire_loads (BENCHES, WAYS,
 CORNERS, BASE and PARTIAL narrow it, as that file lists).
 
-CPU time of one bench run at one corner in the clean-clone run of 4cd5ddb (one ngspice thread a
-process, every bench of every corner sharing 8 cores with up to 17 runnable processes, which inflates
-these figures against a quiet machine by about a third): ring 477 to 542 s (two processes) and 178 to
-224 s with wscale = 2, sspd 295 to 309 s, spur 215 to 318 s, offset 184 to 226 s, fll 277 to 307 s,
-mmd 439 to 463 s (two processes), outbuf 77 to 95 s, model 1137 to 1267 s, logic 20 s, and the
-loop 1832 s at tt and 1750 s at ss_hot (whole transistor runs, 16 + 8 reference cycles) and 2886 s
-at ff_cold (two-run form). The taps bench has no rows and is not run by signoff. The benches
-printed about 300 CPU minutes, over the budget of about 200 (pending ci-cpu), and the run took
-4120 s of wall time, because signoff starts bench runs in the order of their rows, and the spur and
-offset rows come before the loop's: the loop runs started 15 minutes late. A schedule of three bench runs a core with every bench but the loop at nice 10 was tried in a
-clean-clone run of 9fc7896 and taken out: the ring and model runs at tt passed signoff's 30-minute
-limit a run, so that run failed. `make wire-loads` is not part of CI. Its runs, two at a time while other benches shared the machine, are listed with their commits and CPU times in doc/wire_loads.rst.
+The clean-clone run of 61f8354 (with an empty HOME, every bench of every corner sharing 8 cores)
+took 2329 s of wall time, and its benches printed about 237 CPU minutes, over the budget of about
+200 (pending ci-cpu). The same run of 0725a63 had taken 5080 s and 388 CPU minutes. The locked
+limits list the loop, model and logic rows first, so signoff starts the loop runs at once. Each
+bench prints its CPU time, one ngspice thread a process, which the load of the shared machine
+inflates by about a third against a quiet one. Before and after, in CPU s a run:
+
+| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | What was cut |
+|---|---|---|---|---|
+| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
+| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | detector points dense at balance and sparse over the tails, two dead-zone codes |
+| ring | 630 to 736 | 613 | 237, 226, 287 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
+| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | the bands of the rows alone |
+| mmd | 575 to 672 | 596 | 275, 262, 263 | each ratio counted once at each clock, the top ratios in one run |
+| fll | 351 to 394 | 380 | 186, 178, 193 | dead-zone cycles packed, power run ended at its window |
+| sspd | 400 to 422 | 390 | 183, 184, 156 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
+| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | Kvco from the shorter ring runs |
+| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | seed .dc started from the seedless solution, short runs ended sooner |
+| outbuf | about 80 | 200 | 113, 99, 103 | none |
+| logic | 20 | | 31 | none |
+
+The figures of the clean-clone runs are for tt, ss_hot and ff_cold, with the wscale = 2 runs after
+the word and, and the runs alone at tt were made with every bench of 0725a63 started at once. Every
+figure of the cheaper benches stayed within its resolution in runs of the bench before and after
+at tt (and at the other corners where a step or a run length changed), except where a figure had
+not been converged: the divider's droop (2.96 to 2.97 % at tt, now read at every clock edge), the
+hold dead zone at ss_hot (901 to 902 ps, a clock edge no longer falls inside the reset), the ring's
+figures (bank nodes started settled, up to 2 points of overlap) and the model's Kd (see above). The
+taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI. Its runs, two
+at a time while other benches shared the machine, are listed with their commits and CPU times in
+doc/wire_loads.rst.
 
 `make crossings` is not part of CI. It runs the ring, taps, sspd, fll, mmd and outbuf benches
 once at each of the four crossings of the corners (three benches at a time), keeps the runs in
