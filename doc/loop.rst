@@ -183,11 +183,11 @@ clk_out is counted in the whole transistor run and in the settling run only.
 Results
 -------
 
-The figures below come from runs of ``signoff sim -j 1 signoff/jasfab.toml loop --corner CORNER``
-at commit c6fc8b9 (tt and ff_cold) and a121deb (ss_hot), one corner at a time on a shared 8-core
-machine, with the whole transistor run of 12 settling cycles (16 at ss_hot) before an 8-cycle
-window, every run started with the ring early, and the pump trim from the model's trim law (code 14
-at tt and ss_hot, 12 at ff_cold). Transistor runs are schematic, and the model figures come from
+The figures below come from the loop runs of the clean-clone CI run of commit 61f8354
+(``signoff run signoff/jasfab.toml``, every bench of every corner sharing 8 cores), with the whole
+transistor run of 12 settling cycles (16 at ss_hot) before an 8-cycle window, every run started
+with the ring early, and the pump trim from the model's trim law with the defaults 12 and -2 (code
+15 at tt and ss_hot, 13 at ff_cold). Transistor runs are schematic, and the model figures come from
 ``model.transient.phase_step`` on parameters measured at the same corner. The start is the first
 error as read on the tap, and in parentheses through the steady tap delay.
 
@@ -204,42 +204,45 @@ error as read on the tap, and in parentheses through the steady tap delay.
      - Model error (%)
      - CPU (s)
    * - tt
-     - +41.7 (+54.7)
-     - 3.36
+     - +41.7 (+54.6)
+     - 3.26
      - 0
      - 0
      - 1.095
-     - 0.813
-     - 11.0
-     - 1490
+     - 0.900
+     - 14.8
+     - 1375
    * - ss_hot
      - +38.2 (+49.2)
-     - 0.26
+     - 0.20
      - 0
      - 0
      - 0.901
-     - 0.731
-     - 10.1
-     - 1640
+     - 0.806
+     - 12.6
+     - 1478
    * - ff_cold
-     - +41.5 (+53.7)
-     - 4.43
+     - +41.5 (+53.5)
+     - 4.32
      - 0
      - 0
-     - 1.399
-     - 0.850
-     - 22.9 (missed)
-     - 2122
+     - 1.400
+     - 0.890
+     - 25.6 (missed)
+     - 1833
 
 The loop settles at every corner, and the model follows the transistor runs at tt and ss_hot within
-11 % of the step. At tt the error falls from +54.7 ps (through the steady tap delay) to +2.0 ps
-after 8 cycles and settles at -3.4 ps, while the model settles at +2 to +3 ps, because the detector
+15 % of the step. At tt the error falls from +54.6 ps (through the steady tap delay) to +1.1 ps
+after 8 cycles and settles at -3.3 ps, while the model settles at +2 to +3 ps, because the detector
 characteristic from the sspd deck places its balance point about 5 ps later than the loop holds it.
-At ss_hot the error is 1.2 ps at cycle 12 and stays within 0.26 ps from cycle 16 on. At ff_cold the
-transistor loop corrects faster than the model over cycles 3 to 7, up to 12.3 ps ahead at cycle 6
-(22.9 % of the step), although its first correction is 0.85 of the model's, and model_agreement is
-missed there (see the pending list). The settling run of the two-run form showed the same at
-ff_cold in the CI run of commit e228593 (23.5 %).
+At ff_cold the transistor loop corrects faster than the model over cycles 3 to 7, although its first
+correction is 0.89 of the model's, and model_agreement is missed there (see the pending list). The
+model's detector points are dense within 10 ps of balance and sparse over the tails (16, 40 and
+76 ps at 5.0 GHz), so the first cycles of the large step fall where the model interpolates between
+points 24 ps apart. In runs with the earlier detector points and trim defaults (commits c6fc8b9 and
+a121deb, one corner at a time) the model errors were 11.0, 10.1 and 22.9 % and the correction
+ratios 0.813, 0.731 and 0.850, and in the CI run of commit e228593 the settling run of the two-run
+form gave 23.5 % at ff_cold.
 
 Earlier CI runs with 40 + 12 cycles read the ring's frequency through vctrl's start transient and
 integrated an offset of about 0.6 mV through the R1 C1 zero (Design failures, section Closed loop).

@@ -233,10 +233,10 @@ Parameters
 Results
 -------
 
-The blocks were characterised and the figures made by ``signoff sim -j 1 signoff/jasfab.toml
-model --corner CORNER`` on the schematic, at commit 1fe5986 at tt and d9ebc74 at ss_hot and
-ff_cold (the two differ in a check that neither run reached). The source of every figure is the
-model, and the jitter is an estimate from simulated sensitivities and device noise.
+The blocks were characterised and the figures made by the model bench in the clean-clone CI run of
+commit 61f8354 (``signoff run signoff/jasfab.toml``), on the schematic, with the trim defaults 12
+and -2. The source of every figure is the model, and the jitter is an estimate from simulated
+sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -249,33 +249,33 @@ model, and the jitter is an estimate from simulated sensitivities and device noi
    * - lock_time_2g5_us
      - at most 3
      - 2.144
-     - 2.452
-     - 1.776
+     - 2.444
+     - 1.764
    * - lock_time_5g0_us
      - at most 3
-     - 2.120
-     - 2.408
-     - 1.940
+     - 2.104
+     - 2.396
+     - 1.928
    * - bw_min_mhz
      - at least 8
-     - 10.80
-     - 7.75
-     - 8.45
+     - 11.27
+     - 8.30
+     - 9.04
    * - bw_max_mhz
      - at most 16
-     - 13.95
-     - 9.56
-     - 14.95
+     - 14.76
+     - 9.97
+     - 16.14
    * - pm_min_deg
      - at least 50
-     - 68.5
-     - 70.1
-     - 62.0
+     - 68.2
+     - 70.0
+     - 62.8
    * - jitter_5g0_ps
      - at most 4.5
-     - 1.58
-     - 2.36
-     - 1.25
+     - 1.55
+     - 2.27
+     - 1.24
    * - wrong_harmonic_locks
      - 0
      - 0
@@ -292,24 +292,25 @@ model, and the jitter is an estimate from simulated sensitivities and device noi
      - 0
      - 0
 
-bw_min_mhz is missed at ss_hot: 7.75 MHz at N = 15, where the search keeps band 3 and the loop
-locks at 0.228 V (Kvco 2.53 GHz/V, Kd 2.11 nA/ps at code 14). Every other row is met at every
-corner. The runs before the dense detector points (the README's results) gave 8.35 MHz at ss_hot
-and 15.58 MHz at ff_cold for the two ends of the window, on a Kd that was 11 to 39 % high at tt
-and, at ff_cold, on three-point curves for three of the bands kept.
+bw_max_mhz is missed at ff_cold: 16.14 MHz at N = 17, where the search keeps band 14 and the loop
+locks at 0.330 V (Kvco 4.71 GHz/V, Kd 4.35 nA/ps at code 12). Every other row is met at every
+corner. The least bandwidth is 8.30 MHz at ss_hot (N = 15, band 3, code 15). Under the earlier
+defaults 11 and -2 the same characterisations give 7.92 MHz at ss_hot and 15.25 MHz at ff_cold,
+and no pair of defaults holds both ends at every corner (see Trim). Runs on the chord Kd (the
+README's results before these) gave 8.35 MHz at ss_hot and 15.58 MHz at ff_cold, on a Kd that
+was 11 to 39 % high at tt and, at ff_cold, on three-point curves for three of the bands kept.
 
 .. image:: model_bandwidth.png
 
-The worst cold lock over N is 2.48 us, at N = 11 and ss_hot.
+The worst cold lock over N is 2.47 us, at N = 11 and ss_hot.
 
-The jitter at ss_hot, the worst corner, is 2.36 ps rms: ring 1.52, R1 1.34, R3 0.99, pumps 0.68,
+The jitter at ss_hot, the worst corner, is 2.27 ps rms: ring 1.42, R1 1.31, R3 0.97, pumps 0.70,
 reference 0.12 and sampler 0.09 ps.
 
 .. image:: model_noise_ss_hot.png
 
-CPU time of the characterisation in these runs, by step, in seconds (one ngspice thread, two runs
-at a time, on a machine shared with other runs, where the same work at tt took 979 s in one run
-and 1132 s in another):
+CPU time of the characterisation in that run, by step, in seconds (one ngspice thread, two runs at
+a time, with every other bench of the CI run on the same 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -319,28 +320,28 @@ and 1132 s in another):
      - ss_hot
      - ff_cold
    * - ``ring.tuning_table`` (two calls, three at ff_cold)
-     - 329
-     - 485
-     - 616
+     - 402
+     - 355
+     - 605
    * - Detector points (``sspd.locate`` and ``run_decks``)
-     - 318
-     - 491
-     - 425
-   * - ``fll.dead_zones``
-     - 199
-     - 200
-     - 207
+     - 438
+     - 440
+     - 418
+   * - ``fll.dead_zones`` (codes 00 and 10)
+     - 49
+     - 50
+     - 55
    * - Ring impulse sensitivity and noise
-     - 107
-     - 70
-     - 84
+     - 82
+     - 82
+     - 92
    * - The rest
-     - 26
-     - 26
-     - 25
+     - 24
+     - 24
+     - 28
    * - Characterisation
-     - 979
-     - 1272
-     - 1357
+     - 995
+     - 950
+     - 1198
 
-The model itself took 19 to 29 s.
+The model itself took 27 to 33 s.
