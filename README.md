@@ -67,7 +67,7 @@ figures come from the whole transistor run at every corner. A row marked pending
 `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
 | ring_f_high (GHz) | at least 5 | 8.21 | 6.25 | 10.24 | ring bench, schematic |  |
 | ring_overlap (%) | at least 30 | 132 | 62.84 | 246 | ring bench, schematic |  |
@@ -208,25 +208,28 @@ and writes doc/wire_loads.rst from the runs that it keeps in build/wire_loads (B
 CORNERS, BASE and PARTIAL narrow it, as that file lists).
 
 The clean-clone run of 61f8354 (with an empty HOME, every bench of every corner sharing 8 cores)
-took 2329 s of wall time, and its benches printed about 237 CPU minutes, over the budget of about
-200 (pending ci-cpu). The same run of 0725a63 had taken 5080 s and 388 CPU minutes. The locked
-limits list the loop, model and logic rows first, so signoff starts the loop runs at once. Each
-bench prints its CPU time, one ngspice thread a process, which the load of the shared machine
-inflates by about a third against a quiet one. Before and after, in CPU s a run:
+took 2329 s of wall time, and its benches printed about 237 CPU minutes. The clean-clone run of
+ea98443, which changes only documents and the pending list, gave every figure the same to the last
+digit in 2092 s of wall time and about 209 CPU minutes, so the CPU moves by a tenth or more with
+the machine. That is about the budget of 200 CPU minutes, with the model bench at twice its share
+(pending ci-cpu). The same run of 0725a63 had taken 5080 s and 388 CPU minutes. The locked limits
+list the loop, model and logic rows first, so signoff starts the loop runs at once. Each bench
+prints its CPU time, one ngspice thread a process, which the load of the shared machine inflates
+by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | What was cut |
-|---|---|---|---|---|
-| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
-| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | detector points dense at balance and sparse over the tails, two dead-zone codes |
-| ring | 630 to 736 | 613 | 237, 226, 287 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
-| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | the bands of the rows alone |
-| mmd | 575 to 672 | 596 | 275, 262, 263 | each ratio counted once at each clock, the top ratios in one run |
-| fll | 351 to 394 | 380 | 186, 178, 193 | dead-zone cycles packed, power run ended at its window |
-| sspd | 400 to 422 | 390 | 183, 184, 156 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
-| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | Kvco from the shorter ring runs |
-| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | seed .dc started from the seedless solution, short runs ended sooner |
-| outbuf | about 80 | 200 | 113, 99, 103 | none |
-| logic | 20 | | 31 | none |
+| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | What was cut |
+|---|---|---|---|---|---|
+| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 1239, 1341, 1678 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
+| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | 926, 876, 1060 | detector points dense at balance and sparse over the tails, two dead-zone codes |
+| ring | 630 to 736 | 613 | 237, 226, 287 | 228, 206, 209 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
+| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | 102, 75, 165 | the bands of the rows alone |
+| mmd | 575 to 672 | 596 | 275, 262, 263 | 240, 214, 218 | each ratio counted once at each clock, the top ratios in one run |
+| fll | 351 to 394 | 380 | 186, 178, 193 | 194, 194, 183 | dead-zone cycles packed, power run ended at its window |
+| sspd | 400 to 422 | 390 | 183, 184, 156 | 144, 152, 152 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
+| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | 231, 229, 321 and 204, 170, 220 | Kvco from the shorter ring runs |
+| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | 162, 150, 195 and 166, 166, 179 | seed .dc started from the seedless solution, short runs ended sooner |
+| outbuf | about 80 | 200 | 113, 99, 103 | 88, 88, 78 | none |
+| logic | 20 |  | 31 | 31 | none |
 
 The figures of the clean-clone runs are for tt, ss_hot and ff_cold, with the wscale = 2 runs after
 the word and, and the runs alone at tt were made with every bench of 0725a63 started at once. Every
