@@ -495,6 +495,14 @@ Secant through a far balance point
    from the zero, and that case read -78.8 dBc against -76.3 dBc before. A third run now follows
    when the second current is over a tenth of the first, which moved that case to -76.8 dBc.
 
+Detector under-resolved at the 4 ps step
+   Runs of lock.sp by hand at tt showed that the worst sideband for 2.5 GHz at 0.55 V reads
+   -83.4 dBc at the bench's 4 ps step, -85.9 dBc at 2 ps and -86.7 dBc at 1 ps, because the
+   step does not resolve the sampler's 3 ps tracking constant, and the balance itself moves by
+   about 1 ps. Time points every 2 ps in the sampling and pump windows of every detector run gave
+   -82.20 dBc at tt for 40 % more CPU and were taken out again for the CPU budget. Not fixed: each
+   figure can be off by a few dB, against more than 30 dB of margin (pending spur-step).
+
 Closed loop
 -----------
 
