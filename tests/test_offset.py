@@ -330,19 +330,19 @@ def test_refined_adds_unrecorded_midpoints():
 # seedless solution as the start of the seeds' sweeps
 
 def test_read_raw_point_takes_the_voltages_of_one_point():
-    first = offset.read_raw_point(CASES / "offset_nodes.raw")
-    second = offset.read_raw_point(CASES / "offset_nodes.raw", 1)
+    first = offset.read_raw_point(CASES / "offset_nodes.txt")
+    second = offset.read_raw_point(CASES / "offset_nodes.txt", 1)
     assert first["hp_0"] == pytest.approx(0.285) and second["hp_0"] == pytest.approx(0.287)
     assert first["xgmpump_0.tail_p"] == pytest.approx(0.12)
     assert "vout_0" not in first and "i(vout_0)" not in first
     with pytest.raises(ValueError, match="no point 2"):
-        offset.read_raw_point(CASES / "offset_nodes.raw", 2)
+        offset.read_raw_point(CASES / "offset_nodes.txt", 2)
 
 
 def test_read_raw_point_fails_on_missing_short_and_garbled_files(tmp_path):
     with pytest.raises(ValueError, match="not written"):
         offset.read_raw_point(tmp_path / "none.raw")
-    text = (CASES / "offset_nodes.raw").read_text()
+    text = (CASES / "offset_nodes.txt").read_text()
     (tmp_path / "short.raw").write_text(text[:text.rindex(" 1\t")])
     with pytest.raises(ValueError, match="ends inside"):
         offset.read_raw_point(tmp_path / "short.raw", 1)
@@ -355,7 +355,7 @@ def test_read_raw_point_fails_on_missing_short_and_garbled_files(tmp_path):
 
 
 def test_nodeset_lines_rename_the_seed_block_only():
-    voltages = offset.read_raw_point(CASES / "offset_nodes.raw")
+    voltages = offset.read_raw_point(CASES / "offset_nodes.txt")
     voltages["hp_base"] = 0.28
     voltages["out_level"] = 0.15
     lines = offset.nodeset_lines(voltages, 12)

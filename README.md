@@ -211,7 +211,7 @@ The clean-clone run of 61f8354 (with an empty HOME, every bench of every corner 
 took 2329 s of wall time, and its benches printed about 237 CPU minutes. The clean-clone run of
 ea98443, which changes only documents and the pending list, gave every figure the same to the last
 digit in 2092 s of wall time and about 209 CPU minutes, so the CPU moves by a tenth or more with
-the machine. That is about the budget of 200 CPU minutes, with the model bench at twice its share
+the machine. The clean-clone run of 1652f67, which adds a failure note, gave the same figures again in 2246 s and about 229 CPU minutes. That is about the budget of 200 CPU minutes, with the model bench at twice its share
 (pending ci-cpu). The same run of 0725a63 had taken 5080 s and 388 CPU minutes. The locked limits
 list the loop, model and logic rows first, so signoff starts the loop runs at once. Each bench
 prints its CPU time, one ngspice thread a process, which the load of the shared machine inflates
