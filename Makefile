@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic logic-tables sizing sizes plots model-plots wire-loads clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic logic-tables sizing sizes plots model-plots wire-loads datasheet clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -73,6 +73,11 @@ WIRE_ARGS = $(if $(BENCHES),--benches $(BENCHES)) $(if $(WAYS),--ways $(WAYS)) $
   $(if $(TABLE_ONLY),--table-only)
 wire-loads: setup
 	$(PY) benches/wire_loads.py -j 2 $(WIRE_ARGS)
+
+# rows table of the datasheet from one signoff run, VALUES being its spec/values.csv
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(VALUES)" || { echo "make datasheet needs RUN=\"...\" and VALUES=.../spec/values.csv"; exit 1; }
+	$(PY) benches/datasheet.py $(VALUES) --run "$(RUN)" --own $(CONFIG)
 
 clean:
 	rm -rf build

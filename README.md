@@ -66,6 +66,9 @@ In the loop bench the control bits are static, so no logic acts during a loop ru
 figures come from the whole transistor run at every corner. A row marked pending stands in
 `signoff/pending` with its reason.
 
+The datasheet, doc/datasheet.rst, gives the pins, the register map, the power by block and every row
+with the corner of its worst figure, in a table that `make datasheet` generates from a signoff run.
+
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
 | ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
