@@ -463,8 +463,8 @@ the phase-domain model, whose parameters that bench measures on the schematic at
 The jitter row is an estimate from simulated sensitivities and device noise, not from a noisy
 transient. The loop rows come from one transistor run of the whole loop at 5.0 GHz at each
 corner, with the control bits static. The logic rows come from the RTL in Icarus around the
-model, where the run reports the netlist as configured. A stretch row is printed and gates
-nothing. Every row that is missed or not built stands in the pending list of the sign-off with
+model, and their source reads configured because the logic bench simulates no netlist. A stretch
+row is printed and gates nothing. Every row that is missed or not built stands in the pending list of the sign-off with
 its reason and best figure.
 
 .. include:: datasheet_rows.rst
@@ -582,8 +582,8 @@ were drawn by benches/plot_model.py from the model runs of the same clean-clone 
 .. image:: model_noise_ff_cold.png
    :alt: Model phase noise by source at ff_cold
 
-The routed logic is drawn in doc/flow_routed.png by the logic's OpenROAD flow, which the run of
-363fbe6 did not contain. The flow's run is named with the plot when the flow bench lands.
+The routed logic, doc/flow_routed.png, comes from the logic's OpenROAD flow. The run of 363fbe6
+did not contain the flow, and the flow's own run is to be named here with the plot.
 
 .. image:: flow_routed.png
    :alt: jasfab_ctrl after the OpenROAD flow
