@@ -255,3 +255,13 @@ on the narrow side.
 
 With the supply ramp, the preset of C1 at ss_hot takes 81 ns of the 0.1 us given to bias start and
 preset in the lock sequence.
+
+Planted fault
+-------------
+
+The fault ``helper_pump_swapped`` (``tests/faults/helper_pump_swapped.patch``) lists dn before up
+in the pump's port list, so every instance steers the sink leg into out on an up pulse and the
+source leg on a dn pulse. fll_up_sign catches it. In one run of the fll bench at tt with the patch
+applied (228 CPU s), out fell by 4.60 mV over the four cycles with fb late, where the whole
+sign-off run of commit 363fbe6 gave a rise of 4.63 mV. The other corners were not run with the
+patch.

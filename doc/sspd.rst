@@ -596,6 +596,20 @@ transient found it high. inwin of seed 22 at the low end went from high to low. 
 within 0.002 ps of the midpoint between two grid points on either side of the window edge (win at
 0.063 V and 0.706 V), and it moved across that midpoint by 0.002 ps.
 
+Planted fault
+-------------
+
+The fault ``pump_mirror_oversized`` (``tests/faults/pump_mirror_oversized.patch``) draws both
+mirror reference stacks of gmpump at 72 fins a device instead of 36. Every leg then carries a
+smaller share of its input pair's current, so the pump's gain falls at every trim code while the
+trim stays monotonic. A slip that puts the trim out of order, such as a trim bus declared most
+significant bit first, stops the model bench at its trim check instead, and signoff does not count
+a stopped bench as a catch. bandwidth_min catches this fault. In one run of the model bench at tt
+with the patch applied (1020 CPU s), Kd at N = 10 fell from 2.81 to 1.59 nA/ps and bandwidth_min
+read 6.60 MHz, where the whole sign-off run of commit 363fbe6 gave 11.27 MHz. The same run also
+missed lock_time_5g0 (a start-up that did not settle within 5.7 us). ss_hot and ff_cold were not
+run with the patch.
+
 Known limits
 ------------
 
