@@ -338,6 +338,11 @@ at least a reference cycle. If the copy never rose, or is still high 15 cycles a
 the count reads 0. A ring that does not run therefore reads as far too slow, which never stops
 the search.
 
+The edge count is kept in four 3-bit segments whose carries are registered, so no carry crosses
+more than one segment in a cnt_clk cycle. A plain 12-bit incrementer missed the 355 ps period of
+the flow's slow corner by about 200 ps. Each segment takes its carry one edge late, so the count
+is whole three cnt_clk edges after the synchronised enable falls, long before it is read.
+
 Lock and loss of lock
 ---------------------
 

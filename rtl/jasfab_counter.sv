@@ -1,6 +1,7 @@
 module jasfab_counter #(
   parameter int WIDTH         = 12,
-  parameter int CLOSE_TIMEOUT = 15
+  parameter int CLOSE_TIMEOUT = 15,
+  parameter int SEGMENT       = 3
 ) (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -13,6 +14,8 @@ module jasfab_counter #(
   output logic [WIDTH-1:0] count
 );
 
+  localparam int SEGMENTS = WIDTH / SEGMENT;
+
   typedef enum logic [1:0] {IDLE, OPEN, CLOSE} state_t;
 
   state_t           state;
@@ -24,6 +27,9 @@ module jasfab_counter #(
   logic             enable_meta;
   logic             enable_sync;
   logic [WIDTH-1:0] edges;
+  logic [SEGMENTS-1:1] carry;
+  logic [SEGMENTS-1:0] step;
+  logic [SEGMENTS-1:0] full;
 
   // window on ref_clk
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -84,16 +90,34 @@ module jasfab_counter #(
   );
 
   // edge counter on cnt_clk
+  // the count is kept in segments whose carries are registered, so that no carry
+  // crosses more than one segment in a cnt_clk cycle, which the flow's slow corner
+  // needs at the top rate; a segment takes its carry one edge late, and the count
+  // is whole SEGMENTS - 1 edges after the enable falls, long before it is read
+  assign step = {carry, enable_sync};
+
+  always_comb begin
+    for (int s = 0; s < SEGMENTS; s++) full[s] = &edges[s*SEGMENT +: SEGMENT];
+  end
+
   always_ff @(posedge cnt_clk or negedge cnt_rst_n) begin
     if (!cnt_rst_n) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
       edges       <= '0;
+      carry       <= '0;
     end else begin
       enable_meta <= window;
       enable_sync <= enable_meta;
-      if (enable_meta && !enable_sync) edges <= '0;
-      else if (enable_sync)            edges <= edges + 1'b1;
+      if (enable_meta && !enable_sync) begin
+        edges <= '0;
+        carry <= '0;
+      end else begin
+        for (int s = 0; s < SEGMENTS; s++) begin
+          if (step[s]) edges[s*SEGMENT +: SEGMENT] <= edges[s*SEGMENT +: SEGMENT] + 1'b1;
+        end
+        carry <= step[SEGMENTS-2:0] & full[SEGMENTS-2:0];
+      end
     end
   end
 
