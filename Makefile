@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic logic-tables sizing sizes plots model-plots wire-loads clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes plots model-plots wire-loads clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,20 @@ ring mmd outbuf sspd spur offset fll taps model: setup
 
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic through the stock OpenROAD flow, and a picture of the routed block
+FLOW_RUN := build/signoff/jasfab.sim.flow/spec/flow/tt/orfs
+FLOW_GDS := $(FLOW_RUN)/results/asap7/jasfab_ctrl/base/6_final.gds
+
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow
+
+$(FLOW_GDS):
+	$(MAKE) flow
+
+flow-plot: setup $(FLOW_GDS)
+	$(PY) benches/plot_flow.py $(FLOW_GDS) --output doc/flow_routed.png \
+	  --run "signoff sim signoff/jasfab.toml flow at $$(cat $(FLOW_RUN)/source.txt)"
 
 # the logic bench's tables, from the ring tables that make plots copies into doc/
 logic-tables: setup
