@@ -6,6 +6,7 @@ import json
 import math
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -16,6 +17,7 @@ FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "jasfab_ctrl"
 CORNERS = ("slow", "fast")
 TIMEOUT_S = 3600
+UNTIMED_NS = 1e6
 
 
 class BenchError(Exception):
@@ -66,6 +68,12 @@ def read_corner_slacks(text):
         if set(kinds) != {"setup", "hold"}:
             raise BenchError(f"corner report lacks setup or hold slack of {corner}")
     in_ns = {corner: {kind: value * unit * 1e9 for kind, value in kinds.items()} for corner, kinds in slacks.items()}
+
+    # OpenSTA reports a corner without a timed path as an endless slack
+    for corner, kinds in in_ns.items():
+        for kind, value in kinds.items():
+            if abs(value) > UNTIMED_NS:
+                raise BenchError(f"{kind} slack of {corner} is {value:.3g} ns, so no path was timed")
     return in_ns, unit
 
 
@@ -151,7 +159,11 @@ def run_flow(work):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow-bench")).resolve()
     work = folder / "orfs"
-    work.mkdir(parents=True, exist_ok=True)
+
+    # the flow's make would take the reports of an earlier run for current ones
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     started = time.monotonic()
     try:
         run_flow(work)

@@ -54,6 +54,12 @@ def test_corner_report_faults_fail(name, message):
         corners(name)
 
 
+def test_corner_report_untimed_corner_fails():
+    text = (CASES / "flow_corners.rpt").read_text().replace("corner fast hold_ws 8.7500", "corner fast hold_ws 1e+30")
+    with pytest.raises(flow.BenchError, match="no path was timed"):
+        flow.read_corner_slacks(text)
+
+
 def test_corner_report_without_unit_fails():
     text = (CASES / "flow_corners.rpt").read_text().split("\n", 1)[1]
     with pytest.raises(flow.BenchError, match="time unit"):
