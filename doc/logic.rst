@@ -363,7 +363,7 @@ then searches again without end (see the design failures).
 Synthesis
 ---------
 
-Yosys with read_slang synthesises jasfab_ctrl into 221 flip-flops and 1367 generic cells, with
+Yosys with read_slang synthesises jasfab_ctrl into 224 flip-flops and 1370 generic cells, with
 no latch, no warning and no problem from its check pass. The logic bench repeats this on every
 run.
 
