@@ -83,8 +83,8 @@ The SDC is in ps and fF, the units of the asap7 libraries.
        ff_cold (10.24 GHz) over 4, or 2.82 GHz
 
 Both clocks carry 20 ps of uncertainty, and every path is timed with an on-chip-variation derate of
-0.95 early and 1.05 late (5 %). The counter's own clock is timed at its ff_cold rate with the slow
-libraries too, which is pessimistic by the ratio of the ring's top at the two corners.
+0.95 early and 1.05 late (5 %). cnt_clk is timed at its ff_cold rate with the slow libraries too,
+which is pessimistic, because the ring's top at ss_hot (6.25 GHz) is 0.61 times that at ff_cold.
 
 .. list-table:: Exceptions
    :header-rows: 1
