@@ -799,3 +799,43 @@ Lower priority for the short benches
    a clean-clone run of 9fc7896 to let the loop runs keep their cores. The ring and model runs at
    tt then passed signoff's 30-minute limit a run, and that run failed. The schedule was taken
    out. The wall time is brought down by the order of the rows and by cheaper benches instead.
+
+Rows open at the release
+------------------------
+
+These rows were still missed when the release bars were applied. Each is listed with its best
+figure and the attempts recorded for it. Three of them have no three recorded attempts on the
+circuit yet, because their cause lies in the detector's front end, whose redesign is the next
+step.
+
+static_phase_error and static_phase_error_wire2x
+   Best figures 21.9, 28.1 and 18.1 ps at tt, ss_hot and ff_cold (21.9, 22.2 and 25.0 ps with
+   wscale 2) against at most 10 ps, offset bench. Three attempts are recorded in Static phase
+   error: repair attempts. The pump's own offset (about 100 mV sigma input-referred) and the
+   seedless error that moves with vctrl make most of it, and the sampled slope is a third of its
+   design value, so each millivolt of offset costs three times the picoseconds.
+
+lockdet_lock
+   Best figures 24, 26 and 21 of 30 seeds at tt, ss_hot and ff_cold (24, 27 and 22 with wscale
+   2) against 30, offset bench. Three attempts are recorded in Lock detector in lock: repair
+   attempts. The window is set by thresholds of its own, not by the pump's zero, so the pump's
+   offset moves the lock point out of it.
+
+sspd_balance
+   Best figure 4.47 ps at ss_hot against at most 3 ps (1.90 ps at tt, 2.14 ps at ff_cold),
+   detector bench. One attempt on the circuit is recorded (Pump balance at the top of the window
+   at ss_hot). The stacked source legs lose headroom with 0.15 V left to vdd. No three attempts.
+
+bandwidth_max
+   Best figure 16.14 MHz at ff_cold against at most 16 MHz (met at tt and ss_hot), model bench.
+   Three pairs of trim defaults were tried on the dense detector characterisations (11 and -2,
+   12 and -2, 12 and -3), and none holds 8 to 16 MHz at every corner because the bandwidth at
+   ff_cold spans 1.79 to 1 over N at one slope. These are trials of the trim law, not of the
+   circuit. The spread follows the detector's gain, which the front end sets.
+
+model_agreement
+   Best figure 25.6 % at ff_cold against at most 20 % (14.8 % at tt, 12.6 % at ss_hot), loop
+   bench. The changes recorded under Closed loop (preset offset, first error on the kicked tap,
+   dense detector points) were to the comparison, not the circuit. The large step starts where
+   the model's detector points are sparse, and a comparison inside the detector's linear range
+   is the next step. No three attempts.
