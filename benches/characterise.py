@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 import ngspice_run  # noqa: E402
 import waveforms  # noqa: E402
 from model import loop, search  # noqa: E402
-from model.startup import COUNT_PHASES, N_RANGE, Corner  # noqa: E402
+from model.startup import COUNT_PHASES, N_RANGE, TARGET_SHIFTS, Corner  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
 VCTRL_MARGIN = 0.15
@@ -101,7 +102,7 @@ def needed(module, name):
 # ring
 
 def tuning_rows(env, ledger=None):
-    """vmid and the window ends of every band, seven points in the bands the search keeps.
+    """vmid and the window ends of the bands the model reads, seven points in the bands kept.
 
     The bands kept are found on the three-point table and then again on the
     merged one, whose seven-point bands can move a count across its target, so
@@ -109,37 +110,98 @@ def tuning_rows(env, ledger=None):
     """
     import ring
     ledger = ledger or Ledger()
-    table = needed(ring, "tuning_table")
-
-    def measure(points, bands):
-        return ledger.call("ring.tuning_table", table, env.folder, env.header, env.netlist,
-                           env.vdd, points=points, bands=sorted(bands), processes=2)
-
-    rows = [tuple(row) for row in measure(COARSE_POINTS, range(32))]
-    fine = set()
-    for _ in range(2):
-        wanted = kept_bands(rows, env.vmid) - fine
-        if not wanted:
-            return sorted(rows)
-        added = [tuple(row) for row in measure(FINE_POINTS, wanted)]
-        rows = [row for row in rows if row[0] not in wanted] + added
-        fine |= wanted
-    if kept_bands(rows, env.vmid) - fine:
-        raise ValueError("the bands kept on the merged tuning table still move")
-    return sorted(rows)
+    table = needed(ring, "staged_table")
+    rows = ledger.call("ring.staged_table", table, env.folder, env.header, env.netlist, env.vdd,
+                       table_plan(env.vmid), coarse=COARSE_POINTS, points=FINE_POINTS,
+                       processes=2)
+    rows = sorted(tuple(row) for row in rows)
+    points = Counter(row[0] for row in rows)
+    read, kept = model_bands(rows, env.vmid)
+    if read - set(points) or any(points[band] < FINE_POINTS for band in kept):
+        raise ValueError("the tuning table lacks bands that the model reads or keeps")
+    return rows
 
 
-def kept_bands(rows, vmid):
-    """Bands that the search keeps for N = 10 to 20 on a table, over the count phases."""
+def table_plan(vmid):
+    """The plan of ring.staged_table for the model's table.
+
+    With the end bands alone, the bands read on a table interpolated in period
+    between them are asked for. After that the bands read on the measured
+    table are asked for, and once none is missing the bands kept are asked
+    for at every level.
+    """
+    def plan(rows):
+        measured = {row[0] for row in rows}
+        if measured <= {0, 31}:
+            return model_bands(rows + interpolated_rows(rows), vmid)[0], set()
+        read, kept = model_bands(rows, vmid)
+        return read, (set() if read - measured else kept)
+    return plan
+
+
+def interpolated_rows(rows):
+    """Rows of the bands between 0 and 31, interpolated in period at each level of both."""
+    curves = {band: {vctrl: frequency for b, vctrl, frequency in rows if b == band}
+              for band in (0, 31)}
+    levels = sorted(set(curves[0]) & set(curves[31]))
+    if len(levels) < 2:
+        raise ValueError("the end bands share fewer than two levels")
+    return [(band, vctrl, 1 / ((1 - band / 31) / curves[0][vctrl] + band / 31 / curves[31][vctrl]))
+            for band in range(1, 31) for vctrl in levels]
+
+
+def model_bands(rows, vmid):
+    """Bands that the model reads on a table of some of the bands, and the bands kept.
+
+    read holds every band that a search visits at any N, target shift and
+    count phase, and every band that may reach a target in the window. A
+    search stops at a band missing from the table, which is read. A missing
+    band may reach a target unless a faster band on the table lies wholly
+    below every target or a slower one wholly above, because at every vctrl a
+    higher band is slower. kept holds the bands that the searches at the
+    table's own frequencies keep for N = 10 to 20, and is complete only when
+    every band in read is on the table.
+    """
     tuning = Tuning(rows)
-    kept = set()
+    measured = set(tuning.bands)
+    read, kept = set(), set()
+
+    def visit(n, scale, phase):
+        def count(band, cycles):
+            read.add(band)
+            if band not in measured:
+                raise LookupError(band)
+            return int(np.floor(tuning.frequency(band, vmid) * scale / 4 * cycles / search.F_REF
+                                + phase))
+        try:
+            return search.search(count, n)
+        except LookupError:
+            return None
+
+    targets = []
     for n in N_RANGE:
+        for shift in TARGET_SHIFTS:
+            targets.append(n * search.F_REF / (1 + shift))
+            for phase in COUNT_PHASES:
+                visit(n, 1 + shift, phase)
         for phase in COUNT_PHASES:
-            def count(band, cycles):
-                return int(np.floor(tuning.frequency(band, vmid) / 4 * cycles / search.F_REF
-                                    + phase))
-            kept.add(search.search(count, n).band)
-    return kept
+            result = visit(n, 1.0, phase)
+            if result is not None:
+                kept.add(result.band)
+
+    # reach
+    targets = np.array(targets)
+    ends = {band: (float(np.min(tuning.points(band)[1])), float(np.max(tuning.points(band)[1])))
+            for band in measured}
+    for band in range(32):
+        if band in ends:
+            low, high = ends[band]
+            if np.any((targets >= low) & (targets <= high)):
+                read.add(band)
+        elif not (any(ends[other][1] < targets.min() for other in ends if other < band)
+                  or any(ends[other][0] > targets.max() for other in ends if other > band)):
+            read.add(band)
+    return read, kept
 
 
 def landing_bands(rows):
@@ -216,22 +278,23 @@ def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model")
     to 0.38 of a period. They are taken as measured rather than interpolated
     onto requested errors, because at ss_hot the sampler's kick moves the tap
     crossing by tens of ps against the requested delay, so the dense points
-    are placed from the measured map of requested to measured error.
+    are placed from the measured map of requested to measured error. Each
+    run ends once its charge is read, at the time the locate check run gives.
     """
     import sspd
-    for name in ("locate", "settings", "run_decks", "read_run", "measure_point"):
+    for name in ("locate_window", "settings", "run_decks", "read_run", "charge_point"):
         needed(sspd, name)
     setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
     period = 1 / frequency
-    base = sspd.locate(setup, f"{prefix}_locate", period)
+    base, stop = sspd.locate_window(setup, f"{prefix}_locate", period)
 
     def measure(name, requested):
-        points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid, code=code)
-                  for offset in requested]
+        points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid, code=code,
+                                stop=stop) for offset in requested]
         decks = {f"{name}_a": points[0::2], f"{name}_b": points[1::2]}
         decks = {deck: runs for deck, runs in decks.items() if runs}
         sspd.run_decks(setup, decks)
-        rows = [sspd.measure_point(sspd.read_run(setup, deck, index), env.vdd)
+        rows = [sspd.charge_point(sspd.read_run(setup, deck, index), env.vdd)
                 for deck, runs in decks.items() for index in range(len(runs))]
         order = list(requested[0::2]) + list(requested[1::2])
         return (order, [row["error_ps"] * 1e-12 for row in rows],

@@ -278,6 +278,13 @@ def sweep_stops(data, vdd):
     return pump_fall + SETTLE_AFTER_WINDOW + STOP_MARGIN, pump_fall + INWIN_AFTER_WINDOW + STOP_MARGIN
 
 
+def charge_point(data, vdd):
+    """Timing error and pump current of one point, from a run that may end once the charge is read."""
+    sample = first_cycle(data, vdd)[2]
+    error = wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]
+    return {"error_ps": error * 1e12, "current_na": window_current(data, vdd) * 1e9}
+
+
 def measure_point(data, vdd):
     """One point of the characteristic from a run that ends after inwin has settled."""
     t = data["time"]
@@ -558,13 +565,17 @@ def sampling_instant(data, vdd):
     return found[1]
 
 
-def sample_error(setup, name, tvco, toff):
-    stop = REF_DELAY + LOCATE_AFTER + tvco
+def sample_run(setup, name, tvco, toff, stop=None):
+    stop = REF_DELAY + LOCATE_AFTER + tvco if stop is None else stop
     run(setup, name, "path.sp",
         transient_runs(name, [settings(setup["vdd"], tvco=tvco, toff=toff, stop=stop)]))
     data = read_run(setup, name, 0)
     sample = sampling_instant(data, setup["vdd"])
-    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
+    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]), data
+
+
+def sample_error(setup, name, tvco, toff):
+    return sample_run(setup, name, tvco, toff)[0]
 
 
 def locate(setup, name, tvco):
@@ -576,6 +587,17 @@ def locate(setup, name, tvco):
     """
     base = float(np.mod(sample_error(setup, name, tvco, 0.0), tvco))
     return base + sample_error(setup, f"{name}_check", tvco, base)
+
+
+def locate_window(setup, name, tvco):
+    """locate(), and the stop of a run that only reads the charge, from its check run.
+
+    The check run goes on past the pump window. The pulser alone sets the
+    window, so the stop holds for every ring delay.
+    """
+    base = float(np.mod(sample_error(setup, name, tvco, 0.0), tvco))
+    error, data = sample_run(setup, f"{name}_check", tvco, base, SHORT_STOP)
+    return base + error, sweep_stops(data, setup["vdd"])[0]
 
 
 def main():

@@ -688,6 +688,13 @@ Bands kept only on the merged tuning table
    0.6 of the seven-point one. The bench now repeats the search on the merged table and measures
    any band kept only there at seven points.
 
+Tuning curve joined from two runs
+   To save CPU, a band kept by the search first took its four middle levels from a second run and
+   its three coarse ones from the first. The frequency is read over one ring period, and that
+   reading moves by up to 0.1 % with the holds before the level, so the joined curves bent between
+   the levels of the two runs: Kvco moved by up to 1.4 % and the least bandwidth at tt from 11.27
+   to 11.40 MHz. A kept band runs through all seven levels in one run again.
+
 
 Control logic
 -------------

@@ -208,15 +208,16 @@ Parameters
 
    * - Parameter
      - Source at the corner
-   * - Tuning of every band at 0.15 V, vdd/2 and vdd - 0.15 V, and at seven points in the bands
-       that the search keeps for N = 10 to 20, found on the three-point table and again on the
-       merged one
-     - ``ring.tuning_table``
+   * - Tuning at 0.15 V, vdd/2 and vdd - 0.15 V of every band that a search visits or that may
+       reach a target, and at seven points in the bands that the search keeps for N = 10 to 20,
+       found on the three-point table and again on the merged one
+     - ``ring.staged_table``
    * - Detector characteristic at 2.5 and 5.0 GHz, middle code, points 2 ps apart within ±10 ps of
        the balance point and at 0.08, 0.2 and 0.38 of a period either side, each point at the
        error it measured. The dense points are placed from the measured map of requested to
        measured error, in at most two passes after the first eight runs.
-     - the sspd bench's deck and its ``locate``, ``settings``, ``run_decks`` and ``measure_point``
+     - the sspd bench's deck and its ``locate_window``, ``settings``, ``run_decks`` and
+       ``charge_point``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``
    * - Helper pump currents, dead zones of both paths at codes 00 and 10
@@ -309,39 +310,114 @@ reference 0.12 and sampler 0.09 ps.
 
 .. image:: model_noise_ss_hot.png
 
-CPU time of the characterisation in that run, by step, in seconds (one ngspice thread, two runs at
-a time, with every other bench of the CI run on the same 8 cores):
+Characterisation runs
+---------------------
+
+The ring table holds the bands that the model reads. One pair of end runs (bands 0 and 31
+through all seven levels) sets the holds and time step of every other ring run. A first pass runs
+at three levels the bands that the searches visit on a table interpolated in period between the
+end bands. Further passes add the bands that the searches visit, or that may reach a target, on
+the measured table, and then run the bands kept through all seven levels. A band missing from the
+table is taken to reach no target only when a faster band on the table lies wholly below every
+target or a slower one wholly above. A kept band runs through all seven levels in one run, even
+though it ran at three of them before. The frequency is read over one period, and that reading
+moves by up to 0.1 % with the holds before it, so a curve joined from two runs moved Kvco by up to
+1.4 % and the least bandwidth at tt from 11.27 to 11.40 MHz. The table holds 25 bands at tt, 15 at
+ss_hot and 26 at ff_cold.
+
+Each detector point ends 20 ps after its charge is read, 0.15 ns after the pump window closes
+(1.73 ns at tt, 1.90 ns at ss_hot and 1.62 ns at ff_cold, against 2.2 ns). The locate check run
+goes on past the window and gives that time, which the pulser alone sets. The points are the same
+to the last digit as those of the longer runs. The first reference edge stays at 1.0 ns, because moving it by 0.4 ns
+either way moved the current of a point by up to 0.27 nA at tt and 5.0 GHz.
+
+CPU time of the characterisation by step, in seconds (one ngspice thread, two runs at a time),
+and the time points that ngspice solved. Before is the clean-clone CI run of 363fbe6, with every
+other bench of that run on the same 8 cores, and its ring time points come from the same code run
+on its own at each corner. After is the model bench on its own at each corner (``signoff sim``)
+while other work shared the machine. The CPU of a time point moved by half with that load (the
+ring table of 363fbe6 took 443 s at ff_cold in CI and 579 s in a run of its own), so the time
+points measure the cut.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ``ring.tuning_table`` (two calls, three at ff_cold)
-     - 402
-     - 355
-     - 605
-   * - Detector points (``sspd.locate`` and ``run_decks``)
-     - 438
-     - 440
-     - 418
-   * - ``fll.dead_zones`` (codes 00 and 10)
-     - 49
-     - 50
-     - 55
-   * - Ring impulse sensitivity and noise
-     - 82
-     - 82
-     - 92
-   * - The rest
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+   * - Ring table, CPU s (``ring.tuning_table`` two or three times before, ``ring.staged_table``
+       after)
+     - 322
+     - 245
+     - 288
+     - 204
+     - 443
+     - 478
+   * - Ring table, thousands of time points
+     - 65.1
+     - 51.2
+     - 60.3
+     - 35.3
+     - 88.7
+     - 64.7
+   * - Detector points, CPU s
+     - 322
+     - 328
+     - 312
+     - 342
+     - 318
+     - 286
+   * - Time points of one detector point
+     - 1233
+     - 970
+     - 1226
+     - 1059
+     - 1234
+     - 909
+   * - ``fll.dead_zones`` (codes 00 and 10), CPU s
+     - 41
+     - 53
+     - 41
+     - 51
+     - 47
+     - 43
+   * - Ring impulse sensitivity and noise, CPU s
+     - 66
+     - 89
+     - 59
+     - 73
+     - 70
+     - 61
+   * - The rest, CPU s
+     - 18
+     - 32
+     - 16
+     - 21
+     - 22
      - 24
+   * - Characterisation, CPU s
+     - 769
+     - 747
+     - 716
+     - 691
+     - 900
+     - 892
+   * - Model, CPU s
+     - 23
+     - 27
+     - 26
+     - 30
+     - 23
      - 24
-     - 28
-   * - Characterisation
-     - 995
-     - 950
-     - 1198
 
-The model itself took 27 to 33 s.
+Every figure that the bench prints was the same to the last digit before and after at each
+corner, and so were the bandwidth, trim and noise tables. The search table (model_search.csv)
+differs in three of its 693 rows at ss_hot and in one at ff_cold, none of them a miss. At ss_hot N = 20 at the -5 and
+-4.5 % target shifts keeps band 0 for band 1, because band 0 now has the seven points of its end
+run, where it had three. At ff_cold N = 11 at -4.5 % and the middle count phase keeps band 26 for
+band 27, whose three points come from runs with other holds. Both bands of each pair reach the
+target.

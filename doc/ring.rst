@@ -226,7 +226,8 @@ agrees with the committed tables within 0.1 % at tt and ss_hot and within 0.2 % 
 the lowest level, which is the numerical accuracy of a single period. At ff_cold that is about 0.13 GHz/V on a segment slope.
 
 The same measurement is available to other benches as ``tuning_table()`` in benches/ring.py, which
-returns (band, vctrl, frequency) rows for a given run folder, header and netlist.
+returns (band, vctrl, frequency) rows for a given run folder, header and netlist. The model bench
+uses ``staged_table()``, which runs the bands that a plan names in passes on one pair of end runs.
 
 Results
 -------

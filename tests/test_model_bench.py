@@ -35,21 +35,62 @@ def test_needed_names_the_missing_function():
         characterise.needed(types.SimpleNamespace(__name__="ring"), "tuning_table")
 
 
-def test_kept_bands_follow_the_search():
-    # bands 5 % apart at vmid: each N keeps the band nearest its target, or its neighbour
-    # where the truncated counts of the two are equally near
-    rows = []
-    for band in range(32):
-        centre = 7e9 * 0.95 ** band
-        rows += [(band, 0.15, centre * 0.9), (band, 0.35, centre), (band, 0.55, centre * 1.1)]
-    kept = characterise.kept_bands(rows, 0.35)
-    expected = set()
-    for n in range(10, 21):
-        distance = [abs(7e9 * 0.95 ** band - n * 250e6) for band in range(32)]
-        expected.add(distance.index(min(distance)))
-    assert expected <= kept
-    assert all(band - 1 in expected or band + 1 in expected or band in expected for band in kept)
-    assert len(kept) <= len(expected) + 2
+def ladder(band, vctrl, step=0.95):
+    # bands 5 % apart, 20 % of fine tuning over the window
+    return 7e9 * step ** band * (1 + 0.5 * (vctrl - 0.301))
+
+
+def ladder_rows(bands=range(32), levels=np.linspace(0.15, 0.55, 3)):
+    return [(band, float(vctrl), float(ladder(band, vctrl))) for band in bands for vctrl in levels]
+
+
+def test_model_bands_match_the_model_on_a_whole_table():
+    from model import startup
+    rows = ladder_rows()
+    corner = types.SimpleNamespace(tuning=characterise.Tuning(rows), vmid=0.301, window=(0.15, 0.55))
+    visited = set()
+    for n in startup.N_RANGE:
+        for shift in startup.TARGET_SHIFTS:
+            for phase in startup.COUNT_PHASES:
+                result = characterise.search.search(startup.counter(corner, 1 + shift, phase), n)
+                visited |= {trial.band for trial in result.trials}
+                visited |= {band for band in range(32)
+                            if startup.reachable(corner, band, n * 250e6, 1 + shift)}
+    kept = set()
+    for n in startup.N_RANGE:
+        kept |= set(startup.chosen_bands(corner, n))
+    read, found = characterise.model_bands(rows, 0.301)
+    assert read == visited
+    assert found == kept
+    # the slow and fast bands far from every target are not read
+    assert 0 not in read and 31 not in read
+
+
+def test_model_bands_read_the_bands_missing_from_a_partial_table():
+    rows = ladder_rows()
+    whole, kept = characterise.model_bands(rows, 0.301)
+    middle = min(kept)
+    partial = [row for row in rows if row[0] != middle]
+    read, found = characterise.model_bands(partial, 0.301)
+    assert middle in read and middle not in found
+
+    # a missing band beyond a band wholly below every target is not read, and one inside is
+    far = max(whole) + 3
+    gap = [row for row in rows if row[0] not in (far, max(whole))]
+    read, _ = characterise.model_bands(gap, 0.301)
+    assert far not in read and max(whole) in read
+
+
+def test_interpolated_rows_lie_between_the_end_bands_in_period():
+    rows = ladder_rows(bands=(0, 31))
+    guessed = characterise.interpolated_rows(rows)
+    assert len(guessed) == 30 * 3
+    band, vctrl, frequency = guessed[14 * 3 + 1]
+    assert band == 15 and vctrl == approx(0.35)
+    share = 15 / 31
+    assert frequency == approx(1 / ((1 - share) / ladder(0, 0.35) + share / ladder(31, 0.35)))
+    with pytest.raises(ValueError, match="fewer than two levels"):
+        characterise.interpolated_rows([(0, 0.15, 7e9), (31, 0.55, 2e9)])
 
 
 def ring_waves(period, times, jumps, stop, step=0.5e-12):
@@ -164,8 +205,8 @@ class FakeDetector:
         self.batches = []
         self.runs = {}
 
-    def locate(self, setup, name, tvco):
-        return self.base
+    def locate_window(self, setup, name, tvco):
+        return self.base, 2e-9
 
     def settings(self, vdd, **values):
         return values
@@ -177,12 +218,13 @@ class FakeDetector:
         self.batches.append(sum(len(runs) for runs in decks.values()))
         for name, runs in decks.items():
             for index, values in enumerate(runs):
+                assert values["stop"] == 2e-9
                 self.runs[(name, index)] = self.error(self.base - values["toff"])
 
     def read_run(self, setup, name, index):
         return self.runs[(name, index)]
 
-    def measure_point(self, error, vdd):
+    def charge_point(self, error, vdd):
         return {"error_ps": error * 1e12, "current_na": float(knee_current(error)) * 1e9}
 
 
@@ -254,47 +296,75 @@ def test_dense_targets_and_placements():
 # ring table
 
 class FakeRing:
+    """ring.staged_table on the ladder, with the seven-point bands shifted by shift_fine."""
+
     __name__ = "ring"
 
-    def __init__(self, shift_fine=0.0):
-        self.calls = []
+    def __init__(self, shift_fine=0.0, passes=6):
+        self.asked = []
         self.shift_fine = shift_fine
+        self.passes = passes
 
-    def tuning_table(self, folder, header, netlist, vdd, points=7, bands=range(32), processes=2):
-        self.calls.append((points, list(bands)))
-        rows = []
-        for band in bands:
-            centre = 7e9 * 0.95 ** band * (1 + (self.shift_fine if points == 7 else 0.0))
-            for vctrl in np.linspace(0.15, vdd - 0.15, points):
-                rows.append((band, float(vctrl), float(centre * (1 + 0.5 * (vctrl - 0.301)))))
-        return rows
+    def staged_table(self, folder, header, netlist, vdd, plan, coarse=3, points=7, passes=6,
+                     processes=2):
+        found = {0: points, 31: points}
+
+        def rows():
+            table = []
+            for band, count in sorted(found.items()):
+                shift = 1 + (self.shift_fine if count == points else 0.0)
+                table += [(band, vctrl, frequency * shift) for band, vctrl, frequency
+                          in ladder_rows([band], np.linspace(0.15, vdd - 0.15, count))]
+            return table
+
+        for _ in range(min(passes, self.passes)):
+            sparse, every = plan(rows())
+            more = {band: points for band in every if found.get(band) != points}
+            more.update({band: coarse for band in sparse if band not in found and band not in more})
+            self.asked.append(more)
+            if not more:
+                return rows()
+            found.update(more)
+        raise ValueError("passes ran out")
 
 
 def ring_env():
     return types.SimpleNamespace(folder=".", header="h", netlist="n", vdd=0.7, vmid=0.301)
 
 
-def test_tuning_rows_fine_in_the_kept_bands(monkeypatch):
+def test_tuning_rows_hold_the_bands_read_and_every_level_of_those_kept(monkeypatch):
     fake = FakeRing()
     monkeypatch.setitem(sys.modules, "ring", fake)
     rows = characterise.tuning_rows(ring_env())
-    assert [call[0] for call in fake.calls] == [3, 7]
-    assert fake.calls[0][1] == list(range(32))
-    kept = characterise.kept_bands(rows, 0.301)
-    assert set(fake.calls[1][1]) == kept
+    read, kept = characterise.model_bands(rows, 0.301)
     counts = {band: sum(1 for row in rows if row[0] == band) for band in range(32)}
-    assert all(counts[band] == (7 if band in kept else 3) for band in range(32))
+    assert read <= {band for band, count in counts.items() if count}
+    assert all(counts[band] == 7 for band in kept)
+    assert all(counts[band] == 3 for band in read - kept - {0, 31})
+    # the slowest bands reach no target and are not run
+    assert sum(1 for count in counts.values() if count) < 32
+    # the coarse bands come first, then those kept at every level
+    counts = [set(asked.values()) for asked in fake.asked]
+    assert counts == [{3}, {3}, {7}, set()]
+    assert set(fake.asked[2]) == kept
 
 
-def test_tuning_rows_measure_bands_that_the_merged_table_keeps(monkeypatch):
+def test_tuning_rows_follow_the_bands_that_the_merged_table_keeps(monkeypatch):
     # the seven-point bands run 2.6 % fast, so the merged table keeps other bands
     fake = FakeRing(shift_fine=0.026)
     monkeypatch.setitem(sys.modules, "ring", fake)
     rows = characterise.tuning_rows(ring_env())
-    assert len(fake.calls) == 3
-    assert not set(fake.calls[2][1]) & set(fake.calls[1][1])
-    kept = characterise.kept_bands(rows, 0.301)
-    assert kept <= set(fake.calls[1][1]) | set(fake.calls[2][1])
+    fine = [set(band for band, count in asked.items() if count == 7) for asked in fake.asked]
+    fine = [bands for bands in fine if bands]
+    assert len(fine) == 2 and not fine[0] & fine[1]
+    _, kept = characterise.model_bands(rows, 0.301)
+    assert kept <= fine[0] | fine[1]
+
+
+def test_tuning_rows_fail_when_the_passes_run_out(monkeypatch):
+    monkeypatch.setitem(sys.modules, "ring", FakeRing(passes=1))
+    with pytest.raises(ValueError, match="passes ran out"):
+        characterise.tuning_rows(ring_env())
 
 
 def test_ledger_counts_each_step():

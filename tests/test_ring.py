@@ -439,6 +439,48 @@ def test_tuning_table_keeps_every_level_of_the_bands_asked(tmp_path, monkeypatch
     assert rows[4][1] == pytest.approx(0.35) and rows[4][2] == pytest.approx(bowed(9, 0.35))
 
 
+def test_staged_table_runs_the_bands_planned_on_one_set_of_end_runs(tmp_path, monkeypatch):
+    bench = FakeBench(tmp_path, bowed)
+    monkeypatch.setattr(ring, "Bench", lambda *arguments: bench)
+    asked = []
+
+    def plan(rows):
+        asked.append(sorted({row[0] for row in rows}))
+        # coarse bands first, then every level in two of them, and then in two more, one of
+        # which is new
+        return [({3, 4, 5}, ()), ({3, 4, 5, 6}, {4, 5}), ({3, 4, 5, 6, 7}, {4, 5, 6, 7}),
+                ({3, 4, 5, 6, 7}, {4, 5, 6, 7})][len(asked) - 1]
+
+    rows = ring.staged_table(tmp_path, "header.spice", "cells.spice", 0.7, plan)
+    levels = ring.levels_for(0.7, 7)
+    assert asked == [[0, 31], [0, 3, 4, 5, 31], [0, 3, 4, 5, 6, 31], [0, 3, 4, 5, 6, 7, 31]]
+    assert [row[1] for row in rows if row[0] == 4] == levels
+    assert [row[1] for row in rows if row[0] == 3] == [levels[0], levels[3], levels[6]]
+    assert [row[1] for row in rows if row[0] == 6] == levels
+    assert all(frequency == pytest.approx(bowed(band, level)) for band, level, frequency in rows)
+
+    # the end bands run once, and a band wanted at every level runs through all of them at once
+    bands = [(run["band"], len(run["levels"])) for run in bench.ran]
+    assert bands.count((31, 7)) == 1 and bands.count((0, 7)) == 1
+    assert bands.count((4, 3)) == 1 and bands.count((4, 7)) == 1
+    assert bands.count((6, 3)) == 1 and bands.count((6, 7)) == 1
+    assert (7, 3) not in bands and bands.count((7, 7)) == 1
+
+
+def test_staged_table_refuses_bad_plans(tmp_path, monkeypatch):
+    bench = FakeBench(tmp_path, bowed)
+    monkeypatch.setattr(ring, "Bench", lambda *arguments: bench)
+    with pytest.raises(ValueError, match="not among"):
+        ring.staged_table(tmp_path, "header.spice", "cells.spice", 0.7, lambda rows: ((), ()),
+                          coarse=4, points=8)
+    with pytest.raises(ValueError, match=r"bands \[32\]"):
+        ring.staged_table(tmp_path, "header.spice", "cells.spice", 0.7, lambda rows: ({5, 32}, ()))
+    # a plan that always wants another band runs out of passes
+    with pytest.raises(ValueError, match="after 6 passes"):
+        ring.staged_table(tmp_path, "header.spice", "cells.spice", 0.7,
+                          lambda rows: ({len(rows)}, ()))
+
+
 def test_sparse_table_reads_in_the_logic_tables_and_the_plot(tmp_path):
     levels = ring.levels_for(0.7, 7)
     rows = [(band, level, bowed(band, level)) for band in range(32)

@@ -430,3 +430,50 @@ def test_measure_point_needs_the_record_to_reach_inwin():
     short = {key: value[:2000] for key, value in record.items()}
     with pytest.raises(ValueError, match="inwin has settled"):
         sspd.measure_point(short, 0.7)
+
+
+# points read at the charge alone
+
+def ringed_record(charge, lead, period=200e-12):
+    """pulse_record with a ring whose rising crossing comes lead before the sampling instant."""
+    record = pulse_record(charge)
+    # smp falls between the 1 ps samples at 1.329 and 1.330 ns
+    sample = 1.3295e-9
+    record["v(vp)"] = 0.35 + 0.2 * np.sin(2 * np.pi * (record["time"] - sample + lead) / period)
+    record["v(vn)"] = 0.7 - record["v(vp)"]
+    return record
+
+
+@pytest.mark.parametrize("lead, charge", [(6e-12, -40e-18), (-9e-12, 40e-18)])
+def test_charge_point_known_answer(lead, charge):
+    point = sspd.charge_point(ringed_record(charge, lead), 0.7)
+    assert point["error_ps"] == pytest.approx(lead * 1e12, abs=0.05)
+    assert point["current_na"] == pytest.approx(charge / 4e-9 * 1e9, rel=0.02)
+
+
+def test_charge_point_needs_the_charge_read():
+    record = ringed_record(40e-18, 6e-12)
+    # the window closes at 1.7 ns and the charge is read to 1.85 ns
+    short = {key: value[:1800] for key, value in record.items()}
+    with pytest.raises(ValueError, match="outside the record"):
+        sspd.charge_point(short, 0.7)
+    garbled = dict(record)
+    garbled["v(pump)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="pump"):
+        sspd.charge_point(garbled, 0.7)
+
+
+def test_locate_window_corrects_the_delay_and_stops_after_the_charge(monkeypatch):
+    stops = []
+
+    def run(setup, name, body, control):
+        stops.append(float(next(line for line in control if line.startswith("tran")).split()[2]))
+
+    monkeypatch.setattr(sspd, "run", run)
+    records = iter([ringed_record(40e-18, -30e-12), ringed_record(40e-18, 4e-12)])
+    monkeypatch.setattr(sspd, "read_run", lambda setup, name, index: next(records))
+    base, stop = sspd.locate_window({"vdd": 0.7}, "locate", 200e-12)
+    assert base == pytest.approx(170e-12 + 4e-12, abs=0.1e-12)
+    assert stop == pytest.approx(1.7e-9 + 0.17e-9, abs=2e-12)
+    assert stops == pytest.approx([sspd.REF_DELAY + sspd.LOCATE_AFTER + 200e-12,
+                                   sspd.SHORT_STOP])
