@@ -582,8 +582,8 @@ were drawn by benches/plot_model.py from the model runs of the same clean-clone 
 .. image:: model_noise_ff_cold.png
    :alt: Model phase noise by source at ff_cold
 
-The routed logic, doc/flow_routed.png, comes from the logic's OpenROAD flow. The run of 363fbe6
-did not contain the flow, and the flow's own run is to be named here with the plot.
+The routed logic, doc/flow_routed.png, is drawn by ``make flow-plot`` from the final GDS of the
+flow bench's run at 33de711 (``make flow``), metal layers only.
 
 .. image:: flow_routed.png
    :alt: jasfab_ctrl after the OpenROAD flow
