@@ -60,6 +60,8 @@ sizes: setup
 	$(PY) sizing/sizes.py
 
 # tuning tables and curves at every corner, lock transient at tt, from fresh bench runs
+LOOP_RUN := build/signoff/jasfab.sim.loop/spec/loop/tt
+
 plots: setup
 	RING_FULL_TABLE=1 $(SIGNOFF) sim -j 1 $(CONFIG) ring --corner tt,ss_hot,ff_cold
 	for corner in tt ss_hot ff_cold; do \
@@ -68,8 +70,16 @@ plots: setup
 	    --run "signoff sim signoff/jasfab.toml ring --corner $$corner"; \
 	done
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	cp build/signoff/jasfab.sim.loop/spec/loop/tt/phase_error.csv doc/lock_transient_tt.csv
-	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv --run "signoff sim signoff/jasfab.toml loop --corner tt" --output doc/lock_transient_tt.png
+	cp $(LOOP_RUN)/phase_error.csv doc/lock_transient_tt.csv
+	rm -f doc/lock_transient_tt_model.csv; model=; \
+	if [ -f $(LOOP_RUN)/model_response.csv ]; then \
+	  cp $(LOOP_RUN)/model_response.csv doc/lock_transient_tt_model.csv; \
+	  model="--model doc/lock_transient_tt_model.csv"; \
+	else \
+	  echo "$(LOOP_RUN) has no model_response.csv, so the lock transient is drawn without the model"; \
+	fi; \
+	$(PY) benches/plot_lock.py doc/lock_transient_tt.csv $$model \
+	  --run "signoff sim signoff/jasfab.toml loop --corner tt" --output doc/lock_transient_tt.png
 
 # model bench at every corner, its plots, and the trim defaults fitted over the corners
 model-plots: setup

@@ -168,6 +168,14 @@ code, each point at the error it measured, the pulser timing and the ring's vctr
 model's characterisation, and Kvco from the fitted ring. In the two-run form the correction ratio
 comes from the lock run and the model error from the settling run.
 
+The run behind model_error_pct is written to phase_error.csv, one row per sampling instant
+(cycle, time_ns, error_ps, vctrl_v, window). When the comparison runs, the model's response is
+written to model_response.csv on the same cycles and instants (cycle, time_ns, error_ps). The
+model's row at cycle 0 holds the start error of the comparison, which differs from the tap reading
+in phase_error.csv by the first sample's extra kick. benches/plot_lock.py draws the run and, given
+``--model``, the model's response on one plot, and refuses a model file whose cycles or instants
+are not the run's.
+
 Limits of the bench
 -------------------
 
