@@ -187,6 +187,30 @@ While rows or parts of the specification are missing, the verdict is SIGNOFF OPE
 `signoff/jasfab.limits.toml`, a locked copy of the specification's rows, and the project adds its
 own rows in `signoff/jasfab.toml`.
 
+### Release run
+
+`signoff run signoff/jasfab.toml --release` was run once, on a clone of commit 4202742 with six
+cores and an empty HOME. It ended SIGNOFF FAIL, as it must while rows are open, after 4474 s of wall
+time. The spec check passed 47 of 53 items. The six that failed are the rows open in
+`signoff/pending` (static_phase_error, static_phase_error_wire2x, lockdet_lock, sspd_balance,
+bandwidth_max and model_agreement), with the figures of the table above, and doc/failures.rst
+(Rows open at the release) gives each one's best figure and recorded attempts. Every planted fault
+was caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| logic_short_window | band-counter window one reference cycle short | logic_failures, 40 failures |
+| helper_pump_swapped | helper pump's up and dn inputs swapped | fll_up_sign, -3.14 to -6.97 mV at every corner |
+| pump_mirror_oversized | detector pump's mirror references at 72 fins in place of 36 | bandwidth_min, 4.25 to 6.60 MHz at every corner |
+| flow_short_derate | late derate typed as 1.005 in the SDC | flow_derate, 0.5 % |
+
+The faults took 2036 s of that run's wall time, most of it in the model bench at three corners one
+after another. A plain `signoff run`, as in CI, plants the first two; the other two are marked
+`release = true`, because together they cost about 63 CPU minutes (2768 CPU s of model bench and
+1008 of flow in that run). Later commits add the model bench's cheaper ring table and detector runs
+(every figure the same to the last digit in runs at each corner), the flags, the model's response in
+the lock plot and documents.
+
 ## Set-up and use
 
 The build machine needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`,
