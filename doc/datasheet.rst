@@ -560,14 +560,16 @@ now start at their stage output), so the curves are older than the rows above.
 .. image:: ring_tuning_ff_cold.png
    :alt: Ring tuning at ff_cold, 32 bands
 
-The lock transient at tt is the loop run at tt of the clean-clone run of 61f8354 (``bash .ci/run``
-on a fresh clone with an empty HOME), from the schematic.
+The lock transient at tt is the loop run at tt of the clean-clone run of 852e06c (``bash .ci/run``
+on a fresh clone with an empty HOME), from the schematic, with the model's response to the same
+step that the loop bench compares it with (model_agreement).
 
 .. image:: lock_transient_tt.png
-   :alt: Phase error and vctrl of the transistor loop at tt, 5.0 GHz
+   :alt: Phase error and vctrl of the transistor loop at tt, 5.0 GHz, with the model's response to the same step
 
 The model's bandwidth and phase margin against N, and its phase noise by source at each corner,
-were drawn by benches/plot_model.py from the model runs of the same clean-clone run of 61f8354.
+were drawn by benches/plot_model.py from the model runs of the clean-clone run of 61f8354, whose
+model figures the later runs repeat to the last digit.
 ``make model-plots`` draws them from a fresh model run.
 
 .. image:: model_bandwidth.png

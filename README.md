@@ -57,8 +57,10 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 61f8354 with an
-empty HOME. Later commits change the pending list and documents, and no circuit or bench.
+Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 852e06c with an
+empty HOME. The release run of 4202742 (below) wrote the same values to the last digit, and the
+earlier clean-clone runs of 61f8354, ea98443 and 363fbe6 gave the same figures as this table prints
+them. The flow rows are new.
 Transistor figures come from the schematic, since no block is drawn yet. Model figures come from
 the phase-domain model, whose parameters the model bench measures on the schematic at the same
 corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
@@ -103,10 +105,10 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_cases | at least 13 | 45 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
-| flow_setup (ns) | at least 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
-| flow_hold (ns) | at least 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
-| flow_violations | 0 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
-| flow_derate (%) | at least 5 | not built |  |  | flow bench, logic after the OpenROAD flow | pending |
+| flow_setup (ns) | at least 0 | 0.0415 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_hold (ns) | at least 0 | 0.0094 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_violations | 0 | 0 |  |  | flow bench, routed logic |  |
+| flow_derate (%) | at least 5 | 5 |  |  | flow bench, the SDC as read back after the flow |  |
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
 | mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
@@ -128,13 +130,13 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
 | loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
 
-That run ended SIGNOFF FAIL for one row: bandwidth_max missed at ff_cold (16.14 MHz) and was not
-yet on the pending list. It is listed there now, with the reason below, and every other failing item
-was on the list. static_phase_error (with its _wire2x row) and lockdet_lock are missed at every
-corner after three recorded repair attempts each, model_agreement is met at tt and ss_hot and
-missed at ff_cold, sspd_balance is missed at ss_hot, and the flow bench is not built yet. The
-reference spur is met with more than 36 dB to spare. The one planted fault, a band-counter window
-one reference cycle short, was caught by logic_failures.
+That run ended SIGNOFF OPEN, with every failing item on the pending list. static_phase_error
+(with its _wire2x row) and lockdet_lock are missed at every corner after three recorded repair
+attempts each, model_agreement is met at tt and ss_hot and missed at ff_cold, sspd_balance is
+missed at ss_hot, and bandwidth_max is missed at ff_cold (below). The reference spur is met with
+more than 36 dB to spare. The run planted the two faults that CI plants: the band-counter window one
+reference cycle short was caught by logic_failures, and the helper pump's swapped up and dn inputs
+by fll_up_sign at every corner. The release run below planted all four.
 
 The model's Kd is now the local slope at balance, from detector points 2 ps apart within 10 ps of
 balance. It had been the chord between points 8 to 22 ps apart, which read 11 to 39 % high. With
@@ -167,8 +169,8 @@ every row there, bias_start misses at all four (the constant-gm current follows 
 the detector bench stops at two of them.
 
 The tuning curves at tt (from `make plots` at an earlier commit, named in the plot) and the lock
-transient at tt (from the loop run of the clean-clone run of 61f8354) are plotted below, from the
-schematic. The model's bandwidth and margin against N and its phase noise by source, from the model
+transient at tt (from the loop run of the clean-clone run of 852e06c, with the model's response to
+the same step) are plotted below, from the schematic. The model's bandwidth and margin against N and its phase noise by source, from the model
 runs of the same clean-clone run, are in doc/model.rst.
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
@@ -240,28 +242,33 @@ GDS, and `make datasheet` (RUN and VALUES) generates the datasheet's rows table 
 values.csv.
 
 The clean-clone run of 61f8354 (with an empty HOME, every bench of every corner sharing 8 cores)
-took 2329 s of wall time, and its benches printed about 237 CPU minutes. The clean-clone run of
-ea98443, which changes only documents and the pending list, gave every figure the same to the last
-digit in 2092 s of wall time and about 209 CPU minutes, so the CPU moves by a tenth or more with
-the machine. The clean-clone run of 1652f67, which adds a failure note, gave the same figures again in 2246 s and about 229 CPU minutes. That is about the budget of 200 CPU minutes, with the model bench at twice its share
-(pending ci-cpu). The same run of 0725a63 had taken 5080 s and 388 CPU minutes. The locked limits
-list the loop, model and logic rows first, so signoff starts the loop runs at once. Each bench
-prints its CPU time, one ngspice thread a process, which the load of the shared machine inflates
-by about a third against a quiet one. Before and after, in CPU s a run:
+took 2329 s of wall time, and its benches printed about 237 CPU minutes. The clean-clone runs of
+ea98443, 1652f67 and 363fbe6 gave every figure the same in 2092, 2246 and 2045 s and about 209, 229
+and 197 CPU minutes, so the CPU moves by a tenth or more with the machine. The clean-clone run of
+852e06c, which adds the flow bench (1087 CPU s on two threads) and the helper-pump fault (548 CPU s
+over three corners), took 2851 s of wall time and about 263 CPU minutes, over the budget of 200
+(pending ci-cpu). For its first 21 minutes it shared the machine with the last two or three
+processes of the release run, which slowed its loop runs (1427, 1625 and 1928 CPU s against 1239,
+1341 and 1678 in the run of ea98443). The same run of 0725a63 had taken 5080 s and 388 CPU minutes.
+The locked limits list the loop, model and logic rows first, so signoff starts the loop runs at
+once. Each bench prints its CPU time, one ngspice thread a process, which the load of the shared
+machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | What was cut |
-|---|---|---|---|---|---|
-| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 1239, 1341, 1678 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
-| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | 926, 876, 1060 | detector points dense at balance and sparse over the tails, two dead-zone codes |
-| ring | 630 to 736 | 613 | 237, 226, 287 | 228, 206, 209 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
-| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | 102, 75, 165 | the bands of the rows alone |
-| mmd | 575 to 672 | 596 | 275, 262, 263 | 240, 214, 218 | each ratio counted once at each clock, the top ratios in one run |
-| fll | 351 to 394 | 380 | 186, 178, 193 | 194, 194, 183 | dead-zone cycles packed, power run ended at its window |
-| sspd | 400 to 422 | 390 | 183, 184, 156 | 144, 152, 152 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
-| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | 231, 229, 321 and 204, 170, 220 | Kvco from the shorter ring runs |
-| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | 162, 150, 195 and 166, 166, 179 | seed .dc started from the seedless solution, short runs ended sooner |
-| outbuf | about 80 | 200 | 113, 99, 103 | 88, 88, 78 | none |
-| logic | 20 |  | 31 | 31 | none |
+| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | Clean-clone run of 852e06c | What was cut |
+|---|---|---|---|---|---|---|
+| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 1239, 1341, 1678 | 1427, 1625, 1928 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
+| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | 926, 876, 1060 | 863, 759, 969 | detector points dense at balance and sparse over the tails, two dead-zone codes, then the ring table of the bands the model reads on one pair of end runs and detector runs ended once their charge is read |
+| ring | 630 to 736 | 613 | 237, 226, 287 | 228, 206, 209 | 195, 238, 292 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
+| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | 102, 75, 165 | 131, 115, 184 | the bands of the rows alone |
+| mmd | 575 to 672 | 596 | 275, 262, 263 | 240, 214, 218 | 308, 300, 295 | each ratio counted once at each clock, the top ratios in one run |
+| fll | 351 to 394 | 380 | 186, 178, 193 | 194, 194, 183 | 191, 193, 206 | dead-zone cycles packed, power run ended at its window |
+| sspd | 400 to 422 | 390 | 183, 184, 156 | 144, 152, 152 | 165, 165, 152 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
+| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | 231, 229, 321 and 204, 170, 220 | 218, 219, 351 and 229, 241, 314 | Kvco from the shorter ring runs |
+| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | 162, 150, 195 and 166, 166, 179 | 241, 231, 281 and 246, 230, 248 | seed .dc started from the seedless solution, short runs ended sooner |
+| outbuf | about 80 | 200 | 113, 99, 103 | 88, 88, 78 | 98, 110, 116 | none |
+| logic | 20 |  | 31 | 31 | 33 | none |
+| flow |  |  |  |  | 1087 | new, two threads |
+| faults in CI |  |  |  | 35 (logic) | 36 (logic) and 188, 191, 169 (helper pump) | expensive faults at a release only |
 
 The figures of the clean-clone runs are for tt, ss_hot and ff_cold, with the wscale = 2 runs after
 the word and, and the runs alone at tt were made with every bench of 0725a63 started at once. Every
