@@ -58,7 +58,7 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 852e06c with an
-empty HOME. The release run of 4202742 (below) wrote the same values to the last digit, and the
+empty HOME, and the clean-clone run of ea9cd56 gave every one of them again to the last digit. The release run of 4202742 (below) wrote the same values to the last digit, and the
 earlier clean-clone runs of 61f8354, ea98443 and 363fbe6 gave the same figures as this table prints
 them. The flow rows are new.
 Transistor figures come from the schematic, since no block is drawn yet. Model figures come from
@@ -245,30 +245,30 @@ The clean-clone run of 61f8354 (with an empty HOME, every bench of every corner 
 took 2329 s of wall time, and its benches printed about 237 CPU minutes. The clean-clone runs of
 ea98443, 1652f67 and 363fbe6 gave every figure the same in 2092, 2246 and 2045 s and about 209, 229
 and 197 CPU minutes, so the CPU moves by a tenth or more with the machine. The clean-clone run of
-852e06c, which adds the flow bench (1087 CPU s on two threads) and the helper-pump fault (548 CPU s
-over three corners), took 2851 s of wall time and about 263 CPU minutes, over the budget of 200
-(pending ci-cpu). For its first 21 minutes it shared the machine with the last two or three
-processes of the release run, which slowed its loop runs (1427, 1625 and 1928 CPU s against 1239,
-1341 and 1678 in the run of ea98443). The same run of 0725a63 had taken 5080 s and 388 CPU minutes.
+ea9cd56, which adds the flow bench (947 CPU s on two threads) and the helper-pump fault (556 CPU s
+over three corners), took 2236 s of wall time and about 211 CPU minutes, a little over the budget
+of 200 (pending ci-cpu), with every figure the same as in the run of 852e06c to the last digit. That
+run of 852e06c shared the machine for its first 21 minutes with the end of the release run, and
+took 2851 s and about 263 CPU minutes. The same run of 0725a63 had taken 5080 s and 388 CPU minutes.
 The locked limits list the loop, model and logic rows first, so signoff starts the loop runs at
 once. Each bench prints its CPU time, one ngspice thread a process, which the load of the shared
 machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | Clean-clone run of 852e06c | What was cut |
+| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | Clean-clone run of ea9cd56 | What was cut |
 |---|---|---|---|---|---|---|
-| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 1239, 1341, 1678 | 1427, 1625, 1928 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
-| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | 926, 876, 1060 | 863, 759, 969 | detector points dense at balance and sparse over the tails, two dead-zone codes, then the ring table of the bands the model reads on one pair of end runs and detector runs ended once their charge is read |
-| ring | 630 to 736 | 613 | 237, 226, 287 | 228, 206, 209 | 195, 238, 292 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
-| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | 102, 75, 165 | 131, 115, 184 | the bands of the rows alone |
-| mmd | 575 to 672 | 596 | 275, 262, 263 | 240, 214, 218 | 308, 300, 295 | each ratio counted once at each clock, the top ratios in one run |
-| fll | 351 to 394 | 380 | 186, 178, 193 | 194, 194, 183 | 191, 193, 206 | dead-zone cycles packed, power run ended at its window |
-| sspd | 400 to 422 | 390 | 183, 184, 156 | 144, 152, 152 | 165, 165, 152 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
-| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | 231, 229, 321 and 204, 170, 220 | 218, 219, 351 and 229, 241, 314 | Kvco from the shorter ring runs |
-| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | 162, 150, 195 and 166, 166, 179 | 241, 231, 281 and 246, 230, 248 | seed .dc started from the seedless solution, short runs ended sooner |
-| outbuf | about 80 | 200 | 113, 99, 103 | 88, 88, 78 | 98, 110, 116 | none |
-| logic | 20 |  | 31 | 31 | 33 | none |
-| flow |  |  |  |  | 1087 | new, two threads |
-| faults in CI |  |  |  | 35 (logic) | 36 (logic) and 188, 191, 169 (helper pump) | expensive faults at a release only |
+| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 1239, 1341, 1678 | 1172, 1311, 1539 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
+| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | 926, 876, 1060 | 807, 737, 883 | detector points dense at balance and sparse over the tails, two dead-zone codes, then the ring table of the bands the model reads on one pair of end runs and detector runs ended once their charge is read |
+| ring | 630 to 736 | 613 | 237, 226, 287 | 228, 206, 209 | 263, 256, 195 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
+| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | 102, 75, 165 | 104, 73, 132 | the bands of the rows alone |
+| mmd | 575 to 672 | 596 | 275, 262, 263 | 240, 214, 218 | 191, 177, 173 | each ratio counted once at each clock, the top ratios in one run |
+| fll | 351 to 394 | 380 | 186, 178, 193 | 194, 194, 183 | 150, 151, 147 | dead-zone cycles packed, power run ended at its window |
+| sspd | 400 to 422 | 390 | 183, 184, 156 | 144, 152, 152 | 118, 124, 124 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
+| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | 231, 229, 321 and 204, 170, 220 | 176, 182, 259 and 174, 161, 202 | Kvco from the shorter ring runs |
+| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | 162, 150, 195 and 166, 166, 179 | 152, 146, 179 and 155, 150, 158 | seed .dc started from the seedless solution, short runs ended sooner |
+| outbuf | about 80 | 200 | 113, 99, 103 | 88, 88, 78 | 73, 61, 69 | none |
+| logic | 20 |  | 31 | 31 | 32 | none |
+| flow |  |  |  |  | 947 | new, two threads |
+| faults in CI |  |  |  |  | 27 (logic) and 179, 171, 207 (helper pump) | expensive faults at a release only |
 
 The figures of the clean-clone runs are for tt, ss_hot and ff_cold, with the wscale = 2 runs after
 the word and, and the runs alone at tt were made with every bench of 0725a63 started at once. Every
