@@ -712,6 +712,14 @@ Trim registers reset to an old default
    the reset values with the model's, so the registers now reset to 13 and -1, and the bench
    passes.
 
+Band counter at the flow's slow corner
+   The 12-bit edge counter on cnt_clk (355 ps, from 1.1 times the ring's top at ff_cold) missed
+   setup at the slow libraries by 271 ps after placement, and by 207 ps after synthesis without
+   the platform's half-adder map. The counter now runs in four 3-bit segments whose carries are
+   registered, and the flow leaves the half-adder map out, which gives 41.5 ps of setup slack
+   after routing (make flow at 33de711). The count is whole three cnt_clk edges after the enable
+   falls, long before the reference domain reads it, and the logic bench passes unchanged.
+
 
 Crossings
 ---------
