@@ -250,7 +250,8 @@ named in the README.
      - Rows in run-time order, loop, model and logic first. Detector points dense at balance and
        sparse elsewhere, the loop bench measuring only what its comparison uses in 12 + 8 cycles,
        the whole run at ff_cold, every other bench at its cheapest honest cost.
-     - The CI time in the README. The clean-clone run of 61f8354 took 2329 s of wall time and
-       about 237 CPU minutes, so the wall time is met and the CPU is still about a fifth over its
-       budget (pending ci-cpu). The model bench takes about 1000 CPU s a corner against 480, the
-       loop 1833 s at ff_cold against 1500.
+     - The CI time in the README. The clean-clone run of ea9cd56, with the logic's flow and two
+       planted faults, took 2236 s of wall time and about 211 CPU minutes, so the wall time is met
+       and the CPU is a little over its budget (pending ci-cpu). The model bench takes 737 to 883
+       CPU s a corner against 480, the loop 1539 s at ff_cold against 1500, and the model and flow
+       faults are planted only at a release.
