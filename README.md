@@ -246,13 +246,15 @@ took 2329 s of wall time, and its benches printed about 237 CPU minutes. The cle
 ea98443, 1652f67 and 363fbe6 gave every figure the same in 2092, 2246 and 2045 s and about 209, 229
 and 197 CPU minutes, so the CPU moves by a tenth or more with the machine. The clean-clone run of
 ea9cd56, which adds the flow bench (947 CPU s on two threads) and the helper-pump fault (556 CPU s
-over three corners), took 2236 s of wall time and about 211 CPU minutes, a little over the budget
-of 200 (pending ci-cpu), with every figure the same as in the run of 852e06c to the last digit. That
-run of 852e06c shared the machine for its first 21 minutes with the end of the release run, and
-took 2851 s and about 263 CPU minutes. The same run of 0725a63 had taken 5080 s and 388 CPU minutes.
-The locked limits list the loop, model and logic rows first, so signoff starts the loop runs at
-once. Each bench prints its CPU time, one ngspice thread a process, which the load of the shared
-machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
+over three corners), took 2236 s of wall time and about 211 CPU minutes, a little over the budget of
+200 (pending ci-cpu), with every figure the same as in the run of 852e06c to the last digit. That
+run of 852e06c shared the machine for its first 21 minutes with the end of the release run, and took
+2851 s and about 263 CPU minutes. The clean-clone run of 7972c66, which changes only the pending
+list, documents and the flow bench's time limit, gave every figure again in 2191 s of wall time and
+about 205 CPU minutes (flow 805 CPU s). The same run of 0725a63 had taken 5080 s and 388 CPU
+minutes. The locked limits list the loop, model and logic rows first, so signoff starts the loop
+runs at once. Each bench prints its CPU time, one ngspice thread a process, which the load of the
+shared machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
 | Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | Clean-clone run of ea9cd56 | What was cut |
 |---|---|---|---|---|---|---|
