@@ -66,11 +66,13 @@ Ports
    * - pready, pslverr
      - out
      - 1 each
-     - pready is always high. pslverr flags an access above 0x4 and a refused CTRL write
+     - pready is always high. pslverr flags an access above 0x5 and a CTRL write with N outside
+       10 to 20
    * - upd, dnd
      - in
      - 1 each
-     - Gated helper pulses from the PFD, asynchronous
+     - Gated helper pulses from the PFD, asynchronous, at least 61 ps wide (see Lock and loss of
+       lock)
    * - inwin
      - in
      - 1
@@ -192,7 +194,7 @@ Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
    * -
      -
      - 1
-     - LOL (sticky)
+     - LOL (sticky, set by a loss of lock or the lock time-out)
      - read, write 1 to clear
      - 0
    * -
@@ -231,66 +233,94 @@ Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
      - Count of the last window
      - read
      - 0
+   * - 0x5
+     - RUN
+     - 4:0
+     - N in use (taken at START)
+     - read
+     - 16
+   * -
+     -
+     - 6:5
+     - RECALS, restarts since START
+     - read
+     - 0
+   * -
+     -
+     - 10:8
+     - STATE, the sequencer's state code
+     - read
+     - 0 (IDLE)
 
-A CTRL write whose N is outside 10 to 20 is refused whole: no field changes, START has no
-effect, BAD_N is set and pslverr is returned. An accepted CTRL write clears BAD_N. N is taken
-when the sequence starts, so a later write of N acts at the next START. TRIM_SLOPE, TRIM_BASE,
-CP_OVR and the band fields are read when the sequence reaches the step that uses them, and the
-DZ fields are read in every cycle. TRIM_BASE and TRIM_SLOPE reset to the model's trim defaults,
-and the bench checks that they and REACH_Q8 agree with the model.
+A CTRL write whose N is outside 10 to 20 keeps the old N and has no START, sets BAD_N and returns
+pslverr. EN and AUTO_RECAL are still taken from such a write, so any CTRL write with EN low stops
+the loop. A CTRL write with a legal N clears BAD_N. N is taken when the sequence starts, so a later
+write of N acts at the next START, and RUN.N shows the N in use until then. TRIM_SLOPE, TRIM_BASE,
+CP_OVR and the band fields are read when the sequence reaches the step that uses them, and the DZ
+fields are read in every cycle. TRIM_BASE and TRIM_SLOPE reset to the model's trim defaults, and
+the bench checks that they and REACH_Q8 agree with the model.
 
 Sequence
 --------
 
 A write of START with EN high starts the sequence from the bias step, from any state, and
-clears CAL_DONE, CAL_ERR and LOCK. EN low returns to idle at once and aborts any count.
+clears CAL_DONE, CAL_ERR, LOCK and RECALS. EN low returns to idle at once and aborts any count.
+
+The loop must reach its first LOCK within 4096 reference cycles (16.4 us) of the end of TRIM,
+a few times the 3 us lock budget. When the time runs out in ACQUIRE, or in TRACK before LOCK has
+been seen, LOL is set. With AUTO_RECAL the sequence then restarts from BIAS, and a loss of lock in
+TRACK does the same. Each such restart counts in RECALS. When a fourth restart would be needed,
+CAL_ERR is set instead and the sequencer stops. Without AUTO_RECAL a time-out stops the sequencer
+with CAL_ERR clear, and a loss of lock after LOCK leaves it in TRACK. A stop holds band 16 with
+the preset on and both loops off until the next START. The time-out and the limit are the
+LOCK_TIMEOUT (4096) and RECAL_LIMIT (3) parameters of jasfab_seq.
 
 .. list-table:: Sequencer states (outputs follow one cycle later)
    :header-rows: 1
 
-   * - State
+   * - State (RUN.STATE)
      - en_bias, pre, en_fll, en_sspd
      - dz
      - b
      - p, ext
      - Leaves
-   * - IDLE
+   * - IDLE (0)
      - 0, 0, 0, 0
      - DZ_ACQ
      - held
      - for N
      - START with EN
-   * - BIAS
+   * - BIAS (1)
      - 1, 1, 0, 0
      - DZ_ACQ
      - 16
      - 0, 0
      - after 25 cycles, with kick high for one cycle near the end
-   * - SEARCH
+   * - SEARCH (2)
      - 1, 1, 0, 0
      - DZ_ACQ
      - trial
      - 0, 0
      - search done
-   * - TRIM
+   * - TRIM (3)
      - 1, 1, 0, 0
      - DZ_ACQ
      - chosen
      - for N
      - next cycle
-   * - ACQUIRE
+   * - ACQUIRE (4)
      - 1, 0, 1, 0
      - DZ_ACQ
      - chosen
      - for N
-     - 16 cycles without upd or dnd
-   * - TRACK
+     - 16 cycles without upd or dnd (to TRACK), or the time-out
+   * - TRACK (5)
      - 1, 0, 1, 1
      - DZ_HOLD
      - chosen
      - for N
-     - LOL with AUTO_RECAL (to BIAS)
-   * - STOPPED
+     - LOL with AUTO_RECAL (to BIAS), or the time-out before the first LOCK
+   * - STOPPED (6)
      - 1, 1, 0, 0
      - DZ_ACQ
      - 16
@@ -315,13 +345,14 @@ cycles (bits 1 and 0). The trial is kept when the count is at least N·W/4.
 The neighbour check then compares the band b left by the approximation with b + 1. The last
 trial has already given one of the pair a 64-cycle count, and the other is counted in one more
 64-cycle window (none when b = 31). The band whose count is nearer 16·N is kept, and a tie keeps
-b + 1. The search succeeds when that count is within (16·N·REACH_Q8) >> 8 of 16·N. Otherwise
+b + 1. The search succeeds when that count is within (16·N·REACH_Q8 + 255) >> 8 of 16·N, the
+reach rounded up to whole counts (17 counts at N = 15). Otherwise
 CAL_ERR is set, the ring is held at band 16 with the preset on, and no lock is attempted.
 REACH_Q8 is a parameter of jasfab_ctrl (18 by default, the model's value).
 
 Each count costs about 6 cycles more than its window, for the start, the window close and the
-read. From the START write to CAL_DONE the logic takes 378 cycles (1.51 us) in the bench, where
-the model's search counts 343 (25 of bias, then settling and windows).
+read. From the START write to CAL_DONE the logic takes 378 to 384 cycles (1.51 to 1.54 us) in the
+bench, where the model's search counts 343 (25 of bias, then settling and windows).
 
 CP_TRIM is then clamp(TRIM_BASE + ((TRIM_SLOPE·(band - 16)) >>> 3), 0, 15), with an arithmetic
 shift that rounds toward minus infinity. CP_OVR replaces it with TRIM_BASE.
@@ -330,18 +361,19 @@ Band counter
 ------------
 
 The count window is a level on ref_clk that is high for exactly W cycles. jasfab_counter
-synchronises it into the cnt_clk domain with two flops, clears the edge count when the
-synchronised enable rises, and counts every cnt_clk edge while it is high. The synchronised
-enable is sent back to ref_clk through two more flops. The count is read only after this copy
-has been seen high during the window and low again after it, when the count has been still for
-at least a reference cycle. If the copy never rose, or is still high 15 cycles after the window,
-the count reads 0. A ring that does not run therefore reads as far too slow, which never stops
-the search.
+synchronises it into the cnt_clk domain with two flops and delays it by a third. The edge count is
+cleared when the second flop is high and the third still low, and every cnt_clk edge is counted
+while the third is high, so neither the clear nor the enable is taken from the first, possibly
+metastable, flop. The third flop's output is sent back to ref_clk through two more flops. The count
+is read only after this copy has been seen high during the window and low again after it, when the
+count has been still for at least a reference cycle. If the copy never rose, or is still high 15
+cycles after the window, the count reads 0. A ring that does not run therefore reads as far too
+slow, which never stops the search.
 
 The edge count is kept in four 3-bit segments whose carries are registered, so no carry crosses
 more than one segment in a cnt_clk cycle. A plain 12-bit incrementer missed the 355 ps period of
 the flow's slow corner by about 200 ps. Each segment takes its carry one edge late, so the count
-is whole three cnt_clk edges after the synchronised enable falls, long before it is read.
+is whole three cnt_clk edges after the count enable falls, long before it is read.
 
 Lock and loss of lock
 ---------------------
@@ -349,6 +381,38 @@ Lock and loss of lock
 inwin passes through a two-flop synchroniser. upd and dnd are far shorter than a reference
 cycle, so each one toggles a flop clocked by the pulse itself, and the toggle is synchronised
 and turned back into a one-cycle event.
+
+The pulse is the clock of that flop, so it must be at least the cell's minimum high clock pulse.
+Every flop of the block is DFFASRHQNx1_ASAP7_75t_R, and the kit's RVT liberty gives the minimum
+pulse widths below for input transitions up to 20 ps (the larger of the D = 0 and D = 1 arcs).
+An asynchronous-set catch needs nearly as much on SETN, so it would not remove the limit.
+
+.. list-table:: Minimum pulse width of DFFASRHQNx1_ASAP7_75t_R (ps)
+   :header-rows: 1
+
+   * - Library corner
+     - CLK high (the catch)
+     - SETN low
+     - RESETN low
+   * - SS
+     - 60.3
+     - 55.0
+     - 43.0
+   * - TT
+     - 42.2
+     - 41.1
+     - 30.5
+   * - FF
+     - 30.5
+     - 30.5
+     - 23.2
+
+upd and dnd must therefore be at least 61 ps wide. The PFD gives no such minimum, because its
+gated pulse grows one for one with the offset beyond the dead zone from zero width. A pulse
+narrower than the limit may toggle the flop, leave it unchanged or leave it metastable. The
+two-flop synchroniser behind it resolves the level, so the worst outcome is one pulse lost or one
+extra event, and the catch never sticks. Such pulses come only from offsets less than about
+60 ps beyond the dead zone.
 
 In the TRACK state LOCK is set after 64 consecutive cycles with inwin high. A loss of lock is
 reported when helper pulses (upd or dnd) occur in 4 of the last 8 cycles, or, once LOCK has been
@@ -363,7 +427,7 @@ then searches again without end (see the design failures).
 Synthesis
 ---------
 
-Yosys with read_slang synthesises jasfab_ctrl into 224 flip-flops and 1370 generic cells, with
+Yosys with read_slang synthesises jasfab_ctrl into 237 flip-flops and 1548 generic cells, with
 no latch, no warning and no problem from its check pass. The logic bench repeats this on every
 run.
 
@@ -428,8 +492,40 @@ the kick falls inside the bias start.
      - In lock with AUTO_RECAL, the ring drops 10 %
      - LOL, a new search to the model's band for the moved ring, LOCK again
    * - bad_n
-     - Writes of N = 9, 21 and 31 after N = 12
-     - Refused with pslverr, BAD_N set, N = 12 kept, nothing started, BAD_N cleared by writing 1
+     - Writes of N = 9, 21 and 31 with EN, START and AUTO_RECAL after N = 12
+     - N refused with pslverr, BAD_N set, N = 12 kept, EN and AUTO_RECAL taken, nothing started,
+       BAD_N cleared by writing 1
+   * - bad_n_en_low
+     - In lock at N = 20, a write of N = 31 with EN low, then N = 9 with EN and START
+     - Loop stopped at once, pslverr, BAD_N, N = 20 kept in CTRL and RUN, IDLE, the second write
+       starts nothing, a legal START locks again
+   * - n_in_lock
+     - In lock at N = 20, N = 17 written without START, then START
+     - LOCK held for 300 cycles with no LOL, divider code and RUN.N still for 20, CTRL.N = 17, no
+       window, then the model's search for 17 and LOCK with RUN.N = 17
+   * - drift_after_cal[hold]
+     - N = 20. At CAL_DONE the ring slows 5 %, or until the top of its band is 3 % below the target
+     - No LOCK, LOL and a stop 4096 cycles after CAL_DONE with CAL_ERR clear, then no window or
+       helper pulse for 500 cycles
+   * - drift_after_cal[recal]
+     - As above at N = 15 with AUTO_RECAL, the ring slowed again at every CAL_DONE
+     - Four searches, each on the model's band for the slowed ring, each ended by the time-out,
+       RECALS counting 1 to 3, then CAL_ERR and the stop
+   * - reach_limit[inside]
+     - N = 15, every band too slow, band 0 counting exactly the reach (17) below the target
+     - The logic reads exactly 223, band 0 kept with CAL_ERR clear and acquisition started, where
+       a floored reach (16) refuses
+   * - reach_limit[outside]
+     - As above with band 0 counting 19 below the target
+     - CAL_ERR, band 16, stopped
+   * - ring_never_starts
+     - The ring ignores the kick, so cnt_clk never runs
+     - Six windows reading 0, the model's windows on those counts, CAL_ERR within the usual search
+       time, stopped with no LOL
+   * - trim_defaults[CORNER]
+     - N = 16 at each corner with no TRIM or DZ write
+     - TRIM reads the model's defaults (12, -2), the model's band, CP_TRIM by the formula with
+       the defaults, LOCK
    * - band_override
      - BAND_OVR with BAND = 7, N = 17
      - No count window, b = 7, LOCK
@@ -445,13 +541,19 @@ the kick falls inside the bias start.
    * - synthesis
      - Yosys on the RTL
      - No latch, warning or check problem
+   * - reset_random
+     - The reset test's four rounds of random writes, helper pulses and inwin, each with a START,
+       cut by reset at a random instant
+     - Every output and every register at its reset value at once, with the clocks running and
+       after the release, and the sequence seen running in every round
 
 A failed check is printed as a miss and counted in logic.failures, and a case that raises an
 error or leaves no record counts as one more. The reset test (``benches/logic/reset_tb.sv``) is a
 plain Icarus testbench. It holds rst_n low with both clocks stopped and reads every output at
 every register address, then runs both clocks, releases reset and samples every output for 64
 cycles and at every address again. Each unknown (x or z) output bit in a sample counts in
-logic.reset_unknowns.
+logic.reset_unknowns. It then runs the four rounds of reset_random, whose misses count in
+logic.failures. The rounds use Icarus's default seed, so every run repeats them.
 
 Results
 -------
@@ -468,13 +570,13 @@ made by ``make plots``).
    * - Figure
      - Value
    * - logic.cases
-     - 45
+     - 56
    * - logic.failures
      - 0
    * - logic.reset_unknowns
-     - 0 (81 samples)
+     - 0 (89 samples)
    * - CPU time of the bench
-     - 14 to 21 s
+     - 38 s
 
 .. list-table:: Band chosen by the logic and the model (every_n)
    :header-rows: 1
@@ -492,10 +594,9 @@ made by ``make plots``).
      - 19
      - 20
    * - tt
-     - 17
-     - 15
-     - 13
-     - 11
+     - 16
+     - 14
+     - 12
      - 10
      - 9
      - 8
@@ -503,45 +604,53 @@ made by ``make plots``).
      - 6
      - 5
      - 5
+     - 4
    * - ss_hot
-     - 9
+     - 8
      - 7
      - 6
      - 5
-     - 4
      - 4
      - 3
      - 3
      - 2
      - 2
      - 1
+     - 1
    * - ff_cold
      - 31
-     - 29
-     - 26
-     - 23
+     - 27
+     - 24
      - 21
-     - 18
-     - 16
+     - 19
+     - 17
      - 15
      - 14
      - 12
      - 11
+     - 10
 
-The search takes 378 cycles from the START write to CAL_DONE (303 at ff_cold with N = 10, where
-band 31 needs no neighbour window). The plant then locks 106 to 181 cycles after CAL_DONE, with
-vctrl between 0.288 and 0.417 V. These cycles measure the plant and not the loop, whose lock
-time is the model's lock_time rows.
+The search takes 378 to 384 cycles from the START write to CAL_DONE (303 at ff_cold with
+N = 10, where band 31 needs no neighbour window). The plant then locks 76 to 169 cycles after
+CAL_DONE, with vctrl between 0.228 and 0.331 V. These cycles measure the plant and not the loop,
+whose lock time is the model's lock_time rows.
 
-At tt with N = 11 the 64-cycle count of band 15 lies within one edge of its target, so the
-counter's phase decides that trial. The logic kept band 15 where the model, counting from a
-rising edge, rejects it, so the neighbour windows differ, and both end on band 15. The bench
-prints this as a note.
+In four searches (ss_hot with N = 10 and 14, ff_cold with N = 14 and 19) a count lies within one
+edge of its target, so the counter's phase decides that trial. The logic and the model, which
+counts from a rising edge, then take different windows, and both end on the same band. The bench
+prints each as a note.
 
 In cycle_slip the phase is stepped by 0.6 of a ring period, the ring slips one period, the loss
 is reported 7 cycles later with no helper pulse, and LOCK returns 66 cycles after that. In
-slow_drift lock is lost 1269 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
-moves from band 5 to band 3.
+slow_drift lock is lost 2655 cycles into the drift, with vctrl at 0.55 V. In auto_recal the ring
+moves from band 4 to band 3.
+
+In drift_after_cal[hold] the helper pulses in every one of the 4096 cycles before the time-out, the
+case of finding R33 in the design review. In drift_after_cal[recal] the four searches choose bands
+8, 6, 4 and 2. reach_limit[inside] reads 223 on band 0 against a target of 240, exactly the reach
+of 17 counts. On a copy of the RTL with the reach floored again, this case gave two misses (CAL_ERR
+set, band 16). The ring that never starts reaches CAL_ERR 365 cycles after START. The trim defaults
+give CP_TRIM 14, 15 and 12 on bands 7, 3 and 15 at tt, ss_hot and ff_cold.
 
 The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives 40
 misses when it is applied to the RTL and the bench is run with the tables above. signoff's own

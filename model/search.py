@@ -39,6 +39,11 @@ def target_count(n, cycles):
     return n * cycles // 4
 
 
+def reach_counts(n, reach_q8=REACH_Q8):
+    """Accepted distance of the check window's count from its target, rounded up."""
+    return -(-target_count(n, CHECK_WINDOW) * reach_q8 // 256)
+
+
 def search(count, target, reach_q8=REACH_Q8):
     """Band search of the logic, with target the division ratio N.
 
@@ -75,7 +80,7 @@ def search(count, target, reach_q8=REACH_Q8):
     kept = min(counts, key=lambda b: (abs(counts[b] - goal), -b))
 
     # reach
-    if abs(counts[kept] - goal) > (goal * reach_q8) >> 8:
+    if abs(counts[kept] - goal) > reach_counts(n, reach_q8):
         return SearchResult(HOLD_BAND, True, trials, counts[kept])
     return SearchResult(kept, False, trials, counts[kept])
 

@@ -26,6 +26,7 @@ module jasfab_counter #(
   logic             ack_seen;
   logic             enable_meta;
   logic             enable_sync;
+  logic             counting;
   logic [WIDTH-1:0] edges;
   logic [SEGMENTS-1:1] carry;
   logic [SEGMENTS-1:0] step;
@@ -85,16 +86,17 @@ module jasfab_counter #(
   jasfab_sync u_ack_sync (
     .clk   (ref_clk),
     .rst_n (rst_n),
-    .d     (enable_sync),
+    .d     (counting),
     .q     (ack_sync)
   );
 
   // edge counter on cnt_clk
-  // the count is kept in segments whose carries are registered, so that no carry
-  // crosses more than one segment in a cnt_clk cycle, which the flow's slow corner
-  // needs at the top rate; a segment takes its carry one edge late, and the count
-  // is whole SEGMENTS - 1 edges after the enable falls, long before it is read
-  assign step = {carry, enable_sync};
+  // the window is counted from a third flop, so the clear and the count enable never see
+  // the synchroniser's first stage. The count is kept in segments whose carries are
+  // registered, so no carry crosses more than one segment in a cnt_clk cycle, which the
+  // flow's slow corner needs at the top rate. A segment takes its carry one edge late, and
+  // the count is whole SEGMENTS - 1 edges after counting falls, long before it is read.
+  assign step = {carry, counting};
 
   always_comb begin
     for (int s = 0; s < SEGMENTS; s++) full[s] = &edges[s*SEGMENT +: SEGMENT];
@@ -104,12 +106,14 @@ module jasfab_counter #(
     if (!cnt_rst_n) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
+      counting    <= 1'b0;
       edges       <= '0;
       carry       <= '0;
     end else begin
       enable_meta <= window;
       enable_sync <= enable_meta;
-      if (enable_meta && !enable_sync) begin
+      counting    <= enable_sync;
+      if (enable_sync && !counting) begin
         edges <= '0;
         carry <= '0;
       end else begin

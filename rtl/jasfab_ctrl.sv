@@ -66,6 +66,9 @@ module jasfab_ctrl #(
   logic             loss;
   logic             cal_done;
   logic             cal_error;
+  logic             timeout;
+  logic [1:0]       recals;
+  logic [2:0]       state;
 
   // resets, asserted at once and released on each clock
   jasfab_reset_sync u_ref_reset (
@@ -126,6 +129,10 @@ module jasfab_ctrl #(
     .dz_hold       (dz_hold),
     .lock          (lock),
     .loss          (loss),
+    .timeout       (timeout),
+    .n_run         (search_n),
+    .recals        (recals),
+    .state         (state),
     .cal_done      (cal_done),
     .cal_error     (cal_error),
     .band          (b),
@@ -155,9 +162,13 @@ module jasfab_ctrl #(
     .search_n      (search_n),
     .helper_pulse  (upd_seen || dnd_seen),
     .tracking      (tracking),
+    .lock          (lock),
     .loss          (loss),
     .cal_done      (cal_done),
     .cal_error     (cal_error),
+    .timeout       (timeout),
+    .recals        (recals),
+    .state_code    (state),
     .b             (b),
     .t             (t),
     .dz            (dz),

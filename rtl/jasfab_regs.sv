@@ -27,6 +27,10 @@ module jasfab_regs #(
 
   input  logic             lock,
   input  logic             loss,
+  input  logic             timeout,
+  input  logic [4:0]       n_run,
+  input  logic [1:0]       recals,
+  input  logic [2:0]       state,
   input  logic             cal_done,
   input  logic             cal_error,
   input  logic [4:0]       band,
@@ -39,18 +43,22 @@ module jasfab_regs #(
   localparam logic [2:0] ADDR_DZ     = 3'h2;
   localparam logic [2:0] ADDR_STATUS = 3'h3;
   localparam logic [2:0] ADDR_COUNT  = 3'h4;
+  localparam logic [2:0] ADDR_RUN    = 3'h5;
 
   logic       write;
   logic       n_valid;
   logic       lol;
   logic       bad_n;
+  logic       lost;
 
   assign write   = psel && penable && pwrite;
   assign n_valid = pwdata[12:8] >= 5'd10 && pwdata[12:8] <= 5'd20;
   assign pready  = 1'b1;
-  assign pslverr = psel && penable && (paddr > ADDR_COUNT || (pwrite && paddr == ADDR_CTRL && !n_valid));
+  assign lost    = loss || timeout;
+  assign pslverr = psel && penable && (paddr > ADDR_RUN || (pwrite && paddr == ADDR_CTRL && !n_valid));
 
-  // a ctrl write with N outside 10 to 20 changes nothing and sets BAD_N
+  // a CTRL write with N outside 10 to 20 keeps N and drops START, but EN and AUTO_RECAL
+  // are still taken, so that any CTRL write can stop the loop
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable        <= 1'b0;
@@ -68,16 +76,16 @@ module jasfab_regs #(
       lol           <= 1'b0;
     end else begin
       start <= 1'b0;
-      if (loss) lol <= 1'b1;
+      if (lost) lol <= 1'b1;
       if (write) begin
         case (paddr)
           ADDR_CTRL: begin
+            enable     <= pwdata[0];
+            auto_recal <= pwdata[2];
             if (n_valid) begin
-              enable     <= pwdata[0];
-              start      <= pwdata[1];
-              auto_recal <= pwdata[2];
-              n          <= pwdata[12:8];
-              bad_n      <= 1'b0;
+              start <= pwdata[1];
+              n     <= pwdata[12:8];
+              bad_n <= 1'b0;
             end else begin
               bad_n <= 1'b1;
             end
@@ -94,7 +102,7 @@ module jasfab_regs #(
             dz_hold    <= pwdata[3:2];
           end
           ADDR_STATUS: begin
-            if (pwdata[1] && !loss) lol <= 1'b0;
+            if (pwdata[1] && !lost) lol <= 1'b0;
             if (pwdata[4])          bad_n <= 1'b0;
           end
           default: ;
@@ -110,6 +118,7 @@ module jasfab_regs #(
       ADDR_DZ:     prdata = {12'd0, dz_hold, dz_acquire};
       ADDR_STATUS: prdata = {2'd0, cp_trim, band, bad_n, cal_error, cal_done, lol, lock};
       ADDR_COUNT:  prdata = 16'(count);
+      ADDR_RUN:    prdata = {5'd0, state, 1'b0, recals, n_run};
       default:     prdata = 16'd0;
     endcase
   end

@@ -52,7 +52,8 @@ module jasfab_search #(
   assign distance_fast = distance(count_fast, target_long);
   assign distance_slow = distance(count_slow, target_long);
   assign distance_final = distance(final_count, target_long);
-  assign reach_product  = {8'd0, target_long} * (WIDTH + 8)'(REACH_Q8);
+  // the reach is rounded up, as in the model
+  assign reach_product  = {8'd0, target_long} * (WIDTH + 8)'(REACH_Q8) + (WIDTH + 8)'(255);
   assign reach          = reach_product[WIDTH+7:8];
 
   // band is the band under test, and kept ends as the faster band of the final pair

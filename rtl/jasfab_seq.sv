@@ -1,7 +1,9 @@
 module jasfab_seq #(
   parameter int BIAS_CYCLES  = 25,
   parameter int KICK_CYCLE   = 20,
-  parameter int QUIET_CYCLES = 16
+  parameter int QUIET_CYCLES = 16,
+  parameter int LOCK_TIMEOUT = 4096,
+  parameter int RECAL_LIMIT  = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -27,10 +29,14 @@ module jasfab_seq #(
 
   input  logic       helper_pulse,
   output logic       tracking,
+  input  logic       lock,
   input  logic       loss,
 
   output logic       cal_done,
   output logic       cal_error,
+  output logic       timeout,
+  output logic [1:0] recals,
+  output logic [2:0] state_code,
 
   output logic [4:0] b,
   output logic [3:0] t,
@@ -46,12 +52,16 @@ module jasfab_seq #(
 
   typedef enum logic [2:0] {IDLE, BIAS, SEARCH, TRIM, ACQUIRE, TRACK, STOPPED} state_t;
 
-  state_t     state;
-  logic [4:0] timer;
-  logic [4:0] n_run;
-  logic [4:0] band;
-  logic [3:0] cp_trim;
-  logic       restart;
+  state_t      state;
+  logic [4:0]  timer;
+  logic [11:0] waited;
+  logic        locked_once;
+  logic        expired;
+  logic        retry;
+  logic [4:0]  n_run;
+  logic [4:0]  band;
+  logic [3:0]  cp_trim;
+  logic        restart;
 
   logic [4:0] b_next;
   logic [1:0] dz_next;
@@ -82,21 +92,32 @@ module jasfab_seq #(
   assign search_abort = restart || !enable;
   assign search_n     = n_run;
   assign tracking     = state == TRACK;
+  assign state_code   = state;
+
+  // lock budget from the end of TRIM to the first LOCK
+  assign expired = (state == ACQUIRE || (state == TRACK && !locked_once)) &&
+                   waited == 12'(LOCK_TIMEOUT - 1);
+  assign timeout = expired;
+  assign retry   = auto_recal && recals != 2'(RECAL_LIMIT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      timer     <= '0;
-      n_run     <= 5'd16;
-      cal_done  <= 1'b0;
-      cal_error <= 1'b0;
-      band      <= 5'd16;
-      cp_trim   <= 4'd8;
+      state       <= IDLE;
+      timer       <= '0;
+      waited      <= '0;
+      locked_once <= 1'b0;
+      recals      <= '0;
+      n_run       <= 5'd16;
+      cal_done    <= 1'b0;
+      cal_error   <= 1'b0;
+      band        <= 5'd16;
+      cp_trim     <= 4'd8;
     end else if (!enable) begin
       state <= IDLE;
     end else if (restart) begin
       state     <= BIAS;
       timer     <= '0;
+      recals    <= '0;
       n_run     <= n;
       cal_done  <= 1'b0;
       cal_error <= 1'b0;
@@ -133,14 +154,17 @@ module jasfab_seq #(
         end
 
         TRIM: begin
-          cp_trim  <= cp_override ? trim_base : band_trim(trim_base, trim_slope, band);
-          cal_done <= 1'b1;
-          timer    <= '0;
-          state    <= ACQUIRE;
+          cp_trim     <= cp_override ? trim_base : band_trim(trim_base, trim_slope, band);
+          cal_done    <= 1'b1;
+          timer       <= '0;
+          waited      <= '0;
+          locked_once <= 1'b0;
+          state       <= ACQUIRE;
         end
 
         // helper acquisition with the narrow zone
         ACQUIRE: begin
+          waited <= waited + 1'b1;
           if (helper_pulse) begin
             timer <= '0;
           end else if (timer == 5'(QUIET_CYCLES - 1)) begin
@@ -151,17 +175,29 @@ module jasfab_seq #(
         end
 
         TRACK: begin
-          if (loss && auto_recal) begin
-            state     <= BIAS;
-            timer     <= '0;
-            cal_done  <= 1'b0;
-            cal_error <= 1'b0;
-          end
+          waited <= waited + 1'b1;
+          if (lock) locked_once <= 1'b1;
         end
 
         STOPPED: ;
         default: state <= IDLE;
       endcase
+
+      // time-out and loss: a counted restart with AUTO_RECAL, else a stop
+      if (expired || (state == TRACK && loss && auto_recal)) begin
+        if (retry) begin
+          state     <= BIAS;
+          timer     <= '0;
+          recals    <= recals + 1'b1;
+          cal_done  <= 1'b0;
+          cal_error <= 1'b0;
+        end else begin
+          band      <= 5'd16;
+          cp_trim   <= band_trim(trim_base, trim_slope, 5'd16);
+          cal_error <= auto_recal;
+          state     <= STOPPED;
+        end
+      end
     end
   end
 

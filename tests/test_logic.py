@@ -91,6 +91,7 @@ def test_register_words():
     assert registers.dz_word(1, 3) == 0b1101
     fields = registers.status_fields(0b1011_00101_1_0_1_0_1)
     assert fields == {"lock": 1, "lol": 0, "cal_done": 1, "cal_err": 0, "bad_n": 1, "band": 5, "cp_trim": 11}
+    assert registers.run_fields(0b110_0_10_01101) == {"n": 13, "recals": 2, "state": registers.STOPPED}
 
 
 # plant
@@ -159,13 +160,38 @@ def test_plant_ring_needs_kick():
 
 # result parsing
 
+RESET_LOG = "round 1: 400 cycles biased\n{misses}rounds = 4\nreset_misses = {count}\nsamples = 89\nreset_unknowns = 0\n"
+
+
 def test_parse_reset():
-    assert run.parse_reset("samples = 81\nreset_unknowns = 0\n") == 0
-    assert run.parse_reset("unknown output bits 3\nsamples = 81\nreset_unknowns = 7\n") == 7
-    for text in ("samples = 81\n", "reset_unknowns = 0\n", "samples = 0\nreset_unknowns = 0\n",
-                 "samples = 81\nreset_unknowns = 0\nreset_unknowns = 0\n", "reset_unknowns = x\nsamples = 1\n"):
-        with pytest.raises(run.BenchError):
-            run.parse_reset(text)
+    unknowns, checks = run.parse_reset(RESET_LOG.format(misses="", count=0))
+    assert unknowns == 0
+    assert [check["ok"] for check in checks] == [True]
+    assert run.parse_reset("unknown output bits 3\n" + RESET_LOG.replace("unknowns = 0", "unknowns = 7")
+                           .format(misses="", count=0))[0] == 7
+
+
+def test_parse_reset_lists_each_miss():
+    misses = "miss: register 3 reads 2a00, not 2200, at once, round 2\nmiss: outputs not at reset\n"
+    _, checks = run.parse_reset(RESET_LOG.format(misses=misses, count=2))
+    assert [check["check"] for check in checks if not check["ok"]] == [
+        "register 3 reads 2a00, not 2200, at once, round 2", "outputs not at reset",
+        "reset values on every output and register at each reset in operation"]
+
+
+@pytest.mark.parametrize("text", [
+    "samples = 81\n", "reset_unknowns = 0\n",
+    RESET_LOG.format(misses="", count=0).replace("samples = 89", "samples = 0"),
+    RESET_LOG.format(misses="", count=0).replace("rounds = 4", "rounds = 0"),
+    RESET_LOG.format(misses="", count=0).replace("rounds = 4\n", ""),
+    RESET_LOG.format(misses="", count=0) + "reset_unknowns = 0\n",
+    RESET_LOG.format(misses="", count=0).replace("unknowns = 0", "unknowns = x"),
+    RESET_LOG.format(misses="", count=1),
+    RESET_LOG.format(misses="miss: outputs not at reset\n", count=0),
+])
+def test_parse_reset_refuses_garbled_log(text):
+    with pytest.raises(run.BenchError):
+        run.parse_reset(text)
 
 
 def test_case_names():
@@ -270,4 +296,4 @@ def test_reset_test_catches_a_flop_without_reset(tmp_path):
                     str(ROOT / "benches" / "logic" / "reset_tb.sv"), *map(str, sorted(rtl.glob("*.sv")))],
                    check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
-    assert run.parse_reset(output) > 0
+    assert run.parse_reset(output)[0] > 0

@@ -172,6 +172,18 @@ def test_target_just_past_reach():
     assert outside.cal_err and outside.band == 16
 
 
+def test_reach_rounded_up():
+    # N = 15: 240 * 18 / 256 = 16.875 counts, so 17 is accepted and 18 is not
+    assert bandsearch.reach_counts(15, 18) == 17
+    assert bandsearch.reach_counts(20, 8) == 10
+    inside = bandsearch.search(lambda band, cycles: (240 - 17) * cycles // 64, 15, reach_q8=18)
+    assert not inside.cal_err and inside.band == 1
+    outside = bandsearch.search(lambda band, cycles: (240 - 18) * cycles // 64, 15, reach_q8=18)
+    assert outside.cal_err and outside.band == bandsearch.HOLD_BAND
+    above = bandsearch.search(lambda band, cycles: (240 + 17) * cycles // 64, 15, reach_q8=18)
+    assert not above.cal_err and above.band == 31
+
+
 def test_gap_between_bands_is_cal_err():
     # no band nearer than 12 counts of 256 with a reach of 10 counts
     table = {band: (400 - 24 * band) for band in range(32)}

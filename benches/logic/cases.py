@@ -17,8 +17,9 @@ from model import loop as loopmodel  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 from mmd import code as divider_code  # noqa: E402
 from plant import F_REF, Controls, LoopPlant, Zones  # noqa: E402
-from registers import (COUNT, CTRL, DZ, DZ_ACQUIRE, DZ_HOLD, STATUS, TRIM, TRIM_BASE,  # noqa: E402
-                       ctrl_word, dz_word, status_fields, trim_word)
+from registers import (ACQUIRE, BIAS, COUNT, CTRL, DZ, DZ_ACQUIRE, DZ_HOLD, IDLE, RUN, STATUS,  # noqa: E402
+                       STOPPED, TRACK, TRIM, TRIM_BASE, ctrl_word, dz_word, run_fields, status_fields,
+                       trim_word)
 
 TABLES = Path(os.environ.get("LOGIC_TABLES", Path(__file__).resolve().parent / "tables"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
@@ -36,8 +37,9 @@ TRIM_SLOPE = -3
 RESET_OUTPUTS = {"b": 16, "t": 8, "dz": 0, "p": 0, "ext": 0, "en_bias": 0, "en_sspd": 0,
                  "en_fll": 0, "pre": 0, "kick": 0, "lock": 0}
 
-SEQUENCER_BIAS = 1
 LOCK_LIMIT = 3000
+LOCK_TIMEOUT = 4096
+RECAL_LIMIT = 3
 SIM_LIMIT_US = 100
 SETTLE_CYCLES = bandsearch.SETTLE_CYCLES
 PRESET_CYCLES = bandsearch.PRESET_CYCLES
@@ -101,6 +103,7 @@ class Bench:
         self.state = None
         self.violations = {}
         self.helper_pulses = 0
+        self.lock_cycles = 0
         self.counter_clock = None
         self.counter_period = None
 
@@ -150,6 +153,9 @@ class Bench:
 
     async def status(self):
         return status_fields(await self.read(STATUS))
+
+    async def run_state(self):
+        return run_fields(await self.read(RUN))
 
     # loop around the logic, one step a reference cycle
     async def run(self):
@@ -202,8 +208,9 @@ class Bench:
         if controls.b != previous.b:
             self.band_changed = self.cycle
         # outputs are registered, so they follow the sequencer's state one cycle later
+        self.lock_cycles += int(self.dut.lock.value)
         state = int(self.dut.u_seq.state.value)
-        if state == SEQUENCER_BIAS and self.state != SEQUENCER_BIAS:
+        if state == BIAS and self.state != BIAS:
             self.bias_started = self.cycle + 1
         self.state = state
         if window:
@@ -249,6 +256,12 @@ class Bench:
 
     def lol(self):
         return int(self.dut.u_regs.lol.value) == 1
+
+    def cal_error(self):
+        return int(self.dut.u_seq.cal_error.value) == 1
+
+    def sequencer(self):
+        return int(self.dut.u_seq.state.value)
 
     # expectations from the model
     def count_function(self):
@@ -525,8 +538,8 @@ async def bad_n(dut):
         error = await bench.write(CTRL, ctrl_word(n, start=1, auto_recal=1))
         word = await bench.read(CTRL)
         status = await bench.status()
-        case.check(f"N = {n} refused, BAD_N set, N = 12 kept",
-                   error == 1 and status["bad_n"] == 1 and word >> 8 & 0x1F == 12 and word & 0b111 == 1,
+        case.check(f"N = {n} refused, BAD_N set, N = 12 kept, EN and AUTO_RECAL taken",
+                   error == 1 and status["bad_n"] == 1 and word >> 8 & 0x1F == 12 and word & 0b111 == 0b101,
                    f"pslverr {error}, CTRL {word:#06x}, BAD_N {status['bad_n']}")
         case.check(f"N = {n} starts nothing", bench.controls.en_bias == 0 and not bench.windows,
                    f"en_bias {bench.controls.en_bias}, windows {len(bench.windows)}")
@@ -634,3 +647,238 @@ async def reset_mid_search(dut):
     lock_cycles = await check_lock(bench, n, expected)
     check_controls(bench)
     case.save(band=bench.controls.b, lock_cycles=lock_cycles)
+
+
+# time-outs, retries and refused writes
+
+def slow_out_of_reach(bench, n, margin=0.03):
+    """Slow the ring 5 %, or more until the top of its band is margin below the target."""
+    band = bench.controls.b
+    low, high = bench.tuning.window(band)
+    top = max(bench.tuning.frequency(band, low), bench.tuning.frequency(band, high))
+    bench.plant.scale = min(0.95 * bench.plant.scale, (1 - margin) * n * F_REF / top)
+
+
+async def check_stopped(bench, cal_err, lol=1, cycles=500):
+    case = bench.case
+    # the outputs follow the state one cycle later
+    await ClockCycles(bench.dut.ref_clk, 2)
+    windows = len(bench.windows)
+    pulses = bench.helper_pulses
+    await ClockCycles(bench.dut.ref_clk, cycles)
+    await ReadOnly()
+    held = (bench.controls.b, bench.controls.pre, bench.controls.en_fll, bench.controls.en_sspd,
+            int(bench.dut.lock.value))
+    case.check("stopped at band 16 with the preset on and both loops off", held == (16, 1, 0, 0, 0),
+               f"b, pre, en_fll, en_sspd, lock = {held}")
+    case.check(f"nothing moves for {cycles} cycles",
+               len(bench.windows) == windows and bench.helper_pulses == pulses,
+               f"{len(bench.windows) - windows} windows, {bench.helper_pulses - pulses} helper pulses")
+    status = await bench.status()
+    run = await bench.run_state()
+    case.check(f"STOPPED with CAL_ERR {cal_err} and LOL {lol}",
+               run["state"] == STOPPED and status["cal_err"] == cal_err and status["lol"] == lol
+               and status["cal_done"] == 1, f"{status}, {run}")
+    return status, run
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(mode=["hold", "recal"])
+async def drift_after_cal(dut, mode):
+    # the ring leaves its band's reach as soon as CAL_DONE is set, after every search
+    case = Case(f"drift_after_cal[{mode}]")
+    recal = int(mode == "recal")
+    n = 20 if mode == "hold" else 15
+    bench = Bench(dut, case, "tt")
+    await bench.start()
+    limits = (int(dut.u_seq.LOCK_TIMEOUT.value), int(dut.u_seq.RECAL_LIMIT.value))
+    case.check("lock time-out and retry limit of the logic", limits == (LOCK_TIMEOUT, RECAL_LIMIT),
+               f"logic {limits}, bench {(LOCK_TIMEOUT, RECAL_LIMIT)}")
+    await start_search(bench, n, auto_recal=recal)
+
+    timeouts = []
+    searches = []
+    for attempt in range(RECAL_LIMIT + 1 if recal else 1):
+        expected = bench.expected(n)
+        first = len(bench.windows)
+        done = await bench.wait_for(lambda: bench.cal_done() and len(bench.windows) > first, LOCK_LIMIT)
+        case.check(f"search {attempt + 1} ends", done is not None, f"no CAL_DONE in {LOCK_LIMIT} cycles")
+        searches.append((bench.controls.b, expected.band))
+        case.check(f"search {attempt + 1} ends on the model's band",
+                   not bench.cal_error() and int(dut.u_seq.band.value) == expected.band,
+                   f"logic {int(dut.u_seq.band.value)}, model {expected.band} (cal_err {expected.cal_err})")
+        calibrated = bench.cycle
+        slow_out_of_reach(bench, n)
+        lock_cycles = bench.lock_cycles
+        ended = await bench.wait_for(lambda: bench.sequencer() not in (ACQUIRE, TRACK), LOCK_TIMEOUT + 200)
+        waited = bench.cycle - calibrated
+        timeouts.append(waited)
+        case.check(f"attempt {attempt + 1} ends by the time-out, with no LOCK",
+                   ended is not None and abs(waited - LOCK_TIMEOUT) <= 4 and bench.lock_cycles == lock_cycles,
+                   f"left acquisition after {waited} cycles, LOCK high for {bench.lock_cycles - lock_cycles}")
+        case.check(f"LOL set by time-out {attempt + 1}", bench.lol(), "LOL clear")
+        if recal and attempt < RECAL_LIMIT:
+            run = await bench.run_state()
+            case.check(f"restart {attempt + 1} counted", run["recals"] == attempt + 1 and not bench.cal_error(),
+                       run)
+
+    status, run = await check_stopped(bench, cal_err=recal)
+    if recal:
+        case.check(f"{RECAL_LIMIT} restarts, then CAL_ERR", run["recals"] == RECAL_LIMIT and len(searches) == 4,
+                   f"{run}, {len(searches)} searches")
+    check_controls(bench)
+    case.save(timeouts=timeouts, searches=searches, helper_pulses=bench.helper_pulses)
+
+
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
+async def bad_n_en_low(dut):
+    case = Case("bad_n_en_low")
+    n = 20
+    bench, expected = await locked_bench(dut, case, n)
+    windows = len(bench.windows)
+    error = await bench.write(CTRL, ctrl_word(31, enable=0, start=0))
+    await ClockCycles(dut.ref_clk, 3)
+    await ReadOnly()
+    held = (bench.controls.en_bias, bench.controls.pre, bench.controls.en_fll, bench.controls.en_sspd,
+            int(dut.lock.value))
+    case.check("loop stopped by EN low in a refused write", held == (0, 0, 0, 0, 0),
+               f"en_bias, pre, en_fll, en_sspd, lock = {held}")
+    word = await bench.read(CTRL)
+    status = await bench.status()
+    run = await bench.run_state()
+    case.check("N = 31 refused with pslverr and BAD_N, N = 20 kept, EN low",
+               error == 1 and status["bad_n"] == 1 and word >> 8 & 0x1F == n and word & 1 == 0,
+               f"pslverr {error}, CTRL {word:#06x}, {status}")
+    case.check("RUN shows N = 20 and IDLE", run["n"] == n and run["state"] == IDLE, run)
+
+    error = await bench.write(CTRL, ctrl_word(9, enable=1, start=1))
+    await ClockCycles(dut.ref_clk, 100)
+    await ReadOnly()
+    run = await bench.run_state()
+    case.check("N = 9 with START and EN starts nothing",
+               error == 1 and run["state"] == IDLE and bench.controls.en_bias == 0 and len(bench.windows) == windows,
+               f"pslverr {error}, {run}, en_bias {bench.controls.en_bias}, {len(bench.windows) - windows} windows")
+
+    await bench.write(STATUS, 1 << 4)
+    await lock_from_start(bench, n)
+    await check_lock(bench, n, expected)
+    check_controls(bench)
+    case.save()
+
+
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
+async def n_in_lock(dut):
+    case = Case("n_in_lock")
+    n, later = 20, 17
+    bench, expected = await locked_bench(dut, case, n)
+    windows = len(bench.windows)
+    error = await bench.write(CTRL, ctrl_word(later, start=0))
+    dropped = await bench.wait_for(lambda: not bench.locked() or bench.lol(), 300)
+    case.check("N written in lock is accepted and the loop stays locked", error == 0 and dropped is None,
+               f"pslverr {error}, LOCK dropped after {dropped} cycles")
+    bits, ext = divider_code(n)
+    program = sum(bit << index for index, bit in enumerate(bits))
+    case.check("divider code stays for the running N", (bench.controls.p, bench.controls.ext) == (program, ext),
+               f"p {bench.controls.p} ext {bench.controls.ext}")
+    word = await bench.read(CTRL)
+    run = await bench.run_state()
+    case.check("CTRL holds the new N, RUN the running one, no search",
+               word >> 8 & 0x1F == later and run["n"] == n and run["state"] == TRACK and len(bench.windows) == windows,
+               f"CTRL {word:#06x}, {run}, {len(bench.windows) - windows} windows")
+
+    moved = bench.expected(later)
+    first, _ = await lock_from_start(bench, later)
+    check_search(bench, later, bench.windows[first:], moved)
+    lock_cycles = await check_lock(bench, later, moved)
+    run = await bench.run_state()
+    case.check("RUN shows the new N after START", run["n"] == later, run)
+    check_controls(bench)
+    case.save(band=bench.controls.b, before=expected.band, lock_cycles=lock_cycles)
+
+
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
+@cocotb.parametrize(side=["inside", "outside"])
+async def reach_limit(dut, side):
+    # every band too slow, the fastest one counting just inside or just outside the reach
+    case = Case(f"reach_limit[{side}]")
+    n = 15
+    goal = bandsearch.target_count(n, bandsearch.CHECK_WINDOW)
+    reach = bandsearch.reach_counts(n)
+    distance = reach if side == "inside" else reach + 2
+    probe = Bench(dut, case, "tt")
+    fastest = probe.tuning.frequency(0, probe.plant.vmid)
+    # inside, the window holds just over a whole number of edges, so the count cannot gain one
+    edges = goal - distance + (0.01 if side == "inside" else 0.5)
+    scale = edges * 4 * F_REF / (bandsearch.CHECK_WINDOW * fastest)
+    bench = Bench(dut, case, "tt", scale=scale)
+    await bench.start()
+    expected = bench.expected(n)
+    outside = side == "outside"
+    case.check(f"model counts band 0 {distance} below the target and sets CAL_ERR {int(outside)}",
+               expected.count == goal - distance and expected.cal_err == outside, expected)
+    case.check("a floored reach would refuse the inside case", outside or distance > goal * REACH_Q8 >> 8,
+               f"distance {distance}, floored reach {goal * REACH_Q8 >> 8}")
+
+    first, _ = await lock_from_start(bench, n)
+    check_search(bench, n, bench.windows[first:], expected)
+    status = await bench.status()
+    if outside:
+        case.check("CAL_ERR and band 16", status["cal_err"] == 1 and bench.controls.b == 16, status)
+        await check_stopped(bench, cal_err=1, lol=0, cycles=100)
+    else:
+        read = bench.windows[-1]["count"] if bench.windows[first:] else None
+        case.check("logic read band 0 exactly the reach below the target", read == goal - distance,
+                   f"read {read}, target {goal}")
+        run = await bench.run_state()
+        case.check("band 0 kept, CAL_ERR clear, acquisition started",
+                   status["cal_err"] == 0 and bench.controls.b == 0 and run["state"] in (ACQUIRE, TRACK)
+                   and bench.controls.en_fll == 1, f"{status}, {run}")
+    check_controls(bench)
+    case.save(distance=distance, reach=reach, counts=[window["count"] for window in bench.windows[first:]])
+
+
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
+async def ring_never_starts(dut):
+    case = Case("ring_never_starts")
+    n = 15
+    bench = Bench(dut, case, "tt")
+    bench.plant.dead = True
+    await bench.start()
+    first, _ = await lock_from_start(bench, n)
+    windows = bench.windows[first:]
+    counts = [window["count"] for window in windows]
+    case.check("six windows, every count 0", len(windows) == 6 and counts == [0] * 6, counts)
+    replay = bandsearch.search(bench.read_counts(windows), n)
+    same = [(trial.band, trial.cycles) for trial in replay.trials] == \
+        [(window["band"], window["cycles"]) for window in windows]
+    case.check("windows follow the model run on the logic's counts, model sets CAL_ERR",
+               same and replay.cal_err, replay)
+    case.check("search ends within the usual search time", bench.calibration_cycles is not None
+               and bench.calibration_cycles < 400, f"{bench.calibration_cycles} cycles")
+    await check_stopped(bench, cal_err=1, lol=0, cycles=100)
+    check_controls(bench)
+    case.save(calibration_cycles=bench.calibration_cycles)
+
+
+@cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
+@cocotb.parametrize(corner=CORNERS)
+async def trim_defaults(dut, corner):
+    # no TRIM or DZ write: the search and the pump trim run on the reset values
+    case = Case(f"trim_defaults[{corner}]")
+    n = 16
+    bench = Bench(dut, case, corner)
+    await bench.start()
+    word = await bench.read(TRIM)
+    defaults = trim_word(loopmodel.TRIM_BASE, loopmodel.TRIM_SLOPE)
+    case.check("TRIM reads the model's defaults", word == defaults, f"read {word:#06x}, expected {defaults:#06x}")
+    expected = bench.expected(n)
+    first = len(bench.windows)
+    await bench.write(CTRL, ctrl_word(n))
+    done = await bench.wait_for(bench.cal_done, LOCK_LIMIT)
+    case.check("calibration ends", done is not None, f"no CAL_DONE in {LOCK_LIMIT} cycles")
+    await ClockCycles(dut.ref_clk, 2)
+    await ReadOnly()
+    check_search(bench, n, bench.windows[first:], expected)
+    lock_cycles = await check_lock(bench, n, expected, slope=loopmodel.TRIM_SLOPE, base=loopmodel.TRIM_BASE)
+    check_controls(bench)
+    case.save(corner=corner, band=bench.controls.b, trim=bench.controls.t, lock_cycles=lock_cycles)

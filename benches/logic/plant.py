@@ -63,6 +63,7 @@ class LoopPlant:
     detector_integral: float = 0.02
     linear_range: float = 20e-12
     running: bool = False
+    dead: bool = False
     vctrl: float = 0.0
     error: float = 0.0
     drift: float = 0.0
@@ -83,7 +84,7 @@ class LoopPlant:
 
     def step(self, controls):
         period = 1 / self.f_ref
-        if controls.kick and controls.en_bias:
+        if controls.kick and controls.en_bias and not self.dead:
             self.running = True
         if controls.pre:
             self.vctrl = self.vmid

@@ -1,4 +1,5 @@
-CTRL, TRIM, DZ, STATUS, COUNT = range(5)
+CTRL, TRIM, DZ, STATUS, COUNT, RUN = range(6)
+IDLE, BIAS, SEARCH, TRIM_STEP, ACQUIRE, TRACK, STOPPED = range(7)
 DZ_ACQUIRE = 0b00
 DZ_HOLD = 0b10
 TRIM_BASE = 8
@@ -20,3 +21,7 @@ def status_fields(word):
     return {"lock": word & 1, "lol": word >> 1 & 1, "cal_done": word >> 2 & 1,
             "cal_err": word >> 3 & 1, "bad_n": word >> 4 & 1, "band": word >> 5 & 0x1F,
             "cp_trim": word >> 10 & 0xF}
+
+
+def run_fields(word):
+    return {"n": word & 0x1F, "recals": word >> 5 & 0b11, "state": word >> 8 & 0b111}

@@ -27,14 +27,22 @@ def cpu_seconds():
 
 
 def parse_reset(text):
-    """Unknown output bits reported by the reset test, and its sample count."""
-    unknowns = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
-    samples = re.findall(r"^samples = (\d+)$", text, re.MULTILINE)
-    if len(unknowns) != 1 or len(samples) != 1:
-        raise BenchError("reset test printed no single reset_unknowns and samples line")
-    if int(samples[0]) == 0:
-        raise BenchError("reset test took no sample")
-    return int(unknowns[0])
+    """Unknown output bits reported by the reset test, and its checks of the resets in operation."""
+    figures = {}
+    for name in ("reset_unknowns", "samples", "rounds", "reset_misses"):
+        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"reset test printed no single {name} line")
+        figures[name] = int(found[0])
+    if figures["samples"] == 0 or figures["rounds"] == 0:
+        raise BenchError("reset test took no sample or ran no round")
+    misses = re.findall(r"^miss: (.*)$", text, re.MULTILINE)
+    if len(misses) != figures["reset_misses"]:
+        raise BenchError(f"reset test counted {figures['reset_misses']} misses but listed {len(misses)}")
+    checks = [{"check": miss, "ok": False} for miss in misses]
+    checks.append({"check": "reset values on every output and register at each reset in operation",
+                   "ok": not misses, "detail": f"{figures['rounds']} rounds, {len(misses)} misses"})
+    return figures["reset_unknowns"], checks
 
 
 def parse_results(lines, tests):
@@ -164,9 +172,10 @@ def run_reset_test(folder):
     if run.returncode != 0:
         raise BenchError(f"reset test exited with {run.returncode}")
     for line in run.stdout.splitlines():
-        if line.startswith("unknown output bits"):
+        if line.startswith(("unknown output bits", "round ")):
             print(line, file=sys.stderr)
-    return parse_reset(run.stdout)
+    unknowns, checks = parse_reset(run.stdout)
+    return unknowns, json.dumps({"case": "reset_random", "checks": checks})
 
 
 def run_cases(folder):
@@ -207,8 +216,9 @@ def main():
     try:
         lines, tests = run_cases(folder)
         lines.append(run_synthesis(folder))
-        cases, misses = parse_results(lines, {**tests, "synthesis": True})
-        unknowns = run_reset_test(folder)
+        unknowns, record = run_reset_test(folder)
+        lines.append(record)
+        cases, misses = parse_results(lines, {**tests, "synthesis": True, "reset_random": True})
     except (BenchError, subprocess.SubprocessError, OSError) as exc:
         print(f"logic: {exc}", file=sys.stderr)
         return 1
