@@ -652,6 +652,6 @@ of 17 counts. On a copy of the RTL with the reach floored again, this case gave 
 set, band 16). The ring that never starts reaches CAL_ERR 365 cycles after START. The trim defaults
 give CP_TRIM 14, 15 and 12 on bands 7, 3 and 15 at tt, ss_hot and ff_cold.
 
-The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives 40
+The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives 47
 misses when it is applied to the RTL and the bench is run with the tables above. signoff's own
 fault run of logic_failures, made earlier with the tt table alone, gave 35.
