@@ -25,6 +25,14 @@ ZONE_DECKS = {"acquisition": {"codes": ("00", "01"), "offsets": (250e-12, 320e-1
               "hold": {"codes": ("10", "11"), "offsets": (1400e-12, 1800e-12), "gap": 1.75e-9}}
 # record kept after the later edge of the last cycle
 TAIL = 0.5e-9
+# report run: the codes the logic starts with, and the steps past each path's extrapolated zone
+# at which its late edge is driven. Near the zone the gated pulse is a runt that does not reach
+# vdd/2, and the first that does comes 10 to 30 ps past the zone.
+REPORT_CODES = ("00", "10")
+BEYOND_ZONE = (5e-12, 10e-12, 15e-12, 20e-12, 25e-12, 30e-12, 45e-12)
+# a gated pulse narrower than this at vdd/2, or a runt above vdd/4 that never reaches it, switches
+# the pump part-way and may or may not be reported
+MARGINAL_WIDTH = 5e-12
 # driven offset against the one seen at the pins, which differ by the inverters' unequal loads
 EDGE_TOLERANCE = 50e-12
 PATHS = ("up", "dn")
@@ -224,17 +232,71 @@ def offset_clock(name, node, rises, falls, vdd):
 
 
 def deadzone_deck(env, codes, offsets, gap, data):
-    lines = head(env, "pfd dead zone", ramp=True)
+    schedule = cycle_offsets(offsets)
+    return pfd_deck(env, "pfd dead zone", {key: schedule for key in codes}, gap, data)
+
+
+def report_offsets(zones, skews, steps=BEYOND_ZONE):
+    """Driven offsets of ref and fb for each code: in phase, then fb late and ref late at each step.
+
+    Each late edge lands its step past that path's zone as seen at the pins,
+    the pin skew (fb - ref with the clocks driven in phase) taken out.
+    """
+    schedule = {}
+    for key, skew in skews.items():
+        ref, fb = [0.0], [0.0]
+        for step in steps:
+            up = zones[f"up_{key}"] + step - skew
+            dn = zones[f"dn_{key}"] + step + skew
+            if min(up, dn) <= 0:
+                raise ValueError(f"code {key}: no positive offset {step:.3g} s beyond zones "
+                                 f"{zones[f'up_{key}']:.4g} and {zones[f'dn_{key}']:.4g} s "
+                                 f"with skew {skew:.4g} s")
+            ref += [0.0, dn]
+            fb += [up, 0.0]
+        schedule[key] = (ref, fb)
+    return schedule
+
+
+def narrowest_report(gated, reports, late, silent):
+    """Narrowest gated pulse and narrowest report of one path over its late cycles.
+
+    late are the cycles in which this path's clock edge comes first, in rising
+    offset, and silent every other cycle. The path must stay silent there,
+    must pulse at the widest offset, and once it pulses must keep pulsing.
+    Every report in the late cycles counts, also one after a runt.
+    """
+    gated = np.asarray(gated, dtype=float)
+    reports = np.asarray(reports, dtype=float)
+    if np.any(np.isfinite(gated[silent])):
+        raise ValueError("a gated pulse in phase or while the other clock is late")
+    pulsing = np.isfinite(gated[late])
+    if not pulsing[-1]:
+        raise ValueError("no gated pulse at the widest offset beyond the zone")
+    first = int(np.argmax(pulsing))
+    if not np.all(pulsing[first:]):
+        raise ValueError("the gated pulse comes and goes as the offset grows")
+    if not np.any(np.isfinite(reports[late])):
+        raise ValueError("no report in any late cycle")
+    return float(np.min(gated[late][first:])), float(np.nanmin(reports[late]))
+
+
+def pfd_deck(env, title, schedule, gap, data):
+    """Deck of one PFD for each code, each driven by its own (ref offsets, fb offsets)."""
+    lines = head(env, title, ramp=True)
     lines += ["vdut dut 0 pwl(0 0 0.2n 0 1.2n {vdd})"]
-    ref_offsets, fb_offsets = cycle_offsets(offsets)
-    starts, ends = cycle_times(ref_offsets, fb_offsets, gap)
+    codes = list(schedule)
+    ref_late = np.max([schedule[key][0] for key in codes], axis=0)
+    fb_late = np.max([schedule[key][1] for key in codes], axis=0)
+    starts, ends = cycle_times(list(ref_late), list(fb_late), gap)
 
     # both clocks fall halfway through the gap, clear of the reset, because a clock falling
     # during the reset shortens the pulse (by 1.8 ps on dn at ss_hot)
-    falls = starts + np.maximum(ref_offsets, fb_offsets) + gap / 2
+    falls = starts + np.maximum(ref_late, fb_late) + gap / 2
     saves = []
     for key in codes:
         bits = CODES[key]
+        ref_offsets, fb_offsets = (np.asarray(item, dtype=float) for item in schedule[key])
         lines += offset_clock(f"r{key}", f"ref_{key}", starts + ref_offsets, falls, env["vdd"])
         lines += offset_clock(f"f{key}", f"fb_{key}", starts + fb_offsets, falls, env["vdd"])
         lines += [f"Cref_{key} ref_{key} 0 {{5f*wscale}}"]
@@ -247,8 +309,8 @@ def deadzone_deck(env, codes, offsets, gap, data):
                   f"xsu_{key} 0 drv upd_{key} upds_{key} INVx2_ASAP7_75t_R",
                   f"xsd_{key} 0 drv dnd_{key} dnds_{key} INVx2_ASAP7_75t_R",
                   f"Clu_{key} upd_{key} 0 {{3f*wscale}}", f"Cld_{key} dnd_{key} 0 {{3f*wscale}}"]
-        saves += [f"v(ref_{key})", f"v(fb_{key})", f"v(upd_{key})", f"v(dnd_{key})",
-                  f"v(xpfd_{key}.qnr)"]
+        saves += [f"v(ref_{key})", f"v(fb_{key})", f"v(up_{key})", f"v(dn_{key})",
+                  f"v(upd_{key})", f"v(dnd_{key})", f"v(xpfd_{key}.qnr)"]
     lines += [f".tran 1p {ends[-1]:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}", "run",
               f"wrdata {data} {' '.join(saves)}", ".endc"]
@@ -280,6 +342,39 @@ def path_zones(offsets, up_widths, dn_widths):
     return up, dn
 
 
+def report_widths(starts, ends, gated, rises, falls, marginal=None):
+    """Width of the report pulse in each cycle, NaN where there is none.
+
+    Each cycle with a gated pulse must hold exactly one report rising between
+    its start and end, and any other cycle none. A cycle flagged in marginal
+    may hold one report or none.
+    """
+    gated = np.asarray(gated, dtype=float)
+    marginal = (np.zeros(gated.size, dtype=bool) if marginal is None
+                else np.asarray(marginal, dtype=bool))
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if not starts.size == ends.size == gated.size == marginal.size:
+        raise ValueError(f"{starts.size} starts, {ends.size} ends, {gated.size} gated widths and "
+                         f"{marginal.size} flags")
+    widths = []
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        inside = rises[(rises >= start) & (rises < end)]
+        expected = int(np.isfinite(gated[index]))
+        if inside.size != expected and not (marginal[index] and inside.size <= 1):
+            raise ValueError(f"cycle {index}: {inside.size} report pulses for {expected} gated pulse")
+        if not inside.size:
+            widths.append(np.nan)
+            continue
+        after = falls[falls > inside[0]]
+        if after.size == 0:
+            raise ValueError(f"report rising at {inside[0]:.4g} s never falls")
+        widths.append(after[0] - inside[0])
+    return np.array(widths)
+
+
 def low_pulse_width(t, v, level, start, end):
     """Width of the first low pulse of v that begins between start and end."""
     falls = wf.crossings(t, v, level, "fall")
@@ -293,31 +388,79 @@ def low_pulse_width(t, v, level, start, end):
     return float(rises[0] - falls[0])
 
 
-def measure_deadzone(env, codes, offsets, gap, tag):
-    data = f"deadzone_{tag}.dat"
-    run(env, f"deadzone_{tag}", deadzone_deck(env, codes, offsets, gap, data), [data])
-    kinds = ("ref", "fb", "upd", "dnd")
-    names = [f"{kind}_{key}" for key in codes for kind in kinds]
-    names += [f"xpfd_{key}.qnr" for key in codes]
+def pulse_cycles(env, data, schedule, gap):
+    """Offsets seen at the pins and the gated and report widths of each code and cycle.
+
+    The gated pulses are up and dn, which drive the pump, and the reports upd
+    and dnd, which go to the logic; each cycle must hold as many reports as
+    gated pulses.
+    """
+    kinds = ("ref", "fb", "up", "dn", "upd", "dnd")
+    names = [f"{kind}_{key}" for key in schedule for kind in kinds]
+    names += [f"xpfd_{key}.qnr" for key in schedule]
     trace = wf.read_wrdata(env["dir"] / data, names)
     t = trace["time"]
     half = env["vdd"] / 2
-    ref_offsets, fb_offsets = cycle_offsets(offsets)
-    driven = np.array(fb_offsets) - np.array(ref_offsets)
-    _, ends = cycle_times(ref_offsets, fb_offsets, gap)
-    zones, resets = {}, {}
-    for key in codes:
+    ref_late = np.max([schedule[key][0] for key in schedule], axis=0)
+    fb_late = np.max([schedule[key][1] for key in schedule], axis=0)
+    _, ends = cycle_times(list(ref_late), list(fb_late), gap)
+    cycles = {}
+    for key, (ref_offsets, fb_offsets) in schedule.items():
         rises = {kind: wf.crossings(t, trace[f"{kind}_{key}"], half, "rise") for kind in kinds}
+        driven = np.asarray(fb_offsets, dtype=float) - np.asarray(ref_offsets, dtype=float)
         ref, offsets_seen = pair_offsets(rises["ref"], rises["fb"], driven)
         starts = np.minimum(ref, ref + offsets_seen)
         widths = {}
-        for pulse in ("upd", "dnd"):
-            falls = wf.crossings(t, trace[f"{pulse}_{key}"], half, "fall")
+        for pulse in ("up", "dn"):
+            wave = trace[f"{pulse}_{key}"]
+            falls = wf.crossings(t, wave, half, "fall")
             widths[pulse] = cycle_widths(starts, ends, rises[pulse], falls)
-        up, dn = path_zones(offsets_seen, widths["upd"], widths["dnd"])
+            peaks = np.array([np.max(wave[(t >= start) & (t < end)]) for start, end in zip(starts, ends)])
+            marginal = np.where(np.isfinite(widths[pulse]), widths[pulse] < MARGINAL_WIDTH,
+                                peaks > env["vdd"] / 4)
+            falls = wf.crossings(t, trace[f"{pulse}d_{key}"], half, "fall")
+            widths[f"{pulse}d"] = report_widths(starts, ends, widths[pulse], rises[f"{pulse}d"], falls,
+                                                marginal)
+        reset = low_pulse_width(t, trace[f"xpfd_{key}.qnr"], half, starts[0], ends[0])
+        cycles[key] = {"offsets": offsets_seen, "widths": widths, "reset": reset}
+    return cycles
+
+
+def measure_deadzone(env, codes, offsets, gap, tag):
+    data = f"deadzone_{tag}.dat"
+    schedule = cycle_offsets(offsets)
+    run(env, f"deadzone_{tag}", deadzone_deck(env, codes, offsets, gap, data), [data])
+    cycles = pulse_cycles(env, data, {key: schedule for key in codes}, gap)
+    zones, resets, skews = {}, {}, {}
+    for key, cycle in cycles.items():
+        widths = cycle["widths"]
+        up, dn = path_zones(cycle["offsets"], widths["up"], widths["dn"])
         zones[f"up_{key}"], zones[f"dn_{key}"] = up, dn
-        resets[key] = low_pulse_width(t, trace[f"xpfd_{key}.qnr"], half, starts[0], ends[0])
-    return zones, resets
+        resets[key] = cycle["reset"]
+        skews[key] = cycle["offsets"][0]
+    return zones, resets, skews
+
+
+def measure_reports(env, zones, skews, gap, tag):
+    """Gated and report widths of both paths for edges just beyond each code's zones."""
+    data = f"report_{tag}.dat"
+    schedule = report_offsets(zones, skews)
+    run(env, f"report_{tag}", pfd_deck(env, "pfd reports beyond the dead zone", schedule, gap, data),
+        [data])
+    count = len(BEYOND_ZONE)
+    fb_late = 1 + 2 * np.arange(count)
+    ref_late = fb_late + 1
+    result = {}
+    for key, cycle in pulse_cycles(env, data, schedule, gap).items():
+        widths = cycle["widths"]
+        for path, late, silent in (("up", fb_late, np.append(0, ref_late)),
+                                   ("dn", ref_late, np.append(0, fb_late))):
+            try:
+                result[f"{path}_{key}"] = narrowest_report(widths[path], widths[f"{path}d"], late,
+                                                           silent)
+            except ValueError as exc:
+                raise ValueError(f"{path} path of code {key}: {exc}") from None
+    return result
 
 
 def dead_zones(folder, header, netlist, vdd, codes=tuple(CODES)):
@@ -336,18 +479,60 @@ def dead_zones(folder, header, netlist, vdd, codes=tuple(CODES)):
     env = {"header": header, "netlist": netlist, "dir": Path(folder), "vdd": float(vdd)}
     decks = {tag: [key for key in deck["codes"] if key in codes]
              for tag, deck in ZONE_DECKS.items()}
-    result = {}
+    result = {"skews": {}}
     resets = []
     with ThreadPoolExecutor(2) as pool:
         jobs = {tag: pool.submit(measure_deadzone, env, keys, ZONE_DECKS[tag]["offsets"],
                                  ZONE_DECKS[tag]["gap"], tag)
                 for tag, keys in decks.items() if keys}
         for tag, job in jobs.items():
-            zones, reset = job.result()
+            zones, reset, skews = job.result()
             result[tag] = zones
+            result["skews"].update(skews)
             resets += list(reset.values())
     result["reset_pulse"] = wf.worst(resets)
     return result
+
+
+def reports_beyond(folder, header, netlist, vdd, zones, codes=REPORT_CODES):
+    """Gated and report widths (s) of both paths just beyond the zones, from dead_zones' result.
+
+    Returns {"up_00": (gated, report), "dn_00": ..., ...} for each of codes.
+    """
+    env = {"header": header, "netlist": netlist, "dir": Path(folder), "vdd": float(vdd)}
+    jobs = {}
+    with ThreadPoolExecutor(2) as pool:
+        for tag, deck in ZONE_DECKS.items():
+            keys = [key for key in deck["codes"] if key in codes]
+            if not keys:
+                continue
+            found = {name: value for name, value in zones[tag].items() if name[-2:] in keys}
+            skews = {key: zones["skews"][key] for key in keys}
+            jobs[tag] = pool.submit(measure_reports, env, found, skews, deck["gap"], tag)
+        result = {}
+        for job in jobs.values():
+            result.update(job.result())
+    return result
+
+
+def report_figures(reports, codes=REPORT_CODES):
+    """Bench figures in ps from the result of reports_beyond, the narrowest report among them.
+
+    Every path of every code must have a finite gated pulse and a finite report.
+    """
+    expected = {f"{path}_{key}" for path in PATHS for key in codes}
+    if set(reports) != expected:
+        raise ValueError(f"reports {sorted(reports)} are not {sorted(expected)}")
+    figures = {}
+    for name in sorted(reports):
+        gated, report = reports[name]
+        if not (np.isfinite(gated) and np.isfinite(report) and gated > 0 and report > 0):
+            raise ValueError(f"{name}: gated pulse {gated} s and report {report} s")
+        figures[f"report_gated_{name}_ps"] = gated * 1e12
+        figures[f"report_width_{name}_ps"] = report * 1e12
+    figures["report_width_min_ps"] = wf.worst([report for _, report in reports.values()], "min") * 1e12
+    figures["report_gated_max_ps"] = wf.worst([gated for gated, _ in reports.values()], "max") * 1e12
+    return figures
 
 
 def zone_figures(zones):
@@ -580,8 +765,14 @@ def main():
     figures["cpu_pump_s"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    figures.update(zone_figures(dead_zones(env["dir"], env["header"], env["netlist"], env["vdd"])))
+    zones = dead_zones(env["dir"], env["header"], env["netlist"], env["vdd"])
+    figures.update(zone_figures(zones))
     figures["cpu_deadzone_s"] = cpu_seconds() - started
+
+    started = cpu_seconds()
+    figures.update(report_figures(reports_beyond(env["dir"], env["header"], env["netlist"],
+                                                 env["vdd"], zones)))
+    figures["cpu_report_s"] = cpu_seconds() - started
 
     started = cpu_seconds()
     figures.update(measure_power(env))

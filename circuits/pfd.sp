@@ -41,8 +41,28 @@ Nub1 upb upg vss vss nmos_lvt l=21n nfin=1 $ 1 fin: first buffer stage
 Npub1 upb upg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: first buffer stage
 Nub2 up upb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the pump nand and its wire
 Npub2 up upb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the pump nand and its wire
-Nur2 upd upb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the logic input and 3 fF
-Npur2 upd upb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the logic input and 3 fF
+
+* up report stretcher
+* up sets a latch that holds upd high until a delayed copy of the latch releases it, so every
+* gated pulse gives exactly one report at least the delay wide, however short the pulse. The set
+* is taken from up itself so that no pulse the pump sees goes unreported.
+Nura uqb up vss vss nmos_lvt l=21n nfin=3 $ 3 fins: set, fast on the light latch node
+Npura ury up vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: series release, a small load on the pump node
+Nurb uqb uq urx vss nmos_lvt l=21n nfin=2 $ 2 fins: series hold
+Nurc urx uend vss vss nmos_lvt l=21n nfin=2 $ 2 fins: series hold
+Npurb uqb uq ury vdd pmos_lvt l=21n nfin=2 $ 2 fins: release
+Npurc uqb uend ury vdd pmos_lvt l=21n nfin=2 $ 2 fins: release once the delay has run
+Nurk uq uqb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeps the latch node light
+Npurk uq uqb vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: threshold high on uqb, so a short set is kept
+* the delay sets the report width, 77 ps at ff_cold against the 61 ps needed and 166 ps at ss_hot
+Rur uq uslow {20k*rspread}
+Cur uslow vss {3.5f*cspread}
+Nurd uend uslow vss vss nmos_lvt l=21n nfin=1 $ 1 fin: senses the slow node
+Npurd uend uslow vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: senses the slow node
+Nurp ubuf uq vss vss nmos_lvt l=21n nfin=1 $ 1 fin: first buffer stage
+Npurp ubuf uq vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: first buffer stage
+Nur2 upd ubuf vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the logic input and 3 fF
+Npur2 upd ubuf vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the logic input and 3 fF
 
 * dn dead-zone gate
 Npdchg dc qnf vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: as Npuchg
@@ -63,8 +83,24 @@ Ndb1 dnb dng vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nub1
 Npdb1 dnb dng vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npub1
 Ndb2 dn dnb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nub2
 Npdb2 dn dnb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as Npub2
-Ndr2 dnd dnb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nur2
-Npdr2 dnd dnb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as Npur2
+
+* dn report stretcher
+Ndra dqb dn vss vss nmos_lvt l=21n nfin=3 $ 3 fins: as Nura
+Npdra dry dn vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as Npura
+Ndrb dqb dq drx vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nurb
+Ndrc drx dend vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nurc
+Npdrb dqb dq dry vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npurb
+Npdrc dqb dend dry vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npurc
+Ndrk dq dqb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nurk
+Npdrk dq dqb vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: as Npurk
+Rdr dq dslow {20k*rspread}
+Cdr dslow vss {3.5f*cspread}
+Ndrd dend dslow vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nurd
+Npdrd dend dslow vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npurd
+Ndrp dbuf dq vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nurp
+Npdrp dbuf dq vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npurp
+Ndr2 dnd dbuf vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nur2
+Npdr2 dnd dbuf vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as Npur2
 
 Cw_hi hi vss {0.15f*wscale}
 Cw_qnr qnr vss {0.15f*wscale}
@@ -92,4 +128,18 @@ Cw_dlate dlate vss {0.15f*wscale}
 Cw_dng dng vss {0.15f*wscale}
 Cw_dgx dgx vss {0.15f*wscale}
 Cw_dnb dnb vss {0.15f*wscale}
+Cw_uqb uqb vss {0.15f*wscale}
+Cw_uq uq vss {0.15f*wscale}
+Cw_urx urx vss {0.15f*wscale}
+Cw_ury ury vss {0.15f*wscale}
+Cw_ubuf ubuf vss {0.15f*wscale}
+Cw_uslow uslow vss {0.15f*wscale}
+Cw_uend uend vss {0.15f*wscale}
+Cw_dqb dqb vss {0.15f*wscale}
+Cw_dq dq vss {0.15f*wscale}
+Cw_drx drx vss {0.15f*wscale}
+Cw_dry dry vss {0.15f*wscale}
+Cw_dbuf dbuf vss {0.15f*wscale}
+Cw_dslow dslow vss {0.15f*wscale}
+Cw_dend dend vss {0.15f*wscale}
 .ends pfd

@@ -19,8 +19,19 @@ ramp node through an ideal 20 kohm resistor into the capacitors selected by dz1 
 inverter senses the ramp. A NOR gate passes the raw pulse only after the ramp has crossed, so a
 pulse comes out only when it is longer than the ramp delay. Because the raw pulse is the ref-fb
 offset plus the reset pulse, the dead zone in offset is the ramp delay less the reset pulse.
-The ramp node is cleared by an NMOS as soon as the raw pulse ends. up and dn drive the pump, and
-upd and dnd are separate buffers of the same gated pulses for the logic.
+The ramp node is cleared by an NMOS as soon as the raw pulse ends. up and dn drive the pump.
+
+upd and dnd report the gated pulses to the logic, which catches each one in a kit flip-flop clocked
+by it. The kit's RVT liberty asks for a clock pulse of at least 60.3 ps at ss, 42.2 ps at tt and
+30.5 ps at ff, while a gated pulse grows from zero width past the zone edge. Each report is
+therefore stretched by a latch. The gated pulse on up (or dn) sets it, its own feedback holds it,
+and a copy of its output delayed through a 20 kohm resistor and 3.5 fF (both times the corner
+spread) releases it. A report is at least the delay wide, and a gated pulse longer than the delay
+is reported with its own width plus a few picoseconds. The latch is set from the pump node itself
+(one 3-fin NMOS and one 1-fin PMOS gate on it), so every pulse that crosses vdd/2 at the pump is
+reported exactly once. A runt that stays below vdd/2 may set it or not. The latch is idle again
+about two delays after a report starts, far inside the 4 ns reference period. The stretcher adds
+nothing to up and dn beyond that load.
 
 .. list-table:: Dead-zone codes
    :header-rows: 1
@@ -111,10 +122,11 @@ file, which is deleted before the deck runs.
 The dead zones are taken from one PFD for each code, run through five cycles: one in phase, then
 fb late and ref late at a first offset and again at a second, each offset past the widest zone
 expected at any corner (250 and 320 ps for codes 00 and 01, 1400 and 1800 ps for codes 10 and
-11). On each path the output width grows one for one with the offset, and the zone is the offset
-at which the width reaches zero by straight-line extrapolation. The bench fails when it sees a
-pulse in phase, a missing pulse at a late offset, a slope outside 0.8 to 1.25, or a pulse on the
-path that should stay silent. Both paths of codes 10 and 11 give four hold zones, and
+11). The zones are read on up and dn, the pump's own drive. On each path the width grows one for
+one with the offset, and the zone is the offset at which the width reaches zero by straight-line
+extrapolation. The bench fails when it sees a pulse in phase, a missing pulse at a late offset, a
+slope outside 0.8 to 1.25, or a pulse on the path that should stay silent. In every cycle it also
+counts the reports on upd and dnd (see below). Both paths of codes 10 and 11 give four hold zones, and
 fll_dz_hold_min and fll_dz_hold_max are the narrowest and widest of them. The reset pulse is the
 low pulse of the ref flip-flop's QN in the cycle in phase.
 
@@ -128,6 +140,19 @@ the reset, which shortens the pulse. A clock falling half a reference period aft
 90 ps before the end of the 1800 ps dn pulse at ss_hot, cuts that pulse by 1.8 ps and makes the
 dn zones read 1.4 ps narrow. The n-th ref edge at the pins is paired with the n-th
 fb edge, and each offset seen must lie within 50 ps of the one driven.
+
+The reports are then taken just beyond the zone edge at the codes the logic starts with (00 and
+10). One PFD for each code runs in phase, then with fb late and ref late in turn at 5, 10, 15, 20,
+25, 30 and 45 ps past that path's extrapolated zone, the pin skew seen in the zone run (fb - ref
+with the clocks driven in phase) taken out. Near the edge the gated pulse is first a runt, and
+within about 1 ps of offset it crosses vdd/2 already several picoseconds wide. Each path must be
+silent in phase and while the other clock is late, must pulse at the widest offset, and must keep
+pulsing once it has started. Every gated pulse must have exactly one report, except a marginal
+one, which may have one or none: a gated pulse narrower than 5 ps at vdd/2, or a runt that rises
+above vdd/4 without reaching vdd/2. Such a pulse switches the pump only part-way, and moves less
+than 0.1 fC. fll_report_width is the narrowest report over both paths of both codes, read at vdd/2
+on upd and dnd with their 3 fF and kit inverter load, a report after a marginal pulse included.
+The same count check runs in the zone decks, where every gated pulse is long.
 
 The pump currents and leakage come from a DC sweep of out over 0.15 V, vdd/2 and vdd - 0.15 V,
 with the four pumps fed by the four bias outputs. fll_pump_leak is the largest magnitude of the
@@ -150,18 +175,17 @@ The model bench calls two functions of ``benches/fll.py`` at its own corner:
      - up and dn currents (A) with out at vdd/2
    * - ``dead_zones(folder, header, netlist, vdd, codes=("00", "01", "10", "11"))``
      - ``{"acquisition": {"up_00", "dn_00", "up_01", "dn_01"}, "hold": {"up_10", "dn_10",
-       "up_11", "dn_11"}, "reset_pulse"}``, every value in s. codes narrows the codes taken,
-       and a group with none of them is left out, so ``codes=("00", "10")`` runs one PFD in
-       each deck.
+       "up_11", "dn_11"}, "reset_pulse", "skews": {"00", ...}}``, every value in s. codes
+       narrows the codes taken, and a group with none of them is left out, so
+       ``codes=("00", "10")`` runs one PFD in each deck.
 
 Results
 -------
 
 The figures below are from the schematic, each corner from one run of
-``signoff sim -j 1 signoff/jasfab.toml fll --corner CORNER`` on the bench of commit da3b801, with
-vmid at 0.43 of vdd. vmid reads about 2 mV high, because the enable devices' 300 ohm adds to each
-side of an unequal divider. CPU times were taken while other benches shared the machine (load
-average 8 to 9 on 8 cores).
+``signoff sim -j 1 signoff/jasfab.toml fll --corner CORNER`` with the report stretcher in place,
+with vmid at 0.43 of vdd. vmid reads about 2 mV high, because the enable devices' 300 ohm adds to
+each side of an unequal divider. CPU times were taken while other benches shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -171,25 +195,33 @@ average 8 to 9 on 8 cores).
      - ss_hot
      - ff_cold
    * - Dead zone, code 00, up and dn (ps)
-     - 64.0, 52.6
-     - 106.6, 87.6
-     - 32.1, 25.4
+     - 67.1, 55.5
+     - 111.0, 91.9
+     - 34.5, 27.6
    * - Dead zone, code 01, up and dn (ps)
-     - 80.8, 69.5
-     - 131.1, 111.9
-     - 43.9, 36.7
+     - 84.2, 73.4
+     - 135.4, 116.4
+     - 46.3, 39.2
    * - Dead zone, code 10, up and dn (ps)
-     - 602.1, 590.9
-     - 920.8, 902.2
-     - 371.8, 365.0
+     - 605.2, 594.1
+     - 924.8, 906.1
+     - 374.3, 367.2
    * - Dead zone, code 11, up and dn (ps)
-     - 619.3, 608.0
-     - 945.8, 927.2
-     - 383.5, 376.6
+     - 622.4, 611.3
+     - 949.7, 931.0
+     - 385.9, 378.8
    * - PFD reset pulse (ps)
      - 95.1
      - 129.3
      - 70.7
+   * - Narrowest report just beyond the zone, codes 00 and 10 (ps)
+     - 113.2
+     - 165.7
+     - 77.0
+   * - Narrowest gated pulse that crossed vdd/2 there, widest of the four paths (ps)
+     - 8.0
+     - 21.4
+     - 15.5
    * - Pump source and sink at vdd/2 (uA)
      - 19.87, 19.69
      - 20.89, 21.11
@@ -223,27 +255,30 @@ average 8 to 9 on 8 cores).
      - 81
      - 36
    * - Rise of out over four cycles with fb late (mV)
-     - 4.63
-     - 3.68
+     - 4.65
+     - 3.69
      - 6.91
    * - PFD and pump power at 250 MHz (mW)
+     - 0.040
      - 0.039
-     - 0.039
-     - 0.043
+     - 0.044
    * - Bias power (mW)
      - 0.087
      - 0.076
      - 0.111
-   * - CPU of the bench (s)
-     - 253
-     - 263
-     - 252
+   * - CPU of the bench, of it the report run (s)
+     - 277, 88
+     - 257, 90
+     - 269, 89
 
 Notes
 -----
 
-The dead-zone figure is the extrapolated zero-width offset. A pulse of a few picoseconds does not
-reach full swing at upd, so the smallest offset that gives a visible pulse is slightly larger.
+The dead-zone figure is the extrapolated zero-width offset on up and dn. Near the edge the gated
+pulse is a runt, so the smallest offset that gives a pulse through vdd/2 is 10 to 30 ps larger,
+and that first pulse is already 0 to 21 ps wide. With the stretcher every zone is 2.2 to 4.5 ps
+wider than before, when the zones were read on upd and dnd. The latch's set devices load up and
+dn, and the report buffers no longer load the stage before them.
 The acquisition zones at ss_hot are above the 60 to 80 ps of the JASFAB architecture (section
 Loop design), because the ramp delay follows the corner spread. The dn zone is narrower than the
 up zone at every code, by about 11 ps at tt, 19 ps at ss_hot and 7 ps at ff_cold, so the
@@ -262,6 +297,6 @@ Planted fault
 The fault ``helper_pump_swapped`` (``tests/faults/helper_pump_swapped.patch``) lists dn before up
 in the pump's port list, so every instance steers the sink leg into out on an up pulse and the
 source leg on a dn pulse. fll_up_sign catches it. In one run of the fll bench at tt with the patch
-applied (228 CPU s), out fell by 4.60 mV over the four cycles with fb late, where the whole
-sign-off run of commit 363fbe6 gave a rise of 4.63 mV. The other corners were not run with the
-patch.
+applied to a copy with the report stretcher (350 CPU s), out fell by 4.62 mV over the four cycles
+with fb late, where the same bench without the patch gave a rise of 4.65 mV. The other corners were
+not run with the patch.

@@ -132,6 +132,21 @@ def test_deck_clocks_fall_after_the_later_edge(tmp_path, tag):
     assert stop == pytest.approx(later[-1] + fll.TAIL)
 
 
+def test_report_deck_drives_each_code_at_its_own_offsets(tmp_path):
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "vdd": 0.7}
+    schedule = {"00": ([0, 0, 70e-12], [0, 80e-12, 0]), "10": ([0, 0, 610e-12], [0, 620e-12, 0])}
+    lines = fll.pfd_deck(env, "t", schedule, 1.75e-9, "x.dat")
+    rises = {}
+    for key in schedule:
+        for clock in ("r", "f"):
+            times, levels = pwl_points(next(line for line in lines if line.startswith(f"v{clock}{key}")))
+            rises[clock + key] = times[:-1][np.diff(levels) < 0]
+    assert np.allclose((rises["f00"] - rises["r00"]) * 1e12, [0, 80, -70])
+    assert np.allclose((rises["f10"] - rises["r10"]) * 1e12, [0, 620, -610])
+    assert np.allclose(np.minimum(rises["r00"], rises["f00"]), np.minimum(rises["r10"], rises["f10"]))
+    assert any(line.startswith("save") and "v(up_10)" in line and "v(dnd_00)" in line for line in lines)
+
+
 def test_dead_zones_refuse_unknown_codes(tmp_path):
     with pytest.raises(ValueError):
         fll.dead_zones(tmp_path, "header", "netlist", 0.7, codes=("00", "12"))
@@ -145,13 +160,14 @@ def test_narrowed_codes_leave_out_the_other_deck(tmp_path, monkeypatch):
     def measure(env, codes, offsets, gap, tag):
         calls.append((tag, tuple(codes), offsets, gap))
         zones = {f"{path}_{key}": 1e-10 for path in fll.PATHS for key in codes}
-        return zones, {key: 9e-11 for key in codes}
+        return zones, {key: 9e-11 for key in codes}, {key: -1e-11 for key in codes}
 
     monkeypatch.setattr(fll, "measure_deadzone", measure)
     result = fll.dead_zones(tmp_path, "header", "netlist", 0.7, codes=("10",))
     hold = fll.ZONE_DECKS["hold"]
     assert calls == [("hold", ("10",), hold["offsets"], hold["gap"])]
-    assert set(result) == {"hold", "reset_pulse"}
+    assert set(result) == {"hold", "reset_pulse", "skews"}
+    assert result["skews"] == {"10": -1e-11}
     assert set(result["hold"]) == {"up_10", "dn_10"}
     calls.clear()
     result = fll.dead_zones(tmp_path, "header", "netlist", 0.7)
@@ -317,6 +333,170 @@ def test_hold_figures_need_both_paths_of_both_codes():
     with pytest.raises(ValueError):
         fll.zone_figures(zones({"up_10": 6e-10, "dn_10": 6e-10, "up_11": 6e-10, "dn_11": 6e-10,
                                 "up_00": 6e-10}))
+
+
+# reports to the logic
+
+CYCLE_STARTS = np.array([0.0, 2e-9, 4e-9])
+CYCLE_ENDS = np.array([2e-9, 4e-9, 6e-9])
+
+
+def test_report_widths_follow_the_gated_cycles():
+    gated = [np.nan, 5e-12, np.nan]
+    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9], [2.39e-9])
+    assert np.isnan(widths[0]) and np.isnan(widths[2])
+    assert widths[1] * 1e12 == pytest.approx(80)
+
+
+def test_a_missing_report_fails():
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, [np.nan, 5e-12, 6e-12], [2.31e-9], [2.39e-9])
+
+
+def test_an_added_report_fails():
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, [np.nan, 5e-12, np.nan],
+                          [0.5e-9, 2.31e-9], [0.6e-9, 2.39e-9])
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, [np.nan, 5e-12, np.nan],
+                          [2.31e-9, 2.5e-9], [2.39e-9, 2.6e-9])
+
+
+def test_a_marginal_pulse_may_or_may_not_be_reported():
+    runts = [False, False, True]
+    gated = [np.nan, 5e-12, np.nan]
+    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9, 4.2e-9], [2.39e-9, 4.28e-9],
+                               runts)
+    assert widths[2] * 1e12 == pytest.approx(80)
+    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9], [2.39e-9], runts)
+    assert np.isnan(widths[2])
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9, 4.2e-9], [2.39e-9, 4.28e-9])
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9, 4.2e-9, 4.5e-9],
+                          [2.39e-9, 4.28e-9, 4.58e-9], runts)
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [], [], runts)
+    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [], [], [False, True, False])
+    assert np.all(np.isnan(widths))
+
+
+def test_a_report_that_never_falls_fails():
+    with pytest.raises(ValueError):
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, [np.nan, 5e-12, np.nan], [2.31e-9], [2.2e-9])
+
+
+def test_report_offsets_land_beyond_each_zone():
+    zones = {"up_00": 64e-12, "dn_00": 53e-12}
+    ref, fb = fll.report_offsets(zones, {"00": -11.5e-12}, steps=(5e-12, 20e-12))["00"]
+    assert np.allclose(np.array(fb) * 1e12, [0, 80.5, 0, 95.5, 0])
+    assert np.allclose(np.array(ref) * 1e12, [0, 0, 46.5, 0, 61.5])
+    # seen at the pins, each late edge is its step beyond its own path's zone
+    seen = np.array(fb) - np.array(ref) - 11.5e-12
+    assert np.allclose((seen[[1, 3]] - zones["up_00"]) * 1e12, [5, 20])
+    assert np.allclose((-seen[[2, 4]] - zones["dn_00"]) * 1e12, [5, 20])
+
+
+def test_report_offsets_refuse_a_negative_offset():
+    with pytest.raises(ValueError):
+        fll.report_offsets({"up_00": 5e-12, "dn_00": 5e-12}, {"00": -40e-12}, steps=(5e-12,))
+
+
+NAN = np.nan
+# in phase, then fb late and ref late at three steps
+GATED_UP = [NAN, NAN, NAN, 6e-12, NAN, 16e-12, NAN]
+REPORTS_UP = [NAN, NAN, NAN, 84e-12, NAN, 82e-12, NAN]
+FB_LATE, REF_LATE = np.array([1, 3, 5]), np.array([2, 4, 6])
+SILENT_UP = np.array([0, 2, 4, 6])
+
+
+def test_narrowest_report_of_a_path():
+    gated, report = fll.narrowest_report(GATED_UP, REPORTS_UP, FB_LATE, SILENT_UP)
+    assert gated * 1e12 == pytest.approx(6)
+    assert report * 1e12 == pytest.approx(82)
+
+
+def test_narrowest_report_in_either_order():
+    reports = [NAN, NAN, NAN, 82e-12, NAN, 84e-12, NAN]
+    assert fll.narrowest_report(GATED_UP, reports, FB_LATE, SILENT_UP)[1] * 1e12 == pytest.approx(82)
+
+
+def test_a_report_after_a_runt_counts():
+    reports = [NAN, 70e-12, NAN, 84e-12, NAN, 82e-12, NAN]
+    gated, report = fll.narrowest_report(GATED_UP, reports, FB_LATE, SILENT_UP)
+    assert gated * 1e12 == pytest.approx(6)
+    assert report * 1e12 == pytest.approx(70)
+
+
+def test_narrowest_report_fails_without_any_report():
+    with pytest.raises(ValueError):
+        fll.narrowest_report(GATED_UP, [NAN] * 7, FB_LATE, SILENT_UP)
+
+
+def test_narrowest_report_fails_without_a_pulse_at_the_widest_step():
+    gated = [NAN, NAN, NAN, 6e-12, NAN, NAN, NAN]
+    with pytest.raises(ValueError):
+        fll.narrowest_report(gated, REPORTS_UP, FB_LATE, SILENT_UP)
+    with pytest.raises(ValueError):
+        fll.narrowest_report([NAN] * 7, [NAN] * 7, FB_LATE, SILENT_UP)
+
+
+def test_narrowest_report_fails_on_a_pulse_that_comes_and_goes():
+    gated = [NAN, 4e-12, NAN, NAN, NAN, 16e-12, NAN]
+    with pytest.raises(ValueError):
+        fll.narrowest_report(gated, REPORTS_UP, FB_LATE, SILENT_UP)
+
+
+def test_narrowest_report_fails_on_a_pulse_while_silent():
+    gated = [NAN, NAN, 3e-12, 6e-12, NAN, 16e-12, NAN]
+    with pytest.raises(ValueError):
+        fll.narrowest_report(gated, REPORTS_UP, FB_LATE, SILENT_UP)
+
+
+REPORTS = {"up_00": (9e-12, 81e-12), "dn_00": (11e-12, 96e-12),
+           "up_10": (10e-12, 83e-12), "dn_10": (8e-12, 90e-12)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_figure_is_the_narrowest(order):
+    figures = fll.report_figures(dict(list(REPORTS.items())[::order]))
+    assert figures["report_width_min_ps"] == pytest.approx(81)
+    assert figures["report_gated_max_ps"] == pytest.approx(11)
+    assert figures["report_width_dn_10_ps"] == pytest.approx(90)
+    assert figures["report_gated_up_10_ps"] == pytest.approx(10)
+
+
+def test_report_figure_needs_every_path_and_code():
+    reports = dict(REPORTS)
+    del reports["dn_10"]
+    with pytest.raises(ValueError):
+        fll.report_figures(reports)
+    with pytest.raises(ValueError):
+        fll.report_figures({**REPORTS, "up_01": (9e-12, 80e-12)})
+
+
+@pytest.mark.parametrize("pair", [(9e-12, np.nan), (np.nan, 81e-12), (9e-12, 0.0)])
+def test_a_missing_report_or_gated_pulse_fails_the_figure(pair):
+    with pytest.raises(ValueError):
+        fll.report_figures({**REPORTS, "up_00": pair})
+
+
+def test_reports_are_taken_for_the_codes_in_use(tmp_path, monkeypatch):
+    calls = []
+
+    def measure(env, zones, skews, gap, tag):
+        calls.append((tag, zones, skews, gap))
+        return {f"{path}_{key}": (1e-11, 8e-11) for path in fll.PATHS for key in skews}
+
+    monkeypatch.setattr(fll, "measure_reports", measure)
+    found = zones({"up_10": 603e-12, "dn_10": 590e-12, "up_11": 620e-12, "dn_11": 608e-12})
+    found["skews"] = {"00": -11e-12, "01": -12e-12, "10": -13e-12, "11": -14e-12}
+    result = fll.reports_beyond(tmp_path, "header", "netlist", 0.7, found)
+    assert set(result) == {"up_00", "dn_00", "up_10", "dn_10"}
+    assert sorted(calls, key=lambda call: call[0]) == [
+        ("acquisition", {"up_00": 65e-12, "dn_00": 53e-12}, {"00": -11e-12},
+         fll.ZONE_DECKS["acquisition"]["gap"]),
+        ("hold", {"up_10": 603e-12, "dn_10": 590e-12}, {"10": -13e-12}, fll.ZONE_DECKS["hold"]["gap"])]
 
 
 # pump figures from a canned DC log
