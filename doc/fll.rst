@@ -27,11 +27,13 @@ by it. The kit's RVT liberty asks for a clock pulse of at least 60.3 ps at ss, 4
 therefore stretched by a latch. The gated pulse on up (or dn) sets it, its own feedback holds it,
 and a copy of its output delayed through a 20 kohm resistor and 3.5 fF (both times the corner
 spread) releases it. A report is at least the delay wide, and a gated pulse longer than the delay
-is reported with its own width plus a few picoseconds. The latch is set from the pump node itself
-(one 3-fin NMOS and one 1-fin PMOS gate on it), so every pulse that crosses vdd/2 at the pump is
-reported exactly once. A runt that stays below vdd/2 may set it or not. The latch is idle again
-about two delays after a report starts, far inside the 4 ns reference period. The stretcher adds
-nothing to up and dn beyond that load.
+is reported with its own width plus the latch's own delay (about 30 ps at tt). The latch is set
+from the pump node itself (one 3-fin NMOS and one 1-fin PMOS gate on it), so a gated pulse that the
+pump sees is reported exactly once. A pulse under 5 ps at vdd/2, or a runt below vdd/2, switches
+the pump only part-way and may set the latch or not. In the runs below a 2.7 ps pulse at tt and a
+0.04 ps pulse at ff_cold went unreported, and the narrowest reported one was 6.0 ps (dn at code 00,
+ff_cold). The latch is idle again about two delays after a report starts, far inside the 4 ns
+reference period. The stretcher adds nothing to up and dn beyond that load.
 
 .. list-table:: Dead-zone codes
    :header-rows: 1

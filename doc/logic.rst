@@ -242,7 +242,7 @@ Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
    * -
      -
      - 6:5
-     - RECALS, restarts since START
+     - RECALS, restarts in a row (cleared by START and by a long lock)
      - read
      - 0
    * -
@@ -272,8 +272,14 @@ been seen, LOL is set. With AUTO_RECAL the sequence then restarts from BIAS, and
 TRACK does the same. Each such restart counts in RECALS. When a fourth restart would be needed,
 CAL_ERR is set instead and the sequencer stops. Without AUTO_RECAL a time-out stops the sequencer
 with CAL_ERR clear, and a loss of lock after LOCK leaves it in TRACK. A stop holds band 16 with
-the preset on and both loops off until the next START. The time-out and the limit are the
-LOCK_TIMEOUT (4096) and RECAL_LIMIT (3) parameters of jasfab_seq.
+the preset on and both loops off until the next START.
+
+RECALS is cleared when LOCK has held for 65536 reference cycles (262 us) without a break in
+TRACK, so the limit counts failed attempts in a row and a loop that loses lock now and then over
+its life keeps running. The clear time is 16 times the lock time-out and about 120 times the
+longest path from START to LOCK in the bench (553 cycles), so a loop that locks only briefly
+between losses still reaches CAL_ERR after four restarts. The time-out, the limit and the clear time are
+the LOCK_TIMEOUT (4096), RECAL_LIMIT (3) and RECAL_CLEAR (65536) parameters of jasfab_seq.
 
 .. list-table:: Sequencer states (outputs follow one cycle later)
    :header-rows: 1
@@ -511,6 +517,11 @@ the kick falls inside the bias start.
      - As above at N = 15 with AUTO_RECAL, the ring slowed again at every CAL_DONE
      - Four searches, each on the model's band for the slowed ring, each ended by the time-out,
        RECALS counting 1 to 3, then CAL_ERR and the stop
+   * - recal_after_long_lock
+     - In lock at N = 20 with AUTO_RECAL, four times: LOCK held for 65636 cycles, then the ring's
+       phase stepped by 0.6 of its period
+     - LOCK high throughout each hold and RECALS 0 at its end, each loss a restart from BIAS with
+       a search and LOCK again, RECALS 1 and CAL_ERR clear after every restart
    * - reach_limit[inside]
      - N = 15, every band too slow, band 0 counting exactly the reach (17) below the target
      - The logic reads exactly 223, band 0 kept with CAL_ERR clear and acquisition started, where
@@ -651,6 +662,12 @@ case of finding R33 in the design review. In drift_after_cal[recal] the four sea
 of 17 counts. On a copy of the RTL with the reach floored again, this case gave two misses (CAL_ERR
 set, band 16). The ring that never starts reaches CAL_ERR 365 cycles after START. The trim defaults
 give CP_TRIM 14, 15 and 12 on bands 7, 3 and 15 at tt, ss_hot and ff_cold.
+
+In recal_after_long_lock every loss restarts the sequence with RECALS at 1, the search returns to
+band 4 and LOCK follows 123 cycles after CAL_DONE, and each hold clears RECALS again. During each
+hold the plant is held still (inwin high, no helper pulse) and the bench waits on the simulator
+alone, because a plant step in each of the 262,000 cycles cost about 185 CPU s, where the case
+now takes 28 s. The hold fails if LOCK falls at any time in it.
 
 The off-by-one fault ``tests/faults/logic_short_window.patch`` (a 31-cycle short window) gives 47
 misses when it is applied to the RTL and the bench is run with the tables above. signoff's own

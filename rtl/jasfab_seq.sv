@@ -3,7 +3,8 @@ module jasfab_seq #(
   parameter int KICK_CYCLE   = 20,
   parameter int QUIET_CYCLES = 16,
   parameter int LOCK_TIMEOUT = 4096,
-  parameter int RECAL_LIMIT  = 3
+  parameter int RECAL_LIMIT  = 3,
+  parameter int RECAL_CLEAR  = 65536
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -55,6 +56,7 @@ module jasfab_seq #(
   state_t      state;
   logic [4:0]  timer;
   logic [11:0] waited;
+  logic [15:0] held;
   logic        locked_once;
   logic        expired;
   logic        retry;
@@ -105,6 +107,7 @@ module jasfab_seq #(
       state       <= IDLE;
       timer       <= '0;
       waited      <= '0;
+      held        <= '0;
       locked_once <= 1'b0;
       recals      <= '0;
       n_run       <= 5'd16;
@@ -158,6 +161,7 @@ module jasfab_seq #(
           cal_done    <= 1'b1;
           timer       <= '0;
           waited      <= '0;
+          held        <= '0;
           locked_once <= 1'b0;
           state       <= ACQUIRE;
         end
@@ -174,9 +178,12 @@ module jasfab_seq #(
           end
         end
 
+        // a lock held for RECAL_CLEAR cycles ends the run of failed attempts
         TRACK: begin
           waited <= waited + 1'b1;
           if (lock) locked_once <= 1'b1;
+          held <= lock ? held + 1'b1 : '0;
+          if (lock && held == 16'(RECAL_CLEAR - 1)) recals <= '0;
         end
 
         STOPPED: ;

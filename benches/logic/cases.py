@@ -6,7 +6,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 # the project root goes first, because benches/model.py would hide the model package
@@ -40,6 +40,7 @@ RESET_OUTPUTS = {"b": 16, "t": 8, "dz": 0, "p": 0, "ext": 0, "en_bias": 0, "en_s
 LOCK_LIMIT = 3000
 LOCK_TIMEOUT = 4096
 RECAL_LIMIT = 3
+RECAL_CLEAR = 65536
 SIM_LIMIT_US = 100
 SETTLE_CYCLES = bandsearch.SETTLE_CYCLES
 PRESET_CYCLES = bandsearch.PRESET_CYCLES
@@ -106,6 +107,7 @@ class Bench:
         self.lock_cycles = 0
         self.counter_clock = None
         self.counter_period = None
+        self.still = None
 
     async def start(self):
         dut = self.dut
@@ -161,6 +163,8 @@ class Bench:
     async def run(self):
         dut = self.dut
         while True:
+            if self.still is not None:
+                await self.still.wait()
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
             self.cycle += 1
@@ -184,6 +188,22 @@ class Bench:
                 pin.value = 1
                 await Timer(100, unit="ps")
                 pin.value = 0
+
+    async def hold_still(self, cycles):
+        """Run cycles reference cycles with the plant's outputs held, True if LOCK never fell.
+
+        A long steady lock costs a Python step a cycle otherwise; inwin stays as the plant
+        last set it and no helper pulse is given.
+        """
+        still = self.still = Event()
+        await RisingEdge(self.dut.ref_clk)
+        await Timer(1, unit="ns")
+        period = round(1e15 / F_REF)
+        ended = await First(Timer(cycles * period, unit="fs"), FallingEdge(self.dut.lock))
+        held = isinstance(ended, Timer)
+        self.still = None
+        still.set()
+        return held
 
     def set_counter_clock(self, frequency):
         # the fvco/4 clock is restarted only on a real change, so its phase runs on
@@ -728,6 +748,48 @@ async def drift_after_cal(dut, mode):
                    f"{run}, {len(searches)} searches")
     check_controls(bench)
     case.save(timeouts=timeouts, searches=searches, helper_pulses=bench.helper_pulses)
+
+
+@cocotb.test(timeout_time=1500, timeout_unit="us")
+async def recal_after_long_lock(dut):
+    # each loss comes after LOCK has held longer than the logic's clear time, so every restart
+    # is the first of its run and the four together stay under RECAL_LIMIT
+    case = Case("recal_after_long_lock")
+    n = 20
+    bench, expected = await locked_bench(dut, case, n, auto_recal=1)
+    clear = int(dut.u_seq.RECAL_CLEAR.value)
+    case.check("restart count clear time of the logic", clear == RECAL_CLEAR,
+               f"logic {clear}, bench {RECAL_CLEAR}")
+    period = 1 / bench.plant.frequency(bench.controls.b)
+    held = []
+    relocks = []
+    for loss in range(RECAL_LIMIT + 1):
+        # hold, the plant still
+        steady = await bench.hold_still(RECAL_CLEAR + 100)
+        await ClockCycles(dut.ref_clk, 20)
+        await ReadOnly()
+        held.append(steady)
+        run = await bench.run_state()
+        case.check(f"LOCK held for {RECAL_CLEAR + 100} cycles before loss {loss + 1}",
+                   steady and bench.locked(), f"LOCK fell during the hold: {not steady}")
+        case.check(f"RECALS 0 before loss {loss + 1}", run["recals"] == 0, run)
+
+        # loss, restart and relock
+        first = len(bench.windows)
+        bench.plant.jump(0.6 * period)
+        restarted = await bench.wait_for(lambda: bench.sequencer() == BIAS, 200)
+        case.check(f"loss {loss + 1} restarts from BIAS", restarted is not None, "no restart in 200 cycles")
+        done = await bench.wait_for(lambda: bench.cal_done() and len(bench.windows) > first, LOCK_LIMIT)
+        relocked = await bench.wait_for(bench.locked, LOCK_LIMIT)
+        relocks.append(relocked)
+        run = await bench.run_state()
+        status = await bench.status()
+        case.check(f"LOCK again after loss {loss + 1}, RECALS 1 and no CAL_ERR",
+                   done is not None and relocked is not None and run["recals"] == 1
+                   and status["cal_err"] == 0 and bench.controls.b == expected.band,
+                   f"CAL_DONE after {done}, LOCK after {relocked}, {run}, {status}, band {bench.controls.b}")
+    check_controls(bench)
+    case.save(band=bench.controls.b, held=held, relocked_after=relocks)
 
 
 @cocotb.test(timeout_time=SIM_LIMIT_US, timeout_unit="us")
