@@ -28,10 +28,10 @@ therefore stretched by a latch. The gated pulse on up (or dn) sets it, its own f
 and a copy of its output delayed through a 20 kohm resistor and 3.5 fF (both times the corner
 spread) releases it. A report is at least the delay wide, and a gated pulse longer than the delay
 is reported with its own width plus the latch's own delay (about 30 ps at tt). The latch is set
-from the pump node itself (one 3-fin NMOS and one 1-fin PMOS gate on it), so a gated pulse that the
-pump sees is reported exactly once. A pulse under 5 ps at vdd/2, or a runt below vdd/2, switches
-the pump only part-way and may set the latch or not. In the runs below a 2.7 ps pulse at tt and a
-0.04 ps pulse at ff_cold went unreported, and the narrowest reported one was 6.0 ps (dn at code 00,
+from the pump node itself (one 3-fin NMOS and one 1-fin PMOS gate on it), so a gated pulse of 5 ps
+or more at vdd/2 is reported exactly once. A narrower pulse, or a runt below vdd/2, switches the
+pump only part-way and may set the latch or not. In the runs below a 2.7 ps pulse at tt and a 0.04
+ps pulse at ff_cold went unreported, and the narrowest reported one was 6.0 ps (dn at code 00,
 ff_cold). The latch is idle again about two delays after a report starts, far inside the 4 ns
 reference period. The stretcher adds nothing to up and dn beyond that load.
 
@@ -121,16 +121,16 @@ because a 4 ps limit ends in a time-step failure inside the kit clock inverters 
 the start-up decks to 10 ps. Every deck saves only the vectors it reads and writes its own data
 file, which is deleted before the deck runs.
 
-The dead zones are taken from one PFD for each code, run through five cycles: one in phase, then
-fb late and ref late at a first offset and again at a second, each offset past the widest zone
-expected at any corner (250 and 320 ps for codes 00 and 01, 1400 and 1800 ps for codes 10 and
-11). The zones are read on up and dn, the pump's own drive. On each path the width grows one for
-one with the offset, and the zone is the offset at which the width reaches zero by straight-line
+The dead zones are taken from one PFD for each code, run through five cycles: one in phase, then fb
+late and ref late at a first offset and again at a second, each offset past the widest zone
+expected at any corner (250 and 320 ps for codes 00 and 01, 1400 and 1800 ps for codes 10 and 11).
+The zones are read on up and dn, the pump's own drive. On each path the width grows one for one
+with the offset, and the zone is the offset at which the width reaches zero by straight-line
 extrapolation. The bench fails when it sees a pulse in phase, a missing pulse at a late offset, a
 slope outside 0.8 to 1.25, or a pulse on the path that should stay silent. In every cycle it also
-counts the reports on upd and dnd (see below). Both paths of codes 10 and 11 give four hold zones, and
-fll_dz_hold_min and fll_dz_hold_max are the narrowest and widest of them. The reset pulse is the
-low pulse of the ref flip-flop's QN in the cycle in phase.
+counts the reports on upd and dnd (see below). Both paths of codes 10 and 11 give four hold zones,
+and fll_dz_hold_min and fll_dz_hold_max are the narrowest and widest of them. The reset pulse is
+the low pulse of the ref flip-flop's QN in the cycle in phase.
 
 Each cycle starts a gap after the later edge of the cycle before (0.8 ns for codes 00 and 01,
 1.75 ns for codes 10 and 11), and both clocks fall halfway through the gap. Because the paths take

@@ -274,12 +274,12 @@ CAL_ERR is set instead and the sequencer stops. Without AUTO_RECAL a time-out st
 with CAL_ERR clear, and a loss of lock after LOCK leaves it in TRACK. A stop holds band 16 with
 the preset on and both loops off until the next START.
 
-RECALS is cleared when LOCK has held for 65536 reference cycles (262 us) without a break in
-TRACK, so the limit counts failed attempts in a row and a loop that loses lock now and then over
-its life keeps running. The clear time is 16 times the lock time-out and about 120 times the
-longest path from START to LOCK in the bench (553 cycles), so a loop that locks only briefly
-between losses still reaches CAL_ERR after four restarts. The time-out, the limit and the clear time are
-the LOCK_TIMEOUT (4096), RECAL_LIMIT (3) and RECAL_CLEAR (65536) parameters of jasfab_seq.
+RECALS is cleared when LOCK has held for 65536 reference cycles (262 us) without a break in TRACK,
+so the limit counts failed attempts in a row and a loop that loses lock now and then over its life
+keeps running. The clear time is 16 times the lock time-out and about 120 times the longest path
+from START to LOCK in the bench (553 cycles), so a loop that locks only briefly between losses
+still reaches CAL_ERR after four restarts. The time-out, the limit and the clear time are the
+LOCK_TIMEOUT (4096), RECAL_LIMIT (3) and RECAL_CLEAR (65536) parameters of jasfab_seq.
 
 .. list-table:: Sequencer states (outputs follow one cycle later)
    :header-rows: 1
