@@ -106,7 +106,7 @@ Pins
    * - pslverr
      - out
      - ref_clk
-     - High for an access above 0x4 and for a refused CTRL write
+     - High for an access above 0x5 and for a CTRL write with N outside 10 to 20
    * - lock
      - out
      - ref_clk
@@ -155,7 +155,7 @@ load of 3 fF.
    * - upd, dnd
      - analog to logic
      - asynchronous
-     - Gated helper pulses, far shorter than a reference cycle
+     - Helper pulses beyond the dead zone, each stretched to at least 61 ps for the logic's catch
    * - inwin
      - analog to logic
      - asynchronous
@@ -185,7 +185,10 @@ with EN high starts the sequence, and EN low returns it to idle at any point.
 
 In tracking a loss of lock is reported when helper pulses occur in 4 of the last 8 cycles or, once
 LOCK has been set, when inwin is low in 4 of the last 8 cycles. Either rule clears LOCK and sets
-LOL, and with AUTO_RECAL the sequence restarts from the bias step. If neither the chosen band nor
+LOL, and with AUTO_RECAL the sequence restarts from the bias step. The first LOCK must come within
+4096 reference cycles (16.4 us) of the trim step, or LOL is set as for a loss. AUTO_RECAL restarts
+at most 3 times in a row, then sets CAL_ERR and stops, and the count of restarts is cleared once
+LOCK has held for 65536 cycles. If neither the chosen band nor
 its neighbour counts within reach of the target, CAL_ERR is set, the ring is held at band 16 with
 the preset on and no lock is attempted. With BAND_OVR the search is skipped. In the logic bench
 the search takes 378 reference cycles (1.51 us) from the START write to CAL_DONE. The whole cold
@@ -224,15 +227,17 @@ CTRL (0x0)
      - AUTO_RECAL
      - read/write
      - 0
-     - Restarts the sequence after a loss of lock
+     - Restarts the sequence after a loss of lock or the lock time-out, at most 3 times in a row
    * - 12:8
      - N
      - read/write
      - 16
      - Multiplication factor, 10 to 20. Taken when the sequence starts.
 
-A CTRL write whose N is outside 10 to 20 is refused whole. No field changes, START has no effect,
-BAD_N is set and pslverr is returned. An accepted CTRL write clears BAD_N.
+A CTRL write whose N is outside 10 to 20 keeps the old N and has no START, sets BAD_N and returns
+pslverr, while EN and AUTO_RECAL are still taken, so any CTRL write with EN low stops the loop. A
+CTRL write with a legal N clears BAD_N. N is taken when the sequence starts, and RUN.N shows the N
+in use.
 
 TRIM (0x1)
 ~~~~~~~~~~
@@ -322,7 +327,7 @@ STATUS (0x3)
      - LOL
      - read, write 1 to clear
      - 0
-     - Loss of lock, sticky. A clear is ignored in a cycle that reports a loss.
+     - Loss of lock or lock time-out, sticky. A clear is ignored in a cycle that reports a loss.
    * - 2
      - CAL_DONE
      - read
@@ -332,7 +337,7 @@ STATUS (0x3)
      - CAL_ERR
      - read
      - 0
-     - No band reaches the target
+     - No band reaches the target, or AUTO_RECAL has used its 3 restarts in a row
    * - 4
      - BAD_N
      - read, write 1 to clear
@@ -371,6 +376,34 @@ COUNT (0x4)
        reads 0.
 
 The width of COUNT is the WIDTH parameter of jasfab_regs (12).
+
+RUN (0x5)
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 4:0
+     - N
+     - read
+     - 16
+     - N in use, taken at START
+   * - 6:5
+     - RECALS
+     - read
+     - 0
+     - AUTO_RECAL restarts since START, cleared after 65536 cycles of LOCK
+   * - 10:8
+     - STATE
+     - read
+     - 0
+     - Sequencer state: IDLE 0, BIAS 1, SEARCH 2, TRIM 3, ACQUIRE 4, TRACK 5, STOPPED 6
 
 Operating conditions
 --------------------

@@ -337,6 +337,14 @@ Packed dead-zone cycles left the ramp charged
    pulse and the next pulse on the same path came out 1.7 to 2.3 ps wider. The up and dn paths
    now take turns, with a 1.75 ns gap between hold cycles (2 ns agrees within 0.07 ps at ss_hot).
 
+Reports lost near the zone edge
+   upd and dnd were plain buffers of the gated pulses, so a pulse just past the zone edge reached
+   the logic far narrower than the kit flip-flop's minimum clock pulse (60.3 ps at ss, 30.5 ps at
+   ff). The first report latches lost short pulses: one held by upd itself lost 16.5 ps at tt, one
+   set through a copy of up lost 9.5 ps, and one set from up whose latch node also drove the output
+   buffer lost 14.8 ps at ss_hot. The latch is now set from up by 3 fins and its node drives only a
+   small inverter, and only pulses under 5 ps at vdd/2 can go unreported.
+
 
 Divider
 -------
@@ -719,6 +727,17 @@ Band counter at the flow's slow corner
    registered, and the flow leaves the half-adder map out, which gives 41.5 ps of setup slack
    after routing (make flow at 33de711). The count is whole three cnt_clk edges after the enable
    falls, long before the reference domain reads it, and the logic bench passes unchanged.
+
+Lock time-out checked a cycle early
+   The first run of the drift_after_cal cases gave four misses. LOL came from a registered
+   time-out one cycle after the sequencer left acquisition, and the stop check counted a helper
+   pulse in the cycle in which the registered enables were still high. The time-out now sets LOL
+   on the edge that ends the state, and the stop check starts two cycles after the stop.
+
+Restart limit over the whole life
+   RECALS was cleared only by START, so a loop that lost lock four times over its life stopped with
+   CAL_ERR however long it had held lock in between. RECALS is now cleared once LOCK has held for
+   65536 reference cycles.
 
 
 Crossings

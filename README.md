@@ -52,7 +52,7 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 | bias | circuits/bias.sp | Constant-gm bias with start-up, vmid |
 | outbuf | circuits/outbuf.sp | CML stage, CML-to-CMOS converter with duty restore, fabric driver |
 | jasfab_top | circuits/jasfab_top.sp | Analog top (parent) |
-| jasfab_ctrl | rtl/jasfab_ctrl.sv and its parts | Start-up sequencer, band search with neighbour check, band counter, trim, lock and loss-of-lock detection, registers |
+| jasfab_ctrl | rtl/jasfab_ctrl.sv and its parts | Start-up sequencer with a lock time-out and a retry limit, band search with neighbour check, band counter, trim, lock and loss-of-lock detection, registers |
 | model | model/*.py | Sampled-loop transfer functions and margins, band search, lock transient, noise by source |
 
 ## Results
