@@ -446,7 +446,7 @@ def leakage(env):
              "Rhp hp hpsrc 10k", "Rhn hn hpsrc 10k", "Vhp hpsrc 0 {vdd/2}"]
     lines += [f"Rt{bit} t{bit} {'vdd' if (loop.MIDDLE_CODE >> bit) & 1 else '0'} 10k"
               for bit in range(4)]
-    lines += ["xgm vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 node gmpump",
+    lines += ["xgm vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 node csrc csnk gmpump",
               "xfll vdd 0 up dn en ib_fll node fllpump",
               "xlpf 0 node vctrl pre vmid lpf"]
     low, high = env.window
@@ -674,7 +674,7 @@ def pump_noise(env, vmid):
              f"Vout outx 0 {vmid:.4f}", "Vam outx out 0", "Hsense sense 0 Vam 1"]
     lines += [f"Rt{bit} t{bit} {'vdd' if (loop.MIDDLE_CODE >> bit) & 1 else '0'} 10k"
               for bit in range(4)]
-    lines += ["xgm vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out gmpump", ".control",
+    lines += ["xgm vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out csrc csnk gmpump", ".control",
               f"noise v(sense) Vdiff dec 1 {NOISE_LOW:g} {NOISE_HIGH:g}",
               "let last = length(noise1.onoise_spectrum) - 1",
               "let pump_low = noise1.onoise_spectrum[0]",

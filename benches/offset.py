@@ -243,15 +243,16 @@ def seed_block(label, offset, gmpump_cell, lockdet_cell):
     return [f"* seed {k}",
             f"Nbias_alone_{k} ib_alone_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
             f"xalone_{k} vdd 0 hp_base hn_base pump pumpb en ib_alone_{k} t0 t1 t2 t3 out_alone_{k} "
-            f"{gmpump_cell}",
+            f"csrc_alone_{k} csnk_alone_{k} {gmpump_cell}",
             f"Valone_{k} out_alone_{k} out_level 0",
             f"Vhp_{k} hp_{k} hp_base {offset[0]:.6e}",
             f"Vhn_{k} hn_{k} hn_base {offset[1]:.6e}",
             f"Nbias_gm_{k} ib_gm_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
             f"Nbias_det_{k} ib_det_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
-            f"xgmpump_{k} vdd 0 hp_{k} hn_{k} pump pumpb en ib_gm_{k} t0 t1 t2 t3 out_{k} {gmpump_cell}",
+            f"xgmpump_{k} vdd 0 hp_{k} hn_{k} pump pumpb en ib_gm_{k} t0 t1 t2 t3 out_{k} csrc_{k} csnk_{k} "
+            f"{gmpump_cell}",
             f"Vout_{k} out_{k} out_level 0",
-            f"xlockdet_{k} vdd 0 hp_{k} hn_{k} pumpb en ib_det_{k} inwin_{k} {lockdet_cell}"]
+            f"xlockdet_{k} vdd 0 csrc_{k} csnk_{k} pumpb en ib_det_{k} inwin_{k} {lockdet_cell}"]
 
 
 def sweep_range(line, vdd, margin=0.05):
@@ -364,7 +365,7 @@ def read_raw_point(path, index=0):
 
 
 BEHAVIOURAL_NODE = re.compile(r"^[be]\w*_int\d+$")
-SEED_NODE = re.compile(r"^(ib_alone|xalone|out_alone|hp|hn|ib_gm|ib_det|xgmpump|out|xlockdet|inwin)"
+SEED_NODE = re.compile(r"^(ib_alone|xalone|out_alone|csrc_alone|csnk_alone|hp|hn|csrc|csnk|ib_gm|ib_det|xgmpump|out|xlockdet|inwin)"
                        r"_0(?=\.|$)")
 
 

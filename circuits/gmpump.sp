@@ -1,4 +1,4 @@
-.subckt gmpump vdd vss hp hn pump pumpb en ib t0 t1 t2 t3 out
+.subckt gmpump vdd vss hp hn pump pumpb en ib t0 t1 t2 t3 out csrc csnk
 
 * enable
 Nenb_p enb en vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
@@ -14,12 +14,12 @@ Ntail_n tail_n tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the p side
 
 * degenerated input pair
 Npair_p load_p hp tail_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion near mid-rail leaves the tail about 0.15 V
-Npair_n load_n hn tail_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
+Npair_n csrc hn tail_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
 Rdegen tail_p tail_n {250k*rspread}
 Nload_p load_p load_p load_p_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: mirror reference, 36 units against 13 at the middle code, for a loop gain near 11 MHz
 Nload_p2 load_p_mid load_p vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
-Nload_n load_n load_n load_n_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: as the p side
-Nload_n2 load_n_mid load_n vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
+Nload_n csrc csrc load_n_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: as the p side
+Nload_n2 load_n_mid csrc vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
 
 * trim bits
 Nt0b_p t0b t0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
@@ -32,41 +32,42 @@ Nt3b_p t3b t3 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
 Nt3b_n t3b t3 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static logic
 
 * source legs from the hn side
-Nsrc_base src_base_mid load_n vdd vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt in a stack of two like the reference: the fixed part of the trim, 5 of 13 units at the middle code
-Nsrc_base2 src load_n src_base_mid vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt: second device of the stack
-Nsrc_leg0 src_t0_mid load_n vdd vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt in a stack of two: trim bit 0
-Nsrc_leg0b src_t0 load_n src_t0_mid vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: second device of the stack
+Nsrc_base src_base_mid csrc vdd vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt in a stack of two like the reference: the fixed part of the trim, 5 of 13 units at the middle code
+Nsrc_base2 src csrc src_base_mid vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt: second device of the stack
+Nsrc_leg0 src_t0_mid csrc vdd vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt in a stack of two: trim bit 0
+Nsrc_leg0b src_t0 csrc src_t0_mid vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: second device of the stack
 Nsrc_sw0 src t0b src_t0 vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: leg switch, as its leg
-Nsrc_leg1 src_t1_mid load_n vdd vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt in a stack of two: trim bit 1
-Nsrc_leg1b src_t1 load_n src_t1_mid vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: second device of the stack
+Nsrc_leg1 src_t1_mid csrc vdd vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt in a stack of two: trim bit 1
+Nsrc_leg1b src_t1 csrc src_t1_mid vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: second device of the stack
 Nsrc_sw1 src t1b src_t1 vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: leg switch, as its leg
-Nsrc_leg2 src_t2_mid load_n vdd vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt in a stack of two: trim bit 2
-Nsrc_leg2b src_t2 load_n src_t2_mid vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: second device of the stack
+Nsrc_leg2 src_t2_mid csrc vdd vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt in a stack of two: trim bit 2
+Nsrc_leg2b src_t2 csrc src_t2_mid vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: second device of the stack
 Nsrc_sw2 src t2b src_t2 vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: leg switch, as its leg
-Nsrc_leg3 src_t3_mid load_n vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt in a stack of two: trim bit 3
-Nsrc_leg3b src_t3 load_n src_t3_mid vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: second device of the stack
+Nsrc_leg3 src_t3_mid csrc vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt in a stack of two: trim bit 3
+Nsrc_leg3b src_t3 csrc src_t3_mid vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: second device of the stack
 Nsrc_sw3 src t3b src_t3 vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: leg switch, as its leg
 
-* sink legs from the hp side, turned round by an nmos mirror
-Nsnk_base snk_base_mid load_p vdd vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt in a stack of two like the reference: the fixed part of the trim, 5 of 13 units at the middle code
-Nsnk_base2 snk_ref load_p snk_base_mid vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt: second device of the stack
-Nsnk_leg0 snk_t0_mid load_p vdd vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt in a stack of two: trim bit 0
-Nsnk_leg0b snk_t0 load_p snk_t0_mid vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: second device of the stack
-Nsnk_sw0 snk_ref t0b snk_t0 vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: leg switch, as its leg
-Nsnk_leg1 snk_t1_mid load_p vdd vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt in a stack of two: trim bit 1
-Nsnk_leg1b snk_t1 load_p snk_t1_mid vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: second device of the stack
-Nsnk_sw1 snk_ref t1b snk_t1 vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: leg switch, as its leg
-Nsnk_leg2 snk_t2_mid load_p vdd vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt in a stack of two: trim bit 2
-Nsnk_leg2b snk_t2 load_p snk_t2_mid vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: second device of the stack
-Nsnk_sw2 snk_ref t2b snk_t2 vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: leg switch, as its leg
-Nsnk_leg3 snk_t3_mid load_p vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt in a stack of two: trim bit 3
-Nsnk_leg3b snk_t3 load_p snk_t3_mid vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: second device of the stack
-Nsnk_sw3 snk_ref t3b snk_t3 vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: leg switch, as its leg
+* sink reference from the hp side, turned round untrimmed
+Nsnk_copy snk_copy_mid load_p vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt in a stack of two like the reference: 8 units into the sink reference
+Nsnk_copy2 csnk load_p snk_copy_mid vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: second device of the stack
+Nsnk_diode csnk csnk snk_diode_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: one unit a fin
+Nsnk_diode2 snk_diode_mid csnk vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
 
-Nsnk_diode snk_ref snk_ref snk_diode_mid vss nmos_lvt l=21n nfin=4 $ 4 fins in a stack of two: puts snk_ref near mid-rail, so both pmos leg groups see about the same drain voltage
-Nsnk_diode2 snk_diode_mid snk_ref vss vss nmos_lvt l=21n nfin=4 $ 4 fins: second device of the stack
-Nsnk_out snk snk_ref snk_out_mid vss nmos_lvt l=21n nfin=4 $ 4 fins in a stack of two: 1:1 with the diode
-Nsnk_out2 snk_out_mid snk_ref vss vss nmos_lvt l=21n nfin=4 $ 4 fins: second device of the stack
+* sink legs
+Nsnk_base snk csnk snk_base_mid vss nmos_lvt l=21n nfin=5 $ 5 fins in a stack of two: the fixed part of the trim, 5 of 13 units at the middle code
+Nsnk_base2 snk_base_mid csnk vss vss nmos_lvt l=21n nfin=5 $ 5 fins: second device of the stack
+Nsnk_sw0 snk t0 snk_t0 vss nmos_lvt l=21n nfin=1 $ 1 fin: leg switch, as its leg
+Nsnk_leg0 snk_t0 csnk snk_t0_mid vss nmos_lvt l=21n nfin=1 $ 1 fin in a stack of two: trim bit 0
+Nsnk_leg0b snk_t0_mid csnk vss vss nmos_lvt l=21n nfin=1 $ 1 fin: second device of the stack
+Nsnk_sw1 snk t1 snk_t1 vss nmos_lvt l=21n nfin=2 $ 2 fins: leg switch, as its leg
+Nsnk_leg1 snk_t1 csnk snk_t1_mid vss nmos_lvt l=21n nfin=2 $ 2 fins in a stack of two: trim bit 1
+Nsnk_leg1b snk_t1_mid csnk vss vss nmos_lvt l=21n nfin=2 $ 2 fins: second device of the stack
+Nsnk_sw2 snk t2 snk_t2 vss nmos_lvt l=21n nfin=4 $ 4 fins: leg switch, as its leg
+Nsnk_leg2 snk_t2 csnk snk_t2_mid vss nmos_lvt l=21n nfin=4 $ 4 fins in a stack of two: trim bit 2
+Nsnk_leg2b snk_t2_mid csnk vss vss nmos_lvt l=21n nfin=4 $ 4 fins: second device of the stack
+Nsnk_sw3 snk t3 snk_t3 vss nmos_lvt l=21n nfin=8 $ 8 fins: leg switch, as its leg
+Nsnk_leg3 snk_t3 csnk snk_t3_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: trim bit 3
+Nsnk_leg3b snk_t3_mid csnk vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
 
 * steering window, closed while disabled
 Nwinb_pa winb pump vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: nand of pump and en, drives two switch gates
@@ -107,7 +108,7 @@ Cw_tail_gate tail_gate vss {0.15f*wscale}
 Cw_tail_p tail_p vss {0.15f*wscale}
 Cw_tail_n tail_n vss {0.15f*wscale}
 Cw_load_p load_p vss {0.15f*wscale}
-Cw_load_n load_n vss {0.15f*wscale}
+Cw_load_n csrc vss {0.15f*wscale}
 Cw_load_p_mid load_p_mid vss {0.15f*wscale}
 Cw_load_n_mid load_n_mid vss {0.15f*wscale}
 Cw_t0b t0b vss {0.15f*wscale}
@@ -133,10 +134,10 @@ Cw_snk_t2_mid snk_t2_mid vss {0.15f*wscale}
 Cw_snk_t2 snk_t2 vss {0.15f*wscale}
 Cw_snk_t3_mid snk_t3_mid vss {0.15f*wscale}
 Cw_snk_t3 snk_t3 vss {0.15f*wscale}
-Cw_snk_ref snk_ref vss {0.15f*wscale}
+Cw_csnk csnk vss {0.15f*wscale}
+Cw_snk_copy_mid snk_copy_mid vss {0.15f*wscale}
 Cw_snk snk vss {0.15f*wscale}
 Cw_snk_diode_mid snk_diode_mid vss {0.15f*wscale}
-Cw_snk_out_mid snk_out_mid vss {0.15f*wscale}
 Cw_win win vss {0.15f*wscale}
 Cw_winb winb vss {0.15f*wscale}
 Cw_win_mid win_mid vss {0.15f*wscale}

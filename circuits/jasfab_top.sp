@@ -11,8 +11,8 @@ xtap_dummy vdd vss ring_p4 ring_n4 tap4_p tap4_n tapbuf
 * sub-sampling path
 xpulser vdd vss ref en_sspd smp smpb pump pumpb pulser
 xsampler vdd vss tap1_p tap1_n smp smpb hp hn sampler
-xgmpump vdd vss hp hn pump pumpb en_sspd ib_gm t0 t1 t2 t3 lpf_out gmpump
-xlockdet vdd vss hp hn pumpb en_sspd ib_det inwin lockdet
+xgmpump vdd vss hp hn pump pumpb en_sspd ib_gm t0 t1 t2 t3 lpf_out csrc csnk gmpump
+xlockdet vdd vss csrc csnk pumpb en_sspd ib_det inwin lockdet
 
 * frequency helper
 xmmd vdd vss tap2_p p0 p1 p2 p3 ext fb cnt mmd

@@ -23,8 +23,8 @@ Cref ref 0 {5f*wscale}
 * detector path
 xpulser vdd 0 ref en smp smpb pump pumpb pulser
 xsampler vdd 0 vp vn smp smpb hp hn sampler
-xgmpump vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out gmpump
-xlockdet vdd 0 hp hn pumpb en ib_det inwin lockdet
+xgmpump vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
+xlockdet vdd 0 csrc csnk pumpb en ib_det inwin lockdet
 xinwin_load 0 vdd inwin inwin_load INVx2_ASAP7_75t_R
 Cinwin inwin 0 {3f*wscale}
 

@@ -11,7 +11,7 @@ Ehn hn_src cm hp_src cm -1
 Rhp hp hp_src 10k
 Rhn hn hn_src 10k
 
-xgmpump vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out gmpump
+xgmpump vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out csrc csnk gmpump
 Vout out 0 {vout}
 
 * static bits through 10 kohm to a rail

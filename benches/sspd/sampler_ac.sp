@@ -16,8 +16,8 @@ xsmpb 0 vdd high_src smpb INVx2_ASAP7_75t_R
 Vvp vp 0 dc {vdd/2} ac 1
 Vvn vn 0 dc {vdd/2}
 xsampler vdd_front 0 vp vn smp smpb hp hn sampler
-xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out gmpump
-xlockdet vdd_back 0 hp hn pumpb en ib_det inwin lockdet
+xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
+xlockdet vdd_back 0 csrc csnk pumpb en ib_det inwin lockdet
 Vout out 0 {vdd/2}
 Cinwin inwin 0 {3f*wscale}
 
