@@ -3,23 +3,30 @@
 * enable
 Nenb_p enb en vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
 Nenb_n enb en vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static logic
-Ntail_pass ib en tail_gate vss nmos_lvt l=21n nfin=1 $ 1 fin: carries no dc current, only the tail gates
-Ntail_off tail_gate enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the tails off while disabled
+Ntail_pass ib en tail_gate vss nmos_lvt l=21n nfin=1 $ 1 fin: carries no dc current, only the tail gate
+Ntail_off tail_gate enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the tail off while disabled
 
 * bias
 * the diode stays on while disabled, because the dump follower runs from it
 Nbias_diode ib ib vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 10 uA at 1.25 uA a fin
-Ntail_p tail_p tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: half the diode, 5 uA
-Ntail_n tail_n tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the p side
+Ntail tail tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: 5 uA, one tail for both halves so its mismatch is common mode
 
-* degenerated input pair
-Npair_p load_p hp tail_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion near mid-rail leaves the tail about 0.15 V
-Npair_n csrc hn tail_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
-Rdegen tail_p tail_n {250k*rspread}
-Nload_p load_p load_p load_p_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: mirror reference, 36 units against 13 at the middle code, for a loop gain near 11 MHz
-Nload_p2 load_p_mid load_p vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
-Nload_n csrc csrc load_n_mid vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt in a stack of two: as the p side
-Nload_n2 load_n_mid csrc vdd vdd pmos_slvt l=21n nfin=36 $ 36 fins slvt: second device of the stack
+* input pair
+* the degeneration is split between the sources and carries the dc current, so it stays small
+Npair_p load_p hp source_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion, leaves the tail about 0.1 V under the 31 kohm drop at 0.34 V of input
+Npair_n csrc hn source_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
+Rdegen_p source_p tail {31k*rspread}
+Rdegen_n source_n tail {31k*rspread}
+
+* untrimmed references
+Nload_p load_p load_p load_p_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: 2.5 uA, 13 units of 72 reach the legs at the middle code
+Nload_p2 load_p_mid load_p vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nload_n csrc csrc load_n_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: source reference, as the p side
+Nload_n2 load_n_mid csrc vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nsnk_copy csnk load_p snk_copy_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: whole hp side current into the sink reference
+Nsnk_copy2 snk_copy_mid load_p vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nsnk_diode csnk csnk snk_diode_mid vss nmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: sink reference at the legs' density, a stack of two leaves the legs headroom at out = 0.15 V
+Nsnk_diode2 snk_diode_mid csnk vss vss nmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
 
 * trim bits
 Nt0b_p t0b t0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
@@ -31,65 +38,76 @@ Nt2b_n t2b t2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static logic
 Nt3b_p t3b t3 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic
 Nt3b_n t3b t3 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: static logic
 
-* source legs from the hn side
-Nsrc_base src_base_mid csrc vdd vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt in a stack of two like the reference: the fixed part of the trim, 5 of 13 units at the middle code
-Nsrc_base2 src csrc src_base_mid vdd pmos_slvt l=21n nfin=5 $ 5 fins slvt: second device of the stack
-Nsrc_leg0 src_t0_mid csrc vdd vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt in a stack of two: trim bit 0
-Nsrc_leg0b src_t0 csrc src_t0_mid vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: second device of the stack
-Nsrc_sw0 src t0b src_t0 vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: leg switch, as its leg
-Nsrc_leg1 src_t1_mid csrc vdd vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt in a stack of two: trim bit 1
-Nsrc_leg1b src_t1 csrc src_t1_mid vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: second device of the stack
-Nsrc_sw1 src t1b src_t1 vdd pmos_slvt l=21n nfin=2 $ 2 fins slvt: leg switch, as its leg
-Nsrc_leg2 src_t2_mid csrc vdd vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt in a stack of two: trim bit 2
-Nsrc_leg2b src_t2 csrc src_t2_mid vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: second device of the stack
-Nsrc_sw2 src t2b src_t2 vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: leg switch, as its leg
-Nsrc_leg3 src_t3_mid csrc vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt in a stack of two: trim bit 3
-Nsrc_leg3b src_t3 csrc src_t3_mid vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: second device of the stack
-Nsrc_sw3 src t3b src_t3 vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: leg switch, as its leg
+* source legs
+* each trim leg is switched at its gate, either to csrc or to vdd, so no switch sits in its path
+Nsrc_base src csrc src_base_mid vdd pmos_lvt l=21n nfin=5 $ 5 fins in a stack of two like the reference: the fixed part of the trim, 5 of 13 units at the middle code
+Nsrc_base2 src_base_mid csrc vdd vdd pmos_lvt l=21n nfin=5 $ 5 fins: second device of the stack
+Nsrc_gate0_n src_gate0 t0 csrc vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsrc_gate0_p src_gate0 t0b csrc vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsrc_off0 src_gate0 t0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsrc_leg0 src src_gate0 src_leg0_mid vdd pmos_lvt l=21n nfin=1 $ 1 fin in a stack of two: trim bit 0
+Nsrc_leg0b src_leg0_mid src_gate0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: second device of the stack
+Nsrc_gate1_n src_gate1 t1 csrc vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsrc_gate1_p src_gate1 t1b csrc vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsrc_off1 src_gate1 t1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsrc_leg1 src src_gate1 src_leg1_mid vdd pmos_lvt l=21n nfin=2 $ 2 fins in a stack of two: trim bit 1
+Nsrc_leg1b src_leg1_mid src_gate1 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: second device of the stack
+Nsrc_gate2_n src_gate2 t2 csrc vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsrc_gate2_p src_gate2 t2b csrc vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsrc_off2 src_gate2 t2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsrc_leg2 src src_gate2 src_leg2_mid vdd pmos_lvt l=21n nfin=4 $ 4 fins in a stack of two: trim bit 2
+Nsrc_leg2b src_leg2_mid src_gate2 vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: second device of the stack
+Nsrc_gate3_n src_gate3 t3 csrc vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsrc_gate3_p src_gate3 t3b csrc vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsrc_off3 src_gate3 t3 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsrc_leg3 src src_gate3 src_leg3_mid vdd pmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: trim bit 3
+Nsrc_leg3b src_leg3_mid src_gate3 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
 
-* sink reference from the hp side, turned round untrimmed
-Nsnk_copy snk_copy_mid load_p vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt in a stack of two like the reference: 8 units into the sink reference
-Nsnk_copy2 csnk load_p snk_copy_mid vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: second device of the stack
-Nsnk_diode csnk csnk snk_diode_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: one unit a fin
-Nsnk_diode2 snk_diode_mid csnk vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
-
-* sink legs
-Nsnk_base snk csnk snk_base_mid vss nmos_lvt l=21n nfin=5 $ 5 fins in a stack of two: the fixed part of the trim, 5 of 13 units at the middle code
+* sink legs, copies of the sink reference
+Nsnk_base snk csnk snk_base_mid vss nmos_lvt l=21n nfin=5 $ 5 fins in a stack of two: as the source base leg
 Nsnk_base2 snk_base_mid csnk vss vss nmos_lvt l=21n nfin=5 $ 5 fins: second device of the stack
-Nsnk_sw0 snk t0 snk_t0 vss nmos_lvt l=21n nfin=1 $ 1 fin: leg switch, as its leg
-Nsnk_leg0 snk_t0 csnk snk_t0_mid vss nmos_lvt l=21n nfin=1 $ 1 fin in a stack of two: trim bit 0
-Nsnk_leg0b snk_t0_mid csnk vss vss nmos_lvt l=21n nfin=1 $ 1 fin: second device of the stack
-Nsnk_sw1 snk t1 snk_t1 vss nmos_lvt l=21n nfin=2 $ 2 fins: leg switch, as its leg
-Nsnk_leg1 snk_t1 csnk snk_t1_mid vss nmos_lvt l=21n nfin=2 $ 2 fins in a stack of two: trim bit 1
-Nsnk_leg1b snk_t1_mid csnk vss vss nmos_lvt l=21n nfin=2 $ 2 fins: second device of the stack
-Nsnk_sw2 snk t2 snk_t2 vss nmos_lvt l=21n nfin=4 $ 4 fins: leg switch, as its leg
-Nsnk_leg2 snk_t2 csnk snk_t2_mid vss nmos_lvt l=21n nfin=4 $ 4 fins in a stack of two: trim bit 2
-Nsnk_leg2b snk_t2_mid csnk vss vss nmos_lvt l=21n nfin=4 $ 4 fins: second device of the stack
-Nsnk_sw3 snk t3 snk_t3 vss nmos_lvt l=21n nfin=8 $ 8 fins: leg switch, as its leg
-Nsnk_leg3 snk_t3 csnk snk_t3_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: trim bit 3
-Nsnk_leg3b snk_t3_mid csnk vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
+Nsnk_gate0_n snk_gate0 t0 csnk vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsnk_gate0_p snk_gate0 t0b csnk vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsnk_off0 snk_gate0 t0b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsnk_leg0 snk snk_gate0 snk_leg0_mid vss nmos_lvt l=21n nfin=1 $ 1 fin in a stack of two: trim bit 0
+Nsnk_leg0b snk_leg0_mid snk_gate0 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: second device of the stack
+Nsnk_gate1_n snk_gate1 t1 csnk vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsnk_gate1_p snk_gate1 t1b csnk vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsnk_off1 snk_gate1 t1b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsnk_leg1 snk snk_gate1 snk_leg1_mid vss nmos_lvt l=21n nfin=2 $ 2 fins in a stack of two: trim bit 1
+Nsnk_leg1b snk_leg1_mid snk_gate1 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: second device of the stack
+Nsnk_gate2_n snk_gate2 t2 csnk vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsnk_gate2_p snk_gate2 t2b csnk vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsnk_off2 snk_gate2 t2b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsnk_leg2 snk snk_gate2 snk_leg2_mid vss nmos_lvt l=21n nfin=4 $ 4 fins in a stack of two: trim bit 2
+Nsnk_leg2b snk_leg2_mid snk_gate2 vss vss nmos_lvt l=21n nfin=4 $ 4 fins: second device of the stack
+Nsnk_gate3_n snk_gate3 t3 csnk vss nmos_lvt l=21n nfin=1 $ 1 fin: gate switch, carries no dc current
+Nsnk_gate3_p snk_gate3 t3b csnk vdd pmos_lvt l=21n nfin=1 $ 1 fin: gate switch
+Nsnk_off3 snk_gate3 t3b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds the leg off
+Nsnk_leg3 snk snk_gate3 snk_leg3_mid vss nmos_lvt l=21n nfin=8 $ 8 fins in a stack of two: trim bit 3
+Nsnk_leg3b snk_leg3_mid snk_gate3 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: second device of the stack
 
 * steering window, closed while disabled
 Nwinb_pa winb pump vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: nand of pump and en, drives two switch gates
 Nwinb_pb winb en vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
-Nwinb_na winb pump winb_mid vss nmos_slvt l=21n nfin=2 $ 2 fins slvt: an off lvt stack has no operating point at ff_cold
-Nwinb_nb winb_mid en vss vss nmos_slvt l=21n nfin=2 $ 2 fins slvt: as the stack above
-Nwin_pa win_mid pumpb vdd vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt in a stack: nor of pumpb and enb, as fast as the nand; an off lvt stack has no operating point at ff_cold
-Nwin_pb win enb win_mid vdd pmos_slvt l=21n nfin=4 $ 4 fins slvt: as above
+Nwinb_na winb pump winb_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: nand pull-down
+Nwinb_nb winb_mid en vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nwin_pa win_mid pumpb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins in a stack: nor of pumpb and enb, as fast as the nand
+Nwin_pb win enb win_mid vdd pmos_lvt l=21n nfin=4 $ 4 fins: as above
 Nwin_na win pumpb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down
 Nwin_nb win enb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: nor pull-down
 
 * steering into out or the dump
-Nsrc_on out winb src vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: the least charge injected into out at each window edge, 20 to 40 mV of drop at 3 uA
-Nsrc_dump dump win src vdd pmos_slvt l=21n nfin=1 $ 1 fin slvt: as the out switch so that src stays put
-Nsnk_on out win snk vss nmos_slvt l=21n nfin=1 $ 1 fin slvt: an off lvt stack under the mirror has no operating point at ff_cold
-Nsnk_dump dump winb snk vss nmos_slvt l=21n nfin=1 $ 1 fin slvt: as the out switch
+Nsrc_on out winb src vdd pmos_lvt l=21n nfin=1 $ 1 fin: the least charge injected into out at each window edge
+Nsrc_dump dump win src vdd pmos_lvt l=21n nfin=1 $ 1 fin: as the out switch so that src stays put
+Nsnk_on out win snk vss nmos_lvt l=21n nfin=1 $ 1 fin: as the source switch
+Nsnk_dump dump winb snk vss nmos_lvt l=21n nfin=1 $ 1 fin: as the out switch
 
 * dump follower
 * the dump is held at out by two unity-gain amplifiers, nmos and pmos input, so that src and snk do not
 * jump when steered and the off switches see no drain voltage while disabled; each pair starves at one
 * end of the vctrl window and the other then holds the dump
-Nfol_tail fol_tail ib vss vss nmos_lvt l=21n nfin=4 $ 4 fins: 5 uA, above the difference current it must absorb at the middle code
+Nfol_tail fol_tail ib vss vss nmos_lvt l=21n nfin=4 $ 4 fins: 5 uA, far above the 1 uA difference current it must absorb
 Nfol_in fol_ref out fol_tail vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion leaves the tail some headroom
 Nfol_fb dump dump fol_tail vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the input device
 Nfol_ref fol_ref fol_ref vdd vdd pmos_slvt l=21n nfin=8 $ 8 fins slvt: low drop leaves the input device headroom near vdd - 0.15 V
@@ -105,39 +123,40 @@ Nfolp_out dump folp_ref vss vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the dio
 * wire loads
 Cw_enb enb vss {0.15f*wscale}
 Cw_tail_gate tail_gate vss {0.15f*wscale}
-Cw_tail_p tail_p vss {0.15f*wscale}
-Cw_tail_n tail_n vss {0.15f*wscale}
+Cw_tail tail vss {0.15f*wscale}
+Cw_source_p source_p vss {0.15f*wscale}
+Cw_source_n source_n vss {0.15f*wscale}
 Cw_load_p load_p vss {0.15f*wscale}
-Cw_load_n csrc vss {0.15f*wscale}
 Cw_load_p_mid load_p_mid vss {0.15f*wscale}
+Cw_csrc csrc vss {0.15f*wscale}
 Cw_load_n_mid load_n_mid vss {0.15f*wscale}
+Cw_csnk csnk vss {0.15f*wscale}
+Cw_snk_copy_mid snk_copy_mid vss {0.15f*wscale}
+Cw_snk_diode_mid snk_diode_mid vss {0.15f*wscale}
 Cw_t0b t0b vss {0.15f*wscale}
 Cw_t1b t1b vss {0.15f*wscale}
 Cw_t2b t2b vss {0.15f*wscale}
 Cw_t3b t3b vss {0.15f*wscale}
 Cw_src src vss {0.15f*wscale}
 Cw_src_base_mid src_base_mid vss {0.15f*wscale}
-Cw_src_t0_mid src_t0_mid vss {0.15f*wscale}
-Cw_src_t0 src_t0 vss {0.15f*wscale}
-Cw_src_t1_mid src_t1_mid vss {0.15f*wscale}
-Cw_src_t1 src_t1 vss {0.15f*wscale}
-Cw_src_t2_mid src_t2_mid vss {0.15f*wscale}
-Cw_src_t2 src_t2 vss {0.15f*wscale}
-Cw_src_t3_mid src_t3_mid vss {0.15f*wscale}
-Cw_src_t3 src_t3 vss {0.15f*wscale}
-Cw_snk_base_mid snk_base_mid vss {0.15f*wscale}
-Cw_snk_t0_mid snk_t0_mid vss {0.15f*wscale}
-Cw_snk_t0 snk_t0 vss {0.15f*wscale}
-Cw_snk_t1_mid snk_t1_mid vss {0.15f*wscale}
-Cw_snk_t1 snk_t1 vss {0.15f*wscale}
-Cw_snk_t2_mid snk_t2_mid vss {0.15f*wscale}
-Cw_snk_t2 snk_t2 vss {0.15f*wscale}
-Cw_snk_t3_mid snk_t3_mid vss {0.15f*wscale}
-Cw_snk_t3 snk_t3 vss {0.15f*wscale}
-Cw_csnk csnk vss {0.15f*wscale}
-Cw_snk_copy_mid snk_copy_mid vss {0.15f*wscale}
+Cw_src_gate0 src_gate0 vss {0.15f*wscale}
+Cw_src_gate1 src_gate1 vss {0.15f*wscale}
+Cw_src_gate2 src_gate2 vss {0.15f*wscale}
+Cw_src_gate3 src_gate3 vss {0.15f*wscale}
+Cw_src_leg0_mid src_leg0_mid vss {0.15f*wscale}
+Cw_src_leg1_mid src_leg1_mid vss {0.15f*wscale}
+Cw_src_leg2_mid src_leg2_mid vss {0.15f*wscale}
+Cw_src_leg3_mid src_leg3_mid vss {0.15f*wscale}
 Cw_snk snk vss {0.15f*wscale}
-Cw_snk_diode_mid snk_diode_mid vss {0.15f*wscale}
+Cw_snk_base_mid snk_base_mid vss {0.15f*wscale}
+Cw_snk_gate0 snk_gate0 vss {0.15f*wscale}
+Cw_snk_gate1 snk_gate1 vss {0.15f*wscale}
+Cw_snk_gate2 snk_gate2 vss {0.15f*wscale}
+Cw_snk_gate3 snk_gate3 vss {0.15f*wscale}
+Cw_snk_leg0_mid snk_leg0_mid vss {0.15f*wscale}
+Cw_snk_leg1_mid snk_leg1_mid vss {0.15f*wscale}
+Cw_snk_leg2_mid snk_leg2_mid vss {0.15f*wscale}
+Cw_snk_leg3_mid snk_leg3_mid vss {0.15f*wscale}
 Cw_win win vss {0.15f*wscale}
 Cw_winb winb vss {0.15f*wscale}
 Cw_win_mid win_mid vss {0.15f*wscale}

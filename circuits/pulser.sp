@@ -3,8 +3,8 @@
 * gated reference
 Ngate_pa refn ref vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives one inverter
 Ngate_pb refn en vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives one inverter
-Ngate_na refn ref gate_mid vss nmos_slvt l=21n nfin=2 $ 2 fins: drives one inverter, slvt because an off lvt stack has no operating point at ff_cold
-Ngate_nb gate_mid en vss vss nmos_slvt l=21n nfin=2 $ 2 fins: drives one inverter, slvt as the stack above
+Ngate_na refn ref gate_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: drives one inverter
+Ngate_nb gate_mid en vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives one inverter
 Nrefg_p refg refn vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the width chain and the pulse gate
 Nrefg_n refg refn vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 
@@ -23,8 +23,8 @@ Nwidth3_load_p width3_load width3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate
 Nwidth3_load_n width3_load width3 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nsmp_gate_pa smp_n refg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_gate_pb smp_n width3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
-Nsmp_gate_na smp_n refg smp_mid vss nmos_slvt l=21n nfin=2 $ 2 fins: drives the smp inverter, slvt because an off lvt stack has no operating point at ff_cold
-Nsmp_gate_nb smp_mid width3 vss vss nmos_slvt l=21n nfin=2 $ 2 fins: drives the smp inverter, slvt as the stack above
+Nsmp_gate_na smp_n refg smp_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
+Nsmp_gate_nb smp_mid width3 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_drive_p smp smp_n vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: drives the 16 fins of the sampler nmos gates
 Nsmp_drive_n smp smp_n vss vss nmos_lvt l=21n nfin=6 $ 6 fins: fast fall sets the sampling instant
 Nsmpb_drive_p smpb smp vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: fast rise turns the sampler pmos off
@@ -77,20 +77,20 @@ Nstart3_n start start2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 * pump window length
 Nwindow1_p window1 start vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow1_n window1 start vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow1_load_p window1_load window1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
-Nwindow1_load_n window1_load window1 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
+Nwindow1_load_p window1_load window1 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: gate load, about 20 ps a stage at tt
+Nwindow1_load_n window1_load window1 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: as the pull-up
 Nwindow2_p window2 window1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow2_n window2 window1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow2_load_p window2_load window2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
-Nwindow2_load_n window2_load window2 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
+Nwindow2_load_p window2_load window2 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: gate load, about 20 ps a stage at tt
+Nwindow2_load_n window2_load window2 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: as the pull-up
 Nwindow3_p window3 window2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow3_n window3 window2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow3_load_p window3_load window3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
-Nwindow3_load_n window3_load window3 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
+Nwindow3_load_p window3_load window3 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: gate load, about 20 ps a stage at tt
+Nwindow3_load_n window3_load window3 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: as the pull-up
 Npump_gate_pa pump_n start vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
 Npump_gate_pb pump_n window3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
-Npump_gate_na pump_n start pump_mid vss nmos_slvt l=21n nfin=2 $ 2 fins: drives the pump inverter, slvt because an off lvt stack has no operating point at ff_cold
-Npump_gate_nb pump_mid window3 vss vss nmos_slvt l=21n nfin=2 $ 2 fins: drives the pump inverter, slvt as the stack above
+Npump_gate_na pump_n start pump_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
+Npump_gate_nb pump_mid window3 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
 Npump_drive_p pump pump_n vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the gmpump switch gates and the lockdet
 Npump_drive_n pump pump_n vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the pull-up
 Npumpb_drive_p pumpb pump vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the gmpump switch gates and the lockdet clock

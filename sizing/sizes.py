@@ -14,6 +14,9 @@ VDD = 0.70
 HEADROOM = 0.15
 F_TOP = 7.5e9
 F_LOCK_MAX = 5.0e9
+TAP_SLOPE = 0.030
+TAP_LOAD = 2.0 + 0.15 + 2.5
+PUMP_GM = 4.5
 STAGES = 4
 FABRIC_LOAD_FF = 150.0
 AGREE = (0.67, 1.5)
@@ -191,12 +194,12 @@ def table_rules(report, tables):
                     f" 5 GHz) -> {switch.ron('nmos_lvt', 1, 0.0):.2f} kohm a fin -> {fins:.1f} fins")
 
     # tap buffer
-    slew = 0.35 * 2 * math.pi * F_LOCK_MAX / 1e9
-    edge = 0.6 * VDD / slew * 1e3
-    load = 2.0 + 0.15
-    fins = fins_for_edge(inverter, "lvt", 2 * load, edge)
-    report.line(f"  tapbuf output: dv/dphi 0.35 V/rad at 5 GHz -> {slew:.1f} V/ns -> 20-80 % edge {edge:.0f} ps"
-                f" into {load:g} fF (tap net and wire) -> {fins:.2f} fins as a stack of two")
+    slew = TAP_SLOPE / 2
+    edge = 0.6 * VDD / slew
+    load = TAP_LOAD
+    fins = fins_for_edge(inverter, "lvt", load, edge)
+    report.line(f"  tapbuf output: {TAP_SLOPE * 1e3:g} mV/ps of hp - hn -> {slew:.3f} V/ps a side -> 20-80 % edge"
+                f" {edge:.0f} ps into {load:g} fF (tap net, wire and hold capacitor) -> {fins:.2f} fins")
 
     # sampler
     period = 1e12 / F_LOCK_MAX
@@ -406,17 +409,19 @@ def drawn_rules(report, tables, blocks, directory=CIRCUITS):
     def parts(block):
         return Parts(report, blocks, passives, block)
 
-    found = parts("gmpump").get("gmpump Gm", "Npair_p", "Nbias_diode", "Ntail_p", "Rdegen")
+    found = parts("gmpump").get("gmpump Gm", "Npair_p", "Nbias_diode", "Ntail", "Rdegen_p", "Nload_p", "Nsrc_base")
     if found:
-        pair, diode, tail, degeneration = found
-        current = 10.0 * tail.nfin / diode.nfin
+        pair, diode, tail, degeneration, reference, base = found
+        current = 10.0 * tail.nfin / diode.nfin / 2
         gm_id = tables[pair.model].gm_id(current / pair.nfin, pair.nfin)
         gm_pair = gm_id * current
-        effective = 1 / (1 / gm_pair + degeneration.value / 2 * 1e-6)
+        half = 1 / (1 / gm_pair + degeneration.value * 1e-6)
+        ratio = (base.nfin + 8) / reference.nfin
+        effective = ratio * half
         report.line(f"  gmpump pair: {current:g} uA a side on {pair.nfin} fins {pair.model} -> gm/ID {gm_id:.1f},"
-                    f" gm {gm_pair:.0f} uS, with Rdegen {degeneration.value / 1e3:g} kohm -> Gm {effective:.1f} uS"
-                    f" at the middle trim code")
-        report.compare("gmpump Gm at trim 1000", effective, 10.0, "uS", kind="from the table at the drawn sizes",
+                    f" gm {gm_pair:.0f} uS, with {degeneration.value / 1e3:g} kohm a source -> {half:.1f} uS,"
+                    f" legs {base.nfin + 8} of {reference.nfin} units -> Gm {effective:.2f} uS at the middle trim code")
+        report.compare("gmpump Gm at trim 1000", effective, PUMP_GM, "uS", kind="from the table at the drawn sizes",
                        reference="wanted")
 
     found = parts("bias").get("bias core current", "Nm1a", "Nm2a", "Rgm")
@@ -479,20 +484,16 @@ def drawn_rules(report, tables, blocks, directory=CIRCUITS):
             wanted = switch.ron(device.model, 1, 0.0) * cap / budget
             report.compare(f"ringstage band switch {index} ({cap:g} fF)", device.nfin, wanted, "fins")
 
-    found = parts("tapbuf").get("tapbuf edge", "Nsecond_down_p")
+    found = parts("tapbuf").get("tapbuf edge", "Nsecond_up_p")
     if found:
         device = found[0]
-        load = 2.0 + 0.15
         fins = device.nfin / device.stack
-        edge = scaled(inverter, "tfall_ps", "lvt", 1.0, load / fins)
-        slope = 0.6 * VDD / edge * 1e3 / (2 * math.pi * F_LOCK_MAX / 1e9)
-        report.line(f"  tapbuf: {device.nfin}-fin stack of {device.stack} read as {fins:g} fin into {load:.2f} fF"
-                    f" -> 20-80 % edge {edge:.0f} ps -> {slope:.2f} V/rad at 5 GHz")
-        report.compare("tapbuf dv/dphi", slope, 0.35, "V/rad", "the stack read as half a fin makes the edge slow"
-                       " by up to a third", kind="from the table at the drawn sizes", reference="wanted")
-        claimed = re.search(r"(\d+(?:\.\d+)?) V/rad", " ".join(d.reason for d in blocks["tapbuf"]))
-        if claimed:
-            report.compare("tapbuf dv/dphi", float(claimed.group(1)), slope, "V/rad", kind="in its reason")
+        edge = scaled(inverter, "tfall_ps", "lvt", 1.0, TAP_LOAD / fins)
+        slope = 2 * 0.6 * VDD / edge
+        report.line(f"  tapbuf: {device.nfin}-fin pull-up into {TAP_LOAD:.2f} fF -> 20-80 % edge {edge:.0f} ps"
+                    f" -> {slope * 1e3:.0f} mV/ps of hp - hn")
+        report.compare("tapbuf slope", slope * 1e3, TAP_SLOPE * 1e3, "mV/ps", rule="least",
+                       kind="from the table at the drawn sizes", reference="wanted")
 
     found = parts("outbuf").get("outbuf driver", "Ndrive_down")
     if found:
