@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes plots model-plots wire-loads datasheet clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes front-check plots model-plots wire-loads datasheet clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -58,6 +58,11 @@ sizing: setup
 
 sizes: setup
 	$(PY) sizing/sizes.py
+
+# detector front end driven from the transistor ring, at CORNER (commas for several); the kit cells come
+# from the netlists of an earlier signoff run, such as make sspd
+front-check: setup
+	$(PY) sizing/front/check.py --corner $(CORNER)
 
 # tuning tables and curves at every corner, lock transient at tt, from fresh bench runs
 LOOP_RUN := build/signoff/jasfab.sim.loop/spec/loop/tt
