@@ -36,7 +36,7 @@ Ports
      - sampler tap (tap1_p, tap1_n)
    * - sampler
      - hp, hn
-     - held voltages, to gmpump and lockdet
+     - held voltages, to gmpump
    * - gmpump
      - en
      - en_sspd, low parks both steering pairs on the dump
@@ -49,20 +49,37 @@ Ports
    * - gmpump
      - out
      - filter input (lpf_out)
+   * - gmpump
+     - csrc, csnk
+     - gates of the untrimmed source reference (pmos) and sink reference (nmos), to lockdet
+   * - lockdet
+     - csrc, csnk
+     - the pump's reference gates, copied into the comparison
    * - lockdet
      - clk, ib, inwin
-     - pumpb, 10 uA from the bias (ib_det), high when the held voltage was inside the window
+     - pumpb, 10 uA from the bias (ib_det), high when the pump's legs were within the window
+
+Tap buffer
+----------
+
+The sampler's tap buffer (tapbuf) is a 2-fin inverter pair, the same ring load as tapfull, driving
+4-fin pull-ups and 6-fin pull-downs into the 2 fF tap net and the sampler. The edge is steep so that
+every offset in volts becomes few picoseconds. The wider pull-down balances the slower fall of the
+2-fin first stage, so that tap1_p and tap1_n cross near vdd/2 under the sampler's load. A strong
+driver also restores the tap within a few picoseconds after the hold capacitors are connected, so
+the sampler keeps almost nothing of the previous held voltage. The dummy tap buffer on stage 4 is
+the same cell.
 
 Pulser
 ------
 
 The gated reference starts a chain of three loaded inverters that sets the sampling pulse width
-(about 107 ps at tt). Eight more loaded stages delay the pump window, so that it opens about
-0.3 ns after the sampling instant. The delay is needed because the degenerated pair and its
-mirrors still carry the tracked waveform for about 0.1 ns after the hold. With the window right
-after the hold, the zero of the characteristic moved to about +30 ps. Three loaded stages set the
-window length to about 105 ps at tt (a duty D of 0.026 of the reference period). Every stage is a
-1-fin inverter loaded by the gates of a 16-fin inverter, about 36 ps at tt.
+(about 103 ps at tt). Eight more loaded stages delay the pump window, so that it opens about
+0.3 ns after the sampling instant, because the pump's mirrors still carry the tracked waveform for
+about 0.1 ns after the hold. Three stages loaded by 8-fin gates set the window length, about 58 ps
+at tt (a duty D of 0.0144 of the reference period), 75 ps at ss_hot and 46 ps at ff_cold. Each
+delay stage is a 1-fin inverter loaded by the gates of a 16-fin inverter, about 36 ps at tt. The
+NAND pull-down stacks are lvt.
 
 Sampler
 -------
@@ -74,28 +91,166 @@ device types are equal so that their charge injection cancels.
 Transconductor pump
 -------------------
 
-The input pair is 8-fin slvt with 5 uA tails and a 250 kohm degeneration resistor, which tracks R1
-through rspread. Each half drives a diode-connected PMOS stack of 36 fins. The source legs mirror
-the hn half, and the sink legs mirror the hp half through an NMOS mirror. Each leg group is a fixed
-5-fin leg and four binary legs of 1, 2, 4 and 8 fins switched by the trim bits, so the gain at code
-c is (5 + c) / 13 of the middle code (c = 8) by design. Every mirror device is two devices in
-series for output resistance across the vctrl window. The PMOS mirror is slvt throughout, because
-an off stack of three lvt PMOS devices has no operating point at ff_cold.
+The input pair is 8-fin slvt with one 5 uA tail. The degeneration is split into two 31 kohm
+resistors, one from each source to the tail node, so that the tail's mismatch is common mode. The
+resistors carry the dc current, which leaves the tail about 0.1 V at 0.34 V of input. Each half
+drives a diode-connected PMOS stack of 72 fins. The hn half is the source reference (csrc). The hp
+half is copied whole into a 72-fin NMOS diode, the sink reference (csnk). Neither reference is
+trimmed, and every output leg is a copy of one of them. Each leg group is a fixed 5-fin leg and four
+binary legs of 1, 2, 4 and 8 fins, so the gain at code c is (5 + c) / 13 of the middle code (c = 8)
+by design. A trim leg is switched at its gate, to its reference through a transmission gate or to
+its rail, so no switch sits in the leg's current path. References and legs are stacks of two lvt
+devices at about 35 nA a fin.
+
+The gain in ring timing is set by the window duty D and the mirror ratio (13 of 72 at the middle
+code), never by a slower edge or a larger degeneration, because both would multiply every offset in
+picoseconds. The mismatch of each current group, referred to the input, is its current's relative
+error times the pair's full-scale input, so the references are larger than the legs they serve.
+With 15 mV over the root of the fin count, a weak-inversion gm/ID near 28 and 100 mV of input for a
+side's whole current, the two leg groups give about 12 mV of input-referred sigma, the four
+references 7 mV and the pair 7.5 mV, about 15.5 mV in all. The check decks find 19.5 mV over the
+30 seeds at tt.
+The tail current sets how fast the references recover from the tracked waveform before the window
+opens. At 2.5 uA the part of the pump's charge that a .dc cannot show moved the lock point far
+enough from the .dc zero that lockdet missed its row, so the tail is 5 uA.
 
 The window gate is a NAND of pump and en (winb) and a NOR of pumpb and enb (win). While en is low
-both steering pairs stay on the dump, whatever the pulser does, and the tails are turned off. The
+both steering pairs stay on the dump, whatever the pulser does, and the tail is turned off. The
 dump is held at out by two unity-gain amplifiers in parallel, one with an NMOS and one with a PMOS
 input pair. Each pair starves at one end of the vctrl window, and the other one then holds the
 dump. The follower keeps the src and snk nodes where they will be when steered, so little charge
 reaches out at each window edge. It also keeps the off switches at zero drain voltage while the
 pump is disabled. The steering switches are single fins to cut the charge they inject.
 
+The references are diodes, so their drain voltage does not follow out. With stacks of two and
+35 nA a fin, the zero-input current still moves by less than the seedless budget over the vctrl
+window (see the check decks below).
+
 Lock detector
 -------------
 
-lockdet has the same degenerated core as gmpump. Two comparison nodes set the high and low
-thresholds with 3-fin sinks (3.75 uA), a NOR gives the window, and a kit flip-flop clocked by pumpb
-latches it. inwin is forced low while en is low.
+lockdet compares copies of the pump's own legs, so its window is centred where the loop holds the
+pump, whatever the pump's offset. Node high carries a copy of the source legs (from csrc) against a
+copy of the sink legs (from csnk) and a threshold sink. Node low carries the sink copy against the
+source copy and a threshold source. Inside the window high is low and low is high. An inverter on
+low and a NOR give the window node, a kit flip-flop clocked by pumpb latches it, and inwin is forced
+low while en is low.
+
+Each copy is twice the pump's base leg, and each threshold is two base legs at balance, so a window
+edge lies where one side of the pair carries three quarters of the tail. Larger copies cut the
+edges' mismatch further but load csrc and csnk, which slows the pump's references (see Lock
+detector in lock: repair attempts). The thresholds come from a replica of half the pump's tail (a
+2.5 uA stack of four from the bias input) through a replica of one pump reference, so they follow
+the pump's currents over the corners. The bias diode and the replica tail are stacks of four, so
+the threshold's own mismatch stays below that of the copies.
+
+The comparison nodes carry about 0.35 uA, so after a step of the held voltage they take up to a
+few nanoseconds to settle, and inwin follows a change of the phase error one reference cycle late.
+
+Front-end check decks
+---------------------
+
+``make front-check CORNER=tt`` (sizing/front/check.py) runs the front end from the transistor ring,
+at the band and vctrl where the ring runs at 5.0 GHz (band 4 and 0.313 V at tt, band 1 and 0.307 V
+at ss_hot, band 10 and 0.326 V at ff_cold). The four tap buffers carry their stated 2 fF loads as in
+the top, the pulser takes the reference from a kit inverter fed by a 250 MHz source, the bias cell
+feeds the pump and lockdet, and out is held by a voltage source through which the current is read.
+The reference delay is moved by a secant search until the sample lands on the rising tap crossing,
+and two runs 1 ps to either side give the slope and Kd. Two runs with the hold capacitors started at
+opposite rails give the memory. The pump and lockdet are then run by .dc with the window held open,
+the bias stood in for by a pmos mirror, over 30 mismatch seeds drawn as in the offset bench, with
+the pump's input swept about the tap's crossing common mode. Each deck holds one pump and each sweep
+starts at zero input, because ff_cold finds no operating point with three pumps in one deck or from
+a sweep end. lockdet is run without its flip-flop, which finds no operating point in a .dc. The
+leakage and idle current are the .dc currents into out with the window closed and with en low. The
+seedless error is the zero-input current over Gm and the slope. The margin is the nearer window edge
+over the standard deviation of the edges over lockdet's own 30 seeds, with the pump seedless. The
+kit cells come from the netlists of an earlier signoff run.
+
+The figures below come from ``make front-check`` at each corner on the landed design. The tt
+column was run with all three pumps of the end sweeps in one deck, before the decks were split for
+ff_cold. Kd is from the transient at out = vdd/2, in ring timing.
+
+.. list-table:: Front-end check decks, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Slope of hp - hn (mV/ps of ring timing)
+     - 47.5
+     - 32.2
+     - 61.8
+   * - Tap crossing from vdd/2 (mV)
+     - -1
+     - -40
+     - +50
+   * - Sampler memory, hp and hn
+     - 0.0002, 0.0019
+     - 0.0014, 0.0131
+     - -0.0004, 0.0010
+   * - Kd at code 8, out at vdd/2 (nA/ps)
+     - 3.41
+     - 2.36
+     - 4.57
+   * - Pump window (ps) and duty D
+     - 58.6, 0.0146
+     - 76.4, 0.0191
+     - 46.9, 0.0117
+   * - Gm at code 8 (uS of hp - hn)
+     - 4.54
+     - 3.57
+     - 5.91
+   * - Trim, codes 0 and 15 over code 8
+     - 0.386, 1.534
+     - 0.386, 1.533
+     - 0.386, 1.534
+   * - Seedless error at 0.15 V and vdd - 0.15 V (ps)
+     - -0.02, -0.58
+     - -0.04, -0.96
+     - -0.01, -0.45
+   * - Pump offset over 30 seeds, sigma and largest (mV)
+     - 19.5, 43.7
+     - 17.1, 39.2
+     - no operating point
+   * - Lockdet window about the pump's zero (mV)
+     - -132 to +114
+     - -181 to +149
+     - no operating point
+   * - The same in ring timing (ps)
+     - -2.78 to +2.41
+     - -5.62 to +4.61
+     - no operating point
+   * - Edge mismatch over 30 seeds (mV) and margin (sigma)
+     - 33.4, 3.42
+     - 35.8, 4.15
+     - no operating point
+   * - Leakage, window closed, and idle current (nA)
+     - 0.0025, 0.0025
+     - 0.0046, 0.0107
+     - no operating point
+   * - Power of both tap buffers (uW)
+     - 31.8
+     - 28.3
+     - 36.6
+   * - Power of gmpump and lockdet (uW)
+     - 29.4
+     - 24.3
+     - 26.5
+   * - CPU (s)
+     - 408
+     - 304
+     - 289
+
+At ff_cold the .dc of one pump seed (seed 5) and of lockdet find no operating point even with one
+pump a deck, so the pump's offset and the lock detector's figures are not measured there. The
+leakage and idle decks at ff_cold have not been reached either, because they run after the seeds.
+
+Kd at tt is 3.41 nA/ps, within 20 % of the 3.0 nA/ps the loop was sized for, and it is 2.36 and
+4.57 nA/ps at ss_hot and ff_cold before the trim defaults are refitted. The lock detector's margin
+at tt is 3.4 sigma, short of the 3.5 sigma aimed for. The tap crosses 40 mV under vdd/2 at ss_hot
+and 50 mV over it at ff_cold.
 
 Detector bench
 --------------

@@ -119,8 +119,86 @@ with this lockdet alone in an otherwise unchanged path. Not landed, and the circ
 the attempt is kept in the branch's history. The offset bench was not run at ss_hot or ff_cold
 with it.
 
+Attempt 4: copies of the pump's legs
+------------------------------------
+
+lockdet no longer takes hp and hn. It compares a copy of the pump's base source leg (from csrc)
+with a copy of its base sink leg (from csnk), against threshold currents of one base leg at balance,
+so its window is centred where the loop holds the pump. This ran with the pump's fourth attempt at
+its first size (2.5 uA tail, 36-fin references). The thresholds came from a 1-fin replica of half
+the pump's tail through a replica of one pump reference.
+
+.. list-table:: Attempts 4 to 7, offset bench, schematic, tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 4
+     - Attempt 5
+     - Attempt 6 (kept)
+     - Attempt 7
+   * - Seeds with inwin high at their lock point
+     - 24
+     - 22
+     - 25
+     - 30
+     - 29
+   * - The same with wscale 2
+     - 24
+     - not run
+     - not run
+     - 28
+     - not run
+   * - Worst static phase error (ps)
+     - 21.86
+     - 7.16
+     - 7.40
+     - 6.75
+     - 7.12
+
+A .dc of lockdet alone over the 30 seeds showed why. The 1-fin replica tail (15 mV of delvtrand
+at a gm/ID near 25) moved the thresholds by about a third, and one seed's window stayed open on the
+late-ring side up to the end of the sweep. Most seeds with inwin low were at the low end of the
+vctrl window, where the window correction (4.97 nA over Kd, about 1.6 ps or 74 mV of hp - hn) moves
+the lock point away from the .dc zero that the copies see.
+
+Attempt 5: larger threshold chain and copies of two base legs
+-------------------------------------------------------------
+
+The bias diode and the replica tail became stacks of four (8 and 2 fins), the replica reference 72
+fins, the copies twice the base leg (10-fin stacks of two) and the thresholds two base legs. In the
+same .dc the window reached -128 and +112 mV of hp - hn about the pump's zero at tt, and lockdet's
+own 30 seeds moved each edge by 32 mV (one sigma), a margin of 3.5 to 4 sigma. The row still
+missed, with four of the five seeds at the low end.
+
+Attempt 6: faster pump mirrors
+------------------------------
+
+The pump's fourth attempt at its second size (5 uA tail, 31 kohm a source, 72-fin references),
+with the lockdet of attempt 5, whose replica then stands for one pump reference at half the tail.
+The mirrors settle twice as fast after the tracked waveform, the window correction at the low end
+fell from 4.97 to 4.20 nA, and the row was met at tt. With wscale 2 two seeds (5 and 18, low end)
+held inwin low.
+
+The front-end check decks put this lockdet's nearer window edge 114 mV of hp - hn (2.4 ps) from the
+pump's zero at tt, with the edges moving 33 mV over lockdet's own 30 seeds, a margin of 3.4 sigma.
+
+Attempt 7: copies of three base legs
+------------------------------------
+
+The copies and thresholds went to three base legs (15-fin stacks of two), everything else as in
+attempt 6. The check decks gave the same window and 28 mV of edge mismatch, a margin of 4.1 sigma,
+but the larger copies load csrc and csnk, Kd at the low end fell from 3.45 to 2.91 nA/ps, the
+window correction there rose from 4.20 to 4.56 nA, and the offset bench found 29 of 30 (seed 21 at
+the low end). Not kept, and the circuit went back to attempt 6.
+
+Runs: ``signoff sim -j 1 signoff/jasfab.toml offset --corner tt`` for each attempt, with the
+bench's memory check widened as described in the static phase error's attempt 4. The .dc of
+lockdet alone was run by the front-end check decks (``make front-check``).
+
 Result
 ------
 
-No attempt was landed, so the row stands at 24 of 30 at tt, 26 at ss_hot and 23 at ff_cold. The
-third attempt met the row at tt, also with wscale 2, with the pump's stacked tails beside it.
+Attempt 6 was landed. The offset bench finds 30 of 30 at tt and at ss_hot, and 28 and 30 with
+wscale 2. At ff_cold the bench stops before its lock detector figures (see the static phase
+error's result), so the row is not measured there.

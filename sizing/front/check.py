@@ -266,6 +266,10 @@ def dc_lines(run, text_name, cm, code=MIDDLE_CODE, outs=None, lockdet=None, swee
                   f"Rhp_{k} hp_{k} hp 10k", f"Rhn_{k} hn_{k} hn 10k",
                   f"xgmpump_{k} vdd 0 hp_{k} hn_{k} pump pumpb en ib_{k} t0 t1 t2 t3 out_{k} csrc_{k} csnk_{k} gmpump",
                   f"Vout_{k} out_{k} 0 {out:.4f}"]
+    if not enable:
+        # the disabled pump's references float near the rails, and ff_cold needs them placed
+        lines += [f".nodeset v(csrc_{k})={{vdd}} v(csnk_{k})=0 v(xgmpump_{k}.load_p)={{vdd}} v(xgmpump_{k}.tail)=0"
+                  for k in range(len(outs))]
     probes = [f"i(vout_{k})" for k in range(len(outs))]
     if lockdet:
         lines += ["Nbias_det ib_det bias_gate vdd vdd pmos_lvt l=21n nfin=4",
@@ -329,8 +333,8 @@ def gm_at_zero(sweep, current):
     return -(current[k + 1] - current[k - 1]) / (sweep[k + 1] - sweep[k - 1])
 
 
-def pump_figures(run, cm, slope):
-    figures = {}
+def pump_figures(run, cm, slope, figures):
+    """Pump figures into figures as they are measured, so a later failure keeps the earlier ones."""
     sweep, values = dc_ends(run, "pump_code8", cm=cm)
     gm = gm_at_zero(sweep, values[1])
     figures["gm_code8_us"] = gm * 1e6
@@ -342,12 +346,6 @@ def pump_figures(run, cm, slope):
     for end, index in (("low", 0), ("high", 2)):
         figures[f"zero_input_{end}_na"] = values[index][k] * 1e9
         figures[f"seedless_error_{end}_ps"] = values[index][k] / gm / (slope * 1e-3)
-
-    # window closed, then pump disabled
-    for label, switches in (("leak", {"window": 0}), ("idle", {"window": 0, "enable": 0})):
-        closed_sweep, closed = dc_ends(run, f"pump_{label}", cm=cm, sweep=(0.0, 0.004, 0.002), **switches)
-        middle = int(np.argmin(abs(closed_sweep)))
-        figures[f"{label}_max_na"] = max(abs(closed[index][middle]) for index in (0, 2)) * 1e9
 
     # 30 seeds of the pump alone
     text = (run.folder / "cells.spice").read_text()
@@ -364,6 +362,12 @@ def pump_figures(run, cm, slope):
     offsets = np.array(offsets) * 1e3
     figures["pump_offset_sigma_mv"] = float(offsets.std(axis=0).max())
     figures["pump_offset_max_mv"] = float(abs(offsets).max())
+
+    # window closed, then pump disabled
+    for label, switches in (("leak", {"window": 0}), ("idle", {"window": 0, "enable": 0})):
+        closed_sweep, closed = dc_ends(run, f"pump_{label}", cm=cm, sweep=(0.0, 0.004, 0.002), **switches)
+        middle = int(np.argmin(abs(closed_sweep)))
+        figures[f"{label}_max_na"] = max(abs(closed[index][middle]) for index in (0, 2)) * 1e9
     return figures
 
 
@@ -435,14 +439,20 @@ def main():
         figures = {}
         try:
             figures.update(front_figures(run))
-            report(run, figures)
-            cm, slope = figures["crossing_cm_v"], figures["slope_mv_per_ps"]
-            figures.update(pump_figures(run, cm, slope))
-            report(run, figures)
-            figures.update(lockdet_figures(run, cm, slope))
         except CheckError as exc:
             print(f"{name}: {exc}", file=sys.stderr)
             failed = True
+            continue
+        report(run, figures)
+        cm, slope = figures["crossing_cm_v"], figures["slope_mv_per_ps"]
+        for stage in (lambda: pump_figures(run, cm, slope, figures),
+                      lambda: figures.update(lockdet_figures(run, cm, slope))):
+            try:
+                stage()
+            except CheckError as exc:
+                print(f"{name}: {exc}", file=sys.stderr)
+                failed = True
+            report(run, figures)
         figures["cpu_s"] = run.cpu
         print(f"[{name}]\n" + report(run, figures))
     return 1 if failed else 0
