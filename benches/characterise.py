@@ -21,13 +21,14 @@ VCTRL_MARGIN = 0.15
 FINE_POINTS = 7
 COARSE_POINTS = 3
 DETECTOR_FREQUENCIES = (2.5e9, 5.0e9)
-# requested errors: the tails as fractions of the ring period, and two probes near zero error
-# that bracket the balance point, which lies a few ps on the early side
+# requested errors: the tails as fractions of the ring period, and probes near zero error that
+# bracket the balance point, which the sampler moves by up to 15 ps from the unloaded crossing
 TAIL_FRACTIONS = (-0.38, -0.2, -0.08, 0.08, 0.2, 0.38)
-BALANCE_PROBES = (0.0, 6e-12)
+BALANCE_PROBES = (0.0, 12e-12)
 DENSE_SPAN = 10e-12
 DENSE_STEP = 2e-12
 FILL_PASSES = 2
+LOCK_N = {2.5e9: 10, 5.0e9: 20}
 TREF = 1 / search.F_REF
 EDGE = 20e-12
 DZ_ACQ = "00"
@@ -257,93 +258,63 @@ def vctrl_capacitance(env, band=16):
 
 # detector
 
-def detector_tables(env, vmid):
+def detector_tables(env, rows):
     from model import transient
     tables = {}
     for frequency in DETECTOR_FREQUENCIES:
-        errors, currents = detector_points(env, frequency, vmid)
+        band, vctrl = lock_point(rows, env.vmid, frequency, env.window)
+        code = loop.trim_code(band)
+        errors, currents = detector_points(env, frequency, vctrl, code=code, band=band)
         tables[frequency] = (errors, currents)
         characteristic = transient.Characteristic(errors, currents, 1 / frequency)
-        print(f"detector at {frequency / 1e9:g} GHz: {errors.size} points, balance "
-              f"{characteristic.balance() * 1e12:.2f} ps, Kd {characteristic.slope() * 1e-3:.3f} "
-              f"nA/ps", file=sys.stderr)
+        print(f"detector at {frequency / 1e9:g} GHz: band {band}, code {code}, {errors.size} "
+              f"points, balance {characteristic.balance() * 1e12:.2f} ps, Kd "
+              f"{characteristic.slope() * 1e-3:.3f} nA/ps", file=sys.stderr)
     return tables
 
 
-def detector_points(env, frequency, vmid, code=loop.MIDDLE_CODE, prefix="model"):
-    """Measured (error, current) points of the detector at one ring frequency and trim code.
+def lock_point(rows, vmid, frequency, window):
+    """Band that the search keeps for the target on the tuning table, and its vctrl there."""
+    from types import SimpleNamespace
 
-    The points lie DENSE_STEP apart within DENSE_SPAN of the balance point,
-    where Kd is taken and the lock settles, and sparsely over the tails out
-    to 0.38 of a period. They are taken as measured rather than interpolated
-    onto requested errors, because at ss_hot the sampler's kick moves the tap
-    crossing by tens of ps against the requested delay, so the dense points
-    are placed from the measured map of requested to measured error. Each
-    run ends once its charge is read, at the time the locate check run gives.
+    from model import startup
+    corner = SimpleNamespace(tuning=Tuning(rows), vmid=vmid)
+    for band in startup.chosen_bands(corner, LOCK_N[frequency]):
+        vctrl = corner.tuning.vctrl_for(band, frequency)
+        if vctrl is not None and window[0] <= vctrl <= window[1]:
+            return band, float(vctrl)
+    raise ValueError(f"no band that the search keeps reaches {frequency / 1e9:g} GHz in the window")
+
+
+def detector_points(env, frequency, vctrl, code=loop.MIDDLE_CODE, prefix="model", band=None):
+    """Measured (error, current) points of the detector at a lock point and trim code.
+
+    The ring runs in band (or the band nearest the target at vctrl) at the
+    vctrl where it reaches the target in the detector's deck, and out is held
+    there. The points lie DENSE_STEP apart within DENSE_SPAN of the balance
+    point, where Kd is taken and the lock settles, and sparsely over the
+    tails out to 0.38 of a period, each from the steady held voltage. They
+    are taken as measured, and the dense points are placed from the measured
+    map of requested to measured error, because the sampler moves the tap
+    crossing. Each run ends once its charge is read.
     """
+    import front
     import sspd
-    for name in ("locate_window", "settings", "run_decks", "read_run", "charge_point"):
+    for name in ("drive", "hold_offsets", "sweep", "charge_point"):
         needed(sspd, name)
     setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
+    point = front.lock_point(setup, frequency, f"{prefix}_ring", band=band, vctrl=vctrl)
+    drive = sspd.drive(setup, f"{prefix}_drive", frequency, point.vctrl, code, point)
+    memory, _ = sspd.hold_offsets(setup, f"{prefix}_memory", drive)
     period = 1 / frequency
-    base, stop = sspd.locate_window(setup, f"{prefix}_locate", period)
-
-    def measure(name, requested):
-        points = [sspd.settings(env.vdd, tvco=period, toff=base - offset, vout=vmid, code=code,
-                                stop=stop) for offset in requested]
-        decks = {f"{name}_a": points[0::2], f"{name}_b": points[1::2]}
-        decks = {deck: runs for deck, runs in decks.items() if runs}
-        sspd.run_decks(setup, decks)
-        rows = [sspd.charge_point(sspd.read_run(setup, deck, index), env.vdd)
-                for deck, runs in decks.items() for index in range(len(runs))]
-        order = list(requested[0::2]) + list(requested[1::2])
-        return (order, [row["error_ps"] * 1e-12 for row in rows],
-                [row["current_na"] * 1e-9 for row in rows])
-
-    requested, errors, currents = measure(
-        f"{prefix}_char", [fraction * period for fraction in TAIL_FRACTIONS] + list(BALANCE_PROBES))
-    for index in range(FILL_PASSES):
-        targets = dense_targets(errors, currents)
-        if not targets:
-            break
-        more = measure(f"{prefix}_fill{index}", placements(requested, errors, targets))
-        requested, errors, currents = (old + new for old, new in zip((requested, errors,
-                                                                      currents), more))
-    missing = dense_targets(errors, currents, DENSE_STEP)
-    if missing:
-        raise ValueError(f"no detector point within {DENSE_STEP * 1e12:g} ps of "
-                         f"{np.round(np.array(missing) * 1e12, 1)} ps after {FILL_PASSES} passes")
-    return detector_table(errors, currents, period)
-
-
-def balance_point(errors, currents):
-    """Error at which the current falls through zero nearest to zero error."""
-    order = np.argsort(errors)
-    errors, currents = np.asarray(errors)[order], np.asarray(currents)[order]
-    falls = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
-    if falls.size == 0:
-        raise ValueError("the detector current never falls through zero")
-    e0, e1 = errors[falls], errors[falls + 1]
-    i0, i1 = currents[falls], currents[falls + 1]
-    crossings = e0 + (e1 - e0) * i0 / (i0 - i1)
-    return float(crossings[np.argmin(np.abs(crossings))])
-
-
-def dense_targets(errors, currents, tolerance=DENSE_STEP / 2):
-    """Errors of the dense grid about the balance point with no measured point within tolerance."""
-    centre = balance_point(errors, currents)
-    count = int(round(DENSE_SPAN / DENSE_STEP))
-    grid = centre + DENSE_STEP * np.arange(-count, count + 1)
-    measured = np.asarray(errors, dtype=float)
-    return [float(target) for target in grid if np.min(np.abs(measured - target)) > tolerance]
-
-
-def placements(requested, errors, targets):
-    """Requested errors expected to land on the targets, from the measured map."""
-    requested = np.asarray(requested, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    order = np.argsort(errors)
-    return [float(value) for value in np.interp(targets, errors[order], requested[order])]
+    requested = [fraction * period for fraction in TAIL_FRACTIONS] + list(BALANCE_PROBES)
+    rows = sspd.sweep(setup, f"{prefix}_char", drive, requested, memory, drive.stops[0],
+                      lambda data: sspd.charge_point(data, env.vdd, drive.tref),
+                      DENSE_SPAN * 1e12, DENSE_STEP * 1e12, FILL_PASSES)
+    print(f"detector at {frequency / 1e9:g} GHz: band {point.band}, vctrl {point.vctrl:.4f} V, "
+          f"sampler memory {memory:.3f}", file=sys.stderr)
+    return detector_table([row["error_ps"] * 1e-12 for row in rows],
+                          [row["current_na"] * 1e-9 for row in rows], period)
 
 
 def detector_table(errors, currents, period):
@@ -709,7 +680,7 @@ def corner(env, ledger=None):
     ledger = ledger or Ledger()
     vmid = env.vmid
     rows = tuning_rows(env, ledger)
-    detector = ledger.call("sspd detector points", detector_tables, env, vmid)
+    detector = ledger.call("sspd detector points", detector_tables, env, rows)
     ratios = ledger.call("sspd.trim_ratios", trim_ratios, env, vmid)
     delay, duty = ledger.call("pulser timing", pulser_timing, env)
     up, dn, acquisition, hold = helper_loop(env, ledger)

@@ -204,14 +204,14 @@ def secant_vctrl(levels, frequencies, target):
 def lock_point(setup, target, name="front", band=None, vctrl=None):
     """Band and vctrl at which the ring runs at target in the front deck.
 
-    Without a band, the band nearest target at vmid is taken from runs of the
-    end bands and the bands around the predicted one. vctrl then follows by
-    secant from vctrl (or vmid), and the point is accepted within 0.05 % of
+    Without a band, the band nearest target at vctrl (or vmid) is taken from
+    runs of the end bands and the bands around the predicted one. vctrl then
+    follows by secant from there, and the point is accepted within 0.05 % of
     target; it may lie outside the vctrl window, which the caller judges.
     """
     vdd = setup["vdd"]
-    vmid = VMID_FRACTION * vdd
-    start = vmid if vctrl is None else float(vctrl)
+    vmid = VMID_FRACTION * vdd if vctrl is None else float(vctrl)
+    start = vmid
     if band is None:
         fast, slow = ring_points(setup, f"{name}_ends", [LockPoint(0, vmid, 1.6 * target),
                                                           LockPoint(BANDS - 1, vmid, target / 4)])

@@ -1,21 +1,22 @@
-"""Sub-sampling detector bench: pulser, sampler, gmpump and lockdet.
+"""Sub-sampling detector bench: pulser, sampler, gmpump and lockdet, driven from the ring.
 
-The sampler is driven by its tap buffer carrying the 2 fF tap load, and the
-tap buffer by two kit inverters fed by complementary pulse sources with 20 ps
-edges at the ring frequency. The pulser takes the reference from a kit
-inverter. The circuit is benches/sspd/path.sp, and this script sets its
-.param knobs and reads the runs.
+The ring runs at its 5.0 GHz lock point with the tap buffers and loads of
+the top (benches/front.py), the bias cell feeds the pump and lockdet, and
+benches/sspd/path.sp holds the rest of the path. A settling run gives the
+state from which every point starts, so the ring, its taps and the detector
+are in steady state and each sample is the only one of its run. The hold
+capacitors start at the steady held voltage of the point, from the tap at
+the sampling instant and the held offset of two runs at the lock point.
 
 Timing error follows waveforms.phase_errors: the falling edge of smp minus
 the nearest rising zero crossing of v(vp) - v(vn), so a late ring gives a
 negative error. The pump current is the current into out averaged over the
 reference period, positive when gmpump sources. out is held by a voltage
 source that stands in for the filter capacitor and serves as the ammeter.
-Transients start from uic with the first reference edge 1.0 ns in, because
-at ff_cold ngspice finds no operating point for the pulser deck.
 """
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,6 +25,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import front  # noqa: E402
 import ngspice_run  # noqa: E402
 import waveforms as wf  # noqa: E402
 
@@ -33,18 +35,31 @@ REF_DELAY = 1.0e-9
 # a 3 ps step moved the held voltage by 2 mV and the pump current by 0.7 nA against 1 ps, 2 ps
 # by 0.3 mV and 0.1 nA
 STEP = 2e-12
-# short runs reach 1.2 ns past the reference edge, because with doubled wire loads at ss_hot the
-# pump window closes 0.81 ns after it, the charge is read to 0.15 ns later and inwin settles
-# only about 0.3 ns after the window
-SHORT_STOP = REF_DELAY + 1.2e-9
-# a run that only places the sample ends a ring period after it
-LOCATE_AFTER = 0.5e-9
+# with doubled wire loads at ss_hot the pump window closes 0.81 ns after the reference edge, the
+# charge is read to 0.15 ns later and inwin settles only about 0.3 ns after the window
+WINDOW_AFTER = 1.2e-9
 QUIET_BEFORE = 0.4e-9
 SETTLE_AFTER_WINDOW = 0.15e-9
 INWIN_AFTER_WINDOW = 0.3e-9
 STOP_MARGIN = 20e-12
-ERRORS_5G0_PS = (-60, -20, -8, -3, 1, 4, 7, 10, 14, 20, 32, 60)
+# settling run: the bias cell starts and the bank nodes settle before the reference edge, and the
+# run keeps the ring periods before the snapshot and the first pump window after it
+SETTLE_REFERENCE = 1.4e-9
+SNAPSHOT_LEAD = 0.1e-9
+SAMPLE_AFTER = 0.4e-9
+KEEP_PERIODS = 2.5
+BIAS_SETTLE = 3e-9
+# the first reference edge of a point that starts from the snapshot
+EARLIEST = 0.06e-9
+HOLD_PROBE = 0.02
+HELD_AFTER = 30e-12
+TARGET = 5.0e9
+ERRORS_5G0_PS = (-60, -32, -20, -12, -6, 0, 6, 12, 20, 32, 60)
+DENSE_SPAN_PS = 6.0
+DENSE_STEP_PS = 2.0
+FILL_PASSES = 2
 CENTRAL_PS = 5.0
+LOCAL_PS = 3.0
 COMPRESSION = 0.2
 NEAR_PS = 1.0
 MIDDLE_CODE = 8
@@ -52,6 +67,8 @@ GM_SPAN = 0.02
 VCTRL_MARGIN = 0.15
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
          "i(vout)", "i(vdd_front)", "i(vdd_back)", "v(ref)"]
+# nets outside the ring kept from the snapshot in decks whose detector starts from uic
+BIAS_NETS = ("vp", "vn", "ib_gm", "ib_det", "ib_fll", "ib_buf", "vmid", "en_bias")
 
 
 def mean_over(t, v, t0, t1):
@@ -110,12 +127,12 @@ def central_slope(error, current, centre, half_width):
 def linear_range(error, current, centre, slope, compression=COMPRESSION):
     """Half-width of the linear part of the characteristic, the smaller of its two sides.
 
-    On each side of centre the range ends where the current first falls short
-    of the central line slope * (error - centre) by more than the given
-    fraction, interpolated between points. Points within 1 ps of centre are
-    left out, because their current is too small to judge a ratio. A side
-    that never compresses inside the sweep raises, because its range is not
-    known.
+    On each side of centre the range ends where the current first departs
+    from the central line slope * (error - centre) by more than the given
+    fraction, short of it or beyond it, interpolated between points. Points
+    within 1 ps of centre are left out, because their current is too small to
+    judge a ratio. A side that stays linear to the end of the sweep raises,
+    because its range is not known.
     """
     error, current = _sorted_pairs(error, current)
     if slope == 0 or not np.isfinite(slope):
@@ -126,17 +143,17 @@ def linear_range(error, current, centre, slope, compression=COMPRESSION):
         pick = np.flatnonzero(distance >= NEAR_PS)
         pick = pick[np.argsort(distance[pick])]
         line = slope * (error[pick] - centre)
-        ratio = current[pick] / line
-        short = np.flatnonzero(ratio < 1 - compression)
-        if short.size == 0:
-            raise ValueError("the characteristic does not compress inside the sweep")
-        j = short[0]
+        departure = np.abs(current[pick] / line - 1)
+        outside = np.flatnonzero(departure > compression)
+        if outside.size == 0:
+            raise ValueError("the characteristic stays linear to the end of the sweep")
+        j = outside[0]
         if j == 0:
             sides.append(float(distance[pick[0]]))
             continue
         d0, d1 = distance[pick[j - 1]], distance[pick[j]]
-        r0, r1 = ratio[j - 1], ratio[j]
-        sides.append(float(d0 + (1 - compression - r0) * (d1 - d0) / (r1 - r0)))
+        r0, r1 = departure[j - 1], departure[j]
+        sides.append(float(d0 + (compression - r0) * (d1 - d0) / (r1 - r0)))
     return min(sides)
 
 
@@ -193,34 +210,35 @@ def knobs(**values):
     return lines
 
 
-def write_deck(setup, name, body, control):
-    """Deck that includes the corner, the cells and one circuit file of benches/sspd."""
+def write_deck(setup, name, body, control, extra=()):
+    """Deck that includes the corner, the cells, one circuit file of benches/sspd and extra lines."""
     # klu takes a quarter off the transients, and in the pump's .dc its gmin stepping reports a
     # singular matrix
     solver = " klu" if body == "path.sp" else ""
     lines = [f"sspd {name}", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {DECKS / body}", f".option method=trap{solver}", ".control", "set num_threads=1"]
+             f".include {DECKS / body}", *extra, f".option method=trap{solver}", ".control",
+             "set num_threads=1"]
     lines += control + [".endc", ".end"]
     deck = Path(setup["folder"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def run(setup, name, body, control):
+def run(setup, name, body, control, extra=()):
     """Run a deck after deleting its data files, so that no earlier run can be read."""
     folder = Path(setup["folder"])
     for stale in folder.glob(f"{name}_*.txt"):
         stale.unlink()
-    deck = write_deck(setup, name, body, control)
+    deck = write_deck(setup, name, body, control, extra)
     return ngspice_run.run(deck, folder / f"{name}.log")
 
 
-def transient_runs(name, runs, stop_default=SHORT_STOP):
+def transient_runs(name, runs):
     """Control lines for a list of knob settings, one transient and one data file each."""
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for index, values in enumerate(runs):
         values = dict(values)
-        stop = values.pop("stop", stop_default)
+        stop = values.pop("stop")
         lines += knobs(**values) + ["reset", f"tran {STEP} {stop:.4e} 0 {STEP} uic",
                                     f"wrdata {name}_{index}.txt " + " ".join(WAVES)]
     return lines
@@ -256,7 +274,7 @@ def first_cycle(data, vdd):
     return (start, *found)
 
 
-def window_current(data, vdd):
+def window_current(data, vdd, period=TREF):
     """Average current into out over the reference period, from a run that ends after the window.
 
     The charge is integrated from the reference edge to 0.15 ns after the pump
@@ -266,39 +284,72 @@ def window_current(data, vdd):
     t = data["time"]
     start, _, _, _, pump_fall = first_cycle(data, vdd)
     end = pump_fall + SETTLE_AFTER_WINDOW
-    return mean_over(t, data["i(vout)"], start, end) * (end - start) / TREF
+    return mean_over(t, data["i(vout)"], start, end) * (end - start) / period
 
 
 def sweep_stops(data, vdd):
-    """Stop times after the charge is read and after inwin is read, from a run of the same pulser.
+    """Times after the reference edge at which the charge and inwin are read, from one run.
 
-    The margin covers the numerical spread of the window between runs, under 1 ps.
+    The pulser alone sets the window, so the stops hold for every point. The
+    margin covers the numerical spread of the window between runs, under 1 ps.
     """
-    *_, pump_fall = first_cycle(data, vdd)
-    return pump_fall + SETTLE_AFTER_WINDOW + STOP_MARGIN, pump_fall + INWIN_AFTER_WINDOW + STOP_MARGIN
+    start, *_, pump_fall = first_cycle(data, vdd)
+    return (pump_fall - start + SETTLE_AFTER_WINDOW + STOP_MARGIN,
+            pump_fall - start + INWIN_AFTER_WINDOW + STOP_MARGIN)
 
 
-def charge_point(data, vdd):
-    """Timing error and pump current of one point, from a run that may end once the charge is read."""
+def sample_error(data, vdd):
     sample = first_cycle(data, vdd)[2]
-    error = wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]
-    return {"error_ps": error * 1e12, "current_na": window_current(data, vdd) * 1e9}
+    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
 
 
-def measure_point(data, vdd):
+def sampling_instant(data, vdd):
+    """Falling edge of smp after the first reference edge, in a run that may end before the pump window."""
+    t = data["time"]
+    start = reference_edge(data, vdd)
+    before = (t > start - QUIET_BEFORE) & (t < start)
+    if np.any(data["v(smp)"][before] > vdd / 2):
+        raise ValueError("smp is high before the reference edge: start-up not settled")
+    found = []
+    for edge in ("rise", "fall"):
+        edges = wf.crossings(t, data["v(smp)"], vdd / 2, edge)
+        edges = edges[(edges > start) & (edges < start + TREF / 2)]
+        if edges.size != 1:
+            raise ValueError(f"v(smp) has {edges.size} {edge} edges after the reference edge")
+        found.append(float(edges[0]))
+    return found[1]
+
+
+def held_at_sample(data, vdd):
+    """hp and hn just after the sampling instant."""
+    sample = sampling_instant(data, vdd)
+    t = data["time"]
+    if sample + HELD_AFTER > t[-1]:
+        raise ValueError("the run ends before the held voltage is read")
+    return (float(np.interp(sample + HELD_AFTER, t, data["v(hp)"])),
+            float(np.interp(sample + HELD_AFTER, t, data["v(hn)"])))
+
+
+def charge_point(data, vdd, period=TREF):
+    """Timing error and pump current of one point, from a run that may end once the charge is read."""
+    return {"error_ps": sample_error(data, vdd) * 1e12,
+            "current_na": window_current(data, vdd, period) * 1e9}
+
+
+def measure_point(data, vdd, period=TREF):
     """One point of the characteristic from a run that ends after inwin has settled."""
     t = data["time"]
     start, smp_rise, sample, pump_rise, pump_fall = first_cycle(data, vdd)
-    end = pump_fall + SETTLE_AFTER_WINDOW
     if pump_fall + INWIN_AFTER_WINDOW > t[-1]:
         raise ValueError("the run ends before inwin has settled")
     error = wf.phase_errors([sample], t, data["v(vp)"] - data["v(vn)"])[0]
-    held = np.interp(sample + 30e-12, t, data["v(hp)"] - data["v(hn)"])
+    held = np.interp(sample + HELD_AFTER, t, data["v(hp)"] - data["v(hn)"])
     inwin = np.interp(pump_fall + INWIN_AFTER_WINDOW, t, data["v(inwin)"])
     if vdd * 0.2 < inwin < vdd * 0.8:
         raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) at {error * 1e12:.1f} ps")
-    return {"error_ps": error * 1e12, "current_na": window_current(data, vdd) * 1e9,
-            "held_v": held, "inwin": int(inwin > vdd / 2),
+    crossing = np.interp(sample, t, 0.5 * (data["v(vp)"] + data["v(vn)"]))
+    return {"error_ps": error * 1e12, "current_na": window_current(data, vdd, period) * 1e9,
+            "held_v": held, "inwin": int(inwin > vdd / 2), "common_v": crossing,
             "smp_width_ps": (sample - smp_rise) * 1e12,
             "pump_delay_ps": (pump_rise - sample) * 1e12,
             "pump_width_ps": (pump_fall - pump_rise) * 1e12}
@@ -322,34 +373,6 @@ def balance_error_ps(currents_na, kd_na_per_ps):
     if not kd_na_per_ps > 0:
         raise ValueError("Kd must be positive")
     return float(np.max(np.abs(currents)) / kd_na_per_ps)
-
-
-def idle_current(folder, header, netlist, vdd, vctrl_v):
-    """Average current into out (A) with the pump disabled and the pulser running."""
-    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
-    run(setup, "idle", "path.sp", transient_runs("idle", [settings(vdd, en_back=0, vout=vctrl_v)]))
-    return window_current(read_run(setup, "idle", 0), vdd)
-
-
-def zero_input_current(folder, header, netlist, vdd, vctrl_v, frequency_hz=5e9):
-    """Average current into out (A) with both sampler inputs on the same tap waveform.
-
-    The sampling instant is placed where the differential tap crosses zero, so
-    the held common mode is the one of the lock point.
-    """
-    setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
-    tvco = 1.0 / frequency_hz
-    base = locate(setup, "zero_locate", tvco)
-    runs = [settings(vdd, tvco=tvco, toff=base, balanced=1, vout=vctrl_v)]
-    run(setup, "zero", "path.sp", transient_runs("zero", runs))
-    return window_current(read_run(setup, "zero", 0), vdd)
-
-
-def balance_error(folder, header, netlist, vdd, kd_na_per_ps):
-    """Worst equivalent static phase error (ps) of the pump alone at both ends of the vctrl window."""
-    currents = [zero_input_current(folder, header, netlist, vdd, end) * 1e9
-                for end in (VCTRL_MARGIN, vdd - VCTRL_MARGIN)]
-    return balance_error_ps(currents, kd_na_per_ps)
 
 
 # pump and sampler runs
@@ -408,12 +431,24 @@ def read_print(folder, name, column):
     return print_table(path.read_text(), [column])[column]
 
 
-def pump_dc(setup, vctrl_v=None):
+def bias_nodeset(state):
+    """.nodeset lines that start the bias cell in a .dc or .ac deck from a transient snapshot.
+
+    The cell's outputs are left free: with the pump disabled a nodeset on
+    ib_gm put the first Newton step on a singular matrix.
+    """
+    found = {node: value for node, value in state.items() if node.startswith("xbias.")}
+    if not found:
+        raise ValueError("the snapshot holds no node of the bias cell")
+    return front.ic_lines(found, ".nodeset")
+
+
+def pump_dc(setup, vctrl_v=None, nodeset=()):
     folder = Path(setup["folder"])
     outputs = ["leak_on.out", "leak_off.out"] + [f"gm_{code}.out" for code in range(16)]
     for stale in outputs:
         (folder / stale).unlink(missing_ok=True)
-    text = run(setup, "dc", "pump_dc.sp", dc_control(setup["vdd"], vctrl_v))
+    text = run(setup, "dc", "pump_dc.sp", dc_control(setup["vdd"], vctrl_v), nodeset)
     figures = leak_figures(read_print(folder, "leak_on.out", "i(vout)"),
                            read_print(folder, "leak_off.out", "i(vout)"))
     vdiff = np.linspace(-GM_SPAN / 2, GM_SPAN / 2, 5)
@@ -426,10 +461,23 @@ def pump_dc(setup, vctrl_v=None):
     return figures, np.array(gms), text
 
 
-def trim_ratios(folder, header, netlist, vdd, vctrl_v=None):
+def bias_start(setup, name="bias_start"):
+    """.nodeset lines of the bias cell from a transient of the cell alone into its loads."""
+    lines = ["Vdd vdd 0 {vdd}", "Ren_bias en_bias vdd 10k",
+             "xbias vdd 0 en_bias ib_gm ib_fll ib_buf ib_det vmid bias",
+             "Nload_gm ib_gm ib_gm 0 0 nmos_lvt l=21n nfin=8",
+             "Nload_det ib_det ib_det 0 0 nmos_lvt l=21n nfin=8",
+             "Nload_fll ib_fll ib_fll 0 0 nmos_lvt l=21n nfin=8",
+             "Nload_buf ib_buf ib_buf 0 0 nmos_lvt l=21n nfin=2", ".option method=trap"]
+    vectors = front.settle(setup, name, lines, BIAS_SETTLE, 0.1e-9, 10e-12)
+    return bias_nodeset(front.state_at(vectors, BIAS_SETTLE))
+
+
+def trim_ratios(folder, header, netlist, vdd, vctrl_v=None, nodeset=None):
     """Pump gains of the 16 trim codes relative to the middle code, from .dc sweeps with out at vctrl_v."""
     setup = {"folder": Path(folder), "header": header, "netlist": netlist, "vdd": vdd}
-    _, gms, _ = pump_dc(setup, vctrl_v)
+    nodeset = bias_start(setup) if nodeset is None else nodeset
+    _, gms, _ = pump_dc(setup, vctrl_v, nodeset)
     return trim_figures(gms)
 
 
@@ -451,9 +499,39 @@ def ron_ch_ps(f3db):
     return 1e12 / (2 * np.pi * f3db)
 
 
-def measure_ac(setup):
+def gate_loads(netlist_text, cell, pins, nets, rails=("vdd", "vss")):
+    """Copies of a cell's transistors whose gates are on the given pins, each on its own.
+
+    nets maps the cell's ports to the deck's nets. Source and bulk of each copy
+    go to the net of its bulk port and the drain to the other rail, so that it
+    conducts in saturation as an input pair does; with drain and source on one
+    rail the copy has no operating point.
+    """
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist_text,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ValueError(f"no {cell} subcircuit in the netlist")
+    lines = []
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith(("n", "m")) or words[2] not in pins:
+            continue
+        if words[4] not in rails:
+            raise ValueError(f"{cell} device {words[0]} has its bulk on {words[4]}, not a rail")
+        bulk = nets[words[4]]
+        drain = nets[rails[1] if words[4] == rails[0] else rails[0]]
+        lines.append(f"{words[0]}_{cell}_gate {drain} {nets[words[2]]} {bulk} {bulk} "
+                     + " ".join(words[5:]))
+    if not lines:
+        raise ValueError(f"no device of {cell} has its gate on {', '.join(pins)}")
+    return lines
+
+
+def measure_ac(setup, nodeset):
+    loads = gate_loads(Path(setup["netlist"]).read_text(), "lockdet", ("csrc", "csnk"),
+                       {"vdd": "vdd_back", "vss": "0", "csrc": "csrc", "csnk": "csnk"})
     control = ["op", "ac dec 50 1e8 1e13", "meas ac f3db when vm(hp)=0.70711 fall=1"]
-    text = run(setup, "ac", "sampler_ac.sp", control)
+    text = run(setup, "ac", "sampler_ac.sp", control, [*loads, *nodeset])
     return {"ron_ch_ps": ron_ch_ps(f3db_from_log(text))}
 
 
@@ -485,14 +563,16 @@ def print_table(text, names):
     return {name: np.array(found) for name, found in values.items()}
 
 
-def summarise(rows, period):
+def summarise(rows, period, memory):
+    """Figures of the characteristic, its held voltage taken to the steady state with the memory."""
     error = np.array([row["error_ps"] for row in rows])
     current = np.array([row["current_na"] for row in rows])
-    held = np.array([row["held_v"] for row in rows])
+    steady = steady_held(np.array([row["held_v"] for row in rows]),
+                         np.array([row["start_v"] for row in rows]), memory)
     inside = np.array([row["inwin"] for row in rows])
     centre = zero_crossing(error, current)
-    slope = central_slope(error, current, centre, CENTRAL_PS)
-    held_slope = central_slope(error, held, centre, CENTRAL_PS)
+    slope = central_slope(error, current, centre, LOCAL_PS)
+    held_slope = central_slope(error, steady, centre, CENTRAL_PS)
     span = linear_range(error, current, centre, slope)
     late = current[error < centre]
     early = current[error > centre]
@@ -501,7 +581,9 @@ def summarise(rows, period):
     nearest = rows[int(np.argmin(np.abs(error - centre)))]
     figures = {"kd_5g0_na_per_ps": -slope,
                "zero_error_ps": centre,
+               "steady_slope_mv_per_ps": held_slope * 1e3,
                "dvdphi_v_per_rad": held_slope * period * 1e12 / (2 * np.pi),
+               "tap_crossing_v": nearest["common_v"],
                "lin_range_ps": span,
                "sign_ok": sign_ok,
                "smp_width_ps": nearest["smp_width_ps"],
@@ -509,6 +591,36 @@ def summarise(rows, period):
                "pump_duty": nearest["pump_width_ps"] * 1e-12 / TREF}
     figures.update(lockdet_figures(error, inside, centre, span))
     return figures
+
+
+def sampler_memory(held_plus, held_minus, start_plus, start_minus):
+    """Share of the held difference before a sample that is left after it.
+
+    Each argument is an (hp, hn) pair of one of two runs that differ only in
+    the hold capacitors' start.
+    """
+    values = np.array([held_plus, held_minus, start_plus, start_minus], dtype=float)
+    if values.shape != (4, 2) or not np.all(np.isfinite(values)):
+        raise ValueError("the memory needs finite (hp, hn) pairs of two runs")
+    held = values[0, 0] - values[0, 1] - (values[1, 0] - values[1, 1])
+    start = values[2, 0] - values[2, 1] - (values[3, 0] - values[3, 1])
+    if start == 0:
+        raise ValueError("the two runs start the hold capacitors alike")
+    memory = held / start
+    if not 0 <= memory < 1:
+        raise ValueError(f"sampler memory {memory:.3g} is outside 0 to 1")
+    return float(memory)
+
+
+def steady_held(after, start, memory):
+    """Held voltage that a sample would leave on itself, from one sample and its start."""
+    if not 0 <= memory < 1:
+        raise ValueError(f"sampler memory {memory:.3g} is outside 0 to 1")
+    after = np.asarray(after, dtype=float)
+    start = np.asarray(start, dtype=float)
+    if after.shape != start.shape or not (np.all(np.isfinite(after)) and np.all(np.isfinite(start))):
+        raise ValueError("held and start voltages must be finite and of equal length")
+    return (after - memory * start) / (1 - memory)
 
 
 def lockdet_figures(error, inside, centre, span):
@@ -530,8 +642,8 @@ def lockdet_figures(error, inside, centre, span):
 
 def settings(vdd, **changes):
     """Every knob of path.sp, so that no alterparam carries over from the run before."""
-    values = {"tvco": 200e-12, "toff": 0.0, "vout": vdd / 2, "code": MIDDLE_CODE,
-              "en_front": 1, "en_back": 1, "balanced": 0}
+    values = {"ref_delay": REF_DELAY, "tref": TREF, "vout": vdd / 2, "code": MIDDLE_CODE,
+              "en_front": 1, "en_back": 1, "balanced": 0, "hold_p": vdd / 2, "hold_n": vdd / 2}
     unknown = set(changes) - set(values) - {"stop"}
     if unknown:
         raise ValueError("unknown knobs " + " ".join(sorted(unknown)))
@@ -539,65 +651,200 @@ def settings(vdd, **changes):
     return values
 
 
-def run_decks(setup, decks):
-    """Run transient decks on two processes; decks maps a name to its list of settings."""
+def run_decks(setup, decks, body="path.sp"):
+    """Run transient decks on two processes; decks maps a name to (settings, extra lines)."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run, setup, name, "path.sp", transient_runs(name, runs))
-                for name, runs in decks.items()]
+        jobs = [pool.submit(run, setup, name, body, transient_runs(name, runs), extra)
+                for name, (runs, extra) in decks.items() if runs]
         for job in jobs:
             job.result()
 
 
-def sampling_instant(data, vdd):
-    """Falling edge of smp after the first reference edge, in a run that may end before the pump window."""
-    t = data["time"]
-    start = reference_edge(data, vdd)
-    before = (t > start - QUIET_BEFORE) & (t < start)
-    if np.any(data["v(smp)"][before] > vdd / 2):
-        raise ValueError("smp is high before the reference edge: start-up not settled")
-    found = []
-    for edge in ("rise", "fall"):
-        edges = wf.crossings(t, data["v(smp)"], vdd / 2, edge)
-        edges = edges[(edges > start) & (edges < start + TREF / 2)]
-        if edges.size != 1:
-            raise ValueError(f"v(smp) has {edges.size} {edge} edges after the reference edge")
-        found.append(float(edges[0]))
-    return found[1]
+class Drive:
+    """The ring at a lock point and the steady state of the path deck that it drives.
 
-
-def sample_run(setup, name, tvco, toff, stop=None):
-    stop = REF_DELAY + LOCATE_AFTER + tvco if stop is None else stop
-    run(setup, name, "path.sp",
-        transient_runs(name, [settings(setup["vdd"], tvco=tvco, toff=toff, stop=stop)]))
-    data = read_run(setup, name, 0)
-    sample = sampling_instant(data, setup["vdd"])
-    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0]), data
-
-
-def sample_error(setup, name, tvco, toff):
-    return sample_run(setup, name, tvco, toff)[0]
-
-
-def locate(setup, name, tvco):
-    """Ring delay that puts a rising tap crossing on the sampling instant.
-
-    A second run at that delay corrects it by its own error, because the
-    tracking sampler moves the crossing by 5 to 20 ps with the phase of the
-    sample.
+    crossing is the first rising tap crossing after the start of a deck that
+    starts from the snapshot, pulser_delay the time from the reference
+    source's edge to the sampling instant, and stops the times after that
+    edge at which the charge and inwin are read.
     """
-    base = float(np.mod(sample_error(setup, name, tvco, 0.0), tvco))
-    return base + sample_error(setup, f"{name}_check", tvco, base)
+
+    def __init__(self, point, vectors, instant, reference, vdd, body="path.sp", base=None):
+        self.point = point
+        self.body = body
+        self.base = dict(settings(vdd) if base is None else base)
+        self.vectors = vectors
+        self.instant = instant
+        self.state = front.state_at(vectors, instant)
+        self.crossing, self.period = front.ring_timing(vectors, instant)
+        self.tref = front.reference_period(self.period, TREF)
+        data = {"time": vectors["time"], **{name: vectors[name] for name in
+                                             ("v(ref)", "v(smp)", "v(pump)")}}
+        start, _, sample, _, pump_fall = first_cycle(data, vdd)
+        self.pulser_delay = sample - reference
+        if not 0 < self.pulser_delay < SAMPLE_AFTER:
+            raise ValueError(f"pulser delay {self.pulser_delay * 1e12:.1f} ps is implausible")
+        self.stops = (pump_fall - reference + SETTLE_AFTER_WINDOW + STOP_MARGIN,
+                      pump_fall - reference + INWIN_AFTER_WINDOW + STOP_MARGIN)
+
+    def lines(self, steady=True):
+        """Deck lines of the ring and the start state; a deck that is not steady starts its
+        detector from uic and keeps the ring, its taps and the bias cell."""
+        state = self.state if steady else front.ring_state(self.state, BIAS_NETS, ("xbias.",))
+        return (front.param_lines(self.point) + front.ring_lines(supply="vdd_ring")
+                + front.ic_lines(state, skip=("hp", "hn")))
+
+    def delay(self, error, earliest=EARLIEST):
+        return front.placed_delay(self.crossing, self.pulser_delay, error, self.period, earliest)
+
+    def tap(self, delay):
+        """Tap voltages at the sampling instant of a reference edge at delay."""
+        vp, vn = front.tap_at(self.vectors, self.instant, self.period, [delay + self.pulser_delay])
+        return float(vp[0]), float(vn[0])
 
 
-def locate_window(setup, name, tvco):
-    """locate(), and the stop of a run that only reads the charge, from its check run.
+def drive(setup, name, target, vout, code, point=None, body="path.sp", base=None):
+    """Lock point of the ring (found when not given) and one settling run of the deck.
 
-    The check run goes on past the pump window. The pulser alone sets the
-    window, so the stop holds for every ring delay.
+    The settling run has its reference edge after the snapshot, so that it
+    also gives the pulser's timing. base holds the knobs of a deck other than
+    path.sp, whose out is then set there.
     """
-    base = float(np.mod(sample_error(setup, name, tvco, 0.0), tvco))
-    error, data = sample_run(setup, f"{name}_check", tvco, base, SHORT_STOP)
-    return base + error, sweep_stops(data, setup["vdd"])[0]
+    vdd = setup["vdd"]
+    point = point or front.lock_point(setup, target, f"{name}_ring")
+    base = settings(vdd, vout=vout, code=code) if base is None else dict(base)
+    solver = " klu" if body == "path.sp" else ""
+    lines = [f".include {DECKS / body}", f".option method=trap{solver}",
+             *front.param_lines(point), *front.ring_lines(supply="vdd_ring"),
+             *front.start_lines(vdd)]
+    control = knobs(**dict(base, ref_delay=SETTLE_REFERENCE)) + ["reset"]
+    stop = SETTLE_REFERENCE + WINDOW_AFTER
+    keep = stop - SETTLE_REFERENCE + SNAPSHOT_LEAD + KEEP_PERIODS / point.frequency
+    vectors = front.settle(setup, f"{name}_settle", lines, stop, keep, STEP, control)
+    return Drive(point, vectors, SETTLE_REFERENCE - SNAPSHOT_LEAD, SETTLE_REFERENCE, vdd, body,
+                 base)
+
+
+def point_runs(setup, drive_, errors, stop_after, **knobs_):
+    """Settings of points at the requested errors (s), the hold capacitors started at the tap."""
+    runs = []
+    for error in errors:
+        delay = drive_.delay(error)
+        vp, vn = drive_.tap(delay)
+        runs.append(dict(drive_.base, **knobs_, ref_delay=delay, tref=drive_.tref, hold_p=vp,
+                         hold_n=vn, stop=delay + stop_after))
+    return runs
+
+
+def split_decks(name, runs, extra):
+    """Two decks of alternate runs, for run_decks."""
+    return {f"{name}_a": (runs[0::2], extra), f"{name}_b": (runs[1::2], extra)}
+
+
+def read_split(setup, name, count):
+    """Records of split_decks runs in their first order."""
+    order = [(f"{name}_a", index) for index in range((count + 1) // 2)]
+    order += [(f"{name}_b", index) for index in range(count // 2)]
+    records = [read_run(setup, deck, index) for deck, index in order]
+    merged = [None] * count
+    merged[0::2] = records[:(count + 1) // 2]
+    merged[1::2] = records[(count + 1) // 2:]
+    return merged
+
+
+def hold_offsets(setup, name, drive_, **knobs_):
+    """Sampler memory and the steady held offsets from the tap at the lock point, by two runs.
+
+    The two runs start the hold capacitors HOLD_PROBE above and below the tap
+    in opposite senses on hp and hn.
+    """
+    base = point_runs(setup, drive_, [0.0], drive_.pulser_delay + HELD_AFTER + STOP_MARGIN,
+                      **knobs_)[0]
+    runs = []
+    for sense in (1, -1):
+        runs.append(dict(base, hold_p=base["hold_p"] + sense * HOLD_PROBE,
+                         hold_n=base["hold_n"] - sense * HOLD_PROBE))
+    run(setup, name, drive_.body, transient_runs(name, runs), drive_.lines())
+    held = [held_at_sample(read_run(setup, name, index), setup["vdd"]) for index in range(2)]
+    starts = [(values["hold_p"], values["hold_n"]) for values in runs]
+    memory = sampler_memory(held[0], held[1], starts[0], starts[1])
+    steady = [steady_held([held[0][side], held[1][side]], [starts[0][side], starts[1][side]],
+                          memory).mean() for side in range(2)]
+    return memory, (steady[0] - base["hold_p"], steady[1] - base["hold_n"])
+
+
+def steady_points(setup, name, drive_, errors, stop_after, memory, **knobs_):
+    """Settings and records of points whose hold capacitors start at the steady held voltage.
+
+    A short first run of each point, started at the tap, gives the held
+    voltage after one sample, and the memory takes it to the voltage that a
+    sample leaves on itself, at which the second run starts.
+    """
+    vdd = setup["vdd"]
+    first = point_runs(setup, drive_, errors, drive_.pulser_delay + HELD_AFTER + STOP_MARGIN,
+                       **knobs_)
+    run_decks(setup, split_decks(f"{name}_first", first, drive_.lines()), drive_.body)
+    runs = []
+    for values, data in zip(first, read_split(setup, f"{name}_first", len(first))):
+        held = held_at_sample(data, vdd)
+        steady = steady_held(held, (values["hold_p"], values["hold_n"]), memory)
+        runs.append(dict(values, hold_p=float(steady[0]), hold_n=float(steady[1]),
+                         stop=values["ref_delay"] + stop_after))
+    run_decks(setup, split_decks(name, runs, drive_.lines()), drive_.body)
+    return runs, read_split(setup, name, len(runs))
+
+
+def dense_targets(errors, currents, span, step, tolerance=None):
+    """Errors of the grid within span of the balance with no measured point within tolerance."""
+    centre = zero_crossing(errors, currents)
+    tolerance = step / 2 if tolerance is None else tolerance
+    count = int(round(span / step))
+    grid = centre + step * np.arange(-count, count + 1)
+    measured = np.asarray(errors, dtype=float)
+    return [float(target) for target in grid if np.min(np.abs(measured - target)) > tolerance]
+
+
+def placements(requested, errors, targets):
+    """Requested errors expected to land on the targets, from the measured map."""
+    requested = np.asarray(requested, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if requested.shape != errors.shape or requested.size < 2:
+        raise ValueError("the placement map needs two or more points")
+    order = np.argsort(errors)
+    return [float(value) for value in np.interp(targets, errors[order], requested[order])]
+
+
+def sweep(setup, name, drive_, requested, memory, stop_after, measure, span, step,
+          passes=FILL_PASSES, **knobs_):
+    """Steady points at the requested errors (s), then points on a grid about the balance.
+
+    The grid's points are placed from the measured map of requested to
+    measured error, because the sampler moves the tap crossing. measure reads
+    a record into a row with error_ps and current_na; rows carry the start
+    of the held difference as start_v and the requested error as requested_s.
+    """
+    rows, requested = [], list(requested)
+    for index in range(passes + 1):
+        if index:
+            targets = dense_targets([row["error_ps"] for row in rows],
+                                    [row["current_na"] for row in rows], span, step)
+            if not targets:
+                break
+            requested = placements([row["requested_s"] for row in rows],
+                                   [row["error_ps"] for row in rows], targets)
+        runs, records = steady_points(setup, f"{name}{index}", drive_, requested, stop_after,
+                                      memory, **knobs_)
+        for error, values, data in zip(requested, runs, records):
+            row = measure(data)
+            row["start_v"] = values["hold_p"] - values["hold_n"]
+            row["requested_s"] = error
+            rows.append(row)
+    missing = dense_targets([row["error_ps"] for row in rows], [row["current_na"] for row in rows],
+                            span, step, step)
+    if missing:
+        raise ValueError(f"no detector point within {step:g} ps of "
+                         f"{np.round(missing, 1)} ps after {passes} passes")
+    return sorted(rows, key=lambda row: row["error_ps"])
 
 
 def main():
@@ -605,51 +852,65 @@ def main():
     vdd = setup["vdd"]
     started = os.times()
     figures = {}
-
-    # pump, sampler and the idle pump at the low end, whose pulser sets the later runs' stop times
     ends = (VCTRL_MARGIN, vdd - VCTRL_MARGIN)
+
+    # lock point and the steady state there, with out held at the lock vctrl
+    point = front.lock_point(setup, TARGET, "ring_5g0")
+    print(f"lock point at {TARGET / 1e9:.1f} GHz: band {point.band}, vctrl {point.vctrl:.4f} V, "
+          f"{point.frequency / 1e9:.5f} GHz", file=sys.stderr)
+    figures["lock_band"] = point.band
+    figures["lock_vctrl_v"] = point.vctrl
+    ring = drive(setup, "drive_5g0", TARGET, point.vctrl, MIDDLE_CODE, point)
+    nodeset = bias_nodeset(ring.state)
+
+    # memory, pump and sampler, and the runs whose detector starts from uic
+    aux = [("zero", end, settings(vdd, ref_delay=ring.delay(0.0, REF_DELAY), tref=ring.tref,
+                                  balanced=1, vout=end, stop=ring.delay(0.0, REF_DELAY) + ring.stops[0],
+                                  hold_p=sum(ring.tap(ring.delay(0.0))) / 2,
+                                  hold_n=sum(ring.tap(ring.delay(0.0))) / 2))
+           for end in ends]
+    aux += [("idle", end, settings(vdd, en_back=0, vout=end, tref=ring.tref,
+                                   stop=REF_DELAY + ring.stops[0])) for end in ends]
+    aux += [("disabled", None, settings(vdd, en_front=0, en_back=0, tref=ring.tref,
+                                        stop=REF_DELAY + ring.stops[1]))]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        located = pool.submit(locate, setup, "locate_5g0", 200e-12)
-        dc_figures, gms, _ = pump_dc(setup)
-        figures.update(measure_ac(setup))
-        run(setup, "idle", "path.sp", transient_runs("idle", [settings(vdd, en_back=0, vout=ends[0])]))
-        base_5g0 = located.result()
+        held = pool.submit(hold_offsets, setup, "memory", ring)
+        other = pool.submit(run, setup, "aux", "path.sp",
+                            transient_runs("aux", [values for *_, values in aux]), ring.lines(False))
+        dc_figures, gms, _ = pump_dc(setup, None, nodeset)
+        figures.update(measure_ac(setup, nodeset))
+        memory, offsets = held.result()
+        other.result()
     figures.update(dc_figures)
     ratios = trim_figures(gms)
     figures["gm_us"] = gms[MIDDLE_CODE] * 1e6
     figures["trim_low_ratio"] = ratios[0]
     figures["trim_high_ratio"] = ratios[-1]
     figures["trim_span"] = ratios[-1] / ratios[0]
-    idle_low = read_run(setup, "idle", 0)
-    charge_read, inwin_read = sweep_stops(idle_low, vdd)
+    figures["sampler_memory"] = memory
+    print(f"steady held offsets from the tap: hp {offsets[0] * 1e3:.2f} mV, "
+          f"hn {offsets[1] * 1e3:.2f} mV", file=sys.stderr)
 
-    # characteristic at 5.0 GHz, the pump at zero input, the idle pump at the high end and the
-    # disabled path
-    runs = [("point", settings(vdd, toff=base_5g0 - error * 1e-12, stop=inwin_read))
-            for error in ERRORS_5G0_PS]
-    runs += [("zero", settings(vdd, toff=base_5g0, balanced=1, vout=end, stop=charge_read))
-             for end in ends]
-    runs += [("idle", settings(vdd, en_back=0, vout=ends[1], stop=charge_read)),
-             ("disabled", settings(vdd, en_front=0, en_back=0, stop=inwin_read))]
-    decks = {"sweep_a": runs[0::2], "sweep_b": runs[1::2]}
-    run_decks(setup, {name: [values for _, values in part] for name, part in decks.items()})
-    rows, zero_input, idle = [], {}, [window_current(idle_low, vdd) * 1e9]
-    for name, part in decks.items():
-        for index, (kind, values) in enumerate(part):
-            data = read_run(setup, name, index)
-            if kind == "point":
-                rows.append(measure_point(data, vdd))
-            elif kind == "zero":
-                zero_input[values["vout"]] = window_current(data, vdd) * 1e9
-            elif kind == "idle":
-                idle.append(window_current(data, vdd) * 1e9)
-            else:
-                figures["disabled_ok"] = disabled_ok(data, vdd, REF_DELAY - QUIET_BEFORE)
+    zero_input, idle = {}, []
+    for index, (kind, end, _) in enumerate(aux):
+        data = read_run(setup, "aux", index)
+        if kind == "zero":
+            zero_input[end] = window_current(data, vdd, ring.tref) * 1e9
+        elif kind == "idle":
+            idle.append(window_current(data, vdd, ring.tref) * 1e9)
+        else:
+            figures["disabled_ok"] = disabled_ok(data, vdd, REF_DELAY - QUIET_BEFORE)
     figures["idle_current_low_na"], figures["idle_current_high_na"] = idle
     figures["idle_current_max_na"] = max(abs(value) for value in idle)
-    rows.sort(key=lambda row: row["error_ps"])
+
+    # characteristic at the lock point
+    rows = sweep(setup, "sweep", ring, np.array(ERRORS_5G0_PS) * 1e-12, memory, ring.stops[1],
+                 lambda data: measure_point(data, vdd, ring.tref), DENSE_SPAN_PS, DENSE_STEP_PS,
+                 vout=point.vctrl, code=MIDDLE_CODE)
     write_csv(setup["folder"] / "sspd_characteristic.csv", rows)
-    figures.update(summarise(rows, 200e-12))
+    figures.update(summarise(rows, ring.period, memory))
+    near = [row for row in rows if abs(row["error_ps"] - figures["zero_error_ps"]) <= 10]
+    figures["hold_start_residual_mv"] = max(abs(row["held_v"] - row["start_v"]) for row in near) * 1e3
     figures["balance_low_na"], figures["balance_high_na"] = (zero_input[end] for end in ends)
     figures["balance_error_max_ps"] = balance_error_ps(list(zero_input.values()),
                                                       figures["kd_5g0_na_per_ps"])

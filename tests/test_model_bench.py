@@ -196,101 +196,89 @@ def knee_slope():
 
 
 class FakeDetector:
-    """sspd's deck calls, with the kick as a bent map from requested to measured error."""
+    """sspd's ring-driven calls, with the kick as a shifted map from requested to measured error."""
 
     __name__ = "sspd"
 
-    def __init__(self, bend=3e-12, shift=1e-12, base=50e-12):
-        self.bend, self.shift, self.base = bend, shift, base
-        self.batches = []
-        self.runs = {}
+    def __init__(self, shift=-9e-12):
+        self.shift = shift
+        self.calls = []
 
-    def locate_window(self, setup, name, tvco):
-        return self.base, 2e-9
+    def drive(self, setup, name, target, vout, code, point):
+        self.calls.append(("drive", target, vout, code, point.band))
+        return types.SimpleNamespace(stops=(0.7e-9, 0.85e-9), tref=4e-9, point=point)
 
-    def settings(self, vdd, **values):
-        return values
+    def hold_offsets(self, setup, name, drive):
+        return 0.4, (-0.1, 0.09)
 
-    def error(self, requested):
-        return requested + self.bend * np.tanh(requested / 10e-12) + self.shift
-
-    def run_decks(self, setup, decks):
-        self.batches.append(sum(len(runs) for runs in decks.values()))
-        for name, runs in decks.items():
-            for index, values in enumerate(runs):
-                assert values["stop"] == 2e-9
-                self.runs[(name, index)] = self.error(self.base - values["toff"])
-
-    def read_run(self, setup, name, index):
-        return self.runs[(name, index)]
-
-    def charge_point(self, error, vdd):
+    def charge_point(self, error, vdd, period):
         return {"error_ps": error * 1e12, "current_na": float(knee_current(error)) * 1e9}
+
+    def sweep(self, setup, name, drive, requested, memory, stop_after, measure, span, step,
+              passes):
+        self.calls.append(("sweep", len(requested), memory, stop_after, span, step))
+        errors = [value + self.shift for value in requested]
+        errors += list(BALANCE + step * 1e-12 * np.arange(-5, 6))
+        return sorted((measure(error) for error in errors), key=lambda row: row["error_ps"])
+
+
+class FakeFront:
+    __name__ = "front"
+
+    @staticmethod
+    def lock_point(setup, target, name, band=None, vctrl=None):
+        return types.SimpleNamespace(band=band, vctrl=vctrl + 0.004, frequency=target)
 
 
 def measured_points(monkeypatch, fake, frequency=1 / PERIOD):
     monkeypatch.setitem(sys.modules, "sspd", fake)
+    monkeypatch.setitem(sys.modules, "front", FakeFront)
     env = types.SimpleNamespace(folder=".", header="h", netlist="n", vdd=0.7)
-    return characterise.detector_points(env, frequency, 0.3)
+    return characterise.detector_points(env, frequency, 0.3, code=6, band=4)
 
 
-def test_detector_points_dense_at_balance(monkeypatch):
+def test_detector_points_at_the_lock_point_and_trim_code(monkeypatch):
     fake = FakeDetector()
     errors, currents = measured_points(monkeypatch, fake)
+    # out held at the vctrl the ring needs in the detector's deck, with the trim code in use
+    assert fake.calls[0] == ("drive", 1 / PERIOD, approx(0.304), 6, 4)
+    # tails and probes, the memory, the charge stop and the 2 ps grid within 10 ps
+    assert fake.calls[1] == ("sweep", 8, 0.4, 0.7e-9, approx(10.0), approx(2.0))
     from model import transient
     characteristic = transient.Characteristic(errors, currents, PERIOD)
     assert characteristic.balance() == approx(BALANCE, abs=0.05e-12)
     assert characteristic.slope() == approx(knee_slope(), rel=0.02)
-    near = np.sort(errors[np.abs(errors - BALANCE) <= 10e-12])
-    assert np.max(np.diff(near)) <= 3e-12
-    assert near[0] - BALANCE < -8e-12 and near[-1] - BALANCE > 8e-12
     assert errors.min() < -0.3 * PERIOD and errors.max() > 0.3 * PERIOD
-    # tails and probes, then at most two passes of fill
-    assert fake.batches[0] == 8 and len(fake.batches) <= 3
-    assert errors.size <= 20
 
 
-def test_detector_points_follow_a_shifted_map(monkeypatch):
-    # the kick moves every crossing 12 ps late: the dense points still land about balance
-    errors, currents = measured_points(monkeypatch, FakeDetector(bend=6e-12, shift=-12e-12))
-    near = np.sort(errors[np.abs(errors - BALANCE) <= 10e-12])
-    assert near.size >= 10
-    assert np.max(np.diff(near)) <= 3e-12
+def test_detector_points_fail_without_the_ring_driven_calls(monkeypatch):
+    fake = FakeDetector()
+    fake.hold_offsets = None
+    with pytest.raises(RuntimeError, match="hold_offsets"):
+        measured_points(monkeypatch, fake)
 
 
-def test_detector_points_fail_when_the_fill_cannot_land(monkeypatch):
-    class Stuck(FakeDetector):
-        def error(self, requested):
-            # every run near balance lands on the same error
-            value = super().error(requested)
-            return np.where(np.abs(value - BALANCE) < 12e-12, BALANCE - 9e-12, value)
-    with pytest.raises(ValueError, match="no detector point"):
-        measured_points(monkeypatch, Stuck())
+def lock_rows(vmid=0.301):
+    """Bands 20 ps of period apart at vmid, 3 GHz/V."""
+    rows = []
+    for band in range(32):
+        for vctrl in (0.15, vmid, 0.55):
+            rows.append((band, vctrl, 1 / (100e-12 + band * 20e-12) + 3e9 * (vctrl - vmid)))
+    return rows
 
 
-def test_balance_point_picks_the_falling_crossing_nearest_zero():
-    errors = [-90e-12, -40e-12, -10e-12, 4e-12, 8e-12, 60e-12, 95e-12]
-    currents = [-5e-9, 20e-9, 30e-9, 10e-9, -10e-9, -30e-9, 5e-9]
-    assert characterise.balance_point(errors, currents) == approx(6e-12)
-    # order of the points does not matter
-    assert characterise.balance_point(errors[::-1], currents[::-1]) == approx(6e-12)
-    with pytest.raises(ValueError):
-        characterise.balance_point([0.0, 1e-12], [-1e-9, -2e-9])
+@pytest.mark.parametrize("frequency, band", [(5.0e9, 5), (2.5e9, 15)])
+def test_lock_point_of_the_model_search(frequency, band):
+    found, vctrl = characterise.lock_point(lock_rows(), 0.301, frequency, (0.15, 0.55))
+    assert found == band
+    tuning = characterise.Tuning(lock_rows())
+    assert tuning.frequency(found, vctrl) == approx(frequency, rel=1e-6)
 
 
-def test_dense_targets_and_placements():
-    errors = [-20e-12, 0.0, 6e-12, 20e-12]
-    currents = [30e-9, 12e-9, -6e-9, -20e-9]
-    targets = characterise.dense_targets(errors, currents)
-    # balance at 4 ps: grid -6 to 14 ps, less 0 (measured) and 6 ps (measured)
-    assert targets == approx([-6e-12, -4e-12, -2e-12, 2e-12, 4e-12, 8e-12, 10e-12, 12e-12,
-                              14e-12], abs=1e-15)
-    # requested errors twice the measured ones, inverted between the points
-    requested = [-40e-12, 0.0, 12e-12, 40e-12]
-    assert characterise.placements(requested, errors, [3e-12, -10e-12]) == approx(
-        [6e-12, -20e-12], abs=1e-15)
-    shuffled = characterise.placements(requested[::-1], errors[::-1], [3e-12])
-    assert shuffled == approx([6e-12], abs=1e-15)
+def test_lock_point_fails_outside_the_window():
+    rows = [(band, vctrl, frequency * 100) for band, vctrl, frequency in lock_rows()]
+    with pytest.raises(ValueError, match="no band"):
+        characterise.lock_point(rows, 0.301, 5e9, (0.15, 0.55))
 
 
 # ring table
@@ -376,13 +364,3 @@ def test_ledger_counts_each_step():
     assert set(ledger.spent) == {"step", "broken"}
     assert all(value >= 0 for value in ledger.spent.values())
     assert ledger.summary().startswith("step ")
-
-
-def test_dense_targets_tolerance():
-    errors = [-20e-12, 0.0, 5e-12, 20e-12]
-    currents = [30e-9, 12e-9, -6e-9, -20e-9]
-    # balance at 10/3 ps: a point 1.67 ps from a target counts only at the wider tolerance
-    strict = characterise.dense_targets(errors, currents)
-    loose = characterise.dense_targets(errors, currents, 2e-12)
-    assert len(loose) < len(strict)
-    assert set(loose) <= set(strict)

@@ -114,8 +114,17 @@ def test_linear_range_ignores_a_point_next_to_the_centre():
 
 
 def test_linear_range_fails_without_compression():
-    with pytest.raises(ValueError, match="does not compress"):
+    with pytest.raises(ValueError, match="stays linear"):
         sspd.linear_range(ERRORS, -40.0 * ERRORS, 0.0, -40.0)
+
+
+def test_linear_range_ends_where_one_side_expands():
+    # the late side doubles its slope from 5 ps on: 20 % above the line at 6.25 ps
+    errors = np.arange(-30.0, 30.5, 0.5)
+    line = -40.0 * errors
+    current = np.where(errors < -5.0, line - 40.0 * (errors + 5.0), np.clip(line, -800, 800))
+    assert sspd.linear_range(errors, current, 0.0, -40.0) == pytest.approx(6.25, abs=0.05)
+    assert sspd.linear_range(-errors, -current, 0.0, -40.0) == pytest.approx(6.25, abs=0.05)
 
 
 def test_linear_range_rejects_zero_slope():
@@ -158,19 +167,24 @@ def test_window_edges_reject_non_binary():
 
 # summary
 
-def rows_for(slope, offset, limit, window):
+def rows_for(slope, offset, limit, window, memory=0.0):
+    """Rows whose steady held difference is 0.05 V/ps; each started 0.1 V below it."""
     rows = []
     for error in ERRORS:
+        steady = float(np.clip(0.05 * (error - offset), -0.7, 0.7))
         rows.append({"error_ps": error, "current_na": float(clipped(error, slope, offset, limit)),
-                     "held_v": float(np.clip(0.05 * (error - offset), -0.7, 0.7)),
+                     "held_v": (1 - memory) * steady + memory * (steady - 0.1),
+                     "start_v": steady - 0.1, "common_v": 0.28,
                      "inwin": int(abs(error - offset) < window),
                      "smp_width_ps": 107.0, "pump_delay_ps": 10.0, "pump_width_ps": 400.0})
     return rows
 
 
 def test_summarise_known_detector():
-    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0), 200e-12)
+    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0), 200e-12, 0.0)
     assert figures["kd_5g0_na_per_ps"] == pytest.approx(80.0, rel=1e-6)
+    assert figures["steady_slope_mv_per_ps"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["tap_crossing_v"] == pytest.approx(0.28)
     assert figures["zero_error_ps"] == pytest.approx(3.0, abs=1e-6)
     assert figures["sign_ok"] == 1
     assert figures["pump_duty"] == pytest.approx(0.1)
@@ -179,10 +193,10 @@ def test_summarise_known_detector():
 
 
 def test_summarise_reports_a_window_open_to_the_sweep_end():
-    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 100.0), 200e-12)
+    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 100.0), 200e-12, 0.0)
     assert figures["lockdet_closed"] == 0
     assert "lockdet_low_ps" not in figures
-    closed = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0), 200e-12)
+    closed = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0), 200e-12, 0.0)
     assert closed["lockdet_closed"] == 1
     # inside from -1 to 7 ps, edges at the midpoints -2 and 8, zero at 3
     assert closed["lockdet_low_ps"] == pytest.approx(-5.0, abs=1e-6)
@@ -194,19 +208,69 @@ def test_summarise_fails_when_inwin_is_low_at_the_zero():
     for row in rows:
         row["inwin"] = 0
     with pytest.raises(ValueError, match="low at the lock point"):
-        sspd.summarise(rows, 200e-12)
+        sspd.summarise(rows, 200e-12, 0.0)
 
 
 def test_summarise_wrong_sign_fails():
     with pytest.raises(ValueError):
-        sspd.summarise(rows_for(80.0, 3.0, 700.0, 5.0), 200e-12)
+        sspd.summarise(rows_for(80.0, 3.0, 700.0, 5.0), 200e-12, 0.0)
 
 
 def test_summarise_flags_a_reversed_far_point():
     rows = rows_for(-80.0, 3.0, 700.0, 5.0)
     rows[0]["current_na"] = -rows[0]["current_na"]
     with pytest.raises(ValueError):
-        sspd.summarise(rows, 200e-12)
+        sspd.summarise(rows, 200e-12, 0.0)
+
+
+def test_summarise_takes_the_held_slope_to_the_steady_state():
+    # with memory 0.4 each held value is 40 mV short of its steady value; the slope stays
+    figures = sspd.summarise(rows_for(-80.0, 3.0, 700.0, 5.0, memory=0.4), 200e-12, 0.4)
+    assert figures["steady_slope_mv_per_ps"] == pytest.approx(50.0, rel=1e-6)
+    rows = rows_for(-80.0, 3.0, 700.0, 5.0, memory=0.4)
+    for row in rows:
+        row["start_v"] = row["held_v"] - 0.1 + 0.002 * row["error_ps"]
+    tilted = sspd.summarise(rows, 200e-12, 0.4)
+    # the starts tilt by 2 mV/ps, which the memory moves by -0.4 / 0.6 of it
+    assert tilted["steady_slope_mv_per_ps"] == pytest.approx(50.0 - 2.0 * 0.4 / 0.6, rel=1e-3)
+
+
+# sampler memory and steady held voltage
+
+def test_sampler_memory_known_share():
+    # a 40 mV step in the start leaves 16 mV after the sample
+    assert sspd.sampler_memory((0.308, 0.292), (0.300, 0.300), (0.32, 0.28), (0.30, 0.30)) == \
+        pytest.approx(0.4)
+    assert sspd.sampler_memory((0.300, 0.300), (0.308, 0.292), (0.30, 0.30), (0.32, 0.28)) == \
+        pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("held_plus, held_minus", [((0.35, 0.25), (0.3, 0.3)),
+                                                   ((0.29, 0.31), (0.3, 0.3))])
+def test_sampler_memory_outside_zero_to_one_fails(held_plus, held_minus):
+    with pytest.raises(ValueError, match="outside"):
+        sspd.sampler_memory(held_plus, held_minus, (0.32, 0.28), (0.30, 0.30))
+
+
+def test_sampler_memory_rejects_equal_starts_and_garbled_pairs():
+    with pytest.raises(ValueError, match="alike"):
+        sspd.sampler_memory((0.31, 0.29), (0.3, 0.3), (0.3, 0.3), (0.3, 0.3))
+    with pytest.raises(ValueError):
+        sspd.sampler_memory((0.31, np.nan), (0.3, 0.3), (0.32, 0.28), (0.3, 0.3))
+    with pytest.raises(ValueError):
+        sspd.sampler_memory((0.31,), (0.3, 0.3), (0.32, 0.28), (0.3, 0.3))
+
+
+def test_steady_held_is_the_fixed_point():
+    # after = 0.6 x + 0.4 start with x = 0.25
+    starts = np.array([0.1, 0.4])
+    after = 0.6 * 0.25 + 0.4 * starts
+    assert sspd.steady_held(after, starts, 0.4) == pytest.approx([0.25, 0.25])
+    assert sspd.steady_held(after, starts, 0.0) == pytest.approx(after)
+    with pytest.raises(ValueError):
+        sspd.steady_held(after, starts, 1.0)
+    with pytest.raises(ValueError):
+        sspd.steady_held(after, starts[:1], 0.4)
 
 
 # ngspice print parsing
@@ -391,10 +455,11 @@ def test_knobs_expand_the_trim_code():
 
 
 def test_settings_set_every_knob_and_refuse_unknown_ones():
-    values = sspd.settings(0.7, toff=1e-12)
-    assert values["toff"] == 1e-12 and values["en_back"] == 1 and values["vout"] == pytest.approx(0.35)
+    values = sspd.settings(0.7, ref_delay=1e-10)
+    assert values["ref_delay"] == 1e-10 and values["en_back"] == 1
+    assert values["vout"] == pytest.approx(0.35) and values["hold_p"] == pytest.approx(0.35)
     with pytest.raises(ValueError):
-        sspd.settings(0.7, tof=1e-12)
+        sspd.settings(0.7, toff=1e-12)
 
 
 # runs that end early
@@ -418,11 +483,12 @@ def test_sampling_instant_needs_one_pulse_after_a_quiet_start():
 
 
 def test_sweep_stops_follow_the_pump_window():
+    # reference edge at 1.2 ns, window closes 0.5 ns after it
     charge, inwin = sspd.sweep_stops(pulse_record(40e-18), 0.7)
-    assert charge == pytest.approx(1.7e-9 + 0.17e-9, abs=2e-12)
-    assert inwin == pytest.approx(1.7e-9 + 0.32e-9, abs=2e-12)
+    assert charge == pytest.approx(0.5e-9 + 0.17e-9, abs=2e-12)
+    assert inwin == pytest.approx(0.5e-9 + 0.32e-9, abs=2e-12)
     wide = pulse_record(40e-18, width=200e-12)
-    assert sspd.sweep_stops(wide, 0.7)[1] == pytest.approx(1.8e-9 + 0.32e-9, abs=2e-12)
+    assert sspd.sweep_stops(wide, 0.7)[1] == pytest.approx(0.6e-9 + 0.32e-9, abs=2e-12)
 
 
 def test_measure_point_needs_the_record_to_reach_inwin():
@@ -463,17 +529,162 @@ def test_charge_point_needs_the_charge_read():
         sspd.charge_point(garbled, 0.7)
 
 
-def test_locate_window_corrects_the_delay_and_stops_after_the_charge(monkeypatch):
-    stops = []
+def test_held_at_sample_reads_both_sides_after_the_sample():
+    record = ringed_record(40e-18, 6e-12)
+    record["v(hp)"] = np.where(record["time"] > 1.33e-9, 0.30, 0.20)
+    record["v(hn)"] = np.where(record["time"] > 1.33e-9, 0.26, 0.40)
+    assert sspd.held_at_sample(record, 0.7) == pytest.approx((0.30, 0.26))
+    short = {key: value[:1340] for key, value in record.items()}
+    with pytest.raises(ValueError, match="held voltage"):
+        sspd.held_at_sample(short, 0.7)
 
-    def run(setup, name, body, control):
-        stops.append(float(next(line for line in control if line.startswith("tran")).split()[2]))
 
-    monkeypatch.setattr(sspd, "run", run)
-    records = iter([ringed_record(40e-18, -30e-12), ringed_record(40e-18, 4e-12)])
-    monkeypatch.setattr(sspd, "read_run", lambda setup, name, index: next(records))
-    base, stop = sspd.locate_window({"vdd": 0.7}, "locate", 200e-12)
-    assert base == pytest.approx(170e-12 + 4e-12, abs=0.1e-12)
-    assert stop == pytest.approx(1.7e-9 + 0.17e-9, abs=2e-12)
-    assert stops == pytest.approx([sspd.REF_DELAY + sspd.LOCATE_AFTER + 200e-12,
-                                   sspd.SHORT_STOP])
+# local Kd
+
+def test_local_slope_at_balance_ignores_the_tails():
+    # 1.5 nA/ps about the balance at 4 ps, 6 nA/ps late of -2 ps
+    errors = np.array([-30, -20, -10, -6, -2, 0, 2, 4, 6, 8, 10, 14, 20, 40], dtype=float)
+    current = -1.5 * (errors - 4.0) + np.where(errors < -2, -4.5 * (errors + 2), 0.0)
+    centre = sspd.zero_crossing(errors, current)
+    assert centre == pytest.approx(4.0)
+    assert sspd.central_slope(errors, current, centre, sspd.LOCAL_PS) == pytest.approx(-1.5)
+    assert sspd.central_slope(errors, current, centre, 10.0) < -1.7
+
+
+# lockdet gate loads
+
+LOCKDET = """.subckt lockdet vdd vss csrc csnk clk en ib inwin
+Nsrc_copy a csrc vdd vdd pmos_slvt l=21n nfin=5 $ 5 fins
+Nsnk_copy b csnk vss vss nmos_lvt l=21n nfin=4
+Nother c clk vss vss nmos_lvt l=21n nfin=1
+.ends lockdet
+"""
+
+
+def test_gate_loads_copy_the_gates_on_the_pins():
+    lines = sspd.gate_loads(LOCKDET, "lockdet", ("csrc", "csnk"),
+                            {"vdd": "vdd_back", "vss": "0", "csrc": "csrc", "csnk": "csnk"})
+    assert lines == ["Nsrc_copy_lockdet_gate 0 csrc vdd_back vdd_back pmos_slvt l=21n nfin=5 $ 5 fins",
+                     "Nsnk_copy_lockdet_gate vdd_back csnk 0 0 nmos_lvt l=21n nfin=4"]
+
+
+def test_gate_loads_fail_on_a_missing_cell_or_pin():
+    nets = {"vdd": "vdd", "vss": "0", "hp": "hp"}
+    with pytest.raises(ValueError, match="no gmpump"):
+        sspd.gate_loads(LOCKDET, "gmpump", ("hp",), nets)
+    with pytest.raises(ValueError, match="gate on hp"):
+        sspd.gate_loads(LOCKDET, "lockdet", ("hp",), nets)
+    with pytest.raises(ValueError, match="not a rail"):
+        sspd.gate_loads(LOCKDET.replace("vss vss nmos_lvt l=21n nfin=4", "vss ib nmos_lvt l=21n nfin=4"),
+                        "lockdet", ("csnk",), {"vdd": "v", "vss": "0", "csnk": "csnk"})
+
+
+def test_bias_nodeset_needs_the_bias_cell():
+    lines = sspd.bias_nodeset({"xbias.vbp": 0.4, "ib_gm": 0.27, "hp": 0.3})
+    assert lines == [".nodeset v(xbias.vbp)=0.40000"]
+    with pytest.raises(ValueError):
+        sspd.bias_nodeset({"ib_gm": 0.27})
+
+
+# ring-driven points
+
+def settled_vectors(period=200e-12, phase=50e-12, reference=1.4e-9, vdd=0.7):
+    """A settling run: the ring's tap, and one reference edge with its smp and pump pulses."""
+    t = np.arange(0.5e-9, 2.6e-9, 0.5e-12)
+
+    def high(start, stop):
+        return np.where((t >= start) & (t < stop), vdd, 0.0)
+    vp = 0.3 + 0.2 * np.sin(2 * np.pi * (t - phase) / period)
+    return {"time": t, "v(vp)": vp, "v(vn)": 0.6 - vp, "v(hp)": 0.3 + 0 * t,
+            "v(ref)": high(reference + 10e-12, reference + 2e-9),
+            "v(smp)": high(reference + 60e-12, reference + 160e-12),
+            "v(pump)": high(reference + 400e-12, reference + 500e-12)}
+
+
+def test_drive_reads_the_ring_and_the_pulser():
+    drive = sspd.Drive(front_point(), settled_vectors(), 1.3e-9, 1.4e-9, 0.7)
+    assert drive.period == pytest.approx(200e-12, rel=1e-4)
+    # rising crossings at 50 ps + k 200 ps: the first after 1.3 ns is at 1.45 ns
+    assert drive.crossing == pytest.approx(150e-12, abs=0.2e-12)
+    assert drive.pulser_delay == pytest.approx(160e-12, abs=1e-12)
+    assert drive.stops[0] == pytest.approx(0.5e-9 + 0.17e-9, abs=1e-12)
+    assert drive.tref == pytest.approx(20 * 200e-12, rel=1e-4)
+    assert drive.state["hp"] == pytest.approx(0.3)
+    # a point 5 ps late of the crossing: reference 155 ps before the sample at 155 ps
+    assert drive.delay(5e-12) == pytest.approx(195e-12, abs=0.3e-12)
+    vp, vn = drive.tap(drive.delay(0.0))
+    assert vp == pytest.approx(0.3, abs=2e-3) and vn == pytest.approx(0.3, abs=2e-3)
+
+
+def test_drive_refuses_a_settling_run_without_a_sample():
+    vectors = settled_vectors()
+    vectors["v(smp)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(ValueError):
+        sspd.Drive(front_point(), vectors, 1.3e-9, 1.4e-9, 0.7)
+
+
+def test_point_runs_start_the_hold_at_the_tap():
+    drive = sspd.Drive(front_point(), settled_vectors(), 1.3e-9, 1.4e-9, 0.7)
+    runs = sspd.point_runs({"vdd": 0.7}, drive, [0.0, 50e-12], 0.8e-9, vout=0.31)
+    assert runs[0]["hold_p"] == pytest.approx(0.3, abs=2e-3)
+    # a quarter period after the rising crossing vp is at its top
+    assert runs[1]["hold_p"] == pytest.approx(0.5, abs=2e-3)
+    assert runs[1]["hold_n"] == pytest.approx(0.1, abs=2e-3)
+    assert runs[1]["stop"] == pytest.approx(runs[1]["ref_delay"] + 0.8e-9)
+    assert runs[0]["vout"] == pytest.approx(0.31) and runs[0]["code"] == sspd.MIDDLE_CODE
+
+
+def front_point():
+    import front
+    return front.LockPoint(band=4, vctrl=0.31, frequency=5e9)
+
+
+def test_read_split_restores_the_order(monkeypatch):
+    monkeypatch.setattr(sspd, "read_run", lambda setup, deck, index: (deck, index))
+    assert sspd.read_split({}, "s", 5) == [("s_a", 0), ("s_b", 0), ("s_a", 1), ("s_b", 1), ("s_a", 2)]
+    assert sspd.split_decks("s", [1, 2, 3], ["x"]) == {"s_a": ([1, 3], ["x"]), "s_b": ([2], ["x"])}
+
+
+# dense fill
+
+def test_dense_targets_and_placements():
+    errors = np.array([-20.0, -6.0, 0.0, 6.0, 20.0])
+    currents = -2.0 * (errors - 1.0)
+    targets = sspd.dense_targets(errors, currents, 4.0, 2.0)
+    # the grid -3 to 5 ps about the balance at 1 ps; -1, 1 and 5 lie within 1 ps of a point
+    assert targets == pytest.approx([-3.0, 3.0])
+    # the requested map is the measured error plus 10 ps
+    requested = (errors + 10.0) * 1e-12
+    assert sspd.placements(requested, errors, [1.0, -3.0]) == pytest.approx([11e-12, 7e-12])
+    assert sspd.placements(requested[::-1], errors[::-1], [1.0]) == pytest.approx([11e-12])
+    with pytest.raises(ValueError):
+        sspd.placements(requested[:1], errors[:1], [1.0])
+
+
+def test_sweep_fills_the_grid_about_the_balance(monkeypatch):
+    # the sampler moves the crossing: measured error = 0.8 x requested - 9 ps, balance at 4 ps
+    def steady_points(setup, name, drive, requested, stop_after, memory, **knobs):
+        runs = [{"hold_p": 0.3, "hold_n": 0.3 - 0.01 * error * 1e12} for error in requested]
+        return runs, [0.8 * error * 1e12 - 9.0 for error in requested]
+
+    monkeypatch.setattr(sspd, "steady_points", steady_points)
+    rows = sspd.sweep({}, "s", None, [-60e-12, 0.0, 20e-12, 60e-12], 0.4, 1e-9,
+                      lambda error: {"error_ps": error, "current_na": -1.5 * (error - 4.0)},
+                      6.0, 2.0)
+    errors = np.array([row["error_ps"] for row in rows])
+    assert np.all(np.diff(errors) > 0)
+    for target in np.arange(-2.0, 10.5, 2.0):
+        assert np.min(np.abs(errors - target)) <= 1.0
+    assert rows[0]["start_v"] == pytest.approx(-0.6)
+
+
+def test_sweep_fails_when_the_fill_cannot_land(monkeypatch):
+    def steady_points(setup, name, drive, requested, stop_after, memory, **knobs):
+        # no measured error lands within 9 ps of zero
+        return [{"hold_p": 0.3, "hold_n": 0.3} for _ in requested], \
+            [9.0 * np.sign(error) + 0.01 * error * 1e12 for error in requested]
+
+    monkeypatch.setattr(sspd, "steady_points", steady_points)
+    with pytest.raises(ValueError, match="no detector point"):
+        sspd.sweep({}, "s", None, [-60e-12, -20e-12, 20e-12, 60e-12], 0.4, 1e-9,
+                   lambda error: {"error_ps": error, "current_na": -1.5 * error}, 6.0, 2.0)

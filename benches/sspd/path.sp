@@ -1,21 +1,19 @@
-* sub-sampling detector path, driven as in the top
+* sub-sampling detector path, driven from the ring as in the top
 
-.param tref=4n tvco=200p toff=0 edge=20p ref_delay=1.0n
+.param tref=4n edge=20p ref_delay=1.0n
 .param en_front=1 en_back=1 bit0=0 bit1=0 bit2=0 bit3=1 vout={vdd/2} balanced=0
+.param hold_p={vdd/2} hold_n={vdd/2}
 
 vdd vdd 0 {vdd}
+vdd_ring vdd_ring 0 {vdd}
 vdd_front vdd_front 0 {vdd}
 vdd_back vdd_back 0 {vdd}
 
-* ring stand-in and the sampler's tap buffer
-* balanced=1 drives both halves alike, so the sampler holds zero input with the tap's own common mode
-Vring_p ring_p 0 pulse({vdd} 0 {tvco+toff} {edge} {edge} {tvco/2-edge} {tvco})
-Vring_n ring_n 0 pulse({balanced*vdd} {(1-balanced)*vdd} {tvco+toff} {edge} {edge} {tvco/2-edge} {tvco})
-xring_p 0 vdd ring_p ring_tap_p INVx2_ASAP7_75t_R
-xring_n 0 vdd ring_n ring_tap_n INVx2_ASAP7_75t_R
-xtap vdd 0 ring_tap_p ring_tap_n vp vn tapbuf
-Cvp vp 0 {2f*wscale}
-Cvn vn 0 {2f*wscale}
+* sampler inputs
+* the ring's sampler tap drives vp and vn (lines of benches/front.py); balanced=1 puts both
+* sampler halves on vp, so the sampler holds zero input with the tap's own common mode
+Rin_n vn sn {balanced > 0.5 ? 1e12 : 1}
+Rin_balanced vp sn {balanced > 0.5 ? 1 : 1e12}
 
 * reference
 Vref_src ref_src 0 pulse({vdd} 0 {ref_delay} {edge} {edge} {tref/2-edge} {tref})
@@ -24,14 +22,37 @@ Cref ref 0 {5f*wscale}
 
 * detector path
 xpulser vdd_front 0 ref en_front smp smpb pump pumpb pulser
-xsampler vdd_front 0 vp vn smp smpb hp hn sampler
+xsampler vdd_front 0 vp sn smp smpb hp hn sampler
 xgmpump vdd_back 0 hp hn pump pumpb en_back ib_gm t0 t1 t2 t3 out csrc csnk gmpump
 xlockdet vdd_back 0 csrc csnk pumpb en_back ib_det inwin lockdet
 xinwin_load 0 vdd inwin inwin_load INVx2_ASAP7_75t_R
 Cinwin inwin 0 {3f*wscale}
 
+* hold capacitors start at the held voltage that the bench sets
+.ic v(hp)={hold_p} v(hn)={hold_n}
+
 * filter node held at the chosen vctrl, and the ammeter
 Vout out 0 {vout}
+
+* bias cell, its fll and buffer outputs into diode loads like those of their blocks
+Ren_bias en_bias vdd 10k
+Cen_bias en_bias 0 {3f*wscale}
+xbias vdd 0 en_bias ib_gm ib_fll ib_buf ib_det vmid bias
+Nload_fll ib_fll ib_fll 0 0 nmos_lvt l=21n nfin=8
+Nload_buf ib_buf ib_buf 0 0 nmos_lvt l=21n nfin=2
+Cw_ib_gm ib_gm 0 {0.15f*wscale}
+Cw_ib_det ib_det 0 {0.15f*wscale}
+Cw_ib_fll ib_fll 0 {0.15f*wscale}
+Cw_ib_buf ib_buf 0 {0.15f*wscale}
+Cw_vmid vmid 0 {0.15f*wscale}
+
+* wire loads of the top
+Cw_smp smp 0 {0.15f*wscale*wsample}
+Cw_smpb smpb 0 {0.15f*wscale*wsample}
+Cw_hp hp 0 {0.15f*wscale*wsample}
+Cw_hn hn 0 {0.15f*wscale*wsample}
+Cw_pump pump 0 {0.15f*wscale}
+Cw_pumpb pumpb 0 {0.15f*wscale}
 
 * static bits through 10 kohm to a rail
 Ren_front_high en_front vdd {en_front > 0.5 ? 10k : 1e12}
@@ -52,11 +73,3 @@ Ct0 t0 0 {3f*wscale}
 Ct1 t1 0 {3f*wscale}
 Ct2 t2 0 {3f*wscale}
 Ct3 t3 0 {3f*wscale}
-
-* bias stand-in, 10 uA copies from a pmos mirror
-* the nodeset is needed because ff_cold finds no operating point from 0 V on this node
-Ibias_ref bias_gate 0 10u
-Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_gm ib_gm bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_det ib_det bias_gate vdd vdd pmos_lvt l=21n nfin=4
-.nodeset v(bias_gate)={vdd-0.3}

@@ -11,7 +11,7 @@ Ehn hn_src cm hp_src cm -1
 Rhp hp hp_src 10k
 Rhn hn hn_src 10k
 
-xgmpump vdd 0 hp hn pump pumpb en ib t0 t1 t2 t3 out csrc csnk gmpump
+xgmpump vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
 Vout out 0 {vout}
 
 * static bits through 10 kohm to a rail
@@ -30,8 +30,9 @@ Rt2_low t2 0 {bit2 > 0.5 ? 1e12 : 10k}
 Rt3_high t3 vdd {bit3 > 0.5 ? 10k : 1e12}
 Rt3_low t3 0 {bit3 > 0.5 ? 1e12 : 10k}
 
-* bias stand-in
-Ibias_ref bias_gate 0 10u
-Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_gm ib bias_gate vdd vdd pmos_lvt l=21n nfin=4
-.nodeset v(bias_gate)={vdd-0.3}
+* bias cell, started by the .nodeset lines of the bench
+Ren_bias en_bias vdd 10k
+xbias vdd 0 en_bias ib_gm ib_fll ib_buf ib_det vmid bias
+Nload_fll ib_fll ib_fll 0 0 nmos_lvt l=21n nfin=8
+Nload_buf ib_buf ib_buf 0 0 nmos_lvt l=21n nfin=2
+Nload_det ib_det ib_det 0 0 nmos_lvt l=21n nfin=8

@@ -17,9 +17,9 @@ Vvp vp 0 dc {vdd/2} ac 1
 Vvn vn 0 dc {vdd/2}
 xsampler vdd_front 0 vp vn smp smpb hp hn sampler
 xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
-xlockdet vdd_back 0 csrc csnk pumpb en ib_det inwin lockdet
+* lockdet loads csrc and csnk through its input gates alone (lines of the bench), because its
+* flip-flop has no stable operating point with a static clock
 Vout out 0 {vdd/2}
-Cinwin inwin 0 {3f*wscale}
 
 * static bits through 10 kohm to a rail, middle trim code
 Rpump pump vdd 10k
@@ -30,9 +30,9 @@ Rt1 t1 0 10k
 Rt2 t2 0 10k
 Rt3 t3 vdd 10k
 
-* bias stand-in
-Ibias_ref bias_gate 0 10u
-Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_gm ib_gm bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_det ib_det bias_gate vdd vdd pmos_lvt l=21n nfin=4
-.nodeset v(bias_gate)={vdd-0.3}
+* bias cell, started by the .nodeset lines of the bench
+Ren_bias en_bias vdd 10k
+xbias vdd 0 en_bias ib_gm ib_fll ib_buf ib_det vmid bias
+Nload_fll ib_fll ib_fll 0 0 nmos_lvt l=21n nfin=8
+Nload_buf ib_buf ib_buf 0 0 nmos_lvt l=21n nfin=2
+Nload_det ib_det ib_det 0 0 nmos_lvt l=21n nfin=8
