@@ -1,4 +1,4 @@
-"""Reference spur bench: detector path and loop filter in lock, with the ring's own gain."""
+"""Reference spur bench: detector path and loop filter in lock, driven from the ring, with its own gain."""
 
 import os
 import resource
@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import front  # noqa: E402
 import ngspice_run  # noqa: E402
 import ring  # noqa: E402
 import sspd  # noqa: E402
@@ -28,21 +29,13 @@ STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
 # At ff_cold the 2.5 GHz runs stopped at 4 ps, and once at 3 ps with nominal wire loads, so that
 # corner starts at the ceiling that converged instead of paying for the aborted runs.
 FIRST_CEILING = {("ff_cold", 1.0): 2e-12, ("ff_cold", 2.0): 3e-12}
-REF_DELAY = 1.0e-9
-HELD_STOP = REF_DELAY + 1.1e-9
-HELD_MARGIN = 0.1e-9
-RELEASE = 0.7e-9
+RELEASE = 20e-12
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 LEAD = 0.3e-9
 GRID = 1e-12
-BALANCE_STEPS = (6e-12, 16e-12)
-# Slope of the window current against the ring offset between 6 and 16 ps early, read from
-# earlier runs of this bench (A/s, by corner and target). It only places the second balance run,
-# and a corner missing here measures it with both bracket runs.
-DETECTOR_SLOPE = {"tt": {2.5e9: 2.25e3, 5.0e9: 2.35e3}, "ss_hot": {2.5e9: 1.05e3, 5.0e9: 1.3e3},
-                  "ff_cold": {2.5e9: 3.9e3, 5.0e9: 3.8e3}}
-REFINE_SHARE = 0.1
+# requested errors of the two balance points, about the balance at tt with either wire load
+BALANCE_ERRORS = (4e-12, 18e-12)
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
 KVCO_SPAN = 0.03
@@ -197,128 +190,115 @@ def step_for(tvco, ceiling):
     return min(tvco / STEPS_PER_PERIOD, ceiling)
 
 
-def control(name, runs, ceiling):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, run in enumerate(runs):
-        for knob in ("tvco", "toff", "vstart", "release", "ring_gates"):
-            lines.append(f"alterparam {knob}={run[knob]:.8g}")
-        step = step_for(run["tvco"], ceiling)
-        lines += ["reset", f"tran {step:.4g} {run['stop']:.6g} 0 {step:.4g} uic",
-                  f"wrdata {name}_{index}.txt " + " ".join(WAVES)]
-    return lines + [".endc", ".end"]
+def held_base(vdd, end):
+    """Knobs of lock.sp with out clamped at end for the whole run."""
+    return {"vstart": end, "release": 1.0, "ring_gates": 0.0, "tref": TREF, "ref_delay": 1e-9,
+            "hold_p": vdd / 2, "hold_n": vdd / 2}
+
+
+def case_drive(setup, name, target, end, gain):
+    """The ring in the case's band at the window end, and the settled lock deck it drives."""
+    point = front.LockPoint(gain["band"], end, gain["frequency"])
+    return sspd.drive(setup, name, target, end, None, point, DECK,
+                      held_base(setup["vdd"], end))
+
+
+def balance_error(requested, currents):
+    """Requested error at which the window current crosses zero, by the secant of two points."""
+    requested = wf._vector(requested, "requested errors", minimum=2)
+    currents = wf._vector(currents, "currents", minimum=2)
+    if requested.size != currents.size:
+        raise ValueError("errors and currents differ in length")
+    return -zero_offset(-requested, currents)
+
+
+# balance and lock
+
+def lock_cases(setup, ends, gains):
+    """Balance and lock runs of every case, as (case key, lock data, reference period) triples.
+
+    Each case settles its own deck. Two steady held points bracket the
+    balance, with a third at their secant's zero when it falls outside them,
+    and the lock run starts at the zero of the secant through the two points
+    nearest zero current, with the hold capacitors at the steady held voltage
+    interpolated between those points.
+    """
+    vdd = setup["vdd"]
+    keys = [(target, end) for target in TARGETS for end in ends]
+    spent = cpu_seconds()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {key: pool.submit(case_drive, setup, f"case{index}", key[0], key[1], gains[key])
+                for index, key in enumerate(keys)}
+        drives = {key: job.result() for key, job in jobs.items()}
+        jobs = {target: pool.submit(sspd.hold_offsets, setup, f"memory{index}",
+                                    drives[(target, ends[0])])
+                for index, target in enumerate(TARGETS)}
+        memories = {target: job.result()[0] for target, job in jobs.items()}
+    print(f"cpu of the settling and memory runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+
+    spent = cpu_seconds()
+    plans = {}
+    for index, key in enumerate(keys):
+        drive = drives[key]
+        requested = list(BALANCE_ERRORS)
+        runs, records = sspd.steady_points(setup, f"balance{index}", drive, requested,
+                                           drive.stops[0], memories[key[0]])
+        currents = [sspd.window_current(data, vdd, drive.tref) for data in records]
+        zero = balance_error(requested, currents)
+        if not min(requested) <= zero <= max(requested):
+            # the characteristic is lopsided, so a zero outside the bracket is run and the
+            # secant is taken again through the two points nearest zero current
+            more, extra = sspd.steady_points(setup, f"balance{index}_refine", drive, [zero],
+                                             drive.stops[0], memories[key[0]])
+            requested, runs, records = requested + [zero], runs + more, records + extra
+            currents.append(sspd.window_current(extra[0], vdd, drive.tref))
+            zero = balance_error(requested, currents)
+        nearest = sorted(np.argsort(np.abs(currents))[:2], key=lambda k: requested[k])
+        low, high = (requested[k] for k in nearest)
+        share = float(np.clip((zero - low) / (high - low), 0, 1)) if high > low else 0.0
+        hold = [(1 - share) * runs[nearest[0]][side] + share * runs[nearest[1]][side]
+                for side in ("hold_p", "hold_n")]
+        plans[key] = (zero, hold)
+        print(f"balance {key[0] / 1e9:.1f} GHz at {key[1]:.3f} V: "
+              + ", ".join(f"{error * 1e12:+.1f} ps requested {current * 1e9:.2f} nA (error "
+                          f"{sspd.sample_error(data, vdd) * 1e12:.2f} ps)"
+                          for error, current, data in zip(requested, currents, records))
+              + f", zero at {zero * 1e12:+.2f} ps requested", file=sys.stderr)
+    print(f"cpu of the balance runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+
+    spent = cpu_seconds()
+    decks = {}
+    for index, key in enumerate(keys):
+        drive = drives[key]
+        zero, hold = plans[key]
+        delay = drive.delay(zero, RELEASE + sspd.EARLIEST)
+        stop = delay + (SETTLE_CYCLES + MEASURE_CYCLES) * drive.tref - LEAD + 0.1e-9
+        run = dict(drive.base, release=RELEASE, ring_gates=gains[key]["ring_gates"],
+                   ref_delay=delay, tref=drive.tref, hold_p=hold[0], hold_n=hold[1])
+        if not run["ring_gates"] >= 0:
+            raise ValueError(f"the ring's vctrl load reads {run['ring_gates'] * 1e15:.2f} fF")
+        decks[f"lock{index}"] = (key, run, stop, drive)
+    results = simulate(setup, decks)
+    print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    return [(decks[name][0], data, decks[name][3].tref) for name, data in results.items()]
 
 
 def simulate(setup, decks):
-    """Run lock.sp decks two at a time; decks maps a name to its list of runs."""
+    """Lock runs two at a time, each in its own deck; decks maps a name to (key, knobs, stop, drive)."""
     folder = setup["folder"]
 
-    def one(name, runs):
-        for stale in folder.glob(f"{name}_*.txt"):
-            stale.unlink()
-        lines = [f"spur {name}", f".include {setup['header']}", f".include {setup['netlist']}",
-                 f".include {DECK}", ".option method=trap"] + control(name, runs, setup["ceiling"])
-        deck = folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        ngspice_run.run(deck, folder / f"{name}.log")
-        return [wf.read_wrdata(folder / f"{name}_{index}.txt", WAVES) for index in range(len(runs))]
+    def one(name, run, stop, drive):
+        step = step_for(drive.period, setup["ceiling"])
+        control = sspd.knobs(**run) + ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+                                       f"wrdata {name}_0.txt " + " ".join(WAVES)]
+        control = ["set wr_singlescale", "set wr_vecnames"] + control
+        sspd.run(setup, name, DECK, control, drive.lines())
+        return wf.read_wrdata(folder / f"{name}_0.txt", WAVES)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(one, name, runs) for name, runs in decks.items() if runs}
+        jobs = {name: pool.submit(one, name, run, stop, drive)
+                for name, (_, run, stop, drive) in decks.items()}
         return {name: job.result() for name, job in jobs.items()}
-
-
-def held_run(tvco, toff, vstart, stop=HELD_STOP):
-    return {"tvco": tvco, "toff": toff, "vstart": vstart, "release": 2 * HELD_STOP,
-            "ring_gates": 0.0, "stop": stop}
-
-
-def sample_error(data, vdd):
-    _, _, sample, _, _ = sspd.first_cycle(data, vdd)
-    return float(wf.phase_errors([sample], data["time"], data["v(vp)"] - data["v(vn)"])[0])
-
-
-def held_stop(data, vdd):
-    """Stop of a balance run, a margin past the end of the window current's integral."""
-    *_, pump_fall = sspd.first_cycle(data, vdd)
-    return min(pump_fall + sspd.SETTLE_AFTER_WINDOW + HELD_MARGIN, HELD_STOP)
-
-
-def predicted_zero(offset, current, slope):
-    """Offset at which a current of the given slope against the offset would cross zero."""
-    offset, current, slope = (wf._number(value, name) for value, name in
-                              ((offset, "offset"), (current, "current"), (slope, "slope")))
-    if slope <= 0:
-        raise ValueError("the detector slope must be positive")
-    return offset - current / slope
-
-
-def closed_in(first, second, share=REFINE_SHARE):
-    """True when the second balance current is within share of the first in magnitude."""
-    first, second = wf._number(first, "first current"), wf._number(second, "second current")
-    if first == 0:
-        return True
-    return abs(second) <= share * abs(first)
-
-
-# balance
-
-def balance(setup, ends):
-    """Ring offset at the balance point for every target and window end.
-
-    The first run of a target puts the tap crossing on the sampling instant.
-    A held run 16 ps earlier than that and a second at the zero that the
-    detector's known slope predicts give a secant. A third run at its zero
-    follows when the second current is over a tenth of the first, and the
-    balance is the zero of the secant through the two points nearest zero
-    current.
-    """
-    vdd = setup["vdd"]
-    first = simulate(setup, {f"locate{index}": [held_run(1 / target, 0.0, ends[0])]
-                             for index, target in enumerate(TARGETS)})
-    bases, stops = {}, {}
-    for index, target in enumerate(TARGETS):
-        data = first[f"locate{index}"][0]
-        bases[target] = float(np.mod(sample_error(data, vdd), 1 / target))
-        stops[target] = held_stop(data, vdd)
-    keys = [(target, end) for target in TARGETS for end in ends]
-    points = {key: [] for key in keys}
-
-    def measure(offsets, name):
-        decks = {}
-        for index, target in enumerate(TARGETS):
-            decks[f"{name}{index}"] = [dict(held_run(1 / target, toff, end, stops[target]),
-                                            key=(target, end))
-                                       for end in ends for toff in offsets.get((target, end), [])]
-        results = simulate(setup, decks)
-        for deck, runs in decks.items():
-            for run, data in zip(runs, results.get(deck, [])):
-                points[run["key"]].append((run["toff"], sspd.window_current(data, vdd),
-                                           sample_error(data, vdd)))
-
-    def secant(key):
-        return zero_offset([point[0] for point in points[key]], [point[1] for point in points[key]])
-
-    slopes = DETECTOR_SLOPE.get(setup["corner"])
-    if slopes:
-        measure({key: [bases[key[0]] - BALANCE_STEPS[1]] for key in keys}, "early")
-        measure({key: [predicted_zero(*points[key][0][:2], slopes[key[0]])] for key in keys},
-                "predicted")
-        refine = [key for key in keys if not closed_in(points[key][0][1], points[key][1][1])]
-    else:
-        measure({key: [bases[key[0]] - step for step in BALANCE_STEPS] for key in keys}, "bracket")
-        refine = keys
-    measure({key: [secant(key)] for key in refine}, "refine")
-
-    offsets = {}
-    for target, end in keys:
-        found = points[(target, end)]
-        offsets[(target, end)] = secant((target, end))
-        print(f"balance {target / 1e9:.1f} GHz at {end:.3f} V: "
-              + ", ".join(f"{(toff - bases[target]) * 1e12:+.2f} ps {current * 1e9:.2f} nA "
-                          f"(error {error * 1e12:.2f} ps)" for toff, current, error in found)
-              + f", zero at {(offsets[(target, end)] - bases[target]) * 1e12:+.2f} ps",
-              file=sys.stderr)
-    return offsets
 
 
 # ring gain
@@ -437,24 +417,14 @@ def ring_gains(setup, ends):
     return gains
 
 
-# lock
-
-def lock_run(tvco, toff, vstart, ring_gates):
-    if not ring_gates >= 0:
-        raise ValueError(f"the ring's vctrl load reads {ring_gates * 1e15:.2f} fF")
-    stop = REF_DELAY + (SETTLE_CYCLES + MEASURE_CYCLES) * TREF - LEAD + 0.1e-9
-    return {"tvco": tvco, "toff": toff, "vstart": vstart, "release": RELEASE,
-            "ring_gates": ring_gates, "stop": stop}
-
-
-def ripple(data, vdd):
+def ripple(data, vdd, period=TREF):
     """Harmonic amplitudes of vctrl and its drift over the settled window of whole cycles."""
     edges = wf.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     if edges.size < SETTLE_CYCLES + 1:
         raise ValueError(f"{edges.size} reference edges, needs {SETTLE_CYCLES + 1}")
     start = edges[SETTLE_CYCLES] - LEAD
-    amplitudes = harmonic_amplitudes(data["time"], data["v(vctrl)"], start, TREF, MEASURE_CYCLES)
-    end = start + MEASURE_CYCLES * TREF
+    amplitudes = harmonic_amplitudes(data["time"], data["v(vctrl)"], start, period, MEASURE_CYCLES)
+    end = start + MEASURE_CYCLES * period
     drift = (np.interp(end, data["time"], data["v(vctrl)"])
              - np.interp(start, data["time"], data["v(vctrl)"])) / (end - start)
     return amplitudes, float(drift)
@@ -464,21 +434,6 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def lock_cases(setup, ends, gains):
-    """Balance and lock runs of every case, as (case key, lock data) pairs."""
-    spent = cpu_seconds()
-    offsets = balance(setup, ends)
-    print(f"cpu of the balance runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    spent = cpu_seconds()
-    decks = {f"lock{index}": [dict(lock_run(1 / target, offsets[(target, end)], end,
-                                            gains[(target, end)]["ring_gates"]), key=(target, end))
-                              for end in ends]
-             for index, target in enumerate(TARGETS)}
-    results = simulate(setup, decks)
-    print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    return [(run["key"], data) for name, runs in decks.items() for run, data in zip(runs, results[name])]
 
 
 def main():
@@ -502,11 +457,11 @@ def main():
                   "again with the next", file=sys.stderr)
 
     cases = []
-    for key, item in locked:
+    for key, item, period in locked:
         target, end = key
-        amplitudes, drift = ripple(item, vdd)
+        amplitudes, drift = ripple(item, vdd, period)
         gain = gains[key]
-        spurs, (worst, harmonic) = case_spurs(gain["kvco"], amplitudes)
+        spurs, (worst, harmonic) = case_spurs(gain["kvco"], amplitudes, 1 / period)
         cases.append({"name": f"{target / 1e9:.1f} GHz at {end:.3f} V", "spur_dbc": worst,
                       "harmonic": harmonic, "ripple_mv": amplitudes[harmonic - 1] * 1e3,
                       "kvco_ghz_per_v": gain["kvco"] / 1e9, "band": gain["band"],

@@ -66,7 +66,7 @@ MIDDLE_CODE = 8
 GM_SPAN = 0.02
 VCTRL_MARGIN = 0.15
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
-         "i(vout)", "i(vdd_front)", "i(vdd_back)", "v(ref)"]
+         "i(vout)", "v(ref)"]
 # nets outside the ring kept from the snapshot in decks whose detector starts from uic
 BIAS_NETS = ("vp", "vn", "ib_gm", "ib_det", "ib_fll", "ib_buf", "vmid", "en_bias")
 

@@ -19,9 +19,10 @@ that drives it there.
 
    * - Part
      - Drive and load
-   * - Ring stand-in
-     - two pulse sources with 20 ps edges at exactly N x 250 MHz, each into a kit inverter
-       (INVx2_ASAP7_75t_R), then the sampler's tap buffer (tapbuf) into the 2 fF tap nets
+   * - Ring
+     - the ring in the case's band with vctrl held at the window end through 10 kohm times
+       rspread, its four tap buffers and their 2 fF tap nets, from the deck lines of the detector
+       bench (benches/front.py)
    * - Reference
      - pulse source with 20 ps edges into a kit inverter, 5 fF on ref
    * - pulser, sampler, gmpump, lockdet
@@ -29,8 +30,7 @@ that drives it there.
    * - fllpump
      - enabled, up and dn through 10 kohm to vss, so that only its leakage reaches out
    * - lpf
-     - preset off (pre through 10 kohm to vss), vpre from a 6.84 and 5.16 kohm divider (times
-       rspread) at 0.43 of vdd, as the bias block sets vmid
+     - preset off (pre through 10 kohm to vss), vpre from the bias cell's vmid
    * - vctrl
      - C3 of the filter, the 5 fF vctrl wire and the ring's vctrl capacitance measured by the bench
        at that window end
@@ -38,11 +38,11 @@ that drives it there.
      - those of the top on smp and smpb (times wsample), pump, pumpb, lpf_out, up, dn, vmid and the
        bias currents
    * - Bias
-     - 10 uA copies from a PMOS mirror of an ideal 10 uA, as in the detector bench
+     - the bias cell, enabled, its output buffer copy into a 2-fin diode
    * - Clamp
      - out tied to vstart through the ammeter Vout and a 1 ohm switch until ``release``
 
-The running ring cannot also be the stand-in at exactly N x 250 MHz, so its load on vctrl is a
+The ring that drives the sampler runs at a held vctrl, so its load on the filter's vctrl is a
 capacitor of the value that the bench measures on the ring itself.
 
 .. list-table:: Knobs of lock.sp
@@ -50,8 +50,10 @@ capacitor of the value that the bench measures on the ring itself.
 
    * - Knob
      - Meaning
-   * - tvco, toff
-     - ring period and the delay of the stand-in's first edge
+   * - tref, ref_delay
+     - reference period and the time of its first edge
+   * - hold_p, hold_n
+     - start of the hold capacitors (``.ic``)
    * - vstart
      - window end, the start of out, the C1 node and vctrl (``.ic``)
    * - release
@@ -61,9 +63,9 @@ capacitor of the value that the bench measures on the ring itself.
    * - bit0 to bit3
      - trim code, 8 by default
 
-Every run starts from ``uic``, because the pulser has no operating point at ff_cold. The clamp
-holds out while the path starts, which would otherwise lift out by about 2 mV before the first
-reference edge.
+Every run starts from ``uic``, because the pulser has no operating point at ff_cold. Each case
+first settles its deck with out clamped at the window end, as the detector bench does, and every
+later run of the case starts from that snapshot.
 
 Procedure
 ---------
@@ -84,27 +86,28 @@ rspread, less the 5 fF wire.
 
 **Balance.** In a balance run out is clamped at the window end, and the average current into out
 over one reference period is the charge from the reference edge to 0.15 ns after the pump
-window, as in the detector bench. A first run with toff = 0 finds the tap crossing nearest the
-sampling instant and the end of the pump window, and every later balance run stops 0.1 ns after
-the end of that integral (at most 1.1 ns after the reference edge). A run with the ring 16 ps
-earlier than the crossing is followed by one at the zero predicted by the detector's slope, and
-a third run at the zero of their secant follows when the second current is more than a tenth of
-the first. The balance is the zero of the secant through the two points nearest zero current.
-The slopes, from earlier runs of this bench, only place the second run. A corner without them
-runs the ring 6 and 16 ps early and then at their secant's zero. The two window ends are searched
-separately, because the pump's zero-input current differs between them.
+window, as in the detector bench. The reference period is the whole number of ring periods
+nearest 4 ns. Two points, 4 and 18 ps of requested error after the tap crossing, run from the
+steady held voltage, with the sampler's memory from two runs at the first window end of each
+target. When the zero of their secant falls outside them, a third point runs there, because the
+characteristic is lopsided. The balance is the zero of the secant through the two points nearest
+zero current, in requested error. The two window ends are
+searched separately, because the pump's zero-input current differs between them.
 
-**Lock.** The clamp opens at 0.7 ns and the first reference edge comes at 1.0 ns. One reference
+**Lock.** The lock run starts from the snapshot with the hold capacitors at the steady held
+voltage interpolated between the two balance points. The clamp opens at 20 ps and the first
+reference edge comes at the balance placing 0.08 ns or more after the start. One reference
 cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The drift is
 the straight line through vctrl at the two ends of the window, which is exact for a periodic
 ripple on a linear drift, and it is removed. The ripple is resampled at 1 ps, and its discrete
-Fourier transform gives the peak amplitude V_k of each harmonic k = 1 to 10 of 250 MHz.
+Fourier transform gives the peak amplitude V_k of each harmonic k = 1 to 10 of the reference.
 
 **Spur.** Each harmonic is taken as narrow-band FM of the ring, so the sideband is
 
     spur_k = 20 log10(Kvco V_k / (2 k f_ref))
 
-with f_ref = 250 MHz and Kvco of that target and window end.
+with f_ref the reference frequency of the case (within 0.3 % of 250 MHz) and Kvco of that target
+and window end.
 
 .. list-table:: Printed figures
    :header-rows: 1

@@ -100,25 +100,63 @@ latches it. inwin is forced low while en is low.
 Detector bench
 --------------
 
-The bench (benches/sspd.py) runs the circuit in benches/sspd/path.sp through its .param knobs. The
-sampler is driven by a tap buffer with the 2 fF tap load, itself driven by two kit inverters fed
-by complementary pulses with 20 ps edges at the ring frequency. The pulser takes the reference
-from a kit inverter, out is held by a voltage source at the chosen vctrl, and the bias block is
-stood in for by a PMOS mirror of an ideal 10 uA. Each point of the characteristic is one
-transient from uic with the first reference edge 1.0 ns in, and the charge into out from the
-reference edge to 0.15 ns after the window is divided by the reference period. The timing error is
-the sampling instant minus the nearest rising zero crossing of vp - vn. The ring delay that puts a
-tap crossing on the sampling instant is found by two runs that end a ring period after the sample.
-The first run of the idle pump gives the pump window, and every later run ends 20 ps after what it
-reads: the charge 0.15 ns after the window, inwin 0.3 ns after it.
+The bench (benches/sspd.py) drives the detector from the ring itself, at the ring's 5.0 GHz lock
+point, with the bias cell feeding gmpump and lockdet. The ring (circuits/ring.sp) carries the four
+tap buffers of the top: tapbuf on the sampler tap and the dummy on stage 4, tapfull on the
+divider and output taps, each tap net with 2 fF times wscale. Gate-only devices stand in for the
+divider's clock gates (8 PMOS and 7 NMOS fins) and the output buffer's 4-fin input pair. vctrl is
+held by a source through 10 kohm times rspread, and the band bits through 10 kohm. The ring and
+its taps are parts of the bench and carry no mismatch. The rest of the path is
+benches/sspd/path.sp: the pulser takes the reference from a kit inverter, and out is held by a
+voltage source that also reads the current. The ring's deck lines, the lock-point search and the
+start states live in benches/front.py, which the offset and spur benches share.
 
-The pump balance is measured with both tap buffer halves driven alike and the sampling instant
-placed where the differential tap crosses zero, so the sampler holds zero input at the common
-mode of the lock point. The balance error is the larger of the two window-end currents divided
-by Kd at 5.0 GHz. The idle current is measured with the pump disabled and the pulser running.
-Trim ratios come from .dc sweeps of the pump alone at every code. Kd at 2.5 GHz and the power of
-the path are not measured by this bench, because no row uses them. The model bench characterises
-the detector at both frequencies, and the loop bench's power row covers the whole PLL.
+**Lock point.** Bands 0 and 31 run at vmid, the band predicted between them (period taken as
+linear in the band code) runs with its neighbours, and the band nearest 5.0 GHz at vmid is kept.
+vctrl then follows by secant until the ring runs within 0.05 % of 5.0 GHz in the bench's own deck.
+Each of these runs starts the ring in transition with the off bank nodes at their stage output,
+and reads the mean of three periods after 0.6 ns. out is held at the lock vctrl and the pump runs
+at the middle trim code.
+
+**Steady start.** One settling run of the whole deck runs 1.4 ns with no reference edge, so that
+the bias cell starts and the bank nodes settle, and then takes one reference edge. Every node
+voltage 0.1 ns before that edge is the start state (.ic) of every later run, with uic. The same
+run gives the ring's period and the phase of its tap after the snapshot, the pulser's delay from
+the reference source to the sampling instant and the pump window. The reference period is the
+whole number of ring periods nearest 4 ns, and each point places its reference edge so that the
+sampling instant falls the requested error after a rising tap crossing, at the first such edge
+0.06 ns or more after the start. The sampler's memory is high (0.37 at tt): a sample leaves a
+share of the held voltage it found. Each point therefore runs twice. A short first run, with the
+hold capacitors started at the tap's own voltage at the sampling instant, reads the held voltage
+30 ps after the sample. The held voltage that a sample leaves on itself, (held - m start) / (1 - m)
+on each side with m the memory, starts the second run, which gives the figures. The memory comes
+from two short runs at the lock point whose hold starts differ by 20 mV in opposite senses on hp
+and hn.
+
+**Characteristic.** Eleven points from -60 to +60 ps of requested error run first. The sampler
+moves the tap crossing (by about -9 ps near the lock at tt), so the errors are taken as measured,
+and up to two more passes place points on a 2 ps grid within 6 ps of the balance from the
+measured map of requested to measured error. The timing error is the sampling instant minus the
+nearest rising zero crossing of vp - vn, so a late ring gives a negative error. The pump current
+is the charge into out from the reference edge to 0.15 ns after the window, divided by the
+reference period. Kd is the least-squares slope of the points within 3 ps of the balance. The
+linear range ends where the current departs from that line by more than 20 %, short of it or
+beyond it, on the nearer side. The steady sampled slope is the slope of the steady held
+difference hp - hn within 5 ps of the balance. The tap's crossing voltage is the common mode of
+vp and vn at the sampling instant of the point nearest the balance.
+
+**Balance, idle and disabled runs.** These keep the ring, its taps and the bias cell from the
+snapshot, start the rest of the path from uic and take their reference edge about 1.0 ns in,
+placed on a tap crossing. In the zero-input runs both sampler halves sit on vp (balanced = 1, the
+vn half through 1 ohm), so the sampler holds zero input at the tap's common mode at the crossing.
+sspd_balance is the larger zero-input current at the two window ends divided by the local Kd of
+the characteristic. The idle runs disable the pump with the pulser running.
+
+**Pump and sampler.** The trim ratios and the leakage come from .dc sweeps of the pump alone, and
+Ron times Ch from an .ac run of the tracking sampler. Both decks hold the bias cell, started by
+.nodeset lines on its inner nodes from the snapshot. In the .ac deck lockdet is replaced by copies
+of its transistors whose gates sit on csrc and csnk, because the kit flip-flop inside it has no
+stable operating point with a static clock.
 
 .. list-table:: Detector rows
    :header-rows: 1
@@ -144,105 +182,71 @@ the detector at both frequencies, and the loop bench's power row covers the whol
    * - sspd_balance
      - balance_error_max_ps
      - at most 3 ps
+   * - sspd_slope
+     - steady_slope_mv_per_ps
+     - at least 25 mV/ps
 
 Results
 -------
 
-Every figure below comes from the schematic, run by ``signoff sim signoff/jasfab.toml sspd
---corner CORNER`` with the tap buffer driving the sampler, out at vdd/2 and the middle trim code
-unless stated. The figures were first measured by an earlier version of the bench, and runs of the
-bench as it is now (see the run time below) gave every one of them again to the digits shown. CPU is
-the bench's own count of its Python and ngspice time in those later runs, made while six other bench
-runs shared the machine.
+The figures below come from the schematic at tt, run by ``signoff sim -j 1 signoff/jasfab.toml
+sspd --corner tt`` on the detector ports of commit 02f1fd7, with the lock point at band 4 and
+0.3110 V. ss_hot and ff_cold have not been run on the ring-driven bench.
 
-.. list-table:: Detector bench, schematic
+.. list-table:: Detector bench, schematic, tt
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Kd at 5.0 GHz (nA/ps)
-     - 3.85
-     - 2.05
-     - 6.05
+     - Value
+   * - Kd at 5.0 GHz, local slope at the balance (nA/ps)
+     - 1.75
    * - Current zero after the tap crossing (ps)
-     - 4.52
-     - 4.27
-     - 3.00
-   * - Linear range, 20 % compression (ps)
-     - 6.5
-     - 12.0
-     - 2.3
+     - 4.39
+   * - Linear range, 20 % departure (ps)
+     - 3.15
+   * - Steady sampled slope of hp - hn (mV/ps)
+     - 8.25
+   * - Tap crossing voltage at the sampling instant (V)
+     - 0.272
+   * - Sampler memory
+     - 0.368
+   * - Steady held voltage less the tap's, hp and hn (mV)
+     - -107.7, +69.9
+   * - Largest held residual within 10 ps of the balance (mV)
+     - 5.6
    * - Lock window around the zero (ps)
-     - -13.1 to +36.0
-     - open over the sweep
-     - -6.9 to +20.3
+     - -27.9 to +62.6
    * - gm at the middle code (uS)
-     - 8.31
-     - 7.45
-     - 9.98
+     - 8.28
    * - Trim, codes 0 and 15 over code 8
-     - 0.393, 1.518
-     - 0.409, 1.504
-     - 0.393, 1.518
+     - 0.388, 1.528
    * - Pump window delay and duty
-     - 300 ps, 0.0263
-     - 391 ps, 0.0341
-     - 240 ps, 0.0212
+     - 301 ps, 0.0263
    * - Ron times Ch (ps)
-     - 3.33
-     - 5.42
-     - 1.97
+     - 3.23
    * - Leakage, window closed (nA)
-     - 0.0014
-     - 0.172
-     - 0.0036
+     - 0.0017
    * - Idle current, pump disabled (nA)
-     - 0.0026
-     - 0.0126
-     - 0.0002
+     - 0.0039
    * - Zero-input current at 0.15 V and vdd - 0.15 V (nA)
-     - 7.33, -1.16
-     - 3.60, -9.15
-     - 12.96, 5.90
+     - 2.05, -15.80
    * - Balance error (ps)
-     - 1.90
-     - 4.47
-     - 2.14
+     - 9.02
    * - CPU (s)
-     - 175
-     - 198
-     - 163
+     - 313
 
-Kd at the middle code meets the 3.5 to 4 nA/ps that an 11 MHz loop needs at 5.0 GHz and tt. The
-trim spans 4 to 1 by design, and 3.86 to 1 at tt and ff_cold and 3.67 to 1 at ss_hot as measured.
-The balance row is missed at ss_hot, where the
-source legs run out of headroom with out at vdd - 0.15 V.
+sspd_balance and sspd_slope are missed. The tap's crossing voltage at the sampling instant agrees
+with the 0.273 V that the loop bench's waveforms show at tt, where the stand-in of the earlier
+bench held it near 0.18 V. The characteristic is lopsided: late of the balance its slope rises to
+about three times the local Kd within 10 ps, so the linear range ends on that side. The held
+voltage lags the tap by about 0.18 V differentially, because the hold capacitors load the weak
+tap buffer while they track. The held residual is the held voltage after the second run less its
+start; through the steady slope it is about 0.7 ps of timing.
 
-The detector bench took 390 CPU s at tt in a run of the bench as it was before (commit 0725a63,
-``signoff sim`` while every other bench ran on the same machine) and 175 s as it is now. Every
-figure of that run came out again within 1e-5 of its value, apart from the idle currents (0.0026347
-and 0.0026302 nA before and after at the high end, 0.00045504 and 0.00045177 nA at the low end),
-which lie far below the solver's 1 pA current tolerance. The time went down for these reasons.
-
-- The transients use the KLU solver, which takes about a quarter off each run and gives the same
-  held voltage and pump current to 1e-7. The pump's .dc keeps the default solver, because there
-  KLU reports a singular matrix during gmin stepping, which the run check refuses.
-- Each run ends 20 ps after the last value it reads: the characteristic's points after inwin
-  (1.88 ns at tt), the zero-input and idle runs after the charge (1.73 ns), and the two placing
-  runs a ring period and 0.5 ns after the reference edge (1.7 ns). They all ran to 2.2 ns before,
-  and so does the first idle run, which gives the pump window.
-- The six 2.5 GHz points, their two placing runs and the 5.2 ns run for the power are gone.
-
-The time step stays 2 ps and the first reference edge stays 1.0 ns in. Against a 1 ps step, 2 ps
-moves the held voltage of a point near the lock by 0.3 mV and its current by 0.1 nA (0.03 ps
-through Kd), 2.5 ps by 0.9 mV and 0.3 nA, and 3 ps by 2.3 mV and 0.7 nA. The errors arise after the
-reference edge: a run limited to 5 ps before 0.95 ns and held to 2 ps or less after
-it by breakpoints gave the held voltage within 0.02 mV, but the breakpoints cost more steps than they
-saved, and ngspice has no way to change the largest step inside one run. With the first
-reference edge 0.2 ns earlier the pump current of that point moved by 0.15 nA, and by 0.29 nA with
-it 0.4 ns earlier, so the start-up has not finished settling even at 1.0 ns.
+The CPU went up from about 120 s with the stand-in. The lock-point search takes about 45 s, the
+settling run and the two memory runs about 25 s, and each point of the characteristic about 9 s
+(a short first run of about 2 s and a second of about 7 s), against the 10 s budgeted. The time
+step stays 2 ps, the KLU solver runs the transients and the pump's .dc keeps the default solver.
 
 Offset bench
 ------------
@@ -613,11 +617,10 @@ run with the patch.
 Known limits
 ------------
 
-The loaded tap buffer falls faster than it rises, so the sampler holds the tap near 0.13 to 0.19 V
-of common mode at tt. The NMOS input pairs of gmpump and lockdet starve there. The characteristic
-is therefore lopsided (it compresses within 2.3 ps on the late-ring side at ff_cold), and the lock
-window is wide and one-sided. At ss_hot the held voltage stays within about 0.15 V over the sweep,
-and inwin never goes low. The lockdet threshold has not been changed.
+The hold capacitors load the tap buffer while they track, so the sampler holds the tap near
+0.27 V of common mode at tt and about 0.18 V below the tap differentially. The NMOS input pairs of
+gmpump and lockdet starve there, and the characteristic is lopsided. The steady start rests on a
+memory measured at the lock point alone, which leaves a residual of a few millivolts away from it.
 
 Mismatch is run by the offset bench above, with wire loads as drawn and doubled. The crossings
 were not run on this path.

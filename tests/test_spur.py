@@ -67,11 +67,14 @@ def test_garbled_ripple_fails():
         spur.harmonic_amplitudes(time, value, 0.0, TREF, 1)
 
 
+REF_DELAY = 0.1e-9
+
+
 def test_ripple_starts_after_the_settling_cycle():
-    time = uneven_time(0, spur.REF_DELAY + 2.2 * TREF)
-    ref = np.where(np.mod(time - spur.REF_DELAY, TREF) < TREF / 2, 0.7, 0.0)
-    ref[time < spur.REF_DELAY] = 0.0
-    first = time < spur.REF_DELAY + TREF - spur.LEAD - 0.05e-9
+    time = uneven_time(0, REF_DELAY + 2.2 * TREF)
+    ref = np.where(np.mod(time - REF_DELAY, TREF) < TREF / 2, 0.7, 0.0)
+    ref[time < REF_DELAY] = 0.0
+    first = time < REF_DELAY + TREF - spur.LEAD - 0.05e-9
     vctrl = ripple_wave(time, [0.4e-3, 0.1e-3], drift=1e4)
     vctrl[first] += 5e-3
     amplitudes, drift = spur.ripple({"time": time, "v(ref)": ref, "v(vctrl)": vctrl}, 0.7)
@@ -160,28 +163,26 @@ def test_gain_rejects_bad_curve(levels, frequencies):
         spur.gain_at(levels, frequencies)
 
 
-def test_predicted_zero_of_known_slope():
-    assert spur.predicted_zero(-16e-12, 30e-9, 2e3) == pytest.approx(-31e-12, abs=1e-17)
-    assert spur.predicted_zero(-16e-12, -10e-9, 2e3) == pytest.approx(-11e-12, abs=1e-17)
+@pytest.mark.parametrize("order", [1, -1])
+def test_balance_error_of_a_falling_current(order):
+    # 1.5 nA/ps through zero at 9 ps of requested error
+    requested = np.array([0.0, 14e-12])[::order]
+    currents = -1.5e3 * (requested - 9e-12)
+    assert spur.balance_error(requested, currents) == pytest.approx(9e-12, abs=1e-17)
 
 
-@pytest.mark.parametrize("bad", [(-16e-12, 30e-9, 0.0), (-16e-12, 30e-9, -2e3),
-                                 (-16e-12, np.nan, 2e3), (None, 30e-9, 2e3)])
-def test_predicted_zero_rejects_bad_input(bad):
+def test_balance_error_rejects_a_rising_current_and_garbled_input():
+    with pytest.raises(ValueError, match="wrong sign"):
+        spur.balance_error([0.0, 14e-12], [-5e-9, 5e-9])
     with pytest.raises(ValueError):
-        spur.predicted_zero(*bad)
-
-
-@pytest.mark.parametrize("first, second, closed", [
-    (30e-9, 2e-9, True), (30e-9, -2e-9, True), (2e-9, 30e-9, False), (-30e-9, 4e-9, False),
-    (0.0, 5e-9, True)])
-def test_second_balance_current_closed_in(first, second, closed):
-    assert spur.closed_in(first, second) is closed
-
-
-def test_closed_in_rejects_garbled_current():
+        spur.balance_error([0.0, 14e-12], [5e-9, np.nan])
     with pytest.raises(ValueError):
-        spur.closed_in(30e-9, np.nan)
+        spur.balance_error([0.0], [5e-9])
+
+
+def test_held_base_keeps_out_clamped():
+    base = spur.held_base(0.7, 0.55)
+    assert base["vstart"] == 0.55 and base["release"] > 1e-6 and base["ring_gates"] == 0.0
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -204,18 +205,6 @@ def test_band_step_rejects_bad_bands(bad):
     (10, 0.7, 9), (10, -0.7, 11), (10, 3.4, 7), (10, -2.6, 13), (1, 4.0, 0), (30, -3.0, 31)])
 def test_next_band_moves_toward_target(band, distance, expected):
     assert spur.next_band(band, distance) == expected
-
-
-def test_held_stop_follows_the_pump_window():
-    time = np.arange(0, 2.3e-9, 1e-12)
-    ref = np.where(time > 1.0e-9, 0.7, 0.0)
-    smp = np.where((time > 1.02e-9) & (time < 1.13e-9), 0.7, 0.0)
-    pump = np.where((time > 1.43e-9) & (time < 1.54e-9), 0.7, 0.0)
-    data = {"time": time, "v(ref)": ref, "v(smp)": smp, "v(pump)": pump}
-    stop = spur.held_stop(data, 0.7)
-    assert stop == pytest.approx(1.54e-9 + 0.15e-9 + spur.HELD_MARGIN, abs=2e-12)
-    late = dict(data, **{"v(pump)": np.where((time > 1.43e-9) & (time < 1.99e-9), 0.7, 0.0)})
-    assert spur.held_stop(late, 0.7) == pytest.approx(spur.HELD_STOP)
 
 
 def test_predicted_band_from_linear_period():
@@ -246,11 +235,6 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError):
         spur.environment()
-
-
-def test_negative_ring_load_fails():
-    with pytest.raises(ValueError):
-        spur.lock_run(2e-10, 0.0, 0.15, -1e-15)
 
 
 def test_step_is_a_fiftieth_of_the_period_under_the_ceiling():

@@ -1,19 +1,13 @@
 * detector path in lock with the loop filter, driven as in the top
 
-.param tref=4n tvco=200p toff=0 edge=20p ref_delay=1.0n
+.param tref=4n edge=20p ref_delay=1.0n
 .param vstart=0.35 release=0.7n ring_gates=5f
-.param bit0=0 bit1=0 bit2=0 bit3=1
+.param bit0=0 bit1=0 bit2=0 bit3=1 hold_p={vdd/2} hold_n={vdd/2}
 
 vdd vdd 0 {vdd}
+vdd_ring vdd_ring 0 {vdd}
 
-* ring stand-in and the sampler's tap buffer
-Vring_p ring_p 0 pulse({vdd} 0 {tvco+toff} {edge} {edge} {tvco/2-edge} {tvco})
-Vring_n ring_n 0 pulse(0 {vdd} {tvco+toff} {edge} {edge} {tvco/2-edge} {tvco})
-xring_p 0 vdd ring_p ring_tap_p INVx2_ASAP7_75t_R
-xring_n 0 vdd ring_n ring_tap_n INVx2_ASAP7_75t_R
-xtap vdd 0 ring_tap_p ring_tap_n vp vn tapbuf
-Cvp vp 0 {2f*wscale}
-Cvn vn 0 {2f*wscale}
+* the ring's sampler tap drives vp and vn (lines of benches/front.py)
 
 * reference
 Vref_src ref_src 0 pulse({vdd} 0 {ref_delay} {edge} {edge} {tref/2-edge} {tref})
@@ -33,11 +27,9 @@ xfllpump vdd 0 up dn en ib_fll out fllpump
 Rup_low up 0 10k
 Rdn_low dn 0 10k
 
-* loop filter, preset off, vpre from a divider at 0.43 of vdd as in the bias block
+* loop filter, preset off, vpre from the bias cell
 xlpf 0 out vctrl pre vmid lpf
 Rpre_low pre 0 10k
-Rvmid_high vdd vmid {6.84k*rspread}
-Rvmid_low vmid 0 {5.16k*rspread}
 
 * ring load on vctrl
 * ring_gates is the ring's vctrl capacitance measured by the bench at this window end, because
@@ -82,14 +74,15 @@ Ct1 t1 0 {3f*wscale}
 Ct2 t2 0 {3f*wscale}
 Ct3 t3 0 {3f*wscale}
 
-* bias stand-in, 10 uA copies from a pmos mirror
-* the nodeset is needed because ff_cold finds no operating point from 0 V on this node
-Ibias_ref bias_gate 0 10u
-Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_gm ib_gm bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_det ib_det bias_gate vdd vdd pmos_lvt l=21n nfin=4
-Nbias_fll ib_fll bias_gate vdd vdd pmos_lvt l=21n nfin=4
-.nodeset v(bias_gate)={vdd-0.3}
+* bias cell, the output buffer's copy into a diode load like its own
+Ren_bias en_bias vdd 10k
+Cen_bias en_bias 0 {3f*wscale}
+xbias vdd 0 en_bias ib_gm ib_fll ib_buf ib_det vmid bias
+Nload_buf ib_buf ib_buf 0 0 nmos_lvt l=21n nfin=2
+Cw_ib_buf ib_buf 0 {0.15f*wscale}
+
+* hold capacitors start at the held voltage that the bench sets
+.ic v(hp)={hold_p} v(hn)={hold_n}
 
 * filter settled at the window end
 .ic v(out)={vstart} v(xlpf.zero)={vstart} v(vctrl)={vstart}
