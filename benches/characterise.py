@@ -303,6 +303,7 @@ def detector_points(env, frequency, vctrl, code=loop.MIDDLE_CODE, prefix="model"
     for name in ("drive", "hold_offsets", "sweep", "charge_point"):
         needed(sspd, name)
     setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
+    prefix = f"{prefix}_{frequency / 1e8:.0f}"
     point = front.lock_point(setup, frequency, f"{prefix}_ring", band=band, vctrl=vctrl)
     drive = sspd.drive(setup, f"{prefix}_drive", frequency, point.vctrl, code, point)
     memory, _ = sspd.hold_offsets(setup, f"{prefix}_memory", drive)

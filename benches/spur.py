@@ -271,7 +271,8 @@ def lock_cases(setup, ends, gains):
     for index, key in enumerate(keys):
         drive = drives[key]
         zero, hold = plans[key]
-        delay = drive.delay(zero, RELEASE + sspd.EARLIEST)
+        # the first cycle is read too, from LEAD before its edge, for comparison with the second
+        delay = drive.delay(zero, LEAD + RELEASE + sspd.EARLIEST)
         stop = delay + (SETTLE_CYCLES + MEASURE_CYCLES) * drive.tref - LEAD + 0.1e-9
         run = dict(drive.base, release=RELEASE, ring_gates=gains[key]["ring_gates"],
                    ref_delay=delay, tref=drive.tref, hold_p=hold[0], hold_n=hold[1])
@@ -417,12 +418,12 @@ def ring_gains(setup, ends):
     return gains
 
 
-def ripple(data, vdd, period=TREF):
-    """Harmonic amplitudes of vctrl and its drift over the settled window of whole cycles."""
+def ripple(data, vdd, period=TREF, cycle=SETTLE_CYCLES):
+    """Harmonic amplitudes of vctrl and its drift over the window of whole cycles from a cycle."""
     edges = wf.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    if edges.size < SETTLE_CYCLES + 1:
-        raise ValueError(f"{edges.size} reference edges, needs {SETTLE_CYCLES + 1}")
-    start = edges[SETTLE_CYCLES] - LEAD
+    if edges.size < cycle + 1:
+        raise ValueError(f"{edges.size} reference edges, needs {cycle + 1}")
+    start = edges[cycle] - LEAD
     amplitudes = harmonic_amplitudes(data["time"], data["v(vctrl)"], start, period, MEASURE_CYCLES)
     end = start + MEASURE_CYCLES * period
     drift = (np.interp(end, data["time"], data["v(vctrl)"])
@@ -462,6 +463,10 @@ def main():
         amplitudes, drift = ripple(item, vdd, period)
         gain = gains[key]
         spurs, (worst, harmonic) = case_spurs(gain["kvco"], amplitudes, 1 / period)
+        first, _ = ripple(item, vdd, period, 0)
+        print(f"first cycle of {target / 1e9:.1f} GHz at {end:.3f} V: ripple at the reference "
+              f"{first[0] * 1e6:.1f} uV, sideband "
+              f"{spur_dbc(gain['kvco'], first[0], 1, 1 / period):.1f} dBc", file=sys.stderr)
         cases.append({"name": f"{target / 1e9:.1f} GHz at {end:.3f} V", "spur_dbc": worst,
                       "harmonic": harmonic, "ripple_mv": amplitudes[harmonic - 1] * 1e3,
                       "kvco_ghz_per_v": gain["kvco"] / 1e9, "band": gain["band"],

@@ -773,25 +773,39 @@ def hold_offsets(setup, name, drive_, **knobs_):
     return memory, (steady[0] - base["hold_p"], steady[1] - base["hold_n"])
 
 
-def steady_points(setup, name, drive_, errors, stop_after, memory, **knobs_):
+def steady_points(setup, name, drive_, errors, stop_after, memory, starts=None, **knobs_):
     """Settings and records of points whose hold capacitors start at the steady held voltage.
 
     A short first run of each point, started at the tap, gives the held
     voltage after one sample, and the memory takes it to the voltage that a
-    sample leaves on itself, at which the second run starts.
+    sample leaves on itself, at which the second run starts. Given starts,
+    (hp, hn) pairs of the steady held voltage, the first runs are left out.
     """
     vdd = setup["vdd"]
     first = point_runs(setup, drive_, errors, drive_.pulser_delay + HELD_AFTER + STOP_MARGIN,
                        **knobs_)
-    run_decks(setup, split_decks(f"{name}_first", first, drive_.lines()), drive_.body)
-    runs = []
-    for values, data in zip(first, read_split(setup, f"{name}_first", len(first))):
-        held = held_at_sample(data, vdd)
-        steady = steady_held(held, (values["hold_p"], values["hold_n"]), memory)
-        runs.append(dict(values, hold_p=float(steady[0]), hold_n=float(steady[1]),
-                         stop=values["ref_delay"] + stop_after))
+    if starts is None:
+        run_decks(setup, split_decks(f"{name}_first", first, drive_.lines()), drive_.body)
+        starts = []
+        for values, data in zip(first, read_split(setup, f"{name}_first", len(first))):
+            held = held_at_sample(data, vdd)
+            starts.append(steady_held(held, (values["hold_p"], values["hold_n"]), memory))
+    if len(starts) != len(first):
+        raise ValueError(f"{len(starts)} held starts for {len(first)} points")
+    runs = [dict(values, hold_p=float(start[0]), hold_n=float(start[1]),
+                 stop=values["ref_delay"] + stop_after) for values, start in zip(first, starts)]
     run_decks(setup, split_decks(name, runs, drive_.lines()), drive_.body)
     return runs, read_split(setup, name, len(runs))
+
+
+def interpolated_starts(rows, requested):
+    """Steady held starts at requested errors, interpolated in requested error between rows."""
+    known = sorted((row["requested_s"], row["hold_p"], row["hold_n"]) for row in rows)
+    if len(known) < 2 or len({item[0] for item in known}) < len(known):
+        raise ValueError("held starts need two or more rows of distinct requested error")
+    table = np.array(known)
+    return [(float(np.interp(value, table[:, 0], table[:, 1])),
+             float(np.interp(value, table[:, 0], table[:, 2]))) for value in requested]
 
 
 def dense_targets(errors, currents, span, step, tolerance=None):
@@ -819,24 +833,30 @@ def sweep(setup, name, drive_, requested, memory, stop_after, measure, span, ste
     """Steady points at the requested errors (s), then points on a grid about the balance.
 
     The grid's points are placed from the measured map of requested to
-    measured error, because the sampler moves the tap crossing. measure reads
-    a record into a row with error_ps and current_na; rows carry the start
-    of the held difference as start_v and the requested error as requested_s.
+    measured error, because the sampler moves the tap crossing, and start
+    from the steady held voltage interpolated between the points before.
+    measure reads a record into a row with error_ps and current_na; rows
+    carry the held start as hold_p, hold_n and start_v (their difference),
+    and the requested error as requested_s.
     """
-    rows, requested = [], list(requested)
+    rows, requested, starts = [], list(requested), None
     for index in range(passes + 1):
         if index:
+            # the last pass fills only what the final check would miss
+            tolerance = step if index == passes else step / 2
             targets = dense_targets([row["error_ps"] for row in rows],
-                                    [row["current_na"] for row in rows], span, step)
+                                    [row["current_na"] for row in rows], span, step, tolerance)
             if not targets:
                 break
             requested = placements([row["requested_s"] for row in rows],
                                    [row["error_ps"] for row in rows], targets)
+            starts = interpolated_starts(rows, requested)
         runs, records = steady_points(setup, f"{name}{index}", drive_, requested, stop_after,
-                                      memory, **knobs_)
+                                      memory, starts, **knobs_)
         for error, values, data in zip(requested, runs, records):
             row = measure(data)
             row["start_v"] = values["hold_p"] - values["hold_n"]
+            row["hold_p"], row["hold_n"] = values["hold_p"], values["hold_n"]
             row["requested_s"] = error
             rows.append(row)
     missing = dense_targets([row["error_ps"] for row in rows], [row["current_na"] for row in rows],

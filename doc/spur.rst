@@ -95,9 +95,10 @@ zero current, in requested error. The two window ends are
 searched separately, because the pump's zero-input current differs between them.
 
 **Lock.** The lock run starts from the snapshot with the hold capacitors at the steady held
-voltage interpolated between the two balance points. The clamp opens at 20 ps and the first
-reference edge comes at the balance placing 0.08 ns or more after the start. One reference
-cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The drift is
+voltage interpolated between the two points nearest zero current. The clamp opens at 20 ps and the first
+reference edge comes at the balance placing 0.38 ns or more after the start. One reference
+cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The log
+also gives the sideband of the first cycle, read the same way. The drift is
 the straight line through vctrl at the two ends of the window, which is exact for a periodic
 ripple on a linear drift, and it is removed. The ripple is resampled at 1 ps, and its discrete
 Fourier transform gives the peak amplitude V_k of each harmonic k = 1 to 10 of the reference.

@@ -663,8 +663,13 @@ def test_dense_targets_and_placements():
 
 def test_sweep_fills_the_grid_about_the_balance(monkeypatch):
     # the sampler moves the crossing: measured error = 0.8 x requested - 9 ps, balance at 4 ps
-    def steady_points(setup, name, drive, requested, stop_after, memory, **knobs):
-        runs = [{"hold_p": 0.3, "hold_n": 0.3 - 0.01 * error * 1e12} for error in requested]
+    passes = []
+
+    def steady_points(setup, name, drive, requested, stop_after, memory, starts=None, **knobs):
+        passes.append(starts)
+        if starts is None:
+            starts = [(0.3, 0.3 - 0.01 * error * 1e12) for error in requested]
+        runs = [{"hold_p": start[0], "hold_n": start[1]} for start in starts]
         return runs, [0.8 * error * 1e12 - 9.0 for error in requested]
 
     monkeypatch.setattr(sspd, "steady_points", steady_points)
@@ -676,10 +681,14 @@ def test_sweep_fills_the_grid_about_the_balance(monkeypatch):
     for target in np.arange(-2.0, 10.5, 2.0):
         assert np.min(np.abs(errors - target)) <= 1.0
     assert rows[0]["start_v"] == pytest.approx(-0.6)
+    # the fill passes start from starts interpolated on the linear held map
+    assert passes[0] is None and passes[1] is not None
+    for row in rows:
+        assert row["hold_n"] == pytest.approx(0.3 - 0.01 * row["requested_s"] * 1e12)
 
 
 def test_sweep_fails_when_the_fill_cannot_land(monkeypatch):
-    def steady_points(setup, name, drive, requested, stop_after, memory, **knobs):
+    def steady_points(setup, name, drive, requested, stop_after, memory, starts=None, **knobs):
         # no measured error lands within 9 ps of zero
         return [{"hold_p": 0.3, "hold_n": 0.3} for _ in requested], \
             [9.0 * np.sign(error) + 0.01 * error * 1e12 for error in requested]
@@ -688,3 +697,36 @@ def test_sweep_fails_when_the_fill_cannot_land(monkeypatch):
     with pytest.raises(ValueError, match="no detector point"):
         sspd.sweep({}, "s", None, [-60e-12, -20e-12, 20e-12, 60e-12], 0.4, 1e-9,
                    lambda error: {"error_ps": error, "current_na": -1.5 * error}, 6.0, 2.0)
+
+
+def test_measure_point_reads_the_tap_crossing_voltage():
+    record = ringed_record(40e-18, 6e-12)
+    record["v(vn)"] = record["v(vn)"] - 0.08
+    record["v(hp)"] = np.full_like(record["time"], 0.30)
+    record["v(hn)"] = np.full_like(record["time"], 0.26)
+    record["v(inwin)"] = np.full_like(record["time"], 0.7)
+    point = sspd.measure_point(record, 0.7)
+    # vp + vn is 0.62 V throughout: the crossing voltage is 0.31 V
+    assert point["common_v"] == pytest.approx(0.31, abs=1e-6)
+    assert point["held_v"] == pytest.approx(0.04)
+    assert point["inwin"] == 1
+    swapped = dict(record, **{"v(vp)": record["v(vn)"], "v(vn)": record["v(vp)"]})
+    assert sspd.measure_point(swapped, 0.7)["error_ps"] != pytest.approx(point["error_ps"], abs=20)
+
+
+def test_interpolated_starts_between_rows_in_either_order():
+    rows = [{"requested_s": 10e-12, "hold_p": 0.40, "hold_n": 0.20},
+            {"requested_s": -10e-12, "hold_p": 0.20, "hold_n": 0.40}]
+    for order in (rows, rows[::-1]):
+        starts = np.array(sspd.interpolated_starts(order, [0.0, 5e-12]))
+        assert starts == pytest.approx(np.array([[0.30, 0.30], [0.35, 0.25]]))
+
+
+def test_interpolated_starts_need_two_distinct_rows():
+    row = {"requested_s": 0.0, "hold_p": 0.3, "hold_n": 0.3}
+    with pytest.raises(ValueError):
+        sspd.interpolated_starts([row], [0.0])
+    with pytest.raises(ValueError):
+        sspd.interpolated_starts([row, dict(row)], [0.0])
+    with pytest.raises(KeyError):
+        sspd.interpolated_starts([row, {"requested_s": 1e-12}], [0.0])
