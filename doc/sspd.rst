@@ -136,7 +136,9 @@ and hn.
 **Characteristic.** Eleven points from -60 to +60 ps of requested error run first. The sampler
 moves the tap crossing (by about -9 ps near the lock at tt), so the errors are taken as measured,
 and up to two more passes place points on a 2 ps grid within 6 ps of the balance from the
-measured map of requested to measured error. The timing error is the sampling instant minus the
+measured map of requested to measured error. A point of these passes starts from the steady held
+voltage interpolated in requested error between the points before, and skips its first run. The
+last pass fills only the grid points with no point within 2 ps. The timing error is the sampling instant minus the
 nearest rising zero crossing of vp - vn, so a late ring gives a negative error. The pump current
 is the charge into out from the reference edge to 0.15 ns after the window, divided by the
 reference period. Kd is the least-squares slope of the points within 3 ps of the balance. The
@@ -201,9 +203,9 @@ sspd --corner tt`` on the detector ports of commit 02f1fd7, with the lock point 
    * - Kd at 5.0 GHz, local slope at the balance (nA/ps)
      - 1.75
    * - Current zero after the tap crossing (ps)
-     - 4.39
+     - 4.38
    * - Linear range, 20 % departure (ps)
-     - 3.15
+     - 3.06
    * - Steady sampled slope of hp - hn (mV/ps)
      - 8.25
    * - Tap crossing voltage at the sampling instant (V)
@@ -215,7 +217,7 @@ sspd --corner tt`` on the detector ports of commit 02f1fd7, with the lock point 
    * - Largest held residual within 10 ps of the balance (mV)
      - 5.6
    * - Lock window around the zero (ps)
-     - -27.9 to +62.6
+     - -27.9 to +62.7
    * - gm at the middle code (uS)
      - 8.28
    * - Trim, codes 0 and 15 over code 8
@@ -231,9 +233,9 @@ sspd --corner tt`` on the detector ports of commit 02f1fd7, with the lock point 
    * - Zero-input current at 0.15 V and vdd - 0.15 V (nA)
      - 2.05, -15.80
    * - Balance error (ps)
-     - 9.02
+     - 9.03
    * - CPU (s)
-     - 313
+     - 335
 
 sspd_balance and sspd_slope are missed. The tap's crossing voltage at the sampling instant agrees
 with the 0.273 V that the loop bench's waveforms show at tt, where the stand-in of the earlier
@@ -244,8 +246,9 @@ tap buffer while they track. The held residual is the held voltage after the sec
 start; through the steady slope it is about 0.7 ps of timing.
 
 The CPU went up from about 120 s with the stand-in. The lock-point search takes about 45 s, the
-settling run and the two memory runs about 25 s, and each point of the characteristic about 9 s
-(a short first run of about 2 s and a second of about 7 s), against the 10 s budgeted. The time
+settling run and the two memory runs about 25 s, the five runs that start their detector from
+uic about 55 s, and each point of the characteristic about 9 s (a short first run of about 2 s
+and a second of about 7 s), against the 10 s budgeted. The time
 step stays 2 ps, the KLU solver runs the transients and the pump's .dc keeps the default solver.
 
 Offset bench
