@@ -25,6 +25,9 @@ VCTRL_MARGIN = 0.15
 VMID_FRACTION = 0.43
 TUNE_RESISTOR = "10k*rspread"
 STEPS_PER_PERIOD = 60
+# band 31 at ff_cold stopped with a time step too small at an 8 ps step; the ring bench holds
+# its step under 4 ps there
+STEP_CEILING = 3e-12
 # the bank nodes of switched-off bits start at their stage output and settle within 0.6 ns
 RING_SETTLE = 0.6e-9
 MEASURE_PERIODS = 3
@@ -157,7 +160,7 @@ def ring_frequencies(setup, name, points, slowest):
     """Frequency of the ring at each lock point, from short runs from the start state."""
     stop = RING_SETTLE + (MEASURE_PERIODS + 1.5) / slowest
     fastest = 1.6 * max(point.frequency for point in points)
-    step = 1 / fastest / STEPS_PER_PERIOD
+    step = min(1 / fastest / STEPS_PER_PERIOD, STEP_CEILING)
     found = []
     for data in ring_deck(setup, name, points, stop, step):
         found.append(1 / tap_period(data["time"], data["v(front_vp)"] - data["v(front_vn)"],
