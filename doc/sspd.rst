@@ -191,59 +191,102 @@ stable operating point with a static clock.
 Results
 -------
 
-The figures below come from the schematic at tt, run by ``signoff sim -j 1 signoff/jasfab.toml
-sspd --corner tt`` on the detector ports of commit 02f1fd7, with the lock point at band 4 and
-0.3110 V. ss_hot and ff_cold have not been run on the ring-driven bench.
+The figures below come from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml sspd
+--corner CORNER`` one corner at a time on the detector ports of commit 02f1fd7. tt ran before the
+ring's search runs were held under a 3 ps step, which changes only the step of its band-31 probe.
 
-.. list-table:: Detector bench, schematic, tt
+.. list-table:: Detector bench, schematic
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lock point (band, vctrl in V)
+     - 4, 0.3110
+     - 1, 0.3052
+     - 10, 0.3261
    * - Kd at 5.0 GHz, local slope at the balance (nA/ps)
      - 1.75
+     - 1.41
+     - 2.98
    * - Current zero after the tap crossing (ps)
      - 4.38
+     - 5.21
+     - 0.52
    * - Linear range, 20 % departure (ps)
      - 3.06
+     - 2.38
+     - 2.78
    * - Steady sampled slope of hp - hn (mV/ps)
      - 8.25
+     - 5.18
+     - 16.56
    * - Tap crossing voltage at the sampling instant (V)
      - 0.272
+     - 0.233
+     - 0.320
    * - Sampler memory
      - 0.368
+     - 0.431
+     - 0.275
    * - Steady held voltage less the tap's, hp and hn (mV)
      - -107.7, +69.9
+     - -43.3, +27.5
+     - -171.0, +130.5
    * - Largest held residual within 10 ps of the balance (mV)
      - 5.6
+     - 1.3
+     - 15.0
    * - Lock window around the zero (ps)
      - -27.9 to +62.7
+     - open over the sweep
+     - -43.8 to +23.7
    * - gm at the middle code (uS)
      - 8.28
+     - 7.74
+     - 10.04
    * - Trim, codes 0 and 15 over code 8
      - 0.388, 1.528
+     - 0.396, 1.518
+     - 0.388, 1.529
    * - Pump window delay and duty
      - 301 ps, 0.0263
+     - 392 ps, 0.0341
+     - 241 ps, 0.0212
    * - Ron times Ch (ps)
      - 3.23
+     - 5.27
+     - 1.89
    * - Leakage, window closed (nA)
      - 0.0017
+     - 0.192
+     - 0.0035
    * - Idle current, pump disabled (nA)
      - 0.0039
+     - 0.0136
+     - 0.0349
    * - Zero-input current at 0.15 V and vdd - 0.15 V (nA)
      - 2.05, -15.80
+     - 4.99, -17.44
+     - 3.14, -15.93
    * - Balance error (ps)
      - 9.03
+     - 12.34
+     - 5.35
    * - CPU (s)
      - 335
+     - 343
+     - 278
 
-sspd_balance and sspd_slope are missed. The tap's crossing voltage at the sampling instant agrees
-with the 0.273 V that the loop bench's waveforms show at tt, where the stand-in of the earlier
-bench held it near 0.18 V. The characteristic is lopsided: late of the balance its slope rises to
+sspd_balance and sspd_slope are missed at every corner. The pump sinks about 16 to 17 nA at zero
+input with out at vdd - 0.15 V. The tap's crossing voltage at the sampling instant agrees with
+the 0.273 V that the loop bench's waveforms show at tt, where the stand-in of the earlier bench
+held it near 0.18 V. The characteristic is lopsided: late of the balance its slope rises to
 about three times the local Kd within 10 ps, so the linear range ends on that side. The held
-voltage lags the tap by about 0.18 V differentially, because the hold capacitors load the weak
+voltage lags the tap by about 0.18 V differentially at tt, because the hold capacitors load the weak
 tap buffer while they track. The held residual is the held voltage after the second run less its
-start; through the steady slope it is about 0.7 ps of timing.
+start; through the steady slope it is about 0.7 ps of timing at tt and 0.9 ps at ff_cold.
 
 The CPU went up from about 120 s with the stand-in. The lock-point search takes about 45 s, the
 settling run and the two memory runs about 25 s, the five runs that start their detector from
