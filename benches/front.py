@@ -21,7 +21,6 @@ import waveforms as wf  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RING = ROOT / "circuits" / "ring.sp"
 BANDS = 32
-VCTRL_MARGIN = 0.15
 VMID_FRACTION = 0.43
 TUNE_RESISTOR = "10k*rspread"
 STEPS_PER_PERIOD = 60
