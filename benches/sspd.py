@@ -695,6 +695,9 @@ class Drive:
                 + front.ic_lines(state, skip=("hp", "hn")))
 
     def delay(self, error, earliest=EARLIEST):
+        """Reference delay of a point; its sample comes half a period or more after the deck's
+        first tap crossing, so that a rising crossing lies on either side of it."""
+        earliest = max(earliest, self.crossing + self.period / 2 - self.pulser_delay)
         return front.placed_delay(self.crossing, self.pulser_delay, error, self.period, earliest)
 
     def tap(self, delay):
