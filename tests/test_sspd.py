@@ -735,7 +735,7 @@ def test_interpolated_starts_need_two_distinct_rows():
 def test_drive_keeps_a_rising_crossing_before_every_sample():
     drive = sspd.Drive(front_point(), settled_vectors(), 1.3e-9, 1.4e-9, 0.7)
     drive.pulser_delay = 40e-12
-    # crossings at 150 ps + k 200 ps: a sample 40 ps late of the one at 150 ps would have none
-    # before it, so it goes to 310 ps
+    # crossings at 150 ps + k 200 ps; samples come 250 ps or later, so that at 110 ps (no
+    # crossing before it) goes to 310 ps and that at 190 ps to 390 ps
     assert drive.delay(-40e-12) == pytest.approx(270e-12, abs=0.3e-12)
-    assert drive.delay(40e-12) == pytest.approx(150e-12, abs=0.3e-12)
+    assert drive.delay(40e-12) == pytest.approx(350e-12, abs=0.3e-12)
