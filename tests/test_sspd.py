@@ -739,3 +739,13 @@ def test_drive_keeps_a_rising_crossing_before_every_sample():
     # crossing before it) goes to 310 ps and that at 190 ps to 390 ps
     assert drive.delay(-40e-12) == pytest.approx(270e-12, abs=0.3e-12)
     assert drive.delay(40e-12) == pytest.approx(350e-12, abs=0.3e-12)
+
+
+def test_snapshot_instant_comes_just_before_a_crossing():
+    vectors = settled_vectors(period=200e-12, phase=50e-12)
+    # rising crossings at 50 ps + k 200 ps: the last up to 1.3 ns is at 1.25 ns
+    assert sspd.snapshot_instant(vectors, 1.3e-9) == pytest.approx(1.24e-9, abs=0.2e-12)
+    drive = sspd.Drive(front_point(), vectors, sspd.snapshot_instant(vectors, 1.3e-9), 1.4e-9, 0.7)
+    assert drive.crossing == pytest.approx(10e-12, abs=0.2e-12)
+    with pytest.raises(ValueError):
+        sspd.snapshot_instant(vectors, 0.4e-9)
