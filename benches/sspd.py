@@ -825,9 +825,25 @@ def interpolated_starts(rows, requested):
              float(np.interp(value, table[:, 0], table[:, 2]))) for value in requested]
 
 
+def balance_point(errors, currents):
+    """Error at which the current falls through zero nearest to zero error.
+
+    The tails of a sweep out to 0.38 of a period may cross zero again, so the
+    falling crossing nearest zero error is taken.
+    """
+    errors, currents = _sorted_pairs(errors, currents)
+    falls = np.flatnonzero((currents[:-1] > 0) & (currents[1:] <= 0))
+    if falls.size == 0:
+        raise ValueError("the detector current never falls through zero")
+    e0, e1 = errors[falls], errors[falls + 1]
+    i0, i1 = currents[falls], currents[falls + 1]
+    crossings = e0 + (e1 - e0) * i0 / (i0 - i1)
+    return float(crossings[np.argmin(np.abs(crossings))])
+
+
 def dense_targets(errors, currents, span, step, tolerance=None):
     """Errors of the grid within span of the balance with no measured point within tolerance."""
-    centre = zero_crossing(errors, currents)
+    centre = balance_point(errors, currents)
     tolerance = step / 2 if tolerance is None else tolerance
     count = int(round(span / step))
     grid = centre + step * np.arange(-count, count + 1)

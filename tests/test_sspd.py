@@ -749,3 +749,14 @@ def test_snapshot_instant_comes_just_before_a_crossing():
     assert drive.crossing == pytest.approx(10e-12, abs=0.2e-12)
     with pytest.raises(ValueError):
         sspd.snapshot_instant(vectors, 0.4e-9)
+
+
+def test_balance_point_picks_the_falling_crossing_nearest_zero():
+    errors = [-90.0, -40.0, -10.0, 4.0, 8.0, 60.0, 95.0]
+    currents = [-5.0, 20.0, 30.0, 10.0, -10.0, -30.0, 5.0]
+    assert sspd.balance_point(errors, currents) == pytest.approx(6.0)
+    assert sspd.balance_point(errors[::-1], currents[::-1]) == pytest.approx(6.0)
+    with pytest.raises(ValueError, match="never falls"):
+        sspd.balance_point([0.0, 1.0, 2.0], [-1.0, -2.0, -3.0])
+    with pytest.raises(ValueError):
+        sspd.balance_point([0.0, 1.0, np.nan], [1.0, -2.0, -3.0])
