@@ -47,8 +47,7 @@ STOP_MARGIN = 20e-12
 SETTLE_REFERENCE = 1.4e-9
 SNAPSHOT_LEAD = 0.1e-9
 SAMPLE_AFTER = 0.4e-9
-KEEP_PERIODS = 3.5
-CROSSING_LEAD = 10e-12
+KEEP_PERIODS = 2.5
 BIAS_SETTLE = 3e-9
 # the first reference edge of a point that starts from the snapshot
 EARLIEST = 0.06e-9
@@ -696,9 +695,6 @@ class Drive:
                 + front.ic_lines(state, skip=("hp", "hn")))
 
     def delay(self, error, earliest=EARLIEST):
-        """Reference delay of a point; its sample comes half a period or more after the deck's
-        first tap crossing, so that a rising crossing lies on either side of it."""
-        earliest = max(earliest, self.crossing + self.period / 2 - self.pulser_delay)
         return front.placed_delay(self.crossing, self.pulser_delay, error, self.period, earliest)
 
     def tap(self, delay):
@@ -725,21 +721,8 @@ def drive(setup, name, target, vout, code, point=None, body="path.sp", base=None
     stop = SETTLE_REFERENCE + WINDOW_AFTER
     keep = stop - SETTLE_REFERENCE + SNAPSHOT_LEAD + KEEP_PERIODS / point.frequency
     vectors = front.settle(setup, f"{name}_settle", lines, stop, keep, STEP, control)
-    return Drive(point, vectors, snapshot_instant(vectors, SETTLE_REFERENCE - SNAPSHOT_LEAD),
-                 SETTLE_REFERENCE, vdd, body, base)
-
-
-def snapshot_instant(vectors, latest):
-    """Instant CROSSING_LEAD before the last rising tap crossing up to latest.
-
-    A deck that starts there has its first tap crossing right after the
-    start, so its first samples need no wait for a crossing before them.
-    """
-    rises = wf.crossings(vectors["time"], vectors["v(vp)"] - vectors["v(vn)"], 0.0, "rise")
-    rises = rises[rises <= latest]
-    if rises.size < 1:
-        raise ValueError("no rising tap crossing before the snapshot")
-    return float(rises[-1] - CROSSING_LEAD)
+    return Drive(point, vectors, SETTLE_REFERENCE - SNAPSHOT_LEAD, SETTLE_REFERENCE, vdd, body,
+                 base)
 
 
 def point_runs(setup, drive_, errors, stop_after, **knobs_):

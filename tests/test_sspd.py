@@ -732,25 +732,6 @@ def test_interpolated_starts_need_two_distinct_rows():
         sspd.interpolated_starts([row, {"requested_s": 1e-12}], [0.0])
 
 
-def test_drive_keeps_a_rising_crossing_before_every_sample():
-    drive = sspd.Drive(front_point(), settled_vectors(), 1.3e-9, 1.4e-9, 0.7)
-    drive.pulser_delay = 40e-12
-    # crossings at 150 ps + k 200 ps; samples come 250 ps or later, so that at 110 ps (no
-    # crossing before it) goes to 310 ps and that at 190 ps to 390 ps
-    assert drive.delay(-40e-12) == pytest.approx(270e-12, abs=0.3e-12)
-    assert drive.delay(40e-12) == pytest.approx(350e-12, abs=0.3e-12)
-
-
-def test_snapshot_instant_comes_just_before_a_crossing():
-    vectors = settled_vectors(period=200e-12, phase=50e-12)
-    # rising crossings at 50 ps + k 200 ps: the last up to 1.3 ns is at 1.25 ns
-    assert sspd.snapshot_instant(vectors, 1.3e-9) == pytest.approx(1.24e-9, abs=0.2e-12)
-    drive = sspd.Drive(front_point(), vectors, sspd.snapshot_instant(vectors, 1.3e-9), 1.4e-9, 0.7)
-    assert drive.crossing == pytest.approx(10e-12, abs=0.2e-12)
-    with pytest.raises(ValueError):
-        sspd.snapshot_instant(vectors, 0.4e-9)
-
-
 def test_balance_point_picks_the_falling_crossing_nearest_zero():
     errors = [-90.0, -40.0, -10.0, 4.0, 8.0, 60.0, 95.0]
     currents = [-5.0, 20.0, 30.0, 10.0, -10.0, -30.0, 5.0]
