@@ -212,12 +212,13 @@ Parameters
        reach a target, and at seven points in the bands that the search keeps for N = 10 to 20,
        found on the three-point table and again on the merged one
      - ``ring.staged_table``
-   * - Detector characteristic at 2.5 and 5.0 GHz, middle code, points 2 ps apart within ±10 ps of
-       the balance point and at 0.08, 0.2 and 0.38 of a period either side, each point at the
-       error it measured. The dense points are placed from the measured map of requested to
-       measured error, in at most two passes after the first eight runs.
-     - the sspd bench's deck and its ``locate_window``, ``settings``, ``run_decks`` and
-       ``charge_point``
+   * - Detector characteristic at 2.5 and 5.0 GHz, at the lock point that the search keeps and the
+       trim code of the trim law, with the sampler's tap buffer driven by the ring and the pumps fed
+       by the bias cell. Each point starts from the steady held voltage, points lie 1 to 2 ps apart
+       within ±10 ps of the balance and coarse points cover the tails, and Kd is the local slope at
+       the balance in ring timing.
+     - ``front.lock_point``, ``sspd.drive``, ``sspd.hold_offsets``, ``sspd.sweep`` and
+       ``sspd.charge_point``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``
    * - Helper pump currents, dead zones of both paths at codes 00 and 10
@@ -325,11 +326,9 @@ moves by up to 0.1 % with the holds before it, so a curve joined from two runs m
 1.4 % and the least bandwidth at tt from 11.27 to 11.40 MHz. The table holds 25 bands at tt, 15 at
 ss_hot and 26 at ff_cold.
 
-Each detector point ends 20 ps after its charge is read, 0.15 ns after the pump window closes
-(1.73 ns at tt, 1.90 ns at ss_hot and 1.62 ns at ff_cold, against 2.2 ns). The locate check run
-goes on past the window and gives that time, which the pulser alone sets. The points are the same
-to the last digit as those of the longer runs. The first reference edge stays at 1.0 ns, because moving it by 0.4 ns
-either way moved the current of a point by up to 0.27 nA at tt and 5.0 GHz.
+Each detector point starts from a snapshot of one settled run of the ring, the bias cell and the
+detector path, with the hold capacitors at the steady held voltage, and ends once its charge is
+read.
 
 CPU time of the characterisation by step, in seconds (one ngspice thread, two runs at a time),
 and the time points that ngspice solved. Before is the clean-clone CI run of 363fbe6, with every
