@@ -1,3 +1,4 @@
+import hashlib
 import re
 
 import numpy as np
@@ -47,6 +48,19 @@ def fins(line):
     return count
 
 
+def delvtrand(seed, name, nfin):
+    """Threshold offset of one device, from the seed and its hierarchical name alone.
+
+    Each device has a generator of its own, seeded from a hash of the seed
+    and the lower-case name, so adding or removing a device redraws no other.
+    """
+    if nfin < 1:
+        raise ValueError(f"nfin must be at least 1, got {nfin}")
+    digest = hashlib.sha256(f"{int(seed)}/{name.lower()}".encode()).digest()
+    rng = np.random.default_rng(int.from_bytes(digest[:16], "little"))
+    return float(rng.standard_normal()) * SIGMA_ONE_FIN / np.sqrt(nfin)
+
+
 def with_delvtrand(line, value):
     """The device line with delvtrand set, placed before any inline comment."""
     if "delvtrand" in line.lower():
@@ -69,13 +83,14 @@ def holds_devices(cells, name, seen=()):
     return False
 
 
-def drawn_copy(cells, cell, path, rng, draws, suffix=""):
+def drawn_copy(cells, cell, path, seed, draws, suffix=""):
     """Lines of a renamed copy of cell for the instance path, every transistor with its own draw.
 
     Instances of cells that hold transistors get renamed copies of their own,
     so no two instances share a draw. Cells of parasitics alone are shared.
+    The copy is named after the path with dots as underscores.
     """
-    name = f"{cell}_{path}{suffix}".lower()
+    name = f"{cell}_{path.replace('.', '_')}{suffix}".lower()
     lines = cells[cell]
     header = lines[0].split()
     out = [" ".join([header[0], name] + header[2:])]
@@ -83,21 +98,21 @@ def drawn_copy(cells, cell, path, rng, draws, suffix=""):
     for line in lines[1:-1]:
         words = line.split()
         if is_device(line):
-            sigma = SIGMA_ONE_FIN / np.sqrt(fins(line))
-            value = float(rng.normal(0.0, sigma))
-            draws.append((f"{path}.{words[0]}".lower(), fins(line), value))
+            device = f"{path}.{words[0]}".lower()
+            value = delvtrand(seed, device, fins(line))
+            draws.append((device, fins(line), value))
             out.append(with_delvtrand(line, value))
         elif words and words[0][0] in "xX" and words[-1].lower() in cells \
                 and holds_devices(cells, words[-1].lower()):
             child = words[-1].lower()
-            child_path = f"{path}_{words[0]}".lower()
+            child_path = f"{path}.{words[0]}".lower()
             below.append((child, child_path))
-            out.append(" ".join(words[:-1] + [f"{child}_{child_path}{suffix}"]))
+            out.append(" ".join(words[:-1] + [f"{child}_{child_path.replace('.', '_')}{suffix}"]))
         else:
             out.append(line)
     out.append(f".ends {name}")
     for child, child_path in below:
-        out = drawn_copy(cells, child, child_path, rng, draws, suffix) + [""] + out
+        out = drawn_copy(cells, child, child_path, seed, draws, suffix) + [""] + out
     return out
 
 
@@ -110,7 +125,6 @@ def mismatch_netlist(text, instances, seed, suffix=""):
     gives the same text.
     """
     cells = subcircuits(text)
-    rng = np.random.default_rng(seed)
     draws = []
     names = {}
     added = [f"* delvtrand drawn with seed {seed}, sigma {SIGMA_ONE_FIN * 1e3:g} mV over the root of nfin"]
@@ -119,7 +133,7 @@ def mismatch_netlist(text, instances, seed, suffix=""):
         if cell not in cells:
             raise ValueError(f"cell {cell} of {instance} is not in the netlist")
         path = instance.lower()
-        added += drawn_copy(cells, cell, path, rng, draws, suffix) + [""]
+        added += drawn_copy(cells, cell, path, seed, draws, suffix) + [""]
         names[instance] = f"{cell}_{path}{suffix}"
     return "\n".join(added) + "\n", names, draws
 
