@@ -52,6 +52,8 @@ SWEEP_STEP_PS = 2.0
 RAMP_POINTS = 4
 SUBSTEPS = 2
 CHECKED_SEEDS = 2
+SPE_LIMIT_PS = 10.0
+RECHECK_PS = 4.0
 MIDDLE_CODE = 8
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)", "i(vout)", "v(ref)"]
 
@@ -113,6 +115,23 @@ def worst(figures):
     return key, values[key]
 
 
+def rechecked(figures, limit=SPE_LIMIT_PS, within=RECHECK_PS, least=CHECKED_SEEDS):
+    """Seeds to run again as full transients, worst first.
+
+    figures maps (seed, end) to a fast estimate in ps. Every seed with an end
+    within `within` of the limit is taken, and at least the `least` worst.
+    """
+    if not figures:
+        raise ValueError("no seed figures to recheck")
+    seeds = {}
+    for (seed, _), value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"seed {seed} has a non-finite figure")
+        seeds[seed] = max(seeds.get(seed, 0.0), abs(float(value)))
+    ranked = sorted(seeds, key=lambda seed: (-seeds[seed], seed))
+    return [seed for k, seed in enumerate(ranked) if k < least or seeds[seed] >= limit - within]
+
+
 def sweep_zero(error_ps, current_na):
     """Timing error (ps) where a swept current changes from sourcing to sinking, and the slope there.
 
@@ -138,15 +157,31 @@ def sweep_zero(error_ps, current_na):
     return float(error[k] - current[k] / slope), float(slope)
 
 
-def level_at(error_ps, values, at_ps, vdd):
-    """1 when a logic node of a sweep is high at the point nearest at_ps; mid-rail counts as low."""
+def inwin_at(error_ps, values, at_ps, vdd):
+    """Window comparator's state at at_ps and its distance (ps) from the nearest window edge.
+
+    The node is interpolated linearly between the sweep points on either side
+    of at_ps and read against vdd/2, so the lock point is held against window
+    edges placed between the points. Without an edge in the sweep the distance
+    is to the nearer end of the sweep.
+    """
     error = np.asarray(error_ps, dtype=float)
     values = np.asarray(values, dtype=float)
-    if error.shape != values.shape or error.size < 1:
-        raise ValueError("logic sweep and its scale differ in length")
+    if error.ndim != 1 or error.shape != values.shape or error.size < 2:
+        raise ValueError("the window sweep and its scale differ in length or hold under two points")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(values)) and np.isfinite(at_ps)):
+        raise ValueError("non-finite point in the window sweep")
+    if np.any(np.diff(error) <= 0):
+        raise ValueError("the window sweep is not increasing")
     if not error[0] <= at_ps <= error[-1]:
         raise ValueError(f"lock point {at_ps:.2f} ps is outside the sweep")
-    return int(values[int(np.argmin(np.abs(error - at_ps)))] > 0.8 * vdd)
+    level = vdd / 2
+    state = int(np.interp(at_ps, error, values) > level)
+    above = values > level
+    edges = [error[k] + (level - values[k]) * (error[k + 1] - error[k]) / (values[k + 1] - values[k])
+             for k in np.flatnonzero(above[:-1] != above[1:])]
+    margin = min([abs(at_ps - edge) for edge in edges] or [at_ps - error[0], error[-1] - at_ps])
+    return state, float(margin)
 
 
 def steady_held(first, history, memory):
@@ -795,7 +830,7 @@ def main():
             alone = sweep_zero(sweep["error"], average_current(sweep["alone_na"], width[end], correction[end]))[0]
             spe[(seed, end)] = systematic[end] + lock - lock_zero[end]
             dc_part[(seed, end)] = alone - lock_zero[end]
-            inwin[(seed, end)] = level_at(sweep["error"], sweep["win"], lock, vdd)
+            inwin[(seed, end)], inwin_margin[(seed, end)] = inwin_at(sweep["error"], sweep["win"], lock, vdd)
 
     # a seed whose .dc found no operating point runs a full transient at the seedless lock
     # points instead, its current converted through Kd

@@ -108,6 +108,25 @@ def test_worst_in_both_orders():
     assert offset.worst(second) == (("b", "high"), -5.0)
 
 
+def test_rechecked_takes_every_seed_near_the_limit():
+    figures = {(1, "low"): 2.0, (1, "high"): -6.5, (2, "low"): 5.9, (2, "high"): 1.0,
+               (3, "low"): 3.0, (3, "high"): 0.5, (4, "low"): 11.0, (4, "high"): 0.0,
+               (5, "low"): -1.0, (5, "high"): 1.5}
+    assert offset.rechecked(figures, 10.0, 4.0, 2) == [4, 1]
+    assert offset.rechecked(figures, 10.0, 4.0, 3) == [4, 1, 2]
+    assert offset.rechecked(figures, 10.0, 4.2, 0) == [4, 1, 2]
+    reverse = dict(reversed(list(figures.items())))
+    assert offset.rechecked(reverse, 10.0, 4.0, 2) == [4, 1]
+    assert offset.rechecked({(1, "low"): 0.1, (2, "low"): -0.2}, 10.0, 4.0, 1) == [2]
+
+
+def test_rechecked_rejects_empty_and_nan():
+    with pytest.raises(ValueError):
+        offset.rechecked({})
+    with pytest.raises(ValueError):
+        offset.rechecked({(1, "low"): np.nan, (2, "low"): 1.0})
+
+
 def test_worst_rejects_empty_and_nan():
     with pytest.raises(ValueError):
         offset.worst({})
@@ -115,14 +134,36 @@ def test_worst_rejects_empty_and_nan():
         offset.worst({"a": np.nan})
 
 
-def test_level_at():
+def test_inwin_at_interpolates_between_points():
     error = np.arange(0.0, 10.0, 1.0)
-    values = np.array([0.0, 0.0, 0.35, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.0])
-    assert offset.level_at(error, values, 4.2, 0.7) == 1
-    assert offset.level_at(error, values, 2.1, 0.7) == 0
-    assert offset.level_at(error, values, 7.4, 0.7) == 0
+    values = np.array([0.0, 0.1, 0.7, 0.7, 0.7, 0.7, 0.6, 0.0, 0.0, 0.0])
+    # rising edge at 1 + 0.25 / 0.6, falling edge at 6 + 0.25 / 0.6
+    rise, fall = 1 + 0.25 / 0.6, 6 + 0.25 / 0.6
+    assert offset.inwin_at(error, values, 4.0, 0.7) == (1, pytest.approx(fall - 4.0))
+    assert offset.inwin_at(error, values, 1.45, 0.7) == (1, pytest.approx(1.45 - rise))
+    assert offset.inwin_at(error, values, 1.40, 0.7) == (0, pytest.approx(rise - 1.40))
+    assert offset.inwin_at(error, values, 6.45, 0.7) == (0, pytest.approx(6.45 - fall))
+    assert offset.inwin_at(error, values, 6.40, 0.7) == (1, pytest.approx(fall - 6.40))
+    assert offset.inwin_at(error, values, 8.0, 0.7) == (0, pytest.approx(8.0 - fall))
+
+
+def test_inwin_at_without_an_edge():
+    error = np.arange(0.0, 10.0, 2.0)
+    assert offset.inwin_at(error, np.full(5, 0.7), 3.0, 0.7) == (1, pytest.approx(3.0))
+    assert offset.inwin_at(error, np.zeros(5), 7.0, 0.7) == (0, pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("error, values, at", [
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.7], 2.5),
+    ([0.0, 1.0, 2.0], [0.0, 0.7], 1.5),
+    ([0.0, 2.0, 1.0], [0.0, 0.7, 0.7], 1.5),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 1.5),
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.7], np.nan),
+    ([0.0], [0.7], 0.0),
+])
+def test_inwin_at_rejects_garbled_sweeps(error, values, at):
     with pytest.raises(ValueError):
-        offset.level_at(error, values, 12.0, 0.7)
+        offset.inwin_at(np.array(error), np.array(values), at, 0.7)
 
 
 # simulator output
