@@ -817,7 +817,7 @@ def main():
     figures["spe_systematic_ps"] = abs(worst(systematic)[1])
 
     # every seed's lock point, the pump's own part of it, and inwin there
-    spe, dc_part, inwin, lock_zero = {}, {}, {}, {}
+    spe, dc_part, inwin, inwin_margin, lock_zero = {}, {}, {}, {}, {}
     for end in bench.ends:
         seedless = sweeps[(0, end)]
         lock_zero[end] = sweep_zero(seedless["error"],
