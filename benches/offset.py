@@ -1,9 +1,9 @@
 """Offset bench: static phase error of the detector path over 30 mismatch seeds.
 
-Timing is read in ring timing, from the tap's rising crossing one ring period
-before the sample, because the tracking sampler pulls the crossing under the
-sample late. The stand-ins for the ring, the reference distribution and the
-inwin load are bench parts and get no mismatch.
+The ring runs at its 5.0 GHz lock point and drives the sampler's tap buffer,
+and every seed is timed from the ring's own crossing. The ring, the other tap
+buffers, the reference distribution, the bias cell and the inwin load are bench
+parts and get no mismatch.
 """
 
 import os
@@ -16,26 +16,28 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import front  # noqa: E402
 import mismatch  # noqa: E402
 import ngspice_run  # noqa: E402
 import waveforms as wf  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "offset"
 SEEDS = tuple(range(1, 31))
-PATH = {"xtap": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
+PATH = {"xfront_tap_sample": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
         "xgmpump": "gmpump", "xlockdet": "lockdet"}
+LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin")
+TARGET = 5.0e9
 TREF = 4e-9
-TVCO = 200e-12
-# a 3 ps step moved the seeds' held voltages by up to 2.7 mV against 2 ps, and their figures by
-# up to 0.8 ps
 STEP = 2e-12
-# the ring error of a short run is 0.2 ps from settled with the first edge here, 6 ps at 0.3 ns
-REF_FIRST = 0.5e-9
-# 1.2 ns moved the seedless high end at ss_hot with wscale 2 by 0.03 ps and 0.1 nA, 1.6 and 2.0 ns
-# agree within 0.003 ps and 0.001 nA
-REF_GAP = 1.6e-9
+# the ring's bank nodes settle within 0.6 ns of its start
+SNAPSHOT_AT = 0.7e-9
+REF_FIRST = 0.05e-9
+REF_EARLIEST = 0.03e-9
+GAP_PERIODS = 8
+# puts the second reference edge of a run of one sample past its stop
+ALONE_GAP = 10e-9
 OUT_STEP = 0.9e-9
-SHORT_STOP = 0.35e-9
+SHORT_STOP = 0.5e-9
 STOP_MARGIN = 50e-12
 # the pulser delay spreads over at most 17 ps between seeds (ss_hot with wscale 2)
 SHORT_MARGIN = 25e-12
@@ -46,6 +48,8 @@ INWIN_AFTER = 0.35e-9
 VCTRL_MARGIN = 0.15
 SLOPE_STEP_PS = 4.0
 PLACE_LIMIT_PS = 40.0
+PLACE_ROUNDS = 4
+PLACE_TOLERANCE_PS = 1.0
 HISTORY_STEP = 0.02
 SWEEP_PS = 30.0
 SWEEP_STEP_PS = 2.0
@@ -54,8 +58,11 @@ SUBSTEPS = 2
 CHECKED_SEEDS = 2
 SPE_LIMIT_PS = 10.0
 RECHECK_PS = 4.0
+RECHECK_ROUNDS = 3
 MIDDLE_CODE = 8
-WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)", "i(vout)", "v(ref)"]
+SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
+               "i(vout)", "v(ref)"]
+WAVES = SHORT_WAVES + ["v(inwin)"]
 
 
 def environment():
@@ -69,26 +76,43 @@ def environment():
 
 # figures
 
-def ring_error(sample, t, vdiff, period=TVCO):
-    """Sampling instant minus the rising zero crossing of vdiff one period before, plus the period.
+def ring_error(sample, t, ring, centre, period):
+    """Sampling instant minus the ring's rising crossing nearest to centre before it.
 
-    The crossing used is the last one more than three quarters of a period
-    before the sample, when the sampler is holding and does not load the tap.
+    ring is the differential ring node that drives the sampler's tap buffer.
+    The crossing must lie within half a period of sample - centre.
     """
-    rising = wf.crossings(t, vdiff, 0.0, "rise")
-    earlier = rising[rising < sample - 0.75 * period]
-    if earlier.size < 1:
-        raise ValueError("no tap crossing a period before the sample")
-    return float(sample - (earlier[-1] + period))
+    rising = wf.crossings(t, ring, 0.0, "rise")
+    if rising.size < 1:
+        raise ValueError("the ring does not cross in the run")
+    crossing = rising[np.argmin(np.abs(sample - centre - rising))]
+    if abs(sample - centre - crossing) > period / 2:
+        raise ValueError("no ring crossing within half a period of where the sample expects one")
+    return float(sample - crossing)
 
 
-def tap_error(sample, t, vdiff, period=TVCO):
-    """Sampling instant minus the rising zero crossing of vdiff within a quarter period of it."""
-    rising = wf.crossings(t, vdiff, 0.0, "rise")
-    near = rising[np.abs(rising - sample) < period / 4]
-    if near.size != 1:
-        raise ValueError(f"{near.size} tap crossings within a quarter period of the sample")
-    return float(sample - near[0])
+def tap_delay(sample, t, ring, tap, period):
+    """Delay from the ring's rising crossing to the tap's, a period and more before the sample.
+
+    The tap crossing used is the last one more than three quarters of a period
+    before the sample, when the sampler is holding and does not load the tap.
+    The delay is taken from the nearest ring crossing and wrapped into one period.
+    """
+    taps = wf.crossings(t, tap, 0.0, "rise")
+    taps = taps[taps < sample - 0.75 * period]
+    rising = wf.crossings(t, ring, 0.0, "rise")
+    if taps.size < 1 or rising.size < 1:
+        raise ValueError("no tap or ring crossing a period before the sample")
+    nearest = rising[np.argmin(np.abs(taps[-1] - rising))]
+    return float(np.mod(taps[-1] - nearest, period))
+
+
+def zero_point(line):
+    """Timing error (ps) at which the seedless held line crosses zero, hp equal to hn."""
+    difference = line["slope"][0] - line["slope"][1]
+    if not np.isfinite(difference) or difference == 0:
+        raise ValueError("the held line has no differential slope")
+    return float(line["error_ps"] - (line["held"][0] - line["held"][1]) / difference)
 
 
 def spe_ps(error_ps, current_na, kd_na_per_ps):
@@ -130,6 +154,15 @@ def rechecked(figures, limit=SPE_LIMIT_PS, within=RECHECK_PS, least=CHECKED_SEED
         seeds[seed] = max(seeds.get(seed, 0.0), abs(float(value)))
     ranked = sorted(seeds, key=lambda seed: (-seeds[seed], seed))
     return [seed for k, seed in enumerate(ranked) if k < least or seeds[seed] >= limit - within]
+
+
+def recheck_ends(figures, seed, limit=SPE_LIMIT_PS, within=RECHECK_PS):
+    """Window ends of a seed to run again: those within `within` of the limit, else its worse end."""
+    ends = {end: abs(float(value)) for (key, end), value in figures.items() if key == seed}
+    if not ends:
+        raise ValueError(f"seed {seed} has no figures")
+    near = tuple(end for end in ("low", "high") if ends.get(end, 0.0) >= limit - within)
+    return near or (max(ends, key=ends.get),)
 
 
 def sweep_zero(error_ps, current_na):
@@ -233,15 +266,33 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def path_knobs(vdd, toff, delay, history, full, short_stop=SHORT_STOP, full_stop=FULL_STOP):
-    """alterparam lines of path.sp and the stop time for one run."""
-    ref_second = REF_FIRST + REF_GAP + delay
-    values = {"toff": float(np.mod(toff, TVCO)), "ref_first": REF_FIRST, "ref_second": ref_second,
-              "out_step": REF_FIRST + OUT_STEP, "vout_first": VCTRL_MARGIN,
-              "vout_second": vdd - VCTRL_MARGIN, "hold_p": history[0], "hold_n": history[1]}
+def path_knobs(vdd, ref_first, gap, history, windows, levels, short_stop=SHORT_STOP, full_stop=FULL_STOP):
+    """alterparam lines of path.sp and the stop time for one run.
+
+    windows is the number of pump windows the run must hold: 0 for a short
+    run that ends after the first sample, 1 or 2. With one window the second
+    reference edge is placed after the stop. levels are out at each sample.
+    """
+    if windows not in (0, 1, 2):
+        raise ValueError(f"a run holds 0, 1 or 2 pump windows, not {windows}")
+    ref_second = ref_first + gap
+    values = {"ref_first": ref_first, "ref_second": ref_second, "out_step": ref_first + OUT_STEP,
+              "vout_first": levels[0], "vout_second": levels[1],
+              "hold_p": history[0], "hold_n": history[1]}
     values.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
-    stop = ref_second + full_stop if full else REF_FIRST + short_stop
+    stop = {0: ref_first + short_stop, 1: ref_first + full_stop, 2: ref_second + full_stop}[windows]
+    if windows < 2 and ref_second <= stop:
+        raise ValueError("the second reference edge falls inside a run of one sample")
     return [f"alterparam {name}={value:.6g}" for name, value in values.items()], stop
+
+
+def start_lines(state, held_nodes=("hp", "hn"), leave=()):
+    """.ic lines of a snapshot, without the hold nodes and the nodes that start with leave."""
+    kept = {node: value for node, value in state.items()
+            if node not in held_nodes and not node.startswith(tuple(leave))}
+    if not kept:
+        raise ValueError("the snapshot holds no node voltages")
+    return front.ic_lines(kept)
 
 
 def dc_copy(text, cell, name):
@@ -269,21 +320,21 @@ def dc_copy(text, cell, name):
 
 
 def seed_block(label, offset, gmpump_cell, lockdet_cell):
-    """One seed's pump and lock detector on their own held inputs and ammeter.
+    """One seed's pump and lock detector on their own held inputs and ammeter, with a bias cell.
 
     A second instance of the same drawn pump sits on the seedless held line
-    alone, so one sweep gives the pump's own part of the offset too.
+    alone, fed by the bias cell's buffer output, so one sweep gives the pump's
+    own part of the offset too.
     """
     k = label
     return [f"* seed {k}",
-            f"Nbias_alone_{k} ib_alone_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
+            f"xbias_{k} vdd 0 en ib_gm_{k} ib_fll_{k} ib_alone_{k} ib_det_{k} vmid_{k} bias",
+            f"Nfll_load_{k} ib_fll_{k} ib_fll_{k} 0 0 nmos_lvt l=21n nfin=8",
             f"xalone_{k} vdd 0 hp_base hn_base pump pumpb en ib_alone_{k} t0 t1 t2 t3 out_alone_{k} "
             f"csrc_alone_{k} csnk_alone_{k} {gmpump_cell}",
             f"Valone_{k} out_alone_{k} out_level 0",
             f"Vhp_{k} hp_{k} hp_base {offset[0]:.6e}",
             f"Vhn_{k} hn_{k} hn_base {offset[1]:.6e}",
-            f"Nbias_gm_{k} ib_gm_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
-            f"Nbias_det_{k} ib_det_{k} bias_gate vdd vdd pmos_lvt l=21n nfin=4",
             f"xgmpump_{k} vdd 0 hp_{k} hn_{k} pump pumpb en ib_gm_{k} t0 t1 t2 t3 out_{k} csrc_{k} csnk_{k} "
             f"{gmpump_cell}",
             f"Vout_{k} out_{k} out_level 0",
@@ -400,8 +451,8 @@ def read_raw_point(path, index=0):
 
 
 BEHAVIOURAL_NODE = re.compile(r"^[be]\w*_int\d+$")
-SEED_NODE = re.compile(r"^(ib_alone|xalone|out_alone|csrc_alone|csnk_alone|hp|hn|csrc|csnk|ib_gm|ib_det|xgmpump|out|xlockdet|inwin)"
-                       r"_0(?=\.|$)")
+SEED_NODE = re.compile(r"^(xbias|ib_fll|vmid|ib_alone|xalone|out_alone|csrc_alone|csnk_alone|hp|hn|ib_gm|"
+                       r"ib_det|xgmpump|out|csrc|csnk|xlockdet|inwin)_0(?=\.|$)")
 
 
 def nodeset_lines(voltages, label):
@@ -430,71 +481,119 @@ class Bench:
         self.ends = ("low", "high")
         self.levels = {"low": VCTRL_MARGIN, "high": self.vdd - VCTRL_MARGIN}
         self.base_netlist = Path(setup["netlist"])
-        self.base_deck = DECKS / "path.sp"
         self.names = {}
         self.short_stop = SHORT_STOP
         self.full_stop = FULL_STOP
-        self.write_seedless()
+        self.point = None
+        self.period = None
+        self.state = None
+        self.centre = None
+        self.reference = None
+        (self.folder / "dc_seed0.spice").write_text(
+            "\n".join(dc_copy(self.base_netlist.read_text(), "lockdet", "lockdet_dc0")) + "\n")
 
-    def write_seedless(self):
-        """The seedless lockdet without its flip-flop, for the short runs and the .dc."""
-        text = self.base_netlist.read_text()
-        (self.folder / "dc_seed0.spice").write_text("\n".join(dc_copy(text, "lockdet", "lockdet_dc0")) + "\n")
-        (self.folder / "path_short.sp").write_text(
-            mismatch.renamed_instances(self.base_deck.read_text(), {"xlockdet": "lockdet"},
-                                       {"xlockdet": "lockdet_dc0"}))
+    def body(self, short):
+        """Ring, tap buffers and path as one text, for renaming the drawn instances."""
+        text = "\n".join(front.ring_lines("vp", "vn")) + "\n" + (DECKS / "path.sp").read_text()
+        return text if short else text + (DECKS / "lockdet.sp").read_text()
+
+    def locate(self):
+        """The ring's 5.0 GHz lock point and a snapshot of the settled seedless path there.
+
+        The snapshot run starts from an operating point with the ring's nodes
+        held at their start state, so the bias and the idle pump are settled
+        from the first step. Its lockdet is the .dc copy, whose flip-flop
+        output is tied, so the operating point has no latch to resolve.
+        """
+        self.point = front.lock_point(self.setup, TARGET, "ring")
+        self.period = self.point.period
+        (self.folder / "path_short.sp").write_text(self.body(True))
+        (self.folder / "path.sp").write_text(self.body(False))
+        (self.folder / "path_snapshot.sp").write_text(
+            mismatch.renamed_instances(self.body(False), {"xlockdet": "lockdet"}, {"xlockdet": "lockdet_dc0"}))
+        knobs, _ = path_knobs(self.vdd, 10e-9, ALONE_GAP, (0.0, 0.0), 0, list(self.levels.values()))
+        stop = SNAPSHOT_AT + 1.5 * self.period
+        lines = ["offset snapshot", f".include {self.setup['header']}", f".include {self.base_netlist}",
+                 f".include {self.folder / 'dc_seed0.spice'}"]
+        lines += front.param_lines(self.point) + [f".include {self.folder / 'path_snapshot.sp'}"]
+        lines += front.start_lines(self.vdd)
+        # KLU reports a singular matrix at csnk during gmin stepping here, the default solver does not
+        lines += [".option method=trap", ".control", "set num_threads=1", "set filetype=ascii"]
+        lines += knobs + ["reset", f"tran {STEP} {stop:.4e} {SNAPSHOT_AT - 0.5 * self.period:.4e} {STEP}",
+                          "write snapshot.raw", ".endc", ".end"]
+        (self.folder / "snapshot.raw").unlink(missing_ok=True)
+        deck = self.folder / "snapshot.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        ngspice_run.run(deck, self.folder / "snapshot.log")
+        vectors = front.read_raw(self.folder / "snapshot.raw")
+        ring = vectors["v(front_p1)"] - vectors["v(front_n1)"]
+        rising = wf.crossings(vectors["time"], ring, 0.0, "rise")
+        if rising.size < 1:
+            raise ValueError("no ring crossing in the snapshot run")
+        # every deck starts on a rising crossing of the ring
+        self.state = front.state_at(vectors, float(rising[-1]))
 
     def write_seed(self, seed):
-        """Netlist and decks of one seed in the run folder, its drawn copies appended.
-
-        The short runs end before the pump window opens, so their lockdet is
-        the .dc copy without the flip-flop, which only latches the window.
-        """
+        """Netlist and decks of one seed in the run folder, its drawn copies appended."""
         text = self.base_netlist.read_text()
         copies, names, _ = mismatch.mismatch_netlist(text, PATH, seed, f"_s{seed}")
         (self.folder / f"cells_seed{seed}.spice").write_text(text.rstrip() + "\n\n" + copies)
         (self.folder / f"dc_seed{seed}.spice").write_text(
             "\n".join(dc_copy(copies, names["xlockdet"], f"lockdet_dc{seed}")) + "\n")
-        deck = self.base_deck.read_text()
-        (self.folder / f"path_seed{seed}.sp").write_text(mismatch.renamed_instances(deck, PATH, names))
+        (self.folder / f"path_seed{seed}.sp").write_text(mismatch.renamed_instances(self.body(False), PATH, names))
+        short = {key: value for key, value in PATH.items() if key != "xlockdet"}
         (self.folder / f"path_short_seed{seed}.sp").write_text(
-            mismatch.renamed_instances(deck, PATH, {**names, "xlockdet": f"lockdet_dc{seed}"}))
+            mismatch.renamed_instances(self.body(True), short, {key: names[key] for key in short}))
         self.names[seed] = names
 
-    def path_run(self, name, seed, toff, history, delay=0.0, full=False):
-        """One transient of the path, one sample or two (low end, then high end)."""
+    def reference_for(self, error_ps):
+        """Delay of the first reference edge that puts the seedless sample error_ps after a ring crossing."""
+        crossing, pulser = self.reference
+        return front.placed_delay(crossing, pulser, error_ps * 1e-12, self.period, REF_EARLIEST)
+
+    def path_run(self, name, seed, error_ps, history, delay=0.0, full=False, ends=("low", "high")):
+        """One transient of the path: a short run to the first held voltage, or full samples at ends.
+
+        error_ps is the ring timing asked for at the first sample, delay the
+        step in ring timing to the second.
+        """
         short = "" if full else "_short"
-        if seed is None:
-            netlists = [self.base_netlist] + ([] if full else [self.folder / "dc_seed0.spice"])
-            deck = self.base_deck if full else self.folder / "path_short.sp"
-        else:
-            netlists = [self.folder / f"cells_seed{seed}.spice"] + (
-                [] if full else [self.folder / f"dc_seed{seed}.spice"])
-            deck = self.folder / f"path{short}_seed{seed}.sp"
-        knobs, stop = path_knobs(self.vdd, toff, delay, history, full, self.short_stop,
+        netlist = self.base_netlist if seed is None else self.folder / f"cells_seed{seed}.spice"
+        deck = self.folder / (f"path{short}.sp" if seed is None else f"path{short}_seed{seed}.sp")
+        ref_first = REF_FIRST if error_ps is None else self.reference_for(error_ps)
+        windows = len(ends) if full else 0
+        gap = GAP_PERIODS * self.period + (delay * 1e-12 if windows == 2 else ALONE_GAP)
+        levels = [self.levels[end] for end in ends] * (2 // len(ends))
+        knobs, stop = path_knobs(self.vdd, ref_first, gap, history, windows, levels, self.short_stop,
                                  self.full_stop)
-        lines = [f"offset {name}", f".include {self.setup['header']}"]
-        lines += [f".include {netlist}" for netlist in netlists]
-        lines += [f".include {deck}", ".option method=trap klu", ".control", "set num_threads=1",
+        waves = WAVES if full else SHORT_WAVES
+        lines = [f"offset {name}", f".include {self.setup['header']}", f".include {netlist}"]
+        lines += front.param_lines(self.point) + [f".include {deck}"]
+        # the operating point holds every node of the snapshot, so the devices' internal nodes
+        # start where the snapshot's were; uic would start those at 0 V
+        lines += start_lines(self.state, leave=() if full else LOCKDET_NODES)
+        lines += [".option method=trap klu", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
-                  "reset", f"tran {STEP} {stop:.4e} 0 {STEP} uic",
-                  f"wrdata {name}.txt " + " ".join(WAVES), ".endc", ".end"]
+                  "reset", f"tran {STEP} {stop:.4e} 0 {STEP}",
+                  f"wrdata {name}.txt " + " ".join(waves), ".endc", ".end"]
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         ngspice_run.run(path, self.folder / f"{name}.log")
-        data = wf.read_wrdata(self.folder / f"{name}.txt", WAVES)
-        events = self.events(data, 2 if full else 1)
+        data = wf.read_wrdata(self.folder / f"{name}.txt", waves)
+        events = self.events(data, max(windows, 1), windows > 0)
         results = [self.sample_figures(data, event) for event in events]
         # times from the source edge, which the reference buffer delays by up to 50 ps
-        edges = [REF_FIRST, REF_FIRST + REF_GAP + delay]
-        for result, event, edge in zip(results, events, edges):
+        edges = [ref_first, ref_first + gap]
+        asked = [error_ps, None if error_ps is None else error_ps + delay]
+        for result, event, edge, wanted in zip(results, events, edges, asked):
             result["sample_after_edge"] = event["sample"] - edge
+            result["asked_ps"] = wanted
             if event["fall"] is not None:
                 result["fall_after_edge"] = event["fall"] - edge
         return results
 
-    def events(self, data, count):
+    def events(self, data, count, windows):
         t = data["time"]
         refs = wf.crossings(t, data["v(ref)"], self.vdd / 2, "rise")
         if refs.size != count:
@@ -506,8 +605,8 @@ class Bench:
             for signal, edge in (("v(smp)", "fall"), ("v(pump)", "rise"), ("v(pump)", "fall")):
                 times = wf.crossings(t, data[signal], self.vdd / 2, edge)
                 times = times[(times > start) & (times < end)]
-                if signal == "v(pump)" and count == 1 and times.size == 0:
-                    edges[edge if signal == "v(pump)" else "sample"] = None
+                if signal == "v(pump)" and not windows and times.size == 0:
+                    edges[edge] = None
                     continue
                 if times.size != 1:
                     raise ValueError(f"{signal} has {times.size} {edge} edges after reference edge {k + 1}")
@@ -518,36 +617,35 @@ class Bench:
     def sample_figures(self, data, event):
         t = data["time"]
         sample = event["sample"]
-        vdiff = data["v(vp)"] - data["v(vn)"]
-        figures = {"error_ps": ring_error(sample, t, vdiff) * 1e12,
-                   "tap_error_ps": None,
+        ring = data["v(front_p1)"] - data["v(front_n1)"]
+        tap = data["v(vp)"] - data["v(vn)"]
+        centre = self.period / 2 if self.centre is None else self.centre
+        if sample + HELD_AFTER > t[-1]:
+            raise ValueError("the run ends before the held voltage is read")
+        figures = {"error_ps": ring_error(sample, t, ring, centre, self.period) * 1e12,
+                   "tap_delay_ps": tap_delay(sample, t, ring, tap, self.period) * 1e12,
                    "held": np.array([np.interp(sample + HELD_AFTER, t, data["v(hp)"]),
                                      np.interp(sample + HELD_AFTER, t, data["v(hn)"])]),
                    "delay_ps": (sample - event["ref"]) * 1e12}
-        if sample + HELD_AFTER > t[-1]:
-            raise ValueError("the run ends before the held voltage is read")
-        # the placing run samples anywhere on the ring cycle, where no loaded crossing may be near
-        try:
-            figures["tap_error_ps"] = tap_error(sample, t, vdiff) * 1e12
-        except ValueError:
-            pass
         if event["fall"] is not None:
             end = event["fall"] + SETTLE_AFTER_WINDOW
             if end > t[-1]:
                 raise ValueError("the run ends before the pump window has settled")
             charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
-            # the latched inwin takes more than the current's settling at ss_hot with doubled wire loads
-            if event["fall"] + INWIN_AFTER > t[-1]:
-                raise ValueError("the run ends before inwin has settled")
-            inwin = float(np.interp(event["fall"] + INWIN_AFTER, t, data["v(inwin)"]))
-            if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
-                raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
-                            "width": event["fall"] - event["rise"], "inwin": int(inwin > self.vdd / 2)})
+                            "width": event["fall"] - event["rise"]})
+            if "v(inwin)" in data:
+                # the latched inwin takes more than the current's settling at ss_hot with doubled wire loads
+                if event["fall"] + INWIN_AFTER > t[-1]:
+                    raise ValueError("the run ends before inwin has settled")
+                inwin = float(np.interp(event["fall"] + INWIN_AFTER, t, data["v(inwin)"]))
+                if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
+                    raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
+                figures["inwin"] = int(inwin > self.vdd / 2)
         return figures
 
     def parallel(self, jobs):
-        """Run (name, seed, toff, history, delay, full) jobs on two processes, results in order."""
+        """Run path_run jobs on two processes, results in order."""
         with ThreadPoolExecutor(max_workers=2) as pool:
             futures = [pool.submit(self.path_run, *job) for job in jobs]
             return [future.result() for future in futures]
@@ -707,28 +805,49 @@ def main():
     bench = Bench(setup)
     vdd = bench.vdd
     figures = {}
-    guess = np.array([0.23 * vdd, 0.23 * vdd])
+    guess = np.array([0.4 * vdd, 0.4 * vdd])
 
-    # seedless placement: a sample on the ring's crossing, then the held line and the sampler memory
-    first = bench.path_run("place", None, 0.0, guess)[0]
-    toff = first["error_ps"] * 1e-12
+    # lock point and the settled start
+    bench.locate()
+    figures["ring_band"] = bench.point.band
+    figures["ring_vctrl"] = bench.point.vctrl
+    figures["ring_frequency_ghz"] = bench.point.frequency / 1e9
+    print(f"cpu after the lock point: {cpu_seconds(started):.1f} s", file=sys.stderr)
+
+    # seedless placement: a sample anywhere on the ring cycle gives the tap's delay, then the
+    # sample goes on the tap's crossing for the held line and the sampler memory
+    first = bench.path_run("place", None, None, guess)[0]
+    bench.reference = (first["sample_after_edge"] + REF_FIRST - first["error_ps"] * 1e-12,
+                       first["sample_after_edge"])
+    bench.centre = first["tap_delay_ps"] * 1e-12
+    figures["tap_delay_ps"] = first["tap_delay_ps"]
 
     # later short runs end a margin after the held voltage is read, the margin well over the
     # spread of the pulser delay between seeds
     bench.short_stop = min(SHORT_STOP, first["sample_after_edge"] + HELD_AFTER + SHORT_MARGIN)
-    placed, moved = bench.parallel([("place_near", None, toff, first["held"]),
-                                    ("place_step", None, toff - SLOPE_STEP_PS * 1e-12, first["held"])])
-    placed, moved = placed[0], moved[0]
-    slope = (moved["held"] - placed["held"]) / (moved["error_ps"] - placed["error_ps"])
-    shift = float(-(placed["held"][0] - placed["held"][1]) / (slope[0] - slope[1]))
-    shift = float(np.clip(shift, -PLACE_LIMIT_PS, PLACE_LIMIT_PS))
-    toff -= shift * 1e-12
-    history = placed["held"] + slope * shift
-    centre, step, remembered = bench.parallel([
-        ("centre", None, toff, history),
-        ("centre_step", None, toff - SLOPE_STEP_PS * 1e-12, history),
-        ("centre_memory", None, toff, history + HISTORY_STEP)])
-    centre, step, remembered = centre[0], step[0], remembered[0]
+    target, history = first["tap_delay_ps"], first["held"]
+    for attempt in range(PLACE_ROUNDS):
+        centre, step = bench.parallel([(f"place{attempt}", None, target, history),
+                                       (f"place{attempt}_step", None, target - SLOPE_STEP_PS, history)])
+        centre, step = centre[0], step[0]
+        slope = (step["held"] - centre["held"]) / (step["error_ps"] - centre["error_ps"])
+        shift = float(-(centre["held"][0] - centre["held"][1]) / (slope[0] - slope[1]))
+        if abs(shift) < PLACE_TOLERANCE_PS:
+            break
+        target = centre["error_ps"] + float(np.clip(shift, -PLACE_LIMIT_PS, PLACE_LIMIT_PS))
+        history = centre["held"] + slope * (target - centre["error_ps"])
+    else:
+        raise ValueError(f"the sample is {shift:.2f} ps from the held zero after {PLACE_ROUNDS} rounds")
+    print(f"cpu after placing: {cpu_seconds(started):.1f} s", file=sys.stderr)
+
+    # every seed's sample from the same history and reference delay, and the sampler memory
+    for seed in SEEDS:
+        bench.write_seed(seed)
+    runs = bench.parallel([("centre_memory", None, target, history + HISTORY_STEP)]
+                          + [(f"short_seed{seed}", seed, target, history) for seed in SEEDS])
+    remembered = runs[0][0]
+    shorts = {seed: result[0] for seed, result in zip(SEEDS, runs[1:])}
+    print(f"cpu after short runs: {cpu_seconds(started):.1f} s", file=sys.stderr)
     memory = (remembered["held"] - centre["held"]) / HISTORY_STEP
     for side, value in zip(("p", "n"), memory):
         figures[f"sampler_memory_{side}"] = value
@@ -736,20 +855,9 @@ def main():
     held_step = steady_held(step["held"], history, memory)
     line = {"error_ps": centre["error_ps"], "held": held,
             "slope": (held_step - held) / (step["error_ps"] - centre["error_ps"])}
-    if step["tap_error_ps"] is None or centre["tap_error_ps"] is None:
-        raise ValueError("no loaded tap crossing near the sample at the placing point")
-    tap_gain = (step["tap_error_ps"] - centre["tap_error_ps"]) / (step["error_ps"] - centre["error_ps"])
-    figures["tap_error_gain"] = tap_gain
-
-    print(f"cpu after placing: {cpu_seconds(started):.1f} s", file=sys.stderr)
-
-    # every seed's sample from the same history and ring offset
-    for seed in SEEDS:
-        bench.write_seed(seed)
-    shorts = bench.parallel([(f"short_seed{seed}", seed, toff, history) for seed in SEEDS])
-    shorts = {seed: result[0] for seed, result in zip(SEEDS, shorts)}
-
-    print(f"cpu after short runs: {cpu_seconds(started):.1f} s", file=sys.stderr)
+    zero = zero_point(line)
+    figures["held_slope_mv_per_ps"] = float((line["slope"][0] - line["slope"][1]) * 1e3)
+    figures["held_common_mode"] = float(np.mean(held + line["slope"] * (zero - line["error_ps"])))
 
     # .dc of every pump and lock detector, the seed's held offset on its inputs, one deck a seed
     # because ngspice needs minutes for the operating point of all of them in one deck
@@ -791,8 +899,8 @@ def main():
                                  average_current(sweeps[(0, end)]["open_na"], width[end]))[0]
                  for end in bench.ends}
     history_lock = line["held"] + line["slope"] * (predicted["low"] - line["error_ps"])
-    full = bench.path_run("full_seedless", None, toff - (predicted["low"] - centre["error_ps"]) * 1e-12,
-                          history_lock, (predicted["high"] - predicted["low"]) * 1e-12, True)
+    full = bench.path_run("full_seedless", None, predicted["low"], history_lock,
+                          predicted["high"] - predicted["low"], True)
     full = dict(zip(bench.ends, full))
     print(f"cpu after the seedless full run: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
@@ -806,10 +914,7 @@ def main():
                                  average_current(sweep["open_na"], width[end])))
         correction[end] = full[end]["current_na"] - at_run
         kd[end] = -sweep_zero(sweep["error"], average_current(sweep["open_na"], width[end], correction[end]))[1]
-        if full[end]["tap_error_ps"] is None:
-            raise ValueError(f"no loaded tap crossing near the seedless sample at the {end} end")
-        systematic[end] = spe_ps(full[end]["tap_error_ps"], full[end]["current_na"], kd[end] / tap_gain)
-        figures[f"loaded_tap_delay_{end}_ps"] = full[end]["error_ps"] - full[end]["tap_error_ps"]
+        systematic[end] = spe_ps(full[end]["error_ps"], full[end]["current_na"], kd[end]) - zero
         figures[f"kd_{end}_na_per_ps"] = kd[end]
         figures[f"window_correction_{end}_na"] = correction[end]
         figures[f"systematic_{end}_ps"] = systematic[end]
@@ -817,7 +922,7 @@ def main():
     figures["spe_systematic_ps"] = abs(worst(systematic)[1])
 
     # every seed's lock point, the pump's own part of it, and inwin there
-    spe, dc_part, inwin, inwin_margin, lock_zero = {}, {}, {}, {}, {}
+    spe, dc_part, inwin, margin, lock_zero = {}, {}, {}, {}, {}
     for end in bench.ends:
         seedless = sweeps[(0, end)]
         lock_zero[end] = sweep_zero(seedless["error"],
@@ -830,49 +935,71 @@ def main():
             alone = sweep_zero(sweep["error"], average_current(sweep["alone_na"], width[end], correction[end]))[0]
             spe[(seed, end)] = systematic[end] + lock - lock_zero[end]
             dc_part[(seed, end)] = alone - lock_zero[end]
-            inwin[(seed, end)], inwin_margin[(seed, end)] = inwin_at(sweep["error"], sweep["win"], lock, vdd)
+            inwin[(seed, end)], margin[(seed, end)] = inwin_at(sweep["error"], sweep["win"], lock, vdd)
 
     # a seed whose .dc found no operating point runs a full transient at the seedless lock
-    # points instead, its current converted through Kd
+    # points first, its current converted through Kd
     jobs = []
     for seed in unsolved:
         history_seed = line["held"] + line["slope"] * (lock_zero["low"] - line["error_ps"]) + offsets[seed]
-        jobs.append((f"full_seed{seed}", seed, toff - (lock_zero["low"] - shorts[seed]["error_ps"]) * 1e-12,
-                     history_seed, (lock_zero["high"] - lock_zero["low"]) * 1e-12, True))
+        own = lock_zero["low"] - (shorts[seed]["error_ps"] - shorts[seed]["asked_ps"])
+        jobs.append((f"estimate_seed{seed}", seed, own, history_seed, lock_zero["high"] - lock_zero["low"], True))
     for seed, results in zip(unsolved, bench.parallel(jobs)):
-        print(f"seed {seed}: no .dc operating point, measured by a full transient", file=sys.stderr)
+        print(f"seed {seed}: no .dc operating point, estimated by a full transient", file=sys.stderr)
         for end, result in zip(bench.ends, results):
-            own = spe_ps(result["error_ps"], result["current_na"], kd[end])
-            spe[(seed, end)] = systematic[end] + own - lock_zero[end]
+            spe[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
             dc_part[(seed, end)] = float("nan")
-            inwin[(seed, end)] = result["inwin"]
 
-    # full transients of the two worst seeds at their own .dc lock points, whose residual
-    # currents correct their figures through Kd
-    ranked = sorted((seed for seed in SEEDS if seed not in unsolved),
-                    key=lambda seed: -max(abs(spe[(seed, end)]) for end in bench.ends))
-    jobs = []
-    for seed in ranked[:CHECKED_SEEDS]:
-        targets = {end: spe[(seed, end)] - systematic[end] + lock_zero[end] for end in bench.ends}
-        seed_history = line["held"] + line["slope"] * (targets["low"] - line["error_ps"]) + offsets[seed]
-        seed_toff = toff - (targets["low"] - shorts[seed]["error_ps"]) * 1e-12
-        jobs.append((f"full_seed{seed}", seed, seed_toff, seed_history,
-                     (targets["high"] - targets["low"]) * 1e-12, True))
-    residual, agree = {}, 1
-    for seed, results in zip(ranked[:CHECKED_SEEDS], bench.parallel(jobs)):
-        for end, result in zip(bench.ends, results):
-            target = spe[(seed, end)] - systematic[end] + lock_zero[end]
-            residual[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - target
-            agree &= int(result["inwin"] == inwin[(seed, end)])
-            spe[(seed, end)] += residual[(seed, end)]
-            inwin[(seed, end)] = result["inwin"]
-    figures["check_residual_max_ps"] = abs(worst(residual)[1])
+    # full transients at their own lock points for every seed near the limit and the two worst,
+    # at the ends near the limit; the full figure replaces the estimate. A residual larger than
+    # the margin widens it to that residual for another round, because the estimates are then
+    # not trusted to within the margin.
+    estimate = dict(spe)
+    residual, agree, within = {}, 1, RECHECK_PS
+    pending = rechecked(estimate)
+    pending += [seed for seed in unsolved if seed not in pending]
+    for attempt in range(RECHECK_ROUNDS):
+        runs = []
+        for seed in pending:
+            ends = bench.ends if seed in unsolved else recheck_ends(estimate, seed, within=within)
+            ends = tuple(end for end in ends if (seed, end) not in residual)
+            if ends:
+                runs.append((seed, ends))
+        jobs = []
+        for seed, ends in runs:
+            targets = {end: estimate[(seed, end)] + zero for end in ends}
+            seed_history = line["held"] + line["slope"] * (targets[ends[0]] - line["error_ps"]) + offsets[seed]
+            own = targets[ends[0]] - (shorts[seed]["error_ps"] - shorts[seed]["asked_ps"])
+            jobs.append((f"full_seed{seed}", seed, own, seed_history, targets[ends[-1]] - targets[ends[0]],
+                         True, ends))
+        for (seed, ends), results in zip(runs, bench.parallel(jobs)):
+            for end, result in zip(ends, results):
+                measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
+                residual[(seed, end)] = measured - estimate[(seed, end)]
+                if seed not in unsolved:
+                    agree &= int(result["inwin"] == inwin[(seed, end)])
+                spe[(seed, end)] = measured
+                inwin[(seed, end)] = result["inwin"]
+        largest = abs(worst(residual)[1])
+        if largest <= within:
+            break
+        within = largest
+        pending = rechecked(estimate, within=within, least=0)
+    else:
+        raise ValueError(f"full transients moved seed estimates by up to {largest:.2f} ps after "
+                         f"{RECHECK_ROUNDS} rounds of rechecks")
+    figures["checked_seeds"] = len({seed for seed, _ in residual})
+    figures["recheck_margin_ps"] = within
+    figures["check_residual_max_ps"] = largest
     figures["check_inwin_agrees"] = agree
 
     for seed in SEEDS:
         for end in bench.ends:
-            print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
-                  f"inwin {inwin[(seed, end)]}", file=sys.stderr)
+            source = "full" if (seed, end) in residual else "dc"
+            print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps ({source}), estimate "
+                  f"{estimate[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
+                  f"inwin {inwin[(seed, end)]}, window margin {margin.get((seed, end), float('nan')):.2f} ps",
+                  file=sys.stderr)
     (worst_seed, worst_end), spe_max = worst(spe)
     figures["spe_max_ps"] = abs(spe_max)
     figures["spe_worst_seed"] = worst_seed
@@ -881,6 +1008,9 @@ def main():
                                           if np.isfinite(value)})[1])
     figures["spe_sigma_ps"] = float(np.std(list(spe.values())))
     figures["inwin_lock_seeds"] = sum(inwin[(seed, "low")] * inwin[(seed, "high")] for seed in SEEDS)
+    margins = {key: value for key, value in margin.items() if key not in residual}
+    if margins:
+        figures["inwin_margin_min_ps"] = min(margins.values())
     delays = [shorts[seed]["delay_ps"] for seed in SEEDS]
     figures["pulser_delay_spread_ps"] = max(delays) - min(delays)
 

@@ -77,26 +77,46 @@ def tap(t, crossing, period=200e-12):
     return np.sin(2 * np.pi * (t - crossing) / period)
 
 
-def test_ring_error_from_the_crossing_a_period_before():
+def test_ring_error_from_the_ring_crossing_nearest_the_centre():
     t = np.linspace(0, 1e-9, 20001)
-    vdiff = tap(t, 100e-12)
+    ring = tap(t, 100e-12)
+    # ring crossings at 100, 300, 500 ... ps
+    assert offset.ring_error(715e-12, t, ring, 15e-12, 200e-12) == pytest.approx(15e-12, abs=0.05e-12)
+    assert offset.ring_error(715e-12, t, ring, 105e-12, 200e-12) == pytest.approx(15e-12, abs=0.05e-12)
+    assert offset.ring_error(715e-12, t, ring, 120e-12, 200e-12) == pytest.approx(215e-12, abs=0.05e-12)
+    assert offset.ring_error(695e-12, t, ring, 15e-12, 200e-12) == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_ring_error_needs_a_ring_crossing_near_the_centre():
+    t = np.linspace(0, 1e-9, 20001)
+    with pytest.raises(ValueError):
+        offset.ring_error(715e-12, t, tap(t, 100e-12) * 0 + 1, 15e-12, 200e-12)
+    short = t < 0.15e-9
+    with pytest.raises(ValueError):
+        offset.ring_error(715e-12, t[short], tap(t[short], 100e-12), 15e-12, 200e-12)
+
+
+def test_tap_delay_from_a_crossing_before_the_sample():
+    t = np.linspace(0, 1e-9, 20001)
+    ring = tap(t, 100e-12)
     sample = 703e-12
-    # the tracking sampler pulls the crossing under the sample 10 ps late
-    pulled = np.where(t > sample - 150e-12, tap(t, 110e-12), vdiff)
-    assert offset.ring_error(sample, t, pulled) == pytest.approx(3e-12, abs=0.05e-12)
-    assert offset.tap_error(sample, t, pulled) == pytest.approx(-7e-12, abs=0.05e-12)
-
-
-def test_ring_error_needs_an_earlier_crossing():
-    t = np.linspace(0, 0.2e-9, 2001)
+    # the tracking sampler pulls the crossing under the sample 10 ps late; it is not used
+    taps = np.where(t > sample - 150e-12, tap(t, 150e-12), tap(t, 140e-12))
+    assert offset.tap_delay(sample, t, ring, taps, 200e-12) == pytest.approx(40e-12, abs=0.05e-12)
+    # a tap crossing before the first ring crossing in the record
+    assert offset.tap_delay(sample, t, tap(t, 180e-12), tap(t, 20e-12), 200e-12) == pytest.approx(
+        40e-12, abs=0.05e-12)
     with pytest.raises(ValueError):
-        offset.ring_error(150e-12, t, tap(t, 100e-12))
+        offset.tap_delay(100e-12, t, ring, tap(t, 140e-12), 200e-12)
 
 
-def test_tap_error_needs_a_crossing_near_the_sample():
-    t = np.linspace(0, 1e-9, 20001)
+def test_zero_point_of_the_held_line():
+    line = {"error_ps": 20.0, "held": np.array([0.31, 0.27]), "slope": np.array([0.015, -0.015])}
+    assert offset.zero_point(line) == pytest.approx(20.0 - 0.04 / 0.03)
+    swapped = {"error_ps": 20.0, "held": np.array([0.27, 0.31]), "slope": np.array([0.015, -0.015])}
+    assert offset.zero_point(swapped) == pytest.approx(20.0 + 0.04 / 0.03)
     with pytest.raises(ValueError):
-        offset.tap_error(400e-12, t, tap(t, 100e-12) * 0 + 1)
+        offset.zero_point({"error_ps": 0.0, "held": np.array([0.3, 0.3]), "slope": np.array([0.01, 0.01])})
 
 
 # worst pick
@@ -118,6 +138,18 @@ def test_rechecked_takes_every_seed_near_the_limit():
     reverse = dict(reversed(list(figures.items())))
     assert offset.rechecked(reverse, 10.0, 4.0, 2) == [4, 1]
     assert offset.rechecked({(1, "low"): 0.1, (2, "low"): -0.2}, 10.0, 4.0, 1) == [2]
+
+
+def test_recheck_ends_near_the_limit_or_the_worse_one():
+    figures = {(1, "low"): 2.0, (1, "high"): -6.5, (2, "low"): 7.0, (2, "high"): -9.0,
+               (3, "low"): 3.0, (3, "high"): 0.5}
+    assert offset.recheck_ends(figures, 1, 10.0, 4.0) == ("high",)
+    assert offset.recheck_ends(figures, 2, 10.0, 4.0) == ("low", "high")
+    assert offset.recheck_ends(figures, 3, 10.0, 4.0) == ("low",)
+    assert offset.recheck_ends(dict(reversed(list(figures.items()))), 3, 10.0, 4.0) == ("low",)
+    assert offset.recheck_ends({(3, "low"): 0.5, (3, "high"): -3.0}, 3, 10.0, 4.0) == ("high",)
+    with pytest.raises(ValueError):
+        offset.recheck_ends(figures, 4)
 
 
 def test_rechecked_rejects_empty_and_nan():
@@ -208,12 +240,45 @@ def test_dc_copy_replaces_the_latch():
 
 
 def test_path_knobs_place_the_second_edge():
-    knobs, stop = offset.path_knobs(0.7, 250e-12, 3e-12, (0.3, 0.25), True)
+    knobs, stop = offset.path_knobs(0.7, 250e-12, 1.603e-9, (0.3, 0.25), 2, (0.15, 0.55))
     values = dict(line.split()[1].split("=") for line in knobs)
-    assert float(values["toff"]) == pytest.approx(50e-12)
-    assert float(values["ref_second"]) == pytest.approx(offset.REF_FIRST + offset.REF_GAP + 3e-12)
+    assert float(values["ref_first"]) == pytest.approx(250e-12)
+    assert float(values["ref_second"]) == pytest.approx(250e-12 + 1.603e-9)
+    assert float(values["vout_first"]) == pytest.approx(0.15)
     assert float(values["vout_second"]) == pytest.approx(0.55)
+    assert float(values["hold_n"]) == pytest.approx(0.25)
     assert stop == pytest.approx(float(values["ref_second"]) + offset.FULL_STOP)
+
+
+def test_path_knobs_of_one_sample():
+    knobs, stop = offset.path_knobs(0.7, 250e-12, 10e-9, (0.3, 0.25), 1, (0.55, 0.55))
+    values = dict(line.split()[1].split("=") for line in knobs)
+    assert float(values["vout_first"]) == pytest.approx(0.55)
+    assert stop == pytest.approx(250e-12 + offset.FULL_STOP)
+    with pytest.raises(ValueError):
+        offset.path_knobs(0.7, 250e-12, 1e-9, (0.3, 0.25), 1, (0.55, 0.55))
+    with pytest.raises(ValueError):
+        offset.path_knobs(0.7, 250e-12, 10e-9, (0.3, 0.25), 3, (0.55, 0.55))
+
+
+def test_start_lines_leave_the_hold_nodes_and_lockdet():
+    state = {"hp": 0.3, "hn": 0.31, "front_p1": 0.1, "xlockdet.high": 0.5, "inwin": 0.0, "smp": 0.0}
+    lines = offset.start_lines(state, leave=offset.LOCKDET_NODES)
+    assert lines == [".ic v(front_p1)=0.10000 v(smp)=0.00000"]
+    assert "v(xlockdet.high)=0.50000" in " ".join(offset.start_lines(state))
+    with pytest.raises(ValueError):
+        offset.start_lines({"hp": 0.3, "hn": 0.3})
+
+
+def test_seed_block_feeds_the_pump_and_lockdet_from_a_bias_cell():
+    lines = offset.seed_block(4, (1e-3, -2e-3), "gmpump_s4", "lockdet_dc4")
+    assert "xbias_4 vdd 0 en ib_gm_4 ib_fll_4 ib_alone_4 ib_det_4 vmid_4 bias" in lines
+    assert any(line.startswith("xgmpump_4 vdd 0 hp_4 hn_4 ") and " ib_gm_4 " in line
+               and line.endswith(" csrc_4 csnk_4 gmpump_s4") for line in lines)
+    assert "xlockdet_4 vdd 0 csrc_4 csnk_4 pumpb en ib_det_4 inwin_4 lockdet_dc4" in lines
+    assert "Vhp_4 hp_4 hp_base 1.000000e-03" in lines
+    assert "Vhn_4 hn_4 hn_base -2.000000e-03" in lines
+    assert not any(line.split()[0].startswith("I") for line in lines[1:])
 
 
 def test_sweep_range_keeps_held_inputs_inside_the_rails():
@@ -226,10 +291,10 @@ def test_sweep_range_keeps_held_inputs_inside_the_rails():
 
 
 def test_short_stop_follows_the_knob():
-    _, stop = offset.path_knobs(0.7, 0.0, 0.0, (0.3, 0.3), False, 0.27e-9)
-    assert stop == pytest.approx(offset.REF_FIRST + 0.27e-9)
-    _, stop = offset.path_knobs(0.7, 0.0, 0.0, (0.3, 0.3), False)
-    assert stop == pytest.approx(offset.REF_FIRST + offset.SHORT_STOP)
+    _, stop = offset.path_knobs(0.7, 0.1e-9, 1.6e-9, (0.3, 0.3), 0, (0.15, 0.55), 0.27e-9)
+    assert stop == pytest.approx(0.1e-9 + 0.27e-9)
+    _, stop = offset.path_knobs(0.7, 0.1e-9, 1.6e-9, (0.3, 0.3), 0, (0.15, 0.55))
+    assert stop == pytest.approx(0.1e-9 + offset.SHORT_STOP)
 
 
 def test_sweep_plan_covers_both_ends_once_from_the_centre():
@@ -313,12 +378,16 @@ def test_nodeset_lines_rename_the_seed_block_only():
     voltages = offset.read_raw_point(CASES / "offset_nodes.txt")
     voltages["hp_base"] = 0.28
     voltages["out_level"] = 0.15
+    voltages.update({"xbias_0.vbp": 0.4, "csrc_alone_0": 0.6, "csrc_0": 0.61, "out_alone_0": 0.15})
     lines = offset.nodeset_lines(voltages, 12)
     assert ".nodeset v(hp_12)=0.285" in lines
+    assert ".nodeset v(xbias_12.vbp)=0.4" in lines
+    assert ".nodeset v(csrc_alone_12)=0.6" in lines and ".nodeset v(csrc_12)=0.61" in lines
+    assert ".nodeset v(out_alone_12)=0.15" in lines
     assert ".nodeset v(xgmpump_12.tail_p)=0.12" in lines
     assert ".nodeset v(bias_gate)=0.384029071" in lines
     assert ".nodeset v(hp_base)=0.28" in lines and ".nodeset v(out_level)=0.15" in lines
     assert not any("#" in line or "_int" in line or "v-sweep" in line or "_0" in line for line in lines)
-    assert len(lines) == 5
+    assert len(lines) == 9
     with pytest.raises(ValueError):
         offset.nodeset_lines({"v-sweep": 0.0}, 3)

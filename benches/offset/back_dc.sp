@@ -1,6 +1,6 @@
 * detector back end at held inputs, for the seeds' pump and lockdet copies
 
-.param hp_ref=0.16 hn_ref=0.16 hp_slope=0 hn_slope=0 error_ref=0
+.param hp_ref=0.28 hn_ref=0.28 hp_slope=0 hn_slope=0 error_ref=0
 .param bit0=0 bit1=0 bit2=0 bit3=1
 
 vdd vdd 0 {vdd}
@@ -25,8 +25,3 @@ Rt2_high t2 vdd {bit2 > 0.5 ? 10k : 1e12}
 Rt2_low t2 0 {bit2 > 0.5 ? 1e12 : 10k}
 Rt3_high t3 vdd {bit3 > 0.5 ? 10k : 1e12}
 Rt3_low t3 0 {bit3 > 0.5 ? 1e12 : 10k}
-
-* bias stand-in reference, each seed has its own mirror outputs
-Ibias_ref bias_gate 0 10u
-Nbias_ref bias_gate bias_gate vdd vdd pmos_lvt l=21n nfin=4
-.nodeset v(bias_gate)={vdd-0.3}
