@@ -25,7 +25,8 @@ DECKS = Path(__file__).resolve().parent / "offset"
 SEEDS = tuple(range(1, 31))
 PATH = {"xfront_tap_sample": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
         "xgmpump": "gmpump", "xlockdet": "lockdet"}
-LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin")
+LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin", "inwin_load")
+BACK_NODES = LOCKDET_NODES + ("xgmpump.", "csrc", "csnk", "out")
 TARGET = 5.0e9
 TREF = 4e-9
 STEP = 2e-12
@@ -33,10 +34,6 @@ STEP = 2e-12
 SNAPSHOT_AT = 0.7e-9
 REF_FIRST = 0.05e-9
 REF_EARLIEST = 0.03e-9
-GAP_PERIODS = 8
-# puts the second reference edge of a run of one sample past its stop
-ALONE_GAP = 10e-9
-OUT_STEP = 0.9e-9
 SHORT_STOP = 0.5e-9
 STOP_MARGIN = 50e-12
 # the pulser delay spreads over at most 17 ps between seeds (ss_hot with wscale 2)
@@ -266,30 +263,26 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def path_knobs(vdd, ref_first, gap, history, windows, levels, short_stop=SHORT_STOP, full_stop=FULL_STOP):
-    """alterparam lines of path.sp and the stop time for one run.
+def path_knobs(ref, history, level, full, short_stop=SHORT_STOP, full_stop=FULL_STOP):
+    """alterparam lines of path.sp and the stop time for a run of one sample.
 
-    windows is the number of pump windows the run must hold: 0 for a short
-    run that ends after the first sample, 1 or 2. With one window the second
-    reference edge is placed after the stop. levels are out at each sample.
+    A short run ends after the held voltage is read, a full one after the
+    pump window and inwin have settled, with out held at level.
     """
-    if windows not in (0, 1, 2):
-        raise ValueError(f"a run holds 0, 1 or 2 pump windows, not {windows}")
-    ref_second = ref_first + gap
-    values = {"ref_first": ref_first, "ref_second": ref_second, "out_step": ref_first + OUT_STEP,
-              "vout_first": levels[0], "vout_second": levels[1],
-              "hold_p": history[0], "hold_n": history[1]}
+    values = {"ref_edge": ref, "vout": level, "hold_p": history[0], "hold_n": history[1]}
     values.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
-    stop = {0: ref_first + short_stop, 1: ref_first + full_stop, 2: ref_second + full_stop}[windows]
-    if windows < 2 and ref_second <= stop:
-        raise ValueError("the second reference edge falls inside a run of one sample")
+    stop = ref + (full_stop if full else short_stop)
     return [f"alterparam {name}={value:.6g}" for name, value in values.items()], stop
 
 
 def start_lines(state, held_nodes=("hp", "hn"), leave=()):
-    """.ic lines of a snapshot, without the hold nodes and the nodes that start with leave."""
+    """.ic lines of a snapshot without the hold nodes and the nodes in leave.
+
+    An entry of leave that ends in a dot leaves every node below that instance.
+    """
+    prefixes = tuple(name for name in leave if name.endswith("."))
     kept = {node: value for node, value in state.items()
-            if node not in held_nodes and not node.startswith(tuple(leave))}
+            if node not in held_nodes and node not in leave and not node.startswith(prefixes)}
     if not kept:
         raise ValueError("the snapshot holds no node voltages")
     return front.ic_lines(kept)
@@ -498,12 +491,15 @@ class Bench:
         return text if short else text + (DECKS / "lockdet.sp").read_text()
 
     def locate(self):
-        """The ring's 5.0 GHz lock point and a snapshot of the settled seedless path there.
+        """The ring's 5.0 GHz lock point and snapshots of the settled seedless path there.
 
-        The snapshot run starts from an operating point with the ring's nodes
-        held at their start state, so the bias and the idle pump are settled
-        from the first step. Its lockdet is the .dc copy, whose flip-flop
-        output is tied, so the operating point has no latch to resolve.
+        The first snapshot run starts from an operating point with the ring's
+        nodes held at their start state, so the bias and the idle pump are
+        settled from the first step, and out is at the low end. The second
+        starts from the first with the pump, lockdet and out left free, out at
+        the high end, and runs for a period. Their lockdet is the .dc copy,
+        whose flip-flop output is tied, so no operating point has a latch to
+        resolve.
         """
         self.point = front.lock_point(self.setup, TARGET, "ring")
         self.period = self.point.period
@@ -511,27 +507,32 @@ class Bench:
         (self.folder / "path.sp").write_text(self.body(False))
         (self.folder / "path_snapshot.sp").write_text(
             mismatch.renamed_instances(self.body(False), {"xlockdet": "lockdet"}, {"xlockdet": "lockdet_dc0"}))
-        knobs, _ = path_knobs(self.vdd, 10e-9, ALONE_GAP, (0.0, 0.0), 0, list(self.levels.values()))
-        stop = SNAPSHOT_AT + 1.5 * self.period
-        lines = ["offset snapshot", f".include {self.setup['header']}", f".include {self.base_netlist}",
+        self.state = {"low": self.snapshot("snapshot_low", "low", front.start_lines(self.vdd), SNAPSHOT_AT)}
+        self.state["high"] = self.snapshot("snapshot_high", "high",
+                                           start_lines(self.state["low"], (), BACK_NODES), 0.5 * self.period)
+
+    def snapshot(self, name, end, start, settle):
+        """Node voltages at the ring's last rising crossing of a run from start, out at end."""
+        knobs, _ = path_knobs(10e-9, (0.0, 0.0), self.levels[end], False)
+        stop = settle + 1.5 * self.period
+        lines = [f"offset {name}", f".include {self.setup['header']}", f".include {self.base_netlist}",
                  f".include {self.folder / 'dc_seed0.spice'}"]
-        lines += front.param_lines(self.point) + [f".include {self.folder / 'path_snapshot.sp'}"]
-        lines += front.start_lines(self.vdd)
+        lines += front.param_lines(self.point) + [f".include {self.folder / 'path_snapshot.sp'}"] + start
         # KLU reports a singular matrix at csnk during gmin stepping here, the default solver does not
         lines += [".option method=trap", ".control", "set num_threads=1", "set filetype=ascii"]
-        lines += knobs + ["reset", f"tran {STEP} {stop:.4e} {SNAPSHOT_AT - 0.5 * self.period:.4e} {STEP}",
-                          "write snapshot.raw", ".endc", ".end"]
-        (self.folder / "snapshot.raw").unlink(missing_ok=True)
-        deck = self.folder / "snapshot.sp"
+        lines += knobs + ["reset", f"tran {STEP} {stop:.4e} {settle:.4e} {STEP}", f"write {name}.raw",
+                          ".endc", ".end"]
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
+        deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        ngspice_run.run(deck, self.folder / "snapshot.log")
-        vectors = front.read_raw(self.folder / "snapshot.raw")
+        ngspice_run.run(deck, self.folder / f"{name}.log")
+        vectors = front.read_raw(self.folder / f"{name}.raw")
         ring = vectors["v(front_p1)"] - vectors["v(front_n1)"]
         rising = wf.crossings(vectors["time"], ring, 0.0, "rise")
         if rising.size < 1:
-            raise ValueError("no ring crossing in the snapshot run")
+            raise ValueError(f"no ring crossing in {name}")
         # every deck starts on a rising crossing of the ring
-        self.state = front.state_at(vectors, float(rising[-1]))
+        return front.state_at(vectors, float(rising[-1]))
 
     def write_seed(self, seed):
         """Netlist and decks of one seed in the run folder, its drawn copies appended."""
@@ -551,27 +552,25 @@ class Bench:
         crossing, pulser = self.reference
         return front.placed_delay(crossing, pulser, error_ps * 1e-12, self.period, REF_EARLIEST)
 
-    def path_run(self, name, seed, error_ps, history, delay=0.0, full=False, ends=("low", "high")):
-        """One transient of the path: a short run to the first held voltage, or full samples at ends.
+    def path_run(self, name, seed, error_ps, history, end=None):
+        """One transient of the path with one sample: a short run to the held voltage, or with end
+        a full run through the pump window and inwin, out held at that window end.
 
-        error_ps is the ring timing asked for at the first sample, delay the
-        step in ring timing to the second.
+        error_ps is the ring timing asked for at the sample.
         """
+        full = end is not None
         short = "" if full else "_short"
         netlist = self.base_netlist if seed is None else self.folder / f"cells_seed{seed}.spice"
         deck = self.folder / (f"path{short}.sp" if seed is None else f"path{short}_seed{seed}.sp")
-        ref_first = REF_FIRST if error_ps is None else self.reference_for(error_ps)
-        windows = len(ends) if full else 0
-        gap = GAP_PERIODS * self.period + (delay * 1e-12 if windows == 2 else ALONE_GAP)
-        levels = [self.levels[end] for end in ends] * (2 // len(ends))
-        knobs, stop = path_knobs(self.vdd, ref_first, gap, history, windows, levels, self.short_stop,
-                                 self.full_stop)
+        ref = REF_FIRST if error_ps is None else self.reference_for(error_ps)
+        level = self.levels[end if full else "low"]
+        knobs, stop = path_knobs(ref, history, level, full, self.short_stop, self.full_stop)
         waves = WAVES if full else SHORT_WAVES
         lines = [f"offset {name}", f".include {self.setup['header']}", f".include {netlist}"]
         lines += front.param_lines(self.point) + [f".include {deck}"]
         # the operating point holds every node of the snapshot, so the devices' internal nodes
         # start where the snapshot's were; uic would start those at 0 V
-        lines += start_lines(self.state, leave=() if full else LOCKDET_NODES)
+        lines += start_lines(self.state[end or "low"], leave=() if full else LOCKDET_NODES)
         lines += [".option method=trap klu", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
                   "reset", f"tran {STEP} {stop:.4e} 0 {STEP}",
@@ -581,37 +580,31 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         ngspice_run.run(path, self.folder / f"{name}.log")
         data = wf.read_wrdata(self.folder / f"{name}.txt", waves)
-        events = self.events(data, max(windows, 1), windows > 0)
-        results = [self.sample_figures(data, event) for event in events]
+        event = self.event(data, full)
+        result = self.sample_figures(data, event)
         # times from the source edge, which the reference buffer delays by up to 50 ps
-        edges = [ref_first, ref_first + gap]
-        asked = [error_ps, None if error_ps is None else error_ps + delay]
-        for result, event, edge, wanted in zip(results, events, edges, asked):
-            result["sample_after_edge"] = event["sample"] - edge
-            result["asked_ps"] = wanted
-            if event["fall"] is not None:
-                result["fall_after_edge"] = event["fall"] - edge
-        return results
+        result["sample_after_edge"] = event["sample"] - ref
+        result["asked_ps"] = error_ps
+        if full:
+            result["fall_after_edge"] = event["fall"] - ref
+        return result
 
-    def events(self, data, count, windows):
+    def event(self, data, window):
+        """Reference edge, sampling instant and, when window, the pump window's edges."""
         t = data["time"]
         refs = wf.crossings(t, data["v(ref)"], self.vdd / 2, "rise")
-        if refs.size != count:
-            raise ValueError(f"{refs.size} reference edges in the run, expected {count}")
-        found = []
-        for k, start in enumerate(refs):
-            end = refs[k + 1] if k + 1 < refs.size else t[-1]
-            edges = {}
-            for signal, edge in (("v(smp)", "fall"), ("v(pump)", "rise"), ("v(pump)", "fall")):
-                times = wf.crossings(t, data[signal], self.vdd / 2, edge)
-                times = times[(times > start) & (times < end)]
-                if signal == "v(pump)" and not windows and times.size == 0:
-                    edges[edge] = None
-                    continue
-                if times.size != 1:
-                    raise ValueError(f"{signal} has {times.size} {edge} edges after reference edge {k + 1}")
-                edges[edge if signal == "v(pump)" else "sample"] = float(times[0])
-            found.append({"ref": float(start), **edges})
+        if refs.size != 1:
+            raise ValueError(f"{refs.size} reference edges in the run, expected 1")
+        found = {"ref": float(refs[0]), "rise": None, "fall": None}
+        for signal, edge, key in (("v(smp)", "fall", "sample"), ("v(pump)", "rise", "rise"),
+                                  ("v(pump)", "fall", "fall")):
+            if key != "sample" and not window:
+                continue
+            times = wf.crossings(t, data[signal], self.vdd / 2, edge)
+            times = times[times > refs[0]]
+            if times.size != 1:
+                raise ValueError(f"{signal} has {times.size} {edge} edges after the reference edge")
+            found[key] = float(times[0])
         return found
 
     def sample_figures(self, data, event):
@@ -816,7 +809,7 @@ def main():
 
     # seedless placement: a sample anywhere on the ring cycle gives the tap's delay, then the
     # sample goes on the tap's crossing for the held line and the sampler memory
-    first = bench.path_run("place", None, None, guess)[0]
+    first = bench.path_run("place", None, None, guess)
     bench.reference = (first["sample_after_edge"] + REF_FIRST - first["error_ps"] * 1e-12,
                        first["sample_after_edge"])
     bench.centre = first["tap_delay_ps"] * 1e-12
@@ -829,7 +822,6 @@ def main():
     for attempt in range(PLACE_ROUNDS):
         centre, step = bench.parallel([(f"place{attempt}", None, target, history),
                                        (f"place{attempt}_step", None, target - SLOPE_STEP_PS, history)])
-        centre, step = centre[0], step[0]
         slope = (step["held"] - centre["held"]) / (step["error_ps"] - centre["error_ps"])
         shift = float(-(centre["held"][0] - centre["held"][1]) / (slope[0] - slope[1]))
         if abs(shift) < PLACE_TOLERANCE_PS:
@@ -845,8 +837,8 @@ def main():
         bench.write_seed(seed)
     runs = bench.parallel([("centre_memory", None, target, history + HISTORY_STEP)]
                           + [(f"short_seed{seed}", seed, target, history) for seed in SEEDS])
-    remembered = runs[0][0]
-    shorts = {seed: result[0] for seed, result in zip(SEEDS, runs[1:])}
+    remembered = runs[0]
+    shorts = dict(zip(SEEDS, runs[1:]))
     print(f"cpu after short runs: {cpu_seconds(started):.1f} s", file=sys.stderr)
     memory = (remembered["held"] - centre["held"]) / HISTORY_STEP
     for side, value in zip(("p", "n"), memory):
@@ -898,14 +890,14 @@ def main():
     predicted = {end: sweep_zero(sweeps[(0, end)]["error"],
                                  average_current(sweeps[(0, end)]["open_na"], width[end]))[0]
                  for end in bench.ends}
-    history_lock = line["held"] + line["slope"] * (predicted["low"] - line["error_ps"])
-    full = bench.path_run("full_seedless", None, predicted["low"], history_lock,
-                          predicted["high"] - predicted["low"], True)
-    full = dict(zip(bench.ends, full))
+    full = dict(zip(bench.ends, bench.parallel([
+        (f"full_seedless_{end}", None, predicted[end],
+         line["held"] + line["slope"] * (predicted[end] - line["error_ps"]), end) for end in bench.ends])))
     print(f"cpu after the seedless full run: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
-    # the seeds' full runs end a margin after inwin is read at the high end
-    bench.full_stop = min(FULL_STOP, full["high"]["fall_after_edge"] + INWIN_AFTER + STOP_MARGIN)
+    # the seeds' full runs end a margin after inwin is read
+    bench.full_stop = min(FULL_STOP, max(full[end]["fall_after_edge"] for end in bench.ends)
+                          + INWIN_AFTER + STOP_MARGIN)
     correction, kd, systematic = {}, {}, {}
     for end in bench.ends:
         width[end] = full[end]["width"]
@@ -937,18 +929,20 @@ def main():
             dc_part[(seed, end)] = alone - lock_zero[end]
             inwin[(seed, end)], margin[(seed, end)] = inwin_at(sweep["error"], sweep["win"], lock, vdd)
 
-    # a seed whose .dc found no operating point runs a full transient at the seedless lock
-    # points first, its current converted through Kd
-    jobs = []
-    for seed in unsolved:
-        history_seed = line["held"] + line["slope"] * (lock_zero["low"] - line["error_ps"]) + offsets[seed]
-        own = lock_zero["low"] - (shorts[seed]["error_ps"] - shorts[seed]["asked_ps"])
-        jobs.append((f"estimate_seed{seed}", seed, own, history_seed, lock_zero["high"] - lock_zero["low"], True))
-    for seed, results in zip(unsolved, bench.parallel(jobs)):
-        print(f"seed {seed}: no .dc operating point, estimated by a full transient", file=sys.stderr)
-        for end, result in zip(bench.ends, results):
-            spe[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
-            dc_part[(seed, end)] = float("nan")
+    # a seed whose .dc found no operating point runs full transients at the seedless lock points
+    # first, its current converted through Kd
+    def seed_job(name, seed, end, error_ps):
+        history = line["held"] + line["slope"] * (error_ps - line["error_ps"]) + offsets[seed]
+        own = error_ps - (shorts[seed]["error_ps"] - shorts[seed]["asked_ps"])
+        return (name, seed, own, history, end)
+
+    runs = [(seed, end) for seed in unsolved for end in bench.ends]
+    results = bench.parallel([seed_job(f"estimate_seed{seed}_{end}", seed, end, lock_zero[end])
+                              for seed, end in runs])
+    for (seed, end), result in zip(runs, results):
+        print(f"seed {seed} {end}: no .dc operating point, estimated by a full transient", file=sys.stderr)
+        spe[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
+        dc_part[(seed, end)] = float("nan")
 
     # full transients at their own lock points for every seed near the limit and the two worst,
     # at the ends near the limit; the full figure replaces the estimate. A residual larger than
@@ -959,27 +953,18 @@ def main():
     pending = rechecked(estimate)
     pending += [seed for seed in unsolved if seed not in pending]
     for attempt in range(RECHECK_ROUNDS):
-        runs = []
-        for seed in pending:
-            ends = bench.ends if seed in unsolved else recheck_ends(estimate, seed, within=within)
-            ends = tuple(end for end in ends if (seed, end) not in residual)
-            if ends:
-                runs.append((seed, ends))
-        jobs = []
-        for seed, ends in runs:
-            targets = {end: estimate[(seed, end)] + zero for end in ends}
-            seed_history = line["held"] + line["slope"] * (targets[ends[0]] - line["error_ps"]) + offsets[seed]
-            own = targets[ends[0]] - (shorts[seed]["error_ps"] - shorts[seed]["asked_ps"])
-            jobs.append((f"full_seed{seed}", seed, own, seed_history, targets[ends[-1]] - targets[ends[0]],
-                         True, ends))
-        for (seed, ends), results in zip(runs, bench.parallel(jobs)):
-            for end, result in zip(ends, results):
-                measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
-                residual[(seed, end)] = measured - estimate[(seed, end)]
-                if seed not in unsolved:
-                    agree &= int(result["inwin"] == inwin[(seed, end)])
-                spe[(seed, end)] = measured
-                inwin[(seed, end)] = result["inwin"]
+        runs = [(seed, end) for seed in pending
+                for end in (bench.ends if seed in unsolved else recheck_ends(estimate, seed, within=within))
+                if (seed, end) not in residual]
+        results = bench.parallel([seed_job(f"full_seed{seed}_{end}", seed, end, estimate[(seed, end)] + zero)
+                                  for seed, end in runs])
+        for (seed, end), result in zip(runs, results):
+            measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
+            residual[(seed, end)] = measured - estimate[(seed, end)]
+            if seed not in unsolved:
+                agree &= int(result["inwin"] == inwin[(seed, end)])
+            spe[(seed, end)] = measured
+            inwin[(seed, end)] = result["inwin"]
         largest = abs(worst(residual)[1])
         if largest <= within:
             break

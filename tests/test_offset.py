@@ -239,26 +239,18 @@ def test_dc_copy_replaces_the_latch():
         offset.dc_copy(CELLS, "pair", "pair_dc")
 
 
-def test_path_knobs_place_the_second_edge():
-    knobs, stop = offset.path_knobs(0.7, 250e-12, 1.603e-9, (0.3, 0.25), 2, (0.15, 0.55))
+def test_path_knobs_of_a_full_and_a_short_run():
+    knobs, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.55, True)
     values = dict(line.split()[1].split("=") for line in knobs)
-    assert float(values["ref_first"]) == pytest.approx(250e-12)
-    assert float(values["ref_second"]) == pytest.approx(250e-12 + 1.603e-9)
-    assert float(values["vout_first"]) == pytest.approx(0.15)
-    assert float(values["vout_second"]) == pytest.approx(0.55)
+    assert float(values["ref_edge"]) == pytest.approx(250e-12)
+    assert float(values["vout"]) == pytest.approx(0.55)
+    assert float(values["hold_p"]) == pytest.approx(0.3)
     assert float(values["hold_n"]) == pytest.approx(0.25)
-    assert stop == pytest.approx(float(values["ref_second"]) + offset.FULL_STOP)
-
-
-def test_path_knobs_of_one_sample():
-    knobs, stop = offset.path_knobs(0.7, 250e-12, 10e-9, (0.3, 0.25), 1, (0.55, 0.55))
-    values = dict(line.split()[1].split("=") for line in knobs)
-    assert float(values["vout_first"]) == pytest.approx(0.55)
     assert stop == pytest.approx(250e-12 + offset.FULL_STOP)
-    with pytest.raises(ValueError):
-        offset.path_knobs(0.7, 250e-12, 1e-9, (0.3, 0.25), 1, (0.55, 0.55))
-    with pytest.raises(ValueError):
-        offset.path_knobs(0.7, 250e-12, 10e-9, (0.3, 0.25), 3, (0.55, 0.55))
+    _, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.15, False, 0.27e-9)
+    assert stop == pytest.approx(250e-12 + 0.27e-9)
+    _, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.15, False)
+    assert stop == pytest.approx(250e-12 + offset.SHORT_STOP)
 
 
 def test_start_lines_leave_the_hold_nodes_and_lockdet():
@@ -288,13 +280,6 @@ def test_sweep_range_keeps_held_inputs_inside_the_rails():
     assert high == pytest.approx(45.0)
     steep = {"error_ps": 20.0, "held": np.array([0.40, 0.30]), "slope": np.array([0.02, -0.005])}
     assert offset.sweep_range(steep, 0.7) == pytest.approx((2.5, 32.5))
-
-
-def test_short_stop_follows_the_knob():
-    _, stop = offset.path_knobs(0.7, 0.1e-9, 1.6e-9, (0.3, 0.3), 0, (0.15, 0.55), 0.27e-9)
-    assert stop == pytest.approx(0.1e-9 + 0.27e-9)
-    _, stop = offset.path_knobs(0.7, 0.1e-9, 1.6e-9, (0.3, 0.3), 0, (0.15, 0.55))
-    assert stop == pytest.approx(0.1e-9 + offset.SHORT_STOP)
 
 
 def test_sweep_plan_covers_both_ends_once_from_the_centre():

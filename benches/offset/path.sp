@@ -1,7 +1,7 @@
-* detector path behind the ring's sampler tap, two samples a run
+* detector path behind the ring's sampler tap, one sample a run
 
-.param ref_first=0.3n ref_second=1.9n ref_high=0.5n edge=20p
-.param vout_first=0.15 vout_second={vdd-0.15} out_step=1.4n
+.param ref_edge=0.05n ref_high=0.5n edge=20p
+.param vout=0.15
 .param hold_p=0.28 hold_n=0.28
 .param bit0=0 bit1=0 bit2=0 bit3=1
 
@@ -9,10 +9,9 @@ vdd vdd 0 {vdd}
 vdd_front vdd_front 0 {vdd}
 vdd_back vdd_back 0 {vdd}
 
-* reference, two rising edges
-Vref_src ref_src 0 pwl(0 {vdd} {ref_first} {vdd} {ref_first+edge} 0 {ref_first+ref_high} 0
-+ {ref_first+ref_high+edge} {vdd} {ref_second} {vdd} {ref_second+edge} 0 {ref_second+ref_high} 0
-+ {ref_second+ref_high+edge} {vdd})
+* reference, one rising edge
+Vref_src ref_src 0 pwl(0 {vdd} {ref_edge} {vdd} {ref_edge+edge} 0 {ref_edge+ref_high} 0
++ {ref_edge+ref_high+edge} {vdd})
 xref_drive 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Cref ref 0 {5f*wscale}
 
@@ -25,8 +24,8 @@ xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
 * same history as every later one
 .ic v(hp)={hold_p} v(hn)={hold_n}
 
-* filter node held at one window end for each sample, and the ammeter
-Vout out 0 pwl(0 {vout_first} {out_step} {vout_first} {out_step+0.1n} {vout_second})
+* filter node held at one window end, and the ammeter
+Vout out 0 {vout}
 
 * bias, with diode loads on the outputs that feed no part of the path
 xbias vdd 0 en ib_gm ib_fll ib_buf ib_det vmid bias
