@@ -26,12 +26,14 @@ SEEDS = tuple(range(1, 31))
 PATH = {"xfront_tap_sample": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
         "xgmpump": "gmpump", "xlockdet": "lockdet"}
 LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin", "inwin_load")
-BACK_NODES = LOCKDET_NODES + ("xgmpump.", "csrc", "csnk", "out")
 TARGET = 5.0e9
 TREF = 4e-9
 STEP = 2e-12
 # the ring's bank nodes settle within 0.6 ns of its start
 SNAPSHOT_AT = 0.7e-9
+OUT_RAMP = 0.1e-9
+# the old two-sample runs gave the second sample about 1 ns after out's step
+OUT_SETTLE = 1.0e-9
 REF_FIRST = 0.05e-9
 REF_EARLIEST = 0.03e-9
 SHORT_STOP = 0.5e-9
@@ -493,46 +495,49 @@ class Bench:
     def locate(self):
         """The ring's 5.0 GHz lock point and snapshots of the settled seedless path there.
 
-        The first snapshot run starts from an operating point with the ring's
-        nodes held at their start state, so the bias and the idle pump are
-        settled from the first step, and out is at the low end. The second
-        starts from the first with the pump, lockdet and out left free, out at
-        the high end, and runs for a period. Their lockdet is the .dc copy,
-        whose flip-flop output is tied, so no operating point has a latch to
-        resolve.
+        The snapshot run starts from an operating point with the ring's nodes
+        held at their start state, so the bias and the idle pump are settled
+        from the first step. out is at the low end until the first snapshot,
+        then steps to the high end and settles for the second. The run's
+        lockdet is the .dc copy, whose flip-flop output is tied, so the
+        operating point has no latch to resolve.
         """
         self.point = front.lock_point(self.setup, TARGET, "ring")
         self.period = self.point.period
         (self.folder / "path_short.sp").write_text(self.body(True))
         (self.folder / "path.sp").write_text(self.body(False))
-        (self.folder / "path_snapshot.sp").write_text(
-            mismatch.renamed_instances(self.body(False), {"xlockdet": "lockdet"}, {"xlockdet": "lockdet_dc0"}))
-        self.state = {"low": self.snapshot("snapshot_low", "low", front.start_lines(self.vdd), SNAPSHOT_AT)}
-        self.state["high"] = self.snapshot("snapshot_high", "high",
-                                           start_lines(self.state["low"], (), BACK_NODES), 0.5 * self.period)
-
-    def snapshot(self, name, end, start, settle):
-        """Node voltages at the ring's last rising crossing of a run from start, out at end."""
-        knobs, _ = path_knobs(10e-9, (0.0, 0.0), self.levels[end], False)
-        stop = settle + 1.5 * self.period
-        lines = [f"offset {name}", f".include {self.setup['header']}", f".include {self.base_netlist}",
+        low, high = self.levels["low"], self.levels["high"]
+        step_at = SNAPSHOT_AT + self.period
+        body = mismatch.renamed_instances(self.body(False), {"xlockdet": "lockdet"}, {"xlockdet": "lockdet_dc0"})
+        if body.count("Vout out 0 {vout}") != 1:
+            raise ValueError("path.sp holds no single Vout line to step")
+        body = body.replace("Vout out 0 {vout}", f"Vout out 0 pwl(0 {low} {step_at:.4e} {low} "
+                            f"{step_at + OUT_RAMP:.4e} {high})")
+        (self.folder / "path_snapshot.sp").write_text(body)
+        knobs, _ = path_knobs(10e-9, (0.0, 0.0), low, False)
+        stop = step_at + OUT_RAMP + OUT_SETTLE + 1.5 * self.period
+        lines = ["offset snapshot", f".include {self.setup['header']}", f".include {self.base_netlist}",
                  f".include {self.folder / 'dc_seed0.spice'}"]
-        lines += front.param_lines(self.point) + [f".include {self.folder / 'path_snapshot.sp'}"] + start
+        lines += front.param_lines(self.point) + [f".include {self.folder / 'path_snapshot.sp'}"]
+        lines += front.start_lines(self.vdd)
         # KLU reports a singular matrix at csnk during gmin stepping here, the default solver does not
         lines += [".option method=trap", ".control", "set num_threads=1", "set filetype=ascii"]
-        lines += knobs + ["reset", f"tran {STEP} {stop:.4e} {settle:.4e} {STEP}", f"write {name}.raw",
+        lines += knobs + ["reset", f"tran {STEP} {stop:.4e} {SNAPSHOT_AT:.4e} {STEP}", "write snapshot.raw",
                           ".endc", ".end"]
-        (self.folder / f"{name}.raw").unlink(missing_ok=True)
-        deck = self.folder / f"{name}.sp"
+        (self.folder / "snapshot.raw").unlink(missing_ok=True)
+        deck = self.folder / "snapshot.sp"
         deck.write_text("\n".join(lines) + "\n")
-        ngspice_run.run(deck, self.folder / f"{name}.log")
-        vectors = front.read_raw(self.folder / f"{name}.raw")
+        ngspice_run.run(deck, self.folder / "snapshot.log")
+        vectors = front.read_raw(self.folder / "snapshot.raw")
         ring = vectors["v(front_p1)"] - vectors["v(front_n1)"]
         rising = wf.crossings(vectors["time"], ring, 0.0, "rise")
-        if rising.size < 1:
-            raise ValueError(f"no ring crossing in {name}")
         # every deck starts on a rising crossing of the ring
-        return front.state_at(vectors, float(rising[-1]))
+        self.state = {}
+        for end, before in (("low", step_at), ("high", stop)):
+            crossings = rising[rising < before]
+            if crossings.size < 1:
+                raise ValueError(f"no ring crossing before the {end} end's snapshot")
+            self.state[end] = front.state_at(vectors, float(crossings[-1]))
 
     def write_seed(self, seed):
         """Netlist and decks of one seed in the run folder, its drawn copies appended."""
