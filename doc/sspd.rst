@@ -248,74 +248,115 @@ Offset bench
 ------------
 
 The offset bench (benches/offset.py, decks in benches/offset/) gives the static phase error of the
-detector path with mismatch, at both ends of the vctrl window (out at 0.15 V and vdd - 0.15 V),
-at 5.0 GHz and the middle trim code. Every transistor of the tap buffer, pulser, sampler, gmpump
-and lockdet, the kit flip-flop inside lockdet included, gets its own delvtrand drawn from a seeded
-generator with a sigma of 15 mV over the root of its fin count, for seeds 1 to 30. Each instance
-gets renamed copies of its cells, so no two instances share a draw, and a seed always gives the
-same netlist. The kit inverters that stand in for the ring, the reference distribution and the
-inwin load are parts of the bench and are not drawn. On this kit a positive delvtrand raises the
-drain current (a 4-fin nmos_lvt at vgs = vds = 0.35 V went from 23.2 to 25.5 uA with +7.5 mV at
-tt). The draws have zero mean, so no figure depends on that sign.
+detector path with mismatch at 5.0 GHz and the middle trim code, at both ends of the vctrl window
+(out at 0.15 V and vdd - 0.15 V), and the number of seeds whose lock detector reports lock at
+their own lock point.
 
-The path is driven as in the detector bench. Its deck (benches/offset/path.sp) gives two
-reference edges 1.2 ns apart, and out steps from the low to the high end of the window between
-them, so one transient measures both ends. The hold capacitors start at the held voltage of the
-lock point, because the sampler keeps about 0.34 to 0.47 of the voltage it held before: it shares
-its charge with the tap, which the tap buffer restores slowly. Held voltages read after another
-history are corrected to their steady state with that measured fraction.
+Every transistor of the sampler's tap buffer, the pulser, the sampler, gmpump and lockdet, the kit
+flip-flop inside lockdet included, gets a delvtrand with a sigma of 15 mV over the root of its fin
+count, for seeds 1 to 30 (benches/mismatch.py). The value of each device comes from a generator
+seeded by a hash of the seed and the device's hierarchical name (xgmpump.nsnk_base, for example),
+so adding or removing a device redraws no other device. Each instance gets renamed copies of its
+cells, so no two instances share a draw. The ring, the other three tap buffers, the reference
+inverter, the bias cell and the inwin load are parts of the bench and are not drawn. On this kit a
+positive delvtrand raises the drain current (a 4-fin nmos_lvt at vgs = vds = 0.35 V went from 23.2
+to 25.5 uA with +7.5 mV at tt). The draws have zero mean, so no figure depends on that sign.
 
-Timing is read in ring timing, as the sampling instant minus the tap's rising crossing one ring
-period before, carried on by a period. The crossing under the sample is not used, because the
-tracking sampler delays it, by 6 to 15 ps as drawn and by about 1 ps at ss_hot with wscale 2. The static phase error of a seed is the systematic part
-plus the move of the seed's lock point in ring timing. The systematic part is the seedless
-detector's own offset, the sampling instant minus the loaded tap crossing where the average
-current into out is zero, as the detector characteristic above defines it. The extra delay of
-the loaded crossing is a fixed delay of the tap buffer, and it is printed apart.
+Drive and start
+~~~~~~~~~~~~~~~
 
-A transient of the whole path over both samples takes about 8 CPU s, so most of the work is done
-by .dc. Each seed runs one short transient through its sampling instant, which gives its held
-voltages at the seedless placing point. The short runs start from uic and end 25 ps after the held
-voltage is read (0.76 ns at tt), more than the 17 ps by which the pulser delay spreads between
-seeds (ss_hot with wscale 2). The pump window opens only after that, so their lockdet is the .dc copy described below,
-without its flip-flop. The seed's gmpump and lockdet then run in their own .dc deck
-(benches/offset/back_dc.sp) with their inputs swept along the seedless held line plus the seed's
-held offset, with the pump window held open. A second instance of the same drawn pump
-on the seedless line alone gives the pump's own part. The average current is the open-window
-current times the window width over the reference period, plus a correction for what a .dc cannot
-show (window edges, settling and kick-back during the window), taken at each end from a full
-transient of the seedless path at its .dc lock point. Leakage with the window closed is left out
-(under 0.2 nA, see sspd_leak). inwin at a seed's lock point comes from the .dc of the comparator's
-window node, at the grid point nearest the lock point. The two seeds with the largest figures are
-then run as full transients at their own lock points, and their residual currents through Kd
-correct their figures. These full runs end 50 ps after inwin is read in the seedless full run.
+The ring (circuits/ring.sp) runs at the band and vctrl where it runs at 5.0 GHz at the bench's
+corner, found in the same run by benches/front.py, with its four tap buffers and their stated
+loads as in the top. The sampler's tap buffer drives the sampler. The bias cell feeds the pump
+(ib_gm) and lockdet (ib_det), and its two other outputs go into 8-fin NMOS diodes. The reference
+edge comes through a kit inverter, and out is held by a voltage source at one window end, through
+which the current is read.
 
-Both window ends are swept in one .dc, so one operating point serves the deck. A swept index
-drives the timing error and the out level through behavioural sources. The sweep starts at the
-2 ps grid point nearest the centre of the held line and runs the low end down to the first grid
-point. Out then ramps to the high end over four points, the high end runs up the whole grid, out
-ramps back and the low end runs down to the centre. A point halfway between grid points is solved
-and not recorded, because a whole step sent ngspice into gmin stepping where the window comparator
-switches, at up to four points of a seed. The recorded points are the grid of two separate sweeps,
-one an end. A deck whose single sweep fails is run again as two separate sweeps, from the low end,
-then from the high end, then from the centre out. A seed that none of them solves is measured by a
-full transient at the seedless lock points.
+Every transient starts from a snapshot of the settled seedless path. The snapshot run starts from
+an operating point with the ring's nodes held at a start state, so the bias and the idle pump are
+settled from the first step. It keeps every node voltage at the ring's last rising crossing before
+0.9 ns, with out at the low end, then steps out to the high end over 0.1 ns and keeps the node
+voltages again at the last rising crossing after 1 ns more. Its lockdet is the .dc copy described
+below, so its operating point has no free flip-flop. KLU reports a singular matrix during the gmin
+stepping of that operating point, so this run keeps the default solver.
 
-The seedless deck runs first and writes every node voltage of its sweep. Its first point, with each
-node of the seedless block renamed to the seed's, is the .nodeset of every seed's deck. This replaces
-the gmin stepping of each seed's operating point (at tt seed 5 took 477 Newton iterations in place
-of 819). At tt, ss_hot and ff_cold, as drawn and with wscale 2, every seed's sweep gave the same
-currents and window voltages as from ngspice's own operating point, with two exceptions at ff_cold.
-The single sweep of seed 7 stops half way from the seedless start, so a deck that fails is run
-again without it before the separate sweeps; seed 7 then gives its earlier figures within
-0.001 ps. With wscale 2 the single sweep of seed 3 now runs through from the seedless start, where
-from ngspice's own operating point it stopped and its separate sweeps were used. The two ways of
-sweeping gave seed 7 the same figures within 0.001 ps.
+Each later run starts from an operating point that holds every node at the snapshot of its window
+end, and the hold capacitors at the history asked for. The devices' internal nodes then start
+consistent with the rest. Started with uic instead, they begin at 0 V, and the held voltages moved
+by about 30 mV within the first picoseconds. A run therefore starts on a rising ring crossing, and
+its one reference edge is placed against the ring's crossings with the period of the lock point.
+Seed runs start from the seedless snapshot, and their tap buffer settles well before the reference
+edge, which comes at least 30 ps in.
+
+Timing
+~~~~~~
+
+Timing is read in ring timing: the sampling instant (the falling edge of smp) minus the rising
+crossing of the ring's tap nodes (front_p1 - front_n1) that lies nearest the tap buffer's delay
+before it. The ring has no mismatch, so the skew of a seed's own tap buffer counts in its figure.
+The pulser's delay moves the sample against the reference edge but not against the ring, so its
+spread between seeds is not in the figure and is printed apart.
+
+The static phase error of a seed at one window end is its lock point, where the average current
+into out is zero, minus the point where the seedless steady held voltage crosses zero (hp equal to
+hn), both in ring timing. For the seedless path this is the pump's own error at zero input, the
+seedless part. The tap buffer's fixed delay and the sampler's loading of the tap are in neither
+point.
+
+A first short run samples anywhere on the ring cycle and gives the delay from the ring's crossing
+to the tap's, read a period before the sample, where the sampler holds. The sample is then moved
+by Newton steps on hp - hn, from two short runs 4 ps apart in each round, until it lies within 1 ps
+of the held zero (at most four rounds). The last pair gives the held line, and a run with the
+history 20 mV higher gives the sampler's memory, the fraction of the previous held voltage that a
+sample keeps. Held voltages read after another history are corrected to their steady state with
+that fraction.
+
+Seeds
+~~~~~
+
+Each seed runs one short transient at the seedless placing point with the same history, which
+gives its held offset. The short runs leave lockdet out, since it no longer loads the hold nodes,
+and end 25 ps after the held voltage is read. The seed's gmpump and lockdet then run in their own
+.dc deck (benches/offset/back_dc.sp), fed by a bias cell of their own, with their inputs swept
+along the seedless held line plus the seed's held offset and the pump window held open. A second
+instance of the same drawn pump on the seedless line alone gives the pump's own part. The average
+current is the open-window current times the window width over the reference period, plus a
+correction at each end for what a .dc cannot show (window edges, settling and kick-back during the
+window). Leakage with the window closed is left out (sspd_leak). The .dc copy of lockdet has its
+flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read.
+
+Both window ends are swept in one .dc, so one operating point serves the deck. A swept index drives
+the timing error and the out level through behavioural sources. The sweep starts at the 2 ps grid
+point nearest the centre of the held line and runs the low end down to the first grid point. Out
+then ramps to the high end over four points, the high end runs up the whole grid, out ramps back
+and the low end runs down to the centre. A point halfway between grid points is solved and not
+recorded. A deck whose single sweep fails is run again without its .nodeset, then as separate
+sweeps, from the low end, then from the high end, then from the centre out. A seed that none of
+them solves is first estimated by full transients at the seedless lock points. The seedless deck
+runs first, and its first point, with each node of the seedless block renamed to the seed's, is the
+.nodeset of every seed's deck.
 
 ngspice prints a "singular matrix" warning at each step of gmin stepping. The project's run check
 (benches/ngspice_run.py) fails a run on any such line, so the bench checks the logs of its .dc
 decks itself. It passes these warnings when the run completes and fails on every other problem
 that the run check finds.
+
+Full transients
+~~~~~~~~~~~~~~~
+
+A full transient of the seedless path at each end's .dc lock point, started from the steady held
+voltage there, gives the window width, the correction and Kd in ring timing. Every seed whose
+estimate comes within 4 ps of the 10 ps limit at either end, and the two worst seeds, then run as
+full transients at their own estimated lock points, at each end within 4 ps of the limit (or the
+worse end), each from the seed's steady held voltage there. The full figure, the run's own timing
+error plus its residual current over Kd, replaces the estimate. A full run that moves an estimate
+by more than the margin widens the margin to that move, and the seeds within it are run as well,
+in at most three rounds. A move that is still larger after the third round stops the bench.
+
+inwin of an end run as a full transient is the latched inwin 0.35 ns after the window. Elsewhere
+it is the .dc window node, interpolated linearly between the sweep points on either side of the
+lock point and read against vdd/2. The distance from the lock point to the nearest window edge is
+printed as the window margin.
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -327,274 +368,169 @@ that the run check finds.
        and _wire2x)
    * - inwin_lock_seeds
      - seeds whose inwin is high at their own lock point at both ends (row lockdet_lock, 30 of 30)
-   * - spe_systematic_ps
-     - seedless figure, the larger of the two ends
+   * - spe_worst_seed, spe_worst_high_end
+     - the seed and window end of spe_max_ps
+   * - systematic_low_ps, systematic_high_ps, spe_systematic_ps
+     - seedless part at each end, and the larger of the two
    * - spe_dc_max_ps
      - largest move of a lock point by the pump alone, from the .dc
    * - spe_sigma_ps
      - standard deviation of the 60 seed figures
-   * - spe_worst_seed, spe_worst_high_end
-     - the seed and window end of spe_max_ps
    * - kd_low_na_per_ps, kd_high_na_per_ps
      - detector gain in ring timing at each end, seedless
-   * - check_residual_max_ps
-     - largest correction that the full transients made to a .dc lock point
+   * - window_correction_low_na, window_correction_high_na
+     - the full transient's current minus the .dc's at the seedless lock point
+   * - checked_seeds, recheck_margin_ps, check_residual_max_ps
+     - seeds run as full transients, the margin finally used, and the largest move of an estimate
+   * - check_inwin_agrees
+     - 1 when every full transient latched the inwin that the .dc read
+   * - inwin_margin_min_ps
+     - smallest distance from a lock point to a window edge among the ends read from the .dc
    * - transient_seeds
-     - seeds measured by a full transient because their .dc found no operating point
+     - seeds whose .dc found no operating point
+   * - ring_band, ring_vctrl, ring_frequency_ghz
+     - the ring's lock point
+   * - tap_delay_ps
+     - delay from the ring's crossing to the unloaded tap crossing
+   * - held_slope_mv_per_ps, held_common_mode
+     - steady slope of hp - hn per ps of ring timing, and the common mode at the held zero
    * - sampler_memory_p, sampler_memory_n
      - fraction of the previous held voltage that a sample keeps
    * - pulser_delay_spread_ps
-     - spread of the delay from the reference edge to the sampling instant over the seeds; it
-       moves the ring against the reference but not the detector, and is not in spe_max_ps
+     - spread of the delay from the reference edge to the sampling instant over the seeds
 
-Every seed's figures are printed in the bench's log (command.log) as ``seed N low: spe X ps, dc Y
-ps, inwin B``.
+Every seed's figures are printed in the bench's log (command.log) as ``seed N low: spe X ps (full),
+estimate Y ps, dc Z ps, inwin B, window margin W ps``.
 
-Every figure below comes from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml offset
---corner tt,ss_hot,ff_cold`` with the bench as described above. The low end is out at 0.15 V and
-the high end out at vdd - 0.15 V.
+Results
+~~~~~~~
 
-.. list-table:: Offset bench, schematic, 30 seeds
+The figures below come from the schematic at commit 30ba8c4, whose circuits are those of the
+detector ports change (02f1fd7): the tap buffer with 1-fin stacks, gmpump with separate tails and
+an untrimmed sink reference, and lockdet comparing copies of the pump's base legs against thresholds
+from its own bias. They were run by ``signoff sim -j 1 signoff/jasfab.toml
+offset --corner tt``, which runs the bench as drawn and with wscale 2. The low end is out at 0.15 V
+and the high end out at vdd - 0.15 V.
+
+.. list-table:: Offset bench, schematic, 30 seeds, tt
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
+     - as drawn
+     - wscale 2
    * - Worst static phase error (ps)
-     - 21.86
-     - 28.10
-     - 18.14
+     - 16.42
+     - 26.85
    * - Worst seed and end
-     - 19, low
-     - 19, low
-     - 19, low
+     - 11, low
+     - 11, low
    * - Seedless part, low and high end (ps)
-     - 7.22, -2.39
-     - 10.29, -1.22
-     - 6.09, -3.45
+     - 1.71, -7.41
+     - 2.12, -11.92
    * - Largest move by the pump alone (ps)
-     - 14.78
-     - 17.86
-     - 12.71
+     - 15.41
+     - 24.01
    * - Standard deviation of the seed figures (ps)
-     - 7.91
-     - 10.57
-     - 6.78
+     - 7.89
+     - 12.90
    * - Seeds with inwin high at their lock point
-     - 24
-     - 26
-     - 21
+     - 27
+     - 29
    * - Kd in ring timing, low and high end (nA/ps)
-     - 1.92, 2.42
-     - 1.58, 1.50
-     - 2.47, 3.40
+     - 1.66, 1.83
+     - 1.16, 1.26
    * - Window correction, low and high end (nA)
-     - 0.82, -8.16
-     - -0.89, -11.71
-     - 3.41, -7.86
-   * - Largest correction by a full transient (ps)
-     - 2.46
-     - 3.70
-     - 2.11
-   * - Seeds measured by a full transient
-     - 0
-     - 0
-     - 0
-   * - Delay of the loaded tap crossing, low end (ps)
-     - 13.64
-     - 8.04
-     - 14.88
+     - 1.51, -2.44
+     - 1.00, -3.03
+   * - Seeds run as full transients
+     - 30
+     - 30
+   * - Largest move of an estimate by a full transient (ps)
+     - 8.75
+     - 15.98
+   * - Ring's lock point (band, vctrl)
+     - 4, 0.311 V
+     - 3, 0.255 V
+   * - Delay from the ring's crossing to the tap's (ps)
+     - 42.6
+     - 51.4
+   * - Steady slope of hp - hn (mV/ps)
+     - 12.1
+     - 7.6
+   * - Held common mode at the held zero (V)
+     - 0.287
+     - 0.285
    * - Sampler memory, hp and hn
-     - 0.367, 0.395
-     - 0.372, 0.466
-     - 0.353, 0.344
+     - 0.356, 0.390
+     - 0.317, 0.339
    * - Spread of the pulser delay (ps)
      - 10.6
-     - 14.9
-     - 7.7
+     - 11.9
+   * - CPU (s)
+     - 744
+     - 867
 
-With doubled wire loads (``--at wscale=2`` of the same command) the figures are:
+At tt inwin is low at the lock point of seed 14 at both ends, of seed 20 at the high end (all three
+read from full transients) and of seed 25 at the low end (from the .dc, 8 ps outside the window).
+Every seed came within the widened margin, so every seed was run as a full transient at one end or
+both, 53 ends in all at tt. The estimates from the .dc miss the full transients by up to 8.75 ps at
+tt (15.98 ps with wscale 2) with no common sign. The steady held voltage of a checked seed at its
+lock point came out within 7 mV of the line plus the seed's held offset that the .dc used, so the
+miss lies in the pump's current during the window, which the seedless correction stands in for.
+With the lock points of these circuits 100 to 180 mV of hp - hn from zero, the pump's window edges
+differ from seed to seed by more than the .dc can show.
 
-.. list-table:: Offset bench with wscale 2, schematic
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Worst static phase error (ps)
-     - 21.94 (seed 23, low)
-     - 22.17 (seed 23, low)
-     - 25.00 (seed 19, low)
-   * - Seedless part, low and high end (ps)
-     - 7.31, -3.79
-     - 3.53, -3.81
-     - 6.29, -5.42
-   * - Largest move by the pump alone (ps)
-     - 19.28
-     - 20.97
-     - 19.37
-   * - Seeds with inwin high at their lock point
-     - 24
-     - 27
-     - 22
-   * - Largest correction by a full transient (ps)
-     - 3.23
-     - 4.88
-     - 3.97
-   * - Delay of the loaded tap crossing, low end (ps)
-     - 5.18
-     - 0.92
-     - 5.64
-
-Every run reads inwin 0.35 ns after the window closed. At ff_cold with wscale 2 the single .dc of
-seed 3 found no operating point, and the two separate sweeps solved it.
-
-The static phase error misses its 10 ps at every corner, and the pump's own offset is most of
-it (finding R19). Seed 19 is worst at every corner. The lock detector misses its row at every
-corner as well. Every seed whose inwin is low at its lock point is at the high end of the window
-with the ring late, and at ff_cold also at the low end, where the window edge is near the lock
-point (finding R20, pending lockdet-threshold). Neither gmpump nor lockdet was changed, so the
-detector bench figures above still hold.
-
-The .dc lock points are checked only at the two worst seeds, where full transients moved them by
-up to 3.7 ps (4.9 ps with wscale 2). The other seeds carry that error of the method. Only 5.0 GHz
-and the middle trim code are run.
+The seedless part at the high end depends on how the idle pump is settled before the sample. With
+the high end's snapshot taken from a separate operating point at out = vdd - 0.15 V instead of 1 ns
+after out's step, it read -6.72 ps at tt instead of -7.41 ps, and the low end did not move.
 
 Run time
---------
+~~~~~~~~
 
-Each phase of the offset bench prints its CPU time to the bench's log. The table compares a run of
-the bench as it was before the changes below (commit 0725a63, ``signoff sim`` at tt while every other
-bench ran on the same machine) with a run of the bench as it is now, on the same machine with six
-other bench runs beside it.
+Each phase of the bench prints its CPU time to the bench's log. The runs above were made while
+other benches ran on the same machine.
 
 .. list-table:: Offset bench CPU time at tt, schematic
    :header-rows: 1
 
    * - Phase (CPU s)
-     - before
-     - after
-     - before, wscale 2
-     - after, wscale 2
-   * - Placing, six short runs
-     - 25.5
-     - 22.4
-     - 24.0
-     - 25.7
-   * - 30 short runs
-     - 111.5
-     - 121.4
-     - 130.7
-     - 110.5
+     - as drawn
+     - wscale 2
+   * - Lock point of the ring and the snapshot run
+     - 53.7
+     - 60.0
+   * - Placing, seven short runs
+     - 13.3
+     - 11.6
+   * - 30 short runs and the memory run
+     - 59.2
+     - 50.2
    * - 31 .dc decks
-     - 48.0
-     - 46.3
-     - 54.4
-     - 37.4
-   * - Seedless full run
-     - 18.0
-     - 20.7
-     - 18.9
-     - 21.1
-   * - Two checked seeds
+     - 53.7
      - 37.0
-     - 39.2
-     - 34.0
-     - 38.3
+   * - Seedless full runs, one an end
+     - 27.6
+     - 26.9
+   * - Full runs of the checked seeds
+     - 537
+     - 681
    * - Whole bench
-     - 240
-     - 250
-     - 262
-     - 233
+     - 744
+     - 867
 
-The load of the machine moves these figures by up to a third: the same 30 short runs took 88.7 s in
-another run of the bench as it is now. Only two changes were kept. The .dc decks start from the
-seedless solution (see above), which saves the 350 or so Newton iterations of each seed's operating
-point, and the short runs end 25 ps after the held voltage is read instead of 50 ps, which takes 3 % off them.
-Every seed figure and every pump-alone figure at tt, as drawn and with wscale 2, moved by at most
-0.001 ps, and no inwin changed. The same holds for every row figure at ss_hot and ff_cold, as drawn
-and with wscale 2.
+Before the full runs of the checked seeds the bench has taken about 210 CPU s at tt. A full run of
+one end takes about 10 CPU s, so the bench's time follows the number of seed ends that come within
+the margin of the limit, two at the least. The ring's lock point takes about 40 CPU s, most of it
+in the runs of the end bands, and the snapshot run about 19 s.
 
-The bench as it is now took 193 CPU s at ss_hot (156 s with wscale 2) and 232 s at ff_cold (183 s),
-in runs with five to six other bench runs beside it. At ff_cold the .dc decks take 75 s: most seeds
-need gmin stepping at one to five points of their sweep, and the single sweep of seed 7 stops, so
-its two separate sweeps run as well.
+Known limits of the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pump-alone copy in each seed's .dc deck takes about a third of the deck's time. It gives only
-spe_dc_max_ps, which no row uses, and was kept.
-
-The short runs set the floor, 3 to 4 CPU s each. Their 2 ps step and 0.5 ns start were kept, and
-so was the 1.6 ns between the two samples of a full run.
-
-- With a 3 ps step in the placing and short runs, the seeds' held voltages moved by up to 2.7 mV
-  against 2 ps after the common part was taken out, seed figures by up to 0.81 ps, and the worst
-  static phase error at tt from 21.86 to 21.98 ps.
-- With the first reference edge at 0.3 ns the crossing a ring period before the sample is the ring's
-  first, and the seedless ring error moved by 6 ps. With it at 0.7 or 0.9 ns the ring error moved by
-  0.2 ps and the held difference by 0.1 mV against 0.5 ns, and the two later edges agreed within
-  0.01 ps.
-- Started from an operating point instead of uic, a short run took 8 CPU s instead of 4, and its
-  held voltages came out about 12 mV lower.
-- Several decks in one ngspice process (by source) save only the start of the process, about
-  0.02 CPU s. The setup of each analysis, about 0.2 s, stays. Several seeds in one circuit share one
-  time step, so they cost as much per seed.
-- With 1.2 ns between the samples of the seedless full run, its high end moved by 0.006 ps and
-  0.002 nA at tt, but by 0.03 ps and 0.1 nA at ss_hot with wscale 2, against 1.6 ns. At 1.4 ns it
-  moved there by 0.006 ps and 0.02 nA, while 1.6 and 2.0 ns agree within 0.003 ps and 0.001 nA.
-
-An earlier version of the bench ran with one .dc deck for each window end, the flip-flop of lockdet
-in the short runs, the sparse solver and the short and full runs ending at fixed times. The two
-versions were run on the same header and cells. Both tt runs and the later ff_cold run were made by
-``signoff sim``, and the earlier ff_cold run outside it with the same settings. The table compares
-them.
-
-.. list-table:: Offset bench before and after the earlier run-time changes, schematic
-   :header-rows: 1
-
-   * - Figure
-     - tt before
-     - tt after
-     - ff_cold before
-     - ff_cold after
-   * - Worst static phase error (ps)
-     - 21.865
-     - 21.865
-     - 18.138
-     - 18.138
-   * - Worst seed and end
-     - 19, low
-     - 19, low
-     - 19, low
-     - 19, low
-   * - Seeds with inwin high at their lock point
-     - 24
-     - 24
-     - 23
-     - 21
-   * - Seeds measured by a full transient
-     - 0
-     - 0
-     - 2
-     - 0
-   * - CPU (s)
-     - 344
-     - 156
-     - 644
-     - 174
-
-The CPU figures before were taken on the same busy machine and lie above the 271 s and 616 s
-recorded earlier for that bench. At tt no seed figure moved by more than 0.002 ps, no pump-alone
-figure by more than 0.001 ps, and no inwin changed, and the same holds at tt with wscale 2. At
-ff_cold every seed that the .dc solved before moved by less than 0.02 ps, and so did its pump-alone
-figure. Seeds 12 and 27 were measured by full transients before, because their .dc found no
-operating point, and are now measured by the .dc. Their figures moved by 0.73 and 0.66 ps (seed 12)
-and by -1.71 and 0.08 ps (seed 27), within the 2.1 ps by which full transients moved the checked
-seeds at ff_cold. The .dc finds inwin low at seed 27's lock point at the high end, where the full
-transient found it high. inwin of seed 22 at the low end went from high to low. Its lock point lies
-within 0.002 ps of the midpoint between two grid points on either side of the window edge (win at
-0.063 V and 0.706 V), and it moved across that midpoint by 0.002 ps.
+Only 5.0 GHz and the middle trim code are run. The .dc estimates are trusted only to the largest
+move that a full transient made, so the bench's time grows with the seeds near the limit. The
+reference edge of a seed run is placed with the seedless pulser delay, and a seed's own delay moves
+its sample by up to the pulser's spread, which the seed's short run measures and the full runs
+take out.
 
 Planted fault
 -------------
