@@ -34,7 +34,8 @@ SNAPSHOT_AT = 0.7e-9
 OUT_RAMP = 0.1e-9
 # the old two-sample runs gave the second sample about 1 ns after out's step
 OUT_SETTLE = 1.0e-9
-REF_FIRST = 0.05e-9
+# the first placing run samples late enough for a tap crossing a period before the sample at ff_cold
+REF_FIRST = 0.2e-9
 REF_EARLIEST = 0.03e-9
 SHORT_STOP = 0.5e-9
 STOP_MARGIN = 50e-12
@@ -79,15 +80,17 @@ def ring_error(sample, t, ring, centre, period):
     """Sampling instant minus the ring's rising crossing nearest to centre before it.
 
     ring is the differential ring node that drives the sampler's tap buffer.
-    The crossing must lie within half a period of sample - centre.
+    A crossing a period away stands in for one that falls outside the record,
+    such as the one at the start of a run.
     """
     rising = wf.crossings(t, ring, 0.0, "rise")
     if rising.size < 1:
         raise ValueError("the ring does not cross in the run")
     crossing = rising[np.argmin(np.abs(sample - centre - rising))]
-    if abs(sample - centre - crossing) > period / 2:
-        raise ValueError("no ring crossing within half a period of where the sample expects one")
-    return float(sample - crossing)
+    periods = np.rint((sample - centre - crossing) / period)
+    if abs(periods) > 1:
+        raise ValueError("no ring crossing within a period of where the sample expects one")
+    return float(sample - crossing - periods * period)
 
 
 def tap_delay(sample, t, ring, tap, period):
@@ -621,7 +624,8 @@ class Bench:
         if sample + HELD_AFTER > t[-1]:
             raise ValueError("the run ends before the held voltage is read")
         figures = {"error_ps": ring_error(sample, t, ring, centre, self.period) * 1e12,
-                   "tap_delay_ps": tap_delay(sample, t, ring, tap, self.period) * 1e12,
+                   "tap_delay_ps": tap_delay(sample, t, ring, tap, self.period) * 1e12 if self.centre is None
+                   else None,
                    "held": np.array([np.interp(sample + HELD_AFTER, t, data["v(hp)"]),
                                      np.interp(sample + HELD_AFTER, t, data["v(hn)"])]),
                    "delay_ps": (sample - event["ref"]) * 1e12}

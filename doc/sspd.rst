@@ -292,8 +292,8 @@ end, and the hold capacitors at the history asked for. The devices' internal nod
 consistent with the rest. Started with uic instead, they begin at 0 V, and the held voltages moved
 by about 30 mV within the first picoseconds. A run therefore starts on a rising ring crossing, and
 its one reference edge is placed against the ring's crossings with the period of the lock point.
-Seed runs start from the seedless snapshot. Their own tap buffer and pulser settle from it long before
-the sample, which comes at least 0.3 ns in.
+Seed runs start from the seedless snapshot. Their own tap buffer and pulser settle from it well before
+the sample, which comes at least 0.17 ns in (ff_cold).
 
 Timing
 ~~~~~~

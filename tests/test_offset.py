@@ -87,6 +87,14 @@ def test_ring_error_from_the_ring_crossing_nearest_the_centre():
     assert offset.ring_error(695e-12, t, ring, 15e-12, 200e-12) == pytest.approx(-5e-12, abs=0.05e-12)
 
 
+def test_ring_error_takes_a_crossing_a_period_away_for_one_before_the_record():
+    t = np.linspace(0, 1e-9, 20001)
+    ring = tap(t, 0.0)
+    # the crossing at 0 is not found, the one at 200 ps stands in for it
+    assert offset.ring_error(195e-12, t, ring, 100e-12, 200e-12) == pytest.approx(195e-12, abs=0.05e-12)
+    assert offset.ring_error(195e-12, t, ring, 45e-12, 200e-12) == pytest.approx(-5e-12, abs=0.05e-12)
+
+
 def test_ring_error_needs_a_ring_crossing_near_the_centre():
     t = np.linspace(0, 1e-9, 20001)
     with pytest.raises(ValueError):
