@@ -29,6 +29,9 @@ LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin", "inwin_load")
 TARGET = 5.0e9
 TREF = 4e-9
 STEP = 2e-12
+# at ff_cold a trap run at 2 ps stopped with a time step too small at front_vctrl; 1.5 ps held the
+# sample's held voltages within 0.3 mV of 1 ps there, where gear at 2 ps was 4.5 mV off
+FINE_STEP = 1.5e-12
 # the ring's bank nodes settle within 0.6 ns of its start
 SNAPSHOT_AT = 0.7e-9
 OUT_RAMP = 0.1e-9
@@ -482,6 +485,7 @@ class Bench:
         self.names = {}
         self.short_stop = SHORT_STOP
         self.full_stop = FULL_STOP
+        self.step = STEP
         self.point = None
         self.period = None
         self.state = None
@@ -572,6 +576,7 @@ class Bench:
         deck = self.folder / (f"path{short}.sp" if seed is None else f"path{short}_seed{seed}.sp")
         ref = REF_FIRST if error_ps is None else self.reference_for(error_ps)
         level = self.levels[end if full else "low"]
+        step = self.step
         knobs, stop = path_knobs(ref, history, level, full, self.short_stop, self.full_stop)
         waves = WAVES if full else SHORT_WAVES
         lines = [f"offset {name}", f".include {self.setup['header']}", f".include {netlist}"]
@@ -581,12 +586,23 @@ class Bench:
         lines += start_lines(self.state[end or "low"], leave=() if full else LOCKDET_NODES)
         lines += [".option method=trap klu", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
-                  "reset", f"tran {STEP} {stop:.4e} 0 {STEP}",
+                  "reset", f"tran {step} {stop:.4e} 0 {step}",
                   f"wrdata {name}.txt " + " ".join(waves), ".endc", ".end"]
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
-        ngspice_run.run(path, self.folder / f"{name}.log")
+        log = self.folder / f"{name}.log"
+        try:
+            ngspice_run.run(path, log)
+        except ngspice_run.SimulationError:
+            # a run that stops on its time step moves the rest of the bench to the finer step
+            text = log.read_text(errors="replace").lower() if log.is_file() else ""
+            if step != STEP or "timestep too small" not in text:
+                raise
+            print(f"{name}: time step too small at {STEP * 1e12:g} ps, the bench goes on at "
+                  f"{FINE_STEP * 1e12:g} ps", file=sys.stderr)
+            self.step = FINE_STEP
+            return self.path_run(name, seed, error_ps, history, end)
         data = wf.read_wrdata(self.folder / f"{name}.txt", waves)
         event = self.event(data, full)
         result = self.sample_figures(data, event)
@@ -1008,6 +1024,7 @@ def main():
     delays = [shorts[seed]["delay_ps"] for seed in SEEDS]
     figures["pulser_delay_spread_ps"] = max(delays) - min(delays)
 
+    figures["step_ps"] = bench.step * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds(started):.0f}")
