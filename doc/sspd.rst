@@ -295,6 +295,11 @@ its one reference edge is placed against the ring's crossings with the period of
 Seed runs start from the seedless snapshot. Their own tap buffer and pulser settle from it well before
 the sample, which comes at least 0.17 ns in (ff_cold).
 
+The transients use the trapezoidal method with a 2 ps step and KLU. At ff_cold a run at 2 ps
+stopped with a time step too small at front_vctrl, so the first run that stops that way moves the
+rest of the bench to 1.5 ps, which gave held voltages within 0.3 mV of a 1 ps run there (gear at
+2 ps was 4.5 mV off). The step in use is printed as step_ps.
+
 Timing
 ~~~~~~
 
