@@ -47,7 +47,6 @@ SHORT_MARGIN = 25e-12
 FULL_STOP = 1.3e-9
 HELD_AFTER = 80e-12
 SETTLE_AFTER_WINDOW = 0.15e-9
-INWIN_AFTER = 0.35e-9
 VCTRL_MARGIN = 0.15
 SLOPE_STEP_PS = 4.0
 PLACE_LIMIT_PS = 40.0
@@ -65,7 +64,7 @@ RECHECK_ROUNDS = 3
 MIDDLE_CODE = 8
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
-WAVES = SHORT_WAVES + ["v(inwin)"]
+WAVES = SHORT_WAVES + ["v(xlockdet.win)"]
 
 
 def environment():
@@ -505,17 +504,17 @@ class Bench:
         The snapshot run starts from an operating point with the ring's nodes
         held at their start state, so the bias and the idle pump are settled
         from the first step. out is at the low end until the first snapshot,
-        then steps to the high end and settles for the second. The run's
-        lockdet is the .dc copy, whose flip-flop output is tied, so the
-        operating point has no latch to resolve.
+        then steps to the high end and settles for the second. Every full
+        run's lockdet is the .dc copy, whose flip-flop output is tied, so no
+        operating point has a latch to resolve.
         """
         self.point = front.lock_point(self.setup, TARGET, "ring")
         self.period = self.point.period
         (self.folder / "path_short.sp").write_text(self.body(True))
-        (self.folder / "path.sp").write_text(self.body(False))
+        body = mismatch.renamed_instances(self.body(False), {"xlockdet": "lockdet"}, {"xlockdet": "lockdet_dc0"})
+        (self.folder / "path.sp").write_text(body)
         low, high = self.levels["low"], self.levels["high"]
         step_at = SNAPSHOT_AT + self.period
-        body = mismatch.renamed_instances(self.body(False), {"xlockdet": "lockdet"}, {"xlockdet": "lockdet_dc0"})
         if body.count("Vout out 0 {vout}") != 1:
             raise ValueError("path.sp holds no single Vout line to step")
         body = body.replace("Vout out 0 {vout}", f"Vout out 0 pwl(0 {low} {step_at:.4e} {low} "
@@ -553,7 +552,8 @@ class Bench:
         (self.folder / f"cells_seed{seed}.spice").write_text(text.rstrip() + "\n\n" + copies)
         (self.folder / f"dc_seed{seed}.spice").write_text(
             "\n".join(dc_copy(copies, names["xlockdet"], f"lockdet_dc{seed}")) + "\n")
-        (self.folder / f"path_seed{seed}.sp").write_text(mismatch.renamed_instances(self.body(False), PATH, names))
+        (self.folder / f"path_seed{seed}.sp").write_text(
+            mismatch.renamed_instances(self.body(False), PATH, {**names, "xlockdet": f"lockdet_dc{seed}"}))
         short = {key: value for key, value in PATH.items() if key != "xlockdet"}
         (self.folder / f"path_short_seed{seed}.sp").write_text(
             mismatch.renamed_instances(self.body(True), short, {key: names[key] for key in short}))
@@ -572,14 +572,17 @@ class Bench:
         """
         full = end is not None
         short = "" if full else "_short"
-        netlist = self.base_netlist if seed is None else self.folder / f"cells_seed{seed}.spice"
+        netlists = [self.base_netlist] if seed is None else [self.folder / f"cells_seed{seed}.spice"]
+        if full:
+            netlists.append(self.folder / f"dc_seed{seed or 0}.spice")
         deck = self.folder / (f"path{short}.sp" if seed is None else f"path{short}_seed{seed}.sp")
         ref = REF_FIRST if error_ps is None else self.reference_for(error_ps)
         level = self.levels[end if full else "low"]
         step = self.step
         knobs, stop = path_knobs(ref, history, level, full, self.short_stop, self.full_stop)
         waves = WAVES if full else SHORT_WAVES
-        lines = [f"offset {name}", f".include {self.setup['header']}", f".include {netlist}"]
+        lines = [f"offset {name}", f".include {self.setup['header']}"]
+        lines += [f".include {netlist}" for netlist in netlists]
         lines += front.param_lines(self.point) + [f".include {deck}"]
         # the operating point holds every node of the snapshot, so the devices' internal nodes
         # start where the snapshot's were; uic would start those at 0 V
@@ -652,14 +655,8 @@ class Bench:
             charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
                             "width": event["fall"] - event["rise"]})
-            if "v(inwin)" in data:
-                # the latched inwin takes more than the current's settling at ss_hot with doubled wire loads
-                if event["fall"] + INWIN_AFTER > t[-1]:
-                    raise ValueError("the run ends before inwin has settled")
-                inwin = float(np.interp(event["fall"] + INWIN_AFTER, t, data["v(inwin)"]))
-                if 0.2 * self.vdd < inwin < 0.8 * self.vdd:
-                    raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the window")
-                figures["inwin"] = int(inwin > self.vdd / 2)
+            # the flip-flop latches the window node on the rising edge of pumpb, the window's end
+            figures["inwin"] = int(np.interp(event["fall"], t, data["v(xlockdet.win)"]) > self.vdd / 2)
         return figures
 
     def parallel(self, jobs):
@@ -920,9 +917,9 @@ def main():
          line["held"] + line["slope"] * (predicted[end] - line["error_ps"]), end) for end in bench.ends])))
     print(f"cpu after the seedless full run: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
-    # the seeds' full runs end a margin after inwin is read
+    # the seeds' full runs end a margin after the pump window has settled
     bench.full_stop = min(FULL_STOP, max(full[end]["fall_after_edge"] for end in bench.ends)
-                          + INWIN_AFTER + STOP_MARGIN)
+                          + SETTLE_AFTER_WINDOW + STOP_MARGIN)
     correction, kd, systematic = {}, {}, {}
     for end in bench.ends:
         width[end] = full[end]["width"]
