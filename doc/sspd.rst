@@ -365,9 +365,12 @@ error plus its residual current over Kd, replaces the estimate. A full run that 
 by more than the margin widens the margin to that move, and the seeds within it are run as well,
 in at most three rounds. A move that is still larger after the third round stops the bench.
 
-inwin of an end run as a full transient is the latched inwin 0.35 ns after the window. Elsewhere
-it is the .dc window node, interpolated linearly between the sweep points on either side of the
-lock point and read against vdd/2. The distance from the lock point to the nearest window edge is
+inwin of an end run as a full transient is lockdet's window node (win) at the rising edge of
+pumpb, where the flip-flop latches it. The full runs, like the snapshot run, use the .dc copy of
+lockdet with the flip-flop's output tied, because at ff_cold the operating point of a full run
+found no solution with a free flip-flop (a singular matrix inside the kit cell). The draws of the
+seed's flip-flop are therefore in no figure. Elsewhere inwin is the .dc window node, interpolated
+linearly between the sweep points on either side of the lock point and read against vdd/2. The distance from the lock point to the nearest window edge is
 printed as the window margin.
 
 .. list-table:: Offset bench figures
@@ -410,6 +413,8 @@ printed as the window margin.
      - fraction of the previous held voltage that a sample keeps
    * - pulser_delay_spread_ps
      - spread of the delay from the reference edge to the sampling instant over the seeds
+   * - step_ps
+     - the time step of the transients at the end of the run
 
 Every seed's figures are printed in the bench's log (command.log) as ``seed N low: spe X ps (full),
 estimate Y ps, dc Z ps, inwin B, window margin W ps``.
