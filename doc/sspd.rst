@@ -422,80 +422,161 @@ estimate Y ps, dc Z ps, inwin B, window margin W ps``.
 Results
 ~~~~~~~
 
-The figures below come from the schematic at commit 30ba8c4, whose circuits are those of the
-detector ports change (02f1fd7): the tap buffer with 1-fin stacks, gmpump with separate tails and
-an untrimmed sink reference, and lockdet comparing copies of the pump's base legs against thresholds
-from its own bias. They were run by ``signoff sim -j 1 signoff/jasfab.toml
-offset --corner tt``, which runs the bench as drawn and with wscale 2. The low end is out at 0.15 V
-and the high end out at vdd - 0.15 V.
+The figures below come from the schematic with the circuits of the detector ports change
+(02f1fd7): the tap buffer with 1-fin stacks, gmpump with separate tails and an untrimmed sink
+reference, and lockdet comparing copies of the pump's base legs against thresholds from its own
+bias. They were run by ``signoff sim -j 1 signoff/jasfab.toml offset --corner CORNER``, which
+runs the bench as drawn and with wscale 2. The tt and ss_hot runs used the bench at commit
+30ba8c4, the ff_cold run the bench at e0eb9c2. The two differ in three ways: at 30ba8c4 the first
+placing run's reference edge came 0.05 ns in instead of 0.2 ns, the full runs held the real
+flip-flop of lockdet and read the latched inwin 0.35 ns after the window, and there was no finer
+step. The ff_cold run with wscale 2 was stopped for the runs on the redesigned circuits and gave
+no figure. The low end is out at 0.15 V and the high end out at vdd - 0.15 V.
 
-.. list-table:: Offset bench, schematic, 30 seeds, tt
+.. list-table:: Offset bench, schematic, 30 seeds, as drawn
    :header-rows: 1
 
    * - Figure
-     - as drawn
-     - wscale 2
+     - tt
+     - ss_hot
+     - ff_cold
    * - Worst static phase error (ps)
      - 16.42
+     - 21.59
+     - 13.32
+   * - Worst seed and end
+     - 11, low
+     - 11, low
+     - 14, high
+   * - Seedless part, low and high end (ps)
+     - 1.71, -7.41
+     - 3.01, -10.27
+     - 2.93, -4.24
+   * - Largest move by the pump alone (ps)
+     - 15.41
+     - 17.18
+     - 13.40
+   * - Standard deviation of the seed figures (ps)
+     - 7.89
+     - 9.93
+     - 6.99
+   * - Seeds with inwin high at their lock point
+     - 27
+     - 29
+     - 26
+   * - Kd in ring timing, low and high end (nA/ps)
+     - 1.66, 1.83
+     - 1.67, 1.55
+     - 2.36, 2.38
+   * - Window correction, low and high end (nA)
+     - 1.51, -2.44
+     - -1.15, -6.25
+     - 5.68, 1.59
+   * - Seed ends run as full transients
+     - 53
+     - 51
+     - 60
+   * - Largest move of an estimate by a full transient (ps)
+     - 8.75
+     - 7.96
+     - 16.20
+   * - Ring's lock point (band, vctrl)
+     - 4, 0.311 V
+     - 1, 0.305 V
+     - 10, 0.326 V
+   * - Delay from the ring's crossing to the tap's (ps)
+     - 42.6
+     - 48.9
+     - 34.2
+   * - Steady slope of hp - hn (mV/ps)
+     - 12.1
+     - 6.9
+     - 21.0
+   * - Held common mode at the held zero (V)
+     - 0.287
+     - 0.244
+     - 0.338
+   * - Sampler memory, hp and hn
+     - 0.356, 0.390
+     - 0.398, 0.459
+     - 0.304, 0.299
+   * - Spread of the pulser delay (ps)
+     - 10.6
+     - 14.8
+     - 7.8
+   * - CPU (s)
+     - 744
+     - 776
+     - 962
+
+.. list-table:: Offset bench with wscale 2, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Worst static phase error (ps)
      - 26.85
+     - 31.06
    * - Worst seed and end
      - 11, low
      - 11, low
    * - Seedless part, low and high end (ps)
-     - 1.71, -7.41
      - 2.12, -11.92
+     - 4.17, -14.44
    * - Largest move by the pump alone (ps)
-     - 15.41
      - 24.01
+     - 24.85
    * - Standard deviation of the seed figures (ps)
-     - 7.89
      - 12.90
+     - 14.39
    * - Seeds with inwin high at their lock point
-     - 27
      - 29
+     - 30
    * - Kd in ring timing, low and high end (nA/ps)
-     - 1.66, 1.83
      - 1.16, 1.26
+     - 1.23, 1.17
    * - Window correction, low and high end (nA)
-     - 1.51, -2.44
      - 1.00, -3.03
-   * - Seeds run as full transients
-     - 30
-     - 30
+     - -1.53, -6.43
+   * - Seed ends run as full transients
+     - 60
+     - 60
    * - Largest move of an estimate by a full transient (ps)
-     - 8.75
      - 15.98
+     - 14.05
    * - Ring's lock point (band, vctrl)
-     - 4, 0.311 V
      - 3, 0.255 V
+     - 0, 0.272 V
    * - Delay from the ring's crossing to the tap's (ps)
-     - 42.6
      - 51.4
+     - 51.8
    * - Steady slope of hp - hn (mV/ps)
-     - 12.1
      - 7.6
+     - 4.6
    * - Held common mode at the held zero (V)
-     - 0.287
      - 0.285
+     - 0.242
    * - Sampler memory, hp and hn
-     - 0.356, 0.390
      - 0.317, 0.339
+     - 0.337, 0.382
    * - Spread of the pulser delay (ps)
-     - 10.6
      - 11.9
+     - 16.8
    * - CPU (s)
-     - 744
      - 867
+     - 1116
 
-At tt inwin is low at the lock point of seed 14 at both ends, of seed 20 at the high end (all three
-read from full transients) and of seed 25 at the low end (from the .dc, 8 ps outside the window).
-Every seed came within the widened margin, so every seed was run as a full transient at one end or
-both, 53 ends in all at tt. The estimates from the .dc miss the full transients by up to 8.75 ps at
-tt (15.98 ps with wscale 2) with no common sign. The steady held voltage of a checked seed at its
-lock point came out within 7 mV of the line plus the seed's held offset that the .dc used, so the
-miss lies in the pump's current during the window, which the seedless correction stands in for.
-With the lock points of these circuits 100 to 180 mV of hp - hn from zero, the pump's window edges
-differ from seed to seed by more than the .dc can show.
+inwin is low at the lock point of seed 14 at both ends and of seed 20 at the high end at tt (read
+from full transients), and of seed 25 at the low end at tt and ss_hot (from the .dc). At ff_cold
+seeds 14 and 20 are low at both ends and seeds 27 and 28 at the high end, all from full
+transients. Every seed came within the widened margin at every corner, so every seed was run as a
+full transient at one end or both. The estimates from the .dc miss the full transients by up to
+8.8 ps at tt (16.0 ps with wscale 2) and 16.2 ps at ff_cold, with no common sign. The steady held voltage of a checked
+seed at its lock point came out within 7 mV of the line plus the seed's held offset that the .dc
+used, so the miss lies in the pump's current during the window, which the seedless correction
+stands in for. With the lock points of these circuits 100 to 180 mV of hp - hn from zero, the
+pump's window edges differ from seed to seed by more than the .dc can show.
 
 The seedless part at the high end depends on how the idle pump is settled before the sample. With
 the high end's snapshot taken from a separate operating point at out = vdd - 0.15 V instead of 1 ns
@@ -505,40 +586,68 @@ Run time
 ~~~~~~~~
 
 Each phase of the bench prints its CPU time to the bench's log. The runs above were made while
-other benches ran on the same machine.
+the benches of other work ran on the same machine, which moves these figures by up to a third.
 
-.. list-table:: Offset bench CPU time at tt, schematic
+.. list-table:: Offset bench CPU time, schematic
    :header-rows: 1
 
    * - Phase (CPU s)
-     - as drawn
-     - wscale 2
+     - tt
+     - tt, wscale 2
+     - ss_hot
+     - ss_hot, wscale 2
+     - ff_cold
    * - Lock point of the ring and the snapshot run
      - 53.7
      - 60.0
-   * - Placing, seven short runs
+     - 50.8
+     - 66.5
+     - 102.0
+   * - Placing, seven short runs or more
      - 13.3
      - 11.6
+     - 13.7
+     - 27.3
+     - 28.7
    * - 30 short runs and the memory run
      - 59.2
      - 50.2
+     - 59.7
+     - 109.1
+     - 89.6
    * - 31 .dc decks
      - 53.7
      - 37.0
+     - 30.0
+     - 27.1
+     - 320.0
    * - Seedless full runs, one an end
      - 27.6
      - 26.9
+     - 27.8
+     - 28.7
+     - 19.8
    * - Full runs of the checked seeds
-     - 537
+     - 536
      - 681
+     - 594
+     - 857
+     - 402
    * - Whole bench
      - 744
      - 867
+     - 776
+     - 1116
+     - 962
 
-Before the full runs of the checked seeds the bench has taken about 210 CPU s at tt. A full run of
-one end takes about 10 CPU s, so the bench's time follows the number of seed ends that come within
-the margin of the limit, two at the least. The ring's lock point takes about 40 CPU s, most of it
-in the runs of the end bands, and the snapshot run about 19 s.
+Before the full runs of the checked seeds the bench has taken about 180 to 260 CPU s at tt and
+ss_hot and 560 s at ff_cold. A full run of one end takes 10 to 14 CPU s at tt and ss_hot, and
+about 7 s at ff_cold, where the bench at e0eb9c2 ends it 0.15 ns after the window instead of 0.35
+ns, so the bench's time follows the number of seed ends that come within the margin
+of the limit, two at the least. The ring's lock point takes about 40 CPU s at tt, most of it in the
+runs of the end bands, and about 80 s at ff_cold, where the ring runs take a 3 ps step. The
+snapshot run takes about 19 s. At ff_cold the .dc decks need gmin stepping at many points of
+their sweeps, and the transients run at 1.5 ps.
 
 Known limits of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
