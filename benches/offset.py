@@ -53,6 +53,7 @@ PLACE_LIMIT_PS = 40.0
 PLACE_ROUNDS = 4
 PLACE_TOLERANCE_PS = 1.0
 HISTORY_STEP = 0.02
+MEMORY_NOISE = 0.02
 SWEEP_PS = 30.0
 SWEEP_STEP_PS = 2.0
 RAMP_POINTS = 4
@@ -228,7 +229,8 @@ def steady_held(first, history, memory):
     because the sampler shares its charge with a weakly driven tap.
     """
     memory = np.asarray(memory, dtype=float)
-    if not np.all((memory >= 0) & (memory < 1)):
+    # a sampler that keeps almost nothing reads a few thousandths either side of zero
+    if not np.all((memory > -MEMORY_NOISE) & (memory < 1)):
         raise ValueError(f"sampler memory {memory} is outside 0 to 1")
     return (np.asarray(first, dtype=float) - memory * np.asarray(history, dtype=float)) / (1 - memory)
 

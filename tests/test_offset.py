@@ -62,8 +62,11 @@ def test_steady_held_known_answer():
     steady, history, memory = 0.30, 0.20, 0.4
     first = steady * (1 - memory) + memory * history
     assert offset.steady_held(first, history, memory) == pytest.approx(steady)
+    assert offset.steady_held(0.3, 0.2, -0.003) == pytest.approx((0.3 + 0.0006) / 1.003)
     with pytest.raises(ValueError):
         offset.steady_held(first, history, 1.0)
+    with pytest.raises(ValueError):
+        offset.steady_held(first, history, -0.05)
 
 
 def test_average_current_known_answer():
