@@ -947,7 +947,13 @@ def main():
             if seed in unsolved:
                 continue
             sweep = sweeps[(seed, end)]
-            lock = sweep_zero(sweep["error"], average_current(sweep["open_na"], width[end], correction[end]))[0]
+            try:
+                lock = sweep_zero(sweep["error"], average_current(sweep["open_na"], width[end], correction[end]))[0]
+            except ValueError as exc:
+                # a lock point outside the swept range is found by full transients instead
+                print(f"seed {seed} {end}: {exc}, estimated by a full transient", file=sys.stderr)
+                unsolved.append(seed)
+                continue
             alone = sweep_zero(sweep["error"], average_current(sweep["alone_na"], width[end], correction[end]))[0]
             spe[(seed, end)] = systematic[end] + lock - lock_zero[end]
             dc_part[(seed, end)] = alone - lock_zero[end]
@@ -960,6 +966,8 @@ def main():
         own = error_ps - (shorts[seed]["error_ps"] - shorts[seed]["asked_ps"])
         return (name, seed, own, history, end)
 
+    for key in [key for key in spe if key[0] in unsolved]:
+        del spe[key], dc_part[key], inwin[key], margin[key]
     runs = [(seed, end) for seed in unsolved for end in bench.ends]
     results = bench.parallel([seed_job(f"estimate_seed{seed}_{end}", seed, end, lock_zero[end])
                               for seed, end in runs])
@@ -967,6 +975,7 @@ def main():
         print(f"seed {seed} {end}: no .dc operating point, estimated by a full transient", file=sys.stderr)
         spe[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
         dc_part[(seed, end)] = float("nan")
+    figures["transient_seeds"] = len(unsolved)
 
     # full transients at their own lock points for every seed near the limit and the two worst,
     # at the ends near the limit; the full figure replaces the estimate. A residual larger than
