@@ -344,7 +344,8 @@ then ramps to the high end over four points, the high end runs up the whole grid
 and the low end runs down to the centre. A point halfway between grid points is solved and not
 recorded. A deck whose single sweep fails is run again without its .nodeset, then as separate
 sweeps, from the low end, then from the high end, then from the centre out. A seed that none of
-them solves is first estimated by full transients at the seedless lock points. The seedless deck
+them solves, or whose lock point lies outside the swept range once the correction is added, is
+first estimated by full transients at the seedless lock points. The seedless deck
 runs first, and its first point, with each node of the seedless block renamed to the seed's, is the
 .nodeset of every seed's deck.
 
