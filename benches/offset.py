@@ -972,7 +972,7 @@ def main():
     results = bench.parallel([seed_job(f"estimate_seed{seed}_{end}", seed, end, lock_zero[end])
                               for seed, end in runs])
     for (seed, end), result in zip(runs, results):
-        print(f"seed {seed} {end}: no .dc operating point, estimated by a full transient", file=sys.stderr)
+        print(f"seed {seed} {end}: estimated by a full transient at the seedless lock point", file=sys.stderr)
         spe[(seed, end)] = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
         dc_part[(seed, end)] = float("nan")
     figures["transient_seeds"] = len(unsolved)
