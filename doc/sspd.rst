@@ -583,6 +583,79 @@ The seedless part at the high end depends on how the idle pump is settled before
 the high end's snapshot taken from a separate operating point at out = vdd - 0.15 V instead of 1 ns
 after out's step, it read -6.72 ps at tt instead of -7.41 ps, and the low end did not move.
 
+Redesigned front end
+~~~~~~~~~~~~~~~~~~~~
+
+With the redesigned front end (7445272: steep tap buffer, one-tail pump with untrimmed references,
+lockdet on copies of the pump's legs) the bench at commit a802833 gave the figures below at tt, as
+drawn and with wscale 2. ss_hot and ff_cold were not run on these circuits.
+
+.. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds, tt
+   :header-rows: 1
+
+   * - Figure
+     - as drawn
+     - wscale 2
+   * - Worst static phase error (ps)
+     - 6.51
+     - 9.19
+   * - Worst seed and end
+     - 29, low
+     - 16, low
+   * - Seedless part, low and high end (ps)
+     - 4.31, 1.49
+     - 4.71, 1.83
+   * - Largest move by the pump alone (ps)
+     - 1.97
+     - 5.83
+   * - Standard deviation of the seed figures (ps)
+     - 1.62
+     - 1.84
+   * - Seeds with inwin high at their lock point
+     - 6
+     - 13
+   * - Kd in ring timing, low and high end (nA/ps)
+     - 2.44, 2.96
+     - 2.25, 2.52
+   * - Window correction, low and high end (nA)
+     - 10.33, 6.13
+     - 10.49, 6.46
+   * - Seed ends run as full transients
+     - 9
+     - 17
+   * - Largest move of an estimate by a full transient (ps)
+     - 2.59
+     - 5.43
+   * - Ring's lock point (band, vctrl)
+     - 4, 0.311 V
+     - 3, 0.255 V
+   * - Delay from the ring's crossing to the tap's (ps)
+     - 18.0
+     - 23.7
+   * - Steady slope of hp - hn (mV/ps)
+     - 48.0
+     - 36.5
+   * - Held common mode at the held zero (V)
+     - 0.348
+     - 0.335
+   * - Sampler memory, hp and hn
+     - -0.001, 0.001
+     - -0.003, 0.002
+   * - Spread of the pulser delay (ps)
+     - 10.6
+     - 12.0
+   * - CPU (s)
+     - 313
+     - 410
+
+The lock points of seeds 16, 21 and 29 at the low end (seed 21 alone with wscale 2) lie outside the
+swept range once the window correction of about 10 nA is added, and were found by full
+transients. The .dc reads lockdet's window node low at the lock point of most seeds at the low
+end, while every end run as a full transient read it high at the flip-flop's clock edge (9 ends as
+drawn, 17 with wscale 2), so check_inwin_agrees is 0 and inwin_lock_seeds (6 and 13) rests on a
+.dc reading that the full runs contradict. The smallest window margin read from the .dc is
+0.014 ps.
+
 Run time
 ~~~~~~~~
 
