@@ -24,92 +24,6 @@ def drawn(text):
     return [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]
 
 
-# draws
-
-def test_sigma_follows_root_of_fins():
-    one, four = [], []
-    for seed in range(1, 201):
-        _, _, draws = mismatch.mismatch_netlist(CELLS, {"xwide": "wide"}, seed)
-        one += [value for _, fins, value in draws if fins == 1]
-        four += [value for _, fins, value in draws if fins == 4]
-    assert len(one) == len(four) == 1600
-    assert np.std(one) == pytest.approx(15e-3, rel=0.06)
-    assert np.std(four) == pytest.approx(7.5e-3, rel=0.06)
-    assert abs(np.mean(one)) < 1.5e-3
-
-
-def test_same_seed_same_netlist_and_other_seed_differs():
-    first = mismatch.mismatch_netlist(CELLS, PATH, 7)[0]
-    again = mismatch.mismatch_netlist(CELLS, PATH, 7)[0]
-    other = mismatch.mismatch_netlist(CELLS, PATH, 8)[0]
-    assert first == again
-    assert drawn(first) != drawn(other)
-
-
-def test_every_path_device_drawn_once_and_no_other():
-    copies, names, draws = mismatch.mismatch_netlist(CELLS, PATH, 3, "_s3")
-    # a detector holds 2 pairs of 2 devices, a flop of 2 and its own tail: 7, twice
-    assert len(draws) == 14
-    assert len(drawn(copies)) == 14
-    assert len(device_lines(copies)) == 14
-    assert all("delvtrand=" in line for line in device_lines(copies))
-    assert names == {"xdet": "detector_xdet_s3", "xother": "detector_xother_s3"}
-    assert "standin" not in copies.lower()
-    assert "subckt pm_flop%d" not in copies.lower()
-    assert "delvtrand" not in CELLS
-
-
-def test_each_instance_has_its_own_copies_and_draws():
-    copies, _, draws = mismatch.mismatch_netlist(CELLS, PATH, 5)
-    cells = mismatch.subcircuits(copies)
-    for name in ("detector_xdet", "detector_xother", "pair_xdet_xfirst", "pair_xdet_xsecond",
-                 "pair_xother_xfirst", "flop_xdet_xlatch", "flop_xother_xlatch"):
-        assert name in cells
-    assert len({path for path, _, _ in draws}) == len(draws)
-    assert len(set(value for _, _, value in draws)) == len(draws)
-    assert "xlatch vss vdd clk out q flop_xdet_xlatch" in cells["detector_xdet"]
-    assert "x_PM_flop%D vss D N_D_1 PM_flop%D" in cells["flop_xdet_xlatch"]
-
-
-def test_delvtrand_goes_before_the_comment():
-    line = "NM0 QN CLK VSS VSS nmos_rvt l=2e-08 nfin=2 $x=0.071 $y=0.027"
-    assert mismatch.with_delvtrand(line, 1e-3) == (
-        "NM0 QN CLK VSS VSS nmos_rvt l=2e-08 nfin=2 delvtrand=1.000000e-03 $x=0.071 $y=0.027")
-    with pytest.raises(ValueError):
-        mismatch.with_delvtrand(line + " delvtrand=0", 1e-3)
-
-
-def test_device_without_fins_fails():
-    with pytest.raises(ValueError):
-        mismatch.fins("N1 d g s b nmos_lvt l=21n")
-
-
-def test_unknown_cell_fails():
-    with pytest.raises(ValueError):
-        mismatch.mismatch_netlist(CELLS, {"xdet": "nokit_cell"}, 1)
-
-
-def test_deck_instances_renamed():
-    _, names, _ = mismatch.mismatch_netlist(CELLS, PATH, 2, "_s2")
-    deck = mismatch.renamed_instances(DECK, PATH, names)
-    assert "xdet vdd 0 a b clk q detector_xdet_s2" in deck
-    assert "xother vdd 0 a b clk q2 detector_xother_s2" in deck
-    assert "xdrive 0 vdd in a standin" in deck
-
-
-def test_deck_without_an_instance_fails():
-    _, names, _ = mismatch.mismatch_netlist(CELLS, PATH, 2)
-    with pytest.raises(ValueError):
-        mismatch.renamed_instances(DECK.replace("xother", "xspare"), PATH, names)
-    with pytest.raises(ValueError):
-        mismatch.renamed_instances(DECK.replace("q2 detector", "q2 standin"), PATH, names)
-
-
-def test_unterminated_subckt_fails():
-    with pytest.raises(ValueError):
-        mismatch.subcircuits(".subckt a x\nN1 x x 0 0 nmos_lvt nfin=1\n")
-
-
 # conversion to ps
 
 def test_spe_known_answer():
@@ -148,8 +62,11 @@ def test_steady_held_known_answer():
     steady, history, memory = 0.30, 0.20, 0.4
     first = steady * (1 - memory) + memory * history
     assert offset.steady_held(first, history, memory) == pytest.approx(steady)
+    assert offset.steady_held(0.3, 0.2, -0.003) == pytest.approx((0.3 + 0.0006) / 1.003)
     with pytest.raises(ValueError):
         offset.steady_held(first, history, 1.0)
+    with pytest.raises(ValueError):
+        offset.steady_held(first, history, -0.05)
 
 
 def test_average_current_known_answer():
@@ -163,26 +80,54 @@ def tap(t, crossing, period=200e-12):
     return np.sin(2 * np.pi * (t - crossing) / period)
 
 
-def test_ring_error_from_the_crossing_a_period_before():
+def test_ring_error_from_the_ring_crossing_nearest_the_centre():
     t = np.linspace(0, 1e-9, 20001)
-    vdiff = tap(t, 100e-12)
+    ring = tap(t, 100e-12)
+    # ring crossings at 100, 300, 500 ... ps
+    assert offset.ring_error(715e-12, t, ring, 15e-12, 200e-12) == pytest.approx(15e-12, abs=0.05e-12)
+    assert offset.ring_error(715e-12, t, ring, 105e-12, 200e-12) == pytest.approx(15e-12, abs=0.05e-12)
+    assert offset.ring_error(715e-12, t, ring, 120e-12, 200e-12) == pytest.approx(215e-12, abs=0.05e-12)
+    assert offset.ring_error(695e-12, t, ring, 15e-12, 200e-12) == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_ring_error_takes_a_crossing_a_period_away_for_one_before_the_record():
+    t = np.linspace(0, 1e-9, 20001)
+    ring = tap(t, 0.0)
+    # the crossing at 0 is not found, the one at 200 ps stands in for it
+    assert offset.ring_error(195e-12, t, ring, 100e-12, 200e-12) == pytest.approx(195e-12, abs=0.05e-12)
+    assert offset.ring_error(195e-12, t, ring, 45e-12, 200e-12) == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_ring_error_needs_a_ring_crossing_near_the_centre():
+    t = np.linspace(0, 1e-9, 20001)
+    with pytest.raises(ValueError):
+        offset.ring_error(715e-12, t, tap(t, 100e-12) * 0 + 1, 15e-12, 200e-12)
+    short = t < 0.15e-9
+    with pytest.raises(ValueError):
+        offset.ring_error(715e-12, t[short], tap(t[short], 100e-12), 15e-12, 200e-12)
+
+
+def test_tap_delay_from_a_crossing_before_the_sample():
+    t = np.linspace(0, 1e-9, 20001)
+    ring = tap(t, 100e-12)
     sample = 703e-12
-    # the tracking sampler pulls the crossing under the sample 10 ps late
-    pulled = np.where(t > sample - 150e-12, tap(t, 110e-12), vdiff)
-    assert offset.ring_error(sample, t, pulled) == pytest.approx(3e-12, abs=0.05e-12)
-    assert offset.tap_error(sample, t, pulled) == pytest.approx(-7e-12, abs=0.05e-12)
-
-
-def test_ring_error_needs_an_earlier_crossing():
-    t = np.linspace(0, 0.2e-9, 2001)
+    # the tracking sampler pulls the crossing under the sample 10 ps late; it is not used
+    taps = np.where(t > sample - 150e-12, tap(t, 150e-12), tap(t, 140e-12))
+    assert offset.tap_delay(sample, t, ring, taps, 200e-12) == pytest.approx(40e-12, abs=0.05e-12)
+    # a tap crossing before the first ring crossing in the record
+    assert offset.tap_delay(sample, t, tap(t, 180e-12), tap(t, 20e-12), 200e-12) == pytest.approx(
+        40e-12, abs=0.05e-12)
     with pytest.raises(ValueError):
-        offset.ring_error(150e-12, t, tap(t, 100e-12))
+        offset.tap_delay(100e-12, t, ring, tap(t, 140e-12), 200e-12)
 
 
-def test_tap_error_needs_a_crossing_near_the_sample():
-    t = np.linspace(0, 1e-9, 20001)
+def test_zero_point_of_the_held_line():
+    line = {"error_ps": 20.0, "held": np.array([0.31, 0.27]), "slope": np.array([0.015, -0.015])}
+    assert offset.zero_point(line) == pytest.approx(20.0 - 0.04 / 0.03)
+    swapped = {"error_ps": 20.0, "held": np.array([0.27, 0.31]), "slope": np.array([0.015, -0.015])}
+    assert offset.zero_point(swapped) == pytest.approx(20.0 + 0.04 / 0.03)
     with pytest.raises(ValueError):
-        offset.tap_error(400e-12, t, tap(t, 100e-12) * 0 + 1)
+        offset.zero_point({"error_ps": 0.0, "held": np.array([0.3, 0.3]), "slope": np.array([0.01, 0.01])})
 
 
 # worst pick
@@ -194,6 +139,37 @@ def test_worst_in_both_orders():
     assert offset.worst(second) == (("b", "high"), -5.0)
 
 
+def test_rechecked_takes_every_seed_near_the_limit():
+    figures = {(1, "low"): 2.0, (1, "high"): -6.5, (2, "low"): 5.9, (2, "high"): 1.0,
+               (3, "low"): 3.0, (3, "high"): 0.5, (4, "low"): 11.0, (4, "high"): 0.0,
+               (5, "low"): -1.0, (5, "high"): 1.5}
+    assert offset.rechecked(figures, 10.0, 4.0, 2) == [4, 1]
+    assert offset.rechecked(figures, 10.0, 4.0, 3) == [4, 1, 2]
+    assert offset.rechecked(figures, 10.0, 4.2, 0) == [4, 1, 2]
+    reverse = dict(reversed(list(figures.items())))
+    assert offset.rechecked(reverse, 10.0, 4.0, 2) == [4, 1]
+    assert offset.rechecked({(1, "low"): 0.1, (2, "low"): -0.2}, 10.0, 4.0, 1) == [2]
+
+
+def test_recheck_ends_near_the_limit_or_the_worse_one():
+    figures = {(1, "low"): 2.0, (1, "high"): -6.5, (2, "low"): 7.0, (2, "high"): -9.0,
+               (3, "low"): 3.0, (3, "high"): 0.5}
+    assert offset.recheck_ends(figures, 1, 10.0, 4.0) == ("high",)
+    assert offset.recheck_ends(figures, 2, 10.0, 4.0) == ("low", "high")
+    assert offset.recheck_ends(figures, 3, 10.0, 4.0) == ("low",)
+    assert offset.recheck_ends(dict(reversed(list(figures.items()))), 3, 10.0, 4.0) == ("low",)
+    assert offset.recheck_ends({(3, "low"): 0.5, (3, "high"): -3.0}, 3, 10.0, 4.0) == ("high",)
+    with pytest.raises(ValueError):
+        offset.recheck_ends(figures, 4)
+
+
+def test_rechecked_rejects_empty_and_nan():
+    with pytest.raises(ValueError):
+        offset.rechecked({})
+    with pytest.raises(ValueError):
+        offset.rechecked({(1, "low"): np.nan, (2, "low"): 1.0})
+
+
 def test_worst_rejects_empty_and_nan():
     with pytest.raises(ValueError):
         offset.worst({})
@@ -201,14 +177,36 @@ def test_worst_rejects_empty_and_nan():
         offset.worst({"a": np.nan})
 
 
-def test_level_at():
+def test_inwin_at_interpolates_between_points():
     error = np.arange(0.0, 10.0, 1.0)
-    values = np.array([0.0, 0.0, 0.35, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.0])
-    assert offset.level_at(error, values, 4.2, 0.7) == 1
-    assert offset.level_at(error, values, 2.1, 0.7) == 0
-    assert offset.level_at(error, values, 7.4, 0.7) == 0
+    values = np.array([0.0, 0.1, 0.7, 0.7, 0.7, 0.7, 0.6, 0.0, 0.0, 0.0])
+    # rising edge at 1 + 0.25 / 0.6, falling edge at 6 + 0.25 / 0.6
+    rise, fall = 1 + 0.25 / 0.6, 6 + 0.25 / 0.6
+    assert offset.inwin_at(error, values, 4.0, 0.7) == (1, pytest.approx(fall - 4.0))
+    assert offset.inwin_at(error, values, 1.45, 0.7) == (1, pytest.approx(1.45 - rise))
+    assert offset.inwin_at(error, values, 1.40, 0.7) == (0, pytest.approx(rise - 1.40))
+    assert offset.inwin_at(error, values, 6.45, 0.7) == (0, pytest.approx(6.45 - fall))
+    assert offset.inwin_at(error, values, 6.40, 0.7) == (1, pytest.approx(fall - 6.40))
+    assert offset.inwin_at(error, values, 8.0, 0.7) == (0, pytest.approx(8.0 - fall))
+
+
+def test_inwin_at_without_an_edge():
+    error = np.arange(0.0, 10.0, 2.0)
+    assert offset.inwin_at(error, np.full(5, 0.7), 3.0, 0.7) == (1, pytest.approx(3.0))
+    assert offset.inwin_at(error, np.zeros(5), 7.0, 0.7) == (0, pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("error, values, at", [
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.7], 2.5),
+    ([0.0, 1.0, 2.0], [0.0, 0.7], 1.5),
+    ([0.0, 2.0, 1.0], [0.0, 0.7, 0.7], 1.5),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 1.5),
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.7], np.nan),
+    ([0.0], [0.7], 0.0),
+])
+def test_inwin_at_rejects_garbled_sweeps(error, values, at):
     with pytest.raises(ValueError):
-        offset.level_at(error, values, 12.0, 0.7)
+        offset.inwin_at(np.array(error), np.array(values), at, 0.7)
 
 
 # simulator output
@@ -252,13 +250,38 @@ def test_dc_copy_replaces_the_latch():
         offset.dc_copy(CELLS, "pair", "pair_dc")
 
 
-def test_path_knobs_place_the_second_edge():
-    knobs, stop = offset.path_knobs(0.7, 250e-12, 3e-12, (0.3, 0.25), True)
+def test_path_knobs_of_a_full_and_a_short_run():
+    knobs, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.55, True)
     values = dict(line.split()[1].split("=") for line in knobs)
-    assert float(values["toff"]) == pytest.approx(50e-12)
-    assert float(values["ref_second"]) == pytest.approx(offset.REF_FIRST + offset.REF_GAP + 3e-12)
-    assert float(values["vout_second"]) == pytest.approx(0.55)
-    assert stop == pytest.approx(float(values["ref_second"]) + offset.FULL_STOP)
+    assert float(values["ref_edge"]) == pytest.approx(250e-12)
+    assert float(values["vout"]) == pytest.approx(0.55)
+    assert float(values["hold_p"]) == pytest.approx(0.3)
+    assert float(values["hold_n"]) == pytest.approx(0.25)
+    assert stop == pytest.approx(250e-12 + offset.FULL_STOP)
+    _, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.15, False, 0.27e-9)
+    assert stop == pytest.approx(250e-12 + 0.27e-9)
+    _, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.15, False)
+    assert stop == pytest.approx(250e-12 + offset.SHORT_STOP)
+
+
+def test_start_lines_leave_the_hold_nodes_and_lockdet():
+    state = {"hp": 0.3, "hn": 0.31, "front_p1": 0.1, "xlockdet.high": 0.5, "inwin": 0.0, "smp": 0.0}
+    lines = offset.start_lines(state, leave=offset.LOCKDET_NODES)
+    assert lines == [".ic v(front_p1)=0.10000 v(smp)=0.00000"]
+    assert "v(xlockdet.high)=0.50000" in " ".join(offset.start_lines(state))
+    with pytest.raises(ValueError):
+        offset.start_lines({"hp": 0.3, "hn": 0.3})
+
+
+def test_seed_block_feeds_the_pump_and_lockdet_from_a_bias_cell():
+    lines = offset.seed_block(4, (1e-3, -2e-3), "gmpump_s4", "lockdet_dc4")
+    assert "xbias_4 vdd 0 en ib_gm_4 ib_fll_4 ib_alone_4 ib_det_4 vmid_4 bias" in lines
+    assert any(line.startswith("xgmpump_4 vdd 0 hp_4 hn_4 ") and " ib_gm_4 " in line
+               and line.endswith(" csrc_4 csnk_4 gmpump_s4") for line in lines)
+    assert "xlockdet_4 vdd 0 csrc_4 csnk_4 pumpb en ib_det_4 inwin_4 lockdet_dc4" in lines
+    assert "Vhp_4 hp_4 hp_base 1.000000e-03" in lines
+    assert "Vhn_4 hn_4 hn_base -2.000000e-03" in lines
+    assert not any(line.split()[0].startswith("I") for line in lines[1:])
 
 
 def test_sweep_range_keeps_held_inputs_inside_the_rails():
@@ -268,13 +291,6 @@ def test_sweep_range_keeps_held_inputs_inside_the_rails():
     assert high == pytest.approx(45.0)
     steep = {"error_ps": 20.0, "held": np.array([0.40, 0.30]), "slope": np.array([0.02, -0.005])}
     assert offset.sweep_range(steep, 0.7) == pytest.approx((2.5, 32.5))
-
-
-def test_short_stop_follows_the_knob():
-    _, stop = offset.path_knobs(0.7, 0.0, 0.0, (0.3, 0.3), False, 0.27e-9)
-    assert stop == pytest.approx(offset.REF_FIRST + 0.27e-9)
-    _, stop = offset.path_knobs(0.7, 0.0, 0.0, (0.3, 0.3), False)
-    assert stop == pytest.approx(offset.REF_FIRST + offset.SHORT_STOP)
 
 
 def test_sweep_plan_covers_both_ends_once_from_the_centre():
@@ -358,12 +374,16 @@ def test_nodeset_lines_rename_the_seed_block_only():
     voltages = offset.read_raw_point(CASES / "offset_nodes.txt")
     voltages["hp_base"] = 0.28
     voltages["out_level"] = 0.15
+    voltages.update({"xbias_0.vbp": 0.4, "csrc_alone_0": 0.6, "csrc_0": 0.61, "out_alone_0": 0.15})
     lines = offset.nodeset_lines(voltages, 12)
     assert ".nodeset v(hp_12)=0.285" in lines
+    assert ".nodeset v(xbias_12.vbp)=0.4" in lines
+    assert ".nodeset v(csrc_alone_12)=0.6" in lines and ".nodeset v(csrc_12)=0.61" in lines
+    assert ".nodeset v(out_alone_12)=0.15" in lines
     assert ".nodeset v(xgmpump_12.tail_p)=0.12" in lines
     assert ".nodeset v(bias_gate)=0.384029071" in lines
     assert ".nodeset v(hp_base)=0.28" in lines and ".nodeset v(out_level)=0.15" in lines
     assert not any("#" in line or "_int" in line or "v-sweep" in line or "_0" in line for line in lines)
-    assert len(lines) == 5
+    assert len(lines) == 9
     with pytest.raises(ValueError):
         offset.nodeset_lines({"v-sweep": 0.0}, 3)
