@@ -51,6 +51,12 @@ KEEP_PERIODS = 2.5
 BIAS_SETTLE = 3e-9
 # the first reference edge of a point that starts from the snapshot
 EARLIEST = 0.06e-9
+# a deck started from the snapshot does not begin exactly in it: ib_gm and the stacked mid nodes of the
+# pump's references are kicked at the first time point and take about 0.7 ns to return, and an earlier
+# window lost the whole sink current, so a point whose charge is read has its reference edge later
+PUMP_SETTLE = 0.8e-9
+# smp and pump start up to vdd/2 at the first time point of such a deck and fall within 10 ps
+START_KICK = 20e-12
 HOLD_PROBE = 0.02
 HELD_AFTER = 30e-12
 TARGET = 5.0e9
@@ -260,7 +266,7 @@ def first_cycle(data, vdd):
     """Reference edge, smp rise, sampling instant and pump window after the first reference edge."""
     t = data["time"]
     start = reference_edge(data, vdd)
-    before = (t > start - QUIET_BEFORE) & (t < start)
+    before = (t > max(start - QUIET_BEFORE, t[0] + START_KICK)) & (t < start)
     if np.any(data["v(smp)"][before] > vdd / 2) or np.any(data["v(pump)"][before] > vdd / 2):
         raise ValueError("smp or pump is high before the reference edge: start-up not settled")
     found = []
@@ -307,7 +313,7 @@ def sampling_instant(data, vdd):
     """Falling edge of smp after the first reference edge, in a run that may end before the pump window."""
     t = data["time"]
     start = reference_edge(data, vdd)
-    before = (t > start - QUIET_BEFORE) & (t < start)
+    before = (t > max(start - QUIET_BEFORE, t[0] + START_KICK)) & (t < start)
     if np.any(data["v(smp)"][before] > vdd / 2):
         raise ValueError("smp is high before the reference edge: start-up not settled")
     found = []
@@ -624,19 +630,23 @@ def steady_held(after, start, memory):
 
 
 def lockdet_figures(error, inside, centre, span):
-    """Lock window around the zero of the characteristic, or lockdet_closed = 0.
+    """Lock window around the zero of the characteristic, or why it has no edges.
 
-    A window that stays open to an end of the sweep is reported as such, with
-    no edges, because the edges are not known; inwin low at the zero raises.
+    A window that stays open to an end of the sweep gives lockdet_closed = 0,
+    and inwin low at the point nearest the zero gives lockdet_inwin_at_zero =
+    0, both with no edges, because the edges are not known. No row reads these
+    figures, so the detector's rows are still measured.
     """
     try:
         low, high = window_edges(error, inside, centre)
     except ValueError as exc:
-        if "end of the sweep" not in str(exc):
-            raise
         print(f"lockdet: {exc}", file=sys.stderr)
-        return {"lockdet_closed": 0}
-    return {"lockdet_closed": 1, "lockdet_low_ps": low - centre, "lockdet_high_ps": high - centre,
+        if "end of the sweep" in str(exc):
+            return {"lockdet_closed": 0}
+        if "low at the lock point" in str(exc):
+            return {"lockdet_inwin_at_zero": 0}
+        raise
+    return {"lockdet_inwin_at_zero": 1, "lockdet_closed": 1, "lockdet_low_ps": low - centre, "lockdet_high_ps": high - centre,
             "lockdet_ratio": 0.5 * (high - low) / span}
 
 
@@ -725,11 +735,11 @@ def drive(setup, name, target, vout, code, point=None, body="path.sp", base=None
                  base)
 
 
-def point_runs(setup, drive_, errors, stop_after, **knobs_):
+def point_runs(setup, drive_, errors, stop_after, earliest=EARLIEST, **knobs_):
     """Settings of points at the requested errors (s), the hold capacitors started at the tap."""
     runs = []
     for error in errors:
-        delay = drive_.delay(error)
+        delay = drive_.delay(error, earliest)
         vp, vn = drive_.tap(delay)
         runs.append(dict(drive_.base, **knobs_, ref_delay=delay, tref=drive_.tref, hold_p=vp,
                          hold_n=vn, stop=delay + stop_after))
@@ -792,8 +802,11 @@ def steady_points(setup, name, drive_, errors, stop_after, memory, starts=None, 
             starts.append(steady_held(held, (values["hold_p"], values["hold_n"]), memory))
     if len(starts) != len(first):
         raise ValueError(f"{len(starts)} held starts for {len(first)} points")
-    runs = [dict(values, hold_p=float(start[0]), hold_n=float(start[1]),
-                 stop=values["ref_delay"] + stop_after) for values, start in zip(first, starts)]
+    runs = []
+    for error, values, start in zip(errors, first, starts):
+        delay = drive_.delay(error, PUMP_SETTLE)
+        runs.append(dict(values, ref_delay=delay, hold_p=float(start[0]), hold_n=float(start[1]),
+                         stop=delay + stop_after))
     run_decks(setup, split_decks(name, runs, drive_.lines()), drive_.body)
     return runs, read_split(setup, name, len(runs))
 

@@ -203,12 +203,14 @@ def test_summarise_reports_a_window_open_to_the_sweep_end():
     assert closed["lockdet_high_ps"] == pytest.approx(5.0, abs=1e-6)
 
 
-def test_summarise_fails_when_inwin_is_low_at_the_zero():
+def test_summarise_reports_inwin_low_at_the_zero():
     rows = rows_for(-80.0, 3.0, 700.0, 5.0)
     for row in rows:
         row["inwin"] = 0
-    with pytest.raises(ValueError, match="low at the lock point"):
-        sspd.summarise(rows, 200e-12, 0.0)
+    figures = sspd.summarise(rows, 200e-12, 0.0)
+    assert figures["lockdet_inwin_at_zero"] == 0
+    assert "lockdet_closed" not in figures and "lockdet_low_ps" not in figures
+    assert figures["kd_5g0_na_per_ps"] > 0
 
 
 def test_summarise_wrong_sign_fails():
@@ -741,3 +743,43 @@ def test_balance_point_picks_the_falling_crossing_nearest_zero():
         sspd.balance_point([0.0, 1.0, 2.0], [-1.0, -2.0, -3.0])
     with pytest.raises(ValueError):
         sspd.balance_point([0.0, 1.0, np.nan], [1.0, -2.0, -3.0])
+
+
+def test_first_cycle_ignores_the_start_kick_only():
+    record = pulse_record(40e-18, edge=0.3e-9)
+    record["v(smp)"][:5] = 0.6
+    assert sspd.first_cycle(record, 0.7)[0] == pytest.approx(0.3e-9, abs=2e-12)
+    assert sspd.sampling_instant(record, 0.7) == pytest.approx(0.43e-9, abs=2e-12)
+    record["v(smp)"][:40] = 0.6
+    with pytest.raises(ValueError, match="before the reference edge"):
+        sspd.first_cycle(record, 0.7)
+
+
+class FakeDrive:
+    base = {"tref": 4e-9}
+    pulser_delay = 0.2e-9
+    tref = 4e-9
+    body = "path.sp"
+
+    def delay(self, error, earliest=sspd.EARLIEST):
+        return 0.1e-9 + error + 0.2e-9 * np.ceil((earliest - 0.1e-9 - error) / 0.2e-9)
+
+    def tap(self, delay):
+        return 0.3, 0.4
+
+    def lines(self, steady=True):
+        return []
+
+
+def test_steady_points_read_the_charge_after_the_pump_has_settled(monkeypatch):
+    monkeypatch.setattr(sspd, "run_decks", lambda *args, **kwargs: None)
+    monkeypatch.setattr(sspd, "read_split", lambda setup, name, count: [None] * count)
+    errors = [-5e-12, 3e-12]
+    runs, _ = sspd.steady_points({"vdd": 0.7}, "points", FakeDrive(), errors, 0.6e-9, 0.002,
+                                 starts=[(0.2, 0.5), (0.5, 0.2)])
+    for error, values in zip(errors, runs):
+        assert sspd.PUMP_SETTLE <= values["ref_delay"] < sspd.PUMP_SETTLE + 0.2e-9
+        assert (values["ref_delay"] - 0.1e-9 - error) / 0.2e-9 == pytest.approx(
+            round((values["ref_delay"] - 0.1e-9 - error) / 0.2e-9), abs=1e-6)
+        assert values["stop"] == pytest.approx(values["ref_delay"] + 0.6e-9)
+    assert (runs[0]["hold_p"], runs[1]["hold_n"]) == (0.2, 0.2)
