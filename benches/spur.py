@@ -34,8 +34,9 @@ SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 LEAD = 0.3e-9
 GRID = 1e-12
-# requested errors of the two balance points, about the balance at tt with either wire load
-BALANCE_ERRORS = (4e-12, 18e-12)
+# requested errors of the two balance points, about the balance at tt; the steep tap leaves the
+# detector linear over a few picoseconds, so the points lie inside that span
+BALANCE_ERRORS = (6e-12, 10e-12)
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
 KVCO_SPAN = 0.03
@@ -272,7 +273,7 @@ def lock_cases(setup, ends, gains):
         drive = drives[key]
         zero, hold = plans[key]
         # the first cycle is read too, from LEAD before its edge, for comparison with the second
-        delay = drive.delay(zero, LEAD + RELEASE + sspd.EARLIEST)
+        delay = drive.delay(zero, LEAD + RELEASE + sspd.PUMP_SETTLE)
         stop = delay + (SETTLE_CYCLES + MEASURE_CYCLES) * drive.tref - LEAD + 0.1e-9
         run = dict(drive.base, release=RELEASE, ring_gates=gains[key]["ring_gates"],
                    ref_delay=delay, tref=drive.tref, hold_p=hold[0], hold_n=hold[1])

@@ -87,8 +87,9 @@ rspread, less the 5 fF wire.
 **Balance.** In a balance run out is clamped at the window end, and the average current into out
 over one reference period is the charge from the reference edge to 0.15 ns after the pump
 window, as in the detector bench. The reference period is the whole number of ring periods
-nearest 4 ns. Two points, 4 and 18 ps of requested error after the tap crossing, run from the
-steady held voltage, with the sampler's memory from two runs at the first window end of each
+nearest 4 ns. Two points, 6 and 10 ps of requested error after the tap crossing, run from the
+steady held voltage, each with its reference edge 0.8 ns or more after the start as in the
+detector bench, with the sampler's memory from two runs at the first window end of each
 target. When the zero of their secant falls outside them, a third point runs there, because the
 characteristic is lopsided. The balance is the zero of the secant through the two points nearest
 zero current, in requested error. The two window ends are
@@ -96,7 +97,8 @@ searched separately, because the pump's zero-input current differs between them.
 
 **Lock.** The lock run starts from the snapshot with the hold capacitors at the steady held
 voltage interpolated between the two points nearest zero current. The clamp opens at 20 ps and the first
-reference edge comes at the balance placing 0.38 ns or more after the start. One reference
+reference edge comes at the balance placing 1.12 ns or more after the start, so that the pump's
+references have recovered from the start of the run before the first window. One reference
 cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The log
 also gives the sideband of the first cycle, read the same way. The drift is
 the straight line through vctrl at the two ends of the window, which is exact for a periodic

@@ -279,9 +279,16 @@ voltage 0.1 ns before that edge is the start state (.ic) of every later run, wit
 run gives the ring's period and the phase of its tap after the snapshot, the pulser's delay from
 the reference source to the sampling instant and the pump window. The reference period is the
 whole number of ring periods nearest 4 ns, and each point places its reference edge so that the
-sampling instant falls the requested error after a rising tap crossing, at the first such edge
-0.06 ns or more after the start. The sampler's memory is high (0.37 at tt): a sample leaves a
-share of the held voltage it found. Each point therefore runs twice. A short first run, with the
+sampling instant falls the requested error after a rising tap crossing. A run started from the
+snapshot with uic does not begin exactly in it. At the first time point smp and pump stand near
+vdd/2 for about 10 ps, and ib_gm and the mid nodes of the pump's stacked references are kicked and
+take about 0.7 ns to return. With the window at 0.6 ns the sink reference had not recovered, and
+every point sourced (15.9 nA late of the balance, +1.5 nA early of it), so the characteristic
+never crossed zero. A run whose charge is read therefore places its reference edge at the first
+such edge 0.8 ns or more after the start, and a short run that reads only the held voltage at the
+first one 0.06 ns or more after it. The check that smp and pump stay low before the reference edge
+starts 20 ps into the record. The sampler keeps little of the voltage it held (0.002 at tt with
+the steep tap buffer), but each point still runs twice. A short first run, with the
 hold capacitors started at the tap's own voltage at the sampling instant, reads the held voltage
 30 ps after the sample. The held voltage that a sample leaves on itself, (held - m start) / (1 - m)
 on each side with m the memory, starts the second run, which gives the figures. The memory comes
