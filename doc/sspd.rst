@@ -283,7 +283,7 @@ sampling instant falls the requested error after a rising tap crossing. A run st
 snapshot with uic does not begin exactly in it. At the first time point smp and pump stand near
 vdd/2 for about 10 ps, and ib_gm and the mid nodes of the pump's stacked references are kicked and
 take about 0.7 ns to return. With the window at 0.6 ns the sink reference had not recovered, and
-every point sourced (15.9 nA late of the balance, +1.5 nA early of it), so the characteristic
+every point sourced (15.4 nA late of the balance, +1.5 nA early of it), so the characteristic
 never crossed zero. A run whose charge is read therefore places its reference edge at the first
 such edge 0.8 ns or more after the start, and a short run that reads only the held voltage at the
 first one 0.06 ns or more after it. The check that smp and pump stay low before the reference edge
@@ -353,108 +353,62 @@ stable operating point with a static clock.
 Results
 -------
 
-The figures below come from the schematic, run by ``signoff sim -j 1 signoff/jasfab.toml sspd
---corner CORNER`` one corner at a time on the detector ports of commit 02f1fd7. tt ran before the
-ring's search runs were held under a 3 ps step, which changes only the step of its band-31 probe.
+The figures below come from the schematic of the steep front end, run by ``signoff sim -j 1
+signoff/jasfab.toml sspd --corner tt``. ss_hot and ff_cold have not been run with it.
 
 .. list-table:: Detector bench, schematic
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
-     - ff_cold
    * - Lock point (band, vctrl in V)
-     - 4, 0.3110
-     - 1, 0.3052
-     - 10, 0.3261
+     - 4, 0.3107
    * - Kd at 5.0 GHz, local slope at the balance (nA/ps)
-     - 1.75
-     - 1.41
-     - 2.98
+     - 4.92
    * - Current zero after the tap crossing (ps)
-     - 4.38
-     - 5.21
-     - 0.52
+     - 6.10
    * - Linear range, 20 % departure (ps)
-     - 3.06
-     - 2.38
-     - 2.78
+     - 1.29
    * - Steady sampled slope of hp - hn (mV/ps)
-     - 8.25
-     - 5.18
-     - 16.56
+     - 54.2
    * - Tap crossing voltage at the sampling instant (V)
-     - 0.272
-     - 0.233
-     - 0.320
-   * - Sampler memory
-     - 0.368
-     - 0.431
      - 0.275
+   * - Sampler memory
+     - 0.0027
    * - Steady held voltage less the tap's, hp and hn (mV)
-     - -107.7, +69.9
-     - -43.3, +27.5
-     - -171.0, +130.5
+     - -243.2, +92.5
    * - Largest held residual within 10 ps of the balance (mV)
-     - 5.6
-     - 1.3
-     - 15.0
+     - 32.3
    * - Lock window around the zero (ps)
-     - -27.9 to +62.7
-     - open over the sweep
-     - -43.8 to +23.7
+     - inwin low at every point
    * - gm at the middle code (uS)
-     - 8.28
-     - 7.74
-     - 10.04
+     - 9.00
    * - Trim, codes 0 and 15 over code 8
-     - 0.388, 1.528
-     - 0.396, 1.518
-     - 0.388, 1.529
+     - 0.386, 1.534
    * - Pump window delay and duty
-     - 301 ps, 0.0263
-     - 392 ps, 0.0341
-     - 241 ps, 0.0212
+     - 303 ps, 0.0146
    * - Ron times Ch (ps)
-     - 3.23
-     - 5.27
-     - 1.89
+     - 3.24
    * - Leakage, window closed (nA)
-     - 0.0017
-     - 0.192
-     - 0.0035
+     - 0.0026
    * - Idle current, pump disabled (nA)
-     - 0.0039
-     - 0.0136
-     - 0.0349
+     - 0.0017
    * - Zero-input current at 0.15 V and vdd - 0.15 V (nA)
-     - 2.05, -15.80
-     - 4.99, -17.44
-     - 3.14, -15.93
+     - 2.35, -2.10
    * - Balance error (ps)
-     - 9.03
-     - 12.34
-     - 5.35
+     - 0.48
    * - CPU (s)
-     - 335
-     - 343
-     - 278
+     - 325
 
-sspd_balance and sspd_slope are missed at every corner. The pump sinks about 16 to 17 nA at zero
-input with out at vdd - 0.15 V. The tap's crossing voltage at the sampling instant agrees with
-the 0.273 V that the loop bench's waveforms show at tt, where the stand-in of the earlier bench
-held it near 0.18 V. The characteristic is lopsided: late of the balance its slope rises to
-about three times the local Kd within 10 ps, so the linear range ends on that side. The held
-voltage lags the tap by about 0.18 V differentially at tt, because the hold capacitors load the weak
-tap buffer while they track. The held residual is the held voltage after the second run less its
-start; through the steady slope it is about 0.7 ps of timing at tt and 0.9 ps at ff_cold.
-
-The CPU went up from about 120 s with the stand-in. The lock-point search takes about 45 s, the
-settling run and the two memory runs about 25 s, the five runs that start their detector from
-uic about 55 s, and each point of the characteristic about 9 s (a short first run of about 2 s
-and a second of about 7 s), against the 10 s budgeted. The time
-step stays 2 ps, the KLU solver runs the transients and the pump's .dc keeps the default solver.
+Every row of the bench is met at tt. The characteristic saturates at about +15.9 nA late of the
+balance and -17.1 nA early of it, and between the grid points at 5.35 and 7.40 ps it falls from
++7.1 to -12.1 nA, so Kd from the points within 3 ps of the balance is well above the check decks'
+3.41 nA/ps from two runs 2 ps apart. The current zero lies about 6 ps after the tap crossing,
+because the held voltage lags the tap while the sampler tracks, by -243 and +92 mV on hp and hn at
+zero error. The held residual is the start kick on the hold capacitors (about 30 mV), which the
+memory of 0.0027 turns into under 0.1 mV of held voltage. inwin reads low at every point of the
+sweep, including the two that bracket the zero, so the lock window is not measured and the bench
+reports lockdet_inwin_at_zero = 0. No row reads it.
 
 Offset bench
 ------------
