@@ -26,6 +26,10 @@ SEEDS = tuple(range(1, 31))
 PATH = {"xfront_tap_sample": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
         "xgmpump": "gmpump", "xlockdet": "lockdet"}
 LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin", "inwin_load")
+# the snapshot holds the pump at zero input, its references off and lockdet's window node high;
+# from there the references and lockdet's comparison nodes (about 0.35 uA) take nanoseconds to
+# follow the held inputs, so full runs solve them at the held inputs instead
+FREED_NODES = LOCKDET_NODES + ("xgmpump.", "csrc", "csnk")
 TARGET = 5.0e9
 TREF = 4e-9
 STEP = 2e-12
@@ -65,7 +69,9 @@ RECHECK_ROUNDS = 3
 MIDDLE_CODE = 8
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
-WAVES = SHORT_WAVES + ["v(xlockdet.win)"]
+WAVES = SHORT_WAVES + ["v(xlockdet.win)", "v(pumpb)"]
+# a window node within a tenth of vdd of the flip-flop's trip point is not taken as a sample
+UNRESOLVED = 0.1
 
 
 def environment():
@@ -222,6 +228,29 @@ def inwin_at(error_ps, values, at_ps, vdd):
     return state, float(margin)
 
 
+def latched_window(t, clock, window, after, vdd, unresolved=UNRESOLVED):
+    """Window node as the flip-flop samples it: its state at the clock's first rising edge after `after`.
+
+    A node within `unresolved` of vdd/2 at the edge, a clock with no rising
+    edge after `after` or a non-finite record fails.
+    """
+    t, clock, window = (np.asarray(values, dtype=float) for values in (t, clock, window))
+    if t.ndim != 1 or clock.shape != t.shape or window.shape != t.shape or t.size < 2:
+        raise ValueError("the clock, window and time records differ in length or hold under two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(clock)) and np.all(np.isfinite(window))):
+        raise ValueError("non-finite point in the window record")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the time record is not increasing")
+    edges = wf.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size < 1:
+        raise ValueError("the clock has no rising edge after the window opens")
+    level = float(np.interp(edges[0], t, window))
+    if abs(level - vdd / 2) < unresolved * vdd:
+        raise ValueError(f"the window node is at {level:.3f} V at the clock edge, not a logic level")
+    return int(level > vdd / 2)
+
+
 def steady_held(first, history, memory):
     """Held voltage that repeated samples converge to, from one sample after a known history.
 
@@ -265,6 +294,15 @@ def read_table(path, names):
 
 
 # decks
+
+def freed(state):
+    """Nodes of a snapshot that a full run leaves to its operating point."""
+    prefixes = tuple(name for name in FREED_NODES if name.endswith("."))
+    nodes = {node: value for node, value in state.items() if node in FREED_NODES or node.startswith(prefixes)}
+    if not nodes:
+        raise ValueError("the snapshot holds no pump or lockdet node")
+    return nodes
+
 
 def code_bits(code):
     if not 0 <= code <= 15:
@@ -588,7 +626,10 @@ class Bench:
         lines += front.param_lines(self.point) + [f".include {deck}"]
         # the operating point holds every node of the snapshot, so the devices' internal nodes
         # start where the snapshot's were; uic would start those at 0 V
-        lines += start_lines(self.state[end or "low"], leave=() if full else LOCKDET_NODES)
+        lines += start_lines(self.state[end or "low"], leave=FREED_NODES if full else LOCKDET_NODES)
+        if full:
+            # the pump and lockdet are solved at the held inputs, from the snapshot as a first guess
+            lines += front.ic_lines(freed(self.state[end]), ".nodeset")
         lines += [".option method=trap klu", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
                   "reset", f"tran {step} {stop:.4e} 0 {step}",
@@ -657,8 +698,8 @@ class Bench:
             charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
                             "width": event["fall"] - event["rise"]})
-            # the flip-flop latches the window node on the rising edge of pumpb, the window's end
-            figures["inwin"] = int(np.interp(event["fall"], t, data["v(xlockdet.win)"]) > self.vdd / 2)
+            figures["inwin"] = latched_window(t, data["v(pumpb)"], data["v(xlockdet.win)"], event["rise"],
+                                              self.vdd)
         return figures
 
     def parallel(self, jobs):
@@ -1006,6 +1047,33 @@ def main():
     else:
         raise ValueError(f"full transients moved seed estimates by up to {largest:.2f} ps after "
                          f"{RECHECK_ROUNDS} rounds of rechecks")
+
+    # lockdet at the lock points: an end whose .dc window edge lies within the largest move of a
+    # checked lock point runs in full, and so does every end once a full run latches another inwin
+    # than the .dc read
+    window_runs, trusted = 0, largest
+    while True:
+        everything = not agree
+        runs = [(seed, end) for seed in SEEDS for end in bench.ends if (seed, end) not in residual
+                and (everything or margin[(seed, end)] < trusted)]
+        if not runs:
+            break
+        results = bench.parallel([seed_job(f"full_seed{seed}_{end}", seed, end, estimate[(seed, end)] + zero)
+                                  for seed, end in runs])
+        for (seed, end), result in zip(runs, results):
+            measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
+            residual[(seed, end)] = measured - estimate[(seed, end)]
+            agree &= int(result["inwin"] == inwin[(seed, end)])
+            spe[(seed, end)] = measured
+            inwin[(seed, end)] = result["inwin"]
+        window_runs += len(runs)
+        if everything or agree:
+            break
+    largest = abs(worst(residual)[1])
+    print(f"cpu after the window checks: {cpu_seconds(started):.1f} s", file=sys.stderr)
+    figures["window_checked_ends"] = window_runs
+    figures["window_trusted_ps"] = trusted
+    figures["full_ends"] = len(residual)
     figures["checked_seeds"] = len({seed for seed, _ in residual})
     figures["recheck_margin_ps"] = within
     figures["check_residual_max_ps"] = largest

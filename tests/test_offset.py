@@ -387,3 +387,52 @@ def test_nodeset_lines_rename_the_seed_block_only():
     assert len(lines) == 9
     with pytest.raises(ValueError):
         offset.nodeset_lines({"v-sweep": 0.0}, 3)
+
+
+# window node as latched
+
+def clocked_window(level, clock_at=0.6e-9, vdd=0.7):
+    t = np.linspace(0.0, 1e-9, 1001)
+    clock = np.where(t < clock_at, 0.0, vdd)
+    # a rising edge before the window opens must not be taken
+    clock = np.where((t > 0.1e-9) & (t < 0.2e-9), vdd, clock)
+    window = np.where(t < 0.55e-9, vdd - level, level)
+    return t, clock, window
+
+
+@pytest.mark.parametrize("level, state", [(0.7, 1), (0.0, 0)])
+def test_latched_window_known_answer(level, state):
+    t, clock, window = clocked_window(level)
+    assert offset.latched_window(t, clock, window, 0.3e-9, 0.7) == state
+
+
+def test_latched_window_reads_at_the_clock_edge():
+    t, clock, window = clocked_window(0.7, clock_at=0.5e-9)
+    assert offset.latched_window(t, clock, window, 0.3e-9, 0.7) == 0
+    t, clock, window = clocked_window(0.0, clock_at=0.5e-9)
+    assert offset.latched_window(t, clock, window, 0.3e-9, 0.7) == 1
+
+
+def test_latched_window_rejects_unresolved_and_garbled_records():
+    t, clock, window = clocked_window(0.36)
+    with pytest.raises(ValueError):
+        offset.latched_window(t, clock, window, 0.3e-9, 0.7)
+    t, clock, window = clocked_window(0.7)
+    with pytest.raises(ValueError):
+        offset.latched_window(t, clock, window, 0.7e-9, 0.7)
+    garbled = window.copy()
+    garbled[600] = np.nan
+    with pytest.raises(ValueError):
+        offset.latched_window(t, clock, garbled, 0.3e-9, 0.7)
+    with pytest.raises(ValueError):
+        offset.latched_window(t, clock, window[:-1], 0.3e-9, 0.7)
+    with pytest.raises(ValueError):
+        offset.latched_window(t[::-1], clock, window, 0.3e-9, 0.7)
+
+
+def test_freed_nodes_leave_the_path_held():
+    state = {"xgmpump.load_p": 0.5, "csrc": 0.4, "xlockdet.win": 0.7, "inwin": 0.7, "hp": 0.3, "vp": 0.2,
+             "xsampler.mid": 0.1}
+    assert set(offset.freed(state)) == {"xgmpump.load_p", "csrc", "xlockdet.win", "inwin"}
+    with pytest.raises(ValueError):
+        offset.freed({"hp": 0.3})
