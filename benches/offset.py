@@ -639,7 +639,8 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
         try:
-            ngspice_run.run(path, log)
+            # a full run's operating point solves the pump and lockdet, which can take gmin stepping
+            run_through_gmin(path, log) if full else ngspice_run.run(path, log)
         except ngspice_run.SimulationError:
             # a run that stops on its time step moves the rest of the bench to the finer step
             text = log.read_text(errors="replace").lower() if log.is_file() else ""
@@ -745,7 +746,7 @@ class Bench:
         (self.folder / f"{name}_nodes.raw").unlink(missing_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        run_dc(deck, self.folder / f"{name}.log")
+        run_through_gmin(deck, self.folder / f"{name}.log")
         table = read_table(self.folder / f"{name}.txt", names)
         if table["scale"].size != len(plan) or np.any(np.abs(table["scale"] - np.arange(len(plan))) > 1e-6):
             raise ValueError(f"{name}: the sweep did not reach all {len(plan)} points")
@@ -816,7 +817,7 @@ class Bench:
         lines += control + [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        run_dc(deck, self.folder / f"{name}.log")
+        run_through_gmin(deck, self.folder / f"{name}.log")
         result = {}
         for end in self.ends:
             names = ([f"i(vout_{k})" for k in labels] + [f"i(valone_{k})" for k in labels]
@@ -833,8 +834,8 @@ class Bench:
         return result
 
 
-def run_dc(deck, log):
-    """Run a .dc deck; singular-matrix warnings of gmin stepping pass when the run completes.
+def run_through_gmin(deck, log):
+    """Run a deck; singular-matrix warnings of gmin stepping pass when the run completes.
 
     Every other problem that ngspice_run finds still fails the run.
     """
