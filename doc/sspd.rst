@@ -493,6 +493,14 @@ its one reference edge is placed against the ring's crossings with the period of
 Seed runs start from the seedless snapshot. Their own tap buffer and pulser settle from it well before
 the sample, which comes at least 0.17 ns in (ff_cold).
 
+The snapshot holds the pump at zero input (hp and hn near 0 V), with its references off and
+lockdet's window node high. A full run therefore holds neither gmpump's nor lockdet's nodes, nor
+csrc and csnk, and its operating point solves them at the held inputs, with the snapshot as a
+.nodeset. Held at the snapshot instead, csnk was still 60 mV short of its settled level at the
+window's end in the seedless run of the low end at tt, where the window's charge came out 2.4
+times that of the settled run, and lockdet's comparison nodes (about 0.35 uA) kept the snapshot's state through the run, so every full
+run latched inwin high.
+
 The transients use the trapezoidal method with a 2 ps step and KLU. At ff_cold a run at 2 ps
 stopped with a time step too small at front_vctrl, so the first run that stops that way moves the
 rest of the bench to 1.5 ps, which gave held voltages within 0.3 mV of a 1 ps run there (gear at
@@ -549,7 +557,8 @@ runs first, and its first point, with each node of the seedless block renamed to
 
 ngspice prints a "singular matrix" warning at each step of gmin stepping. The project's run check
 (benches/ngspice_run.py) fails a run on any such line, so the bench checks the logs of its .dc
-decks itself. It passes these warnings when the run completes and fails on every other problem
+decks and full runs itself (a full run's operating point takes gmin stepping at xgmpump.winb at
+tt). It passes these warnings when the run completes and fails on every other problem
 that the run check finds.
 
 Full transients
@@ -564,13 +573,19 @@ error plus its residual current over Kd, replaces the estimate. A full run that 
 by more than the margin widens the margin to that move, and the seeds within it are run as well,
 in at most three rounds. A move that is still larger after the third round stops the bench.
 
-inwin of an end run as a full transient is lockdet's window node (win) at the rising edge of
-pumpb, where the flip-flop latches it. The full runs, like the snapshot run, use the .dc copy of
+inwin of an end run as a full transient is lockdet's window node (win) at the first rising edge of
+pumpb after the window opens, where the flip-flop latches it. A window node within 0.1 vdd of vdd/2
+at that edge stops the bench, since the flip-flop's sample would then be undecided. The full runs, like the snapshot run, use the .dc copy of
 lockdet with the flip-flop's output tied, because at ff_cold the operating point of a full run
 found no solution with a free flip-flop (a singular matrix inside the kit cell). The draws of the
 seed's flip-flop are therefore in no figure. Elsewhere inwin is the .dc window node, interpolated
-linearly between the sweep points on either side of the lock point and read against vdd/2. The distance from the lock point to the nearest window edge is
-printed as the window margin.
+linearly between the sweep points on either side of the lock point and read against vdd/2. The
+distance from the lock point to the nearest window edge is printed as the window margin.
+
+After the rechecks, every end whose window margin is smaller than the largest move of an estimate
+by a full transient also runs in full, because its lock point is not known well enough to place it
+on one side of a window edge. When any full run latches another inwin than the .dc read, every end
+not yet run in full runs as well, and inwin_lock_seeds then rests on full runs alone.
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -598,6 +613,10 @@ printed as the window margin.
      - seeds run as full transients, the margin finally used, and the largest move of an estimate
    * - check_inwin_agrees
      - 1 when every full transient latched the inwin that the .dc read
+   * - window_checked_ends, window_trusted_ps
+     - ends run in full for lockdet alone, and the window margin under which an end is run
+   * - full_ends
+     - seed ends run as full transients, of 60
    * - inwin_margin_min_ps
      - smallest distance from a lock point to a window edge among the ends read from the .dc
    * - transient_seeds
