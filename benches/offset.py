@@ -1023,7 +1023,7 @@ def main():
     # at the ends near the limit; the full figure replaces the estimate. A residual larger than
     # the margin widens it to that residual for another round, because the estimates are then
     # not trusted to within the margin.
-    estimate = dict(spe)
+    estimate, dc_inwin = dict(spe), dict(inwin)
     residual, agree, within = {}, 1, RECHECK_PS
     pending = rechecked(estimate)
     pending += [seed for seed in unsolved if seed not in pending]
@@ -1079,13 +1079,15 @@ def main():
     figures["recheck_margin_ps"] = within
     figures["check_residual_max_ps"] = largest
     figures["check_inwin_agrees"] = agree
+    figures["inwin_dc_disagreements"] = sum(int(inwin[key] != value) for key, value in dc_inwin.items())
 
     for seed in SEEDS:
         for end in bench.ends:
             source = "full" if (seed, end) in residual else "dc"
             print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps ({source}), estimate "
                   f"{estimate[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
-                  f"inwin {inwin[(seed, end)]}, window margin {margin.get((seed, end), float('nan')):.2f} ps",
+                  f"inwin {inwin[(seed, end)]} (dc {dc_inwin.get((seed, end), '-')}), window margin "
+                  f"{margin.get((seed, end), float('nan')):.2f} ps",
                   file=sys.stderr)
     (worst_seed, worst_end), spe_max = worst(spe)
     figures["spe_max_ps"] = abs(spe_max)

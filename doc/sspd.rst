@@ -613,6 +613,8 @@ not yet run in full runs as well, and inwin_lock_seeds then rests on full runs a
      - seeds run as full transients, the margin finally used, and the largest move of an estimate
    * - check_inwin_agrees
      - 1 when every full transient latched the inwin that the .dc read
+   * - inwin_dc_disagreements
+     - seed ends whose .dc reading differs from the full run's latched inwin
    * - window_checked_ends, window_trusted_ps
      - ends run in full for lockdet alone, and the window margin under which an end is run
    * - full_ends
@@ -635,7 +637,7 @@ not yet run in full runs as well, and inwin_lock_seeds then rests on full runs a
      - the time step of the transients at the end of the run
 
 Every seed's figures are printed in the bench's log (command.log) as ``seed N low: spe X ps (full),
-estimate Y ps, dc Z ps, inwin B, window margin W ps``.
+estimate Y ps, dc Z ps, inwin B (dc D), window margin W ps``, where D is the .dc's reading.
 
 Results
 ~~~~~~~
