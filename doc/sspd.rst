@@ -806,45 +806,46 @@ Redesigned front end
 ~~~~~~~~~~~~~~~~~~~~
 
 With the redesigned front end (7445272: steep tap buffer, one-tail pump with untrimmed references,
-lockdet on copies of the pump's legs) the bench at commit a802833 gave the figures below at tt, as
-drawn and with wscale 2. ss_hot and ff_cold were not run on these circuits.
+lockdet on copies of the pump's legs) the bench at commit 3f92776 gave the figures below, where the
+full runs solve the pump and lockdet at their held inputs. The tt column covers both runs of
+``signoff sim -j 1 signoff/jasfab.toml offset --corner tt``, as drawn and with wscale 2.
 
-.. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds, tt
+.. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds
    :header-rows: 1
 
    * - Figure
-     - as drawn
-     - wscale 2
+     - tt
+     - tt, wscale 2
    * - Worst static phase error (ps)
-     - 6.51
-     - 9.19
+     - 3.00
+     - 3.62
    * - Worst seed and end
-     - 29, low
-     - 16, low
+     - 11, low
+     - 11, low
    * - Seedless part, low and high end (ps)
-     - 4.31, 1.49
-     - 4.71, 1.83
+     - 1.15, -0.27
+     - 1.13, -0.37
    * - Largest move by the pump alone (ps)
-     - 1.97
-     - 5.83
+     - 0.80
+     - 1.03
    * - Standard deviation of the seed figures (ps)
-     - 1.62
-     - 1.84
+     - 1.05
+     - 1.33
    * - Seeds with inwin high at their lock point
-     - 6
-     - 13
+     - 29
+     - 29
    * - Kd in ring timing, low and high end (nA/ps)
-     - 2.44, 2.96
-     - 2.25, 2.52
+     - 3.02, 3.04
+     - 2.57, 2.60
    * - Window correction, low and high end (nA)
-     - 10.33, 6.13
-     - 10.49, 6.46
+     - 3.52, 0.97
+     - 2.93, 1.00
    * - Seed ends run as full transients
-     - 9
-     - 17
+     - 60
+     - 60
    * - Largest move of an estimate by a full transient (ps)
-     - 2.59
-     - 5.43
+     - 2.10
+     - 3.06
    * - Ring's lock point (band, vctrl)
      - 4, 0.311 V
      - 3, 0.255 V
@@ -854,26 +855,30 @@ drawn and with wscale 2. ss_hot and ff_cold were not run on these circuits.
    * - Steady slope of hp - hn (mV/ps)
      - 48.0
      - 36.5
-   * - Held common mode at the held zero (V)
-     - 0.348
-     - 0.335
-   * - Sampler memory, hp and hn
-     - -0.001, 0.001
-     - -0.003, 0.002
    * - Spread of the pulser delay (ps)
      - 10.6
      - 12.0
    * - CPU (s)
-     - 313
-     - 410
+     - 873
+     - 922
 
-The lock points of seeds 16, 21 and 29 at the low end (seed 21 alone with wscale 2) lie outside the
-swept range once the window correction of about 10 nA is added, and were found by full
-transients. The .dc reads lockdet's window node low at the lock point of most seeds at the low
-end, while every end run as a full transient read it high at the flip-flop's clock edge (9 ends as
-drawn, 17 with wscale 2), so check_inwin_agrees is 0 and inwin_lock_seeds (6 and 13) rests on a
-.dc reading that the full runs contradict. The smallest window margin read from the .dc is
-0.014 ps.
+Seed 14 misses lock at the high end, as drawn and with wscale 2. Its window node starts high at the
+operating point of the held inputs, falls within 15 ps of the sample's end while the sampler's
+tracking has moved hp - hn by 50 mV, and stays low through the flip-flop's clock edge 0.36 ns later,
+because the comparison nodes return slowly. The .dc put this end 0.70 ps (0.12 ps with wscale 2)
+inside the window edge, and lockdet sees the tracking step in every reference cycle, so the full
+run's reading stands.
+
+At the first ends checked in full, the .dc's reading of the window node differed from the latched
+one, so every end was run in full at tt, and inwin_lock_seeds rests on full runs alone. The .dc
+lock points miss the full runs by up to 2.1 ps (3.1 ps with wscale 2), and the window is about
+2.5 ps wide on either side of its centre, so the .dc cannot place most lock points on one side of
+an edge. The bench then spends about 600 CPU s on the 58 ends run for the window alone.
+
+With the snapshot's pump and lockdet held at the start of the full runs (commit a802833), every full
+run latched inwin high and the seedless window correction came out at 10.3 nA (low end) and 6.1 nA
+(high end), where the sink reference was still settling during the window. Those figures (6.51 ps
+worst, 6 seeds in lock) are replaced by the ones above.
 
 Run time
 ~~~~~~~~
