@@ -864,7 +864,7 @@ full runs solve the pump and lockdet at their held inputs. The tt column covers 
 
 Seed 14 misses lock at the high end, as drawn and with wscale 2. Its window node starts high at the
 operating point of the held inputs, falls within 15 ps of the sample's end while the sampler's
-tracking has moved hp - hn by 50 mV, and stays low through the flip-flop's clock edge 0.36 ns later,
+tracking has moved hp - hn by 50 mV, and stays low through the flip-flop's clock edge 0.35 ns later,
 because the comparison nodes return slowly. The .dc put this end 0.70 ps (0.12 ps with wscale 2)
 inside the window edge, and lockdet sees the tracking step in every reference cycle, so the full
 run's reading stands.
