@@ -67,6 +67,9 @@ SPE_LIMIT_PS = 10.0
 RECHECK_PS = 4.0
 RECHECK_ROUNDS = 3
 MIDDLE_CODE = 8
+# at ff_cold the seedless .dc found no operating point with 1e12 (singular at an off trim leg's
+# internal node); 1e10 draws at most 55 pA through an ammeter, under 1 pA of average current
+RSHUNT = 1e10
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
 WAVES = SHORT_WAVES + ["v(xlockdet.win)", "v(pumpb)"]
@@ -735,7 +738,7 @@ class Bench:
         lines += pwl_source("Berror error 0", errors) + pwl_source("Bout_level out_level 0", levels)
         # gmin stepped by factors of 3 rather than 10 took a third fewer iterations over eight seeds
         # at ff_cold, to the same solutions; the separate sweeps below keep the default
-        lines += blocks + list(nodeset) + [".option klu rshunt=1e12 gminfactor=3", ".control",
+        lines += blocks + list(nodeset) + [f".option klu rshunt={RSHUNT:g} gminfactor=3", ".control",
                                            "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
         lines += [f"dc vsweep 0 {len(plan) - 1} 1", f"wrdata {name}.txt " + " ".join(names)]
@@ -812,7 +815,7 @@ class Bench:
         lines += [f".include {path}" for path in netlists]
         lines += [f".include {DECKS / 'back_dc.sp'}", "Verror error 0 {error_ref}",
                   "Vout_level out_level 0 {vdd/2}"] + blocks + [
-            ".option klu rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+            f".option klu rshunt={RSHUNT:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
         lines += control + [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
