@@ -541,7 +541,10 @@ instance of the same drawn pump on the seedless line alone gives the pump's own 
 current is the open-window current times the window width over the reference period, plus a
 correction at each end for what a .dc cannot show (window edges, settling and kick-back during the
 window). Leakage with the window closed is left out (sspd_leak). The .dc copy of lockdet has its
-flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read.
+flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read. Every node of
+a .dc deck is shunted to ground by 10 Gohm (rshunt). With 1000 Gohm the seedless deck found no
+operating point at ff_cold, singular at the internal node of an off trim leg of the pump. The shunt
+at out draws at most 55 pA during the open window, under 1 pA of average current.
 
 Both window ends are swept in one .dc, so one operating point serves the deck. A swept index drives
 the timing error and the out level through behavioural sources. The sweep starts at the 2 ps grid
