@@ -26,6 +26,10 @@ SEEDS = tuple(range(1, 31))
 PATH = {"xfront_tap_sample": "tapbuf", "xpulser": "pulser", "xsampler": "sampler",
         "xgmpump": "gmpump", "xlockdet": "lockdet"}
 LOCKDET_NODES = ("xlockdet.", "xinwin_load.", "inwin", "inwin_load")
+# the snapshot holds the pump at zero input, its references off and lockdet's window node high;
+# from there the references and lockdet's comparison nodes (about 0.35 uA) take nanoseconds to
+# follow the held inputs, so full runs solve them at the held inputs instead
+FREED_NODES = LOCKDET_NODES + ("xgmpump.", "csrc", "csnk")
 TARGET = 5.0e9
 TREF = 4e-9
 STEP = 2e-12
@@ -63,9 +67,14 @@ SPE_LIMIT_PS = 10.0
 RECHECK_PS = 4.0
 RECHECK_ROUNDS = 3
 MIDDLE_CODE = 8
+# at ff_cold the seedless .dc found no operating point with 1e12 (singular at an off trim leg's
+# internal node); 1e10 draws at most 55 pA through an ammeter, under 1 pA of average current
+RSHUNT = 1e10
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
-WAVES = SHORT_WAVES + ["v(xlockdet.win)"]
+WAVES = SHORT_WAVES + ["v(xlockdet.win)", "v(pumpb)"]
+# a window node within a tenth of vdd of the flip-flop's trip point is not taken as a sample
+UNRESOLVED = 0.1
 
 
 def environment():
@@ -222,6 +231,29 @@ def inwin_at(error_ps, values, at_ps, vdd):
     return state, float(margin)
 
 
+def latched_window(t, clock, window, after, vdd, unresolved=UNRESOLVED):
+    """Window node as the flip-flop samples it: its state at the clock's first rising edge after `after`.
+
+    A node within `unresolved` of vdd/2 at the edge, a clock with no rising
+    edge after `after` or a non-finite record fails.
+    """
+    t, clock, window = (np.asarray(values, dtype=float) for values in (t, clock, window))
+    if t.ndim != 1 or clock.shape != t.shape or window.shape != t.shape or t.size < 2:
+        raise ValueError("the clock, window and time records differ in length or hold under two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(clock)) and np.all(np.isfinite(window))):
+        raise ValueError("non-finite point in the window record")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the time record is not increasing")
+    edges = wf.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size < 1:
+        raise ValueError("the clock has no rising edge after the window opens")
+    level = float(np.interp(edges[0], t, window))
+    if abs(level - vdd / 2) < unresolved * vdd:
+        raise ValueError(f"the window node is at {level:.3f} V at the clock edge, not a logic level")
+    return int(level > vdd / 2)
+
+
 def steady_held(first, history, memory):
     """Held voltage that repeated samples converge to, from one sample after a known history.
 
@@ -265,6 +297,15 @@ def read_table(path, names):
 
 
 # decks
+
+def freed(state):
+    """Nodes of a snapshot that a full run leaves to its operating point."""
+    prefixes = tuple(name for name in FREED_NODES if name.endswith("."))
+    nodes = {node: value for node, value in state.items() if node in FREED_NODES or node.startswith(prefixes)}
+    if not nodes:
+        raise ValueError("the snapshot holds no pump or lockdet node")
+    return nodes
+
 
 def code_bits(code):
     if not 0 <= code <= 15:
@@ -588,7 +629,10 @@ class Bench:
         lines += front.param_lines(self.point) + [f".include {deck}"]
         # the operating point holds every node of the snapshot, so the devices' internal nodes
         # start where the snapshot's were; uic would start those at 0 V
-        lines += start_lines(self.state[end or "low"], leave=() if full else LOCKDET_NODES)
+        lines += start_lines(self.state[end or "low"], leave=FREED_NODES if full else LOCKDET_NODES)
+        if full:
+            # the pump and lockdet are solved at the held inputs, from the snapshot as a first guess
+            lines += front.ic_lines(freed(self.state[end]), ".nodeset")
         lines += [".option method=trap klu", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
                   "reset", f"tran {step} {stop:.4e} 0 {step}",
@@ -598,7 +642,8 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
         try:
-            ngspice_run.run(path, log)
+            # a full run's operating point solves the pump and lockdet, which can take gmin stepping
+            run_through_gmin(path, log) if full else ngspice_run.run(path, log)
         except ngspice_run.SimulationError:
             # a run that stops on its time step moves the rest of the bench to the finer step
             text = log.read_text(errors="replace").lower() if log.is_file() else ""
@@ -657,8 +702,8 @@ class Bench:
             charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
                             "width": event["fall"] - event["rise"]})
-            # the flip-flop latches the window node on the rising edge of pumpb, the window's end
-            figures["inwin"] = int(np.interp(event["fall"], t, data["v(xlockdet.win)"]) > self.vdd / 2)
+            figures["inwin"] = latched_window(t, data["v(pumpb)"], data["v(xlockdet.win)"], event["rise"],
+                                              self.vdd)
         return figures
 
     def parallel(self, jobs):
@@ -693,7 +738,7 @@ class Bench:
         lines += pwl_source("Berror error 0", errors) + pwl_source("Bout_level out_level 0", levels)
         # gmin stepped by factors of 3 rather than 10 took a third fewer iterations over eight seeds
         # at ff_cold, to the same solutions; the separate sweeps below keep the default
-        lines += blocks + list(nodeset) + [".option klu rshunt=1e12 gminfactor=3", ".control",
+        lines += blocks + list(nodeset) + [f".option klu rshunt={RSHUNT:g} gminfactor=3", ".control",
                                            "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
         lines += [f"dc vsweep 0 {len(plan) - 1} 1", f"wrdata {name}.txt " + " ".join(names)]
@@ -704,7 +749,7 @@ class Bench:
         (self.folder / f"{name}_nodes.raw").unlink(missing_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        run_dc(deck, self.folder / f"{name}.log")
+        run_through_gmin(deck, self.folder / f"{name}.log")
         table = read_table(self.folder / f"{name}.txt", names)
         if table["scale"].size != len(plan) or np.any(np.abs(table["scale"] - np.arange(len(plan))) > 1e-6):
             raise ValueError(f"{name}: the sweep did not reach all {len(plan)} points")
@@ -770,12 +815,12 @@ class Bench:
         lines += [f".include {path}" for path in netlists]
         lines += [f".include {DECKS / 'back_dc.sp'}", "Verror error 0 {error_ref}",
                   "Vout_level out_level 0 {vdd/2}"] + blocks + [
-            ".option klu rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+            f".option klu rshunt={RSHUNT:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         lines += [f"alterparam {key}={value:.6g}" for key, value in knobs.items()] + ["reset"]
         lines += control + [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        run_dc(deck, self.folder / f"{name}.log")
+        run_through_gmin(deck, self.folder / f"{name}.log")
         result = {}
         for end in self.ends:
             names = ([f"i(vout_{k})" for k in labels] + [f"i(valone_{k})" for k in labels]
@@ -792,8 +837,8 @@ class Bench:
         return result
 
 
-def run_dc(deck, log):
-    """Run a .dc deck; singular-matrix warnings of gmin stepping pass when the run completes.
+def run_through_gmin(deck, log):
+    """Run a deck; singular-matrix warnings of gmin stepping pass when the run completes.
 
     Every other problem that ngspice_run finds still fails the run.
     """
@@ -981,7 +1026,7 @@ def main():
     # at the ends near the limit; the full figure replaces the estimate. A residual larger than
     # the margin widens it to that residual for another round, because the estimates are then
     # not trusted to within the margin.
-    estimate = dict(spe)
+    estimate, dc_inwin = dict(spe), dict(inwin)
     residual, agree, within = {}, 1, RECHECK_PS
     pending = rechecked(estimate)
     pending += [seed for seed in unsolved if seed not in pending]
@@ -1006,17 +1051,46 @@ def main():
     else:
         raise ValueError(f"full transients moved seed estimates by up to {largest:.2f} ps after "
                          f"{RECHECK_ROUNDS} rounds of rechecks")
+
+    # lockdet at the lock points: an end whose .dc window edge lies within the largest move of a
+    # checked lock point runs in full, and so does every end once a full run latches another inwin
+    # than the .dc read
+    window_runs, trusted = 0, largest
+    while True:
+        everything = not agree
+        runs = [(seed, end) for seed in SEEDS for end in bench.ends if (seed, end) not in residual
+                and (everything or margin[(seed, end)] < trusted)]
+        if not runs:
+            break
+        results = bench.parallel([seed_job(f"full_seed{seed}_{end}", seed, end, estimate[(seed, end)] + zero)
+                                  for seed, end in runs])
+        for (seed, end), result in zip(runs, results):
+            measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
+            residual[(seed, end)] = measured - estimate[(seed, end)]
+            agree &= int(result["inwin"] == inwin[(seed, end)])
+            spe[(seed, end)] = measured
+            inwin[(seed, end)] = result["inwin"]
+        window_runs += len(runs)
+        if everything or agree:
+            break
+    largest = abs(worst(residual)[1])
+    print(f"cpu after the window checks: {cpu_seconds(started):.1f} s", file=sys.stderr)
+    figures["window_checked_ends"] = window_runs
+    figures["window_trusted_ps"] = trusted
+    figures["full_ends"] = len(residual)
     figures["checked_seeds"] = len({seed for seed, _ in residual})
     figures["recheck_margin_ps"] = within
     figures["check_residual_max_ps"] = largest
     figures["check_inwin_agrees"] = agree
+    figures["inwin_dc_disagreements"] = sum(int(inwin[key] != value) for key, value in dc_inwin.items())
 
     for seed in SEEDS:
         for end in bench.ends:
             source = "full" if (seed, end) in residual else "dc"
             print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps ({source}), estimate "
                   f"{estimate[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
-                  f"inwin {inwin[(seed, end)]}, window margin {margin.get((seed, end), float('nan')):.2f} ps",
+                  f"inwin {inwin[(seed, end)]} (dc {dc_inwin.get((seed, end), '-')}), window margin "
+                  f"{margin.get((seed, end), float('nan')):.2f} ps",
                   file=sys.stderr)
     (worst_seed, worst_end), spe_max = worst(spe)
     figures["spe_max_ps"] = abs(spe_max)

@@ -457,6 +457,14 @@ its one reference edge is placed against the ring's crossings with the period of
 Seed runs start from the seedless snapshot. Their own tap buffer and pulser settle from it well before
 the sample, which comes at least 0.17 ns in (ff_cold).
 
+The snapshot holds the pump at zero input (hp and hn near 0 V), with its references off and
+lockdet's window node high. A full run therefore holds neither gmpump's nor lockdet's nodes, nor
+csrc and csnk, and its operating point solves them at the held inputs, with the snapshot as a
+.nodeset. Held at the snapshot instead, csnk was still 60 mV short of its settled level at the
+window's end in the seedless run of the low end at tt, where the window's charge came out 2.4
+times that of the settled run, and lockdet's comparison nodes (about 0.35 uA) kept the snapshot's state through the run, so every full
+run latched inwin high.
+
 The transients use the trapezoidal method with a 2 ps step and KLU. At ff_cold a run at 2 ps
 stopped with a time step too small at front_vctrl, so the first run that stops that way moves the
 rest of the bench to 1.5 ps, which gave held voltages within 0.3 mV of a 1 ps run there (gear at
@@ -497,7 +505,10 @@ instance of the same drawn pump on the seedless line alone gives the pump's own 
 current is the open-window current times the window width over the reference period, plus a
 correction at each end for what a .dc cannot show (window edges, settling and kick-back during the
 window). Leakage with the window closed is left out (sspd_leak). The .dc copy of lockdet has its
-flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read.
+flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read. Every node of
+a .dc deck is shunted to ground by 10 Gohm (rshunt). With 1000 Gohm the seedless deck found no
+operating point at ff_cold, singular at the internal node of an off trim leg of the pump. The shunt
+at out draws at most 55 pA during the open window, under 1 pA of average current.
 
 Both window ends are swept in one .dc, so one operating point serves the deck. A swept index drives
 the timing error and the out level through behavioural sources. The sweep starts at the 2 ps grid
@@ -513,7 +524,8 @@ runs first, and its first point, with each node of the seedless block renamed to
 
 ngspice prints a "singular matrix" warning at each step of gmin stepping. The project's run check
 (benches/ngspice_run.py) fails a run on any such line, so the bench checks the logs of its .dc
-decks itself. It passes these warnings when the run completes and fails on every other problem
+decks and full runs itself (a full run's operating point takes gmin stepping at xgmpump.winb at
+tt). It passes these warnings when the run completes and fails on every other problem
 that the run check finds.
 
 Full transients
@@ -528,13 +540,19 @@ error plus its residual current over Kd, replaces the estimate. A full run that 
 by more than the margin widens the margin to that move, and the seeds within it are run as well,
 in at most three rounds. A move that is still larger after the third round stops the bench.
 
-inwin of an end run as a full transient is lockdet's window node (win) at the rising edge of
-pumpb, where the flip-flop latches it. The full runs, like the snapshot run, use the .dc copy of
+inwin of an end run as a full transient is lockdet's window node (win) at the first rising edge of
+pumpb after the window opens, where the flip-flop latches it. A window node within 0.1 vdd of vdd/2
+at that edge stops the bench, since the flip-flop's sample would then be undecided. The full runs, like the snapshot run, use the .dc copy of
 lockdet with the flip-flop's output tied, because at ff_cold the operating point of a full run
 found no solution with a free flip-flop (a singular matrix inside the kit cell). The draws of the
 seed's flip-flop are therefore in no figure. Elsewhere inwin is the .dc window node, interpolated
-linearly between the sweep points on either side of the lock point and read against vdd/2. The distance from the lock point to the nearest window edge is
-printed as the window margin.
+linearly between the sweep points on either side of the lock point and read against vdd/2. The
+distance from the lock point to the nearest window edge is printed as the window margin.
+
+After the rechecks, every end whose window margin is smaller than the largest move of an estimate
+by a full transient also runs in full, because its lock point is not known well enough to place it
+on one side of a window edge. When any full run latches another inwin than the .dc read, every end
+not yet run in full runs as well, and inwin_lock_seeds then rests on full runs alone.
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -562,6 +580,12 @@ printed as the window margin.
      - seeds run as full transients, the margin finally used, and the largest move of an estimate
    * - check_inwin_agrees
      - 1 when every full transient latched the inwin that the .dc read
+   * - inwin_dc_disagreements
+     - seed ends whose .dc reading differs from the full run's latched inwin
+   * - window_checked_ends, window_trusted_ps
+     - ends run in full for lockdet alone, and the window margin under which an end is run
+   * - full_ends
+     - seed ends run as full transients, of 60
    * - inwin_margin_min_ps
      - smallest distance from a lock point to a window edge among the ends read from the .dc
    * - transient_seeds
@@ -580,7 +604,7 @@ printed as the window margin.
      - the time step of the transients at the end of the run
 
 Every seed's figures are printed in the bench's log (command.log) as ``seed N low: spe X ps (full),
-estimate Y ps, dc Z ps, inwin B, window margin W ps``.
+estimate Y ps, dc Z ps, inwin B (dc D), window margin W ps``, where D is the .dc's reading.
 
 Results
 ~~~~~~~
@@ -749,45 +773,46 @@ Redesigned front end
 ~~~~~~~~~~~~~~~~~~~~
 
 With the redesigned front end (7445272: steep tap buffer, one-tail pump with untrimmed references,
-lockdet on copies of the pump's legs) the bench at commit a802833 gave the figures below at tt, as
-drawn and with wscale 2. ss_hot and ff_cold were not run on these circuits.
+lockdet on copies of the pump's legs) the bench at commit 3f92776 gave the figures below, where the
+full runs solve the pump and lockdet at their held inputs. The tt column covers both runs of
+``signoff sim -j 1 signoff/jasfab.toml offset --corner tt``, as drawn and with wscale 2.
 
-.. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds, tt
+.. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds
    :header-rows: 1
 
    * - Figure
-     - as drawn
-     - wscale 2
+     - tt
+     - tt, wscale 2
    * - Worst static phase error (ps)
-     - 6.51
-     - 9.19
+     - 3.00
+     - 3.62
    * - Worst seed and end
-     - 29, low
-     - 16, low
+     - 11, low
+     - 11, low
    * - Seedless part, low and high end (ps)
-     - 4.31, 1.49
-     - 4.71, 1.83
+     - 1.15, -0.27
+     - 1.13, -0.37
    * - Largest move by the pump alone (ps)
-     - 1.97
-     - 5.83
+     - 0.80
+     - 1.03
    * - Standard deviation of the seed figures (ps)
-     - 1.62
-     - 1.84
+     - 1.05
+     - 1.33
    * - Seeds with inwin high at their lock point
-     - 6
-     - 13
+     - 29
+     - 29
    * - Kd in ring timing, low and high end (nA/ps)
-     - 2.44, 2.96
-     - 2.25, 2.52
+     - 3.02, 3.04
+     - 2.57, 2.60
    * - Window correction, low and high end (nA)
-     - 10.33, 6.13
-     - 10.49, 6.46
+     - 3.52, 0.97
+     - 2.93, 1.00
    * - Seed ends run as full transients
-     - 9
-     - 17
+     - 60
+     - 60
    * - Largest move of an estimate by a full transient (ps)
-     - 2.59
-     - 5.43
+     - 2.10
+     - 3.06
    * - Ring's lock point (band, vctrl)
      - 4, 0.311 V
      - 3, 0.255 V
@@ -797,26 +822,30 @@ drawn and with wscale 2. ss_hot and ff_cold were not run on these circuits.
    * - Steady slope of hp - hn (mV/ps)
      - 48.0
      - 36.5
-   * - Held common mode at the held zero (V)
-     - 0.348
-     - 0.335
-   * - Sampler memory, hp and hn
-     - -0.001, 0.001
-     - -0.003, 0.002
    * - Spread of the pulser delay (ps)
      - 10.6
      - 12.0
    * - CPU (s)
-     - 313
-     - 410
+     - 873
+     - 922
 
-The lock points of seeds 16, 21 and 29 at the low end (seed 21 alone with wscale 2) lie outside the
-swept range once the window correction of about 10 nA is added, and were found by full
-transients. The .dc reads lockdet's window node low at the lock point of most seeds at the low
-end, while every end run as a full transient read it high at the flip-flop's clock edge (9 ends as
-drawn, 17 with wscale 2), so check_inwin_agrees is 0 and inwin_lock_seeds (6 and 13) rests on a
-.dc reading that the full runs contradict. The smallest window margin read from the .dc is
-0.014 ps.
+Seed 14 misses lock at the high end, as drawn and with wscale 2. Its window node starts high at the
+operating point of the held inputs, falls within 15 ps of the sample's end while the sampler's
+tracking has moved hp - hn by 50 mV, and stays low through the flip-flop's clock edge 0.35 ns later,
+because the comparison nodes return slowly. The .dc put this end 0.70 ps (0.12 ps with wscale 2)
+inside the window edge, and lockdet sees the tracking step in every reference cycle, so the full
+run's reading stands.
+
+At the first ends checked in full, the .dc's reading of the window node differed from the latched
+one, so every end was run in full at tt, and inwin_lock_seeds rests on full runs alone. The .dc
+lock points miss the full runs by up to 2.1 ps (3.1 ps with wscale 2), and the window is about
+2.5 ps wide on either side of its centre, so the .dc cannot place most lock points on one side of
+an edge. The bench then spends about 600 CPU s on the 58 ends run for the window alone.
+
+With the snapshot's pump and lockdet held at the start of the full runs (commit a802833), every full
+run latched inwin high and the seedless window correction came out at 10.3 nA (low end) and 6.1 nA
+(high end), where the sink reference was still settling during the window. Those figures (6.51 ps
+worst, 6 seeds in lock) are replaced by the ones above.
 
 Run time
 ~~~~~~~~
