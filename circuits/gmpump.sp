@@ -19,14 +19,14 @@ Rdegen_p source_p tail {31k*rspread}
 Rdegen_n source_n tail {31k*rspread}
 
 * untrimmed references
-Nload_p load_p load_p load_p_mid vdd pmos_lvt l=21n nfin=120 $ 120 fins in a stack of two: 2.5 uA, 13 units of 120 reach the legs at the middle code, which sets the loop gain
-Nload_p2 load_p_mid load_p vdd vdd pmos_lvt l=21n nfin=120 $ 120 fins: second device of the stack
-Nload_n csrc csrc load_n_mid vdd pmos_lvt l=21n nfin=120 $ 120 fins in a stack of two: source reference, as the p side
-Nload_n2 load_n_mid csrc vdd vdd pmos_lvt l=21n nfin=120 $ 120 fins: second device of the stack
-Nsnk_copy csnk load_p snk_copy_mid vdd pmos_lvt l=21n nfin=120 $ 120 fins in a stack of two: whole hp side current into the sink reference
-Nsnk_copy2 snk_copy_mid load_p vdd vdd pmos_lvt l=21n nfin=120 $ 120 fins: second device of the stack
-Nsnk_diode csnk csnk snk_diode_mid vss nmos_lvt l=21n nfin=120 $ 120 fins in a stack of two: sink reference at the legs' density, a stack of two leaves the legs headroom at out = 0.15 V
-Nsnk_diode2 snk_diode_mid csnk vss vss nmos_lvt l=21n nfin=120 $ 120 fins: second device of the stack
+Nload_p load_p load_p load_p_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: 2.5 uA, 13 units of 72 reach the legs at the middle code
+Nload_p2 load_p_mid load_p vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nload_n csrc csrc load_n_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: source reference, as the p side
+Nload_n2 load_n_mid csrc vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nsnk_copy csnk load_p snk_copy_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: whole hp side current into the sink reference
+Nsnk_copy2 snk_copy_mid load_p vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nsnk_diode csnk csnk snk_diode_mid vss nmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: sink reference at the legs' density, a stack of two leaves the legs headroom at out = 0.15 V
+Nsnk_diode2 snk_diode_mid csnk vss vss nmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
 
 * trim bits
 Nt0b_p t0b t0 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static logic

@@ -15,12 +15,12 @@ Nreplica_tail replica_p ib replica_tail_mid1 vss nmos_lvt l=21n nfin=2 $ 2 fins 
 Nreplica_tail2 replica_tail_mid1 ib replica_tail_mid2 vss nmos_lvt l=21n nfin=2 $ 2 fins: second device of the stack
 Nreplica_tail3 replica_tail_mid2 ib replica_tail_mid3 vss nmos_lvt l=21n nfin=2 $ 2 fins: third device of the stack
 Nreplica_tail4 replica_tail_mid3 ib vss vss nmos_lvt l=21n nfin=2 $ 2 fins: fourth device of the stack
-Nreplica_p replica_p replica_p replica_p_mid vdd pmos_lvt l=21n nfin=120 $ 120 fins in a stack of two: one pump reference at balance
-Nreplica_p2 replica_p_mid replica_p vdd vdd pmos_lvt l=21n nfin=120 $ 120 fins: second device of the stack
-Nreplica_copy replica_n replica_p replica_copy_mid vdd pmos_lvt l=21n nfin=60 $ 60 fins in a stack of two: half of it into the nmos replica
-Nreplica_copy2 replica_copy_mid replica_p vdd vdd pmos_lvt l=21n nfin=60 $ 60 fins: second device of the stack
-Nreplica_n replica_n replica_n replica_n_mid vss nmos_lvt l=21n nfin=60 $ 60 fins in a stack of two: the pump's sink reference density
-Nreplica_n2 replica_n_mid replica_n vss vss nmos_lvt l=21n nfin=60 $ 60 fins: second device of the stack
+Nreplica_p replica_p replica_p replica_p_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: one pump reference at balance
+Nreplica_p2 replica_p_mid replica_p vdd vdd pmos_lvt l=21n nfin=72 $ 72 fins: second device of the stack
+Nreplica_copy replica_n replica_p replica_copy_mid vdd pmos_lvt l=21n nfin=36 $ 36 fins in a stack of two: half of it into the nmos replica
+Nreplica_copy2 replica_copy_mid replica_p vdd vdd pmos_lvt l=21n nfin=36 $ 36 fins: second device of the stack
+Nreplica_n replica_n replica_n replica_n_mid vss nmos_lvt l=21n nfin=36 $ 36 fins in a stack of two: the pump's sink reference density
+Nreplica_n2 replica_n_mid replica_n vss vss nmos_lvt l=21n nfin=36 $ 36 fins: second device of the stack
 Nthresh_high high replica_n thresh_high_mid vss nmos_lvt l=21n nfin=10 $ 10 fins in a stack of two: two base legs at balance, half the copies' full difference
 Nthresh_high2 thresh_high_mid replica_n vss vss nmos_lvt l=21n nfin=10 $ 10 fins: second device of the stack
 Nthresh_low low replica_p thresh_low_mid vdd pmos_lvt l=21n nfin=10 $ 10 fins in a stack of two: as the high side

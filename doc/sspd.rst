@@ -94,25 +94,22 @@ Transconductor pump
 The input pair is 8-fin slvt with one 5 uA tail. The degeneration is split into two 31 kohm
 resistors, one from each source to the tail node, so that the tail's mismatch is common mode. The
 resistors carry the dc current, which leaves the tail about 0.1 V at 0.34 V of input. Each half
-drives a diode-connected PMOS stack of 120 fins. The hn half is the source reference (csrc). The hp
-half is copied whole into a 120-fin NMOS diode, the sink reference (csnk). Neither reference is
+drives a diode-connected PMOS stack of 72 fins. The hn half is the source reference (csrc). The hp
+half is copied whole into a 72-fin NMOS diode, the sink reference (csnk). Neither reference is
 trimmed, and every output leg is a copy of one of them. Each leg group is a fixed 5-fin leg and four
 binary legs of 1, 2, 4 and 8 fins, so the gain at code c is (5 + c) / 13 of the middle code (c = 8)
 by design. A trim leg is switched at its gate, to its reference through a transmission gate or to
 its rail, so no switch sits in the leg's current path. References and legs are stacks of two lvt
-devices at about 21 nA a fin.
+devices at about 35 nA a fin.
 
-The gain in ring timing is set by the window duty D and the mirror ratio (13 of 120 at the middle
+The gain in ring timing is set by the window duty D and the mirror ratio (13 of 72 at the middle
 code), never by a slower edge or a larger degeneration, because both would multiply every offset in
 picoseconds. The mismatch of each current group, referred to the input, is its current's relative
 error times the pair's full-scale input, so the references are larger than the legs they serve.
 With 15 mV over the root of the fin count, a weak-inversion gm/ID near 28 and 100 mV of input for a
 side's whole current, the two leg groups give about 12 mV of input-referred sigma, the four
 references 7 mV and the pair 7.5 mV, about 15.5 mV in all. The check decks find 19.5 mV over the
-30 seeds at tt, with references of 72 fins. The references were then drawn at 120 fins, which
-takes the loop gain down by 0.6: the detector bench's local Kd at the middle code, 5.0 GHz and tt
-read 5.3 nA/ps with 72 fins, against about 3 nA/ps for an 11 MHz loop. The legs are unchanged, so
-their input-referred mismatch is unchanged and that of the references is lower.
+30 seeds at tt.
 The tail current sets how fast the references recover from the tracked waveform before the window
 opens. At 2.5 uA the part of the pump's charge that a .dc cannot show moved the lock point far
 enough from the .dc zero that lockdet missed its row, so the tail is 5 uA.
@@ -927,7 +924,7 @@ Planted fault
 -------------
 
 The fault ``pump_mirror_oversized`` (``tests/faults/pump_mirror_oversized.patch``) draws both
-mirror reference stacks that the legs copy (csrc and csnk) at 240 fins a device instead of 120.
+mirror reference stacks that the legs copy (csrc and csnk) at 144 fins a device instead of 72.
 Every leg then carries half its share of its input pair's current, so the pump's gain falls at
 every trim code while the trim stays monotonic. A slip that puts the trim out of order, such as a trim bus declared most
 significant bit first, stops the model bench at its trim check instead, and signoff does not count
