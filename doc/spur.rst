@@ -142,57 +142,45 @@ drift and every harmonic's ripple and sideband, and each balance point.
 Results
 -------
 
-The figures below come from the schematic at tt, in the run ``signoff sim -j 1
-signoff/jasfab.toml spur --corner tt``, which runs with nominal wire loads and again with
-wscale = 2 for ref_spur_wire2x, on the detector ports of commit 02f1fd7. ss_hot and ff_cold have
-not been run on the ring-driven bench. The sideband at the reference was the largest of the ten in
-every case.
+The figures below come from the schematic of the steep front end at tt with nominal wire loads,
+in the run ``signoff sim -j 1 signoff/jasfab.toml spur --corner tt``. Its wscale = 2 run was
+stopped before its lock runs, and ss_hot and ff_cold have not been run on this front end. The
+sideband at the reference was the largest of the ten in every case.
 
 .. list-table:: Sideband at the reference of every case at tt (dBc)
    :header-rows: 1
 
    * - Case
      - wscale 1
-     - wscale 2
    * - 2.5 GHz, 0.15 V
-     - -90.1 (band 14, 0.267 GHz/V)
-     - -94.3 (band 14, 0.260 GHz/V)
+     - -84.5 (band 14, 0.264 GHz/V)
    * - 2.5 GHz, vdd - 0.15 V
-     - -87.4 (band 19, 0.556 GHz/V)
-     - -83.6 (band 19, 0.554 GHz/V)
+     - -79.1 (band 19, 0.571 GHz/V)
    * - 5.0 GHz, 0.15 V
-     - -77.2 (band 3, 0.532 GHz/V)
-     - -77.6 (band 2, 0.522 GHz/V)
+     - -72.7 (band 3, 0.538 GHz/V)
    * - 5.0 GHz, vdd - 0.15 V
-     - -89.7 (band 6, 1.094 GHz/V)
-     - -73.4 (band 5, 1.119 GHz/V)
+     - -70.8 (band 6, 1.094 GHz/V)
    * - ref_spur_dbc
-     - -77.2
-     - -73.4
+     - -70.8
    * - Ripple of the worst case at the reference (uV)
-     - 130.8
-     - 98.1
+     - 129.9
    * - CPU (s)
-     - 294
-     - 330
+     - 444
 
-Every row is met with more than 38 dB to spare. The worst case is 5.0 GHz at 0.15 V with nominal
-wire loads, where the stand-in ring of the earlier bench gave -85.9 dBc, and the worst figure
-rose from -83.3 and -76.8 dBc. In each case the balance lies 13 to 22 ps of requested error after
-the unloaded tap crossing with nominal wire loads (2 to 13 ps with doubled ones), because the
-sampler moves the crossing while it tracks.
+ref_spur is met with more than 35 dB to spare. The worst case is 5.0 GHz at vdd - 0.15 V. Both
+balance points of every case bracket the zero, between 7.5 and 8.7 ps of requested error (1.8 to
+6.9 ps of measured error), so no third point was run.
 
 CPU time
 --------
 
-The bench takes about 300 CPU s a run at tt against about 200 s with the stand-in ring. With
-nominal wire loads the ring gain runs took 15 s, the four settling runs and the two memory pairs
-74 s, the balance runs 78 s (nine steady points, one of them a third point outside the bracket)
-and the four lock runs 126 s. The settling run of each case runs 2.6 ns of the whole deck, and
-every balance point runs twice (a short run for its held voltage and one to the charge). The
-first cycle of a lock run is not settled: its sideband differed from the measured second cycle's
-by up to 19 dB (5.0 GHz at vdd - 0.15 V, -70.9 against -89.7 dBc), so the lock runs keep their
-settling cycle.
+The bench took 444 CPU s at tt against about 200 s. The ring gain runs took 13 s, the four
+settling runs and the two memory pairs 91 s, the eight balance points 135 s and the four lock
+runs 204 s. Every balance point and every lock run now waits 0.8 ns after its start before the
+first reference edge, so that the pump's references have recovered from the start of the run.
+The settling run of each case runs 2.6 ns of the whole deck, and every balance point runs twice
+(a short run for its held voltage and one to the charge). The lock runs keep their settling
+cycle.
 
 Known limits
 ------------
