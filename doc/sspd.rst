@@ -354,7 +354,12 @@ Results
 -------
 
 The figures below come from the schematic of the steep front end, run by ``signoff sim -j 1
-signoff/jasfab.toml sspd --corner tt``. ss_hot and ff_cold have not been run with it.
+signoff/jasfab.toml sspd --corner tt``, and at ff_cold by the same command. ss_hot has not been
+run with it. At ff_cold every row is met: lock point band 10 at 0.3258 V, Kd 7.76 nA/ps, current
+zero 2.71 ps after the tap crossing, linear range 1.96 ps, steady sampled slope 88.3 mV/ps, tap
+crossing 0.352 V, sampler memory 0.012, zero-input currents 3.27 and -1.51 nA, balance error
+0.42 ps, Ron times Ch 1.90 ps, leakage 0.0041 nA, idle current 0.0064 nA, 349 CPU s. inwin reads
+low at every point there too.
 
 .. list-table:: Detector bench, schematic
    :header-rows: 1
