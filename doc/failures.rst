@@ -279,10 +279,11 @@ Seed .dc from the seedless start
 Slow pump references at 120 fins
    The detector bench's local Kd at the middle code, 5.0 GHz and tt read 5.3 nA/ps with the pump's
    references at 72 fins, against about 3 nA/ps for an 11 MHz loop. The references were drawn at
-   120 fins to take the gain down by 0.6. With the same 5 uA the larger references then followed
-   the tracked waveform too slowly for the 58 ps window 0.3 ns after the sample: the characteristic
+   120 fins to take the gain down by 0.6. The characteristic then
    no longer crossed zero near balance but held +2.3 to +2.5 nA from 9 to 17 ps late and crossed
-   at 22 ps (detector bench at tt), and at ff_cold the 2.5 GHz points crossed at 53 ps. The
+   at 22 ps (detector bench at tt), and at ff_cold the 2.5 GHz points crossed at 53 ps. The likely
+   cause, not traced, is that the larger references at the same 5 uA settle too slowly after the
+   tracked waveform for the 58 ps window 0.3 ns after the sample. The
    references are 72 fins again, the loop gain is held by the trim defaults, and a shorter pump
    window or more reference current is still to be weighed.
 
