@@ -277,7 +277,7 @@ Seed .dc from the seedless start
    seed 7 the same figures within 0.001 ps.
 
 Slow pump references at 120 fins
-   The detector bench's local Kd at the middle code, 5.0 GHz and tt read 5.3 nA/ps with the pump's
+   The detector bench's local Kd at the middle code, 5.0 GHz and tt read 4.9 nA/ps with the pump's
    references at 72 fins, against about 3 nA/ps for an 11 MHz loop. The references were drawn at
    120 fins to take the gain down by 0.6. The characteristic then
    no longer crossed zero near balance but held +2.3 to +2.5 nA from 9 to 17 ps late and crossed
