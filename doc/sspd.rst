@@ -886,75 +886,48 @@ worst, 6 seeds in lock) are replaced by the ones above.
 Run time
 ~~~~~~~~
 
-Each phase of the bench prints its CPU time to the bench's log. The runs above were made while
-the benches of other work ran on the same machine, which moves these figures by up to a third.
+Each phase of the bench prints its CPU time to the bench's log. The runs below were made while the
+benches of other work ran on the same machine, which moves these figures by up to a third.
 
-.. list-table:: Offset bench CPU time, schematic
+.. list-table:: Offset bench CPU time on the redesigned front end, schematic
    :header-rows: 1
 
    * - Phase (CPU s)
      - tt
      - tt, wscale 2
-     - ss_hot
-     - ss_hot, wscale 2
-     - ff_cold
    * - Lock point of the ring and the snapshot run
-     - 53.7
-     - 60.0
-     - 50.8
-     - 66.5
-     - 102.0
+     - 69.2
+     - 74.5
    * - Placing, seven short runs or more
-     - 13.3
-     - 11.6
-     - 13.7
-     - 27.3
-     - 28.7
+     - 13.8
+     - 10.3
    * - 30 short runs and the memory run
-     - 59.2
-     - 50.2
-     - 59.7
-     - 109.1
-     - 89.6
+     - 69.8
+     - 61.6
    * - 31 .dc decks
-     - 53.7
-     - 37.0
-     - 30.0
-     - 27.1
-     - 320.0
+     - 86.6
+     - 97.8
    * - Seedless full runs, one an end
-     - 27.6
-     - 26.9
-     - 27.8
-     - 28.7
-     - 19.8
-   * - Full runs of the checked seeds
-     - 536
-     - 681
-     - 594
-     - 857
-     - 402
+     - 27.0
+     - 28.5
+   * - Full runs of the seeds, 60 ends
+     - 607
+     - 650
    * - Whole bench
-     - 744
-     - 867
-     - 776
-     - 1116
-     - 962
+     - 873
+     - 922
 
-Before the full runs of the checked seeds the bench has taken about 180 to 260 CPU s at tt and
-ss_hot and 560 s at ff_cold. A full run of one end takes 10 to 14 CPU s at tt and ss_hot, and
-about 7 s at ff_cold, where the bench at e0eb9c2 ends it 0.15 ns after the window instead of 0.35
-ns, so the bench's time follows the number of seed ends that come within the margin
-of the limit, two at the least. The ring's lock point takes about 40 CPU s at tt, most of it in the
-runs of the end bands, and about 80 s at ff_cold, where the ring runs take a 3 ps step. The
-snapshot run takes about 19 s. At ff_cold the .dc decks need gmin stepping at many points of
-their sweeps, and the transients run at 1.5 ps.
+A full run of one end takes about 10 CPU s at tt, so when the .dc's window reading disagrees with a
+full run the bench's time is set by the 60 seed ends. Before the seeds' full runs the bench takes
+about 270 CPU s. The ring's lock point takes about 40 CPU s at tt, most of it in the runs of the
+end bands, and the snapshot run about 19 s.
 
 Known limits of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Only 5.0 GHz and the middle trim code are run. The .dc estimates are trusted only to the largest
-move that a full transient made, so the bench's time grows with the seeds near the limit. The
+move that a full transient made, so the bench's time grows with the seeds near the limit and with
+the lock points near a window edge. The
 reference edge of a seed run is placed with the seedless pulser delay, and a seed's own delay moves
 its sample by up to the pulser's spread, which the seed's short run measures and the full runs
 take out.
