@@ -67,8 +67,8 @@ SPE_LIMIT_PS = 10.0
 RECHECK_PS = 4.0
 RECHECK_ROUNDS = 3
 MIDDLE_CODE = 8
-# at ff_cold the seedless .dc found no operating point with 1e12 (singular at an off trim leg's
-# internal node); 1e10 draws at most 55 pA through an ammeter, under 1 pA of average current
+# at ff_cold the seedless .dc and a full run found no operating point without it or with 1e12
+# (singular at internal nodes of off devices); 1e10 draws at most 55 pA through the ammeter
 RSHUNT = 1e10
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
@@ -633,7 +633,9 @@ class Bench:
         if full:
             # the pump and lockdet are solved at the held inputs, from the snapshot as a first guess
             lines += front.ic_lines(freed(self.state[end]), ".nodeset")
-        lines += [".option method=trap klu", ".control", "set num_threads=1",
+        # the shunt finds a full run's operating point at ff_cold, as in the .dc decks
+        options = ".option method=trap klu" + (f" rshunt={RSHUNT:g}" if full else "")
+        lines += [options, ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
                   "reset", f"tran {step} {stop:.4e} 0 {step}",
                   f"wrdata {name}.txt " + " ".join(waves), ".endc", ".end"]
@@ -647,7 +649,7 @@ class Bench:
         except ngspice_run.SimulationError:
             # a run that stops on its time step moves the rest of the bench to the finer step
             text = log.read_text(errors="replace").lower() if log.is_file() else ""
-            if step != STEP or "timestep too small" not in text:
+            if step != STEP or "timestep too small" not in text or "operating point could not" in text:
                 raise
             print(f"{name}: time step too small at {STEP * 1e12:g} ps, the bench goes on at "
                   f"{FINE_STEP * 1e12:g} ps", file=sys.stderr)
