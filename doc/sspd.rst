@@ -504,7 +504,7 @@ run latched inwin high.
 The transients use the trapezoidal method with a 2 ps step and KLU. At ff_cold a run at 2 ps
 stopped with a time step too small at front_vctrl, so the first run that stops that way moves the
 rest of the bench to 1.5 ps, which gave held voltages within 0.3 mV of a 1 ps run there (gear at
-2 ps was 4.5 mV off). The step in use is printed as step_ps.
+2 ps was 4.5 mV off). A run whose operating point fails stops the bench instead. The step in use is printed as step_ps.
 
 Timing
 ~~~~~~
@@ -544,7 +544,10 @@ window). Leakage with the window closed is left out (sspd_leak). The .dc copy of
 flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read. Every node of
 a .dc deck is shunted to ground by 10 Gohm (rshunt). With 1000 Gohm the seedless deck found no
 operating point at ff_cold, singular at the internal node of an off trim leg of the pump. The shunt
-at out draws at most 55 pA during the open window, under 1 pA of average current.
+at out draws at most 55 pA during the open window, under 1 pA of average current. The full runs
+carry the same shunt, because at ff_cold the operating point of a seed's full run failed without
+it (singular at an off device of lockdet). There the shunt at out adds at most 55 pA to the
+average current, 0.02 ps at these gains.
 
 Both window ends are swept in one .dc, so one operating point serves the deck. A swept index drives
 the timing error and the out level through behavioural sources. The sweep starts at the 2 ps grid
@@ -810,7 +813,8 @@ Redesigned front end
 
 With the redesigned front end (7445272: steep tap buffer, one-tail pump with untrimmed references,
 lockdet on copies of the pump's legs) the bench at commit 3f92776 gave the figures below, where the
-full runs solve the pump and lockdet at their held inputs. The tt column covers both runs of
+full runs solve the pump and lockdet at their held inputs. That commit had no node shunt in its
+full runs, and a shunt of 1000 Gohm in its .dc decks. The tt column covers both runs of
 ``signoff sim -j 1 signoff/jasfab.toml offset --corner tt``, as drawn and with wscale 2.
 
 .. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds
