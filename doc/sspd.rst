@@ -876,6 +876,12 @@ because the comparison nodes return slowly. The .dc put this end 0.70 ps (0.12 p
 inside the window edge, and lockdet sees the tracking step in every reference cycle, so the full
 run's reading stands.
 
+At ff_cold as drawn the bench at commit 55e4f15 gave a worst static phase error of 2.48 ps (seed
+11, low end), a seedless part of 0.69 and -0.36 ps, Kd of 4.54 and 5.02 nA/ps, and 26 seeds in
+lock. Seeds 14 and 20 miss at the high end and seeds 23 and 25 at the low end. The .dc's window
+reading differed from the latched one at 8 of the 60 ends, every end ran in full at 1.5 ps, and
+the run took 1231 CPU s. ss_hot and ff_cold with wscale 2 were not run with this bench.
+
 At the first ends checked in full, the .dc's reading of the window node differed from the latched
 one, so every end was run in full at tt, and inwin_lock_seeds rests on full runs alone. The .dc
 lock points miss the full runs by up to 2.1 ps (3.1 ps with wscale 2), and the window is about
