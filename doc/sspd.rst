@@ -470,7 +470,7 @@ run latched inwin high.
 The transients use the trapezoidal method with a 2 ps step and KLU. At ff_cold a run at 2 ps
 stopped with a time step too small at front_vctrl, so the first run that stops that way moves the
 rest of the bench to 1.5 ps, which gave held voltages within 0.3 mV of a 1 ps run there (gear at
-2 ps was 4.5 mV off). The step in use is printed as step_ps.
+2 ps was 4.5 mV off). A run whose operating point fails stops the bench instead. The step in use is printed as step_ps.
 
 Timing
 ~~~~~~
@@ -510,7 +510,10 @@ window). Leakage with the window closed is left out (sspd_leak). The .dc copy of
 flip-flop replaced by a 1 Gohm tie of its output, and its window node (win) is read. Every node of
 a .dc deck is shunted to ground by 10 Gohm (rshunt). With 1000 Gohm the seedless deck found no
 operating point at ff_cold, singular at the internal node of an off trim leg of the pump. The shunt
-at out draws at most 55 pA during the open window, under 1 pA of average current.
+at out draws at most 55 pA during the open window, under 1 pA of average current. The full runs
+carry the same shunt, because at ff_cold the operating point of a seed's full run failed without
+it (singular at an off device of lockdet). There the shunt at out adds at most 55 pA to the
+average current, 0.02 ps at these gains.
 
 Both window ends are swept in one .dc, so one operating point serves the deck. A swept index drives
 the timing error and the out level through behavioural sources. The sweep starts at the 2 ps grid
@@ -776,7 +779,8 @@ Redesigned front end
 
 With the redesigned front end (7445272: steep tap buffer, one-tail pump with untrimmed references,
 lockdet on copies of the pump's legs) the bench at commit 3f92776 gave the figures below, where the
-full runs solve the pump and lockdet at their held inputs. The tt column covers both runs of
+full runs solve the pump and lockdet at their held inputs. That commit had no node shunt in its
+full runs, and a shunt of 1000 Gohm in its .dc decks. The tt column covers both runs of
 ``signoff sim -j 1 signoff/jasfab.toml offset --corner tt``, as drawn and with wscale 2.
 
 .. list-table:: Offset bench on the redesigned front end, schematic, 30 seeds
@@ -838,6 +842,12 @@ because the comparison nodes return slowly. The .dc put this end 0.70 ps (0.12 p
 inside the window edge, and lockdet sees the tracking step in every reference cycle, so the full
 run's reading stands.
 
+At ff_cold as drawn the bench at commit 55e4f15 gave a worst static phase error of 2.48 ps (seed
+11, low end), a seedless part of 0.69 and -0.36 ps, Kd of 4.54 and 5.02 nA/ps, and 26 seeds in
+lock. Seeds 14 and 20 miss at the high end and seeds 23 and 25 at the low end. The .dc's window
+reading differed from the latched one at 8 of the 60 ends, every end ran in full at 1.5 ps, and
+the run took 1231 CPU s. ss_hot and ff_cold with wscale 2 were not run with this bench.
+
 At the first ends checked in full, the .dc's reading of the window node differed from the latched
 one, so every end was run in full at tt, and inwin_lock_seeds rests on full runs alone. The .dc
 lock points miss the full runs by up to 2.1 ps (3.1 ps with wscale 2), and the window is about
@@ -852,75 +862,48 @@ worst, 6 seeds in lock) are replaced by the ones above.
 Run time
 ~~~~~~~~
 
-Each phase of the bench prints its CPU time to the bench's log. The runs above were made while
-the benches of other work ran on the same machine, which moves these figures by up to a third.
+Each phase of the bench prints its CPU time to the bench's log. The runs below were made while the
+benches of other work ran on the same machine, which moves these figures by up to a third.
 
-.. list-table:: Offset bench CPU time, schematic
+.. list-table:: Offset bench CPU time on the redesigned front end, schematic
    :header-rows: 1
 
    * - Phase (CPU s)
      - tt
      - tt, wscale 2
-     - ss_hot
-     - ss_hot, wscale 2
-     - ff_cold
    * - Lock point of the ring and the snapshot run
-     - 53.7
-     - 60.0
-     - 50.8
-     - 66.5
-     - 102.0
+     - 69.2
+     - 74.5
    * - Placing, seven short runs or more
-     - 13.3
-     - 11.6
-     - 13.7
-     - 27.3
-     - 28.7
+     - 13.8
+     - 10.3
    * - 30 short runs and the memory run
-     - 59.2
-     - 50.2
-     - 59.7
-     - 109.1
-     - 89.6
+     - 69.8
+     - 61.6
    * - 31 .dc decks
-     - 53.7
-     - 37.0
-     - 30.0
-     - 27.1
-     - 320.0
+     - 86.6
+     - 97.8
    * - Seedless full runs, one an end
-     - 27.6
-     - 26.9
-     - 27.8
-     - 28.7
-     - 19.8
-   * - Full runs of the checked seeds
-     - 536
-     - 681
-     - 594
-     - 857
-     - 402
+     - 27.0
+     - 28.5
+   * - Full runs of the seeds, 60 ends
+     - 607
+     - 650
    * - Whole bench
-     - 744
-     - 867
-     - 776
-     - 1116
-     - 962
+     - 873
+     - 922
 
-Before the full runs of the checked seeds the bench has taken about 180 to 260 CPU s at tt and
-ss_hot and 560 s at ff_cold. A full run of one end takes 10 to 14 CPU s at tt and ss_hot, and
-about 7 s at ff_cold, where the bench at e0eb9c2 ends it 0.15 ns after the window instead of 0.35
-ns, so the bench's time follows the number of seed ends that come within the margin
-of the limit, two at the least. The ring's lock point takes about 40 CPU s at tt, most of it in the
-runs of the end bands, and about 80 s at ff_cold, where the ring runs take a 3 ps step. The
-snapshot run takes about 19 s. At ff_cold the .dc decks need gmin stepping at many points of
-their sweeps, and the transients run at 1.5 ps.
+A full run of one end takes about 10 CPU s at tt, so when the .dc's window reading disagrees with a
+full run the bench's time is set by the 60 seed ends. Before the seeds' full runs the bench takes
+about 270 CPU s. The ring's lock point takes about 40 CPU s at tt, most of it in the runs of the
+end bands, and the snapshot run about 19 s.
 
 Known limits of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Only 5.0 GHz and the middle trim code are run. The .dc estimates are trusted only to the largest
-move that a full transient made, so the bench's time grows with the seeds near the limit. The
+move that a full transient made, so the bench's time grows with the seeds near the limit and with
+the lock points near a window edge. The
 reference edge of a seed run is placed with the seedless pulser delay, and a seed's own delay moves
 its sample by up to the pulser's spread, which the seed's short run measures and the full runs
 take out.
