@@ -287,6 +287,22 @@ Slow pump references at 120 fins
    references are 72 fins again, the loop gain is held by the trim defaults, and a shorter pump
    window or more reference current is still to be weighed.
 
+Full offset runs from a zero-input snapshot
+   The offset bench's snapshot had hp and hn near 0 V, and its full runs held the pump's and
+   lockdet's nodes there in their operating point. The sink reference was still settling during
+   the window, and lockdet kept the snapshot's high window node, so every full run latched inwin
+   high and the window correction read 10 nA. Full runs now leave gmpump, lockdet, csrc and csnk to
+   the operating point at the held inputs, with the snapshot as a .nodeset.
+
+Offset decks without an operating point at ff_cold
+   The seedless .dc deck and a seed's full run at ff_cold met a singular matrix at internal nodes
+   of off devices with a 1e12 ohm shunt on every node. The shunt is 1e10 ohm in both, which adds at
+   most 55 pA at out, about 0.02 ps.
+
+Failed operating point taken for a time-step failure
+   The "timestep too small" text of a failed transient operating point made the offset bench retry
+   at 1.5 ps. A run whose operating point fails now stops the bench.
+
 
 Helper loop and bias
 --------------------
