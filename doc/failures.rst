@@ -287,6 +287,23 @@ Slow pump references at 120 fins
    references are 72 fins again, the loop gain is held by the trim defaults, and a shorter pump
    window or more reference current is still to be weighed.
 
+Start kick in the detector points
+   A deck started from the ring's snapshot with uic began with ib_gm and the stacked mid nodes of
+   the pump's references off their snapshot values, and they took about 0.7 ns to return. With the
+   window 0.6 ns in, the sink reference had not recovered, every point sourced, and the
+   characteristic never crossed zero. Runs whose charge is read now take their reference edge
+   0.8 ns or more after the start.
+
+Quiet check on the start kick
+   smp and pump stand near vdd/2 for about 10 ps at the first time point of such a deck. The
+   model's 2.5 GHz memory run, with its reference edge 0.39 ns in, failed its check that smp is low
+   before the edge. The check now starts 20 ps into the record.
+
+Spur balance points for the slow edge
+   The spur bench's balance points at 4 and 18 ps were set for a linear range of about 6 ps, and the
+   lock run's first window came in the start kick. The points are now 6 and 10 ps, and the lock
+   run's first edge comes at 1.12 ns or later.
+
 Full offset runs from a zero-input snapshot
    The offset bench's snapshot had hp and hn near 0 V, and its full runs held the pump's and
    lockdet's nodes there in their operating point. The sink reference was still settling during
