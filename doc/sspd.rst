@@ -6,8 +6,9 @@ differential voltage into a current pulse into the loop filter. The pulser makes
 from each reference edge and, 0.3 ns after the sampling instant, a short pump window. The sampler
 holds the tap on two small capacitors. The transconductor pump (gmpump) is a degenerated pair whose
 two halves are mirrored into a current source and a current sink, and the window steers both into
-the filter. The lock detector (lockdet) compares the held voltage with a window and reports inwin
-once a reference cycle.
+the filter. The lock detector (lockdet) compares copies of the pump's own source and sink legs
+against thresholds from a replica of the pump's tail, so its window is centred where the loop
+holds the pump, and reports inwin once a reference cycle.
 
 A late ring gives a negative held voltage (hp below hn), and the pump then sources current into
 the filter. In the top the pulser is enabled by en_sspd, so nothing in the path toggles while the
@@ -924,10 +925,14 @@ planted only by a release run.
 Known limits
 ------------
 
-The hold capacitors load the tap buffer while they track, so the sampler holds the tap near
-0.27 V of common mode at tt and about 0.18 V below the tap differentially. The NMOS input pairs of
-gmpump and lockdet starve there, and the characteristic is lopsided. The steady start rests on a
-memory measured at the lock point alone, which leaves a residual of a few millivolts away from it.
+With the steep tap buffer the sampler holds the tap at about 0.275 V of common mode at tt and
+0.352 V at ff_cold, and the held voltage lags the tap by -243 and +92 mV on hp and hn at zero
+error, so the pump's current zero lies 6.1 ps after the tap crossing at tt and 2.7 ps at ff_cold.
+The pump's linear range is 1.3 to 2.0 ps, and its tails saturate near 16 nA. In the detector
+bench inwin reads low at every point at tt and ff_cold, so the lock window is not measured there,
+while the offset bench's full runs find it high at the lock point for 29 of 30 seeds at tt. The
+steady start rests on a memory measured at the lock point alone, which leaves a residual of a few
+millivolts away from it.
 
 Mismatch is run by the offset bench above, with wire loads as drawn and doubled. The crossings
 were not run on this path.
