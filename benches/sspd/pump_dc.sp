@@ -1,5 +1,9 @@
 * transconductor pump with its inputs and output held
 
+* a 10 Gohm shunt on every node: at ff_cold with out at 0.15 V the gmin and source stepping
+* found no operating point without it; at out it adds at most 60 pA to the leakage read
+.option rshunt=1e10
+
 .param pump_on=1 en=1 bit0=0 bit1=0 bit2=0 bit3=1 vout={vdd/2}
 
 vdd vdd 0 {vdd}
