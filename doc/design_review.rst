@@ -255,3 +255,103 @@ named in the README.
        and the CPU is a little over its budget (pending ci-cpu). The model bench takes 737 to 883
        CPU s a corner against 480, the loop 1539 s at ff_cold against 1500, and the model and flow
        faults are planted only at a release.
+
+Review of the doubled-wire-load step
+------------------------------------
+
+The calibrating loop and the doubled-wire-load step were reviewed by reading the detector path's
+netlists and benches, the model and its checks, the logic and its bench, and the records, with the
+CI run repeated on a clean clone. The rows below are those taken up with the detector's front end
+and the logic. R28 to R30, R32, R34 and R36 (the model's checks, the ring's noise, the spur at the
+lock point, the wire-load table from one commit and the records) are not taken up yet and stand in
+the pending list. The figures in the last column come from the clean-clone run of c2753e5 unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - high
+     - The sampler's tap buffer (1-fin devices in stacks of two, chosen for a slow edge) gave
+       12.4 mV of hp - hn a ps of ring timing, a sampler memory of 0.34 to 0.47 and a loaded
+       crossing 8 to 15 ps late. Every offset in ps scales with 1/slope.
+     - A steep tap buffer (4-fin pull-ups, 6-fin pull-downs) that crosses near vdd/2. The loop gain
+       comes back through a shorter pump window (about 58 ps at tt) and the pump's output mirror
+       (13 of 72 units at the middle code).
+     - The sspd bench's own row sspd_slope at every corner: 54.2, 33.9 and 88.3 mV/ps at tt, ss_hot and ff_cold, against at least 25.
+   * - R22
+     - high
+     - The pump's input-referred offset was about 100 mV sigma (separate tails, small sink
+       mirror, trim legs and switches), 21.9, 28.1 and 18.1 ps at the worst of 30 seeds.
+     - One 5 uA tail with 31 kohm from each source, untrimmed 72-fin references that every leg
+       copies, trim legs switched at their gates. Pump alone 19.5 mV sigma at tt over 30 seeds in
+       the front-end check decks (make front-check), against 40 mV.
+     - static_phase_error and its _wire2x row (offset bench, 30 seeds, both window ends):
+       3.00, 3.80 and 2.48 ps, and 3.61, 4.74 and 2.92 ps with wscale 2, against 10 (the stretch row's 5 ps is met too).
+   * - R23
+     - high
+     - The seedless error moved with vctrl (7.2 and -2.4 ps at the window ends at tt), and
+       sspd_balance was taken in tap timing.
+     - Trim legs switched at their gates and no series switch in a leg. The mirror references
+       are plain diodes, not biased at a replica of the output's drain voltage: the check decks
+       gave a seedless error of -0.02 to -0.96 ps at the window ends at every corner but ff_cold's
+       high end without it.
+     - sspd_balance in ring timing at both window ends: 0.48, 0.55 and 0.42 ps, against 3.
+   * - R24
+     - high
+     - The sampler's ac deck put lockdet's kit flip-flop into a bistable operating point, and
+       repairs were dropped for it.
+     - DC and ac decks load only the gates of the comparison or tie the flip-flop's output, and
+       reach their operating points with .nodeset. The slvt devices chosen for the solver in the
+       pulser's and the pump's stacks are lvt again.
+     - The sspd bench at every corner on the redrawn circuits.
+   * - R25
+     - high
+     - Each characteristic point was one sample from uic with the hold capacitors at 0 V.
+     - Every point starts from a snapshot of a settled run with the hold capacitors at the steady
+       held voltage, and Kd is the local slope at the balance in ring timing.
+     - The sspd rows and the model's Kd.
+   * - R26
+     - high
+     - lockdet's window was centred on its own zero while the lock point moved with the pump's
+       offset: 24, 26 and 21 of 30 seeds held inwin in lock.
+     - lockdet compares copies of the pump's own source and sink legs (gates csrc and csnk)
+       against thresholds from a replica of the pump's tail, and leaves the hold nodes.
+     - lockdet_lock at every corner and with wscale 2: 29, 30 and 26 of 30, missed at tt and ff_cold (pending lockdet_lock).
+   * - R27
+     - high
+     - The model's Kd was a chord of a coarse grid.
+     - Points 1 to 2 ps apart within ±10 ps of the balance at the lock vctrl and the trim code in
+       use, the local slope fitted.
+     - bandwidth_min, bandwidth_max, phase_margin: bandwidth_min 15.9, 12.6 and 12.8 MHz, bandwidth_max 37.5, 32.0 and 27.8 MHz (missed, pending bandwidth_max and loop-gain: the steep edge raised Kd to about 4.9 nA/ps at the middle code, and the loop gain has not yet been brought down in the circuit), phase_margin 53.5, 52.5 and 61.8 deg.
+   * - R31
+     - medium
+     - An ideal 10 uA source fed the pump in every deck that fed the model and the spur bench.
+     - The bias cell feeds gmpump and lockdet in the sspd, offset, spur and characterisation decks.
+     - The model rows and ref_spur.
+   * - R33
+     - medium
+     - Logic: the count window's clear came from the first synchroniser stage, acquisition and
+       tracking had no time-out, an illegal N refused the whole CTRL write, helper reports could
+       be narrower than the catch's minimum pulse, and the reach was floored.
+     - A third flip-flop on the window, a 4096-cycle lock time-out that sets LOL, at most 3
+       AUTO_RECAL restarts in a row before CAL_ERR, EN and AUTO_RECAL taken from an illegal-N
+       write with RUN.N showing the N in use, a report latch that stretches upd and dnd, and the
+       reach rounded up in the model and the RTL.
+     - logic_failures with 57 cases (drift after CAL_DONE, illegal write with EN low, N written in
+       lock, the reach limit, a ring that never starts, the trim defaults, random resets, restarts
+       after a long lock), and the fll bench's own row fll_report_width: 113, 166 and 77 ps against at least 61.
+   * - R37
+     - high
+     - Every deck that gave the detector its figures drove the tap buffer from a kit inverter fed
+       by a 20 ps pulse, not from the ring.
+     - The sampler's tap buffer is driven by the ring at its lock point's band and vctrl with its
+       four tap buffers and their loads (benches/front.py) in the sspd, offset, spur and
+       characterisation decks.
+     - sspd_slope, loop_correction and model_agreement: model_agreement 11.4, 11.9 and 19.9 % (met), loop_correction 0.43, 0.57 and -0.04 and loop_lock 14.4, 6.5 and 22.8 ps (missed at tt and ff_cold, pending, with the loop gain).

@@ -152,7 +152,9 @@ Results
 
 Every figure below comes from ``make flow`` (``signoff sim signoff/jasfab.toml flow``) at commit
 33de711, run alone with two threads on a shared machine. A first run of the same RTL and
-constraints gave the same figures to the last digit.
+constraints gave the same figures to the last digit. The logic has since gained its lock time-out,
+restart limit and RUN register, and the clean-clone run of c2753e5 gave 0.0431 ns of setup slack,
+0.0083 ns of hold slack and no routing violation; the tables below are not yet taken from it.
 
 .. list-table:: Slack after routing and extraction
    :header-rows: 1

@@ -22,7 +22,7 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
  ref ──┬───────────────────► pulser ── smp, pump ───┐
        │                                            ▼
        │   ring ──tapbuf──► sampler ──► gmpump ─────────────┐
-       │    ▲  │                └─────► lockdet ── inwin ──► logic
+       │    ▲  │               leg copies └► lockdet ── inwin ──► logic
        │    │  ├──tapfull─► mmd ── fb ──► pfd               ▼
        │    │  │             └── cnt (fvco/4) ──► logic    lpf (R1 C1 ∥ C2, R3 C3, preset)
        └────┼──┼───────────────────────────────► pfd ── up, dn ──► fllpump ──┘
@@ -38,12 +38,12 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 |---|---|---|
 | ringstage | circuits/ringstage.sp | Pseudo-differential stage, weak cross-coupled pair, partial starving by vctrl, 5-bit capacitor bank, kick input |
 | ring | circuits/ring.sp | Four stages, wires crossed once, kick on stage 1 (parent) |
-| tapbuf | circuits/tapbuf.sp | Isolating tap buffer with a slow edge, on the sampler tap and the dummy tap |
+| tapbuf | circuits/tapbuf.sp | Isolating tap buffer with a steep edge that crosses near vdd/2, on the sampler tap and the dummy tap |
 | tapfull | circuits/tapfull.sp | Full-swing tap buffer, on the divider and output taps |
 | pulser | circuits/pulser.sp | Sampling pulse and pump window from the reference edge |
 | sampler | circuits/sampler.sp | Differential sampling switch and hold capacitors |
-| gmpump | circuits/gmpump.sp | Gated transconductor pump with a 4-bit trim |
-| lockdet | circuits/lockdet.sp | Clocked window comparator on the held voltage |
+| gmpump | circuits/gmpump.sp | Gated transconductor pump, one tail with split degeneration, 4-bit trim switched at the legs' gates |
+| lockdet | circuits/lockdet.sp | Clocked window comparator on copies of the pump's source and sink legs, thresholds from a replica of its tail |
 | pfd | circuits/pfd.sp | Tri-state PFD with acquisition and hold dead zones |
 | fllpump | circuits/fllpump.sp | 20 uA helper pump |
 | lpf | circuits/lpf.sp | Third-order passive filter with preset switches |
@@ -57,10 +57,8 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit 852e06c with an
-empty HOME, and the clean-clone run of ea9cd56 gave every one of them again to the last digit. The release run of 4202742 (below) wrote the same values to the last digit, and the
-earlier clean-clone runs of 61f8354, ea98443 and 363fbe6 gave the same figures as this table prints
-them. The flow rows are new.
+Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit c2753e5 with an
+empty HOME. The release run of 4202742 (below) predates the redrawn detector front end.
 Transistor figures come from the schematic, since no block is drawn yet. Model figures come from
 the phase-domain model, whose parameters the model bench measures on the schematic at the same
 corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
@@ -75,38 +73,38 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
 | ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
-| ring_f_high (GHz) | at least 5 | 8.21 | 6.25 | 10.24 | ring bench, schematic |  |
-| ring_overlap (%) | at least 30 | 132 | 62.84 | 246 | ring bench, schematic |  |
+| ring_f_high (GHz) | at least 5 | 8.22 | 6.26 | 10.25 | ring bench, schematic |  |
+| ring_overlap (%) | at least 30 | 131 | 62.55 | 247 | ring bench, schematic |  |
 | ring_f_low_wire2x (GHz) | at most 2.5 | 1.41 | 0.864 | 2.30 | ring bench, schematic, wscale = 2 |  |
-| ring_f_high_wire2x (GHz) | at least 5 | 7.56 | 5.70 | 9.56 | ring bench, schematic, wscale = 2 |  |
-| ring_overlap_wire2x (%) | at least 30 | 124 | 70.53 | 205 | ring bench, schematic, wscale = 2 |  |
-| lock_time_2g5 (us) | at most 3 | 2.14 | 2.44 | 1.76 | model bench: the model, on blocks characterised at the corner |  |
-| lock_time_5g0 (us) | at most 3 | 2.10 | 2.40 | 1.93 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_min (MHz) | at least 8 | 11.27 | 8.30 | 9.04 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_max (MHz) | at most 16 | 14.76 | 9.97 | 16.14 | model bench: the model, on blocks characterised at the corner | pending |
-| phase_margin (deg) | at least 50 | 68.21 | 70.00 | 62.84 | model bench: the model, on blocks characterised at the corner |  |
-| jitter (ps) | at most 4.5 | 1.55 | 2.27 | 1.24 | model bench: the model, on blocks characterised at the corner |  |
+| ring_f_high_wire2x (GHz) | at least 5 | 7.57 | 5.71 | 9.57 | ring bench, schematic, wscale = 2 |  |
+| ring_overlap_wire2x (%) | at least 30 | 125 | 71.17 | 203 | ring bench, schematic, wscale = 2 |  |
+| lock_time_2g5 (us) | at most 3 | 2.38 | 2.44 | 2.58 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_5g0 (us) | at most 3 | 2.03 | 2.34 | 1.98 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_min (MHz) | at least 8 | 15.94 | 12.60 | 12.84 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_max (MHz) | at most 16 | 37.51 | 31.96 | 27.80 | model bench: the model, on blocks characterised at the corner | pending |
+| phase_margin (deg) | at least 50 | 53.51 | 52.55 | 61.83 | model bench: the model, on blocks characterised at the corner |  |
+| jitter (ps) | at most 4.5 | 1.03 | 1.28 | 0.943 | model bench: the model, on blocks characterised at the corner |  |
 | wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| handover | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
+| handover | 0 | 0 | 24 | 0 | model bench: the model, on blocks characterised at the corner | pending |
 | band_search | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| ref_spur (dBc) | at most -35 | -83.30 | -79.23 | -76.08 | spur bench, schematic |  |
-| ref_spur_stretch (dBc) | at most -42 | -83.30 | -79.23 | -76.08 | spur bench, schematic | stretch |
-| ref_spur_wire2x (dBc) | at most -35 | -76.69 | -75.67 | -71.31 | spur bench, schematic, wscale = 2 |  |
-| static_phase_error (ps) | at most 10 | 21.86 | 28.10 | 18.14 | offset bench (30 seeds), schematic | pending |
-| static_phase_error_stretch (ps) | at most 5 | 21.86 | 28.10 | 18.14 | offset bench (30 seeds), schematic | stretch |
-| static_phase_error_wire2x (ps) | at most 10 | 21.94 | 22.17 | 25.00 | offset bench (30 seeds), schematic, wscale = 2 | pending |
-| loop_lock_typical (ps) | at most 10 | 3.26 |  |  | loop bench: whole transistor run, schematic |  |
-| loop_lock (ps) | at most 10 | 3.26 | 0.200 | 4.32 | loop bench: whole transistor run, schematic |  |
+| ref_spur (dBc) | at most -35 | -70.84 | -71.26 | -77.86 | spur bench, schematic |  |
+| ref_spur_stretch (dBc) | at most -42 | -70.84 | -71.26 | -77.86 | spur bench, schematic | stretch |
+| ref_spur_wire2x (dBc) | at most -35 | -71.73 | -69.44 | -75.61 | spur bench, schematic, wscale = 2 |  |
+| static_phase_error (ps) | at most 10 | 3.00 | 3.80 | 2.48 | offset bench (30 seeds), schematic |  |
+| static_phase_error_stretch (ps) | at most 5 | 3.00 | 3.80 | 2.48 | offset bench (30 seeds), schematic | stretch |
+| static_phase_error_wire2x (ps) | at most 10 | 3.61 | 4.74 | 2.92 | offset bench (30 seeds), schematic, wscale = 2 |  |
+| loop_lock_typical (ps) | at most 10 | 14.37 |  |  | loop bench: whole transistor run, schematic | pending |
+| loop_lock (ps) | at most 10 | 14.37 | 6.49 | 22.75 | loop bench: whole transistor run, schematic | pending |
 | loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
 | loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
-| loop_correction | at least 0.5, at most 2 | 0.900 | 0.806 | 0.890 | loop bench: whole transistor run, schematic |  |
-| model_agreement (%) | at most 20 | 14.85 | 12.60 | 25.58 | loop bench: whole transistor run, schematic | pending |
-| power (mW) | at most 16 | 1.10 |  |  | loop bench, schematic |  |
+| loop_correction | at least 0.5, at most 2 | 0.429 | 0.567 | -0.0431 | loop bench: whole transistor run, schematic | pending |
+| model_agreement (%) | at most 20 | 11.41 | 11.90 | 19.90 | loop bench: whole transistor run, schematic |  |
+| power (mW) | at most 16 | 1.08 |  |  | loop bench, schematic |  |
 | logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
-| logic_cases | at least 13 | 45 |  |  | logic bench: RTL in Icarus around the model |  |
+| logic_cases | at least 13 | 57 |  |  | logic bench: RTL in Icarus around the model |  |
 | logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
-| flow_setup (ns) | at least 0 | 0.0415 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
-| flow_hold (ns) | at least 0 | 0.0094 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_setup (ns) | at least 0 | 0.0431 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_hold (ns) | at least 0 | 0.0083 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
 | flow_violations | 0 | 0 |  |  | flow bench, routed logic |  |
 | flow_derate (%) | at least 5 | 5 |  |  | flow bench, the SDC as read back after the flow |  |
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
@@ -117,34 +115,43 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | outbuf_duty_max (%) | at most 55 | 50.45 | 50.79 | 50.27 | outbuf bench, schematic |  |
 | outbuf_count | 0 | 0 | 0 | 0 | outbuf bench, schematic |  |
 | sspd_sign | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
-| sspd_ron_ch (ps) | at most 10 | 3.33 | 5.42 | 1.97 | sspd bench, schematic |  |
-| sspd_leak (nA) | at most 20 | 0.00136 | 0.172 | 0.00364 | sspd bench, schematic |  |
+| sspd_ron_ch (ps) | at most 10 | 3.24 | 5.29 | 1.90 | sspd bench, schematic |  |
+| sspd_leak (nA) | at most 20 | 0.168 | 0.158 | 0.18 | sspd bench, schematic |  |
 | sspd_disabled | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
-| sspd_idle_current (nA) | at most 2 | 0.00263 | 0.0126 | 0.000239 | sspd bench, schematic |  |
-| sspd_balance (ps) | at most 3 | 1.90 | 4.47 | 2.14 | sspd bench, schematic | pending |
-| lockdet_lock | at least 30 | 24 | 26 | 21 | offset bench (30 seeds), schematic | pending |
-| fll_dz_hold_min (ps) | at least 350 | 591 | 902 | 365 | fll bench, schematic |  |
-| fll_dz_hold_max (ps) | at most 1000 | 619 | 946 | 384 | fll bench, schematic |  |
-| fll_up_sign (mV) | at least 0.1 | 4.63 | 3.68 | 6.91 | fll bench, schematic |  |
+| sspd_idle_current (nA) | at most 2 | 0.00167 | 0.0119 | 0.00636 | sspd bench, schematic |  |
+| sspd_balance (ps) | at most 3 | 0.477 | 0.55 | 0.421 | sspd bench, schematic |  |
+| sspd_slope (mV/ps) | at least 25 | 54.15 | 33.86 | 88.27 | sspd bench, schematic, ring-driven |  |
+| lockdet_lock | at least 30 | 29 | 30 | 26 | offset bench (30 seeds), schematic | pending |
+| fll_dz_hold_min (ps) | at least 350 | 594 | 906 | 367 | fll bench, schematic |  |
+| fll_dz_hold_max (ps) | at most 1000 | 622 | 950 | 386 | fll bench, schematic |  |
+| fll_up_sign (mV) | at least 0.1 | 4.65 | 3.69 | 6.91 | fll bench, schematic |  |
 | fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
+| fll_report_width (ps) | at least 61 | 113 | 166 | 77 | fll bench, schematic |  |
 | loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
 
-That run ended SIGNOFF OPEN, with every failing item on the pending list. static_phase_error
-(with its _wire2x row) and lockdet_lock are missed at every corner after three recorded repair
-attempts each, model_agreement is met at tt and ss_hot and missed at ff_cold, sspd_balance is
-missed at ss_hot, and bandwidth_max is missed at ff_cold (below). The reference spur is met with
-more than 36 dB to spare. The run planted the two faults that CI plants: the band-counter window one
-reference cycle short was caught by logic_failures, and the helper pump's swapped up and dn inputs
-by fll_up_sign at every corner. The release run below planted all four.
+That run ended SIGNOFF OPEN, with every failing item on the pending list, which gives each open
+row's figure and reason. The run planted the two faults that CI plants (the band-counter window one
+reference cycle short, and the helper pump's swapped up and dn inputs).
 
-The model's Kd is now the local slope at balance, from detector points 2 ps apart within 10 ps of
-balance. It had been the chord between points 8 to 22 ps apart, which read 11 to 39 % high. With
-the new points the trim defaults 11 and -2 gave 7.92 MHz at ss_hot, and they are now 12 and -2 in
-the model and as the logic's reset values, but no pair of defaults holds 8 to 16 MHz at every
-corner on these characterisations, so bandwidth_max stands missed at ff_cold by 0.9 % until the
-detector's front end is taken again. The loop's figures moved with the new points and defaults
-(correction ratio 0.81, 0.72 and 0.84 before, model error 11.2, 10.4 and 23.5 %).
+The detector's front end was redrawn for this run (doc/sspd.rst). The sampler's tap buffer gives a
+steep edge that crosses near vdd/2, the pump has one tail with split degeneration and untrimmed
+references that every trim leg copies, lockdet compares copies of the pump's own legs against a
+replica threshold, and every detector deck (sspd, offset, spur and the model's characterisation)
+drives the tap buffer from the ring at its lock point with the bias cell feeding the pumps. The
+static phase error fell from 21.9, 28.1 and 18.1 ps to the figures above. The steep edge also
+raised the local Kd at the middle code to about 4.9 nA/ps at 5.0 GHz and tt, against about 3 nA/ps
+for an 11 MHz loop, with a linear range of 1.3 to 2.0 ps. The trim defaults 12 and -2 were kept:
+the model's fit over tt and ss_hot gives base 1 and slope -3 with every bandwidth within a factor
+1.79 of 11 MHz, so no pair holds 8 to 16 MHz, because Kd dips by half between the 2.5 and 5.0 GHz
+ends (Kd 3.94 nA/ps at N = 15 against 5.87 and 8.13 at N = 10 and 20, tt). bandwidth_max is
+therefore missed at every corner until the loop gain is brought down in the circuit (pending
+loop-gain). With the loop at 2.3 to 3.4 times its design bandwidth and a linear range of a
+few picoseconds, the transistor loop's settled error (loop_lock 14.4 ps at tt and 22.8 ps at
+ff_cold), its first correction against the model's (loop_correction) and the model's hand-over at
+ss_hot are missed too, and lockdet_lock reads 29, 30 and 26 of 30. The clean-clone run printed about
+450 CPU minutes (offset 1101 to 1228 CPU s a run at tt and ff_cold, spur 525 to 810 s, model 1176
+to 1356 s, loop 1749 to 2296 s), far over the budget of about 200 (pending ci-cpu).
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
 that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
