@@ -202,3 +202,9 @@ Result
 Attempt 6 was landed. The offset bench finds 30 of 30 at tt and at ss_hot, and 28 and 30 with
 wscale 2. At ff_cold the bench stops before its lock detector figures (see the static phase
 error's result), so the row is not measured there.
+
+With the offset bench driven from the ring at its lock point and every seed end run in full (the
+clean-clone run of c2753e5), attempt 6 gives 29 of 30 at tt (seed 14 at the high end), 30 at
+ss_hot and 26 at ff_cold (seeds 14 and 20 high, 23 and 25 low). In seed 14 the window node is
+knocked out by the sampler's tracking step (51 mV of hp - hn) and has not returned at the clock
+edge. The row stays open.

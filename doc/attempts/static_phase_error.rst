@@ -325,3 +325,8 @@ not measured.
 At ss_hot the seedless part is most of the figure. It is the delay of the sample that the sampler
 holds behind the sampling instant, which grows with the slower switch edges at ss_hot, and the
 offsets of the seeds add about 1.2 ps to it.
+
+With the offset bench driven from the ring at its lock point, the bias cell feeding the pumps and
+every seed end near the limit run in full (the clean-clone run of c2753e5), the landed design gives
+3.00, 3.80 and 2.48 ps at tt, ss_hot and ff_cold, and 3.61, 4.74 and 2.92 ps with wscale 2, so the
+row and its stretch row are met.
