@@ -130,8 +130,7 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | fll_report_width (ps) | at least 61 | 113 | 166 | 77 | fll bench, schematic |  |
 | loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
 
-That run ended SIGNOFF OPEN, with every failing item on the pending list, which gives each open
-row's figure and reason. The run planted the two faults that CI plants (the band-counter window one
+The pending list gives each open row's figure and reason. The run planted the two faults that CI plants (the band-counter window one
 reference cycle short, and the helper pump's swapped up and dn inputs).
 
 The detector's front end was redrawn for this run (doc/sspd.rst). The sampler's tap buffer gives a
@@ -150,8 +149,11 @@ loop-gain). With the loop at 2.3 to 3.4 times its design bandwidth and a linear 
 few picoseconds, the transistor loop's settled error (loop_lock 14.4 ps at tt and 22.8 ps at
 ff_cold), its first correction against the model's (loop_correction) and the model's hand-over at
 ss_hot are missed too, and lockdet_lock reads 29, 30 and 26 of 30. The clean-clone run printed about
-450 CPU minutes (offset 1101 to 1228 CPU s a run at tt and ff_cold, spur 525 to 810 s, model 1176
-to 1356 s, loop 1749 to 2296 s), far over the budget of about 200 (pending ci-cpu).
+450 CPU minutes and about 66 minutes of wall time (offset 1101 to 1228 CPU s a run at tt and
+ff_cold, spur 525 to 810 s, model 1176 to 1356 s, loop 1749 to 2296 s), far over the budgets of
+about 200 CPU minutes and 60 minutes (pending ci-cpu). Its two faults were caught (631 s). That
+run ended SIGNOFF FAIL, because five rows it met were still on the pending list and four new
+misses were not; the list was then brought up to it, and the run was not repeated.
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
 that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
