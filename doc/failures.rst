@@ -304,6 +304,14 @@ Spur balance points for the slow edge
    lock run's first window came in the start kick. The points are now 6 and 10 ps, and the lock
    run's first edge comes at 1.12 ns or later.
 
+Loop gain with the steep tap buffer
+   The steep tap buffer raised the detector's local Kd at the middle code to about 4.9 nA/ps at
+   5.0 GHz and tt, against about 3 nA/ps for an 11 MHz loop, with a linear range of only 1.3 to
+   2.0 ps. In the clean-clone run of c2753e5 bandwidth_max read 27.8 to 37.5 MHz, the transistor
+   loop settled 14.4 ps off at tt and 22.8 ps at ff_cold, and the model's hand-over failed 24
+   start-ups at ss_hot. Not fixed yet: the gain is to come down through the pump window or the
+   output mirror, in a form whose references still settle within the window.
+
 Full offset runs from a zero-input snapshot
    The offset bench's snapshot had hp and hn near 0 V, and its full runs held the pump's and
    lockdet's nodes there in their operating point. The sink reference was still settling during
