@@ -61,7 +61,8 @@ HOLD_PROBE = 0.02
 HELD_AFTER = 30e-12
 TARGET = 5.0e9
 ERRORS_5G0_PS = (-60, -32, -20, -12, -6, 0, 6, 12, 20, 32, 60)
-DENSE_SPAN_PS = 6.0
+# the dense grid reaches past the 5 ps linear range so that its end is read between points 2 ps apart
+DENSE_SPAN_PS = 8.0
 DENSE_STEP_PS = 2.0
 FILL_PASSES = 2
 CENTRAL_PS = 5.0
@@ -130,24 +131,26 @@ def central_slope(error, current, centre, half_width):
     return float(np.polyfit(error[near], current[near], 1)[0])
 
 
-def linear_range(error, current, centre, slope, compression=COMPRESSION):
-    """Half-width of the linear part of the characteristic, the smaller of its two sides.
+def linear_sides(error, current, centre, slope, compression=COMPRESSION):
+    """Extent of the linear part of the characteristic on each side of centre, (early, late).
 
-    On each side of centre the range ends where the current first departs
-    from the central line slope * (error - centre) by more than the given
-    fraction, short of it or beyond it, interpolated between points. Points
-    within 1 ps of centre are left out, because their current is too small to
-    judge a ratio. A side that stays linear to the end of the sweep raises,
-    because its range is not known.
+    On each side the range ends where the current first departs from the
+    central line slope * (error - centre) by more than the given fraction,
+    short of it or beyond it, interpolated between points. Points within 1 ps
+    of centre are left out, because their current is too small to judge a
+    ratio. A side that stays linear to the end of the sweep raises, because
+    its range is not known. The early side holds the errors below centre.
     """
     error, current = _sorted_pairs(error, current)
     if slope == 0 or not np.isfinite(slope):
         raise ValueError("slope must be finite and non-zero")
     sides = []
-    for direction in (1, -1):
+    for direction in (-1, 1):
         distance = direction * (error - centre)
         pick = np.flatnonzero(distance >= NEAR_PS)
         pick = pick[np.argsort(distance[pick])]
+        if pick.size == 0:
+            raise ValueError("no point of the characteristic on one side of the centre")
         line = slope * (error[pick] - centre)
         departure = np.abs(current[pick] / line - 1)
         outside = np.flatnonzero(departure > compression)
@@ -160,7 +163,12 @@ def linear_range(error, current, centre, slope, compression=COMPRESSION):
         d0, d1 = distance[pick[j - 1]], distance[pick[j]]
         r0, r1 = departure[j - 1], departure[j]
         sides.append(float(d0 + (compression - r0) * (d1 - d0) / (r1 - r0)))
-    return min(sides)
+    return tuple(sides)
+
+
+def linear_range(error, current, centre, slope, compression=COMPRESSION):
+    """Half-width of the linear part of the characteristic, the smaller of its two sides."""
+    return min(linear_sides(error, current, centre, slope, compression))
 
 
 def window_edges(error, inside, centre):
@@ -579,7 +587,8 @@ def summarise(rows, period, memory):
     centre = zero_crossing(error, current)
     slope = central_slope(error, current, centre, LOCAL_PS)
     held_slope = central_slope(error, steady, centre, CENTRAL_PS)
-    span = linear_range(error, current, centre, slope)
+    early_span, late_span = linear_sides(error, current, centre, slope)
+    span = min(early_span, late_span)
     late = current[error < centre]
     early = current[error > centre]
     sign_ok = int(slope < 0 and late.size > 0 and early.size > 0
@@ -591,6 +600,8 @@ def summarise(rows, period, memory):
                "dvdphi_v_per_rad": held_slope * period * 1e12 / (2 * np.pi),
                "tap_crossing_v": nearest["common_v"],
                "lin_range_ps": span,
+               "lin_range_early_ps": early_span,
+               "lin_range_late_ps": late_span,
                "sign_ok": sign_ok,
                "smp_width_ps": nearest["smp_width_ps"],
                "pump_delay_ps": nearest["pump_delay_ps"],

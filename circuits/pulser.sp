@@ -77,16 +77,16 @@ Nstart3_n start start2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 * pump window length
 Nwindow1_p window1 start vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow1_n window1 start vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow1_load_p window1_load window1 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: gate load, about 20 ps a stage at tt
-Nwindow1_load_n window1_load window1 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: as the pull-up
+Nwindow1_load_p window1_load window1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
+Nwindow1_load_n window1_load window1 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow2_p window2 window1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow2_n window2 window1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow2_load_p window2_load window2 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: gate load, about 20 ps a stage at tt
-Nwindow2_load_n window2_load window2 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: as the pull-up
+Nwindow2_load_p window2_load window2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
+Nwindow2_load_n window2_load window2 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Nwindow3_p window3 window2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwindow3_n window3 window2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwindow3_load_p window3_load window3 vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins: gate load, about 20 ps a stage at tt
-Nwindow3_load_n window3_load window3 vss vss nmos_lvt l=21n nfin=8 $ 8 fins: as the pull-up
+Nwindow3_load_p window3_load window3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
+Nwindow3_load_n window3_load window3 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Npump_gate_pa pump_n start vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
 Npump_gate_pb pump_n window3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter
 Npump_gate_na pump_n start pump_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the pump inverter

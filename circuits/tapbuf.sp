@@ -1,19 +1,24 @@
 .subckt tapbuf vdd vss ip in op on
 
-* input inverters
-Nfirst_up_p mid_n ip vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: light load on the ring tap, equal to tapfull
-Nfirst_down_p mid_n ip vss vss nmos_lvt l=21n nfin=2 $ 2 fins: light load on the ring tap, equal to tapfull
-Nfirst_up_n mid_p in vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as the p side
-Nfirst_down_n mid_p in vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the p side
+* the ring's own edge is passed on by a degenerated stage with resistor loads, because at 5.0 GHz
+* that edge is set mostly by the period and changes little with the corner; op follows ip through
+* the stage driven from in
+* gain about 1.3 kohm / (330 ohm + 1/gm), the swing stays inside vss to 0.45 V and the crossing
+* sits near 0.3 V under the sampler
 
-* output inverters
-* the pull-down is the wider so that op and on cross near vdd/2 under the sampler's load
-Nsecond_up_p op mid_n vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: steep edge, about 45 mV/ps of hp - hn at 5.0 GHz and tt
-Nsecond_down_p op mid_n vss vss nmos_lvt l=21n nfin=6 $ 6 fins: balances the slower first-stage fall
-Nsecond_up_n on mid_p vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as the p side
-Nsecond_down_n on mid_p vss vss nmos_lvt l=21n nfin=6 $ 6 fins: as the p side
+* p side
+Namp_p op in source_p vss nmos_slvt l=21n nfin=32 $ 32 fins slvt: 1/gm well under the degeneration, about 0.2 mA at the crossing
+Rdegen_p source_p vss {330*rspread}
+Rup_p vdd op {1.38k*rspread}
+Rdown_p op vss {2.5k*rspread}
+
+* n side
+Namp_n on ip source_n vss nmos_slvt l=21n nfin=32 $ 32 fins slvt: as the p side
+Rdegen_n source_n vss {330*rspread}
+Rup_n vdd on {1.38k*rspread}
+Rdown_n on vss {2.5k*rspread}
 
 * wire loads
-Cw_mid_p mid_p vss {0.15f*wscale}
-Cw_mid_n mid_n vss {0.15f*wscale}
+Cw_source_p source_p vss {0.15f*wscale}
+Cw_source_n source_n vss {0.15f*wscale}
 .ends tapbuf

@@ -458,7 +458,7 @@ def drawn_rules(report, tables, blocks, directory=CIRCUITS):
                            "gate charge over a full swing, the load devices have floating drains", kind="in its reason")
 
     found = parts("ringstage").get("ringstage stage delay", "Npull_down_p", "Npull_up_p")
-    tap = parts("tapbuf").get("ringstage stage delay", "Nfirst_down_p", "Nfirst_up_p")
+    tap = parts("tapbuf").get("ringstage stage delay", "Namp_p")
     if found and tap:
         main, main_up = found
         ring = blocks["ringstage"]
@@ -483,17 +483,6 @@ def drawn_rules(report, tables, blocks, directory=CIRCUITS):
             cap = bank.value * 1e15
             wanted = switch.ron(device.model, 1, 0.0) * cap / budget
             report.compare(f"ringstage band switch {index} ({cap:g} fF)", device.nfin, wanted, "fins")
-
-    found = parts("tapbuf").get("tapbuf edge", "Nsecond_up_p")
-    if found:
-        device = found[0]
-        fins = device.nfin / device.stack
-        edge = scaled(inverter, "tfall_ps", "lvt", 1.0, TAP_LOAD / fins)
-        slope = 2 * 0.6 * VDD / edge
-        report.line(f"  tapbuf: {device.nfin}-fin pull-up into {TAP_LOAD:.2f} fF -> 20-80 % edge {edge:.0f} ps"
-                    f" -> {slope * 1e3:.0f} mV/ps of hp - hn")
-        report.compare("tapbuf slope", slope * 1e3, TAP_SLOPE * 1e3, "mV/ps", rule="least",
-                       kind="from the table at the drawn sizes", reference="wanted")
 
     found = parts("outbuf").get("outbuf driver", "Ndrive_down")
     if found:

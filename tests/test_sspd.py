@@ -132,6 +132,38 @@ def test_linear_range_rejects_zero_slope():
         sspd.linear_range(ERRORS, clipped(ERRORS, -40.0, 0.0, 400.0), 0.0, 0.0)
 
 
+
+def test_linear_sides_are_early_then_late():
+    # early side clipped at 200 nA (6.25 ps), late side at 400 nA (12.5 ps), then swapped
+    errors = np.arange(-30.0, 30.5, 0.5)
+    line = -40.0 * errors
+    current = np.where(errors < 0, np.clip(line, -200, 200), np.clip(line, -400, 400))
+    early, late = sspd.linear_sides(errors, current, 0.0, -40.0)
+    assert early == pytest.approx(6.25, abs=0.05)
+    assert late == pytest.approx(12.5, abs=0.05)
+    swapped = np.where(errors > 0, np.clip(line, -200, 200), np.clip(line, -400, 400))
+    early, late = sspd.linear_sides(errors, swapped, 0.0, -40.0)
+    assert early == pytest.approx(12.5, abs=0.05)
+    assert late == pytest.approx(6.25, abs=0.05)
+
+
+def test_linear_sides_follow_an_offset_centre():
+    errors = np.arange(-30.0, 30.5, 0.5)
+    current = clipped(errors, -40.0, 3.0, 400.0)
+    early, late = sspd.linear_sides(errors, current, 3.0, -40.0)
+    assert early == pytest.approx(12.5, abs=0.05)
+    assert late == pytest.approx(12.5, abs=0.05)
+
+
+def test_linear_sides_reject_garbled_input():
+    current = clipped(ERRORS, -40.0, 0.0, 400.0)
+    with pytest.raises(ValueError):
+        sspd.linear_sides(ERRORS, np.where(ERRORS == ERRORS[3], np.nan, current), 0.0, -40.0)
+    with pytest.raises(ValueError):
+        sspd.linear_sides(ERRORS[:-1], current, 0.0, -40.0)
+    with pytest.raises(ValueError, match="one side"):
+        sspd.linear_sides(ERRORS, current, ERRORS.max() + 5.0, -40.0)
+
 # lock window
 
 def test_window_edges_are_midpoints():

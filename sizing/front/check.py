@@ -116,7 +116,7 @@ def crossing(t, y, level, rising=True, after=0.0):
 
 # path transient from the ring
 
-def path_lines(run, delay, held_ic=None, code=MIDDLE_CODE, out=None, stop=1.75e-9, probes=()):
+def path_lines(run, delay, held_ic=None, code=MIDDLE_CODE, out=None, stop=2.2e-9, probes=()):
     band, vctrl = RING[run.name]
     vdd = run.vdd
     out = vdd / 2 if out is None else out
