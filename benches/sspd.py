@@ -76,6 +76,12 @@ WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
          "i(vout)", "v(ref)"]
 # nets outside the ring kept from the snapshot in decks whose detector starts from uic
 BIAS_NETS = ("vp", "vn", "ib_gm", "ib_det", "ib_fll", "ib_buf", "vmid", "en_bias")
+# the pump and lockdet start from 0 V, never from the snapshot: started there with uic, the pump's
+# references were kicked above vdd at the first time point and the sink reference was still 0.13 V
+# low at the window 1.3 ns later, which moved the current zero by about 0.1 V of held hp - hn; from
+# 0 V they settle within the 0.8 ns before the first window
+PUMP_NETS = ("csrc", "csnk")
+PUMP_PREFIXES = ("xgmpump.", "xlockdet.")
 
 
 def mean_over(t, v, t0, t1):
@@ -712,6 +718,8 @@ class Drive:
         """Deck lines of the ring and the start state; a deck that is not steady starts its
         detector from uic and keeps the ring, its taps and the bias cell."""
         state = self.state if steady else front.ring_state(self.state, BIAS_NETS, ("xbias.",))
+        state = {node: value for node, value in state.items()
+                 if node not in PUMP_NETS and not node.startswith(PUMP_PREFIXES)}
         return (front.param_lines(self.point) + front.ring_lines(supply="vdd_ring")
                 + front.ic_lines(state, skip=("hp", "hn")))
 

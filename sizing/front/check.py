@@ -22,7 +22,7 @@ KIT_CELLS = ("INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 CIRCUITS = ("ringstage", "ring", "tapbuf", "tapfull", "pulser", "sampler", "gmpump", "lockdet", "bias")
 
 # band and vctrl where the ring runs at 5.0 GHz, from the ring tuning tables
-RING = {"tt": (4, 0.313), "ss_hot": (1, 0.307), "ff_cold": (10, 0.326)}
+RING = {"tt": (3, 0.261), "ss_hot": (0, 0.233), "ff_cold": (9, 0.320)}
 TREF = 4e-9
 MIDDLE_CODE = 8
 SEEDS = range(1, 31)
