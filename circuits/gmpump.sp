@@ -12,11 +12,12 @@ Nbias_diode ib ib vss vss nmos_lvt l=21n nfin=8 $ 8 fins: 10 uA at 1.25 uA a fin
 Ntail tail tail_gate vss vss nmos_lvt l=21n nfin=4 $ 4 fins: 5 uA, one tail for both halves so its mismatch is common mode
 
 * input pair
-* the degeneration is split between the sources and carries the dc current, so it stays small
-Npair_p load_p hp source_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion, leaves the tail about 0.1 V under the 31 kohm drop at 0.34 V of input
+* the degeneration is split between the sources and carries the dc current; 45 kohm keeps the
+* current within 20 % of its central line to about 0.14 V of held hp - hn in the pump window
+Npair_p load_p hp source_p vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: weak inversion, leaves the tail about 0.1 V under the 45 kohm drop at 0.29 V of input
 Npair_n csrc hn source_n vss nmos_slvt l=21n nfin=8 $ 8 fins slvt: as the p side
-Rdegen_p source_p tail {31k*rspread}
-Rdegen_n source_n tail {31k*rspread}
+Rdegen_p source_p tail {45k*rspread}
+Rdegen_n source_n tail {45k*rspread}
 
 * untrimmed references
 Nload_p load_p load_p load_p_mid vdd pmos_lvt l=21n nfin=72 $ 72 fins in a stack of two: 2.5 uA, 13 units of 72 reach the legs at the middle code
