@@ -58,6 +58,9 @@ PUMP_SETTLE = 0.8e-9
 # smp and pump start up to vdd/2 at the first time point of such a deck and fall within 10 ps
 START_KICK = 20e-12
 HOLD_PROBE = 0.02
+# a sampler that tracks for many time constants leaves a memory within the runs' numerical noise
+# of zero (-0.00015 at ss_hot), read as zero
+MEMORY_NOISE = 0.002
 HELD_AFTER = 30e-12
 TARGET = 5.0e9
 ERRORS_5G0_PS = (-60, -32, -20, -12, -6, 0, 6, 12, 20, 32, 60)
@@ -630,6 +633,8 @@ def sampler_memory(held_plus, held_minus, start_plus, start_minus):
     if start == 0:
         raise ValueError("the two runs start the hold capacitors alike")
     memory = held / start
+    if -MEMORY_NOISE <= memory < 0:
+        memory = 0.0
     if not 0 <= memory < 1:
         raise ValueError(f"sampler memory {memory:.3g} is outside 0 to 1")
     return float(memory)

@@ -286,6 +286,12 @@ def test_sampler_memory_outside_zero_to_one_fails(held_plus, held_minus):
         sspd.sampler_memory(held_plus, held_minus, (0.32, 0.28), (0.30, 0.30))
 
 
+def test_sampler_memory_reads_noise_below_zero_as_zero():
+    # a 40 mV start step that leaves -0.004 mV reads 0; -0.4 mV (-0.01) still fails
+    assert sspd.sampler_memory((0.299998, 0.300002), (0.3, 0.3), (0.32, 0.28), (0.30, 0.30)) == 0.0
+    with pytest.raises(ValueError, match="outside"):
+        sspd.sampler_memory((0.2998, 0.3002), (0.3, 0.3), (0.32, 0.28), (0.30, 0.30))
+
 def test_sampler_memory_rejects_equal_starts_and_garbled_pairs():
     with pytest.raises(ValueError, match="alike"):
         sspd.sampler_memory((0.31, 0.29), (0.3, 0.3), (0.3, 0.3), (0.3, 0.3))
