@@ -549,10 +549,11 @@ def main():
     swing = float(np.ptp((latch["p1"] - latch["n1"])[late]))
     kick_frequencies = []
     for index, width in enumerate(KICK_WIDTHS):
-        kick = waveforms.read_wrdata(folder / f"kick{index}.txt", ["s_p", "s_n"])
+        # the ring's own nodes, because the sampler's tap buffer passes only part of the swing
+        kick = waveforms.read_wrdata(folder / f"kick{index}.txt", ["s_p", "s_n", "p1", "n1"])
         try:
             kick_frequencies.append(ringtable.start_frequency(
-                kick["time"], kick["s_p"] - kick["s_n"], vdd, KICK_PERIODS))
+                kick["time"], kick["p1"] - kick["n1"], vdd, KICK_PERIODS))
         except ValueError as exc:
             print(f"kick run of {width * 1e9:g} ns: {exc}", file=sys.stderr)
             kick_frequencies.append(0.0)
