@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes front-check plots model-plots wire-loads datasheet clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes front-check plots model-plots trim-fit wire-loads datasheet clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -90,6 +90,12 @@ plots: setup
 model-plots: setup
 	$(SIGNOFF) sim $(CONFIG) model
 	$(PY) benches/plot_model.py --run "signoff sim signoff/jasfab.toml model"
+
+# trim defaults from the model runs' characterisations at tt, ss_hot and ff_cold, TRIM_RUNS being
+# run folders or corner.json files
+TRIM_RUNS ?= build/signoff/jasfab.sim.model
+trim-fit: setup
+	$(PY) benches/trim_fit.py $(TRIM_RUNS)
 
 # block benches once at each crossing of the corners, outside CI, into doc/crossings.rst
 .PHONY: crossings

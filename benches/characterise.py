@@ -21,14 +21,23 @@ VCTRL_MARGIN = 0.15
 FINE_POINTS = 7
 COARSE_POINTS = 3
 DETECTOR_FREQUENCIES = (2.5e9, 5.0e9)
-# requested errors: the tails as fractions of the ring period, and probes near zero error that
-# bracket the balance point, which the sampler moves by up to 15 ps from the unloaded crossing
-TAIL_FRACTIONS = (-0.38, -0.2, -0.08, 0.08, 0.2, 0.38)
-BALANCE_PROBES = (0.0, 12e-12)
-DENSE_SPAN = 10e-12
-DENSE_STEP = 2e-12
-FILL_PASSES = 2
-LOCK_N = {2.5e9: 10, 5.0e9: 20}
+CHECK_FREQUENCY = 3.75e9
+LOCK_N = {2.5e9: 10, 3.75e9: 15, 5.0e9: 20}
+# requested errors of the probes near zero error, which bracket the balance point that the
+# sampler moves by up to 15 ps from the unloaded crossing, and of the tails in ring periods
+BALANCE_PROBES = (4e-12, 12e-12, 20e-12)
+TAIL_FRACTIONS = (-0.3, 0.3)
+# measured errors about the balance: Kd is the chord over +-2 ps, the knee gives the current
+# at which the detector leaves its linear range
+SLOPE_OFFSETS = (-2e-12, -1e-12, 1e-12, 2e-12)
+KNEE_OFFSETS = (-5e-12, 5e-12)
+PLACEMENT_PASSES = 3
+LOCATE_STEPS = 6
+LOCATE_STEP_PS = 3.0
+LOCATE_WIDTH_PS = 4.0
+PLACEMENT_TOLERANCE_PS = 0.35
+SLOPE_TOLERANCE_PS = 0.6
+KNEE_TOLERANCE_PS = 2.0
 TREF = 1 / search.F_REF
 EDGE = 20e-12
 DZ_ACQ = "00"
@@ -259,18 +268,51 @@ def vctrl_capacitance(env, band=16):
 # detector
 
 def detector_tables(env, rows):
+    """Measured characteristics at the ends of the range, at the middle code, and the shift
+    from requested to measured error near balance at each."""
     from model import transient
-    tables = {}
+    tables, shifts = {}, {}
+    guess = None
     for frequency in DETECTOR_FREQUENCIES:
         band, vctrl = lock_point(rows, env.vmid, frequency, env.window)
-        code = loop.trim_code(band)
-        errors, currents = detector_points(env, frequency, vctrl, code=code, band=band)
+        runs = measure_detector(env, frequency, vctrl, band=band, guess=guess)
+        errors, currents = runs.table()
         tables[frequency] = (errors, currents)
+        shifts[frequency] = runs.shift()
         characteristic = transient.Characteristic(errors, currents, 1 / frequency)
-        print(f"detector at {frequency / 1e9:g} GHz: band {band}, code {code}, {errors.size} "
-              f"points, balance {characteristic.balance() * 1e12:.2f} ps, Kd "
+        guess = (characteristic.balance(), shifts[frequency])
+        print(f"detector at {frequency / 1e9:g} GHz: band {band}, code {loop.MIDDLE_CODE}, "
+              f"balance {characteristic.balance() * 1e12:.2f} ps, Kd "
               f"{characteristic.slope() * 1e-3:.3f} nA/ps", file=sys.stderr)
-    return tables
+    return tables, shifts
+
+
+def detector_check(env, rows, corner, shifts):
+    """A characteristic measured near balance at CHECK_FREQUENCY against the interpolated one.
+
+    Only the points about the balance are measured, placed from the
+    interpolated balance and the requested-to-measured map of the two
+    measured frequencies, so the check costs a few runs.
+    """
+    from model import startup, transient
+    band, vctrl = lock_point(rows, env.vmid, CHECK_FREQUENCY, env.window)
+    modelled = startup.detector_at(corner, CHECK_FREQUENCY)
+    shift = float(np.interp(CHECK_FREQUENCY, sorted(shifts), [shifts[f] for f in sorted(shifts)]))
+    errors, currents = measure_detector(env, CHECK_FREQUENCY, vctrl, band=band,
+                                        guess=(modelled.balance(), shift), tails=False).table()
+    result = startup.detector_check(corner, CHECK_FREQUENCY, errors, currents)
+    result.update(band=int(band), vctrl=float(vctrl), points=int(errors.size),
+                  errors=[float(value) for value in errors],
+                  currents=[float(value) for value in currents])
+    measured = transient.Characteristic(errors, currents, 1 / CHECK_FREQUENCY)
+    print(f"detector check at {CHECK_FREQUENCY / 1e9:g} GHz (N = {LOCK_N[CHECK_FREQUENCY]}, "
+          f"band {band}, code {loop.MIDDLE_CODE}): balance {result['balance_measured'] * 1e12:.2f} "
+          f"ps measured, {result['balance_model'] * 1e12:.2f} ps interpolated (within "
+          f"{startup.CHECK_BALANCE_TOLERANCE * 1e12:g} ps); Kd {measured.slope() * 1e-3:.3f} "
+          f"nA/ps measured, {result['kd_model'] * 1e-3:.3f} interpolated, ratio "
+          f"{result['kd_ratio']:.3f} (within 1 +- {startup.CHECK_KD_TOLERANCE:g}): "
+          f"{'agrees' if result['ok'] else 'DISAGREES'}", file=sys.stderr)
+    return result
 
 
 def lock_point(rows, vmid, frequency, window):
@@ -286,40 +328,192 @@ def lock_point(rows, vmid, frequency, window):
     raise ValueError(f"no band that the search keeps reaches {frequency / 1e9:g} GHz in the window")
 
 
+class DetectorRuns:
+    """The ring-driven detector deck at one lock point, and the points measured on it."""
+
+    def __init__(self, sspd, setup, prefix, drive, memory, offsets, period):
+        self.sspd = sspd
+        self.period = period
+        self.span = True
+        self.setup = setup
+        self.prefix = prefix
+        self.drive = drive
+        self.memory = memory
+        self.offsets = offsets
+        self.rows = []
+        self.runs = 0
+        self.decks = 0
+
+    def measure(self, requested, kinds, near_balance):
+        """Points at requested errors (s); near balance the held voltage starts at the tap
+        plus the steady held offset, elsewhere a short first run gives it."""
+        if not requested:
+            return
+        kinds = [kinds] * len(requested) if isinstance(kinds, str) else list(kinds)
+        sspd, drive = self.sspd, self.drive
+        starts = None
+        if near_balance:
+            taps = sspd.point_runs(self.setup, drive, requested, drive.stops[0])
+            starts = [(run["hold_p"] + self.offsets[0], run["hold_n"] + self.offsets[1])
+                      for run in taps]
+        else:
+            self.runs += len(requested)
+        name = f"{self.prefix}_char{self.decks}"
+        self.decks += 1
+        runs, records = sspd.steady_points(self.setup, name, drive, requested, drive.stops[0],
+                                           self.memory, starts)
+        self.runs += len(runs)
+        for error, kind, data in zip(requested, kinds, records):
+            row = sspd.charge_point(data, self.setup["vdd"], drive.tref)
+            row.update(requested_s=error, kind=kind)
+            self.rows.append(row)
+
+    def errors_ps(self):
+        return np.array([row["error_ps"] for row in self.rows])
+
+    def balance_ps(self):
+        """Falling zero crossing nearest zero error, or a line through the two smallest currents."""
+        errors = self.errors_ps()
+        currents = np.array([row["current_na"] for row in self.rows])
+        try:
+            return self.sspd.balance_point(errors, currents)
+        except ValueError:
+            if errors.size < 2:
+                raise
+            first, second = np.argsort(np.abs(currents))[:2]
+            if currents[first] == currents[second]:
+                raise
+            return float(errors[first] - currents[first] * (errors[second] - errors[first])
+                         / (currents[second] - currents[first]))
+
+    def locate(self):
+        """Error (ps) of the next point that narrows the bracket of the balance, or None.
+
+        The characteristic saturates a few ps from balance, so a line through
+        a wide bracket says little: the point steps LOCATE_STEP_PS in from the
+        end nearer zero error until the bracket is LOCATE_WIDTH_PS wide.
+        """
+        rows = sorted(self.rows, key=lambda row: row["error_ps"])
+        errors = np.array([row["error_ps"] for row in rows])
+        currents = np.array([row["current_na"] for row in rows])
+        if np.all(currents > 0):
+            return float(errors[-1] + LOCATE_STEP_PS)
+        if np.all(currents <= 0):
+            return float(errors[0] - LOCATE_STEP_PS)
+        centre = self.balance_ps()
+        index = int(np.searchsorted(errors, centre))
+        low, high = errors[max(index - 1, 0)], errors[min(index, errors.size - 1)]
+        if high - low <= LOCATE_WIDTH_PS:
+            return None
+        if abs(low) <= abs(high):
+            return float(min(low + LOCATE_STEP_PS, 0.5 * (low + high)))
+        return float(max(high - LOCATE_STEP_PS, 0.5 * (low + high)))
+
+    def missing(self, targets_ps, tolerance_ps):
+        errors = self.errors_ps()
+        return [target for target in targets_ps
+                if errors.size == 0 or np.min(np.abs(errors - target)) > tolerance_ps]
+
+    def table(self):
+        return detector_table([row["error_ps"] * 1e-12 for row in self.rows],
+                              [row["current_na"] * 1e-9 for row in self.rows], self.period,
+                              span=self.span)
+
+    def shift(self):
+        """Median of requested minus measured error (s) of the points near balance."""
+        return float(np.median([row["requested_s"] - row["error_ps"] * 1e-12 for row in self.rows
+                                if row["kind"] != "tail"]))
+
+    def place(self, targets_ps):
+        """Requested errors (s) expected to land on targets (ps), from the measured map.
+
+        The shift from measured to requested error is interpolated, and held
+        at its end values outside the points, because the sampler moves the
+        crossing by about the same time at every error near balance.
+        """
+        rows = sorted(self.rows, key=lambda row: row["error_ps"])
+        errors = [row["error_ps"] for row in rows]
+        shifts = [row["requested_s"] * 1e12 - row["error_ps"] for row in rows]
+        return [float((target + np.interp(target, errors, shifts)) * 1e-12)
+                for target in targets_ps]
+
+
 def detector_points(env, frequency, vctrl, code=loop.MIDDLE_CODE, prefix="model", band=None):
-    """Measured (error, current) points of the detector at a lock point and trim code.
+    """Measured (error, current) points of the detector at a lock point and trim code."""
+    return measure_detector(env, frequency, vctrl, code, prefix, band).table()
+
+
+def measure_detector(env, frequency, vctrl, code=loop.MIDDLE_CODE, prefix="model", band=None,
+                     guess=None, tails=True):
+    """The detector's points at a lock point and trim code, as DetectorRuns.
 
     The ring runs in band (or the band nearest the target at vctrl) at the
     vctrl where it reaches the target in the detector's deck, and out is held
-    there. The points lie DENSE_STEP apart within DENSE_SPAN of the balance
-    point, where Kd is taken and the lock settles, and sparsely over the
-    tails out to 0.38 of a period, each from the steady held voltage. They
-    are taken as measured, and the dense points are placed from the measured
-    map of requested to measured error, because the sampler moves the tap
-    crossing. Each run ends once its charge is read.
+    there. Three probes and a few locating points find the balance, and SLOPE_OFFSETS about it give Kd
+    (placed from the measured map of requested to measured error, because
+    the sampler moves the tap crossing). The knee and two tails give the
+    saturated current, unless tails is false. With guess, (balance,
+    requested minus measured error) in seconds, the points about the balance
+    are placed from it without probes. Every point starts from the steady
+    held voltage and its run ends once its charge is read.
     """
     import front
     import sspd
-    for name in ("drive", "hold_offsets", "sweep", "charge_point"):
+    for name in ("drive", "hold_offsets", "point_runs", "steady_points", "balance_point",
+                 "charge_point"):
         needed(sspd, name)
     setup = {"folder": env.folder, "header": env.header, "netlist": env.netlist, "vdd": env.vdd}
     prefix = f"{prefix}_{frequency / 1e8:.0f}"
+    period = 1 / frequency
     point = front.lock_point(setup, frequency, f"{prefix}_ring", band=band, vctrl=vctrl)
     drive = sspd.drive(setup, f"{prefix}_drive", frequency, point.vctrl, code, point)
-    memory, _ = sspd.hold_offsets(setup, f"{prefix}_memory", drive)
-    period = 1 / frequency
-    requested = [fraction * period for fraction in TAIL_FRACTIONS] + list(BALANCE_PROBES)
-    rows = sspd.sweep(setup, f"{prefix}_char", drive, requested, memory, drive.stops[0],
-                      lambda data: sspd.charge_point(data, env.vdd, drive.tref),
-                      DENSE_SPAN * 1e12, DENSE_STEP * 1e12, FILL_PASSES)
+    memory, offsets = sspd.hold_offsets(setup, f"{prefix}_memory", drive)
+    runs = DetectorRuns(sspd, setup, prefix, drive, memory, offsets, period)
+
+    if guess is None:
+        runs.measure(list(BALANCE_PROBES), "probe", True)
+    else:
+        balance, shift = guess
+        runs.measure([balance + offset + shift for offset in SLOPE_OFFSETS], "slope", True)
+    if tails:
+        runs.measure([fraction * period for fraction in TAIL_FRACTIONS], "tail", False)
+    for _ in range(LOCATE_STEPS):
+        target = runs.locate()
+        if target is None:
+            break
+        runs.measure(runs.place([target]), "locate", True)
+
+    slope = [offset * 1e12 for offset in SLOPE_OFFSETS]
+    knee = [offset * 1e12 for offset in KNEE_OFFSETS] if tails else []
+    for _ in range(PLACEMENT_PASSES):
+        centre = runs.balance_ps()
+        targets = runs.missing([centre + offset for offset in slope], PLACEMENT_TOLERANCE_PS)
+        knees = runs.missing([centre + offset for offset in knee], KNEE_TOLERANCE_PS)
+        knee = []
+        if not targets and not knees:
+            break
+        runs.measure(runs.place(targets + knees), ["slope"] * len(targets) + ["knee"] * len(knees),
+                     True)
+    centre = runs.balance_ps()
+    missing = runs.missing([centre + offset for offset in slope], SLOPE_TOLERANCE_PS)
+    if missing:
+        raise ValueError(f"no detector point within {SLOPE_TOLERANCE_PS:g} ps of "
+                         f"{np.round(missing, 2)} ps after {PLACEMENT_PASSES} placements")
+
+    runs.span = tails
+    listed = ", ".join(f"{row['kind']} {row['error_ps']:.2f} ps {row['current_na']:.2f} nA"
+                       for row in sorted(runs.rows, key=lambda row: row["error_ps"]))
     print(f"detector at {frequency / 1e9:g} GHz: band {point.band}, vctrl {point.vctrl:.4f} V, "
-          f"sampler memory {memory:.3f}", file=sys.stderr)
-    return detector_table([row["error_ps"] * 1e-12 for row in rows],
-                          [row["current_na"] * 1e-9 for row in rows], period)
+          f"code {code}, sampler memory {memory:.3f}, {len(runs.rows)} points in {runs.runs} "
+          f"runs, balance {centre:.2f} ps: {listed}", file=sys.stderr)
+    return runs
 
 
-def detector_table(errors, currents, period):
-    """Sorted points inside half a period, with errors closer than 0.1 ps merged."""
+def detector_table(errors, currents, period, span=True):
+    """Sorted points inside half a period, with errors closer than 0.1 ps merged.
+
+    With span the points must reach 10 ps on both sides of zero error.
+    """
     errors = np.asarray(errors, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if errors.shape != currents.shape or not (np.all(np.isfinite(errors))
@@ -331,7 +525,8 @@ def detector_table(errors, currents, period):
     errors, currents = errors[order], currents[order]
     distinct = np.concatenate(([True], np.diff(errors) > 0.1e-12))
     errors, currents = errors[distinct], currents[distinct]
-    if errors.size < 5 or errors[0] > -10e-12 or errors[-1] < 10e-12:
+    if errors.size < 4 or (span and (errors.size < 5 or errors[0] > -10e-12
+                                     or errors[-1] < 10e-12)):
         raise ValueError(f"the detector points do not span zero error: {errors * 1e12} ps")
     return errors, currents
 
@@ -681,7 +876,7 @@ def corner(env, ledger=None):
     ledger = ledger or Ledger()
     vmid = env.vmid
     rows = tuning_rows(env, ledger)
-    detector = ledger.call("sspd detector points", detector_tables, env, rows)
+    detector, shifts = ledger.call("sspd detector points", detector_tables, env, rows)
     ratios = ledger.call("sspd.trim_ratios", trim_ratios, env, vmid)
     delay, duty = ledger.call("pulser timing", pulser_timing, env)
     up, dn, acquisition, hold = helper_loop(env, ledger)
@@ -691,9 +886,11 @@ def corner(env, ledger=None):
                     leakage=ledger.call("leakage", leakage, env), duty=duty, pump_delay=delay,
                     rspread=env.rspread, cspread=env.cspread, wscale=env.wscale,
                     c_ring=ledger.call("vctrl capacitance", vctrl_capacitance, env), vmid=vmid,
-                    network=filter_values(env))
+                    detector_code=loop.MIDDLE_CODE, network=filter_values(env))
+    check = ledger.call("detector check", detector_check, env, rows, result, shifts)
     band, vctrl, frequency = noise_point(result)
-    result.extra = {"ring_noise": ledger.call("ring noise", ring_noise, env, band, vctrl,
+    result.extra = {"detector_check": check,
+                    "ring_noise": ledger.call("ring noise", ring_noise, env, band, vctrl,
                                               frequency),
                     "pump_noise": ledger.call("pump noise", pump_noise, env, vctrl),
                     "hold_capacitance": hold_capacitance(env)}

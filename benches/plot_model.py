@@ -76,7 +76,9 @@ def trim_fit(folders):
     cases = []
     for folder in folders.values():
         for row in read_table(folder / "model_trim.csv"):
-            cases.append((int(row["band"]), [float(row[f"code{code}"]) for code in range(16)]))
+            cases.append({"band": int(row["band"]),
+                          "bandwidth": [float(row[f"code{code}"]) for code in range(16)],
+                          "phase_margin": [float(row[f"pm{code}"]) for code in range(16)]})
     return startup.best_trim(cases)
 
 
@@ -103,11 +105,11 @@ def main():
         jitter = noise.integrate_jitter(frequency, total, 5e9)
         if worst is None or jitter > worst[1]:
             worst = (corner, jitter)
-    base, slope, furthest = trim_fit(folders)
-    spread = furthest / startup.BANDWIDTH_TARGET
+    fit = trim_fit(folders)
     print(f"corners {', '.join(folders)}: worst jitter estimate {worst[1] * 1e12:.2f} ps at "
-          f"{worst[0]}, trim fit base {base} and slope {slope} with every bandwidth within "
-          f"a factor {spread:.3f} of {startup.BANDWIDTH_TARGET / 1e6:.2f} MHz")
+          f"{worst[0]}, trim fit base {fit.base} and slope {fit.slope}, {fit.bw_min / 1e6:.2f} "
+          f"to {fit.bw_max / 1e6:.2f} MHz, margin {fit.pm_min:.1f} deg"
+          f"{'' if fit.meets else ', outside 8 to 16 MHz or under 50 deg'}")
 
 
 if __name__ == "__main__":

@@ -15,10 +15,15 @@ PATH_OFFSETS = 12
 START_PHASES = 8
 TARGET_SHIFTS = np.linspace(-0.05, 0.05, 21)
 COUNT_PHASES = (0.0, 0.5, 0.999)
-BANDWIDTH_TARGET = (8e6 * 16e6) ** 0.5
-# points of the blended characteristic over one period, 0.4 ps apart at 2.5 GHz, so that the
-# slope over +-2 ps about balance is that of the measured points
+BANDWIDTH_WINDOW = (8e6, 16e6)
+BANDWIDTH_TARGET = (BANDWIDTH_WINDOW[0] * BANDWIDTH_WINDOW[1]) ** 0.5
+MIN_PHASE_MARGIN = 50.0
 DETECTOR_GRID = 1001
+# characteristics are blended in seconds within a fifth of the shorter period of balance, which
+# holds the linear range and the knee at every corner
+ALIGNED_SPAN = 0.2
+CHECK_KD_TOLERANCE = 0.15
+CHECK_BALANCE_TOLERANCE = 1e-12
 
 
 @dataclass
@@ -43,6 +48,7 @@ class Corner:
     wscale: float = 1.0
     c_ring: float = 0.0
     vmid: float = None
+    detector_code: int = loop.MIDDLE_CODE
     source: str = "schematic"
     network: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)
@@ -80,33 +86,79 @@ class Corner:
 
 
 def detector_at(corner, frequency):
-    """Detector characteristic at a ring frequency, from the nearest two measured.
+    """Detector characteristic at a ring frequency, from the two measured about it.
 
-    Between measured frequencies the currents are blended linearly at equal
-    fractions of the ring period, so the error axis scales with the period.
+    The sampler's lag is a time, so the measured characteristics are aligned
+    on their balance points and blended in seconds of error, weighted
+    linearly in frequency. Balance and Kd then follow the same weights. Only
+    beyond ALIGNED_SPAN of the balance are the errors stretched, so that
+    each characteristic's tails reach its own half period at the half period
+    asked for. Outside the measured frequencies the nearer one is used.
     """
     measured = sorted(corner.detector)
-    period = 1.0 / frequency
-    fractions = np.linspace(-0.5, 0.5, DETECTOR_GRID)
     if len(measured) == 1 or frequency <= measured[0]:
-        low = high = measured[0] if frequency <= measured[0] else measured[-1]
+        low = high = measured[0]
     elif frequency >= measured[-1]:
         low = high = measured[-1]
     else:
-        index = np.searchsorted(measured, frequency)
+        index = int(np.searchsorted(measured, frequency))
         low, high = measured[index - 1], measured[index]
+    weight = 0.0 if low == high else (frequency - low) / (high - low)
+    parts = [(1.0 - weight, low), (weight, high)] if low != high else [(1.0, low)]
+    characteristics = [(share, transient.Characteristic(*corner.detector[f], 1.0 / f))
+                       for share, f in parts]
+    return blended(characteristics, 1.0 / frequency)
 
-    def currents(f):
-        errors, values = corner.detector[f]
-        table = transient.Characteristic(errors, values, 1.0 / f)
-        return table(fractions / f)
 
-    if low == high:
-        blend = currents(low)
-    else:
-        weight = (frequency - low) / (high - low)
-        blend = (1 - weight) * currents(low) + weight * currents(high)
-    return transient.Characteristic(fractions * period, blend, period)
+def stretch(offset, from_ends, to_ends, span):
+    """Offset from balance moved from one period's reach to another's beyond span.
+
+    The ends are the distances from the balance point to the half period
+    below and above it, so the half periods map onto each other.
+    """
+    offset = np.asarray(offset, dtype=float)
+    side = (offset > 0).astype(int)
+    start = np.array(from_ends)[side]
+    end = np.array(to_ends)[side]
+    scaled = np.sign(offset) * (span + (np.abs(offset) - span) * (end - span) / (start - span))
+    return np.where(np.abs(offset) > span, scaled, offset)
+
+
+def blended(characteristics, period):
+    """Characteristic of a period from (weight, Characteristic) pairs aligned on their balance."""
+    half = period / 2
+    balances = [item.balance() for _, item in characteristics]
+    balance = sum(share * value for (share, _), value in zip(characteristics, balances))
+    span = ALIGNED_SPAN * min([period] + [item.period for _, item in characteristics])
+    ends = (half + balance, half - balance)
+
+    # every measured breakpoint lands on the grid, so the blend is exact near balance
+    offsets = [np.linspace(-half, half, DETECTOR_GRID) - balance]
+    for (_, item), own in zip(characteristics, balances):
+        own_ends = (item.period / 2 + own, item.period / 2 - own)
+        offsets.append(stretch(item.errors - own, own_ends, ends, span))
+    errors = np.unique(np.clip(np.concatenate(offsets) + balance, -half, half))
+    errors = errors[np.concatenate(([True], np.diff(errors) > 1e-16))]
+
+    currents = np.zeros_like(errors)
+    for (share, item), own in zip(characteristics, balances):
+        own_ends = (item.period / 2 + own, item.period / 2 - own)
+        currents += share * item(own + stretch(errors - balance, ends, own_ends, span))
+    return transient.Characteristic(errors, currents, period)
+
+
+def detector_check(corner, frequency, errors, currents):
+    """Measured characteristic at a middle frequency against the interpolated one."""
+    measured = transient.Characteristic(errors, currents, 1.0 / frequency)
+    modelled = detector_at(corner, frequency)
+    result = {"frequency": frequency,
+              "balance_measured": measured.balance(), "balance_model": modelled.balance(),
+              "kd_measured": measured.slope(), "kd_model": modelled.slope()}
+    result["kd_ratio"] = result["kd_model"] / result["kd_measured"]
+    result["balance_difference"] = result["balance_model"] - result["balance_measured"]
+    result["ok"] = bool(abs(result["kd_ratio"] - 1) <= CHECK_KD_TOLERANCE
+                        and abs(result["balance_difference"]) <= CHECK_BALANCE_TOLERANCE)
+    return result
 
 
 def helper(corner):
@@ -123,7 +175,7 @@ def parameters(corner, n, band, code):
     detector = detector_at(corner, f_vco)
     params = loop.LoopParameters(
         kd=detector.slope(), kvco=corner.tuning.slope(band, vctrl), n=n,
-        trim=corner.trim_ratios[code] / corner.trim_ratios[loop.MIDDLE_CODE],
+        trim=corner.trim_ratios[code] / corner.trim_ratios[corner.detector_code],
         duty=corner.duty, pump_delay=corner.pump_delay, leakage=corner.leakage,
         rspread=corner.rspread, cspread=corner.cspread, wscale=corner.wscale,
         c_ring=corner.c_ring, characteristic=detector, **corner.network)
@@ -199,33 +251,81 @@ def bandwidth_rows(corner, base=loop.TRIM_BASE, slope=loop.TRIM_SLOPE,
     return rows
 
 
-def best_trim(cases, target=BANDWIDTH_TARGET):
-    """Base and slope that keep every case's bandwidth nearest target (worst log error).
+@dataclass
+class TrimFit:
+    """Figures of one trim law over a set of cases."""
 
-    cases holds (band, bandwidths at the 16 codes) pairs, from any corners.
+    base: int
+    slope: int
+    bw_min: float
+    bw_max: float
+    pm_min: float
+    worst_log: float
+    meets: bool
+
+
+def trim_fit(cases, base, slope, window=BANDWIDTH_WINDOW, min_margin=MIN_PHASE_MARGIN,
+             target=BANDWIDTH_TARGET):
+    """Bandwidths and margins of every case at the code a trim law gives its band."""
+    bandwidths, margins = [], []
+    for case in cases:
+        code = loop.trim_code(case["band"], base, slope)
+        bandwidths.append(case["bandwidth"][code])
+        margins.append(case["phase_margin"][code])
+    bandwidths, margins = np.array(bandwidths), np.array(margins)
+    finite = bool(np.all(np.isfinite(bandwidths)) and np.all(np.isfinite(margins)))
+    if finite:
+        worst = float(np.max(np.abs(np.log(bandwidths / target))))
+        low, high, margin = float(bandwidths.min()), float(bandwidths.max()), float(margins.min())
+    else:
+        worst, low, high, margin = np.inf, float("nan"), float("nan"), float("nan")
+    meets = finite and window[0] <= low and high <= window[1] and margin >= min_margin
+    return TrimFit(base, slope, low, high, margin, worst, meets)
+
+
+def checked_cases(cases):
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no trim cases")
+    for case in cases:
+        try:
+            band = int(case["band"])
+            rows = [np.asarray(case[key], dtype=float) for key in ("bandwidth", "phase_margin")]
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ValueError(f"trim case unreadable: {exc}") from None
+        if not 0 <= band <= 31 or any(row.shape != (16,) for row in rows):
+            raise ValueError(f"trim case of band {band} lacks a value at each of the 16 codes")
+    return cases
+
+
+def best_trim(cases, window=BANDWIDTH_WINDOW, min_margin=MIN_PHASE_MARGIN,
+              target=BANDWIDTH_TARGET):
+    """The trim law whose bandwidths lie nearest target in log, among those that meet.
+
+    cases are dicts of band, bandwidth and phase_margin at the 16 codes,
+    from any N and corners. A law meets when every case lies in window with
+    at least min_margin. When none meets, the nearest of all is returned
+    with meets false.
     """
-    best = None
-    for base in range(16):
-        for slope in range(-8, 8):
-            worst = 0.0
-            for band, bandwidths in cases:
-                value = bandwidths[loop.trim_code(band, base, slope)]
-                worst = max(worst, abs(np.log(value / target)) if np.isfinite(value) else np.inf)
-            if best is None or worst < best[0]:
-                best = (worst, base, slope)
-    return best[1], best[2], float(target * np.exp(best[0]))
+    cases = checked_cases(cases)
+    fits = [trim_fit(cases, base, slope, window, min_margin, target)
+            for base in range(16) for slope in range(-8, 8)]
+    return min(fits, key=lambda fit: (not fit.meets, fit.worst_log, abs(fit.slope), fit.base))
 
 
 def trim_cases(corner, reach_q8=search.REACH_Q8):
-    """(band, bandwidth at each code) for every band the search keeps over N."""
+    """Bandwidth and margin at each code for every band the search keeps over N."""
     cases = []
     for n in N_RANGE:
         for band in chosen_bands(corner, n, reach_q8):
-            row = []
+            bandwidths, margins = [], []
             for code in range(16):
                 params, _ = parameters(corner, n, band, code)
-                row.append(float("nan") if params is None else loop.margins(params).bandwidth)
-            cases.append((band, row))
+                result = loop.margins(params) if params is not None else None
+                bandwidths.append(float("nan") if result is None else result.bandwidth)
+                margins.append(float("nan") if result is None else result.phase_margin)
+            cases.append({"corner": corner.name, "n": n, "band": band, "bandwidth": bandwidths,
+                          "phase_margin": margins})
     return cases
 
 

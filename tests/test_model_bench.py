@@ -196,7 +196,7 @@ def knee_slope():
 
 
 class FakeDetector:
-    """sspd's ring-driven calls, with the kick as a shifted map from requested to measured error."""
+    """sspd's ring-driven calls, with the sampler's move as a shift from requested to measured error."""
 
     __name__ = "sspd"
 
@@ -211,15 +211,35 @@ class FakeDetector:
     def hold_offsets(self, setup, name, drive):
         return 0.4, (-0.1, 0.09)
 
+    def point_runs(self, setup, drive, errors, stop_after):
+        return [{"hold_p": 0.3, "hold_n": 0.4, "stop": stop_after} for _ in errors]
+
+    def steady_points(self, setup, name, drive, errors, stop_after, memory, starts=None):
+        self.calls.append(("points", len(errors), stop_after, memory, starts))
+        runs = [{"hold_p": 0.0, "hold_n": 0.0} for _ in errors]
+        return runs, [error + self.shift for error in errors]
+
+    @staticmethod
+    def balance_point(errors, currents):
+        from sspd import balance_point
+        return balance_point(errors, currents)
+
     def charge_point(self, error, vdd, period):
         return {"error_ps": error * 1e12, "current_na": float(knee_current(error)) * 1e9}
 
-    def sweep(self, setup, name, drive, requested, memory, stop_after, measure, span, step,
-              passes):
-        self.calls.append(("sweep", len(requested), memory, stop_after, span, step))
-        errors = [value + self.shift for value in requested]
-        errors += list(BALANCE + step * 1e-12 * np.arange(-5, 6))
-        return sorted((measure(error) for error in errors), key=lambda row: row["error_ps"])
+
+def real_balance_point(errors, currents):
+    order = np.argsort(errors)
+    errors, currents = np.asarray(errors)[order], np.asarray(currents)[order]
+    falls = np.flatnonzero((currents[:-1] > 0) & (currents[1:] <= 0))
+    if falls.size == 0:
+        raise ValueError("never falls through zero")
+    e0, e1, i0, i1 = errors[falls], errors[falls + 1], currents[falls], currents[falls + 1]
+    crossings = e0 + (e1 - e0) * i0 / (i0 - i1)
+    return float(crossings[np.argmin(np.abs(crossings))])
+
+
+FakeDetector.balance_point = staticmethod(real_balance_point)
 
 
 class FakeFront:
@@ -228,6 +248,13 @@ class FakeFront:
     @staticmethod
     def lock_point(setup, target, name, band=None, vctrl=None):
         return types.SimpleNamespace(band=band, vctrl=vctrl + 0.004, frequency=target)
+
+
+def measured_runs(monkeypatch, fake, frequency=1 / PERIOD, guess=None, tails=True):
+    monkeypatch.setitem(sys.modules, "sspd", fake)
+    monkeypatch.setitem(sys.modules, "front", FakeFront)
+    env = types.SimpleNamespace(folder=".", header="h", netlist="n", vdd=0.7)
+    return characterise.measure_detector(env, frequency, 0.3, band=4, guess=guess, tails=tails)
 
 
 def measured_points(monkeypatch, fake, frequency=1 / PERIOD):
@@ -240,15 +267,44 @@ def measured_points(monkeypatch, fake, frequency=1 / PERIOD):
 def test_detector_points_at_the_lock_point_and_trim_code(monkeypatch):
     fake = FakeDetector()
     errors, currents = measured_points(monkeypatch, fake)
-    # out held at the vctrl the ring needs in the detector's deck, with the trim code in use
+    # out held at the vctrl the ring needs in the detector's deck, with the trim code asked for
     assert fake.calls[0] == ("drive", 1 / PERIOD, approx(0.304), 6, 4)
-    # tails and probes, the memory, the charge stop and the 2 ps grid within 10 ps
-    assert fake.calls[1] == ("sweep", 8, 0.4, 0.7e-9, approx(10.0), approx(2.0))
+    # probes from the tap plus the steady offset, tails from a first run, both to the charge stop
+    assert fake.calls[1][:4] == ("points", 3, 0.7e-9, 0.4)
+    assert fake.calls[1][4] == [approx((0.2, 0.49))] * 3
+    assert fake.calls[2][:2] == ("points", 2) and fake.calls[2][4] is None
     from model import transient
     characteristic = transient.Characteristic(errors, currents, PERIOD)
     assert characteristic.balance() == approx(BALANCE, abs=0.05e-12)
     assert characteristic.slope() == approx(knee_slope(), rel=0.02)
-    assert errors.min() < -0.3 * PERIOD and errors.max() > 0.3 * PERIOD
+    assert errors.min() < -0.25 * PERIOD and errors.max() > 0.25 * PERIOD
+    # Kd from points 1 ps apart within 2 ps of balance, and no more runs than the readings need
+    offsets = np.sort(errors - BALANCE) * 1e12
+    for wanted in (-2, -1, 1, 2):
+        assert np.min(np.abs(offsets - wanted)) < 0.35
+    assert sum(call[1] for call in fake.calls[1:]) <= 12
+
+
+def test_detector_points_near_balance_from_a_guess(monkeypatch):
+    fake = FakeDetector(shift=-7e-12)
+    # a guess 1 ps off the balance and 2 ps off the sampler's move still lands every point
+    runs = measured_runs(monkeypatch, fake, guess=(BALANCE + 1e-12, 9e-12), tails=False)
+    errors, currents = runs.table()
+    assert 4 <= errors.size <= 7 and runs.runs == errors.size
+    from model import transient
+    characteristic = transient.Characteristic(errors, currents, PERIOD)
+    assert characteristic.balance() == approx(BALANCE, abs=0.05e-12)
+    assert characteristic.slope() == approx(knee_slope(), rel=0.02)
+    assert runs.shift() == approx(7e-12, rel=1e-6)
+
+
+def test_detector_points_fail_when_the_points_cannot_be_placed(monkeypatch):
+    fake = FakeDetector()
+    # measured error stuck at one value whatever is requested
+    fake.steady_points = lambda setup, name, drive, errors, stop, memory, starts=None: (
+        [{}] * len(errors), [BALANCE + 3e-12] * len(errors))
+    with pytest.raises(ValueError):
+        measured_points(monkeypatch, fake)
 
 
 def test_detector_points_fail_without_the_ring_driven_calls(monkeypatch):
