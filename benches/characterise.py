@@ -26,7 +26,7 @@ LOCK_N = {2.5e9: 10, 3.75e9: 15, 5.0e9: 20}
 # requested errors of the probes near zero error, which bracket the balance point that the
 # sampler moves by up to 15 ps from the unloaded crossing, and of the tails in ring periods
 BALANCE_PROBES = (4e-12, 12e-12, 20e-12)
-TAIL_FRACTIONS = (-0.3, 0.3)
+TAIL_FRACTIONS = (-0.38, 0.38)
 # measured errors about the balance: Kd is the chord over +-2 ps, the knee gives the current
 # at which the detector leaves its linear range
 SLOPE_OFFSETS = (-2e-12, -1e-12, 1e-12, 2e-12)
