@@ -22,7 +22,7 @@ The open loop in ring-phase units is
         = \frac{K_d \, Z_T(s) \, K_{vco}}{f_{vco} \, s}
 
 where :math:`K_d` is the detector's average current per second of timing error at the trim code
-in use, :math:`K_{vco}` the slope of the band's tuning curve at the lock point, and
+in use (Kd at code 8 times the code's trim ratio), :math:`K_{vco}` the slope of the band's tuning curve at the lock point, and
 :math:`Z_T` the transimpedance from the pump output to vctrl. The filter network is taken whole:
 R1 in series with C1, C2 in parallel, then R3 to vctrl with C3, the ring's vctrl gate capacitance
 and the 5 fF stated wire load. R and C take rspread and cspread, the wire load wscale.
@@ -39,12 +39,24 @@ the sampled loop has 2.1 degrees less margin than :math:`L(s)` with the pump del
 
 Kd is the slope of the measured characteristic over ±2 ps about its balance point (the error
 at which the current falls through zero), because the loop holds there. The characteristic is
-steepest near zero error and bends over within a few ps of the balance point (at tt and 5.0 GHz,
-5.9 nA/ps between the points either side of zero error against 3.04 nA/ps at the balance point,
-5.0 ps), so it is measured 2 ps apart within ±10 ps of the balance point. With points 8 to 22 ps
-apart the slope at balance was the chord of the two points around it, 11 % above the dense value
-at 5.0 GHz and 39 % above it at 2.5 GHz (tt). The characteristic blended between frequencies is
-resampled at 1001 points a period, so that its slope is that of the measured points.
+steepest near the balance point and saturates within a few ps of it, so the points that give Kd
+lie 1 ps apart at -2, -1, +1 and +2 ps from the balance. They are placed from the measured map of
+requested to measured error, because the sampler moves the tap crossing. The detector is
+measured at code 8, and the trim ratio of the code in use over code 8 is applied once, in the
+loop gain. A characteristic measured at another code (the loop bench's, at its own trim code)
+carries that code, and its ratio to itself is 1.
+
+Between 2.5 and 5.0 GHz the characteristic is interpolated in seconds of error, because the
+sampler's lag is a time. The two measured characteristics are aligned on their balance points
+and blended with weights linear in frequency, so the balance point and Kd are interpolated on
+their own. Beyond a fifth of the shorter period from the balance, the errors are stretched so
+that each tail reaches its own half period at the half period asked for. Outside 2.5 to 5.0 GHz
+the nearer characteristic is used in the same way. A blend at equal fractions of the period, as
+used before, halved the slope in mid-range where the linear ranges are narrow (3.94 nA/ps at
+N = 15 against 5.87 and 8.13 nA/ps at the ends, at codes 12 and 15 at tt). Each corner's
+characterisation also measures a few points about the balance at 3.75 GHz (N = 15) and prints
+their balance point and Kd against the interpolated ones. The interpolation is taken to hold when
+the balance points agree within 1 ps and Kd within 15 %.
 
 Trim
 ----
@@ -113,8 +125,8 @@ The start-up model runs one step a reference cycle for a batch of cases at once.
 propagated exactly in 8 sub-steps a cycle, and the ring's phase is the integral of its measured
 tuning curve (a monotone cubic through the measured points) over them, so the large swing of vctrl
 during acquisition sees the curvature of the band. The detector current is the measured
-characteristic at the ring's frequency, interpolated between the 2.5 and 5.0 GHz measurements at
-equal fractions of the ring period. Between the measured range and half a ring period the
+characteristic at the ring's frequency, interpolated between the 2.5 and 5.0 GHz measurements as
+described under Loop, times the trim ratio. Between the measured range and half a ring period the
 current falls linearly to zero at the falling crossing, the detector's other balance point.
 
 The helper PFD is modelled by the offset of fb against ref, which grows with the ring's phase. The
@@ -212,12 +224,14 @@ Parameters
        reach a target, and at seven points in the bands that the search keeps for N = 10 to 20,
        found on the three-point table and again on the merged one
      - ``ring.staged_table``
-   * - Detector characteristic at 2.5 and 5.0 GHz, at the lock point that the search keeps and the
-       trim code of the trim law, with the sampler's tap buffer driven by the ring and the pumps fed
-       by the bias cell. Each point starts from the steady held voltage, points lie 1 to 2 ps apart
-       within ±10 ps of the balance and coarse points cover the tails, and Kd is the local slope at
-       the balance in ring timing.
-     - ``front.lock_point``, ``sspd.drive``, ``sspd.hold_offsets``, ``sspd.sweep`` and
+   * - Detector characteristic at 2.5 and 5.0 GHz, at the lock point that the search keeps and
+       code 8, with the sampler's tap buffer driven by the ring and the pumps fed by the bias cell.
+       Three probes (2.5 GHz) or the balance and map of the frequency before (5.0 GHz) find the
+       balance. The points are those at -2, -1, +1 and +2 ps from the balance, one each side
+       5 ps from it, and one each side at 0.38 of the ring period, each started from the steady
+       held voltage. Kd is the local slope at the balance in ring timing. A few points about the
+       balance at 3.75 GHz check the interpolation.
+     - ``front.lock_point``, ``sspd.drive``, ``sspd.hold_offsets``, ``sspd.steady_points`` and
        ``sspd.charge_point``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``

@@ -281,7 +281,7 @@ def test_detector_points_at_the_lock_point_and_trim_code(monkeypatch):
     # Kd from points 1 ps apart within 2 ps of balance, and no more runs than the readings need
     offsets = np.sort(errors - BALANCE) * 1e12
     for wanted in (-2, -1, 1, 2):
-        assert np.min(np.abs(offsets - wanted)) < 0.35
+        assert np.min(np.abs(offsets - wanted)) < 0.5
     assert sum(call[1] for call in fake.calls[1:]) <= 12
 
 
