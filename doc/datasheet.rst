@@ -254,7 +254,7 @@ TRIM (0x1)
    * - 3:0
      - TRIM_BASE
      - read/write
-     - 12
+     - 6
      - Pump trim code at band 16
    * - 7:4
      - TRIM_SLOPE

@@ -69,13 +69,22 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
    ((\mathrm{TRIM\_SLOPE} \cdot (band - 16)) \gg 3), 0, 15\right)
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
-code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
-``model/loop.py`` and are the logic's reset values: TRIM_BASE = 12 and TRIM_SLOPE = -2. The
-earlier pair, 11 and -2, was fitted on characterisations whose Kd was the chord described above.
-On the dense characterisations of the runs under Results it gives 7.75 to 14.95 MHz, so the least
-bandwidth at ss_hot was below 8 MHz. Tried on the three corners together, the only pair that
-holds every corner is base 12 with slope -2 (8.12 to 15.82 MHz in the model, 1.5 % and 1.1 %
-inside the limits).
+code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.53 at tt). The defaults live in
+``model/loop.py`` and are the logic's reset values: TRIM_BASE = 6 and TRIM_SLOPE = -2.
+``make trim-fit`` fits them to the characterisations (``corner.json``) that the model bench saves
+at tt, ss_hot and ff_cold. Of the 256 pairs it keeps those that give 8 to 16 MHz with at least
+50 degrees of margin at every N and corner, and of these the one whose bandwidths lie nearest
+11.3 MHz (the geometric middle of the window) in the worst case. When no pair meets the window it
+prints the nearest and fails.
+
+The earlier defaults, 12 and -2, were fitted to a model that counted the trim twice (the detector
+was measured at the code in use and the code's ratio over code 8 applied again) and blended the
+detector at equal fractions of the period. On the present front end, measured at code 8 (model
+runs of 0f697ca at the three corners, ``signoff sim -j 1 signoff/jasfab.toml model``), they give
+11.26 to 23.31 MHz. No pair holds the window there. The nearest, 6 and -2, gives 13.09 to
+16.52 MHz at tt, 8.02 to 10.93 MHz at ss_hot and 8.59 to 14.59 MHz at ff_cold, with at least
+62.3 degrees of margin. The bandwidth at tt is about 1.9 times that at ss_hot at the same band,
+which a trim indexed by band alone cannot take out.
 
 A band-indexed trim can only hold the window because vctrl is preset to 0.43 of vdd rather than
 vdd/2. The ring's relative fine-tuning slope (Kvco/f) peaks between 0.30 and 0.34 V at every

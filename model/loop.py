@@ -20,8 +20,8 @@ R3 = 10e3
 C3 = 7.5e-15
 VCTRL_WIRE = 5e-15
 
-# band-indexed trim defaults, from the three corners' model runs
-TRIM_BASE = 12
+# band-indexed trim defaults, from make trim-fit on the three corners' model runs
+TRIM_BASE = 6
 TRIM_SLOPE = -2
 
 
