@@ -27,10 +27,10 @@ LOCK_N = {2.5e9: 10, 3.75e9: 15, 5.0e9: 20}
 # sampler moves by up to 15 ps from the unloaded crossing, and of the tails in ring periods
 BALANCE_PROBES = (4e-12, 12e-12, 20e-12)
 TAIL_FRACTIONS = (-0.38, 0.38)
-# measured errors about the balance: Kd is the chord over +-2 ps, the knee gives the current
-# at which the detector leaves its linear range
+# measured errors about the balance: Kd is the chord over +-2 ps, and the knee points give the
+# current where the detector leaves its linear range and where it saturates
 SLOPE_OFFSETS = (-2e-12, -1e-12, 1e-12, 2e-12)
-KNEE_OFFSETS = (-5e-12, 5e-12)
+KNEE_OFFSETS = (-9e-12, -5e-12, 5e-12, 9e-12)
 PLACEMENT_PASSES = 3
 LOCATE_STEPS = 6
 LOCATE_STEP_PS = 3.0

@@ -236,8 +236,8 @@ Parameters
    * - Detector characteristic at 2.5 and 5.0 GHz, at the lock point that the search keeps and
        code 8, with the sampler's tap buffer driven by the ring and the pumps fed by the bias cell.
        Three probes (2.5 GHz) or the balance and map of the frequency before (5.0 GHz) find the
-       balance. The points are those at -2, -1, +1 and +2 ps from the balance, one each side
-       5 ps from it, and one each side at 0.38 of the ring period, each started from the steady
+       balance. The points are those at -2, -1, +1 and +2 ps from the balance, two each side
+       5 and 9 ps from it, and one each side at 0.38 of the ring period, each started from the steady
        held voltage. Kd is the local slope at the balance in ring timing. A few points about the
        balance at 3.75 GHz check the interpolation.
      - ``front.lock_point``, ``sspd.drive``, ``sspd.hold_offsets``, ``sspd.steady_points`` and

@@ -282,7 +282,7 @@ def test_detector_points_at_the_lock_point_and_trim_code(monkeypatch):
     offsets = np.sort(errors - BALANCE) * 1e12
     for wanted in (-2, -1, 1, 2):
         assert np.min(np.abs(offsets - wanted)) < 0.5
-    assert sum(call[1] for call in fake.calls[1:]) <= 12
+    assert sum(call[1] for call in fake.calls[1:]) <= 14
 
 
 def test_detector_points_near_balance_from_a_guess(monkeypatch):
