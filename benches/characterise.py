@@ -299,16 +299,27 @@ def detector_check(env, rows, corner, shifts):
     band, vctrl = lock_point(rows, env.vmid, CHECK_FREQUENCY, env.window)
     modelled = startup.detector_at(corner, CHECK_FREQUENCY)
     shift = float(np.interp(CHECK_FREQUENCY, sorted(shifts), [shifts[f] for f in sorted(shifts)]))
-    errors, currents = measure_detector(env, CHECK_FREQUENCY, vctrl, band=band,
-                                        guess=(modelled.balance(), shift), tails=False).table()
+    guess = (modelled.balance(), shift)
+    try:
+        errors, currents = measure_detector(env, CHECK_FREQUENCY, vctrl, band=band, guess=guess,
+                                            tails=False).table()
+    except ValueError as exc:
+        # at ss_hot the ring of the detector's deck ran faster than the table in the band kept
+        # for N = 15 and left the window, so the deck's own nearest band is tried
+        print(f"detector check in band {band}: {exc}; the band nearest the target at vmid is "
+              "used", file=sys.stderr)
+        band, vctrl = None, env.vmid
+        errors, currents = measure_detector(env, CHECK_FREQUENCY, vctrl, prefix="model_near",
+                                            guess=guess, tails=False).table()
     result = startup.detector_check(corner, CHECK_FREQUENCY, errors, currents)
-    result.update(band=int(band), vctrl=float(vctrl), points=int(errors.size),
+    result.update(band=-1 if band is None else int(band), vctrl=float(vctrl),
+                  points=int(errors.size),
                   errors=[float(value) for value in errors],
                   currents=[float(value) for value in currents])
     measured = transient.Characteristic(errors, currents, 1 / CHECK_FREQUENCY)
     print(f"detector check at {CHECK_FREQUENCY / 1e9:g} GHz (N = {LOCK_N[CHECK_FREQUENCY]}, "
-          f"band {band}, code {loop.MIDDLE_CODE}): balance {result['balance_measured'] * 1e12:.2f} "
-          f"ps measured, {result['balance_model'] * 1e12:.2f} ps interpolated (within "
+          f"band {'nearest' if band is None else band}, code {loop.MIDDLE_CODE}): balance "
+          f"{result['balance_measured'] * 1e12:.2f} ps measured, {result['balance_model'] * 1e12:.2f} ps interpolated (within "
           f"{startup.CHECK_BALANCE_TOLERANCE * 1e12:g} ps); Kd {measured.slope() * 1e-3:.3f} "
           f"nA/ps measured, {result['kd_model'] * 1e-3:.3f} interpolated, ratio "
           f"{result['kd_ratio']:.3f} (within 1 +- {startup.CHECK_KD_TOLERANCE:g}): "
