@@ -254,12 +254,12 @@ TRIM (0x1)
    * - 3:0
      - TRIM_BASE
      - read/write
-     - 6
+     - 15
      - Pump trim code at band 16
    * - 7:4
      - TRIM_SLOPE
      - read/write
-     - 0xE (-2)
+     - 0
      - Trim slope against the band, two's complement
    * - 8
      - CP_OVR

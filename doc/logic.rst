@@ -148,13 +148,13 @@ Registers are 16 bits wide. Bits not listed read 0 and ignore writes.
      - 3:0
      - TRIM_BASE
      - read/write
-     - 6
+     - 15
    * -
      -
      - 7:4
      - TRIM_SLOPE (two's complement)
      - read/write
-     - -2 (0xE)
+     - 0
    * -
      -
      - 8
@@ -535,7 +535,7 @@ the kick falls inside the bias start.
        time, stopped with no LOL
    * - trim_defaults[CORNER]
      - N = 16 at each corner with no TRIM or DZ write
-     - TRIM reads the model's defaults (6, -2), the model's band, CP_TRIM by the formula with
+     - TRIM reads the model's defaults (15, 0), the model's band, CP_TRIM by the formula with
        the defaults, LOCK
    * - band_override
      - BAND_OVR with BAND = 7, N = 17
@@ -661,7 +661,7 @@ case of finding R33 in the design review. In drift_after_cal[recal] the four sea
 8, 6, 4 and 2. reach_limit[inside] reads 223 on band 0 against a target of 240, exactly the reach
 of 17 counts. On a copy of the RTL with the reach floored again, this case gave two misses (CAL_ERR
 set, band 16). The ring that never starts reaches CAL_ERR 365 cycles after START. The trim defaults
-give CP_TRIM 8, 9 and 6 on bands 7, 3 and 15 at tt, ss_hot and ff_cold.
+give CP_TRIM 15 on bands 7, 3 and 15 at tt, ss_hot and ff_cold.
 
 In recal_after_long_lock every loss restarts the sequence with RECALS at 1, the search returns to
 band 4 and LOCK follows 123 cycles after CAL_DONE, and each hold clears RECALS again. During each

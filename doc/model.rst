@@ -70,7 +70,7 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
 code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.53 at tt). The defaults live in
-``model/loop.py`` and are the logic's reset values: TRIM_BASE = 6 and TRIM_SLOPE = -2.
+``model/loop.py`` and are the logic's reset values: TRIM_BASE = 15 and TRIM_SLOPE = 0.
 ``make trim-fit`` fits them to the characterisations (``corner.json``) that the model bench saves
 at tt, ss_hot and ff_cold. Of the 256 pairs it keeps those that give 8 to 16 MHz with at least
 50 degrees of margin at every N and corner, and of these the one whose bandwidths lie nearest
@@ -79,12 +79,37 @@ prints the nearest and fails.
 
 The earlier defaults, 12 and -2, were fitted to a model that counted the trim twice (the detector
 was measured at the code in use and the code's ratio over code 8 applied again) and blended the
-detector at equal fractions of the period. On the present front end, measured at code 8 (model
-runs of 0f697ca at the three corners, ``signoff sim -j 1 signoff/jasfab.toml model``), they give
-11.26 to 23.31 MHz. No pair holds the window there. The nearest, 6 and -2, gives 13.09 to
-16.52 MHz at tt, 8.02 to 10.93 MHz at ss_hot and 8.59 to 14.59 MHz at ff_cold, with at least
-62.3 degrees of margin. The bandwidth at tt is about 1.9 times that at ss_hot at the same band,
-which a trim indexed by band alone cannot take out.
+detector at equal fractions of the period. On the front end with the steep tap buffer, measured
+at code 8, they gave 11.26 to 23.31 MHz, and the nearest pair, 6 and -2, 8.02 to 16.52 MHz.
+
+The defaults come from the model runs of the front end with the degenerated tap buffer
+(``signoff sim -j 1 signoff/jasfab.toml model`` at 0e50b2a for ss_hot and at 6b3829e for tt and
+ff_cold). No pair holds the window there, and the nearest is the top code at every
+band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kd at code 8, 2.5 and 5.0 GHz (nA/ps)
+     - Bandwidth at 15 and 0 (MHz)
+     - Least phase margin (deg)
+   * - tt
+     - 2.14, 3.39
+     - 10.13 to 16.04
+     - 67.7
+   * - ss_hot
+     - 1.57, 2.40
+     - 7.26 to 11.37
+     - 69.4
+   * - ff_cold
+     - 2.68, 4.33
+     - 11.70 to 18.44
+     - 65.1
+
+At ss_hot the top code leaves 7.26 MHz (N = 17, band 1), so the loop gain at code 8 is about 1.6
+times too low for the trim range to reach the window at every corner, and ff_cold then sits at the
+top of it.
 
 A band-indexed trim can only hold the window because vctrl is preset to 0.43 of vdd rather than
 vdd/2. The ring's relative fine-tuning slope (Kvco/f) peaks between 0.30 and 0.34 V at every

@@ -21,8 +21,8 @@ C3 = 7.5e-15
 VCTRL_WIRE = 5e-15
 
 # band-indexed trim defaults, from make trim-fit on the three corners' model runs
-TRIM_BASE = 6
-TRIM_SLOPE = -2
+TRIM_BASE = 15
+TRIM_SLOPE = 0
 
 
 @dataclass

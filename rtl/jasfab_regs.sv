@@ -66,8 +66,8 @@ module jasfab_regs #(
       auto_recal    <= 1'b0;
       n             <= 5'd16;
       bad_n         <= 1'b0;
-      trim_base     <= 4'd6;
-      trim_slope    <= 4'he;
+      trim_base     <= 4'd15;
+      trim_slope    <= 4'h0;
       cp_override   <= 1'b0;
       band_setting  <= 5'd16;
       band_override <= 1'b0;

@@ -47,7 +47,7 @@ module reset_tb;
   function automatic logic [15:0] reset_word(input int address);
     case (address)
       0:       reset_word = 16'h1000;
-      1:       reset_word = 16'h20e6;
+      1:       reset_word = 16'h200f;
       2:       reset_word = 16'h0008;
       3:       reset_word = 16'h2200;
       5:       reset_word = 16'h0010;
