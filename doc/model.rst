@@ -22,7 +22,7 @@ The open loop in ring-phase units is
         = \frac{K_d \, Z_T(s) \, K_{vco}}{f_{vco} \, s}
 
 where :math:`K_d` is the detector's average current per second of timing error at the trim code
-in use, :math:`K_{vco}` the slope of the band's tuning curve at the lock point, and
+in use (Kd at code 8 times the code's trim ratio), :math:`K_{vco}` the slope of the band's tuning curve at the lock point, and
 :math:`Z_T` the transimpedance from the pump output to vctrl. The filter network is taken whole:
 R1 in series with C1, C2 in parallel, then R3 to vctrl with C3, the ring's vctrl gate capacitance
 and the 5 fF stated wire load. R and C take rspread and cspread, the wire load wscale.
@@ -39,12 +39,24 @@ the sampled loop has 2.1 degrees less margin than :math:`L(s)` with the pump del
 
 Kd is the slope of the measured characteristic over ±2 ps about its balance point (the error
 at which the current falls through zero), because the loop holds there. The characteristic is
-steepest near zero error and bends over within a few ps of the balance point (at tt and 5.0 GHz,
-5.9 nA/ps between the points either side of zero error against 3.04 nA/ps at the balance point,
-5.0 ps), so it is measured 2 ps apart within ±10 ps of the balance point. With points 8 to 22 ps
-apart the slope at balance was the chord of the two points around it, 11 % above the dense value
-at 5.0 GHz and 39 % above it at 2.5 GHz (tt). The characteristic blended between frequencies is
-resampled at 1001 points a period, so that its slope is that of the measured points.
+steepest near the balance point and saturates within a few ps of it, so the points that give Kd
+lie 1 ps apart at -2, -1, +1 and +2 ps from the balance. They are placed from the measured map of
+requested to measured error, because the sampler moves the tap crossing. The detector is
+measured at code 8, and the trim ratio of the code in use over code 8 is applied once, in the
+loop gain. A characteristic measured at another code (the loop bench's, at its own trim code)
+carries that code, and its ratio to itself is 1.
+
+Between 2.5 and 5.0 GHz the characteristic is interpolated in seconds of error, because the
+sampler's lag is a time. The two measured characteristics are aligned on their balance points
+and blended with weights linear in frequency, so the balance point and Kd are interpolated on
+their own. Beyond a fifth of the shorter period from the balance, the errors are stretched so
+that each tail reaches its own half period at the half period asked for. Outside 2.5 to 5.0 GHz
+the nearer characteristic is used in the same way. A blend at equal fractions of the period, as
+used before, halved the slope in mid-range where the linear ranges are narrow (3.94 nA/ps at
+N = 15 against 5.87 and 8.13 nA/ps at the ends, at codes 12 and 15 at tt). Each corner's
+characterisation also measures a few points about the balance at 3.75 GHz (N = 15) and prints
+their balance point and Kd against the interpolated ones. The interpolation is taken to hold when
+the balance points agree within 1 ps and Kd within 15 %.
 
 Trim
 ----
@@ -57,13 +69,47 @@ The pump gain is trimmed by a 4-bit code indexed by the band that the search kee
    ((\mathrm{TRIM\_SLOPE} \cdot (band - 16)) \gg 3), 0, 15\right)
 
 with TRIM_SLOPE a signed 4-bit field and an arithmetic shift. The gain of each code relative to
-code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.52 at tt). The defaults live in
-``model/loop.py`` and are the logic's reset values: TRIM_BASE = 12 and TRIM_SLOPE = -2. The
-earlier pair, 11 and -2, was fitted on characterisations whose Kd was the chord described above.
-On the dense characterisations of the runs under Results it gives 7.75 to 14.95 MHz, so the least
-bandwidth at ss_hot was below 8 MHz. Tried on the three corners together, the only pair that
-holds every corner is base 12 with slope -2 (8.12 to 15.82 MHz in the model, 1.5 % and 1.1 %
-inside the limits).
+code 8 is measured by the sspd bench's ``trim_ratios`` (0.39 to 1.53 at tt). The defaults live in
+``model/loop.py`` and are the logic's reset values: TRIM_BASE = 15 and TRIM_SLOPE = 0.
+``make trim-fit`` fits them to the characterisations (``corner.json``) that the model bench saves
+at tt, ss_hot and ff_cold. Of the 256 pairs it keeps those that give 8 to 16 MHz with at least
+50 degrees of margin at every N and corner, and of these the one whose bandwidths lie nearest
+11.3 MHz (the geometric middle of the window) in the worst case. When no pair meets the window it
+prints the nearest and fails.
+
+The earlier defaults, 12 and -2, were fitted to a model that counted the trim twice (the detector
+was measured at the code in use and the code's ratio over code 8 applied again) and blended the
+detector at equal fractions of the period. On the front end with the steep tap buffer, measured
+at code 8, they gave 11.26 to 23.31 MHz, and the nearest pair, 6 and -2, 8.02 to 16.52 MHz.
+
+The defaults come from the model runs of the front end with the degenerated tap buffer
+(``signoff sim -j 1 signoff/jasfab.toml model`` at 0e50b2a for ss_hot and at 6b3829e for tt and
+ff_cold). No pair holds the window there, and the nearest is the top code at every
+band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kd at code 8, 2.5 and 5.0 GHz (nA/ps)
+     - Bandwidth at 15 and 0 (MHz)
+     - Least phase margin (deg)
+   * - tt
+     - 2.14, 3.39
+     - 10.13 to 16.04
+     - 67.7
+   * - ss_hot
+     - 1.57, 2.40
+     - 7.26 to 11.37
+     - 69.4
+   * - ff_cold
+     - 2.68, 4.33
+     - 11.70 to 18.44
+     - 65.1
+
+At ss_hot the top code leaves 7.26 MHz (N = 17, band 1), so the loop gain at code 8 is about 1.6
+times too low for the trim range to reach the window at every corner, and ff_cold then sits at the
+top of it.
 
 A band-indexed trim can only hold the window because vctrl is preset to 0.43 of vdd rather than
 vdd/2. The ring's relative fine-tuning slope (Kvco/f) peaks between 0.30 and 0.34 V at every
@@ -113,8 +159,8 @@ The start-up model runs one step a reference cycle for a batch of cases at once.
 propagated exactly in 8 sub-steps a cycle, and the ring's phase is the integral of its measured
 tuning curve (a monotone cubic through the measured points) over them, so the large swing of vctrl
 during acquisition sees the curvature of the band. The detector current is the measured
-characteristic at the ring's frequency, interpolated between the 2.5 and 5.0 GHz measurements at
-equal fractions of the ring period. Between the measured range and half a ring period the
+characteristic at the ring's frequency, interpolated between the 2.5 and 5.0 GHz measurements as
+described under Loop, times the trim ratio. Between the measured range and half a ring period the
 current falls linearly to zero at the falling crossing, the detector's other balance point.
 
 The helper PFD is modelled by the offset of fb against ref, which grows with the ring's phase. The
@@ -212,12 +258,14 @@ Parameters
        reach a target, and at seven points in the bands that the search keeps for N = 10 to 20,
        found on the three-point table and again on the merged one
      - ``ring.staged_table``
-   * - Detector characteristic at 2.5 and 5.0 GHz, at the lock point that the search keeps and the
-       trim code of the trim law, with the sampler's tap buffer driven by the ring and the pumps fed
-       by the bias cell. Each point starts from the steady held voltage, points lie 1 to 2 ps apart
-       within ±10 ps of the balance and coarse points cover the tails, and Kd is the local slope at
-       the balance in ring timing.
-     - ``front.lock_point``, ``sspd.drive``, ``sspd.hold_offsets``, ``sspd.sweep`` and
+   * - Detector characteristic at 2.5 and 5.0 GHz, at the lock point that the search keeps and
+       code 8, with the sampler's tap buffer driven by the ring and the pumps fed by the bias cell.
+       Three probes (2.5 GHz) or the balance and map of the frequency before (5.0 GHz) find the
+       balance. The points are those at -2, -1, +1 and +2 ps from the balance, two each side
+       5 and 9 ps from it, and one each side at 0.38 of the ring period, each started from the steady
+       held voltage. Kd is the local slope at the balance in ring timing. A few points about the
+       balance at 3.75 GHz check the interpolation.
+     - ``front.lock_point``, ``sspd.drive``, ``sspd.hold_offsets``, ``sspd.steady_points`` and
        ``sspd.charge_point``
    * - Pump gain of the 16 trim codes
      - ``sspd.trim_ratios``
