@@ -512,6 +512,24 @@ Loose picosecond tests
    The default absolute tolerance of ``pytest.approx`` is 1e-12, so a 3 ps result matched 4 ps in
    a first test of the settled error. Every test at picosecond scale now gives its tolerance.
 
+Pump kicked by the snapshot start
+   Detector points started from the ring's snapshot with uic carried the pump's own nodes too,
+   and at the first time point the pump's references were kicked above vdd (csrc 0.97 V). At the
+   window 1.3 ns later the sink reference was still at 0.10 V against its 0.18 V, so every steady
+   point was read with the pump off balance, which put the current zero 6.1 ps after the tap
+   crossing and shrank the linear range to 1.3 to 2.0 ps at tt. The pump and lockdet now start
+   from 0 V in these decks and settle in the 0.8 ns before the first window.
+
+Sampler memory below zero refused
+   At ss_hot the sampler's memory read -0.00015, the noise of two runs on a settled sampler, and
+   the detector bench stopped on it. A memory within 0.002 below zero is taken as zero.
+
+Kick start judged on the tap buffer
+   The ring bench judged the kick start on a tap buffer's output crossing vdd/2. The linear tap
+   buffer's output swings between about 0.17 and 0.51 V and never reaches the full-swing
+   threshold, so ring_kick_start read a miss at ss_hot while the ring ran. The start is judged on
+   the ring's own nodes.
+
 Spur bench
 ----------
 
@@ -755,6 +773,40 @@ Tuning curve joined from two runs
    the levels of the two runs: Kvco moved by up to 1.4 % and the least bandwidth at tt from 11.27
    to 11.40 MHz. A kept band runs through all seven levels in one run again.
 
+
+Trim counted twice
+   The detector points were measured at the trim code that the band's default gives (code 15 at
+   N = 20 at tt), and the model then multiplied that Kd by the code's ratio over the middle code
+   again (1.534). The printed bandwidth at N = 20 was 37.5 MHz where the same parameters with the
+   trim counted once give about 23 MHz, and the trim defaults 12 and -2 had been fitted to the
+   doubled figures. The detector is now measured at the middle code, the trim ratio is applied
+   once, and the defaults are fitted again on the corrected model.
+
+Detector blended at equal fractions of the period
+   Between the 2.5 and 5.0 GHz characteristics the model blended the currents at equal fractions
+   of the ring period, while the sampler's lag is a time. With balance points 4.4 and 5.8 ps and
+   linear ranges under 2 ps, the two steep sides fell at different fractions, so the blend halved
+   the slope at mid-range (3.94 nA/ps at N = 15 against 5.87 and 8.13 nA/ps at the ends at tt).
+   The trim slope of -2 had been fitted to this dip, which the circuit does not have. The
+   characteristics are now interpolated in ps about their aligned balance points, with Kd and the
+   balance interpolated on their own, and the model bench checks one middle frequency against a
+   measured characteristic.
+
+Hand-over failures under a single trim count
+   With the trim counted once the saturated detector current at the code in use fell by 1.3 to
+   1.5 times, and the model's hand-over showed failures at tt and ss_hot that the double count had
+   hidden: 16 quiet cycles in a 65 to 82 ps zone admit a ring drifting by up to about 8 ps a
+   cycle, which a saturated current near 16 nA at the middle code stops only within half a ring
+   period. Not mended yet (handover in the pending list).
+
+Detector tails too close
+   With the tail points at 0.3 of the ring period the model's current fell off between 0.3 and
+   0.5 of the period, and the hand-over failures at tt doubled. The tails are taken at 0.38 of the
+   period again, where the measured current is still saturated.
+
+Middle-frequency check off the window
+   At ss_hot the band that the tuning table keeps for N = 15 ran faster in the detector deck, and
+   the lock-point secant drove vctrl to 0 V. The check takes the deck's own nearest band then.
 
 Control logic
 -------------
