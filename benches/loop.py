@@ -2,6 +2,7 @@ import argparse
 import csv
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ import characterise  # noqa: E402
 import waveforms  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model import transient  # noqa: E402
-from ngspice_run import SimulationError, run  # noqa: E402
+from ngspice_run import SimulationError, log_problems, run  # noqa: E402
 
 N = 20
 F_REF = 250e6
@@ -56,11 +57,20 @@ INITIAL_LIMITS = (30e-12, 50e-12)
 PLACEMENT_TOLERANCE = 5e-12
 SHIFT_LIMIT = 30e-12
 SLOPE_LIMITS = (0.25, 4.0)
-# the slow process, with the lowest Kd, is still 1.2 ps from its final error after 12 cycles,
-# against 0.3 ps after 16
+# settled once the error moves less than SETTLED_RATE a cycle over WINDOW_CYCLES samples; a run
+# whose first such window has not closed by sample SETTLE_LIMIT fails
+SETTLED_RATE = 0.2e-12
+WINDOW_CYCLES = 8
+SETTLE_LIMIT = 40
+# small step of the reference edges once settled, and the samples of its response
+STEP = 3e-12
+STEP_CYCLES = 6
+# the closed run stops three quarters into each reference cycle, where the reference source is
+# flat, so the step can be altered in without a glitch
+CHECK_PHASE = 0.75
+# settling cycles of the two-run form's fixed-length runs
 SETTLE_CYCLES = {"ss": 16}
 SETTLE_CYCLES_DEFAULT = 12
-WINDOW_CYCLES = 8
 
 # two-run form, for bring-up only: the whole transistor run stays under 30 CPU minutes at every
 # corner, and costs less than the two runs
@@ -86,8 +96,18 @@ BANK_OFF_SWING = 0.94
 CONTROL_BITS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "dz0", "dz1",
                 "p0", "p1", "p2", "p3", "ext", "en_bias", "en_sspd", "en_fll", "pre", "kick")
 STATUS = ("upd", "dnd", "inwin", "cnt")
-VECTORS = ("ring_p", "ring_n", "tap1_p", "tap1_n", "tap2_p", "smp", "ref", "fb", "up", "dn",
-           "clk_far", "vctrl", "lpf_out", "supply")
+PROBES = {"ring_p": "v(xtop.ring_p1)", "ring_n": "v(xtop.ring_n1)", "tap1_p": "v(xtop.tap1_p)",
+          "tap1_n": "v(xtop.tap1_n)", "tap2_p": "v(xtop.tap2_p)", "smp": "v(xtop.smp)",
+          "ref": "v(ref)", "fb": "v(xtop.fb)", "up": "v(xtop.up)", "dn": "v(xtop.dn)",
+          "clk_far": "v(clk_far)", "vctrl": "v(xtop.vctrl)", "lpf_out": "v(xtop.lpf_out)",
+          "supply": "i(vdd)"}
+VECTORS = tuple(PROBES)
+
+
+def written(data):
+    """Control lines that write the bench's vectors to data."""
+    return ([f"let {name} = {probe}" for name, probe in PROBES.items()]
+            + [f"wrdata {data} " + " ".join(VECTORS)])
 
 
 def bit_levels(band, closed, trim=TRIM):
@@ -260,14 +280,17 @@ def centred_windows(window_edges, edges, period):
     return windows + offset + period / 2
 
 
-def lock_figures(wave, ref_time, window_cycles, vdd):
-    """Phase error at every sample and the figures over the last window_cycles reference cycles.
+def lock_figures(wave, ref_time, window_cycles, vdd, first=None):
+    """Phase error at every sample and the figures over window_cycles reference cycles.
 
-    Returns (figures, trace). The figures are the worst absolute error in the
-    window, the count errors of the ring and of clk_out (one a window whose
-    count is not N), the helper pulses on up and dn in the window, the supply
-    power over the window and the first error of the run. The trace holds the
-    sampling instants, their errors, the window flags and vctrl at each sample.
+    The window starts at the sample numbered first, or is the last whole
+    window_cycles cycles when first is None, and a record read from a given
+    first keeps the samples after its last reference edge. Returns (figures,
+    trace). The figures are the worst absolute error in the window, the count
+    errors of the ring and of clk_out (one a window whose count is not N),
+    the helper pulses on up and dn in the window, the supply power over the
+    window and the first error of the run. The trace holds the sampling
+    instants, their errors, the window flags and vctrl at each sample.
     """
     t = wave["time"]
     half = vdd / 2
@@ -278,17 +301,22 @@ def lock_figures(wave, ref_time, window_cycles, vdd):
         raise ValueError(f"{ref_rises.size} reference edges, needs {window_cycles + 1}")
     smp_falls = waveforms.crossings(t, wave["smp"], half, "fall")
     samples = smp_falls[smp_falls > ref_rises[0]]
-    samples = samples[samples < ref_rises[-1]]
+    if first is None:
+        samples = samples[samples < ref_rises[-1]]
+        first = ref_rises.size - window_cycles - 1
+    if first < 0 or ref_rises.size < first + window_cycles + 1:
+        raise ValueError(f"{ref_rises.size} reference edges, the window needs "
+                         f"{first + window_cycles + 1}")
     if samples.size < 1:
         raise ValueError("no sampling instant after the first reference edge")
     errors = waveforms.phase_errors(samples, t, vdiff)
 
-    start, end = ref_rises[-window_cycles - 1], ref_rises[-1]
+    windows = ref_rises[first:first + window_cycles + 1]
+    start, end = windows[0], windows[-1]
     inside = (samples >= start) & (samples < end)
-    if np.count_nonzero(inside) != window_cycles:
-        raise ValueError(f"{np.count_nonzero(inside)} samples in the window, "
-                         f"expected {window_cycles}")
-    windows = ref_rises[-window_cycles - 1:]
+    if np.count_nonzero(inside) != window_cycles or np.argmax(inside) != first:
+        raise ValueError(f"{np.count_nonzero(inside)} samples in the window from sample "
+                         f"{np.argmax(inside)}, expected {window_cycles} from {first}")
 
     ring = waveforms.crossings(t, wave["ring_p"] - wave["ring_n"], 0.0, "rise")
     ring_windows = centred_windows(windows, ring, T_VCO)
@@ -449,6 +477,61 @@ def correction_ratio(measured, modelled):
     return float((measured[1] - measured[0]) / model_change)
 
 
+class NotSettled(ValueError):
+    pass
+
+
+def settled_cycle(errors, window=WINDOW_CYCLES, rate=SETTLED_RATE):
+    """First sample of the first window over which the error moves less than rate a cycle.
+
+    None when no window of the trace holds.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("the error trace is not a row of finite values")
+    if window < 2 or not rate > 0:
+        raise ValueError(f"a window of {window} samples at {rate:.3g} s a cycle cannot settle")
+    quiet = np.abs(np.diff(errors)) < rate
+    for start in range(errors.size - window + 1):
+        if np.all(quiet[start:start + window - 1]):
+            return start
+    return None
+
+
+def settled_reading(errors, limit=SETTLE_LIMIT, window=WINDOW_CYCLES, rate=SETTLED_RATE):
+    """(first sample, worst absolute error, mean error) of the first settled window.
+
+    The window must close by sample limit, or NotSettled is raised, because a
+    window read earlier would give the error of a loop still slewing.
+    """
+    errors = np.asarray(errors, dtype=float)
+    start = settled_cycle(errors[:limit], window, rate)
+    if start is None:
+        moves = np.abs(np.diff(errors[:limit])) * 1e12
+        raise NotSettled(f"not settled: no {window} samples moving less than {rate * 1e12:.2g} ps "
+                         f"a cycle within {min(limit, errors.size)} samples (last moves "
+                         + " ".join(f"{move:.2f}" for move in moves[-window:]) + " ps)")
+    part = errors[start:start + window]
+    return start, float(np.max(np.abs(part))), float(np.mean(part))
+
+
+def step_response(errors, first, offset, cycles=STEP_CYCLES):
+    """Errors from the first stepped sample on, less the settled offset."""
+    errors = np.asarray(errors, dtype=float)
+    if first < 1 or errors.size < first + cycles:
+        raise ValueError(f"{errors.size} samples, the step response needs {first + cycles}")
+    response = errors[first:first + cycles] - offset
+    if not (np.all(np.isfinite(response)) and np.isfinite(offset)):
+        raise ValueError("the step response is not finite")
+    return response
+
+
+def model_step(params, phase_step, start, cycles=STEP_CYCLES):
+    """The model's response to a step of start from its own balance point, less that point."""
+    balance = params.characteristic.balance()
+    return phase_step(params, balance + start, cycles) - balance
+
+
 def model_error_pct(measured, modelled, cycles=MODEL_CYCLES):
     """Largest difference of the responses over the first cycles, in % of the step."""
     measured = np.asarray(measured, dtype=float)
@@ -474,26 +557,95 @@ def write_trace(path, trace, comment):
                              f"{vctrl:.5f}", int(flag)])
 
 
-def write_model_response(path, samples, modelled, comment):
+def write_model_response(path, samples, modelled, comment, first=0):
     """The model's errors on the cycles and sampling instants of the run it is compared with.
 
-    The model's first value falls on the run's first cycle, as in
-    model_error_pct.
+    The model's first value falls on the run's sample numbered first, the
+    start or the first stepped sample that the comparison starts from.
     """
     samples = np.asarray(samples, dtype=float)
     modelled = np.asarray(modelled, dtype=float)
     if modelled.ndim != 1 or modelled.size < 2:
         raise ValueError("two cycles of the model's response are needed")
-    if samples.size < modelled.size:
-        raise ValueError(f"{samples.size} samples for {modelled.size} cycles of the model")
-    if not (np.all(np.isfinite(modelled)) and np.all(np.isfinite(samples[:modelled.size]))):
+    if first < 0 or samples.size < first + modelled.size:
+        raise ValueError(f"{samples.size} samples for {modelled.size} cycles of the model "
+                         f"from sample {first}")
+    shown = samples[first:first + modelled.size]
+    if not (np.all(np.isfinite(modelled)) and np.all(np.isfinite(shown))):
         raise ValueError("the model's response or its samples are not finite")
     with open(path, "w", newline="") as file:
         file.write(f"# {comment}\n")
         writer = csv.writer(file)
         writer.writerow(["cycle", "time_ns", "error_ps"])
-        for cycle, (sample, error) in enumerate(zip(samples, modelled)):
+        for cycle, (sample, error) in enumerate(zip(shown, modelled), start=first):
             writer.writerow([cycle, f"{sample * 1e9:.5f}", f"{error * 1e12:.3f}"])
+
+
+class Session:
+    """ngspice in pipe mode, driven a command at a time.
+
+    Every command and its output go to the log, and the commands alone to a
+    file beside it, which replays the run through `ngspice -p deck`. The
+    output of each command is checked as a batch log is.
+    """
+
+    def __init__(self, deck, log):
+        self.count = 0
+        self.log = open(log, "w")
+        self.commands = open(Path(deck).with_suffix(".commands"), "w")
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", str(deck)], cwd=Path(deck).parent, stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as exc:
+            raise SimulationError(f"cannot start ngspice: {exc}") from None
+        self.command("set noaskquit")
+
+    def command(self, text):
+        self.count += 1
+        mark = f"@@done{self.count}"
+        self.commands.write(text + "\n")
+        self.commands.flush()
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice has stopped, before: {text}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SimulationError(f"ngspice ended during: {text}")
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        problems = ([line.strip() for line in lines if "no such command" in line.lower()]
+                    + log_problems(output))
+        if problems:
+            raise SimulationError(f"ngspice failed on {text}: " + "; ".join(problems[:5]))
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+        self.commands.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 class Bench:
@@ -572,16 +724,11 @@ class Bench:
             lines.append(ring_start("xtop.", band, vdd))
         lines.append("")
 
+        if data is None:
+            return "\n".join(lines + [".end", ""])
         lines += [".control", "set wr_singlescale", "set wr_vecnames",
-                  f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic",
-                  "let ring_p = v(xtop.ring_p1)", "let ring_n = v(xtop.ring_n1)",
-                  "let tap1_p = v(xtop.tap1_p)", "let tap1_n = v(xtop.tap1_n)",
-                  "let tap2_p = v(xtop.tap2_p)",
-                  "let smp = v(xtop.smp)", "let ref = v(ref)", "let fb = v(xtop.fb)",
-                  "let up = v(xtop.up)", "let dn = v(xtop.dn)", "let clk_far = v(clk_far)",
-                  "let vctrl = v(xtop.vctrl)", "let lpf_out = v(xtop.lpf_out)",
-                  "let supply = i(vdd)",
-                  f"wrdata {data} " + " ".join(VECTORS), ".endc", ".end", ""]
+                  f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic"]
+        lines += written(data) + [".endc", ".end", ""]
         return "\n".join(lines)
 
     def execute(self, deck):
@@ -880,6 +1027,73 @@ class Bench:
               f"{c_ring * 1e15:.2f} fF", file=sys.stderr)
         return params, transient.phase_step
 
+    def checked_errors(self, data, ref_time):
+        """Sampling instants after ref_time and their errors, from a record of the tap and smp."""
+        wave = waveforms.read_wrdata(data, ["tap1_p", "tap1_n", "smp"])
+        t = wave["time"]
+        smp_falls = waveforms.crossings(t, wave["smp"], self.vdd / 2, "fall")
+        samples = smp_falls[smp_falls > ref_time]
+        if samples.size < 1:
+            return samples, np.array([])
+        return samples, waveforms.phase_errors(samples, t, wave["tap1_p"] - wave["tap1_n"])
+
+    def settle_and_step(self, band, vctrl, source_delay, ref_time):
+        """Closed run stopped after every sample until the error has settled, then the step.
+
+        At each stop the errors so far are read. Once a window has settled,
+        the reference source's edges move STEP later from the next edge, and
+        the run goes on for STEP_CYCLES samples. Returns the record, the
+        sampling instants and errors read at the last stop, and the first
+        stepped sample (None when the run has not settled by SETTLE_LIMIT).
+        """
+        deck = self.folder / "closed.sp"
+        check = self.folder / "closed_check.data"
+        data = self.folder / "closed.data"
+        for path in (check, data):
+            if path.exists():
+                path.unlink()
+        deck.write_text(self.deck("* jasfab loop, closed", band=band, vctrl=vctrl,
+                                  ref_delay=source_delay, closed=True, stop=None, data=None))
+        stop = ref_time + (SETTLE_LIMIT + STEP_CYCLES + 1) * T_REF
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        settled = stepped = None
+        with Session(deck, deck.with_suffix(".log")) as session:
+            for line in ("set wr_singlescale", "set wr_vecnames"):
+                session.command(line)
+            sample = WINDOW_CYCLES - 1
+            session.command(f"stop when time > {ref_time + (sample + CHECK_PHASE) * T_REF:.6e}")
+            session.command(f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic")
+            while True:
+                session.command(f"wrdata {check} {PROBES['tap1_p']} {PROBES['tap1_n']} "
+                                f"{PROBES['smp']}")
+                samples, errors = self.checked_errors(check, ref_time)
+                if errors.size != sample + 1:
+                    raise ValueError(f"{errors.size} samples at the stop after sample {sample}")
+                if stepped is None:
+                    settled = settled_cycle(errors)
+                    if settled is not None:
+                        stepped = sample + 1
+                        session.command(
+                            f"alter @vref_source[pulse] = [ {self.vdd} 0 "
+                            f"{source_delay + STEP:.6e} {EDGE:.3e} {EDGE:.3e} "
+                            f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]")
+                        print(f"closed: settled over samples {settled} to {sample}, reference "
+                              f"{STEP * 1e12:.1f} ps later from sample {stepped}", file=sys.stderr)
+                    elif errors.size >= SETTLE_LIMIT:
+                        break
+                elif errors.size >= stepped + STEP_CYCLES:
+                    break
+                sample += 1
+                session.command("delete all")
+                session.command(f"stop when time > {ref_time + (sample + CHECK_PHASE) * T_REF:.6e}")
+                session.command("resume")
+            for line in written(data):
+                session.command(line)
+        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.cpu += seconds
+        print(f"closed: {seconds:.0f} s CPU, {sample + 1} samples", file=sys.stderr)
+        return waveforms.read_wrdata(data, VECTORS), samples, errors, stepped
+
     def closed(self, name, band, vctrl, source_delay, ref_time, cycles, window, fitted=None):
         stop = ref_time + cycles * T_REF + CLOSED_TAIL
         wave = self.simulate(name, band=band, vctrl=vctrl, ref_delay=source_delay, closed=True,
@@ -894,14 +1108,20 @@ def report(figures, runs):
         print(f"{name} = {value:.6g}")
 
 
+def write_unsettled(path, samples, errors, comment):
+    trace = {"samples": samples, "errors": errors, "vctrl": np.full(len(errors), np.nan),
+             "window": np.zeros(len(errors), dtype=bool)}
+    write_trace(path, trace, comment)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks taken from benches/behavioural/")
     parser.add_argument("--settle", type=int, default=None,
-                        help="reference cycles before the window, for bring-up runs")
+                        help="reference cycles before the window of the two-run form")
     parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
-                        help="reference cycles in the window, for bring-up runs")
+                        help="reference cycles in the window of the two-run form")
     parser.add_argument("--two-run", action="store_true",
                         help="settling run with the fitted ring and divider and a ten-cycle run on "
                              "transistors, for bring-up runs")
@@ -924,29 +1144,52 @@ def main():
 
     whole = not options.two_run
     form = "whole transistor run" if whole else "two-run form"
+    if whole:
+        length = (f"until the error moves less than {SETTLED_RATE * 1e12:.1f} ps a cycle over "
+                  f"{WINDOW_CYCLES} samples (at most {SETTLE_LIMIT}), then a {STEP * 1e12:.1f} ps "
+                  f"step and {STEP_CYCLES} samples")
+    else:
+        length = f"{settle} settling and {options.window} window cycles"
     print(f"loop: the {form} serves at {bench.corner}"
-          + ("" if whole else ", as asked for a bring-up run")
-          + f", {settle} settling and {options.window} window cycles", file=sys.stderr)
+          + ("" if whole else ", as asked for a bring-up run") + f", {length}", file=sys.stderr)
 
+    stepped = None
     if whole:
         whole_run = "the whole transistor run (schematic)"
+        comment = f"generated by benches/loop.py at {bench.corner}, {whole_run}"
         vctrl, source_delay, ref_time = bench.place("open", band, ring_vctrl, gain, INITIAL_ERROR,
                                                     PLACEMENT_TOLERANCE, early=early)
-        figures, trace = bench.closed("closed", band, vctrl, source_delay, ref_time, cycles,
-                                      options.window)
+        wave, samples, errors, stepped = bench.settle_and_step(band, vctrl, source_delay,
+                                                               ref_time)
+        try:
+            settled, worst, offset = settled_reading(errors)
+        except NotSettled:
+            write_unsettled(bench.folder / "phase_error.csv", samples, errors, comment)
+            raise
+        if stepped != settled + WINDOW_CYCLES:
+            raise ValueError(f"step at sample {stepped}, the settled window ends at "
+                             f"{settled + WINDOW_CYCLES - 1}")
+        figures, trace = lock_figures(wave, ref_time, WINDOW_CYCLES, bench.vdd, first=settled)
+        if (trace["errors"].size < stepped + STEP_CYCLES
+                or not np.allclose(trace["errors"][:errors.size], errors, rtol=0, atol=1e-15)):
+            raise ValueError("the closed run's record does not give the errors read at its stops")
         check_initial(trace["errors"][0], INITIAL_LIMITS)
         change, right = first_correction(trace["errors"], trace["vctrl"])
-        write_trace(bench.folder / "phase_error.csv", trace,
-                    f"generated by benches/loop.py at {bench.corner}, {whole_run}")
+        write_trace(bench.folder / "phase_error.csv", trace, comment)
         fitted = bench.fit(band, vctrl, points, bench.divider_delay(early))
         results = {name: figures[name] for name in
                    ("settled_error_ps", "count_errors", "helper_pulses", "power_mw",
                     "initial_error_ps")}
-        results.update({"first_correction_ps": change * 1e12, "correction_sign_ok": right})
+        results.update({"settled_cycle": settled, "settled_offset_ps": offset * 1e12,
+                        "first_correction_ps": change * 1e12, "correction_sign_ok": right})
         runs = {name: whole_run for name in results}
+        runs["settled_cycle"] = (f"{whole_run}, first of {WINDOW_CYCLES} samples moving less "
+                                 f"than {SETTLED_RATE * 1e12:.1f} ps a cycle")
+        runs["settled_offset_ps"] = f"{whole_run}, mean error of the settled window"
         print(f"vctrl preset {vctrl:.5f} V, band {band}", file=sys.stderr)
-        steps = {"correction_ratio": (steady_start(trace), whole_run),
-                 "model_error_pct": (steady_start(trace), whole_run)}
+        response = step_response(trace["errors"], stepped, offset)
+        print(f"step response less the settled offset {offset * 1e12:.2f} ps: "
+              + " ".join(f"{value * 1e12:.2f}" for value in response) + " ps", file=sys.stderr)
     else:
         lock_run = "the ten-cycle run on transistors started in lock (schematic)"
         settling_run = "the settling run (behavioural ring and divider, the rest schematic)"
@@ -969,6 +1212,11 @@ def main():
         check_initial(trace["errors"][0], INITIAL_LIMITS)
         write_trace(bench.folder / "phase_error.csv", trace,
                     f"generated by benches/loop.py at {bench.corner}, {settling_run}")
+        # the fixed window must lie inside the first settled one or after it
+        settled, _, _ = settled_reading(trace["errors"], limit=trace["errors"].size)
+        if settled > trace["errors"].size - options.window:
+            raise NotSettled(f"not settled: the settling run's first settled window starts at "
+                             f"sample {settled}, after its fixed window")
 
         results = {
             "settled_error_ps": settling["settled_error_ps"],
@@ -991,36 +1239,60 @@ def main():
                      "count_errors": both, "helper_pulses": both})
         print(f"vctrl preset {vctrl:.5f} V (transistors), {fit_vctrl:.5f} V (fitted), band {band}",
               file=sys.stderr)
-        steps = {"correction_ratio": (steady_start(lock_trace), lock_run),
-                 "model_error_pct": (steady_start(trace), settling_run)}
 
-    # comparison with the phase-domain model on the same start error
-    response = None
+    # comparison with the phase-domain model
+    model_written = None
     try:
         params, phase_step = bench.model_parameters(band, vctrl, fitted["ring_kvco"], bench.trim)
-        errors, run = steps["correction_ratio"]
-        modelled = phase_step(params, errors[0], 2)
-        results["correction_ratio"] = correction_ratio(errors, modelled)
-        runs["correction_ratio"] = f"{run} against the model (phase_step)"
-        errors, run = steps["model_error_pct"]
-        modelled = phase_step(params, errors[0], MODEL_CYCLES)
-        results["model_error_pct"] = model_error_pct(errors, modelled)
-        runs["model_error_pct"] = f"{run} against the model (phase_step)"
-        response = (modelled, run)
-        print(f"model comparison from {errors[0] * 1e12:.1f} ps, the first error read through "
-              f"the tap buffer's delay at the second sample", file=sys.stderr)
-        print("model: " + " ".join(f"{value * 1e12:.1f}" for value in modelled) + " ps",
-              file=sys.stderr)
+        lag = params.characteristic.balance()
+        results["sampler_lag_ps"] = lag * 1e12
+        runs["sampler_lag_ps"] = ("the detector characteristic at the lock point, its current "
+                                  "zero from the tap crossing (sspd deck, schematic)")
+        print(f"loop: settled error {results['settled_error_ps']:.2f} ps (worst of the window) "
+              f"from the tap crossing, the sampler's lag to the held zero "
+              f"{lag * 1e12:.2f} ps", file=sys.stderr)
+        if whole:
+            step_run = (f"{whole_run}, a {STEP * 1e12:.1f} ps step of the reference once settled, "
+                        f"static offsets removed, against the model (phase_step)")
+            modelled = model_step(params, phase_step, response[0])
+            results["correction_ratio"] = correction_ratio(response, modelled)
+            runs["correction_ratio"] = step_run
+            results["model_error_pct"] = model_error_pct(response, modelled, cycles=STEP_CYCLES)
+            runs["model_error_pct"] = f"{step_run}, over {STEP_CYCLES} samples"
+            print("model: " + " ".join(f"{value * 1e12:.2f}" for value in modelled)
+                  + " ps from the step", file=sys.stderr)
+            print(f"loop: model_agreement is taken on the step response, which lies near the "
+                  f"detector's linear range with the offsets removed; the start from "
+                  f"{INITIAL_ERROR * 1e12:.0f} ps is slewed by the saturated detector",
+                  file=sys.stderr)
+            model_written = (stepped, modelled + offset, "the step")
+            if stepped >= MODEL_CYCLES:
+                start = steady_start(trace)
+                results["start_model_error_pct"] = model_error_pct(
+                    start, phase_step(params, start[0], MODEL_CYCLES))
+                runs["start_model_error_pct"] = (f"{whole_run}, the start over {MODEL_CYCLES} "
+                                                 f"samples, against the model (phase_step)")
+        else:
+            start = steady_start(lock_trace)
+            results["correction_ratio"] = correction_ratio(start, phase_step(params, start[0], 2))
+            runs["correction_ratio"] = f"{lock_run} against the model (phase_step)"
+            start = steady_start(trace)
+            modelled = phase_step(params, start[0], MODEL_CYCLES)
+            results["model_error_pct"] = model_error_pct(start, modelled)
+            runs["model_error_pct"] = f"{settling_run} against the model (phase_step)"
+            model_written = (0, modelled, settling_run)
     except (ImportError, AttributeError, SimulationError, ValueError) as exc:
         print(f"loop: no comparison with the model: {exc}", file=sys.stderr)
 
-    # trace is the run that model_error_pct compares, in either form
-    if response is not None:
-        modelled, run = response
+    if model_written is not None:
+        first, modelled, what = model_written
         write_model_response(bench.folder / "model_response.csv", trace["samples"], modelled,
                              f"generated by benches/loop.py at {bench.corner}, the model "
-                             f"(phase_step) on the same step as {run}")
+                             f"(phase_step) on the same step as {what}", first=first)
 
+    order = ["settled_error_ps", "sampler_lag_ps"]
+    results = {name: results[name] for name in order + [name for name in results
+                                                         if name not in order] if name in results}
     report(results, runs)
     own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
     total = own + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -1033,6 +1305,9 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
+    except NotSettled as exc:
+        print(f"loop bench failed, {exc}", file=sys.stderr)
+        sys.exit(1)
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
