@@ -751,3 +751,227 @@ def test_steady_start_replaces_only_the_first_error():
     trace = {"errors": np.array([42.0, 50.3, 45.5]) * PS, "start_error": 55.2 * PS}
     assert loop.steady_start(trace) == pytest.approx(np.array([55.2, 50.3, 45.5]) * PS)
     assert trace["errors"][0] == pytest.approx(42.0 * PS)
+
+
+# settled error
+
+def settling_trace(settle_at=14, cycles=30, final=2.0):
+    """Errors (ps) slewing 2 ps a cycle from 40 ps, then halving their distance to final.
+
+    The moves fall under 0.2 ps a cycle from sample settle_at on.
+    """
+    errors = [40.0 - 2.0 * cycle for cycle in range(settle_at)]
+    distance = 0.3
+    while len(errors) < cycles:
+        errors.append(final + distance)
+        distance /= 2
+    return np.array(errors) * PS
+
+
+def test_settled_cycle_of_a_known_trace():
+    errors = settling_trace()
+    assert np.all(np.abs(np.diff(errors[14:])) < 0.2 * PS)
+    assert abs(errors[14] - errors[13]) > 0.2 * PS
+    assert loop.settled_cycle(errors) == 14
+    start, worst, offset = loop.settled_reading(errors)
+    assert start == 14
+    assert worst == pytest.approx(2.3 * PS, abs=1e-16)
+    assert offset == pytest.approx(np.mean(errors[14:22]), abs=1e-18)
+
+
+def test_settled_cycle_moves_with_the_trace():
+    assert loop.settled_cycle(settling_trace(settle_at=9)) == 9
+    assert loop.settled_cycle(settling_trace(settle_at=21)) == 21
+
+
+def test_a_window_cut_short_by_the_trace_is_not_settled():
+    errors = settling_trace(settle_at=14, cycles=21)
+    assert loop.settled_cycle(errors) is None
+    assert loop.settled_cycle(settling_trace(settle_at=14, cycles=22)) == 14
+
+
+def test_a_move_just_over_the_rate_is_not_settled():
+    errors = np.full(12, 2.0 * PS)
+    errors[6:] += 0.201 * PS
+    assert loop.settled_cycle(errors, window=8) is None
+    errors[6:] -= 0.002 * PS
+    assert loop.settled_cycle(errors, window=8) == 0
+
+
+def test_a_trace_that_never_settles_fails():
+    ringing = 3.0 * PS * (-1.0) ** np.arange(60)
+    assert loop.settled_cycle(ringing) is None
+    with pytest.raises(loop.NotSettled, match="not settled"):
+        loop.settled_reading(ringing)
+
+
+def test_a_trace_that_settles_after_the_limit_fails():
+    errors = settling_trace(settle_at=35, cycles=50)
+    assert loop.settled_cycle(errors) == 35
+    with pytest.raises(loop.NotSettled):
+        loop.settled_reading(errors, limit=40)
+    assert loop.settled_reading(errors, limit=43)[0] == 35
+
+
+@pytest.mark.parametrize("garble", ["nan", "inf", "rows", "empty"])
+def test_a_garbled_trace_fails(garble):
+    errors = settling_trace()
+    if garble == "nan":
+        errors[17] = np.nan
+    elif garble == "inf":
+        errors[3] = np.inf
+    elif garble == "rows":
+        errors = errors.reshape(5, 6)
+    else:
+        errors = np.array([])
+        assert loop.settled_cycle(errors) is None
+        with pytest.raises(loop.NotSettled):
+            loop.settled_reading(errors)
+        return
+    with pytest.raises(ValueError):
+        loop.settled_cycle(errors)
+    with pytest.raises(ValueError):
+        loop.settled_reading(errors)
+
+
+def test_settled_error_is_the_worst_of_either_sign_in_either_order():
+    window = np.array([1.0, 1.1, 1.25, 1.1, 1.0, 0.9, 0.8, 0.9]) * PS
+    lead = np.array([30.0, 20.0, 10.0]) * PS
+    for values in (window, window[::-1], -window, -window[::-1]):
+        start, worst, offset = loop.settled_reading(np.concatenate([lead, values]))
+        assert start == 3
+        assert worst == pytest.approx(1.25 * PS, abs=1e-18)
+        assert offset == pytest.approx(np.sign(values[0]) * 1.00625 * PS, abs=1e-18)
+
+
+def test_lock_figures_read_the_window_at_a_given_sample():
+    errors = [40, 28, 15, 6, 3, 2.5, 2.4, 2.3, 2.3, 2.2, 2.2, 5.2, 4.0, 3.1]
+    wave = synthetic_record(np.array(errors) * PS)
+    figures, trace = loop.lock_figures(wave, REF0, 6, VDD, first=5)
+    # the record runs past its last reference edge, whose sample repeats the last error
+    assert list(trace["window"]) == [False] * 5 + [True] * 6 + [False] * 4
+    assert figures["settled_error_ps"] == pytest.approx(2.5, abs=0.01)
+    assert trace["errors"] * 1e12 == pytest.approx(errors + [3.1], abs=0.01)
+
+
+def test_lock_figures_refuse_a_window_past_the_record():
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD, first=len(SETTLING) - 3)
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD, first=-1)
+
+
+# small step
+
+class Detector:
+    def __init__(self, balance):
+        self.point = balance
+
+    def balance(self):
+        return self.point
+
+
+def halving_model(params, start, cycles):
+    """A stand-in for phase_step: the error halves its distance to the balance each cycle."""
+    balance = params.characteristic.balance()
+    return balance + (start - balance) * 0.5 ** np.arange(cycles)
+
+
+def test_model_step_starts_at_the_step_and_removes_the_balance():
+    from types import SimpleNamespace
+    params = SimpleNamespace(characteristic=Detector(6.1 * PS))
+    modelled = loop.model_step(params, halving_model, 3.0 * PS, cycles=4)
+    assert modelled == pytest.approx(np.array([3.0, 1.5, 0.75, 0.375]) * PS, abs=1e-18)
+
+
+def test_step_response_removes_the_settled_offset():
+    errors = np.array([40, 20, 2.5, 2.4, 2.45, 5.45, 4.0, 3.2, 2.8]) * PS
+    response = loop.step_response(errors, 5, 2.45 * PS, cycles=4)
+    assert response == pytest.approx(np.array([3.0, 1.55, 0.75, 0.35]) * PS, abs=1e-18)
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 6, 2.45 * PS, cycles=4)
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 0, 2.45 * PS, cycles=4)
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 5, np.nan, cycles=4)
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.0, 1.6])
+def test_step_correction_is_the_ratio_of_a_scaled_model(scale):
+    from types import SimpleNamespace
+    params = SimpleNamespace(characteristic=Detector(6.1 * PS))
+    offset, step = 2.45 * PS, 3.0 * PS
+    model = loop.model_step(params, halving_model, step, cycles=6)
+    measured = offset + step - scale * (step - model)
+    errors = np.concatenate([np.array([40, 20, 2.5, 2.4]) * PS, np.full(8, offset), measured])
+    response = loop.step_response(errors, 12, offset, cycles=6)
+    modelled = loop.model_step(params, halving_model, response[0], cycles=6)
+    assert loop.correction_ratio(response, modelled) == pytest.approx(scale, rel=1e-9)
+    expected = 100 * abs(1 - scale) * (step - model[-1]) / step
+    assert loop.model_error_pct(response, modelled, cycles=6) == pytest.approx(expected,
+                                                                                rel=1e-9)
+
+
+def test_step_correction_of_the_wrong_sign_is_negative():
+    from types import SimpleNamespace
+    params = SimpleNamespace(characteristic=Detector(0.0))
+    model = loop.model_step(params, halving_model, 3.0 * PS, cycles=3)
+    measured = 2 * 3.0 * PS - model
+    assert loop.correction_ratio(measured, model) == pytest.approx(-1.0)
+
+
+def test_model_written_from_the_stepped_sample(tmp_path):
+    samples = np.array([4.0, 8.0, 12.0, 16.5, 20.0, 24.0]) * NS
+    path = tmp_path / "model_response.csv"
+    loop.write_model_response(path, samples, np.array([5.0, 3.5, 2.8]) * PS,
+                              "generated by benches/loop.py at tt, a", first=3)
+    model = plot_lock.read_model(path)
+    assert model["cycle"] == [3.0, 4.0, 5.0]
+    assert model["time_ns"] == [16.5, 20.0, 24.0]
+    with pytest.raises(ValueError):
+        loop.write_model_response(path, samples, np.array([5.0, 3.5, 2.8]) * PS, "a", first=4)
+
+
+# closed run in pipe mode
+
+PIPE_DECK = """* pipe session
+Vsource a 0 pulse(0.7 0 1n 20p 20p 1.98n 4n)
+R1 a b 1k
+C1 b 0 10f
+.option method=trap
+.end
+"""
+
+
+def falls(path):
+    data = loop.waveforms.read_wrdata(path, ["v(a)"])
+    return loop.waveforms.crossings(data["time"], data["v(a)"], 0.35, "fall")
+
+
+def test_session_stops_resumes_and_moves_the_source(tmp_path):
+    deck = tmp_path / "pipe.sp"
+    deck.write_text(PIPE_DECK)
+    with loop.Session(deck, tmp_path / "pipe.log") as session:
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command("stop when time > 7n")
+        session.command("tran 1p 14n 0 3p uic")
+        session.command(f"wrdata {tmp_path / 'first.data'} v(a)")
+        session.command("alter @vsource[pulse] = [ 0.7 0 1.003e-9 2e-11 2e-11 1.98e-9 4e-9 ]")
+        session.command("delete all")
+        session.command("stop when time > 11n")
+        session.command("resume")
+        session.command(f"wrdata {tmp_path / 'second.data'} v(a)")
+    assert falls(tmp_path / "first.data") == pytest.approx([1.01 * NS, 5.01 * NS], abs=0.2 * PS)
+    assert falls(tmp_path / "second.data") == pytest.approx([1.01 * NS, 5.01 * NS, 9.013 * NS],
+                                                            abs=0.2 * PS)
+    assert (tmp_path / "pipe.commands").read_text().splitlines()[0] == "set noaskquit"
+
+
+def test_session_fails_on_a_bad_command(tmp_path):
+    deck = tmp_path / "pipe.sp"
+    deck.write_text(PIPE_DECK)
+    with pytest.raises(loop.SimulationError):
+        with loop.Session(deck, tmp_path / "pipe.log") as session:
+            session.command("tarn 1p 4n")
