@@ -477,6 +477,20 @@ def correction_ratio(measured, modelled):
     return float((measured[1] - measured[0]) / model_change)
 
 
+CHECKED = (PROBES["tap1_p"], PROBES["tap1_n"], PROBES["smp"])
+
+
+def checked_errors(path, ref_time, vdd):
+    """Sampling instants after ref_time and their errors, from a record of CHECKED."""
+    wave = waveforms.read_wrdata(path, list(CHECKED))
+    tap_p, tap_n, smp = (wave[name] for name in CHECKED)
+    smp_falls = waveforms.crossings(wave["time"], smp, vdd / 2, "fall")
+    samples = smp_falls[smp_falls > ref_time]
+    if samples.size < 1:
+        return samples, np.array([])
+    return samples, waveforms.phase_errors(samples, wave["time"], tap_p - tap_n)
+
+
 class NotSettled(ValueError):
     pass
 
@@ -840,12 +854,17 @@ class Bench:
               f"slope {model_loop.TRIM_SLOPE})", file=sys.stderr)
         return band, vctrl, gain, points
 
-    def place(self, prefix, band, vctrl, gain, offset, tolerance, fitted=None, early=None):
+    def place(self, prefix, band, vctrl, gain, offset, tolerance, fitted=None, early=None,
+              live=False):
         """Runs until the ring is on frequency and the first sample is offset from the tap crossing.
 
-        The helper is off and nothing before the first reference edge closes
-        the loop, so the frequency and the preset are read before that edge and
-        each run ends just after the first sample. The early run places the
+        Nothing before the first reference edge closes the loop, so the
+        frequency and the preset are read before that edge and each run stops
+        just after the first sample. The helper is off, except in live runs,
+        which are closed runs stopped there (the helper enabled leaves vctrl
+        within 2 uV of the open run until the first edge at tt); the one
+        that is placed is returned still running, so that the closed run
+        goes on from it. The early run places the
         reference from its ring, divider and pulser timing, and each later run
         moves it by its own first error, because the sampler's kick moves the
         tap crossing with the reference edge and a fresh placement from the
@@ -858,8 +877,12 @@ class Bench:
         trials = []
         for attempt in range(OPEN_RUNS):
             self.check_window(band, vctrl)
+            session = None
             if attempt == 0 and early is not None:
                 wave = early
+            elif live and placed is not None:
+                session, wave = self.start_closed(f"{prefix}{attempt}", band, vctrl,
+                                                  source_delay, placed)
             else:
                 stop = EARLY_TIME if placed is None else placed + PLACED_TAIL
                 wave = self.simulate(f"{prefix}{attempt}", band=band, vctrl=vctrl,
@@ -893,11 +916,18 @@ class Bench:
                     lag_ok = False
 
             if placed is not None:
-                first = self.first_error(wave, placed)
+                try:
+                    first = self.first_error(wave, placed)
+                except ValueError:
+                    if session is not None:
+                        session.close()
+                    raise
                 print(f"{prefix}{attempt}: first sample {first * 1e12:.1f} ps from the tap crossing",
                       file=sys.stderr)
                 if on_frequency and lag_ok and abs(first - offset) <= tolerance:
-                    return vctrl, source_delay, placed
+                    return vctrl, source_delay, placed, session
+                if session is not None:
+                    session.close()
                 trials.append((placed, first))
             if not on_frequency:
                 vctrl += (F_TARGET - frequency) / gain
@@ -1005,15 +1035,14 @@ class Bench:
     def model_parameters(self, band, vctrl, kvco, trim_code):
         """Loop parameters of the phase-domain model at this corner's lock point.
 
-        The detector's characteristic comes from the sspd bench's deck at the
-        lock vctrl and trim code, each point at the error it measured, the
-        pulser timing and the ring's vctrl load from the model's
+        The detector's characteristic comes from the sspd bench's deck in the
+        lock band at the lock vctrl and trim code, each point at the error it
+        measured, the pulser timing and the ring's vctrl load from the model's
         characterisation, and Kvco from the fitted ring.
         """
-
         environment = characterise.Environment()
         errors, currents = characterise.detector_points(environment, F_TARGET, vctrl,
-                                                        code=trim_code, prefix="loop")
+                                                        code=trim_code, prefix="loop", band=band)
         detector = transient.Characteristic(errors, currents, T_VCO)
         delay, duty = characterise.pulser_timing(environment)
         c_ring = self.c_ring
@@ -1027,71 +1056,69 @@ class Bench:
               f"{c_ring * 1e15:.2f} fF", file=sys.stderr)
         return params, transient.phase_step
 
-    def checked_errors(self, data, ref_time):
-        """Sampling instants after ref_time and their errors, from a record of the tap and smp."""
-        wave = waveforms.read_wrdata(data, ["tap1_p", "tap1_n", "smp"])
-        t = wave["time"]
-        smp_falls = waveforms.crossings(t, wave["smp"], self.vdd / 2, "fall")
-        samples = smp_falls[smp_falls > ref_time]
-        if samples.size < 1:
-            return samples, np.array([])
-        return samples, waveforms.phase_errors(samples, t, wave["tap1_p"] - wave["tap1_n"])
-
-    def settle_and_step(self, band, vctrl, source_delay, ref_time):
-        """Closed run stopped after every sample until the error has settled, then the step.
-
-        At each stop the errors so far are read. Once a window has settled,
-        the reference source's edges move STEP later from the next edge, and
-        the run goes on for STEP_CYCLES samples. Returns the record, the
-        sampling instants and errors read at the last stop, and the first
-        stepped sample (None when the run has not settled by SETTLE_LIMIT).
-        """
-        deck = self.folder / "closed.sp"
-        check = self.folder / "closed_check.data"
-        data = self.folder / "closed.data"
-        for path in (check, data):
-            if path.exists():
-                path.unlink()
-        deck.write_text(self.deck("* jasfab loop, closed", band=band, vctrl=vctrl,
+    def start_closed(self, name, band, vctrl, source_delay, ref_time):
+        """A closed run in pipe mode, stopped just after its first sample, and its record."""
+        deck = self.folder / f"{name}.sp"
+        data = self.folder / f"{name}.data"
+        if data.exists():
+            data.unlink()
+        deck.write_text(self.deck(f"* jasfab loop, {name}", band=band, vctrl=vctrl,
                                   ref_delay=source_delay, closed=True, stop=None, data=None))
         stop = ref_time + (SETTLE_LIMIT + STEP_CYCLES + 1) * T_REF
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        settled = stepped = None
-        with Session(deck, deck.with_suffix(".log")) as session:
-            for line in ("set wr_singlescale", "set wr_vecnames"):
+        session = Session(deck, deck.with_suffix(".log"))
+        try:
+            for line in ("set wr_singlescale", "set wr_vecnames",
+                         f"stop when time > {ref_time + PLACED_TAIL:.6e}",
+                         f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic"):
                 session.command(line)
-            sample = WINDOW_CYCLES - 1
-            session.command(f"stop when time > {ref_time + (sample + CHECK_PHASE) * T_REF:.6e}")
-            session.command(f"tran 1p {stop:.6e} 0 {self.max_step:.3e} uic")
-            while True:
-                session.command(f"wrdata {check} {PROBES['tap1_p']} {PROBES['tap1_n']} "
-                                f"{PROBES['smp']}")
-                samples, errors = self.checked_errors(check, ref_time)
-                if errors.size != sample + 1:
-                    raise ValueError(f"{errors.size} samples at the stop after sample {sample}")
-                if stepped is None:
-                    settled = settled_cycle(errors)
-                    if settled is not None:
-                        stepped = sample + 1
-                        session.command(
-                            f"alter @vref_source[pulse] = [ {self.vdd} 0 "
-                            f"{source_delay + STEP:.6e} {EDGE:.3e} {EDGE:.3e} "
-                            f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]")
-                        print(f"closed: settled over samples {settled} to {sample}, reference "
-                              f"{STEP * 1e12:.1f} ps later from sample {stepped}", file=sys.stderr)
-                    elif errors.size >= SETTLE_LIMIT:
-                        break
-                elif errors.size >= stepped + STEP_CYCLES:
-                    break
-                sample += 1
-                session.command("delete all")
-                session.command(f"stop when time > {ref_time + (sample + CHECK_PHASE) * T_REF:.6e}")
-                session.command("resume")
             for line in written(data):
                 session.command(line)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        self.cpu += seconds
-        print(f"closed: {seconds:.0f} s CPU, {sample + 1} samples", file=sys.stderr)
+            return session, waveforms.read_wrdata(data, VECTORS)
+        except BaseException:
+            session.close()
+            raise
+
+    def settle_and_step(self, session, ref_time, source_delay):
+        """The closed run, stopped after every sample until the error has settled, then the step.
+
+        The run goes on from its placement stop. At each stop the errors so far
+        are read. Once a window has settled, the reference source's edges move
+        STEP later from the next edge, and the run goes on for STEP_CYCLES
+        samples. Returns the record, the sampling instants and errors read at
+        the last stop, and the first stepped sample (None when the run has not
+        settled by SETTLE_LIMIT).
+        """
+        name = Path(session.commands.name).stem
+        check = self.folder / f"{name}_check.data"
+        data = self.folder / f"{name}.data"
+        stepped = None
+        sample = WINDOW_CYCLES - 1
+        while True:
+            session.command("delete all")
+            session.command(f"stop when time > {ref_time + (sample + CHECK_PHASE) * T_REF:.6e}")
+            session.command("resume")
+            session.command(f"wrdata {check} " + " ".join(CHECKED))
+            samples, errors = checked_errors(check, ref_time, self.vdd)
+            if errors.size != sample + 1:
+                raise ValueError(f"{errors.size} samples at the stop after sample {sample}")
+            if stepped is None:
+                settled = settled_cycle(errors)
+                if settled is not None:
+                    stepped = sample + 1
+                    session.command(
+                        f"alter @vref_source[pulse] = [ {self.vdd} 0 {source_delay + STEP:.6e} "
+                        f"{EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]")
+                    print(f"{name}: settled over samples {settled} to {sample}, reference "
+                          f"{STEP * 1e12:.1f} ps later from sample {stepped}", file=sys.stderr)
+                elif errors.size >= SETTLE_LIMIT:
+                    break
+            elif errors.size >= stepped + STEP_CYCLES:
+                break
+            sample += 1
+        for line in written(data):
+            session.command(line)
+        print(f"{name}: {sample + 1} samples, {(ref_time + (sample + CHECK_PHASE) * T_REF) * 1e9:.1f} "
+              f"ns", file=sys.stderr)
         return waveforms.read_wrdata(data, VECTORS), samples, errors, stepped
 
     def closed(self, name, band, vctrl, source_delay, ref_time, cycles, window, fitted=None):
@@ -1106,6 +1133,20 @@ def report(figures, runs):
     for name, value in figures.items():
         print(f"loop: {name} from {runs[name]}", file=sys.stderr)
         print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    return (resource.getrusage(resource.RUSAGE_SELF).ru_utime
+            + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+def cpu_parts(spent):
+    """CPU seconds of each part from the running totals at the end of each, in order."""
+    parts, before = {}, 0.0
+    for name, total in spent.items():
+        parts[name] = total - before
+        before = total
+    return parts
 
 
 def write_unsettled(path, samples, errors, comment):
@@ -1138,9 +1179,12 @@ def main():
     if settle is None:
         settle = SETTLE_CYCLES.get(bench.process, SETTLE_CYCLES_DEFAULT)
     cycles = settle + options.window
+    spent = {}
     band, ring_vctrl, gain, points = bench.ring_alone()
+    spent["ring alone"] = cpu_seconds()
     early = bench.simulate("open0", band=band, vctrl=ring_vctrl, ref_delay=EARLY_REF,
                            closed=False, stop=EARLY_TIME)
+    spent["early run"] = cpu_seconds()
 
     whole = not options.two_run
     form = "whole transistor run" if whole else "two-run form"
@@ -1157,10 +1201,13 @@ def main():
     if whole:
         whole_run = "the whole transistor run (schematic)"
         comment = f"generated by benches/loop.py at {bench.corner}, {whole_run}"
-        vctrl, source_delay, ref_time = bench.place("open", band, ring_vctrl, gain, INITIAL_ERROR,
-                                                    PLACEMENT_TOLERANCE, early=early)
-        wave, samples, errors, stepped = bench.settle_and_step(band, vctrl, source_delay,
-                                                               ref_time)
+        vctrl, source_delay, ref_time, session = bench.place(
+            "closed", band, ring_vctrl, gain, INITIAL_ERROR, PLACEMENT_TOLERANCE, early=early,
+            live=True)
+        with session:
+            wave, samples, errors, stepped = bench.settle_and_step(session, ref_time,
+                                                                   source_delay)
+        spent["placement and closed run"] = cpu_seconds()
         try:
             settled, worst, offset = settled_reading(errors)
         except NotSettled:
@@ -1193,8 +1240,8 @@ def main():
     else:
         lock_run = "the ten-cycle run on transistors started in lock (schematic)"
         settling_run = "the settling run (behavioural ring and divider, the rest schematic)"
-        vctrl, source_delay, ref_time = bench.place("open", band, ring_vctrl, gain, LOCK_ERROR,
-                                                    LOCK_TOLERANCE, early=early)
+        vctrl, source_delay, ref_time, _ = bench.place("open", band, ring_vctrl, gain, LOCK_ERROR,
+                                                       LOCK_TOLERANCE, early=early)
         divider = bench.divider_delay(early)
         lock, lock_trace = bench.closed("lock", band, vctrl, source_delay, ref_time,
                                         LOCK_CYCLES, LOCK_CYCLES)
@@ -1204,9 +1251,9 @@ def main():
                     f"generated by benches/loop.py at {bench.corner}, {lock_run}")
 
         fitted = bench.fit(band, vctrl, points, divider)
-        fit_vctrl, fit_delay, fit_ref = bench.place("fit", band, vctrl, fitted["ring_kvco"],
-                                                    INITIAL_ERROR, PLACEMENT_TOLERANCE,
-                                                    fitted=fitted)
+        fit_vctrl, fit_delay, fit_ref, _ = bench.place("fit", band, vctrl, fitted["ring_kvco"],
+                                                       INITIAL_ERROR, PLACEMENT_TOLERANCE,
+                                                       fitted=fitted)
         settling, trace = bench.closed("settling", band, fit_vctrl, fit_delay, fit_ref, cycles,
                                        options.window, fitted=fitted)
         check_initial(trace["errors"][0], INITIAL_LIMITS)
@@ -1239,6 +1286,7 @@ def main():
                      "count_errors": both, "helper_pulses": both})
         print(f"vctrl preset {vctrl:.5f} V (transistors), {fit_vctrl:.5f} V (fitted), band {band}",
               file=sys.stderr)
+        spent["placement, lock and settling runs"] = cpu_seconds()
 
     # comparison with the phase-domain model
     model_written = None
@@ -1293,11 +1341,12 @@ def main():
     order = ["settled_error_ps", "sampler_lag_ps"]
     results = {name: results[name] for name in order + [name for name in results
                                                          if name not in order] if name in results}
+    spent["ring fit and model characterisation"] = cpu_seconds()
     report(results, runs)
-    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    total = own + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"loop: bench CPU {total:.0f} s at {bench.corner} ({bench.cpu:.0f} s in ngspice), "
-          f"{form}", file=sys.stderr)
+    total = cpu_seconds()
+    print("loop: CPU by part " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds
+                                             in cpu_parts(spent).items()), file=sys.stderr)
+    print(f"loop: bench CPU {total:.0f} s at {bench.corner}, {form}", file=sys.stderr)
     print(f"cpu_s = {total:.0f}")
     return 0
 

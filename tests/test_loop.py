@@ -332,9 +332,9 @@ def pulses(t, starts, width, heights, edge=20 * PS):
     return np.interp(t, nodes, values, left=0, right=0)
 
 
-def synthetic_record(errors, missing_ring=None, missing_clock=None, pulse_at=None):
+def synthetic_record(errors, missing_ring=None, missing_clock=None, pulse_at=None, step=0.5 * PS):
     cycles = len(errors)
-    t = np.arange(0.0, REF0 + (cycles + 0.5) * loop.T_REF, 0.5 * PS)
+    t = np.arange(0.0, REF0 + (cycles + 0.5) * loop.T_REF, step)
     taps = crossing_times(errors, cycles)
     tap = differential(t, taps, 0.3)
     ring_rises = taps - TAP_DELAY
@@ -975,3 +975,75 @@ def test_session_fails_on_a_bad_command(tmp_path):
     with pytest.raises(loop.SimulationError):
         with loop.Session(deck, tmp_path / "pipe.log") as session:
             session.command("tarn 1p 4n")
+
+
+# closed run stopped after every sample, on a synthetic record
+
+class RecordedSession:
+    """Stands in for a pipe session on a synthetic record, written up to each stop."""
+
+    def __init__(self, wave, folder):
+        self.wave = wave
+        self.stop = 0.0
+        self.alters = []
+        self.commands = folder / "closed1.commands"
+        self.names = {probe: name for name, probe in loop.PROBES.items()}
+
+    def command(self, text):
+        words = text.split()
+        if text.startswith("stop when time >"):
+            self.stop = float(words[-1])
+        elif words[0] == "alter":
+            self.alters.append(self.stop)
+        elif words[0] == "wrdata":
+            keep = self.wave["time"] <= self.stop
+            columns = [self.wave["time"][keep]]
+            names = ["time"]
+            for word in words[2:]:
+                columns.append(self.wave[self.names.get(word, word)][keep])
+                names.append(word)
+            np.savetxt(words[1], np.column_stack(columns), header=" ".join(names), comments="")
+        return ""
+
+
+def settle_on(errors, tmp_path):
+    wave = synthetic_record(np.array(errors), step=2 * PS)
+    wave["fb"] = wave["tap2_p"] = wave["lpf_out"] = wave["vctrl"]
+    session = RecordedSession(wave, tmp_path)
+    bench = object.__new__(loop.Bench)
+    bench.folder, bench.vdd = tmp_path, VDD
+    return session, loop.Bench.settle_and_step(bench, session, REF0, REF0 - 30 * PS)
+
+
+def test_closed_run_steps_once_settled_and_stops_after_the_response(tmp_path):
+    errors = settling_trace(settle_at=11, cycles=11 + loop.WINDOW_CYCLES + loop.STEP_CYCLES + 2)
+    session, (wave, samples, read, stepped) = settle_on(errors, tmp_path)
+    assert stepped == 11 + loop.WINDOW_CYCLES
+    assert read.size == stepped + loop.STEP_CYCLES
+    assert read == pytest.approx(errors[:read.size], abs=0.01 * PS)
+    assert session.alters == [pytest.approx(REF0 + (stepped - 1 + loop.CHECK_PHASE) * loop.T_REF)]
+    assert wave["time"][-1] <= REF0 + (read.size - 1 + loop.CHECK_PHASE) * loop.T_REF
+    assert wave["time"][-1] > samples[-1]
+
+
+def test_closed_run_that_never_settles_stops_at_the_limit(tmp_path):
+    ringing = 3.0 * PS * (-1.0) ** np.arange(loop.SETTLE_LIMIT + 4)
+    session, (wave, samples, read, stepped) = settle_on(ringing, tmp_path)
+    assert stepped is None
+    assert session.alters == []
+    assert read.size == loop.SETTLE_LIMIT
+    with pytest.raises(loop.NotSettled):
+        loop.settled_reading(read)
+
+
+def test_checked_errors_read_the_probes(tmp_path):
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    path = tmp_path / "check.data"
+    names = ["time"] + list(loop.CHECKED)
+    keys = ["time", "tap1_p", "tap1_n", "smp"]
+    np.savetxt(path, np.column_stack([wave[key] for key in keys]), header=" ".join(names),
+               comments="")
+    samples, errors = loop.checked_errors(path, REF0, VDD)
+    assert errors * 1e12 == pytest.approx(SETTLING + [SETTLING[-1]], abs=0.01)
+    with pytest.raises(ValueError):
+        loop.checked_errors(tmp_path / "missing.data", REF0, VDD)
