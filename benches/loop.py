@@ -1,5 +1,6 @@
 import argparse
 import csv
+import dataclasses
 import os
 import resource
 import subprocess
@@ -65,6 +66,8 @@ SETTLE_LIMIT = 40
 # small step of the reference edges once settled, and the samples of its response
 STEP = 3e-12
 STEP_CYCLES = 6
+# range searched for the model's gain scale against the step response
+GAIN_SCALE_LIMITS = (0.1, 10.0)
 # the closed run stops three quarters into each reference cycle, where the reference source is
 # flat, so the step can be altered in without a glitch
 CHECK_PHASE = 0.75
@@ -546,6 +549,37 @@ def model_step(params, phase_step, start, cycles=STEP_CYCLES):
     return phase_step(params, balance + start, cycles) - balance
 
 
+def gain_scale(params, phase_step, response, limits=GAIN_SCALE_LIMITS):
+    """Scale of the model's detector current whose step response fits the measured one best.
+
+    Least squares over the samples of response, by golden section on the
+    logarithm of the scale. A best fit at either limit raises ValueError.
+    """
+    response = np.asarray(response, dtype=float)
+    if response.size < 2 or not np.all(np.isfinite(response)):
+        raise ValueError("two finite samples of the step response are needed")
+
+    def misfit(logarithm):
+        scale = float(np.exp(logarithm))
+        scaled = dataclasses.replace(params, kd=params.kd * scale,
+                                     characteristic=params.characteristic.scaled(scale))
+        modelled = model_step(scaled, phase_step, response[0], response.size)
+        return float(np.sum((modelled - response) ** 2))
+
+    low, high = np.log(limits[0]), np.log(limits[1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(left) <= misfit(right):
+            high = right
+        else:
+            low = left
+    best = (low + high) / 2
+    if min(best - np.log(limits[0]), np.log(limits[1]) - best) < 1e-3:
+        raise ValueError(f"the best gain scale lies at a limit, {np.exp(best):.3g}")
+    return float(np.exp(best))
+
+
 def model_error_pct(measured, modelled, cycles=MODEL_CYCLES):
     """Largest difference of the responses over the first cycles, in % of the step."""
     measured = np.asarray(measured, dtype=float)
@@ -878,57 +912,57 @@ class Bench:
         for attempt in range(OPEN_RUNS):
             self.check_window(band, vctrl)
             session = None
+            name = f"{prefix}{attempt}"
             if attempt == 0 and early is not None:
-                wave = early
+                wave, name = early, "open0"
             elif live and placed is not None:
-                session, wave = self.start_closed(f"{prefix}{attempt}", band, vctrl,
+                session, wave = self.start_closed(name, band, vctrl,
                                                   source_delay, placed)
             else:
                 stop = EARLY_TIME if placed is None else placed + PLACED_TAIL
-                wave = self.simulate(f"{prefix}{attempt}", band=band, vctrl=vctrl,
+                wave = self.simulate(name, band=band, vctrl=vctrl,
                                      ref_delay=source_delay, closed=False, stop=stop,
                                      fitted=fitted)
-            t = wave["time"]
-            ref_rises = waveforms.crossings(t, wave["ref"], self.vdd / 2, "rise")
-            if ref_rises.size < 1:
-                raise ValueError(f"no reference edge in {prefix}{attempt}")
-            quiet = (t >= OPEN_SKIP) & (t < ref_rises[0])
-            drift = np.max(np.abs(wave["vctrl"][quiet] - vctrl))
-            if drift > PRESET_TOLERANCE:
-                raise ValueError(f"vctrl moved {drift * 1e3:.1f} mV from its preset in "
-                                 f"{prefix}{attempt}")
-            rises = self.ring_rises(wave)
-            rises = rises[(rises >= OPEN_SKIP) & (rises < ref_rises[0])]
-            level = waveforms.mean_over(t, wave["vctrl"], rises[0], rises[-1])
-            frequency = preset_frequency(waveforms.edge_frequency(rises), level, vctrl, gain)
-            on_frequency = abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE
-            print(f"{prefix}{attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz at the "
-                  f"preset (vctrl {(level - vctrl) * 1e3:+.2f} mV from it meanwhile)",
-                  file=sys.stderr)
-            lag_ok = True
-            if fitted is not None:
-                delay = self.divider_delay(wave)
-                print(f"{prefix}{attempt}: divider delay {delay * 1e12:.1f} ps against "
-                      f"{fitted['mmd_target'] * 1e12:.1f} ps", file=sys.stderr)
-                if abs(delay - fitted["mmd_target"]) > LAG_TOLERANCE:
-                    # the lag is a phase offset of the fitted divider, so it may be negative
-                    fitted["mmd_lag"] += fitted["mmd_target"] - delay
-                    lag_ok = False
-
-            if placed is not None:
-                try:
-                    first = self.first_error(wave, placed)
-                except ValueError:
-                    if session is not None:
-                        session.close()
-                    raise
-                print(f"{prefix}{attempt}: first sample {first * 1e12:.1f} ps from the tap crossing",
+            placed_run = None
+            try:
+                t = wave["time"]
+                ref_rises = waveforms.crossings(t, wave["ref"], self.vdd / 2, "rise")
+                if ref_rises.size < 1:
+                    raise ValueError(f"no reference edge in {name}")
+                quiet = (t >= OPEN_SKIP) & (t < ref_rises[0])
+                drift = np.max(np.abs(wave["vctrl"][quiet] - vctrl))
+                if drift > PRESET_TOLERANCE:
+                    raise ValueError(f"vctrl moved {drift * 1e3:.1f} mV from its preset in "
+                                     f"{name}")
+                rises = self.ring_rises(wave)
+                rises = rises[(rises >= OPEN_SKIP) & (rises < ref_rises[0])]
+                level = waveforms.mean_over(t, wave["vctrl"], rises[0], rises[-1])
+                frequency = preset_frequency(waveforms.edge_frequency(rises), level, vctrl, gain)
+                on_frequency = abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE
+                print(f"{name}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz at the "
+                      f"preset (vctrl {(level - vctrl) * 1e3:+.2f} mV from it meanwhile)",
                       file=sys.stderr)
-                if on_frequency and lag_ok and abs(first - offset) <= tolerance:
-                    return vctrl, source_delay, placed, session
-                if session is not None:
+                lag_ok = True
+                if fitted is not None:
+                    delay = self.divider_delay(wave)
+                    print(f"{name}: divider delay {delay * 1e12:.1f} ps against "
+                          f"{fitted['mmd_target'] * 1e12:.1f} ps", file=sys.stderr)
+                    if abs(delay - fitted["mmd_target"]) > LAG_TOLERANCE:
+                        # the lag is a phase offset of the fitted divider, so it may be negative
+                        fitted["mmd_lag"] += fitted["mmd_target"] - delay
+                        lag_ok = False
+
+                if placed is not None:
+                    first = self.first_error(wave, placed)
+                    print(f"{name}: first sample {first * 1e12:.1f} ps from the tap "
+                          f"crossing", file=sys.stderr)
+                    if on_frequency and lag_ok and abs(first - offset) <= tolerance:
+                        placed_run = session
+                        return vctrl, source_delay, placed, session
+                    trials.append((placed, first))
+            finally:
+                if session is not None and placed_run is None:
                     session.close()
-                trials.append((placed, first))
             if not on_frequency:
                 vctrl += (F_TARGET - frequency) / gain
             if placed is None:
@@ -1117,8 +1151,8 @@ class Bench:
             sample += 1
         for line in written(data):
             session.command(line)
-        print(f"{name}: {sample + 1} samples, {(ref_time + (sample + CHECK_PHASE) * T_REF) * 1e9:.1f} "
-              f"ns", file=sys.stderr)
+        end = ref_time + (sample + CHECK_PHASE) * T_REF
+        print(f"{name}: {sample + 1} samples, record to {end * 1e9:.1f} ns", file=sys.stderr)
         return waveforms.read_wrdata(data, VECTORS), samples, errors, stepped
 
     def closed(self, name, band, vctrl, source_delay, ref_time, cycles, window, fitted=None):
@@ -1314,6 +1348,11 @@ def main():
                   f"{INITIAL_ERROR * 1e12:.0f} ps is slewed by the saturated detector",
                   file=sys.stderr)
             model_written = (stepped, modelled + offset, "the step")
+            try:
+                results["gain_scale"] = gain_scale(params, phase_step, response)
+                runs["gain_scale"] = f"{step_run}, least squares over {STEP_CYCLES} samples"
+            except ValueError as exc:
+                print(f"loop: no gain scale: {exc}", file=sys.stderr)
             if stepped >= MODEL_CYCLES:
                 start = steady_start(trace)
                 results["start_model_error_pct"] = model_error_pct(

@@ -1047,3 +1047,35 @@ def test_checked_errors_read_the_probes(tmp_path):
     assert errors * 1e12 == pytest.approx(SETTLING + [SETTLING[-1]], abs=0.01)
     with pytest.raises(ValueError):
         loop.checked_errors(tmp_path / "missing.data", REF0, VDD)
+
+
+def proportional_model(params, start, cycles):
+    """A stand-in for phase_step: each cycle the detector current times 62.5 us/A moves the error."""
+    errors = [start]
+    for _ in range(cycles - 1):
+        errors.append(errors[-1] + 6.25e-5 * float(params.characteristic(errors[-1])))
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.8, 1.0, 1.3])
+def test_gain_scale_recovers_a_scaled_detector(scale):
+    from model import loop as model_loop
+    from model import transient
+    detector = transient.Characteristic.linear(8e3, 20 * PS, loop.T_VCO)
+    params = model_loop.LoopParameters(kd=8e3, kvco=4.6e9, characteristic=detector)
+    scaled = model_loop.LoopParameters(kd=8e3 * scale, kvco=4.6e9,
+                                       characteristic=detector.scaled(scale))
+    measured = loop.model_step(scaled, proportional_model, 3 * PS, cycles=6)
+    assert measured[1] == pytest.approx(3 * PS * (1 - 0.5 * scale), rel=1e-9)
+    assert loop.gain_scale(params, proportional_model, measured) == pytest.approx(scale, rel=1e-4)
+
+
+def test_gain_scale_at_a_limit_or_of_a_garbled_response_fails():
+    from model import loop as model_loop
+    from model import transient
+    detector = transient.Characteristic.linear(8e3, 20 * PS, loop.T_VCO)
+    params = model_loop.LoopParameters(kd=8e3, kvco=4.6e9, characteristic=detector)
+    with pytest.raises(ValueError):
+        loop.gain_scale(params, proportional_model, np.full(6, 3 * PS))
+    with pytest.raises(ValueError):
+        loop.gain_scale(params, proportional_model, np.array([3, np.nan, 1, 0.5]) * PS)
