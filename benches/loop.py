@@ -66,6 +66,8 @@ SETTLE_LIMIT = 40
 # small step of the reference edges once settled, and the samples of its response
 STEP = 3e-12
 STEP_CYCLES = 6
+# detector points printed either side of the balance
+DENSE_PRINT = 6e-12
 # range searched for the model's gain scale against the step response
 GAIN_SCALE_LIMITS = (0.1, 10.0)
 # the closed run stops three quarters into each reference cycle, where the reference source is
@@ -532,13 +534,32 @@ def settled_reading(errors, limit=SETTLE_LIMIT, window=WINDOW_CYCLES, rate=SETTL
     return start, float(np.max(np.abs(part))), float(np.mean(part))
 
 
-def step_response(errors, first, offset, cycles=STEP_CYCLES):
-    """Errors from the first stepped sample on, less the settled offset."""
+def settled_line(errors, start, window=WINDOW_CYCLES):
+    """(slope a sample, value at sample 0) of the least-squares line through the settled window.
+
+    The loop's slow tail can still move the error by up to the settled rate
+    a cycle, so the step response is taken from this line carried on, not
+    from the window's mean.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if start < 0 or errors.size < start + window or window < 2:
+        raise ValueError(f"{errors.size} samples, the window needs {start + window}")
+    part = errors[start:start + window]
+    if not np.all(np.isfinite(part)):
+        raise ValueError("the settled window is not finite")
+    slope, value = np.polyfit(np.arange(start, start + window), part, 1)
+    return float(slope), float(value)
+
+
+def step_response(errors, first, line, cycles=STEP_CYCLES):
+    """Errors from the first stepped sample on, less the settled line (slope, value at sample 0)."""
     errors = np.asarray(errors, dtype=float)
     if first < 1 or errors.size < first + cycles:
         raise ValueError(f"{errors.size} samples, the step response needs {first + cycles}")
-    response = errors[first:first + cycles] - offset
-    if not (np.all(np.isfinite(response)) and np.isfinite(offset)):
+    slope, value = line
+    samples = np.arange(first, first + cycles)
+    response = errors[first:first + cycles] - (value + slope * samples)
+    if not np.all(np.isfinite(response)):
         raise ValueError("the step response is not finite")
     return response
 
@@ -1078,6 +1099,10 @@ class Bench:
         errors, currents = characterise.detector_points(environment, F_TARGET, vctrl,
                                                         code=trim_code, prefix="loop", band=band)
         detector = transient.Characteristic(errors, currents, T_VCO)
+        near = np.abs(errors - detector.balance()) <= DENSE_PRINT
+        print("detector near balance: " + ", ".join(
+            f"{error * 1e12:.1f} ps {current * 1e9:+.2f} nA"
+            for error, current in zip(errors[near], currents[near])), file=sys.stderr)
         delay, duty = characterise.pulser_timing(environment)
         c_ring = self.c_ring
         params = model_loop.LoopParameters(
@@ -1268,8 +1293,13 @@ def main():
                                  f"than {SETTLED_RATE * 1e12:.1f} ps a cycle")
         runs["settled_offset_ps"] = f"{whole_run}, mean error of the settled window"
         print(f"vctrl preset {vctrl:.5f} V, band {band}", file=sys.stderr)
-        response = step_response(trace["errors"], stepped, offset)
-        print(f"step response less the settled offset {offset * 1e12:.2f} ps: "
+        line = settled_line(trace["errors"], settled)
+        results["settled_drift_ps"] = line[0] * 1e12
+        runs["settled_drift_ps"] = f"{whole_run}, slope a cycle of the line through the window"
+        response = step_response(trace["errors"], stepped, line)
+        baseline = line[1] + line[0] * np.arange(stepped, stepped + STEP_CYCLES)
+        print(f"step response less the settled line ({offset * 1e12:.2f} ps mean, "
+              f"{line[0] * 1e12:+.3f} ps a cycle): "
               + " ".join(f"{value * 1e12:.2f}" for value in response) + " ps", file=sys.stderr)
     else:
         lock_run = "the ten-cycle run on transistors started in lock (schematic)"
@@ -1335,7 +1365,8 @@ def main():
               f"{lag * 1e12:.2f} ps", file=sys.stderr)
         if whole:
             step_run = (f"{whole_run}, a {STEP * 1e12:.1f} ps step of the reference once settled, "
-                        f"static offsets removed, against the model (phase_step)")
+                        f"less the settled line, against the model (phase_step) from its "
+                        f"balance")
             modelled = model_step(params, phase_step, response[0])
             results["correction_ratio"] = correction_ratio(response, modelled)
             runs["correction_ratio"] = step_run
@@ -1347,7 +1378,7 @@ def main():
                   f"detector's linear range with the offsets removed; the start from "
                   f"{INITIAL_ERROR * 1e12:.0f} ps is slewed by the saturated detector",
                   file=sys.stderr)
-            model_written = (stepped, modelled + offset, "the step")
+            model_written = (stepped, modelled + baseline, "the step")
             try:
                 results["gain_scale"] = gain_scale(params, phase_step, response)
                 runs["gain_scale"] = f"{step_run}, least squares over {STEP_CYCLES} samples"

@@ -887,14 +887,36 @@ def test_model_step_starts_at_the_step_and_removes_the_balance():
 
 def test_step_response_removes_the_settled_offset():
     errors = np.array([40, 20, 2.5, 2.4, 2.45, 5.45, 4.0, 3.2, 2.8]) * PS
-    response = loop.step_response(errors, 5, 2.45 * PS, cycles=4)
+    response = loop.step_response(errors, 5, (0.0, 2.45 * PS), cycles=4)
     assert response == pytest.approx(np.array([3.0, 1.55, 0.75, 0.35]) * PS, abs=1e-18)
     with pytest.raises(ValueError):
-        loop.step_response(errors, 6, 2.45 * PS, cycles=4)
+        loop.step_response(errors, 6, (0.0, 2.45 * PS), cycles=4)
     with pytest.raises(ValueError):
-        loop.step_response(errors, 0, 2.45 * PS, cycles=4)
+        loop.step_response(errors, 0, (0.0, 2.45 * PS), cycles=4)
     with pytest.raises(ValueError):
-        loop.step_response(errors, 5, np.nan, cycles=4)
+        loop.step_response(errors, 5, (0.0, np.nan), cycles=4)
+
+
+@pytest.mark.parametrize("drift", [-0.12, 0.0, 0.15])
+def test_step_response_removes_a_drifting_settled_line(drift):
+    samples = np.arange(30)
+    line = 2.4 + drift * (samples - 20)
+    step = np.where(samples >= 28, 3.0 * 0.6 ** (samples - 28), 0.0)
+    errors = np.where(samples < 15, 40.0 - 2.5 * samples, line + step) * PS
+    slope, value = loop.settled_line(errors, 20)
+    assert slope == pytest.approx(drift * PS, abs=1e-18)
+    assert value + 20 * slope == pytest.approx(2.4 * PS, abs=1e-18)
+    response = loop.step_response(errors, 28, (slope, value), cycles=2)
+    assert response == pytest.approx(np.array([3.0, 1.8]) * PS, abs=1e-18)
+
+
+def test_settled_line_refuses_a_short_or_garbled_window():
+    errors = np.full(12, 2.0 * PS)
+    with pytest.raises(ValueError):
+        loop.settled_line(errors, 6)
+    errors[8] = np.nan
+    with pytest.raises(ValueError):
+        loop.settled_line(errors, 2)
 
 
 @pytest.mark.parametrize("scale", [0.5, 1.0, 1.6])
@@ -905,7 +927,7 @@ def test_step_correction_is_the_ratio_of_a_scaled_model(scale):
     model = loop.model_step(params, halving_model, step, cycles=6)
     measured = offset + step - scale * (step - model)
     errors = np.concatenate([np.array([40, 20, 2.5, 2.4]) * PS, np.full(8, offset), measured])
-    response = loop.step_response(errors, 12, offset, cycles=6)
+    response = loop.step_response(errors, 12, (0.0, offset), cycles=6)
     modelled = loop.model_step(params, halving_model, response[0], cycles=6)
     assert loop.correction_ratio(response, modelled) == pytest.approx(scale, rel=1e-9)
     expected = 100 * abs(1 - scale) * (step - model[-1]) / step
