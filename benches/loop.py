@@ -668,7 +668,11 @@ class Session:
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except OSError as exc:
             raise SimulationError(f"cannot start ngspice: {exc}") from None
-        self.command("set noaskquit")
+        try:
+            self.command("set noaskquit")
+        except BaseException:
+            self.close()
+            raise
 
     def command(self, text):
         self.count += 1
@@ -917,15 +921,14 @@ class Bench:
         frequency and the preset are read before that edge and each run stops
         just after the first sample. The helper is off, except in live runs,
         which are closed runs stopped there (the helper enabled leaves vctrl
-        within 2 uV of the open run until the first edge at tt); the one
-        that is placed is returned still running, so that the closed run
-        goes on from it. The early run places the
-        reference from its ring, divider and pulser timing, and each later run
-        moves it by its own first error, because the sampler's kick moves the
-        tap crossing with the reference edge and a fresh placement from the
-        moved crossing can flip between the two signs. A fitted deck also sets
-        its divider lag from each run until its divider delay matches the
-        transistor divider's.
+        within 2 uV of the open run until the first edge at tt); the one that
+        is placed is returned still running, so that the closed run goes on
+        from it. The early run places the reference from its ring, divider
+        and pulser timing, and each later run moves it by its own first error,
+        because the sampler's kick moves the tap crossing with the reference
+        edge and a fresh placement from the moved crossing can flip between
+        the two signs. A fitted deck also sets its divider lag from each run
+        until its divider delay matches the transistor divider's.
         """
         source_delay = EARLY_REF
         placed = None
