@@ -1101,3 +1101,8 @@ def test_gain_scale_at_a_limit_or_of_a_garbled_response_fails():
         loop.gain_scale(params, proportional_model, np.full(6, 3 * PS))
     with pytest.raises(ValueError):
         loop.gain_scale(params, proportional_model, np.array([3, np.nan, 1, 0.5]) * PS)
+
+
+def test_cpu_parts_from_running_totals():
+    parts = loop.cpu_parts({"ring alone": 17.0, "early run": 49.0, "closed run": 811.0})
+    assert parts == {"ring alone": 17.0, "early run": 32.0, "closed run": 762.0}
