@@ -1438,7 +1438,9 @@ if __name__ == "__main__":
         sys.exit(main())
     except NotSettled as exc:
         print(f"loop bench failed, {exc}", file=sys.stderr)
+        print(f"loop: bench CPU {cpu_seconds():.0f} s", file=sys.stderr)
         sys.exit(1)
     except (SimulationError, ValueError, KeyError, OSError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
+        print(f"loop: bench CPU {cpu_seconds():.0f} s", file=sys.stderr)
         sys.exit(1)
