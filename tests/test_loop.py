@@ -332,9 +332,9 @@ def pulses(t, starts, width, heights, edge=20 * PS):
     return np.interp(t, nodes, values, left=0, right=0)
 
 
-def synthetic_record(errors, missing_ring=None, missing_clock=None, pulse_at=None):
+def synthetic_record(errors, missing_ring=None, missing_clock=None, pulse_at=None, step=0.5 * PS):
     cycles = len(errors)
-    t = np.arange(0.0, REF0 + (cycles + 0.5) * loop.T_REF, 0.5 * PS)
+    t = np.arange(0.0, REF0 + (cycles + 0.5) * loop.T_REF, step)
     taps = crossing_times(errors, cycles)
     tap = differential(t, taps, 0.3)
     ring_rises = taps - TAP_DELAY
@@ -751,3 +751,358 @@ def test_steady_start_replaces_only_the_first_error():
     trace = {"errors": np.array([42.0, 50.3, 45.5]) * PS, "start_error": 55.2 * PS}
     assert loop.steady_start(trace) == pytest.approx(np.array([55.2, 50.3, 45.5]) * PS)
     assert trace["errors"][0] == pytest.approx(42.0 * PS)
+
+
+# settled error
+
+def settling_trace(settle_at=14, cycles=30, final=2.0):
+    """Errors (ps) slewing 2 ps a cycle from 40 ps, then halving their distance to final.
+
+    The moves fall under 0.2 ps a cycle from sample settle_at on.
+    """
+    errors = [40.0 - 2.0 * cycle for cycle in range(settle_at)]
+    distance = 0.3
+    while len(errors) < cycles:
+        errors.append(final + distance)
+        distance /= 2
+    return np.array(errors) * PS
+
+
+def test_settled_cycle_of_a_known_trace():
+    errors = settling_trace()
+    assert np.all(np.abs(np.diff(errors[14:])) < 0.2 * PS)
+    assert abs(errors[14] - errors[13]) > 0.2 * PS
+    assert loop.settled_cycle(errors) == 14
+    start, worst, offset = loop.settled_reading(errors)
+    assert start == 14
+    assert worst == pytest.approx(2.3 * PS, abs=1e-16)
+    assert offset == pytest.approx(np.mean(errors[14:22]), abs=1e-18)
+
+
+def test_settled_cycle_moves_with_the_trace():
+    assert loop.settled_cycle(settling_trace(settle_at=9)) == 9
+    assert loop.settled_cycle(settling_trace(settle_at=21)) == 21
+
+
+def test_a_window_cut_short_by_the_trace_is_not_settled():
+    errors = settling_trace(settle_at=14, cycles=21)
+    assert loop.settled_cycle(errors) is None
+    assert loop.settled_cycle(settling_trace(settle_at=14, cycles=22)) == 14
+
+
+def test_a_move_just_over_the_rate_is_not_settled():
+    errors = np.full(12, 2.0 * PS)
+    errors[6:] += 0.201 * PS
+    assert loop.settled_cycle(errors, window=8) is None
+    errors[6:] -= 0.002 * PS
+    assert loop.settled_cycle(errors, window=8) == 0
+
+
+def test_a_trace_that_never_settles_fails():
+    ringing = 3.0 * PS * (-1.0) ** np.arange(60)
+    assert loop.settled_cycle(ringing) is None
+    with pytest.raises(loop.NotSettled, match="not settled"):
+        loop.settled_reading(ringing)
+
+
+def test_a_trace_that_settles_after_the_limit_fails():
+    errors = settling_trace(settle_at=35, cycles=50)
+    assert loop.settled_cycle(errors) == 35
+    with pytest.raises(loop.NotSettled):
+        loop.settled_reading(errors, limit=40)
+    assert loop.settled_reading(errors, limit=43)[0] == 35
+
+
+@pytest.mark.parametrize("garble", ["nan", "inf", "rows", "empty"])
+def test_a_garbled_trace_fails(garble):
+    errors = settling_trace()
+    if garble == "nan":
+        errors[17] = np.nan
+    elif garble == "inf":
+        errors[3] = np.inf
+    elif garble == "rows":
+        errors = errors.reshape(5, 6)
+    else:
+        errors = np.array([])
+        assert loop.settled_cycle(errors) is None
+        with pytest.raises(loop.NotSettled):
+            loop.settled_reading(errors)
+        return
+    with pytest.raises(ValueError):
+        loop.settled_cycle(errors)
+    with pytest.raises(ValueError):
+        loop.settled_reading(errors)
+
+
+def test_settled_error_is_the_worst_of_either_sign_in_either_order():
+    window = np.array([1.0, 1.1, 1.25, 1.1, 1.0, 0.9, 0.8, 0.9]) * PS
+    lead = np.array([30.0, 20.0, 10.0]) * PS
+    for values in (window, window[::-1], -window, -window[::-1]):
+        start, worst, offset = loop.settled_reading(np.concatenate([lead, values]))
+        assert start == 3
+        assert worst == pytest.approx(1.25 * PS, abs=1e-18)
+        assert offset == pytest.approx(np.sign(values[0]) * 1.00625 * PS, abs=1e-18)
+
+
+def test_lock_figures_read_the_window_at_a_given_sample():
+    errors = [40, 28, 15, 6, 3, 2.5, 2.4, 2.3, 2.3, 2.2, 2.2, 5.2, 4.0, 3.1]
+    wave = synthetic_record(np.array(errors) * PS)
+    figures, trace = loop.lock_figures(wave, REF0, 6, VDD, first=5)
+    # the record runs past its last reference edge, whose sample repeats the last error
+    assert list(trace["window"]) == [False] * 5 + [True] * 6 + [False] * 4
+    assert figures["settled_error_ps"] == pytest.approx(2.5, abs=0.01)
+    assert trace["errors"] * 1e12 == pytest.approx(errors + [3.1], abs=0.01)
+
+
+def test_lock_figures_refuse_a_window_past_the_record():
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD, first=len(SETTLING) - 3)
+    with pytest.raises(ValueError):
+        loop.lock_figures(wave, REF0, WINDOW, VDD, first=-1)
+
+
+# small step
+
+class Detector:
+    def __init__(self, balance):
+        self.point = balance
+
+    def balance(self):
+        return self.point
+
+
+def halving_model(params, start, cycles):
+    """A stand-in for phase_step: the error halves its distance to the balance each cycle."""
+    balance = params.characteristic.balance()
+    return balance + (start - balance) * 0.5 ** np.arange(cycles)
+
+
+def test_model_step_starts_at_the_step_and_removes_the_balance():
+    from types import SimpleNamespace
+    params = SimpleNamespace(characteristic=Detector(6.1 * PS))
+    modelled = loop.model_step(params, halving_model, 3.0 * PS, cycles=4)
+    assert modelled == pytest.approx(np.array([3.0, 1.5, 0.75, 0.375]) * PS, abs=1e-18)
+
+
+def test_step_response_removes_the_settled_offset():
+    errors = np.array([40, 20, 2.5, 2.4, 2.45, 5.45, 4.0, 3.2, 2.8]) * PS
+    response = loop.step_response(errors, 5, (0.0, 2.45 * PS), cycles=4)
+    assert response == pytest.approx(np.array([3.0, 1.55, 0.75, 0.35]) * PS, abs=1e-18)
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 6, (0.0, 2.45 * PS), cycles=4)
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 0, (0.0, 2.45 * PS), cycles=4)
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 5, (0.0, np.nan), cycles=4)
+
+
+@pytest.mark.parametrize("drift", [-0.12, 0.0, 0.15])
+def test_step_response_removes_a_drifting_settled_line(drift):
+    samples = np.arange(30)
+    line = 2.4 + drift * (samples - 20)
+    step = np.where(samples >= 28, 3.0 * 0.6 ** (samples - 28), 0.0)
+    errors = np.where(samples < 15, 40.0 - 2.5 * samples, line + step) * PS
+    slope, value = loop.settled_line(errors, 20)
+    assert slope == pytest.approx(drift * PS, abs=1e-18)
+    assert value + 20 * slope == pytest.approx(2.4 * PS, abs=1e-18)
+    response = loop.step_response(errors, 28, (slope, value), cycles=2)
+    assert response == pytest.approx(np.array([3.0, 1.8]) * PS, abs=1e-18)
+
+
+def test_settled_line_refuses_a_short_or_garbled_window():
+    errors = np.full(12, 2.0 * PS)
+    with pytest.raises(ValueError):
+        loop.settled_line(errors, 6)
+    errors[8] = np.nan
+    with pytest.raises(ValueError):
+        loop.settled_line(errors, 2)
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.0, 1.6])
+def test_step_correction_is_the_ratio_of_a_scaled_model(scale):
+    from types import SimpleNamespace
+    params = SimpleNamespace(characteristic=Detector(6.1 * PS))
+    offset, step = 2.45 * PS, 3.0 * PS
+    model = loop.model_step(params, halving_model, step, cycles=6)
+    measured = offset + step - scale * (step - model)
+    errors = np.concatenate([np.array([40, 20, 2.5, 2.4]) * PS, np.full(8, offset), measured])
+    response = loop.step_response(errors, 12, (0.0, offset), cycles=6)
+    modelled = loop.model_step(params, halving_model, response[0], cycles=6)
+    assert loop.correction_ratio(response, modelled) == pytest.approx(scale, rel=1e-9)
+    expected = 100 * abs(1 - scale) * (step - model[-1]) / step
+    assert loop.model_error_pct(response, modelled, cycles=6) == pytest.approx(expected,
+                                                                                rel=1e-9)
+
+
+def test_step_correction_of_the_wrong_sign_is_negative():
+    from types import SimpleNamespace
+    params = SimpleNamespace(characteristic=Detector(0.0))
+    model = loop.model_step(params, halving_model, 3.0 * PS, cycles=3)
+    measured = 2 * 3.0 * PS - model
+    assert loop.correction_ratio(measured, model) == pytest.approx(-1.0)
+
+
+def test_model_written_from_the_stepped_sample(tmp_path):
+    samples = np.array([4.0, 8.0, 12.0, 16.5, 20.0, 24.0]) * NS
+    path = tmp_path / "model_response.csv"
+    loop.write_model_response(path, samples, np.array([5.0, 3.5, 2.8]) * PS,
+                              "generated by benches/loop.py at tt, a", first=3)
+    model = plot_lock.read_model(path)
+    assert model["cycle"] == [3.0, 4.0, 5.0]
+    assert model["time_ns"] == [16.5, 20.0, 24.0]
+    with pytest.raises(ValueError):
+        loop.write_model_response(path, samples, np.array([5.0, 3.5, 2.8]) * PS, "a", first=4)
+
+
+# closed run in pipe mode
+
+PIPE_DECK = """* pipe session
+Vsource a 0 pulse(0.7 0 1n 20p 20p 1.98n 4n)
+R1 a b 1k
+C1 b 0 10f
+.option method=trap
+.end
+"""
+
+
+def falls(path):
+    data = loop.waveforms.read_wrdata(path, ["v(a)"])
+    return loop.waveforms.crossings(data["time"], data["v(a)"], 0.35, "fall")
+
+
+def test_session_stops_resumes_and_moves_the_source(tmp_path):
+    deck = tmp_path / "pipe.sp"
+    deck.write_text(PIPE_DECK)
+    with loop.Session(deck, tmp_path / "pipe.log") as session:
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command("stop when time > 7n")
+        session.command("tran 1p 14n 0 3p uic")
+        session.command(f"wrdata {tmp_path / 'first.data'} v(a)")
+        session.command("alter @vsource[pulse] = [ 0.7 0 1.003e-9 2e-11 2e-11 1.98e-9 4e-9 ]")
+        session.command("delete all")
+        session.command("stop when time > 11n")
+        session.command("resume")
+        session.command(f"wrdata {tmp_path / 'second.data'} v(a)")
+    assert falls(tmp_path / "first.data") == pytest.approx([1.01 * NS, 5.01 * NS], abs=0.2 * PS)
+    assert falls(tmp_path / "second.data") == pytest.approx([1.01 * NS, 5.01 * NS, 9.013 * NS],
+                                                            abs=0.2 * PS)
+    assert (tmp_path / "pipe.commands").read_text().splitlines()[0] == "set noaskquit"
+
+
+def test_session_fails_on_a_bad_command(tmp_path):
+    deck = tmp_path / "pipe.sp"
+    deck.write_text(PIPE_DECK)
+    with pytest.raises(loop.SimulationError):
+        with loop.Session(deck, tmp_path / "pipe.log") as session:
+            session.command("tarn 1p 4n")
+
+
+# closed run stopped after every sample, on a synthetic record
+
+class RecordedSession:
+    """Stands in for a pipe session on a synthetic record, written up to each stop."""
+
+    def __init__(self, wave, folder):
+        self.wave = wave
+        self.stop = 0.0
+        self.alters = []
+        self.commands = folder / "closed1.commands"
+        self.names = {probe: name for name, probe in loop.PROBES.items()}
+
+    def command(self, text):
+        words = text.split()
+        if text.startswith("stop when time >"):
+            self.stop = float(words[-1])
+        elif words[0] == "alter":
+            self.alters.append(self.stop)
+        elif words[0] == "wrdata":
+            keep = self.wave["time"] <= self.stop
+            columns = [self.wave["time"][keep]]
+            names = ["time"]
+            for word in words[2:]:
+                columns.append(self.wave[self.names.get(word, word)][keep])
+                names.append(word)
+            np.savetxt(words[1], np.column_stack(columns), header=" ".join(names), comments="")
+        return ""
+
+
+def settle_on(errors, tmp_path):
+    wave = synthetic_record(np.array(errors), step=2 * PS)
+    wave["fb"] = wave["tap2_p"] = wave["lpf_out"] = wave["vctrl"]
+    session = RecordedSession(wave, tmp_path)
+    bench = object.__new__(loop.Bench)
+    bench.folder, bench.vdd = tmp_path, VDD
+    return session, loop.Bench.settle_and_step(bench, session, REF0, REF0 - 30 * PS)
+
+
+def test_closed_run_steps_once_settled_and_stops_after_the_response(tmp_path):
+    errors = settling_trace(settle_at=11, cycles=11 + loop.WINDOW_CYCLES + loop.STEP_CYCLES + 2)
+    session, (wave, samples, read, stepped) = settle_on(errors, tmp_path)
+    assert stepped == 11 + loop.WINDOW_CYCLES
+    assert read.size == stepped + loop.STEP_CYCLES
+    assert read == pytest.approx(errors[:read.size], abs=0.01 * PS)
+    assert session.alters == [pytest.approx(REF0 + (stepped - 1 + loop.CHECK_PHASE) * loop.T_REF)]
+    assert wave["time"][-1] <= REF0 + (read.size - 1 + loop.CHECK_PHASE) * loop.T_REF
+    assert wave["time"][-1] > samples[-1]
+
+
+def test_closed_run_that_never_settles_stops_at_the_limit(tmp_path):
+    ringing = 3.0 * PS * (-1.0) ** np.arange(loop.SETTLE_LIMIT + 4)
+    session, (wave, samples, read, stepped) = settle_on(ringing, tmp_path)
+    assert stepped is None
+    assert session.alters == []
+    assert read.size == loop.SETTLE_LIMIT
+    with pytest.raises(loop.NotSettled):
+        loop.settled_reading(read)
+
+
+def test_checked_errors_read_the_probes(tmp_path):
+    wave = synthetic_record(np.array(SETTLING) * PS)
+    path = tmp_path / "check.data"
+    names = ["time"] + list(loop.CHECKED)
+    keys = ["time", "tap1_p", "tap1_n", "smp"]
+    np.savetxt(path, np.column_stack([wave[key] for key in keys]), header=" ".join(names),
+               comments="")
+    samples, errors = loop.checked_errors(path, REF0, VDD)
+    assert errors * 1e12 == pytest.approx(SETTLING + [SETTLING[-1]], abs=0.01)
+    with pytest.raises(ValueError):
+        loop.checked_errors(tmp_path / "missing.data", REF0, VDD)
+
+
+def proportional_model(params, start, cycles):
+    """A stand-in for phase_step: each cycle the detector current times 62.5 us/A moves the error."""
+    errors = [start]
+    for _ in range(cycles - 1):
+        errors.append(errors[-1] + 6.25e-5 * float(params.characteristic(errors[-1])))
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.8, 1.0, 1.3])
+def test_gain_scale_recovers_a_scaled_detector(scale):
+    from model import loop as model_loop
+    from model import transient
+    detector = transient.Characteristic.linear(8e3, 20 * PS, loop.T_VCO)
+    params = model_loop.LoopParameters(kd=8e3, kvco=4.6e9, characteristic=detector)
+    scaled = model_loop.LoopParameters(kd=8e3 * scale, kvco=4.6e9,
+                                       characteristic=detector.scaled(scale))
+    measured = loop.model_step(scaled, proportional_model, 3 * PS, cycles=6)
+    assert measured[1] == pytest.approx(3 * PS * (1 - 0.5 * scale), rel=1e-9)
+    assert loop.gain_scale(params, proportional_model, measured) == pytest.approx(scale, rel=1e-4)
+
+
+def test_gain_scale_at_a_limit_or_of_a_garbled_response_fails():
+    from model import loop as model_loop
+    from model import transient
+    detector = transient.Characteristic.linear(8e3, 20 * PS, loop.T_VCO)
+    params = model_loop.LoopParameters(kd=8e3, kvco=4.6e9, characteristic=detector)
+    with pytest.raises(ValueError):
+        loop.gain_scale(params, proportional_model, np.full(6, 3 * PS))
+    with pytest.raises(ValueError):
+        loop.gain_scale(params, proportional_model, np.array([3, np.nan, 1, 0.5]) * PS)
+
+
+def test_cpu_parts_from_running_totals():
+    parts = loop.cpu_parts({"ring alone": 17.0, "early run": 49.0, "closed run": 811.0})
+    assert parts == {"ring alone": 17.0, "early run": 32.0, "closed run": 762.0}
