@@ -353,7 +353,7 @@ def pulser_timing(env):
              f"Vref_src ref_src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} {TREF / 2 - EDGE} {TREF})",
              "xref_drive 0 vdd_drive ref_src ref INVx2_ASAP7_75t_R", "Cref ref 0 {5f*wscale}",
              "Ren en vdd 10k",
-             "xpulser vdd 0 ref en smp smpb pump pumpb pulser",
+             "xpulser vdd 0 ref en smp smpb pump pumpb late pulser",
              "Csmp smp 0 {4f*wscale}", "Csmpb smpb 0 {4f*wscale}",
              "Cpump pump 0 {3f*wscale}", "Cpumpb pumpb 0 {3f*wscale}",
              ".control", "set wr_singlescale", "set wr_vecnames",

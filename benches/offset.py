@@ -381,7 +381,7 @@ def seed_block(label, offset, gmpump_cell, lockdet_cell):
             f"xgmpump_{k} vdd 0 hp_{k} hn_{k} pump pumpb en ib_gm_{k} t0 t1 t2 t3 out_{k} csrc_{k} csnk_{k} "
             f"{gmpump_cell}",
             f"Vout_{k} out_{k} out_level 0",
-            f"xlockdet_{k} vdd 0 csrc_{k} csnk_{k} pumpb en ib_det_{k} inwin_{k} {lockdet_cell}"]
+            f"xlockdet_{k} vdd 0 csrc_{k} csnk_{k} late en ib_det_{k} inwin_{k} {lockdet_cell}"]
 
 
 def sweep_range(line, vdd, margin=0.05):

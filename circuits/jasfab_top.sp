@@ -9,10 +9,10 @@ xtap_output vdd vss ring_p3 ring_n3 tap3_p tap3_n tapfull
 xtap_dummy vdd vss ring_p4 ring_n4 tap4_p tap4_n tapbuf
 
 * sub-sampling path
-xpulser vdd vss ref en_sspd smp smpb pump pumpb pulser
+xpulser vdd vss ref en_sspd smp smpb pump pumpb late pulser
 xsampler vdd vss tap1_p tap1_n smp smpb hp hn sampler
 xgmpump vdd vss hp hn pump pumpb en_sspd ib_gm t0 t1 t2 t3 lpf_out csrc csnk gmpump
-xlockdet vdd vss csrc csnk pumpb en_sspd ib_det inwin lockdet
+xlockdet vdd vss csrc csnk late en_sspd ib_det inwin lockdet
 
 * frequency helper
 xmmd vdd vss tap2_p p0 p1 p2 p3 ext fb cnt mmd
@@ -66,6 +66,7 @@ Cw_hp hp vss {0.15f*wscale*wsample}
 Cw_hn hn vss {0.15f*wscale*wsample}
 Cw_pump pump vss {0.15f*wscale}
 Cw_pumpb pumpb vss {0.15f*wscale}
+Cw_late late vss {0.15f*wscale}
 Cw_fb fb vss {0.15f*wscale}
 Cw_up up vss {0.15f*wscale}
 Cw_dn dn vss {0.15f*wscale}

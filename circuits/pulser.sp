@@ -1,4 +1,4 @@
-.subckt pulser vdd vss ref en smp smpb pump pumpb
+.subckt pulser vdd vss ref en smp smpb pump pumpb late
 
 * gated reference
 Ngate_pa refn ref vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives one inverter
@@ -9,22 +9,16 @@ Nrefg_p refg refn vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the width chain
 Nrefg_n refg refn vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 
 * sampling pulse width
+* one stage, about five Ron*Ch of the sampler at tt, so tracking starts close to the crossing and the
+* held voltage moves little each cycle
 Nwidth1_p width1 refg vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwidth1_n width1 refg vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
-Nwidth1_load_n width1_load width1 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
-Nwidth2_p width2 width1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
-Nwidth2_n width2 width1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth2_load_p width2_load width2 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
-Nwidth2_load_n width2_load width2 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
-Nwidth3_p width3 width2 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
-Nwidth3_n width3 width2 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth3_load_p width3_load width3 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
-Nwidth3_load_n width3_load width3 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
+Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=18 $ 18 fins: gate load, about 31 ps a stage at tt, the tracking pulse
+Nwidth1_load_n width1_load width1 vss vss nmos_lvt l=21n nfin=18 $ 18 fins: as the pull-up
 Nsmp_gate_pa smp_n refg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
-Nsmp_gate_pb smp_n width3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
+Nsmp_gate_pb smp_n width1 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_gate_na smp_n refg smp_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
-Nsmp_gate_nb smp_mid width3 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
+Nsmp_gate_nb smp_mid width1 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_drive_p smp smp_n vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: drives the 16 fins of the sampler nmos gates
 Nsmp_drive_n smp smp_n vss vss nmos_lvt l=21n nfin=6 $ 6 fins: fast fall sets the sampling instant
 Nsmpb_drive_p smpb smp vdd vdd pmos_lvt l=21n nfin=6 $ 6 fins: fast rise turns the sampler pmos off
@@ -33,8 +27,8 @@ Nsmpb_drive_n smpb smp vss vss nmos_lvt l=21n nfin=6 $ 6 fins: drives the 16 fin
 * pump window delay
 * the window opens about 0.3 ns after the sampling instant, because the degenerated pair and its
 * mirrors still carry the tracked waveform for about 0.1 ns after the hold
-Ndelay1_p delay1 width3 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
-Ndelay1_n delay1 width3 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
+Ndelay1_p delay1 width1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
+Ndelay1_n delay1 width1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
 Ndelay1_load_p delay1_load delay1 vdd vdd pmos_lvt l=21n nfin=16 $ 16 fins: gate load, about 36 ps a stage at tt
 Ndelay1_load_n delay1_load delay1 vss vss nmos_lvt l=21n nfin=16 $ 16 fins: as the pull-up
 Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
@@ -96,6 +90,16 @@ Npump_drive_n pump pump_n vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the pull-up
 Npumpb_drive_p pumpb pump vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the gmpump switch gates and the lockdet clock
 Npumpb_drive_n pumpb pump vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the pull-up
 
+* lockdet clock
+* the reference's falling edge, half a reference period after the sample, when the pump's legs and
+* lockdet's comparison have settled on the held voltage
+Nlate_gate_pa late_n refn vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: nand of refn and en, drives one inverter
+Nlate_gate_pb late_n en vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nlate_gate_na late_n refn late_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: nand pull-down
+Nlate_gate_nb late_mid en vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nlate_drive_p late late_n vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the lockdet flip-flop clock and its wire
+Nlate_drive_n late late_n vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as the pull-up
+
 * wire loads
 Cw_refg refg vss {0.15f*wscale}
 Cw_refn refn vss {0.15f*wscale}
@@ -105,8 +109,6 @@ Cw_pump_n pump_n vss {0.15f*wscale}
 Cw_start1 start1 vss {0.15f*wscale}
 Cw_start2 start2 vss {0.15f*wscale}
 Cw_width1 width1 vss {0.15f*wscale}
-Cw_width2 width2 vss {0.15f*wscale}
-Cw_width3 width3 vss {0.15f*wscale}
 Cw_smp_mid smp_mid vss {0.15f*wscale}
 Cw_window1 window1 vss {0.15f*wscale}
 Cw_window2 window2 vss {0.15f*wscale}
@@ -114,8 +116,6 @@ Cw_window3 window3 vss {0.15f*wscale}
 Cw_gate_mid gate_mid vss {0.15f*wscale}
 Cw_pump_mid pump_mid vss {0.15f*wscale}
 Cw_width1_load width1_load vss {0.15f*wscale}
-Cw_width2_load width2_load vss {0.15f*wscale}
-Cw_width3_load width3_load vss {0.15f*wscale}
 Cw_window1_load window1_load vss {0.15f*wscale}
 Cw_window2_load window2_load vss {0.15f*wscale}
 Cw_window3_load window3_load vss {0.15f*wscale}
@@ -135,4 +135,6 @@ Cw_delay7 delay7 vss {0.15f*wscale}
 Cw_delay7_load delay7_load vss {0.15f*wscale}
 Cw_delay8 delay8 vss {0.15f*wscale}
 Cw_delay8_load delay8_load vss {0.15f*wscale}
+Cw_late_n late_n vss {0.15f*wscale}
+Cw_late_mid late_mid vss {0.15f*wscale}
 .ends pulser

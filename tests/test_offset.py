@@ -278,7 +278,7 @@ def test_seed_block_feeds_the_pump_and_lockdet_from_a_bias_cell():
     assert "xbias_4 vdd 0 en ib_gm_4 ib_fll_4 ib_alone_4 ib_det_4 vmid_4 bias" in lines
     assert any(line.startswith("xgmpump_4 vdd 0 hp_4 hn_4 ") and " ib_gm_4 " in line
                and line.endswith(" csrc_4 csnk_4 gmpump_s4") for line in lines)
-    assert "xlockdet_4 vdd 0 csrc_4 csnk_4 pumpb en ib_det_4 inwin_4 lockdet_dc4" in lines
+    assert "xlockdet_4 vdd 0 csrc_4 csnk_4 late en ib_det_4 inwin_4 lockdet_dc4" in lines
     assert "Vhp_4 hp_4 hp_base 1.000000e-03" in lines
     assert "Vhn_4 hn_4 hn_base -2.000000e-03" in lines
     assert not any(line.split()[0].startswith("I") for line in lines[1:])

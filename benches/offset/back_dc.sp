@@ -16,6 +16,7 @@ Vpump_level pump_level 0 {vdd}
 Vpumpb_level pumpb_level 0 0
 Rpump pump pump_level 10k
 Rpumpb pumpb pumpb_level 10k
+Rlate late 0 10k
 Ren en vdd 10k
 Rt0_high t0 vdd {bit0 > 0.5 ? 10k : 1e12}
 Rt0_low t0 0 {bit0 > 0.5 ? 1e12 : 10k}

@@ -16,7 +16,7 @@ xref_drive 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Cref ref 0 {5f*wscale}
 
 * detector path
-xpulser vdd_front 0 ref en smp smpb pump pumpb pulser
+xpulser vdd_front 0 ref en smp smpb pump pumpb late pulser
 xsampler vdd_front 0 vp vn smp smpb hp hn sampler
 xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
 

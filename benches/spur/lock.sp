@@ -15,10 +15,10 @@ xref_drive 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Cref ref 0 {5f*wscale}
 
 * detector path
-xpulser vdd 0 ref en smp smpb pump pumpb pulser
+xpulser vdd 0 ref en smp smpb pump pumpb late pulser
 xsampler vdd 0 vp vn smp smpb hp hn sampler
 xgmpump vdd 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump
-xlockdet vdd 0 csrc csnk pumpb en ib_det inwin lockdet
+xlockdet vdd 0 csrc csnk late en ib_det inwin lockdet
 xinwin_load 0 vdd inwin inwin_load INVx2_ASAP7_75t_R
 Cinwin inwin 0 {3f*wscale}
 
@@ -49,6 +49,7 @@ Cw_smp smp 0 {0.15f*wscale*wsample}
 Cw_smpb smpb 0 {0.15f*wscale*wsample}
 Cw_pump pump 0 {0.15f*wscale}
 Cw_pumpb pumpb 0 {0.15f*wscale}
+Cw_late late 0 {0.15f*wscale}
 Cw_out out 0 {0.15f*wscale}
 Cw_up up 0 {0.15f*wscale}
 Cw_dn dn 0 {0.15f*wscale}

@@ -21,10 +21,10 @@ xref_drive 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Cref ref 0 {5f*wscale}
 
 * detector path
-xpulser vdd_front 0 ref en_front smp smpb pump pumpb pulser
+xpulser vdd_front 0 ref en_front smp smpb pump pumpb late pulser
 xsampler vdd_front 0 vp sn smp smpb hp hn sampler
 xgmpump vdd_back 0 hp hn pump pumpb en_back ib_gm t0 t1 t2 t3 out csrc csnk gmpump
-xlockdet vdd_back 0 csrc csnk pumpb en_back ib_det inwin lockdet
+xlockdet vdd_back 0 csrc csnk late en_back ib_det inwin lockdet
 xinwin_load 0 vdd inwin inwin_load INVx2_ASAP7_75t_R
 Cinwin inwin 0 {3f*wscale}
 
@@ -53,6 +53,7 @@ Cw_hp hp 0 {0.15f*wscale*wsample}
 Cw_hn hn 0 {0.15f*wscale*wsample}
 Cw_pump pump 0 {0.15f*wscale}
 Cw_pumpb pumpb 0 {0.15f*wscale}
+Cw_late late 0 {0.15f*wscale}
 
 * static bits through 10 kohm to a rail
 Ren_front_high en_front vdd {en_front > 0.5 ? 10k : 1e12}

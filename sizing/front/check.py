@@ -133,10 +133,10 @@ def path_lines(run, delay, held_ic=None, code=MIDDLE_CODE, out=None, stop=1.75e-
     lines += [f"Vref_source ref_source 0 pulse({{vdd}} 0 {delay * 1e12:.4f}p 20p 20p {TREF / 2 * 1e12 - 20:.1f}p {TREF * 1e12:.1f}p)",
               "xref_drive 0 vdd ref_source ref INVx2_ASAP7_75t_R", "Cref ref 0 {5f*wscale}",
               "Ren en vdd 10k", "Ren_bias en_bias vdd 10k",
-              "xpulser vdd 0 ref en smp smpb pump pumpb pulser",
+              "xpulser vdd 0 ref en smp smpb pump pumpb late pulser",
               "xsampler vdd 0 vp vn smp smpb hp hn sampler",
               f"xgmpump vdd_back 0 hp hn pump pumpb en ib_gm t0 t1 t2 t3 out csrc csnk gmpump",
-              "xlockdet vdd_back 0 csrc csnk pumpb en ib_det inwin lockdet",
+              "xlockdet vdd_back 0 csrc csnk late en ib_det inwin lockdet",
               "xinwin_load 0 vdd inwin inwin_load INVx2_ASAP7_75t_R", "Cinwin inwin 0 {3f*wscale}",
               "xbias vdd 0 en_bias ib_gm ib_fll ib_buf ib_det vmid bias",
               "Rib_fll ib_fll 0 30k", "Rib_buf ib_buf 0 30k",
@@ -144,7 +144,8 @@ def path_lines(run, delay, held_ic=None, code=MIDDLE_CODE, out=None, stop=1.75e-
     lines += [f"Rt{bit} t{bit} {'vdd' if (code >> bit) & 1 else '0'} 10k" for bit in range(4)]
     lines += ["Cw_smp smp 0 {0.15f*wscale*wsample}", "Cw_smpb smpb 0 {0.15f*wscale*wsample}",
               "Cw_hp hp 0 {0.15f*wscale*wsample}", "Cw_hn hn 0 {0.15f*wscale*wsample}",
-              "Cw_pump pump 0 {0.15f*wscale}", "Cw_pumpb pumpb 0 {0.15f*wscale}"]
+              "Cw_pump pump 0 {0.15f*wscale}", "Cw_pumpb pumpb 0 {0.15f*wscale}",
+              "Cw_late late 0 {0.15f*wscale}"]
     held = f" v(hp)={held_ic[0]:.5f} v(hn)={held_ic[1]:.5f}" if held_ic else ""
     # the ring starts with stage 1 in transition, the bias at its operating point
     lines += [f".ic v(vctrl)={vctrl} v(ring_p1)={{vdd}} v(ring_n1)=0 v(ring_p2)=0 v(ring_n2)={{vdd}} v(ring_p3)={{vdd}} "
@@ -272,8 +273,8 @@ def dc_lines(run, text_name, cm, code=MIDDLE_CODE, outs=None, lockdet=None, swee
                   for k in range(len(outs))]
     probes = [f"i(vout_{k})" for k in range(len(outs))]
     if lockdet:
-        lines += ["Nbias_det ib_det bias_gate vdd vdd pmos_lvt l=21n nfin=4",
-                  f"xlockdet vdd 0 csrc_0 csnk_0 pumpb en ib_det inwin {lockdet}"]
+        lines += ["Nbias_det ib_det bias_gate vdd vdd pmos_lvt l=21n nfin=4", "Rlate late 0 10k",
+                  f"xlockdet vdd 0 csrc_0 csnk_0 late en ib_det inwin {lockdet}"]
         probes += ["v(xlockdet.win)"]
     lines += [".control"]
     for part, (start, stop) in enumerate(((sweep[0], sweep[1]), (sweep[0], -sweep[1]))):
