@@ -72,9 +72,19 @@ MIDDLE_CODE = 8
 RSHUNT = 1e10
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
-WAVES = SHORT_WAVES + ["v(xlockdet.win)", "v(pumpb)"]
+WAVES = SHORT_WAVES + ["v(xlockdet.win)", "v(late)"]
 # a window node within a tenth of vdd of the flip-flop's trip point is not taken as a sample
 UNRESOLVED = 0.1
+# ring periods in a reference period at the 5.0 GHz lock point, so every cycle samples the same error
+REF_PERIODS = 20
+# lockdet is judged over this many reference cycles, each latched at the late clock's edge
+LATCH_CYCLES = 3
+# the late clock rises within 50 ps of the reference's falling edge at every corner
+LATE_AFTER = 0.1e-9
+# the .dc lock points missed the full transients by up to 2.1 ps at tt with lockdet clocked by pumpb;
+# an end whose .dc window edge lies closer than this, or than the run's own largest miss, runs in full
+DC_MISS_PS = 2.1
+WINDOW_ROUNDS = 3
 
 
 def environment():
@@ -222,20 +232,43 @@ def inwin_at(error_ps, values, at_ps, vdd):
         raise ValueError("the window sweep is not increasing")
     if not error[0] <= at_ps <= error[-1]:
         raise ValueError(f"lock point {at_ps:.2f} ps is outside the sweep")
-    level = vdd / 2
-    state = int(np.interp(at_ps, error, values) > level)
-    above = values > level
-    edges = [error[k] + (level - values[k]) * (error[k + 1] - error[k]) / (values[k + 1] - values[k])
-             for k in np.flatnonzero(above[:-1] != above[1:])]
+    state = int(np.interp(at_ps, error, values) > vdd / 2)
+    edges = window_crossings(error, values, vdd)
     margin = min([abs(at_ps - edge) for edge in edges] or [at_ps - error[0], error[-1] - at_ps])
     return state, float(margin)
 
 
-def latched_window(t, clock, window, after, vdd, unresolved=UNRESOLVED):
-    """Window node as the flip-flop samples it: its state at the clock's first rising edge after `after`.
+def window_crossings(error, values, vdd):
+    """Errors (ps) at which the window node of a sweep crosses vdd/2, interpolated linearly."""
+    error = np.asarray(error, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > vdd / 2
+    return [float(error[k] + (vdd / 2 - values[k]) * (error[k + 1] - error[k]) / (values[k + 1] - values[k]))
+            for k in np.flatnonzero(above[:-1] != above[1:])]
 
-    A node within `unresolved` of vdd/2 at the edge, a clock with no rising
-    edge after `after` or a non-finite record fails.
+
+def window_edges(error, values, at_ps, vdd):
+    """Nearest window edges below and above at_ps, in ps from it, from a sweep that holds at_ps inside."""
+    state, _ = inwin_at(error, values, at_ps, vdd)
+    if not state:
+        raise ValueError(f"the window is not open at {at_ps:.2f} ps")
+    edges = np.array(window_crossings(error, values, vdd))
+    below, above = edges[edges < at_ps], edges[edges > at_ps]
+    if below.size < 1 or above.size < 1:
+        raise ValueError("the window stays open to an end of the sweep")
+    return float(below.max() - at_ps), float(above.min() - at_ps)
+
+
+def latched_window(t, clock, window, after, vdd, unresolved=UNRESOLVED):
+    """Window node as the flip-flop samples it: its state at the clock's first rising edge after `after`."""
+    return latched_states(t, clock, window, after, vdd, 1, unresolved)[0]
+
+
+def latched_states(t, clock, window, after, vdd, count, unresolved=UNRESOLVED):
+    """States of the window node at the clock's first count rising edges after `after`.
+
+    A node within `unresolved` of vdd/2 at an edge, a clock with fewer rising
+    edges after `after` or a non-finite record fails.
     """
     t, clock, window = (np.asarray(values, dtype=float) for values in (t, clock, window))
     if t.ndim != 1 or clock.shape != t.shape or window.shape != t.shape or t.size < 2:
@@ -246,12 +279,15 @@ def latched_window(t, clock, window, after, vdd, unresolved=UNRESOLVED):
         raise ValueError("the time record is not increasing")
     edges = wf.crossings(t, clock, vdd / 2, "rise")
     edges = edges[edges > after]
-    if edges.size < 1:
-        raise ValueError("the clock has no rising edge after the window opens")
-    level = float(np.interp(edges[0], t, window))
-    if abs(level - vdd / 2) < unresolved * vdd:
-        raise ValueError(f"the window node is at {level:.3f} V at the clock edge, not a logic level")
-    return int(level > vdd / 2)
+    if count < 1 or edges.size < count:
+        raise ValueError(f"the clock has {edges.size} rising edges after the window opens, needs {count}")
+    states = []
+    for edge in edges[:count]:
+        level = float(np.interp(edge, t, window))
+        if abs(level - vdd / 2) < unresolved * vdd:
+            raise ValueError(f"the window node is at {level:.3f} V at the clock edge, not a logic level")
+        states.append(int(level > vdd / 2))
+    return states
 
 
 def steady_held(first, history, memory):
@@ -313,15 +349,18 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def path_knobs(ref, history, level, full, short_stop=SHORT_STOP, full_stop=FULL_STOP):
-    """alterparam lines of path.sp and the stop time for a run of one sample.
+def path_knobs(ref, history, level, full, short_stop=SHORT_STOP, full_stop=FULL_STOP, tref=TREF, cycles=0):
+    """alterparam lines of path.sp and the stop time of a run.
 
     A short run ends after the held voltage is read, a full one after the
-    pump window and inwin have settled, with out held at level.
+    pump window has settled, with out held at level. A full run with cycles
+    goes on to the late clock's edge of that many reference cycles.
     """
-    values = {"ref_edge": ref, "vout": level, "hold_p": history[0], "hold_n": history[1]}
+    values = {"ref_edge": ref, "tref": tref, "vout": level, "hold_p": history[0], "hold_n": history[1]}
     values.update({f"bit{k}": bit for k, bit in enumerate(code_bits(MIDDLE_CODE))})
     stop = ref + (full_stop if full else short_stop)
+    if full and cycles:
+        stop = ref + (cycles - 1) * tref + tref / 2 + LATE_AFTER
     return [f"alterparam {name}={value:.6g}" for name, value in values.items()], stop
 
 
@@ -607,9 +646,10 @@ class Bench:
         crossing, pulser = self.reference
         return front.placed_delay(crossing, pulser, error_ps * 1e-12, self.period, REF_EARLIEST)
 
-    def path_run(self, name, seed, error_ps, history, end=None):
-        """One transient of the path with one sample: a short run to the held voltage, or with end
-        a full run through the pump window and inwin, out held at that window end.
+    def path_run(self, name, seed, error_ps, history, end=None, cycles=0):
+        """One transient of the path: a short run to the held voltage, or with end a full run
+        through the pump window, out held at that window end. A full run with cycles goes on
+        through that many reference cycles and latches lockdet's window at each late clock edge.
 
         error_ps is the ring timing asked for at the sample.
         """
@@ -622,7 +662,8 @@ class Bench:
         ref = REF_FIRST if error_ps is None else self.reference_for(error_ps)
         level = self.levels[end if full else "low"]
         step = self.step
-        knobs, stop = path_knobs(ref, history, level, full, self.short_stop, self.full_stop)
+        tref = REF_PERIODS * self.period
+        knobs, stop = path_knobs(ref, history, level, full, self.short_stop, self.full_stop, tref, cycles)
         waves = WAVES if full else SHORT_WAVES
         lines = [f"offset {name}", f".include {self.setup['header']}"]
         lines += [f".include {netlist}" for netlist in netlists]
@@ -654,10 +695,10 @@ class Bench:
             print(f"{name}: time step too small at {STEP * 1e12:g} ps, the bench goes on at "
                   f"{FINE_STEP * 1e12:g} ps", file=sys.stderr)
             self.step = FINE_STEP
-            return self.path_run(name, seed, error_ps, history, end)
+            return self.path_run(name, seed, error_ps, history, end, cycles)
         data = wf.read_wrdata(self.folder / f"{name}.txt", waves)
-        event = self.event(data, full)
-        result = self.sample_figures(data, event)
+        event = self.event(data, full, max(cycles, 1), tref)
+        result = self.sample_figures(data, event, cycles)
         # times from the source edge, which the reference buffer delays by up to 50 ps
         result["sample_after_edge"] = event["sample"] - ref
         result["asked_ps"] = error_ps
@@ -665,25 +706,25 @@ class Bench:
             result["fall_after_edge"] = event["fall"] - ref
         return result
 
-    def event(self, data, window):
-        """Reference edge, sampling instant and, when window, the pump window's edges."""
+    def event(self, data, window, cycles=1, tref=TREF):
+        """First reference edge, its sampling instant and, when window, its pump window's edges."""
         t = data["time"]
         refs = wf.crossings(t, data["v(ref)"], self.vdd / 2, "rise")
-        if refs.size != 1:
-            raise ValueError(f"{refs.size} reference edges in the run, expected 1")
+        if refs.size != cycles:
+            raise ValueError(f"{refs.size} reference edges in the run, expected {cycles}")
         found = {"ref": float(refs[0]), "rise": None, "fall": None}
         for signal, edge, key in (("v(smp)", "fall", "sample"), ("v(pump)", "rise", "rise"),
                                   ("v(pump)", "fall", "fall")):
             if key != "sample" and not window:
                 continue
             times = wf.crossings(t, data[signal], self.vdd / 2, edge)
-            times = times[times > refs[0]]
+            times = times[(times > refs[0]) & (times < refs[0] + tref / 2)]
             if times.size != 1:
                 raise ValueError(f"{signal} has {times.size} {edge} edges after the reference edge")
             found[key] = float(times[0])
         return found
 
-    def sample_figures(self, data, event):
+    def sample_figures(self, data, event, cycles=0):
         t = data["time"]
         sample = event["sample"]
         ring = data["v(front_p1)"] - data["v(front_n1)"]
@@ -704,8 +745,11 @@ class Bench:
             charge = wf.mean_over(t, data["i(vout)"], event["ref"], end) * (end - event["ref"])
             figures.update({"current_na": charge / TREF * 1e9, "span": end - event["ref"],
                             "width": event["fall"] - event["rise"]})
-            figures["inwin"] = latched_window(t, data["v(pumpb)"], data["v(xlockdet.win)"], event["rise"],
-                                              self.vdd)
+            if cycles:
+                states = latched_states(t, data["v(late)"], data["v(xlockdet.win)"], event["rise"], self.vdd,
+                                        cycles)
+                figures["inwin"] = int(all(states))
+                figures["inwin_cycles"] = states
         return figures
 
     def parallel(self, jobs):
@@ -981,7 +1025,6 @@ def main():
         figures[f"kd_{end}_na_per_ps"] = kd[end]
         figures[f"window_correction_{end}_na"] = correction[end]
         figures[f"systematic_{end}_ps"] = systematic[end]
-        figures[f"inwin_systematic_{end}"] = full[end]["inwin"]
     figures["spe_systematic_ps"] = abs(worst(systematic)[1])
 
     # every seed's lock point, the pump's own part of it, and inwin there
@@ -990,6 +1033,11 @@ def main():
         seedless = sweeps[(0, end)]
         lock_zero[end] = sweep_zero(seedless["error"],
                                     average_current(seedless["open_na"], width[end], correction[end]))[0]
+        try:
+            low, high = window_edges(seedless["error"], seedless["win"], lock_zero[end], vdd)
+            figures[f"window_{end}_low_ps"], figures[f"window_{end}_high_ps"] = low, high
+        except ValueError as exc:
+            print(f"seedless {end}: {exc}, no window edges", file=sys.stderr)
         for seed in SEEDS:
             if seed in unsolved:
                 continue
@@ -1029,7 +1077,7 @@ def main():
     # the margin widens it to that residual for another round, because the estimates are then
     # not trusted to within the margin.
     estimate, dc_inwin = dict(spe), dict(inwin)
-    residual, agree, within = {}, 1, RECHECK_PS
+    residual, within = {}, RECHECK_PS
     pending = rechecked(estimate)
     pending += [seed for seed in unsolved if seed not in pending]
     for attempt in range(RECHECK_ROUNDS):
@@ -1041,10 +1089,7 @@ def main():
         for (seed, end), result in zip(runs, results):
             measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
             residual[(seed, end)] = measured - estimate[(seed, end)]
-            if seed not in unsolved:
-                agree &= int(result["inwin"] == inwin[(seed, end)])
             spe[(seed, end)] = measured
-            inwin[(seed, end)] = result["inwin"]
         largest = abs(worst(residual)[1])
         if largest <= within:
             break
@@ -1053,46 +1098,52 @@ def main():
     else:
         raise ValueError(f"full transients moved seed estimates by up to {largest:.2f} ps after "
                          f"{RECHECK_ROUNDS} rounds of rechecks")
+    print(f"cpu after the rechecks: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
-    # lockdet at the lock points: an end whose .dc window edge lies within the largest move of a
-    # checked lock point runs in full, and so does every end once a full run latches another inwin
-    # than the .dc read
-    window_runs, trusted = 0, largest
-    while True:
-        everything = not agree
-        runs = [(seed, end) for seed in SEEDS for end in bench.ends if (seed, end) not in residual
-                and (everything or margin[(seed, end)] < trusted)]
+    # lockdet at the lock points: the .dc reading stands where the lock point is clear of the
+    # window's edges by more than the .dc's miss. Every other end, and always the one closest to
+    # an edge, runs in full over several reference cycles, latched at each late clock edge. A full
+    # run that latches another inwin than the .dc read shows that the .dc edge is off by more than
+    # that end's margin, so the bound grows past it and the ends newly within it run too.
+    latched, disagreements = {}, 0
+    trusted = max(DC_MISS_PS, largest)
+    closest = min(margin, key=margin.get) if margin else None
+    for attempt in range(WINDOW_ROUNDS + 1):
+        everything = attempt == WINDOW_ROUNDS
+        runs = [(seed, end) for seed in SEEDS for end in bench.ends if (seed, end) not in latched
+                and (everything or seed in unsolved or (seed, end) == closest or margin[(seed, end)] < trusted)]
         if not runs:
             break
-        results = bench.parallel([seed_job(f"full_seed{seed}_{end}", seed, end, estimate[(seed, end)] + zero)
-                                  for seed, end in runs])
+        results = bench.parallel([seed_job(f"window_seed{seed}_{end}", seed, end, estimate[(seed, end)] + zero)
+                                  + (LATCH_CYCLES,) for seed, end in runs])
+        missed = []
         for (seed, end), result in zip(runs, results):
-            measured = spe_ps(result["error_ps"], result["current_na"], kd[end]) - zero
-            residual[(seed, end)] = measured - estimate[(seed, end)]
-            agree &= int(result["inwin"] == inwin[(seed, end)])
-            spe[(seed, end)] = measured
+            latched[(seed, end)] = result["inwin_cycles"]
+            if seed not in unsolved and result["inwin"] != inwin[(seed, end)]:
+                missed.append(margin[(seed, end)])
             inwin[(seed, end)] = result["inwin"]
-        window_runs += len(runs)
-        if everything or agree:
+        disagreements += len(missed)
+        if not missed:
             break
-    largest = abs(worst(residual)[1])
-    print(f"cpu after the window checks: {cpu_seconds(started):.1f} s", file=sys.stderr)
-    figures["window_checked_ends"] = window_runs
+        trusted = max(missed) + trusted
+    figures["window_checked_ends"] = len(latched)
     figures["window_trusted_ps"] = trusted
+    figures["check_inwin_agrees"] = int(disagreements == 0)
+    print(f"cpu after the window checks: {cpu_seconds(started):.1f} s", file=sys.stderr)
     figures["full_ends"] = len(residual)
     figures["checked_seeds"] = len({seed for seed, _ in residual})
     figures["recheck_margin_ps"] = within
     figures["check_residual_max_ps"] = largest
-    figures["check_inwin_agrees"] = agree
     figures["inwin_dc_disagreements"] = sum(int(inwin[key] != value) for key, value in dc_inwin.items())
 
     for seed in SEEDS:
         for end in bench.ends:
             source = "full" if (seed, end) in residual else "dc"
+            window = "".join(str(state) for state in latched[(seed, end)]) if (seed, end) in latched else "dc"
             print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps ({source}), estimate "
                   f"{estimate[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
-                  f"inwin {inwin[(seed, end)]} (dc {dc_inwin.get((seed, end), '-')}), window margin "
-                  f"{margin.get((seed, end), float('nan')):.2f} ps",
+                  f"inwin {inwin[(seed, end)]} (latched {window}, dc {dc_inwin.get((seed, end), '-')}), "
+                  f"window margin {margin.get((seed, end), float('nan')):.2f} ps",
                   file=sys.stderr)
     (worst_seed, worst_end), spe_max = worst(spe)
     figures["spe_max_ps"] = abs(spe_max)
@@ -1102,9 +1153,10 @@ def main():
                                           if np.isfinite(value)})[1])
     figures["spe_sigma_ps"] = float(np.std(list(spe.values())))
     figures["inwin_lock_seeds"] = sum(inwin[(seed, "low")] * inwin[(seed, "high")] for seed in SEEDS)
-    margins = {key: value for key, value in margin.items() if key not in residual}
+    margins = {key: value for key, value in margin.items() if key not in latched}
     if margins:
         figures["inwin_margin_min_ps"] = min(margins.values())
+    figures["window_margin_min_ps"] = min(margin.values())
     delays = [shorts[seed]["delay_ps"] for seed in SEEDS]
     figures["pulser_delay_spread_ps"] = max(delays) - min(delays)
 

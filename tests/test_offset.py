@@ -209,6 +209,25 @@ def test_inwin_at_rejects_garbled_sweeps(error, values, at):
         offset.inwin_at(np.array(error), np.array(values), at, 0.7)
 
 
+def test_window_edges_about_the_lock_point():
+    error = np.arange(0.0, 10.0, 1.0)
+    values = np.array([0.0, 0.1, 0.7, 0.7, 0.7, 0.7, 0.6, 0.0, 0.0, 0.0])
+    rise, fall = 1 + 0.25 / 0.6, 6 + 0.25 / 0.6
+    assert offset.window_crossings(error, values, 0.7) == [pytest.approx(rise), pytest.approx(fall)]
+    low, high = offset.window_edges(error, values, 3.0, 0.7)
+    assert low == pytest.approx(rise - 3.0)
+    assert high == pytest.approx(fall - 3.0)
+
+
+def test_window_edges_need_an_open_window_with_both_edges():
+    error = np.arange(0.0, 10.0, 1.0)
+    values = np.array([0.0, 0.1, 0.7, 0.7, 0.7, 0.7, 0.6, 0.0, 0.0, 0.0])
+    with pytest.raises(ValueError):
+        offset.window_edges(error, values, 8.0, 0.7)
+    with pytest.raises(ValueError):
+        offset.window_edges(error, np.where(error > 3, 0.7, 0.0), 6.0, 0.7)
+
+
 # simulator output
 
 def write(tmp_path, text):
@@ -436,3 +455,26 @@ def test_freed_nodes_leave_the_path_held():
     assert set(offset.freed(state)) == {"xgmpump.load_p", "csrc", "xlockdet.win", "inwin"}
     with pytest.raises(ValueError):
         offset.freed({"hp": 0.3})
+
+
+def test_latched_states_at_each_clock_edge():
+    vdd = 0.7
+    t = np.linspace(0.0, 3e-9, 3001)
+    # clock rises at 0.5, 1.5 and 2.5 ns; the window node is low only around the second edge
+    clock = np.where(np.mod(t, 1e-9) > 0.5e-9, vdd, 0.0)
+    window = np.where((t > 1.2e-9) & (t < 1.8e-9), 0.0, vdd)
+    assert offset.latched_states(t, clock, window, 0.2e-9, vdd, 3) == [1, 0, 1]
+    assert offset.latched_states(t, clock, window, 1.0e-9, vdd, 2) == [0, 1]
+    with pytest.raises(ValueError):
+        offset.latched_states(t, clock, window, 0.2e-9, vdd, 4)
+    with pytest.raises(ValueError):
+        offset.latched_states(t, clock, window, 0.2e-9, vdd, 0)
+
+
+def test_path_knobs_of_a_latched_run():
+    knobs, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.55, True, tref=4e-9, cycles=3)
+    values = dict(line.split()[1].split("=") for line in knobs)
+    assert float(values["tref"]) == pytest.approx(4e-9)
+    assert stop == pytest.approx(250e-12 + 2 * 4e-9 + 2e-9 + offset.LATE_AFTER)
+    _, stop = offset.path_knobs(250e-12, (0.3, 0.25), 0.55, False, tref=4e-9, cycles=3)
+    assert stop == pytest.approx(250e-12 + offset.SHORT_STOP)

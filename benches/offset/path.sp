@@ -1,6 +1,6 @@
-* detector path behind the ring's sampler tap, one sample a run
+* detector path behind the ring's sampler tap, a sample each reference period
 
-.param ref_edge=0.05n ref_high=0.5n edge=20p
+.param ref_edge=0.05n tref=4n edge=20p
 .param vout=0.15
 .param hold_p=0.28 hold_n=0.28
 .param bit0=0 bit1=0 bit2=0 bit3=1
@@ -9,9 +9,8 @@ vdd vdd 0 {vdd}
 vdd_front vdd_front 0 {vdd}
 vdd_back vdd_back 0 {vdd}
 
-* reference, one rising edge
-Vref_src ref_src 0 pwl(0 {vdd} {ref_edge} {vdd} {ref_edge+edge} 0 {ref_edge+ref_high} 0
-+ {ref_edge+ref_high+edge} {vdd})
+* reference, high for half its period as in the top, so that its falling edge clocks lockdet
+Vref_src ref_src 0 pulse({vdd} 0 {ref_edge} {edge} {edge} {tref/2-edge} {tref})
 xref_drive 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Cref ref 0 {5f*wscale}
 

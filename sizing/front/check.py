@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import mismatch  # noqa: E402
 import ngspice_run  # noqa: E402
+import offset  # noqa: E402
 
 PDK = Path("/opt/pdk/asap7")
 KIT_CELLS = ("INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
@@ -373,23 +374,10 @@ def pump_figures(run, cm, slope, figures):
 
 
 def without_latch(text, cell, name):
-    """A copy of the lockdet cell named name, its flip-flop replaced by a tie of its output.
-
-    A .dc finds no operating point through the kit flip-flop, and win is read before it anyway.
-    """
-    lines = mismatch.subcircuits(text)[cell.lower()]
-    out = [" ".join([".subckt", name] + lines[0].split()[2:])]
-    latches = 0
-    for line in lines[1:-1]:
-        words = line.split()
-        if words and words[0].lower() == "xlatch":
-            out.append(f"Rlatch_tie {words[5]} {words[1]} 1e9")
-            latches += 1
-        else:
-            out.append(line)
-    if latches != 1:
-        raise CheckError(f"{cell} has {latches} flip-flops, expected 1")
-    return "\n".join(out + [f".ends {name}"]) + "\n"
+    try:
+        return "\n".join(offset.dc_copy(text, cell, name)) + "\n"
+    except ValueError as exc:
+        raise CheckError(str(exc)) from None
 
 
 def window_edges(sweep, win, vdd):
