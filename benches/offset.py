@@ -70,6 +70,9 @@ MIDDLE_CODE = 8
 # at ff_cold the seedless .dc and a full run found no operating point without it or with 1e12
 # (singular at internal nodes of off devices); 1e10 draws at most 55 pA through the ammeter
 RSHUNT = 1e10
+# a full run's operating point at tt failed on a singular ring node for one seed's held inputs and
+# passed 1.5 mV away; gmin stepped by factors of 3, as in the .dc decks, found it
+OP_RETRIES = ("", " gminfactor=3")
 SHORT_WAVES = ["v(vp)", "v(vn)", "v(front_p1)", "v(front_n1)", "v(smp)", "v(pump)", "v(hp)", "v(hn)",
                "i(vout)", "v(ref)"]
 WAVES = SHORT_WAVES + ["v(xlockdet.win)", "v(late)"]
@@ -646,7 +649,7 @@ class Bench:
         crossing, pulser = self.reference
         return front.placed_delay(crossing, pulser, error_ps * 1e-12, self.period, REF_EARLIEST)
 
-    def path_run(self, name, seed, error_ps, history, end=None, cycles=0):
+    def path_run(self, name, seed, error_ps, history, end=None, cycles=0, solver=0):
         """One transient of the path: a short run to the held voltage, or with end a full run
         through the pump window, out held at that window end. A full run with cycles goes on
         through that many reference cycles and latches lockdet's window at each late clock edge.
@@ -675,7 +678,7 @@ class Bench:
             # the pump and lockdet are solved at the held inputs, from the snapshot as a first guess
             lines += front.ic_lines(freed(self.state[end]), ".nodeset")
         # the shunt finds a full run's operating point at ff_cold, as in the .dc decks
-        options = ".option method=trap klu" + (f" rshunt={RSHUNT:g}" if full else "")
+        options = ".option method=trap klu" + (f" rshunt={RSHUNT:g}" + OP_RETRIES[solver] if full else "")
         lines += [options, ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"] + knobs + [
                   "reset", f"tran {step} {stop:.4e} 0 {step}",
@@ -690,12 +693,15 @@ class Bench:
         except ngspice_run.SimulationError:
             # a run that stops on its time step moves the rest of the bench to the finer step
             text = log.read_text(errors="replace").lower() if log.is_file() else ""
+            if full and "operating point could not" in text and solver + 1 < len(OP_RETRIES):
+                print(f"{name}: no operating point, tried again with{OP_RETRIES[solver + 1]}", file=sys.stderr)
+                return self.path_run(name, seed, error_ps, history, end, cycles, solver + 1)
             if step != STEP or "timestep too small" not in text or "operating point could not" in text:
                 raise
             print(f"{name}: time step too small at {STEP * 1e12:g} ps, the bench goes on at "
                   f"{FINE_STEP * 1e12:g} ps", file=sys.stderr)
             self.step = FINE_STEP
-            return self.path_run(name, seed, error_ps, history, end, cycles)
+            return self.path_run(name, seed, error_ps, history, end, cycles, solver)
         data = wf.read_wrdata(self.folder / f"{name}.txt", waves)
         event = self.event(data, full, max(cycles, 1), tref)
         result = self.sample_figures(data, event, cycles)
@@ -756,7 +762,13 @@ class Bench:
         """Run path_run jobs on two processes, results in order."""
         with ThreadPoolExecutor(max_workers=2) as pool:
             futures = [pool.submit(self.path_run, *job) for job in jobs]
-            return [future.result() for future in futures]
+            try:
+                return [future.result() for future in futures]
+            except Exception:
+                # the bench stops on the first failed run, without running the queued ones
+                for future in futures:
+                    future.cancel()
+                raise
 
     def dc_sweep(self, name, line, copies, netlists, error_range, nodeset=(), keep=False):
         """Pump current and lockdet window of every copy along the error, at both window ends.
