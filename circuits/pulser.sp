@@ -9,12 +9,12 @@ Nrefg_p refg refn vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the width chain
 Nrefg_n refg refn vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 
 * sampling pulse width
-* one stage, about five Ron*Ch of the sampler at tt, so tracking starts close to the crossing and the
-* held voltage moves little each cycle
+* one stage, so tracking starts close to the crossing; at 43 ps at tt it is longer than five Ron*Ch
+* because the tap buffer must also restore the tap after the hold capacitors connect (memory 0.05)
 Nwidth1_p width1 refg vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwidth1_n width1 refg vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=18 $ 18 fins: gate load, about 31 ps a stage at tt, the tracking pulse
-Nwidth1_load_n width1_load width1 vss vss nmos_lvt l=21n nfin=18 $ 18 fins: as the pull-up
+Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=25 $ 25 fins: gate load, about 45 ps a stage at tt, the tracking pulse
+Nwidth1_load_n width1_load width1 vss vss nmos_lvt l=21n nfin=25 $ 25 fins: as the pull-up
 Nsmp_gate_pa smp_n refg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_gate_pb smp_n width1 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_gate_na smp_n refg smp_mid vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
