@@ -71,6 +71,10 @@ NEAR_PS = 1.0
 MIDDLE_CODE = 8
 GM_SPAN = 0.02
 VCTRL_MARGIN = 0.15
+# lockdet latches at the late clock, the reference's falling edge, so the points within this span of
+# the zero run again to past that edge; inwin is read 0.1 ns after it
+LOCKDET_SPAN_PS = 10.0
+INWIN_AFTER_LATE = 0.1e-9
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
          "i(vout)", "v(ref)"]
 # nets outside the ring kept from the snapshot in decks whose detector starts from uic
@@ -629,14 +633,52 @@ def steady_held(after, start, memory):
     return (after - memory * start) / (1 - memory)
 
 
+def inwin_after_late(data, vdd):
+    """inwin INWIN_AFTER_LATE after the first falling edge of the reference, where lockdet has latched."""
+    t = data["time"]
+    start = reference_edge(data, vdd)
+    falls = wf.crossings(t, data["v(ref)"], vdd / 2, "fall")
+    falls = falls[falls > start]
+    if falls.size < 1 or falls[0] + INWIN_AFTER_LATE > t[-1]:
+        raise ValueError("the run ends before lockdet has latched at the late clock")
+    inwin = float(np.interp(falls[0] + INWIN_AFTER_LATE, t, data["v(inwin)"]))
+    if vdd * 0.2 < inwin < vdd * 0.8:
+        raise ValueError(f"inwin is mid-rail ({inwin:.3f} V) after the late clock")
+    return int(inwin > vdd / 2)
+
+
+def lockdet_points(setup, drive_, rows, span=LOCKDET_SPAN_PS):
+    """inwin of every row within span of the zero, from its point run again to past the late clock.
+
+    Each run repeats the row's reference delay and steady held start. Rows
+    outside the span get inwin = -1, not measured.
+    """
+    centre = zero_crossing(np.array([row["error_ps"] for row in rows]),
+                           np.array([row["current_na"] for row in rows]))
+    chosen = [row for row in rows if abs(row["error_ps"] - centre) <= span]
+    runs = []
+    for row in chosen:
+        delay = drive_.delay(row["requested_s"], PUMP_SETTLE)
+        runs.append(dict(drive_.base, ref_delay=delay, tref=drive_.tref, hold_p=row["hold_p"],
+                         hold_n=row["hold_n"], stop=delay + drive_.tref / 2 + INWIN_AFTER_LATE + STOP_MARGIN))
+    run_decks(setup, split_decks("lockdet", runs, drive_.lines()), drive_.body)
+    for row in rows:
+        row["inwin"] = -1
+    for row, data in zip(chosen, read_split(setup, "lockdet", len(runs))):
+        row["inwin"] = inwin_after_late(data, setup["vdd"])
+
+
 def lockdet_figures(error, inside, centre, span):
     """Lock window around the zero of the characteristic, or why it has no edges.
 
-    A window that stays open to an end of the sweep gives lockdet_closed = 0,
-    and inwin low at the point nearest the zero gives lockdet_inwin_at_zero =
-    0, both with no edges, because the edges are not known. No row reads these
+    Points whose inwin was not measured (-1) are left out. A window that stays
+    open to an end of the measured points gives lockdet_closed = 0, and inwin
+    low at the point nearest the zero gives lockdet_inwin_at_zero = 0, both
+    with no edges, because the edges are not known. No row reads these
     figures, so the detector's rows are still measured.
     """
+    error, inside = np.asarray(error, dtype=float), np.asarray(inside)
+    error, inside = error[inside >= 0], inside[inside >= 0]
     try:
         low, high = window_edges(error, inside, centre)
     except ValueError as exc:
@@ -956,6 +998,7 @@ def main():
     rows = sweep(setup, "sweep", ring, np.array(ERRORS_5G0_PS) * 1e-12, memory, ring.stops[1],
                  lambda data: measure_point(data, vdd, ring.tref), DENSE_SPAN_PS, DENSE_STEP_PS,
                  vout=point.vctrl, code=MIDDLE_CODE)
+    lockdet_points(setup, ring, rows)
     write_csv(setup["folder"] / "sspd_characteristic.csv", rows)
     figures.update(summarise(rows, ring.period, memory))
     near = [row for row in rows if abs(row["error_ps"] - figures["zero_error_ps"]) <= 10]

@@ -783,3 +783,39 @@ def test_steady_points_read_the_charge_after_the_pump_has_settled(monkeypatch):
             round((values["ref_delay"] - 0.1e-9 - error) / 0.2e-9), abs=1e-6)
         assert values["stop"] == pytest.approx(values["ref_delay"] + 0.6e-9)
     assert (runs[0]["hold_p"], runs[1]["hold_n"]) == (0.2, 0.2)
+
+
+# lock detector at the late clock
+
+@pytest.mark.parametrize("latched, state", [(0.7, 1), (0.0, 0)])
+def test_inwin_after_late_reads_past_the_reference_fall(latched, state):
+    record = pulse_record(40e-18)
+    t = record["time"]
+    # the reference falls at 3.2 ns; inwin holds the other level until 3.25 ns
+    record["v(inwin)"] = np.where(t < 3.25e-9, 0.7 - latched, latched)
+    assert sspd.inwin_after_late(record, 0.7) == state
+
+
+def test_inwin_after_late_needs_the_late_edge_and_a_logic_level():
+    record = pulse_record(40e-18)
+    t = record["time"]
+    record["v(inwin)"] = np.full_like(t, 0.35)
+    with pytest.raises(ValueError, match="mid-rail"):
+        sspd.inwin_after_late(record, 0.7)
+    short = {name: values[t < 3.25e-9] for name, values in record.items()}
+    with pytest.raises(ValueError, match="late clock"):
+        sspd.inwin_after_late(short, 0.7)
+
+
+def test_summarise_leaves_out_points_not_measured_by_lockdet():
+    rows = rows_for(-80.0, 3.0, 700.0, 5.0)
+    for row in rows:
+        if abs(row["error_ps"] - 3.0) > 8.0:
+            row["inwin"] = -1
+    figures = sspd.summarise(rows, 200e-12, 0.0)
+    assert figures["lockdet_low_ps"] == pytest.approx(-5.0, abs=1e-6)
+    assert figures["lockdet_high_ps"] == pytest.approx(5.0, abs=1e-6)
+    for row in rows:
+        if abs(row["error_ps"] - 3.0) > 4.0:
+            row["inwin"] = -1
+    assert sspd.summarise(rows, 200e-12, 0.0)["lockdet_closed"] == 0
