@@ -72,9 +72,11 @@ MIDDLE_CODE = 8
 GM_SPAN = 0.02
 VCTRL_MARGIN = 0.15
 # lockdet latches at the late clock, the reference's falling edge, so the points within this span of
-# the zero run again to past that edge; inwin is read 0.1 ns after it
+# the zero run again to past that edge; inwin is read 0.2 ns after it, the flip-flop and nor taking 0.11 ns at tt
 LOCKDET_SPAN_PS = 10.0
-INWIN_AFTER_LATE = 0.1e-9
+INWIN_AFTER_LATE = 0.2e-9
+# the reference falls up to 50 ps after its source, through the source's 20 ps edge and a kit inverter
+REF_FALL_LAG = 50e-12
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
          "i(vout)", "v(ref)"]
 # nets outside the ring kept from the snapshot in decks whose detector starts from uic
@@ -660,7 +662,8 @@ def lockdet_points(setup, drive_, rows, span=LOCKDET_SPAN_PS):
     for row in chosen:
         delay = drive_.delay(row["requested_s"], PUMP_SETTLE)
         runs.append(dict(drive_.base, ref_delay=delay, tref=drive_.tref, hold_p=row["hold_p"],
-                         hold_n=row["hold_n"], stop=delay + drive_.tref / 2 + INWIN_AFTER_LATE + STOP_MARGIN))
+                         hold_n=row["hold_n"],
+                         stop=delay + drive_.tref / 2 + REF_FALL_LAG + INWIN_AFTER_LATE + STOP_MARGIN))
     run_decks(setup, split_decks("lockdet", runs, drive_.lines()), drive_.body)
     for row in rows:
         row["inwin"] = -1

@@ -31,7 +31,10 @@ Ports
      - sampling pulse and its complement, the falling edge of smp is the sampling instant
    * - pulser
      - pump, pumpb
-     - pump window and its complement, pumpb also clocks lockdet
+     - pump window and its complement
+   * - pulser
+     - late
+     - lockdet's clock, rises at the reference's falling edge while en is high
    * - sampler
      - vp, vn
      - sampler tap (tap1_p, tap1_n)
@@ -58,7 +61,7 @@ Ports
      - the pump's reference gates, copied into the comparison
    * - lockdet
      - clk, ib, inwin
-     - pumpb, 10 uA from the bias (ib_det), high when the pump's legs were within the window
+     - late, 10 uA from the bias (ib_det), high when the pump's legs were within the window
 
 Tap buffer
 ----------
@@ -74,13 +77,21 @@ the same cell.
 Pulser
 ------
 
-The gated reference starts a chain of three loaded inverters that sets the sampling pulse width
-(about 103 ps at tt). Eight more loaded stages delay the pump window, so that it opens about
+The gated reference drives one loaded inverter that sets the sampling pulse width, 43 ps at tt,
+53 ps at ss_hot and 36 ps at ff_cold. Tracking therefore starts shortly before the tap crossing, and
+hp - hn no longer swings through its range for half of the 5.0 GHz period. A shorter pulse (31 ps at
+tt, about ten Ron times Ch) left a sampler memory of 0.15 at tt, because the tap buffer must also
+restore the tap after the hold capacitors connect; at 43 ps the memory is 0.05. Eight more loaded stages delay the pump window, so that it opens about
 0.3 ns after the sampling instant, because the pump's mirrors still carry the tracked waveform for
 about 0.1 ns after the hold. Three stages loaded by 8-fin gates set the window length, about 58 ps
 at tt (a duty D of 0.0144 of the reference period), 75 ps at ss_hot and 46 ps at ff_cold. Each
 delay stage is a 1-fin inverter loaded by the gates of a 16-fin inverter, about 36 ps at tt. The
 NAND pull-down stacks are lvt.
+
+The late output clocks lockdet. It is a NAND of the inverted reference (refn) and en, buffered by a
+4-fin inverter, so it rises 25 ps after the reference's falling edge at tt (32 ps at ss_hot, 20 ps at
+ff_cold), about 1.6 ns after the pump window closes and 2 ns before the next sample. The reference
+is taken to be high for half its period.
 
 Sampler
 -------
@@ -134,8 +145,8 @@ lockdet compares copies of the pump's own legs, so its window is centred where t
 pump, whatever the pump's offset. Node high carries a copy of the source legs (from csrc) against a
 copy of the sink legs (from csnk) and a threshold sink. Node low carries the sink copy against the
 source copy and a threshold source. Inside the window high is low and low is high. An inverter on
-low and a NOR give the window node, a kit flip-flop clocked by pumpb latches it, and inwin is forced
-low while en is low.
+low and a NOR give the window node, a kit flip-flop clocked by the pulser's late output latches it,
+and inwin is forced low while en is low.
 
 Each copy is twice the pump's base leg, and each threshold is two base legs at balance, so a window
 edge lies where one side of the pair carries three quarters of the tail. Larger copies cut the
@@ -146,7 +157,9 @@ the pump's currents over the corners. The bias diode and the replica tail are st
 the threshold's own mismatch stays below that of the copies.
 
 The comparison nodes carry about 0.35 uA, so after a step of the held voltage they take up to a
-few nanoseconds to settle, and inwin follows a change of the phase error one reference cycle late.
+few nanoseconds to settle. The flip-flop is therefore clocked at the reference's falling edge, about
+1.6 ns after the pump window, when the held voltage has been still for half a reference period, and
+inwin follows a change of the phase error within one reference cycle.
 
 Front-end check decks
 ---------------------

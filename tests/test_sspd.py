@@ -791,8 +791,8 @@ def test_steady_points_read_the_charge_after_the_pump_has_settled(monkeypatch):
 def test_inwin_after_late_reads_past_the_reference_fall(latched, state):
     record = pulse_record(40e-18)
     t = record["time"]
-    # the reference falls at 3.2 ns; inwin holds the other level until 3.25 ns
-    record["v(inwin)"] = np.where(t < 3.25e-9, 0.7 - latched, latched)
+    # the reference falls at 3.2 ns; inwin holds the other level until 3.3 ns
+    record["v(inwin)"] = np.where(t < 3.3e-9, 0.7 - latched, latched)
     assert sspd.inwin_after_late(record, 0.7) == state
 
 
@@ -802,7 +802,7 @@ def test_inwin_after_late_needs_the_late_edge_and_a_logic_level():
     record["v(inwin)"] = np.full_like(t, 0.35)
     with pytest.raises(ValueError, match="mid-rail"):
         sspd.inwin_after_late(record, 0.7)
-    short = {name: values[t < 3.25e-9] for name, values in record.items()}
+    short = {name: values[t < 3.35e-9] for name, values in record.items()}
     with pytest.raises(ValueError, match="late clock"):
         sspd.inwin_after_late(short, 0.7)
 
