@@ -73,7 +73,7 @@ GM_SPAN = 0.02
 VCTRL_MARGIN = 0.15
 # lockdet latches at the late clock, the reference's falling edge, so the points within this span of
 # the zero run again to past that edge; inwin is read 0.2 ns after it, the flip-flop and nor taking 0.11 ns at tt
-LOCKDET_SPAN_PS = 10.0
+LOCKDET_SPAN_PS = 8.0
 INWIN_AFTER_LATE = 0.2e-9
 # the reference falls up to 50 ps after its source, through the source's 20 ps edge and a kit inverter
 REF_FALL_LAG = 50e-12

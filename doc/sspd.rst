@@ -559,19 +559,26 @@ error plus its residual current over Kd, replaces the estimate. A full run that 
 by more than the margin widens the margin to that move, and the seeds within it are run as well,
 in at most three rounds. A move that is still larger after the third round stops the bench.
 
-inwin of an end run as a full transient is lockdet's window node (win) at the first rising edge of
-pumpb after the window opens, where the flip-flop latches it. A window node within 0.1 vdd of vdd/2
-at that edge stops the bench, since the flip-flop's sample would then be undecided. The full runs, like the snapshot run, use the .dc copy of
-lockdet with the flip-flop's output tied, because at ff_cold the operating point of a full run
-found no solution with a free flip-flop (a singular matrix inside the kit cell). The draws of the
-seed's flip-flop are therefore in no figure. Elsewhere inwin is the .dc window node, interpolated
-linearly between the sweep points on either side of the lock point and read against vdd/2. The
-distance from the lock point to the nearest window edge is printed as the window margin.
+lockdet is read from the .dc wherever that can be trusted. inwin there is the .dc window node,
+interpolated linearly between the sweep points on either side of the lock point and read against
+vdd/2, and the distance from the lock point to the nearest window edge is the end's window margin.
+The .dc lock points missed the full transients by up to 2.1 ps at tt, so every end whose margin is
+under 2.1 ps, or under the largest move of an estimate by a recheck if that is larger, runs as a
+full transient of three reference cycles at its .dc lock point. The end with the smallest margin
+always runs so, as a check on the .dc. The reference in these runs has a period of 20 ring periods
+and is high for half of it, so every cycle samples the same timing error, and inwin is high only
+if lockdet's window node (win) is high at the pulser's late edge in each of the three cycles. A
+window node within 0.1 vdd of vdd/2 at an edge stops the bench, since the flip-flop's sample would
+then be undecided. When a full run latches another inwin than the .dc read, the .dc edge is off by
+more than that end's margin, so the bound grows by the largest such margin and the ends newly within
+it run too, in at most three rounds, after which every remaining end runs in full.
 
-After the rechecks, every end whose window margin is smaller than the largest move of an estimate
-by a full transient also runs in full, because its lock point is not known well enough to place it
-on one side of a window edge. When any full run latches another inwin than the .dc read, every end
-not yet run in full runs as well, and inwin_lock_seeds then rests on full runs alone.
+The full runs, like the snapshot run, use the .dc copy of lockdet with the flip-flop's output tied,
+because at ff_cold the operating point of a full run found no solution with a free flip-flop (a
+singular matrix inside the kit cell). The draws of the seed's flip-flop are therefore in no figure.
+A full run whose operating point fails is run again once with gmin stepped by factors of 3, as in
+the .dc decks (one seed's operating point at tt failed on a singular ring node, and passed with held
+inputs 1.5 mV away).
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -598,11 +605,15 @@ not yet run in full runs as well, and inwin_lock_seeds then rests on full runs a
    * - checked_seeds, recheck_margin_ps, check_residual_max_ps
      - seeds run as full transients, the margin finally used, and the largest move of an estimate
    * - check_inwin_agrees
-     - 1 when every full transient latched the inwin that the .dc read
+     - 1 when every full transient of three cycles latched the inwin that the .dc read
    * - inwin_dc_disagreements
      - seed ends whose .dc reading differs from the full run's latched inwin
    * - window_checked_ends, window_trusted_ps
-     - ends run in full for lockdet alone, and the window margin under which an end is run
+     - ends run in full over three cycles for lockdet, and the window margin under which an end is run
+   * - window_low_low_ps, window_low_high_ps, window_high_low_ps, window_high_high_ps
+     - seedless window edges about the seedless lock point at each end, from the .dc
+   * - window_margin_min_ps
+     - smallest distance from a lock point to a .dc window edge among all ends
    * - full_ends
      - seed ends run as full transients, of 60
    * - inwin_margin_min_ps
