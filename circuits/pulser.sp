@@ -13,7 +13,7 @@ Nrefg_n refg refn vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as the pull-up
 * because the tap buffer must also restore the tap after the hold capacitors connect (memory 0.05)
 Nwidth1_p width1 refg vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: weakest drive for the most delay per stage
 Nwidth1_n width1 refg vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as the pull-up
-Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=25 $ 25 fins: gate load, about 45 ps a stage at tt, the tracking pulse
+Nwidth1_load_p width1_load width1 vdd vdd pmos_lvt l=21n nfin=25 $ 25 fins: gate load, about 43 ps a stage at tt, the tracking pulse
 Nwidth1_load_n width1_load width1 vss vss nmos_lvt l=21n nfin=25 $ 25 fins: as the pull-up
 Nsmp_gate_pa smp_n refg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
 Nsmp_gate_pb smp_n width1 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: drives the smp inverter
