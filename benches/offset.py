@@ -575,6 +575,7 @@ class Bench:
         self.state = None
         self.centre = None
         self.reference = None
+        self.deck_period = None
         (self.folder / "dc_seed0.spice").write_text(
             "\n".join(dc_copy(self.base_netlist.read_text(), "lockdet", "lockdet_dc0")) + "\n")
 
@@ -629,6 +630,11 @@ class Bench:
             if crossings.size < 1:
                 raise ValueError(f"no ring crossing before the {end} end's snapshot")
             self.state[end] = front.state_at(vectors, float(crossings[-1]))
+        # the ring in this deck runs about 0.07 ps a period faster than alone at ff_cold, which moved
+        # the sample 1.4 ps a reference cycle, so a run of several cycles takes its period from here
+        if rising.size < 8:
+            raise ValueError("the snapshot run holds under eight ring crossings")
+        self.deck_period = float(np.mean(np.diff(rising[-8:])))
 
     def write_seed(self, seed):
         """Netlist and decks of one seed in the run folder, its drawn copies appended."""
@@ -665,7 +671,7 @@ class Bench:
         ref = REF_FIRST if error_ps is None else self.reference_for(error_ps)
         level = self.levels[end if full else "low"]
         step = self.step
-        tref = REF_PERIODS * self.period
+        tref = REF_PERIODS * (self.deck_period or self.period)
         knobs, stop = path_knobs(ref, history, level, full, self.short_stop, self.full_stop, tref, cycles)
         waves = WAVES if full else SHORT_WAVES
         lines = [f"offset {name}", f".include {self.setup['header']}"]

@@ -148,8 +148,15 @@ source copy and a threshold source. Inside the window high is low and low is hig
 low and a NOR give the window node, a kit flip-flop clocked by the pulser's late output latches it,
 and inwin is forced low while en is low.
 
-Each copy is twice the pump's base leg, and each threshold is two base legs at balance, so a window
-edge lies where one side of the pair carries three quarters of the tail. Larger copies cut the
+Each copy is twice the pump's base leg, and each threshold is 2.4 base legs at balance (12 fins
+from the replicas), so a window edge lies where one side of the pair carries 0.8 of the tail. Because
+the thresholds and the pump's input range both follow the tail, the window in ring timing scales
+with the pump's input range over the sampled slope, as the linear range does. The window is centred
+where the pump's legs balance, which is not exactly where the loop holds the pump: at the low end of
+the vctrl window the sink legs have little headroom, and the lock point lies about 1.8 ps towards
+the early edge at tt (window -8.8 to +5.2 ps about the lock point, against -6.8 to +7.1 ps at the
+high end, offset bench). The threshold was therefore chosen for the nearer edge, and the late edge
+lies outside the front end's late linear range. Larger copies cut the
 edges' mismatch further but load csrc and csnk, which slows the pump's references (see Lock
 detector in lock: repair attempts). The thresholds come from a replica of half the pump's tail (a
 2.5 uA stack of four from the bias input) through a replica of one pump reference, so they follow
