@@ -630,11 +630,6 @@ class Bench:
             if crossings.size < 1:
                 raise ValueError(f"no ring crossing before the {end} end's snapshot")
             self.state[end] = front.state_at(vectors, float(crossings[-1]))
-        # the ring in this deck runs about 0.07 ps a period faster than alone at ff_cold, which moved
-        # the sample 1.4 ps a reference cycle, so a run of several cycles takes its period from here
-        if rising.size < 8:
-            raise ValueError("the snapshot run holds under eight ring crossings")
-        self.deck_period = float(np.mean(np.diff(rising[-8:])))
 
     def write_seed(self, seed):
         """Netlist and decks of one seed in the run folder, its drawn copies appended."""
@@ -716,7 +711,19 @@ class Bench:
         result["asked_ps"] = error_ps
         if full:
             result["fall_after_edge"] = event["fall"] - ref
+            rising = wf.crossings(data["time"], data["v(front_p1)"] - data["v(front_n1)"], 0.0, "rise")
+            result["ring_period"] = float(np.mean(np.diff(rising))) if rising.size > 2 else None
+        if cycles:
+            result["sample_drift_ps"] = self.sample_drift(data) * 1e12
         return result
+
+    def sample_drift(self, data):
+        """Largest move of the sampled ring timing from the first cycle in a run of several cycles."""
+        t = data["time"]
+        ring = data["v(front_p1)"] - data["v(front_n1)"]
+        samples = wf.crossings(t, data["v(smp)"], self.vdd / 2, "fall")
+        errors = [ring_error(sample, t, ring, self.centre, self.period) for sample in samples]
+        return float(max(abs(error - errors[0]) for error in errors))
 
     def event(self, data, window, cycles=1, tref=TREF):
         """First reference edge, its sampling instant and, when window, its pump window's edges."""
@@ -1028,6 +1035,15 @@ def main():
          line["held"] + line["slope"] * (predicted[end] - line["error_ps"]), end) for end in bench.ends])))
     print(f"cpu after the seedless full run: {cpu_seconds(started):.1f} s", file=sys.stderr)
 
+    # the ring in the path deck runs 0.05 to 0.08 ps a period faster than in the snapshot deck (ff_cold,
+    # tap buffer seeds within 0.02 ps of each other), which moved the sample 1.4 ps a reference cycle,
+    # so the runs of several cycles take the period of the seedless full runs
+    periods = [full[end]["ring_period"] for end in bench.ends if full[end]["ring_period"]]
+    if not periods:
+        raise ValueError("the seedless full runs hold too few ring crossings for the period")
+    bench.deck_period = float(np.mean(periods))
+    figures["deck_period_ps"] = bench.deck_period * 1e12
+
     # the seeds' full runs end a margin after the pump window has settled
     bench.full_stop = min(FULL_STOP, max(full[end]["fall_after_edge"] for end in bench.ends)
                           + SETTLE_AFTER_WINDOW + STOP_MARGIN)
@@ -1123,7 +1139,7 @@ def main():
     # an edge, runs in full over several reference cycles, latched at each late clock edge. A full
     # run that latches another inwin than the .dc read shows that the .dc edge is off by more than
     # that end's margin, so the bound grows past it and the ends newly within it run too.
-    latched, disagreements = {}, 0
+    latched, drift, disagreements = {}, {}, 0
     trusted = max(DC_MISS_PS, largest)
     closest = min(margin, key=margin.get) if margin else None
     for attempt in range(WINDOW_ROUNDS + 1):
@@ -1137,6 +1153,7 @@ def main():
         missed = []
         for (seed, end), result in zip(runs, results):
             latched[(seed, end)] = result["inwin_cycles"]
+            drift[(seed, end)] = result["sample_drift_ps"]
             if seed not in unsolved and result["inwin"] != inwin[(seed, end)]:
                 missed.append(margin[(seed, end)])
             inwin[(seed, end)] = result["inwin"]
@@ -1145,6 +1162,8 @@ def main():
             break
         trusted = max(missed) + trusted
     figures["window_checked_ends"] = len(latched)
+    if drift:
+        figures["window_drift_max_ps"] = max(drift.values())
     figures["window_trusted_ps"] = trusted
     figures["check_inwin_agrees"] = int(disagreements == 0)
     print(f"cpu after the window checks: {cpu_seconds(started):.1f} s", file=sys.stderr)
@@ -1157,7 +1176,8 @@ def main():
     for seed in SEEDS:
         for end in bench.ends:
             source = "full" if (seed, end) in residual else "dc"
-            window = "".join(str(state) for state in latched[(seed, end)]) if (seed, end) in latched else "dc"
+            window = ("".join(str(state) for state in latched[(seed, end)]) + f" drift {drift[(seed, end)]:.2f} ps"
+                      if (seed, end) in latched else "dc")
             print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps ({source}), estimate "
                   f"{estimate[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "
                   f"inwin {inwin[(seed, end)]} (latched {window}, dc {dc_inwin.get((seed, end), '-')}), "
