@@ -572,8 +572,11 @@ vdd/2, and the distance from the lock point to the nearest window edge is the en
 The .dc lock points missed the full transients by up to 2.1 ps at tt, so every end whose margin is
 under 2.1 ps, or under the largest move of an estimate by a recheck if that is larger, runs as a
 full transient of three reference cycles at its .dc lock point. The end with the smallest margin
-always runs so, as a check on the .dc. The reference in these runs has a period of 20 ring periods
-and is high for half of it, so every cycle samples the same timing error, and inwin is high only
+always runs so, as a check on the .dc. The reference in these runs is high for half its period,
+and the period is 20 ring periods as measured in the seedless full runs, so every cycle samples
+nearly the same timing error. The ring in the path deck runs 0.05 to 0.08 ps a period faster than in
+the snapshot deck (ff_cold), and the seeds' tap buffers spread its period by about 0.02 ps, so the
+sample still drifts by up to about 0.3 ps a cycle (window_drift_max_ps). inwin is high only
 if lockdet's window node (win) is high at the pulser's late edge in each of the three cycles. A
 window node within 0.1 vdd of vdd/2 at an edge stops the bench, since the flip-flop's sample would
 then be undecided. When a full run latches another inwin than the .dc read, the .dc edge is off by
@@ -621,6 +624,8 @@ inputs 1.5 mV away).
      - seedless window edges about the seedless lock point at each end, from the .dc
    * - window_margin_min_ps
      - smallest distance from a lock point to a .dc window edge among all ends
+   * - window_drift_max_ps, deck_period_ps
+     - largest move of the sample over the cycles of a lockdet run, and the ring period used
    * - full_ends
      - seed ends run as full transients, of 60
    * - inwin_margin_min_ps
