@@ -31,7 +31,10 @@ Ports
      - sampling pulse and its complement, the falling edge of smp is the sampling instant
    * - pulser
      - pump, pumpb
-     - pump window and its complement, pumpb also clocks lockdet
+     - pump window and its complement
+   * - pulser
+     - late
+     - lockdet's clock, rises at the reference's falling edge while en is high
    * - sampler
      - vp, vn
      - sampler tap (tap1_p, tap1_n)
@@ -58,7 +61,7 @@ Ports
      - the pump's reference gates, copied into the comparison
    * - lockdet
      - clk, ib, inwin
-     - pumpb, 10 uA from the bias (ib_det), high when the pump's legs were within the window
+     - late, 10 uA from the bias (ib_det), high when the pump's legs were within the window
 
 Tap buffer
 ----------
@@ -74,13 +77,21 @@ the same cell.
 Pulser
 ------
 
-The gated reference starts a chain of three loaded inverters that sets the sampling pulse width
-(about 103 ps at tt). Eight more loaded stages delay the pump window, so that it opens about
+The gated reference drives one loaded inverter that sets the sampling pulse width, 43 ps at tt,
+53 ps at ss_hot and 36 ps at ff_cold. Tracking therefore starts shortly before the tap crossing, and
+hp - hn no longer swings through its range for half of the 5.0 GHz period. A shorter pulse (31 ps at
+tt, about ten Ron times Ch) left a sampler memory of 0.15 at tt, because the tap buffer must also
+restore the tap after the hold capacitors connect; at 43 ps the memory is 0.05. Eight more loaded stages delay the pump window, so that it opens about
 0.3 ns after the sampling instant, because the pump's mirrors still carry the tracked waveform for
 about 0.1 ns after the hold. Three stages loaded by 8-fin gates set the window length, about 58 ps
 at tt (a duty D of 0.0144 of the reference period), 75 ps at ss_hot and 46 ps at ff_cold. Each
 delay stage is a 1-fin inverter loaded by the gates of a 16-fin inverter, about 36 ps at tt. The
 NAND pull-down stacks are lvt.
+
+The late output clocks lockdet. It is a NAND of the inverted reference (refn) and en, buffered by a
+4-fin inverter, so it rises 25 ps after the reference's falling edge at tt (32 ps at ss_hot, 20 ps at
+ff_cold), about 1.6 ns after the pump window closes and 2 ns before the next sample. The reference
+is taken to be high for half its period.
 
 Sampler
 -------
@@ -134,11 +145,18 @@ lockdet compares copies of the pump's own legs, so its window is centred where t
 pump, whatever the pump's offset. Node high carries a copy of the source legs (from csrc) against a
 copy of the sink legs (from csnk) and a threshold sink. Node low carries the sink copy against the
 source copy and a threshold source. Inside the window high is low and low is high. An inverter on
-low and a NOR give the window node, a kit flip-flop clocked by pumpb latches it, and inwin is forced
-low while en is low.
+low and a NOR give the window node, a kit flip-flop clocked by the pulser's late output latches it,
+and inwin is forced low while en is low.
 
-Each copy is twice the pump's base leg, and each threshold is two base legs at balance, so a window
-edge lies where one side of the pair carries three quarters of the tail. Larger copies cut the
+Each copy is twice the pump's base leg, and each threshold is 2.4 base legs at balance (12 fins
+from the replicas), so a window edge lies where one side of the pair carries 0.8 of the tail. Because
+the thresholds and the pump's input range both follow the tail, the window in ring timing scales
+with the pump's input range over the sampled slope, as the linear range does. The window is centred
+where the pump's legs balance, which is not exactly where the loop holds the pump: at the low end of
+the vctrl window the sink legs have little headroom, and the lock point lies about 1.8 ps towards
+the early edge at tt (window -8.8 to +5.2 ps about the lock point, against -6.8 to +7.1 ps at the
+high end, offset bench). The threshold was therefore chosen for the nearer edge, and the late edge
+lies outside the front end's late linear range. Larger copies cut the
 edges' mismatch further but load csrc and csnk, which slows the pump's references (see Lock
 detector in lock: repair attempts). The thresholds come from a replica of half the pump's tail (a
 2.5 uA stack of four from the bias input) through a replica of one pump reference, so they follow
@@ -146,7 +164,9 @@ the pump's currents over the corners. The bias diode and the replica tail are st
 the threshold's own mismatch stays below that of the copies.
 
 The comparison nodes carry about 0.35 uA, so after a step of the held voltage they take up to a
-few nanoseconds to settle, and inwin follows a change of the phase error one reference cycle late.
+few nanoseconds to settle. The flip-flop is therefore clocked at the reference's falling edge, about
+1.6 ns after the pump window, when the held voltage has been still for half a reference period, and
+inwin follows a change of the phase error within one reference cycle.
 
 Front-end check decks
 ---------------------
@@ -546,19 +566,29 @@ error plus its residual current over Kd, replaces the estimate. A full run that 
 by more than the margin widens the margin to that move, and the seeds within it are run as well,
 in at most three rounds. A move that is still larger after the third round stops the bench.
 
-inwin of an end run as a full transient is lockdet's window node (win) at the first rising edge of
-pumpb after the window opens, where the flip-flop latches it. A window node within 0.1 vdd of vdd/2
-at that edge stops the bench, since the flip-flop's sample would then be undecided. The full runs, like the snapshot run, use the .dc copy of
-lockdet with the flip-flop's output tied, because at ff_cold the operating point of a full run
-found no solution with a free flip-flop (a singular matrix inside the kit cell). The draws of the
-seed's flip-flop are therefore in no figure. Elsewhere inwin is the .dc window node, interpolated
-linearly between the sweep points on either side of the lock point and read against vdd/2. The
-distance from the lock point to the nearest window edge is printed as the window margin.
+lockdet is read from the .dc wherever that can be trusted. inwin there is the .dc window node,
+interpolated linearly between the sweep points on either side of the lock point and read against
+vdd/2, and the distance from the lock point to the nearest window edge is the end's window margin.
+The .dc lock points missed the full transients by up to 2.1 ps at tt, so every end whose margin is
+under 2.1 ps, or under the largest move of an estimate by a recheck if that is larger, runs as a
+full transient of three reference cycles at its .dc lock point. The end with the smallest margin
+always runs so, as a check on the .dc. The reference in these runs is high for half its period,
+and the period is 20 ring periods as measured in the seedless full runs, so every cycle samples
+nearly the same timing error. The ring in the path deck runs 0.05 to 0.08 ps a period faster than in
+the snapshot deck (ff_cold), and the seeds' tap buffers spread its period by about 0.02 ps, so the
+sample still drifts by up to about 0.3 ps a cycle (window_drift_max_ps). inwin is high only
+if lockdet's window node (win) is high at the pulser's late edge in each of the three cycles. A
+window node within 0.1 vdd of vdd/2 at an edge stops the bench, since the flip-flop's sample would
+then be undecided. When a full run latches another inwin than the .dc read, the .dc edge is off by
+more than that end's margin, so the bound grows by the largest such margin and the ends newly within
+it run too, in at most three rounds, after which every remaining end runs in full.
 
-After the rechecks, every end whose window margin is smaller than the largest move of an estimate
-by a full transient also runs in full, because its lock point is not known well enough to place it
-on one side of a window edge. When any full run latches another inwin than the .dc read, every end
-not yet run in full runs as well, and inwin_lock_seeds then rests on full runs alone.
+The full runs, like the snapshot run, use the .dc copy of lockdet with the flip-flop's output tied,
+because at ff_cold the operating point of a full run found no solution with a free flip-flop (a
+singular matrix inside the kit cell). The draws of the seed's flip-flop are therefore in no figure.
+A full run whose operating point fails is run again once with gmin stepped by factors of 3, as in
+the .dc decks (one seed's operating point at tt failed on a singular ring node, and passed with held
+inputs 1.5 mV away).
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -585,11 +615,17 @@ not yet run in full runs as well, and inwin_lock_seeds then rests on full runs a
    * - checked_seeds, recheck_margin_ps, check_residual_max_ps
      - seeds run as full transients, the margin finally used, and the largest move of an estimate
    * - check_inwin_agrees
-     - 1 when every full transient latched the inwin that the .dc read
+     - 1 when every full transient of three cycles latched the inwin that the .dc read
    * - inwin_dc_disagreements
      - seed ends whose .dc reading differs from the full run's latched inwin
    * - window_checked_ends, window_trusted_ps
-     - ends run in full for lockdet alone, and the window margin under which an end is run
+     - ends run in full over three cycles for lockdet, and the window margin under which an end is run
+   * - window_low_low_ps, window_low_high_ps, window_high_low_ps, window_high_high_ps
+     - seedless window edges about the seedless lock point at each end, from the .dc
+   * - window_margin_min_ps
+     - smallest distance from a lock point to a .dc window edge among all ends
+   * - window_drift_max_ps, deck_period_ps
+     - largest move of the sample over the cycles of a lockdet run, and the ring period used
    * - full_ends
      - seed ends run as full transients, of 60
    * - inwin_margin_min_ps
