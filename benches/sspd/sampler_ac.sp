@@ -3,6 +3,10 @@
 * the operating point at ff_cold fails with the default gmin of 1e-12 and converges with a smaller one
 .option gmin=1e-15
 
+* a 10 Gohm shunt on every node: at ss_hot with -40 C the gmin, source and transient stepping
+* ended in NaN at the kit inverters without it; it moves f3db by under 0.01 %
+.option rshunt=1e10
+
 vdd vdd 0 {vdd}
 vdd_front vdd_front 0 {vdd}
 vdd_back vdd_back 0 {vdd}
