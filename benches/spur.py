@@ -22,21 +22,25 @@ TREF = 1 / REFERENCE
 TARGETS = (2.5e9, 5.0e9)
 VCTRL_MARGIN = 0.15
 HARMONICS = 10
-STEPS_PER_PERIOD = 50
-# An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in,
-# so the detector runs fall back to finer ceilings then.
-STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
-# At ff_cold the 2.5 GHz runs stopped at 4 ps, and once at 3 ps with nominal wire loads, so that
-# corner starts at the ceiling that converged instead of paying for the aborted runs.
-FIRST_CEILING = {("ff_cold", 1.0): 2e-12, ("ff_cold", 2.0): 3e-12}
+# The lock runs take the step of the settling and balance runs. With a 4 ps step against their
+# 2 ps the ring ran 0.2 % slower at 5.0 GHz, so the second sample of a lock run landed up to
+# 6 ps from the first, off the balance.
+LOCK_STEP = sspd.STEP
+# two samples of a lock run further apart than this fail the run
+SAMPLE_DRIFT = 1e-12
 RELEASE = 20e-12
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 LEAD = 0.3e-9
 GRID = 1e-12
-# requested errors of the two balance points, about the balance at tt; the steep tap leaves the
-# detector linear over a few picoseconds, so the points lie inside that span
+# requested errors of the two balance points where no balance is listed; the steep tap leaves
+# the detector linear over a few picoseconds, so the points lie inside that span
 BALANCE_ERRORS = (6e-12, 10e-12)
+# Balances (requested error, ps) found in earlier runs of this bench, by corner and wscale, in
+# the order of the cases. The two points lie this far either side of them, and a zero outside
+# the pair still runs a third point.
+KNOWN_BALANCE = {("tt", 1.0): (8.7, 7.7, 8.3, 7.5), ("tt", 2.0): (9.4, 12.6, 9.0, 10.1)}
+BALANCE_SPAN = 1.5e-12
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
 KVCO_SPAN = 0.03
@@ -187,10 +191,6 @@ def environment():
             "wscale": float(os.environ["SIGNOFF_WSCALE"]), "corner": os.environ["SIGNOFF_CORNER"]}
 
 
-def step_for(tvco, ceiling):
-    return min(tvco / STEPS_PER_PERIOD, ceiling)
-
-
 def held_base(vdd, end):
     """Knobs of lock.sp with out clamped at end for the whole run."""
     return {"vstart": end, "release": 1.0, "ring_gates": 0.0, "tref": TREF, "ref_delay": 1e-9,
@@ -202,6 +202,33 @@ def case_drive(setup, name, target, end, gain):
     point = front.LockPoint(gain["band"], end, gain["frequency"])
     return sspd.drive(setup, name, target, end, None, point, DECK,
                       held_base(setup["vdd"], end))
+
+
+def sample_errors(data, vdd, period):
+    """Timing error of the sample after each reference edge of a run."""
+    time = data["time"]
+    edges = wf.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    falls = wf.crossings(time, data["v(smp)"], vdd / 2, "fall")
+    if edges.size < 1:
+        raise ValueError("no reference edge in the run")
+    samples = []
+    for edge in edges:
+        found = falls[(falls > edge) & (falls < edge + period / 2)]
+        if found.size != 1:
+            raise ValueError(f"{found.size} falling smp edges after the reference edge at "
+                             f"{edge * 1e9:.3f} ns")
+        samples.append(found[0])
+    return wf.phase_errors(samples, time, data["v(vp)"] - data["v(vn)"])
+
+
+def sample_drift(errors, limit=SAMPLE_DRIFT):
+    """Spread of the sample errors of a lock run, which must stay within limit."""
+    errors = wf._vector(errors, "sample errors", minimum=2)
+    drift = float(np.max(errors) - np.min(errors))
+    if drift > limit:
+        raise ValueError(f"the samples of a lock run move by {drift * 1e12:.2f} ps: the ring "
+                         "does not run at the period of its settling run")
+    return drift
 
 
 def balance_error(requested, currents):
@@ -222,7 +249,8 @@ def lock_cases(setup, ends, gains):
     balance, with a third at their secant's zero when it falls outside them,
     and the lock run starts at the zero of the secant through the two points
     nearest zero current, with the hold capacitors at the steady held voltage
-    interpolated between those points.
+    interpolated between those points. The steady held voltage of a point is
+    its tap plus the held offsets of the memory runs.
     """
     vdd = setup["vdd"]
     keys = [(target, end) for target in TARGETS for end in ends]
@@ -234,23 +262,24 @@ def lock_cases(setup, ends, gains):
         jobs = {target: pool.submit(sspd.hold_offsets, setup, f"memory{index}",
                                     drives[(target, ends[0])])
                 for index, target in enumerate(TARGETS)}
-        memories = {target: job.result()[0] for target, job in jobs.items()}
+        offsets = {target: job.result()[1] for target, job in jobs.items()}
     print(f"cpu of the settling and memory runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
 
     spent = cpu_seconds()
     plans = {}
+    known = KNOWN_BALANCE.get((setup["corner"], setup["wscale"]))
     for index, key in enumerate(keys):
         drive = drives[key]
-        requested = list(BALANCE_ERRORS)
-        runs, records = sspd.steady_points(setup, f"balance{index}", drive, requested,
-                                           drive.stops[0], memories[key[0]])
+        requested = balance_pair(known[index] * 1e-12) if known else list(BALANCE_ERRORS)
+        runs, records = balance_runs(setup, f"balance{index}", drive, requested,
+                                     offsets[key[0]])
         currents = [sspd.window_current(data, vdd, drive.tref) for data in records]
         zero = balance_error(requested, currents)
         if not min(requested) <= zero <= max(requested):
             # the characteristic is lopsided, so a zero outside the bracket is run and the
             # secant is taken again through the two points nearest zero current
-            more, extra = sspd.steady_points(setup, f"balance{index}_refine", drive, [zero],
-                                             drive.stops[0], memories[key[0]])
+            more, extra = balance_runs(setup, f"balance{index}_refine", drive, [zero],
+                                       offsets[key[0]])
             requested, runs, records = requested + [zero], runs + more, records + extra
             currents.append(sspd.window_current(extra[0], vdd, drive.tref))
             zero = balance_error(requested, currents)
@@ -259,7 +288,8 @@ def lock_cases(setup, ends, gains):
         share = float(np.clip((zero - low) / (high - low), 0, 1)) if high > low else 0.0
         hold = [(1 - share) * runs[nearest[0]][side] + share * runs[nearest[1]][side]
                 for side in ("hold_p", "hold_n")]
-        plans[key] = (zero, hold)
+        errors = [sspd.sample_error(records[k], vdd) for k in nearest]
+        plans[key] = (zero, hold, (1 - share) * errors[0] + share * errors[1])
         print(f"balance {key[0] / 1e9:.1f} GHz at {key[1]:.3f} V: "
               + ", ".join(f"{error * 1e12:+.1f} ps requested {current * 1e9:.2f} nA (error "
                           f"{sspd.sample_error(data, vdd) * 1e12:.2f} ps)"
@@ -271,9 +301,8 @@ def lock_cases(setup, ends, gains):
     decks = {}
     for index, key in enumerate(keys):
         drive = drives[key]
-        zero, hold = plans[key]
-        # the first cycle is read too, from LEAD before its edge, for comparison with the second
-        delay = drive.delay(zero, LEAD + RELEASE + sspd.PUMP_SETTLE)
+        zero, hold, _ = plans[key]
+        delay = drive.delay(zero, RELEASE + sspd.PUMP_SETTLE)
         stop = delay + (SETTLE_CYCLES + MEASURE_CYCLES) * drive.tref - LEAD + 0.1e-9
         run = dict(drive.base, release=RELEASE, ring_gates=gains[key]["ring_gates"],
                    ref_delay=delay, tref=drive.tref, hold_p=hold[0], hold_n=hold[1])
@@ -282,7 +311,29 @@ def lock_cases(setup, ends, gains):
         decks[f"lock{index}"] = (key, run, stop, drive)
     results = simulate(setup, decks)
     print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    for name, data in results.items():
+        key, drive = decks[name][0], decks[name][3]
+        errors = sample_errors(data, vdd, drive.tref)
+        print(f"lock {key[0] / 1e9:.1f} GHz at {key[1]:.3f} V: samples at "
+              + ", ".join(f"{error * 1e12:+.2f}" for error in errors)
+              + f" ps, balance at {plans[key][2] * 1e12:+.2f} ps", file=sys.stderr)
+        sample_drift(errors)
     return [(decks[name][0], data, decks[name][3].tref) for name, data in results.items()]
+
+
+def balance_pair(balance, span=BALANCE_SPAN):
+    """Requested errors of the two balance points about a known balance."""
+    balance = wf._number(balance, "balance")
+    if not span > 0:
+        raise ValueError("the balance points need a positive span")
+    return [balance - span, balance + span]
+
+
+def balance_runs(setup, name, drive, requested, offsets):
+    """Balance points at the requested errors, the hold capacitors at the tap plus the held offsets."""
+    points = sspd.point_runs(setup, drive, requested, 0.0)
+    starts = [(values["hold_p"] + offsets[0], values["hold_n"] + offsets[1]) for values in points]
+    return sspd.steady_points(setup, name, drive, requested, drive.stops[0], None, starts)
 
 
 def simulate(setup, decks):
@@ -290,17 +341,20 @@ def simulate(setup, decks):
     folder = setup["folder"]
 
     def one(name, run, stop, drive):
-        step = step_for(drive.period, setup["ceiling"])
-        control = sspd.knobs(**run) + ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
-                                       f"wrdata {name}_0.txt " + " ".join(WAVES)]
-        control = ["set wr_singlescale", "set wr_vecnames"] + control
-        sspd.run(setup, name, DECK, control, drive.lines())
+        sspd.run(setup, name, DECK, lock_control(name, run, stop), drive.lines())
         return wf.read_wrdata(folder / f"{name}_0.txt", WAVES)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(one, name, run, stop, drive)
                 for name, (_, run, stop, drive) in decks.items()}
         return {name: job.result() for name, job in jobs.items()}
+
+
+def lock_control(name, run, stop):
+    """Control lines of a lock run, at the step of the runs that placed it."""
+    return (["set wr_singlescale", "set wr_vecnames"] + sspd.knobs(**run)
+            + ["reset", f"tran {LOCK_STEP:.4g} {stop:.6g} 0 {LOCK_STEP:.4g} uic",
+               f"wrdata {name}_0.txt " + " ".join(WAVES)])
 
 
 # ring gain
@@ -446,17 +500,7 @@ def main():
     spent = cpu_seconds()
     gains = ring_gains(setup, ends)
     print(f"cpu of the ring runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    first = FIRST_CEILING.get((setup["corner"], setup["wscale"]), STEP_CEILINGS[0])
-    for ceiling in [value for value in STEP_CEILINGS if value <= first]:
-        setup["ceiling"] = ceiling
-        try:
-            locked = lock_cases(setup, ends, gains)
-            break
-        except ngspice_run.SimulationError as exc:
-            if "timestep too small" not in str(exc).lower() or ceiling == STEP_CEILINGS[-1]:
-                raise
-            print(f"time step too small with a {ceiling * 1e12:g} ps ceiling, detector runs "
-                  "again with the next", file=sys.stderr)
+    locked = lock_cases(setup, ends, gains)
 
     cases = []
     for key, item, period in locked:
@@ -464,10 +508,6 @@ def main():
         amplitudes, drift = ripple(item, vdd, period)
         gain = gains[key]
         spurs, (worst, harmonic) = case_spurs(gain["kvco"], amplitudes, 1 / period)
-        first, _ = ripple(item, vdd, period, 0)
-        print(f"first cycle of {target / 1e9:.1f} GHz at {end:.3f} V: ripple at the reference "
-              f"{first[0] * 1e6:.1f} uV, sideband "
-              f"{spur_dbc(gain['kvco'], first[0], 1, 1 / period):.1f} dBc", file=sys.stderr)
         cases.append({"name": f"{target / 1e9:.1f} GHz at {end:.3f} V", "spur_dbc": worst,
                       "harmonic": harmonic, "ripple_mv": amplitudes[harmonic - 1] * 1e3,
                       "kvco_ghz_per_v": gain["kvco"] / 1e9, "band": gain["band"],

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import spur  # noqa: E402
+import sspd  # noqa: E402
 import waveforms as wf  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -237,7 +238,109 @@ def test_bench_needs_signoff(monkeypatch):
         spur.environment()
 
 
-def test_step_is_a_fiftieth_of_the_period_under_the_ceiling():
-    assert spur.step_for(2e-10, 4e-12) == pytest.approx(4e-12)
-    assert spur.step_for(4e-10, 4e-12) == pytest.approx(4e-12)
-    assert spur.step_for(1e-10, 4e-12) == pytest.approx(2e-12)
+def test_lock_runs_take_the_step_of_the_detector_runs():
+    control = spur.lock_control("lock0", {"ref_delay": 1e-9, "code": 8}, 9e-9)
+    tran = [line.split() for line in control if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert float(tran[0][1]) == pytest.approx(sspd.STEP)
+    assert float(tran[0][4]) == pytest.approx(sspd.STEP)
+    assert float(tran[0][2]) == pytest.approx(9e-9)
+
+
+# lock placement
+
+RING = 200e-12
+
+
+def lock_record(offsets, edges=(1.0e-9, 5.0e-9), pulser=0.4e-9, vdd=0.7):
+    """Ring tap rising through zero every RING from 0, and a sample offset after each reference edge."""
+    time = np.arange(0, edges[-1] + 1e-9, 0.25e-12)
+    tap = 0.1 * np.sin(2 * np.pi * time / RING)
+    ref = np.zeros_like(time)
+    smp = np.zeros_like(time)
+    for edge, offset in zip(edges, offsets):
+        ref[(time >= edge) & (time < edge + 2e-9)] = vdd
+        fall = edge + pulser + offset
+        smp[(time >= fall - 30e-12) & (time < fall)] = vdd
+    return {"time": time, "v(vp)": 0.35 + tap / 2, "v(vn)": 0.35 - tap / 2, "v(ref)": ref,
+            "v(smp)": smp}
+
+
+@pytest.mark.parametrize("offsets", [(2e-12, -3e-12), (-3e-12, 2e-12)])
+def test_sample_errors_of_known_placement(offsets):
+    # reference edges on whole ring periods, so each error is the sample's own offset
+    errors = spur.sample_errors(lock_record(offsets), 0.7, 4e-9)
+    assert errors == pytest.approx(list(offsets), abs=0.2e-12)
+
+
+def test_sample_errors_need_a_sample_after_every_edge():
+    data = lock_record((1e-12, 1e-12))
+    data["v(smp)"][data["time"] > 4.5e-9] = 0.0
+    with pytest.raises(ValueError):
+        spur.sample_errors(data, 0.7, 4e-9)
+    data["v(ref)"][:] = 0.0
+    with pytest.raises(ValueError):
+        spur.sample_errors(data, 0.7, 4e-9)
+
+
+@pytest.mark.parametrize("errors", [(5.09e-12, 5.26e-12), (5.26e-12, 5.09e-12)])
+def test_sample_drift_within_limit(errors):
+    assert spur.sample_drift(errors) == pytest.approx(0.17e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("errors", [(2.86e-12, -2.73e-12), (-2.73e-12, 2.86e-12)])
+def test_sample_drift_of_a_ring_off_its_period_fails(errors):
+    with pytest.raises(ValueError, match="5.59 ps"):
+        spur.sample_drift(errors)
+
+
+@pytest.mark.parametrize("errors", [(1e-12,), (1e-12, np.nan), ()])
+def test_sample_drift_rejects_garbled_input(errors):
+    with pytest.raises(ValueError):
+        spur.sample_drift(errors)
+
+
+class FakeDrive:
+    base = {"vout": 0.15}
+    tref = 4e-9
+    pulser_delay = 0.3e-9
+    stops = (0.9e-9, 1.1e-9)
+
+    def delay(self, error, earliest=0.0):
+        return earliest + 10 * error
+
+    def tap(self, delay):
+        return 0.30 + delay, 0.40 - delay
+
+
+def test_balance_runs_start_at_the_tap_plus_the_held_offsets(monkeypatch):
+    seen = {}
+
+    def steady_points(setup, name, drive, errors, stop_after, memory, starts=None, **knobs):
+        seen.update(errors=errors, stop_after=stop_after, starts=starts)
+        return [], []
+
+    monkeypatch.setattr(sspd, "steady_points", steady_points)
+    spur.balance_runs({}, "balance0", FakeDrive(), [6e-12, 10e-12], (0.02, -0.05))
+    assert seen["errors"] == [6e-12, 10e-12]
+    assert seen["stop_after"] == FakeDrive.stops[0]
+    for error, (hold_p, hold_n) in zip([6e-12, 10e-12], seen["starts"]):
+        delay = sspd.EARLIEST + 10 * error
+        assert hold_p == pytest.approx(0.30 + delay + 0.02)
+        assert hold_n == pytest.approx(0.40 - delay - 0.05)
+
+
+def test_balance_pair_about_a_known_balance():
+    assert spur.balance_pair(8.3e-12) == pytest.approx([6.8e-12, 9.8e-12], abs=1e-18)
+    assert spur.balance_pair(-2e-12, 1e-12) == pytest.approx([-3e-12, -1e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("bad", [(np.nan, 1.5e-12), (8e-12, 0.0), (None, 1.5e-12)])
+def test_balance_pair_rejects_bad_input(bad):
+    with pytest.raises(ValueError):
+        spur.balance_pair(*bad)
+
+
+def test_known_balances_cover_every_case():
+    for balances in spur.KNOWN_BALANCE.values():
+        assert len(balances) == len(spur.TARGETS) * 2
