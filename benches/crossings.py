@@ -283,7 +283,7 @@ def read_run(crossing, bench, rows, folder):
 SHOWN = {
     "taps": ["ring_frequency_ghz", "tapbuf_low_v", "tapbuf_high_v", "tapfull_rise_ps"],
     "fll": ["ib_min_ua", "ib_max_ua", "pump_up_ua", "dz_acq_min_ps", "dz_acq_max_ps"],
-    "sspd": ["kd_5g0_na_per_ps", "balance_low_na", "balance_high_na"],
+    "sspd": ["kd_5g0_na_per_ps", "lin_range_ps", "zero_error_ps", "balance_low_na", "balance_high_na"],
     "mmd": ["power_mw"],
 }
 
@@ -419,8 +419,8 @@ def report(results, generator):
               "The model and loop benches are not block benches and were not run at the crossings.",
               "Their rows (lock time, bandwidth, phase margin, jitter, the transistor loop and power)",
               "are open there. The offset and spur benches were not run at the crossings either.",
-              "The detector bench feeds its pump from a 10 uA stand-in, not from the bias block, so",
-              "the bias current of a crossing does not reach it.", ""]
+              "The detector bench feeds its pump from the bias cell, so the bias current of a",
+              "crossing reaches it.", ""]
 
     lines += ["Runs", "----", ""]
     body = []
