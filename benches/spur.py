@@ -249,8 +249,7 @@ def lock_cases(setup, ends, gains):
     balance, with a third at their secant's zero when it falls outside them,
     and the lock run starts at the zero of the secant through the two points
     nearest zero current, with the hold capacitors at the steady held voltage
-    interpolated between those points. The steady held voltage of a point is
-    its tap plus the held offsets of the memory runs.
+    interpolated between those points.
     """
     vdd = setup["vdd"]
     keys = [(target, end) for target in TARGETS for end in ends]
@@ -262,7 +261,7 @@ def lock_cases(setup, ends, gains):
         jobs = {target: pool.submit(sspd.hold_offsets, setup, f"memory{index}",
                                     drives[(target, ends[0])])
                 for index, target in enumerate(TARGETS)}
-        offsets = {target: job.result()[1] for target, job in jobs.items()}
+        memories = {target: job.result()[0] for target, job in jobs.items()}
     print(f"cpu of the settling and memory runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
 
     spent = cpu_seconds()
@@ -271,15 +270,15 @@ def lock_cases(setup, ends, gains):
     for index, key in enumerate(keys):
         drive = drives[key]
         requested = balance_pair(known[index] * 1e-12) if known else list(BALANCE_ERRORS)
-        runs, records = balance_runs(setup, f"balance{index}", drive, requested,
-                                     offsets[key[0]])
+        runs, records = sspd.steady_points(setup, f"balance{index}", drive, requested,
+                                           drive.stops[0], memories[key[0]])
         currents = [sspd.window_current(data, vdd, drive.tref) for data in records]
         zero = balance_error(requested, currents)
         if not min(requested) <= zero <= max(requested):
             # the characteristic is lopsided, so a zero outside the bracket is run and the
             # secant is taken again through the two points nearest zero current
-            more, extra = balance_runs(setup, f"balance{index}_refine", drive, [zero],
-                                       offsets[key[0]])
+            more, extra = sspd.steady_points(setup, f"balance{index}_refine", drive, [zero],
+                                             drive.stops[0], memories[key[0]])
             requested, runs, records = requested + [zero], runs + more, records + extra
             currents.append(sspd.window_current(extra[0], vdd, drive.tref))
             zero = balance_error(requested, currents)
@@ -327,13 +326,6 @@ def balance_pair(balance, span=BALANCE_SPAN):
     if not span > 0:
         raise ValueError("the balance points need a positive span")
     return [balance - span, balance + span]
-
-
-def balance_runs(setup, name, drive, requested, offsets):
-    """Balance points at the requested errors, the hold capacitors at the tap plus the held offsets."""
-    points = sspd.point_runs(setup, drive, requested, 0.0)
-    starts = [(values["hold_p"] + offsets[0], values["hold_n"] + offsets[1]) for values in points]
-    return sspd.steady_points(setup, name, drive, requested, drive.stops[0], None, starts)
 
 
 def simulate(setup, decks):

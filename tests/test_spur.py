@@ -300,36 +300,6 @@ def test_sample_drift_rejects_garbled_input(errors):
         spur.sample_drift(errors)
 
 
-class FakeDrive:
-    base = {"vout": 0.15}
-    tref = 4e-9
-    pulser_delay = 0.3e-9
-    stops = (0.9e-9, 1.1e-9)
-
-    def delay(self, error, earliest=0.0):
-        return earliest + 10 * error
-
-    def tap(self, delay):
-        return 0.30 + delay, 0.40 - delay
-
-
-def test_balance_runs_start_at_the_tap_plus_the_held_offsets(monkeypatch):
-    seen = {}
-
-    def steady_points(setup, name, drive, errors, stop_after, memory, starts=None, **knobs):
-        seen.update(errors=errors, stop_after=stop_after, starts=starts)
-        return [], []
-
-    monkeypatch.setattr(sspd, "steady_points", steady_points)
-    spur.balance_runs({}, "balance0", FakeDrive(), [6e-12, 10e-12], (0.02, -0.05))
-    assert seen["errors"] == [6e-12, 10e-12]
-    assert seen["stop_after"] == FakeDrive.stops[0]
-    for error, (hold_p, hold_n) in zip([6e-12, 10e-12], seen["starts"]):
-        delay = sspd.EARLIEST + 10 * error
-        assert hold_p == pytest.approx(0.30 + delay + 0.02)
-        assert hold_n == pytest.approx(0.40 - delay - 0.05)
-
-
 def test_balance_pair_about_a_known_balance():
     assert spur.balance_pair(8.3e-12) == pytest.approx([6.8e-12, 9.8e-12], abs=1e-18)
     assert spur.balance_pair(-2e-12, 1e-12) == pytest.approx([-3e-12, -1e-12], abs=1e-18)
