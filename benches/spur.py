@@ -22,10 +22,10 @@ TREF = 1 / REFERENCE
 TARGETS = (2.5e9, 5.0e9)
 VCTRL_MARGIN = 0.15
 HARMONICS = 10
-# The lock runs take the step of the settling and balance runs. With a 4 ps step against their
-# 2 ps the ring ran 0.2 % slower at 5.0 GHz, so the second sample of a lock run landed up to
-# 6 ps from the first, off the balance.
-LOCK_STEP = sspd.STEP
+# The memory, balance and lock runs take the step of the settling run. With a 4 ps step in the
+# lock runs against 2 ps the ring ran 0.2 % slower at 5.0 GHz, so the second sample of a lock
+# run landed up to 6 ps from the first, off the balance.
+STEP = sspd.STEP
 # two samples of a lock run further apart than this fail the run
 SAMPLE_DRIFT = 1e-12
 RELEASE = 20e-12
@@ -33,13 +33,10 @@ SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 LEAD = 0.3e-9
 GRID = 1e-12
-# requested errors of the two balance points where no balance is listed; the steep tap leaves
-# the detector linear over a few picoseconds, so the points lie inside that span
+# requested errors of the first target's two balance points; the steep tap leaves the detector
+# linear over a few picoseconds, so the points lie inside that span
 BALANCE_ERRORS = (6e-12, 10e-12)
-# Balances (requested error, ps) found in earlier runs of this bench, by corner and wscale, in
-# the order of the cases. The two points lie this far either side of them, and a zero outside
-# the pair still runs a third point.
-KNOWN_BALANCE = {("tt", 1.0): (8.7, 7.7, 8.3, 7.5), ("tt", 2.0): (9.4, 12.6, 9.0, 10.1)}
+# the second target's points lie this far either side of the balance found at the same end
 BALANCE_SPAN = 1.5e-12
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
@@ -242,6 +239,59 @@ def balance_error(requested, currents):
 
 # balance and lock
 
+def path_control(name, runs):
+    """Control lines of transient runs of the path deck from the snapshot, one data file each.
+
+    Each run starts from an operating point with every node of the snapshot
+    held at its .ic, so that the devices' internal nodes start settled too.
+    From uic they start at 0 V: the pump's references then took over 2 ns
+    to recover (a point read 10.5 nA at 0.86 ns and 4.3 nA at 2.85 ns, at the
+    same error) and the ring came 1.8 ps late.
+    """
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, values in enumerate(runs):
+        values = dict(values)
+        stop = values.pop("stop")
+        lines += sspd.knobs(**values) + ["reset", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+                                         f"wrdata {name}_{index}.txt " + " ".join(sspd.WAVES)]
+    return lines
+
+
+def path_runs(setup, name, drive, runs):
+    """Records of transient runs of a case's path deck, one deck for all of them."""
+    sspd.run(setup, name, drive.body, path_control(name, runs), drive.lines())
+    return [sspd.read_run(setup, name, index) for index in range(len(runs))]
+
+
+def memory(setup, name, drive):
+    """Sampler memory from two runs at the lock point whose hold capacitors start apart."""
+    base = sspd.point_runs(setup, drive, [0.0], drive.pulser_delay + sspd.HELD_AFTER + sspd.STOP_MARGIN)[0]
+    runs = [dict(base, hold_p=base["hold_p"] + sense * sspd.HOLD_PROBE,
+                 hold_n=base["hold_n"] - sense * sspd.HOLD_PROBE) for sense in (1, -1)]
+    held = [sspd.held_at_sample(data, setup["vdd"]) for data in path_runs(setup, name, drive, runs)]
+    return sspd.sampler_memory(held[0], held[1], *[(run["hold_p"], run["hold_n"]) for run in runs])
+
+
+def balance_points(setup, name, drive, requested, memory_):
+    """Settings and records of balance points, their hold capacitors at the steady held voltage.
+
+    A short first run of each point, started at the tap, gives the held
+    voltage after one sample, and the memory takes it to the voltage that a
+    sample leaves on itself, at which the second run starts. The start
+    matters beyond the sampler, because the pump's input stage remembers it.
+    """
+    vdd = setup["vdd"]
+    first = sspd.point_runs(setup, drive, requested,
+                            drive.pulser_delay + sspd.HELD_AFTER + sspd.STOP_MARGIN)
+    runs = []
+    for values, data in zip(first, path_runs(setup, f"{name}_first", drive, first)):
+        start = sspd.steady_held(sspd.held_at_sample(data, vdd), (values["hold_p"], values["hold_n"]),
+                                 memory_)
+        runs.append(dict(values, hold_p=float(start[0]), hold_n=float(start[1]),
+                         stop=values["ref_delay"] + drive.stops[0]))
+    return runs, path_runs(setup, name, drive, runs)
+
+
 def lock_cases(setup, ends, gains):
     """Balance and lock runs of every case, as (case key, lock data, reference period) triples.
 
@@ -258,27 +308,25 @@ def lock_cases(setup, ends, gains):
         jobs = {key: pool.submit(case_drive, setup, f"case{index}", key[0], key[1], gains[key])
                 for index, key in enumerate(keys)}
         drives = {key: job.result() for key, job in jobs.items()}
-        jobs = {target: pool.submit(sspd.hold_offsets, setup, f"memory{index}",
-                                    drives[(target, ends[0])])
+        jobs = {target: pool.submit(memory, setup, f"memory{index}", drives[(target, ends[0])])
                 for index, target in enumerate(TARGETS)}
-        memories = {target: job.result()[0] for target, job in jobs.items()}
+        memories = {target: job.result() for target, job in jobs.items()}
     print(f"cpu of the settling and memory runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
 
     spent = cpu_seconds()
     plans = {}
-    known = KNOWN_BALANCE.get((setup["corner"], setup["wscale"]))
     for index, key in enumerate(keys):
         drive = drives[key]
-        requested = balance_pair(known[index] * 1e-12) if known else list(BALANCE_ERRORS)
-        runs, records = sspd.steady_points(setup, f"balance{index}", drive, requested,
-                                           drive.stops[0], memories[key[0]])
+        requested = balance_request([plan[0] for (_, end), plan in plans.items() if end == key[1]])
+        runs, records = balance_points(setup, f"balance{index}", drive, requested,
+                                       memories[key[0]])
         currents = [sspd.window_current(data, vdd, drive.tref) for data in records]
         zero = balance_error(requested, currents)
         if not min(requested) <= zero <= max(requested):
             # the characteristic is lopsided, so a zero outside the bracket is run and the
             # secant is taken again through the two points nearest zero current
-            more, extra = sspd.steady_points(setup, f"balance{index}_refine", drive, [zero],
-                                             drive.stops[0], memories[key[0]])
+            more, extra = balance_points(setup, f"balance{index}_refine", drive, [zero],
+                                         memories[key[0]])
             requested, runs, records = requested + [zero], runs + more, records + extra
             currents.append(sspd.window_current(extra[0], vdd, drive.tref))
             zero = balance_error(requested, currents)
@@ -301,7 +349,7 @@ def lock_cases(setup, ends, gains):
     for index, key in enumerate(keys):
         drive = drives[key]
         zero, hold, _ = plans[key]
-        delay = drive.delay(zero, RELEASE + sspd.PUMP_SETTLE)
+        delay = drive.delay(zero, RELEASE + sspd.EARLIEST)
         stop = delay + (SETTLE_CYCLES + MEASURE_CYCLES) * drive.tref - LEAD + 0.1e-9
         run = dict(drive.base, release=RELEASE, ring_gates=gains[key]["ring_gates"],
                    ref_delay=delay, tref=drive.tref, hold_p=hold[0], hold_n=hold[1])
@@ -328,6 +376,14 @@ def balance_pair(balance, span=BALANCE_SPAN):
     return [balance - span, balance + span]
 
 
+def balance_request(found):
+    """Requested errors of a case's balance points, about the first balance found at its window
+    end, else at BALANCE_ERRORS."""
+    if found:
+        return balance_pair(found[0])
+    return list(BALANCE_ERRORS)
+
+
 def simulate(setup, decks):
     """Lock runs two at a time, each in its own deck; decks maps a name to (key, knobs, stop, drive)."""
     folder = setup["folder"]
@@ -343,9 +399,9 @@ def simulate(setup, decks):
 
 
 def lock_control(name, run, stop):
-    """Control lines of a lock run, at the step of the runs that placed it."""
+    """Control lines of a lock run, started as the runs that placed it."""
     return (["set wr_singlescale", "set wr_vecnames"] + sspd.knobs(**run)
-            + ["reset", f"tran {LOCK_STEP:.4g} {stop:.6g} 0 {LOCK_STEP:.4g} uic",
+            + ["reset", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                f"wrdata {name}_0.txt " + " ".join(WAVES)])
 
 

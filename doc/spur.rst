@@ -65,7 +65,11 @@ capacitor of the value that the bench measures on the ring itself.
 
 Every run starts from ``uic``, because the pulser has no operating point at ff_cold. Each case
 first settles its deck with out clamped at the window end, as the detector bench does, and every
-later run of the case starts from that snapshot.
+later run of the case starts from that snapshot. Every run of the path deck (settling, memory,
+balance and lock) takes the detector bench's 2 ps step, because the ring's period depends on
+the step. With a 4 ps step in the lock runs against 2 ps in the others, the ring ran 0.05 % slower
+at 2.5 GHz and 0.2 % slower at 5.0 GHz, so the lock runs sampled 2 to 3 ps away from the balance
+in their first cycle and up to 8 ps away in the measured one.
 
 Procedure
 ---------
@@ -95,12 +99,23 @@ characteristic is lopsided. The balance is the zero of the secant through the tw
 zero current, in requested error. The two window ends are
 searched separately, because the pump's zero-input current differs between them.
 
+The two points lie 1.5 ps of requested error either side of a known balance where there is one.
+The bench lists the balances of its earlier runs by corner and wscale. At a corner not listed the
+first target takes 6 and 10 ps, and the second target's points are centred on the balance that
+the first found at the same window end. Each point first runs a short run from the tap for its
+held voltage, because the pump's input stage remembers the held voltage before the sample.
+Starting a point at the tap plus the held offsets of the memory runs instead moved its current
+by 8 to 11 nA at tt with wscale = 2 (about 1.5 ps of error), because those offsets hold at zero
+error alone.
+
 **Lock.** The lock run starts from the snapshot with the hold capacitors at the steady held
 voltage interpolated between the two points nearest zero current. The clamp opens at 20 ps and the first
-reference edge comes at the balance placing 1.12 ns or more after the start, so that the pump's
+reference edge comes at the balance placing 0.82 ns or more after the start, so that the pump's
 references have recovered from the start of the run before the first window. One reference
 cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The log
-also gives the sideband of the first cycle, read the same way. The drift is
+gives the timing error of both samples beside the balance interpolated in measured error, and
+a run whose two samples lie more than 1 ps apart fails, because its ring does not keep the
+period of the settling run. The drift is
 the straight line through vctrl at the two ends of the window, which is exact for a periodic
 ripple on a linear drift, and it is removed. The ripple is resampled at 1 ps, and its discrete
 Fourier transform gives the peak amplitude V_k of each harmonic k = 1 to 10 of the reference.

@@ -245,6 +245,7 @@ def test_lock_runs_take_the_step_of_the_detector_runs():
     assert float(tran[0][1]) == pytest.approx(sspd.STEP)
     assert float(tran[0][4]) == pytest.approx(sspd.STEP)
     assert float(tran[0][2]) == pytest.approx(9e-9)
+    assert tran[0][-1] != "uic"
 
 
 # lock placement
@@ -311,6 +312,15 @@ def test_balance_pair_rejects_bad_input(bad):
         spur.balance_pair(*bad)
 
 
-def test_known_balances_cover_every_case():
-    for balances in spur.KNOWN_BALANCE.values():
-        assert len(balances) == len(spur.TARGETS) * 2
+def test_balance_request_centres_on_the_balance_found():
+    assert spur.balance_request([4e-12, 9e-12]) == pytest.approx([2.5e-12, 5.5e-12], abs=1e-18)
+    assert spur.balance_request([]) == list(spur.BALANCE_ERRORS)
+
+
+def test_path_runs_start_from_an_operating_point():
+    control = spur.path_control("balance0", [{"ref_delay": 1e-10, "hold_p": 0.3, "stop": 1.2e-9},
+                                             {"ref_delay": 3e-10, "hold_p": 0.4, "stop": 1.4e-9}])
+    tran = [line.split() for line in control if line.startswith("tran ")]
+    assert [float(words[2]) for words in tran] == pytest.approx([1.2e-9, 1.4e-9])
+    assert all(words[-1] != "uic" and float(words[1]) == pytest.approx(sspd.STEP) for words in tran)
+    assert "alterparam hold_p=0.4" in control and "wrdata balance0_1.txt" in " ".join(control)
