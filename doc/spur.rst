@@ -63,13 +63,20 @@ capacitor of the value that the bench measures on the ring itself.
    * - bit0 to bit3
      - trim code, 8 by default
 
-Every run starts from ``uic``, because the pulser has no operating point at ff_cold. Each case
-first settles its deck with out clamped at the window end, as the detector bench does, and every
-later run of the case starts from that snapshot. Every run of the path deck (settling, memory,
-balance and lock) takes the detector bench's 2 ps step, because the ring's period depends on
-the step. With a 4 ps step in the lock runs against 2 ps in the others, the ring ran 0.05 % slower
-at 2.5 GHz and 0.2 % slower at 5.0 GHz, so the lock runs sampled 2 to 3 ps away from the balance
-in their first cycle and up to 8 ps away in the measured one.
+Each case first settles its deck from ``uic`` with out clamped at the window end, as the
+detector bench does, because the pulser has no operating point of its own at ff_cold. Every later
+run of the case (memory, balance and lock) starts from that snapshot through an operating point
+in which every node of the snapshot is held at its ``.ic``, so that only the devices' internal
+nodes are solved. Note that a snapshot cannot hold those nodes, and from ``uic`` they start at
+0 V. The pump's references then take more than 2 ns to recover (a balance point at tt read
+10.5 nA with its reference edge 0.86 ns after the start and 4.3 nA 2.85 ns after it, at the same
+error), and the ring comes 1.8 ps late. Started from the operating point, a point reads the same
+current with its edge 0.06 ns after the start as 0.86 ns after it (10.2 and 10.1 nA).
+
+Every run of the path deck takes the detector bench's 2 ps step, because the ring's period
+depends on the step. With a 4 ps step in the lock runs against 2 ps in the others, the ring ran
+0.05 % slower at 2.5 GHz and 0.2 % slower at 5.0 GHz, so the lock runs sampled 2 to 3 ps away
+from the balance in their first cycle and up to 8 ps away in the measured one.
 
 Procedure
 ---------
@@ -91,27 +98,23 @@ rspread, less the 5 fF wire.
 **Balance.** In a balance run out is clamped at the window end, and the average current into out
 over one reference period is the charge from the reference edge to 0.15 ns after the pump
 window, as in the detector bench. The reference period is the whole number of ring periods
-nearest 4 ns. Two points, 6 and 10 ps of requested error after the tap crossing, run from the
-steady held voltage, each with its reference edge 0.8 ns or more after the start as in the
-detector bench, with the sampler's memory from two runs at the first window end of each
-target. When the zero of their secant falls outside them, a third point runs there, because the
+nearest 4 ns. Two points run from the steady held voltage, each with its reference edge 0.06 ns
+or more after the start, with the sampler's memory from two runs at the first window end of each
+target. The first target's points lie at 6 and 10 ps of requested error after the tap crossing,
+and the second target's 1.5 ps either side of the balance that the first found at the same window
+end. When the zero of their secant falls outside them, a third point runs there, because the
 characteristic is lopsided. The balance is the zero of the secant through the two points nearest
-zero current, in requested error. The two window ends are
-searched separately, because the pump's zero-input current differs between them.
+zero current, in requested error. The two window ends are searched separately, because the
+pump's zero-input current differs between them.
 
-The two points lie 1.5 ps of requested error either side of a known balance where there is one.
-The bench lists the balances of its earlier runs by corner and wscale. At a corner not listed the
-first target takes 6 and 10 ps, and the second target's points are centred on the balance that
-the first found at the same window end. Each point first runs a short run from the tap for its
-held voltage, because the pump's input stage remembers the held voltage before the sample.
-Starting a point at the tap plus the held offsets of the memory runs instead moved its current
-by 8 to 11 nA at tt with wscale = 2 (about 1.5 ps of error), because those offsets hold at zero
-error alone.
+Each point first runs a short run from the tap for its held voltage, because the pump's input
+stage remembers the held voltage before the sample. Starting a point at the tap plus the held
+offsets of the memory runs instead moved its current by 8 to 11 nA at tt with wscale = 2 (about
+1.5 ps of error), because those offsets hold at zero error alone.
 
 **Lock.** The lock run starts from the snapshot with the hold capacitors at the steady held
 voltage interpolated between the two points nearest zero current. The clamp opens at 20 ps and the first
-reference edge comes at the balance placing 0.82 ns or more after the start, so that the pump's
-references have recovered from the start of the run before the first window. One reference
+reference edge comes at the balance placing 0.08 ns or more after the start. One reference
 cycle settles, and the next one is the window, from 0.3 ns before its reference edge. The log
 gives the timing error of both samples beside the balance interpolated in measured error, and
 a run whose two samples lie more than 1 ps apart fails, because its ring does not keep the
