@@ -58,10 +58,14 @@ PUMP_SETTLE = 0.8e-9
 # smp and pump start up to vdd/2 at the first time point of such a deck and fall within 10 ps
 START_KICK = 20e-12
 HOLD_PROBE = 0.02
+# a sampler that tracks for many time constants leaves a memory within the runs' numerical noise
+# of zero (-0.00015 at ss_hot), read as zero
+MEMORY_NOISE = 0.002
 HELD_AFTER = 30e-12
 TARGET = 5.0e9
 ERRORS_5G0_PS = (-60, -32, -20, -12, -6, 0, 6, 12, 20, 32, 60)
-DENSE_SPAN_PS = 6.0
+# the dense grid reaches past the 5 ps linear range so that its end is read between points 2 ps apart
+DENSE_SPAN_PS = 8.0
 DENSE_STEP_PS = 2.0
 FILL_PASSES = 2
 CENTRAL_PS = 5.0
@@ -75,6 +79,12 @@ WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(hp)", "v(hn)", "v(inwin)",
          "i(vout)", "v(ref)"]
 # nets outside the ring kept from the snapshot in decks whose detector starts from uic
 BIAS_NETS = ("vp", "vn", "ib_gm", "ib_det", "ib_fll", "ib_buf", "vmid", "en_bias")
+# the pump and lockdet start from 0 V, never from the snapshot: started there with uic, the pump's
+# references were kicked above vdd at the first time point and the sink reference was still 0.13 V
+# low at the window 1.3 ns later, which moved the current zero by about 0.1 V of held hp - hn; from
+# 0 V they settle within the 0.8 ns before the first window
+PUMP_NETS = ("csrc", "csnk")
+PUMP_PREFIXES = ("xgmpump.", "xlockdet.")
 
 
 def mean_over(t, v, t0, t1):
@@ -130,24 +140,26 @@ def central_slope(error, current, centre, half_width):
     return float(np.polyfit(error[near], current[near], 1)[0])
 
 
-def linear_range(error, current, centre, slope, compression=COMPRESSION):
-    """Half-width of the linear part of the characteristic, the smaller of its two sides.
+def linear_sides(error, current, centre, slope, compression=COMPRESSION):
+    """Extent of the linear part of the characteristic on each side of centre, (early, late).
 
-    On each side of centre the range ends where the current first departs
-    from the central line slope * (error - centre) by more than the given
-    fraction, short of it or beyond it, interpolated between points. Points
-    within 1 ps of centre are left out, because their current is too small to
-    judge a ratio. A side that stays linear to the end of the sweep raises,
-    because its range is not known.
+    On each side the range ends where the current first departs from the
+    central line slope * (error - centre) by more than the given fraction,
+    short of it or beyond it, interpolated between points. Points within 1 ps
+    of centre are left out, because their current is too small to judge a
+    ratio. A side that stays linear to the end of the sweep raises, because
+    its range is not known. The early side holds the errors below centre.
     """
     error, current = _sorted_pairs(error, current)
     if slope == 0 or not np.isfinite(slope):
         raise ValueError("slope must be finite and non-zero")
     sides = []
-    for direction in (1, -1):
+    for direction in (-1, 1):
         distance = direction * (error - centre)
         pick = np.flatnonzero(distance >= NEAR_PS)
         pick = pick[np.argsort(distance[pick])]
+        if pick.size == 0:
+            raise ValueError("no point of the characteristic on one side of the centre")
         line = slope * (error[pick] - centre)
         departure = np.abs(current[pick] / line - 1)
         outside = np.flatnonzero(departure > compression)
@@ -160,7 +172,12 @@ def linear_range(error, current, centre, slope, compression=COMPRESSION):
         d0, d1 = distance[pick[j - 1]], distance[pick[j]]
         r0, r1 = departure[j - 1], departure[j]
         sides.append(float(d0 + (compression - r0) * (d1 - d0) / (r1 - r0)))
-    return min(sides)
+    return tuple(sides)
+
+
+def linear_range(error, current, centre, slope, compression=COMPRESSION):
+    """Half-width of the linear part of the characteristic, the smaller of its two sides."""
+    return min(linear_sides(error, current, centre, slope, compression))
 
 
 def window_edges(error, inside, centre):
@@ -579,7 +596,8 @@ def summarise(rows, period, memory):
     centre = zero_crossing(error, current)
     slope = central_slope(error, current, centre, LOCAL_PS)
     held_slope = central_slope(error, steady, centre, CENTRAL_PS)
-    span = linear_range(error, current, centre, slope)
+    early_span, late_span = linear_sides(error, current, centre, slope)
+    span = min(early_span, late_span)
     late = current[error < centre]
     early = current[error > centre]
     sign_ok = int(slope < 0 and late.size > 0 and early.size > 0
@@ -591,6 +609,8 @@ def summarise(rows, period, memory):
                "dvdphi_v_per_rad": held_slope * period * 1e12 / (2 * np.pi),
                "tap_crossing_v": nearest["common_v"],
                "lin_range_ps": span,
+               "lin_range_early_ps": early_span,
+               "lin_range_late_ps": late_span,
                "sign_ok": sign_ok,
                "smp_width_ps": nearest["smp_width_ps"],
                "pump_delay_ps": nearest["pump_delay_ps"],
@@ -613,6 +633,8 @@ def sampler_memory(held_plus, held_minus, start_plus, start_minus):
     if start == 0:
         raise ValueError("the two runs start the hold capacitors alike")
     memory = held / start
+    if -MEMORY_NOISE <= memory < 0:
+        memory = 0.0
     if not 0 <= memory < 1:
         raise ValueError(f"sampler memory {memory:.3g} is outside 0 to 1")
     return float(memory)
@@ -701,6 +723,8 @@ class Drive:
         """Deck lines of the ring and the start state; a deck that is not steady starts its
         detector from uic and keeps the ring, its taps and the bias cell."""
         state = self.state if steady else front.ring_state(self.state, BIAS_NETS, ("xbias.",))
+        state = {node: value for node, value in state.items()
+                 if node not in PUMP_NETS and not node.startswith(PUMP_PREFIXES)}
         return (front.param_lines(self.point) + front.ring_lines(supply="vdd_ring")
                 + front.ic_lines(state, skip=("hp", "hn")))
 
