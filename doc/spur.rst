@@ -160,57 +160,78 @@ drift and every harmonic's ripple and sideband, and each balance point.
 Results
 -------
 
-The figures below come from the schematic of the steep front end at tt with nominal wire loads,
-in the run ``signoff sim -j 1 signoff/jasfab.toml spur --corner tt``. Its wscale = 2 run was
-stopped before its lock runs, and ss_hot and ff_cold have not been run on this front end. The
+The figures below come from the schematic of the steep front end (before the degenerated tap
+buffer), in the runs ``signoff sim -j 1 signoff/jasfab.toml spur --corner tt`` and ``--corner
+ff_cold``, each with its wscale = 2 run. ss_hot has not been run with this procedure. The
 sideband at the reference was the largest of the ten in every case.
 
-.. list-table:: Sideband at the reference of every case at tt (dBc)
+.. list-table:: Sideband at the reference of every case (dBc)
    :header-rows: 1
 
    * - Case
-     - wscale 1
+     - tt
+     - tt, wscale 2
+     - ff_cold
+     - ff_cold, wscale 2
    * - 2.5 GHz, 0.15 V
-     - -84.5 (band 14, 0.264 GHz/V)
+     - -111.9
+     - -112.6
+     - -107.7
+     - -101.6
    * - 2.5 GHz, vdd - 0.15 V
-     - -79.1 (band 19, 0.571 GHz/V)
+     - -89.1
+     - -88.7
+     - -90.6
+     - -89.3
    * - 5.0 GHz, 0.15 V
-     - -72.7 (band 3, 0.538 GHz/V)
+     - -101.2
+     - -114.9
+     - -94.0
+     - -118.1
    * - 5.0 GHz, vdd - 0.15 V
-     - -70.8 (band 6, 1.094 GHz/V)
+     - -90.0
+     - -92.7
+     - -85.8
+     - -84.6
    * - ref_spur_dbc
-     - -70.8
-   * - Ripple of the worst case at the reference (uV)
-     - 129.9
+     - -89.1
+     - -88.7
+     - -85.8
+     - -84.6
    * - CPU (s)
-     - 444
+     - 289
+     - 295
+     - 299
+     - 291
 
-ref_spur is met with more than 35 dB to spare. The worst case is 5.0 GHz at vdd - 0.15 V. Both
-balance points of every case bracket the zero, between 7.5 and 8.7 ps of requested error (1.8 to
-6.9 ps of measured error), so no third point was run.
+ref_spur is met with more than 45 dB to spare. Every lock run sampled within 0.05 ps of its
+balance in its first cycle. In the measured cycle the 5.0 GHz cases stayed within 0.45 ps of it,
+while the 2.5 GHz cases came 0.1 to 0.8 ps earlier, because the ring still speeds up slightly
+over the run at 2.5 GHz. vctrl drifted by 0.1 to 4.8 mV/us over the measured cycle.
+
+Earlier forms of the bench read -70.8 dBc at tt (-71.7 with wscale 2). Those lock runs took a
+4 ps step against the 2 ps of the runs that placed them, and started from ``uic`` like the
+balance points, whose pump had not recovered from the start. The measured cycle was then sampled
+2 to 8 ps from the balance, where the pump's net charge in each cycle dominates the ripple. With
+the shared step alone (still from ``uic``) tt read -73.8 dBc (-77.0 with wscale 2).
 
 CPU time
 --------
 
-The bench took 444 CPU s at tt against about 200 s. The ring gain runs took 13 s, the four
-settling runs and the two memory pairs 91 s, the eight balance points 135 s and the four lock
-runs 204 s. Every balance point and every lock run now waits 0.8 ns after its start before the
-first reference edge, so that the pump's references have recovered from the start of the run.
-The settling run of each case runs 2.6 ns of the whole deck, and every balance point runs twice
-(a short run for its held voltage and one to the charge). The lock runs keep their settling
-cycle.
+The tt run took 289 CPU s on a machine with six of its eight cores busy, against 227 s for the
+earlier form on an idle one. The ring gain runs took 10 s, the four settling runs and the two
+memory pairs 67 s, the eight balance points 57 s and the four lock runs 155 s. Against the earlier
+form the path deck runs 55.2 ns in all instead of 65.8 ns (balance points 10.6 instead of 17.0 ns,
+lock runs 32.1 instead of 36.3 ns), but the lock runs take twice as many time steps at 2 ps. At
+ff_cold the first target's balance points still need a third point at both ends, 1.4 ps from the
+nearer one.
 
 Known limits
 ------------
 
 The balance is taken in requested error from two or three steady held points and a secant, and
 the ripple rises steeply with the distance from the balance, so a fraction of a picosecond can
-change a small ripple by a large ratio (5.0 GHz at vdd - 0.15 V read 5.4 uV in a run whose
-bracket was 0 and 14 ps, against 14.8 uV with 4 and 18 ps). vctrl still drifts in the measured
-cycle, by 2 to 16 mV/us, and the drift is removed before the harmonics are taken.
-
-The lock runs keep the 4 ps step ceiling of the earlier bench, which does not resolve the
-sampler's 3 ps tracking constant, so each figure can be off by a few dB. The pump runs at the
-middle trim code alone, and the cases stay at the window ends rather than at each target's lock
-vctrl. Kvco and the ring's vctrl capacitance come from the ring bench's deck, not from the spur
-deck. Mismatch and the crossings were not run on this bench.
+change a small ripple by a large ratio. The pump runs at the middle trim code alone, and the
+cases stay at the window ends rather than at each target's lock vctrl. Kvco and the ring's vctrl
+capacitance come from the ring bench's deck, not from the spur deck. Mismatch and the crossings
+were not run on this bench.
