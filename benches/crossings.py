@@ -283,7 +283,8 @@ def read_run(crossing, bench, rows, folder):
 SHOWN = {
     "taps": ["ring_frequency_ghz", "tapbuf_low_v", "tapbuf_high_v", "tapfull_rise_ps"],
     "fll": ["ib_min_ua", "ib_max_ua", "pump_up_ua", "dz_acq_min_ps", "dz_acq_max_ps"],
-    "sspd": ["kd_5g0_na_per_ps", "lin_range_ps", "zero_error_ps", "balance_low_na", "balance_high_na"],
+    "sspd": ["kd_5g0_na_per_ps", "lin_range_early_ps", "lin_range_late_ps", "zero_error_ps", "balance_low_na",
+             "balance_high_na"],
     "mmd": ["power_mw"],
 }
 

@@ -206,8 +206,8 @@ sideband at the reference was the largest of the ten in every case.
 
 ref_spur is met with more than 45 dB to spare. Every lock run sampled within 0.05 ps of its
 balance in its first cycle. In the measured cycle the 5.0 GHz cases stayed within 0.45 ps of it,
-while the 2.5 GHz cases came 0.1 to 0.8 ps earlier, because the ring still speeds up slightly
-over the run at 2.5 GHz. vctrl drifted by 0.1 to 4.8 mV/us over the measured cycle.
+while the 2.5 GHz cases came 0.1 to 0.8 ps earlier, because the ring's period at 2.5 GHz still moves
+over the run. vctrl drifted by 0.1 to 4.8 mV/us over the measured cycle.
 
 Earlier forms of the bench read -70.8 dBc at tt (-71.7 with wscale 2). Those lock runs took a
 4 ps step against the 2 ps of the runs that placed them, and started from ``uic`` like the
