@@ -257,9 +257,19 @@ def path_control(name, runs):
     return lines
 
 
+def path_lines(drive):
+    """Deck lines of the ring and the whole snapshot but the hold capacitors.
+
+    Every node of the path stays in the .ic, lockdet's included, because its
+    flip-flop has no operating point of its own with the clock static.
+    """
+    return (front.param_lines(drive.point) + front.ring_lines(supply="vdd_ring")
+            + front.ic_lines(drive.state, skip=("hp", "hn")))
+
+
 def path_runs(setup, name, drive, runs):
     """Records of transient runs of a case's path deck, one deck for all of them."""
-    sspd.run(setup, name, drive.body, path_control(name, runs), drive.lines())
+    sspd.run(setup, name, drive.body, path_control(name, runs), path_lines(drive))
     return [sspd.read_run(setup, name, index) for index in range(len(runs))]
 
 
@@ -389,7 +399,7 @@ def simulate(setup, decks):
     folder = setup["folder"]
 
     def one(name, run, stop, drive):
-        sspd.run(setup, name, DECK, lock_control(name, run, stop), drive.lines())
+        sspd.run(setup, name, DECK, lock_control(name, run, stop), path_lines(drive))
         return wf.read_wrdata(folder / f"{name}_0.txt", WAVES)
 
     with ThreadPoolExecutor(max_workers=2) as pool:

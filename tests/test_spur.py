@@ -324,3 +324,15 @@ def test_path_runs_start_from_an_operating_point():
     assert [float(words[2]) for words in tran] == pytest.approx([1.2e-9, 1.4e-9])
     assert all(words[-1] != "uic" and float(words[1]) == pytest.approx(sspd.STEP) for words in tran)
     assert "alterparam hold_p=0.4" in control and "wrdata balance0_1.txt" in " ".join(control)
+
+
+def test_path_lines_hold_every_node_but_the_hold_capacitors():
+    class Drive:
+        point = spur.front.LockPoint(6, 0.55, 4.944e9)
+        state = {"xlockdet.nout_n1": 0.7, "xgmpump.snk_base_mid": 0.02, "hp": 0.3, "hn": 0.4,
+                 "front_p1": 0.1}
+
+    text = "\n".join(spur.path_lines(Drive()))
+    for node in ("xlockdet.nout_n1", "xgmpump.snk_base_mid", "front_p1"):
+        assert f"v({node})=" in text
+    assert "v(hp)=" not in text and "v(hn)=" not in text
