@@ -22,21 +22,22 @@ TREF = 1 / REFERENCE
 TARGETS = (2.5e9, 5.0e9)
 VCTRL_MARGIN = 0.15
 HARMONICS = 10
-STEPS_PER_PERIOD = 50
-# An 8 ps step at 2.5 GHz stopped with a time step too small at a kit inverter of the stand-in,
-# so the detector runs fall back to finer ceilings then.
-STEP_CEILINGS = (4e-12, 3e-12, 2e-12)
-# At ff_cold the 2.5 GHz runs stopped at 4 ps, and once at 3 ps with nominal wire loads, so that
-# corner starts at the ceiling that converged instead of paying for the aborted runs.
-FIRST_CEILING = {("ff_cold", 1.0): 2e-12, ("ff_cold", 2.0): 3e-12}
+# The memory, balance and lock runs take the step of the settling run. With a 4 ps step in the
+# lock runs against 2 ps the ring ran 0.2 % slower at 5.0 GHz, so the second sample of a lock
+# run landed up to 6 ps from the first, off the balance.
+STEP = sspd.STEP
+# two samples of a lock run further apart than this fail the run
+SAMPLE_DRIFT = 1e-12
 RELEASE = 20e-12
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 LEAD = 0.3e-9
 GRID = 1e-12
-# requested errors of the two balance points, about the balance at tt; the steep tap leaves the
-# detector linear over a few picoseconds, so the points lie inside that span
+# requested errors of the first target's two balance points; the steep tap leaves the detector
+# linear over a few picoseconds, so the points lie inside that span
 BALANCE_ERRORS = (6e-12, 10e-12)
+# the second target's points lie this far either side of the balance found at the same end
+BALANCE_SPAN = 1.5e-12
 WAVES = ["v(vp)", "v(vn)", "v(smp)", "v(pump)", "v(ref)", "i(vout)", "v(out)", "v(vctrl)"]
 
 KVCO_SPAN = 0.03
@@ -187,10 +188,6 @@ def environment():
             "wscale": float(os.environ["SIGNOFF_WSCALE"]), "corner": os.environ["SIGNOFF_CORNER"]}
 
 
-def step_for(tvco, ceiling):
-    return min(tvco / STEPS_PER_PERIOD, ceiling)
-
-
 def held_base(vdd, end):
     """Knobs of lock.sp with out clamped at end for the whole run."""
     return {"vstart": end, "release": 1.0, "ring_gates": 0.0, "tref": TREF, "ref_delay": 1e-9,
@@ -204,6 +201,33 @@ def case_drive(setup, name, target, end, gain):
                       held_base(setup["vdd"], end))
 
 
+def sample_errors(data, vdd, period):
+    """Timing error of the sample after each reference edge of a run."""
+    time = data["time"]
+    edges = wf.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    falls = wf.crossings(time, data["v(smp)"], vdd / 2, "fall")
+    if edges.size < 1:
+        raise ValueError("no reference edge in the run")
+    samples = []
+    for edge in edges:
+        found = falls[(falls > edge) & (falls < edge + period / 2)]
+        if found.size != 1:
+            raise ValueError(f"{found.size} falling smp edges after the reference edge at "
+                             f"{edge * 1e9:.3f} ns")
+        samples.append(found[0])
+    return wf.phase_errors(samples, time, data["v(vp)"] - data["v(vn)"])
+
+
+def sample_drift(errors, limit=SAMPLE_DRIFT):
+    """Spread of the sample errors of a lock run, which must stay within limit."""
+    errors = wf._vector(errors, "sample errors", minimum=2)
+    drift = float(np.max(errors) - np.min(errors))
+    if drift > limit:
+        raise ValueError(f"the samples of a lock run move by {drift * 1e12:.2f} ps: the ring "
+                         "does not run at the period of its settling run")
+    return drift
+
+
 def balance_error(requested, currents):
     """Requested error at which the window current crosses zero, by the secant of two points."""
     requested = wf._vector(requested, "requested errors", minimum=2)
@@ -214,6 +238,69 @@ def balance_error(requested, currents):
 
 
 # balance and lock
+
+def path_control(name, runs):
+    """Control lines of transient runs of the path deck from the snapshot, one data file each.
+
+    Each run starts from an operating point with every node of the snapshot
+    held at its .ic, so that the devices' internal nodes start settled too.
+    From uic they start at 0 V: the pump's references then took over 2 ns
+    to recover (a point read 10.5 nA at 0.86 ns and 4.3 nA at 2.85 ns, at the
+    same error) and the ring came 1.8 ps late.
+    """
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, values in enumerate(runs):
+        values = dict(values)
+        stop = values.pop("stop")
+        lines += sspd.knobs(**values) + ["reset", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+                                         f"wrdata {name}_{index}.txt " + " ".join(sspd.WAVES)]
+    return lines
+
+
+def path_lines(drive):
+    """Deck lines of the ring and the whole snapshot but the hold capacitors.
+
+    Every node of the path stays in the .ic, lockdet's included, because its
+    flip-flop has no operating point of its own with the clock static.
+    """
+    return (front.param_lines(drive.point) + front.ring_lines(supply="vdd_ring")
+            + front.ic_lines(drive.state, skip=("hp", "hn")))
+
+
+def path_runs(setup, name, drive, runs):
+    """Records of transient runs of a case's path deck, one deck for all of them."""
+    sspd.run(setup, name, drive.body, path_control(name, runs), path_lines(drive))
+    return [sspd.read_run(setup, name, index) for index in range(len(runs))]
+
+
+def memory(setup, name, drive):
+    """Sampler memory from two runs at the lock point whose hold capacitors start apart."""
+    base = sspd.point_runs(setup, drive, [0.0], drive.pulser_delay + sspd.HELD_AFTER + sspd.STOP_MARGIN)[0]
+    runs = [dict(base, hold_p=base["hold_p"] + sense * sspd.HOLD_PROBE,
+                 hold_n=base["hold_n"] - sense * sspd.HOLD_PROBE) for sense in (1, -1)]
+    held = [sspd.held_at_sample(data, setup["vdd"]) for data in path_runs(setup, name, drive, runs)]
+    return sspd.sampler_memory(held[0], held[1], *[(run["hold_p"], run["hold_n"]) for run in runs])
+
+
+def balance_points(setup, name, drive, requested, memory_):
+    """Settings and records of balance points, their hold capacitors at the steady held voltage.
+
+    A short first run of each point, started at the tap, gives the held
+    voltage after one sample, and the memory takes it to the voltage that a
+    sample leaves on itself, at which the second run starts. The start
+    matters beyond the sampler, because the pump's input stage remembers it.
+    """
+    vdd = setup["vdd"]
+    first = sspd.point_runs(setup, drive, requested,
+                            drive.pulser_delay + sspd.HELD_AFTER + sspd.STOP_MARGIN)
+    runs = []
+    for values, data in zip(first, path_runs(setup, f"{name}_first", drive, first)):
+        start = sspd.steady_held(sspd.held_at_sample(data, vdd), (values["hold_p"], values["hold_n"]),
+                                 memory_)
+        runs.append(dict(values, hold_p=float(start[0]), hold_n=float(start[1]),
+                         stop=values["ref_delay"] + drive.stops[0]))
+    return runs, path_runs(setup, name, drive, runs)
+
 
 def lock_cases(setup, ends, gains):
     """Balance and lock runs of every case, as (case key, lock data, reference period) triples.
@@ -231,26 +318,25 @@ def lock_cases(setup, ends, gains):
         jobs = {key: pool.submit(case_drive, setup, f"case{index}", key[0], key[1], gains[key])
                 for index, key in enumerate(keys)}
         drives = {key: job.result() for key, job in jobs.items()}
-        jobs = {target: pool.submit(sspd.hold_offsets, setup, f"memory{index}",
-                                    drives[(target, ends[0])])
+        jobs = {target: pool.submit(memory, setup, f"memory{index}", drives[(target, ends[0])])
                 for index, target in enumerate(TARGETS)}
-        memories = {target: job.result()[0] for target, job in jobs.items()}
+        memories = {target: job.result() for target, job in jobs.items()}
     print(f"cpu of the settling and memory runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
 
     spent = cpu_seconds()
     plans = {}
     for index, key in enumerate(keys):
         drive = drives[key]
-        requested = list(BALANCE_ERRORS)
-        runs, records = sspd.steady_points(setup, f"balance{index}", drive, requested,
-                                           drive.stops[0], memories[key[0]])
+        requested = balance_request([plan[0] for (_, end), plan in plans.items() if end == key[1]])
+        runs, records = balance_points(setup, f"balance{index}", drive, requested,
+                                       memories[key[0]])
         currents = [sspd.window_current(data, vdd, drive.tref) for data in records]
         zero = balance_error(requested, currents)
         if not min(requested) <= zero <= max(requested):
             # the characteristic is lopsided, so a zero outside the bracket is run and the
             # secant is taken again through the two points nearest zero current
-            more, extra = sspd.steady_points(setup, f"balance{index}_refine", drive, [zero],
-                                             drive.stops[0], memories[key[0]])
+            more, extra = balance_points(setup, f"balance{index}_refine", drive, [zero],
+                                         memories[key[0]])
             requested, runs, records = requested + [zero], runs + more, records + extra
             currents.append(sspd.window_current(extra[0], vdd, drive.tref))
             zero = balance_error(requested, currents)
@@ -259,7 +345,8 @@ def lock_cases(setup, ends, gains):
         share = float(np.clip((zero - low) / (high - low), 0, 1)) if high > low else 0.0
         hold = [(1 - share) * runs[nearest[0]][side] + share * runs[nearest[1]][side]
                 for side in ("hold_p", "hold_n")]
-        plans[key] = (zero, hold)
+        errors = [sspd.sample_error(records[k], vdd) for k in nearest]
+        plans[key] = (zero, hold, (1 - share) * errors[0] + share * errors[1])
         print(f"balance {key[0] / 1e9:.1f} GHz at {key[1]:.3f} V: "
               + ", ".join(f"{error * 1e12:+.1f} ps requested {current * 1e9:.2f} nA (error "
                           f"{sspd.sample_error(data, vdd) * 1e12:.2f} ps)"
@@ -271,9 +358,8 @@ def lock_cases(setup, ends, gains):
     decks = {}
     for index, key in enumerate(keys):
         drive = drives[key]
-        zero, hold = plans[key]
-        # the first cycle is read too, from LEAD before its edge, for comparison with the second
-        delay = drive.delay(zero, LEAD + RELEASE + sspd.PUMP_SETTLE)
+        zero, hold, _ = plans[key]
+        delay = drive.delay(zero, RELEASE + sspd.EARLIEST)
         stop = delay + (SETTLE_CYCLES + MEASURE_CYCLES) * drive.tref - LEAD + 0.1e-9
         run = dict(drive.base, release=RELEASE, ring_gates=gains[key]["ring_gates"],
                    ref_delay=delay, tref=drive.tref, hold_p=hold[0], hold_n=hold[1])
@@ -282,7 +368,30 @@ def lock_cases(setup, ends, gains):
         decks[f"lock{index}"] = (key, run, stop, drive)
     results = simulate(setup, decks)
     print(f"cpu of the lock runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
+    for name, data in results.items():
+        key, drive = decks[name][0], decks[name][3]
+        errors = sample_errors(data, vdd, drive.tref)
+        print(f"lock {key[0] / 1e9:.1f} GHz at {key[1]:.3f} V: samples at "
+              + ", ".join(f"{error * 1e12:+.2f}" for error in errors)
+              + f" ps, balance at {plans[key][2] * 1e12:+.2f} ps", file=sys.stderr)
+        sample_drift(errors)
     return [(decks[name][0], data, decks[name][3].tref) for name, data in results.items()]
+
+
+def balance_pair(balance, span=BALANCE_SPAN):
+    """Requested errors of the two balance points about a known balance."""
+    balance = wf._number(balance, "balance")
+    if not span > 0:
+        raise ValueError("the balance points need a positive span")
+    return [balance - span, balance + span]
+
+
+def balance_request(found):
+    """Requested errors of a case's balance points, about the first balance found at its window
+    end, else at BALANCE_ERRORS."""
+    if found:
+        return balance_pair(found[0])
+    return list(BALANCE_ERRORS)
 
 
 def simulate(setup, decks):
@@ -290,17 +399,20 @@ def simulate(setup, decks):
     folder = setup["folder"]
 
     def one(name, run, stop, drive):
-        step = step_for(drive.period, setup["ceiling"])
-        control = sspd.knobs(**run) + ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
-                                       f"wrdata {name}_0.txt " + " ".join(WAVES)]
-        control = ["set wr_singlescale", "set wr_vecnames"] + control
-        sspd.run(setup, name, DECK, control, drive.lines())
+        sspd.run(setup, name, DECK, lock_control(name, run, stop), path_lines(drive))
         return wf.read_wrdata(folder / f"{name}_0.txt", WAVES)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(one, name, run, stop, drive)
                 for name, (_, run, stop, drive) in decks.items()}
         return {name: job.result() for name, job in jobs.items()}
+
+
+def lock_control(name, run, stop):
+    """Control lines of a lock run, started as the runs that placed it."""
+    return (["set wr_singlescale", "set wr_vecnames"] + sspd.knobs(**run)
+            + ["reset", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+               f"wrdata {name}_0.txt " + " ".join(WAVES)])
 
 
 # ring gain
@@ -446,17 +558,7 @@ def main():
     spent = cpu_seconds()
     gains = ring_gains(setup, ends)
     print(f"cpu of the ring runs {cpu_seconds() - spent:.0f} s", file=sys.stderr)
-    first = FIRST_CEILING.get((setup["corner"], setup["wscale"]), STEP_CEILINGS[0])
-    for ceiling in [value for value in STEP_CEILINGS if value <= first]:
-        setup["ceiling"] = ceiling
-        try:
-            locked = lock_cases(setup, ends, gains)
-            break
-        except ngspice_run.SimulationError as exc:
-            if "timestep too small" not in str(exc).lower() or ceiling == STEP_CEILINGS[-1]:
-                raise
-            print(f"time step too small with a {ceiling * 1e12:g} ps ceiling, detector runs "
-                  "again with the next", file=sys.stderr)
+    locked = lock_cases(setup, ends, gains)
 
     cases = []
     for key, item, period in locked:
@@ -464,10 +566,6 @@ def main():
         amplitudes, drift = ripple(item, vdd, period)
         gain = gains[key]
         spurs, (worst, harmonic) = case_spurs(gain["kvco"], amplitudes, 1 / period)
-        first, _ = ripple(item, vdd, period, 0)
-        print(f"first cycle of {target / 1e9:.1f} GHz at {end:.3f} V: ripple at the reference "
-              f"{first[0] * 1e6:.1f} uV, sideband "
-              f"{spur_dbc(gain['kvco'], first[0], 1, 1 / period):.1f} dBc", file=sys.stderr)
         cases.append({"name": f"{target / 1e9:.1f} GHz at {end:.3f} V", "spur_dbc": worst,
                       "harmonic": harmonic, "ripple_mv": amplitudes[harmonic - 1] * 1e3,
                       "kvco_ghz_per_v": gain["kvco"] / 1e9, "band": gain["band"],
