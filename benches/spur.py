@@ -28,6 +28,9 @@ HARMONICS = 10
 STEP = sspd.STEP
 # two samples of a lock run further apart than this fail the run
 SAMPLE_DRIFT = 1e-12
+# A lock run at tt once took steps of 1e-19 s, which wrdata wrote as repeated times at the
+# 10 digits of the runs' .spiceinit, so the path runs write 15.
+DATA_LINES = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 RELEASE = 20e-12
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
@@ -248,7 +251,7 @@ def path_control(name, runs):
     to recover (a point read 10.5 nA at 0.86 ns and 4.3 nA at 2.85 ns, at the
     same error) and the ring came 1.8 ps late.
     """
-    lines = ["set wr_singlescale", "set wr_vecnames"]
+    lines = list(DATA_LINES)
     for index, values in enumerate(runs):
         values = dict(values)
         stop = values.pop("stop")
@@ -410,7 +413,7 @@ def simulate(setup, decks):
 
 def lock_control(name, run, stop):
     """Control lines of a lock run, started as the runs that placed it."""
-    return (["set wr_singlescale", "set wr_vecnames"] + sspd.knobs(**run)
+    return (DATA_LINES + sspd.knobs(**run)
             + ["reset", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                f"wrdata {name}_0.txt " + " ".join(WAVES)])
 

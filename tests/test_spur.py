@@ -246,6 +246,7 @@ def test_lock_runs_take_the_step_of_the_detector_runs():
     assert float(tran[0][4]) == pytest.approx(sspd.STEP)
     assert float(tran[0][2]) == pytest.approx(9e-9)
     assert tran[0][-1] != "uic"
+    assert "set numdgt=15" in control
 
 
 # lock placement
@@ -324,6 +325,7 @@ def test_path_runs_start_from_an_operating_point():
     assert [float(words[2]) for words in tran] == pytest.approx([1.2e-9, 1.4e-9])
     assert all(words[-1] != "uic" and float(words[1]) == pytest.approx(sspd.STEP) for words in tran)
     assert "alterparam hold_p=0.4" in control and "wrdata balance0_1.txt" in " ".join(control)
+    assert "set numdgt=15" in control
 
 
 def test_path_lines_hold_every_node_but_the_hold_capacitors():
