@@ -209,6 +209,11 @@ balance in its first cycle. In the measured cycle the 5.0 GHz cases stayed withi
 while the 2.5 GHz cases came 0.1 to 0.8 ps earlier, because the ring's period at 2.5 GHz still moves
 over the run. vctrl drifted by 0.1 to 4.8 mV/us over the measured cycle.
 
+With the degenerated tap buffer (run of a2cbd6c at tt) the bench reads -94.9 dBc, and -90.8 dBc
+with wscale = 2, both at 2.5 GHz and vdd - 0.15 V, in 253 and 256 CPU s. There the 2.5 GHz case
+at vdd - 0.15 V came 0.92 ps earlier in its measured cycle with wscale = 2, close to the 1 ps at
+which the run fails.
+
 Earlier forms of the bench read -70.8 dBc at tt (-71.7 with wscale 2). Those lock runs took a
 4 ps step against the 2 ps of the runs that placed them, and started from ``uic`` like the
 balance points, whose pump had not recovered from the start. The measured cycle was then sampled
