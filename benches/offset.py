@@ -263,15 +263,21 @@ def window_edges(error, values, at_ps, vdd):
 
 
 def latched_window(t, clock, window, after, vdd, unresolved=UNRESOLVED):
-    """Window node as the flip-flop samples it: its state at the clock's first rising edge after `after`."""
-    return latched_states(t, clock, window, after, vdd, 1, unresolved)[0]
+    """Window node as the flip-flop samples it: its state at the clock's first rising edge after `after`.
+
+    An undecided node fails here, since one edge leaves nothing to judge it by.
+    """
+    state = latched_states(t, clock, window, after, vdd, 1, unresolved)[0]
+    if state < 0:
+        raise ValueError("the window node is not at a logic level at the clock edge")
+    return state
 
 
 def latched_states(t, clock, window, after, vdd, count, unresolved=UNRESOLVED):
     """States of the window node at the clock's first count rising edges after `after`.
 
-    A node within `unresolved` of vdd/2 at an edge, a clock with fewer rising
-    edges after `after` or a non-finite record fails.
+    A node within `unresolved` of vdd/2 at an edge is undecided and reads -1.
+    A clock with fewer rising edges after `after` or a non-finite record fails.
     """
     t, clock, window = (np.asarray(values, dtype=float) for values in (t, clock, window))
     if t.ndim != 1 or clock.shape != t.shape or window.shape != t.shape or t.size < 2:
@@ -287,9 +293,7 @@ def latched_states(t, clock, window, after, vdd, count, unresolved=UNRESOLVED):
     states = []
     for edge in edges[:count]:
         level = float(np.interp(edge, t, window))
-        if abs(level - vdd / 2) < unresolved * vdd:
-            raise ValueError(f"the window node is at {level:.3f} V at the clock edge, not a logic level")
-        states.append(int(level > vdd / 2))
+        states.append(-1 if abs(level - vdd / 2) < unresolved * vdd else int(level > vdd / 2))
     return states
 
 
@@ -767,7 +771,8 @@ class Bench:
             if cycles:
                 states = latched_states(t, data["v(late)"], data["v(xlockdet.win)"], event["rise"], self.vdd,
                                         cycles)
-                figures["inwin"] = int(all(states))
+                # an undecided latch is not a lock: the flip-flop may resolve either way
+                figures["inwin"] = int(all(state == 1 for state in states))
                 figures["inwin_cycles"] = states
         return figures
 
@@ -1176,7 +1181,8 @@ def main():
     for seed in SEEDS:
         for end in bench.ends:
             source = "full" if (seed, end) in residual else "dc"
-            window = ("".join(str(state) for state in latched[(seed, end)]) + f" drift {drift[(seed, end)]:.2f} ps"
+            window = ("".join("x" if state < 0 else str(state) for state in latched[(seed, end)])
+                      + f" drift {drift[(seed, end)]:.2f} ps"
                       if (seed, end) in latched else "dc")
             print(f"seed {seed} {end}: spe {spe[(seed, end)]:.3f} ps ({source}), estimate "
                   f"{estimate[(seed, end)]:.3f} ps, dc {dc_part[(seed, end)]:.3f} ps, "

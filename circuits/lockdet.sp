@@ -21,7 +21,7 @@ Nreplica_copy replica_n replica_p replica_copy_mid vdd pmos_lvt l=21n nfin=36 $ 
 Nreplica_copy2 replica_copy_mid replica_p vdd vdd pmos_lvt l=21n nfin=36 $ 36 fins: second device of the stack
 Nreplica_n replica_n replica_n replica_n_mid vss nmos_lvt l=21n nfin=36 $ 36 fins in a stack of two: the pump's sink reference density
 Nreplica_n2 replica_n_mid replica_n vss vss nmos_lvt l=21n nfin=36 $ 36 fins: second device of the stack
-Nthresh_high high replica_n thresh_high_mid vss nmos_lvt l=21n nfin=14 $ 14 fins in a stack of two: an edge where one side of the pair carries 0.85 of the tail, 3.6 ps from the lock point at ff_cold with 12
+Nthresh_high high replica_n thresh_high_mid vss nmos_lvt l=21n nfin=14 $ 14 fins in a stack of two: an edge where one side of the pair carries 0.85 of the tail, as 12 left 3.6 ps at ff_cold
 Nthresh_high2 thresh_high_mid replica_n vss vss nmos_lvt l=21n nfin=14 $ 14 fins: second device of the stack
 Nthresh_low low replica_p thresh_low_mid vdd pmos_lvt l=21n nfin=14 $ 14 fins in a stack of two: as the high side
 Nthresh_low2 thresh_low_mid replica_p vdd vdd pmos_lvt l=21n nfin=14 $ 14 fins: second device of the stack

@@ -148,15 +148,17 @@ source copy and a threshold source. Inside the window high is low and low is hig
 low and a NOR give the window node, a kit flip-flop clocked by the pulser's late output latches it,
 and inwin is forced low while en is low.
 
-Each copy is twice the pump's base leg, and each threshold is 2.4 base legs at balance (12 fins
-from the replicas), so a window edge lies where one side of the pair carries 0.8 of the tail. Because
+Each copy is twice the pump's base leg, and each threshold is 2.8 base legs at balance (14 fins
+from the replicas), so a window edge lies where one side of the pair carries 0.85 of the tail. Because
 the thresholds and the pump's input range both follow the tail, the window in ring timing scales
 with the pump's input range over the sampled slope, as the linear range does. The window is centred
 where the pump's legs balance, which is not exactly where the loop holds the pump: at the low end of
 the vctrl window the sink legs have little headroom, and the lock point lies about 1.8 ps towards
 the early edge at tt (window -8.8 to +5.2 ps about the lock point, against -6.8 to +7.1 ps at the
-high end, offset bench). The threshold was therefore chosen for the nearer edge, and the late edge
-lies outside the front end's late linear range. Larger copies cut the
+high end, offset bench, with 12-fin thresholds). With 12 fins the nearer edge at ff_cold was 3.6 ps
+from the lock point, so the thresholds are 14 fins, and the late edge lies outside the front end's
+late linear range. At ss_hot the window is far wider in ring timing (-20 to +12 ps at the low end
+with 14 fins), because the sampled slope is lower there and the pump's input range wider. Larger copies cut the
 edges' mismatch further but load csrc and csnk, which slows the pump's references (see Lock
 detector in lock: repair attempts). The thresholds come from a replica of half the pump's tail (a
 2.5 uA stack of four from the bias input) through a replica of one pump reference, so they follow
@@ -578,7 +580,7 @@ nearly the same timing error. The ring in the path deck runs 0.05 to 0.08 ps a p
 the snapshot deck (ff_cold), and the seeds' tap buffers spread its period by about 0.02 ps, so the
 sample still drifts by up to about 0.3 ps a cycle (window_drift_max_ps). inwin is high only
 if lockdet's window node (win) is high at the pulser's late edge in each of the three cycles. A
-window node within 0.1 vdd of vdd/2 at an edge stops the bench, since the flip-flop's sample would
+window node within 0.1 vdd of vdd/2 at an edge counts as low, since the flip-flop's sample would
 then be undecided. When a full run latches another inwin than the .dc read, the .dc edge is off by
 more than that end's margin, so the bound grows by the largest such margin and the ends newly within
 it run too, in at most three rounds, after which every remaining end runs in full.

@@ -465,6 +465,8 @@ def test_latched_states_at_each_clock_edge():
     window = np.where((t > 1.2e-9) & (t < 1.8e-9), 0.0, vdd)
     assert offset.latched_states(t, clock, window, 0.2e-9, vdd, 3) == [1, 0, 1]
     assert offset.latched_states(t, clock, window, 1.0e-9, vdd, 2) == [0, 1]
+    undecided = np.where((t > 2.2e-9) & (t < 2.8e-9), vdd / 2, window)
+    assert offset.latched_states(t, clock, undecided, 0.2e-9, vdd, 3) == [1, 0, -1]
     with pytest.raises(ValueError):
         offset.latched_states(t, clock, window, 0.2e-9, vdd, 4)
     with pytest.raises(ValueError):
