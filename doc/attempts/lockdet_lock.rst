@@ -208,3 +208,48 @@ clean-clone run of c2753e5), attempt 6 gives 29 of 30 at tt (seed 14 at the high
 ss_hot and 26 at ff_cold (seeds 14 and 20 high, 23 and 25 low). In seed 14 the window node is
 knocked out by the sampler's tracking step (51 mV of hp - hn) and has not returned at the clock
 edge. The row stays open.
+
+Attempt 8: late clock on the redrawn front end
+----------------------------------------------
+
+lockdet is clocked by the pulser's late output, which rises with the reference's falling edge,
+about 1.6 ns after the pump window, so its comparison nodes have settled when the flip-flop latches.
+The tracking pulse is one loaded stage (43 ps at tt), so tracking no longer starts near the previous
+crossing. The front end is the degenerated tap buffer with the 45 kohm pump, and the thresholds are
+12-fin stacks, then 14-fin stacks (a window edge where one side of the pair carries 0.85 of the
+tail). The offset bench judges inwin from the .dc lock points and runs in full, over three
+reference cycles latched at each late edge, every seed end within 2.1 ps of a window edge.
+
+.. list-table:: Attempt 8, offset bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Thresholds
+     - Seeds in the window
+     - Window about the seedless lock point, low and high end (ps)
+   * - tt
+     - 12 fins
+     - 30 (30 with wscale 2)
+     - -8.76 to +5.20, -6.82 to +7.15
+   * - ff_cold
+     - 12 fins
+     - 29 (seed 14, high end)
+     - -6.35 to +3.58, -4.68 to +5.25
+   * - ff_cold
+     - 14 fins
+     - 29 (seed 14, high end)
+     - -6.50 to +3.59, -4.84 to +5.25
+   * - ss_hot
+     - 14 fins
+     - 30
+     - -20.3 to +11.8, -17.4 to +14.7
+
+At ff_cold the edges did not move between 12 and 14 fins, so something other than the thresholds
+sets them there, and seed 14's own mismatch moves its high-end window by about 6 ps. The window is
+not centred on the lock point at the vctrl ends (about 1.8 ps toward the early edge at the low end,
+most likely the legs' headroom, which the copies do not see), and at ss_hot it spans 12 to 20 ps
+either side, far outside the linear range. The row stays open at ff_cold. The clean-clone run's
+figures are in the README.
+
+Runs: ``signoff sim -j 1 signoff/jasfab.toml offset --corner tt`` (and ff_cold, ss_hot) at each
+threshold size.
