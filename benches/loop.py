@@ -43,7 +43,7 @@ EARLY_REF = 5e-9
 EARLY_TIME = 5.6e-9
 PLACED_TAIL = 0.5e-9
 CLOSED_TAIL = 0.5e-9
-OPEN_RUNS = 5
+OPEN_RUNS = 7
 FREQUENCY_TOLERANCE = 1e-4
 VCTRL_STEP = 0.03
 TAP_NEXT_LOAD = 1e-15
@@ -53,8 +53,8 @@ FIRST_EDGE_MIN = 3e-9
 
 # runs start with the ring early, because from a late start the detector's steep side drives
 # the phase into its compressed side and the R1 C1 tail takes over 40 cycles to bring it back
-INITIAL_ERROR = 40e-12
-INITIAL_LIMITS = (30e-12, 50e-12)
+INITIAL_ERROR = 20e-12
+INITIAL_LIMITS = (14e-12, 26e-12)
 PLACEMENT_TOLERANCE = 5e-12
 SHIFT_LIMIT = 30e-12
 SLOPE_LIMITS = (0.25, 4.0)
@@ -62,7 +62,7 @@ SLOPE_LIMITS = (0.25, 4.0)
 # whose first such window has not closed by sample SETTLE_LIMIT fails
 SETTLED_RATE = 0.2e-12
 WINDOW_CYCLES = 8
-SETTLE_LIMIT = 40
+SETTLE_LIMIT = 48
 # small step of the reference edges once settled, and the samples of its response
 STEP = 3e-12
 STEP_CYCLES = 6
@@ -932,21 +932,25 @@ class Bench:
         """
         source_delay = EARLY_REF
         placed = None
+        placed_on_frequency = False
         trials = []
         for attempt in range(OPEN_RUNS):
             self.check_window(band, vctrl)
             session = None
             name = f"{prefix}{attempt}"
+            # a placement read off a run that was not on frequency misses the divider's edges
+            # once vctrl moves, so the reference is placed again from an early run at the new vctrl
+            again = placed is None or not placed_on_frequency
             if attempt == 0 and early is not None:
                 wave, name = early, "open0"
-            elif live and placed is not None:
+            elif live and not again:
                 session, wave = self.start_closed(name, band, vctrl,
                                                   source_delay, placed)
             else:
-                stop = EARLY_TIME if placed is None else placed + PLACED_TAIL
+                stop = EARLY_TIME if again else placed + PLACED_TAIL
                 wave = self.simulate(name, band=band, vctrl=vctrl,
-                                     ref_delay=source_delay, closed=False, stop=stop,
-                                     fitted=fitted)
+                                     ref_delay=EARLY_REF if again else source_delay,
+                                     closed=False, stop=stop, fitted=fitted)
             placed_run = None
             try:
                 t = wave["time"]
@@ -976,7 +980,7 @@ class Bench:
                         fitted["mmd_lag"] += fitted["mmd_target"] - delay
                         lag_ok = False
 
-                if placed is not None:
+                if not again:
                     first = self.first_error(wave, placed)
                     print(f"{name}: first sample {first * 1e12:.1f} ps from the tap "
                           f"crossing", file=sys.stderr)
@@ -989,8 +993,10 @@ class Bench:
                     session.close()
             if not on_frequency:
                 vctrl += (F_TARGET - frequency) / gain
-            if placed is None:
-                source_delay, placed = self.place_reference(wave, source_delay, offset)
+            if again:
+                source_delay, placed = self.place_reference(wave, EARLY_REF, offset)
+                placed_on_frequency = on_frequency
+                trials = []
             else:
                 driver_delay = placed - source_delay
                 placed = corrected_reference(trials, offset)

@@ -458,12 +458,12 @@ def test_figures_refuse_a_record_without_samples():
 # first error and first correction
 
 def test_initial_error_inside_the_limits_passes():
-    loop.check_initial(40e-12, loop.INITIAL_LIMITS)
+    loop.check_initial(20e-12, loop.INITIAL_LIMITS)
     loop.check_initial(21e-12, loop.LOCK_LIMITS)
 
 
 def test_initial_error_outside_the_limits_fails():
-    for error in (25e-12, 55e-12, -40e-12, float("nan")):
+    for error in (12e-12, 30e-12, -20e-12, float("nan")):
         with pytest.raises(ValueError):
             loop.check_initial(error, loop.INITIAL_LIMITS)
 
