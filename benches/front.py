@@ -228,6 +228,9 @@ def lock_point(setup, target, name="front", band=None, vctrl=None):
             slower = [b for b in found if found[b] < target]
             if faster and slower and min(slower) - max(faster) == 1:
                 break
+            # an end band that misses target at vmid is kept, and vctrl moves from there
+            if (not faster and 0 in found) or (not slower and BANDS - 1 in found):
+                break
             edge = max(faster) + 1 if faster else 0
             if edge in found:
                 edge = min(slower) - 1

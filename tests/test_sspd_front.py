@@ -67,6 +67,28 @@ def test_lock_point_walks_to_the_nearest_band(monkeypatch):
     assert given.band == 10 and given.vctrl == pytest.approx(point.vctrl, abs=1e-4)
 
 
+def test_lock_point_keeps_an_end_band_that_misses_at_vmid(monkeypatch):
+    vmid = 0.43 * 0.7
+
+    def ring_points(setup, name, points):
+        # band 0 runs at 4.9 GHz at vmid, every band slower, 2 GHz/V
+        return [1 / (1 / 4.9e9 + 10e-12 * point.band) + 2e9 * (point.vctrl - vmid)
+                for point in points]
+
+    monkeypatch.setattr(front, "ring_points", ring_points)
+    point = front.lock_point({"vdd": 0.7}, 5.0e9, "slow")
+    assert point.band == 0
+    assert point.vctrl == pytest.approx(vmid + 0.1e9 / 2e9, abs=1e-4)
+
+    def fast_points(setup, name, points):
+        # band 31 still runs at 2.6 GHz at vmid against a 2.5 GHz target
+        return [1 / (1 / 2.6e9 - 10e-12 * (31 - point.band)) + 2e9 * (point.vctrl - vmid)
+                for point in points]
+
+    monkeypatch.setattr(front, "ring_points", fast_points)
+    assert front.lock_point({"vdd": 0.7}, 2.5e9, "fast").band == 31
+
+
 def test_lock_point_fails_when_vctrl_cannot_reach(monkeypatch):
     monkeypatch.setattr(front, "ring_points", lambda setup, name, points: [4e9 for _ in points])
     with pytest.raises(ValueError):
