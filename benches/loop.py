@@ -1016,7 +1016,9 @@ class Bench:
     def fit(self, band, v_lock, points, divider):
         """Parameters of the behavioural ring and divider from this corner's transistor runs."""
         points = list(points)
-        for vctrl in (v_lock - FIT_SPAN, v_lock + FIT_SPAN):
+        # the ring alone may meet the target far from v_lock (0.31 against 0.23 V at ss_hot), so
+        # v_lock itself is run too, and three points always lie inside the span
+        for vctrl in (v_lock - FIT_SPAN, v_lock, v_lock + FIT_SPAN):
             self.check_window(band, vctrl)
             points.append((vctrl, self.ring_frequency(band, vctrl)))
         near = [point for point in points if abs(point[0] - v_lock) <= FIT_SPAN + 1e-9]

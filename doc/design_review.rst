@@ -355,3 +355,85 @@ row names another run.
        four tap buffers and their loads (benches/front.py) in the sspd, offset, spur and
        characterisation decks.
      - sspd_slope, loop_correction and model_agreement: model_agreement 11.4, 11.9 and 19.9 % (met), loop_correction 0.43, 0.57 and -0.04 and loop_lock 14.4, 6.5 and 22.8 ps (missed at tt and ff_cold, pending, with the loop gain).
+
+Review of the redrawn detector front end
+----------------------------------------
+
+The redrawn front end was reviewed by reading its netlists, the detector, offset, loop and model
+benches and the model's code, with the CI run repeated on a clean clone. The figures in the last
+column come from the clean-clone run named in the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R38
+     - high
+     - The detector was bang-bang beyond 1.3 to 2.0 ps, its current saturated near 16 nA at the
+       middle code, so from the loop bench's +40 ps start the loop slewed about 2 ps a cycle and
+       loop_lock was read while it still slewed. The steep edge (54, 34 and 88 mV/ps) spent the
+       pump's whole input range in a few ps.
+     - The tap buffer is a degenerated common-source stage with resistor loads that passes the
+       ring's own edge (set mostly by the period at 5.0 GHz) at a gain near 1, and the pump's
+       degeneration is 45 kohm from each source. Part of the narrow range was the detector bench's
+       own fault: its points started the pump from a kicked snapshot (Pump kicked by the snapshot
+       start).
+     - Own rows sspd_slope (25 to 40 mV/ps) and sspd_linear_range (at least 4 ps): sspd_slope 34.7, 24.7 and
+       48.4 mV/ps, sspd_linear_range 5.67, 9.06 and 4.77 ps at tt, ss_hot and ff_cold. The slope at ff_cold is over the window (pending sspd_slope).
+   * - R39
+     - high
+     - The model counted the trim twice.
+     - The detector is measured at the middle code and the trim ratio is applied once, and the
+       defaults were fitted again by ``make trim-fit``.
+     - bandwidth_min, bandwidth_max and phase_margin: bandwidth_min 9.86, 7.19 and 12.50 MHz, bandwidth_max
+       15.43, 11.00 and 19.76 MHz, phase_margin 67.9, 69.6 and 65.2 deg (no band-indexed law holds
+       both rows, Loop bandwidth: repair attempts).
+   * - R40
+     - high
+     - The model blended the 2.5 and 5.0 GHz characteristics at equal fractions of the period,
+       which halved the slope at mid-range.
+     - The characteristics are interpolated in ps about their aligned balance points, and the
+       model bench checks 3.75 GHz against a measured characteristic (balance within 1 ps, Kd
+       within 15 %).
+     - The model bench's middle-frequency check: Kd 0.97, 1.08 and 1.04 of
+       the measured, balance within 0.83 ps at every corner.
+   * - R41
+     - high
+     - lockdet latched at pumpb, before its comparison settled, with a window the size of the
+       lock-point scatter.
+     - A late pulser output from the reference's falling edge clocks lockdet about 1.6 ns after
+       the pump window, and the thresholds are 14-fin stacks.
+     - lockdet_lock: 30, 30 and 29 of 30, and 30 of 30 with wscale 2 at every
+       corner (pending at ff_cold). The window is not yet at least 4 ps inside the linear range at
+       every corner.
+   * - R42
+     - medium
+     - The tracking pulse was half the 5 GHz period.
+     - One loaded stage gives 43, 53 and 36 ps at tt, ss_hot and ff_cold. About 31 ps left a
+       sampler memory of 0.15, because the tap buffer also restores the tap.
+     - The sspd rows and the sampler memory (0.008 at tt).
+   * - R43
+     - medium
+     - loop_correction compared a saturated first step, and the window of 12 + 8 cycles could not
+       tell slewing from settling.
+     - The closed run stops after every sample and is read once the error moves by less than
+       0.2 ps a cycle over 8 samples, at most by sample 48, and a run that has not settled fails.
+       Then the reference edges step 3 ps later, and loop_correction is the loop's first
+       correction over the model's. The sampler's lag and the gain scale of the model are printed
+       beside them. The start error is 20 ps, and a placement read off a run that was not on
+       frequency is made again at the new vctrl.
+     - loop_lock, loop_lock_typical and loop_correction: loop_lock 5.03 ps at tt and 2.52 ps
+       at ff_cold, settled at samples 12 and 13, with the sampler's lag 4.8 and 3.7 ps;
+       loop_correction 0.85 and 0.99 (runs of 4f42e8c outside CI).
+   * - R44
+     - high
+     - CI took about 336 CPU minutes and 49 minutes of wall time on a quiet machine.
+     - The offset bench judges inwin from the .dc lock points and runs in full only the ends near
+       a window edge, the spur bench starts its runs from an operating point with the snapshot held
+       by .ic, and the model's detector points are those that it uses.
+     - CI time in the README: the clean-clone run of 8b2a2d5 and the runs of the loop bench alone.

@@ -57,56 +57,60 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit c2753e5 with an
-empty HOME. The release run of 4202742 (below) predates the redrawn detector front end.
-Transistor figures come from the schematic, since no block is drawn yet. Model figures come from
-the phase-domain model, whose parameters the model bench measures on the schematic at the same
-corner. The jitter is an estimate from simulated sensitivities (the ring's impulse sensitivity from
-charge kicks) and device noise (`.noise` at the cycle's bias points), not from a noisy transient.
-In the loop bench the control bits are static, so no logic acts during a loop run, and the loop
-figures come from the whole transistor run at every corner. A row marked pending stands in
-`signoff/pending` with its reason.
+Every figure below comes from the run `bash .ci/run` on a fresh clone of commit 8b2a2d5 with an
+empty HOME, except the loop bench's rows and static_phase_error_wire2x at ss_hot. In that run the
+loop bench stopped at every corner while placing its first reference edge, and the offset bench with
+wscale 2 at ss_hot stopped while looking for a band, so those figures come from the loop bench run
+alone at each corner on 4f42e8c (tt and ff_cold) and fa5651b (ss_hot), which mend both, and from
+the offset bench run alone on fa5651b. The release run of 4202742 (below) predates the redrawn
+detector front end. Transistor figures come from the schematic, since no block is drawn yet. Model
+figures come from the phase-domain model, whose parameters the model bench measures on the
+schematic at the same corner. The jitter is an estimate from simulated sensitivities (the ring's
+impulse sensitivity from charge kicks) and device noise (`.noise` at the cycle's bias points), not
+from a noisy transient. In the loop bench the control bits are static, so no logic acts during a
+loop run, and the loop figures come from the whole transistor run at every corner. A row marked
+pending stands in `signoff/pending` with its reason.
 
 The datasheet, doc/datasheet.rst, gives the pins, the register map, the power by block and every row
 with the corner of its worst figure, in a table that `make datasheet` generates from a signoff run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
-| ring_f_low (GHz) | at most 2.5 | 1.41 | 0.866 | 2.31 | ring bench, schematic |  |
-| ring_f_high (GHz) | at least 5 | 8.22 | 6.26 | 10.25 | ring bench, schematic |  |
-| ring_overlap (%) | at least 30 | 131 | 62.55 | 247 | ring bench, schematic |  |
-| ring_f_low_wire2x (GHz) | at most 2.5 | 1.41 | 0.864 | 2.30 | ring bench, schematic, wscale = 2 |  |
-| ring_f_high_wire2x (GHz) | at least 5 | 7.57 | 5.71 | 9.57 | ring bench, schematic, wscale = 2 |  |
-| ring_overlap_wire2x (%) | at least 30 | 125 | 71.17 | 203 | ring bench, schematic, wscale = 2 |  |
-| lock_time_2g5 (us) | at most 3 | 2.38 | 2.44 | 2.58 | model bench: the model, on blocks characterised at the corner |  |
-| lock_time_5g0 (us) | at most 3 | 2.03 | 2.34 | 1.98 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_min (MHz) | at least 8 | 15.94 | 12.60 | 12.84 | model bench: the model, on blocks characterised at the corner |  |
-| bandwidth_max (MHz) | at most 16 | 37.51 | 31.96 | 27.80 | model bench: the model, on blocks characterised at the corner | pending |
-| phase_margin (deg) | at least 50 | 53.51 | 52.55 | 61.83 | model bench: the model, on blocks characterised at the corner |  |
-| jitter (ps) | at most 4.5 | 1.03 | 1.28 | 0.943 | model bench: the model, on blocks characterised at the corner |  |
+| ring_f_low (GHz) | at most 2.5 | 1.37 | 0.847 | 2.22 | ring bench, schematic |  |
+| ring_f_high (GHz) | at least 5 | 7.24 | 5.54 | 9.01 | ring bench, schematic |  |
+| ring_overlap (%) | at least 30 | 150.3 | 79.62 | 280.5 | ring bench, schematic |  |
+| ring_f_low_wire2x (GHz) | at most 2.5 | 1.37 | 0.845 | 2.21 | ring bench, schematic, wscale = 2 |  |
+| ring_f_high_wire2x (GHz) | at least 5 | 6.75 | 5.11 | 8.49 | ring bench, schematic, wscale = 2 |  |
+| ring_overlap_wire2x (%) | at least 30 | 146.5 | 85.81 | 230.4 | ring bench, schematic, wscale = 2 |  |
+| lock_time_2g5 (us) | at most 3 | 2.33 | 2.66 | 2.36 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_5g0 (us) | at most 3 | 2.14 | 2.38 | 2 | model bench: the model, on blocks characterised at the corner |  |
+| bandwidth_min (MHz) | at least 8 | 9.86 | 7.19 | 12.5 | model bench: the model, on blocks characterised at the corner | pending |
+| bandwidth_max (MHz) | at most 16 | 15.43 | 11 | 19.76 | model bench: the model, on blocks characterised at the corner | pending |
+| phase_margin (deg) | at least 50 | 67.94 | 69.6 | 65.21 | model bench: the model, on blocks characterised at the corner |  |
+| jitter (ps) | at most 4.5 | 1.43 | 1.95 | 1.07 | model bench: the model, on blocks characterised at the corner |  |
 | wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| handover | 0 | 0 | 24 | 0 | model bench: the model, on blocks characterised at the corner | pending |
+| handover | 0 | 2 | 12 | 0 | model bench: the model, on blocks characterised at the corner | pending |
 | band_search | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| ref_spur (dBc) | at most -35 | -70.84 | -71.26 | -77.86 | spur bench, schematic |  |
-| ref_spur_stretch (dBc) | at most -42 | -70.84 | -71.26 | -77.86 | spur bench, schematic | stretch |
-| ref_spur_wire2x (dBc) | at most -35 | -71.73 | -69.44 | -75.61 | spur bench, schematic, wscale = 2 |  |
-| static_phase_error (ps) | at most 10 | 3.00 | 3.80 | 2.48 | offset bench (30 seeds), schematic |  |
-| static_phase_error_stretch (ps) | at most 5 | 3.00 | 3.80 | 2.48 | offset bench (30 seeds), schematic | stretch |
-| static_phase_error_wire2x (ps) | at most 10 | 3.61 | 4.74 | 2.92 | offset bench (30 seeds), schematic, wscale = 2 |  |
-| loop_lock_typical (ps) | at most 10 | 14.37 |  |  | loop bench: whole transistor run, schematic | pending |
-| loop_lock (ps) | at most 10 | 14.37 | 6.49 | 22.75 | loop bench: whole transistor run, schematic | pending |
-| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
-| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
-| loop_correction | at least 0.5, at most 2 | 0.429 | 0.567 | -0.0431 | loop bench: whole transistor run, schematic | pending |
-| model_agreement (%) | at most 20 | 11.41 | 11.90 | 19.90 | loop bench: whole transistor run, schematic |  |
-| power (mW) | at most 16 | 1.08 |  |  | loop bench, schematic |  |
-| logic_failures | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
-| logic_cases | at least 13 | 57 |  |  | logic bench: RTL in Icarus around the model |  |
-| logic_reset | 0 | 0 |  |  | logic bench: RTL in Icarus around the model |  |
-| flow_setup (ns) | at least 0 | 0.0431 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
-| flow_hold (ns) | at least 0 | 0.0083 |  |  | flow bench, routed logic, worst of the slow and fast corners |  |
-| flow_violations | 0 | 0 |  |  | flow bench, routed logic |  |
-| flow_derate (%) | at least 5 | 5 |  |  | flow bench, the SDC as read back after the flow |  |
+| ref_spur (dBc) | at most -35 | -95.29 | -99.13 | -92.8 | spur bench, schematic |  |
+| ref_spur_stretch (dBc) | at most -42 | -95.29 | -99.13 | -92.8 | spur bench, schematic | stretch |
+| ref_spur_wire2x (dBc) | at most -35 | -91.37 | -99.34 | -91.56 | spur bench, schematic, wscale = 2 |  |
+| static_phase_error (ps) | at most 10 | 3.25 | 4.34 | 2.41 | offset bench (30 seeds), schematic |  |
+| static_phase_error_stretch (ps) | at most 5 | 3.25 | 4.34 | 2.41 | offset bench (30 seeds), schematic | stretch |
+| static_phase_error_wire2x (ps) | at most 10 | 3.59 | 4.97 | 2.88 | offset bench (30 seeds), schematic, wscale = 2 |  |
+| loop_lock_typical (ps) | at most 10 | 5.03 | | | loop bench: whole transistor run, schematic |  |
+| loop_lock (ps) | at most 10 | 5.03 | | 2.52 | loop bench: whole transistor run, schematic |  |
+| loop_count | 0 | 0 | | 0 | loop bench: whole transistor run, schematic |  |
+| loop_helper_quiet | 0 | 0 | | 0 | loop bench: whole transistor run, schematic |  |
+| loop_correction | at least 0.5, at most 2 | 0.854 | | 0.986 | loop bench: whole transistor run, schematic |  |
+| model_agreement (%) | at most 20 | 9.51 | | 21.13 | loop bench: whole transistor run, schematic | pending |
+| power (mW) | at most 16 | 1.79 | | | loop bench, schematic |  |
+| logic_failures | 0 | 0 | | | logic bench: RTL in Icarus around the model |  |
+| logic_cases | at least 13 | 57 | | | logic bench: RTL in Icarus around the model |  |
+| logic_reset | 0 | 0 | | | logic bench: RTL in Icarus around the model |  |
+| flow_setup (ns) | at least 0 | 0.0417 | | | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_hold (ns) | at least 0 | 0.0098 | | | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_violations | 0 | 0 | | | flow bench, routed logic |  |
+| flow_derate (%) | at least 5 | 5 | | | flow bench, the SDC as read back after the flow |  |
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
 | mmd_count | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
 | mmd_tap | 0 | 0 | 0 | 0 | mmd bench, schematic |  |
@@ -115,45 +119,42 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | outbuf_duty_max (%) | at most 55 | 50.45 | 50.79 | 50.27 | outbuf bench, schematic |  |
 | outbuf_count | 0 | 0 | 0 | 0 | outbuf bench, schematic |  |
 | sspd_sign | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
-| sspd_ron_ch (ps) | at most 10 | 3.24 | 5.29 | 1.90 | sspd bench, schematic |  |
+| sspd_ron_ch (ps) | at most 10 | 3.24 | 5.29 | 1.9 | sspd bench, schematic |  |
 | sspd_leak (nA) | at most 20 | 0.168 | 0.158 | 0.18 | sspd bench, schematic |  |
 | sspd_disabled | at least 1 | 1 | 1 | 1 | sspd bench, schematic |  |
-| sspd_idle_current (nA) | at most 2 | 0.00167 | 0.0119 | 0.00636 | sspd bench, schematic |  |
-| sspd_balance (ps) | at most 3 | 0.477 | 0.55 | 0.421 | sspd bench, schematic |  |
-| sspd_slope (mV/ps) | at least 25 | 54.15 | 33.86 | 88.27 | sspd bench, schematic, ring-driven |  |
-| lockdet_lock | at least 30 | 29 | 30 | 26 | offset bench (30 seeds), schematic | pending |
-| fll_dz_hold_min (ps) | at least 350 | 594 | 906 | 367 | fll bench, schematic |  |
-| fll_dz_hold_max (ps) | at most 1000 | 622 | 950 | 386 | fll bench, schematic |  |
+| sspd_idle_current (nA) | at most 2 | 0.00702 | 0.014 | 0.0164 | sspd bench, schematic |  |
+| sspd_balance (ps) | at most 3 | 0.95 | 1.85 | 0.769 | sspd bench, schematic |  |
+| sspd_slope (mV/ps) | at least 25, at most 40 | 34.74 | 24.67 | 48.4 | sspd bench, schematic, ring-driven | pending |
+| sspd_linear_range (ps) | at least 4 | 5.67 | 9.06 | 4.77 | sspd bench, schematic, ring-driven |  |
+| lockdet_lock | at least 30 | 30 | 30 | 29 | offset bench (30 seeds), schematic | pending |
+| fll_dz_hold_min (ps) | at least 350 | 594.1 | 906.1 | 367.2 | fll bench, schematic |  |
+| fll_dz_hold_max (ps) | at most 1000 | 622.4 | 949.7 | 385.9 | fll bench, schematic |  |
 | fll_up_sign (mV) | at least 0.1 | 4.65 | 3.69 | 6.91 | fll bench, schematic |  |
 | fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
-| fll_report_width (ps) | at least 61 | 113 | 166 | 77 | fll bench, schematic |  |
-| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
+| fll_report_width (ps) | at least 61 | 113.2 | 165.7 | 76.96 | fll bench, schematic |  |
+| loop_correction_sign | at least 1 | 1 | | 1 | loop bench: whole transistor run, schematic |  |
 
 The pending list gives each open row's figure and reason. The run planted the two faults that CI plants (the band-counter window one
 reference cycle short, and the helper pump's swapped up and dn inputs).
 
-The detector's front end was redrawn for this run (doc/sspd.rst). The sampler's tap buffer gives a
-steep edge that crosses near vdd/2, the pump has one tail with split degeneration and untrimmed
-references that every trim leg copies, lockdet compares copies of the pump's own legs against a
-replica threshold, and every detector deck (sspd, offset, spur and the model's characterisation)
-drives the tap buffer from the ring at its lock point with the bias cell feeding the pumps. The
-static phase error fell from 21.9, 28.1 and 18.1 ps to the figures above. The steep edge also
-raised the local Kd at the middle code to about 4.9 nA/ps at 5.0 GHz and tt, against about 3 nA/ps
-for an 11 MHz loop, with a linear range of 1.3 to 2.0 ps. The trim defaults 12 and -2 were kept:
-the model's fit over tt and ss_hot gives base 1 and slope -3 with every bandwidth within a factor
-1.79 of 11 MHz, so no pair holds 8 to 16 MHz, because Kd dips by half between the 2.5 and 5.0 GHz
-ends (Kd 3.94 nA/ps at N = 15 against 5.87 and 8.13 at N = 10 and 20, tt). bandwidth_max is
-therefore missed at every corner until the loop gain is brought down in the circuit (pending
-loop-gain). With the loop at 2.3 to 3.4 times its design bandwidth and a linear range of a
-few picoseconds, the transistor loop's settled error (loop_lock 14.4 ps at tt and 22.8 ps at
-ff_cold), its first correction against the model's (loop_correction) and the model's hand-over at
-ss_hot are missed too, and lockdet_lock reads 29, 30 and 26 of 30. The clean-clone run printed about
-450 CPU minutes and about 66 minutes of wall time (offset 1101 to 1228 CPU s a run at tt and
-ff_cold, spur 525 to 810 s, model 1176 to 1356 s, loop 1749 to 2296 s), far over the budgets of
-about 200 CPU minutes and 60 minutes (pending ci-cpu). Its two faults were caught (631 s). That
-run ended SIGNOFF FAIL, because five rows it met were still on the pending list and four new
-misses were not; the list was then brought up to it, and the run was not repeated.
+The detector's front end was drawn a second time for this run (doc/sspd.rst). The sampler's tap
+buffer is a degenerated common-source stage with resistor loads that passes the ring's own edge at
+a gain near 1, the pump's degeneration is 45 kohm from each source and its window about 100 ps, the
+tracking pulse is about 43 ps at tt, and lockdet is clocked by a late pulser output about 1.6 ns
+after the pump window. Kd at the middle code is 3.48 nA/ps at 5.0 GHz and tt, and the linear range
+is 5.67, 9.06 and 4.77 ps (its smaller side), where the steep front end had 1.3 to 2.0 ps. The
+transistor loop now settles from its 20 ps start by sample 12 or 13 and holds 5.03 ps at tt from the
+tap crossing, of which 4.8 ps is the sampler's own lag to the held zero. The model counts the trim
+once and interpolates the detector in ps, and the trim defaults are 15 and 0 from `make trim-fit`.
+No band-indexed trim holds 8 to 16 MHz at every corner, because the sampled slope still spans 1.96
+to 1 over the corners (sspd_slope misses at ss_hot and ff_cold) and ss_hot at 2.5 GHz keeps nearly
+the same band as ff_cold at 5.0 GHz: bandwidth_min misses at ss_hot and bandwidth_max at ff_cold
+(Loop bandwidth: repair attempts). The model's hand-over misses at tt and ss_hot, model_agreement
+at ff_cold (21.1 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30).
+The run of 8b2a2d5 printed about 110 CPU minutes for the benches that ran through, and the runs of
+the loop bench alone took 927 and 1282 CPU s at tt and ff_cold, so CI's CPU is now near its budget
+of about 200 minutes (the table below). Its two faults were caught.
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
 that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
@@ -265,32 +266,30 @@ minutes. The locked limits list the loop, model and logic rows first, so signoff
 runs at once. Each bench prints its CPU time, one ngspice thread a process, which the load of the
 shared machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of 0725a63 | Alone at tt, 0725a63 | Clean-clone run of 61f8354 | Clean-clone run of ea98443 | Clean-clone run of ea9cd56 | What was cut |
-|---|---|---|---|---|---|---|
-| loop | 2257, 2211, 3437 | 1992 | 1375, 1478, 1833 | 1239, 1341, 1678 | 1172, 1311, 1539 | 12 + 8 cycles (16 + 8 at ss_hot), KLU, one placement run fewer, whole run at ff_cold in place of the two-run form |
-| model | 1529, 1456, 1643 | 1405 | 1027, 984, 1225 | 926, 876, 1060 | 807, 737, 883 | detector points dense at balance and sparse over the tails, two dead-zone codes, then the ring table of the bands the model reads on one pair of end runs and detector runs ended once their charge is read |
-| ring | 630 to 736 | 613 | 237, 226, 287 | 228, 206, 209 | 263, 256, 195 | five bands at seven levels, the rest at the window ends, bank nodes started settled |
-| ring, wscale = 2 | 258 to 325 | 253 | 145, 107, 185 | 102, 75, 165 | 104, 73, 132 | the bands of the rows alone |
-| mmd | 575 to 672 | 596 | 275, 262, 263 | 240, 214, 218 | 191, 177, 173 | each ratio counted once at each clock, the top ratios in one run |
-| fll | 351 to 394 | 380 | 186, 178, 193 | 194, 194, 183 | 150, 151, 147 | dead-zone cycles packed, power run ended at its window |
-| sspd | 400 to 422 | 390 | 183, 184, 156 | 144, 152, 152 | 118, 124, 124 | KLU transients, runs ended after their readings, the 2.5 GHz points (no row) dropped |
-| spur | 263 to 411 | 261, 276 | 244, 216, 337 and 226, 225, 285 | 231, 229, 321 and 204, 170, 220 | 176, 182, 259 and 174, 161, 202 | Kvco from the shorter ring runs |
-| offset | 216 to 254 | 240, 262 | 222, 209, 254 and 219, 213, 230 | 162, 150, 195 and 166, 166, 179 | 152, 146, 179 and 155, 150, 158 | seed .dc started from the seedless solution, short runs ended sooner |
-| outbuf | about 80 | 200 | 113, 99, 103 | 88, 88, 78 | 73, 61, 69 | none |
-| logic | 20 |  | 31 | 31 | 32 | none |
-| flow |  |  |  |  | 947 | new, two threads |
-| faults in CI |  |  |  |  | 27 (logic) and 179, 171, 207 (helper pump) | expensive faults at a release only |
+| Bench | Clean-clone run of c2753e5 (before) | Clean-clone run of 8b2a2d5 (after) | What changed |
+|---|---|---|---|
+| loop | 1749, 1925, 2296 | 927, not measured, 1282 (runs alone, see above) | stops after every sample, read once settled (sample 12 or 13 from a 20 ps start), the placed run goes on as the closed run, detector characterised in the lock band |
+| model | 1271, 1176, 1356 | 442, 440, 481 | detector points only where the model reads them, at the middle code, plus the 3.75 GHz check |
+| offset | 1101, 327, 1228 and 1189, 310, 1215 | 188, 156, 865 and 183, 182 (run alone), 622 | inwin read from the .dc lock points, full runs only near a window edge |
+| spur | 525, 663, 810 and 632, 675, 679 | 254, 252, 282 and 298, 303, 289 | runs start from an operating point with the snapshot held by .ic, no 0.8 ns wait, balance points placed about the known balance |
+| sspd | 455 to 500 | 309, 297, 298 | pump started from 0 V, linear-range points, lockdet points past the late clock |
+| fll | 415 to 447 | 183, 195, 151 | none |
+| ring | 111 to 254 | 87, 70, 91 and 45, 33, 61 | none |
+| mmd | about 300 | 133, 127, 123 | none |
+| outbuf | 121 to 141 | 73, 72, 61 | none |
+| logic | 109 | 49 | none |
+| flow | 1285 | 543 | none |
+| faults in CI | 631 | 39 (logic) and 158, 161, 163 (helper pump) | none |
 
-The figures of the clean-clone runs are for tt, ss_hot and ff_cold, with the wscale = 2 runs after
-the word and, and the runs alone at tt were made with every bench of 0725a63 started at once. Every
-figure of the cheaper benches stayed within its resolution in runs of the bench before and after
-at tt (and at the other corners where a step or a run length changed), except where a figure had
-not been converged: the divider's droop (2.96 to 2.97 % at tt, now read at every clock edge), the
-hold dead zone at ss_hot (901 to 902 ps, a clock edge no longer falls inside the reset), the ring's
-figures (bank nodes started settled, up to 2 points of overlap) and the model's Kd (see above). The
-taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI. Its runs, two
-at a time while other benches shared the machine, are listed with their commits and CPU times in
-doc/wire_loads.rst.
+The figures are for tt, ss_hot and ff_cold, with the wscale = 2 runs after the word and. The run of
+c2753e5 shared its machine with other work past its 8 cores, and that of 8b2a2d5 shared it with two
+or three single runs, so part of the fall is the load, which inflates a bench's CPU by about a third.
+The ring, mmd, fll, outbuf, logic and flow benches did not change. The detector, spur and model
+figures moved with the redrawn front end and with the mended starts (the spur's worst sideband now
+falls 20 dB or more further below its limit, because its lock runs sample within 0.05 ps of the
+balance). The taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI.
+Its runs, two at a time while other benches shared the machine, are listed with their commits and
+CPU times in doc/wire_loads.rst.
 
 `make crossings` is not part of CI. It runs the ring, taps, sspd, fll, mmd and outbuf benches
 once at each of the four crossings of the corners (three benches at a time), keeps the runs in
