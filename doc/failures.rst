@@ -530,6 +530,30 @@ Kick start judged on the tap buffer
    threshold, so ring_kick_start read a miss at ss_hot while the ring ran. The start is judged on
    the ring's own nodes.
 
+Tracking pulse too short for the tap buffer
+   A 31 ps tracking pulse (about ten Ron times Ch) left a sampler memory of 0.15 at tt, because the
+   tap buffer must also restore the tap after the hold capacitors connect. The pulse is 43 ps.
+
+Offset full run without an operating point
+   One seed's full run met a singular ring node in its operating point at tt, while held inputs
+   1.5 mV away passed. A full run whose operating point fails is tried again with gmin stepped by
+   factors of 3, and a failed run stops the queue.
+
+Sample drift over several cycles
+   The offset bench's runs over three reference cycles drifted about 1.4 ps a cycle, because the
+   ring in the path deck runs 0.05 to 0.08 ps a period faster than in the snapshot deck. The
+   reference period is taken from the seedless full runs, and the drift left is printed.
+
+Lock detector read before its clock
+   The detector bench read inwin before the late clock had risen in a point's run, and the state
+   came from an operating point with a static clock, so inwin read low at every point. The points
+   within 8 ps of the zero run again past the late edge and inwin is read 0.2 ns after it.
+
+Lock point search asked for band -1
+   At ss_hot with wscale 2 band 0 at vmid was already slower than 5.0 GHz, and the front deck's band
+   search stepped below it, so the offset bench stopped. An end band that misses the target at vmid
+   is kept and vctrl moves from there.
+
 Spur bench
 ----------
 
@@ -580,6 +604,19 @@ Detector under-resolved at the 4 ps step
    about 1 ps. Time points every 2 ps in the sampling and pump windows of every detector run gave
    -82.20 dBc at tt for 40 % more CPU and were taken out again for the CPU budget. Not fixed: each
    figure can be off by a few dB, against more than 30 dB of margin (pending spur-step).
+
+Lock step off the balance points
+   The spur bench's lock runs took a 4 ps step while its settling and balance runs took 2 ps. The
+   ring ran 0.05 to 0.2 % slower at the coarser step, so the lock runs sampled 2 to 3 ps off the
+   balance in their first cycle and up to 8 ps off in the measured one, and the worst sideband was
+   the net charge of that offset. Every run takes the 2 ps step, and a run whose two samples lie more
+   than 1 ps apart fails. The sidebands now read 20 dB or more lower.
+
+Spur runs started from uic
+   A snapshot cannot hold the devices' internal nodes, so from uic the pump's references needed more
+   than 2 ns to recover, not 0.8 ns (one point read 10.5 nA at 0.86 ns and 4.3 nA at 2.85 ns). The
+   spur runs start from an operating point with every snapshot node held by .ic. With lockdet left
+   free in that operating point its flip-flop had none, so the whole snapshot is held.
 
 Closed loop
 -----------
@@ -711,6 +748,30 @@ Settled error read on the tail at ss_hot
    With 12 settling cycles the ss_hot window started while the error was still 1.2 ps from its
    final value (0.26 ps from cycle 16), because this corner has the lowest Kd. The slow process
    keeps 16 settling cycles, the others 12.
+
+Placement from a run off frequency
+   With the degenerated tap buffer the top's ring runs about 5 % faster than the ring-alone deck at
+   the same vctrl, so the loop bench's early run was 5 % off frequency. The reference was placed on
+   that run's divider edges, vctrl then moved by 50 mV, and the next run's divider edge lay 240 ps
+   away, so the bench stopped at every corner of the clean-clone run of 8b2a2d5. A placement read
+   off a run that is not on frequency is made again from an early run at the new vctrl.
+
+Ring fit without points near the lock
+   The behavioural ring is fitted from ring-alone points within 40 mV of the lock vctrl. At ss_hot
+   the ring alone meets 5.0 GHz at 0.31 V and the top locks at 0.23 V, so only two points lay in the
+   span and the bench stopped after its closed run. The fit runs the ring alone at the lock vctrl as
+   well.
+
+Settling check read the wrong columns
+   The closed run reads the tap crossing at each stop from a check file, whose columns wrdata
+   names v(xtop.tap1_p) and so on, while the bench asked for tap1_p. The bench reads the probe
+   names it wrote, and a test writes those names.
+
+Loop not settled at ff_cold by sample 40
+   From the 40 ps start the error at ff_cold still swung by 0.13 to 0.38 ps a cycle at sample 40
+   (-1.19 ps at sample 27, +1.55 ps at 39), in the tail of R1 and C1 after the slew, and the bench
+   failed as it must. The start is 20 ps, within a few linear ranges, and the loop settles by
+   sample 12 or 13 at tt and ff_cold, with at most 48 samples allowed.
 
 Model
 -----

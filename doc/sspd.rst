@@ -66,13 +66,18 @@ Ports
 Tap buffer
 ----------
 
-The sampler's tap buffer (tapbuf) is a 2-fin inverter pair, the same ring load as tapfull, driving
-4-fin pull-ups and 6-fin pull-downs into the 2 fF tap net and the sampler. The edge is steep so that
-every offset in volts becomes few picoseconds. The wider pull-down balances the slower fall of the
-2-fin first stage, so that tap1_p and tap1_n cross near vdd/2 under the sampler's load. A strong
-driver also restores the tap within a few picoseconds after the hold capacitors are connected, so
-the sampler keeps almost nothing of the previous held voltage. The dummy tap buffer on stage 4 is
-the same cell.
+The sampler's tap buffer (tapbuf) passes the ring's own edge rather than making a new one. Each
+side is a 32-fin slvt common-source stage with 330 ohm of source degeneration, driven from the
+opposite ring phase, with a 1.38 kohm pull-up and a 3.5 kohm pull-down as its load. At 5.0 GHz the
+ring's differential edge is set mostly by its period, 34.9, 37.7 and 40.1 mV/ps at ss_hot, tt and
+ff_cold, and the stage passes it at a gain of 0.9 to 1.1, where two inverters in a row spread 2.6 to
+1 over the corners. The loads hold the output between about 0.17 and 0.51 V, so the pump's pair is
+not driven far past its linear range while the sampler tracks, and they restore the tap within the
+tracking pulse. Each tap buffer draws about 0.38 mW at tt. An inverter with resistor feedback,
+pmos pull-ups, lvt input devices and 16-fin input devices were tried in the check decks and spread
+as much or more over the corners. The sampled slope still spans 24.7 to 48.4 mV/ps, because the
+sampler and the resistor loads filter the edge with a time constant that follows rspread times
+cspread. The dummy tap buffer on stage 4 is the same cell.
 
 Pulser
 ------
@@ -83,8 +88,8 @@ hp - hn no longer swings through its range for half of the 5.0 GHz period. A sho
 tt, about ten Ron times Ch) left a sampler memory of 0.15 at tt, because the tap buffer must also
 restore the tap after the hold capacitors connect; at 43 ps the memory is 0.05. Eight more loaded stages delay the pump window, so that it opens about
 0.3 ns after the sampling instant, because the pump's mirrors still carry the tracked waveform for
-about 0.1 ns after the hold. Three stages loaded by 8-fin gates set the window length, about 58 ps
-at tt (a duty D of 0.0144 of the reference period), 75 ps at ss_hot and 46 ps at ff_cold. Each
+about 0.1 ns after the hold. Three stages loaded by 16-fin gates set the window length, about 102 ps
+at tt (a duty D of 0.026 of the reference period), 132 ps at ss_hot and 83 ps at ff_cold. Each
 delay stage is a 1-fin inverter loaded by the gates of a 16-fin inverter, about 36 ps at tt. The
 NAND pull-down stacks are lvt.
 
@@ -103,9 +108,11 @@ device types are equal so that their charge injection cancels.
 Transconductor pump
 -------------------
 
-The input pair is 8-fin slvt with one 5 uA tail. The degeneration is split into two 31 kohm
+The input pair is 8-fin slvt with one 5 uA tail. The degeneration is split into two 45 kohm
 resistors, one from each source to the tail node, so that the tail's mismatch is common mode. The
-resistors carry the dc current, which leaves the tail about 0.1 V at 0.34 V of input. Each half
+resistors carry the dc current, which leaves the tail about 0.1 V at 0.29 V of input, and they keep
+the current within 20 % of its central line to about 0.14 V of held hp - hn, which gives the linear
+range of 5.7 ps at tt. Each half
 drives a diode-connected PMOS stack of 72 fins. The hn half is the source reference (csrc). The hp
 half is copied whole into a 72-fin NMOS diode, the sink reference (csnk). Neither reference is
 trimmed, and every output leg is a copy of one of them. Each leg group is a fixed 5-fin leg and four
@@ -114,9 +121,12 @@ by design. A trim leg is switched at its gate, to its reference through a transm
 its rail, so no switch sits in the leg's current path. References and legs are stacks of two lvt
 devices at about 35 nA a fin.
 
-The gain in ring timing is set by the window duty D and the mirror ratio (13 of 72 at the middle
-code), never by a slower edge or a larger degeneration, because both would multiply every offset in
-picoseconds. The mismatch of each current group, referred to the input, is its current's relative
+The gain in ring timing is set by the sampled slope, the degeneration, the window duty D and the
+mirror ratio (13 of 72 at the middle code). The slope and the degeneration also set the linear range
+in picoseconds, and every offset in volts costs 1/slope in picoseconds, so they were chosen together:
+a pump offset near 20 mV sigma over a slope near 35 mV/ps keeps the static phase error near 3 ps,
+while the saturated current (about 24 nA over the reference period at tt) is Kd times the linear
+range. The mismatch of each current group, referred to the input, is its current's relative
 error times the pair's full-scale input, so the references are larger than the legs they serve.
 With 15 mV over the root of the fin count, a weak-inversion gm/ID near 28 and 100 mV of input for a
 side's whole current, the two leg groups give about 12 mV of input-referred sigma, the four
