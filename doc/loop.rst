@@ -24,16 +24,19 @@ dead zone. The helper is off in a placement run and the detector can act only af
 sample, so the frequency and the preset are read before the first reference edge. From the
 ``uic`` start vctrl sits about 1 mV above its preset and relaxes over a few nanoseconds, so the
 frequency read over the ring's edges is taken back to the preset by the tuning gain and the mean
-offset of vctrl over the same edges. The first placement run has its reference at 5 ns, and each
-later run ends half a nanosecond after its reference edge. Two more ring-alone runs
-40 mV either side of the lock vctrl give the fitted ring (see below), whose slope is also the Kvco
-that the model takes.
+offset of vctrl over the same edges. The first placement run has its reference at 5 ns. A run that is
+not on frequency moves vctrl by the tuning gain, and the reference is then placed again from an
+early run at the new vctrl, because the top's ring runs about 5 % faster than the ring alone at the
+same vctrl and a placement read off a run off frequency misses the divider's edges. Later runs are
+closed runs stopped after their first sample, and the one that is placed runs on as the closed
+run. Three more ring-alone runs at the lock vctrl and 40 mV either side of it give the fitted ring
+(see below), whose slope is also the Kvco that the model takes.
 
 While the sampler tracks, its load moves the tap crossing that it samples. The first placement
 run reads that move at its own first sample, against the crossings before the reference edge,
 and the second run's reference is placed to take it back. The move hardly depends on the phase
-near the aim (-10.6 ps at the first placement run and -10.8 ps at the aim at tt), so the second
-run lands within 2 ps of +40 ps at every corner and the closed run follows it. A move over 30 ps
+near the aim (-10.6 ps at the first placement run and -10.8 ps at the aim at tt), so the placed
+run lands within 2 ps of +20 ps at every corner and the closed run follows it. A move over 30 ps
 is not taken, and any later run corrects the reference by its own first error.
 
 The closed run is the whole transistor run at every corner. A two-run form, with a settling run
@@ -50,9 +53,10 @@ bring-up (``--two-run``) and serves at no corner.
      - Figures
    * - Whole transistor run, every corner
      - every block as transistors
-     - +40 ps (+30 to +50 ps accepted)
-     - 12 settling and 8 window cycles (16 and 8 on the slow process)
-     - all, over the window
+     - +20 ps (+14 to +26 ps accepted)
+     - until the error moves by less than 0.2 ps a cycle over 8 samples (at most 48), then a 3 ps
+       step of the reference and 6 samples
+     - settled error over the 8 samples, first correction of the step, all others
    * - Two-run form (bring-up), lock run
      - every block as transistors
      - +20 ps (+10 to +30 ps accepted), vctrl and frequency at lock
@@ -60,7 +64,7 @@ bring-up (``--two-run``) and serves at no corner.
      - count, helper pulses, power, first correction
    * - Two-run form (bring-up), settling run
      - ring and divider behavioural and fitted, the rest transistors
-     - +40 ps (+30 to +50 ps accepted)
+     - +20 ps (+14 to +26 ps accepted)
      - as the whole transistor run
      - settled error, count, helper pulses
 
@@ -75,18 +79,24 @@ of vdd on the outputs that start high. Those nodes ride on their outputs and are
 their off switches, and from 0 V they take about 10 ns to settle, during which the ring runs about
 0.1 % fast.
 
-The window follows 12 settling cycles, and 16 on the slow process, so the 20 cycles of the model
-comparison end with the window or inside it. At tt the worst error of the window is that of cycle
-16 whether the window starts at cycle 12 or 16. At ff_cold the error passes zero after 8 cycles,
-reaches -4.4 ps at cycle 14 and returns by about 0.2 ps a cycle through the R1 C1 tail. At ss_hot,
-where Kd is lowest, the error was still 1.2 ps at cycle 12 and -0.26 ps at cycle 19, so a window
-after 12 cycles would read its first cycle rather than the settled loop.
+The closed run is driven through ngspice's pipe mode and stops three quarters into each
+reference cycle, where the bench reads the tap crossing and the sampling instant. The loop counts as
+settled once the error moves by less than 0.2 ps a cycle over 8 samples, and those 8 samples give
+loop_lock, the count and the helper pulses. A run that has not settled by sample 48 prints so and
+fails. The settled error is measured from the tap crossing, and the sampler's own lag from the tap
+crossing to the held zero (the characterised detector's current zero) is printed beside it. Once
+settled, the reference source's edges move 3 ps later, still through the kit inverter, and the
+loop's response over 6 samples, less the line through the settled window, is compared with the
+model's response to the same step from its balance: loop_correction is the ratio of the first
+corrections, and the mean error and a least-squares gain scale of the model are printed beside it.
+model_agreement stays on the response to the start over 20 samples. From the 20 ps start the loop
+settled at sample 12 at tt and 13 at ff_cold (runs of 4f42e8c alone).
 
 The step is capped at 3 ps, and at 2 ps on the fast process, because longer trap steps abort in the
 kit cells' input networks. The whole deck is solved by KLU, which takes the same steps to the same
 values as the default solver (within 0.2 uV on the first placement run at tt) in about 15 % less
-CPU. The closed run then took 1049 CPU s at tt (84 ns), 1172 s at ss_hot (100 ns) and 1564 s at
-ff_cold (84 ns), under the specification's 30 minutes. At ff_cold the two-run form would cost more,
+CPU. The whole bench took 927 CPU s at tt and 1282 s at ff_cold (runs of 4f42e8c alone), under the
+specification's 30 minutes. At ff_cold the two-run form would cost more,
 because its two runs together simulate more time than the whole run and the fitted ring and divider
 cut the settling run's CPU a nanosecond by only about 40 % (1091 s for the ten cycles on
 transistors and 1430 s for a settling run of 16 + 8 cycles in the CI run of commit 0725a63). The
