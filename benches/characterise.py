@@ -38,7 +38,6 @@ LOCATE_WIDTH_PS = 4.0
 PLACEMENT_TOLERANCE_PS = 0.5
 SLOPE_TOLERANCE_PS = 0.75
 KNEE_TOLERANCE_PS = 2.0
-MEMORY_NOISE = 2e-3
 TREF = 1 / search.F_REF
 EDGE = 20e-12
 DZ_ACQ = "00"
@@ -340,35 +339,6 @@ def lock_point(rows, vmid, frequency, window):
     raise ValueError(f"no band that the search keeps reaches {frequency / 1e9:g} GHz in the window")
 
 
-def hold_offsets(sspd, setup, name, drive):
-    """sspd.hold_offsets, with a memory within MEMORY_NOISE below zero taken as zero.
-
-    A sampler that settles fully leaves a memory at the noise of the two
-    runs' difference, which can come out just below zero (-0.00016 at ss_hot
-    and 5.0 GHz), and sspd.hold_offsets refuses it. The two runs that it
-    left are then read again here.
-    """
-    try:
-        return sspd.hold_offsets(setup, name, drive)
-    except ValueError as exc:
-        if "sampler memory" not in str(exc):
-            raise
-        refused = exc
-    base = sspd.point_runs(setup, drive, [0.0],
-                           drive.pulser_delay + sspd.HELD_AFTER + sspd.STOP_MARGIN)[0]
-    held = [sspd.held_at_sample(sspd.read_run(setup, name, index), setup["vdd"])
-            for index in range(2)]
-    starts = [(base["hold_p"] + sense * sspd.HOLD_PROBE, base["hold_n"] - sense * sspd.HOLD_PROBE)
-              for sense in (1, -1)]
-    moved = (held[0][0] - held[0][1]) - (held[1][0] - held[1][1])
-    memory = moved / ((starts[0][0] - starts[0][1]) - (starts[1][0] - starts[1][1]))
-    if not -MEMORY_NOISE < memory < 0:
-        raise refused
-    print(f"sampler memory {memory:.2g} taken as 0", file=sys.stderr)
-    steady = [0.5 * (held[0][side] + held[1][side]) for side in range(2)]
-    return 0.0, (steady[0] - base["hold_p"], steady[1] - base["hold_n"])
-
-
 class DetectorRuns:
     """The ring-driven detector deck at one lock point, and the points measured on it."""
 
@@ -508,7 +478,7 @@ def measure_detector(env, frequency, vctrl, code=loop.MIDDLE_CODE, prefix="model
     period = 1 / frequency
     point = front.lock_point(setup, frequency, f"{prefix}_ring", band=band, vctrl=vctrl)
     drive = sspd.drive(setup, f"{prefix}_drive", frequency, point.vctrl, code, point)
-    memory, offsets = hold_offsets(sspd, setup, f"{prefix}_memory", drive)
+    memory, offsets = sspd.hold_offsets(setup, f"{prefix}_memory", drive)
     runs = DetectorRuns(sspd, setup, prefix, drive, memory, offsets, period)
 
     if guess is None:

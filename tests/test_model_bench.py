@@ -312,29 +312,6 @@ def test_detector_points_fail_when_the_points_cannot_be_placed(monkeypatch):
         measured_points(monkeypatch, fake)
 
 
-@pytest.mark.parametrize("memory, accepted", [(-0.00016, True), (-0.05, False)])
-def test_hold_offsets_take_a_memory_just_below_zero_as_zero(memory, accepted):
-    def refuse(setup, name, drive):
-        raise ValueError(f"sampler memory {memory:.3g} is outside 0 to 1")
-
-    # the runs start the difference at +-0.04 V about the tap's 0.1 V, and keep memory of it
-    held = {0: (0.33 + 0.02 * memory, 0.23 - 0.02 * memory),
-            1: (0.33 - 0.02 * memory, 0.23 + 0.02 * memory)}
-    fake = types.SimpleNamespace(
-        hold_offsets=refuse, HELD_AFTER=30e-12, STOP_MARGIN=20e-12, HOLD_PROBE=0.02,
-        point_runs=lambda setup, drive, errors, stop: [{"hold_p": 0.3, "hold_n": 0.2}],
-        read_run=lambda setup, name, index: index,
-        held_at_sample=lambda index, vdd: held[index])
-    drive = types.SimpleNamespace(pulser_delay=0.2e-9)
-    if accepted:
-        found, offsets = characterise.hold_offsets(fake, {"vdd": 0.7}, "m", drive)
-        assert found == 0.0
-        assert offsets == (approx(0.03), approx(0.03))
-    else:
-        with pytest.raises(ValueError, match="sampler memory"):
-            characterise.hold_offsets(fake, {"vdd": 0.7}, "m", drive)
-
-
 def test_detector_points_fail_without_the_ring_driven_calls(monkeypatch):
     fake = FakeDetector()
     fake.hold_offsets = None
