@@ -361,7 +361,7 @@ Review of the redrawn detector front end
 
 The redrawn front end was reviewed by reading its netlists, the detector, offset, loop and model
 benches and the model's code, with the CI run repeated on a clean clone. The figures in the last
-column come from the clean-clone run named in the README unless a row names another run.
+column come from the clean-clone run of d6fdda7 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -427,13 +427,14 @@ column come from the clean-clone run named in the README unless a row names anot
        correction over the model's. The sampler's lag and the gain scale of the model are printed
        beside them. The start error is 20 ps, and a placement read off a run that was not on
        frequency is made again at the new vctrl.
-     - loop_lock, loop_lock_typical and loop_correction: loop_lock 5.03 ps at tt and 2.52 ps
-       at ff_cold, settled at samples 12 and 13, with the sampler's lag 4.8 and 3.7 ps;
-       loop_correction 0.85 and 0.99 (runs of 4f42e8c outside CI).
+     - loop_lock, loop_lock_typical and loop_correction: loop_lock 5.03, 8.76 and 2.52 ps,
+       settled at samples 12, 13 and 13, with the sampler's lag 4.8, 6.6 and 3.7 ps;
+       loop_correction 0.85, 0.77 and 0.99.
    * - R44
      - high
      - CI took about 336 CPU minutes and 49 minutes of wall time on a quiet machine.
      - The offset bench judges inwin from the .dc lock points and runs in full only the ends near
        a window edge, the spur bench starts its runs from an operating point with the snapshot held
        by .ic, and the model's detector points are those that it uses.
-     - CI time in the README: the clean-clone run of 8b2a2d5 and the runs of the loop bench alone.
+     - CI time in the README: the clean-clone run of d6fdda7 took 1651 s of wall time and
+       about 165 CPU minutes with its faults.

@@ -57,12 +57,8 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 
 ## Results
 
-Every figure below comes from the run `bash .ci/run` on a fresh clone of commit 8b2a2d5 with an
-empty HOME, except the loop bench's rows and static_phase_error_wire2x at ss_hot. In that run the
-loop bench stopped at every corner while placing its first reference edge, and the offset bench with
-wscale 2 at ss_hot stopped while looking for a band, so those figures come from the loop bench run
-alone at each corner on 4f42e8c (tt and ff_cold) and fa5651b (ss_hot), which mend both, and from
-the offset bench run alone on fa5651b. The release run of 4202742 (below) predates the redrawn
+Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit d6fdda7 with an
+empty HOME, which ended SIGNOFF OPEN in 1651 s of wall time. The release run of 4202742 (below) predates the redrawn
 detector front end. Transistor figures come from the schematic, since no block is drawn yet. Model
 figures come from the phase-domain model, whose parameters the model bench measures on the
 schematic at the same corner. The jitter is an estimate from simulated sensitivities (the ring's
@@ -98,11 +94,11 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | static_phase_error_stretch (ps) | at most 5 | 3.25 | 4.34 | 2.41 | offset bench (30 seeds), schematic | stretch |
 | static_phase_error_wire2x (ps) | at most 10 | 3.59 | 4.97 | 2.88 | offset bench (30 seeds), schematic, wscale = 2 |  |
 | loop_lock_typical (ps) | at most 10 | 5.03 | | | loop bench: whole transistor run, schematic |  |
-| loop_lock (ps) | at most 10 | 5.03 | | 2.52 | loop bench: whole transistor run, schematic |  |
-| loop_count | 0 | 0 | | 0 | loop bench: whole transistor run, schematic |  |
-| loop_helper_quiet | 0 | 0 | | 0 | loop bench: whole transistor run, schematic |  |
-| loop_correction | at least 0.5, at most 2 | 0.854 | | 0.986 | loop bench: whole transistor run, schematic |  |
-| model_agreement (%) | at most 20 | 9.51 | | 21.13 | loop bench: whole transistor run, schematic | pending |
+| loop_lock (ps) | at most 10 | 5.03 | 8.76 | 2.52 | loop bench: whole transistor run, schematic |  |
+| loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
+| loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
+| loop_correction | at least 0.5, at most 2 | 0.853 | 0.771 | 0.985 | loop bench: whole transistor run, schematic |  |
+| model_agreement (%) | at most 20 | 9.54 | 15.47 | 21.19 | loop bench: whole transistor run, schematic | pending |
 | power (mW) | at most 16 | 1.79 | | | loop bench, schematic |  |
 | logic_failures | 0 | 0 | | | logic bench: RTL in Icarus around the model |  |
 | logic_cases | at least 13 | 57 | | | logic bench: RTL in Icarus around the model |  |
@@ -133,7 +129,7 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
 | fll_report_width (ps) | at least 61 | 113.2 | 165.7 | 76.96 | fll bench, schematic |  |
-| loop_correction_sign | at least 1 | 1 | | 1 | loop bench: whole transistor run, schematic |  |
+| loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
 
 The pending list gives each open row's figure and reason. The run planted the two faults that CI plants (the band-counter window one
 reference cycle short, and the helper pump's swapped up and dn inputs).
@@ -144,17 +140,19 @@ a gain near 1, the pump's degeneration is 45 kohm from each source and its windo
 tracking pulse is about 43 ps at tt, and lockdet is clocked by a late pulser output about 1.6 ns
 after the pump window. Kd at the middle code is 3.48 nA/ps at 5.0 GHz and tt, and the linear range
 is 5.67, 9.06 and 4.77 ps (its smaller side), where the steep front end had 1.3 to 2.0 ps. The
-transistor loop now settles from its 20 ps start by sample 12 or 13 and holds 5.03 ps at tt from the
-tap crossing, of which 4.8 ps is the sampler's own lag to the held zero. The model counts the trim
+transistor loop now settles from its 20 ps start by sample 12 or 13 and holds 5.03, 8.76 and
+2.52 ps from the tap crossing, of which 4.8, 6.6 and 3.7 ps are the sampler's own lag to the held
+zero. The model counts the trim
 once and interpolates the detector in ps, and the trim defaults are 15 and 0 from `make trim-fit`.
 No band-indexed trim holds 8 to 16 MHz at every corner, because the sampled slope still spans 1.96
 to 1 over the corners (sspd_slope misses at ss_hot and ff_cold) and ss_hot at 2.5 GHz keeps nearly
 the same band as ff_cold at 5.0 GHz: bandwidth_min misses at ss_hot and bandwidth_max at ff_cold
 (Loop bandwidth: repair attempts). The model's hand-over misses at tt and ss_hot, model_agreement
-at ff_cold (21.1 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30).
-The run of 8b2a2d5 printed about 110 CPU minutes for the benches that ran through, and the runs of
-the loop bench alone took 927 and 1282 CPU s at tt and ff_cold, so CI's CPU is now near its budget
-of about 200 minutes (the table below). Its two faults were caught.
+at ff_cold (21.2 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30).
+The run's benches printed about 165 CPU minutes with the faults (9917 CPU s), against the budget of
+about 200, and its wall time was 1651 s on 8 cores, against 45 minutes. Its two faults were caught
+(319 s). The run of 8b2a2d5 before it stopped in the loop bench at every corner and in the offset
+bench with wscale 2 at ss_hot, which d6fdda7 mends (doc/failures.rst).
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
 that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
@@ -266,24 +264,24 @@ minutes. The locked limits list the loop, model and logic rows first, so signoff
 runs at once. Each bench prints its CPU time, one ngspice thread a process, which the load of the
 shared machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of c2753e5 (before) | Clean-clone run of 8b2a2d5 (after) | What changed |
+| Bench | Clean-clone run of c2753e5 (before) | Clean-clone run of d6fdda7 (after) | What changed |
 |---|---|---|---|
-| loop | 1749, 1925, 2296 | 927, not measured, 1282 (runs alone, see above) | stops after every sample, read once settled (sample 12 or 13 from a 20 ps start), the placed run goes on as the closed run, detector characterised in the lock band |
-| model | 1271, 1176, 1356 | 442, 440, 481 | detector points only where the model reads them, at the middle code, plus the 3.75 GHz check |
-| offset | 1101, 327, 1228 and 1189, 310, 1215 | 188, 156, 865 and 183, 182 (run alone), 622 | inwin read from the .dc lock points, full runs only near a window edge |
-| spur | 525, 663, 810 and 632, 675, 679 | 254, 252, 282 and 298, 303, 289 | runs start from an operating point with the snapshot held by .ic, no 0.8 ns wait, balance points placed about the known balance |
-| sspd | 455 to 500 | 309, 297, 298 | pump started from 0 V, linear-range points, lockdet points past the late clock |
-| fll | 415 to 447 | 183, 195, 151 | none |
-| ring | 111 to 254 | 87, 70, 91 and 45, 33, 61 | none |
-| mmd | about 300 | 133, 127, 123 | none |
-| outbuf | 121 to 141 | 73, 72, 61 | none |
-| logic | 109 | 49 | none |
-| flow | 1285 | 543 | none |
-| faults in CI | 631 | 39 (logic) and 158, 161, 163 (helper pump) | none |
+| loop | 1749, 1925, 2296 | 787, 742, 1085 | stops after every sample, read once settled (sample 12 or 13 from a 20 ps start), the placed run goes on as the closed run, detector characterised in the lock band |
+| model | 1271, 1176, 1356 | 361, 362, 396 | detector points only where the model reads them, at the middle code, plus the 3.75 GHz check |
+| offset | 1101, 327, 1228 and 1189, 310, 1215 | 156, 128, 753 and 143, 126, 552 | inwin read from the .dc lock points, full runs only near a window edge |
+| spur | 525, 663, 810 and 632, 675, 679 | 213, 219, 222 and 223, 225, 222 | runs start from an operating point with the snapshot held by .ic, no 0.8 ns wait, balance points placed about the known balance |
+| sspd | 455 to 500 | 272, 267, 261 | pump started from 0 V, linear-range points, lockdet points past the late clock |
+| fll | 415 to 447 | 160, 145, 133 | none |
+| ring | 111 to 254 | 70, 62, 79 and 40, 28, 52 | none |
+| mmd | about 300 | 104, 110, 109 | none |
+| outbuf | 121 to 141 | 52, 43, 47 | none |
+| logic | 109 | 35 | none |
+| flow | 1285 | 466 | none |
+| faults in CI | 631 | 39 (logic) and 148, 149, 131 (helper pump) | none |
 
 The figures are for tt, ss_hot and ff_cold, with the wscale = 2 runs after the word and. The run of
-c2753e5 shared its machine with other work past its 8 cores, and that of 8b2a2d5 shared it with two
-or three single runs, so part of the fall is the load, which inflates a bench's CPU by about a third.
+c2753e5 shared its machine with other work past its 8 cores and that of d6fdda7 had it alone, so part
+of the fall is the load, which inflates a bench's CPU by about a third.
 The ring, mmd, fll, outbuf, logic and flow benches did not change. The detector, spur and model
 figures moved with the redrawn front end and with the mended starts (the spur's worst sideband now
 falls 20 dB or more further below its limit, because its lock runs sample within 0.05 ps of the
