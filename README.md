@@ -151,7 +151,9 @@ the same band as ff_cold at 5.0 GHz: bandwidth_min misses at ss_hot and bandwidt
 at ff_cold (21.2 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30).
 The run's benches printed about 165 CPU minutes with the faults (9917 CPU s), against the budget of
 about 200, and its wall time was 1651 s on 8 cores, against 45 minutes. Its two faults were caught
-(319 s). The run of 8b2a2d5 before it stopped in the loop bench at every corner and in the offset
+(319 s). The same run of 13f21f2, which changes only this README, the pending list and the review
+after it, ended SIGNOFF OPEN with the same figures in 1691 s of wall time and about 169 CPU minutes
+(10136 CPU s with the faults). The run of 8b2a2d5 before it stopped in the loop bench at every corner and in the offset
 bench with wscale 2 at ss_hot, which d6fdda7 mends (doc/failures.rst).
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
