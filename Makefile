@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/jasfab.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes front-check plots model-plots trim-fit wire-loads datasheet clean
+.PHONY: setup test pytest signoff loop ring mmd outbuf sspd spur offset fll taps model logic flow flow-plot logic-tables sizing sizes front-check plots model-plots trim-fit wire-loads datasheet acquire clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,8 +21,17 @@ loop: setup
 ring mmd outbuf sspd spur offset fll taps model: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-logic: setup
-	$(SIGNOFF) sim $(CONFIG) logic
+# ACQUIRE of the whole top on transistors from the vmid preset at N = 10, on both sides of the
+# zone at every corner: six runs side by side, each about 2.5 CPU hours, into build/acquire
+ACQUIRE_RUNS := build/acquire
+acquire: setup
+	mkdir -p $(ACQUIRE_RUNS)
+	pids=; for corner in tt ss_hot ff_cold; do for side in dn up; do \
+	  ACQUIRE_SIDES=$$side $(SIGNOFF) sim $(CONFIG) acquire --corner $$corner -j 1 \
+	    --out $(ACQUIRE_RUNS)/$$corner-$$side > $(ACQUIRE_RUNS)/$$corner-$$side.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -H "quiet_cycles\|handover" $(ACQUIRE_RUNS)/*.log; exit $$status
 
 # the logic through the stock OpenROAD flow, and a picture of the routed block
 FLOW_RUN := build/signoff/jasfab.sim.flow/spec/flow/tt/orfs

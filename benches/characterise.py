@@ -604,7 +604,26 @@ def helper_loop(env, ledger):
         raise ValueError(f"dead zones lack {missing}: {zones}") from None
     if not (up > 0 and dn > 0):
         raise ValueError(f"helper pump currents unusable: {up}, {dn}")
-    return float(up), float(dn), tuple(map(float, acquisition)), tuple(map(float, hold))
+    reports = ledger.call("fll.reports_beyond", needed(fll, "reports_beyond"), env.folder,
+                          env.header, env.netlist, env.vdd, zones, codes=(DZ_ACQ,))
+    return (float(up), float(dn), tuple(map(float, acquisition)), tuple(map(float, hold)),
+            helper_gates(reports))
+
+
+def helper_gates(reports):
+    """The model's gate from the report run at the acquisition code: offsets past the zone,
+    gated widths (zero where none crossed vdd/2) and whether each was reported, by path."""
+    gate = {}
+    for path in ("up", "dn"):
+        try:
+            entry = reports[f"{path}_{DZ_ACQ}"]
+            beyond = np.asarray(entry["beyond"], dtype=float)
+            gated = np.asarray(entry["gated"], dtype=float)
+            reported = np.isfinite(np.asarray(entry["reports"], dtype=float))
+        except (KeyError, TypeError) as missing:
+            raise ValueError(f"report run lacks {path} of code {DZ_ACQ}: {missing}") from None
+        gate[path] = [beyond.tolist(), np.nan_to_num(gated, nan=0.0).tolist(), reported.tolist()]
+    return {"acquisition": gate}
 
 
 def leakage(env):
@@ -890,10 +909,11 @@ def corner(env, ledger=None):
     detector, shifts = ledger.call("sspd detector points", detector_tables, env, rows)
     ratios = ledger.call("sspd.trim_ratios", trim_ratios, env, vmid)
     delay, duty = ledger.call("pulser timing", pulser_timing, env)
-    up, dn, acquisition, hold = helper_loop(env, ledger)
+    up, dn, acquisition, hold, gates = helper_loop(env, ledger)
     result = Corner(name=env.corner, vdd=env.vdd, temperature=env.temperature,
                     tuning_rows=rows, detector=detector, trim_ratios=ratios,
                     helper_up=up, helper_dn=dn, acquisition_zone=acquisition, hold_zone=hold,
+                    helper_gates=gates,
                     leakage=ledger.call("leakage", leakage, env), duty=duty, pump_delay=delay,
                     rspread=env.rspread, cspread=env.cspread, wscale=env.wscale,
                     c_ring=ledger.call("vctrl capacitance", vctrl_capacitance, env), vmid=vmid,

@@ -27,12 +27,15 @@ ZONE_DECKS = {"acquisition": {"codes": ("00", "01"), "offsets": (250e-12, 320e-1
 TAIL = 0.5e-9
 # report run: the codes the logic starts with, and the steps past each path's extrapolated zone
 # at which its late edge is driven. Near the zone the gated pulse is a runt that does not reach
-# vdd/2, and the first that does comes 10 to 30 ps past the zone.
+# vdd/2, and the first that does comes 10 to 21 ps past the zone, so the steps are dense there.
 REPORT_CODES = ("00", "10")
-BEYOND_ZONE = (5e-12, 10e-12, 15e-12, 20e-12, 25e-12, 30e-12, 45e-12)
-# a gated pulse narrower than this at vdd/2, or a runt above vdd/4 that never reaches it, switches
-# the pump part-way and may or may not be reported
-MARGINAL_WIDTH = 5e-12
+BEYOND_ZONE = tuple(step * 1e-12 for step in (8, 10, 11, 12, 14, 16, 18, 20, 22, 24, 27, 30, 45))
+# a gated pulse whose peak stays under this share of vdd is a runt that switches the pump only
+# part-way, and the report threshold must lie past the narrowest pulse that reaches it
+FULL_SWING = 0.9
+# edge sweep: fine steps through the first pulse of each path at the acquisition code
+EDGE_STEP = 0.25e-12
+EDGE_CODE = "00"
 # driven offset against the one seen at the pins, which differ by the inverters' unequal loads
 EDGE_TOLERANCE = 50e-12
 PATHS = ("up", "dn")
@@ -236,18 +239,22 @@ def deadzone_deck(env, codes, offsets, gap, data):
     return pfd_deck(env, "pfd dead zone", {key: schedule for key in codes}, gap, data)
 
 
-def report_offsets(zones, skews, steps=BEYOND_ZONE):
+def report_offsets(zones, skews, steps=BEYOND_ZONE, dn_steps=None):
     """Driven offsets of ref and fb for each code: in phase, then fb late and ref late at each step.
 
     Each late edge lands its step past that path's zone as seen at the pins,
-    the pin skew (fb - ref with the clocks driven in phase) taken out.
+    the pin skew (fb - ref with the clocks driven in phase) taken out. The
+    dn path takes dn_steps where given, as many as steps.
     """
+    dn_steps = steps if dn_steps is None else dn_steps
+    if len(dn_steps) != len(steps):
+        raise ValueError(f"{len(steps)} up steps against {len(dn_steps)} dn steps")
     schedule = {}
     for key, skew in skews.items():
         ref, fb = [0.0], [0.0]
-        for step in steps:
+        for step, dn_step in zip(steps, dn_steps):
             up = zones[f"up_{key}"] + step - skew
-            dn = zones[f"dn_{key}"] + step + skew
+            dn = zones[f"dn_{key}"] + dn_step + skew
             if min(up, dn) <= 0:
                 raise ValueError(f"code {key}: no positive offset {step:.3g} s beyond zones "
                                  f"{zones[f'up_{key}']:.4g} and {zones[f'dn_{key}']:.4g} s "
@@ -258,27 +265,26 @@ def report_offsets(zones, skews, steps=BEYOND_ZONE):
     return schedule
 
 
-def narrowest_report(gated, reports, late, silent):
-    """Narrowest gated pulse and narrowest report of one path over its late cycles.
+def path_reports(gated, reports, late, silent):
+    """Gated pulses and reports of one path over its late cycles, in rising offset.
 
-    late are the cycles in which this path's clock edge comes first, in rising
-    offset, and silent every other cycle. The path must stay silent there,
-    must pulse at the widest offset, and once it pulses must keep pulsing.
-    Every report in the late cycles counts, also one after a runt.
+    late are the cycles in which this path's clock edge comes first, and
+    silent every other cycle. The path must stay silent there, must pulse
+    and report at the widest offset, and once it pulses or reports must keep
+    doing so. Returns the gated widths and the report widths of the late
+    cycles, NaN where there was none.
     """
     gated = np.asarray(gated, dtype=float)
     reports = np.asarray(reports, dtype=float)
     if np.any(np.isfinite(gated[silent])):
         raise ValueError("a gated pulse in phase or while the other clock is late")
-    pulsing = np.isfinite(gated[late])
-    if not pulsing[-1]:
-        raise ValueError("no gated pulse at the widest offset beyond the zone")
-    first = int(np.argmax(pulsing))
-    if not np.all(pulsing[first:]):
-        raise ValueError("the gated pulse comes and goes as the offset grows")
-    if not np.any(np.isfinite(reports[late])):
-        raise ValueError("no report in any late cycle")
-    return float(np.min(gated[late][first:])), float(np.nanmin(reports[late]))
+    for name, values in (("gated pulse", gated[late]), ("report", reports[late])):
+        seen = np.isfinite(values)
+        if not seen[-1]:
+            raise ValueError(f"no {name} at the widest offset beyond the zone")
+        if not np.all(seen[int(np.argmax(seen)):]):
+            raise ValueError(f"the {name} comes and goes as the offset grows")
+    return gated[late], reports[late]
 
 
 def pfd_deck(env, title, schedule, gap, data):
@@ -342,29 +348,27 @@ def path_zones(offsets, up_widths, dn_widths):
     return up, dn
 
 
-def report_widths(starts, ends, gated, rises, falls, marginal=None):
+def report_widths(starts, ends, gated, rises, falls, runts_report=False):
     """Width of the report pulse in each cycle, NaN where there is none.
 
-    Each cycle with a gated pulse must hold exactly one report rising between
-    its start and end, and any other cycle none. A cycle flagged in marginal
-    may hold one report or none.
+    A cycle holds at most one report rising between its start and end, and
+    only a cycle with a gated pulse may hold one, unless runts_report lets a
+    runt that never reaches vdd/2 hold one too. Whether a narrow gated pulse
+    is reported is left to the caller.
     """
     gated = np.asarray(gated, dtype=float)
-    marginal = (np.zeros(gated.size, dtype=bool) if marginal is None
-                else np.asarray(marginal, dtype=bool))
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
     starts = np.asarray(starts, dtype=float)
     ends = np.asarray(ends, dtype=float)
-    if not starts.size == ends.size == gated.size == marginal.size:
-        raise ValueError(f"{starts.size} starts, {ends.size} ends, {gated.size} gated widths and "
-                         f"{marginal.size} flags")
+    if not starts.size == ends.size == gated.size:
+        raise ValueError(f"{starts.size} starts, {ends.size} ends and {gated.size} gated widths")
     widths = []
     for index, (start, end) in enumerate(zip(starts, ends)):
         inside = rises[(rises >= start) & (rises < end)]
-        expected = int(np.isfinite(gated[index]))
-        if inside.size != expected and not (marginal[index] and inside.size <= 1):
-            raise ValueError(f"cycle {index}: {inside.size} report pulses for {expected} gated pulse")
+        allowed = int(runts_report or np.isfinite(gated[index]))
+        if inside.size > allowed:
+            raise ValueError(f"cycle {index}: {inside.size} report pulses for {allowed} gated pulse")
         if not inside.size:
             widths.append(np.nan)
             continue
@@ -388,7 +392,7 @@ def low_pulse_width(t, v, level, start, end):
     return float(rises[0] - falls[0])
 
 
-def pulse_cycles(env, data, schedule, gap):
+def pulse_cycles(env, data, schedule, gap, runts_report=False):
     """Offsets seen at the pins and the gated and report widths of each code and cycle.
 
     The gated pulses are up and dn, which drive the pump, and the reports upd
@@ -410,20 +414,28 @@ def pulse_cycles(env, data, schedule, gap):
         driven = np.asarray(fb_offsets, dtype=float) - np.asarray(ref_offsets, dtype=float)
         ref, offsets_seen = pair_offsets(rises["ref"], rises["fb"], driven)
         starts = np.minimum(ref, ref + offsets_seen)
-        widths = {}
+        widths, peaks = {}, {}
         for pulse in ("up", "dn"):
             wave = trace[f"{pulse}_{key}"]
             falls = wf.crossings(t, wave, half, "fall")
             widths[pulse] = cycle_widths(starts, ends, rises[pulse], falls)
-            peaks = np.array([np.max(wave[(t >= start) & (t < end)]) for start, end in zip(starts, ends)])
-            marginal = np.where(np.isfinite(widths[pulse]), widths[pulse] < MARGINAL_WIDTH,
-                                peaks > env["vdd"] / 4)
+            peaks[pulse] = np.array([np.max(wave[(t >= start) & (t < end)])
+                                     for start, end in zip(starts, ends)]) / env["vdd"]
             falls = wf.crossings(t, trace[f"{pulse}d_{key}"], half, "fall")
             widths[f"{pulse}d"] = report_widths(starts, ends, widths[pulse], rises[f"{pulse}d"], falls,
-                                                marginal)
+                                                runts_report)
         reset = low_pulse_width(t, trace[f"xpfd_{key}.qnr"], half, starts[0], ends[0])
-        cycles[key] = {"offsets": offsets_seen, "widths": widths, "reset": reset}
+        cycles[key] = {"offsets": offsets_seen, "widths": widths, "peaks": peaks, "reset": reset}
     return cycles
+
+
+def check_reported(widths):
+    """Fails when a gated up or dn pulse of pulse_cycles' widths has no report."""
+    for pulse in PATHS:
+        gated = np.asarray(widths[pulse], dtype=float)
+        reports = np.asarray(widths[f"{pulse}d"], dtype=float)
+        if np.any(np.isfinite(gated) & ~np.isfinite(reports)):
+            raise ValueError(f"a gated {pulse} pulse went unreported")
 
 
 def measure_deadzone(env, codes, offsets, gap, tag):
@@ -434,6 +446,11 @@ def measure_deadzone(env, codes, offsets, gap, tag):
     zones, resets, skews = {}, {}, {}
     for key, cycle in cycles.items():
         widths = cycle["widths"]
+        try:
+            # every pulse here is far past the report threshold
+            check_reported(widths)
+        except ValueError as exc:
+            raise ValueError(f"code {key} in the zone deck: {exc}") from None
         up, dn = path_zones(cycle["offsets"], widths["up"], widths["dn"])
         zones[f"up_{key}"], zones[f"dn_{key}"] = up, dn
         resets[key] = cycle["reset"]
@@ -442,7 +459,13 @@ def measure_deadzone(env, codes, offsets, gap, tag):
 
 
 def measure_reports(env, zones, skews, gap, tag):
-    """Gated and report widths of both paths for edges just beyond each code's zones."""
+    """Gated and report widths of both paths for edges just beyond each code's zones.
+
+    Returns {"up_00": {"beyond", "gated", "reports", "peaks"}, ...}: the
+    offsets past the path's zone seen at the pins, the gated and report
+    widths there (s, NaN where there was none) and the gated pulse's peak
+    over vdd, one entry a late cycle in rising offset.
+    """
     data = f"report_{tag}.dat"
     schedule = report_offsets(zones, skews)
     run(env, f"report_{tag}", pfd_deck(env, "pfd reports beyond the dead zone", schedule, gap, data),
@@ -453,14 +476,85 @@ def measure_reports(env, zones, skews, gap, tag):
     result = {}
     for key, cycle in pulse_cycles(env, data, schedule, gap).items():
         widths = cycle["widths"]
-        for path, late, silent in (("up", fb_late, np.append(0, ref_late)),
-                                   ("dn", ref_late, np.append(0, fb_late))):
+        for path, late, silent, sign in (("up", fb_late, np.append(0, ref_late), 1),
+                                         ("dn", ref_late, np.append(0, fb_late), -1)):
+            name = f"{path}_{key}"
             try:
-                result[f"{path}_{key}"] = narrowest_report(widths[path], widths[f"{path}d"], late,
-                                                           silent)
+                gated, reports = path_reports(widths[path], widths[f"{path}d"], late, silent)
             except ValueError as exc:
                 raise ValueError(f"{path} path of code {key}: {exc}") from None
+            beyond = sign * cycle["offsets"][late] - zones[name]
+            result[name] = {"beyond": beyond, "gated": gated, "reports": reports,
+                            "peaks": cycle["peaks"][path][late]}
     return result
+
+
+def edge_steps(beyond, gated, step=EDGE_STEP):
+    """Fine steps past the zone through a path's first gated pulse: from the last coarse step
+    without one to 1 ps past the first with one."""
+    beyond = np.asarray(beyond, dtype=float)
+    pulsing = np.isfinite(np.asarray(gated, dtype=float))
+    if beyond.size != pulsing.size or not pulsing.any():
+        raise ValueError("no gated pulse among the coarse steps")
+    first = int(np.argmax(pulsing))
+    start = beyond[first - 1] if first > 0 else beyond[0] - 4e-12
+    return np.arange(start, beyond[first] + 1e-12 + step / 2, step)
+
+
+def edge_runts(gated, reports, peaks, full=FULL_SWING):
+    """Reported runts of a path's edge sweep, and the narrowest full-swing and reported pulses.
+
+    A runt is a cycle whose gated pulse never reaches full of vdd, whether or
+    not it crosses vdd/2.
+    """
+    gated = np.asarray(gated, dtype=float)
+    reported = np.isfinite(np.asarray(reports, dtype=float))
+    peaks = np.asarray(peaks, dtype=float)
+    if not gated.shape == reported.shape == peaks.shape or not np.all(np.isfinite(peaks)):
+        raise ValueError("the edge sweep's cycles do not match")
+    runts = peaks < full
+    swung = np.isfinite(gated) & ~runts
+    narrowest = float(np.min(gated[swung])) if swung.any() else np.nan
+    first_report = float(np.min(gated[reported & ~runts])) if np.any(reported & ~runts) else np.nan
+    return int(np.count_nonzero(reported & runts)), narrowest, first_report
+
+
+def measure_edge(env, zones, skews, reports, key=EDGE_CODE):
+    """Edge sweep of both paths at one code, from the coarse report run's result."""
+    gap = ZONE_DECKS["acquisition"]["gap"]
+    up = edge_steps(reports[f"up_{key}"]["beyond"], reports[f"up_{key}"]["gated"])
+    dn = edge_steps(reports[f"dn_{key}"]["beyond"], reports[f"dn_{key}"]["gated"])
+    count = max(up.size, dn.size)
+    up = np.append(up, up[-1] + EDGE_STEP * np.arange(1, count - up.size + 1))
+    dn = np.append(dn, dn[-1] + EDGE_STEP * np.arange(1, count - dn.size + 1))
+    data = "edge.dat"
+    schedule = report_offsets({name: zones[name] for name in (f"up_{key}", f"dn_{key}")},
+                              {key: skews[key]}, tuple(up), tuple(dn))
+    run(env, "edge", pfd_deck(env, "pfd reports through the zone edge", schedule, gap, data), [data])
+    cycle = pulse_cycles(env, data, schedule, gap, runts_report=True)[key]
+    fb_late = 1 + 2 * np.arange(count)
+    widths = cycle["widths"]
+    result = {}
+    for path, late in (("up", fb_late), ("dn", fb_late + 1)):
+        silent = np.setdiff1d(np.arange(widths[path].size), late)
+        if np.any(np.isfinite(widths[f"{path}d"][silent])):
+            raise ValueError(f"{path} path: a report in phase or while the other clock is late")
+        result[f"{path}_{key}"] = edge_runts(widths[path][late], widths[f"{path}d"][late],
+                                             cycle["peaks"][path][late])
+    return result
+
+
+def edge_figures(edges):
+    """Bench figures from measure_edge: the reported runts of each path and their sum. The
+    narrowest full-swing and reported pulses of the sweep go to the log, since the sweep may
+    end before the first report."""
+    figures = {}
+    for name, (runts, full, first) in sorted(edges.items()):
+        figures[f"edge_runts_{name}"] = runts
+        print(f"edge sweep {name}: {runts} runts reported, narrowest full-swing pulse "
+              f"{full * 1e12:.2f} ps, narrowest reported {first * 1e12:.2f} ps", file=sys.stderr)
+    figures["edge_runts"] = sum(runts for runts, _, _ in edges.values())
+    return figures
 
 
 def dead_zones(folder, header, netlist, vdd, codes=tuple(CODES)):
@@ -497,7 +591,7 @@ def dead_zones(folder, header, netlist, vdd, codes=tuple(CODES)):
 def reports_beyond(folder, header, netlist, vdd, zones, codes=REPORT_CODES):
     """Gated and report widths (s) of both paths just beyond the zones, from dead_zones' result.
 
-    Returns {"up_00": (gated, report), "dn_00": ..., ...} for each of codes.
+    Returns measure_reports' entries for each path of each of codes.
     """
     env = {"header": header, "netlist": netlist, "dir": Path(folder), "vdd": float(vdd)}
     jobs = {}
@@ -515,23 +609,48 @@ def reports_beyond(folder, header, netlist, vdd, zones, codes=REPORT_CODES):
     return result
 
 
-def report_figures(reports, codes=REPORT_CODES):
-    """Bench figures in ps from the result of reports_beyond, the narrowest report among them.
+def report_threshold(gated, reports):
+    """Gated width from which a pulse is reported: halfway between the widest one left
+    unreported and the narrowest one reported."""
+    gated = np.asarray(gated, dtype=float)
+    reported = np.isfinite(np.asarray(reports, dtype=float))
+    if not np.any(reported) or np.any(reported & ~np.isfinite(gated)):
+        raise ValueError("reports need gated pulses, and at least one is needed")
+    unreported = gated[np.isfinite(gated) & ~reported]
+    narrowest = float(np.min(gated[reported]))
+    widest = float(np.max(unreported, initial=0.0))
+    if widest >= narrowest:
+        raise ValueError(f"a {widest:.3g} s pulse went unreported while a {narrowest:.3g} s one "
+                         "was reported")
+    return 0.5 * (widest + narrowest)
 
-    Every path of every code must have a finite gated pulse and a finite report.
+
+def report_figures(reports, codes=REPORT_CODES):
+    """Bench figures in ps from the result of reports_beyond.
+
+    For each path of each code: the narrowest gated pulse reported, the
+    narrowest report and the report threshold; over all of them the narrowest
+    report and the highest threshold.
     """
     expected = {f"{path}_{key}" for path in PATHS for key in codes}
     if set(reports) != expected:
         raise ValueError(f"reports {sorted(reports)} are not {sorted(expected)}")
     figures = {}
+    narrowest, thresholds = [], []
     for name in sorted(reports):
-        gated, report = reports[name]
-        if not (np.isfinite(gated) and np.isfinite(report) and gated > 0 and report > 0):
-            raise ValueError(f"{name}: gated pulse {gated} s and report {report} s")
-        figures[f"report_gated_{name}_ps"] = gated * 1e12
-        figures[f"report_width_{name}_ps"] = report * 1e12
-    figures["report_width_min_ps"] = wf.worst([report for _, report in reports.values()], "min") * 1e12
-    figures["report_gated_max_ps"] = wf.worst([gated for gated, _ in reports.values()], "max") * 1e12
+        gated = np.asarray(reports[name]["gated"], dtype=float)
+        widths = np.asarray(reports[name]["reports"], dtype=float)
+        reported = np.isfinite(widths)
+        if not np.any(reported) or np.any(widths[reported] <= 0):
+            raise ValueError(f"{name}: no report, or one of no width")
+        threshold = report_threshold(gated, widths)
+        figures[f"report_gated_{name}_ps"] = float(np.min(gated[reported])) * 1e12
+        figures[f"report_width_{name}_ps"] = float(np.min(widths[reported])) * 1e12
+        figures[f"report_threshold_{name}_ps"] = threshold * 1e12
+        narrowest.append(float(np.min(widths[reported])))
+        thresholds.append(threshold)
+    figures["report_width_min_ps"] = wf.worst(narrowest, "min") * 1e12
+    figures["report_threshold_max_ps"] = wf.worst(thresholds, "max") * 1e12
     return figures
 
 
@@ -770,8 +889,9 @@ def main():
     figures["cpu_deadzone_s"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    figures.update(report_figures(reports_beyond(env["dir"], env["header"], env["netlist"],
-                                                 env["vdd"], zones)))
+    reports = reports_beyond(env["dir"], env["header"], env["netlist"], env["vdd"], zones)
+    figures.update(report_figures(reports))
+    figures.update(edge_figures(measure_edge(env, zones["acquisition"], zones["skews"], reports)))
     figures["cpu_report_s"] = cpu_seconds() - started
 
     started = cpu_seconds()

@@ -82,8 +82,16 @@ def report(corner, folder):
               f"vctrl {row['vctrl']:.3f} V Kvco {row['kvco'] / 1e9:.2f} GHz/V "
               f"Kd {row['kd'] / 1e3:.2f} nA/ps: {row['bandwidth'] / 1e6:.2f} MHz, "
               f"{row['phase_margin']:.1f} deg", file=sys.stderr)
+    for mode, gates in startup.helper(corner).gates.items():
+        for side, gate in zip(("up", "dn"), gates):
+            first = gate.beyond[np.argmax(gate.widths > 0)]
+            print(f"helper {mode} gate, {side}: first pulse {first * 1e12:.1f} ps past the zone, "
+                  f"reported from {gate.report_width * 1e12:.1f} ps wide", file=sys.stderr)
     for n, value in tables["lock"].items():
-        print(f"N {n:2d} cold lock {value * 1e6:.3f} us", file=sys.stderr)
+        handover = max(int(np.max(outcome["run"].handover_cycle)) if "run" in outcome else -1
+                       for outcome in tables["starts"][n])
+        print(f"N {n:2d} cold lock {value * 1e6:.3f} us, last hand-over {handover} cycles into "
+              "acquisition", file=sys.stderr)
 
     budget = startup.jitter_budget(corner)
     figures["jitter_5g0_ps"] = budget.total_jitter * 1e12

@@ -42,12 +42,22 @@ Npub1 upb upg vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: first buffer stage
 Nub2 up upb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the pump nand and its wire
 Npub2 up upb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: drives the pump nand and its wire
 
+* up report filter
+* the report is set from a copy of up delayed through an RC, so a runt at the zone edge, which
+* barely switches the pump, is not reported while every full-swing gated pulse is
+Nufa ufa up vss vss nmos_lvt l=21n nfin=1 $ 1 fin: a light load on the pump node
+Npufa ufa up vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: threshold near vdd/2
+* 10 kohm into 0.15 fF and the gates on ufb: reports from about 14 ps at tt, 18 at ss_hot, 11 at ff_cold
+Ruf ufa ufb {10k*rspread}
+Cuf ufb vss {0.15f*cspread}
+Nufc upw ufb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: senses the filter node
+Npufc upw ufb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: threshold near vdd/2
+
 * up report stretcher
-* up sets a latch that holds upd high until a delayed copy of the latch releases it, so every
-* gated pulse gives exactly one report at least the delay wide, however short the pulse. The set
-* is taken from up itself so that no pulse the pump sees goes unreported.
-Nura uqb up vss vss nmos_lvt l=21n nfin=3 $ 3 fins: set, fast on the light latch node
-Npura ury up vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: series release, a small load on the pump node
+* the filtered copy sets a latch that holds upd high until a delayed copy of the latch releases
+* it, so every gated pulse past the filter gives exactly one report at least the delay wide
+Nura uqb upw vss vss nmos_lvt l=21n nfin=3 $ 3 fins: set, fast on the light latch node
+Npura ury upw vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: series release
 Nurb uqb uq urx vss nmos_lvt l=21n nfin=2 $ 2 fins: series hold
 Nurc urx uend vss vss nmos_lvt l=21n nfin=2 $ 2 fins: series hold
 Npurb uqb uq ury vdd pmos_lvt l=21n nfin=2 $ 2 fins: release
@@ -84,9 +94,17 @@ Npdb1 dnb dng vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npub1
 Ndb2 dn dnb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nub2
 Npdb2 dn dnb vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as Npub2
 
+* dn report filter
+Ndfa dfa dn vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nufa
+Npdfa dfa dn vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npufa
+Rdf dfa dfb {10k*rspread}
+Cdf dfb vss {0.15f*cspread}
+Ndfc dnw dfb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as Nufc
+Npdfc dnw dfb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npufc
+
 * dn report stretcher
-Ndra dqb dn vss vss nmos_lvt l=21n nfin=3 $ 3 fins: as Nura
-Npdra dry dn vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as Npura
+Ndra dqb dnw vss vss nmos_lvt l=21n nfin=3 $ 3 fins: as Nura
+Npdra dry dnw vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as Npura
 Ndrb dqb dq drx vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nurb
 Ndrc drx dend vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as Nurc
 Npdrb dqb dq dry vdd pmos_lvt l=21n nfin=2 $ 2 fins: as Npurb
@@ -128,6 +146,9 @@ Cw_dlate dlate vss {0.15f*wscale}
 Cw_dng dng vss {0.15f*wscale}
 Cw_dgx dgx vss {0.15f*wscale}
 Cw_dnb dnb vss {0.15f*wscale}
+Cw_ufa ufa vss {0.15f*wscale}
+Cw_ufb ufb vss {0.15f*wscale}
+Cw_upw upw vss {0.15f*wscale}
 Cw_uqb uqb vss {0.15f*wscale}
 Cw_uq uq vss {0.15f*wscale}
 Cw_urx urx vss {0.15f*wscale}
@@ -135,6 +156,9 @@ Cw_ury ury vss {0.15f*wscale}
 Cw_ubuf ubuf vss {0.15f*wscale}
 Cw_uslow uslow vss {0.15f*wscale}
 Cw_uend uend vss {0.15f*wscale}
+Cw_dfa dfa vss {0.15f*wscale}
+Cw_dfb dfb vss {0.15f*wscale}
+Cw_dnw dnw vss {0.15f*wscale}
 Cw_dqb dqb vss {0.15f*wscale}
 Cw_dq dq vss {0.15f*wscale}
 Cw_drx drx vss {0.15f*wscale}

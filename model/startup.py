@@ -40,6 +40,7 @@ class Corner:
     helper_dn: float
     acquisition_zone: tuple
     hold_zone: tuple
+    helper_gates: dict = field(default_factory=dict)
     leakage: float = 0.0
     duty: float = 0.05
     pump_delay: float = 30e-12
@@ -162,8 +163,18 @@ def detector_check(corner, frequency, errors, currents):
 
 
 def helper(corner):
+    """The helper of the corner with the gate measured at its acquisition code.
+
+    The hold zone has no measured gate, so there every pulse past its
+    extrapolated edge counts, which errs towards a hand-over failure.
+    """
+    try:
+        paths = corner.helper_gates["acquisition"]
+        gate = tuple(transient.Gate(*paths[side]) for side in ("up", "dn"))
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"no measured acquisition gate: {missing}") from None
     return transient.Helper(corner.helper_up, corner.helper_dn, tuple(corner.acquisition_zone),
-                            tuple(corner.hold_zone))
+                            tuple(corner.hold_zone), gates={"acquisition": gate})
 
 
 def parameters(corner, n, band, code):

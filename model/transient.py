@@ -5,7 +5,7 @@ from scipy.linalg import expm
 
 from model import loop
 
-QUIET_CYCLES = 16
+QUIET_CYCLES = 32
 LOCK_CYCLES = 64
 SUBSTEPS = 8
 
@@ -102,11 +102,57 @@ def phase_step(params, initial_error_s, cycles):
 
 
 @dataclass
-class Helper:
-    """Helper PFD and pump: currents (A) and effective dead zones (s) of each path.
+class Gate:
+    """Gated pulse of one helper path against the offset past its dead zone, as measured.
 
-    A gated pulse narrower than min_width is taken as lost, because it does
-    not reach full swing at the pump switches or the logic's synchroniser.
+    beyond (s) are offsets past the zone's extrapolated edge, widths (s) the
+    gated pulse at vdd/2 there (zero where none crossed), and reported
+    whether the logic got a report. Between points the width is interpolated,
+    below the first point there is no pulse, and past the last one it grows
+    one for one with the offset. A pulse is reported from report_width on,
+    halfway between the widest pulse left unreported and the narrowest one
+    reported.
+    """
+
+    beyond: tuple
+    widths: tuple
+    reported: tuple
+
+    def __post_init__(self):
+        beyond = np.asarray(self.beyond, dtype=float)
+        widths = np.asarray(self.widths, dtype=float)
+        reported = np.asarray(self.reported, dtype=bool)
+        if beyond.ndim != 1 or beyond.size < 2 or not beyond.shape == widths.shape == reported.shape:
+            raise ValueError("the gate needs two or more points of offset, width and report")
+        if not (np.all(np.isfinite(beyond)) and np.all(np.isfinite(widths))):
+            raise ValueError("the gate has a non-finite point")
+        if np.any(np.diff(beyond) <= 0):
+            raise ValueError("the gate's offsets do not rise")
+        if np.any(widths < 0) or widths[-1] <= 0 or not reported[-1]:
+            raise ValueError("the gate needs a reported pulse at its widest offset")
+        if np.any(reported & (widths <= 0)):
+            raise ValueError("the gate reports a cycle without a gated pulse")
+        first = int(np.argmax(reported))
+        if not np.all(reported[first:]):
+            raise ValueError("the gate's reports stop as the offset grows")
+        self.beyond, self.widths, self.reported = beyond, widths, reported
+        unreported = widths[~reported]
+        self.report_width = 0.5 * (float(unreported.max(initial=0.0)) + float(widths[reported].min()))
+
+    def width(self, excess):
+        excess = np.asarray(excess, dtype=float)
+        inside = np.interp(excess, self.beyond, self.widths, left=0.0)
+        past = self.widths[-1] + excess - self.beyond[-1]
+        return np.where(excess > self.beyond[-1], past, inside)
+
+
+@dataclass
+class Helper:
+    """Helper PFD and pump: currents (A), effective dead zones (s) and gates of each path.
+
+    gates maps "acquisition" and "hold" to the (up, dn) Gate of that zone. A
+    zone without gates passes offset less zone as its pulse and reports every
+    pulse.
     """
 
     up_current: float
@@ -114,17 +160,36 @@ class Helper:
     acquisition: tuple
     hold: tuple
     enabled: bool = True
-    min_width: float = 10e-12
+    gates: dict = field(default_factory=dict)
 
-    def charge(self, offset, zone, period):
-        """Charge into the filter for fb later than ref by offset (s), per cycle."""
-        up_zone, dn_zone = zone
-        limited = np.clip(offset, -period, period)
-        up = np.clip(limited - up_zone, 0.0, None)
-        dn = np.clip(-limited - dn_zone, 0.0, None)
-        up = np.where(up >= self.min_width, up, 0.0)
-        dn = np.where(dn >= self.min_width, dn, 0.0)
-        return self.up_current * up - self.dn_current * dn, (up > 0) | (dn > 0)
+    def _path(self, excess, mode, side):
+        excess = np.asarray(excess, dtype=float)
+        gate = self.gates.get(mode)
+        if gate is None:
+            width = np.clip(excess, 0.0, None)
+            return width, width > 0
+        width = gate[side].width(excess)
+        return width, (width > 0) & (width >= gate[side].report_width)
+
+    def charge(self, offset, hold, period):
+        """Charge into the filter per cycle for fb later than ref by offset (s).
+
+        hold selects, case by case, the hold zone in place of the acquisition
+        zone. Returns the charge, whether a gated pulse came, and whether it
+        was reported.
+        """
+        offset = np.clip(np.asarray(offset, dtype=float), -period, period)
+        hold = np.broadcast_to(np.asarray(hold, dtype=bool), offset.shape)
+        charge = np.zeros(offset.shape)
+        pulsed = np.zeros(offset.shape, dtype=bool)
+        reported = np.zeros(offset.shape, dtype=bool)
+        for mode, zone, chosen in (("acquisition", self.acquisition, ~hold), ("hold", self.hold, hold)):
+            up, up_reported = self._path(offset - zone[0], mode, 0)
+            dn, dn_reported = self._path(-offset - zone[1], mode, 1)
+            charge = np.where(chosen, self.up_current * up - self.dn_current * dn, charge)
+            pulsed = np.where(chosen, (up > 0) | (dn > 0), pulsed)
+            reported = np.where(chosen, up_reported | dn_reported, reported)
+        return charge, pulsed, reported
 
 
 class Ring:
@@ -237,20 +302,20 @@ class Simulator:
         vctrl = np.empty((cycles, cases))
         frequency = np.empty((cycles, cases))
         pulses = np.zeros((cycles, cases), dtype=bool)
+        reports = np.zeros((cycles, cases), dtype=bool)
 
         for cycle in range(cycles):
             offset = -lead * self.t_vco
             error = self.detector.wrap((lead - balance) * self.t_vco)
-            zone_up = np.where(sspd, self.helper.hold[0], self.helper.acquisition[0])
-            zone_dn = np.where(sspd, self.helper.hold[1], self.helper.acquisition[1])
-            charge, pulsing = self.helper.charge(offset, (zone_up, zone_dn), self.period)
+            charge, pulsed, reported = self.helper.charge(offset, sspd, self.period)
             if not self.helper.enabled:
                 charge = np.zeros(cases)
-                pulsing = np.zeros(cases, dtype=bool)
+                pulsed = reported = np.zeros(cases, dtype=bool)
             current = charge / self.period + np.where(sspd, self.detector(error), 0.0)
 
             errors[cycle] = error
-            pulses[cycle] = pulsing
+            pulses[cycle] = pulsed
+            reports[cycle] = reported
 
             # filter and ring over the cycle
             advance = np.zeros(cases)
@@ -266,8 +331,8 @@ class Simulator:
             vctrl[cycle] = state[:, 2]
             frequency[cycle] = advance / self.period
 
-            # hand-over after 16 quiet cycles, with the zone widened in the same cycle
-            quiet = np.where(pulsing, 0, quiet + 1)
+            # hand-over after 16 cycles without a report, with the zone widened in the same cycle
+            quiet = np.where(reported, 0, quiet + 1)
             ready = (~sspd) & (quiet >= QUIET_CYCLES)
             handover = np.where(ready, cycle + 1, handover)
             sspd = sspd | ready
@@ -275,7 +340,8 @@ class Simulator:
         settled = settled_cycle(errors, handover)
         after = np.array([pulses[max(h, 0):, k].any() if h >= 0 else True
                           for k, h in enumerate(handover)])
-        return StartUp(errors, vctrl, frequency, pulses.sum(axis=0), handover, settled, after)
+        return StartUp(errors, vctrl, frequency, pulses.sum(axis=0), handover, settled, after,
+                       extra={"reports": reports.sum(axis=0)})
 
 
 def settled_cycle(errors, handover, tolerance=10e-12):

@@ -1,7 +1,7 @@
 module jasfab_seq #(
   parameter int BIAS_CYCLES  = 25,
   parameter int KICK_CYCLE   = 20,
-  parameter int QUIET_CYCLES = 16,
+  parameter int QUIET_CYCLES = 32,
   parameter int LOCK_TIMEOUT = 4096,
   parameter int RECAL_LIMIT  = 3,
   parameter int RECAL_CLEAR  = 65536

@@ -348,9 +348,9 @@ def test_report_widths_follow_the_gated_cycles():
     assert widths[1] * 1e12 == pytest.approx(80)
 
 
-def test_a_missing_report_fails():
+def test_a_report_without_a_gated_pulse_fails():
     with pytest.raises(ValueError):
-        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, [np.nan, 5e-12, 6e-12], [2.31e-9], [2.39e-9])
+        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, [np.nan, np.nan, 6e-12], [2.31e-9], [2.39e-9])
 
 
 def test_an_added_report_fails():
@@ -362,22 +362,9 @@ def test_an_added_report_fails():
                           [2.31e-9, 2.5e-9], [2.39e-9, 2.6e-9])
 
 
-def test_a_marginal_pulse_may_or_may_not_be_reported():
-    runts = [False, False, True]
+def test_a_narrow_pulse_may_go_unreported():
     gated = [np.nan, 5e-12, np.nan]
-    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9, 4.2e-9], [2.39e-9, 4.28e-9],
-                               runts)
-    assert widths[2] * 1e12 == pytest.approx(80)
-    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9], [2.39e-9], runts)
-    assert np.isnan(widths[2])
-    with pytest.raises(ValueError):
-        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9, 4.2e-9], [2.39e-9, 4.28e-9])
-    with pytest.raises(ValueError):
-        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [2.31e-9, 4.2e-9, 4.5e-9],
-                          [2.39e-9, 4.28e-9, 4.58e-9], runts)
-    with pytest.raises(ValueError):
-        fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [], [], runts)
-    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [], [], [False, True, False])
+    widths = fll.report_widths(CYCLE_STARTS, CYCLE_ENDS, gated, [], [])
     assert np.all(np.isnan(widths))
 
 
@@ -405,65 +392,129 @@ def test_report_offsets_refuse_a_negative_offset():
 NAN = np.nan
 # in phase, then fb late and ref late at three steps
 GATED_UP = [NAN, NAN, NAN, 6e-12, NAN, 16e-12, NAN]
-REPORTS_UP = [NAN, NAN, NAN, 84e-12, NAN, 82e-12, NAN]
+REPORTS_UP = [NAN, NAN, NAN, NAN, NAN, 82e-12, NAN]
 FB_LATE, REF_LATE = np.array([1, 3, 5]), np.array([2, 4, 6])
 SILENT_UP = np.array([0, 2, 4, 6])
 
 
-def test_narrowest_report_of_a_path():
-    gated, report = fll.narrowest_report(GATED_UP, REPORTS_UP, FB_LATE, SILENT_UP)
-    assert gated * 1e12 == pytest.approx(6)
-    assert report * 1e12 == pytest.approx(82)
+def test_path_reports_keep_the_late_cycles():
+    gated, reports = fll.path_reports(GATED_UP, REPORTS_UP, FB_LATE, SILENT_UP)
+    assert np.isnan(gated[0]) and gated[1:] * 1e12 == pytest.approx([6, 16])
+    assert np.isnan(reports[:2]).all() and reports[2] * 1e12 == pytest.approx(82)
 
 
-def test_narrowest_report_in_either_order():
-    reports = [NAN, NAN, NAN, 82e-12, NAN, 84e-12, NAN]
-    assert fll.narrowest_report(GATED_UP, reports, FB_LATE, SILENT_UP)[1] * 1e12 == pytest.approx(82)
-
-
-def test_a_report_after_a_runt_counts():
-    reports = [NAN, 70e-12, NAN, 84e-12, NAN, 82e-12, NAN]
-    gated, report = fll.narrowest_report(GATED_UP, reports, FB_LATE, SILENT_UP)
-    assert gated * 1e12 == pytest.approx(6)
-    assert report * 1e12 == pytest.approx(70)
-
-
-def test_narrowest_report_fails_without_any_report():
+def test_path_reports_fail_without_a_report_at_the_widest_step():
     with pytest.raises(ValueError):
-        fll.narrowest_report(GATED_UP, [NAN] * 7, FB_LATE, SILENT_UP)
-
-
-def test_narrowest_report_fails_without_a_pulse_at_the_widest_step():
-    gated = [NAN, NAN, NAN, 6e-12, NAN, NAN, NAN]
+        fll.path_reports(GATED_UP, [NAN, NAN, NAN, 84e-12, NAN, NAN, NAN], FB_LATE, SILENT_UP)
     with pytest.raises(ValueError):
-        fll.narrowest_report(gated, REPORTS_UP, FB_LATE, SILENT_UP)
+        fll.path_reports(GATED_UP, [NAN] * 7, FB_LATE, SILENT_UP)
+
+
+def test_path_reports_fail_without_a_pulse_at_the_widest_step():
     with pytest.raises(ValueError):
-        fll.narrowest_report([NAN] * 7, [NAN] * 7, FB_LATE, SILENT_UP)
+        fll.path_reports([NAN, NAN, NAN, 6e-12, NAN, NAN, NAN], REPORTS_UP, FB_LATE, SILENT_UP)
 
 
-def test_narrowest_report_fails_on_a_pulse_that_comes_and_goes():
-    gated = [NAN, 4e-12, NAN, NAN, NAN, 16e-12, NAN]
+@pytest.mark.parametrize("gated, reports", [
+    ([NAN, 4e-12, NAN, NAN, NAN, 16e-12, NAN], REPORTS_UP),
+    (GATED_UP, [NAN, NAN, NAN, 84e-12, NAN, NAN, NAN]),
+    ([NAN, 4e-12, NAN, 6e-12, NAN, 16e-12, NAN], [NAN, 84e-12, NAN, NAN, NAN, 82e-12, NAN]),
+])
+def test_path_reports_fail_on_a_pulse_or_report_that_comes_and_goes(gated, reports):
     with pytest.raises(ValueError):
-        fll.narrowest_report(gated, REPORTS_UP, FB_LATE, SILENT_UP)
+        fll.path_reports(gated, reports, FB_LATE, SILENT_UP)
 
 
-def test_narrowest_report_fails_on_a_pulse_while_silent():
+def test_path_reports_fail_on_a_pulse_while_silent():
     gated = [NAN, NAN, 3e-12, 6e-12, NAN, 16e-12, NAN]
     with pytest.raises(ValueError):
-        fll.narrowest_report(gated, REPORTS_UP, FB_LATE, SILENT_UP)
+        fll.path_reports(gated, REPORTS_UP, FB_LATE, SILENT_UP)
 
 
-REPORTS = {"up_00": (9e-12, 81e-12), "dn_00": (11e-12, 96e-12),
-           "up_10": (10e-12, 83e-12), "dn_10": (8e-12, 90e-12)}
+def test_report_threshold_lies_between_unreported_and_reported():
+    gated = np.array([NAN, 9.7, 11.5, 14.5, 18.7]) * 1e-12
+    reports = np.array([NAN, NAN, NAN, 90, 88]) * 1e-12
+    assert fll.report_threshold(gated, reports) * 1e12 == pytest.approx(13.0)
+    # every pulse reported: halfway to zero
+    assert fll.report_threshold(gated[3:], reports[3:]) * 1e12 == pytest.approx(7.25)
+    # the widest unreported and the narrowest reported wherever they lie
+    assert fll.report_threshold(gated[::-1], reports[::-1]) * 1e12 == pytest.approx(13.0)
+
+
+@pytest.mark.parametrize("gated, reports", [
+    ([9e-12, 16e-12], [NAN, NAN]),
+    ([NAN, 16e-12], [80e-12, 80e-12]),
+    ([17e-12, 16e-12], [NAN, 80e-12]),
+])
+def test_report_threshold_fails_on_reports_out_of_order(gated, reports):
+    with pytest.raises(ValueError):
+        fll.report_threshold(gated, reports)
+
+
+def entry(gated, reports, peaks=None):
+    gated = np.array(gated) * 1e-12
+    peaks = np.where(np.isfinite(gated), 1.0, 0.0) if peaks is None else np.array(peaks)
+    return {"beyond": np.arange(len(gated)) * 2e-12 + 10e-12, "gated": gated,
+            "reports": np.array(reports) * 1e-12, "peaks": peaks}
+
+
+REPORTS = {"up_00": entry([NAN, 9, 14], [NAN, NAN, 81], [0.3, 0.8, 1.0]),
+           "dn_00": entry([8, 11, 15], [NAN, 96, 95], [0.7, 0.95, 1.0]),
+           "up_10": entry([NAN, 10, 20], [NAN, 83, 84]), "dn_10": entry([NAN, 8, 16], [NAN, NAN, 90])}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_report_figure_is_the_narrowest(order):
+def test_report_figures_pick_the_narrowest_report_and_the_highest_threshold(order):
     figures = fll.report_figures(dict(list(REPORTS.items())[::order]))
     assert figures["report_width_min_ps"] == pytest.approx(81)
-    assert figures["report_gated_max_ps"] == pytest.approx(11)
+    assert figures["report_threshold_max_ps"] == pytest.approx(12)
+    assert figures["report_threshold_up_10_ps"] == pytest.approx(5)
     assert figures["report_width_dn_10_ps"] == pytest.approx(90)
-    assert figures["report_gated_up_10_ps"] == pytest.approx(10)
+    assert figures["report_gated_dn_00_ps"] == pytest.approx(11)
+
+
+def test_report_offsets_take_their_own_dn_steps():
+    zones = {"up_00": 64e-12, "dn_00": 53e-12}
+    ref, fb = fll.report_offsets(zones, {"00": -11.5e-12}, steps=(5e-12, 6e-12),
+                                 dn_steps=(7e-12, 8e-12))["00"]
+    seen = np.array(fb) - np.array(ref) - 11.5e-12
+    assert np.allclose((seen[[1, 3]] - zones["up_00"]) * 1e12, [5, 6])
+    assert np.allclose((-seen[[2, 4]] - zones["dn_00"]) * 1e12, [7, 8])
+    with pytest.raises(ValueError):
+        fll.report_offsets(zones, {"00": 0.0}, steps=(5e-12, 6e-12), dn_steps=(7e-12,))
+
+
+def test_edge_steps_run_through_the_first_pulse():
+    steps = fll.edge_steps([5e-12, 9e-12, 12e-12, 14e-12, 16e-12], [NAN, NAN, NAN, NAN, 11e-12])
+    assert steps[0] * 1e12 == pytest.approx(14)
+    assert steps[-1] * 1e12 == pytest.approx(17)
+    assert np.diff(steps) * 1e12 == pytest.approx([0.25] * 12)
+    # a pulse already at the first step: the sweep starts 4 ps before it
+    assert fll.edge_steps([5e-12, 9e-12], [8e-12, 12e-12])[0] * 1e12 == pytest.approx(1)
+    with pytest.raises(ValueError):
+        fll.edge_steps([5e-12, 9e-12], [NAN, NAN])
+
+
+def test_edge_runts_count_reported_runts_only():
+    gated = np.array([NAN, NAN, 4, 7, 10, 12]) * 1e-12
+    peaks = [0.1, 0.4, 0.6, 0.8, 0.95, 1.0]
+    # a report on a runt below vdd/2, one on a 7 ps runt, none on the first full pulse
+    reports = np.array([NAN, 90, NAN, 95, NAN, 96]) * 1e-12
+    runts, full, first = fll.edge_runts(gated, reports, peaks)
+    assert runts == 2
+    assert full * 1e12 == pytest.approx(10)
+    assert first * 1e12 == pytest.approx(12)
+    clean = np.array([NAN, NAN, NAN, NAN, NAN, 96]) * 1e-12
+    assert fll.edge_runts(gated, clean, peaks)[0] == 0
+    with pytest.raises(ValueError):
+        fll.edge_runts(gated, clean, peaks[:-1])
+    with pytest.raises(ValueError):
+        fll.edge_runts(gated, clean, [0.1, NAN, 0.6, 0.8, 0.95, 1.0])
+
+
+def test_edge_figures_sum_the_runts():
+    figures = fll.edge_figures({"up_00": (0, 10e-12, np.nan), "dn_00": (2, 9e-12, 7e-12)})
+    assert figures == {"edge_runts_dn_00": 2, "edge_runts_up_00": 0, "edge_runts": 2}
 
 
 def test_report_figure_needs_every_path_and_code():
@@ -472,13 +523,14 @@ def test_report_figure_needs_every_path_and_code():
     with pytest.raises(ValueError):
         fll.report_figures(reports)
     with pytest.raises(ValueError):
-        fll.report_figures({**REPORTS, "up_01": (9e-12, 80e-12)})
+        fll.report_figures({**REPORTS, "up_01": REPORTS["up_00"]})
 
 
-@pytest.mark.parametrize("pair", [(9e-12, np.nan), (np.nan, 81e-12), (9e-12, 0.0)])
-def test_a_missing_report_or_gated_pulse_fails_the_figure(pair):
+@pytest.mark.parametrize("garbled", [entry([NAN, 9, 14], [NAN] * 3), entry([NAN, 9, 14], [NAN, NAN, 0]),
+                                     entry([NAN, NAN, 14], [NAN, 80, 81])])
+def test_a_missing_report_or_gated_pulse_fails_the_figure(garbled):
     with pytest.raises(ValueError):
-        fll.report_figures({**REPORTS, "up_00": pair})
+        fll.report_figures({**REPORTS, "up_00": garbled})
 
 
 def test_reports_are_taken_for_the_codes_in_use(tmp_path, monkeypatch):
@@ -486,7 +538,8 @@ def test_reports_are_taken_for_the_codes_in_use(tmp_path, monkeypatch):
 
     def measure(env, zones, skews, gap, tag):
         calls.append((tag, zones, skews, gap))
-        return {f"{path}_{key}": (1e-11, 8e-11) for path in fll.PATHS for key in skews}
+        return {f"{path}_{key}": entry([NAN, 10, 14], [NAN, NAN, 80])
+                for path in fll.PATHS for key in skews}
 
     monkeypatch.setattr(fll, "measure_reports", measure)
     found = zones({"up_10": 603e-12, "dn_10": 590e-12, "up_11": 620e-12, "dn_11": 608e-12})
@@ -599,3 +652,13 @@ def test_start_fails_when_the_preset_does_not_settle():
     t, current, zero = start_record(10.0)
     _, ok = fll.start_figures(t, [current] * 4, zero * 0.5, 0.7, 20e-9, "enable")
     assert not ok
+
+
+def test_every_long_pulse_must_be_reported():
+    widths = {"up": [NAN, 200e-12, NAN], "upd": [NAN, 310e-12, NAN],
+              "dn": [NAN, NAN, 190e-12], "dnd": [NAN, NAN, 300e-12]}
+    fll.check_reported(widths)
+    with pytest.raises(ValueError):
+        fll.check_reported({**widths, "dnd": [NAN] * 3})
+    with pytest.raises(ValueError):
+        fll.check_reported({**widths, "upd": [NAN, NAN, NAN]})

@@ -425,3 +425,21 @@ def test_ledger_counts_each_step():
     assert set(ledger.spent) == {"step", "broken"}
     assert all(value >= 0 for value in ledger.spent.values())
     assert ledger.summary().startswith("step ")
+
+
+def report_entry(gated, reports):
+    return {"beyond": [5e-12, 10e-12, 15e-12], "gated": gated, "reports": reports}
+
+
+def test_helper_gates_from_the_report_run():
+    nan = np.nan
+    reports = {"up_00": report_entry([nan, 9e-12, 14e-12], [nan, nan, 80e-12]),
+               "dn_00": report_entry([nan, 7e-12, 16e-12], [nan, 81e-12, 82e-12])}
+    gates = characterise.helper_gates(reports)
+    assert set(gates) == {"acquisition"}
+    assert gates["acquisition"]["up"] == [[5e-12, 10e-12, 15e-12], [0.0, 9e-12, 14e-12],
+                                          [False, False, True]]
+    assert gates["acquisition"]["dn"][1:] == [[0.0, 7e-12, 16e-12], [False, True, True]]
+    del reports["up_00"]
+    with pytest.raises(ValueError):
+        characterise.helper_gates(reports)

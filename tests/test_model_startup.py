@@ -28,7 +28,14 @@ def canned(width=0.11, kd5=3.75e3, kd25=2.5e3, hold=500e-12, acquisition=70e-12)
     return startup.Corner(name="canned", vdd=0.7, temperature=25.0, tuning_rows=rows,
                           detector=detector, trim_ratios=list(np.linspace(0.4, 1.6, 16)),
                           helper_up=20e-6, helper_dn=20e-6,
-                          acquisition_zone=(acquisition, acquisition), hold_zone=(hold, hold))
+                          acquisition_zone=(acquisition, acquisition), hold_zone=(hold, hold),
+                          helper_gates={"acquisition": {path: GATE for path in ("up", "dn")}})
+
+
+# offsets past the zone, gated widths and reports, shaped like the measured gate at tt
+GATE = [[5e-12, 9e-12, 12e-12, 14e-12, 16e-12, 18e-12, 20e-12],
+        [0.0, 0.0, 0.0, 0.0, 11.8e-12, 16e-12, 18.7e-12],
+        [False, False, False, False, False, True, True]]
 
 
 def test_corner_round_trip(tmp_path):
@@ -255,3 +262,20 @@ def test_harmonic_starts_pulled_back():
     held, total = startup.harmonic_starts(canned(), 20, paths=2, cycles=500)
     assert total > 0
     assert held == 0
+
+
+def test_helper_gates_survive_a_round_trip(tmp_path):
+    corner = canned()
+    corner.save(tmp_path / "corner.json")
+    again = startup.helper(startup.Corner.load(tmp_path / "corner.json"))
+    assert again.gates["acquisition"][0].report_width == approx(13.9e-12)
+    assert again.gates["acquisition"][1].width(15e-12) == approx(5.9e-12)
+    # the hold zone passes every pulse past its edge
+    assert "hold" not in again.gates
+
+
+@pytest.mark.parametrize("gates", [{}, {"hold": {"up": GATE, "dn": GATE}},
+                                   {"acquisition": {"up": GATE}}])
+def test_a_corner_without_measured_gates_has_no_helper(gates):
+    with pytest.raises(ValueError):
+        startup.helper(startup.with_corner(canned(), helper_gates=gates))

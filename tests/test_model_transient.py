@@ -30,8 +30,20 @@ def linear_ring():
     return transient.Ring(Tuning(rows), 5)
 
 
-def helper(up=20e-6, dn=20e-6):
-    return transient.Helper(up, dn, (70e-12, 70e-12), (500e-12, 500e-12))
+# gated width against the offset past the zone, shaped like the measured one at tt: runts up to
+# 14 ps past it, then a full pulse of 11.8 ps, reported from 16 ps on
+BEYOND = np.array([5, 9, 12, 14, 16, 18, 20]) * 1e-12
+GATED = np.array([0, 0, 0, 0, 11.8, 16, 18.7]) * 1e-12
+REPORTED = [False, False, False, False, False, True, True]
+
+
+def gate():
+    return transient.Gate(BEYOND, GATED, REPORTED)
+
+
+def helper(up=20e-6, dn=20e-6, gated=True):
+    gates = {mode: (gate(), gate()) for mode in ("acquisition", "hold")} if gated else {}
+    return transient.Helper(up, dn, (70e-12, 70e-12), (500e-12, 500e-12), gates=gates)
 
 
 # detector characteristic
@@ -149,7 +161,7 @@ def test_start_up_acquires_and_hands_over():
 
 def test_start_up_helper_sign_matters():
     sim = simulator()
-    sim.helper = transient.Helper(-20e-6, -20e-6, (70e-12, 70e-12), (500e-12, 500e-12))
+    sim.helper = helper(-20e-6, -20e-6)
     result = sim.run(300, np.array([1e-9]), 0.0, vctrl0=VMID - 30e6 / 4.8e9)
     assert result.handover_cycle[0] < 0
 
@@ -165,7 +177,7 @@ def test_wrong_harmonic_is_pulled_back():
 
 def test_without_helper_wrong_harmonic_holds():
     sim = simulator()
-    sim.helper = transient.Helper(20e-6, 20e-6, (70e-12,) * 2, (500e-12,) * 2, enabled=False)
+    sim.helper = replace(helper(), enabled=False)
     result = sim.run(300, np.array([0.0]), 0.0, vctrl0=VMID + 250e6 / 4.8e9,
                      sspd_at_start=True)
     assert result.frequency[-1, 0] == approx(5.25e9, rel=1e-3)
@@ -189,3 +201,78 @@ def test_slope_taken_at_the_balance_point():
     assert detector.slope() == approx(4e3)
     with pytest.raises(ValueError):
         transient.Characteristic(errors, np.abs(currents) + 1e-9, T_VCO).balance()
+
+
+# helper gate
+
+def test_gate_width_between_and_beyond_the_measured_points():
+    measured = gate()
+    assert measured.width(3e-12) == 0.0
+    assert measured.width(13e-12) == 0.0
+    assert measured.width(15e-12) == approx(5.9e-12)
+    assert measured.width(17e-12) == approx(13.9e-12)
+    # one for one past the widest step
+    assert measured.width(30e-12) == approx(28.7e-12)
+
+
+def test_gate_reports_from_halfway_between_the_widest_unreported_and_narrowest_reported():
+    assert gate().report_width == approx(13.9e-12)
+    # the widest unreported pulse counts wherever it lies
+    for widths in ([0, 0, 12.5, 11.8, 11.0, 16, 18.7], [0, 0, 11.0, 11.8, 12.5, 16, 18.7]):
+        measured = transient.Gate(BEYOND, np.array(widths) * 1e-12, REPORTED)
+        assert measured.report_width == approx(14.25e-12)
+    every = transient.Gate(BEYOND, GATED, [False] * 4 + [True] * 3)
+    assert every.report_width == approx(5.9e-12)
+
+
+@pytest.mark.parametrize("beyond, widths, reported", [
+    (BEYOND, GATED, [False] * 5 + [True, False]),
+    (BEYOND, GATED, [False] * 4 + [True, False, True]),
+    (BEYOND, GATED, [False] * 7),
+    (BEYOND, GATED, [True] + [False] * 4 + [True] * 2),
+    (BEYOND[::-1], GATED, REPORTED),
+    (BEYOND, np.where(GATED > 0, GATED, np.nan), REPORTED),
+    (BEYOND, -GATED, REPORTED),
+    (BEYOND[:3], GATED, REPORTED),
+    (BEYOND[:1], GATED[:1], REPORTED[:1]),
+])
+def test_a_garbled_gate_fails(beyond, widths, reported):
+    with pytest.raises(ValueError):
+        transient.Gate(beyond, widths, reported)
+
+
+def test_helper_charges_narrow_pulses_but_reports_only_wide_ones():
+    measured = helper(up=20e-6, dn=10e-6)
+    period = 4e-9
+    offsets = np.array([0.0, 70e-12 + 15e-12, 70e-12 + 20e-12, -70e-12 - 20e-12])
+    charge, pulsed, reported = measured.charge(offsets, False, period)
+    assert charge[0] == 0.0 and not pulsed[0] and not reported[0]
+    # fb late sources, ref late sinks
+    assert charge[1] == approx(20e-6 * 5.9e-12)
+    assert pulsed[1] and not reported[1]
+    assert charge[2] == approx(20e-6 * 18.7e-12)
+    assert charge[3] == approx(-10e-6 * 18.7e-12)
+    assert reported[2] and reported[3]
+
+
+def test_helper_takes_the_hold_zone_case_by_case():
+    offsets = np.full(2, 90e-12)
+    charge, pulsed, reported = helper().charge(offsets, np.array([False, True]), 4e-9)
+    assert pulsed.tolist() == [True, False] and reported.tolist() == [True, False]
+    assert charge[1] == 0.0
+
+
+def test_a_helper_parked_at_the_zone_edge_hands_over_only_past_its_runts():
+    # leakage pulls vctrl back the way the helper came, so it parks at the zone edge with a
+    # pulse every cycle; reporting every pulse never leaves 16 quiet cycles
+    starts = dict(start_offset=np.array([-1e-9]), path_offset=40e-12,
+                  vctrl0=VMID + 30e6 / 4.8e9)
+    every = simulator(leakage=-2e-9)
+    every.helper = helper(gated=False)
+    parked = every.run(800, **starts)
+    assert parked.handover_cycle[0] < 0
+    assert parked.extra["reports"][0] > 700
+    gated = simulator(leakage=-2e-9).run(800, **starts)
+    assert 0 < gated.handover_cycle[0] < 300
+    assert gated.settled_cycle[0] > gated.handover_cycle[0]
+    assert not gated.helper_after_handover[0]
