@@ -155,7 +155,8 @@ load of 3 fF.
    * - upd, dnd
      - analog to logic
      - asynchronous
-     - Helper pulses beyond the dead zone, each stretched to at least 61 ps for the logic's catch
+     - Helper pulses beyond the dead zone, from about 14 ps wide at tt (11 to 18 ps over the
+       corners), each stretched to at least 61 ps for the logic's catch
    * - inwin
      - analog to logic
      - asynchronous
@@ -179,7 +180,11 @@ with EN high starts the sequence, and EN low returns it to idle at any point.
    count is nearer 16·N is kept. The divider is held at p = 0 and ext = 0 meanwhile.
 #. Trim. CP_TRIM is set from the chosen band and the divider is programmed for N.
 #. Acquisition. The preset is released and the helper loop runs with DZ_ACQ until upd and dnd
-   have been quiet for 16 cycles.
+   have been quiet for 32 cycles. The helper settles at the edge of its zone, where its gated
+   pulses shrink to runts that balance the leakage into the filter. Those runts are not reported,
+   so the 32 quiet cycles come once the helper has settled. A ring that still drifts through the
+   zone by more than its width over 32 a cycle (about 5 ps at tt) leaves it before they are
+   counted.
 #. Tracking. The detector path is enabled and the dead zone widens to DZ_HOLD in the same cycle.
    LOCK is set after 64 consecutive cycles with inwin high.
 

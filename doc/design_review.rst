@@ -438,3 +438,22 @@ column come from the clean-clone run of d6fdda7 unless a row names another run.
        by .ic, and the model's detector points are those that it uses.
      - CI time in the README: the clean-clone run of d6fdda7 took 1651 s of wall time and
        about 165 CPU minutes with its faults.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - The helper settles at its zone edge with a reported runt every cycle, so ACQUIRE never
+       ends (whole top, tt, N = 10).
+     - Report latch set through an RC filter, 32 quiet cycles.
+     - fll_report_runts, handover, make acquire

@@ -398,6 +398,16 @@ Reports lost near the zone edge
    small inverter, and only pulses under 5 ps at vdd/2 can go unreported.
 
 
+Settled helper reported in every cycle
+   The helper comes to the edge of its acquisition zone along an overdamped path and settles
+   there, where a gated runt in every cycle balances the leakage into the filter. In the whole top
+   at tt, N = 10 (band 15), fb settled 70.3 ps ahead of ref with vctrl and C1 at 0.2774 V, and dnd
+   reported in every cycle, so the quiet cycles of the hand-over never came. The report latch was
+   set from up and dn themselves and caught runts from about 7 ps wide at vdd/2, where the pump
+   barely switches. It is now set through an RC filter from a copy of each, so a gated pulse is
+   reported from about 14 ps at tt (11 to 18 ps over the corners), past the first full-swing pulse,
+   and the fll bench counts the runts reported through the zone edge (fll_report_runts).
+
 Divider
 -------
 
@@ -779,8 +789,9 @@ Model
 Helper never quiet
    With the dead-zone gate modelled as offset less zone, the helper drove the phase towards the
    zone edge along a decaying exponential and kept making ever narrower pulses, so no start-up
-   reached the 16 quiet cycles of the hand-over. A gated pulse narrower than 10 ps is now taken as
-   lost, which is a stated model assumption.
+   reached the 16 quiet cycles of the hand-over. A gated pulse narrower than 10 ps was then taken
+   as lost, an assumption that later hid the same fault in the circuit (Settled helper reported in
+   every cycle).
 
 Margins at a slow loop
    The sampled open loop was first evaluated by diagonalising the one-cycle state map. That map has
@@ -858,12 +869,25 @@ Hand-over failures under a single trim count
    1.5 times, and the model's hand-over showed failures at tt and ss_hot that the double count had
    hidden: 16 quiet cycles in a 65 to 82 ps zone admit a ring drifting by up to about 8 ps a
    cycle, which a saturated current near 16 nA at the middle code stops only within half a ring
-   period. Not mended yet (handover in the pending list).
+   period. Mended by the 32 quiet cycles (Hand-over during a transit of the zone).
 
 Detector tails too close
    With the tail points at 0.3 of the ring period the model's current fell off between 0.3 and
    0.5 of the period, and the hand-over failures at tt doubled. The tails are taken at 0.38 of the
    period again, where the measured current is still saturated.
+
+Gated width taken from an assumption
+   The model dropped every gated pulse under an assumed 10 ps, so its start-ups handed over where
+   the circuit reported the runts of a settled helper in every cycle. The model now takes the gate
+   measured at its corner by the fll bench's report deck (gated width and report against the
+   offset past the zone) and counts only reported pulses towards the hand-over.
+
+Hand-over during a transit of the zone
+   With the measured gate, the 16 quiet cycles also came while the ring still crossed the zone at
+   6 to 8 ps a cycle. The detector, enabled then, could not hold that drift, and the helper pulsed
+   in the hold zone: 14 start-ups at tt (N = 14 and 16, some never settling) and 12 at ss_hot. The
+   sequencer now waits for 32 quiet cycles, in the RTL and in the model, which no such transit
+   fills, and no start-up fails at any corner.
 
 Middle-frequency check off the window
    At ss_hot the band that the tuning table keeps for N = 15 ran faster in the detector deck, and

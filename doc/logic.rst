@@ -319,7 +319,7 @@ LOCK_TIMEOUT (4096), RECAL_LIMIT (3) and RECAL_CLEAR (65536) parameters of jasfa
      - DZ_ACQ
      - chosen
      - for N
-     - 16 cycles without upd or dnd (to TRACK), or the time-out
+     - 32 cycles without upd or dnd (to TRACK), or the time-out
    * - TRACK (5)
      - 1, 0, 1, 1
      - DZ_HOLD
@@ -413,12 +413,12 @@ An asynchronous-set catch needs nearly as much on SETN, so it would not remove t
      - 30.5
      - 23.2
 
-upd and dnd must therefore be at least 61 ps wide. The PFD gives no such minimum, because its
-gated pulse grows one for one with the offset beyond the dead zone from zero width. A pulse
-narrower than the limit may toggle the flop, leave it unchanged or leave it metastable. The
-two-flop synchroniser behind it resolves the level, so the worst outcome is one pulse lost or one
-extra event, and the catch never sticks. Such pulses come only from offsets less than about
-60 ps beyond the dead zone.
+upd and dnd must therefore be at least 61 ps wide. The PFD's report latch stretches every report
+to at least the latch's delay (77 ps at ff_cold, the fll bench's fll_report_width), and it reports
+no gated pulse narrower than its filter's threshold (about 14 ps at tt), such as the runts of a
+helper settled at its zone edge. A pulse narrower than the limit would toggle the flop, leave it
+unchanged or leave it metastable. The two-flop synchroniser behind it resolves the level, so the
+worst outcome would be one pulse lost or one extra event, and the catch never sticks.
 
 In the TRACK state LOCK is set after 64 consecutive cycles with inwin high. A loss of lock is
 reported when helper pulses (upd or dnd) occur in 4 of the last 8 cycles, or, once LOCK has been

@@ -163,17 +163,23 @@ characteristic at the ring's frequency, interpolated between the 2.5 and 5.0 GHz
 described under Loop, times the trim ratio. Between the measured range and half a ring period the
 current falls linearly to zero at the falling crossing, the detector's other balance point.
 
-The helper PFD is modelled by the offset of fb against ref, which grows with the ring's phase. The
-gated pulse is the offset less the dead zone of its path, up to one reference period, and carries
-the measured pump current. A gated pulse narrower than 10 ps is taken as lost, because it does not
-reach full swing at the pump switches or at the logic's synchroniser. This width is a model
-assumption, not a measurement. The helper's charge is placed in the pump window of the same cycle,
-which holds because the filter's fastest pole is far below the reference frequency. The leakage
-into the filter node is a constant current.
+The helper PFD is modelled by the offset of fb against ref, which grows with the ring's phase, up
+to one reference period. Its gated pulse and report follow the gate measured at the corner: the
+model bench runs the fll bench's report deck at the acquisition code, which gives for each path
+the gated width at vdd/2, and whether the logic got a report, at offsets from 8 to 45 ps past the
+zone's extrapolated edge. Between those offsets the width is interpolated, below the first there
+is no pulse, and past the last the width grows one for one with the offset. Every gated pulse
+carries the measured pump current over its width, and it is reported from halfway between the
+widest pulse left unreported and the narrowest one reported (about 14 ps at tt). A runt at the
+zone edge, which the fll bench sees as no pulse at vdd/2, carries no charge in the model. In the
+hold zone every pulse past the extrapolated edge counts and is reported, which errs towards a
+hand-over failure. The helper's charge is placed in the pump window of the same cycle, which holds because the
+filter's fastest pole is far below the reference frequency. The leakage into the filter node is a
+constant current.
 
 The sequence follows the logic: preset for 25 cycles, the search (its cycles counted from the
-search model), then helper acquisition with the acquisition zone (code 00). After 16 cycles without
-a gated pulse the detector is enabled and the zone widened to the hold width (code 10) in the same
+search model), then helper acquisition with the acquisition zone (code 00). After 32 cycles without
+a report the detector is enabled and the zone widened to the hold width (code 10) in the same
 cycle. The synchroniser latency of upd and dnd is not modelled.
 
 ``transient.phase_step`` gives the response to a phase step from rest in lock on the exact
@@ -202,7 +208,7 @@ Figures
        12 path offsets) that stay there.
    * - handover_failures
      - Cold start-ups, over path offset and start offset at every N, with any gated helper
-       pulse after the detector is enabled, or with no hand-over at all.
+       pulse after the detector is enabled, reported or not, or with no hand-over at all.
    * - search_misses
      - Searches over N = 10 to 20, 21 target positions (the tuning table scaled by -5 to +5 %)
        and three count phases that keep a band unable to reach the target inside the vctrl
