@@ -199,6 +199,12 @@ the preset on and no lock is attempted. With BAND_OVR the search is skipped. In 
 the search takes 378 reference cycles (1.51 us) from the START write to CAL_DONE. The whole cold
 lock is judged by the model's lock_time rows.
 
+The band is chosen at the temperature and supply of the search and is kept while locked. A later
+drift of temperature or supply can take N times the reference out of the band's vctrl range (a
+band kept at ss and 125 C for N = 20 does not reach 5.0 GHz at -40 C). The loop then loses lock,
+LOL is set, and only AUTO_RECAL or a new START searches again, with clk_out off frequency
+meanwhile.
+
 Registers
 ---------
 
@@ -446,6 +452,10 @@ Operating conditions
      -
      - 5.0
      - GHz
+
+Lock is held over these ranges only at the temperature and supply of the band search: a drift
+across them after the search can leave N times the reference outside the kept band, and the loop
+then loses lock until AUTO_RECAL or a new START searches again (see Operation).
 
 Every row is judged at the corners below, or at the corners that the row names. Resistors and
 capacitors are ideal elements scaled by rspread and cspread, because the PDK has no passive

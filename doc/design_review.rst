@@ -457,3 +457,9 @@ Found after the reviews
        ends (whole top, tt, N = 10).
      - Report latch set through an RC filter, 32 quiet cycles.
      - fll_report_runts, handover, make acquire
+   * - F2
+     - medium
+     - The datasheet omitted that the band holds only near the search's temperature and
+       supply; the detector page gave ss_hot a late window edge that lock lacks.
+     - Both stated.
+     - Documents only.

@@ -167,9 +167,9 @@ the vctrl window the sink legs have little headroom, and the lock point lies abo
 the early edge at tt (window -8.8 to +5.2 ps about the lock point, against -6.8 to +7.1 ps at the
 high end, offset bench, with 12-fin thresholds). With 12 fins the nearer edge at ff_cold was 3.6 ps
 from the lock point, so the thresholds are 14 fins, and the late edge lies outside the front end's
-late linear range. At ss_hot the window is far wider in ring timing (-20 to +12 ps at the low end
-with 14 fins), because the sampled slope is lower there and the pump's input range wider. Larger copies cut the
-edges' mismatch further but load csrc and csnk, which slows the pump's references (see Lock
+late linear range. At ss_hot inwin stays high for a late ring at the 5.0 GHz lock point, so the
+window there has no late edge and LOCK does not bound a late phase error at that corner. Larger
+copies cut the edges' mismatch further but load csrc and csnk, which slows the pump's references (see Lock
 detector in lock: repair attempts). The thresholds come from a replica of half the pump's tail (a
 2.5 uA stack of four from the bias input) through a replica of one pump reference, so they follow
 the pump's currents over the corners. The bias diode and the replica tail are stacks of four, so
@@ -249,11 +249,13 @@ ff_cold. Kd is from the transient at out = vdd/2, in ring timing.
      - no operating point
    * - Lockdet window about the pump's zero (mV)
      - -132 to +114
-     - -181 to +149
+     - no late edge: inwin stays high for a late ring at the 5.0 GHz lock point, so LOCK does not
+       bound a late phase error at this corner
      - no operating point
    * - The same in ring timing (ps)
      - -2.78 to +2.41
-     - -5.62 to +4.61
+     - no late edge: inwin stays high for a late ring at the 5.0 GHz lock point, so LOCK does not
+       bound a late phase error at this corner
      - no operating point
    * - Edge mismatch over 30 seeds (mV) and margin (sigma)
      - 33.4, 3.42

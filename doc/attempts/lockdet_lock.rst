@@ -242,14 +242,15 @@ reference cycles latched at each late edge, every seed end within 2.1 ps of a wi
    * - ss_hot
      - 14 fins
      - 30
-     - -20.3 to +11.8, -17.4 to +14.7
+     - withdrawn: no late edge at the 5.0 GHz lock point (below)
 
 At ff_cold the edges did not move between 12 and 14 fins, so something other than the thresholds
 sets them there, and seed 14's own mismatch moves its high-end window by about 6 ps. The window is
 not centred on the lock point at the vctrl ends (about 1.8 ps toward the early edge at the low end,
-most likely the legs' headroom, which the copies do not see), and at ss_hot it spans 12 to 20 ps
-either side, far outside the linear range. The row stays open at ff_cold. The clean-clone run's
-figures are in the README.
+most likely the legs' headroom, which the copies do not see). At ss_hot inwin stays high for a
+late ring at the 5.0 GHz lock point, so the window there has no late edge and LOCK does not bound
+a late phase error at that corner. The row stays open at ff_cold. The clean-clone run's figures
+are in the README.
 
 Runs: ``signoff sim -j 1 signoff/jasfab.toml offset --corner tt`` (and ff_cold, ss_hot) at each
 threshold size.
