@@ -155,7 +155,7 @@ load of 3 fF.
    * - upd, dnd
      - analog to logic
      - asynchronous
-     - Helper pulses beyond the dead zone, from about 14 ps wide at tt (11 to 18 ps over the
+     - Helper pulses beyond the dead zone, from about 14 ps wide at tt (10 to 20 ps over the
        corners), each stretched to at least 61 ps for the logic's catch
    * - inwin
      - analog to logic

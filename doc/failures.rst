@@ -405,7 +405,7 @@ Settled helper reported in every cycle
    reported in every cycle, so the quiet cycles of the hand-over never came. The report latch was
    set from up and dn themselves and caught runts from about 7 ps wide at vdd/2, where the pump
    barely switches. It is now set through an RC filter from a copy of each, so a gated pulse is
-   reported from about 14 ps at tt (11 to 18 ps over the corners), past the first full-swing pulse,
+   reported from about 14 ps at tt (10 to 20 ps over the corners), past the first full-swing pulse,
    and the fll bench counts the runts reported through the zone edge (fll_report_runts).
 
 Divider

@@ -24,16 +24,23 @@ The ramp node is cleared by an NMOS as soon as the raw pulse ends. up and dn dri
 upd and dnd report the gated pulses to the logic, which catches each one in a kit flip-flop clocked
 by it. The kit's RVT liberty asks for a clock pulse of at least 60.3 ps at ss, 42.2 ps at tt and
 30.5 ps at ff, while a gated pulse grows from zero width past the zone edge. Each report is
-therefore stretched by a latch. The gated pulse on up (or dn) sets it, its own feedback holds it,
-and a copy of its output delayed through a 20 kohm resistor and 3.5 fF (both times the corner
-spread) releases it. A report is at least the delay wide, and a gated pulse longer than the delay
-is reported with its own width plus the latch's own delay (about 30 ps at tt). The latch is set
-from the pump node itself (one 3-fin NMOS and one 1-fin PMOS gate on it), so a gated pulse of 5 ps
-or more at vdd/2 is reported exactly once. A narrower pulse, or a runt below vdd/2, switches the
-pump only part-way and may set the latch or not. In the runs below a 2.7 ps pulse at tt and a 0.04
-ps pulse at ff_cold went unreported, and the narrowest reported one was 6.0 ps (dn at code 00,
-ff_cold). The latch is idle again about two delays after a report starts, far inside the 4 ns
-reference period. The stretcher adds nothing to up and dn beyond that load.
+therefore stretched by a latch. A filtered copy of the gated pulse on up (or dn) sets it, its own
+feedback holds it, and a copy of its output delayed through a 20 kohm resistor and 3.5 fF (both
+times the corner spread) releases it. A report is at least the delay wide, and a gated pulse
+longer than the delay is reported with its own width plus the latch's own delay (about 30 ps at
+tt). The latch is idle again about two delays after a report starts, far inside the 4 ns
+reference period.
+
+The filter is an inverter into 10 kohm and 0.15 fF (times the corner spread) followed by a second
+inverter, so the latch is set only by a gated pulse that stays high for longer than the filter's
+delay. Near the zone edge the gated pulse is first a runt that switches the pump only part-way,
+and within about 1.5 ps of offset it becomes a full-swing pulse about 8 ps wide at tt. A gated
+pulse is reported from about 14 ps at tt, 18 ps at ss_hot and 11 ps at ff_cold (the report
+threshold below), and every gated pulse past the threshold gives exactly one report. The helper
+settles at the zone edge with a runt in every cycle, which balances the leakage into the filter
+(see Acquisition on transistors). The filter keeps those runts from the logic, so the 32 quiet
+cycles of the hand-over come from that settled state. Its input inverter (one 1-fin and one 2-fin
+gate) is the only load that the reports put on up and dn.
 
 .. list-table:: Dead-zone codes
    :header-rows: 1
@@ -144,17 +151,25 @@ dn zones read 1.4 ps narrow. The n-th ref edge at the pins is paired with the n-
 fb edge, and each offset seen must lie within 50 ps of the one driven.
 
 The reports are then taken just beyond the zone edge at the codes the logic starts with (00 and
-10). One PFD for each code runs in phase, then with fb late and ref late in turn at 5, 10, 15, 20,
-25, 30 and 45 ps past that path's extrapolated zone, the pin skew seen in the zone run (fb - ref
-with the clocks driven in phase) taken out. Near the edge the gated pulse is first a runt, and
-within about 1 ps of offset it crosses vdd/2 already several picoseconds wide. Each path must be
-silent in phase and while the other clock is late, must pulse at the widest offset, and must keep
-pulsing once it has started. Every gated pulse must have exactly one report, except a marginal
-one, which may have one or none: a gated pulse narrower than 5 ps at vdd/2, or a runt that rises
-above vdd/4 without reaching vdd/2. Such a pulse switches the pump only part-way, and moves less
-than 0.1 fC. fll_report_width is the narrowest report over both paths of both codes, read at vdd/2
-on upd and dnd with their 3 fF and kit inverter load, a report after a marginal pulse included.
-The same count check runs in the zone decks, where every gated pulse is long.
+10). One PFD for each code runs in phase, then with fb late and ref late in turn at 8, 10, 11, 12,
+14, 16, 18, 20, 22, 24, 27, 30 and 45 ps past that path's extrapolated zone, the pin skew seen in the
+zone run (fb - ref with the clocks driven in phase) taken out. The steps are dense where the
+gated pulse turns from a runt into a full-swing pulse. Each path must be silent in phase and while
+the other clock is late, must pulse and report at the widest offset, and once it pulses or reports
+must keep doing so. A cycle holds at most one report, and only a cycle with a gated pulse may hold
+one. The report threshold of a path is halfway between its widest gated pulse left unreported and
+its narrowest one reported, and the bench fails when a pulse goes unreported that is wider than
+one reported. fll_report_width is the narrowest report over both paths of both codes, read at
+vdd/2 on upd and dnd with their 3 fF and kit inverter load. In the zone decks, where every gated
+pulse is far past the threshold, every one must be reported. The model bench takes the same report
+run at code 00, with the gated widths and reports at each step, as the helper's gate.
+
+The coarse steps can step over the runts, which span about 1.5 ps of offset, so each path of
+code 00 is swept once more in 0.25 ps steps, from the last coarse step without a gated pulse to
+1 ps past the first with one. There a runt is any cycle whose gated pulse stays under 0.9 of vdd,
+and a runt may set the latch even without crossing vdd/2. fll_report_runts counts the runts that
+were reported over both paths, and must be zero (see Planted faults for a latch set without the
+filter).
 
 The pump currents and leakage come from a DC sweep of out over 0.15 V, vdd/2 and vdd - 0.15 V,
 with the four pumps fed by the four bias outputs. fll_pump_leak is the largest magnitude of the
@@ -166,7 +181,7 @@ after 20 ns. Start-up passes when every bias output settles within 20 % of the d
 10 uA and the C1 node within 5 mV of 0.43 of vdd. The constant-gm reference itself reads 9.9 to
 11.0 uA over the corners, and a core that stays off or stops part-way falls outside the band.
 
-The model bench calls two functions of ``benches/fll.py`` at its own corner:
+The model bench calls three functions of ``benches/fll.py`` at its own corner:
 
 .. list-table::
    :header-rows: 1
@@ -180,14 +195,18 @@ The model bench calls two functions of ``benches/fll.py`` at its own corner:
        "up_11", "dn_11"}, "reset_pulse", "skews": {"00", ...}}``, every value in s. codes
        narrows the codes taken, and a group with none of them is left out, so
        ``codes=("00", "10")`` runs one PFD in each deck.
+   * - ``reports_beyond(folder, header, netlist, vdd, zones, codes=("00", "10"))``
+     - ``{"up_00": {"beyond", "gated", "reports", "peaks"}, ...}`` for each path of each code:
+       the offsets past the zone seen at the pins, the gated and report widths there (s, NaN
+       where there was none) and the gated pulse's peak over vdd, one entry for each step
 
 Results
 -------
 
-The figures below are from the schematic, each corner from one run of
-``signoff sim -j 1 signoff/jasfab.toml fll --corner CORNER`` with the report stretcher in place,
-with vmid at 0.43 of vdd. vmid reads about 2 mV high, because the enable devices' 300 ohm adds to
-each side of an unequal divider. CPU times were taken while other benches shared the machine.
+The figures below are from the schematic, from the fll bench of the clean-clone CI run of
+a469f47 (``signoff run signoff/jasfab.toml``), with vmid at 0.43 of vdd. vmid reads about 2 mV
+high, because the enable devices' 300 ohm adds to each side of an unequal divider. CPU times were
+taken while the other benches of the run shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -197,33 +216,41 @@ each side of an unequal divider. CPU times were taken while other benches shared
      - ss_hot
      - ff_cold
    * - Dead zone, code 00, up and dn (ps)
-     - 67.1, 55.5
-     - 111.0, 91.9
-     - 34.5, 27.6
+     - 67.6, 56.0
+     - 111.5, 92.5
+     - 35.0, 28.2
    * - Dead zone, code 01, up and dn (ps)
-     - 84.2, 73.4
-     - 135.4, 116.4
-     - 46.3, 39.2
+     - 84.8, 73.9
+     - 136.0, 117.0
+     - 46.8, 39.9
    * - Dead zone, code 10, up and dn (ps)
-     - 605.2, 594.1
-     - 924.8, 906.1
-     - 374.3, 367.2
+     - 605.7, 594.5
+     - 925.3, 906.7
+     - 374.8, 367.7
    * - Dead zone, code 11, up and dn (ps)
-     - 622.4, 611.3
-     - 949.7, 931.0
-     - 385.9, 378.8
+     - 622.9, 611.7
+     - 950.2, 931.6
+     - 386.3, 379.3
    * - PFD reset pulse (ps)
      - 95.1
      - 129.3
      - 70.7
    * - Narrowest report just beyond the zone, codes 00 and 10 (ps)
      - 113.2
-     - 165.7
+     - 164.4
      - 77.0
-   * - Narrowest gated pulse that crossed vdd/2 there, widest of the four paths (ps)
-     - 8.0
-     - 21.4
-     - 15.5
+   * - Report threshold, lowest and highest of the four paths of codes 00 and 10 (ps)
+     - 13.2, 14.4
+     - 16.0, 20.4
+     - 10.0, 11.6
+   * - Narrowest full-swing gated pulse in the edge sweep, code 00, up and dn (ps)
+     - 8.3, 7.6
+     - 11.7, 12.0
+     - 6.0, 6.5
+   * - Runts reported in the edge sweep (fll_report_runts)
+     - 0
+     - 0
+     - 0
    * - Pump source and sink at vdd/2 (uA)
      - 19.87, 19.69
      - 20.89, 21.11
@@ -268,19 +295,103 @@ each side of an unequal divider. CPU times were taken while other benches shared
      - 0.087
      - 0.076
      - 0.111
-   * - CPU of the bench, of it the report run (s)
-     - 277, 88
-     - 257, 90
-     - 269, 89
+   * - CPU of the bench, of it the report and edge runs (s)
+     - 366, 191
+     - 308, 168
+     - 291, 139
+
+Acquisition on transistors
+--------------------------
+
+The acquire bench (``benches/acquire.py``) holds the whole top on transistors as the logic holds it
+in ACQUIRE at N = 10: en_bias high, en_sspd low, dz = 00, the divider programmed for N = 10 and
+trim code 15. The preset holds vctrl and C1 at vmid for 10 ns while the bias starts, and then pre
+falls and en_fll rises together. The control bits come through 2 kohm with 20 ps edges, ref from a
+250 MHz source with 20 ps edges through a kit BUFx2, clk_out drives the fabric load, and upd, dnd,
+inwin and cnt each carry 0.5 fF. Each side of the zone has its own band, found from the top's own
+frequency at vmid: from the faster of the two bands about 2.5 GHz the ring runs early and the
+helper comes in on dn, and from the slower one it comes in on up. ACQUIRE runs for 0.8 us, and its
+last 50 reference cycles are taken as the settled state. The bench prints, for each side, the
+longest run of cycles without a report in the settled state (which must reach the logic's 32) and
+the time from the start of ACQUIRE to the first 32 quiet cycles. A run costs about 8000 CPU s at
+tt, so the bench has no row in CI and runs from ``make acquire``.
+
+The runs below are from the schematic, on the circuits as they are now. Those at ss_hot and
+ff_cold are runs of ``signoff sim signoff/jasfab.toml acquire --corner CORNER -j 1`` with
+ACQUIRE_SIDES set to the side, as ``make acquire`` runs them. Those at tt ran the same deck and
+had their waveforms read afterwards by the bench's own judge with 32 quiet cycles, and their CPU
+time was not kept. The settled fb - ref and vctrl are taken over the last 50 cycles. CPU times
+were taken with up to six runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, side
+     - Band
+     - Reported cycles of the last 50
+     - First 32 quiet cycles (us into ACQUIRE)
+     - Settled fb - ref (ps)
+     - Settled vctrl (V)
+     - CPU (s)
+   * - tt, dn
+     - 15
+     - 0
+     - 0.352
+     - -70.3
+     - 0.2774
+     - not kept
+   * - tt, up
+     - 16
+     - 0
+     - 0.200
+     - +82.2
+     - 0.3399
+     - not kept
+   * - ss_hot, dn
+     - 7
+     - 0
+     - 0.472
+     - -113.6
+     - 0.2100
+     - 6698
+   * - ss_hot, up
+     - 8
+     - 0
+     - 0.336
+     - +131.6
+     - 0.3261
+     - not kept
+   * - ff_cold, dn
+     - 30
+     - 0
+     - 0.276
+     - -37.6
+     - 0.3082
+     - 10709
+   * - ff_cold, up (settled at the dn edge)
+     - 31
+     - 0
+     - 0.276
+     - -37.6
+     - 0.3280
+     - 6687
+
+In every run the helper settles a few picoseconds past an edge of the zone, where the leakage
+into the filter is balanced by a runt on the gated path in every cycle. The filter keeps those
+runts from upd and dnd, so the settled state is quiet and the 32 cycles that the logic needs come
+within 0.48 us of the start of ACQUIRE. At tt and ss_hot the helper settles at the edge of the side
+that it came in on. At ff_cold, where the zone is narrowest, the run from the slower band came in
+on up, crossed the zone and settled at the dn edge too (36 of its first 37 cycles were reported),
+so the up edge of the settled state was not reached on transistors at ff_cold. The up path's
+runts at ff_cold are covered by the edge sweep of the fll bench (fll_report_runts) alone. The
+ff_cold up-side run shared the machine with a whole CI run for 45 minutes of its two hours.
 
 Notes
 -----
 
-The dead-zone figure is the extrapolated zero-width offset on up and dn. Near the edge the gated
-pulse is a runt, so the smallest offset that gives a pulse through vdd/2 is 10 to 30 ps larger,
-and that first pulse is already 0 to 21 ps wide. With the stretcher every zone is 2.2 to 4.5 ps
-wider than before, when the zones were read on upd and dnd. The latch's set devices load up and
-dn, and the report buffers no longer load the stage before them.
+The dead-zone figure is the extrapolated zero-width offset on up and dn. Past it the gated pulse
+is first a runt, and it reaches full swing within about 1.5 ps of offset, already 6 to 12 ps wide
+over the corners (edge sweep).
 The acquisition zones at ss_hot are above the 60 to 80 ps of the JASFAB architecture (section
 Loop design), because the ramp delay follows the corner spread. The dn zone is narrower than the
 up zone at every code, by about 11 ps at tt, 19 ps at ss_hot and 7 ps at ff_cold, so the
@@ -293,8 +404,8 @@ on the narrow side.
 With the supply ramp, the preset of C1 at ss_hot takes 81 ns of the 0.1 us given to bias start and
 preset in the lock sequence.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 The fault ``helper_pump_swapped`` (``tests/faults/helper_pump_swapped.patch``) lists dn before up
 in the pump's port list, so every instance steers the sink leg into out on an up pulse and the
@@ -302,3 +413,10 @@ source leg on a dn pulse. fll_up_sign catches it. In one run of the fll bench at
 applied to a copy with the report stretcher (350 CPU s), out fell by 4.62 mV over the four cycles
 with fb late, where the same bench without the patch gave a rise of 4.65 mV. The other corners were
 not run with the patch.
+
+The fault ``report_filter_bypassed`` (``tests/faults/report_filter_bypassed.patch``) sets both report
+latches from up and dn themselves instead of from their filters, so a runt at the zone edge is
+reported again. fll_report_runts catches it: one run of the fll bench at tt with the patch applied
+to a copy counted 5 reported runts (3 on dn and 2 on up). It is planted only by ``signoff run
+--release``, because the fll bench at three corners costs about 15 CPU minutes. The other corners
+were not run with the patch.

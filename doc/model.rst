@@ -290,8 +290,8 @@ Results
 -------
 
 The blocks were characterised and the figures made by the model bench in the clean-clone CI run of
-commit 61f8354 (``signoff run signoff/jasfab.toml``), on the schematic, with the trim defaults 12
-and -2. The source of every figure is the model, and the jitter is an estimate from simulated
+commit a469f47 (``signoff run signoff/jasfab.toml``), on the schematic, with the trim defaults 15
+and 0. The source of every figure is the model, and the jitter is an estimate from simulated
 sensitivities and device noise.
 
 .. list-table::
@@ -304,34 +304,34 @@ sensitivities and device noise.
      - ff_cold
    * - lock_time_2g5_us
      - at most 3
-     - 2.144
-     - 2.444
-     - 1.764
+     - 2.148
+     - 2.372
+     - 2.120
    * - lock_time_5g0_us
      - at most 3
-     - 2.104
-     - 2.396
-     - 1.928
+     - 1.944
+     - 2.128
+     - 1.924
    * - bw_min_mhz
      - at least 8
-     - 11.27
-     - 8.30
-     - 9.04
+     - 9.86
+     - 7.19
+     - 12.50
    * - bw_max_mhz
      - at most 16
-     - 14.76
-     - 9.97
-     - 16.14
+     - 15.43
+     - 11.00
+     - 19.76
    * - pm_min_deg
      - at least 50
-     - 68.2
-     - 70.0
-     - 62.8
+     - 67.9
+     - 69.6
+     - 65.2
    * - jitter_5g0_ps
      - at most 4.5
-     - 1.55
-     - 2.27
-     - 1.24
+     - 1.43
+     - 1.95
+     - 1.07
    * - wrong_harmonic_locks
      - 0
      - 0
@@ -348,20 +348,23 @@ sensitivities and device noise.
      - 0
      - 0
 
-bw_max_mhz is missed at ff_cold: 16.14 MHz at N = 17, where the search keeps band 14 and the loop
-locks at 0.330 V (Kvco 4.71 GHz/V, Kd 4.35 nA/ps at code 12). Every other row is met at every
-corner. The least bandwidth is 8.30 MHz at ss_hot (N = 15, band 3, code 15). Under the earlier
-defaults 11 and -2 the same characterisations give 7.92 MHz at ss_hot and 15.25 MHz at ff_cold,
-and no pair of defaults holds both ends at every corner (see Trim). Runs on the chord Kd (the
-README's results before these) gave 8.35 MHz at ss_hot and 15.58 MHz at ff_cold, on a Kd that
-was 11 to 39 % high at tt and, at ff_cold, on three-point curves for three of the bands kept.
+bw_min_mhz is missed at ss_hot, 7.19 MHz at N = 10 (band 7, code 15, vctrl 0.258 V, Kvco
+1.98 GHz/V, Kd 1.55 nA/ps), and bw_max_mhz at ff_cold, 19.76 MHz at N = 20 (band 8, code 15,
+vctrl 0.323 V, Kvco 5.40 GHz/V, Kd 4.65 nA/ps). Both stand in the pending list (see Trim and the
+Loop bandwidth repair attempts). Every other row is met at every corner.
+
+The worst cold lock over N = 10 to 20 is 2.41 us, at N = 11 and ss_hot. Every start-up hands over
+from the helper's settled state: the last hand-over over the path and start offsets comes 99 to
+102 reference cycles into acquisition at tt, 110 to 126 at ss_hot and 80 to 87 at ff_cold, with
+the gate measured at the corner (reported from 14.3 and 14.4 ps wide at tt, 17.5 and 18.1 ps at
+ss_hot, 10.5 and 11.5 ps at ff_cold, on up and dn).
+
+The jitter at ss_hot, the worst corner, is 1.95 ps rms: ring 1.28, R1 1.16, R3 0.87, pumps 0.23,
+reference 0.13 and sampler 0.05 ps.
+
+The plots below were drawn by ``benches/plot_model.py`` from the model runs of the same CI run.
 
 .. image:: model_bandwidth.png
-
-The worst cold lock over N is 2.47 us, at N = 11 and ss_hot.
-
-The jitter at ss_hot, the worst corner, is 2.27 ps rms: ring 1.42, R1 1.31, R3 0.97, pumps 0.70,
-reference 0.12 and sampler 0.09 ps.
 
 .. image:: model_noise_ss_hot.png
 

@@ -331,7 +331,7 @@ class Simulator:
             vctrl[cycle] = state[:, 2]
             frequency[cycle] = advance / self.period
 
-            # hand-over after 16 cycles without a report, with the zone widened in the same cycle
+            # hand-over after QUIET_CYCLES quiet cycles, the zone widened in the same cycle
             quiet = np.where(reported, 0, quiet + 1)
             ready = (~sspd) & (quiet >= QUIET_CYCLES)
             handover = np.where(ready, cycle + 1, handover)

@@ -44,7 +44,7 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 | sampler | circuits/sampler.sp | Differential sampling switch and hold capacitors |
 | gmpump | circuits/gmpump.sp | Gated transconductor pump, one tail with split degeneration, 4-bit trim switched at the legs' gates |
 | lockdet | circuits/lockdet.sp | Clocked window comparator on copies of the pump's source and sink legs, thresholds from a replica of its tail |
-| pfd | circuits/pfd.sp | Tri-state PFD with acquisition and hold dead zones |
+| pfd | circuits/pfd.sp | Tri-state PFD with acquisition and hold dead zones, and report latches behind a runt filter |
 | fllpump | circuits/fllpump.sp | 20 uA helper pump |
 | lpf | circuits/lpf.sp | Third-order passive filter with preset switches |
 | div23, divext | circuits/div23.sp, circuits/divext.sp | TSPC 2/3 cell and range extension |
@@ -57,8 +57,9 @@ corners under a 5 % derate. The datasheet, doc/datasheet.rst, is the IP's refere
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit d6fdda7 with an
-empty HOME, which ended SIGNOFF OPEN in 1651 s of wall time. The release run of 4202742 (below) predates the redrawn
+Every figure of the table below comes from one run, `bash .ci/run` on a fresh clone of commit
+a469f47 with an empty HOME, which ended SIGNOFF OPEN in 2674 s of wall time, and so does every
+figure after it that names no other run. The release run of 4202742 (below) predates the redrawn
 detector front end. Transistor figures come from the schematic, since no block is drawn yet. Model
 figures come from the phase-domain model, whose parameters the model bench measures on the
 schematic at the same corner. The jitter is an estimate from simulated sensitivities (the ring's
@@ -78,14 +79,14 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | ring_f_low_wire2x (GHz) | at most 2.5 | 1.37 | 0.845 | 2.21 | ring bench, schematic, wscale = 2 |  |
 | ring_f_high_wire2x (GHz) | at least 5 | 6.75 | 5.11 | 8.49 | ring bench, schematic, wscale = 2 |  |
 | ring_overlap_wire2x (%) | at least 30 | 146.5 | 85.81 | 230.4 | ring bench, schematic, wscale = 2 |  |
-| lock_time_2g5 (us) | at most 3 | 2.33 | 2.66 | 2.36 | model bench: the model, on blocks characterised at the corner |  |
-| lock_time_5g0 (us) | at most 3 | 2.14 | 2.38 | 2 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_2g5 (us) | at most 3 | 2.148 | 2.372 | 2.12 | model bench: the model, on blocks characterised at the corner |  |
+| lock_time_5g0 (us) | at most 3 | 1.944 | 2.128 | 1.924 | model bench: the model, on blocks characterised at the corner |  |
 | bandwidth_min (MHz) | at least 8 | 9.86 | 7.19 | 12.5 | model bench: the model, on blocks characterised at the corner | pending |
 | bandwidth_max (MHz) | at most 16 | 15.43 | 11 | 19.76 | model bench: the model, on blocks characterised at the corner | pending |
 | phase_margin (deg) | at least 50 | 67.94 | 69.6 | 65.21 | model bench: the model, on blocks characterised at the corner |  |
 | jitter (ps) | at most 4.5 | 1.43 | 1.95 | 1.07 | model bench: the model, on blocks characterised at the corner |  |
 | wrong_harmonic | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
-| handover | 0 | 2 | 12 | 0 | model bench: the model, on blocks characterised at the corner | pending |
+| handover | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | band_search | 0 | 0 | 0 | 0 | model bench: the model, on blocks characterised at the corner |  |
 | ref_spur (dBc) | at most -35 | -95.29 | -99.13 | -92.8 | spur bench, schematic |  |
 | ref_spur_stretch (dBc) | at most -42 | -95.29 | -99.13 | -92.8 | spur bench, schematic | stretch |
@@ -98,13 +99,13 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | loop_count | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
 | loop_helper_quiet | 0 | 0 | 0 | 0 | loop bench: whole transistor run, schematic |  |
 | loop_correction | at least 0.5, at most 2 | 0.853 | 0.771 | 0.985 | loop bench: whole transistor run, schematic |  |
-| model_agreement (%) | at most 20 | 9.54 | 15.47 | 21.19 | loop bench: whole transistor run, schematic | pending |
+| model_agreement (%) | at most 20 | 9.54 | 15.47 | 21.2 | loop bench: whole transistor run, schematic | pending |
 | power (mW) | at most 16 | 1.79 | | | loop bench, schematic |  |
 | logic_failures | 0 | 0 | | | logic bench: RTL in Icarus around the model |  |
 | logic_cases | at least 13 | 57 | | | logic bench: RTL in Icarus around the model |  |
 | logic_reset | 0 | 0 | | | logic bench: RTL in Icarus around the model |  |
-| flow_setup (ns) | at least 0 | 0.0417 | | | flow bench, routed logic, worst of the slow and fast corners |  |
-| flow_hold (ns) | at least 0 | 0.0098 | | | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_setup (ns) | at least 0 | 0.046 | | | flow bench, routed logic, worst of the slow and fast corners |  |
+| flow_hold (ns) | at least 0 | 0.008 | | | flow bench, routed logic, worst of the slow and fast corners |  |
 | flow_violations | 0 | 0 | | | flow bench, routed logic |  |
 | flow_derate (%) | at least 5 | 5 | | | flow bench, the SDC as read back after the flow |  |
 | ring_kick_start | at least 1 | 1 | 1 | 1 | ring bench, schematic (0.3 and 4 ns kicks) |  |
@@ -123,38 +124,51 @@ with the corner of its worst figure, in a table that `make datasheet` generates 
 | sspd_slope (mV/ps) | at least 25, at most 40 | 34.74 | 24.67 | 48.4 | sspd bench, schematic, ring-driven | pending |
 | sspd_linear_range (ps) | at least 4 | 5.67 | 9.06 | 4.77 | sspd bench, schematic, ring-driven |  |
 | lockdet_lock | at least 30 | 30 | 30 | 29 | offset bench (30 seeds), schematic | pending |
-| fll_dz_hold_min (ps) | at least 350 | 594.1 | 906.1 | 367.2 | fll bench, schematic |  |
-| fll_dz_hold_max (ps) | at most 1000 | 622.4 | 949.7 | 385.9 | fll bench, schematic |  |
-| fll_up_sign (mV) | at least 0.1 | 4.65 | 3.69 | 6.91 | fll bench, schematic |  |
+| fll_dz_hold_min (ps) | at least 350 | 594.5 | 906.7 | 367.7 | fll bench, schematic |  |
+| fll_dz_hold_max (ps) | at most 1000 | 622.9 | 950.2 | 386.3 | fll bench, schematic |  |
+| fll_up_sign (mV) | at least 0.1 | 4.65 | 3.69 | 6.903 | fll bench, schematic |  |
 | fll_pump_leak (nA) | at most 1 | 0.0118 | 0.0852 | 0.0205 | fll bench, schematic |  |
 | bias_start | at least 1 | 1 | 1 | 1 | fll bench, schematic |  |
-| fll_report_width (ps) | at least 61 | 113.2 | 165.7 | 76.96 | fll bench, schematic |  |
+| fll_report_width (ps) | at least 61 | 113.2 | 164.4 | 76.96 | fll bench, schematic |  |
+| fll_report_runts | 0 | 0 | 0 | 0 | fll bench, schematic (0.25 ps edge sweep at code 00) |  |
 | loop_correction_sign | at least 1 | 1 | 1 | 1 | loop bench: whole transistor run, schematic |  |
 
 The pending list gives each open row's figure and reason. The run planted the two faults that CI plants (the band-counter window one
 reference cycle short, and the helper pump's swapped up and dn inputs).
 
-The detector's front end was drawn a second time for this run (doc/sspd.rst). The sampler's tap
-buffer is a degenerated common-source stage with resistor loads that passes the ring's own edge at
-a gain near 1, the pump's degeneration is 45 kohm from each source and its window about 100 ps, the
-tracking pulse is about 43 ps at tt, and lockdet is clocked by a late pulser output about 1.6 ns
-after the pump window. Kd at the middle code is 3.48 nA/ps at 5.0 GHz and tt, and the linear range
-is 5.67, 9.06 and 4.77 ps (its smaller side), where the steep front end had 1.3 to 2.0 ps. The
-transistor loop now settles from its 20 ps start by sample 12 or 13 and holds 5.03, 8.76 and
+The helper's reports reach their latches through a runt filter (doc/fll.rst, PFD), and the logic
+hands over after 32 quiet cycles. The helper settles at the edge of its acquisition zone with a
+runt on the gated path in every cycle, which balances the leakage into the filter. The filter keeps
+those runts from upd and dnd, and the hand-over comes from that settled state. fll_report_runts
+counts the runts that reach a report in a 0.25 ps sweep across the zone edge (none at any corner),
+and the model takes the fll bench's measured gate, so handover is 0 at every corner and the worst
+cold lock over N = 10 to 20 is 2.41 us (N = 11, ss_hot). On transistors, the acquire bench
+(`make acquire`, outside CI) ran the whole top in ACQUIRE at N = 10 on both sides of the zone at
+every corner. No run reported in its last 50 cycles, and the first 32 quiet cycles came 0.20 to
+0.48 us into ACQUIRE. At ff_cold the run from the slower band crossed the zone and settled at the
+dn edge too, so the up edge was reached on transistors at tt and ss_hot only (doc/fll.rst,
+Acquisition on transistors).
+
+In the detector's front end (doc/sspd.rst) the sampler's tap buffer is a degenerated common-source
+stage with resistor loads that passes the ring's own edge at a gain near 1. The pump's degeneration
+is 45 kohm from each source and its window about 100 ps, the tracking pulse is about 43 ps at tt,
+and lockdet is clocked by a late pulser output about 1.6 ns after the pump window. Kd at the middle
+code is 3.48 nA/ps at 5.0 GHz and tt, and the linear range is 5.67, 9.06 and 4.77 ps (its smaller
+side). The transistor loop settles from its 20 ps start by sample 12 or 13 and holds 5.03, 8.76 and
 2.52 ps from the tap crossing, of which 4.8, 6.6 and 3.7 ps are the sampler's own lag to the held
-zero. The model counts the trim
-once and interpolates the detector in ps, and the trim defaults are 15 and 0 from `make trim-fit`.
-No band-indexed trim holds 8 to 16 MHz at every corner, because the sampled slope still spans 1.96
-to 1 over the corners (sspd_slope misses at ss_hot and ff_cold) and ss_hot at 2.5 GHz keeps nearly
-the same band as ff_cold at 5.0 GHz: bandwidth_min misses at ss_hot and bandwidth_max at ff_cold
-(Loop bandwidth: repair attempts). The model's hand-over misses at tt and ss_hot, model_agreement
-at ff_cold (21.2 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30).
-The run's benches printed about 165 CPU minutes with the faults (9917 CPU s), against the budget of
-about 200, and its wall time was 1651 s on 8 cores, against 45 minutes. Its two faults were caught
-(319 s). The same run of 13f21f2, which changes only this README, the pending list and the review
-after it, ended SIGNOFF OPEN with the same figures in 1691 s of wall time and about 169 CPU minutes
-(10136 CPU s with the faults). The run of 8b2a2d5 before it stopped in the loop bench at every corner and in the offset
-bench with wscale 2 at ss_hot, which d6fdda7 mends (doc/failures.rst).
+zero. The model counts the trim once and interpolates the detector in ps, and the trim defaults are
+15 and 0 from `make trim-fit`. No band-indexed trim holds 8 to 16 MHz at every corner, because the
+sampled slope still spans 1.96 to 1 over the corners (sspd_slope misses at ss_hot and ff_cold) and
+ss_hot at 2.5 GHz keeps nearly the same band as ff_cold at 5.0 GHz: bandwidth_min misses at ss_hot
+and bandwidth_max at ff_cold (Loop bandwidth: repair attempts). model_agreement misses at ff_cold
+(21.2 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30). The run's benches
+printed about 232 CPU minutes with the faults (13934 CPU s), against the budget of about 200
+(pending ci-cpu), and its wall time was 2674 s on 8 cores, against 45 minutes. Its two faults were
+caught (587 s). One acquire run (one ngspice thread) shared the machine with the whole run, and the
+loop bench, whose code did not change, printed 36 % more CPU at tt than in the run of d6fdda7 on a
+quiet machine (1068 against 787 s), so much of the rise is the load. The fll bench's report runs and
+edge sweep add about 100 CPU s at each corner, in its three runs and in the three of its planted
+fault.
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
 that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
@@ -181,7 +195,7 @@ the detector bench stops at two of them.
 The tuning curves at tt (from `make plots` at an earlier commit, named in the plot) and the lock
 transient at tt (from the loop run of the clean-clone run of 852e06c, with the model's response to
 the same step) are plotted below, from the schematic. The model's bandwidth and margin against N and its phase noise by source, from the model
-runs of the same clean-clone run, are in doc/model.rst.
+runs of the clean-clone run of a469f47, are in doc/model.rst.
 
 ![Ring tuning at tt](doc/ring_tuning_tt.png)
 
@@ -221,7 +235,11 @@ after another. A plain `signoff run`, as in CI, plants the first two; the other 
 `release = true`, because together they cost about 63 CPU minutes (2768 CPU s of model bench and
 1008 of flow in that run). Later commits add the model bench's cheaper ring table and detector runs
 (every figure the same to the last digit in runs at each corner), the flags, the model's response in
-the lock plot and documents.
+the lock plot and documents. A fifth fault, report_filter_bypassed (both report latches set from
+up and dn without their runt filters), came after that run and is also marked `release = true`,
+because the fll bench at three corners costs about 15 CPU minutes. fll_report_runts caught it at
+tt in one run of the fll bench on a patched copy (5 reported runts), and it has not yet been
+planted by a release run.
 
 ## Set-up and use
 
@@ -266,30 +284,33 @@ minutes. The locked limits list the loop, model and logic rows first, so signoff
 runs at once. Each bench prints its CPU time, one ngspice thread a process, which the load of the
 shared machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of c2753e5 (before) | Clean-clone run of d6fdda7 (after) | What changed |
+| Bench | Clean-clone run of d6fdda7 (before) | Clean-clone run of a469f47 (after) | What changed |
 |---|---|---|---|
-| loop | 1749, 1925, 2296 | 787, 742, 1085 | stops after every sample, read once settled (sample 12 or 13 from a 20 ps start), the placed run goes on as the closed run, detector characterised in the lock band |
-| model | 1271, 1176, 1356 | 361, 362, 396 | detector points only where the model reads them, at the middle code, plus the 3.75 GHz check |
-| offset | 1101, 327, 1228 and 1189, 310, 1215 | 156, 128, 753 and 143, 126, 552 | inwin read from the .dc lock points, full runs only near a window edge |
-| spur | 525, 663, 810 and 632, 675, 679 | 213, 219, 222 and 223, 225, 222 | runs start from an operating point with the snapshot held by .ic, no 0.8 ns wait, balance points placed about the known balance |
-| sspd | 455 to 500 | 272, 267, 261 | pump started from 0 V, linear-range points, lockdet points past the late clock |
-| fll | 415 to 447 | 160, 145, 133 | none |
-| ring | 111 to 254 | 70, 62, 79 and 40, 28, 52 | none |
-| mmd | about 300 | 104, 110, 109 | none |
-| outbuf | 121 to 141 | 52, 43, 47 | none |
-| logic | 109 | 35 | none |
-| flow | 1285 | 466 | none |
-| faults in CI | 631 | 39 (logic) and 148, 149, 131 (helper pump) | none |
+| loop | 787, 742, 1085 | 1068, 997, 1510 | none |
+| model | 361, 362, 396 | 492, 486, 524 | the helper's gate from the fll bench's report run at code 00 (32 to 36 s) |
+| offset | 156, 128, 753 and 143, 126, 552 | 178, 148, 1051 and 187, 173, 790 | none |
+| spur | 213, 219, 222 and 223, 225, 222 | 249, 258, 260 and 264, 267, 258 | none |
+| sspd | 272, 267, 261 | 420, 421, 408 | none |
+| fll | 160, 145, 133 | 366, 308, 291 | report runs at 13 offsets past each zone, the 0.25 ps edge sweep |
+| ring | 70, 62, 79 and 40, 28, 52 | 88, 87, 100 and 43, 29, 56 | none |
+| mmd | 104, 110, 109 | 147, 141, 140 | none |
+| outbuf | 52, 43, 47 | 79, 56, 54 | none |
+| logic | 35 | 46 | none |
+| flow | 466 | 670 | none |
+| faults in CI | 39 (logic) and 148, 149, 131 (helper pump) | 45 (logic) and 249, 283, 247 (helper pump) | the fll bench's report runs and edge sweep |
 
 The figures are for tt, ss_hot and ff_cold, with the wscale = 2 runs after the word and. The run of
-c2753e5 shared its machine with other work past its 8 cores and that of d6fdda7 had it alone, so part
-of the fall is the load, which inflates a bench's CPU by about a third.
-The ring, mmd, fll, outbuf, logic and flow benches did not change. The detector, spur and model
-figures moved with the redrawn front end and with the mended starts (the spur's worst sideband now
-falls 20 dB or more further below its limit, because its lock runs sample within 0.05 ps of the
-balance). The taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI.
+d6fdda7 had its machine alone, and that of a469f47 shared it with one acquire run, so part of the
+rise is the load, which inflates a bench's CPU by about a third. Of the benches only the fll and
+model benches changed; the PFD's report filter is in every deck of the top. The taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI.
 Its runs, two at a time while other benches shared the machine, are listed with their commits and
 CPU times in doc/wire_loads.rst.
+
+`make acquire` is not part of CI either. It runs the acquire bench, the whole top on transistors
+in ACQUIRE at N = 10 from the vmid preset for 0.8 us, on both sides of the zone at each corner
+(six runs side by side, about 8000 CPU s each at tt and more at ff_cold, whose time step is 2 ps),
+into build/acquire. In CI the fll bench's fll_report_runts row and the model's handover and
+lock_time rows cover the hand-over. Its runs are in doc/fll.rst (Acquisition on transistors).
 
 `make crossings` is not part of CI. It runs the ring, taps, sspd, fll, mmd and outbuf benches
 once at each of the four crossings of the corners (three benches at a time), keeps the runs in
