@@ -353,11 +353,10 @@ bw_min_mhz is missed at ss_hot, 7.19 MHz at N = 10 (band 7, code 15, vctrl 0.258
 vctrl 0.323 V, Kvco 5.40 GHz/V, Kd 4.65 nA/ps). Both stand in the pending list (see Trim and the
 Loop bandwidth repair attempts). Every other row is met at every corner.
 
-The worst cold lock over N = 10 to 20 is 2.41 us, at N = 11 and ss_hot. Every start-up hands over
-from the helper's settled state: the last hand-over over the path and start offsets comes 99 to
-102 reference cycles into acquisition at tt, 110 to 126 at ss_hot and 80 to 87 at ff_cold, with
-the gate measured at the corner (reported from 14.3 and 14.4 ps wide at tt, 17.5 and 18.1 ps at
-ss_hot, 10.5 and 11.5 ps at ff_cold, on up and dn).
+The worst cold lock over N = 10 to 20 is 2.41 us, at N = 11 and ss_hot. Over the path and start
+offsets, the last hand-over comes 99 to 102 reference cycles into acquisition at tt, 110 to 126 at
+ss_hot and 80 to 87 at ff_cold. The gate measured at each corner reports a gated pulse from 14.3
+and 14.4 ps at tt, 17.5 and 18.1 ps at ss_hot and 10.5 and 11.5 ps at ff_cold (up and dn).
 
 The jitter at ss_hot, the worst corner, is 1.95 ps rms: ring 1.28, R1 1.16, R3 0.87, pumps 0.23,
 reference 0.13 and sampler 0.05 ps.

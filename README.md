@@ -162,13 +162,12 @@ sampled slope still spans 1.96 to 1 over the corners (sspd_slope misses at ss_ho
 ss_hot at 2.5 GHz keeps nearly the same band as ff_cold at 5.0 GHz: bandwidth_min misses at ss_hot
 and bandwidth_max at ff_cold (Loop bandwidth: repair attempts). model_agreement misses at ff_cold
 (21.2 %, with 14.8 % on the small step), and lockdet_lock at ff_cold (29 of 30). The run's benches
-printed about 232 CPU minutes with the faults (13934 CPU s), against the budget of about 200
-(pending ci-cpu), and its wall time was 2674 s on 8 cores, against 45 minutes. Its two faults were
-caught (587 s). One acquire run (one ngspice thread) shared the machine with the whole run, and the
-loop bench, whose code did not change, printed 36 % more CPU at tt than in the run of d6fdda7 on a
-quiet machine (1068 against 787 s), so much of the rise is the load. The fll bench's report runs and
-edge sweep add about 100 CPU s at each corner, in its three runs and in the three of its planted
-fault.
+printed about 232 CPU minutes with the faults (13934 CPU s), and its wall time was 2674 s on
+8 cores, while one acquire run (one ngspice thread) shared the machine. Its two faults were caught
+(587 s). The same run of 50781bc, which changes only documents, the pending list's text and one
+comment after it, gave every figure the same to the last digit with the machine to itself, in
+2489 s of wall time and about 227 CPU minutes (13627 CPU s), against the budget of about 200
+(pending ci-cpu).
 
 With doubled wire loads (doc/wire_loads.rst, made by `make wire-loads` from runs of several commits
 that it names, with the as-drawn column from the clean-clone run of 4cd5ddb, before the benches were
@@ -284,31 +283,35 @@ minutes. The locked limits list the loop, model and logic rows first, so signoff
 runs at once. Each bench prints its CPU time, one ngspice thread a process, which the load of the
 shared machine inflates by about a third against a quiet one. Before and after, in CPU s a run:
 
-| Bench | Clean-clone run of d6fdda7 (before) | Clean-clone run of a469f47 (after) | What changed |
+| Bench | Clean-clone run of d6fdda7 (before) | Clean-clone run of 50781bc (after) | What changed |
 |---|---|---|---|
-| loop | 787, 742, 1085 | 1068, 997, 1510 | none |
-| model | 361, 362, 396 | 492, 486, 524 | the helper's gate from the fll bench's report run at code 00 (32 to 36 s) |
-| offset | 156, 128, 753 and 143, 126, 552 | 178, 148, 1051 and 187, 173, 790 | none |
-| spur | 213, 219, 222 and 223, 225, 222 | 249, 258, 260 and 264, 267, 258 | none |
-| sspd | 272, 267, 261 | 420, 421, 408 | none |
-| fll | 160, 145, 133 | 366, 308, 291 | report runs at 13 offsets past each zone, the 0.25 ps edge sweep |
-| ring | 70, 62, 79 and 40, 28, 52 | 88, 87, 100 and 43, 29, 56 | none |
-| mmd | 104, 110, 109 | 147, 141, 140 | none |
-| outbuf | 52, 43, 47 | 79, 56, 54 | none |
-| logic | 35 | 46 | none |
-| flow | 466 | 670 | none |
-| faults in CI | 39 (logic) and 148, 149, 131 (helper pump) | 45 (logic) and 249, 283, 247 (helper pump) | the fll bench's report runs and edge sweep |
+| loop | 787, 742, 1085 | 1061, 1018, 1447 | none |
+| model | 361, 362, 396 | 503, 492, 539 | the helper's gate from the fll bench's report run at code 00 (32 to 36 s) |
+| offset | 156, 128, 753 and 143, 126, 552 | 201, 171, 969 and 184, 159, 693 | none |
+| spur | 213, 219, 222 and 223, 225, 222 | 294, 280, 298 and 286, 295, 294 | none |
+| sspd | 272, 267, 261 | 321, 345, 337 | none |
+| fll | 160, 145, 133 | 307, 291, 266 | report runs at 13 offsets past each zone, the 0.25 ps edge sweep |
+| ring | 70, 62, 79 and 40, 28, 52 | 85, 76, 87 and 45, 31, 79 | none |
+| mmd | 104, 110, 109 | 136, 135, 134 | none |
+| outbuf | 52, 43, 47 | 65, 64, 52 | none |
+| logic | 35 | 44 | none |
+| flow | 466 | 699 | none |
+| faults in CI | 39 (logic) and 148, 149, 131 (helper pump) | 38 (logic) and 264, 284, 258 (helper pump) | the fll bench's report runs and edge sweep |
 
-The figures are for tt, ss_hot and ff_cold, with the wscale = 2 runs after the word and. The run of
-d6fdda7 had its machine alone, and that of a469f47 shared it with one acquire run, so part of the
-rise is the load, which inflates a bench's CPU by about a third. Of the benches only the fll and
-model benches changed; the PFD's report filter is in every deck of the top. The taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI.
+The figures are for tt, ss_hot and ff_cold, with the wscale = 2 runs after the word and. Both runs
+had the machine to themselves, at different times and on machines that may differ. The benches that
+did not change printed 10 to 50 % more than in the run of d6fdda7, most of them about a third more,
+which was not traced further. Of the benches only the fll and model benches changed, and once that
+third is taken out they add about 600 CPU s in all (the fll bench's report runs and edge sweep, in
+its three runs and the three of its fault, and the model's gate run). The PFD's report filter is in
+every deck of the top, but the helper is silent or off there except in the fll and acquire benches
+and the model's gate run. The taps bench has no rows and is not run by signoff. `make wire-loads` is not part of CI.
 Its runs, two at a time while other benches shared the machine, are listed with their commits and
 CPU times in doc/wire_loads.rst.
 
 `make acquire` is not part of CI either. It runs the acquire bench, the whole top on transistors
 in ACQUIRE at N = 10 from the vmid preset for 0.8 us, on both sides of the zone at each corner
-(six runs side by side, about 8000 CPU s each at tt and more at ff_cold, whose time step is 2 ps),
+(six runs side by side, 6700 to 10700 CPU s each),
 into build/acquire. In CI the fll bench's fll_report_runts row and the model's handover and
 lock_time rows cover the hand-over. Its runs are in doc/fll.rst (Acquisition on transistors).
 
